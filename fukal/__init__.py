@@ -1,0 +1,1 @@
+"""FUKAL bench and model helpers."""

@@ -1,0 +1,64 @@
+"""Process corners and the model header for runs outside sign-off."""
+
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "fukal.limits.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+# Crossings of the specification's ranges, for the block benches run by hand
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "tt_hot": {"process": "tt", "vdd": 1.8, "temp": 125, "res": "nom", "cap": "nom"},
+    "tt_cold": {"process": "tt", "vdd": 1.8, "temp": -40, "res": "nom", "cap": "nom"},
+}
+
+
+def corners():
+    """Corners of the locked limits, by name, with the crossings added."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    found = {}
+    for entry in table["corner"]:
+        found[entry["name"]] = {
+            "process": entry["process"],
+            "vdd": entry["vdd"],
+            "temp": entry["temp"],
+            "res": entry.get("res", "nom"),
+            "cap": entry.get("cap", "nom"),
+        }
+    found.update(CROSSINGS)
+    return found
+
+
+def header(name):
+    """SPICE lines that load the kit's models at one corner."""
+    corner = corners()[name]
+    process = corner["process"]
+    res, cap = corner["res"], corner["cap"]
+    rescap = f"res_{res}__cap_{cap}".replace("nom", "typical")
+    lines = [
+        f"* models at {name}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {KIT}/continuous/parameters_fet_{process}.spice",
+        f".include {KIT}/continuous/parameters_res_{res}.spice",
+        f".include {KIT}/continuous/parameters_cap_{cap}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {KIT}/continuous/models_{part}.spice")
+    lines += [
+        f".include {KIT}/corners/{process}.spice",
+        f".include {KIT}/corners/{process}/specialized_cells.spice",
+        f".include {KIT}/rescap/{rescap}.spice",
+        f".include {KIT}/rescap/{rescap}__lin.spice",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,92 @@
+"""Run ngspice in batch mode and read what a deck wrote."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .corners import ROOT, header
+
+LEAVES = ["bias", "ref_buf", "pfd", "cp", "lf", "vco_core", "varactor", "cap_bank",
+          "vco_buf", "prescaler", "pcounter", "scounter", "out_buf"]
+PARENTS = ["vco", "divider", "pll"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def cells_text(names=None):
+    """Leaf subcircuits from spice/, as the sign-off netlist gives them."""
+    parts = []
+    for name in names or LEAVES:
+        path = ROOT / "spice" / f"{name}.spice"
+        if path.exists():
+            parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def run(deck, folder, name="run", timeout=None):
+    """Write the deck into folder, run it, and return the log text.
+
+    A non-zero exit, an ngspice error line or a missing log all raise, so a
+    failed run is never read as a result.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True, timeout=timeout)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {path}; see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered \
+                or "timestep too small" in lowered or "no such vector" in lowered:
+            raise SimulationError(f"{path}: {line.strip()}")
+    return text
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file of vectors that share one scale.
+
+    wrdata writes the scale before every vector, so a file of k vectors has
+    2k columns; the scale is taken once and each vector returned by name.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(columns)} vectors")
+    result = {"time": data[:, 0]}
+    for index, column in enumerate(columns):
+        result[column] = data[:, 2 * index + 1]
+    return result
+
+
+def block_folder(bench, corner):
+    return ROOT / "build" / "blocks" / bench / corner
+
+
+def prepare(bench, corner):
+    """Folder with header.spice and cells.spice for a block bench at a corner."""
+    folder = block_folder(bench, corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner))
+    (folder / "cells.spice").write_text(cells_text())
+    return folder
+
+
+def signoff_paths():
+    """Header, netlist and run folder that sign-off hands a command bench."""
+    import os
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set: run under signoff or fukal.devenv")
