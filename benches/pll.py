@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""The loop script: block runs at the corner, the model, and the transistor loop.
+
+    python3 benches/pll.py loop      transistor loop at N = 32, 100 ps reference step
+    python3 benches/pll.py timing    a 50 ns transistor run, timed
+"""
+
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fukal import blocks, measure, oscillator
+from fukal.loop import (ALIGN_TIME, LOCK_CYCLES, ideal_rises, judge, mean_power,
+                        reference_pwl)
+from fukal.corners import ROOT
+from fukal.ngspice import SimulationError, read_wrdata, run, signoff_paths
+from fukal import settings
+from fukal.settings import N_LOCK
+
+def loop_deck(header, netlist, lock, pwl, stop, pump_on, name):
+    bits = oscillator.bits(lock["band"])
+    b3, b2, b1, b0 = ("{vdd}" if value else "0" for value in bits)
+    source = " ".join(f"{at:.6e} {level:.4f}" for at, level in pwl)
+    en_cp = "{vdd}" if pump_on else "0"
+    ics = " ".join(f"v({node})={lock['vtune']:.5f}" for node in blocks.FILTER_NODES)
+    return f"""* {name}: whole transistor PLL at N = {N_LOCK}
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/vco.spice
+.include {ROOT}/spice/divider.spice
+.include {ROOT}/spice/pll.spice
+.include {ROOT}/benches/coil.spice
+
+Vdd vdd 0 {{vdd}}
+Vref ref_src 0 PWL({source})
+Rref ref_src ref_in 50
+Cpad ref_in 0 1p
+Ven en 0 {{vdd}}
+Vencp en_cp 0 {en_cp}
+Vpreset preset 0 0
+Vb3 b3 0 {b3}
+Vb2 b2 0 {b2}
+Vb1 b1 0 {b1}
+Vb0 b0 0 {b0}
+Vs1 s1 0 {{vdd}}
+Vs0 s0 0 0
+Vicp1 icp1 0 0
+Vicp0 icp0 0 0
+
+Xpll vdd 0 ref_in clk_out tankp tankn clk_ctl fdiv inwin en en en_cp preset b3 b2 b1 b0 s1 s0 icp1 icp0 pll
+Xcoil tankp tankn 0 coil
+Cload clk_out 0 200f
+Cctl clk_ctl 0 20f
+Cfdiv fdiv 0 20f
+Cinwin inwin 0 20f
+
+.ic {ics} v(tankp)={{vdd/2+{oscillator.KICK}}} v(tankn)={{vdd/2-{oscillator.KICK}}}
+.options method=trap
+.control
+set num_threads=1
+save v(xpll.ref) v(fdiv) v(xpll.vtune) i(Vdd)
+tran {settings.MAX_STEP} {stop:.4e} 0 {settings.MAX_STEP}
+let supply = -i(Vdd)
+wrdata loop.dat v(xpll.ref) v(fdiv) v(xpll.vtune) supply
+.endc
+.end
+"""
+
+
+def transistor_run(header, netlist, lock, pwl, stop, pump_on, folder, name):
+    run(loop_deck(header, netlist, lock, pwl, stop, pump_on, name), folder, name)
+    return read_wrdata(Path(folder) / "loop.dat", ["ref", "fdiv", "vtune", "supply"])
+
+
+def edges(data, vdd):
+    return (measure.crossings(data["time"], data["ref"], vdd / 2, "rise"),
+            measure.crossings(data["time"], data["fdiv"], vdd / 2, "rise"))
+
+
+def loop(stop):
+    header, netlist, folder = signoff_paths()
+    vdd = blocks.corner_vdd()
+    lock = blocks.lock_point(header, netlist, folder)
+    print(f"lock point: band {lock['band']}, vtune {lock['vtune']:.4f} V", file=sys.stderr)
+
+    # free-running divider phase, pump off, sets the reference's phase
+    idle = reference_pwl(vdd, ALIGN_TIME, ALIGN_TIME + 8e-9, step_time=1.0)
+    data = transistor_run(header, netlist, lock, idle, ALIGN_TIME + 4e-9, False, folder, "align")
+    ref_edges, fb_edges = edges(data, vdd)
+    delay = float(np.median(ref_edges - ideal_rises(idle)[:ref_edges.size]))
+    fb_edges = fb_edges[fb_edges > ALIGN_TIME - 12e-9]
+    if fb_edges.size == 0:
+        raise measure.MeasureError("the divider gave no edge before the alignment time")
+    first = float(fb_edges[0]) - delay
+    print(f"reference aligned to fdiv at {first * 1e9:.3f} ns (buffer delay {delay * 1e12:.1f} ps)",
+          file=sys.stderr)
+
+    pwl = reference_pwl(vdd, first, stop)
+    began = time.process_time()
+    data = transistor_run(header, netlist, lock, pwl, stop, True, folder, "loop")
+    seconds = time.process_time() - began
+    ref_edges, fb_edges = edges(data, vdd)
+    errors, mean, locked, period_error = judge(ref_edges, fb_edges)
+    last_start = ref_edges[-LOCK_CYCLES - 1]
+    power = mean_power(data["time"], data["supply"], vdd, last_start, ref_edges[-1])
+    np.savetxt(Path(folder) / "phase_error.csv", np.column_stack([ref_edges, errors]),
+               delimiter=",", header="ref_edge_s,phase_error_s")
+    print(f"transistor run: {stop * 1e6:.2f} us in {seconds:.0f} s of CPU (ngspice child not counted)",
+          file=sys.stderr)
+    print(f"pre-step mean {mean * 1e12:.1f} ps, divider period error {period_error * 1e6:.1f} ppm",
+          file=sys.stderr)
+    print(f"locked = {locked}")
+    print(f"power_mw = {power * 1e3:.3f}")
+
+
+def timing():
+    header, netlist, folder = signoff_paths()
+    vdd = blocks.corner_vdd()
+    lock = {"band": 7, "vtune": 0.8}
+    pwl = reference_pwl(vdd, 20e-9, 50e-9, step_time=1.0)
+    began = time.time()
+    transistor_run(header, netlist, lock, pwl, 50e-9, True, folder, "timing")
+    print(f"50 ns transistor run: {time.time() - began:.1f} s wall, one thread")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("loop", "timing"):
+        sys.exit("usage: pll.py loop|timing")
+    if argv[1] == "loop":
+        loop(blocks.LOOP_STOP)
+    else:
+        timing()
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (SimulationError, measure.MeasureError) as failure:
+        sys.exit(f"loop bench failed: {failure}")

@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from fukal import measure
+
+
+def square(frequency, stop, step=1e-12, delay=0.0, high=1.8):
+    time = np.arange(0.0, stop, step)
+    value = np.where(np.sin(2 * np.pi * frequency * (time - delay)) >= 0, high, 0.0)
+    return time, value
+
+
+def test_crossings_interpolates_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossings(time, value, 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(time, value, 0.25, "fall") == pytest.approx([2.75])
+
+
+def test_crossings_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "both")
+
+
+def test_frequency_known_answer():
+    time = np.linspace(0, 10e-9, 20001)
+    value = np.sin(2 * np.pi * 4.0e9 * time)
+    assert measure.frequency(time, value, 0.0) == pytest.approx(4.0e9, rel=1e-4)
+    # half and double are both caught
+    assert abs(measure.frequency(time, value, 0.0) / 2.0e9 - 1) > 0.5
+
+
+def test_frequency_needs_edges():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, np.zeros_like(time), 0.5)
+
+
+def test_ratio_counts_whole_cycles():
+    fast = np.arange(0, 100) * 0.25e-9
+    slow = fast[::32][:3]
+    assert measure.ratio(slow, fast) == 32
+    slow31 = fast[::31][:3]
+    assert measure.ratio(slow31, fast) == 31
+
+
+def test_ratio_rejects_unequal_periods_and_too_few_edges():
+    fast = np.arange(0, 100) * 0.25e-9
+    with pytest.raises(measure.MeasureError):
+        measure.ratio(np.array([fast[0], fast[31], fast[63]]), fast)
+    with pytest.raises(measure.MeasureError):
+        measure.ratio(np.array([fast[0], fast[32]]), fast)
+
+
+def test_phase_errors_sign_and_size():
+    ref = np.arange(10) * 8e-9
+    late = ref + 100e-12
+    early = ref - 40e-12
+    assert measure.phase_errors(ref, late) == pytest.approx(np.full(10, 100e-12))
+    assert measure.phase_errors(ref, early) == pytest.approx(np.full(10, -40e-12))
+
+
+def test_phase_errors_missing_edge_fails():
+    ref = np.arange(10) * 8e-9
+    fb = np.delete(ref, 5) + 10e-12
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(ref, fb)
