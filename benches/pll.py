@@ -14,8 +14,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fukal import blocks, measure, oscillator
-from fukal.loop import (ALIGN_TIME, LOCK_CYCLES, ideal_rises, judge, mean_power,
-                        reference_pwl)
+from fukal.loop import (ALIGN_TIME, LOCK_CYCLES, ideal_rises, judge, mean_power, model_error,
+                        reference_pwl, step_sequence)
+from fukal.settings import FREF, VMID
+from model import loop_model
 from fukal.corners import ROOT
 from fukal.ngspice import SimulationError, read_wrdata, run, signoff_paths
 from fukal import settings
@@ -62,10 +64,11 @@ Cinwin inwin 0 20f
 .options method=trap
 .control
 set num_threads=1
-save v(xpll.ref) v(fdiv) v(xpll.vtune) i(Vdd)
+save v(xpll.ref) v(fdiv) v(xpll.vtune) v(tankp) v(tankn) i(Vdd)
 tran {settings.MAX_STEP} {stop:.4e} 0 {settings.MAX_STEP}
 let supply = -i(Vdd)
-wrdata loop.dat v(xpll.ref) v(fdiv) v(xpll.vtune) supply
+let tank = v(tankp) - v(tankn)
+wrdata loop.dat v(xpll.ref) v(fdiv) v(xpll.vtune) supply tank
 .endc
 .end
 """
@@ -73,7 +76,7 @@ wrdata loop.dat v(xpll.ref) v(fdiv) v(xpll.vtune) supply
 
 def transistor_run(header, netlist, lock, pwl, stop, pump_on, folder, name):
     run(loop_deck(header, netlist, lock, pwl, stop, pump_on, name), folder, name)
-    return read_wrdata(Path(folder) / "loop.dat", ["ref", "fdiv", "vtune", "supply"])
+    return read_wrdata(Path(folder) / "loop.dat", ["ref", "fdiv", "vtune", "supply", "tank"])
 
 
 def edges(data, vdd):
@@ -81,17 +84,48 @@ def edges(data, vdd):
             measure.crossings(data["time"], data["fdiv"], vdd / 2, "rise"))
 
 
+def model_params(lock, pump, reset, c_vtune, div_delay):
+    params = {
+        "fref": FREF, "n": N_LOCK, "vmid": VMID, "coeffs": lock["coeffs"],
+        "icp_up": pump["up"], "icp_dn": pump["dn"], "reset_s": reset,
+        "div_delay_s": div_delay, "c_cp_out": pump["c_out"], "c_vtune": c_vtune,
+        "vtune0": lock["vtune"],
+    }
+    params["vtune0"] = loop_model.lock_voltage(params)
+    return params
+
+
+def divider_delay(data, vdd, fb_edges):
+    """Delay from the last tank rising crossing to each fdiv edge, modulo a tank cycle."""
+    tank = measure.crossings(data["time"], data["tank"], 0.0, "rise")
+    delays = []
+    for edge in fb_edges:
+        before = tank[tank < edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise measure.MeasureError("no tank edge before an fdiv edge")
+    return float(np.median(delays))
+
+
 def loop(stop):
     header, netlist, folder = signoff_paths()
     vdd = blocks.corner_vdd()
     lock = blocks.lock_point(header, netlist, folder)
     print(f"lock point: band {lock['band']}, vtune {lock['vtune']:.4f} V", file=sys.stderr)
+    pump = blocks.pump(header, netlist, folder, lock["vtune"], vdd)
+    reset = blocks.reset_pulse(header, netlist, folder, vdd)
+    c_vtune = blocks.vtune_capacitance(header, netlist, folder, lock["vtune"], vdd)
+    print(f"pump up {pump['up'] * 1e6:.1f} uA, dn {pump['dn'] * 1e6:.1f} uA, "
+          f"{pump['c_out'] * 1e15:.0f} fF on cp_out, {c_vtune * 1e15:.0f} fF on vtune, "
+          f"reset pulse {reset * 1e12:.0f} ps", file=sys.stderr)
 
     # free-running divider phase, pump off, sets the reference's phase
     idle = reference_pwl(vdd, ALIGN_TIME, ALIGN_TIME + 8e-9, step_time=1.0)
     data = transistor_run(header, netlist, lock, idle, ALIGN_TIME + 4e-9, False, folder, "align")
     ref_edges, fb_edges = edges(data, vdd)
     delay = float(np.median(ref_edges - ideal_rises(idle)[:ref_edges.size]))
+    div_delay = divider_delay(data, vdd, fb_edges)
     fb_edges = fb_edges[fb_edges > ALIGN_TIME - 12e-9]
     if fb_edges.size == 0:
         raise measure.MeasureError("the divider gave no edge before the alignment time")
@@ -100,21 +134,28 @@ def loop(stop):
           file=sys.stderr)
 
     pwl = reference_pwl(vdd, first, stop)
-    began = time.process_time()
+    began = time.time()
     data = transistor_run(header, netlist, lock, pwl, stop, True, folder, "loop")
-    seconds = time.process_time() - began
+    seconds = time.time() - began
     ref_edges, fb_edges = edges(data, vdd)
     errors, mean, locked, period_error = judge(ref_edges, fb_edges)
     last_start = ref_edges[-LOCK_CYCLES - 1]
     power = mean_power(data["time"], data["supply"], vdd, last_start, ref_edges[-1])
     np.savetxt(Path(folder) / "phase_error.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="ref_edge_s,phase_error_s")
-    print(f"transistor run: {stop * 1e6:.2f} us in {seconds:.0f} s of CPU (ngspice child not counted)",
-          file=sys.stderr)
+    print(f"transistor run: {stop * 1e6:.2f} us in {seconds:.0f} s wall, one thread", file=sys.stderr)
     print(f"pre-step mean {mean * 1e12:.1f} ps, divider period error {period_error * 1e6:.1f} ppm",
           file=sys.stderr)
     print(f"locked = {locked}")
     print(f"power_mw = {power * 1e3:.3f}")
+
+    params = model_params(lock, pump, reset, c_vtune, div_delay)
+    result = loop_model.run_step(params, header, Path(folder) / "model", stop, netlist=netlist)
+    transistor = step_sequence(ref_edges, errors)
+    model = step_sequence(result["ref_edges"], result["phase_error"])
+    np.savetxt(Path(folder) / "step.csv", np.column_stack([transistor[:len(model)], model[:len(transistor)]]),
+               delimiter=",", header="transistor_s,model_s")
+    print(f"model_error_pct = {100 * model_error(transistor, model):.2f}")
 
 
 def timing():

@@ -74,3 +74,26 @@ def mean_power(time_axis, supply, vdd, start, stop):
         raise measure.MeasureError("too few samples for the supply power")
     energy = np.trapezoid(supply[window], time_axis[window]) * vdd
     return energy / (time_axis[window][-1] - time_axis[window][0])
+
+
+def step_sequence(ref_edges, errors, step_time=STEP_TIME):
+    """Phase errors from the step on, less the mean of the cycles before it."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    pre = (ref_edges >= PRE_STEP_FROM) & (ref_edges < step_time)
+    if np.count_nonzero(pre) < 3:
+        raise measure.MeasureError("fewer than three reference cycles before the step")
+    return errors[ref_edges >= step_time] - float(np.mean(errors[pre]))
+
+
+def model_error(transistor, model, step=STEP_SIZE):
+    """Largest difference of two step sequences, as a share of the step.
+
+    Both sequences start at the first stepped reference edge. The shorter one
+    sets the length, which must hold at least LOCK_CYCLES cycles.
+    """
+    length = min(len(transistor), len(model))
+    if length < LOCK_CYCLES:
+        raise measure.MeasureError(f"only {length} cycles to compare after the step")
+    difference = np.asarray(transistor[:length]) - np.asarray(model[:length])
+    return float(np.max(np.abs(difference)) / step)

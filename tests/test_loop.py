@@ -129,3 +129,25 @@ def test_overlap_rejects_swapped_edges_and_one_band():
         oscillator.overlap(high, low)
     with pytest.raises(measure.MeasureError):
         oscillator.overlap(low[:1], high[:1])
+
+
+def test_step_sequence_removes_its_own_mean():
+    ref = np.arange(100) * 8e-9
+    errors = np.full(100, 12e-12)
+    errors[ref >= loop.STEP_TIME] += 100e-12
+    sequence = loop.step_sequence(ref, errors)
+    assert sequence[0] == pytest.approx(100e-12)
+    assert sequence.size == np.count_nonzero(ref >= loop.STEP_TIME)
+
+
+def test_model_error_share_of_step_and_sign():
+    base = 100e-12 * np.exp(-np.arange(60) / 10.0)
+    assert loop.model_error(base, base) == 0.0
+    worse = base.copy()
+    worse[5] += 30e-12
+    assert loop.model_error(base, worse) == pytest.approx(0.30)
+    assert loop.model_error(worse, base) == pytest.approx(0.30)
+    # an inverted response is off by twice the response, not zero
+    assert loop.model_error(base, -base) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        loop.model_error(base[:10], base[:10])

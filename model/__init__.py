@@ -1,0 +1,1 @@
+"""Behavioural and linear models of the FUKAL loop."""
