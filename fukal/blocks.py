@@ -26,7 +26,7 @@ def corner_vdd():
         raise measure.MeasureError(f"no usable SIGNOFF_VDD: {failure}")
 
 
-def solve_vtune(points, frequencies, target):
+def solve_vtune(points, frequencies, target, window=VTUNE_WINDOW):
     """vtune where a cubic through the points gives target, inside the window."""
     points = np.asarray(points, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
@@ -35,7 +35,7 @@ def solve_vtune(points, frequencies, target):
     coefficients = np.polyfit(points - VMID, frequencies, 3)
     roots = np.roots(coefficients - np.array([0, 0, 0, target]))
     inside = [float(r.real) + VMID for r in roots if abs(r.imag) < 1e-9
-              and VTUNE_WINDOW[0] <= float(r.real) + VMID <= VTUNE_WINDOW[1]]
+              and window[0] <= float(r.real) + VMID <= window[1]]
     if not inside:
         raise measure.MeasureError(f"{target / 1e9:.4f} GHz is outside the band's tuning window")
     return min(inside, key=lambda v: abs(v - VMID)), coefficients[::-1]

@@ -16,6 +16,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Lines that void a run even where ngspice goes on and exits 0
+FATAL = ("simulation(s) aborted", "timestep too small", "no such vector", "is not available",
+         "could not find a valid modelname", "unknown subckt", "unknown model")
+
+
 def cells_text(names=None):
     """Leaf subcircuits from spice/, as the sign-off netlist gives them."""
     parts = []
@@ -45,8 +50,7 @@ def run(deck, folder, name="run", timeout=None):
         raise SimulationError(f"ngspice exited {result.returncode} on {path}; see {log}")
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered \
-                or "timestep too small" in lowered or "no such vector" in lowered:
+        if lowered.startswith("error") or any(phrase in lowered for phrase in FATAL):
             raise SimulationError(f"{path}: {line.strip()}")
     return text
 

@@ -71,3 +71,32 @@ def test_phase_errors_missing_edge_fails():
     fb = np.delete(ref, 5) + 10e-12
     with pytest.raises(measure.MeasureError):
         measure.phase_errors(ref, fb)
+
+
+def test_run_fails_on_a_missing_vector(tmp_path):
+    from fukal.ngspice import SimulationError, run
+    deck = """* missing vector
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+print v(nothere)
+.endc
+.end
+"""
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path, "missing")
+
+
+def test_run_passes_a_clean_deck(tmp_path):
+    from fukal.ngspice import run
+    deck = """* clean
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+print v(a)
+.endc
+.end
+"""
+    assert "v(a) = 1" in run(deck, tmp_path, "clean")
