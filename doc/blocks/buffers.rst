@@ -1,0 +1,130 @@
+Buffers
+=======
+
+Three leaves square up the clocks at the edges of the loop. ``ref_buf`` takes the 125 MHz reference from the pad and gives ``ref`` to the PFD and ``ref_div2`` (62.5 MHz) to the controller. ``vco_buf`` takes tankp and clocks the prescaler, and ``out_buf`` takes tankn and drives clk_out. Each is a single leaf in ``spice/`` with kit transistors, high-poly resistors, MIM capacitors and estimated wire loads only.
+
+Oscillator buffers
+------------------
+
+``vco_buf`` and ``out_buf`` share one front end. The tank node is AC coupled into two gain stages whose gates are split. The nfet gate of each stage gets its DC level from a replica diode through a 41 kohm resistor, and the pfet gate is self-biased from the stage output through another 41 kohm resistor. Each gate has its own MIM coupling capacitor, which passes about 85% of the swing. The stage current is therefore set by the replica and not by the trip point of an inverter. The two stages take 51 and 72 uA in ``vco_buf`` at tt, and 30 and 43 uA in ``out_buf``, whose replica resistor is longer.
+
+We need the replica because a plain self-biased inverter has almost no current at ss, 1.71 V and -40 C. At its trip point it carries 2.5 uA per um of nfet width there, against 25 uA at tt, and its gm over its own gate capacitance falls from about 25 GHz to 6 GHz. Such a stage has a gain below one at 4.8 GHz, and the buffer stops switching.
+
+The output of a replica-biased stage sits where its pfet carries the replica current, which is about 0.25 V below the trip point of a plain inverter at ss_cold. The third stage is therefore an ordinary self-biased inverter, AC coupled again, whose output rests at the trip point of the chain that follows it. ``vco_buf`` then has three inverters that square the edges and drive about 20 fF of prescaler and wire. ``out_buf`` has a taper of four inverters (2, 3, 8 and 19 um of nfet) into the 200 fF of clk_out.
+
+The feedback resistors go straight to the gates. A switch in that path behaves as a rectifier at large swing and shifts the bias by 0.1 to 0.2 V, so the stages are disabled at their other terminals. When en is low the replica is switched off and vbn is pulled to vss, the pfet gates are pulled to vdd, and the third stage loses its nfet source. Every node then rests at a rail, ``vco_buf`` holds out low and ``out_buf`` holds clk_out high. After en rises the outputs switch at full swing within 8 ns at tt and within 13 ns at ss_cold (hand runs of the schematic at those two corners only).
+
+Ports
+~~~~~
+
+=====  =========  ========================================================================================
+Pin    Direction  Meaning
+=====  =========  ========================================================================================
+vdd    supply     1.71 to 1.89 V
+vss    supply     ground and substrate
+en     in         high turns the buffer on, about 7 um of gate, no static current
+in     in         tank node (tankp for vco_buf, tankn for out_buf), AC coupled, 6.6 fF and 16 to 18 kohm at tt
+out    out        rail-to-rail clock, 20 fF (vco_buf) or 200 fF (out_buf) of load
+=====  =========  ========================================================================================
+
+The input capacitance stays within 6.0 to 7.3 fF at every corner, and it is nearly the same for the large-signal fundamental at 4 GHz and for a small-signal AC run from 3.5 to 4.8 GHz. The parallel input resistance is 11 to 24 kohm, which is light beside the tank.
+
+vco_buf results
+~~~~~~~~~~~~~~~
+
+All figures are from the schematic, from the ``vco_buf`` block bench (``python3 -m fukal.block vco_buf CORNER``). The weak case is a 0.3 V peak sine at 4.8 GHz through 250 ohm. The other columns are for a 0.5 V peak sine at 4 GHz through 250 ohm. Edges are 10 to 90% (20 to 80% in parentheses). The delay is followed stage by stage from the input crossing to the output edge, because it is close to a whole period. The input capacitance is the large-signal figure at 4 GHz.
+
+==========  ===================  ==========  ========  =============  =============  =======  ======
+Corner      Weak swing (V)       Delay (ps)  Duty (%)  Rise (ps)      Fall (ps)      I (mA)   Cin (fF)
+==========  ===================  ==========  ========  =============  =============  =======  ======
+tt          -0.06 to 1.90        208         52.8      36 (23)        33 (23)        0.77     6.6
+ss          -0.04 to 1.77        258         52.5      45 (29)        48 (33)        0.71     7.1
+ff          -0.04 to 2.00        163         52.1      29 (19)        24 (17)        0.81     6.2
+ss_cold     -0.08 to 1.82        246         54.7      43 (28)        34 (24)        0.67     7.1
+ff_hot_low  -0.04 to 1.80        202         54.8      38 (24)        42 (28)        0.76     6.2
+==========  ===================  ==========  ========  =============  =============  =======  ======
+
+We count a swing as full when it comes within 10% of each rail. Full swing from 0.3 V at 4.8 GHz is reached at every corner, including the crossings. The current with the weak drive at 4.8 GHz is 0.84 mA at tt, against the budget of 1.2 mA. With en low the bench reads within 0.11 uA of zero, except 1.6 uA of leakage at ff_hot_low. The small negative readings come from the tank swing, which pushes a little charge into vdd through the parked gates.
+
+out_buf results
+~~~~~~~~~~~~~~~
+
+All figures are from the schematic, from the ``out_buf`` block bench (``python3 -m fukal.block out_buf CORNER``), with 200 fF on the output. The weak case is a 0.4 V peak sine at 4.03 GHz, 20% under the low end of the tank swing. The other columns are for 0.5 V peak at 4 GHz, both through 250 ohm.
+
+==========  ===================  ==========  ========  =============  =============  =======  ======
+Corner      Weak swing (V)       Delay (ps)  Duty (%)  Rise (ps)      Fall (ps)      I (mA)   Cin (fF)
+==========  ===================  ==========  ========  =============  =============  =======  ======
+tt          -0.03 to 1.83        284         50.5      64 (42)        52 (36)        2.99     6.5
+ss          0.05 to 1.70         345         55.2      78 (50)        70 (47)        2.66     7.1
+ff          -0.03 to 1.95        225         49.6      53 (34)        38 (27)        3.23     6.1
+ss_cold     -0.05 to 1.52        327         42.1      86 (52)        67 (42)        2.49     7.1
+ff_hot_low  -0.01 to 1.73        281         51.5      65 (43)        59 (40)        2.93     6.2
+==========  ===================  ==========  ========  =============  =============  =======  ======
+
+The current at tt is 2.99 mA against the 3 mA budget. A run with separate supplies shows that the final stage takes 1.71 mA (1.47 mA of it for the load) and the stage before it 0.63 mA. The edge target of 60 ps is met at every corner when edges are taken from 20 to 80%, and missed at every corner when they are taken from 10 to 90% (64 ps at tt, 86 ps at ss_cold). A final stage of 22/48 um still gave a 60 ps rise at tt for 3.07 mA, and ss would need more again, so we kept the budget and report the miss. The 0.5 V drive gives full swing at every corner. The output edge in the delay column is a fall, because ``out_buf`` inverts. With en low the bench reads within 0.11 uA of zero, except 2.3 uA of leakage at ff_hot_low.
+
+At ss_cold the output reaches 1.56 V with the 0.5 V drive (91% of VDD) and the duty cycle falls to 42%, because the pfets of the taper are weakest there. With the 0.4 V weak drive the output stops at 1.52 V, which is under 90% of VDD.
+
+Reference buffer
+----------------
+
+The pad drives one inverter of 1/2 um, which adds about 4 fF to the 1 pF of pad and ESD capacitance. We use no hysteresis because the pad only adds a 50 ps time constant (50 ohm and 1 pF) to the 200 ps source edge, and a plain inverter switches cleanly on it. A NOR with the inverted enable gives the reference gated by en, and two inverters drive ``ref``. The second inverter of that path also gives the inverted clock for the divider, and one small inverter gives the true clock.
+
+``ref_div2`` comes from a master-slave flip-flop of transmission gates and static latches. Each latch holds its state with a NOR and a clocked feedback inverter, and the NOR input is the inverted enable, so en low clears the flip-flop asynchronously and every node is driven at all times. The slave feedback inverter also feeds the master input, which makes the flip-flop toggle on each rising edge of ``ref``. With en low, ``ref`` and ``ref_div2`` both stay below 0.3 mV in every run.
+
+======== =========  ============================================================
+Pin      Direction  Meaning
+======== =========  ============================================================
+vdd      supply     1.71 to 1.89 V
+vss      supply     ground and substrate
+en       in         high passes the reference, low holds ref and ref_div2 low
+in       in         125 MHz reference from the pad, about 4 fF
+ref      out        reference into the PFD, 20 fF of load
+ref_div2 out        reference divided by 2 into the controller, 50 fF of load
+======== =========  ============================================================
+
+All figures are from the schematic, from the ``ref_buf`` block bench (``python3 -m fukal.block ref_buf CORNER``). The source is a 0 to VDD square with 200 ps edges through 50 ohm, with 1 pF on the pin. The delay is from the pin at VDD/2 to ``ref`` at VDD/2, and edges are 10 to 90%.
+
+==========  ================  ================  ==============  ==============  ===================  ========
+Corner      Delay rise (ps)   Delay fall (ps)   ref edges (ps)  div2 duty (%)   div2 edges (ps)      I (uA)
+==========  ================  ================  ==============  ==============  ===================  ========
+tt          189               209               56 / 42         49.9            111 / 78             28
+ss          241               253               69 / 57         49.9            133 / 107            27
+ff          146               174               45 / 34         49.9            92 / 62              28
+ss_cold     241               271               68 / 46         49.8            141 / 83             26
+ff_hot_low  182               195               57 / 46         49.9            109 / 85             29
+==========  ================  ================  ==============  ==============  ===================  ========
+
+Edges are given as rise / fall. The ``ref`` edges stay under the 100 ps target at every corner and the block takes 28 uA at tt against its 0.2 mA budget. The period of ``ref_div2`` is 16.00 ns in every run.
+
+Other runs
+----------
+
+Every bench was also run at tt_hot and tt_cold. All three buffers work there with figures close to those at tt, and ``out_buf`` takes 3.05 mA at tt_hot with 53% duty.
+
+Mismatch matters most for the oscillator buffers, because the chain after the third stage is DC coupled and turns any offset between its trip point and the mean of the third stage output into duty error. We ran the ``vco_buf`` and ``out_buf`` benches by hand with the kit's mismatch switched on (MC_MM_SWITCH = 1 in the corner header) for ngspice seeds 1 to 10. These runs are outside the bench and are not repeated by it.
+
+=========  ========  ===================================================================================
+Buffer     Corner    Result over seeds 1 to 10 (schematic)
+=========  ========  ===================================================================================
+vco_buf    tt        full swing from the weak drive in every sample, duty 52.2 to 54.1%
+vco_buf    ss        full swing from the weak drive in every sample (top at least 1.71 V), duty 51.5 to 54.4%
+vco_buf    ss_cold   full swing from the weak drive in every sample, duty 53.6 to 56.5%
+out_buf    tt        full swing in every sample, duty 49.1 to 52.6%
+out_buf    ss        full swing from 0.5 V in every sample, duty 51.8 to 57.2% in nine, about 62% in seed 7 (whose edge measure fails), and 0.18 V left at the bottom by the weak drive in seed 4
+out_buf    ss_cold   the output tops out at 1.51 to 1.54 V in six samples, whose edge measure fails, and at 1.55 to 1.63 V with 42 to 47% duty in the other four
+=========  ========  ===================================================================================
+
+The replica resistor of ``vco_buf`` was shortened from 80 to 60 um after the first of these runs, which had left one sample at ss at 1.55 V, just above 90% of VDD. That added 10 uA at tt.
+
+``out_buf`` at ss_cold does not work reliably. Its duty moves from 55% at ss to 42% at ss_cold, so no fixed ratio of the taper suits both, and with mismatch the high time at ss_cold is too short for the 200 fF to reach the rail. Larger pfets in the taper helped at ss_cold and broke ss in our trials. A duty-cycle correction loop around the taper, or a larger driver beyond the 3 mA budget, would be needed. This case stays listed until then.
+
+Failures
+--------
+
+- The first ``vco_buf`` had one self-biased inverter with a header and a footer for en, followed by plain inverters. With two plain inverters the 0.3 V, 4.8 GHz drive gave only 0.21 to 1.72 V at tt. With three it switched at tt but gave 0.39 to 1.69 V at ss, and at ss_cold the output did not switch at all. The switches moved the trip point of the first stage away from that of the second, and the DC-coupled chain amplified the difference until its last stages sat at a rail. Every gain stage is now AC coupled and biased on its own.
+- A switch in series with the feedback resistor, used for en, rectified the swing. With an nfet switch the mean of the first stage output sat 0.19 V above its gate bias at tt (1.02 V against 0.83 V). With a transmission gate the shift was still 0.10 to 0.13 V at ss_cold, which held the chain at a rail. The resistors now go straight to the gates and the stages are disabled at the bias and source side.
+- Self-biased inverters alone had no gain at 4.8 GHz at ss_cold, even after every stage was AC coupled. The two replica-biased gain stages fixed this.
+- A replica-biased stage feeding the chain directly held the chain at a rail at ss_cold, because its output sat at 0.53 V against a trip point of 0.79 V. The AC-coupled self-biased third stage fixed this.
+- In ``out_buf`` a header in place of the third stage footer, meant to hold clk_out low when disabled, moved the trip point enough to give 42% duty at tt and no clean edges at ss. The footer was kept and clk_out rests high.
+- sky130_fd_pr__nfet_01v8 at w = 6 or 7 um with nf = 2 stops ngspice at ff and ff_hot_low (BSIM4 parameter check, negative Pclm in nshort_model.16). The drivers use nfet fingers of about 2 um and pfet fingers of 4 um, which pass at every corner.
