@@ -1,0 +1,127 @@
+Charge pump
+===========
+
+The charge pump is a current-steering pump with a replica amplifier. It is a single leaf, ``spice/cp.spice``, with kit transistors, MIM capacitors and three wire estimates. The up source and the down sink run all the time and are steered either to out or to a dump node. The amplifier keeps dump at the voltage of out, so the source and sink nodes do not jump when the switches move, and no charge is shared with the filter.
+
+Operation
+---------
+
+The bias block sinks 20 uA out of iref through a two-finger PMOS diode (25/1 um fingers). Every PMOS current source is a copy of that finger, so the pump current is a plain ratio of the bias current. A 50 uA unit is five fingers. A two-finger copy of the reference (20 uA) feeds the NMOS diode nbias, and each unit has a main sink of twice that diode (40 uA).
+
+The remaining 10 uA of each unit sink is a trim device on its own gate line, the trim node. This is where the replica amplifier acts. While both switch pairs are steered to dump, dump is a node with only a source, a sink and a capacitor on it. It can rest only where the sink carries exactly the source current. The amplifier compares dump with out and drives the trim node, so it moves the sink current until dump sits on out. The match between up and down is therefore set by Kirchhoff's law at dump, and the mirrors, the device corners and the output conductance of the sources only change how much trim current is needed. We hold the source current fixed and trim the sink, because then Icp is the PMOS mirror ratio alone and Icp times R1 still follows only VDD and a resistor ratio.
+
+The amplifier is a five-transistor stage with a pfet_01v8_lvt pair and an nfet_01v8_lvt mirror. Its output current goes straight into the trim diode, which carries 5 uA from a half finger of the reference. The diode is one finger of a unit's trim device (two fingers), so each enabled unit trims at twice the diode current. Dump carries 18 pF of MIM (eleven 1.6 pF units), which is the dominant pole of this loop. The trim node is the second pole and is fast because it is a diode. In hand runs with icp = 01, a 20 mV step on out leaves a 23 mV error on dump that decays within about 20 ns at tt, ss, ff and ss_cold.
+
+Note that a plain pfet_01v8 pair could not do this job. In this kit pfet_01v8 has a threshold near 1.0 V and nfet_01v8 near 0.6 V, so an NMOS pair fails below about 0.8 V on out and a PMOS pair above about 0.7 V, and a complementary pair of these leaves a gap around vmid at tt. The low-threshold pair covers 0.35 to 1.30 V at tt, ss and ff. The lvt NMOS mirror and trim devices keep the pair's drains low enough that it stays saturated with out at 0.35 V. At 1.71 V and -40 C the lvt pair itself needs about 0.6 V under VDD and gives up above about 1.0 V on out. An NMOS pair (nfet_01v8 on a 10 uA tail from nbias) adds its current to the trim node through lvt PMOS mirrors there. Where both pairs conduct, the loop gain is higher and a 20 mV step on out overshoots by about 20 %, which we accept.
+
+The switches are single devices. The up pair is pfet_01v8 (up_out conducts when upb is low, up_dump when up is low) and the down pair is nfet_01v8 (dn_out conducts when dn is high, dn_dump when dnb is high). With out at the far end of the window, the switch that has too little gate drive runs in saturation and works as a cascode for its source. Because the complementary PFD signals cross near VDD/2, both switches of a pair are briefly off at each edge, and the source or sink node moves. We balanced that charge between the two pairs by size. A wide PMOS pair (20/0.15 um) and a narrow NMOS pair (4/0.3 um) bring the net charge per cycle within about 1 fC at tt, ss and ff. The NMOS pair is drawn at L = 0.3 um because its threshold mismatch between dn_out and dn_dump sets most of the static phase error under mismatch.
+
+Current code
+------------
+
+The pump is built from seven 50 uA units in four groups. A static decoder of NOR gates and inverters sets the gate line of each group. An enabled source line is passed from iref by an NMOS pass device, and a disabled one is parked at VDD. An enabled sink or trim line is passed from nbias or the trim node, and a disabled one is parked at VSS. Group a is always on with en. Its sink and trim lines are nbias and the trim node themselves, because both collapse when en is low.
+
+==========  ======================  =====  =====  =====  =====
+icp1 icp0   Units on                a (3)  b (2)  c (1)  d (1)
+==========  ======================  =====  =====  =====  =====
+00          5 (250 uA, reset code)  on     on     off    off
+01          7 (350 uA)              on     on     on     on
+10          3 (150 uA)              on     off    off    off
+11          4 (200 uA)              on     off    on     off
+==========  ======================  =====  =====  =====  =====
+
+When en is low, the common source line is parked at VDD, so the sources, the nbias leg, the trim leg and the amplifier tail are off. The main sinks and the trim devices then lose their gate bias, out floats and only the reference diode keeps the current that the bias block pulls through it.
+
+Ports
+-----
+
+========  =========  ===============================================================================
+Pin       Direction  Meaning
+========  =========  ===============================================================================
+vdd       supply     1.71 to 1.89 V
+vss       supply     ground and substrate
+en        in         high turns the pump on, static, about 3 fF
+iref      in         20 uA sunk by the bias block through the reference diode, 0.70 V at tt
+icp1      in         current code, static
+icp0      in         current code, static
+up        in         PFD up, high during the up pulse, gate of up_dump (10 fF at tt)
+upb       in         complement of up, gate of up_out (13 fF at tt)
+dn        in         PFD down, high during the down pulse, gate of dn_out (5 fF at tt)
+dnb       in         complement of dn, gate of dn_dump (7 fF at tt)
+out       out        pump current into the loop filter, 0.35 to 1.30 V window, 0.16 to 0.18 pF of its own
+========  =========  ===============================================================================
+
+The pin capacitances are small-signal values at 100 MHz with the switches idle (up and dn low). The gate of a conducting switch shows more during a pulse.
+
+Sizing
+------
+
+=================  ===========  ================  ============================================
+Device             Current      W/L (um)          Reason
+=================  ===========  ================  ============================================
+sources            50 uA        5 x 25 / 1        0.4 uA/um, about 0.2 V of saturation margin at out 1.30 V and ss
+main sinks         40 uA        4 x 10 / 1        1 uA/um, saturated with out at 0.35 V
+trim devices       10 uA        2 x 5 / 0.3 lvt   fast trim node, low gate voltage
+amplifier pair     20 uA each   4 x 25 / 0.5 lvt  0.2 uA/um, enough headroom under VDD with out at 1.30 V
+amplifier mirror   20 uA        10 / 1 lvt        low gate voltage under the pair
+upper pair         5 uA each    25 / 0.5          0.2 uA/um, covers out near 1.30 V when cold
+up switches        up to 350 uA 20 / 0.15         charge balance, 0.07 V drop with out at 1.30 V
+down switches      up to 350 uA 4 / 0.3           charge balance and threshold mismatch
+dump capacitor                  11 x 1.6 pF MIM   dominant pole of the trim loop
+=================  ===========  ================  ============================================
+
+Results
+-------
+
+All figures come from the schematic, run with ``python3 -m fukal.block cp CORNER`` on ``benches/blocks/cp.sp``. The bench sinks 20 uA from iref through 5 Mohm, holds out with a voltage source and drives the four switch pins from 50 ohm with 50 ps edges. Each point starts from the operating point with both pairs steered to dump. Both pairs are then steered to out for 3 ns, and the current into out over the last 1.5 ns is Iup minus Idn. Up alone gives Iup the same way. Idn is taken as the difference, because a down pulse alone starves dump of the source current, dump rises by 14 mV per ns and the trim follows it. For the same reason the pump must never be measured at a DC operating point with one pair held on out. Dump then runs to a rail and the trim saturates, and at tt the down current reads 698 uA instead of 247 uA.
+
+==========  ===============  =================  ==================  ================  ===================
+Corner      Iup at 0.8 V,    Iup over 0.35 to   Worst Iup - Idn     Dump minus out    Out capacitance
+            code 00 (uA)     1.30 V, code 00    over every code     (mV)              (fF)
+==========  ===============  =================  ==================  ================  ===================
+tt          247.0            244.4 to 247.9     -0.48 %             -5.4 to +1.5      162 to 176
+ss          247.9            243.8 to 249.0     +1.38 % (01, 0.35)  -6.6 to +8.0      175 to 177
+ff          246.6            244.2 to 247.6     -0.55 %             -4.8 to +2.5      150 to 179
+ss_cold     243.4            242.0 to 244.2     +0.35 %             -6.9 to +3.4      144 to 185
+ff_hot_low  247.3            242.0 to 249.3     -8.38 % (00, 0.35)  -88 to -3.9       175 to 221
+==========  ===============  =================  ==================  ================  ===================
+
+At tt the codes give 247.0, 345.3, 148.5 and 197.8 uA at out = 0.8 V for icp = 00, 01, 10 and 11, which is 98.8 % of the table in every code. The shortfall is the PMOS mirror's own drain-voltage error and is the same in every code, so it goes into the model as measured.
+
+The charge per cycle is measured with up and dn pulses of 200 ps together at 125 MHz, code 00, out held, over the last ten of 25 cycles. The static phase error is that charge over 250 uA.
+
+==========  ====================  ====================  ====================  ==============
+Corner      out = 0.35 V          out = 0.80 V          out = 1.30 V          Supply at
+            fC (ps)               fC (ps)               fC (ps)               0.8 V (uA)
+==========  ====================  ====================  ====================  ==============
+tt          -0.83 (-3.3)          -0.06 (-0.3)          +0.85 (+3.4)          353
+ss          -0.78 (-3.1)          +0.03 (+0.1)          +0.69 (+2.8)          354
+ff          -0.14 (-0.5)          -0.34 (-1.4)          +0.75 (+3.0)          353
+ss_cold     -0.29 (-1.2)          +0.38 (+1.5)          -0.14 (-0.6)          347
+ff_hot_low  -14.7 (-58.8)         -0.26 (-1.0)          -0.08 (-0.3)          355
+==========  ====================  ====================  ====================  ==============
+
+The supply current includes the 20 uA of the reference diode and is the same within 1 % idle and during the pulses, so the pump draws about 0.35 mA against its 1.0 mA budget. With en low only the reference current remains and out leaks less than 0.1 nA. The iref pin sits at 0.70 V at tt, 0.75 V at ss, 0.70 V at ff, 0.50 V at ss_cold and 0.78 V at ff_hot_low.
+
+Mismatch was checked by hand at ss with the kit's mismatch switched on (MC_MM_SWITCH = 1, ngspice seeds 11 to 15, code 00), outside the bench. The charge-per-cycle run gave a static phase error between -9.6 and +8.1 ps over the three out voltages and five samples, with dump within 11 mV of out. These are five samples, not a statistical result.
+
+The pump needs time after en rises, because the amplifier's 40 uA tail must bring 18 pF of dump to out. In hand runs at tt (code 00, dump starting near 0 V), dump settles within 5 mV of out 0.19 us after en with out at 0.35 V, 0.31 us at 0.8 V and 0.50 us at 1.30 V. The sequencer should raise en at least 0.5 us before it closes the loop.
+
+A 20 mV step on out was run by hand with icp = 01 at tt, ss, ff and ss_cold. The dump error decays from about 23 mV to its offset within 20 ns, with an overshoot of at most 20 %.
+
+Open issues
+-----------
+
+At ff_hot_low (ff, 1.71 V, 125 C) with out at 0.35 V the pump fails. The lvt pair has only about 0.2 V of gate drive there, so its drains meet the trim node and it drops out of saturation. Dump then sits 27 to 88 mV below out, Iup - Idn reaches -8.4 % and the static phase error -59 ps. From out = 0.5 V upwards the same corner is within 0.5 % and 1.1 ps. A fix must lower the trim and mirror nodes further or add a low-side pair of standard pfet_01v8 devices, and it has not been tried.
+
+The pump measures 0.15 to 0.22 pF on out, less than the 0.25 pF that the filter assumed, so C2 in the loop is about 0.8 pF rather than 0.9 pF.
+
+Failures
+--------
+
+- The first amplifier fed its lvt pair into an nfet_01v8 mirror and trim diode. With out at 0.35 V at ss the pair's drain sat 30 mV under its source, dump ended 38 mV away from out and the match was 3.1 %. The mirror, the trim diode and the trim devices are now nfet_01v8_lvt.
+- With an 8/0.15 PMOS pair and a 4/0.15 NMOS pair the net charge was -3.5 fC a cycle at tt (-14 ps), because the NMOS pair spends longer with both switches off at the mid-rail crossing. The PMOS pair is now 20/0.15 and the NMOS pair narrower.
+- Trim devices at L = 0.15 lost their ratio to the trim diode at low drain voltage and left 26 mV of dump offset at ss (icp = 01, out 0.35 V). They are now L = 0.3, and the main sinks run at 1 uA/um instead of 2.
+- Under mismatch at ss (seed 12), a 2.5/0.15 NMOS pair gave -16.7 ps. The threshold difference between dn_out and dn_dump moved the sink node by 19 mV when the pair steered. The pair is now 4/0.3.
+- At ss_cold with out at 1.30 V the lvt pair's tail reached VDD, dump ended 40 to 62 mV under out and the net charge was -9.7 fC (-39 ps). The NMOS upper pair fixed it (-0.6 ps).
+- The ff_hot_low failure at out = 0.35 V above is still open.

@@ -1,0 +1,280 @@
+LC oscillator
+=============
+
+The oscillator is a complementary cross-coupled pair on a 2.0 nH off-macro coil. Three leaves share the tank nodes ``tankp`` and ``tankn``: ``vco_core`` gives the negative resistance, ``cap_bank`` sets the coarse band with ``band[3:0]``, and ``varactor`` tunes within a band from ``vtune``. The parent ``vco`` only wires them. Band 0 is the highest frequency (every bank cell switched out) and band 15 the lowest. The frequency rises with ``vtune``.
+
+Ports
+-----
+
+``vco`` ports, in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Dir
+     - Meaning
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.71 to 1.89 V
+   * - ``en``
+     - in
+     - high runs the oscillator, low parks the tail mirror at ``vdd``
+   * - ``iref``
+     - in
+     - 20 uA drawn out of the pin by the bias block, into a diode-connected PMOS
+   * - ``vtune``
+     - in
+     - tuning voltage from the loop filter, window 0.35 to 1.30 V
+   * - ``band3`` .. ``band0``
+     - in
+     - static rail-to-rail band code, high switches a bank weight in
+   * - ``tankp``, ``tankn``
+     - inout
+     - coil terminals, ``tankp`` also feeds ``vco_buf`` and ``tankn`` feeds ``out_buf``
+
+The leaves use these port orders: ``vco_core vdd vss en iref tankp tankn``, ``varactor vss tankp tankn vtune vdd`` and ``cap_bank vdd vss tankp tankn band3 band2 band1 band0``. The varactor takes ``vdd`` at the end for its gate bias ladder.
+
+Core
+----
+
+The NMOS pair (80 um, L 0.15) and the PMOS pair (160 um, L 0.15) switch the tank current, and a PMOS tail (600 um, L 0.3) mirrors the 20 uA at ``iref`` by 200 into the PMOS sources. With 1.8 V across two gate drops and a tail, the pair devices are sized for low gate drive, so the tail keeps a few hundred mV at rest. Once the tank swings, the tail spends part of each cycle near triode, which is why the mirror ratio is 200 and not 150. A 0.8 pF MIM from the tail node to ``vdd`` shorts the second harmonic there.
+
+The tank is voltage limited. The tank nodes swing from about 0 V to 1.3 to 1.6 V depending on the band, so no core node leaves the rails by more than 0.1 V.
+
+Capacitor bank
+--------------
+
+The bank is built from one unit cell repeated 15 times (1, 2, 4 and 8 cells for ``band0`` to ``band3``). A cell is two 5.3 x 5.3 um MIM capacitors (59 fF each) from the tank nodes to a switch, an NMOS switch of 8 um (L 0.15, 96 ohm on) across the two inner nodes, two minimum NMOS pull-downs and two 100 kohm resistors from the inner nodes back to the tank nodes. When the cell is off, the resistors hold the inner nodes at the tank's own DC level. This keeps every junction reverse biased and keeps the inner nodes inside the rails, which biasing them to ``vdd`` would not do. A fixed 210 fF MIM across the tank sets band 0 at the top of the range. The switch gives a cell a Q of about 14 at 4 GHz, so the bank loads the tank more as cells switch in, and the swing falls from 1.61 V at band 0 to 1.26 V at band 15 (tt). A wider switch would raise that Q but add off capacitance to every cell.
+
+Varactor
+--------
+
+The varactor is nfet_01v8 in inversion with source and drain on ``vtune`` and the body on ``vss``. Each gate is AC coupled to its tank node by a MIM 6 to 7 times its own capacitance and is biased through 15 kohm from a resistor ladder. The three groups sit at 0.42, 0.56 and 1.0 times ``vdd`` and hold 30, 12 and 34 um of gate (L 0.5) on each side.
+
+We sized the groups from the large-signal capacitance of one group (the fundamental current under a 4 GHz tank swing) over ``vtune`` and gate bias, and then trimmed them on the oscillator bench. A single group tunes over about 0.4 V, and the body effect compresses the groups at high ``vtune``, so the top group needs its gates at ``vdd``. Note that this puts the top group's gates above the rail for part of each cycle (see the open points).
+
+The gate resistors set how fast the oscillator settles, because the mean gate voltage moves when the swing starts and must relax back to the ladder. With 100 kohm and 2.4 pF of coupling the time constant was 240 ns, far longer than a bench can wait. At 15 kohm it is under 20 ns, and the resistors cost the tank about 4% of its Q.
+
+Bench and start-up
+------------------
+
+``benches/blocks/vco.sp`` holds the ``vco`` parent with ``benches/coil.spice``, ``vco_buf`` driving 20 fF and ``out_buf`` driving 200 fF (both on a supply of their own, so the core current is read alone), ``iref`` from a 20 uA sink and DC levels on ``band[3:0]`` and ``vtune``. It uses trap integration with a 4 ps maximum step. The oscillator starts from ``.ic v(tankp)=0.95 v(tankn)=0.85``, a 0.1 V differential offset around the tank's rest level, and reaches full swing within 1 ns. The tail gate, the varactor gates and the tank's DC level take longer, so the frequency is measured over 30 cycles from 50 ns. In a 140 ns run at tt (band 8, 0.8 V) the frequency moved by 1.6 MHz after 50 ns, which is about 13 mV of ``vtune``. The loop bench should start its own oscillator the same way and leave it 50 ns before it trusts the frequency.
+
+``benches/blocks/vco_sweep.py CORNER`` runs the bench for each band at ``vtune`` 0.35, 0.8 and 1.30 V (and 0.75 and 0.85 V for Kvco at 0.8 V on chosen bands) and prints the band table, the overlap of each adjacent pair and the range. The overlap of two bands is the frequency range they share as a share of the smaller of their two spans.
+
+Results
+-------
+
+Every figure below comes from the schematic, run with ``benches/blocks/vco.sp`` through ``benches/blocks/vco_sweep.py`` at the corner named. Frequencies are in GHz at ``vtune`` 0.35, 0.8 and 1.30 V. The span is the frequency at 1.30 V minus that at 0.35 V.
+
+The tables were run while ``out_buf`` was still a 10 fF estimate on ``tankn``. With the real ``out_buf`` in the bench, the limiting points moved by 3 MHz or less: band 15 at ff starts at 3.7003 GHz (3.6973 before), band 0 at ss reaches 4.3798 GHz (4.3768), and the 14/15 overlap at ss stays 0.420. At tt, band 8 at 0.8 V reads 3.9155 GHz (3.9126).
+
+Band table at tt (all 16 bands):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - 0.35 V
+     - 0.8 V
+     - 1.30 V
+     - Span (MHz)
+     - Overlap with next
+   * - 0
+     - 4.3372
+     - 4.4158
+     - 4.4932
+     - 156.0
+     - 0.551
+   * - 1
+     - 4.2705
+     - 4.3448
+     - 4.4189
+     - 148.4
+     - 0.544
+   * - 2
+     - 4.2061
+     - 4.2764
+     - 4.3474
+     - 141.3
+     - 0.538
+   * - 3
+     - 4.1439
+     - 4.2104
+     - 4.2786
+     - 134.7
+     - 0.532
+   * - 4
+     - 4.0837
+     - 4.1467
+     - 4.2123
+     - 128.5
+     - 0.526
+   * - 5
+     - 4.0255
+     - 4.0851
+     - 4.1483
+     - 122.8
+     - 0.520
+   * - 6
+     - 3.9692
+     - 4.0257
+     - 4.0866
+     - 117.4
+     - 0.515
+   * - 7
+     - 3.9147
+     - 3.9681
+     - 4.0270
+     - 112.3
+     - 0.509
+   * - 8
+     - 3.8619
+     - 3.9126
+     - 3.9695
+     - 107.6
+     - 0.504
+   * - 9
+     - 3.8107
+     - 3.8588
+     - 3.9138
+     - 103.1
+     - 0.499
+   * - 10
+     - 3.7612
+     - 3.8067
+     - 3.8600
+     - 98.9
+     - 0.494
+   * - 11
+     - 3.7131
+     - 3.7564
+     - 3.8080
+     - 94.9
+     - 0.489
+   * - 12
+     - 3.6665
+     - 3.7076
+     - 3.7577
+     - 91.2
+     - 0.485
+   * - 13
+     - 3.6213
+     - 3.6604
+     - 3.7090
+     - 87.7
+     - 0.480
+   * - 14
+     - 3.5775
+     - 3.6146
+     - 3.6618
+     - 84.3
+     - 0.476
+   * - 15
+     - 3.5349
+     - 3.5702
+     - 3.6161
+     - 81.2
+     -
+
+Range rows at each corner. At ss and ff bands 0, 1, 7, 8, 14 and 15 were run, so the overlap is the smallest of the pairs 0/1, 7/8 and 14/15. At ss_cold and ff_hot_low only bands 0 and 15 were run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest, band 15 (GHz)
+     - Highest, band 0 (GHz)
+     - Smallest overlap
+     - Core current (mA)
+   * - tt
+     - 3.5349
+     - 4.4932
+     - 0.476 (14/15)
+     - 2.88 to 3.02
+   * - ss
+     - 3.3723
+     - 4.3768
+     - 0.420 (14/15)
+     - 2.92 to 3.27
+   * - ff
+     - 3.6973
+     - 4.6056
+     - 0.529 (14/15)
+     - 2.67 to 2.75
+   * - ss_cold
+     - 3.4098
+     - 4.4710
+     - not run
+     - 2.45 to 2.72
+   * - ff_hot_low
+     - 3.6576
+     - 4.5712
+     - not run
+     - 3.04 to 3.21
+
+Every corner run meets the specification's limits (at most 3.85 GHz, at least 4.03 GHz and an overlap of at least 0.25). The ff corner leaves 4.0% below 3.85 GHz where the frequency plan asks for 5% (3.9% with the real ``out_buf``). The core current is taken at 0.8 V and rises toward band 15.
+
+Kvco from 0.75 and 0.85 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 7 (MHz/V, at GHz)
+     - Band 8 (MHz/V, at GHz)
+   * - tt
+     - 120.5 at 3.968
+     - 114.2 at 3.913
+   * - ss
+     - 115.1 at 3.821
+     - 109.4 at 3.763
+   * - ff
+     - 118.8 at 4.108
+     - 112.3 at 4.056
+
+Kvco scales with the cube of frequency, so at 4.0 GHz these give about 123 MHz/V at tt, 132 at ss and 108 at ff. Across the window, band 7 at tt has a local Kvco between 110 and 123 MHz/V in 0.1 V steps (118 mean), lowest at 1.30 V. Kvco at 0.8 V is 181 MHz/V at band 0 and 82 MHz/V at band 15 (tt).
+
+Other figures at tt, band 8 and 0.8 V. The start-up, settling, pin and ``en`` figures come from hand runs of the same circuit (the bench run for 140 ns, with a ``vtune`` ramp, with ``en`` low, and an AC analysis at the operating point). They are not part of the committed bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Differential swing, peak
+     - 1.41 V (1.26 at band 15, 1.61 at band 0)
+   * - Tank node range
+     - -0.02 to 1.40 V
+   * - Core current
+     - 2.99 mA
+   * - ``iref`` pin
+     - 20 uA at 0.66 V, about 1.4 pF
+   * - Capacitance on ``vtune``
+     - 0.45 pF at the rest point, about 0.40 pF averaged over the window while oscillating
+   * - ``band3`` pin
+     - 61 fF low, 108 fF high (``band0`` is an eighth of that)
+   * - ``en`` pin
+     - 0.3 fF
+   * - Current with ``en`` low
+     - 26 uA, of which 20 uA is the bias sink pulled through the park device
+   * - Start-up
+     - full swing within 1 ns of the ``.ic`` offset
+   * - Settling
+     - frequency at 50 ns within 1.6 MHz of that at 140 ns
+
+Open points
+-----------
+
+- The top varactor group has its gates biased at ``vdd``, so they peak at 2.42 V (tt, band 8, 0.8 V), 0.62 V above the rail, and see up to 2.1 V to their channel at ``vtune`` 0.35 V. Tuning up to 1.30 V needs gate peaks this high, because the body effect raises the threshold with ``vtune``. Lowering that bias to 1.5 V would keep the gates within 0.4 V of the rail, but the large-signal curves then give a Kvco that varies by about 40% over the window. This needs a decision on the oxide limit.
+- The local Kvco spread over the corners at 4.0 GHz (108 to 132 MHz/V) is at the edge of the 10% target, and the window edges at tt are within 7% of the mean. Both depend on the tank swing, which changes with band and corner.
+- Band 15 at ff sits 3.9% below 3.85 GHz, short of the 5% design margin. About 16 fF more fixed capacitance would move the whole range down by 1%, and ss still keeps 7% above 4.03 GHz.
+- The tail mirror has no filter, so the noise of the ``iref`` diode reaches the tail unfiltered. The jitter estimate must include it.
+
+Failures
+--------
+
+- The first cut put 100 kohm gate resistors on 2.4 pF couplings in the varactor and a 100 kohm, 0.85 pF filter on an L 0.5 tail gate. After start-up its frequency drifted by 20 MHz over 350 ns (band 8, tt). With the gate resistors at 15 kohm and the filter at 30 kohm the core current still fell from 3.04 to 2.57 mA over 140 ns. The tail node moves when the oscillation starts and pulls the tail gate through 2.9 pF of gate capacitance, which the filter let recover only slowly. The filter was removed and the tail went to L 0.3, so the diode recharges the gate within about 10 ns.
+- A first varactor of three groups at 0.5, 0.75 and 1.0 times ``vdd``, with coupling only 3.5 times the varactor, gave a Kvco of 130 MHz/V near 0.75 V that fell to 64 MHz/V at 1.30 V (band 8, tt). The top group cannot be biased above ``vdd``, so the groups were resized from the large-signal capacitance curves and the coupling was doubled.
+- With the tail at 140 times the diode the core settled at 2.2 mA instead of 2.8 mA, because the swing pulls the tail toward triode. The ratio is now 200.

@@ -1,0 +1,21 @@
+* LC oscillator core: complementary cross-coupled pair under a PMOS tail
+
+.subckt vco_core vdd vss en iref tankp tankn
+
+* bias mirror
+Xdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA at |VGS| 1.14 V, L 0.3 to match the tail
+Xoff iref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only parks the mirror at vdd
+
+* tail
+Xtail tail iref vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.3 nf=24 ad=87 as=94.25 pd=607 ps=657.5 $ 200 times the diode, 3 mA while the swing pulls the tail toward triode
+Xct1 tail vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ shorts the second harmonic at the tail
+
+* cross-coupled pair
+Xp1 tankp tankn tail vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ low |VGS| so the tail keeps 0.3 V
+Xp2 tankn tankp tail vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ low |VGS| so the tail keeps 0.3 V
+Xn1 tankp tankn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ gm matched to the PMOS pair
+Xn2 tankn tankp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ gm matched to the PMOS pair
+Cwp tankp vss 5f $ wire, estimate
+Cwn tankn vss 5f $ wire, estimate
+
+.ends vco_core
