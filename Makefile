@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model loop osc div test signoff check tables crossings clean
+.PHONY: all model loop osc div drift swaps test signoff check tables crossings clean
 
 all: model
 
@@ -23,6 +23,13 @@ osc:
 
 div:
 	$(PYTHON) -m fukal.devenv $(CORNER) $(PYTHON) benches/div.py
+
+drift:
+	$(PYTHON) -m fukal.devenv tt $(PYTHON) benches/drift.py
+
+# Behavioural loop with its blocks swapped for transistors one at a time
+swaps: model
+	$(PYTHON) -m fukal.devenv $(CORNER) $(PYTHON) benches/swaps.py
 
 test: model
 	$(PYTHON) -m pytest -q tests

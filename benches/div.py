@@ -8,13 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fukal.measure import MeasureError, crossings, ratio
 from fukal.ngspice import ROOT, read_wrdata, run, signoff_paths
+from fukal.settings import MAX_STEP
 
 FREQUENCY = 4.8e9
 AMPLITUDE = 0.3
 COMMON_MODE = 0.9
 SOURCE_OHMS = 250
 STOP = 28e-9
-MAX_STEP = 4e-12
 
 # PFD fb input and macro pin, each with its wire
 FDIV_LOAD = 70e-15

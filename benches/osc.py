@@ -19,6 +19,10 @@ def main():
         low.append(min(edges))
         high.append(max(edges))
         print(f"band {band}: {low[-1] / 1e9:.4f} to {high[-1] / 1e9:.4f} GHz", file=sys.stderr)
+    with open(folder / "bands.csv", "w") as table:
+        table.write("band,f_low_hz,f_high_hz\n")
+        for band, (bottom, top) in enumerate(zip(low, high)):
+            table.write(f"{band},{bottom:.6e},{top:.6e}\n")
     print(f"f_low_ghz = {min(low) / 1e9:.4f}")
     print(f"f_high_ghz = {max(high) / 1e9:.4f}")
     print(f"overlap_min = {oscillator.overlap(low, high):.3f}")

@@ -57,3 +57,23 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - low
      - fdiv at about 50% duty from the P counter, vmid buffered, the divider tested at 4.8 GHz at every corner.
      - ``divide_n31`` and ``divide_n32`` rows of the div bench; vmid settling in the bias block bench.
+   * - R2-1
+     - The band is frozen at lock, so a part calibrated at -40 C must hold 4 GHz on vtune alone while it warms to 125 C. Measured with the band held (``benches/drift.py``, tt, schematic), vtune for 4.000 GHz moves from 0.852 V at -40 C to 1.259 V at 125 C, 0.41 V, far more than the 0.08 V that a lock point 0.42 V above vmid leaves.
+     - high
+     - Make the varactor bias track the nfet threshold. Not fixed yet; an attempt is recorded in doc/attempts/.
+     - Project row ``drift_band_held`` (drift bench, at most 0.08 V), listed as unmet.
+   * - R2-2
+     - After a write that restarts the sequencer, an APB read 20 ns later can return the old ``locked`` or ``cal_fail``, because the new status needs two clk_ctl cycles to cross back.
+     - medium
+     - A write that starts or restarts the sequencer clears ``locked``, ``cal_done`` and ``cal_fail`` in the PCLK domain until clk_ctl acknowledges its own copies are clear.
+     - Logic and firmware cases, listed (logic not built).
+   * - R2-3
+     - No icp code was defined as 250 uA. A reset value of 0 with code 0 as the lowest current would run the loop at 150 uA and a bandwidth under the limit.
+     - medium
+     - The pump decodes 00 as 250 uA (01 350 uA, 10 150 uA, 11 200 uA), and 00 is the reset and firmware default. The model must take its pump current from the RTL's icp.
+     - Pump table measured in the pump block bench (98.8% of each code at tt). Reset value and the model's use of icp are listed (logic not built).
+   * - R2-4
+     - When the reference stops, clk_ctl stops with it, so the lock detector can neither clear ``locked`` nor set ``lol``.
+     - medium
+     - In the PCLK domain, ``locked`` is gated by ``ref_lost`` and ``lol`` set on its rise; ``ref_lost`` resets the lock detector with a synchronised release.
+     - Logic cases, listed (logic not built).

@@ -14,9 +14,9 @@ from .settings import F_TARGET, VMID, VTUNE_WINDOW
 FILTER_NODES = ["xpll.cp_out", "xpll.vtune", "xpll.xlf.zero"]
 
 # Transistor loop length: the step at 0.1 us, its settling, and 32 cycles
-LOOP_STOP = 0.65e-6
+LOOP_STOP = 0.5e-6
 
-TUNE_POINTS = [0.35, 0.575, 0.8, 1.05, 1.30]
+TUNE_POINTS = [0.35, 0.65, 0.95, 1.30]
 
 
 def corner_vdd():
@@ -42,19 +42,44 @@ def solve_vtune(points, frequencies, target, window=VTUNE_WINDOW):
 
 
 def pick_band(at_vmid, target):
-    """Band whose frequency at vmid lies nearest the target."""
-    if len(at_vmid) != 16:
-        raise measure.MeasureError(f"band table has {len(at_vmid)} entries, not 16")
-    return int(np.argmin(np.abs(np.asarray(at_vmid, dtype=float) - target)))
+    """Band whose frequency at vmid lies nearest the target, from a partial table."""
+    if not at_vmid:
+        raise measure.MeasureError("band table is empty")
+    return min(at_vmid, key=lambda band: abs(at_vmid[band] - target))
+
+
+def band_search(frequency_of, target):
+    """Binary search over the bank at vmid, then the nearest of the pick and its neighbours.
+
+    Band 0 is the highest frequency. frequency_of(band) runs the oscillator;
+    returns the band and the table of the bands it ran.
+    """
+    table = {}
+
+    def measured(band):
+        if band not in table:
+            table[band] = frequency_of(band)
+        return table[band]
+
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        if measured(middle) > target:
+            low = middle + 1
+        else:
+            high = middle
+    for band in (low - 1, low):
+        if 0 <= band <= 15:
+            measured(band)
+    return pick_band(table, target), table
 
 
 def lock_point(header, netlist, folder, target=F_TARGET):
     """Band, vtune and the band's tuning curve for the target frequency."""
-    at_vmid = [oscillator.frequency(header, netlist, band, VMID, folder) for band in range(16)]
-    band = pick_band(at_vmid, target)
+    band, table = band_search(lambda b: oscillator.frequency(header, netlist, b, VMID, folder), target)
     frequencies = [oscillator.frequency(header, netlist, band, v, folder) for v in TUNE_POINTS]
     vtune, coefficients = solve_vtune(TUNE_POINTS, frequencies, target)
-    return {"band": band, "vtune": vtune, "coeffs": list(coefficients), "table": at_vmid}
+    return {"band": band, "vtune": vtune, "coeffs": list(coefficients), "table": table}
 
 
 def _values(path, names):
@@ -70,10 +95,18 @@ def _values(path, names):
 def pump(header, netlist, folder, vtune, vdd):
     """Up and down currents into vtune, and the pump's capacitance on its output.
 
-    The pump runs from the bias block at code 00, as in the loop.
+    The pump runs from the bias block at code 00, as in the loop. Both pairs
+    steer to out together, then up alone, each for 3 ns from the idle
+    operating point; the down current is up less their sum. Holding dn alone
+    at DC would let the dump node run away and trim the sink wrongly.
     """
     folder = Path(folder)
     (folder / "pump.txt").unlink(missing_ok=True)
+    high = f"{vdd}"
+    both = f"pwl(0 0 10n 0 10.05n {high} 13n {high} 13.05n 0)"
+    both_b = f"pwl(0 {high} 10n {high} 10.05n 0 13n 0 13.05n {high})"
+    alone = f"pwl(0 0 10n 0 10.05n {high} 13n {high} 13.05n 0 30n 0 30.05n {high} 33n {high} 33.05n 0)"
+    alone_b = f"pwl(0 {high} 10n {high} 10.05n 0 13n 0 13.05n {high} 30n {high} 30.05n 0 33n 0 33.05n {high})"
     deck = f"""* pump currents at vtune {vtune:.4f} V
 .include {header}
 .include {netlist}
@@ -83,35 +116,28 @@ Ven en 0 {vdd}
 Xbias vdd 0 en iref_cp iref_vco vmid bias
 Xcp vdd 0 en iref_cp 0 0 up upb dn dnb out cp
 Vout out 0 dc {vtune} ac 1
-Vup up 0 0
-Vupb upb 0 {vdd}
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
+Vup up 0 {alone}
+Vupb upb 0 {alone_b}
+Vdn dn 0 {both}
+Vdnb dnb 0 {both_b}
 
+.options method=trap
 .control
 set num_threads=1
 ac lin 1 10e6 10e6
 let cout = imag(i(Vout)) / (2 * 3.14159265 * 10e6)
 let ca = abs(cout)
 set ca = "$&ca"
-alter Vup dc={vdd}
-alter Vupb dc=0
-op
-let iup = i(Vout)
-set iup = "$&iup"
-alter Vup dc=0
-alter Vupb dc={vdd}
-alter Vdn dc={vdd}
-alter Vdnb dc=0
-op
-let idn = -i(Vout)
-set idn = "$&idn"
-echo "$iup $idn $ca" > pump.txt
+tran 5p 36n 0 20p
+meas tran net avg i(Vout) from=12n to=13n
+meas tran iup avg i(Vout) from=32n to=33n
+echo "$&iup $&net $ca" > pump.txt
 .endc
 .end
 """
     run(deck, folder, "pump")
-    values = _values(folder / "pump.txt", ["up", "dn", "c_out"])
+    values = _values(folder / "pump.txt", ["up", "net", "c_out"])
+    values["dn"] = values["up"] - values.pop("net")
     for key in ("up", "dn"):
         if not 50e-6 < values[key] < 1e-3:
             raise measure.MeasureError(f"pump {key} current {values[key]:g} A is not a pump's")
@@ -183,3 +209,60 @@ echo "$&c" > vtune.txt
 """
     run(deck, folder, "vtune")
     return _values(folder / "vtune.txt", ["c"])["c"]
+
+
+def _last_point(path):
+    """Every vector's value at the last point of an ascii raw file."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + k].split()[1] for k in range(count)]
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError) as failure:
+        raise measure.MeasureError(f"{path}: not an ascii raw file ({failure})")
+    body = " ".join(lines[values_at + 1:]).split()
+    if len(body) < count + 1 or len(body) % (count + 1):
+        raise measure.MeasureError(f"{path}: {len(body)} values do not fill points of {count}")
+    last = body[-count:]
+    return {name: float(value.split(",")[0]) for name, value in zip(names, last)}
+
+
+def divider_state(header, netlist, folder, vdd, frequency=F_TARGET, run_time=12e-9):
+    """Node voltages of the running divider, just after an fdiv rising edge.
+
+    The divider has no DC solution (its modulus loop rings with the clock
+    held), so the loop deck takes its state from this run instead of an
+    operating point. Names are relative to the divider instance.
+    """
+    folder = Path(folder)
+    raw = folder / "divider_state.raw"
+    raw.unlink(missing_ok=True)
+    deck = f"""* divider state for the loop deck
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/divider.spice
+
+Vdd vdd 0 {vdd}
+Vs1 s1 0 {vdd}
+Vs0 s0 0 0
+Vclk clk 0 pulse(0 {vdd} 0 30p 30p {0.5 / frequency - 30e-12:.4e} {1 / frequency:.4e})
+Xdiv vdd 0 clk s1 s0 fdiv divider
+Cfdiv fdiv 0 20f
+
+.options method=trap gminsteps=0 srcsteps=0 noopiter
+.control
+set num_threads=1
+set filetype=ascii
+tran 2p {run_time:.4e} 0 4p
+meas tran tlast when v(fdiv)={vdd / 2} rise=last
+let stop = tlast + 50p
+tran 2p $&stop 0 4p
+write {raw.name} all
+.endc
+.end
+"""
+    run(deck, folder, "divider_state")
+    state = _last_point(raw)
+    return {name[2:-1]: value for name, value in state.items()
+            if name.startswith("v(") and name[2:-1].startswith("xdiv.")}

@@ -1,12 +1,14 @@
 """Run a command bench outside sign-off: python3 -m fukal.devenv CORNER COMMAND...
 
-It writes the corner's header and the leaves of spice/ into build/dev/CORNER
-and sets the SIGNOFF_* variables that sign-off would set.
+It writes the corner's header and the leaves of spice/ into a run folder of
+the bench's own under build/blocks/ and sets the SIGNOFF_* variables that
+sign-off would set.
 """
 
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 from .corners import ROOT, corners
 from .ngspice import prepare
@@ -16,7 +18,9 @@ def main(argv):
     if len(argv) < 3:
         sys.exit("usage: python3 -m fukal.devenv CORNER COMMAND...")
     corner = argv[1]
-    folder = prepare("dev", corner)
+    # one run folder for each bench, so two benches never share data files
+    bench = "_".join(Path(word).stem for word in argv[3:] if not word.startswith("-")) or "dev"
+    folder = prepare(f"dev_{bench}", corner)
     values = corners()[corner]
     env = dict(os.environ)
     env.update({

@@ -9,8 +9,8 @@ from .corners import ROOT
 from .ngspice import read_wrdata, run
 from . import settings
 
-SETTLE = 15e-9
-WINDOW = 10e-9
+SETTLE = 25e-9
+WINDOW = 4e-9
 KICK = 0.1
 
 

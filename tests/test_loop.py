@@ -97,11 +97,32 @@ def test_solve_vtune_on_a_known_curve():
 
 
 def test_pick_band_nearest():
-    table = [4.4e9 - 58e6 * band for band in range(16)]
+    table = {band: 4.4e9 - 58e6 * band for band in range(16)}
     assert blocks.pick_band(table, 4.0e9) == 7
-    assert blocks.pick_band(table[::-1], 4.0e9) == 8
+    reversed_table = {band: 3.5e9 + 58e6 * band for band in range(16)}
+    assert blocks.pick_band(reversed_table, 4.0e9) == 9
     with pytest.raises(measure.MeasureError):
-        blocks.pick_band(table[:15], 4.0e9)
+        blocks.pick_band({}, 4.0e9)
+
+
+def test_band_search_finds_the_nearest_band_in_few_runs():
+    for target in (3.60e9, 3.97e9, 4.0e9, 4.03e9, 4.38e9):
+        runs = []
+
+        def frequency_of(band):
+            runs.append(band)
+            return 4.4e9 - 55e6 * band
+
+        band, _ = blocks.band_search(frequency_of, target)
+        assert band == min(range(16), key=lambda b: abs(4.4e9 - 55e6 * b - target))
+        assert len(set(runs)) <= 6
+
+
+def test_band_search_at_the_range_ends():
+    band, _ = blocks.band_search(lambda b: 4.4e9 - 55e6 * b, 5.0e9)
+    assert band == 0
+    band, _ = blocks.band_search(lambda b: 4.4e9 - 55e6 * b, 3.0e9)
+    assert band == 15
 
 
 def test_overlap_share_and_worst_pair():

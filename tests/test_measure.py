@@ -100,3 +100,13 @@ print v(a)
 .end
 """
     assert "v(a) = 1" in run(deck, tmp_path, "clean")
+
+
+def test_stall_only_at_the_end_is_recognised():
+    from fukal.ngspice import stalled_at_end
+    end = 'doAnalyses: TRAN:  Timestep too small; time = 5.4e-08, timestep = 5e-24: trouble with node "x"'
+    assert stalled_at_end(end, 54e-9)
+    assert not stalled_at_end(end, 60e-9)
+    middle = end.replace("5.4e-08", "2.7e-08")
+    assert not stalled_at_end(middle + "\n" + end, 54e-9)
+    assert not stalled_at_end("all fine", 54e-9)

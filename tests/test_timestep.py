@@ -23,10 +23,11 @@ def tran_steps(deck):
 
 def decks():
     pll = load_pll()
-    lock = {"band": 5, "vtune": 0.8}
+    lock = {"band": 5, "vtune": 0.8, "divider": {"xdiv.mc": 1.8}}
+    state = {"tankp": 0.9, "tankn": 0.9, "xpll.vtune": 0.8}
     pwl = [(0.0, 0.0), (1e-9, 1.8)]
     return (oscillator.deck("h.spice", "n.spice", 5, 0.8),
-            pll.loop_deck("h.spice", "n.spice", lock, pwl, 1e-6, True, "t"))
+            pll.loop_deck("h.spice", "n.spice", lock, pwl, 1e-6, True, "t", state))
 
 
 def test_osc_and_loop_use_the_one_step():

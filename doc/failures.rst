@@ -1,0 +1,93 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. The block notes in doc/blocks/ hold the same entries beside the design they concern.
+
+Loop integration
+----------------
+
+- The whole transistor PLL had no operating point. The divider's modulus loop (prescaler, counters, mc) rings with its clock held, so gmin and source stepping failed, and ngspice's transient operating point never settled because the oscillator runs inside it. A first 50 ns timing run spent 16 minutes there without finishing. The loop deck now finds the operating point with the divider left out, takes the divider's node voltages from a short run of the divider alone (just after an fdiv edge), and starts the transient from both with ``uic``.
+- With a ``uic`` start the transient sometimes fails on its very last step, a rounding error short of tstop (``timestep too small`` with a step of 5e-24 s at time = tstop). Every point before it is accepted. The runner takes such a run as complete only when every stall it reports lies at tstop, and fails it otherwise.
+- The first pump measurement held dn on alone at DC. With the replica amplifier trimming the sink, the dump node ran to a rail and the down current read 698 uA instead of about 247 uA. The loop script now steers both pairs to out for 3 ns, then up alone, from the idle operating point, and takes the down current as their difference.
+- The oscillator bench first read the tank 15 ns after start. The bias and coupling nodes were still settling, and the frequency read about 5 MHz low against a 30 ns reading. The settling time is now 25 ns.
+
+Bias
+----
+
+- The first reference loop used a five-transistor amplifier driving an NMOS pass device above a diode master. With the 1.0 V pfet threshold the amplifier rested about 0.6 V below the level the pass gate needed, which left x 13 mV above vref at tt and 23 mV at ss_cold, so Iref Rb / VDD was about 3 % low at tt and 5 % at ss_cold. The folded-cascode amplifier driving the master gate directly holds x within 2 mV of vref at every corner.
+- With a 2 uA tail, two MIM units on the mirror line, and the vmid buffer and cascode bias taken from the mirror line, the block took 1.9 us to start at tt. The degenerated pair with a 10 uA tail, one MIM unit, the buffer and cascode bias moved to the start branch, and start copies at L 1 brought the settling of C1 to 0.5 to 0.6 us.
+- Doubling the buffer tail and shrinking the Miller capacitor for speed left 24 degrees of margin with 2 pF. A 1 pF Miller capacitor, a 5.6 kohm nulling resistor and a larger sink restored it.
+- With only the pair degenerated, 30 mismatch samples at tt gave a sigma of 14.2 mV on x against vref and 3.4 % on Iref, because the 12 uA top sources and the fold mirror were referred to the input through 24 uS. Degenerating them by about 0.2 V and giving the pair four times the area brought these to 4.8 mV and 1.1 %. A first try with 0.4 V on the top sources left them 0.05 V of headroom with the cascode wells on vdd, which is why the cascodes now sit in their own wells.
+- With a 60 uA sink, the preset of C1 from 1.30 V through a 4/0.15 nfet took 1.11 us at ss because the buffer pulls down only with its sink. A 100 uA sink brought it to 0.88 us, and 0.83 us with the 10/0.15 switch that lf uses for C1. With the 4/0.15 switch it still took 1.76 us at ss_cold, where that switch is far above 1 kohm.
+
+Buffers
+-------
+
+- The first ``vco_buf`` had one self-biased inverter with a header and a footer for en, followed by plain inverters. With two plain inverters the 0.3 V, 4.8 GHz drive gave only 0.21 to 1.72 V at tt. With three it switched at tt but gave 0.39 to 1.69 V at ss, and at ss_cold the output did not switch at all. The switches moved the trip point of the first stage away from that of the second, and the DC-coupled chain amplified the difference until its last stages sat at a rail. Every gain stage is now AC coupled and biased on its own.
+- A switch in series with the feedback resistor, used for en, rectified the swing. With an nfet switch the mean of the first stage output sat 0.19 V above its gate bias at tt (1.02 V against 0.83 V). With a transmission gate the shift was still 0.10 to 0.13 V at ss_cold, which held the chain at a rail. The resistors now go straight to the gates and the stages are disabled at the bias and source side.
+- Self-biased inverters alone had no gain at 4.8 GHz at ss_cold, even after every stage was AC coupled. The two replica-biased gain stages fixed this.
+- A replica-biased stage feeding the chain directly held the chain at a rail at ss_cold, because its output sat at 0.53 V against a trip point of 0.79 V. The AC-coupled self-biased third stage fixed this.
+- In ``out_buf`` a header in place of the third stage footer, meant to hold clk_out low when disabled, moved the trip point enough to give 42% duty at tt and no clean edges at ss. The footer was kept and clk_out rests high.
+- sky130_fd_pr__nfet_01v8 at w = 6 or 7 um with nf = 2 stops ngspice at ff and ff_hot_low (BSIM4 parameter check, negative Pclm in nshort_model.16). The drivers use nfet fingers of about 2 um and pfet fingers of 4 um, which pass at every corner.
+
+Phase detector
+--------------
+
+- The first reset delay and window used narrow (0.42 um) or long-channel (L 0.3 to 0.5) PMOS pull-ups. Their delay spread too far over the corners. In the bench at ss_cold the reset pulse reached 247 ps and the window 1.02 ns, above its limit. Long channels had looked better between ss and ff, but they are slowest at ss_cold. Both delays now use a 1 um minimum-length PMOS charging a gate capacitor.
+- The first window filter released its slow stages one after the other through weak inverters. The release was slower than the charge, which shortened the window and made it depend on the corner. Every slow node is now discharged from win1 directly.
+- With a 0.5/1 um inverter against the pass gate, up and upb crossed up to 21 ps apart in a short two-cycle run at ff. A 0.8/1.6 um inverter brings it to 4 ps at ff and 15 ps at ss_cold.
+- At ff the operating point started the bench with up already set, so the detector ran on the other branch of its characteristic (up high for a period less the phase error) until it slipped a cycle. The bench now starts both flip-flops clear with ``.ic``.
+
+Charge pump
+-----------
+
+- The first amplifier fed its lvt pair into an nfet_01v8 mirror and trim diode. With out at 0.35 V at ss the pair's drain sat 30 mV under its source, dump ended 38 mV away from out and the match was 3.1 %. The mirror, the trim diode and the trim devices are now nfet_01v8_lvt.
+- With an 8/0.15 PMOS pair and a 4/0.15 NMOS pair the net charge was -3.5 fC a cycle at tt (-14 ps), because the NMOS pair spends longer with both switches off at the mid-rail crossing. The PMOS pair is now 20/0.15 and the NMOS pair narrower.
+- Trim devices at L = 0.15 lost their ratio to the trim diode at low drain voltage and left 26 mV of dump offset at ss (icp = 01, out 0.35 V). They are now L = 0.3, and the main sinks run at 1 uA/um instead of 2.
+- Under mismatch at ss (seed 12), a 2.5/0.15 NMOS pair gave -16.7 ps. The threshold difference between dn_out and dn_dump moved the sink node by 19 mV when the pair steered. The pair is now 4/0.3.
+- At ss_cold with out at 1.30 V the lvt pair's tail reached VDD, dump ended 40 to 62 mV under out and the net charge was -9.7 fC (-39 ps). The NMOS upper pair fixed it (-0.6 ps).
+- The ff_hot_low failure at out = 0.35 V above is still open.
+
+Loop filter
+-----------
+
+- The C1 switch was first drawn at 10/0.15 um (about 0.16 kohm at tt). The vmid buffer of the bias block loses phase margin with C1 behind less than about 0.4 kohm, so all three switches are now 4/0.15 um.
+
+Oscillator
+----------
+
+- The first cut put 100 kohm gate resistors on 2.4 pF couplings in the varactor and a 100 kohm, 0.85 pF filter on an L 0.5 tail gate. After start-up its frequency drifted by 20 MHz over 350 ns (band 8, tt). With the gate resistors at 15 kohm and the filter at 30 kohm the core current still fell from 3.04 to 2.57 mA over 140 ns. The tail node moves when the oscillation starts and pulls the tail gate through 2.9 pF of gate capacitance, which the filter let recover only slowly. The filter was removed and the tail went to L 0.3, so the diode recharges the gate within about 10 ns.
+- A first varactor of three groups at 0.5, 0.75 and 1.0 times ``vdd``, with coupling only 3.5 times the varactor, gave a Kvco of 130 MHz/V near 0.75 V that fell to 64 MHz/V at 1.30 V (band 8, tt). The top group cannot be biased above ``vdd``, so the groups were resized from the large-signal capacitance curves and the coupling was doubled.
+- With the tail at 140 times the diode the core settled at 2.2 mA instead of 2.8 mA, because the swing pulls the tail toward triode. The ratio is now 200.
+
+Prescaler
+---------
+
+- The first encoding fed DFF1 from q2 through an inverter that also drove the output buffer, and DFF2 held a NOR with three PMOS in series. At ss and 4.8 GHz DFF1 never caught its input, so the prescaler never divided by 3. The logic was re-encoded so that DFF1 reads q2 directly and the inverter moved to q1.
+- With mc stepped asynchronously at tt, mc rising during a divide-by-3 period turned the header off before DFF1 had pulled q1 low. With no reservoir on vdd_dff1 the divider stopped. With a 17 fF reservoir vdd_dff1 still fell to 1.26 V, the stage-2 precharge reached 0.77 V and q1 stayed at 1.4 V for a cycle, which lost one out edge. With the 33 fF reservoir the same step, run by hand outside the testbench, gives clean 2 and 3 counts at all five corners at 3.5 and 4.8 GHz.
+- At ss_cold the DFF1 stage-2 precharge from vdd_dff1 reached only 0.95 V in half a cycle, and divide-by-3 failed above 4.9 GHz, which left no margin. The precharge device was widened from 2.5 to 5 um.
+- A copy of the DFF2 third stage driving out directly halved the clock-to-out delay at tt, but its gates loaded dff2_s2 so much that DFF2 failed at ss, and a smaller copy could not charge 26 fF within half a cycle. The two-inverter buffer was kept.
+- A strongly skewed output buffer (slow falling edge) lost the one-cycle low phase of out in divide-by-3 at ss, and out stopped toggling. The skew was reduced.
+- Mode switching at 4.8 GHz fails at ss and ss_cold with a TSPC toggle flip-flop as the S counter, because the out-to-mc budget there is 79 ps and 60 ps. This is not fixed inside the prescaler and is listed under Results.
+
+Counters and divider
+--------------------
+
+- Logic on dynamic outputs. The first cut fed the output nodes of the TSPC flip-flops straight into the next-state gates. With about 13 fF on them they did not reach full swing within the short clock-high phase at ss, and the P counter stalled. Every dynamic output now drives one small inverter only.
+- Slow terminal count at ss. A four-input NAND decode of state 2 and two inverters ahead of the load gates missed setup at ss, the load failed and the P counter ran through 17 states. The decode is now a NOR of the upper bits, which has two cycles, and a NAND merged into the first stage of the tc flip-flop, and the load branches of the next-state gates are wider.
+- mc late for the prescaler. With mc taken from a buffered flip-flop through an inverter, mc fell 230 ps after the prescaler edge at tt, after the DFF1 sample edge, and the divider gave 31 with S = 2. The mc flip-flop now takes clk directly and mc is its output node.
+- Counting on the falling edge. To live with a narrow clock-high phase at ss we tried counting on the falling clk edge. The path from the count to the mc flip-flop then had only the clock-low phase (one input period, 208 ps at 4.8 GHz), and mc stayed low for three cycles at tt. We went back to the rising edge.
+- Pulse-stretching clock buffers. Skewed local buffers that widened the clock-high phase fixed the P counter at ss with one prescaler revision and broke it with the next, whose output duty had moved the other way, so that the clock-low phase vanished. The buffers are plain inverters again.
+- Keeper on mc. A weak keeper meant to finish a short mc fall slowed the fall at tt (N = 31) and pulled mc back up at ss. It was removed.
+- mc dip. A stronger mc output stack with stage 2 left at its old size dipped mc by 0.7 V in divide-by-2 cycles, and an earlier prescaler revision then skipped a cycle (a divide-by-4). Stage 2 is now 3x the output stack.
+- Slow end of the swallow at ss_cold (open). The merged NOR in the first stage of the mc flip-flop rises through three PMOS in series after the count bits, which come through two inverters. At ss_cold this takes about a whole prescaler cycle. In the ``scounter`` bench S = 2 then holds mc low for three cycles, and a hand run of the divider at ss_cold with a rail-to-rail 4.8 GHz clock (no ``vco_buf``) gave 33 with S = 2, with a late mc rise and a glitch that made the prescaler divide by 4 once. The ``div`` bench still reads 31 and 32 at ss_cold, but we have not checked whether that is margin or two errors that cancel. The likely fix is to feed the NOR from the dynamic count nodes, which saves the two inverters, and to widen its PMOS stack. It has not been tried.
+- ld into the mc flip-flop. While mc was the registered NOR of ld and the upper count bit, the merged NOR rose too slowly after ld fell at ss, and S = 1 held mc low for two cycles in the S counter bench. The mc flip-flop now sees the count bits only.
+
+Model
+-----
+
+- The first oscillator used ``idt`` without an initial condition. The operating point then had to solve f(vtune) = c0, so it failed whenever vtune0 was off vmid, and the run that followed had not finished after ten minutes of CPU. The fix is ``idt(x, 0)``. The start phase is added outside idt, because OpenVAF applies the initial condition at the operating point only and starts the transient from zero.
+- The first deck let the adc_bridge find oscillator edges at the fixed 2 ps step. The phase error came out on a 2 ps grid and differed from the linear model by up to 2.2 ps (2.2% of the step). The ``$bound_step`` landing fixed it and allowed a 10 ps step, which cut the CPU time of a 2.5 us run from 55 s to 19 s.
+- ``eprvcd`` wrote its times in 1 ps units once the print step was 1 ns. The runner reads ``eprint`` instead, which prints ten significant digits.
+- Reference PWL times written with six digits were off by up to 0.5 ps after 1 us, which the runner's placement check caught. They are now written with twelve.
+- OpenVAF crashes on ``ceil`` in this module, so the code uses ``floor``.
