@@ -16,24 +16,59 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fukal import blocks, measure, oscillator
 from fukal.loop import (ALIGN_TIME, LOCK_CYCLES, ideal_rises, judge, mean_power, model_error,
                         reference_pwl, step_sequence)
-from fukal.settings import FREF, VMID
+from fukal.settings import F_TARGET, FREF, VMID
 from model import loop_model
 from fukal.corners import ROOT
 from fukal.ngspice import SimulationError, read_wrdata, run, signoff_paths
 from fukal import settings
 from fukal.settings import N_LOCK
 
-def loop_deck(header, netlist, lock, pwl, stop, pump_on, name):
+STUB_DIVIDER = """* divider left out of the operating point, whose modulus loop has no DC solution
+.subckt divider vdd vss clk s1 s0 fdiv
+Rlow fdiv vss 1k
+.ends divider
+"""
+
+
+def loop_deck(header, netlist, lock, pwl, stop, pump_on, name, state=None):
+    """The whole transistor PLL.
+
+    With state None the deck finds the operating point of everything but the
+    divider and writes it out. With a state it starts from those voltages, the
+    filter at the lock voltage, the divider's own running state and a kick on
+    the tank, and runs the transient from there.
+    """
     bits = oscillator.bits(lock["band"])
     b3, b2, b1, b0 = ("{vdd}" if value else "0" for value in bits)
     source = " ".join(f"{at:.6e} {level:.4f}" for at, level in pwl)
     en_cp = "{vdd}" if pump_on else "0"
-    ics = " ".join(f"v({node})={lock['vtune']:.5f}" for node in blocks.FILTER_NODES)
+    if state is None:
+        divider = STUB_DIVIDER
+        ics = [f"v({node})={lock['vtune']:.5f}" for node in blocks.FILTER_NODES]
+        analysis = "op\nwrite state.raw all"
+    else:
+        divider = f".include {ROOT}/spice/divider.spice"
+        start = dict(state)
+        start.update({node: lock["vtune"] for node in blocks.FILTER_NODES})
+        start.update({f"xpll.{node}": value for node, value in lock["divider"].items()})
+        if "oscillator" in lock:
+            start.update(lock["oscillator"])
+        else:
+            middle = 0.5 * (start["tankp"] + start["tankn"])
+            start["tankp"] = middle + oscillator.KICK
+            start["tankn"] = middle - oscillator.KICK
+        ics = [f"v({node})={value:.5f}" for node, value in sorted(start.items())]
+        analysis = f"""save v(xpll.ref) v(fdiv) v(xpll.vtune) v(tankp) v(tankn) i(Vdd)
+tran {settings.MAX_STEP} {stop:.4e} 0 {settings.MAX_STEP} uic
+let supply = -i(Vdd)
+let tank = v(tankp) - v(tankn)
+wrdata loop.dat v(xpll.ref) v(fdiv) v(xpll.vtune) supply tank"""
+    ic_lines = "\n".join(".ic " + " ".join(ics[k:k + 6]) for k in range(0, len(ics), 6))
     return f"""* {name}: whole transistor PLL at N = {N_LOCK}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/vco.spice
-.include {ROOT}/spice/divider.spice
+{divider}
 .include {ROOT}/spice/pll.spice
 .include {ROOT}/benches/coil.spice
 
@@ -60,22 +95,42 @@ Cctl clk_ctl 0 20f
 Cfdiv fdiv 0 20f
 Cinwin inwin 0 20f
 
-.ic {ics} v(tankp)={{vdd/2+{oscillator.KICK}}} v(tankn)={{vdd/2-{oscillator.KICK}}}
+{ic_lines}
 .options method=trap
 .control
 set num_threads=1
-save v(xpll.ref) v(fdiv) v(xpll.vtune) v(tankp) v(tankn) i(Vdd)
-tran {settings.MAX_STEP} {stop:.4e} 0 {settings.MAX_STEP}
-let supply = -i(Vdd)
-let tank = v(tankp) - v(tankn)
-wrdata loop.dat v(xpll.ref) v(fdiv) v(xpll.vtune) supply tank
+set filetype=ascii
+{analysis}
 .endc
 .end
 """
 
 
+def oscillator_start(header, netlist, lock, folder):
+    """The running oscillator's state at a tank peak, named as in the loop deck."""
+    running = oscillator.state(header, netlist, lock["band"], lock["vtune"], folder)
+    start = {}
+    for node, value in running.items():
+        if node.startswith(("xvco.", "xvbuf.", "xobuf.")) or node == "clk_div":
+            start[f"xpll.{node}"] = value
+        elif node in ("tankp", "tankn", "clk_out"):
+            start[node] = value
+    if "tankp" not in start or not any(node.startswith("xpll.xvco.") for node in start):
+        raise measure.MeasureError("the oscillator state lacks the tank or the core")
+    return start
+
+
+def operating_state(header, netlist, lock, pwl, folder):
+    """Node voltages of the PLL, less its divider, at the operating point."""
+    run(loop_deck(header, netlist, lock, pwl, 1e-9, True, "state"), folder, "state")
+    state = blocks._last_point(Path(folder) / "state.raw")
+    return {name[2:-1]: value for name, value in state.items()
+            if name.startswith("v(") and "#" not in name}
+
+
 def transistor_run(header, netlist, lock, pwl, stop, pump_on, folder, name):
-    run(loop_deck(header, netlist, lock, pwl, stop, pump_on, name), folder, name)
+    state = operating_state(header, netlist, lock, pwl, folder)
+    run(loop_deck(header, netlist, lock, pwl, stop, pump_on, name, state), folder, name, stop=stop)
     return read_wrdata(Path(folder) / "loop.dat", ["ref", "fdiv", "vtune", "supply", "tank"])
 
 
@@ -95,6 +150,23 @@ def model_params(lock, pump, reset, c_vtune, div_delay):
     return params
 
 
+def vtune_trim(lock, fb_edges):
+    """vtune step that moves the free-running oscillator onto the target.
+
+    The divider's periods after its first edge give the oscillator's frequency
+    in the loop deck itself; the tuning cubic gives the slope at the preset.
+    """
+    if fb_edges.size < 3:
+        raise measure.MeasureError(f"only {fb_edges.size} divider edges to trim vtune on")
+    frequency = N_LOCK * (fb_edges.size - 2) / (fb_edges[-1] - fb_edges[1])
+    coefficients = lock["coeffs"]
+    offset = lock["vtune"] - VMID
+    slope = sum(k * c * offset ** (k - 1) for k, c in enumerate(coefficients) if k)
+    if slope <= 0:
+        raise measure.MeasureError(f"tuning slope {slope:g} Hz/V at the preset is not positive")
+    return {"frequency": frequency, "step": (F_TARGET - frequency) / slope}
+
+
 def divider_delay(data, vdd, fb_edges):
     """Delay from the last tank rising crossing to each fdiv edge, modulo a tank cycle."""
     tank = measure.crossings(data["time"], data["tank"], 0.0, "rise")
@@ -112,6 +184,8 @@ def loop(stop):
     header, netlist, folder = signoff_paths()
     vdd = blocks.corner_vdd()
     lock = blocks.lock_point(header, netlist, folder)
+    lock["divider"] = blocks.divider_state(header, netlist, folder, vdd)
+    lock["oscillator"] = oscillator_start(header, netlist, lock, folder)
     print(f"lock point: band {lock['band']}, vtune {lock['vtune']:.4f} V", file=sys.stderr)
     pump = blocks.pump(header, netlist, folder, lock["vtune"], vdd)
     reset = blocks.reset_pulse(header, netlist, folder, vdd)
@@ -120,13 +194,21 @@ def loop(stop):
           f"{pump['c_out'] * 1e15:.0f} fF on cp_out, {c_vtune * 1e15:.0f} fF on vtune, "
           f"reset pulse {reset * 1e12:.0f} ps", file=sys.stderr)
 
-    # free-running divider phase, pump off, sets the reference's phase
-    idle = reference_pwl(vdd, ALIGN_TIME, ALIGN_TIME + 8e-9, step_time=1.0)
+    # Free-running divider with the pump off: its period trims the preset
+    # vtune onto 4.000 GHz, and a second run with the trimmed vtune gives the
+    # divider's phase, on which the reference is placed.
+    idle = reference_pwl(vdd, ALIGN_TIME, ALIGN_TIME + 24e-9, step_time=1.0)
+    data = transistor_run(header, netlist, lock, idle, ALIGN_TIME + 16e-9, False, folder, "trim")
+    _, fb_edges = edges(data, vdd)
+    trim = vtune_trim(lock, fb_edges)
+    print(f"free-running divider at {trim['frequency'] / 1e9:.5f} GHz, vtune {lock['vtune']:.4f} "
+          f"moved by {trim['step'] * 1e3:.1f} mV", file=sys.stderr)
+    lock["vtune"] += trim["step"]
     data = transistor_run(header, netlist, lock, idle, ALIGN_TIME + 4e-9, False, folder, "align")
     ref_edges, fb_edges = edges(data, vdd)
     delay = float(np.median(ref_edges - ideal_rises(idle)[:ref_edges.size]))
     div_delay = divider_delay(data, vdd, fb_edges)
-    fb_edges = fb_edges[fb_edges > ALIGN_TIME - 12e-9]
+    fb_edges = fb_edges[fb_edges > ALIGN_TIME - 6e-9]
     if fb_edges.size == 0:
         raise measure.MeasureError("the divider gave no edge before the alignment time")
     first = float(fb_edges[0]) - delay
@@ -161,8 +243,8 @@ def loop(stop):
 def timing():
     header, netlist, folder = signoff_paths()
     vdd = blocks.corner_vdd()
-    lock = {"band": 7, "vtune": 0.8}
-    pwl = reference_pwl(vdd, 20e-9, 50e-9, step_time=1.0)
+    lock = {"band": 7, "vtune": 0.8, "divider": blocks.divider_state(header, netlist, folder, vdd)}
+    pwl = reference_pwl(vdd, 20e-9, 60e-9, step_time=1.0)
     began = time.time()
     transistor_run(header, netlist, lock, pwl, 50e-9, True, folder, "timing")
     print(f"50 ns transistor run: {time.time() - began:.1f} s wall, one thread")

@@ -19,12 +19,12 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 import pll
-from fukal import blocks, measure, oscillator
+from fukal import blocks, measure
 from fukal.corners import ROOT
 from fukal.loop import (ALIGN_TIME, PRE_STEP_FROM, STEP_SIZE, STEP_TIME, ideal_rises,
                         model_error, reference_pwl, step_sequence)
 from fukal.ngspice import SimulationError, read_wrdata, run, signoff_paths
-from fukal.settings import F_TARGET, FREF, MAX_STEP, VMID
+from fukal.settings import FREF, MAX_STEP
 from model import loop_model
 
 STOP = blocks.LOOP_STOP
@@ -75,42 +75,10 @@ def child_cpu():
 
 # block fits
 
-def lock_point(header, netlist, folder, target=F_TARGET):
-    """Band nearest the target at vmid, its lock vtune and its tuning cubic.
-
-    The band table falls as the code rises, so a bisection finds the band that
-    blocks.lock_point picks from all sixteen in five or six oscillator runs.
-    """
-    table = {}
-
-    def at_vmid(band):
-        if band not in table:
-            table[band] = oscillator.frequency(header, netlist, band, VMID, folder)
-        return table[band]
-
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at_vmid(middle) >= target:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda code: abs(at_vmid(code) - target))
-    codes = sorted(table)
-    if any(table[a] <= table[b] for a, b in zip(codes, codes[1:])):
-        raise measure.MeasureError(f"band table does not fall with the code: {table}")
-
-    frequencies = [at_vmid(band) if point == VMID else
-                   oscillator.frequency(header, netlist, band, point, folder)
-                   for point in blocks.TUNE_POINTS]
-    vtune, coefficients = blocks.solve_vtune(blocks.TUNE_POINTS, frequencies, target)
-    return {"band": band, "vtune": vtune, "coeffs": list(coefficients), "table": table}
-
-
 def fit(header, netlist, folder, vdd):
     """Model parameters from the block runs, with the divider delay of the divider deck."""
     began = child_cpu()
-    lock = lock_point(header, netlist, folder)
+    lock = blocks.lock_point(header, netlist, folder)
     pump = blocks.pump(header, netlist, folder, lock["vtune"], vdd)
     reset = blocks.reset_pulse(header, netlist, folder, vdd)
     c_vtune = blocks.vtune_capacitance(header, netlist, folder, lock["vtune"], vdd)

@@ -14,7 +14,7 @@ from .settings import F_TARGET, VMID, VTUNE_WINDOW
 FILTER_NODES = ["xpll.cp_out", "xpll.vtune", "xpll.xlf.zero"]
 
 # Transistor loop length: the step at 0.1 us, its settling, and 32 cycles
-LOOP_STOP = 0.5e-6
+LOOP_STOP = 0.55e-6
 
 TUNE_POINTS = [0.35, 0.65, 0.95, 1.30]
 
@@ -211,8 +211,8 @@ echo "$&c" > vtune.txt
     return _values(folder / "vtune.txt", ["c"])["c"]
 
 
-def _last_point(path):
-    """Every vector's value at the last point of an ascii raw file."""
+def read_raw(path):
+    """Vector names and values (points by vectors) of an ascii raw file."""
     lines = Path(path).read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -224,8 +224,14 @@ def _last_point(path):
     body = " ".join(lines[values_at + 1:]).split()
     if len(body) < count + 1 or len(body) % (count + 1):
         raise measure.MeasureError(f"{path}: {len(body)} values do not fill points of {count}")
-    last = body[-count:]
-    return {name: float(value.split(",")[0]) for name, value in zip(names, last)}
+    table = np.array([float(value.split(",")[0]) for value in body]).reshape(-1, count + 1)
+    return names, table[:, 1:]
+
+
+def _last_point(path):
+    """Every vector's value at the last point of an ascii raw file."""
+    names, table = read_raw(path)
+    return dict(zip(names, table[-1]))
 
 
 def divider_state(header, netlist, folder, vdd, frequency=F_TARGET, run_time=12e-9):

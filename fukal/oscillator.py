@@ -62,6 +62,34 @@ wrdata tank.dat diff
 """
 
 
+def state(header, netlist, band, vtune, folder, run_time=150e-9):
+    """Node voltages of the running oscillator and its buffers at a tank peak.
+
+    At the peak of the differential swing the coil current is near zero, so a
+    start from these voltages with the coil at rest continues the oscillation.
+    The run is long beside the bias and coupling nodes' time constants, so
+    the loop starts with them settled.
+    """
+    from .blocks import read_raw
+    folder = Path(folder)
+    name = f"state_b{band}_v{vtune:.3f}"
+    text = deck(header, netlist, band, vtune, name)
+    stop = SETTLE + WINDOW
+    text = text.replace(f"tran {settings.MAX_STEP} {stop} 0 {settings.MAX_STEP}",
+                        f"set filetype=ascii\ntran {settings.MAX_STEP} {run_time} {run_time - 0.4e-9} "
+                        f"{settings.MAX_STEP}\nwrite {name}.raw all")
+    run(text, folder, name)
+    names, table = read_raw(folder / f"{name}.raw")
+    if "v(tankp)" not in names or "v(tankn)" not in names:
+        raise measure.MeasureError(f"{name}: no tank voltages in the raw file")
+    swing = table[:, names.index("v(tankp)")] - table[:, names.index("v(tankn)")]
+    peak = int(np.argmax(swing))
+    if swing[peak] < 0.2:
+        raise measure.MeasureError(f"{name}: tank swings only {swing[peak]:.3f} V")
+    return {vector[2:-1]: value for vector, value in zip(names, table[peak])
+            if vector.startswith("v(") and "#" not in vector}
+
+
 def frequency(header, netlist, band, vtune, folder):
     """Frequency of the tank over the window after start-up, in Hz."""
     folder = Path(folder)

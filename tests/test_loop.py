@@ -172,3 +172,24 @@ def test_model_error_share_of_step_and_sign():
     assert loop.model_error(base, -base) == pytest.approx(2.0)
     with pytest.raises(measure.MeasureError):
         loop.model_error(base[:10], base[:10])
+
+
+def test_vtune_trim_moves_toward_the_target():
+    import importlib.util
+    from fukal.corners import ROOT
+    spec = importlib.util.spec_from_file_location("pll_bench_trim", ROOT / "benches" / "pll.py")
+    pll = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(pll)
+    lock = {"vtune": 0.9, "coeffs": [4.0e9, 120e6, 0.0, 0.0]}
+    # divider edges of a 3.996 GHz oscillator: 4 MHz low, so vtune must rise by 33 mV
+    period = 32 / 3.996e9
+    edges = 1e-9 + period * np.arange(5)
+    trim = pll.vtune_trim(lock, edges)
+    assert trim["frequency"] == pytest.approx(3.996e9, rel=1e-9)
+    assert trim["step"] == pytest.approx(4e6 / 120e6, rel=1e-6)
+    fast = pll.vtune_trim(lock, 1e-9 + (32 / 4.006e9) * np.arange(5))
+    assert fast["step"] == pytest.approx(-6e6 / 120e6, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        pll.vtune_trim(lock, edges[:2])
+    with pytest.raises(measure.MeasureError):
+        pll.vtune_trim({"vtune": 0.9, "coeffs": [4.0e9, -120e6, 0.0, 0.0]}, edges)

@@ -278,3 +278,38 @@ Failures
 - The first cut put 100 kohm gate resistors on 2.4 pF couplings in the varactor and a 100 kohm, 0.85 pF filter on an L 0.5 tail gate. After start-up its frequency drifted by 20 MHz over 350 ns (band 8, tt). With the gate resistors at 15 kohm and the filter at 30 kohm the core current still fell from 3.04 to 2.57 mA over 140 ns. The tail node moves when the oscillation starts and pulls the tail gate through 2.9 pF of gate capacitance, which the filter let recover only slowly. The filter was removed and the tail went to L 0.3, so the diode recharges the gate within about 10 ns.
 - A first varactor of three groups at 0.5, 0.75 and 1.0 times ``vdd``, with coupling only 3.5 times the varactor, gave a Kvco of 130 MHz/V near 0.75 V that fell to 64 MHz/V at 1.30 V (band 8, tt). The top group cannot be biased above ``vdd``, so the groups were resized from the large-signal capacitance curves and the coupling was doubled.
 - With the tail at 140 times the diode the core settled at 2.2 mA instead of 2.8 mA, because the swing pulls the tail toward triode. The ratio is now 200.
+
+Temperature
+-----------
+
+The band is chosen once and then held while the die warms, so the tank must hold 4.000 GHz within 0.08 V of ``vtune`` from -40 to 125 C. Driven alone with a 4 GHz sine, the cross-coupled pair gains about 34 fF of differential capacitance over that range, even with an ideal tail reference, and the tuning groups gain about 4 fF as their threshold falls. Without compensation this moved the lock point by 0.41 V at tt.
+
+A fourth group in ``varactor`` cancels this drift. It is built like the tuning groups (28 um, L 0.5, 20 x 20 um coupling, 15 kohm) but does not see ``vtune``. Its gates sit at ``tbias``, three times the VGS of a weak-inversion nfet, and its source and drain at ``tsource``, 1.5 times the VGS of a weak-inversion pfet below ``vdd``. Between -40 and 125 C at tt, ``tbias`` falls from 1.39 to 1.05 V and ``tsource`` rises from 0.42 to 0.83 V, so the group's large-signal capacitance falls from 43.5 to 21.7 fF. The two bias networks draw 7 to 12.5 uA. The group shifts the whole tuning curve without changing its shape, so Kvco at 4.0 GHz is unchanged. The band tables in Results were run before the group was added and read 0.2 to 5.4% higher than the bands do now (band 0 at ff most).
+
+Every figure below is from the schematic. The drift comes from the drift bench (``benches/drift.py``) and the range from ``benches/osc.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``vtune`` at -40, 27, 125 C (V)
+     - Lowest, band 15 (GHz)
+     - Highest, band 0 (GHz)
+     - Smallest overlap
+   * - tt
+     - 0.678, 0.680, 0.666 (band 5)
+     - 3.4912
+     - 4.3973
+     - 0.478
+   * - ss
+     - not run
+     - 3.3664
+     - 4.3586
+     - 0.418
+   * - ff
+     - not run
+     - 3.5766
+     - 4.3694
+     - 0.535
+
+The group's width must be trimmed again whenever the core changes, at about 0.8 fF of drift for each um. The new gates swing between 0.65 and 2.00 V at -40 C (group driven alone, tt), 0.2 V above the rail with 1.6 V to their channel, which is less than the top tuning group. The drift has not yet been run at ss, ff or the supply ends.
