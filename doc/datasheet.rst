@@ -82,7 +82,51 @@ The pump is built from 50 uA units, so the code gives these currents. Code 00 is
 Performance
 -----------
 
-PERFORMANCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Band 15 low edge, band 0 high edge (GHz)
+     - 3.491, 4.398
+     - 3.366, 4.359
+     - 3.582, 4.369
+     - osc bench (schematic), CI run; ss by ``make osc CORNER=ss``
+   * - Smallest band overlap
+     - 0.476
+     - 0.418
+     - 0.538
+     - as above
+   * - Division ratio at 4.8 GHz, S = 1 and 2
+     - 31, 32
+     - 31, 32
+     - 31, 32
+     - div bench (schematic), CI run
+   * - Pump current, code 00, at the lock point (uA, up and down)
+     - 245.5, 245.8
+     - 196.4, 196.7
+     - 306.3, 306.9
+     - loop bench block run (schematic), CI run
+   * - PFD reset pulse (ps)
+     - 185
+     - 233
+     - 152
+     - loop bench block run (schematic), CI run
+   * - Supply power in lock, 200 fF load (mW)
+     - 15.0
+     - 12.7
+     - not read
+     - loop bench (schematic), CI run
+   * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
+     - 0.002
+     -
+     -
+     - drift bench (schematic), CI run
+
+Jitter and phase noise have not been estimated yet. The lock time from reset needs the controller, which is not built.
 
 Plots
 -----

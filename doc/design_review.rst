@@ -58,10 +58,10 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - fdiv at about 50% duty from the P counter, vmid buffered, the divider tested at 4.8 GHz at every corner.
      - ``divide_n31`` and ``divide_n32`` rows of the div bench; vmid settling in the bias block bench.
    * - R2-1
-     - The band is frozen at lock, so a part calibrated at -40 C must hold 4 GHz on vtune alone while it warms to 125 C. Measured with the band held (``benches/drift.py``, tt, schematic), vtune for 4.000 GHz moves from 0.852 V at -40 C to 1.259 V at 125 C, 0.41 V, far more than the 0.08 V that a lock point 0.42 V above vmid leaves.
+     - The band is frozen at lock, so a part calibrated at -40 C must hold 4 GHz on vtune alone while it warms to 125 C. With the band held (``benches/drift.py``, tt, schematic), vtune for 4.000 GHz moved from 0.852 V at -40 C to 1.259 V at 125 C, 0.41 V, far more than the 0.08 V that a lock point 0.42 V above vmid leaves. The varactor threshold was not the main cause: the cross-coupled pair gains about 35 fF over that range.
      - high
-     - Make the varactor bias track the nfet threshold. Not fixed yet; an attempt is recorded in doc/attempts/.
-     - Project row ``drift_band_held`` (drift bench, at most 0.08 V), listed as unmet.
+     - A fourth varactor group that does not see vtune, biased so that it loses capacitance as the die warms, offsets the pair. The shift is now 0.013 V (same run). The attempt is recorded with the design notes.
+     - Project row ``drift_band_held`` (drift bench at tt, at most 0.08 V). Not run at ss or ff, nor at the supply ends.
    * - R2-2
      - After a write that restarts the sequencer, an APB read 20 ns later can return the old ``locked`` or ``cal_fail``, because the new status needs two clk_ctl cycles to cross back.
      - medium

@@ -34,4 +34,12 @@ The phase error of each reference cycle is the fdiv rising edge less the referen
 Run time
 --------
 
-TIMING_SECTION
+The whole transistor deck has about 600 MOS devices. At the 4 ps maximum step that the oscillator bench also uses, ngspice takes about 3.6 iterations a step, and its device evaluation dominates. A 55 ns run of the loop deck from its uic start (tt, schematic) took 200 s of wall time with other runs sharing the machine, and a 5 ns run 30 s, of which 15 s was the transient (about 3 s a nanosecond). The first 50 ns timing attempt ran 16 minutes without finishing, because the deck had no operating point (see the design failures).
+
+From these the run was sized at 0.55 us: the step at 0.1 us, about 0.15 us of settling in the model, and 32 reference cycles. In the CI run the main transistor run took 2414 s at tt and 2343 s at ss, and the whole bench about 54 minutes a corner with the block runs, the oscillator state and the two free-running runs before it. That is over the 30 minutes a corner that we aim at, so the bench's time limit is 90 minutes. Cutting it needs either fewer devices in the slow static blocks or a shorter settling, which the start in lock below would give.
+
+Open points
+-----------
+
+- The loop starts at zero phase error, but its own static phase error is about 80 ps at tt (the final value of the CI run). The loop spends the first 0.2 us approaching it, so the pre-step mean lies on a slope and ``locked`` reads 0 although the loop holds. The next step is to measure the detector and pump's static offset with the filter held, as the model's start does, and to place the reference on it.
+- The oscillator bench drives vtune from a source. In the loop deck the free-running oscillator reads 13 MHz lower at tt and 36 MHz lower at ss at the same vtune, so the loop script trims vtune on the free-running divider before it starts. The likely cause is the varactor's charge ripple on vtune, which the filter does not short. The oscillator bench should drive vtune through the filter's own impedance.

@@ -21,7 +21,26 @@ Every analog block is a transistor circuit in `spice/`, one leaf a file. The con
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (kit models, junction areas, estimated wire loads) unless marked model. The sign-off figures come from one run of `signoff run signoff/fukal.toml` on a clean clone of this tree (the CI entry, `.ci/run`), here called the CI run.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest frequency, band 15 (GHz) | 3.4914 | 3.3664 | 3.5815 | at most 3.85 | osc bench, CI run (ss: same bench by `make osc CORNER=ss`, because the CI run's 20-minute limit cut it off at band 14) |
+| Highest frequency, band 0 (GHz) | 4.3976 | 4.3586 | 4.3693 | at least 4.03 | as above |
+| Smallest band overlap (share of a span) | 0.476 | 0.418 | 0.538 | at least 0.25 | as above |
+| Division ratio, S = 1 / S = 2, 4.8 GHz in | 31 / 32 | 31 / 32 | 31 / 32 | 31 / 32 | div bench, CI run |
+| Transistor loop locked after a 100 ps step | 0 | 0 | not read | 1 | loop bench, CI run (see below) |
+| Supply power in lock, 200 fF on clk_out (mW) | 15.00 | 12.68 | not read | at most 35 (tt) | loop bench, CI run |
+| Model against transistors on the step (%) | 15.9 | 613 | not read | at most 20 | loop bench, CI run (model and schematic) |
+| vtune shift, band held, -40 to 125 C (V) | 0.002 | | | at most 0.08 (project row) | drift bench, CI run |
+
+The transistor loop closes and holds: after the reference step its phase error returns and settles, and the divider period over the last 32 cycles is within 17 ppm of 8 ns at tt. It is not yet judged locked because the loop starts at zero phase error while its own static phase error is about 80 ps at tt, so the mean taken before the step still lies on that approach. The step response itself follows the model to within 15.9% of the step at tt (plot below). At ss the trimmed start leaves a larger approach (150 ps), which swamps the comparison. The ff loop had not finished when these figures were taken. Every row that is not met stands on `signoff/pending`.
+
+![Step response](doc/step_response.png)
+
+![Bands](doc/bands.png)
+
+The CI run took about an hour of wall time on 8 cores, most of it the three transistor loops (40 minutes each of ngspice, with the block runs before them). That is over the 30 minutes a corner that the loop bench aims at; doc/loop.rst gives the timing.
 
 ## Use
 
@@ -65,7 +84,9 @@ Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`), ngspi
 
 These were found by the block benches and the loop runs and are not fixed yet. Each block note in `doc/blocks/` gives the run that shows it.
 
-- With the band held, vtune for 4.000 GHz moves 0.41 V from -40 to 125 C (`benches/drift.py`, tt, schematic), so a part calibrated cold leaves the tuning window when it warms. The project row `drift_band_held` holds this at 0.08 V and stands on the pending list.
+- The temperature group that holds vtune against the die's warming (0.002 V from -40 to 125 C at tt, drift bench) has been run at the typical process and supply only.
+- In the closed transistor loop the phase error settles near 80 ps at tt (loop bench, CI run), while the pump block alone balances its charge within a few ps. The swap record (`doc/swaps.rst`) points at the detector and pump together. This is well over the specification's 25 ps of static phase error and is the first thing to chase.
+- The oscillator bench drives vtune from a source, and the tank reads 13 MHz (tt) to 36 MHz (ss) lower at the same vtune inside the loop. The loop script trims vtune on the free-running divider to make up for it.
 - The top varactor group's gates are biased at vdd and peak about 0.6 V above it with the tank swing (oscillator note). The oxide stress of this has not been judged.
 - The varactor gate bias comes from a high-impedance ladder, so the gates follow a step of vtune for a while before they settle. This adds a slow part to the oscillator's tuning response that the model does not have.
 - out_buf edges are 64 to 86 ps (10 to 90%) against the 60 ps aim, and at ss_cold with mismatch some samples stop short of full swing.
