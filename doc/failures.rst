@@ -9,6 +9,10 @@ Loop integration
 - The whole transistor PLL had no operating point. The divider's modulus loop (prescaler, counters, mc) rings with its clock held, so gmin and source stepping failed, and ngspice's transient operating point never settled because the oscillator runs inside it. A first 50 ns timing run spent 16 minutes there without finishing. The loop deck now finds the operating point with the divider left out, takes the divider's node voltages from a short run of the divider alone (just after an fdiv edge), and starts the transient from both with ``uic``.
 - With a ``uic`` start the transient sometimes fails on its very last step, a rounding error short of tstop (``timestep too small`` with a step of 5e-24 s at time = tstop). Every point before it is accepted. The runner takes such a run as complete only when every stall it reports lies at tstop, and fails it otherwise.
 - The first pump measurement held dn on alone at DC. With the replica amplifier trimming the sink, the dump node ran to a rail and the down current read 698 uA instead of about 247 uA. The loop script now steers both pairs to out for 3 ns, then up alone, from the idle operating point, and takes the down current as their difference.
+- The first loop runs started the oscillator from a kick and from its operating point. Its bias, coupling and varactor gate nodes then settled over 100 ns and more, the free-running frequency crept up by about 30 MHz, and the loop was still pulling in when the step came. The loop deck now starts the oscillator from the state of a 150 ns run of the oscillator alone, taken at a tank peak where the coil current is near zero.
+- Inside the loop deck the free-running oscillator read 13 MHz low at tt and 36 MHz low at ss against the oscillator bench at the same vtune, which drives vtune from a source. The loop script now trims vtune on the free-running divider before it starts. The bench itself still needs vtune driven through the filter's impedance (open).
+- With the start fixed, the loop still read ``locked = 0``: it starts at zero phase error, but its own static phase error is about 80 ps at tt, so the pre-step mean is taken on the approach (open, on the pending list).
+- In the CI run the oscillator bench at ss ran past its 20-minute limit at band 14 of 16 while the three loop runs shared the machine. Its limit is now 45 minutes.
 - The oscillator bench first read the tank 15 ns after start. The bias and coupling nodes were still settling, and the frequency read about 5 MHz low against a 30 ns reading. The settling time is now 25 ns.
 
 Bias
