@@ -118,7 +118,7 @@ Performance
    * - Supply power in lock, 200 fF load (mW)
      - 15.0
      - 12.7
-     - not read
+     - 17.5
      - loop bench (schematic), CI run
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
      - 0.002

@@ -29,18 +29,18 @@ All figures below are from the schematic (kit models, junction areas, estimated 
 | Highest frequency, band 0 (GHz) | 4.3976 | 4.3586 | 4.3693 | at least 4.03 | as above |
 | Smallest band overlap (share of a span) | 0.476 | 0.418 | 0.538 | at least 0.25 | as above |
 | Division ratio, S = 1 / S = 2, 4.8 GHz in | 31 / 32 | 31 / 32 | 31 / 32 | 31 / 32 | div bench, CI run |
-| Transistor loop locked after a 100 ps step | 0 | 0 | not read | 1 | loop bench, CI run (see below) |
-| Supply power in lock, 200 fF on clk_out (mW) | 15.00 | 12.68 | not read | at most 35 (tt) | loop bench, CI run |
-| Model against transistors on the step (%) | 15.9 | 613 | not read | at most 20 | loop bench, CI run (model and schematic) |
+| Transistor loop locked after a 100 ps step | 0 | 0 | 1 | 1 | loop bench, CI run (see below) |
+| Supply power in lock, 200 fF on clk_out (mW) | 15.00 | 12.68 | 17.53 | at most 35 (tt) | loop bench, CI run |
+| Model against transistors on the step (%) | 15.9 | 613 | 65.5 | at most 20 | loop bench, CI run (model and schematic) |
 | vtune shift, band held, -40 to 125 C (V) | 0.002 | | | at most 0.08 (project row) | drift bench, CI run |
 
-The transistor loop closes and holds: after the reference step its phase error returns and settles, and the divider period over the last 32 cycles is within 17 ppm of 8 ns at tt. It is not yet judged locked because the loop starts at zero phase error while its own static phase error is about 80 ps at tt, so the mean taken before the step still lies on that approach. The step response itself follows the model to within 15.9% of the step at tt (plot below). At ss the trimmed start leaves a larger approach (150 ps), which swamps the comparison. The ff loop had not finished when these figures were taken. Every row that is not met stands on `signoff/pending`.
+The transistor loop closes and holds: after the reference step its phase error returns and settles, and the divider period over the last 32 cycles is within 17 ppm of 8 ns at tt. It is not yet judged locked because the loop starts at zero phase error while its own static phase error is about 80 ps at tt, so the mean taken before the step still lies on that approach. The step response itself follows the model to within 15.9% of the step at tt (plot below). At ss the trimmed start leaves a larger approach (150 ps), which swamps the comparison. At ff the loop reads locked, with the model 65% off for the same reason. Every row that is not met stands on `signoff/pending`.
 
 ![Step response](doc/step_response.png)
 
 ![Bands](doc/bands.png)
 
-The CI run took about an hour of wall time on 8 cores, most of it the three transistor loops (40 minutes each of ngspice, with the block runs before them). That is over the 30 minutes a corner that the loop bench aims at; doc/loop.rst gives the timing.
+The CI run took about 66 minutes of wall time on 8 cores, most of it the three transistor loops (40 minutes each of ngspice, with the block runs before them). That is over the 30 minutes a corner that the loop bench aims at; doc/loop.rst gives the timing.
 
 ## Use
 
