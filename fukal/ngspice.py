@@ -58,15 +58,17 @@ def run(deck, folder, name="run", timeout=None, stop=None):
                             text=True, timeout=timeout)
     text = result.stdout + result.stderr
     log.write_text(text)
-    if stop is not None and stalled_at_end(text, stop):
+    stalled = stop is not None and stalled_at_end(text, stop)
+    if stalled:
+        # only the stall and ngspice's follow-on complaints are dropped;
+        # every other line is still judged below
         text = "\n".join(line for line in text.splitlines()
                          if "timestep too small" not in line.lower()
                          and "simulation(s) aborted" not in line.lower()
                          and "incomplete or empty netlist" not in line.lower()
                          and "no simulations run" not in line.lower()
                          and '".plot", ".print"' not in line)
-        return text
-    if result.returncode != 0:
+    elif result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {path}; see {log}")
     for line in text.splitlines():
         lowered = line.lower()

@@ -110,3 +110,23 @@ def test_stall_only_at_the_end_is_recognised():
     middle = end.replace("5.4e-08", "2.7e-08")
     assert not stalled_at_end(middle + "\n" + end, 54e-9)
     assert not stalled_at_end("all fine", 54e-9)
+
+
+def test_stall_at_the_end_does_not_hide_other_errors(tmp_path, monkeypatch):
+    import subprocess
+
+    from fukal import ngspice
+
+    class Finished:
+        returncode = 1
+        stdout = ('doAnalyses: TRAN:  Timestep too small; time = 5.4e-08, timestep = 5e-24\n'
+                  'tran simulation(s) aborted\n')
+        stderr = ""
+
+    monkeypatch.setattr(subprocess, "run", lambda *a, **k: Finished())
+    assert "Timestep" not in ngspice.run("* x\n.end\n", tmp_path, "stall", stop=54e-9)
+    Finished.stdout += "Error: no such vector tank\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("* x\n.end\n", tmp_path, "stall", stop=54e-9)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("* x\n.end\n", tmp_path, "stall", stop=60e-9)
