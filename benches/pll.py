@@ -53,7 +53,7 @@ def loop(stop):
 
     began = time.time()
     pwl = reference_pwl(vdd, placed["first"], stop)
-    data = loop_deck.transistor_run(header, netlist, lock, pwl, stop, True, folder, "loop")
+    data = loop_deck.transistor_run(header, netlist, lock, pwl, stop, True, folder, "loop", vdd)
     seconds["transistor loop"] = time.time() - began
     ref_edges, fb_edges = loop_deck.edges(data, vdd)
     boundary = step_boundary(ideal_rises(pwl))
@@ -97,7 +97,7 @@ def timing():
     lock = {"band": 7, "vtune": 0.8, "divider": blocks.divider_state(header, netlist, folder, vdd)}
     pwl = reference_pwl(vdd, 20e-9, 60e-9, step_time=1.0)
     began = time.time()
-    loop_deck.transistor_run(header, netlist, lock, pwl, 50e-9, True, folder, "timing")
+    loop_deck.transistor_run(header, netlist, lock, pwl, 50e-9, True, folder, "timing", vdd)
     print(f"50 ns transistor run: {time.time() - began:.1f} s wall, one thread")
 
 

@@ -221,7 +221,7 @@ def transistor(fits, header, netlist, folder, vdd):
     lock = fits["lock"]
     placed = loop_deck.align(header, netlist, lock, folder, vdd, fits["offset"])
     pwl = reference_pwl(vdd, placed["first"], STOP)
-    data = loop_deck.transistor_run(header, netlist, lock, pwl, STOP, True, folder, "loop")
+    data = loop_deck.transistor_run(header, netlist, lock, pwl, STOP, True, folder, "loop", vdd)
     ref, feedback = loop_deck.edges(data, vdd)
     return {"ref": ref, "errors": measure.phase_errors(ref, feedback), "cpu_s": child_cpu() - began}
 
@@ -345,7 +345,7 @@ def timing():
     pwl = reference_pwl(vdd, 4e-9, TIMING_STOP, step_time=1.0)
     lock = dict(fits["lock"], divider=blocks.divider_state(header, netlist, folder / "timing", vdd))
     began = child_cpu()
-    loop_deck.transistor_run(header, netlist, lock, pwl, TIMING_STOP, True, folder / "timing", "loop")
+    loop_deck.transistor_run(header, netlist, lock, pwl, TIMING_STOP, True, folder / "timing", "loop", vdd)
     print(f"transistor: 20 ns in {child_cpu() - began:.1f} s CPU")
 
 

@@ -1,10 +1,21 @@
 FUKAL datasheet
 ===============
 
-FUKAL multiplies a 125 MHz reference by 32 or 31 to 4.000 or 3.875 GHz. It runs from one 1.71 to 1.89 V supply over a junction range of -40 to 125 C. The coil sits outside the macro between ``tankp`` and ``tankn``. The controller that sequences the enables and picks the band is not built yet, so the figures below come from benches that drive the macro pins with static levels. Every figure names its run and says whether it comes from the schematic or the model.
+Overview
+--------
+
+FUKAL multiplies a 125 MHz reference by 32 or 31 to give 4.000 or 3.875 GHz, the clocks of an 8.0 Gb/s memory PHY and its 7.75 Gb/s fallback. It runs from one 1.71 to 1.89 V supply over a junction range of -40 to 125 C on SKY130. The coil (2.0 nH differential, Q of 10 at 4 GHz) sits outside the macro between ``tankp`` and ``tankn``.
+
+The IP has two parts. The analog macro ``pll`` holds the reference buffer, the tri-state PFD, the charge pump, the third-order loop filter, the bias, the LC oscillator with its 4-bit capacitor bank, the U-TSPC prescaler with its pulse-swallow counters, and the output buffer. The controller ``fukal_ctrl`` is synthesisable SystemVerilog with an APB register block. It powers the macro up in order, picks the capacitor band by counting the divided oscillator against the reference, closes the loop and reports lock and loss of lock.
+
+In normal use, firmware writes ``start`` in CTRL and polls STATUS. The controller does the rest. In the model runs of the logic and model benches the lock bit came 17.4 to 17.6 us after reset, against the specification's 20 us.
+
+Every figure in this datasheet names its run and says whether it comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks. No figure comes from an extracted layout yet.
 
 Pins
 ----
+
+Macro ``pll``, in port order:
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +34,7 @@ Pins
      - 4.000 or 3.875 GHz into 200 fF, rests high while ``en_vco`` is low
    * - ``tankp``, ``tankn``
      - inout
-     - coil terminals (2.0 nH differential, Q of 10 at 4 GHz)
+     - coil terminals
    * - ``clk_ctl``
      - out
      - reference divided by 2 (62.5 MHz) for the controller, runs whenever ``vdd`` is up
@@ -32,107 +43,516 @@ Pins
      - divided oscillator, about 55% duty
    * - ``inwin``
      - out
-     - high when, in the last reference cycle, neither pump pulse outlasted about 0.65 ns (registered on the reference edge)
+     - registered on the reference edge, high when neither pump pulse of the last reference cycle outlasted the window (about 0.65 ns at tt)
    * - ``en_bias``
      - in
-     - bias, vmid buffer and pump reference on; must rise before ``preset`` closes
+     - bias, vmid buffer and pump reference on. It must be high before ``preset`` rises, because vmid is held at ``vss`` while it is low.
    * - ``en_vco``
      - in
      - oscillator, ``vco_buf`` and ``out_buf`` on
    * - ``en_cp``
      - in
-     - pump on; raise it at least 0.5 us before the loop is closed, so the dump node settles
+     - pump on. The pump's dump node needs up to 0.5 us after this pin rises to settle.
    * - ``preset``
      - in
      - high ties cp_out, the C1 node and vtune to vmid
-   * - ``band[3:0]``
+   * - ``band3`` .. ``band0``
      - in
      - capacitor bank code, 0 is the highest band
-   * - ``s[1:0]``
+   * - ``s1``, ``s0``
      - in
-     - swallow count: 2 gives N = 32, 1 gives N = 31
-   * - ``icp[1:0]``
+     - swallow count, 2 gives N = 32 and 1 gives N = 31
+   * - ``icp1``, ``icp0``
      - in
-     - pump current code, below
+     - pump current code (see CTRL)
 
-Pump current
-------------
-
-The pump is built from 50 uA units, so the code gives these currents. Code 00 is the design value and must be the reset and firmware default.
+Controller ``fukal_ctrl``. The macro-side ports connect to the macro pins of the same names.
 
 .. list-table::
    :header-rows: 1
 
-   * - icp[1:0]
-     - Icp (uA)
-     - Measured at tt, out 0.8 V (schematic, ``benches/blocks/cp.sp``)
-   * - 00
-     - 250
-     - 247.0
-   * - 01
-     - 350
-     - 345.3
-   * - 10
-     - 150
-     - 148.5
-   * - 11
-     - 200
-     - 197.8
+   * - Port
+     - Dir
+     - Meaning
+   * - ``pclk``, ``presetn``
+     - in
+     - APB clock (about 20 to 400 MHz) and active-low reset
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[4:0]``, ``pwdata[31:0]``
+     - in
+     - APB request
+   * - ``prdata[31:0]``, ``pready``, ``pslverr``
+     - out
+     - APB response. ``pready`` is always high and ``pslverr`` always low.
+   * - ``clk_ctl``, ``fdiv``, ``inwin``
+     - in
+     - from the macro
+   * - ``en_bias``, ``en_vco``, ``en_cp``, ``preset``
+     - out
+     - registered macro controls, set by the sequencer state
+   * - ``band[3:0]``, ``s[1:0]``, ``icp[1:0]``
+     - out
+     - band under test or chosen, swallow count from nsel, and pump code from CTRL
 
-Performance
------------
+Registers
+---------
+
+The registers run on PCLK, so the bus answers whether or not a reference reaches the macro. ``paddr[4:2]`` selects the register, every access completes at once, and reserved bits and unused addresses read 0.
+
+.. list-table:: CTRL, offset 0x00, reset 0x00000002
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Meaning
+   * - 0
+     - start
+     - RW
+     - 0
+     - 1 starts the sequencer, 0 turns the macro off
+   * - 1
+     - nsel
+     - RW
+     - 1
+     - 1 gives N = 32 (4.000 GHz), 0 gives N = 31 (3.875 GHz)
+   * - 2
+     - auto_recal
+     - RW
+     - 0
+     - a loss of lock restarts the band search
+   * - 4:3
+     - icp
+     - RW
+     - 00
+     - pump current, 00 = 250 uA, 01 = 350 uA, 10 = 150 uA, 11 = 200 uA
+   * - 5
+     - band_force
+     - RW
+     - 0
+     - skip the search and use band_manual
+
+.. list-table:: BAND, offset 0x04, reset 0x00000000
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Meaning
+   * - 3:0
+     - band_manual
+     - RW
+     - 0
+     - band used while band_force is set
+   * - 11:8
+     - band_found
+     - RO
+     - 0
+     - band chosen by the last search
+
+.. list-table:: STATUS, offset 0x08, reset 0x00000000
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Access
+     - Reset
+     - Meaning
+   * - 2:0
+     - state
+     - RO
+     - 0
+     - sequencer state (see Modes), as of the last status snapshot
+   * - 3
+     - cal_done
+     - RO
+     - 0
+     - the search chose a band
+   * - 4
+     - cal_fail
+     - RO
+     - 0
+     - the search failed
+   * - 5
+     - locked
+     - RO
+     - 0
+     - the loop is locked, reads 0 while ref_lost is set
+   * - 6
+     - lol
+     - W1C
+     - 0
+     - lock was lost since the last clear (sticky, write 1 to clear)
+   * - 7
+     - ref_lost
+     - RO
+     - 0
+     - the reference has stopped, set after 64 PCLK cycles without activity from clk_ctl
+
+.. list-table:: COUNT and ID
+   :header-rows: 1
+
+   * - Offset
+     - Register
+     - Access
+     - Reset
+     - Meaning
+   * - 0x0C
+     - COUNT
+     - RO
+     - 0x00000000
+     - count error of the last search window, 12-bit signed and sign-extended to 32 bits (positive when the band runs fast)
+   * - 0x10
+     - ID
+     - RO
+     - 0x464B4C01
+     - constant identifier
+
+A write that starts the sequencer, or that changes nsel, icp, band_force or band_manual while start is 1, hides locked, cal_done and cal_fail until the controller has taken the new word and sent back a status snapshot taken after it. Firmware therefore never reads a lock from before its own write. At 50 MHz PCLK this takes about 0.25 us.
+
+The pump decodes icp from 50 uA units. At tt and out = 0.8 V the pump block bench (schematic, on the cut before the switch drivers) gives 247.0, 345.3, 148.5 and 197.8 uA for codes 00, 01, 10 and 11, 98.8% of each nominal value. Code 00 is the design value, and the loop's bandwidth and peaking figures below are for it.
+
+Modes and bring-up
+------------------
+
+The sequencer runs on clk_ctl and drives the macro controls from its state.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Code
+     - State
+     - en_bias
+     - en_vco
+     - preset
+     - en_cp
+     - Leaves when
+   * - 0
+     - OFF
+     - 0
+     - 0
+     - 0
+     - 0
+     - start is written to 1
+   * - 1
+     - BIAS
+     - 1
+     - 0
+     - 0
+     - 0
+     - 33 clk_ctl cycles have passed (0.53 us)
+   * - 2
+     - VCO
+     - 1
+     - 1
+     - 1
+     - 0
+     - 65 cycles have passed (1.04 us), which charges C1 to vmid
+   * - 3
+     - SEARCH
+     - 1
+     - 1
+     - 1
+     - 0
+     - the band is chosen (CLOSE) or the search fails (FAIL)
+   * - 4
+     - CLOSE
+     - 1
+     - 1
+     - 0
+     - 1
+     - the lock detector declares lock
+   * - 5
+     - LOCKED
+     - 1
+     - 1
+     - 0
+     - 1
+     - the lock detector drops lock
+   * - 6
+     - FAIL
+     - 1
+     - 1
+     - 1
+     - 0
+     - a new control word is written
+
+The search holds vtune at vmid. A binary search over band[3:0] counts fdiv over 128 reference cycles a bit, and the result is then compared with both of its neighbours over 256 cycles each. Lock is declared after 128 reference cycles with ``inwin`` high and 511 to 513 fdiv edges in the last 512 reference cycles. Lock is dropped on four wide pulses within 32 cycles, a count off by two, or ref_lost.
+
+The modes are set in CTRL:
+
+- N = 32 (nsel = 1, the reset value) or N = 31 (nsel = 0). Changing nsel while running sends the sequencer back to SEARCH, and it locks again at the new ratio.
+- auto_recal. A loss of lock restarts the search instead of returning to CLOSE.
+- Manual band. With band_force set the search is skipped and band_manual is used.
+- Pump current. icp selects 150 to 350 uA. Codes other than 00 move the bandwidth.
+- Off. start = 0 returns to OFF from any state. clk_ctl keeps running while ``vdd`` is up.
+
+A bring-up goes as follows.
+
+1. Release presetn with PCLK running and the reference on ``ref_in``.
+2. Read ID (0x464B4C01) to check the bus.
+3. Write CTRL with start = 1 and the wanted nsel, icp and auto_recal (for example 0x00000003 for N = 32 at 250 uA).
+4. Poll STATUS until locked is 1, or cal_fail or ref_lost is set, or 20 us have passed. In the model runs of the logic bench the lock bit was read 17.61 us after reset at both ratios, with the start write at 0.27 us.
+5. After a cal_fail, write start = 0 and then start = 1 to try again. A loss of lock, ref_lost included, sends the sequencer back to CLOSE, or to SEARCH when auto_recal is set.
+6. Clear lol by writing 0x40 to STATUS.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). "By hand" means one bench at one corner outside sign-off (``python3 -m fukal.devenv CORNER`` and the bench's command). A cell reads "no row" where the row does not judge that corner and "pending" where no figure exists yet. In the CI run of commit bc297fe, which passed on a clean clone, every binding row that is not pending was met at every corner it judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 8 8 12 38
+
+   * - Parameter (unit)
      - tt
      - ss
      - ff
-     - Run
-   * - Band 15 low edge, band 0 high edge (GHz)
-     - 3.491, 4.398
-     - 3.366, 4.359
-     - 3.582, 4.369
-     - osc bench (schematic), CI run; ss by ``make osc CORNER=ss``
-   * - Smallest band overlap
-     - 0.476
-     - 0.418
-     - 0.538
-     - as above
-   * - Division ratio at 4.8 GHz, S = 1 and 2
+     - Limit
+     - Run and source
+   * - Lowest frequency, band 15 at 0.35 V (GHz)
+     - 3.5010
+     - 3.3734
+     - 3.5921
+     - at most 3.85
+     - osc bench by hand, schematic
+   * - Highest frequency, band 0 at 1.30 V (GHz)
+     - 4.4189
+     - 4.3725
+     - 4.4006
+     - at least 4.03
+     - osc bench by hand, schematic
+   * - Smallest overlap of adjacent bands (share of a span)
+     - 0.489
+     - 0.413
+     - 0.554
+     - at least 0.25
+     - osc bench by hand, schematic
+   * - Largest gs, gd or ds of a tank device over a cycle (V)
+     - 1.828
+     - 1.766
+     - 1.928
+     - at most 1.95
+     - osc bench by hand, schematic (project row)
+   * - Integrated jitter, 10 kHz to 40 MHz (ps rms)
+     - pending
+     - no row
+     - no row
+     - at most 1.5 (stretch 1.2)
+     - noise budget, not built, will be a model estimate
+   * - Reference spur, 10 mismatch samples (dBc)
+     - no row
+     - pending
+     - no row
+     - at most -45
+     - pump bench, schematic. Without mismatch -86.5 at ss (by hand).
+   * - Static phase error, untrimmed, 10 mismatch samples (ps)
+     - no row
+     - pending
+     - no row
+     - at most 25
+     - pump bench, schematic. Without mismatch 5.2 at ss (by hand).
+   * - Closed-loop bandwidth, farthest from 2.5 MHz (MHz)
+     - 1.803
+     - 1.828 (a)
+     - 1.825 (a)
+     - 1.875 to 3.125
+     - model bench by hand at tt (1.803 to 2.752 over the cases), model fitted to schematic blocks. Missed.
+   * - Closed-loop peaking (dB)
+     - 0.944
+     - 0.735 (a)
+     - 1.096 (a)
+     - at most 1.5
+     - model bench by hand at tt, model fitted to schematic blocks
+   * - Lock from reset with band search, N = 31 (us)
+     - 16.242
+     - 16.834 (a)
+     - 16.010 (a)
+     - at most 20
+     - model bench by hand at tt, model with the controller RTL
+   * - Lock from reset with band search, N = 32 (us)
+     - 16.538
+     - 15.842 (a)
+     - 15.042 (a)
+     - at most 20
+     - model bench by hand at tt, model with the controller RTL
+   * - Transistor PLL locked after a 100 ps reference step
+     - pending
+     - pending
+     - pending
+     - 1
+     - loop bench, schematic (tt alone is a row of its own)
+   * - Supply power in lock, 200 fF on clk_out (mW)
+     - pending
+     - no row
+     - no row
+     - at most 35
+     - loop bench, schematic
+   * - Model against transistors on the step (% of the step)
+     - pending
+     - pending
+     - pending
+     - at most 20
+     - loop bench, schematic and model
+   * - Zero-charge phase error of pfd and pump, filter held, no mismatch (ps)
+     - pending
+     - pending
+     - pending
+     - -12 to 12
+     - loop bench, schematic (project row)
+   * - Division ratio at 4.8 GHz, S = 1 and S = 2
      - 31, 32
      - 31, 32
      - 31, 32
-     - div bench (schematic), CI run
-   * - Pump current, code 00, at the lock point (uA, up and down)
-     - 245.5, 245.8
-     - 196.4, 196.7
-     - 306.3, 306.9
-     - loop bench block run (schematic), CI run
-   * - PFD reset pulse (ps)
-     - 185
-     - 233
-     - 152
-     - loop bench block run (schematic), CI run
-   * - Supply power in lock, 200 fF load (mW)
-     - 15.0
-     - 12.7
-     - 17.5
-     - loop bench (schematic), CI run
+     - 31, 32
+     - div bench by ``signoff sim``, schematic. Also 31, 32 at ss and -40 C (project rows).
+   * - Shortest fdiv high phase at 4.8 GHz (ns)
+     - 3.497
+     - 3.495
+     - 3.506
+     - at least 1.0
+     - div bench by ``signoff sim``, schematic (project row), 3.486 at ss and -40 C
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.002
-     -
-     -
-     - drift bench (schematic), CI run
+     - 0.017
+     - no row
+     - no row
+     - at most 0.08
+     - drift bench by hand, schematic (project row)
+   * - Failed checks of the logic bench, 12 cases
+     - 0
+     - no row
+     - no row
+     - 0
+     - logic bench run directly, model with the controller RTL
+   * - Outputs unknown after reset
+     - 0
+     - no row
+     - no row
+     - 0
+     - reset test of the logic bench, RTL in Icarus
+   * - Failed cases of the C bring-up routine
+     - pending
+     - no row
+     - no row
+     - 0
+     - not built
+   * - Routing and antenna violations, setup and hold slack of the controller
+     - pending
+     - no row
+     - no row
+     - 0, at least 0 ns, at least 0 ns
+     - OpenROAD flow, not built
 
-Jitter and phase noise have not been estimated yet. The lock time from reset needs the controller, which is not built.
+(a) Model bench by ``signoff sim signoff/fukal.toml model --corner CORNER`` on a clone at commit 26eeac2, before the varactor bias ladder and the pump's switch drivers changed. No later figure at ss and ff is recorded.
 
-Plots
------
+The reasons for every pending cell are kept on the pending list (``signoff/pending``).
 
-.. image:: step_response.png
+These further figures are the design's own aims, all from the schematic.
 
-.. image:: bands.png
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 10 12 20
 
-Both are drawn by ``doc/plots.py`` from the run folders of the loop and osc benches.
+   * - Parameter (unit)
+     - tt
+     - ss
+     - ff
+     - Aim
+     - Run
+   * - Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V)
+     - 103 to 133
+     - 100 to 146
+     - 105 to 121
+     - 120 within 10%
+     - ``vco_sweep.py`` by hand, band 7
+   * - Frequency lag behind vtune after a 20 mV step on cp_out (ns)
+     - 5.0
+     - not run
+     - not run
+     - at most 20
+     - ``vco_step.py`` by hand, band 7 at 0.8 V
+   * - Zero-charge offset of pfd and pump at 0.35, 0.8 and 1.30 V (ps)
+     - -2.04, -2.87, +1.28
+     - +5.20, -2.86, +0.95
+     - not run
+     - within 5 (tt), 12 (ss)
+     - pump bench by hand, no mismatch
+   * - PFD reset pulse with the pump as load (ps)
+     - 186.0 to 186.6
+     - 232.3 to 233.1
+     - not run
+     - at most 250 at ss
+     - pump bench by hand, no mismatch
+
+Power by block
+--------------
+
+The power row of the whole macro in lock is pending. The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 10 62
+
+   * - Block
+     - Current (mA)
+     - Budget (mA)
+     - Run
+   * - bias
+     - 0.202
+     - 0.5
+     - bias block bench, the block's own current (0.242 with both sinks)
+   * - ref_buf
+     - 0.028
+     - 0.2
+     - ref_buf block bench
+   * - pfd
+     - 0.062
+     - 0.2
+     - pfd block bench at 125 MHz with 10 fF loads, cut before the pump's drivers
+   * - cp
+     - 0.353
+     - 1.0
+     - cp block bench at out = 0.8 V, cut before the switch drivers
+   * - vco_core
+     - 2.99
+     - 3.0
+     - vco block bench, band 8 at 0.8 V, before the temperature group and the present varactor bias
+   * - varactor bias
+     - 0.26
+     - none
+     - the 7.2 kohm ladder (250 uA) and the temperature group's bias (7 to 12.5 uA)
+   * - vco_buf
+     - 0.77
+     - 1.2
+     - vco_buf block bench, 0.5 V at 4 GHz
+   * - prescaler
+     - 0.375
+     - 0.5
+     - divider block bench in lock (4.000 GHz, N = 32)
+   * - pcounter
+     - 0.389
+     - 0.2
+     - divider block bench in lock, over its budget
+   * - scounter
+     - 0.133
+     - 0.2
+     - divider block bench in lock
+   * - out_buf
+     - 2.99
+     - 3.0
+     - out_buf block bench, 0.5 V at 4 GHz into 200 fF
+
+Estimated and not built
+-----------------------
+
+Several parts of the IP are not built yet, and some figures above rest on estimates.
+
+- Jitter and phase noise have no figure. The noise budget (device noise from ``.noise`` at bias points and the oscillator's impulse sensitivity function from charge kicks) is not built. Its result will be an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+- The C bring-up routine and its run against the model through d_cosim are not built. The bring-up sequence above is what the routine must do.
+- The OpenROAD flow script for the controller is not built, so the controller has no timing or routing figure. It has been simulated in Icarus and through d_cosim and linted with Verilator.
+- The prescaler layout is not drawn. Every circuit figure comes from the schematic with estimated wire loads, and the extracted prescaler will go into every bench once it is drawn.
+- The whole transistor loop has no figure on the present tree, because the loop bench stops on its pre-step spread check. Lock times, bandwidth and peaking come from the model fitted to schematic blocks.
+- The coil is a pi model (2.0 nH, Q of 10, 20 fF to ground at each end), fixed at every corner.
+- The controller raises ``en_cp`` in the same cycle as it releases the preset, while the pump's dump node needs up to 0.5 us after ``en_cp`` to settle. The model's pump has no dump node, so the model runs do not show the effect.

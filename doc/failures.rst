@@ -124,3 +124,8 @@ Model bench
 - The bandwidth row is missed at every corner by the lock point 0.45 V above vmid at N = 31: 1.845 MHz at tt, 1.828 MHz at ss and 1.825 MHz at ff (model bench, model). The tuning cubic's slope at 1.25 V is about 19% below its slope at vmid (101 against 125 MHz/V at 4 GHz, tt), while the loop was sized for 10%. Nothing has been changed yet, because the fix lies in the varactor groups or in the loop gain. On a copy of the tree with R1 raised by 10% (12.65 kohm) the same bench gave 2.019 to 2.954 MHz at ss and 1.993 to 2.693 MHz at ff, with peaking at most 0.96 dB (open).
 - The halved R1 was planted for the bandwidth row, but that row already fails on the design, so the fault is judged by the peaking row. Halving R1 raises the peaking to 1.93 to 2.81 dB over the three corners.
 - The first start-up log line read ``N = 31: band 8, ...``, and sign-off took it for a figure named n with no value. The log now names the ratio without an equals sign.
+
+Lock detector
+-------------
+
+- The lock detector saw every other reference cycle, because it sampled inwin on the rising edge of clk_ctl (ref/2) alone. Its 64 clean samples spanned 128 reference cycles but looked at only half of them, and it could miss wide pulses that fell in the cycles between its samples. inwin is now synchronised on both edges of clk_ctl, the clean run is counted in reference cycles, and the miss history holds 33 reference cycles so that every 32-cycle window is judged. Run on a copy of the tree, the earlier detector failed 17 of the new lock detector tests (Icarus, RTL).

@@ -40,7 +40,7 @@ Each domain has its own reset synchroniser, asserted at once from presetn and re
    * - ref
      - clk_ctl
      - inwin
-     - two-flop synchroniser in the lock detector
+     - two-flop synchroniser on each edge of clk_ctl in the lock detector, the falling-edge one read on the next rising edge
 
 Each snapshot carries the acknowledge bit of the last control word that clk_ctl had taken when the snapshot was loaded. This lets the register block tell whether a status copy is older or newer than a write.
 
@@ -121,7 +121,9 @@ The search ends in FAIL with cal_fail only in two cases. Either no window counte
 Lock detector
 -------------
 
-inwin is high for a reference cycle in which neither pfd pulse outlasted 0.7 ns. The detector samples it once a clk_ctl cycle, so each sample stands for two reference cycles and every other reference cycle is not looked at. A loop that is slipping gives wide pulses on many cycles in a row, so this does not hide a real loss.
+inwin is high for a reference cycle in which neither pfd pulse outlasted 0.7 ns, and the pfd holds each value for a whole reference cycle. Because clk_ctl is ref/2, the detector (``fukal_lock``) synchronises inwin on both edges of clk_ctl, each through two flops of its own. Every rising edge then reads two samples in time order, first the one taken on a rising edge and then the one taken half a clk_ctl cycle later on the falling edge. Each clk_ctl edge comes at a reference edge, so it takes exactly one inwin value whether inwin changes just before or just after it, and every reference cycle is judged.
+
+The falling-edge synchroniser holds the only falling-edge flops of the controller. Its output reaches the rising-edge logic after half a clk_ctl cycle (8 ns), which static timing checks as a half-cycle path with no extra constraint.
 
 .. list-table:: Lock rules
    :header-rows: 1
@@ -129,9 +131,13 @@ inwin is high for a reference cycle in which neither pfd pulse outlasted 0.7 ns.
    * - Event
      - Rule
    * - lock
-     - 64 clean samples in a row (128 reference cycles), and the last 512-reference-cycle window counted 511 to 513 fdiv edges
+     - 128 clean reference cycles in a row, and the last 512-reference-cycle window counted 511 to 513 fdiv edges
    * - loss
-     - 4 or more wide-pulse samples among the last 16 (32 reference cycles), or a window off by 2 or more, or ref_lost
+     - 4 or more wide pulses within 32 reference cycles, or a window off by 2 or more, or ref_lost
+
+The run of clean cycles is counted in reference cycles, one step for each of the two samples, and saturates at 128. A run that reaches 128 on the first sample of an edge counts even when the second sample is wide. The miss history holds the last 33 reference cycles, and each rising edge counts the wide pulses in the two 32-cycle windows that end at its two samples. A history of 32 cycles alone would judge only the windows that end on a falling-edge sample, and would miss four pulses spread over exactly 32 cycles when the last of them falls on a rising-edge sample.
+
+From the last clean reference cycle to the detector's lock output takes 3 to 5 reference cycles, and from the fourth wide pulse to the loss 5 to 7, depending on the edge that took the sample (lock detector testbench below).
 
 The frequency windows run back to back from CLOSE, so the lock bit can assert no earlier than 4.1 us after CLOSE. In the model runs below it came 1.0 to 2.9 us after the phase had settled.
 
@@ -338,7 +344,7 @@ A locking case passes when the lock bit is read, cal_done is set and cal_fail is
      - 0.000
      - pass
 
-The times are from reset, and the start write lands 0.27 us after it. In nsel_change the write came at 18.33 us, and the first STATUS read after it (18.39 us) had locked and cal_done clear. In ref_lost the reference stopped at 18.27 us and STATUS read ref_lost, lol and no lock at 19.59 us. In ref_glitch it came back at 20.43 us, the sequencer went to SEARCH on the next clk_ctl edge and was LOCKED again at 36.96 us. The whole bench took 171 s of wall time (12 cases and the reset test) on a machine loaded with other runs.
+The times are from reset, and the start write lands 0.27 us after it. In nsel_change the write came at 18.33 us, and the first STATUS read after it (18.39 us) had locked and cal_done clear. In ref_lost the reference stopped at 18.27 us and STATUS read ref_lost, lol and no lock at 19.59 us. In ref_glitch it came back at 20.43 us, the sequencer went to SEARCH on the next clk_ctl edge and was LOCKED again at 36.96 us. The table is from a run of ``python3 -m fukal.devenv tt python3 benches/logic.py`` with the lock detector that judges every reference cycle. Its figures are the same as those of the earlier detector, which sampled inwin on the rising edge alone, because in every case the lock bit waits for the end of a count window. The whole bench took 213 s of wall time (12 cases and the reset test) on a machine loaded with other runs.
 
 The bench also runs a reset test in Icarus (``tests/cases/logic_reset_tb.sv``). It resets the controller once with clk_ctl running and once with no reference at all, and reads every register over the bus, checking every output and prdata bit for x or z at each step. It prints the count as ``unknown_outputs`` (0 in the run below). The same run checks that CTRL.icp and the icp pins read 00 after reset.
 
@@ -351,4 +357,44 @@ Run it directly or under sign-off::
 
 ``make rtl`` compiles the RTL with Icarus and lints it with Verilator.
 
-The planted fault ``tests/faults/search_inverted.patch`` inverts the keep decision of the binary search.
+The planted fault ``tests/faults/search_inverted.patch`` inverts the keep decision of the binary search. Applied to a copy of the tree, it made the same bench print ``failures = 39`` (tt, model), with nine of the twelve cases failing.
+
+Lock detector testbench
+-----------------------
+
+``tests/cases/lock_detector_tb.sv`` drives ``fukal_lock`` alone, behind the reset synchroniser that ``fukal_ctrl`` gives it, with one inwin value for each reference cycle read from a pattern file. inwin changes 10 ps after each reference edge and clk_ctl 11 ps after it, as in the start-up model, and ``+late=1`` swaps the two so that each clk_ctl edge takes the value of the cycle before. The detector is enabled at reference cycle 16 and fdiv_count advances by one a reference cycle, with an extra count every so many cycles when asked. For ref_lost the testbench stops clk_ctl and resets the detector as the controller does. It prints every change of the lock output with its reference cycle.
+
+``tests/test_logic.py`` writes the patterns, runs the testbench in Icarus and checks the cycles. Every timing case runs with both orders of inwin and clk_ctl, and with its events on even and on odd reference cycles, so each case puts them once on rising-edge samples and once on falling-edge ones.
+
+.. list-table:: Lock detector cases (Icarus, RTL)
+   :header-rows: 1
+
+   * - Case
+     - Expected
+     - Read
+   * - clean from the start
+     - lock at the end of the first count window
+     - cycle 530
+   * - 127 clean cycles between wide ones, the count already good
+     - no lock
+     - no lock
+   * - 128 clean cycles between wide ones
+     - lock 3 to 5 cycles after the last clean one
+     - 3 to 5
+   * - one wide cycle at 450 or 451
+     - lock 131 to 133 cycles after it, not at 530
+     - 131 to 133
+   * - four wide cycles spread over 31 or 32 cycles
+     - loss 5 to 7 cycles after the fourth
+     - 5 to 7
+   * - three wide cycles, or four spread over 33 cycles
+     - lock kept
+     - kept
+   * - reference stopped in lock, ref_lost 4 cycles later
+     - lock cleared in the cycle ref_lost rises and not set again within 128 cycles of its release
+     - cleared at once
+   * - fdiv_count one and two counts off in 512 cycles
+     - lock, and no lock
+     - lock at 530, no lock
+
+In the run here ``python3 -m pytest -q tests/test_logic.py`` passed all 57 tests. Run on copies of the tree, the earlier detector failed 17 of the lock detector tests, and a detector with both samples but a history of 32 cycles failed the two cases of four wide cycles over 32 whose last pulse falls on a rising-edge sample.

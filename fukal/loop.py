@@ -26,7 +26,9 @@ def reference_pwl(vdd, first_edge, stop, step_time=STEP_TIME, step=STEP_SIZE):
     """PWL points of a 125 MHz square at the pin, rising at first_edge + k T.
 
     Edges at or after step_time are delayed by step. Edges that would start
-    before time 0 are dropped, and the clock starts at the level they leave.
+    before time 0 are dropped, and the clock always starts low: a falling edge
+    before the first rise is dropped too, because the pfd's reference flop at
+    the operating point would otherwise start set by a high reference.
     """
     period = 1.0 / FREF
     rise = first_edge - period * np.ceil(first_edge / period)
@@ -43,9 +45,11 @@ def reference_pwl(vdd, first_edge, stop, step_time=STEP_TIME, step=STEP_SIZE):
             continue
         before, after = (0.0, vdd) if rising else (vdd, 0.0)
         points += [(begin, before), (at + EDGE / 2, after)]
+    if points and points[0][1] > 0:
+        points = points[2:]
     if not points:
         raise measure.MeasureError("no reference edge inside the run")
-    return [(0.0, points[0][1])] + points
+    return [(0.0, 0.0)] + points
 
 
 def ideal_rises(pwl):

@@ -31,26 +31,41 @@ def log(text):
 
 # whole transistor PLL
 
-def pll_deck(header, netlist, lock, pwl, stop, pump_on, name, state=None):
+def pll_deck(header, netlist, lock, pwl, stop, pump_on, name, state=None, hold=False, vdd=1.8):
     """The whole transistor PLL.
 
     With state None the deck finds the operating point of everything but the
     divider and writes it out. With a state it starts from those voltages, the
     filter at the lock voltage, the divider's own running state and the
-    running oscillator's, and runs the transient from there.
+    running oscillator's, and runs the transient from there. With hold the
+    filter nodes are held at the lock voltage by sources for the whole run.
     """
     bits = oscillator.bits(lock["band"])
     b3, b2, b1, b0 = ("{vdd}" if value else "0" for value in bits)
     source = " ".join(f"{at:.6e} {level:.4f}" for at, level in pwl)
     en_cp = "{vdd}" if pump_on else "0"
+    holds = []
+    nodesets = ""
+    if state is None or hold:
+        # sources, because ngspice's op does not hold .ic nodes, and a filter left to
+        # the op sits near a rail with the pump's dump capacitor beside it
+        holds = [f"Vhold{k} {node} 0 {lock['vtune']:.5f}" for k, node in enumerate(blocks.FILTER_NODES)]
     if state is None:
         divider = STUB_DIVIDER
-        ics = [f"v({node})={lock['vtune']:.5f}" for node in blocks.FILTER_NODES]
+        ics = []
+        # with ref and fdiv low both detector flops are idle but their state
+        # nodes float, so the op is steered to the idle state
+        nodesets = (f".nodeset v(xpll.xpfd.up_stateb)={vdd} v(xpll.xpfd.dn_stateb)={vdd} "
+                    f"v(xpll.xpfd.up_state)=0 v(xpll.xpfd.dn_state)=0")
         analysis = "op\nwrite state.raw all"
     else:
         divider = f".include {ROOT}/spice/divider.spice"
         start = dict(state)
-        start.update({node: lock["vtune"] for node in blocks.FILTER_NODES})
+        if not hold:
+            start.update({node: lock["vtune"] for node in blocks.FILTER_NODES})
+        else:
+            for node in blocks.FILTER_NODES:
+                start.pop(node, None)
         start.update({f"xpll.{node}": value for node, value in lock["divider"].items()})
         if "oscillator" in lock:
             start.update(lock["oscillator"])
@@ -95,8 +110,9 @@ Cload clk_out 0 200f
 Cctl clk_ctl 0 20f
 Cfdiv fdiv 0 20f
 Cinwin inwin 0 20f
-
+{chr(10).join(holds)}
 {ic_lines}
+{nodesets}
 .options method=trap
 .control
 set num_threads=1
@@ -121,18 +137,27 @@ def oscillator_start(header, netlist, lock, folder):
     return start
 
 
-def operating_state(header, netlist, lock, pwl, folder):
-    """Node voltages of the PLL, less its divider, at the operating point."""
-    run(pll_deck(header, netlist, lock, pwl, 1e-9, True, "state"), folder, "state")
+def operating_state(header, netlist, lock, pwl, folder, vdd):
+    """Node voltages of the PLL, less its divider, at the operating point.
+
+    The filter is held at the lock voltage and the detector steered idle, so
+    the pump's dump node starts beside out, as in lock.
+    """
+    run(pll_deck(header, netlist, lock, pwl, 1e-9, True, "state", vdd=vdd), folder, "state")
     state = blocks._last_point(Path(folder) / "state.raw")
-    return {name[2:-1]: value for name, value in state.items()
-            if name.startswith("v(") and "#" not in name}
+    state = {name[2:-1]: value for name, value in state.items()
+             if name.startswith("v(") and "#" not in name}
+    for node in ("xpll.up", "xpll.dn"):
+        if node not in state or state[node] > 0.1 * vdd:
+            raise measure.MeasureError(f"the operating point has {node} at "
+                                       f"{state.get(node, float('nan')):.3f} V, not idle")
+    return state
 
 
-def transistor_run(header, netlist, lock, pwl, stop, pump_on, folder, name):
-    state = operating_state(header, netlist, lock, pwl, folder)
+def transistor_run(header, netlist, lock, pwl, stop, pump_on, folder, name, vdd, hold=False):
+    state = operating_state(header, netlist, lock, pwl, folder, vdd)
     (Path(folder) / "loop.dat").unlink(missing_ok=True)
-    run(pll_deck(header, netlist, lock, pwl, stop, pump_on, name, state), folder, name, stop=stop)
+    run(pll_deck(header, netlist, lock, pwl, stop, pump_on, name, state, hold, vdd), folder, name, stop=stop)
     return read_wrdata(Path(folder) / "loop.dat", ["ref", "fdiv", "vtune", "supply", "tank"])
 
 
@@ -194,13 +219,16 @@ def block_runs(header, netlist, folder, vdd):
 def align(header, netlist, lock, folder, vdd, static):
     """Reference pin phase that starts the loop at the static offset.
 
-    A run with the pump off from the same start gives the divider's edges,
-    the reference buffer's delay, the divider delay and the free-running
-    frequency. The loop run starts from the same state, so its divider edges
-    fall at the same times until the pump first acts.
+    A run with the pump off and the filter held at the lock voltage, from
+    the same start, gives the divider's edges, the reference buffer's delay,
+    the divider delay and the free-running frequency. The loop run starts
+    from the same state, so its divider edges fall at the same times until
+    the pump first acts. The filter is held because the detector sets dn on
+    the first fdiv edge with no reference edge yet, which with the pump off
+    still joins out to the pump's idle sink node.
     """
     idle = reference_pwl(vdd, ALIGN_TIME, ALIGN_STOP + 8e-9, step_time=1.0)
-    data = transistor_run(header, netlist, lock, idle, ALIGN_STOP, False, folder, "align")
+    data = transistor_run(header, netlist, lock, idle, ALIGN_STOP, False, folder, "align", vdd, hold=True)
     ref_edges, fb_edges = edges(data, vdd)
     if ref_edges.size == 0:
         raise measure.MeasureError("the reference buffer gave no edge in the free-running run")

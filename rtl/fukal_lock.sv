@@ -1,10 +1,11 @@
-// Phase lock detector on clk_ctl.
+// Phase lock detector on clk_ctl, judging inwin for every reference cycle.
 //
-// inwin from the pfd is sampled once a clk_ctl cycle, so every sample stands
-// for two reference cycles. Lock needs 64 clean samples in a row (128 reference
-// cycles) and a last 512-reference-cycle window whose divider count is within
-// one of 512. Lock is cleared by four wide-pulse samples among the last 16
-// (32 reference cycles) or by a window that is two or more counts off.
+// inwin holds one value a reference cycle and clk_ctl is ref/2, so inwin is
+// synchronised on both clk_ctl edges and each clk_ctl cycle brings two samples,
+// the rising-edge one first. Lock needs 128 clean reference cycles in a row and a
+// last 512-reference-cycle window whose divider count is within one of 512. Lock
+// is cleared by four wide pulses within any 32 reference cycles or by a window
+// that is two or more counts off.
 
 `timescale 1ns/1ps
 
@@ -17,47 +18,73 @@ module fukal_lock (
     output logic       locked
 );
 
-    localparam logic [6:0] CLEAN_SAMPLES = 7'd64;
+    localparam logic [7:0] CLEAN_CYCLES = 8'd128;
     localparam logic [7:0] WINDOW_LAST = 8'd255;
     localparam logic [9:0] WINDOW_COUNT = 10'd512;
 
-    logic        inwin_sync;
-    logic [6:0]  clean;
-    logic [15:0] misses;
-    logic [4:0]  miss_count;
+    logic        rise_sample, fall_meta, fall_sample;
+    logic [7:0]  clean, clean_first, clean_second;
+    logic [32:0] misses;
+    logic [5:0]  miss_count;
     logic [7:0]  window;
     logic [9:0]  window_start, difference;
-    logic        frequency_ok, frequency_bad, window_end, wide;
+    logic        frequency_ok, frequency_bad, window_end, run_done, wide;
 
-    fukal_sync u_inwin (.clk(clk), .rst_n(rst_n), .d(inwin), .q(inwin_sync));
+    // inwin on both clk_ctl edges
+    fukal_sync u_inwin (.clk(clk), .rst_n(rst_n), .d(inwin), .q(rise_sample));
 
-    // run of clean samples
+    // fall_sample reaches the rising-edge logic half a clk_ctl cycle (8 ns) after
+    // it is launched. It is the later of the two samples read on that edge.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fall_meta <= 1'b0;
+            fall_sample <= 1'b0;
+        end else begin
+            fall_meta <= inwin;
+            fall_sample <= fall_meta;
+        end
+    end
+
+    // run of clean reference cycles
+    always_comb begin
+        clean_first = '0;
+        if (rise_sample)
+            clean_first = (clean == CLEAN_CYCLES) ? clean : clean + 1'b1;
+        clean_second = '0;
+        if (fall_sample)
+            clean_second = (clean_first == CLEAN_CYCLES) ? clean_first : clean_first + 1'b1;
+    end
+
+    assign run_done = (clean_first == CLEAN_CYCLES) || (clean_second == CLEAN_CYCLES);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             clean <= '0;
-        else if (!enable || !inwin_sync)
+        else if (!enable)
             clean <= '0;
-        else if (clean != CLEAN_SAMPLES)
-            clean <= clean + 1'b1;
+        else
+            clean <= clean_second;
     end
 
-    // wide pulses among the last 16 samples
+    // wide pulses among the last 33 reference cycles, newest in bit 0
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             misses <= '0;
         else if (!enable)
             misses <= '0;
         else
-            misses <= {misses[14:0], ~inwin_sync};
+            misses <= {misses[30:0], ~rise_sample, ~fall_sample};
     end
 
+    // Two 32-cycle windows, ending at bit 0 and at bit 1, are counted on every
+    // edge, so that every window ending in a reference cycle gets judged.
     always_comb begin
-        miss_count = '0;
-        for (int i = 0; i < 16; i++)
-            miss_count = miss_count + misses[i];
+        miss_count = {5'd0, misses[0] | misses[32]};
+        for (int i = 1; i < 32; i++)
+            miss_count = miss_count + {5'd0, misses[i]};
     end
 
-    assign wide = miss_count >= 5'd4;
+    assign wide = miss_count >= 6'd4;
 
     // divider count over 512 reference cycles
     assign window_end = (window == WINDOW_LAST);
@@ -96,7 +123,7 @@ module fukal_lock (
         else if (locked)
             locked <= !(wide || frequency_bad);
         else
-            locked <= (clean == CLEAN_SAMPLES) && frequency_ok && !frequency_bad;
+            locked <= run_done && frequency_ok && !frequency_bad;
     end
 
 endmodule

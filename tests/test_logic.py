@@ -221,3 +221,163 @@ def test_netlist_without_lf_is_told_apart(tmp_path):
     assert not bench.defines_lf(without)
     with pytest.raises(RuntimeError):
         bench.defines_lf(tmp_path / "missing.spice")
+
+
+# lock detector, one inwin value a reference cycle
+
+LOCK_BENCH = ROOT / "tests" / "cases" / "lock_detector_tb.sv"
+LOCK_SOURCES = ("fukal_sync.sv", "fukal_reset_sync.sv", "fukal_lock.sv")
+FIRST_WINDOW_LOCK = 530  # all clean from the start: lock at the end of the first count window
+
+
+def parse_detector(text, cycles):
+    """Changes of locked as (reference cycle, value) from the lock testbench's output."""
+    changes, finished = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "error:":
+            raise RuntimeError(line)
+        if words[0] == "locked" and len(words) == 3:
+            if words[2] not in ("0", "1"):
+                raise RuntimeError(f"locked is {words[2]} at cycle {words[1]}")
+            changes.append((int(words[1]), int(words[2])))
+        elif words[0] == "cycles" and len(words) == 2:
+            finished = int(words[1])
+    if finished != cycles:
+        raise RuntimeError(f"the lock testbench ran {finished} of {cycles} cycles")
+    return changes
+
+
+def inwin_pattern(length, wide=(), every=None, start=0, stop=None):
+    """inwin per reference cycle, clean except the wide cycles given and every nth in [start, stop)."""
+    values = [1] * length
+    if every:
+        for cycle in range(start, length if stop is None else stop, every):
+            values[cycle] = 0
+    for cycle in wide:
+        values[cycle] = 0
+    return values
+
+
+def rises(changes):
+    return [cycle for cycle, value in changes if value == 1]
+
+
+def falls(changes):
+    return [cycle for cycle, value in changes[1:] if value == 0]
+
+
+@pytest.fixture(scope="module")
+def detector(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.skip("no iverilog")
+    folder = tmp_path_factory.mktemp("lock")
+    compiled = folder / "lock.vvp"
+    sources = [str(ROOT / "rtl" / name) for name in LOCK_SOURCES] + [str(LOCK_BENCH)]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *sources],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    runs = iter(range(1000))
+
+    def run(values, late=False, extra_every=0, lost_at=None, lost_for=0):
+        pattern = folder / f"pattern_{next(runs)}.txt"
+        pattern.write_text("".join(f"{value}\n" for value in values))
+        arguments = [f"+pattern={pattern}", f"+cycles={len(values)}", f"+late={int(late)}",
+                     f"+extra_every={extra_every}"]
+        if lost_at is not None:
+            arguments += [f"+lost_at={lost_at}", f"+lost_for={lost_for}"]
+        result = subprocess.run(["vvp", "-n", str(compiled), *arguments], cwd=folder,
+                                capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, result.stderr
+        return parse_detector(result.stdout, len(values))
+    return run
+
+
+def test_detector_output_is_parsed_and_garbage_refused():
+    text = "locked 0 0\nlocked 530 1\nlocked 836 0\ncycles 1000\n"
+    assert parse_detector(text, 1000) == [(0, 0), (530, 1), (836, 0)]
+    with pytest.raises(RuntimeError):
+        parse_detector("locked 0 0\nlocked 530 1\n", 1000)
+    with pytest.raises(RuntimeError):
+        parse_detector("locked 0 0\nlocked 12 x\ncycles 1000\n", 1000)
+    with pytest.raises(RuntimeError):
+        parse_detector("error: pattern entry 3 is not 0 or 1\ncycles 1000\n", 1000)
+    with pytest.raises(RuntimeError):
+        parse_detector("", 1000)
+
+
+def test_detector_refuses_a_garbled_pattern(detector):
+    with pytest.raises(RuntimeError, match="pattern entry"):
+        detector([1] * 10 + [2] * 10)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_lock_on_clean_cycles_from_the_start(detector, late):
+    assert rises(detector(inwin_pattern(1000), late=late)) == [FIRST_WINDOW_LOCK]
+
+
+@pytest.mark.parametrize("late", [False, True])
+@pytest.mark.parametrize("start", [700, 701])
+@pytest.mark.parametrize("run", [127, 128])
+def test_lock_needs_exactly_128_clean_reference_cycles(detector, late, start, run):
+    # a wide cycle every 64 before and after keeps any other run short
+    values = inwin_pattern(start + run + 300, every=64, stop=start)
+    values[start] = 0
+    values[start + run + 1:] = inwin_pattern(300 - 1, every=64)
+    values[start + run + 1] = 0
+    locks = rises(detector(values, late=late))
+    if run == 127:
+        assert locks == []
+    else:
+        last_clean = start + run
+        assert len(locks) == 1 and last_clean + 3 <= locks[0] <= last_clean + 5, locks
+
+
+@pytest.mark.parametrize("late", [False, True])
+@pytest.mark.parametrize("wide", [450, 451])
+def test_one_wide_cycle_on_either_clk_ctl_edge_restarts_the_run(detector, late, wide):
+    # Without it the detector locks at the first window end (cycle 530). A sampler
+    # on the rising edge alone never sees one of the two parities.
+    locks = rises(detector(inwin_pattern(1000, wide=[wide]), late=late))
+    assert len(locks) == 1 and wide + 128 + 3 <= locks[0] <= wide + 128 + 5, locks
+
+
+@pytest.mark.parametrize("late", [False, True])
+@pytest.mark.parametrize("first", [800, 801])
+def test_four_wide_cycles_in_32_clear_lock(detector, late, first):
+    # only even or only odd cycles, so one parity falls between rising edges
+    wide = [first, first + 10, first + 20, first + 30]
+    changes = detector(inwin_pattern(1000, wide=wide), late=late)
+    assert rises(changes)[0] == FIRST_WINDOW_LOCK
+    assert falls(changes) and wide[-1] + 5 <= falls(changes)[0] <= wide[-1] + 7, changes
+
+
+@pytest.mark.parametrize("late", [False, True])
+@pytest.mark.parametrize("first", [800, 801])
+def test_four_wide_cycles_spanning_exactly_32_clear_lock(detector, late, first):
+    wide = [first, first + 10, first + 20, first + 31]
+    changes = detector(inwin_pattern(1000, wide=wide), late=late)
+    assert falls(changes) and wide[-1] + 5 <= falls(changes)[0] <= wide[-1] + 7, changes
+
+
+@pytest.mark.parametrize("late", [False, True])
+@pytest.mark.parametrize("first", [800, 801])
+@pytest.mark.parametrize("wide", [(0, 10, 20), (0, 10, 20, 32)], ids=["three", "four_in_33"])
+def test_three_wide_cycles_or_four_over_33_keep_lock(detector, late, first, wide):
+    changes = detector(inwin_pattern(1000, wide=[first + offset for offset in wide]), late=late)
+    assert changes == [(0, 0), (FIRST_WINDOW_LOCK, 1)]
+
+
+def test_ref_lost_clears_lock_at_once(detector):
+    # the clock stops at 800 and ref_lost follows at 804 until 844
+    changes = detector(inwin_pattern(1500), lost_at=800, lost_for=40)
+    assert rises(changes)[0] == FIRST_WINDOW_LOCK
+    assert falls(changes) == [804]
+    assert all(cycle > 844 + 128 for cycle in rises(changes)[1:])
+
+
+@pytest.mark.parametrize("extra_every, locks", [(512, [FIRST_WINDOW_LOCK]), (256, [])])
+def test_count_one_off_locks_and_two_off_does_not(detector, extra_every, locks):
+    assert rises(detector(inwin_pattern(2000), extra_every=extra_every)) == locks

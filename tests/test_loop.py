@@ -26,6 +26,14 @@ def test_reference_pwl_is_monotonic_and_starts_at_zero():
     assert {level for _, level in pwl} == {0.0, 1.8}
 
 
+def test_reference_pwl_starts_low_when_the_first_edge_falls():
+    # a rise at 21 ns puts a fall at 1 ns and a rise at 5 ns; the fall is dropped
+    pwl = loop.reference_pwl(1.8, 21e-9, 50e-9)
+    assert pwl[0] == (0.0, 0.0)
+    assert pwl[1][1] == 0.0 and pwl[2][1] == 1.8
+    assert loop.ideal_rises(pwl)[0] == pytest.approx(5e-9, abs=1e-15)
+
+
 def edges_with(errors, period=8e-9):
     ref = np.arange(len(errors)) * period + 1e-9
     return ref, ref + np.asarray(errors)

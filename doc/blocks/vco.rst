@@ -166,7 +166,69 @@ Bench and start-up
 Results
 -------
 
-Every figure below comes from the schematic, run with ``benches/blocks/vco.sp`` through ``benches/blocks/vco_sweep.py`` at the corner named. Frequencies are in GHz at ``vtune`` 0.35, 0.8 and 1.30 V. The span is the frequency at 1.30 V minus that at 0.35 V.
+The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc bench runs are ``python3 -m fukal.devenv CORNER python3 benches/osc.py``, by hand at one corner each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 12 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit or aim
+     - Run
+   * - Lowest frequency, band 15 at 0.35 V (GHz)
+     - 3.5010
+     - 3.3734
+     - 3.5921
+     - at most 3.85
+     - osc bench
+   * - Highest frequency, band 0 at 1.30 V (GHz)
+     - 4.4189
+     - 4.3725
+     - 4.4006
+     - at least 4.03
+     - osc bench
+   * - Smallest overlap of adjacent bands
+     - 0.489
+     - 0.413
+     - 0.554
+     - at least 0.25
+     - osc bench
+   * - ``oxide_v_max`` (V)
+     - 1.828, top varactor gs
+     - 1.766, bank switch bulk
+     - 1.928, top varactor gs
+     - at most 1.95
+     - osc bench
+   * - Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V)
+     - 103 to 133
+     - 100 to 146
+     - 105 to 121
+     - 120 within 10%
+     - ``vco_sweep.py``, band 7
+   * - Frequency lag behind ``vtune`` after a 20 mV step (ns)
+     - 5.0
+     - not run
+     - not run
+     - at most 20
+     - ``vco_step.py``, band 7 at 0.8 V
+   * - ``vtune`` shift for 4.000 GHz, band held, -40 to 125 C (V)
+     - 0.017
+     - not run
+     - not run
+     - at most 0.08
+     - drift bench (see Temperature)
+
+The range, overlap and device rows are met at every corner. Band 15 at ff lies 6.7% under 3.85 GHz and band 0 at ss 8.5% above 4.03 GHz, so the 5% margin of the frequency plan now holds at both ends. Kvco still spreads by about 20% over the window and the corners, against the 10% aim. In the model bench at tt the loop's bandwidth is lowest at N = 31 with the lock point at 1.25 V, where Kvco is about 27% below its value at vmid, and the bandwidth row is missed there (pending list).
+
+The tank still reads differently inside the whole PLL. In the loop bench at tt the loop deck's free-running oscillator starts about 37 MHz below the lock point that the osc runs give, and the bench stops on its pre-step spread check (pending list). No note records its cause yet.
+
+Earlier cut
+^^^^^^^^^^^
+
+The tables below come from ``benches/blocks/vco.sp`` run through ``benches/blocks/vco_sweep.py`` before the temperature group and the present varactor bias went in, with ``vtune`` driven from a source. They are kept for the band structure and the pin figures. Their range rows read up to 4.7% higher than the present ones (band 0 at ff). Frequencies are in GHz at ``vtune`` 0.35, 0.8 and 1.30 V, and the span is the frequency at 1.30 V minus that at 0.35 V.
 
 The tables were run while ``out_buf`` was still a 10 fF estimate on ``tankn``. With the real ``out_buf`` in the bench, the limiting points moved by 3 MHz or less: band 15 at ff starts at 3.7003 GHz (3.6973 before), band 0 at ss reaches 4.3798 GHz (4.3768), and the 14/15 overlap at ss stays 0.420. At tt, band 8 at 0.8 V reads 3.9155 GHz (3.9126).
 
@@ -314,7 +376,7 @@ Range rows at each corner. At ss and ff bands 0, 1, 7, 8, 14 and 15 were run, so
      - not run
      - 3.04 to 3.21
 
-Every corner run meets the specification's limits (at most 3.85 GHz, at least 4.03 GHz and an overlap of at least 0.25). The ff corner leaves 4.0% below 3.85 GHz where the frequency plan asks for 5% (3.9% with the real ``out_buf``). The core current is taken at 0.8 V and rises toward band 15.
+On that cut every corner met the specification's limits, but band 15 at ff left only 4.0% below 3.85 GHz where the frequency plan asks for 5% (3.9% with the real ``out_buf``). The core current is taken at 0.8 V and rises toward band 15.
 
 Kvco from 0.75 and 0.85 V:
 
@@ -336,7 +398,7 @@ Kvco from 0.75 and 0.85 V:
 
 Kvco scales with the cube of frequency, so at 4.0 GHz these give about 123 MHz/V at tt, 132 at ss and 108 at ff. Across the window, band 7 at tt has a local Kvco between 110 and 123 MHz/V in 0.1 V steps (118 mean), lowest at 1.30 V. Kvco at 0.8 V is 181 MHz/V at band 0 and 82 MHz/V at band 15 (tt).
 
-Other figures at tt, band 8 and 0.8 V. The start-up, settling, pin and ``en`` figures come from hand runs of the same circuit (the bench run for 140 ns, with a ``vtune`` ramp, with ``en`` low, and an AC analysis at the operating point). They are not part of the committed bench.
+Other figures of that cut at tt, band 8 and 0.8 V. The start-up, settling, pin and ``en`` figures come from hand runs of the same circuit (the bench run for 140 ns, with a ``vtune`` ramp, with ``en`` low, and an AC analysis at the operating point). They are not part of the committed bench.
 
 .. list-table::
    :header-rows: 1
@@ -384,32 +446,30 @@ Temperature
 
 The band is chosen once and then held while the die warms, so the tank must hold 4.000 GHz within 0.08 V of ``vtune`` from -40 to 125 C. Driven alone with a 4 GHz sine, the cross-coupled pair gains about 34 fF of differential capacitance over that range, even with an ideal tail reference, and the tuning groups gain about 4 fF as their threshold falls. Without compensation this moved the lock point by 0.41 V at tt.
 
-A fourth group in ``varactor`` cancels this drift. It is built like the tuning groups (28 um, L 0.5, 20 x 20 um coupling, 15 kohm) but does not see ``vtune``. Its gates sit at ``tbias``, three times the VGS of a weak-inversion nfet, and its source and drain at ``tsource``, 1.5 times the VGS of a weak-inversion pfet below ``vdd``. Between -40 and 125 C at tt, ``tbias`` falls from 1.39 to 1.05 V and ``tsource`` rises from 0.42 to 0.83 V, so the group's large-signal capacitance falls from 43.5 to 21.7 fF. The two bias networks draw 7 to 12.5 uA. The group shifts the whole tuning curve without changing its shape, so Kvco at 4.0 GHz is unchanged. The band tables in Results were run before the group was added and read 0.2 to 5.4% higher than the bands do now (band 0 at ff most).
+A fourth group in ``varactor`` cancels this drift. It is built like the tuning groups (28 um, L 0.5, 20 x 20 um coupling, 15 kohm) but does not see ``vtune``. Its gates sit at ``tbias``, three times the VGS of a weak-inversion nfet, and its source and drain at ``tsource``, 1.5 times the VGS of a weak-inversion pfet below ``vdd``. Between -40 and 125 C at tt, ``tbias`` falls from 1.39 to 1.05 V and ``tsource`` rises from 0.42 to 0.83 V, so the group's large-signal capacitance falls from 43.5 to 21.7 fF. The two bias networks draw 7 to 12.5 uA. The group shifts the whole tuning curve without changing its shape, so Kvco at 4.0 GHz is unchanged.
 
-Every figure below is from the schematic. The drift comes from the drift bench (``benches/drift.py``) and the range from ``benches/osc.py``.
+The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-point runs that the model bench also uses, holds it, and solves for the ``vtune`` of 4.000 GHz at 27 and 125 C from four tuning points. It was run by hand at tt with the present circuit (schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Band
      - ``vtune`` at -40, 27, 125 C (V)
-     - Lowest, band 15 (GHz)
-     - Highest, band 0 (GHz)
-     - Smallest overlap
+     - Shift (V)
    * - tt
-     - 0.678, 0.680, 0.666 (band 5)
-     - 3.4912
-     - 4.3973
-     - 0.478
+     - 6
+     - 0.988, 0.999, 1.005
+     - 0.017
    * - ss
      - not run
-     - 3.3664
-     - 4.3586
-     - 0.418
+     -
+     -
    * - ff
      - not run
-     - 3.5766
-     - 4.3694
-     - 0.535
+     -
+     -
 
-The group's width must be trimmed again whenever the core changes, at about 0.8 fF of drift for each um. The new gates swing between 0.65 and 2.00 V at -40 C (group driven alone, tt), 0.2 V above the rail with 1.6 V to their channel, which is less than the top tuning group. The drift has not yet been run at ss, ff or the supply ends.
+Before the present varactor bias, the same bench read 0.678, 0.680 and 0.666 V at band 5 (tt). The temperature group was not trimmed again when the tuning groups changed, and the shift still stays well inside 0.08 V. Its width must be trimmed again whenever the core changes, at about 0.8 fF of drift for each um.
+
+The group's gates swing between 0.65 and 2.00 V at -40 C (group driven alone, tt), 0.2 V above the rail with 1.6 V to their channel, which is less than the top tuning group. The osc bench's ``oxide_v_max`` takes these devices in with every other tank device, and its largest reading is a top tuning group gate at tt and ff and a bank switch bulk at ss. The drift has not been run at ss, ff or the supply ends.

@@ -2,7 +2,7 @@
 
 FUKAL is a 4 GHz integer-N charge-pump PLL hard macro for SKY130 at 1.8 V. It clocks the PHY of a stacked-memory interface at 8.0 Gb/s per pin (DDR off 4.000 GHz), with a 7.75 Gb/s fallback off 3.875 GHz. The reference is 125 MHz and N is 32 or 31, set by a U-TSPC 2/3 prescaler whose first flip-flop is power-gated in divide-by-2, followed by TSPC pulse-swallow P and S counters (N = 2P + S, P = 15, S = 1 or 2). The oscillator is a complementary cross-coupled LC core on an off-macro 2.0 nH coil, tuned by grouped nfet varactors and a 4-bit MIM bank. The loop gain is held by ratios: the pump current is mirrored from a resistor-referenced bias whose resistor is the same type as the filter's zero resistor, so Icp times R1 follows only VDD and a resistor ratio.
 
-Every analog block is a transistor circuit in `spice/`, one leaf a file. The controller logic, the firmware routine and the prescaler layout are not built yet (see the pending list below).
+Every analog block is a transistor circuit in `spice/`, one leaf a file. The controller (sequencer, band search, lock detector and APB registers) is SystemVerilog in `rtl/` and joins the behavioural loop model through d_cosim. The C bring-up routine, the noise budget, the controller's OpenROAD flow script and the prescaler layout are not built yet (see Pending rows below).
 
 ```
  ref_in 125 MHz --[ref_buf]--+-- ref/2 (62.5 MHz) --------------------------> clk_ctl
@@ -21,76 +21,165 @@ Every analog block is a transistor circuit in `spice/`, one leaf a file. The con
 
 ## Results
 
-All figures below are from the schematic (kit models, junction areas, estimated wire loads) unless marked model. The sign-off figures come from one run of `signoff run signoff/fukal.toml` on a clean clone of this tree (the CI entry, `.ci/run`), here called the CI run.
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks, as the Source column says. None comes from an extracted layout, because the prescaler is not drawn yet. "By hand" means one bench at one corner outside sign-off, run with `python3 -m fukal.devenv CORNER` and the bench's command. A cell reads "no row" where the row does not judge that corner, and "pending" where no figure exists yet. The reasons for the pending cells are listed below the table.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Row | Figure | tt | ss | ff | Limit | Run | Source |
+|---|---|---|---|---|---|---|---|
+| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.5010 | 3.3734 | 3.5921 | at most 3.85 | osc bench by hand | schematic |
+| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4189 | 4.3725 | 4.4006 | at least 4.03 | osc bench by hand | schematic |
+| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.489 | 0.413 | 0.554 | at least 0.25 | osc bench by hand | schematic |
+| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | pending | no row | no row | at most 1.5 | noise bench, not built | model estimate |
+| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | pending | no row | no row | at most 1.2, gates nothing | noise bench, not built | model estimate |
+| `ref_spur` | Reference spur, 10 mismatch samples (dBc) | no row | pending | no row | at most -45 | pump bench | schematic |
+| `phase_error` | Static phase error, untrimmed, 10 mismatch samples (ps) | no row | pending | no row | at most 25 | pump bench | schematic |
+| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 1.803 (1.803 to 2.752) | 1.828 (a) | 1.825 (a) | 1.875 to 3.125 | model bench by hand (tt) | model fitted to schematic blocks |
+| `peaking` | Closed-loop peaking, highest (dB) | 0.944 | 0.735 (a) | 1.096 (a) | at most 1.5 | model bench by hand (tt) | model fitted to schematic blocks |
+| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 16.242 | 16.834 (a) | 16.010 (a) | at most 20 | model bench by hand (tt) | model with the controller RTL |
+| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 16.538 | 15.842 (a) | 15.042 (a) | at most 20 | model bench by hand (tt) | model with the controller RTL |
+| `lock_typical` | Transistor PLL locked after a 100 ps reference step | pending | no row | no row | 1 | loop bench | schematic |
+| `lock_corners` | As above, every corner | pending | pending | pending | 1 | loop bench | schematic |
+| `power` | Supply power in lock, 200 fF on clk_out (mW) | pending | no row | no row | at most 35 | loop bench | schematic |
+| `model_agreement` | Model against transistors on the step (% of the step) | pending | pending | pending | at most 20 | loop bench | schematic and model |
+| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, `signoff sim` | schematic |
+| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, `signoff sim` | schematic |
+| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench run directly | model with the controller RTL |
+| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench run directly (Icarus reset test) | RTL |
+| `firmware` | Failed cases of the C bring-up routine | pending | no row | no row | 0 | not built | model with the C routine |
+| `flow_violations` | Routing and antenna violations | pending | no row | no row | 0 | not built | controller after the flow |
+| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
+| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
+| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.017 | no row | no row | at most 0.08 | drift bench by hand | schematic |
+| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | pending | pending | pending | -12 to 12 | loop bench | schematic |
+| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.828 | 1.766 | 1.928 | at most 1.95 | osc bench by hand | schematic |
+| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, `signoff sim` | schematic |
+| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, `signoff sim` | schematic |
+| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, `signoff sim` | schematic |
+
+(a) Model bench by `signoff sim signoff/fukal.toml model --corner CORNER` on a clone at commit 26eeac2, before the varactor bias ladder (commit 7275477) and the pump's switch drivers (commit 60cbc24) changed. No later figure at ss and ff is recorded.
+
+The CI run of commit bc297fe passed on a clean clone. Every binding row that is not on the pending list was therefore met at every corner it judges in that run. Its figures were not recorded, so the table gives those of the runs named. The bandwidth row is missed at tt by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. It was missed the same way at ss and ff on the earlier tree.
+
+### Pending rows
+
+These reasons are those of `signoff/pending`, under its own keys.
+
+| Key | Reason |
+|---|---|
+| `fukal:spec:jitter` | the noise budget script (.noise and the ISF) is not built yet |
+| `fukal:spec:ref_spur` | met without mismatch (-86.5 dBc at ss, pump bench by hand), but the ten-sample run has not been made under sign-off yet |
+| `fukal:spec:phase_error` | met without mismatch (5.2 ps at ss, pump bench by hand), but the ten-sample run has not been made under sign-off yet |
+| `fukal:spec:bandwidth` | worst 1.80 MHz at tt (model bench), at N = 31 with the lock point at 1.25 V where Kvco is about 27% below its value at vmid |
+| `fukal:spec:lock_typical` | the loop bench stops on its pre-step spread check, because the loop deck's free-running oscillator starts about 37 MHz below the lock point at tt |
+| `fukal:spec:lock_corners` | the loop bench stops on its pre-step spread check at tt and ss (80 ps spread at ss), and ff has not been run |
+| `fukal:spec:model_agreement` | no comparison is made while the transistor loop stops on its pre-step spread check |
+| `fukal:spec:offset_ps` | the static offset is found (-0.98 ps at tt, -2.66 ps at ss) but the loop bench stops on its start check before printing it |
+| `fukal:spec:power` | the loop bench stops on its pre-step spread check before it measures the supply power in lock |
+| `fukal:spec:firmware` | the C bring-up routine is not built yet |
+| `fukal:spec:flow_violations`, `fukal:spec:flow_setup`, `fukal:spec:flow_hold` | the OpenROAD flow script for the controller is not built yet |
+| `noise_budget` | Python noise budget from .noise at bias points and the ISF from charge kicks, not built yet |
+| `firmware` | C bring-up routine on a three-call HAL, run against the model through d_cosim, not built yet |
+| `flow` | stock OpenROAD flow of the controller at slow and fast corners, not built yet |
+| `cosim` | the C bring-up routine joined to the model through d_cosim, not built yet |
+| `prescaler_layout` | gdstk layout of the prescaler, its extraction and `signoff/prescaler.toml`, not built yet |
+| `fault_missing_contact` | planted fault of a missing contact in the prescaler layout, comes with the layout, not built yet |
+
+### Other design figures
+
+These are the design's own aims, not rows of the specification. All come from the schematic.
+
+| Figure | tt | ss | ff | Aim | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, band 15 (GHz) | 3.4914 | 3.3664 | 3.5815 | at most 3.85 | osc bench, CI run (ss: same bench by `make osc CORNER=ss`, because the CI run's 20-minute limit cut it off at band 14) |
-| Highest frequency, band 0 (GHz) | 4.3976 | 4.3586 | 4.3693 | at least 4.03 | as above |
-| Smallest band overlap (share of a span) | 0.476 | 0.418 | 0.538 | at least 0.25 | as above |
-| Division ratio, S = 1 / S = 2, 4.8 GHz in | 31 / 32 | 31 / 32 | 31 / 32 | 31 / 32 | div bench, CI run |
-| Transistor loop locked after a 100 ps step | 0 | 0 | 1 | 1 | loop bench, CI run (see below) |
-| Supply power in lock, 200 fF on clk_out (mW) | 15.00 | 12.68 | 17.53 | at most 35 (tt) | loop bench, CI run |
-| Model against transistors on the step (%) | 15.9 | 613 | 65.5 | at most 20 | loop bench, CI run (model and schematic) |
-| vtune shift, band held, -40 to 125 C (V) | 0.002 | | | at most 0.08 (project row) | drift bench, CI run |
+| Frequency lag behind vtune after a 20 mV step on cp_out (ns) | 5.0 | not run | not run | at most 20 | `benches/blocks/vco_step.py` by hand, band 7 at 0.8 V |
+| Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V) | 103 to 133 | 100 to 146 | 105 to 121 | 120 within 10% | `benches/blocks/vco_sweep.py` by hand, band 7, vtune through lf |
+| Zero-charge offset of pfd and pump at 0.35, 0.8 and 1.30 V (ps) | -2.04, -2.87, +1.28 | +5.20, -2.86, +0.95 | not run | within 5 (tt) and 12 (ss) | pump bench by hand, no mismatch, so phase_error_ps reads 2.87 at tt and 5.20 at ss |
+| PFD reset pulse with the pump as load (ps) | 186.0 to 186.6 | 232.3 to 233.1 | not run | at most 250 at ss | pump bench by hand, no mismatch |
+| Reference spur without mismatch (dBc) | not recorded | -86.5 | not run | at most -45 with mismatch (the row) | pump bench by hand |
 
-The transistor loop closes and holds: after the reference step its phase error returns and settles, and the divider period over the last 32 cycles is within 17 ppm of 8 ns at tt. It is not yet judged locked because the loop starts at zero phase error while its own static phase error is about 80 ps at tt, so the mean taken before the step still lies on that approach. The step response itself follows the model to within 15.9% of the step at tt (plot below). At ss the trimmed start leaves a larger approach (150 ps), which swamps the comparison. At ff the loop reads locked, with the model 65% off for the same reason. Every row that is not met stands on `signoff/pending`.
+### Plots
 
 ![Step response](doc/step_response.png)
 
 ![Bands](doc/bands.png)
 
-The CI run took about 66 minutes of wall time on 8 cores, most of it the three transistor loops (40 minutes each of ngspice, with the block runs before them). That is over the 30 minutes a corner that the loop bench aims at; doc/loop.rst gives the timing.
+Both plots were drawn by `doc/plots.py` from the run folders of the first transistor loop's CI run (schematic and model), on an earlier cut of the oscillator, pump and pfd. They are kept to show the form of the loop bench's results until a run of the present tree replaces them.
+
+### Run time
+
+| Line | Minutes | Run |
+|---|---|---|
+| osc bench | 6.3 (tt), 5.7 (ss), 7.0 (ff) | by hand, one core each, two benches sharing a busy machine |
+| div bench | 0.7 to 0.75 a corner with its -40 C run (43 to 45 s), 0.6 for ss at -40 C alone (38 s) | `signoff sim` |
+| loop bench | 17.9 (tt) | first timed run, stopped at its start check, on a machine shared with other runs |
+| pump bench | not recorded | |
+| model bench | 3.0 (tt), 2.7 (ss), 3.2 (ff) | `signoff sim` on a clone at commit 26eeac2, one core |
+| logic bench | 2.9 (171 s for the 12 cases and the reset test) | run directly on a loaded machine |
+| drift bench | not recorded | |
+| CI run of commit bc297fe on a clean clone | 30.7 (1844 s) of wall time on 8 cores, with the loop bench stopping at its start check | CI entry `.ci/run`, passed |
+| whole CI on a clean clone | (to be filled from the final run) | |
+
+Each bench's sign-off time-out is its `minutes` entry in `signoff/fukal.toml`.
 
 ## Use
-
-Run the typical transistor loop (block runs, then the whole transistor PLL through a 100 ps reference step, then the model on the same start and step):
-
-    make loop
 
 Run the unit tests, then sign-off on every configuration in `signoff/`, then print the pending list:
 
     make check
 
-`make osc`, `make div` and `make loop` take `CORNER=ss` and the like. `make crossings` runs every block bench at the crossings of the specification's ranges (slow and cold, fast and hot at low supply). `python3 -m fukal.block NAME CORNER` runs one block bench of `benches/blocks/`.
+`make test` runs the unit tests alone. One bench at one corner outside sign-off:
+
+    make osc CORNER=ss
+    make div CORNER=ff
+    make loop CORNER=tt
+    make drift
+    python3 -m fukal.devenv tt python3 benches/pll.py model
+    python3 -m fukal.devenv ss python3 benches/pump.py
+    python3 benches/logic.py [CASE ...]
+
+`signoff sim signoff/fukal.toml BENCH --corner CORNER` runs one bench under sign-off. `make rtl` compiles the controller with Icarus and lints it with Verilator. `make swaps` runs the block swap record, `make crossings` runs every block bench at the crossings of the specification's ranges (slow and cold, fast and hot at low supply), and `python3 -m fukal.block NAME CORNER` runs one block bench of `benches/blocks/`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine. It runs the benches of `signoff/fukal.toml` at the corners of the locked limits (`signoff/fukal.limits.toml`, an equal copy of the locked file) and holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, the list of unmet rows and unbuilt parts, each with its reason.
+The project needs `signoff`, the sign-off command installed on the build machine. It runs the benches of `signoff/fukal.toml` at the corners of the locked limits (`signoff/fukal.limits.toml`, an equal copy of the locked file) and holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, the list of unmet rows and unbuilt parts with their reasons, so a run that ends in SIGNOFF OPEN is not signed off.
 
 The benches are command benches that read the corner's models from `$SIGNOFF_HEADER` and the leaves from `$SIGNOFF_NETLIST`:
 
 | Bench | Script | What it runs | Prints |
 |---|---|---|---|
-| osc | `benches/osc.py` | vco leaves, bias, vco_buf, prescaler and out_buf with the coil and 200 fF, bands 0 to 15 at vtune 0.35 and 1.30 V | f_low_ghz, f_high_ghz, overlap_min |
-| div | `benches/div.py` | vco_buf and the divider from a 0.3 V, 4.8 GHz sine behind 250 ohm | ratio_n31, ratio_n32 |
-| loop | `benches/pll.py loop` | band search and tuning curve, pump currents, PFD reset pulse and vtune capacitance at the corner, then the whole transistor PLL at N = 32 started in lock with a 100 ps reference step at 0.1 us, then the model on the same start and step | locked, power_mw, model_error_pct |
+| osc | `benches/osc.py` | vco leaves, bias, lf, vco_buf, prescaler and out_buf with the coil and 200 fF, bands 0 to 15 at vtune 0.35 and 1.30 V through lf | f_low_ghz, f_high_ghz, overlap_min, oxide_v_max |
+| div | `benches/div.py` | vco_buf and the divider from a 0.3 V, 4.8 GHz sine behind 250 ohm, swallow pattern of every period | ratio_n31, ratio_n32, fdiv_high_ns |
+| pump | `benches/pump.py` | ref_buf, pfd, cp, bias and the filter held at vtune 0.35 V, vmid and 1.30 V, with the oscillator's Kvco and vtune load | phase_error_ps, spur_dbc |
+| model | `benches/pll.py model` | block runs at the corner, the linear loop on the lf cell's own response, then lock from reset with the controller RTL | bw_mhz, peaking_db, lock_n31_us, lock_n32_us |
+| loop | `benches/pll.py loop` | block runs at the corner, the whole transistor PLL at N = 32 started at its static offset with a 100 ps reference step, then the model on the same step | locked, offset_ps, model_error_pct, power_mw |
+| logic | `benches/logic.py` | the controller RTL around the model, 12 cases, and the reset test in Icarus | failures, unknown_outputs |
+| drift | `benches/drift.py` | the oscillator with the band chosen at -40 C and held up to 125 C | vtune_shift_v |
+
+The planted faults are `tests/faults/search_inverted.patch` (caught by `logic_bench`), `tests/faults/halved_r1.patch` (caught by `peaking`) and `tests/faults/replica_swap.patch` (caught by its own short check, `benches/pump.py balance`).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | the thirteen leaves, the parents `vco`, `divider` and `pll` |
-| `benches/` | sign-off benches, block benches (`blocks/`), the off-macro coil, the swap record and the temperature drift run |
-| `model/` | behavioural loop: Verilog-A oscillator (OpenVAF), XSPICE divider and PFD, behavioural pump, the real filter, and the linear loop |
-| `fukal/` | corners, ngspice runner, measurements and the block runs that the loop script makes |
+| `spice/` | the thirteen leaves and the parents `vco`, `divider` and `pll` |
+| `rtl/` | the controller, `fukal_ctrl` at the top |
+| `benches/` | sign-off benches, block benches (`blocks/`), the off-macro coil and the swap record |
+| `model/` | behavioural loop (Verilog-A oscillator, XSPICE divider and PFD, behavioural pump, the real filter), the linear loop, and the start-up model with the RTL through d_cosim |
+| `fukal/` | corners, ngspice runner, measurements and the block runs that the benches make |
 | `tables/` | gm/ID and inverter delay tables with their generators |
-| `tests/` | unit tests of every measurement and of the model |
-| `doc/` | block notes, design review, design failures, the swap record, timing and attempts |
+| `tests/` | unit tests of every measurement and of the model, test inputs (`cases/`) and planted faults (`faults/`) |
+| `doc/` | block notes, loop and model notes, controller note, design review, design failures, swap record, datasheet and attempts |
+| `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
 
-Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`), ngspice 45, OpenVAF and the SKY130 kit under `$PDK_ROOT` are needed.
+Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`), ngspice 45, OpenVAF, Icarus Verilog, Verilator, the SKY130 kit under `$PDK_ROOT` and `signoff` are needed.
 
-## Known issues
+## Open points
 
-These were found by the block benches and the loop runs and are not fixed yet. Each block note in `doc/blocks/` gives the run that shows it.
+These were found by the benches and hand runs and are not fixed yet. The notes in `doc/` give the run that shows each one.
 
-- The temperature group that holds vtune against the die's warming (0.002 V from -40 to 125 C at tt, drift bench) has been run at the typical process and supply only.
-- In the closed transistor loop the phase error settles near 80 ps at tt (loop bench, CI run), while the pump block alone balances its charge within a few ps. The swap record (`doc/swaps.rst`) points at the detector and pump together. This is well over the specification's 25 ps of static phase error and is the first thing to chase.
-- The oscillator bench drives vtune from a source, and the tank reads 13 MHz (tt) to 36 MHz (ss) lower at the same vtune inside the loop. The loop script trims vtune on the free-running divider to make up for it.
-- The top varactor group's gates are biased at vdd and peak about 0.6 V above it with the tank swing (oscillator note). The oxide stress of this has not been judged.
-- The varactor gate bias comes from a high-impedance ladder, so the gates follow a step of vtune for a while before they settle. This adds a slow part to the oscillator's tuning response that the model does not have.
+- The bandwidth row is missed by N = 31 with the lock point at 1.25 V, where Kvco at tt is about 27% below its value at vmid. Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim.
+- The loop bench stops on its pre-step spread check, because the loop deck's free-running oscillator starts about 37 MHz below the lock point at tt. No transistor loop figure exists for the present tree.
+- The drift row has been run at the typical process and supply only.
+- The pump note asks for `en_cp` at least 0.5 us before the loop is closed, so that the pump's dump node settles, but the controller raises `en_cp` in the same cycle that it releases the preset (CLOSE). The model's pump has no dump node, so the logic and model benches cannot show the effect.
+- The pfd block bench has not been run on the present cut, and the pump block bench not since the switch drivers went in.
 - out_buf edges are 64 to 86 ps (10 to 90%) against the 60 ps aim, and at ss_cold with mismatch some samples stop short of full swing.
-- The pump's up and down currents differ by 8.4% at ff, 1.71 V, 125 C with out at 0.35 V (a crossing, not a sign-off corner). It matches within 1.4% at tt, ss and ff.
-- The S counter holds mc low one cycle too long at ss_cold in its own bench. The div bench still reads 31 and 32 there, which has not been traced to margin or to cancelling errors.
-- The P counter draws 0.5 mA against its 0.2 mA budget.
-- Kvco over corners spans 108 to 132 MHz/V at 4 GHz, at the edge of its 10% aim, and the ff low end has 3.9% of spare range against a 5% aim.
+- The pump's up and down currents differ by 8.4% at ff, 1.71 V, 125 C with out at 0.35 V (a crossing, not a sign-off corner).
+- The P counter draws 0.39 mA in lock against its 0.2 mA budget.
