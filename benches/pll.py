@@ -47,7 +47,8 @@ def loop(stop):
     placed = loop_deck.align(header, netlist, lock, folder, vdd, static)
     seconds["free-running run"] = time.time() - began
     log(f"free-running in the loop deck at {placed['frequency'] / 1e9:.5f} GHz "
-        f"({placed['frequency_error'] / 1e6:+.2f} MHz from the target) at vtune {lock['vtune']:.4f} V")
+        f"({placed['frequency_error'] / 1e6:+.2f} MHz from the target) at vtune {lock['vtune']:.4f} V, "
+        f"{placed['vtune_shift'] * 1e3:+.1f} mV from the osc runs' lock point after {placed['runs']} held runs")
     log(f"reference placed at {placed['first'] * 1e9:.4f} ns for {static * 1e12:.2f} ps at the pfd "
         f"(buffer delay {placed['buffer_delay'] * 1e12:.1f} ps, divider delay {placed['div_delay'] * 1e12:.0f} ps)")
 

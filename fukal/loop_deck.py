@@ -24,6 +24,17 @@ Rlow fdiv vss 1k
 ALIGN_STOP = ALIGN_TIME + 8e-9
 FREQUENCY_FROM = 4e-9
 
+# The temperature group's bias node (tbias) settles with a time constant of
+# about 110 ns after start-up (about 10 MHz at tt), so the oscillator state is
+# taken after four of them.
+STATE_TIME = 450e-9
+
+# The loop deck's free-running oscillator must sit within 0.25 MHz of the
+# target (0.5 ps of phase a reference cycle) before the loop starts, found in
+# at most three held runs.
+FREQUENCY_TOLERANCE = 0.25e6
+ALIGN_RUNS = 3
+
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -45,7 +56,6 @@ def pll_deck(header, netlist, lock, pwl, stop, pump_on, name, state=None, hold=F
     source = " ".join(f"{at:.6e} {level:.4f}" for at, level in pwl)
     en_cp = "{vdd}" if pump_on else "0"
     holds = []
-    nodesets = ""
     if state is None or hold:
         # sources, because ngspice's op does not hold .ic nodes, and a filter left to
         # the op sits near a rail with the pump's dump capacitor beside it
@@ -53,10 +63,10 @@ def pll_deck(header, netlist, lock, pwl, stop, pump_on, name, state=None, hold=F
     if state is None:
         divider = STUB_DIVIDER
         ics = []
-        # with ref and fdiv low both detector flops are idle but their state
-        # nodes float, so the op is steered to the idle state
-        nodesets = (f".nodeset v(xpll.xpfd.up_stateb)={vdd} v(xpll.xpfd.dn_stateb)={vdd} "
-                    f"v(xpll.xpfd.up_state)=0 v(xpll.xpfd.dn_state)=0")
+        # With ref and fdiv low the detector's state nodes float, and the op
+        # lands them half-way (a .nodeset does not hold them), so they are held
+        # idle here. In the transient they keep that level on their own charge.
+        holds += [f"Vidle_up xpll.xpfd.up_stateb 0 {vdd}", f"Vidle_dn xpll.xpfd.dn_stateb 0 {vdd}"]
         analysis = "op\nwrite state.raw all"
     else:
         divider = f".include {ROOT}/spice/divider.spice"
@@ -112,7 +122,6 @@ Cfdiv fdiv 0 20f
 Cinwin inwin 0 20f
 {chr(10).join(holds)}
 {ic_lines}
-{nodesets}
 .options method=trap
 .control
 set num_threads=1
@@ -125,7 +134,9 @@ set filetype=ascii
 
 def oscillator_start(header, netlist, lock, folder):
     """The running oscillator's state at a tank peak, named as in the loop deck."""
-    running = oscillator.state(header, netlist, lock["band"], lock["vtune"], folder)
+    running = oscillator.state(header, netlist, lock["band"], lock["vtune"], folder, STATE_TIME)
+    log(f"oscillator settled {STATE_TIME * 1e9:.0f} ns at {lock['vtune']:.4f} V: "
+        f"{running.pop('frequency') / 1e9:.5f} GHz over the last 20 ns")
     start = {}
     for node, value in running.items():
         if node.startswith(("xvco.", "xvbuf.", "xobuf.")) or node == "clk_div":
@@ -228,15 +239,36 @@ def align(header, netlist, lock, folder, vdd, static):
     still joins out to the pump's idle sink node.
     """
     idle = reference_pwl(vdd, ALIGN_TIME, ALIGN_STOP + 8e-9, step_time=1.0)
-    data = transistor_run(header, netlist, lock, idle, ALIGN_STOP, False, folder, "align", vdd, hold=True)
+    first_vtune = lock["vtune"]
+    for attempt in range(1, ALIGN_RUNS + 1):
+        data = transistor_run(header, netlist, lock, idle, ALIGN_STOP, False, folder, "align", vdd, hold=True)
+        frequency = measure.frequency(data["time"], data["tank"], 0.0, start=FREQUENCY_FROM)
+        error = frequency - F_TARGET
+        log(f"held run {attempt}: {frequency / 1e9:.5f} GHz ({error / 1e6:+.2f} MHz) at vtune {lock['vtune']:.4f} V")
+        if abs(error) <= FREQUENCY_TOLERANCE:
+            break
+        if attempt == ALIGN_RUNS:
+            raise measure.MeasureError(f"the free-running oscillator is still {error / 1e6:+.2f} MHz from the "
+                                       f"target after {ALIGN_RUNS} held runs")
+        lock["vtune"] -= error / tuning_slope(lock["coeffs"], lock["vtune"])
     ref_edges, fb_edges = edges(data, vdd)
     if ref_edges.size == 0:
         raise measure.MeasureError("the reference buffer gave no edge in the free-running run")
     buffer_delay = float(np.median(ref_edges - ideal_rises(idle)[:ref_edges.size]))
     first = reference_start(fb_edges, buffer_delay, static, ALIGN_TIME - 6e-9)
-    frequency = measure.frequency(data["time"], data["tank"], 0.0, start=FREQUENCY_FROM)
     return {"first": first, "buffer_delay": buffer_delay, "div_delay": divider_delay(data, vdd, fb_edges),
-            "frequency": frequency, "frequency_error": frequency - F_TARGET}
+            "frequency": frequency, "frequency_error": error, "vtune_shift": lock["vtune"] - first_vtune,
+            "runs": attempt}
+
+
+def tuning_slope(coefficients, vtune):
+    """Slope in Hz/V of the tuning cubic (ascending powers of vtune - vmid)."""
+    x = vtune - settings.VMID
+    c0, c1, c2, c3 = coefficients
+    slope = c1 + 2 * c2 * x + 3 * c3 * x * x
+    if not np.isfinite(slope) or slope <= 0:
+        raise measure.MeasureError(f"the tuning cubic has no positive slope at {vtune:.3f} V")
+    return float(slope)
 
 
 # swap record: the model deck with blocks swapped for transistors

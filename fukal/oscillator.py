@@ -14,6 +14,15 @@ SETTLE = 25e-9
 WINDOW = 4e-9
 KICK = 0.1
 
+# Start-up kick: 2 mA for 50 ps puts about 0.13 V across the tank without
+# moving its common mode from the operating point. A start from .ic values
+# about vdd/2 put the tank 0.23 V above its running common mode at tt, and the
+# charge that this left on the temperature group's coupling capacitors took
+# over 300 ns to leak away through the 100 kohm tbias node, moving the
+# frequency by 10 MHz after the window.
+KICK_CURRENT = 2e-3
+KICK_WIDTH = 50e-12
+
 # Range of the kit's models of its 1.8 V devices
 DEVICE_LIMIT = 1.95
 BULK_FORWARD = 0.3
@@ -66,7 +75,7 @@ Cpre pre_out 0 26f
 Xobuf vdd 0 en tankn clk_out out_buf
 Cload clk_out 0 200f
 
-.ic v(tankp)={{vdd/2+{KICK}}} v(tankn)={{vdd/2-{KICK}}}
+Ikick tankn tankp PULSE(0 {KICK_CURRENT:g} 0 10p 10p {KICK_WIDTH:g} 1)
 .options method=trap
 """
 
@@ -237,8 +246,9 @@ def state(header, netlist, band, vtune, folder, run_time=150e-9):
 
     At the peak of the differential swing the coil current is near zero, so a
     start from these voltages with the coil at rest continues the oscillation.
-    The run is long beside the bias and coupling nodes' time constants, so
-    the loop starts with them settled.
+    The run must be long beside the bias and coupling nodes' time constants,
+    so that the loop starts with them settled. The frequency over the last
+    20 ns comes back under the key "frequency".
     """
     from .blocks import read_raw
     folder = Path(folder)
@@ -246,7 +256,8 @@ def state(header, netlist, band, vtune, folder, run_time=150e-9):
     text = circuit(header, netlist, band, f"{vtune}", name) + f""".control
 set num_threads=1
 set filetype=ascii
-tran {settings.MAX_STEP} {run_time} {run_time - 0.4e-9} {settings.MAX_STEP}
+save all
+tran {settings.MAX_STEP} {run_time} {run_time - 20e-9} {settings.MAX_STEP}
 write {name}.raw all
 .endc
 .end
@@ -256,11 +267,15 @@ write {name}.raw all
     if "v(tankp)" not in names or "v(tankn)" not in names:
         raise measure.MeasureError(f"{name}: no tank voltages in the raw file")
     swing = table[:, names.index("v(tankp)")] - table[:, names.index("v(tankn)")]
-    peak = int(np.argmax(swing))
+    time_axis = table[:, names.index("time")]
+    last = time_axis >= run_time - 0.4e-9
+    peak = int(np.flatnonzero(last)[np.argmax(swing[last])])
     if swing[peak] < 0.2:
         raise measure.MeasureError(f"{name}: tank swings only {swing[peak]:.3f} V")
-    return {vector[2:-1]: value for vector, value in zip(names, table[peak])
-            if vector.startswith("v(") and "#" not in vector}
+    found = {vector[2:-1]: value for vector, value in zip(names, table[peak])
+             if vector.startswith("v(") and "#" not in vector}
+    found["frequency"] = measure.frequency(time_axis, swing, 0.0)
+    return found
 
 
 def overlap(low_edges, high_edges):

@@ -3,7 +3,7 @@
 .subckt lf vss cp_out vtune vmid preset
 
 * zero
-xr1 cp_out zero vss sky130_fd_pr__res_high_po w=1 l=34.23 $ 11.5 kohm, same type and unit width as the bias resistor Rb
+xr1 cp_out zero vss sky130_fd_pr__res_high_po w=1 l=38.85 $ 13.0 kohm, keeps N = 31 at 1.25 V, where Kvco is lowest, above 1.9 MHz; same type and unit width as the bias resistor Rb
 
 * C1, 50 units
 xc1_1 zero vss sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ 1.6 pF unit, under 30 um square
@@ -58,9 +58,9 @@ xc1_49 zero vss sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ 1.6 pF unit, under 
 xc1_50 zero vss sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ 1.6 pF unit, under 30 um square
 
 * ripple poles
-xc2 cp_out vss sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17 $ 0.6 pF, plus 50 fF of wire here and 0.15 to 0.22 pF of pump output
-xr3 cp_out vtune vss sky130_fd_pr__res_high_po w=1 l=16.69 $ 5.8 kohm, third pole at 12 times crossover
-xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=21.65 l=21.65 $ 0.95 pF, plus 50 fF of wire here and about 0.35 pF of varactor
+xc2 cp_out vss sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17 $ 0.6 pF, plus 50 fF of wire here and 60 to 150 fF of pump output
+xr3 cp_out vtune vss sky130_fd_pr__res_high_po w=1 l=6.0 $ 2.33 kohm, small so that C3 also loads cp_out near crossover; third pole at 13 times crossover or more
+xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 $ 1.76 pF, its lag near crossover trims the bandwidth of the high-Kvco lock points; plus 50 fF of wire and 0.17 to 0.66 pF of oscillator
 
 * preset switches
 xmzero vmid preset zero vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm at ss, charges C1 within 0.8 us and keeps the vmid buffer stable
