@@ -18,15 +18,26 @@ from fukal import blocks, loop_deck, measure
 from fukal.loop import (LOCK_CYCLES, STEP_TIME, cycle_errors, ideal_rises, judge, mean_power, model_error,
                         pre_step, reference_pwl, step_boundary, step_sequence)
 from fukal.ngspice import SimulationError, signoff_paths
-from fukal.settings import FREF, N_LOCK, VMID
+from fukal.settings import F_TARGET, FREF, N_LOCK, VMID
 from model import loop_model
 
 log = loop_deck.log
 
 
+def loop_deck_curve(lock):
+    """The tuning cubic moved to go through the target at the loop deck's lock voltage.
+
+    The held runs find where the loop deck's oscillator gives the target, and
+    the model is fitted at that same voltage with the osc runs' slope.
+    """
+    x = lock["vtune"] - VMID
+    c0, c1, c2, c3 = lock["coeffs"]
+    return [c0 + F_TARGET - (c0 + c1 * x + c2 * x * x + c3 * x ** 3), c1, c2, c3]
+
+
 def model_params(lock, pump, reset, c_vtune, div_delay):
     params = {
-        "fref": FREF, "n": N_LOCK, "vmid": VMID, "coeffs": lock["coeffs"],
+        "fref": FREF, "n": N_LOCK, "vmid": VMID, "coeffs": loop_deck_curve(lock),
         "icp_up": pump["up"], "icp_dn": pump["dn"], "reset_s": reset,
         "div_delay_s": div_delay, "c_cp_out": pump["c_out"], "c_vtune": c_vtune,
         "vtune0": lock["vtune"],

@@ -83,7 +83,7 @@ Linear model
 
    L(s) = \frac{I_{cp} Z(s) K_{vco} e^{-s T_d}}{N s}, \qquad H(s) = \frac{L}{1 + L}
 
-where C2 and C3 hold the drawn capacitor, the lf's own wire estimate (50 fF) and the block parasitic. The bandwidth is the -3 dB point of |H| and the peaking its maximum in dB. The filter values are the drawn ones (R1 11.5 kohm, C1 80 pF, C2 0.65 pF, R3 5.8 kohm, C3 1.0 pF) unless params holds a ``filter`` entry. ``measure_filter(header, folder)`` fits these five values to an AC run of the lf subcircuit at a corner, and at a corner other than tt the comparison needs them.
+where C2 and C3 hold the drawn capacitor, the lf's own wire estimate (50 fF) and the block parasitic. The bandwidth is the -3 dB point of |H| and the peaking its maximum in dB. The filter values are the drawn ones (R1 12.87 kohm, C1 80 pF, C2 0.65 pF, R3 2.33 kohm, C3 1.81 pF) unless params holds a ``filter`` entry. ``measure_filter(header, folder)`` fits these five values to an AC run of the lf subcircuit at a corner, and at a corner other than tt the comparison needs them.
 
 For the model bench the filter is not a set of element values. ``linear.filter_response(frequency, impedance)`` takes the transimpedance of an AC run of the lf cell and ``linear.loop(fref, n, icp, kvco, delay, response)`` builds the loop on it, so Z(s) is the measured one, interpolated in log magnitude and phase on log frequency. The drawn values above follow neither the kit's resistor and capacitor corners nor a change to the netlist, and the measured response follows both.
 

@@ -25,15 +25,15 @@ ALIGN_STOP = ALIGN_TIME + 8e-9
 FREQUENCY_FROM = 4e-9
 
 # The temperature group's bias node (tbias) settles with a time constant of
-# about 110 ns after start-up (about 10 MHz at tt), so the oscillator state is
+# about 110 ns after start-up (about 5 MHz at tt), so the oscillator state is
 # taken after four of them.
 STATE_TIME = 450e-9
 
-# The loop deck's free-running oscillator must sit within 0.25 MHz of the
-# target (0.5 ps of phase a reference cycle) before the loop starts, found in
-# at most three held runs.
-FREQUENCY_TOLERANCE = 0.25e6
-ALIGN_RUNS = 3
+# The loop deck's free-running oscillator must sit within 0.1 MHz of the
+# target (0.2 ps of phase a reference cycle) before the loop starts, found in
+# at most four held runs.
+FREQUENCY_TOLERANCE = 0.1e6
+ALIGN_RUNS = 4
 
 
 def log(text):

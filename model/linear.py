@@ -9,7 +9,7 @@ from fukal.ngspice import read_wrdata, run
 from .loop_model import EDGE, FLOP_DELAY, LOOP_FILTER, ModelError, check
 
 # lf as drawn, with the 50 fF wire estimates on cp_out and vtune
-FILTER = {"r1": 13.0e3, "c1": 80e-12, "c2": 0.65e-12, "r3": 2.33e3, "c3": 1.81e-12}
+FILTER = {"r1": 12.87e3, "c1": 80e-12, "c2": 0.65e-12, "r3": 2.33e3, "c3": 1.81e-12}
 
 
 LOOP_KEYS = ("fref", "n", "icp", "kvco", "delay")

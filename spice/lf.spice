@@ -3,7 +3,7 @@
 .subckt lf vss cp_out vtune vmid preset
 
 * zero
-xr1 cp_out zero vss sky130_fd_pr__res_high_po w=1 l=38.85 $ 13.0 kohm, keeps N = 31 at 1.25 V, where Kvco is lowest, above 1.9 MHz; same type and unit width as the bias resistor Rb
+xr1 cp_out zero vss sky130_fd_pr__res_high_po w=1 l=38.45 $ 12.87 kohm, keeps N = 31 at 1.25 V, where Kvco is lowest, above 1.9 MHz; same type and unit width as the bias resistor Rb
 
 * C1, 50 units
 xc1_1 zero vss sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ 1.6 pF unit, under 30 um square

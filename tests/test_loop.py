@@ -350,3 +350,20 @@ def test_tuning_slope_of_the_cubic():
     assert loop_deck.tuning_slope(coefficients, VMID + 0.2) == pytest.approx(120e6 + 4e6 - 6e6)
     with pytest.raises(measure.MeasureError):
         loop_deck.tuning_slope([4e9, -120e6, 0, 0], VMID)
+
+
+def test_model_curve_goes_through_the_target_at_the_loop_deck_lock_voltage():
+    import importlib.util
+    from fukal.corners import ROOT
+    from fukal.settings import F_TARGET, VMID
+    spec = importlib.util.spec_from_file_location("pll_bench", ROOT / "benches" / "pll.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    coefficients = [4.01e9, 120e6, 10e6, -50e6]
+    lock = {"vtune": VMID + 0.2, "coeffs": coefficients}
+    moved = bench.loop_deck_curve(lock)
+    x = 0.2
+    assert moved[0] + moved[1] * x + moved[2] * x * x + moved[3] * x ** 3 == pytest.approx(F_TARGET, abs=1.0)
+    # only the constant term moves, so the slope the model sees is the osc runs'
+    assert moved[1:] == coefficients[1:]
+    assert moved[0] == pytest.approx(4.01e9 - (4.01e9 + 24e6 + 0.4e6 - 0.4e6 - F_TARGET), abs=1.0)

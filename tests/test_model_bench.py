@@ -293,7 +293,7 @@ def test_lf_response_follows_drawn_values_and_r1(header_tt, tmp_path):
     measured = linear.impedance(drawn, 2j * np.pi * frequency)
     assert np.abs(measured / by_hand) == pytest.approx(np.ones(frequency.size), rel=0.03)
 
-    text = (ROOT / "spice" / "lf.spice").read_text().replace("w=1 l=38.85", "w=1 l=18.85")
+    text = (ROOT / "spice" / "lf.spice").read_text().replace("w=1 l=38.45", "w=1 l=18.65")
     halved = tmp_path / "halved_r1.spice"
     halved.write_text(text)
     low = lf_loop(header_tt, halved, tmp_path)
