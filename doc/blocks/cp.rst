@@ -14,7 +14,7 @@ The amplifier is a five-transistor stage with a pfet_01v8_lvt pair and an nfet_0
 
 Note that a plain pfet_01v8 pair could not do this job. In this kit pfet_01v8 has a threshold near 1.0 V and nfet_01v8 near 0.6 V, so an NMOS pair fails below about 0.8 V on out and a PMOS pair above about 0.7 V, and a complementary pair of these leaves a gap around vmid at tt. The low-threshold pair covers 0.35 to 1.30 V at tt, ss and ff. The lvt NMOS mirror and trim devices keep the pair's drains low enough that it stays saturated with out at 0.35 V. At 1.71 V and -40 C the lvt pair itself needs about 0.6 V under VDD and gives up above about 1.0 V on out. An NMOS pair (nfet_01v8 on a 10 uA tail from nbias) adds its current to the trim node through lvt PMOS mirrors there. Where both pairs conduct, the loop gain is higher and a 20 mV step on out overshoots by about 20 %, which we accept.
 
-The switches are single devices. The up pair is pfet_01v8 (up_out conducts when upb is low, up_dump when up is low) and the down pair is nfet_01v8 (dn_out conducts when dn is high, dn_dump when dnb is high). With out at the far end of the window, the switch that has too little gate drive runs in saturation and works as a cascode for its source. Because the complementary PFD signals cross near VDD/2, both switches of a pair are briefly off at each edge, and the source or sink node moves. We balanced that charge between the two pairs by size. A wide PMOS pair (20/0.15 um) and a narrow NMOS pair (4/0.3 um) bring the net charge per cycle within about 1 fC at tt, ss and ff. The NMOS pair is drawn at L = 0.3 um because its threshold mismatch between dn_out and dn_dump sets most of the static phase error under mismatch.
+The switches are single devices. The up pair is pfet_01v8 (up_out conducts when upb is low, up_dump when up is low) and the down pair is nfet_01v8 (dn_out conducts when dn is high, dn_dump when dnb is high). With out at the far end of the window, the switch that has too little gate drive runs in saturation and works as a cascode for its source. Because the complementary PFD signals cross near VDD/2, both switches of a pair are briefly off at each edge, and the source or sink node moves. We balanced that charge between the two pairs by size. A wide PMOS pair (20/0.15 um) and a narrow NMOS pair (4/0.3 um) bring the net charge per cycle within about 1 fC at tt, ss and ff. The NMOS pair is drawn at L = 0.3 um to cut the threshold mismatch between dn_out and dn_dump, which set most of the static phase error under mismatch with the earlier 2.5/0.15 um pair (see Failures).
 
 Switch drivers
 --------------
@@ -60,31 +60,70 @@ dnb       in         complement of dn, driver of dn_dump's gate
 out       out        pump current into the loop filter, 0.35 to 1.30 V window, 0.16 to 0.18 pF of its own
 ========  =========  ===============================================================================
 
-Each of up, upb, dn and dnb sees one driver input of 3 um of gate (0.5/2.5 um on the up pair, 2/1 um on the down pair).
+Each of up, upb, dn and dnb sees one driver input, a 1/0.3 um NMOS and a 2.5/0.15 um PMOS on the up pair and a 2/0.15 um NMOS and a 2/0.3 um PMOS on the down pair.
 
 Sizing
 ------
 
-=================  ===========  ================  ============================================
-Device             Current      W/L (um)          Reason
-=================  ===========  ================  ============================================
-sources            50 uA        5 x 25 / 1        0.4 uA/um, about 0.2 V of saturation margin at out 1.30 V and ss
-main sinks         40 uA        4 x 10 / 1        1 uA/um, saturated with out at 0.35 V
-trim devices       10 uA        2 x 5 / 0.3 lvt   fast trim node, low gate voltage
-amplifier pair     20 uA each   4 x 25 / 0.5 lvt  0.2 uA/um, enough headroom under VDD with out at 1.30 V
-amplifier mirror   20 uA        10 / 1 lvt        low gate voltage under the pair
-upper pair         5 uA each    25 / 0.5          0.2 uA/um, covers out near 1.30 V when cold
-up switches        up to 350 uA 20 / 0.15         charge balance, 0.07 V drop with out at 1.30 V
-down switches      up to 350 uA 4 / 0.3           charge balance and threshold mismatch
-dump capacitor                  11 x 1.6 pF MIM   dominant pole of the trim loop
-PMOS gate drivers               0.5/2.5, 4/2      fast fall, rise about 80 ps late (make before break)
-NMOS gate drivers               2/1, 0.6/3        fast rise, fall about 50 ps late (make before break)
-=================  ===========  ================  ============================================
+=================  ============  ================  ============================================
+Device             Current       W/L (um)          Reason
+=================  ============  ================  ============================================
+sources            50 uA         5 x 25 / 1        0.4 uA/um, about 0.2 V of saturation margin at out 1.30 V and ss
+main sinks         40 uA         4 x 10 / 1        1 uA/um, saturated with out at 0.35 V
+trim devices       10 uA         2 x 5 / 0.3 lvt   fast trim node, low gate voltage
+amplifier pair     20 uA each    4 x 25 / 0.5 lvt  0.2 uA/um, enough headroom under VDD with out at 1.30 V
+amplifier mirror   20 uA         10 / 1 lvt        low gate voltage under the pair
+upper pair         5 uA each     25 / 0.5          0.2 uA/um, covers out near 1.30 V when cold
+up switches        up to 350 uA  20 / 0.15         charge balance, 0.07 V drop with out at 1.30 V
+down switches      up to 350 uA  4 / 0.3           charge balance and threshold mismatch
+dump capacitor                   11 x 1.6 pF MIM   dominant pole of the trim loop
+up drivers, in                   1/0.3, 2.5/0.15   weak NMOS, part of the late rise (make before break)
+up drivers, out                  4/0.15, 4/0.3     fast fall into the 20 um gate, weak PMOS rises about 80 ps late
+dn drivers, in                   2/0.15, 2/0.3     weak PMOS, part of the late fall (make before break)
+dn drivers, out                  1.2/0.3, 3/0.15   fast rise into the 4 um gate, weak NMOS falls about 50 ps late
+=================  ============  ================  ============================================
+
+The driver sizes are given NMOS first. The weak devices of the drivers are drawn at L = 0.3 um for matching, because their delays set the hand-over instants.
 
 Results
 -------
 
 The block bench has not been run again since the switch drivers went in. The drivers carry no current of the pump, but the current, match and charge figures below are those of the pump without them until it is. With the drivers, the detector and pump reach zero net charge between -2.9 and +1.3 ps at tt and between -2.9 and +5.2 ps at ss over 0.35, 0.8 and 1.30 V (pump bench, schematic, no mismatch; the pfd note gives the table). In two hand runs at ss with the kit's mismatch on (seeds 11 and 12, an earlier cut with the fb stack at 1.05 um) the worst of the three was 15.1 and 17.4 ps.
+
+The static phase error and reference spur rows were run under sign-off at ss with their ten mismatch samples (``signoff sim signoff/fukal.toml pump --corner ss --samples 10``, schematic of every cell, samples 1 to 10 as sign-off draws them). Each sample carries the kit's mismatch in every block of the bench, the oscillator included. The table gives the zero of the net charge at each vtune point and the two figures that the bench prints, which are the largest magnitude of the three zeros and the highest of the three spurs.
+
+======  ===========  ===========  ===========  ==============  ==========
+Sample  0.35 V (ps)  0.80 V (ps)  1.30 V (ps)  phase_error_ps  spur_dbc
+======  ===========  ===========  ===========  ==============  ==========
+1       -5.51        -3.22        -3.18        5.51            -87.4
+2       +6.03        -1.14        -5.25        6.03            -86.2
+3       +4.16        -4.99        -1.84        4.99            -86.7
+4       -2.02        -4.04        -1.43        4.04            -86.6
+5       +8.77        +1.12        +11.41       11.41           -87.4
+6       +8.22        +1.20        -12.22       12.22           -86.9
+7       -2.89        -2.19        -7.28        7.28            -87.2
+8       +2.03        -2.71        -12.48       12.48           -86.1
+9       +1.85        +0.28        +1.31        1.85            -87.2
+10      -7.60        -13.15       -21.58       21.58           -86.2
+======  ===========  ===========  ===========  ==============  ==========
+
+Every sample meets both rows. The spur lies between -87.4 and -86.1 dBc and is highest at vtune 1.30 V in every sample, where the ripple on vtune is largest (115 to 136 uV against 2 to 13 uV at 0.35 V). The phase error has far less room. Sample 10 reaches 21.58 ps at 1.30 V, and the next worst are sample 8 (12.48 ps) and sample 6 (12.22 ps). The mean reset pulse at the zero stays between 229 and 241 ps. A sample took 6.7 to 8.6 minutes of one core, and the whole run took 30.3 minutes with three samples at a time.
+
+To find where the offset of sample 10 comes from, we repeated its held-filter search at vtune 1.30 V outside the bench with the kit's mismatch kept on one group of devices at a time. The other FETs used copies of the kit's models that still draw their random value but multiply it by zero, so every device keeps the draw of sample 10. MIM and resistor mismatch stayed on in every run. With all groups on the search gives -21.58 ps, as in the bench, and with none -1.33 ps. Each share below is the zero with that group on, less the zero with none, and the shares add up to within 0.4 ps of the whole.
+
+===================================================================  ==========
+Group with mismatch, sample 10, vtune 1.30 V                         Share (ps)
+===================================================================  ==========
+pfd                                                                  -9.5
+replica amplifier (tail, lvt pair and mirror, NMOS upper pair)       -9.6
+switch drivers                                                       -0.9
+sources, sinks, trim devices, reference and their gate lines         -0.7
+steering switches                                                    +0.6
+ref_buf, the fb inverters and the vco diode of the held-filter deck  +0.2
+bias                                                                 -0.1
+===================================================================  ==========
+
+The phase error under mismatch is therefore set by the amplifier's input offset and by the detector, and no longer by the steering switches. An offset of the amplifier moves dump against out, so the source and sink nodes move by that much whenever a pair steers, and the charge that moves them is taken from out. In one more run of each case at its zero, dump less out averaged over the last two cycles was -4.92 mV with no mismatch, -0.64 mV with the amplifier's mismatch alone and -0.42 mV with all of it. A shift of about 4.3 mV thus moved the zero by 9.6 ps, which at 250 uA is the charge of about 0.6 pF.
 
 All figures below come from the schematic, run with ``python3 -m fukal.block cp CORNER`` on ``benches/blocks/cp.sp``. The bench sinks 20 uA from iref through 5 Mohm, holds out with a voltage source and drives the four switch pins from 50 ohm with 50 ps edges. Each point starts from the operating point with both pairs steered to dump. Both pairs are then steered to out for 3 ns, and the current into out over the last 1.5 ns is Iup minus Idn. Up alone gives Iup the same way. Idn is taken as the difference, because a down pulse alone starves dump of the source current, dump rises by 14 mV per ns and the trim follows it. For the same reason the pump must never be measured at a DC operating point with one pair held on out. Dump then runs to a rail and the trim saturates, and at tt the down current reads 698 uA instead of 247 uA.
 
@@ -126,6 +165,8 @@ Open issues
 -----------
 
 At ff_hot_low (ff, 1.71 V, 125 C) with out at 0.35 V the pump fails. The lvt pair has only about 0.2 V of gate drive there, so its drains meet the trim node and it drops out of saturation. Dump then sits 27 to 88 mV below out, Iup - Idn reaches -8.4 % and the static phase error -59 ps. From out = 0.5 V upwards the same corner is within 0.5 % and 1.1 ps. A fix must lower the trim and mirror nodes further or add a low-side pair of standard pfet_01v8 devices, and it has not been tried.
+
+Under mismatch at ss the worst of the ten sign-off samples is 21.58 ps, so little is left for the layout. If extraction moves it, the amplifier pair and mirror and the pfd's up and dn paths are where to gain, because they carry most of that sample's offset (see Results). Which devices of the pfd carry its share has not been split further.
 
 The pump measures 0.15 to 0.22 pF on out, less than the 0.25 pF that the filter assumed, so C2 in the loop is about 0.8 pF rather than 0.9 pF.
 

@@ -86,7 +86,7 @@ inwin    output     registered on the rising edge of ref, high when neither puls
                     of the cycle just ended outlasted the window
 =======  =========  ===========================================================
 
-Each of up, upb, dn and dnb drives one of the pump's driver inputs (3 um of gate) and its
+Each of up, upb, dn and dnb drives one of the pump's driver inputs (3.5 to 4 um of gate) and its
 wire, and inwin 20 fF of gate and 30 fF of wire.
 
 Results
@@ -156,6 +156,11 @@ mismatch, with the oscillator's vtune load. ff has not been run.
 
 The first design, with the pump's switches on the detector's outputs, gave +12.7 ps at tt
 and 0.8 V in the same search.
+
+Under the kit's mismatch at ss the same search is part of the pump bench, and its ten
+sign-off samples are tabled in the charge pump note (Results). The worst, sample 10, gives
+-21.58 ps at vtune 1.30 V, and about -9.5 ps of it comes from the mismatch of the pfd's own
+devices.
 
 Failures
 --------
