@@ -129,3 +129,8 @@ Lock detector
 -------------
 
 - The lock detector saw every other reference cycle, because it sampled inwin on the rising edge of clk_ctl (ref/2) alone. Its 64 clean samples spanned 128 reference cycles but looked at only half of them, and it could miss wide pulses that fell in the cycles between its samples. inwin is now synchronised on both edges of clk_ctl, the clean run is counted in reference cycles, and the miss history holds 33 reference cycles so that every 32-cycle window is judged. Run on a copy of the tree, the earlier detector failed 17 of the new lock detector tests (Icarus, RTL).
+
+Loop bandwidth
+--------------
+
+- The bandwidth row was missed at tt and ss by N = 31 with the lock point 0.45 V above vmid: 1.803 MHz at tt and 1.681 MHz at ss, with 1.939 MHz at ff (model bench, model, R1 11.5 kohm). Kvco at 4 GHz there is 25% (tt) and 34% (ss) below its value at vmid, while the loop was sized for 10%. The loop gain at that point was low, and at ss the highest bandwidth was 1.69 times the lowest, wider than the 1.67 that the row allows. A larger R1 alone met the row at ss with under 1% to spare (Bandwidth attempt 1). R1 is now 12.87 kohm, and C3 grows to 1.76 pF behind an R3 of 2.33 kohm, so that C3 also loads cp_out near the crossover and narrows the spread. The same bench now gives 2.106 to 3.029 MHz at tt, 1.958 to 3.000 MHz at ss and 2.259 to 2.936 MHz at ff, with peaking at most 1.11 dB and lock within 18.2 us.

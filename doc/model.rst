@@ -97,20 +97,20 @@ The first-cut numbers of the architecture (section Frequency plan and loop) are 
 ======================================  ==========  ==========  ==========
 Figure (model, first-cut params)        tt          ss          ff
 ======================================  ==========  ==========  ==========
-lf R1 and C1, fitted                    11.50 k,    13.72 k,    9.64 k,
+lf R1 and C1, fitted                    12.87 k,    15.36 k,    10.79 k,
                                         80.0 pF     89.8 pF     70.7 pF
-closed-loop bandwidth, linear           2.511 MHz   3.025 MHz   2.029 MHz
-peaking, linear                         0.76 dB     0.62 dB     1.07 dB
-phase margin, linear                    65.1 deg    59.2 deg    67.8 deg
-peak overshoot after the step           9.8 ps      12.2 ps     12.1 ps
-settling to 20 ps for 32 cycles         136 ns      120 ns      144 ns
-largest transient minus linear          0.06 ps     0.17 ps     0.12 ps
-CPU time, t_stop 0.6 us, one thread     4.2 s       3.9 s       5.0 s
+closed-loop bandwidth, linear           2.771 MHz   3.102 MHz   2.317 MHz
+peaking, linear                         0.73 dB     1.21 dB     0.95 dB
+phase margin, linear                    59.9 deg    52.5 deg    64.7 deg
+peak overshoot after the step           12.7 ps     18.3 ps     11.6 ps
+settling to 20 ps for 32 cycles         128 ns      120 ns      136 ns
+largest transient minus linear          0.09 ps     0.11 ps     0.10 ps
+CPU time, t_stop 0.6 us, one thread     2.9 s       2.9 s       2.9 s
 ======================================  ==========  ==========  ==========
 
-Settling is counted from the first delayed reference edge, and the transient and the linear model give the same edge at every corner. At tt a run to 2.1 us (250 cycles after the step) took 14.3 s of CPU and stayed within 0.26 ps of the linear response. Repeated 0.6 us runs at tt took 3.4 to 5.2 s on the shared machine, so the CPU times hold to about 30%. Note that the ss and ff columns move only the filter, because the pump current and the oscillator gain are first-cut values here, so they do not predict the corner rows of the specification. Those come from the same runs with block fits.
+Settling is counted from the first delayed reference edge, and the transient and the linear model give the same edge at every corner. At tt a run to 2.1 us (250 cycles after the step) took 9.2 s of CPU and stayed within 0.29 ps of the linear response. Two 0.6 us runs at tt took 2.9 and 3.5 s on the shared machine, so the CPU times hold to about 20%. Note that the ss and ff columns move only the filter, because the pump current and the oscillator gain are first-cut values here, so they do not predict the corner rows of the specification. Those come from the same runs with block fits.
 
-With vtune ramping at 0.1 V/ns, the bridge fired 50.1 to 50.7 fs after the true crossings (plus its 1 ps), as ``test_oscillator_edges_land_on_crossings`` checks. At N = 31 with a curved polynomial (vtune0 0.333 V) and a 240 / 260 uA pump, the pre-step mean came out at 16.65 ps against a static offset of 16.67 ps, and the step stayed within 1.34 ps of the linear response, which uses the mean current (``test_transient_holds_pump_offset_at_n31``, tt).
+With vtune ramping at 0.1 V/ns, the bridge fired 50.1 to 50.7 fs after the true crossings (plus its 1 ps), as ``test_oscillator_edges_land_on_crossings`` checks. At N = 31 with a curved polynomial (vtune0 0.333 V) and a 240 / 260 uA pump, the pre-step mean came out at 16.65 ps against a static offset of 16.67 ps, and the step stayed within 1.43 ps of the linear response, which uses the mean current (``test_transient_holds_pump_offset_at_n31``, tt).
 
 Model bench
 -----------
@@ -143,39 +143,42 @@ A few things are left out of the fit. The divider delay is taken modulo a tank c
 Bench results
 ~~~~~~~~~~~~~
 
-Every figure below comes from the model, fitted to the schematic blocks (model bench by ``signoff sim signoff/fukal.toml model --corner CORNER``, on a clone of the tree at the commit "Split the detector's edges at the first stepped reference edge").
+The lf holds R1 12.87 kohm, C1 80 pF, C2 0.6 pF, R3 2.33 kohm and C3 1.76 pF (drawn values at tt, wire estimates not included). R1 sets the level of the bandwidth. R3 is small, so C3 sits almost in parallel with C2 near the crossover and the capacitance behind R1 comes to about 3 pF with the block loads. The pole that it forms with R1 lies near 4 MHz at tt, and its lag and roll-off grow with the crossover, so a lock point with a high Kvco gains less bandwidth than one with a low Kvco. This narrows the spread over the lock points, which the oscillator sets. The third pole, R3 with C3 and the oscillator load, lies 12.8 to 30 times higher than the crossover over the corners and lock points.
+
+Every figure below comes from the model, fitted to the schematic's block runs (model bench by ``python3 -m fukal.devenv CORNER python3 benches/pll.py model``, two benches at a time on a copy of the working tree at the commit "Oscillator starts from its own operating point with a current kick", with this lf).
 
 ======================================  ===============  ===============  ===============  ==============
 Figure (model bench, model)             tt               ss               ff               Limit
 ======================================  ===============  ===============  ===============  ==============
-lock point                              band 5, 0.677 V  band 4, 0.742 V  band 6, 0.878 V
-Icp at vmid, code 00                    245.5 uA         196.5 uA         306.7 uA
-Kvco at 4 GHz, 0.35, 0.80, 1.25 V       122.7, 125.5,    131.6, 136.0,    115.9, 117.8,
-                                        101.3 MHz/V      102.7 MHz/V      96.9 MHz/V
-C on cp_out / vtune at vmid             72 / 428 fF      86 / 429 fF      67 / 425 fF
-divider and pfd delay                   33 + 218 ps      245 + 303 ps     113 + 157 ps
-reset pulse                             182 ps           226 ps           153 ps
-bandwidth, lowest to highest            1.845 to         1.828 to         1.825 to
-                                        2.571 MHz        2.703 MHz        2.467 MHz
-bw_mhz (farthest from 2.5 MHz)          1.8446           1.8281           1.8247           1.875 to 3.125
-peaking_db                              0.882            0.735            1.096            at most 1.5
-lock_n31_us                             16.602           16.834           16.010           at most 20
-lock_n32_us                             16.826           15.842           15.042           at most 20
+lock point                              band 5, 0.613 V  band 4, 0.682 V  band 6, 0.779 V
+Icp at vmid, code 00                    245.5 uA         196.4 uA         306.9 uA
+Kvco at 4 GHz, 0.35, 0.80, 1.25 V       106.4, 134.9,    110.0, 146.2,    109.7, 123.1,
+                                        100.4 MHz/V      97.4 MHz/V       104.0 MHz/V
+C on cp_out / vtune at vmid             71 / 482 fF      83 / 468 fF      67 / 499 fF
+divider and pfd delay                   32 + 203 ps      244 + 283 ps     114 + 149 ps
+reset pulse                             186 ps           233 ps           157 ps
+bandwidth, lowest to highest            2.106 to         1.958 to         2.259 to
+                                        3.029 MHz        3.000 MHz        2.936 MHz
+bw_mhz (farthest from 2.5 MHz)          3.0294           1.9585           2.9363           1.875 to 3.125
+peaking_db                              0.813            1.106            0.932            at most 1.5
+lowest phase margin                     58.6 deg         53.4 deg         62.6 deg
+lock_n31_us                             15.418           18.194           15.570           at most 20
+lock_n32_us                             17.370           17.538           15.834           at most 20
 lock bit (LOCKED entered)               17.43 us         17.43 us         17.43 us
-wall time, one core                     3.0 min          2.7 min          3.2 min
+wall time, one core                     5.5 min          5.3 min          6.1 min
 ======================================  ===============  ===============  ===============  ==============
 
-The bandwidth row is missed at every corner, and always by the N = 31 case at 1.25 V. Kvco there is about 19% below its value at vmid (101 against 125 MHz/V at tt), where the grouped varactor bias aims at 10% (FUKAL architecture, section What sets it apart). The highest bandwidth stays well inside the row, so the spread itself fits (highest over lowest is 1.35 to 1.48 against the 1.67 that the row allows) and the loop gain sits a little low. On a copy of the tree with R1 raised by 10% (12.65 kohm), the same bench (``python3 -m fukal.devenv CORNER``) gave 2.019 to 2.954 MHz and 0.73 dB at ss, and 1.993 to 2.693 MHz and 0.96 dB at ff. That change has not been made.
+Every row is met at every corner. The lowest bandwidth is always N = 31 at 1.25 V and the highest N = 32 at vmid. Kvco at 1.25 V is 16% (ff) to 33% (ss) below its value at vmid, where the grouped varactor bias aims at 10% (FUKAL architecture, section What sets it apart), so the highest bandwidth is 1.30 to 1.53 times the lowest. The narrowing costs phase margin and some settling. With the earlier filter (R1 11.5 kohm, R3 5.8 kohm, C3 0.95 pF) the bandwidth at ss ran from 1.681 to 2.848 MHz, the lowest phase margin was 60.1 degrees, the peaking 0.77 dB and lock_n31_us 17.570 (model bench at ss, on a copy of the tree at the commit "Pending list after the pump, model, logic and divider benches"). On that tree a filter of the same kind with R1 13.0 kohm gave 18.218 us at ss. The notes Bandwidth attempt 1 and Bandwidth attempt 2 record how the values were reached. The wall times are those of a loaded machine with two benches at once.
 
-The phase error enters the 0.7 ns window 13.3 to 14.0 us after reset and settles within 20 ps 1.6 to 3.3 us later. The controller enters LOCKED at the same time in every run (17.43 us), because the search and the lock detector's count windows run on fixed counts of reference cycles.
+The phase error enters the 0.7 ns window 13.4 to 14.0 us after reset and settles within 20 ps 1.8 to 4.3 us later. The controller enters LOCKED at the same time in every run (17.43 us), because the search and the lock detector's count windows run on fixed counts of reference cycles. The slowest settling is N = 31 at ss (4.3 us).
 
-The halved R1 (planted fault ``tests/faults/halved_r1.patch``) is caught by the peaking row, because the bandwidth row already fails on the design. The same bench on patched copies of the tree (``python3 -m fukal.devenv CORNER``) gave the figures below. The ss column comes from a clone at the commit "Swap record's behavioural run steps at the loop bench's step time". The tt and ff columns come from earlier copies of the working tree, made before the latest pump and pfd changes were committed.
+The halved R1 (planted fault ``tests/faults/halved_r1.patch``, 6.44 kohm) fails both the peaking row and the bandwidth row at every corner. The same bench on a patched copy of the same tree gave the figures below.
 
 ======================================  ==========  ==========  ==========
 Halved R1 (model bench, model)          tt          ss          ff
 ======================================  ==========  ==========  ==========
-peaking_db                              2.300       1.927       2.809
-bw_mhz                                  1.046       0.973       1.119
+peaking_db                              2.110       1.835       2.436
+bw_mhz                                  1.091       0.976       1.236
 ======================================  ==========  ==========  ==========
 
 Failures

@@ -59,7 +59,7 @@ xc1_50 zero vss sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ 1.6 pF unit, under 
 
 * ripple poles
 xc2 cp_out vss sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17 $ 0.6 pF, plus 50 fF of wire here and 60 to 150 fF of pump output
-xr3 cp_out vtune vss sky130_fd_pr__res_high_po w=1 l=6.0 $ 2.33 kohm, small so that C3 also loads cp_out near crossover; third pole at 13 times crossover or more
+xr3 cp_out vtune vss sky130_fd_pr__res_high_po w=1 l=6.0 $ 2.33 kohm, small so that C3 also loads cp_out near crossover; third pole above 12 times crossover
 xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 $ 1.76 pF, its lag near crossover trims the bandwidth of the high-Kvco lock points; plus 50 fF of wire and 0.17 to 0.66 pF of oscillator
 
 * preset switches

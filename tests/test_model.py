@@ -51,10 +51,10 @@ def test_doubled_pump_current_moves_bandwidth():
 
 
 def test_first_cut_loop():
-    # drawn lf with the first-cut block figures: 2.80 MHz, 0.73 dB, 59.6 degrees
-    assert linear.bandwidth(params()) == pytest.approx(2.80e6, rel=0.05)
+    # drawn lf with the first-cut block figures: 2.77 MHz, 0.73 dB, 59.9 degrees
+    assert linear.bandwidth(params()) == pytest.approx(2.77e6, rel=0.05)
     assert linear.peaking_db(params()) == pytest.approx(0.73, abs=0.15)
-    assert linear.phase_margin(params()) == pytest.approx(59.6, abs=3)
+    assert linear.phase_margin(params()) == pytest.approx(59.9, abs=3)
 
 
 def test_delay_costs_phase_margin():

@@ -18,11 +18,11 @@ vlmid lmid 0 dc 0.8
 
 * ideal network with the drawn values and the wire estimate
 iref 0 iout dc 0 ac 1
-r1 iout izero 11.5k
+r1 iout izero 12.87k
 c1 izero 0 80p
 c2 iout 0 0.65p
-r3 iout itune 5.8k
-c3 itune 0 1.0p
+r3 iout itune 2.33k
+c3 itune 0 1.81p
 
 .control
 set num_threads=1

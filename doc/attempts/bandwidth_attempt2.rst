@@ -8,7 +8,7 @@ Change
 
 R1 is 13.0 kohm (l = 38.85 um). C3 grows from 0.95 to 1.76 pF (29.5 um square) and R3 falls from 5.8 to 2.33 kohm (l = 6.0 um). With R3 that small, C3 sits almost in parallel with C2 near the crossover, so the capacitance behind R1 grows from about 2 pF to about 3 pF with the block loads. The pole that it forms with R1 falls from about 6.3 to about 4.1 MHz (tt, oscillator load at vmid). Its lag and roll-off grow with the crossover, so a lock point with a high Kvco gains less bandwidth than one with a low Kvco. The third pole, R3 with C3 and the oscillator load, moves up to 13 times the crossover or more.
 
-The values were chosen with the linear loop of the model bench, evaluated with the block figures logged by the runs of attempt 1's baseline and an AC run of each changed lf at the corner. Over a sweep of R1, R3, C3 and C2 the best worst-case distance to the row's ends was about 3.5% with peaking under 1.2 dB, and 4.1% only with 1.8 dB of peaking. A larger C2 works like the larger C3 but gave about 0.5% less for the same peaking.
+The values were chosen with the linear loop of the model bench, evaluated with the block figures logged by the runs of attempt 1's baseline and an AC run of each changed lf at the corner. Over a sweep of R1, R3, C3 and C2 the best worst-case distance to the row's ends was about 3.4% with peaking under 1.2 dB, and 4.1% only with 1.8 dB of peaking. Raising C2 instead of C3 gave about the same distance for the same peaking.
 
 Results
 -------
@@ -42,4 +42,4 @@ Every figure comes from the model bench, fitted to the schematic's block runs (`
 Why it was not kept
 -------------------
 
-Every row is met at every corner, but the highest bandwidth at tt (3.023 MHz, N = 32 at vmid) is 3.3% below the row's top while the lowest at ss (1.969 MHz) is 5.0% above its bottom. R1 was lowered by 1% to 12.87 kohm to share the margin between the two ends, which is the filter in the loop model note.
+Every row is met at every corner, but the highest bandwidth at tt (3.023 MHz, N = 32 at vmid) is 3.3% below the row's top while the lowest at ss (1.969 MHz) is 5.0% above its bottom. R1 was lowered by 1% to 12.87 kohm to share the margin between the two ends. That filter and its runs are in the Loop model note (section Bench results).

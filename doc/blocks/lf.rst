@@ -11,11 +11,11 @@ R1 and C1 form the zero. C2 at the pump output and R3 with C3 at the varactor ad
 ======  ==========================  ===============  ===================================================
 Part    Drawn                       Value at tt      Note
 ======  ==========================  ===============  ===================================================
-R1      1 x 34.23 um, res_high_po   11.5 kohm        zero with C1
+R1      1 x 38.45 um, res_high_po   12.87 kohm       zero with C1
 C1      50 x (28.13 x 28.13 um)     80.0 pF          about 40,000 um2 of MIM
 C2      17.17 x 17.17 um            0.60 pF          plus 50 fF of wire here and about 0.25 pF from the pump
-R3      1 x 16.69 um, res_high_po   5.8 kohm         third pole
-C3      21.65 x 21.65 um            0.95 pF          plus 50 fF of wire here and about 0.35 pF from the varactor
+R3      1 x 6.0 um, res_high_po     2.33 kohm        third pole
+C3      29.5 x 29.5 um              1.76 pF          plus 50 fF of wire here and 0.17 to 0.66 pF from the varactor
 ======  ==========================  ===============  ===================================================
 
 The totals that the loop design assumes are 0.9 pF for C2 and 1.35 pF for C3. The pump measures 0.15 to 0.22 pF on its output (see the charge pump notes), so C2 in the loop is nearer 0.8 pF than 0.9 pF unless the wiring is longer than estimated. The model takes the measured parasitics, so this is a note for the loop design rather than a fault.
@@ -45,21 +45,23 @@ preset   in         high closes the three preset switches, about 10 fF of gate l
 Results
 -------
 
-All figures come from the schematic, run with ``python3 -m fukal.block lf CORNER`` on ``benches/blocks/lf.sp``. The impedance runs drive cp_out with a 1 A AC current and compare with an ideal network of the drawn values (R1 11.5 kohm, C1 80 pF, C2 0.65 pF, R3 5.8 kohm, C3 1.0 pF, wire estimates included). The preset run starts with every node at 0 V and feeds vmid from 0.8 V behind 200 ohm, and preset rises at 20 ns. Times are measured from that edge. The hold run starts copies of the network at 1.30 V and at 0.35 V with vmid at 0.8 V and preset low.
+All figures come from the schematic, run with ``python3 -m fukal.block lf CORNER`` on ``benches/blocks/lf.sp``. The impedance runs drive cp_out with a 1 A AC current and compare with an ideal network of the drawn values (R1 12.87 kohm, C1 80 pF, C2 0.65 pF, R3 2.33 kohm, C3 1.81 pF, wire estimates included). The preset run starts with every node at 0 V and feeds vmid from 0.8 V behind 200 ohm, and preset rises at 20 ns. Times are measured from that edge. The hold run starts copies of the network at 1.30 V and at 0.35 V with vmid at 0.8 V and preset low.
 
 ===========  ==============  ===============  ===============  ============  ============  ===============
 Corner       Z(cp_out) at    Z(vtune) at      Worst error to   C1 to 90 %    C1 to 99 %    Drift in 10 us
              10 kHz vs       1.7 MHz vs       ideal, 1 kHz     (ns)          (ns)          from 1.30 /
              ideal           ideal            to 100 MHz                                   0.35 V (uV)
 ===========  ==============  ===============  ===============  ============  ============  ===============
-tt           +0.01 %         -0.06 %          -1.1 %           121           294           +2 / +2
+tt           +0.01 %         -0.05 %          -0.51 %          142           316           0 / +0.8
 ss           -10.8 %         +16.5 %          -26.7 %          209           579           -7 / -9
 ff           +13.0 %         -14.8 %          +29.2 %          72            160           0 / 0
 ss_cold      -10.8 %         +7.7 %           -22.2 %          212           792           0 / +0.2
 ff_hot_low   +13.0 %         -7.5 %           +24.4 %          123           306           -4 / -7
 ===========  ==============  ===============  ===============  ============  ============  ===============
 
-At tt the kit network follows the ideal one within 0.01 % up to 1 MHz and within 1.1 % at 100 MHz, where the resistor's own capacitance to the substrate shows. At ss and ff the differences are the resistor and MIM corners themselves, not errors of the network. At ss the MIM density is higher (C1 +12 %) and the resistors are higher and hot (R1 +19 %), so R1 C1 grows by 33 %. At ff R1 falls by 16 % and C1 by 12 %, so R1 C1 shrinks by 26 %. The architecture's bandwidth and peaking budget already covers this spread, and the model uses this subcircuit at each corner. The drift of 2 uV at tt is the resolution of the run.
+The tt row was run on the present values (R1 12.87 kohm, R3 2.33 kohm, C3 1.76 pF). The other rows come from the same bench on the earlier values (R1 11.5 kohm, R3 5.8 kohm, C3 0.95 pF) and were not rerun; their corner spread comes from the kit's resistor and MIM corners, which the change does not touch.
+
+At tt the kit network follows the ideal one within 0.01 % up to 1 MHz and within 0.5 % at 100 MHz, where the resistor's own capacitance to the substrate shows. At ss and ff the differences are the resistor and MIM corners themselves, not errors of the network. At ss the MIM density is higher (C1 +12 %) and the resistors are higher and hot (R1 +19 %), so R1 C1 grows by 33 %. At ff R1 falls by 16 % and C1 by 12 %, so R1 C1 shrinks by 26 %. The architecture's bandwidth and peaking budget already covers this spread, and the model uses this subcircuit at each corner. The drift of 2 uV at tt is the resolution of the run.
 
 At ss_cold the switches have the least gate drive (1.71 V at -40 C), and C1 takes 0.79 us to reach 99 % behind the 200 ohm source. When preset falls at 1 us, vtune is still 4 mV under vmid there. The bias block's vmid output is far stiffer than 200 ohm, so the preset time of 1 us holds, but the switches should not be made weaker.
 
