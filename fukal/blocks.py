@@ -289,11 +289,15 @@ def _last_point(path):
 
 
 def divider_state(header, netlist, folder, vdd, frequency=F_TARGET, run_time=12e-9):
-    """Node voltages of the running divider, just after an fdiv rising edge.
+    """Node voltages of the running divider, 1 ns after an fdiv falling edge.
 
     The divider has no DC solution (its modulus loop rings with the clock
     held), so the loop deck takes its state from this run instead of an
-    operating point. Names are relative to the divider instance.
+    operating point. Names are relative to the divider instance. The state is
+    taken with fdiv low, as the loop deck's operating point has it (the
+    divider is stubbed there), because a start with fdiv half-way up gave the
+    detector an fdiv edge at once and an 8 ns dn pulse before the first
+    reference edge.
     """
     folder = Path(folder)
     raw = folder / "divider_state.raw"
@@ -315,8 +319,8 @@ Cfdiv fdiv 0 20f
 set num_threads=1
 set filetype=ascii
 tran 2p {run_time:.4e} 0 4p
-meas tran tlast when v(fdiv)={vdd / 2} rise=last
-let stop = tlast + 50p
+meas tran tlast when v(fdiv)={vdd / 2} fall=last
+let stop = tlast + 1n
 tran 2p $&stop 0 4p
 write {raw.name} all
 .endc

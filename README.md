@@ -30,12 +30,12 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.489 | 0.413 | 0.554 | at least 0.25 | osc bench by hand | schematic |
 | `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | pending | no row | no row | at most 1.5 | noise bench, not built | model estimate |
 | `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | pending | no row | no row | at most 1.2, gates nothing | noise bench, not built | model estimate |
-| `ref_spur` | Reference spur, 10 mismatch samples (dBc) | no row | pending | no row | at most -45 | pump bench | schematic |
-| `phase_error` | Static phase error, untrimmed, 10 mismatch samples (ps) | no row | pending | no row | at most 25 | pump bench | schematic |
-| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 1.803 (1.803 to 2.752) | 1.828 (a) | 1.825 (a) | 1.875 to 3.125 | model bench by hand (tt) | model fitted to schematic blocks |
-| `peaking` | Closed-loop peaking, highest (dB) | 0.944 | 0.735 (a) | 1.096 (a) | at most 1.5 | model bench by hand (tt) | model fitted to schematic blocks |
-| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 16.242 | 16.834 (a) | 16.010 (a) | at most 20 | model bench by hand (tt) | model with the controller RTL |
-| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 16.538 | 15.842 (a) | 15.042 (a) | at most 20 | model bench by hand (tt) | model with the controller RTL |
+| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -86.1 | no row | at most -45 | pump bench, `signoff sim` with the row's ten samples (on the filter before R3 and C3 changed) | schematic |
+| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 21.58 | no row | at most 25 | pump bench, `signoff sim` with the row's ten samples | schematic |
+| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.029 (2.106 to 3.029) | 1.958 (1.958 to 3.000) | 2.936 (2.259 to 2.936) | 1.875 to 3.125 | model bench by hand, filter of commit 7a3a56c | model fitted to schematic blocks |
+| `peaking` | Closed-loop peaking, highest (dB) | 0.813 | 1.106 | 0.932 | at most 1.5 | model bench by hand, as above | model fitted to schematic blocks |
+| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 15.418 | 18.194 | 15.570 | at most 20 | model bench by hand, as above | model with the controller RTL |
+| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 17.370 | 17.538 | 15.834 | at most 20 | model bench by hand, as above | model with the controller RTL |
 | `lock_typical` | Transistor PLL locked after a 100 ps reference step | pending | no row | no row | 1 | loop bench | schematic |
 | `lock_corners` | As above, every corner | pending | pending | pending | 1 | loop bench | schematic |
 | `power` | Supply power in lock, 200 fF on clk_out (mW) | pending | no row | no row | at most 35 | loop bench | schematic |
@@ -55,9 +55,7 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, `signoff sim` | schematic |
 | `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, `signoff sim` | schematic |
 
-(a) Model bench by `signoff sim signoff/fukal.toml model --corner CORNER` on a clone at commit 26eeac2, before the varactor bias ladder (commit 7275477) and the pump's switch drivers (commit 60cbc24) changed. No later figure at ss and ff is recorded.
-
-The CI run of commit bc297fe passed on a clean clone. Every binding row that is not on the pending list was therefore met at every corner it judges in that run. Its figures were not recorded, so the table gives those of the runs named. The bandwidth row is missed at tt by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. It was missed the same way at ss and ff on the earlier tree.
+The CI run of commit bc297fe passed on a clean clone. Every binding row that is not on the pending list was therefore met at every corner it judges in that run. Its figures were not recorded, so the table gives those of the runs named. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (doc/model.rst).
 
 ### Pending rows
 
@@ -66,9 +64,6 @@ These reasons are those of `signoff/pending`, under its own keys.
 | Key | Reason |
 |---|---|
 | `fukal:spec:jitter` | the noise budget script (.noise and the ISF) is not built yet |
-| `fukal:spec:ref_spur` | met without mismatch (-86.5 dBc at ss, pump bench by hand), but the ten-sample run has not been made under sign-off yet |
-| `fukal:spec:phase_error` | met without mismatch (5.2 ps at ss, pump bench by hand), but the ten-sample run has not been made under sign-off yet |
-| `fukal:spec:bandwidth` | worst 1.80 MHz at tt (model bench), at N = 31 with the lock point at 1.25 V where Kvco is about 27% below its value at vmid |
 | `fukal:spec:lock_typical` | the loop bench stops on its pre-step spread check, because the loop deck's free-running oscillator starts about 37 MHz below the lock point at tt |
 | `fukal:spec:lock_corners` | the loop bench stops on its pre-step spread check at tt and ss (80 ps spread at ss), and ff has not been run |
 | `fukal:spec:model_agreement` | no comparison is made while the transistor loop stops on its pre-step spread check |
@@ -110,8 +105,8 @@ Both plots were drawn by `doc/plots.py` from the run folders of the first transi
 | osc bench | 6.3 (tt), 5.7 (ss), 7.0 (ff) | by hand, one core each, two benches sharing a busy machine |
 | div bench | 0.7 to 0.75 a corner with its -40 C run (43 to 45 s), 0.6 for ss at -40 C alone (38 s) | `signoff sim` |
 | loop bench | 17.9 (tt) | first timed run, stopped at its start check, on a machine shared with other runs |
-| pump bench | not recorded | |
-| model bench | 3.0 (tt), 2.7 (ss), 3.2 (ff) | `signoff sim` on a clone at commit 26eeac2, one core |
+| pump bench | 6.7 to 8.6 a sample (30.3 for ten samples, three at once) | `signoff sim` at ss, ten samples |
+| model bench | 5.5 (tt), 5.3 (ss), 6.1 (ff) | by hand on a loaded machine, two at once |
 | logic bench | 2.9 (171 s for the 12 cases and the reset test) | run directly on a loaded machine |
 | drift bench | not recorded | |
 | CI run of commit bc297fe on a clean clone | 30.7 (1844 s) of wall time on 8 cores, with the loop bench stopping at its start check | CI entry `.ci/run`, passed |
@@ -175,7 +170,8 @@ Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`), ngspi
 
 These were found by the benches and hand runs and are not fixed yet. The notes in `doc/` give the run that shows each one.
 
-- The bandwidth row is missed by N = 31 with the lock point at 1.25 V, where Kvco at tt is about 27% below its value at vmid. Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim.
+- Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim. The bandwidth row holds with 3 to 4% margin at its ends (tt high, ss low).
+- The static phase error holds with little margin: 21.58 ps on the worst of the ten samples at ss against 25 ps. The replica amplifier and the pfd carry about 9.6 and 9.5 ps of it (doc/blocks/cp.rst).
 - The loop bench stops on its pre-step spread check, because the loop deck's free-running oscillator starts about 37 MHz below the lock point at tt. No transistor loop figure exists for the present tree.
 - The drift row has been run at the typical process and supply only.
 - The pump note asks for `en_cp` at least 0.5 us before the loop is closed, so that the pump's dump node settles, but the controller raises `en_cp` in the same cycle that it releases the preset (CLOSE). The model's pump has no dump node, so the logic and model benches cannot show the effect.
