@@ -18,7 +18,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - A 32-cycle count cannot see a dead pump or a railed loop, so lock asserts whatever the phase and loss of lock never fires.
      - high
      - Lock is judged on phase. The PFD gives ``inwin`` each reference cycle, lock needs 128 clean cycles and a count difference of at most one over 512 cycles, and loss follows four wide pulses in 32 cycles, a difference of two, or ``ref_lost``. A write to nsel, band or icp re-enters SEARCH.
-     - Logic bench cases ``pump_dead``, ``nsel_change`` and ``vtune_railed`` (``benches/logic.py``), with 0 failures at tt. The model bench fails a lock bit that asserts before the phase error enters the window (``test_lock_bit_before_window_fails`` in ``tests/test_model_bench.py``). Rows ``lock_time_n31`` and ``lock_time_n32`` read 16.242 and 16.538 us at tt (model bench by hand, model). Planted fault ``search_inverted`` is caught by ``logic_bench``. Met.
+     - Logic bench cases ``pump_dead``, ``nsel_change`` and ``vtune_railed`` (``benches/logic.py``), with 0 failures at tt. The model bench fails a lock bit that asserts before the phase error enters the window (``test_lock_bit_before_window_fails`` in ``tests/test_model_bench.py``). Rows ``lock_time_n31`` and ``lock_time_n32`` read 15.418 and 17.370 us at tt, 18.194 and 17.538 us at ss and 15.570 and 15.834 us at ff (model bench by hand, model with the controller RTL). The lock detector samples ``inwin`` on both edges of clk_ctl, so it judges every reference cycle, and its own Icarus tests (``tests/test_logic.py`` with ``tests/cases/lock_detector_tb.sv``) check 127 against 128 clean cycles and three against four wide pulses in 32 cycles. Planted fault ``search_inverted`` is caught by ``logic_bench``. Met.
    * - DR-2
      - With a varactor span of 1.5 band spacings, the overlap at the slow corner falls to 22 to 25%, under a quarter band.
      - high
@@ -28,12 +28,12 @@ The status words are used as follows. *Met* means the named run reads inside its
      - A coarse search leaves the lock point up to 0.76 spacing off, which puts vtune outside the pump's matched window at ss, and a strict FAIL rule trips on good parts.
      - high
      - Span of 2 spacings, window 0.35 to 1.30 V around vmid = 0.8 V, and a final comparison of the chosen band with both neighbours over 256 cycles. FAIL only when the count never moves or an end band still points outward by 4 counts or more.
-     - Logic bench cases ``band_midpoint``, ``range_end`` (no false ``cal_fail``) and ``cal_fail`` (a true one), met at tt. The model bench logs the band and vtune of the lock point at its corner. The pump bench judges 0.35 V, vmid and 1.30 V, and without mismatch its worst zero-charge offset at ss is 5.2 ps (pump bench by hand, schematic). The ten-sample run is open (``fukal:spec:phase_error``, ``fukal:spec:ref_spur``).
+     - Logic bench cases ``band_midpoint``, ``range_end`` (no false ``cal_fail``) and ``cal_fail`` (a true one), met at tt. The model bench logs the band and vtune of the lock point at its corner. The pump bench judges 0.35 V, vmid and 1.30 V, and without mismatch its worst zero-charge offset at ss is 5.2 ps (pump bench by hand, schematic). With the ten mismatch samples of the rows at ss the worst zero-charge offset is 21.58 ps and the worst reference spur -86.1 dBc (pump bench, ``signoff sim``, schematic). Met, with little margin on the offset.
    * - DR-4
      - Bandwidth and peaking leave their limits at ff once the zero moves with the resistor and MIM corners and C2 and C3 are small beside the block parasitics.
      - high
      - Icp 250 uA, R1 11.5 k, C1 80 p, C2 and C3 drawn with the block parasitics counted. The model's filter is an AC run of the lf cell at the corner.
-     - Rows ``bandwidth`` and ``peaking`` of the model bench, the worst over N = 31 and 32 and lock points at vmid and vmid +-0.45 V. At tt the bandwidth runs from 1.803 to 2.752 MHz and peaking is 0.944 dB (model bench by hand, model fitted to the schematic blocks). Peaking is met. Bandwidth is open (``fukal:spec:bandwidth``), missed by N = 31 at 1.25 V. Planted fault ``halved_r1`` is caught by ``peaking``. ``tests/test_model_bench.py`` checks the worst-case pick in both orders.
+     - Rows ``bandwidth`` and ``peaking`` of the model bench, the worst over N = 31 and 32 and lock points at vmid and vmid +-0.45 V. The bandwidth runs from 2.106 to 3.029 MHz at tt, 1.958 to 3.000 MHz at ss and 2.259 to 2.936 MHz at ff, and peaking is at most 0.813, 1.106 and 0.932 dB (model bench by hand, model fitted to the schematic blocks, R1 12.87 k, R3 2.33 k, C3 1.76 pF). Met. The first filter missed the bandwidth at N = 31 and 1.25 V, and the attempts are in doc/attempts/. Planted fault ``halved_r1`` is caught by ``peaking`` (it also takes the bandwidth under 1.1 MHz). ``tests/test_model_bench.py`` checks the worst-case pick in both orders.
    * - DR-5
      - A transistor loop from reset does not fit 30 minutes a corner, and a ten-cycle fallback gives no step response to compare with the model.
      - high
@@ -83,7 +83,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - A pfd offset of 10 ps at tt grows to 17 to 20 ps at ss, and pump mismatch over a 425 ps reset pulse adds 8.5 ps, which leaves no room under 25 ps.
      - medium
      - Zero net charge within 5 ps at tt and 12 ps at ss without mismatch, and a reset pulse of at most 250 ps at ss. Make-before-break switch drivers in the pump and a 2.5% wider fb set stack in the pfd.
-     - With the pump as the pfd's load and no mismatch, the zero lies between -2.87 and +1.28 ps at tt and between -2.86 and +5.20 ps at ss over 0.35, 0.8 and 1.30 V, with a 233 ps reset pulse at ss (pump bench by hand, schematic), which meets the targets. Project row ``offset_ps`` is open (``fukal:spec:offset_ps``), because the loop bench stops before it prints it. ``phase_error`` with ten samples is open (``fukal:spec:phase_error``). Planted fault ``replica_swap`` has its own short check (``benches/pump.py balance``).
+     - With the pump as the pfd's load and no mismatch, the zero lies between -2.87 and +1.28 ps at tt and between -2.86 and +5.20 ps at ss over 0.35, 0.8 and 1.30 V, with a 233 ps reset pulse at ss (pump bench by hand, schematic), which meets the targets. Project row ``offset_ps`` is open (``fukal:spec:offset_ps``), because the loop bench stops before it prints it. ``phase_error`` with the ten samples at ss reads 21.58 ps (pump bench, ``signoff sim``, schematic), met. Planted fault ``replica_swap`` has its own short check (``benches/pump.py balance``).
    * - R2-1
      - The band is frozen at lock, so a part calibrated at -40 C must hold 4 GHz on vtune alone while it warms to 125 C. With the band held (drift bench, tt, schematic), vtune for 4.000 GHz moved from 0.852 V at -40 C to 1.259 V at 125 C, far more than the 0.08 V that a lock point 0.42 V above vmid leaves. The cross-coupled pair gains about 35 fF over that range.
      - high
