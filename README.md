@@ -25,9 +25,9 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 
 | Row | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.5010 | 3.3734 | 3.5921 | at most 3.85 | osc bench by hand | schematic |
-| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4189 | 4.3725 | 4.4006 | at least 4.03 | osc bench by hand | schematic |
-| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.489 | 0.413 | 0.554 | at least 0.25 | osc bench by hand | schematic |
+| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4945 | 3.3699 | 3.5847 | at most 3.85 | osc bench by hand, commit 7a3a56c | schematic |
+| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4132 | 4.3695 | 4.3931 | at least 4.03 | osc bench by hand, commit 7a3a56c | schematic |
+| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.500 | 0.427 | 0.565 | at least 0.25 | osc bench by hand, commit 7a3a56c | schematic |
 | `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | pending | no row | no row | at most 1.5 | noise bench, not built | model estimate |
 | `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | pending | no row | no row | at most 1.2, gates nothing | noise bench, not built | model estimate |
 | `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -86.1 | no row | at most -45 | pump bench, `signoff sim` with the row's ten samples (on the filter before R3 and C3 changed) | schematic |
@@ -48,9 +48,9 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | `flow_violations` | Routing and antenna violations | pending | no row | no row | 0 | not built | controller after the flow |
 | `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
 | `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
-| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.017 | no row | no row | at most 0.08 | drift bench by hand | schematic |
+| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.008 | no row | no row | at most 0.08 | drift bench by hand, commit 7a3a56c | schematic |
 | `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | pending | pending | pending | -12 to 12 | loop bench | schematic |
-| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.828 | 1.766 | 1.928 | at most 1.95 | osc bench by hand | schematic |
+| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.835 | 1.766 | 1.937 | at most 1.95 | osc bench by hand, commit 7a3a56c | schematic |
 | `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, `signoff sim` | schematic |
 | `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, `signoff sim` | schematic |
 | `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, `signoff sim` | schematic |
@@ -102,13 +102,13 @@ Both plots were drawn by `doc/plots.py` from the run folders of the first transi
 
 | Line | Minutes | Run |
 |---|---|---|
-| osc bench | 6.3 (tt), 5.7 (ss), 7.0 (ff) | by hand, one core each, two benches sharing a busy machine |
+| osc bench | 9.5 (tt), 8.9 (ss), 10.3 (ff) | by hand, one core each, seven runs sharing the 8-core machine |
 | div bench | 0.7 to 0.75 a corner with its -40 C run (43 to 45 s), 0.6 for ss at -40 C alone (38 s) | `signoff sim` |
 | loop bench | 17.9 (tt) | first timed run, stopped at its start check, on a machine shared with other runs |
 | pump bench | 6.7 to 8.6 a sample (30.3 for ten samples, three at once) | `signoff sim` at ss, ten samples |
 | model bench | 5.5 (tt), 5.3 (ss), 6.1 (ff) | by hand on a loaded machine, two at once |
 | logic bench | 2.9 (171 s for the 12 cases and the reset test) | run directly on a loaded machine |
-| drift bench | not recorded | |
+| drift bench | 4.6 (tt) | by hand, seven runs sharing the 8-core machine |
 | CI run of commit bc297fe on a clean clone | 30.7 (1844 s) of wall time on 8 cores, with the loop bench stopping at its start check | CI entry `.ci/run`, passed |
 | whole CI on a clean clone | (to be filled from the final run) | |
 
