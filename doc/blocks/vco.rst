@@ -166,7 +166,7 @@ Bench and start-up
 Results
 -------
 
-The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc bench runs are ``python3 -m fukal.devenv CORNER python3 benches/osc.py``, by hand at one corner each.
+The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc and drift bench runs are ``python3 -m fukal.devenv CORNER python3 benches/osc.py`` (and ``benches/drift.py``), by hand at one corner each on commit 7a3a56c, with the tank started from its operating point by a current kick. The Kvco and step rows come from earlier runs with the tank started from ``.ic`` values.
 
 .. list-table::
    :header-rows: 1
@@ -179,27 +179,27 @@ The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.
      - Limit or aim
      - Run
    * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.5010
-     - 3.3734
-     - 3.5921
+     - 3.4945
+     - 3.3699
+     - 3.5847
      - at most 3.85
      - osc bench
    * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.4189
-     - 4.3725
-     - 4.4006
+     - 4.4132
+     - 4.3695
+     - 4.3931
      - at least 4.03
      - osc bench
    * - Smallest overlap of adjacent bands
-     - 0.489
-     - 0.413
-     - 0.554
+     - 0.500
+     - 0.427
+     - 0.565
      - at least 0.25
      - osc bench
    * - ``oxide_v_max`` (V)
-     - 1.828, top varactor gs
+     - 1.835
      - 1.766, bank switch bulk
-     - 1.928, top varactor gs
+     - 1.937, top varactor gs
      - at most 1.95
      - osc bench
    * - Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V)
@@ -215,15 +215,15 @@ The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.
      - at most 20
      - ``vco_step.py``, band 7 at 0.8 V
    * - ``vtune`` shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.017
+     - 0.008
      - not run
      - not run
      - at most 0.08
      - drift bench (see Temperature)
 
-The range, overlap and device rows are met at every corner. Band 15 at ff lies 6.7% under 3.85 GHz and band 0 at ss 8.5% above 4.03 GHz, so the 5% margin of the frequency plan now holds at both ends. Kvco still spreads by about 20% over the window and the corners, against the 10% aim. In the model bench at tt the loop's bandwidth is lowest at N = 31 with the lock point at 1.25 V, where Kvco is about 27% below its value at vmid, and the bandwidth row is missed there (pending list).
+The range, overlap and device rows are met at every corner. Band 15 at ff lies 6.9% under 3.85 GHz and band 0 at ss 8.4% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. The device range at ff is 1.937 V, only 13 mV under its limit. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
 
-The tank still reads differently inside the whole PLL. In the loop bench at tt the loop deck's free-running oscillator starts about 37 MHz below the lock point that the osc runs give, and the bench stops on its pre-step spread check (pending list). No note records its cause yet.
+The osc runs read the tank 25 ns after start-up. The temperature group's bias node tbias then still rises, by about 70 mV under oscillation with a time constant of about 110 ns, so the settled oscillator at tt runs about 5.5 MHz below the osc runs' reading (oscillator alone, band 6 at 0.996 V, 300 ns, by hand). The cause of that rise was not found. The loop bench takes the oscillator after 450 ns and finds its own lock voltage (doc/loop.rst).
 
 Earlier cut
 ^^^^^^^^^^^
