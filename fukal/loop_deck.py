@@ -35,6 +35,12 @@ STATE_TIME = 450e-9
 FREQUENCY_TOLERANCE = 0.1e6
 ALIGN_RUNS = 4
 
+# A uic start puts every device's internal body node at 0 V, and as the PMOS
+# bodies charge to vdd in the first 0.5 ns they pull on every node they touch.
+# The filter is therefore held at the lock voltage by switches that open at
+# RELEASE_TIME, before the first fdiv edge.
+RELEASE_TIME = 1.5e-9
+
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -73,6 +79,10 @@ def pll_deck(header, netlist, lock, pwl, stop, pump_on, name, state=None, hold=F
         start = dict(state)
         if not hold:
             start.update({node: lock["vtune"] for node in blocks.FILTER_NODES})
+            holds += [f"Vrelease release 0 PWL(0 {vdd} {RELEASE_TIME:.4e} {vdd} {RELEASE_TIME + 0.1e-9:.4e} 0)",
+                      f".model start_hold sw vt={vdd / 2} vh=0 ron=1 roff=1e12"]
+            for k, node in enumerate(blocks.FILTER_NODES):
+                holds += [f"Vstart{k} start{k} 0 {lock['vtune']:.5f}", f"Sstart{k} {node} start{k} release 0 start_hold"]
         else:
             for node in blocks.FILTER_NODES:
                 start.pop(node, None)
@@ -230,18 +240,17 @@ def block_runs(header, netlist, folder, vdd):
 def align(header, netlist, lock, folder, vdd, static):
     """Reference pin phase that starts the loop at the static offset.
 
-    A run with the pump off and the filter held at the lock voltage, from
-    the same start, gives the divider's edges, the reference buffer's delay,
-    the divider delay and the free-running frequency. The loop run starts
-    from the same state, so its divider edges fall at the same times until
-    the pump first acts. The filter is held because the detector sets dn on
-    the first fdiv edge with no reference edge yet, which with the pump off
-    still joins out to the pump's idle sink node.
+    A run with the filter held at the lock voltage, from the same start,
+    gives the divider's edges, the reference buffer's delay, the divider
+    delay and the free-running frequency. The loop run starts from the same
+    state with the pump on, so its divider edges fall at the same times until
+    the pump first acts. The pump is on here too, because its enable also
+    moves the bias block's load and with it the oscillator.
     """
     idle = reference_pwl(vdd, ALIGN_TIME, ALIGN_STOP + 8e-9, step_time=1.0)
     first_vtune = lock["vtune"]
     for attempt in range(1, ALIGN_RUNS + 1):
-        data = transistor_run(header, netlist, lock, idle, ALIGN_STOP, False, folder, "align", vdd, hold=True)
+        data = transistor_run(header, netlist, lock, idle, ALIGN_STOP, True, folder, "align", vdd, hold=True)
         frequency = measure.frequency(data["time"], data["tank"], 0.0, start=FREQUENCY_FROM)
         error = frequency - F_TARGET
         log(f"held run {attempt}: {frequency / 1e9:.5f} GHz ({error / 1e6:+.2f} MHz) at vtune {lock['vtune']:.4f} V")
@@ -255,6 +264,8 @@ def align(header, netlist, lock, folder, vdd, static):
     if ref_edges.size == 0:
         raise measure.MeasureError("the reference buffer gave no edge in the free-running run")
     buffer_delay = float(np.median(ref_edges - ideal_rises(idle)[:ref_edges.size]))
+    if fb_edges.size == 0 or fb_edges[0] <= RELEASE_TIME:
+        raise measure.MeasureError(f"an fdiv edge comes before the filter is released at {RELEASE_TIME * 1e9:.1f} ns")
     first = reference_start(fb_edges, buffer_delay, static, ALIGN_TIME - 6e-9)
     return {"first": first, "buffer_delay": buffer_delay, "div_delay": divider_delay(data, vdd, fb_edges),
             "frequency": frequency, "frequency_error": error, "vtune_shift": lock["vtune"] - first_vtune,
