@@ -30,7 +30,7 @@ The block runs are kept short, because no bench reuses another's results.
    * - oscillator state
      - Node voltages of the oscillator and its buffers at a tank peak after 450 ns at the lock voltage, and the frequency over the last 20 ns.
    * - held runs
-     - 24 ns of the whole PLL from the start state with the pump on and the filter nodes held at the lock voltage by sources (the pump's enable also moves the bias block's load, so it must be as in the loop run). Each gives the free-running frequency, and the lock voltage is moved along the tuning cubic's slope until it lies within 0.1 MHz of 4.000 GHz, in at most four runs. The last gives the divider's edge times, the reference buffer's delay and the divider delay (tank edge to fdiv).
+     - 24 ns of the whole PLL from the start state with the pump on, and cp_out and the C1 node held at the lock voltage by sources. vtune stays behind R3 and C3, because the varactors' second-harmonic current ripples it by about 10 mV, and a vtune held by a source read the frequency 3 MHz higher than the loop runs at tt. Each gives the free-running frequency, and the lock voltage is moved along the tuning cubic's slope until it lies within 0.1 MHz of 4.000 GHz, in at most four runs. The last gives the divider's edge times, the reference buffer's delay and the divider delay (tank edge to fdiv).
 
 Start at the static offset
 --------------------------
@@ -39,7 +39,7 @@ The whole PLL has no DC operating point, because the divider's modulus loop ring
 
 The operating point holds cp_out, the C1 node and vtune at the lock voltage with voltage sources, because ngspice's ``op`` does not hold ``.ic`` nodes. Left free, the filter sat at 0.14 V there, and the pump's 18 pF dump node followed it, so the first switching in the transient pulled cp_out down by 0.4 V. The detector's state nodes float with ref and fdiv both low, so the operating point holds them idle as well, and the reference always starts low. The divider's state is taken 1 ns after an fdiv falling edge, so fdiv starts low as the operating point has it.
 
-A ``uic`` start also puts every device's internal body nodes at 0 V. As the PMOS bodies charge to vdd in the first 0.5 ns they pull on every node they touch, and with the filter free this left vtune 3.7 mV high and the first phase error 13 ps off at tt. The loop run therefore holds the filter nodes at the lock voltage through switches that open at 1.5 ns, before the first fdiv edge.
+A ``uic`` start also puts every device's internal body nodes at 0 V, and the PMOS bodies charge to vdd through their junctions in the first 0.5 ns. The loop run therefore holds cp_out and the C1 node at the lock voltage through switches that open at 1.5 ns, before the first fdiv edge, so that this start-up current does not land on the filter.
 
 The phase error is fdiv less ref at the pfd inputs (rising crossings of vdd/2 at ``xpll.ref`` and ``fdiv``). The loop must start at its own static offset, because an error left at the start decays with R1 C1 (about 1 us) and would still be in the step response at the end of the run. The reference is therefore placed so that it reaches the pfd exactly the static offset before the first fdiv edge after 10 ns of the free-running run. For example, with fdiv at 15.995 ns, an offset of 14.4 ps and 205 ps through the reference buffer, the reference leaves the pin at 15.776 ns. The main run starts from the same state, so its divider edges fall where they fell in the free-running run until the pump first acts.
 

@@ -35,11 +35,14 @@ STATE_TIME = 450e-9
 FREQUENCY_TOLERANCE = 0.1e6
 ALIGN_RUNS = 4
 
-# A uic start puts every device's internal body node at 0 V, and as the PMOS
-# bodies charge to vdd in the first 0.5 ns they pull on every node they touch.
-# The filter is therefore held at the lock voltage by switches that open at
-# RELEASE_TIME, before the first fdiv edge.
+# A uic start puts every device's internal body node at 0 V, and the PMOS
+# bodies charge to vdd through their junctions in the first 0.5 ns. cp_out
+# and the C1 node are therefore held at the lock voltage by switches that
+# open at RELEASE_TIME, before the first fdiv edge.
 RELEASE_TIME = 1.5e-9
+
+# Filter nodes held in the held runs and at the start: all but vtune
+HELD_NODES = ["xpll.cp_out", "xpll.xlf.zero"]
 
 
 def log(text):
@@ -62,10 +65,14 @@ def pll_deck(header, netlist, lock, pwl, stop, pump_on, name, state=None, hold=F
     source = " ".join(f"{at:.6e} {level:.4f}" for at, level in pwl)
     en_cp = "{vdd}" if pump_on else "0"
     holds = []
-    if state is None or hold:
+    if state is None:
         # sources, because ngspice's op does not hold .ic nodes, and a filter left to
         # the op sits near a rail with the pump's dump capacitor beside it
         holds = [f"Vhold{k} {node} 0 {lock['vtune']:.5f}" for k, node in enumerate(blocks.FILTER_NODES)]
+    elif hold:
+        # vtune itself stays behind R3 and C3, because the varactors' second-harmonic
+        # current ripples it by about 10 mV, which moves the frequency by 3 MHz at tt
+        holds = [f"Vhold{k} {node} 0 {lock['vtune']:.5f}" for k, node in enumerate(HELD_NODES)]
     if state is None:
         divider = STUB_DIVIDER
         ics = []
@@ -77,14 +84,14 @@ def pll_deck(header, netlist, lock, pwl, stop, pump_on, name, state=None, hold=F
     else:
         divider = f".include {ROOT}/spice/divider.spice"
         start = dict(state)
+        start.update({node: lock["vtune"] for node in blocks.FILTER_NODES})
         if not hold:
-            start.update({node: lock["vtune"] for node in blocks.FILTER_NODES})
             holds += [f"Vrelease release 0 PWL(0 {vdd} {RELEASE_TIME:.4e} {vdd} {RELEASE_TIME + 0.1e-9:.4e} 0)",
                       f".model start_hold sw vt={vdd / 2} vh=0 ron=1 roff=1e12"]
-            for k, node in enumerate(blocks.FILTER_NODES):
+            for k, node in enumerate(HELD_NODES):
                 holds += [f"Vstart{k} start{k} 0 {lock['vtune']:.5f}", f"Sstart{k} {node} start{k} release 0 start_hold"]
         else:
-            for node in blocks.FILTER_NODES:
+            for node in HELD_NODES:
                 start.pop(node, None)
         start.update({f"xpll.{node}": value for node, value in lock["divider"].items()})
         if "oscillator" in lock:
