@@ -19,8 +19,9 @@ Loop integration
 - The reset pulse was measured with every pfd output loaded by 10 fF, although the pump's 20 um switches load up and dn. The loop bench now takes the reset pulse from the static offset runs, where the pump is the pfd's load. At tt that gave 193 ps in the first loop run without the trim, against 185 ps with 10 fF loads in the swap record's fits (both schematic).
 - The phase error of the first loop bench raised an error when a reference edge had no fdiv edge within half a period, so a slipped cycle stopped the bench instead of reading as unlocked. A slip now gives ``locked = 0``.
 - Most of the 37 MHz by which the free-running run read below the lock point at tt was not the oscillator. ngspice's ``op`` does not hold ``.ic`` nodes, so the operating point that the loop deck starts from had the filter at 0.14 V and the pump's 18 pF dump node beside it, and the detector's floating state nodes came out with dn set or half-way. In the free-running run, with the pump off, dn joined out to the pump's discharged sink node, and vtune fell by 0.25 V in 8 ns (whole PLL, tt, schematic, probed by hand). The operating point now holds the filter nodes and the detector's state nodes with sources, the reference starts low, and the free-running runs hold the filter at the lock voltage. With that alone the same run read 9.5 MHz low, which the next entry explains.
-- The oscillator runs started the tank from ``.ic`` values about vdd/2, 0.23 V above its running common mode at tt. The charge that this left on the temperature group's coupling capacitors leaked away through the 100 kohm tbias node over more than 300 ns, and the frequency kept falling by about 10 MHz after the osc runs' 25 ns window (oscillator alone, band 6 at 0.996 V, tt, schematic). The tank now starts from its own operating point with a 50 ps current kick. tbias still rises by about 70 mV under oscillation, with a time constant of about 110 ns, and the cause of that rise was not found. The loop deck therefore takes the oscillator after 450 ns and finds its own lock voltage with the filter held. In the first runs with these fixes the loop deck's oscillator read 8.0 MHz (tt) and 7.3 MHz (ss) below 4.000 GHz at the tuning cubic's lock voltage, about 5.5 MHz of it the osc runs' early reading and 2.5 MHz between the oscillator alone and the loop deck (loop bench by hand, schematic). That is what remains of the 13 to 36 MHz.
+- The oscillator runs started the tank from ``.ic`` values about vdd/2, 0.23 V above its running common mode at tt. The charge that this left on the temperature group's coupling capacitors leaked away through the 100 kohm tbias node over more than 300 ns, and the frequency kept falling by about 10 MHz after the osc runs' 25 ns window (oscillator alone, band 6 at 0.996 V, tt, schematic). The tank now starts from its own operating point with a 50 ps current kick. tbias still rises by about 70 mV under oscillation, with a time constant of about 110 ns, and the cause of that rise was not found. The loop deck therefore takes the oscillator after 450 ns and finds its own lock voltage with the filter held. With vtune held by a source, the loop deck's oscillator then read 8.0 MHz (tt) and 7.3 MHz (ss) below 4.000 GHz at the tuning cubic's lock voltage, but a held vtune loses the 10 mV second-harmonic ripple that the varactors put on it behind R3 and C3, which moves the frequency by about 3 MHz at tt. With cp_out and the C1 node held instead, the loop deck read 5.8 MHz (tt) and 4.7 MHz (ss) low at that voltage, within 0.4 MHz of the oscillator alone after 450 ns (loop bench by hand, schematic). That is what remains of the 13 to 36 MHz: the osc runs' reading at 25 ns, before tbias has settled.
 - The divider's state was taken 50 ps after an fdiv rising edge, with fdiv itself left at the stub's 0 V, so the loop run began with an fdiv edge at 0.02 ns and an 8 ns dn pulse before the first reference edge. vtune fell from 0.67 to 0.24 V and the pre-step phase error spread 157 ps at tt and 206 ps at ss (loop bench by hand, schematic). The state is now taken 1 ns after an fdiv falling edge, so the detector starts idle with fdiv low.
+- After the divider fix the loop still drifted 3 to 5 ps a cycle before the step. The held runs had held vtune itself, and the loop's oscillator, with vtune free behind R3 and C3, ran 3 MHz faster (whole PLL, tt, schematic). The held runs and the start now hold only cp_out and the C1 node, and a 100 ns run then read a pre-step spread of 0.84 ps at tt and 1.42 ps at ss (loop bench by hand, schematic).
 
 Bias
 ----
