@@ -12,7 +12,7 @@ Loop integration
 - The first loop runs started the oscillator from a kick and from its operating point. Its bias, coupling and varactor gate nodes then settled over 100 ns and more, the free-running frequency crept up by about 30 MHz, and the loop was still pulling in when the step came. The loop deck now starts the oscillator from the state of a 150 ns run of the oscillator alone, taken at a tank peak where the coil current is near zero.
 - Inside the loop deck the free-running oscillator read 13 MHz low at tt and 36 MHz low at ss against the oscillator bench at the same vtune, which drives vtune from a source. The loop script now trims vtune on the free-running divider before it starts. The bench itself still needs vtune driven through the filter's impedance (open).
 - With the start fixed, the loop still read ``locked = 0``: it starts at zero phase error, but its own static phase error is about 80 ps at tt, so the pre-step mean is taken on the approach (open, on the pending list).
-- In the CI run the oscillator bench at ss ran past its 20-minute limit at band 14 of 16 while the three loop runs shared the machine. Its limit is now 45 minutes.
+- In the CI run the oscillator bench at ss ran past its 20-minute limit at band 14 of 16 while the three loop runs shared the machine. Its limit was later set back to 20 minutes, and is now 30 minutes, with the loop bench at 60.
 - The oscillator bench first read the tank 15 ns after start. The bias and coupling nodes were still settling, and the frequency read about 5 MHz low against a 30 ns reading. The settling time is now 25 ns.
 - In the CI run of the first loop, ``locked`` read 0 at tt and ss because the loop started at zero phase error and then settled to a static offset of 56 ps (tt) to 153 ps (ss), so the pre-step mean was taken on that approach. The loop bench now finds the static offset first with the filter held (ref_buf, pfd, pump, bias and filter) and places the reference so that the phase error at the pfd inputs starts there. A pre-step spread over 2 ps now fails the bench as an error instead of reading as an unlocked loop.
 - The vtune trim on the free-running divider hid the oscillator's creep instead of fixing it, and it moved the loop off the lock point that the model was fitted at. The trim was removed. With the osc runs driving vtune through lf, the first loop run without it (loop bench, tt, schematic) read the free-running oscillator 16.2 MHz below 4.000 GHz at the lock voltage of 0.665 V (band 5), and the bench failed on a pre-step spread of 148 ps. A 150 ns run of the oscillator alone at band 5 and 0.665 V (tt, schematic) read 4.0000 GHz from 25 to 45 ns and 3.9900 GHz from 125 to 145 ns, still falling. The osc runs read the tank at 25 to 29 ns, while the loop starts from the oscillator's state at 150 ns, so the varactor's slow settling stands between them. The varactor's creep must be fixed in the oscillator (open).
