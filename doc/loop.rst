@@ -106,5 +106,57 @@ The CI run of the first loop took 2.2 s a nanosecond on a quiet machine, so the 
 Results
 -------
 
+These runs were made by hand with ``python3 -m fukal.devenv CORNER python3 benches/pll.py loop`` on the tree of this note, three corners at once on the 8-core machine (schematic, and the model on the same step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock voltage moved by the held runs (mV)
+     - +44.1
+     - +32.5
+     - +36.6
+   * - Free-running error at the start (MHz)
+     - -0.04
+     - -0.09
+     - -0.01
+   * - Pre-step mean and spread (ps)
+     - 0.82, 0.84
+     - 0.37, 1.42
+     - spread 2.23, stopped
+   * - ``locked``
+     - 1
+     - 1
+     - none
+   * - ``offset_ps``
+     - -2.48
+     - -2.69
+     - -1.94 (not printed)
+   * - ``model_error_pct``
+     - 15.25
+     - 9.37
+     - none
+   * - ``power_mw``
+     - 15.50
+     - 13.11
+     - none
+   * - Divider period error, last 32 cycles (ppm)
+     - 79.4
+     - 50.1
+     - none
+   * - Whole bench (minutes)
+     - 34.6
+     - 32.1
+     - about 35
+
+At tt the loop sits about 3 ps later than the static offset before the step and settles back after it. At ff the pre-step phase error drifted by about 0.5 ps a cycle (1.24, 0.52, 0.59, -0.68 and -0.99 ps), which the 2 ps check rejects, so ff gives no figure yet.
+
 Open points
 -----------
+
+- ff stops on the pre-step check. The held runs left the oscillator 0.01 MHz from the target there, so the drift comes from elsewhere in the start, and it was not traced in this run.
+- The divider period error over the last 32 cycles is 79 ppm at tt against the 100 ppm of the lock rule, because the step's slow tail through R1 C1 is still settling.
+- The bench takes 32 to 35 minutes a corner, over the 25-minute aim. The oscillator's 450 ns run and the held runs add about 8 minutes to the first timing.

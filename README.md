@@ -36,10 +36,10 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | `peaking` | Closed-loop peaking, highest (dB) | 0.813 | 1.106 | 0.932 | at most 1.5 | model bench by hand, as above | model fitted to schematic blocks |
 | `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 15.418 | 18.194 | 15.570 | at most 20 | model bench by hand, as above | model with the controller RTL |
 | `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 17.370 | 17.538 | 15.834 | at most 20 | model bench by hand, as above | model with the controller RTL |
-| `lock_typical` | Transistor PLL locked after a 100 ps reference step | pending | no row | no row | 1 | loop bench | schematic |
-| `lock_corners` | As above, every corner | pending | pending | pending | 1 | loop bench | schematic |
-| `power` | Supply power in lock, 200 fF on clk_out (mW) | pending | no row | no row | at most 35 | loop bench | schematic |
-| `model_agreement` | Model against transistors on the step (% of the step) | pending | pending | pending | at most 20 | loop bench | schematic and model |
+| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench by hand, commit 7a3a56c with the start fixes of this tree | schematic |
+| `lock_corners` | As above, every corner | 1 | 1 | pending | 1 | loop bench by hand, as above | schematic |
+| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.50 | 13.11 (no row) | pending (no row) | at most 35 | loop bench by hand, as above | schematic |
+| `model_agreement` | Model against transistors on the step (% of the step) | 15.25 | 9.37 | pending | at most 20 | loop bench by hand, as above | schematic and model |
 | `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, `signoff sim` | schematic |
 | `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, `signoff sim` | schematic |
 | `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench run directly | model with the controller RTL |
@@ -49,7 +49,7 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
 | `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
 | `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.008 | no row | no row | at most 0.08 | drift bench by hand, commit 7a3a56c | schematic |
-| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | pending | pending | pending | -12 to 12 | loop bench | schematic |
+| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -2.48 | -2.69 | -1.94 (not printed) | -12 to 12 | loop bench by hand, as above | schematic |
 | `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.835 | 1.766 | 1.937 | at most 1.95 | osc bench by hand, commit 7a3a56c | schematic |
 | `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, `signoff sim` | schematic |
 | `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, `signoff sim` | schematic |
@@ -64,11 +64,9 @@ These reasons are those of `signoff/pending`, under its own keys.
 | Key | Reason |
 |---|---|
 | `fukal:spec:jitter` | the noise budget script (.noise and the ISF) is not built yet |
-| `fukal:spec:lock_typical` | the loop bench stops on its pre-step spread check, because the loop deck's free-running oscillator starts about 37 MHz below the lock point at tt |
-| `fukal:spec:lock_corners` | the loop bench stops on its pre-step spread check at tt and ss (80 ps spread at ss), and ff has not been run |
-| `fukal:spec:model_agreement` | no comparison is made while the transistor loop stops on its pre-step spread check |
-| `fukal:spec:offset_ps` | the static offset is found (-0.98 ps at tt, -2.66 ps at ss) but the loop bench stops on its start check before printing it |
-| `fukal:spec:power` | the loop bench stops on its pre-step spread check before it measures the supply power in lock |
+| `fukal:spec:lock_corners` | locked = 1 at tt and ss (loop bench by hand), but at ff the run stops on its pre-step spread check, 2.23 ps over the 2 ps limit with the phase error drifting 0.5 ps a cycle |
+| `fukal:spec:model_agreement` | 15.25 % at tt and 9.37 % at ss (loop bench by hand), no figure at ff, where the run stops on its pre-step spread check (2.23 ps) |
+| `fukal:spec:offset_ps` | -2.48 ps at tt, -2.69 ps at ss and -1.94 ps at ff (loop bench by hand), but the ff run stops on its pre-step spread check before it prints the figure |
 | `fukal:spec:firmware` | the C bring-up routine is not built yet |
 | `fukal:spec:flow_violations`, `fukal:spec:flow_setup`, `fukal:spec:flow_hold` | the OpenROAD flow script for the controller is not built yet |
 | `noise_budget` | Python noise budget from .noise at bias points and the ISF from charge kicks, not built yet |
@@ -104,7 +102,7 @@ Both plots were drawn by `doc/plots.py` from the run folders of the first transi
 |---|---|---|
 | osc bench | 9.5 (tt), 8.9 (ss), 10.3 (ff) | by hand, one core each, seven runs sharing the 8-core machine |
 | div bench | 0.7 to 0.75 a corner with its -40 C run (43 to 45 s), 0.6 for ss at -40 C alone (38 s) | `signoff sim` |
-| loop bench | 17.9 (tt) | first timed run, stopped at its start check, on a machine shared with other runs |
+| loop bench | 34.6 (tt: 21.7 of them the 0.47 us loop), 32.1 (ss) | by hand, three corners at once |
 | pump bench | 6.7 to 8.6 a sample (30.3 for ten samples, three at once) | `signoff sim` at ss, ten samples |
 | model bench | 5.5 (tt), 5.3 (ss), 6.1 (ff) | by hand on a loaded machine, two at once |
 | logic bench | 2.9 (171 s for the 12 cases and the reset test) | run directly on a loaded machine |
@@ -172,7 +170,7 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 
 - Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim. The bandwidth row holds with 3 to 4% margin at its ends (tt high, ss low).
 - The static phase error holds with little margin: 21.58 ps on the worst of the ten samples at ss against 25 ps. The replica amplifier and the pfd carry about 9.6 and 9.5 ps of it (doc/blocks/cp.rst).
-- The loop bench stops on its pre-step spread check, because the loop deck's free-running oscillator starts about 37 MHz below the lock point at tt. No transistor loop figure exists for the present tree.
+- The loop bench locks at tt and ss, but at ff it stops on its pre-step spread check (2.23 ps against 2 ps, the phase error drifting 0.5 ps a cycle), so ff has no loop figure. The bench takes 35 minutes a corner (tt by hand, three corners at once), over the 25-minute aim: the oscillator's 450 ns settling run, the held runs and the 0.47 us loop.
 - The drift row has been run at the typical process and supply only.
 - The pump note asks for `en_cp` at least 0.5 us before the loop is closed, so that the pump's dump node settles, but the controller raises `en_cp` in the same cycle that it releases the preset (CLOSE). The model's pump has no dump node, so the logic and model benches cannot show the effect.
 - The pfd block bench has not been run on the present cut, and the pump block bench not since the switch drivers went in.
