@@ -38,7 +38,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - A transistor loop from reset does not fit 30 minutes a corner, and a ten-cycle fallback gives no step response to compare with the model.
      - high
      - The loop bench starts in lock at its own static offset from its own block runs, steps the reference by 100 ps and runs until the step has settled.
-     - Rows ``lock_typical``, ``lock_corners`` and ``model_agreement`` of the loop bench. Open (``fukal:spec:lock_typical``, ``fukal:spec:lock_corners``, ``fukal:spec:model_agreement``), because the bench stops on its pre-step spread check. The start check and the lock verdict have unit tests in ``tests/test_loop.py``. The first timed run of the bench took 17.9 minutes at tt (Transistor loop bench, section Run time).
+     - Rows ``lock_typical``, ``lock_corners`` and ``model_agreement`` of the loop bench. By hand (schematic and model), ``locked`` is 1 at tt and ss and the model differs from the transistors by 15.25 % (tt) and 9.37 % (ss) of the step. ``lock_typical`` is met. At ff the bench stops on its pre-step spread check (2.23 ps against 2 ps), so ``lock_corners`` and ``model_agreement`` stay open (``fukal:spec:lock_corners``, ``fukal:spec:model_agreement``). The start check and the lock verdict have unit tests in ``tests/test_loop.py``.
    * - DR-6
      - With the bus on the reference clock, a missing reference hangs the firmware, and a reference lost in lock leaves ``locked`` set.
      - medium
@@ -68,7 +68,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - Block runs, ten cycles and a settling run gave 25 to 31 minutes a corner, and with the fault reruns the CI reached about 220 core-minutes.
      - high
      - Short block runs (band table from four runs and the bank's equation), the whole run started at its own offset, and faults aimed at short benches.
-     - The band table fit and the band check have unit tests (``test_band_table_fit_known_answer``, ``test_checked_band_runs_at_most_two_more_and_picks_either_side`` in ``tests/test_loop.py``). Measured minutes are in the project overview (FUKAL, section Run time). Open, because the loop bench stops at its start check (``fukal:spec:lock_corners``), so the minutes of a whole loop bench under CI are not known yet.
+     - The band table fit and the band check have unit tests (``test_band_table_fit_known_answer``, ``test_checked_band_runs_at_most_two_more_and_picks_either_side`` in ``tests/test_loop.py``). The loop bench took 34.6 minutes at tt and 32.1 at ss by hand (three corners at once), over the 25-minute aim, because the oscillator's 450 ns settling run and the held runs came in with the start fixes (doc/loop.rst). Open.
    * - DR-12
      - The top varactor group, biased at vdd, sees 1.96 to 2.14 V from gate to source at vtune 0.35 V, outside the kit's 1.95 V model range.
      - high
@@ -78,7 +78,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - No run closes the loop through the transistor oscillator, and the ten-cycle vtune ratio cannot tell a dead or reversed tank from a good one.
      - high
      - The whole transistor run closes the loop through the transistor oscillator. In the fallback, the phase recovered in ten cycles is judged against the model.
-     - Rows ``lock_corners`` and ``model_agreement`` of the loop bench. Open (``fukal:spec:lock_corners``, ``fukal:spec:model_agreement``). The fallback's phase-recovery figure is not built.
+     - Rows ``lock_corners`` and ``model_agreement`` of the loop bench close the loop through the transistor oscillator, and lock at tt and ss (loop bench by hand, schematic). Open at ff (``fukal:spec:lock_corners``, ``fukal:spec:model_agreement``). The fallback's phase-recovery figure is not built, because the whole transistor run is kept.
    * - DR-14
      - A pfd offset of 10 ps at tt grows to 17 to 20 ps at ss, and pump mismatch over a 425 ps reset pulse adds 8.5 ps, which leaves no room under 25 ps.
      - medium

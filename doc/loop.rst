@@ -152,7 +152,7 @@ These runs were made by hand with ``python3 -m fukal.devenv CORNER python3 bench
      - 32.1
      - about 35
 
-At tt the loop sits about 3 ps later than the static offset before the step and settles back after it. At ff the pre-step phase error drifted by about 0.5 ps a cycle (1.24, 0.52, 0.59, -0.68 and -0.99 ps), which the 2 ps check rejects, so ff gives no figure yet.
+At tt the loop sits about 3 ps later than the static offset before the step. At ff the pre-step phase error drifted by about 0.5 ps a cycle (1.24, 0.52, 0.59, -0.68 and -0.99 ps), which the 2 ps check rejects, so ff gives no figure yet.
 
 Open points
 -----------
