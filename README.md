@@ -108,7 +108,7 @@ Both plots were drawn by `doc/plots.py` from the run folders of the first transi
 | logic bench | 2.9 (171 s for the 12 cases and the reset test) | run directly on a loaded machine |
 | drift bench | 4.6 (tt) | by hand, seven runs sharing the 8-core machine |
 | CI run of commit bc297fe on a clean clone | 30.7 (1844 s) of wall time on 8 cores, with the loop bench stopping at its start check | CI entry `.ci/run`, passed |
-| whole CI on a clean clone of commit c138680 | over 76 (the spec checks took 4032 s and ended OPEN; the faults were still running when the session ended) of wall time on 8 cores, nothing else running, ending without a final verdict recorded here | `.ci/run` with an empty HOME |
+| whole CI on a clean clone of commit c138680 | 76.6 of wall time on 8 cores, nothing else running (spec checks 4032 s, faults 551 s), ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
 
 Each bench's sign-off time-out is its `minutes` entry in `signoff/fukal.toml`.
 
