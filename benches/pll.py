@@ -30,9 +30,9 @@ def loop_deck_curve(lock):
     The held runs find where the loop deck's oscillator gives the target, and
     the model is fitted at that same voltage with the osc runs' slope.
     """
-    x = lock["vtune"] - VMID
     c0, c1, c2, c3 = lock["coeffs"]
-    return [c0 + F_TARGET - (c0 + c1 * x + c2 * x * x + c3 * x ** 3), c1, c2, c3]
+    at_lock = loop_model.frequency({"coeffs": lock["coeffs"], "vmid": VMID}, lock["vtune"])
+    return [c0 + F_TARGET - at_lock, c1, c2, c3]
 
 
 def model_params(lock, pump, reset, c_vtune, div_delay):

@@ -51,48 +51,51 @@ def log(text):
 
 # whole transistor PLL
 
+def held_at(nodes, voltage, prefix="Vhold"):
+    return [f"{prefix}{k} {node} 0 {voltage:.5f}" for k, node in enumerate(nodes)]
+
+
 def pll_deck(header, netlist, lock, pwl, stop, pump_on, name, state=None, hold=False, vdd=1.8):
     """The whole transistor PLL.
 
     With state None the deck finds the operating point of everything but the
     divider and writes it out. With a state it starts from those voltages, the
     filter at the lock voltage, the divider's own running state and the
-    running oscillator's, and runs the transient from there. With hold the
-    filter nodes are held at the lock voltage by sources for the whole run.
+    running oscillator's, and runs the transient from there. With hold,
+    cp_out and the C1 node are held at the lock voltage by sources for the
+    whole run, and without it until RELEASE_TIME.
     """
     bits = oscillator.bits(lock["band"])
     b3, b2, b1, b0 = ("{vdd}" if value else "0" for value in bits)
     source = " ".join(f"{at:.6e} {level:.4f}" for at, level in pwl)
     en_cp = "{vdd}" if pump_on else "0"
-    holds = []
-    if state is None:
-        # sources, because ngspice's op does not hold .ic nodes, and a filter left to
-        # the op sits near a rail with the pump's dump capacitor beside it
-        holds = [f"Vhold{k} {node} 0 {lock['vtune']:.5f}" for k, node in enumerate(blocks.FILTER_NODES)]
-    elif hold:
-        # vtune itself stays behind R3 and C3, because the varactors' second-harmonic
-        # current ripples it by about 10 mV, which moves the frequency by 3 MHz at tt
-        holds = [f"Vhold{k} {node} 0 {lock['vtune']:.5f}" for k, node in enumerate(HELD_NODES)]
+    vtune = lock["vtune"]
     if state is None:
         divider = STUB_DIVIDER
         ics = []
-        # With ref and fdiv low the detector's state nodes float, and the op
+        # Sources, because ngspice's op does not hold .ic nodes, and a filter
+        # left to the op sits near a rail with the pump's dump capacitor beside
+        # it. With ref and fdiv low the detector's state nodes float, and the op
         # lands them half-way (a .nodeset does not hold them), so they are held
-        # idle here. In the transient they keep that level on their own charge.
+        # idle too. In the transient they keep that level on their own charge.
+        holds = held_at(blocks.FILTER_NODES, vtune)
         holds += [f"Vidle_up xpll.xpfd.up_stateb 0 {vdd}", f"Vidle_dn xpll.xpfd.dn_stateb 0 {vdd}"]
         analysis = "op\nwrite state.raw all"
     else:
         divider = f".include {ROOT}/spice/divider.spice"
         start = dict(state)
-        start.update({node: lock["vtune"] for node in blocks.FILTER_NODES})
-        if not hold:
-            holds += [f"Vrelease release 0 PWL(0 {vdd} {RELEASE_TIME:.4e} {vdd} {RELEASE_TIME + 0.1e-9:.4e} 0)",
-                      f".model start_hold sw vt={vdd / 2} vh=0 ron=1 roff=1e12"]
-            for k, node in enumerate(HELD_NODES):
-                holds += [f"Vstart{k} start{k} 0 {lock['vtune']:.5f}", f"Sstart{k} {node} start{k} release 0 start_hold"]
-        else:
+        start.update({node: vtune for node in blocks.FILTER_NODES})
+        if hold:
+            # vtune itself stays behind R3 and C3, because the varactors' second-harmonic
+            # current ripples it by about 10 mV, which moves the frequency by 3 MHz at tt
+            holds = held_at(HELD_NODES, vtune)
             for node in HELD_NODES:
                 start.pop(node, None)
+        else:
+            holds = held_at([f"start{k}" for k in range(len(HELD_NODES))], vtune, "Vstart")
+            holds += [f"Sstart{k} {node} start{k} release 0 start_hold" for k, node in enumerate(HELD_NODES)]
+            holds += [f"Vrelease release 0 PWL(0 {vdd} {RELEASE_TIME:.4e} {vdd} {RELEASE_TIME + 0.1e-9:.4e} 0)",
+                      f".model start_hold sw vt={vdd / 2} vh=0 ron=1 roff=1e12"]
         start.update({f"xpll.{node}": value for node, value in lock["divider"].items()})
         if "oscillator" in lock:
             start.update(lock["oscillator"])
@@ -251,9 +254,10 @@ def align(header, netlist, lock, folder, vdd, static):
     gives the divider's edges, the reference buffer's delay, the divider
     delay and the free-running frequency. The loop run starts from the same
     state with the pump on, so its divider edges fall at the same times until
-    the pump first acts. The pump is on here too, because its enable also
-    moves the bias block's load and with it the oscillator.
+    the pump first acts. The pump is on here as in the loop run, and pumps
+    into the held nodes.
     """
+    from model import fit
     idle = reference_pwl(vdd, ALIGN_TIME, ALIGN_STOP + 8e-9, step_time=1.0)
     first_vtune = lock["vtune"]
     for attempt in range(1, ALIGN_RUNS + 1):
@@ -266,7 +270,7 @@ def align(header, netlist, lock, folder, vdd, static):
         if attempt == ALIGN_RUNS:
             raise measure.MeasureError(f"the free-running oscillator is still {error / 1e6:+.2f} MHz from the "
                                        f"target after {ALIGN_RUNS} held runs")
-        lock["vtune"] -= error / tuning_slope(lock["coeffs"], lock["vtune"])
+        lock["vtune"] -= error / fit.tuning_gain(lock["coeffs"], lock["vtune"], F_TARGET)
     ref_edges, fb_edges = edges(data, vdd)
     if ref_edges.size == 0:
         raise measure.MeasureError("the reference buffer gave no edge in the free-running run")
@@ -278,15 +282,6 @@ def align(header, netlist, lock, folder, vdd, static):
             "frequency": frequency, "frequency_error": error, "vtune_shift": lock["vtune"] - first_vtune,
             "runs": attempt}
 
-
-def tuning_slope(coefficients, vtune):
-    """Slope in Hz/V of the tuning cubic (ascending powers of vtune - vmid)."""
-    x = vtune - settings.VMID
-    c0, c1, c2, c3 = coefficients
-    slope = c1 + 2 * c2 * x + 3 * c3 * x * x
-    if not np.isfinite(slope) or slope <= 0:
-        raise measure.MeasureError(f"the tuning cubic has no positive slope at {vtune:.3f} V")
-    return float(slope)
 
 
 # swap record: the model deck with blocks swapped for transistors

@@ -341,17 +341,6 @@ def test_step_boundary_keeps_a_late_edge_before_the_step():
         loop.step_boundary(rises[rises < loop.STEP_TIME])
 
 
-def test_tuning_slope_of_the_cubic():
-    from fukal import loop_deck
-    from fukal.settings import VMID
-    # f = c0 + c1 x + c2 x^2 + c3 x^3 with x = vtune - vmid
-    coefficients = [4e9, 120e6, 10e6, -50e6]
-    assert loop_deck.tuning_slope(coefficients, VMID) == pytest.approx(120e6)
-    assert loop_deck.tuning_slope(coefficients, VMID + 0.2) == pytest.approx(120e6 + 4e6 - 6e6)
-    with pytest.raises(measure.MeasureError):
-        loop_deck.tuning_slope([4e9, -120e6, 0, 0], VMID)
-
-
 def test_model_curve_goes_through_the_target_at_the_loop_deck_lock_voltage():
     import importlib.util
     from fukal.corners import ROOT
