@@ -300,11 +300,11 @@ A bring-up goes as follows.
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). "By hand" means one bench at one corner outside sign-off (``python3 -m fukal.devenv CORNER`` and the bench's command). A cell reads "no row" where the row does not judge that corner and "pending" where no figure exists yet. In the CI run of commit bc297fe, which passed on a clean clone, every binding row that is not pending was met at every corner it judges.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit c138680 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN). A cell reads "no row" where the row does not judge that corner and "pending" where no figure exists yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 8 8 8 12 38
+   :widths: 30 9 9 9 14 29
 
    * - Parameter (unit)
      - tt
@@ -313,125 +313,125 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - Limit
      - Run and source
    * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.5010
-     - 3.3734
-     - 3.5921
+     - 3.4949
+     - 3.3696
+     - 3.5891
      - at most 3.85
-     - osc bench by hand, schematic
+     - osc bench, schematic
    * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.4189
-     - 4.3725
-     - 4.4006
+     - 4.4136
+     - 4.3682
+     - 4.393
      - at least 4.03
-     - osc bench by hand, schematic
-   * - Smallest overlap of adjacent bands (share of a span)
-     - 0.489
-     - 0.413
-     - 0.554
+     - osc bench, schematic
+   * - Smallest band overlap (share of a span)
+     - 0.499
+     - 0.425
+     - 0.569
      - at least 0.25
-     - osc bench by hand, schematic
-   * - Largest gs, gd or ds of a tank device over a cycle (V)
-     - 1.828
+     - osc bench, schematic
+   * - Largest tank device voltage over a cycle (V)
+     - 1.835
      - 1.766
-     - 1.928
+     - 1.938
      - at most 1.95
-     - osc bench by hand, schematic (project row)
-   * - Integrated jitter, 10 kHz to 40 MHz (ps rms)
-     - pending
+     - osc bench, schematic
+   * - Division ratio, S = 1 / S = 2, 4.8 GHz in
+     - 31 / 32
+     - 31 / 32
+     - 31 / 32
+     - 31 / 32
+     - div bench, schematic
+   * - Division ratio at ss and -40 C
      - no row
+     - 31 / 32
      - no row
-     - at most 1.5 (stretch 1.2)
-     - noise budget, not built, will be a model estimate
-   * - Reference spur, 10 mismatch samples (dBc)
-     - no row
-     - pending
-     - no row
-     - at most -45
-     - pump bench, schematic. Without mismatch -86.5 at ss (by hand).
-   * - Static phase error, untrimmed, 10 mismatch samples (ps)
-     - no row
-     - pending
-     - no row
-     - at most 25
-     - pump bench, schematic. Without mismatch 5.2 at ss (by hand).
-   * - Closed-loop bandwidth, farthest from 2.5 MHz (MHz)
-     - 1.803
-     - 1.828 (a)
-     - 1.825 (a)
-     - 1.875 to 3.125
-     - model bench by hand at tt (1.803 to 2.752 over the cases), model fitted to schematic blocks. Missed.
-   * - Closed-loop peaking (dB)
-     - 0.944
-     - 0.735 (a)
-     - 1.096 (a)
-     - at most 1.5
-     - model bench by hand at tt, model fitted to schematic blocks
-   * - Lock from reset with band search, N = 31 (us)
-     - 16.242
-     - 16.834 (a)
-     - 16.010 (a)
-     - at most 20
-     - model bench by hand at tt, model with the controller RTL
-   * - Lock from reset with band search, N = 32 (us)
-     - 16.538
-     - 15.842 (a)
-     - 15.042 (a)
-     - at most 20
-     - model bench by hand at tt, model with the controller RTL
-   * - Transistor PLL locked after a 100 ps reference step
-     - pending
-     - pending
-     - pending
-     - 1
-     - loop bench, schematic (tt alone is a row of its own)
-   * - Supply power in lock, 200 fF on clk_out (mW)
-     - pending
-     - no row
-     - no row
-     - at most 35
-     - loop bench, schematic
-   * - Model against transistors on the step (% of the step)
-     - pending
-     - pending
-     - pending
-     - at most 20
-     - loop bench, schematic and model
-   * - Zero-charge phase error of pfd and pump, filter held, no mismatch (ps)
-     - pending
-     - pending
-     - pending
-     - -12 to 12
-     - loop bench, schematic (project row)
-   * - Division ratio at 4.8 GHz, S = 1 and S = 2
-     - 31, 32
-     - 31, 32
-     - 31, 32
-     - 31, 32
-     - div bench by ``signoff sim``, schematic. Also 31, 32 at ss and -40 C (project rows).
-   * - Shortest fdiv high phase at 4.8 GHz (ns)
+     - 31 / 32
+     - div bench, schematic
+   * - Shortest fdiv high phase (ns)
      - 3.497
      - 3.495
      - 3.506
      - at least 1.0
-     - div bench by ``signoff sim``, schematic (project row), 3.486 at ss and -40 C
+     - div bench, schematic
+   * - Static phase error, worst of 10 mismatch samples (ps)
+     - no row
+     - 20.4
+     - no row
+     - at most 25
+     - pump bench, schematic
+   * - Reference spur, worst of 10 mismatch samples (dBc)
+     - no row
+     - -84.0
+     - no row
+     - at most -45
+     - pump bench, schematic
+   * - Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz)
+     - 3.0288
+     - 1.9355
+     - 2.9493
+     - 1.875 to 3.125
+     - model bench, model fitted to schematic blocks
+   * - Closed-loop peaking (dB)
+     - 0.812
+     - 1.101
+     - 0.927
+     - at most 1.5
+     - model bench, as above
+   * - Lock from reset with band search, N = 31 (us)
+     - 14.586
+     - 16.706
+     - 15.57
+     - at most 20
+     - model bench, model with the controller RTL
+   * - Lock from reset with band search, N = 32 (us)
+     - 17.202
+     - 17.906
+     - 15.354
+     - at most 20
+     - model bench, as above
+   * - Transistor PLL locked after a 100 ps reference step
+     - 1
+     - 1
+     - pending
+     - 1
+     - loop bench, schematic (ff stops on its start check)
+   * - Zero-charge phase error of pfd and pump, no mismatch (ps)
+     - -3.25
+     - -3.21
+     - pending
+     - -12 to 12
+     - loop bench, schematic
+   * - Model against transistors on the step (% of the step)
+     - 13.16
+     - 8.90
+     - pending
+     - at most 20
+     - loop bench, schematic and model
+   * - Supply power in lock, 200 fF on clk_out (mW)
+     - 15.481
+     - 13.037 (no row)
+     - pending (no row)
+     - at most 35 (tt)
+     - loop bench, schematic
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.017
+     - 0.023
      - no row
      - no row
      - at most 0.08
-     - drift bench by hand, schematic (project row)
-   * - Failed checks of the logic bench, 12 cases
-     - 0
+     - drift bench, schematic
+   * - Failed checks of the logic bench, unknown outputs after reset
+     - 0, 0
      - no row
      - no row
-     - 0
-     - logic bench run directly, model with the controller RTL
-   * - Outputs unknown after reset
-     - 0
+     - 0, 0
+     - logic bench, model with the controller RTL, and Icarus
+   * - Integrated jitter, 10 kHz to 40 MHz (ps rms)
+     - pending
      - no row
      - no row
-     - 0
-     - reset test of the logic bench, RTL in Icarus
+     - at most 1.5
+     - noise budget, not built (an estimate when built)
    * - Failed cases of the C bring-up routine
      - pending
      - no row
@@ -444,8 +444,6 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - no row
      - 0, at least 0 ns, at least 0 ns
      - OpenROAD flow, not built
-
-(a) Model bench by ``signoff sim signoff/fukal.toml model --corner CORNER`` on a clone at commit 26eeac2, before the varactor bias ladder and the pump's switch drivers changed. No later figure at ss and ff is recorded.
 
 The reasons for every pending cell are kept on the pending list (``signoff/pending``).
 
@@ -489,7 +487,7 @@ These further figures are the design's own aims, all from the schematic.
 Power by block
 --------------
 
-The power row of the whole macro in lock is pending. The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
+The whole macro draws 15.481 mW in lock at tt (loop bench, CI run of commit c138680, schematic). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -553,6 +551,6 @@ Several parts of the IP are not built yet, and some figures above rest on estima
 - The C bring-up routine and its run against the model through d_cosim are not built. The bring-up sequence above is what the routine must do.
 - The OpenROAD flow script for the controller is not built, so the controller has no timing or routing figure. It has been simulated in Icarus and through d_cosim and linted with Verilator.
 - The prescaler layout is not drawn. Every circuit figure comes from the schematic with estimated wire loads, and the extracted prescaler will go into every bench once it is drawn.
-- The whole transistor loop has no figure on the present tree, because the loop bench stops on its pre-step spread check. Lock times, bandwidth and peaking come from the model fitted to schematic blocks.
+- The whole transistor loop locks at tt and ss, but at ff its bench stops on its 2 ps pre-step spread check (2.71 ps in the CI run), so ff has no loop figure. Lock times, bandwidth and peaking come from the model fitted to schematic blocks.
 - The coil is a pi model (2.0 nH, Q of 10, 20 fF to ground at each end), fixed at every corner.
 - The controller raises ``en_cp`` in the same cycle as it releases the preset, while the pump's dump node needs up to 0.5 us after ``en_cp`` to settle. The model's pump has no dump node, so the model runs do not show the effect.

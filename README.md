@@ -25,37 +25,37 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 
 | Row | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4945 | 3.3699 | 3.5847 | at most 3.85 | osc bench by hand, commit 7a3a56c | schematic |
-| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4132 | 4.3695 | 4.3931 | at least 4.03 | osc bench by hand, commit 7a3a56c | schematic |
-| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.500 | 0.427 | 0.565 | at least 0.25 | osc bench by hand, commit 7a3a56c | schematic |
+| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4949 | 3.3696 | 3.5891 | at most 3.85 | osc bench, CI run of c138680 | schematic |
+| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4136 | 4.3682 | 4.393 | at least 4.03 | osc bench, CI run of c138680 | schematic |
+| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.499 | 0.425 | 0.569 | at least 0.25 | osc bench, CI run of c138680 | schematic |
 | `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | pending | no row | no row | at most 1.5 | noise bench, not built | model estimate |
 | `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | pending | no row | no row | at most 1.2, gates nothing | noise bench, not built | model estimate |
-| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -86.1 | no row | at most -45 | pump bench, `signoff sim` with the row's ten samples (on the filter before R3 and C3 changed) | schematic |
-| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 21.58 | no row | at most 25 | pump bench, `signoff sim` with the row's ten samples | schematic |
-| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.029 (2.106 to 3.029) | 1.958 (1.958 to 3.000) | 2.936 (2.259 to 2.936) | 1.875 to 3.125 | model bench by hand, filter of commit 7a3a56c | model fitted to schematic blocks |
-| `peaking` | Closed-loop peaking, highest (dB) | 0.813 | 1.106 | 0.932 | at most 1.5 | model bench by hand, as above | model fitted to schematic blocks |
-| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 15.418 | 18.194 | 15.570 | at most 20 | model bench by hand, as above | model with the controller RTL |
-| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 17.370 | 17.538 | 15.834 | at most 20 | model bench by hand, as above | model with the controller RTL |
-| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench by hand, commit 7a3a56c with the start fixes of this tree | schematic |
-| `lock_corners` | As above, every corner | 1 | 1 | pending | 1 | loop bench by hand, as above | schematic |
-| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.50 | 13.11 (no row) | pending (no row) | at most 35 | loop bench by hand, as above | schematic |
-| `model_agreement` | Model against transistors on the step (% of the step) | 15.25 | 9.37 | pending | at most 20 | loop bench by hand, as above | schematic and model |
-| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, `signoff sim` | schematic |
-| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, `signoff sim` | schematic |
-| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench run directly | model with the controller RTL |
-| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench run directly (Icarus reset test) | RTL |
+| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.0 | no row | at most -45 | pump bench, CI run of c138680 | schematic |
+| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of c138680 | schematic |
+| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0288 | 1.9355 | 2.9493 | 1.875 to 3.125 | model bench, CI run of c138680 | model fitted to schematic blocks |
+| `peaking` | Closed-loop peaking, highest (dB) | 0.812 | 1.101 | 0.927 | at most 1.5 | model bench, CI run of c138680 | model fitted to schematic blocks |
+| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 14.586 | 16.706 | 15.57 | at most 20 | model bench, CI run of c138680 | model with the controller RTL |
+| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 17.202 | 17.906 | 15.354 | at most 20 | model bench, CI run of c138680 | model with the controller RTL |
+| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of c138680 | schematic |
+| `lock_corners` | As above, every corner | 1 | 1 | pending | 1 | loop bench, CI run of c138680 (ff stopped on its start check) | schematic |
+| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.481 | 13.037 (no row) | pending (no row) | at most 35 | loop bench, CI run of c138680 | schematic |
+| `model_agreement` | Model against transistors on the step (% of the step) | 13.16 | 8.90 | pending | at most 20 | loop bench, CI run of c138680 | schematic and model |
+| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of c138680 | schematic |
+| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of c138680 | schematic |
+| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of c138680 | model with the controller RTL |
+| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of c138680 | RTL |
 | `firmware` | Failed cases of the C bring-up routine | pending | no row | no row | 0 | not built | model with the C routine |
 | `flow_violations` | Routing and antenna violations | pending | no row | no row | 0 | not built | controller after the flow |
 | `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
 | `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
-| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.008 | no row | no row | at most 0.08 | drift bench by hand, commit 7a3a56c | schematic |
-| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -2.48 | -2.69 | -1.94 (not printed) | -12 to 12 | loop bench by hand, as above | schematic |
-| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.835 | 1.766 | 1.937 | at most 1.95 | osc bench by hand, commit 7a3a56c | schematic |
-| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, `signoff sim` | schematic |
-| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, `signoff sim` | schematic |
-| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, `signoff sim` | schematic |
+| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.023 | no row | no row | at most 0.08 | drift bench, CI run of c138680 (0.008 by hand on commit 7a3a56c) | schematic |
+| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.25 | -3.21 | pending | -12 to 12 | loop bench, CI run of c138680 | schematic |
+| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.835 | 1.766 | 1.938 | at most 1.95 | osc bench, CI run of c138680 | schematic |
+| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of c138680 | schematic |
+| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of c138680 | schematic |
+| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of c138680 | schematic |
 
-The CI run of commit bc297fe passed on a clean clone. Every binding row that is not on the pending list was therefore met at every corner it judges in that run. Its figures were not recorded, so the table gives those of the runs named. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (doc/model.rst).
+The figures are those printed by the one whole CI run of commit c138680 on a clean clone (`.ci/run`, which runs `signoff run signoff/fukal.toml`), read from its `spec/values.csv` and the loop bench's logs. That run ended SIGNOFF OPEN: every failing item stands on the pending list. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (doc/model.rst).
 
 ### Pending rows
 
@@ -64,9 +64,9 @@ These reasons are those of `signoff/pending`, under its own keys.
 | Key | Reason |
 |---|---|
 | `fukal:spec:jitter` | the noise budget script (.noise and the ISF) is not built yet |
-| `fukal:spec:lock_corners` | locked = 1 at tt and ss (loop bench by hand), but at ff the run stops on its pre-step spread check, 2.23 ps over the 2 ps limit with the phase error drifting 0.5 ps a cycle |
-| `fukal:spec:model_agreement` | 15.25 % at tt and 9.37 % at ss (loop bench by hand), no figure at ff, where the run stops on its pre-step spread check (2.23 ps) |
-| `fukal:spec:offset_ps` | -2.48 ps at tt, -2.69 ps at ss and -1.94 ps at ff (loop bench by hand), but the ff run stops on its pre-step spread check before it prints the figure |
+| `fukal:spec:lock_corners` | locked = 1 at tt and ss in the CI run of c138680, but at ff the loop bench stops on its pre-step spread check (2.71 ps in that run, 2.23 ps by hand, over the 2 ps limit), the phase error drifting 0.5 to 0.7 ps a cycle |
+| `fukal:spec:model_agreement` | 13.16 % at tt and 8.90 % at ss in the CI run of c138680, no figure at ff, where the loop bench stops on its pre-step spread check |
+| `fukal:spec:offset_ps` | -3.25 ps at tt and -3.21 ps at ss in the CI run of c138680, but the ff loop run stops on its pre-step spread check before it prints the figure |
 | `fukal:spec:firmware` | the C bring-up routine is not built yet |
 | `fukal:spec:flow_violations`, `fukal:spec:flow_setup`, `fukal:spec:flow_hold` | the OpenROAD flow script for the controller is not built yet |
 | `noise_budget` | Python noise budget from .noise at bias points and the ISF from charge kicks, not built yet |
@@ -102,7 +102,7 @@ Both plots were drawn by `doc/plots.py` from the run folders of the first transi
 |---|---|---|
 | osc bench | 9.5 (tt), 8.9 (ss), 10.3 (ff) | by hand, one core each, seven runs sharing the 8-core machine |
 | div bench | 0.7 to 0.75 a corner with its -40 C run (43 to 45 s), 0.6 for ss at -40 C alone (38 s) | `signoff sim` |
-| loop bench | 34.6 (tt: 21.7 of them the 0.47 us loop), 32.1 (ss) | by hand, three corners at once |
+| loop bench | 34.6 (tt: 21.7 of them the 0.47 us loop), 32.1 (ss) by hand, three corners at once; 42.3 (tt) and 39.1 (ss) in the CI run of c138680 | by hand, and the CI run |
 | pump bench | 6.7 to 8.6 a sample (30.3 for ten samples, three at once) | `signoff sim` at ss, ten samples |
 | model bench | 5.5 (tt), 5.3 (ss), 6.1 (ff) | by hand on a loaded machine, two at once |
 | logic bench | 2.9 (171 s for the 12 cases and the reset test) | run directly on a loaded machine |
