@@ -38,7 +38,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - A transistor loop from reset does not fit 30 minutes a corner, and a ten-cycle fallback gives no step response to compare with the model.
      - high
      - The loop bench starts in lock at its own static offset from its own block runs, steps the reference by 100 ps and runs until the step has settled.
-     - Rows ``lock_typical``, ``lock_corners`` and ``model_agreement`` of the loop bench. By hand (schematic and model), ``locked`` is 1 at tt and ss and the model differs from the transistors by 15.25 % (tt) and 9.37 % (ss) of the step. ``lock_typical`` is met. At ff the bench stops on its pre-step spread check (2.23 ps against 2 ps), so ``lock_corners`` and ``model_agreement`` stay open (``fukal:spec:lock_corners``, ``fukal:spec:model_agreement``). The start check and the lock verdict have unit tests in ``tests/test_loop.py``.
+     - Rows ``lock_typical``, ``lock_corners`` and ``model_agreement`` of the loop bench. By hand (loop bench, schematic and model, with the filter held for the first 30 ns), ``locked`` is 1 at tt, ss and ff, the pre-step spread is 0.89, 1.04 and 0.59 ps, and the model differs from the transistors by 6.58 % (tt), 2.03 % (ss) and 8.34 % (ff) of the step. Met by hand at every corner; the CI run's figures are in the project overview (FUKAL, section Results). The start check and the lock verdict have unit tests in ``tests/test_loop.py``.
    * - DR-6
      - With the bus on the reference clock, a missing reference hangs the firmware, and a reference lost in lock leaves ``locked`` set.
      - medium

@@ -22,6 +22,7 @@ Loop integration
 - The oscillator runs started the tank from ``.ic`` values about vdd/2, 0.23 V above its running common mode at tt. The charge that this left on the temperature group's coupling capacitors leaked away through the 100 kohm tbias node over more than 300 ns, and the frequency kept falling by about 10 MHz after the osc runs' 25 ns window (oscillator alone, band 6 at 0.996 V, tt, schematic). The tank now starts from its own operating point with a 50 ps current kick. tbias still rises by about 70 mV under oscillation, with a time constant of about 110 ns, and the cause of that rise was not found. The loop deck therefore takes the oscillator after 450 ns and finds its own lock voltage with the filter held. With vtune held by a source, the loop deck's oscillator then read 8.0 MHz (tt) and 7.3 MHz (ss) below 4.000 GHz at the tuning cubic's lock voltage, but a held vtune loses the 10 mV second-harmonic ripple that the varactors put on it behind R3 and C3, which moves the frequency by about 3 MHz at tt. With cp_out and the C1 node held instead, the loop deck read 5.8 MHz (tt) and 4.7 MHz (ss) low at that voltage, within 0.4 MHz of the oscillator alone after 450 ns (loop bench by hand, schematic). That is what remains of the 13 to 36 MHz: the osc runs' reading at 25 ns, before tbias has settled.
 - The divider's state was taken 50 ps after an fdiv rising edge, with fdiv itself left at the stub's 0 V, so the loop run began with an fdiv edge at 0.02 ns and an 8 ns dn pulse before the first reference edge. vtune fell from 0.67 to 0.24 V and the pre-step phase error spread 157 ps at tt and 206 ps at ss (loop bench by hand, schematic). The state is now taken 1 ns after an fdiv falling edge, so the detector starts idle with fdiv low.
 - After the divider fix the loop still drifted 3 to 5 ps a cycle before the step. The held runs had held vtune itself, and the loop's oscillator, with vtune free behind R3 and C3, ran 3 MHz faster (whole PLL, tt, schematic). The held runs and the start now hold only cp_out and the C1 node, and a 100 ns run then read a pre-step spread of 0.84 ps at tt and 1.42 ps at ss (loop bench by hand, schematic).
+- At ff the loop bench still stopped on its pre-step check (2.22 ps, the phase error falling from 1.25 to -0.97 ps over five cycles; loop bench by hand, schematic), although its last held run read the free-running oscillator 0.01 MHz from the target. Cause: the held runs read the frequency from 4 to 24 ns, but a ``uic`` start from the oscillator's saved state does not quite continue the oscillation. ngspice takes no ``.ic`` on the devices' internal body nodes, which start at 0 V, and the coil's current starts at zero. A 120 ns held run at ff read 4.00022 GHz over 4 to 24 ns but 4.00060 GHz from 28 ns on, and a run at the state's own vtune read 3.99492 GHz over its first 8 ns against 3.99588 GHz after 28 ns, with the tank's swing 2 mV and the core's tail 1 mV high at the start (whole PLL, filter held, ff, schematic). Starting vtune at its ripple value removed a 9 mV dip of vtune's mean but not the rise, and a start at a zero of the coil current made the first 8 ns slower still, so the cause was not separated further. Fix: the loop run holds cp_out and the C1 node until 30 ns instead of 1.5 ns, the held runs last 46 ns and read the frequency from 30 ns, and the loop first acts on the reference edge after the release; the step moved from 64 to 88 ns and the run from 0.47 to 0.494 us. With it the pre-step spread is 0.89 ps (tt), 1.04 ps (ss) and 0.59 ps (ff), and the model error fell from 15.25 to 6.58 % at tt (loop bench by hand, schematic and model).
 
 Bias
 ----

@@ -30,7 +30,7 @@ The block runs are kept short, because no bench reuses another's results.
    * - oscillator state
      - Node voltages of the oscillator and its buffers at a tank peak after 450 ns at the lock voltage, and the frequency over the last 20 ns.
    * - held runs
-     - 24 ns of the whole PLL from the start state with the pump on, and cp_out and the C1 node held at the lock voltage by sources. vtune stays behind R3 and C3, because the varactors' second-harmonic current ripples it by about 10 mV, and a vtune held by a source read the frequency 3 MHz higher than the loop runs at tt. Each gives the free-running frequency, and the lock voltage is moved along the tuning cubic's slope until it lies within 0.1 MHz of 4.000 GHz, in at most four runs. The last gives the divider's edge times, the reference buffer's delay and the divider delay (tank edge to fdiv).
+     - 46 ns of the whole PLL from the start state with the pump on, and cp_out and the C1 node held at the lock voltage by sources. vtune stays behind R3 and C3, because the varactors' second-harmonic current ripples it by about 10 mV, and a vtune held by a source read the frequency 3 MHz higher than the loop runs at tt. Each gives the free-running frequency from 30 to 46 ns, after the start-up transient (below), and the lock voltage is moved along the tuning cubic's slope until it lies within 0.1 MHz of 4.000 GHz, in at most four runs. The last gives the divider's edge times, the reference buffer's delay and the divider delay (tank edge to fdiv).
 
 Start at the static offset
 --------------------------
@@ -39,16 +39,16 @@ The whole PLL has no DC operating point, because the divider's modulus loop ring
 
 The operating point holds cp_out, the C1 node and vtune at the lock voltage with voltage sources, because ngspice's ``op`` does not hold ``.ic`` nodes. Left free, the filter sat at 0.14 V there, and the pump's 18 pF dump node followed it, so the first switching in the transient pulled cp_out down by 0.4 V. The detector's state nodes float with ref and fdiv both low, so the operating point holds them idle as well, and the reference always starts low. The divider's state is taken 1 ns after an fdiv falling edge, so fdiv starts low as the operating point has it.
 
-A ``uic`` start also puts every device's internal body nodes at 0 V, and the PMOS bodies charge to vdd through their junctions in the first 0.5 ns. The loop run therefore holds cp_out and the C1 node at the lock voltage through switches that open at 1.5 ns, before the first fdiv edge, so that this start-up current does not land on the filter.
+A ``uic`` start also puts every device's internal body nodes at 0 V (ngspice takes no ``.ic`` on them), so the PMOS bodies charge to vdd through their junctions in the first 0.5 ns, and the coil's current starts at zero. The oscillator therefore does not quite continue where its state was taken: in a 120 ns held run at ff from the state at its own vtune, the tank's swing started 2 mV high and the frequency 0.9 MHz low, and both recovered over about 28 ns (see Design failures). The loop run therefore holds cp_out and the C1 node at the lock voltage through switches that open at 30 ns, so that neither the start-up current nor the slow first cycles land on the filter, and the loop first acts on the reference edge after the release.
 
-The phase error is fdiv less ref at the pfd inputs (rising crossings of vdd/2 at ``xpll.ref`` and ``fdiv``). The loop must start at its own static offset, because an error left at the start decays with R1 C1 (about 1 us) and would still be in the step response at the end of the run. The reference is therefore placed so that it reaches the pfd exactly the static offset before the first fdiv edge after 10 ns of the free-running run. For example, with fdiv at 15.995 ns, an offset of 14.4 ps and 205 ps through the reference buffer, the reference leaves the pin at 15.776 ns. The main run starts from the same state, so its divider edges fall where they fell in the free-running run until the pump first acts.
+The phase error is fdiv less ref at the pfd inputs (rising crossings of vdd/2 at ``xpll.ref`` and ``fdiv``). The loop must start at its own static offset, because an error left at the start decays with R1 C1 (about 1 us) and would still be in the step response at the end of the run. The reference is therefore placed so that it reaches the pfd exactly the static offset before the first fdiv edge after 30.5 ns of the last held run. For example, with fdiv at 35.995 ns, an offset of 14.4 ps and 205 ps through the reference buffer, the reference leaves the pin at 35.776 ns. The main run starts from the same state, and the pump's pulses before the release land on the held nodes, so its divider edges fall where they fell in the held run until the pump first acts after the release.
 
 The osc runs read the tank 25 ns after start-up, while the temperature group's bias node (tbias) is still settling with a time constant of about 110 ns, so the tuning cubic's lock voltage gives a frequency a little off 4.000 GHz in the loop deck, where the oscillator has run for 450 ns. A loop that starts 1 MHz off drifts 2 ps a reference cycle, which the pre-step check would reject. The held runs therefore find the lock voltage in the loop deck itself, and the bench prints how far it moved from the cubic's. The model's tuning cubic is moved by the same constant, so the model locks at the same voltage with the osc runs' slope.
 
 Judging the run
 ---------------
 
-The reference steps by 100 ps at 64 ns and the run ends at 0.47 us, which leaves about 50 cycles after the step for the model's 17 cycles of settling and the 32 cycles of the lock rule. The cycles judged before the step are those from 24 ns to 64 ns (five cycles).
+The reference steps by 100 ps at 88 ns and the run ends at 0.494 us, which leaves about 50 cycles after the step for the model's 17 cycles of settling and the 32 cycles of the lock rule. The cycles judged before the step are those from 46 ns to 88 ns (five or six cycles, from the second or third after the release).
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The reference steps by 100 ps at 64 ns and the run ends at 0.47 us, which leaves
    * - Figure
      - Meaning
    * - ``locked``
-     - 1 when the phase error of the last 32 cycles is within 20 ps of the pre-step mean, the mean fdiv period over them is within 100 ppm of 8 ns, and no reference period from 24 ns on holds more or fewer than one fdiv edge.
+     - 1 when the phase error of the last 32 cycles is within 20 ps of the pre-step mean, the mean fdiv period over them is within 100 ppm of 8 ns, and no reference period from 46 ns on holds more or fewer than one fdiv edge.
    * - ``offset_ps``
      - The static offset from the held runs, signed, in ps.
    * - ``model_error_pct``
@@ -106,7 +106,7 @@ The CI run of the first loop took 2.2 s a nanosecond on a quiet machine, so the 
 Results
 -------
 
-These runs were made by hand with ``python3 -m fukal.devenv CORNER python3 benches/pll.py loop`` on the tree of this note, three corners at once on the 8-core machine (schematic, and the model on the same step).
+These runs were made by hand with ``make loop CORNER=...`` (``python3 -m fukal.devenv CORNER python3 benches/pll.py loop``) on the tree of this note, three corners at once on the otherwise idle 8-core machine (schematic, and the model on the same step). The hand runs have no ``.spiceinit`` of sign-off's, so their figures differ a little from a sign-off run's.
 
 .. list-table::
    :header-rows: 1
@@ -116,47 +116,54 @@ These runs were made by hand with ``python3 -m fukal.devenv CORNER python3 bench
      - ss
      - ff
    * - Lock voltage moved by the held runs (mV)
-     - +44.1
-     - +32.5
-     - +36.6
-   * - Free-running error at the start (MHz)
-     - -0.04
-     - -0.09
+     - +41.5
+     - +30.5
+     - +31.7
+   * - Free-running error at the start, 30 to 46 ns (MHz)
+     - -0.06
+     - -0.08
      - -0.01
+   * - Held runs
+     - 2
+     - 2
+     - 3
    * - Pre-step mean and spread (ps)
-     - 0.82, 0.84
-     - 0.37, 1.42
-     - spread 2.23, stopped
+     - -1.89, 0.89
+     - -1.85, 1.04
+     - -1.81, 0.59
    * - ``locked``
      - 1
      - 1
-     - none
+     - 1
    * - ``offset_ps``
      - -2.48
      - -2.69
-     - -1.94 (not printed)
+     - -1.94
    * - ``model_error_pct``
-     - 15.25
-     - 9.37
-     - none
+     - 6.58
+     - 2.03
+     - 8.34
    * - ``power_mw``
-     - 15.50
-     - 13.11
-     - none
+     - 15.504
+     - 13.111
+     - 18.140
    * - Divider period error, last 32 cycles (ppm)
-     - 79.4
-     - 50.1
-     - none
+     - 74.6
+     - 46.2
+     - 78.1
+   * - Transistor loop, 0.494 us (minutes)
+     - 12.1
+     - 11.1
+     - 13.4
    * - Whole bench (minutes)
-     - 34.6
-     - 32.1
-     - about 35
+     - 19.7
+     - 18.3
+     - 22.4
 
-At tt the loop sits about 3 ps later than the static offset before the step. At ff the pre-step phase error drifted by about 0.5 ps a cycle (1.24, 0.52, 0.59, -0.68 and -0.99 ps), which the 2 ps check rejects, so ff gives no figure yet.
+Before the release was moved from 1.5 to 30 ns, the same bench (by hand, schematic) stopped at ff on a pre-step spread of 2.22 ps (1.25, 0.53, 0.60, -0.66 and -0.97 ps), and gave a model error of 15.25 % at tt and 9.37 % at ss (see Design failures).
 
 Open points
 -----------
 
-- ff stops on the pre-step check. The held runs left the oscillator 0.01 MHz from the target there, so the drift comes from elsewhere in the start, and it was not traced in this run.
-- The divider period error over the last 32 cycles is 79 ppm at tt against the 100 ppm of the lock rule, because the step's slow tail through R1 C1 is still settling.
-- The bench takes 32 to 35 minutes a corner, over the 25-minute aim. The oscillator's 450 ns run and the held runs add about 8 minutes to the first timing.
+- The divider period error over the last 32 cycles is 75 to 78 ppm at tt and ff against the 100 ppm of the lock rule, because the step's slow tail through R1 C1 is still settling.
+- The cause of the start-up transient (the body nodes' charging or the coil's zero starting current) was not separated; the 30 ns hold works around it in the bench.

@@ -1,7 +1,7 @@
 Block swaps
 ===========
 
-The loop was first closed on behavioural blocks (see Loop model). Here we turn that deck into the transistor loop one block at a time and run every step through the same start in lock and the same 100 ps reference step, at tt, over the run length of the transistor loop bench (``blocks.LOOP_STOP``). Each deck changes one thing from the one before, so a change in the step response can be charged to the block that was swapped in. The runs are made by ``benches/swaps.py``, and their decks come from ``fukal/loop_deck.py``, which also builds the loop bench's transistor deck. The reference steps at 64 ns and the runs end at 0.47 us, as in the loop bench. The results below were made with the step at 0.1 us and 0.5 us runs.
+The loop was first closed on behavioural blocks (see Loop model). Here we turn that deck into the transistor loop one block at a time and run every step through the same start in lock and the same 100 ps reference step, at tt, over the run length of the transistor loop bench (``blocks.LOOP_STOP``). Each deck changes one thing from the one before, so a change in the step response can be charged to the block that was swapped in. The runs are made by ``benches/swaps.py``, and their decks come from ``fukal/loop_deck.py``, which also builds the loop bench's transistor deck. The runs below stepped the reference at 64 ns and ended at 0.47 us, as the loop bench then did. The loop bench now holds its filter for the first 30 ns, steps at 88 ns and ends at 0.494 us, and ``benches/swaps.py`` takes the same constants, but it was not run again with them. The results below were made with the step at 0.1 us and 0.5 us runs.
 
 Decks
 -----

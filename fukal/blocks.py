@@ -14,7 +14,7 @@ from .settings import F_TARGET, VMID, VTUNE_WINDOW
 FILTER_NODES = ["xpll.cp_out", "xpll.vtune", "xpll.xlf.zero"]
 
 # Transistor loop length: the step, about 17 cycles of settling, and 32 cycles
-LOOP_STOP = 0.47e-6
+LOOP_STOP = 0.494e-6
 
 # Bands run for the bank's equation, and the tuning points run besides vmid
 TABLE_BANDS = (0, 5, 10, 15)

@@ -5,12 +5,14 @@ import numpy as np
 from . import measure
 from .settings import FREF
 
-# The step comes after five judged cycles that start two cycles into the run,
-# and the run ends 32 cycles after the model's settling time of about 17 cycles.
-STEP_TIME = 64e-9
+# The filter is held for the first 30 ns of the transistor run (see
+# loop_deck.RELEASE_TIME). The step comes after five judged cycles that start
+# two cycles after the release, and the run ends 32 cycles after the model's
+# settling time of about 17 cycles.
+STEP_TIME = 88e-9
 STEP_SIZE = 100e-12
 ALIGN_TIME = 16e-9
-PRE_STEP_FROM = 24e-9
+PRE_STEP_FROM = 46e-9
 PRE_STEP_SPREAD = 2e-12
 LOCK_CYCLES = 32
 LOCK_TOLERANCE = 20e-12

@@ -20,9 +20,6 @@ Rlow fdiv vss 1k
 .ends divider
 """
 
-# free-running run that places the reference: start-up, then edges to read
-ALIGN_STOP = ALIGN_TIME + 8e-9
-FREQUENCY_FROM = 4e-9
 
 # The temperature group's bias node (tbias) settles with a time constant of
 # about 110 ns after start-up (about 5 MHz at tt), so the oscillator state is
@@ -35,11 +32,26 @@ STATE_TIME = 450e-9
 FREQUENCY_TOLERANCE = 0.1e6
 ALIGN_RUNS = 4
 
-# A uic start puts every device's internal body node at 0 V, and the PMOS
-# bodies charge to vdd through their junctions in the first 0.5 ns. cp_out
-# and the C1 node are therefore held at the lock voltage by switches that
-# open at RELEASE_TIME, before the first fdiv edge.
-RELEASE_TIME = 1.5e-9
+# A uic start from the saved state does not quite continue the oscillation:
+# every device's internal body node starts at 0 V (ngspice takes no .ic on
+# them), so the PMOS bodies charge to vdd through their junctions in the first
+# 0.5 ns, and the coil's current starts at zero. In a held run from the state
+# at 450 ns (ff, at the state's own vtune) the tank's swing started 2 mV high
+# and the frequency 0.9 MHz low, and both recovered over about 28 ns. Which of
+# the two causes it was not separated. cp_out and the C1 node are therefore
+# held at the lock voltage by switches that open at RELEASE_TIME, and the loop
+# first acts on the reference edge after it.
+RELEASE_TIME = 30e-9
+
+# The held runs read the free-running frequency once the start-up has passed,
+# over the next 16 ns, and give the divider's edges after the release.
+FREQUENCY_FROM = RELEASE_TIME
+ALIGN_STOP = RELEASE_TIME + 16e-9
+
+# The first fdiv edge that the loop acts on comes at least this long after
+# the release, so that the reference edge before it (the static offset, a few
+# ps) also comes after the release.
+RELEASE_MARGIN = 0.5e-9
 
 # Filter nodes held in the held runs and at the start: all but vtune
 HELD_NODES = ["xpll.cp_out", "xpll.xlf.zero"]
@@ -275,9 +287,8 @@ def align(header, netlist, lock, folder, vdd, static):
     if ref_edges.size == 0:
         raise measure.MeasureError("the reference buffer gave no edge in the free-running run")
     buffer_delay = float(np.median(ref_edges - ideal_rises(idle)[:ref_edges.size]))
-    if fb_edges.size == 0 or fb_edges[0] <= RELEASE_TIME:
-        raise measure.MeasureError(f"an fdiv edge comes before the filter is released at {RELEASE_TIME * 1e9:.1f} ns")
-    first = reference_start(fb_edges, buffer_delay, static, ALIGN_TIME - 6e-9)
+    # the first reference edge that the loop acts on reaches the pfd after the release
+    first = reference_start(fb_edges, buffer_delay, static, RELEASE_TIME + RELEASE_MARGIN)
     return {"first": first, "buffer_delay": buffer_delay, "div_delay": divider_delay(data, vdd, fb_edges),
             "frequency": frequency, "frequency_error": error, "vtune_shift": lock["vtune"] - first_vtune,
             "runs": attempt}

@@ -64,9 +64,6 @@ These reasons are those of `signoff/pending`, under its own keys.
 | Key | Reason |
 |---|---|
 | `fukal:spec:jitter` | the noise budget script (.noise and the ISF) is not built yet |
-| `fukal:spec:lock_corners` | locked = 1 at tt and ss in the CI run of c138680, but at ff the loop bench stops on its pre-step spread check (2.71 ps in that run, 2.23 ps by hand, over the 2 ps limit), the phase error drifting 0.5 to 0.7 ps a cycle |
-| `fukal:spec:model_agreement` | 13.16 % at tt and 8.90 % at ss in the CI run of c138680, no figure at ff, where the loop bench stops on its pre-step spread check |
-| `fukal:spec:offset_ps` | -3.25 ps at tt and -3.21 ps at ss in the CI run of c138680, but the ff loop run stops on its pre-step spread check before it prints the figure |
 | `fukal:spec:firmware` | the C bring-up routine is not built yet |
 | `fukal:spec:flow_violations`, `fukal:spec:flow_setup`, `fukal:spec:flow_hold` | the OpenROAD flow script for the controller is not built yet |
 | `noise_budget` | Python noise budget from .noise at bias points and the ISF from charge kicks, not built yet |
@@ -102,7 +99,7 @@ Both plots were drawn by `doc/plots.py` from the run folders of the first transi
 |---|---|---|
 | osc bench | 9.5 (tt), 8.9 (ss), 10.3 (ff) | by hand, one core each, seven runs sharing the 8-core machine |
 | div bench | 0.7 to 0.75 a corner with its -40 C run (43 to 45 s), 0.6 for ss at -40 C alone (38 s) | `signoff sim` |
-| loop bench | 34.6 (tt: 21.7 of them the 0.47 us loop), 32.1 (ss) by hand, three corners at once; 42.3 (tt) and 39.1 (ss) in the CI run of c138680 | by hand, and the CI run |
+| loop bench | 19.7 (tt: 12.1 of them the 0.494 us loop), 18.3 (ss), 22.4 (ff) by hand on the tree of the 30 ns release, three corners at once on the otherwise idle machine; 42.3 (tt) and 39.1 (ss) in the CI run of c138680, before it | by hand, and the CI run |
 | pump bench | 6.7 to 8.6 a sample (30.3 for ten samples, three at once) | `signoff sim` at ss, ten samples |
 | model bench | 5.5 (tt), 5.3 (ss), 6.1 (ff) | by hand on a loaded machine, two at once |
 | logic bench | 2.9 (171 s for the 12 cases and the reset test) | run directly on a loaded machine |
@@ -170,7 +167,7 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 
 - Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim. The bandwidth row holds with 3 to 4% margin at its ends (tt high, ss low).
 - The static phase error holds with little margin: 21.58 ps on the worst of the ten samples at ss against 25 ps. The replica amplifier and the pfd carry about 9.6 and 9.5 ps of it (doc/blocks/cp.rst).
-- The loop bench locks at tt and ss, but at ff it stops on its pre-step spread check (2.23 ps against 2 ps, the phase error drifting 0.5 ps a cycle), so ff has no loop figure. The bench takes 35 minutes a corner (tt by hand, three corners at once), over the 25-minute aim: the oscillator's 450 ns settling run, the held runs and the 0.47 us loop.
+- The loop bench holds its filter for the first 30 ns because a `uic` start from the oscillator's saved state runs up to 0.9 MHz slow for about 28 ns (doc/failures.rst, Loop integration); the cause (the body nodes' charging or the coil's zero starting current) was not separated.
 - The drift row has been run at the typical process and supply only.
 - The pump note asks for `en_cp` at least 0.5 us before the loop is closed, so that the pump's dump node settles, but the controller raises `en_cp` in the same cycle that it releases the preset (CLOSE). The model's pump has no dump node, so the logic and model benches cannot show the effect.
 - The pfd block bench has not been run on the present cut, and the pump block bench not since the switch drivers went in.
