@@ -300,7 +300,7 @@ A bring-up goes as follows.
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit c138680 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN). A cell reads "no row" where the row does not judge that corner and "pending" where no figure exists yet.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit 14f5776 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN). A cell reads "no row" where the row does not judge that corner and "pending" where no figure exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -393,25 +393,25 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
    * - Transistor PLL locked after a 100 ps reference step
      - 1
      - 1
-     - pending
      - 1
-     - loop bench, schematic (ff stops on its start check)
+     - 1
+     - loop bench, schematic
    * - Zero-charge phase error of pfd and pump, no mismatch (ps)
      - -3.25
      - -3.21
-     - pending
+     - -1.18
      - -12 to 12
      - loop bench, schematic
    * - Model against transistors on the step (% of the step)
-     - 13.16
-     - 8.90
-     - pending
+     - 6.13
+     - 1.90
+     - 8.20
      - at most 20
      - loop bench, schematic and model
    * - Supply power in lock, 200 fF on clk_out (mW)
      - 15.481
-     - 13.037 (no row)
-     - pending (no row)
+     - 13.038 (no row)
+     - 18.149 (no row)
      - at most 35 (tt)
      - loop bench, schematic
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
@@ -487,7 +487,7 @@ These further figures are the design's own aims, all from the schematic.
 Power by block
 --------------
 
-The whole macro draws 15.481 mW in lock at tt (loop bench, CI run of commit c138680, schematic). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
+The whole macro draws 15.481 mW in lock at tt (loop bench, CI run of commit 14f5776, schematic). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -551,6 +551,6 @@ Several parts of the IP are not built yet, and some figures above rest on estima
 - The C bring-up routine and its run against the model through d_cosim are not built. The bring-up sequence above is what the routine must do.
 - The OpenROAD flow script for the controller is not built, so the controller has no timing or routing figure. It has been simulated in Icarus and through d_cosim and linted with Verilator.
 - The prescaler layout is not drawn. Every circuit figure comes from the schematic with estimated wire loads, and the extracted prescaler will go into every bench once it is drawn.
-- The whole transistor loop locks at tt and ss, but at ff its bench stops on its 2 ps pre-step spread check (2.71 ps in the CI run), so ff has no loop figure. Lock times, bandwidth and peaking come from the model fitted to schematic blocks.
+- The whole transistor loop is run from a start in lock with a 100 ps reference step, not from reset, and its filter is held for the first 30 ns of the run while the oscillator recovers from the simulator's start. Lock times, bandwidth and peaking come from the model fitted to schematic blocks.
 - The coil is a pi model (2.0 nH, Q of 10, 20 fF to ground at each end), fixed at every corner.
 - The controller raises ``en_cp`` in the same cycle as it releases the preset, while the pump's dump node needs up to 0.5 us after ``en_cp`` to settle. The model's pump has no dump node, so the model runs do not show the effect.

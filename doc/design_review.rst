@@ -38,7 +38,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - A transistor loop from reset does not fit 30 minutes a corner, and a ten-cycle fallback gives no step response to compare with the model.
      - high
      - The loop bench starts in lock at its own static offset from its own block runs, steps the reference by 100 ps and runs until the step has settled.
-     - Rows ``lock_typical``, ``lock_corners`` and ``model_agreement`` of the loop bench. By hand (loop bench, schematic and model, with the filter held for the first 30 ns), ``locked`` is 1 at tt, ss and ff, the pre-step spread is 0.89, 1.04 and 0.59 ps, and the model differs from the transistors by 6.58 % (tt), 2.03 % (ss) and 8.34 % (ff) of the step. Met by hand at every corner; the CI run's figures are in the project overview (FUKAL, section Results). The start check and the lock verdict have unit tests in ``tests/test_loop.py``.
+     - Rows ``lock_typical``, ``lock_corners`` and ``model_agreement`` of the loop bench. By hand (loop bench, schematic and model, with the filter held for the first 30 ns), ``locked`` is 1 at tt, ss and ff, the pre-step spread is 0.89, 1.04 and 0.59 ps, and the model differs from the transistors by 6.58 % (tt), 2.03 % (ss) and 8.34 % (ff) of the step. In the whole CI run of commit 14f5776, ``locked`` is 1 at every corner (pre-step spread 0.83, 1.05 and 0.63 ps) and the model error is 6.13, 1.90 and 8.20 %. Met. The start check and the lock verdict have unit tests in ``tests/test_loop.py``.
    * - DR-6
      - With the bus on the reference clock, a missing reference hangs the firmware, and a reference lost in lock leaves ``locked`` set.
      - medium
@@ -48,7 +48,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - The CI budget was understated and would not fit two cores.
      - medium
      - In-lock loop run, and faults aimed at short benches.
-     - The project overview (FUKAL, section Run time) gives each bench's minutes. The whole CI on a clean clone of commit c138680 took 76.6 minutes of wall time on 8 cores with nothing else running, and ended SIGNOFF OPEN with exit 0. Its core-minutes were not recorded. The loop bench alone takes 32 to 35 minutes a corner, so the CI does not meet the 30-minute aim. Open.
+     - The project overview (FUKAL, section Run time) gives each bench's minutes. The whole CI on a clean clone of commit 14f5776 took 39.6 minutes of wall time on 8 cores with nothing else running (154 core-minutes: 150.3 user and 3.7 system), and ended SIGNOFF OPEN with exit 0. That is under the 45-minute and 220 core-minute aims. In it the loop bench took 23.3 (tt), 21.3 (ss) and 26.3 (ff) minutes, so ff is over the 25-minute aim of a corner while the other benches share the machine; by hand, three corners at once on the otherwise idle machine, it took 19.7, 18.3 and 22.4 minutes. The 120-minute bound on 2 cores was not run. Open for the ff loop's minutes in CI.
    * - DR-8
      - Trap at 50 steps a cycle reads the tank 5 MHz low, so a preset vtune from a bench at another step starts the loop off lock.
      - low

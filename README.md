@@ -25,37 +25,37 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 
 | Row | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4949 | 3.3696 | 3.5891 | at most 3.85 | osc bench, CI run of c138680 | schematic |
-| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4136 | 4.3682 | 4.393 | at least 4.03 | osc bench, CI run of c138680 | schematic |
-| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.499 | 0.425 | 0.569 | at least 0.25 | osc bench, CI run of c138680 | schematic |
+| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4949 | 3.3696 | 3.5891 | at most 3.85 | osc bench, CI run of 14f5776 | schematic |
+| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4136 | 4.3682 | 4.393 | at least 4.03 | osc bench, CI run of 14f5776 | schematic |
+| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.499 | 0.425 | 0.569 | at least 0.25 | osc bench, CI run of 14f5776 | schematic |
 | `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | pending | no row | no row | at most 1.5 | noise bench, not built | model estimate |
 | `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | pending | no row | no row | at most 1.2, gates nothing | noise bench, not built | model estimate |
-| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.0 | no row | at most -45 | pump bench, CI run of c138680 | schematic |
-| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of c138680 | schematic |
-| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0288 | 1.9355 | 2.9493 | 1.875 to 3.125 | model bench, CI run of c138680 | model fitted to schematic blocks |
-| `peaking` | Closed-loop peaking, highest (dB) | 0.812 | 1.101 | 0.927 | at most 1.5 | model bench, CI run of c138680 | model fitted to schematic blocks |
-| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 14.586 | 16.706 | 15.57 | at most 20 | model bench, CI run of c138680 | model with the controller RTL |
-| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 17.202 | 17.906 | 15.354 | at most 20 | model bench, CI run of c138680 | model with the controller RTL |
-| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of c138680 | schematic |
-| `lock_corners` | As above, every corner | 1 | 1 | pending | 1 | loop bench, CI run of c138680 (ff stopped on its start check) | schematic |
-| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.481 | 13.037 (no row) | pending (no row) | at most 35 | loop bench, CI run of c138680 | schematic |
-| `model_agreement` | Model against transistors on the step (% of the step) | 13.16 | 8.90 | pending | at most 20 | loop bench, CI run of c138680 | schematic and model |
-| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of c138680 | schematic |
-| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of c138680 | schematic |
-| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of c138680 | model with the controller RTL |
-| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of c138680 | RTL |
+| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.0 | no row | at most -45 | pump bench, CI run of 14f5776 | schematic |
+| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of 14f5776 | schematic |
+| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0288 | 1.9355 | 2.9493 | 1.875 to 3.125 | model bench, CI run of 14f5776 | model fitted to schematic blocks |
+| `peaking` | Closed-loop peaking, highest (dB) | 0.812 | 1.101 | 0.927 | at most 1.5 | model bench, CI run of 14f5776 | model fitted to schematic blocks |
+| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 14.586 | 16.706 | 15.57 | at most 20 | model bench, CI run of 14f5776 | model with the controller RTL |
+| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 17.202 | 17.906 | 15.354 | at most 20 | model bench, CI run of 14f5776 | model with the controller RTL |
+| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of 14f5776 | schematic |
+| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | loop bench, CI run of 14f5776 | schematic |
+| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.481 | 13.038 (no row) | 18.149 (no row) | at most 35 | loop bench, CI run of 14f5776 | schematic |
+| `model_agreement` | Model against transistors on the step (% of the step) | 6.13 | 1.90 | 8.20 | at most 20 | loop bench, CI run of 14f5776 | schematic and model |
+| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of 14f5776 | schematic |
+| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of 14f5776 | schematic |
+| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of 14f5776 | model with the controller RTL |
+| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of 14f5776 | RTL |
 | `firmware` | Failed cases of the C bring-up routine | pending | no row | no row | 0 | not built | model with the C routine |
 | `flow_violations` | Routing and antenna violations | pending | no row | no row | 0 | not built | controller after the flow |
 | `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
 | `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
-| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.023 | no row | no row | at most 0.08 | drift bench, CI run of c138680 (0.008 by hand on commit 7a3a56c) | schematic |
-| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.25 | -3.21 | pending | -12 to 12 | loop bench, CI run of c138680 | schematic |
-| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.835 | 1.766 | 1.938 | at most 1.95 | osc bench, CI run of c138680 | schematic |
-| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of c138680 | schematic |
-| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of c138680 | schematic |
-| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of c138680 | schematic |
+| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.023 | no row | no row | at most 0.08 | drift bench, CI run of 14f5776 (0.008 by hand on commit 7a3a56c) | schematic |
+| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.25 | -3.21 | -1.18 | -12 to 12 | loop bench, CI run of 14f5776 | schematic |
+| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.835 | 1.766 | 1.938 | at most 1.95 | osc bench, CI run of 14f5776 | schematic |
+| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of 14f5776 | schematic |
+| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of 14f5776 | schematic |
+| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of 14f5776 | schematic |
 
-The figures are those printed by the one whole CI run of commit c138680 on a clean clone (`.ci/run`, which runs `signoff run signoff/fukal.toml`), read from its `spec/values.csv` and the loop bench's logs. That run ended SIGNOFF OPEN: every failing item stands on the pending list. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (doc/model.rst).
+The figures are those printed by the one whole CI run of commit 14f5776 on a clean clone (`.ci/run`, which runs `signoff run signoff/fukal.toml`), read from its `spec/values.csv` and the loop bench's logs. The commits after 14f5776 change documents only. That run ended SIGNOFF OPEN: every failing item stands on the pending list. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
 ### Pending rows
 
@@ -99,13 +99,14 @@ Both plots were drawn by `doc/plots.py` from the run folders of the first transi
 |---|---|---|
 | osc bench | 9.5 (tt), 8.9 (ss), 10.3 (ff) | by hand, one core each, seven runs sharing the 8-core machine |
 | div bench | 0.7 to 0.75 a corner with its -40 C run (43 to 45 s), 0.6 for ss at -40 C alone (38 s) | `signoff sim` |
-| loop bench | 19.7 (tt: 12.1 of them the 0.494 us loop), 18.3 (ss), 22.4 (ff) by hand on the tree of the 30 ns release, three corners at once on the otherwise idle machine; 42.3 (tt) and 39.1 (ss) in the CI run of c138680, before it | by hand, and the CI run |
+| loop bench | 23.3 (tt: 14.5 of them the 0.494 us loop), 21.3 (ss), 26.3 (ff) in the CI run of 14f5776; 19.7 (tt), 18.3 (ss), 22.4 (ff) by hand on the same tree, three corners at once on the otherwise idle machine | the CI run, and by hand |
 | pump bench | 6.7 to 8.6 a sample (30.3 for ten samples, three at once) | `signoff sim` at ss, ten samples |
 | model bench | 5.5 (tt), 5.3 (ss), 6.1 (ff) | by hand on a loaded machine, two at once |
 | logic bench | 2.9 (171 s for the 12 cases and the reset test) | run directly on a loaded machine |
 | drift bench | 4.6 (tt) | by hand, seven runs sharing the 8-core machine |
 | CI run of commit bc297fe on a clean clone | 30.7 (1844 s) of wall time on 8 cores, with the loop bench stopping at its start check | CI entry `.ci/run`, passed |
-| whole CI on a clean clone of commit c138680 | 76.6 of wall time on 8 cores, nothing else running (spec checks 4032 s, faults 551 s), ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
+| whole CI on a clean clone of commit 14f5776 | 39.6 of wall time on 8 cores, nothing else running (spec checks 2033 s, faults 338 s), 154 core-minutes (150.3 user and 3.7 system), ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
+| whole CI on a clean clone of commit c138680, before the 30 ns release | 76.6 of wall time on 8 cores, nothing else running (spec checks 4032 s, faults 551 s), ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
 
 Each bench's sign-off time-out is its `minutes` entry in `signoff/fukal.toml`.
 
@@ -166,8 +167,8 @@ Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`), ngspi
 These were found by the benches and hand runs and are not fixed yet. The notes in `doc/` give the run that shows each one.
 
 - Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim. The bandwidth row holds with 3 to 4% margin at its ends (tt high, ss low).
-- The static phase error holds with little margin: 21.58 ps on the worst of the ten samples at ss against 25 ps. The replica amplifier and the pfd carry about 9.6 and 9.5 ps of it (doc/blocks/cp.rst).
-- The loop bench holds its filter for the first 30 ns because a `uic` start from the oscillator's saved state runs up to 0.9 MHz slow for about 28 ns (doc/failures.rst, Loop integration); the cause (the body nodes' charging or the coil's zero starting current) was not separated.
+- The static phase error holds with little margin: 21.58 ps on the worst of the ten samples at ss against 25 ps. The replica amplifier and the pfd carry about 9.6 and 9.5 ps of it (Charge pump block note).
+- The loop bench holds its filter for the first 30 ns because a `uic` start from the oscillator's saved state runs up to 0.9 MHz slow for about 28 ns (Design failures, section Loop integration); the cause (the body nodes' charging or the coil's zero starting current) was not separated.
 - The drift row has been run at the typical process and supply only.
 - The pump note asks for `en_cp` at least 0.5 us before the loop is closed, so that the pump's dump node settles, but the controller raises `en_cp` in the same cycle that it releases the preset (CLOSE). The model's pump has no dump node, so the logic and model benches cannot show the effect.
 - The pfd block bench has not been run on the present cut, and the pump block bench not since the switch drivers went in.
