@@ -466,11 +466,11 @@ These further figures are the design's own aims, all from the schematic.
      - 120 within 10%
      - ``vco_sweep.py`` by hand, band 7
    * - Frequency lag behind vtune after a 20 mV step on cp_out (ns)
-     - 5.0
-     - not run
-     - not run
+     - 3.6
+     - 4.2
+     - 3.4
      - at most 20
-     - ``vco_step.py`` by hand, band 7 at 0.8 V
+     - ``vco_step.py`` by hand on commit 14f5776, band 7 at 0.8 V
    * - Zero-charge offset of pfd and pump at 0.35, 0.8 and 1.30 V (ps)
      - -2.04, -2.87, +1.28
      - +5.20, -2.86, +0.95

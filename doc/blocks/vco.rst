@@ -134,8 +134,23 @@ Tuning step response
      - 35.4
      - 5.0
      - 126.9
+   * - present filter (R3 2.33 k, C3 1.76 pF), tt
+     - 19.8
+     - 23.4
+     - 3.6
+     - 126.7
+   * - present filter, ss
+     - 27.0
+     - 31.2
+     - 4.2
+     - 130.4
+   * - present filter, ff
+     - 15.6
+     - 19.0
+     - 3.4
+     - 124.2
 
-The step was not run at ss and ff on the final circuit.
+The last three rows were run by hand with ``python3 benches/blocks/vco_step.py CORNER`` on the tree of commit 14f5776, three corners at once. The frequency follows ``vtune`` within 3.4 to 4.2 ns at every corner, and reaches 98% of its change 19.0 to 31.2 ns after the step, the rest being the R3 C3 pole that ``vtune`` itself takes.
 
 Kvco over the window
 ^^^^^^^^^^^^^^^^^^^^
@@ -209,9 +224,9 @@ The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.
      - 120 within 10%
      - ``vco_sweep.py``, band 7
    * - Frequency lag behind ``vtune`` after a 20 mV step (ns)
-     - 5.0
-     - not run
-     - not run
+     - 3.6
+     - 4.2
+     - 3.4
      - at most 20
      - ``vco_step.py``, band 7 at 0.8 V
    * - ``vtune`` shift for 4.000 GHz, band held, -40 to 125 C (V)
