@@ -294,7 +294,6 @@ def align(header, netlist, lock, folder, vdd, static):
             "runs": attempt}
 
 
-
 # swap record: the model deck with blocks swapped for transistors
 
 # digital signals into transistor inputs

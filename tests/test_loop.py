@@ -40,8 +40,8 @@ def edges_with(errors, period=8e-9):
 
 
 def test_judge_locked_after_settled_step():
-    # about the loop run's length, 0.49 us
-    count = 62
+    # the loop run's length in reference cycles
+    count = round(blocks.LOOP_STOP * FREF)
     ref, _ = edges_with(np.zeros(count))
     errors = np.full(count, 30e-12)
     after = ref >= loop.STEP_TIME

@@ -55,7 +55,7 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of 14f5776 | schematic |
 | `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of 14f5776 | schematic |
 
-The figures are those printed by the one whole CI run of commit 14f5776 on a clean clone (`.ci/run`, which runs `signoff run signoff/fukal.toml`), read from its `spec/values.csv` and the loop bench's logs. The commits after 14f5776 change documents only. That run ended SIGNOFF OPEN: every failing item stands on the pending list. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
+The figures are those printed by the one whole CI run of commit 14f5776 on a clean clone (`.ci/run`, which runs `signoff run signoff/fukal.toml`), read from its `spec/values.csv` and the loop bench's logs. The commits after 14f5776 change documents, blank lines and one unit test's cycle count; no bench, leaf or deck. That run ended SIGNOFF OPEN: every failing item stands on the pending list. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
 ### Pending rows
 
@@ -168,7 +168,7 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 
 - Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim. The bandwidth row holds with 3 to 4% margin at its ends (tt high, ss low).
 - The static phase error holds with little margin: 21.58 ps on the worst of the ten samples at ss against 25 ps. The replica amplifier and the pfd carry about 9.6 and 9.5 ps of it (Charge pump block note).
-- The loop bench holds its filter for the first 30 ns because a `uic` start from the oscillator's saved state runs up to 0.9 MHz slow for about 28 ns (Design failures, section Loop integration); the cause (the body nodes' charging or the coil's zero starting current) was not separated.
+- The loop bench holds its filter for the first 30 ns because a `uic` start from the oscillator's saved state ran up to 0.9 MHz slow for about 28 ns in a 120 ns held run at ff (by hand, schematic; Design failures, section Loop integration); the cause (the body nodes' charging or the coil's zero starting current) was not separated.
 - The drift row has been run at the typical process and supply only.
 - The pump note asks for `en_cp` at least 0.5 us before the loop is closed, so that the pump's dump node settles, but the controller raises `en_cp` in the same cycle that it releases the preset (CLOSE). The model's pump has no dump node, so the logic and model benches cannot show the effect.
 - The pfd block bench has not been run on the present cut, and the pump block bench not since the switch drivers went in.
