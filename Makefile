@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model loop osc div drift swaps test signoff check tables crossings clean
+.PHONY: all model layout loop osc div drift swaps test signoff check tables crossings clean
 
 all: model
 
@@ -13,6 +13,12 @@ model: build/model/oscillator.osdi
 build/model/oscillator.osdi: model/oscillator.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# Drawn prescaler
+layout: build/gds/prescaler.gds
+
+build/gds/prescaler.gds: layout/prescaler.py
+	$(PYTHON) layout/prescaler.py $@
 
 # One bench at one corner, outside sign-off
 loop: model
@@ -41,7 +47,7 @@ swaps: model
 test: model
 	$(PYTHON) -m pytest -q tests
 
-signoff: model
+signoff: model layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff

@@ -48,11 +48,4 @@ Xbuf1_n buf q2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 Xbuf2_p out buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast rise into 26 fF of counter clock
 Xbuf2_n out buf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ out must still fall within one clock cycle in divide-by-3
 
-* wires
-Cwq1 q1 vss 0.5f $ wire, estimate
-Cwq1b q1b vss 0.5f $ wire, estimate
-Cwq2 q2 vss 1f $ wire, estimate
-Cwdff1 vdd_dff1 vss 1f $ wire, estimate
-Cwbuf buf vss 0.5f $ wire, estimate
-
 .ends prescaler
