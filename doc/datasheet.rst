@@ -10,7 +10,7 @@ The IP has two parts. The analog macro ``pll`` holds the reference buffer, the t
 
 In normal use, firmware writes ``start`` in CTRL and polls STATUS. The controller does the rest. In the model runs of the logic and model benches the lock bit came 17.4 to 17.6 us after reset, against the specification's 20 us.
 
-Every figure in this datasheet names its run and says whether it comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks. No figure comes from an extracted layout yet.
+Every figure in this datasheet names its run and says whether it comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks, or, for the prescaler's own row, from its extracted layout. The prescaler's schematic has lost its estimated wire capacitors since it was drawn (lvs refuses them), and the other benches still simulate that schematic.
 
 Pins
 ----
@@ -542,6 +542,37 @@ The whole macro draws 15.481 mW in lock at tt (loop bench, CI run of commit 14f5
      - 3.0
      - out_buf block bench, 0.5 V at 4 GHz into 200 fF
 
+Layout
+------
+
+The prescaler is the drawn block of the macro. ``layout/prescaler.py`` draws it with gdstk in two rows of single-finger devices, nmos over the vss rail and pmos in one n-well under the vdd rail, with one channel of met1 tracks between them. It measures 338.76 um2 (sign-off figure prescaler.area_um2), passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic.
+
+.. image:: prescaler_layout.png
+   :width: 480
+
+The prescaler's own row, judged on the extracted layout by ``signoff run signoff/prescaler.toml`` (bench ``pre``, from vco_buf into the counters' clock inputs), is not met at ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - f_max_ghz, extracted
+     - 5.4531
+     - 4.1875
+     - 6.5781
+     - at least 4.8
+   * - f_max_ghz, schematic
+     - 6.6250
+     - 5.0781
+     - 8.6406
+     - (for comparison)
+
+The extracted figures come from ``signoff sim signoff/prescaler.toml pre --corner CORNER`` on commit d541162, and the schematic ones from the same bench by hand on commit a4b0d9b. The other layouts (the controller, the rest of the macro) are not drawn.
+
 Estimated and not built
 -----------------------
 
@@ -550,7 +581,7 @@ Several parts of the IP are not built yet, and some figures above rest on estima
 - Jitter and phase noise have no figure. The noise budget (device noise from ``.noise`` at bias points and the oscillator's impulse sensitivity function from charge kicks) is not built. Its result will be an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 - The C bring-up routine and its run against the model through d_cosim are not built. The bring-up sequence above is what the routine must do.
 - The OpenROAD flow script for the controller is not built, so the controller has no timing or routing figure. It has been simulated in Icarus and through d_cosim and linted with Verilator.
-- The prescaler layout is not drawn. Every circuit figure comes from the schematic with estimated wire loads, and the extracted prescaler will go into every bench once it is drawn.
+- The prescaler is drawn (338.76 um2, DRC and LVS clean), but its extracted netlist divides only up to 4.19 GHz at ss against the row's 4.8 GHz (5.45 GHz at tt, 6.58 GHz at ff; ``pre`` bench, ``signoff sim`` on commit d541162, extracted layout). The block needs to be sized again for its wiring. Until then the oscillator, divider and loop benches simulate the prescaler's schematic, which no longer carries wire estimates, so their figures are optimistic in the divider. Every other block is a schematic with estimated wire loads.
 - The whole transistor loop is run from a start in lock with a 100 ps reference step, not from reset, and its filter is held for the first 30 ns of the run while the oscillator recovers from the simulator's start. Lock times, bandwidth and peaking come from the model fitted to schematic blocks.
 - The coil is a pi model (2.0 nH, Q of 10, 20 fF to ground at each end), fixed at every corner.
 - The controller raises ``en_cp`` in the same cycle as it releases the preset, while the pump's dump node needs up to 0.5 us after ``en_cp`` to settle. The model's pump has no dump node, so the model runs do not show the effect.

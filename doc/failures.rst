@@ -92,6 +92,10 @@ Prescaler
 - A copy of the DFF2 third stage driving out directly halved the clock-to-out delay at tt, but its gates loaded dff2_s2 so much that DFF2 failed at ss, and a smaller copy could not charge 26 fF within half a cycle. The two-inverter buffer was kept.
 - A strongly skewed output buffer (slow falling edge) lost the one-cycle low phase of out in divide-by-3 at ss, and out stopped toggling. The skew was reduced.
 - Mode switching at 4.8 GHz fails at ss and ss_cold with a TSPC toggle flip-flop as the S counter, because the out-to-mc budget there is 79 ps and 60 ps. This is not fixed inside the prescaler and is listed under Results.
+- Layout, first draw: one channel of met2 tracks fed by met1 stubs from both rows could not be ordered, because nmos and pmos stubs of different nets within a column pitch needed each other's track lower. Two channels joined in met3 drew, but gate pads two levels apart were 0.15 um apart (poly.2) and met3 enclosed via2 by 0.05 um (m3.4). The pads were spread to 0.48 um and met3 widened to 0.33 um. That layout failed divide-by-3 at tt and 4.8 GHz once extracted.
+- Layout, one row with the pmos wells between nmos strips: the well tie band was 0.78 um tall (nwell.1), the ties enclosed their licons by 0.115 um (licon.7), and psdm corners of neighbouring strips came 0.01 um apart (psdm.1). All three were mended in the script. Its wiring was no lighter than that of the two-row layout.
+- Layout, two rows with li and met2 stubs: pmos via pads on neighbouring tracks 0.40 um apart came 0.08 um apart diagonally (m2.2). The track pitch went to 0.46 um.
+- The drawn prescaler divides only up to 4.19 GHz at ss (extracted, pre bench), against 5.08 GHz for the schematic and the row's 4.8 GHz. Cause: the schematic was sized with 0.5 to 1 fF wire estimates and 6% of margin at ss, while the wiring and gate pads add 2.0 to 8.5 fF a node. Proportional upsizing of DFF1, DFF2 and the output buffer in the extracted netlist did not recover 4.8 GHz. Not fixed: the block must be sized again with its extracted loads, vco_buf and the output buffer with it. The osc, div and loop benches simulate the schematic until then (see the prescaler attempts).
 
 Counters and divider
 --------------------

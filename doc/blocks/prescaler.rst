@@ -60,7 +60,7 @@ All devices are at L = 0.15 um. They were sized by simulation at ss, ss_cold and
 Results
 -------
 
-Every figure below comes from the schematic, from ``benches/blocks/prescaler.sp`` run with ``python3 -m fukal.block prescaler CORNER``. The testbench drives four copies of the prescaler from one 50 ohm source with 30 ps edges, each through its own inverter pair (1.5/3 and 3/6 um, the output stage of vco_buf), and loads each out with 26 fF. Copy a has mc tied high, copy b has mc tied low, copy c gets mc from a TSPC toggle flip-flop clocked by its own out (a stand-in for the S counter that switches the modulus after every out edge), and copy d gets one falling mc edge for the setup search. The division ratio is the number of clock periods between successive rising edges of out, over out edges 3 to 12. A frequency passes in the fixed modes when a and b give exactly 2 and 3, and with switching when c also gives 2 and 3 in turn. The sweep runs 3.5, 4.0, 4.8 and 5.2 GHz and then up in 0.4 GHz steps until a fixed mode fails.
+Every figure below comes from the schematic, from ``benches/blocks/prescaler.sp`` run with ``python3 -m fukal.block prescaler CORNER``. These runs were made while the schematic still held its estimated wire capacitors, which it has since lost (see Layout). The testbench drives four copies of the prescaler from one 50 ohm source with 30 ps edges, each through its own inverter pair (1.5/3 and 3/6 um, the output stage of vco_buf), and loads each out with 26 fF. Copy a has mc tied high, copy b has mc tied low, copy c gets mc from a TSPC toggle flip-flop clocked by its own out (a stand-in for the S counter that switches the modulus after every out edge), and copy d gets one falling mc edge for the setup search. The division ratio is the number of clock periods between successive rising edges of out, over out edges 3 to 12. A frequency passes in the fixed modes when a and b give exactly 2 and 3, and with switching when c also gives 2 and 3 in turn. The sweep runs 3.5, 4.0, 4.8 and 5.2 GHz and then up in 0.4 GHz steps until a fixed mode fails.
 
 ==========  ============  ==================  ============  ===============  ================  =======================
 Corner      3.5/4.0 GHz   4.8 GHz             Fixed fmax    Switching fmax   Supply at 4 GHz   DFF1 header at 4 GHz
@@ -90,6 +90,35 @@ ff_hot_low  156               88              172          159               87 
 
 The toggle stand-in of copy c does not fit into the 79 ps and 60 ps left at 4.8 GHz at ss and ss_cold, which is why mode switching fails there while both fixed modes pass. At 4.8 GHz at ss the path of the S counter from out to mc has to be about one gate long. This is the risk of the tc to ld to mc path in case DR-9 of the Design review, and it stays open until the divider testbench runs with the S counter at 4.8 GHz at ss and ss_cold.
 
+Layout
+------
+
+The prescaler is drawn by ``layout/prescaler.py``, a short gdstk script that writes ``build/gds/prescaler.gds`` (``make layout``). It has two rows, the nmos devices over the substrate ties and vss rail at the bottom and the pmos devices in one n-well under the vdd rail and its well ties at the top. Every device is a single finger with the width and length of the schematic. Each gate leaves its diffusion towards the middle of the cell, jogs to a poly pad of its own beside the strip, and series pairs share their middle diffusion with no contact. Between the rows runs one channel of met1 tracks, one net a track, packed by the left-edge rule. The nmos contacts and gate pads rise to their tracks in li and the pmos ones fall to theirs in met2, so the stubs of the two rows never meet on one layer. The header and the reservoir sit at the left beside DFF1, then come the q1 inverter, DFF2 and the output buffer. The ports clk, mc and out are labelled on their met1 tracks and vdd and vss on the rails.
+
+.. image:: ../prescaler_layout.png
+   :width: 480
+
+The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/prescaler.gds doc/prescaler_layout.png 480`` (KLayout) and is committed with that generator. The cell is 338.76 um2 (sign-off figure prescaler.area_um2). It passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic in netgen (``signoff run signoff/prescaler.toml``). The planted fault ``tests/faults/missing_contact.patch`` removes the licon of the header's gate pad, and lvs fails on it.
+
+The schematic has lost its estimated wire capacitors (0.5 to 1 fF on q1, q1b, q2, vdd_dff1 and buf), because lvs refuses ideal elements. The extraction shows that they were far too small. With capacitance only, the wiring and the gate pads add 2.0 to 3.8 fF to each inner node, 6.0 fF to vdd_dff1, and 8.4 and 8.5 fF to q2 and clk.
+
+Extracted against schematic
+---------------------------
+
+The figures below come from the ``pre`` bench (``benches/pre.py``), which drives two copies of the prescaler from the real vco_buf, one with mc high and one with mc low, each loaded with a pcounter and an scounter clock input and the 10 fF pclk wire as in the divider. f_max_ghz is found by bisection between 4 and 10 GHz in 7 steps (about 47 MHz), and a frequency passes when every out period after 6 ns holds exactly 2 or 3 clock periods with full swings. The records are taken at 4.0 GHz. The extracted column is ``signoff sim signoff/prescaler.toml pre --corner CORNER`` on commit d541162. The schematic column is ``python3 -m fukal.devenv CORNER python3 benches/pre.py`` on commit a4b0d9b (the same schematic, without wire capacitors).
+
+==================================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                              tt sch      tt ext      ss sch      ss ext      ff sch      ff ext
+==================================  ==========  ==========  ==========  ==========  ==========  ==========
+f_max_ghz                           6.625       5.453       5.078       4.188       8.641       6.578
+clk_to_out_div2_ps                  150.3       190.6       190.8       235.5       118.6       149.6
+clk_to_out_div3_ps                  157.6       198.3       197.7       233.6       124.5       156.6
+current_div2_ua                     355.0       438.5       350.8       402.7       364.7       451.8
+current_div3_ua                     394.6       495.6       383.9       451.0       405.0       517.9
+==================================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The extracted prescaler is 18% to 24% slower than the schematic and draws about 25% more current. It meets the 4.8 GHz row at tt and ff but not at ss, where the search ends for three reasons at once: out no longer falls below 20% of vdd within its one-cycle low phase at 4.75 GHz, DFF1 misses divide-by-3 from 4.23 GHz, and above 5.5 GHz vco_buf cannot swing the larger clock load. The schematic's own margin at ss is only 6% (5.078 GHz), far less than the wiring takes. The row stays open, and the osc, div and loop benches still simulate the schematic, until the block is sized again for its extracted loads. The three layouts that were tried and the sizing runs are recorded in doc/attempts.
+
 Failures
 --------
 
@@ -99,3 +128,4 @@ Failures
 * A copy of the DFF2 third stage driving out directly halved the clock-to-out delay at tt, but its gates loaded dff2_s2 so much that DFF2 failed at ss, and a smaller copy could not charge 26 fF within half a cycle. The two-inverter buffer was kept.
 * A strongly skewed output buffer (slow falling edge) lost the one-cycle low phase of out in divide-by-3 at ss, and out stopped toggling. The skew was reduced.
 * Mode switching at 4.8 GHz fails at ss and ss_cold with a TSPC toggle flip-flop as the S counter, because the out-to-mc budget there is 79 ps and 60 ps. This is not fixed inside the prescaler and is listed under Results.
+* The drawn prescaler misses 4.8 GHz at ss (4.19 GHz extracted). Cause: the schematic was sized with 0.5 to 1 fF wire estimates and kept 6% of margin at ss, while the drawn wiring and gate pads add 2 to 8.5 fF a node. Three layouts and proportional upsizing of DFF1, DFF2 and the output buffer did not recover it (see the prescaler attempts). Not fixed yet: the block must be sized again with the extracted loads, with vco_buf and the output buffer in the same pass.

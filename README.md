@@ -2,7 +2,7 @@
 
 FUKAL is a 4 GHz integer-N charge-pump PLL hard macro for SKY130 at 1.8 V. It clocks the PHY of a stacked-memory interface at 8.0 Gb/s per pin (DDR off 4.000 GHz), with a 7.75 Gb/s fallback off 3.875 GHz. The reference is 125 MHz and N is 32 or 31, set by a U-TSPC 2/3 prescaler whose first flip-flop is power-gated in divide-by-2, followed by TSPC pulse-swallow P and S counters (N = 2P + S, P = 15, S = 1 or 2). The oscillator is a complementary cross-coupled LC core on an off-macro 2.0 nH coil, tuned by grouped nfet varactors and a 4-bit MIM bank. The loop gain is held by ratios: the pump current is mirrored from a resistor-referenced bias whose resistor is the same type as the filter's zero resistor, so Icp times R1 follows only VDD and a resistor ratio.
 
-Every analog block is a transistor circuit in `spice/`, one leaf a file. The controller (sequencer, band search, lock detector and APB registers) is SystemVerilog in `rtl/` and joins the behavioural loop model through d_cosim. The C bring-up routine, the noise budget, the controller's OpenROAD flow script and the prescaler layout are not built yet (see Pending rows below).
+Every analog block is a transistor circuit in `spice/`, one leaf a file. The controller (sequencer, band search, lock detector and APB registers) is SystemVerilog in `rtl/` and joins the behavioural loop model through d_cosim. The prescaler is drawn by a gdstk script in `layout/` and signed off on its own in `signoff/prescaler.toml`. The C bring-up routine, the noise budget and the controller's OpenROAD flow script are not built yet (see Pending rows below).
 
 ```
  ref_in 125 MHz --[ref_buf]--+-- ref/2 (62.5 MHz) --------------------------> clk_ctl
@@ -21,7 +21,7 @@ Every analog block is a transistor circuit in `spice/`, one leaf a file. The con
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks, as the Source column says. None comes from an extracted layout, because the prescaler is not drawn yet. "By hand" means one bench at one corner outside sign-off, run with `python3 -m fukal.devenv CORNER` and the bench's command. A cell reads "no row" where the row does not judge that corner, and "pending" where no figure exists yet. The reasons for the pending cells are listed below the table.
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks, as the Source column says. Only `prescaler_fmax` comes from an extracted layout, the drawn prescaler's. The other benches still simulate the prescaler's schematic, now without its estimated wire capacitors, because the drawn prescaler misses 4.8 GHz at ss (see Pending rows). "By hand" means one bench at one corner outside sign-off, run with `python3 -m fukal.devenv CORNER` and the bench's command. A cell reads "no row" where the row does not judge that corner, and "pending" where no figure exists yet. The reasons for the pending cells are listed below the table.
 
 | Row | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -54,6 +54,7 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of 14f5776 | schematic |
 | `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of 14f5776 | schematic |
 | `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of 14f5776 | schematic |
+| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 5.4531 | 4.1875 | 6.5781 | at least 4.8 | pre bench, `signoff sim` on commit d541162 | extracted layout |
 
 The figures are those printed by the one whole CI run of commit 14f5776 on a clean clone (`.ci/run`, which runs `signoff run signoff/fukal.toml`), read from its `spec/values.csv` and the loop bench's logs. The commits after 14f5776 change documents, blank lines and one unit test's cycle count; no bench, leaf or deck. That run ended SIGNOFF OPEN: every failing item stands on the pending list. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
@@ -70,8 +71,8 @@ These reasons are those of `signoff/pending`, under its own keys.
 | `firmware` | C bring-up routine on a three-call HAL, run against the model through d_cosim, not built yet |
 | `flow` | stock OpenROAD flow of the controller at slow and fast corners, not built yet |
 | `cosim` | the C bring-up routine joined to the model through d_cosim, not built yet |
-| `prescaler_layout` | gdstk layout of the prescaler, its extraction and `signoff/prescaler.toml`, not built yet |
-| `fault_missing_contact` | planted fault of a missing contact in the prescaler layout, comes with the layout, not built yet |
+| `prescaler:spec:prescaler_fmax` | extracted layout divides only to 4.19 GHz at ss (5.45 tt, 6.58 ff), the block needs a redesign for its wiring; three attempts in doc/attempts |
+| `prescaler_in_loop` | the osc, div and loop benches still simulate the prescaler schematic, without wire loads, until the drawn prescaler meets 4.8 GHz at ss |
 
 ### Other design figures
 
@@ -144,7 +145,9 @@ The benches are command benches that read the corner's models from `$SIGNOFF_HEA
 | logic | `benches/logic.py` | the controller RTL around the model, 12 cases, and the reset test in Icarus | failures, unknown_outputs |
 | drift | `benches/drift.py` | the oscillator with the band chosen at -40 C and held up to 125 C | vtune_shift_v |
 
-The planted faults are `tests/faults/search_inverted.patch` (caught by `logic_bench`), `tests/faults/halved_r1.patch` (caught by `peaking`) and `tests/faults/replica_swap.patch` (caught by its own short check, `benches/pump.py balance`).
+The drawn prescaler has a configuration of its own, `signoff/prescaler.toml` (kind analog). `make layout` writes `build/gds/prescaler.gds` from `layout/prescaler.py`, and sign-off checks it with the kit's KLayout deck and Magic's full rules (drc), extracts it with Magic and matches it to `spice/prescaler.spice` in netgen (lvs), and runs the bench `pre` (`benches/pre.py`) on the extracted netlist at tt, ss and ff. That bench drives two copies of the prescaler from vco_buf, one with mc high and one with mc low, loads each with the counters' clock inputs, and finds `f_max_ghz` by bisection from 4 to 10 GHz. The planted fault `tests/faults/missing_contact.patch` removes one gate contact from the layout and is caught by lvs.
+
+The planted faults of `signoff/fukal.toml` are `tests/faults/search_inverted.patch` (caught by `logic_bench`), `tests/faults/halved_r1.patch` (caught by `peaking`) and `tests/faults/replica_swap.patch` (caught by its own short check, `benches/pump.py balance`).
 
 ## Repository
 
@@ -158,9 +161,10 @@ The planted faults are `tests/faults/search_inverted.patch` (caught by `logic_be
 | `tables/` | gm/ID and inverter delay tables with their generators |
 | `tests/` | unit tests of every measurement and of the model, test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | block notes, loop and model notes, controller note, design review, design failures, swap record, datasheet and attempts |
-| `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
+| `layout/` | the prescaler's layout script |
+| `signoff/` | sign-off configurations (`fukal.toml`, `prescaler.toml`), the copies of the locked limits and the pending list |
 
-Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`), ngspice 45, OpenVAF, Icarus Verilog, Verilator, the SKY130 kit under `$PDK_ROOT` and `signoff` are needed.
+Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`), KLayout's Python module (`$PYTHON_EXE`, for the layout picture), Magic and Netgen (through `signoff`), ngspice 45, OpenVAF, Icarus Verilog, Verilator, the SKY130 kit under `$PDK_ROOT` and `signoff` are needed.
 
 ## Open points
 
