@@ -22,8 +22,6 @@ MET1_LABEL = (68, 5)
 MET1_PIN = (68, 16)
 VIA = (68, 44)
 MET2 = (69, 20)
-MET2_LABEL = (69, 5)
-MET2_PIN = (69, 16)
 
 # Pitches, in um, from the kit's minimum rules
 CUT = 0.17              # licon and mcon
