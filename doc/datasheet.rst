@@ -300,7 +300,7 @@ A bring-up goes as follows.
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit 14f5776 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN). A cell reads "no row" where the row does not judge that corner and "pending" where no figure exists yet.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit e591069 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN), where the prescaler is simulated as its schematic without wire capacitors. A cell reads "no row" where the row does not judge that corner and "pending" where no figure exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -367,27 +367,27 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - at most -45
      - pump bench, schematic
    * - Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz)
-     - 3.0288
-     - 1.9355
-     - 2.9493
+     - 3.0271
+     - 1.9352
+     - 2.9483
      - 1.875 to 3.125
      - model bench, model fitted to schematic blocks
    * - Closed-loop peaking (dB)
-     - 0.812
+     - 0.811
      - 1.101
-     - 0.927
+     - 0.926
      - at most 1.5
      - model bench, as above
    * - Lock from reset with band search, N = 31 (us)
-     - 14.586
+     - 14.626
      - 16.706
-     - 15.57
+     - 15.562
      - at most 20
      - model bench, model with the controller RTL
    * - Lock from reset with band search, N = 32 (us)
      - 17.202
      - 17.906
-     - 15.354
+     - 15.346
      - at most 20
      - model bench, as above
    * - Transistor PLL locked after a 100 ps reference step
@@ -403,15 +403,15 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - -12 to 12
      - loop bench, schematic
    * - Model against transistors on the step (% of the step)
-     - 6.13
-     - 1.90
-     - 8.20
+     - 6.21
+     - 1.94
+     - 7.88
      - at most 20
      - loop bench, schematic and model
    * - Supply power in lock, 200 fF on clk_out (mW)
-     - 15.481
-     - 13.038 (no row)
-     - 18.149 (no row)
+     - 15.472
+     - 13.031 (no row)
+     - 18.139 (no row)
      - at most 35 (tt)
      - loop bench, schematic
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
@@ -487,7 +487,7 @@ These further figures are the design's own aims, all from the schematic.
 Power by block
 --------------
 
-The whole macro draws 15.481 mW in lock at tt (loop bench, CI run of commit 14f5776, schematic). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
+The whole macro draws 15.472 mW in lock at tt (loop bench, CI run of commit e591069, schematic). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -571,7 +571,7 @@ The prescaler's own row, judged on the extracted layout by ``signoff run signoff
      - 8.6406
      - (for comparison)
 
-The extracted figures come from ``signoff sim signoff/prescaler.toml pre --corner CORNER`` on commit d541162, and the schematic ones from the same bench by hand on commit a4b0d9b. The other layouts (the controller, the rest of the macro) are not drawn.
+The extracted figures come from the CI run of commit e591069 (``signoff run signoff/prescaler.toml``, which ended SIGNOFF OPEN) and agree with ``signoff sim`` on commit d541162. The schematic ones come from the same bench by hand on commit a4b0d9b. The other layouts (the controller, the rest of the macro) are not drawn.
 
 Estimated and not built
 -----------------------
@@ -581,7 +581,7 @@ Several parts of the IP are not built yet, and some figures above rest on estima
 - Jitter and phase noise have no figure. The noise budget (device noise from ``.noise`` at bias points and the oscillator's impulse sensitivity function from charge kicks) is not built. Its result will be an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 - The C bring-up routine and its run against the model through d_cosim are not built. The bring-up sequence above is what the routine must do.
 - The OpenROAD flow script for the controller is not built, so the controller has no timing or routing figure. It has been simulated in Icarus and through d_cosim and linted with Verilator.
-- The prescaler is drawn (338.76 um2, DRC and LVS clean), but its extracted netlist divides only up to 4.19 GHz at ss against the row's 4.8 GHz (5.45 GHz at tt, 6.58 GHz at ff; ``pre`` bench, ``signoff sim`` on commit d541162, extracted layout). The block needs to be sized again for its wiring. Until then the oscillator, divider and loop benches simulate the prescaler's schematic, which no longer carries wire estimates, so their figures are optimistic in the divider. Every other block is a schematic with estimated wire loads.
+- The prescaler is drawn (338.76 um2, DRC and LVS clean), but its extracted netlist divides only up to 4.19 GHz at ss against the row's 4.8 GHz (5.45 GHz at tt, 6.58 GHz at ff; ``pre`` bench, CI run of commit e591069, extracted layout). The block needs to be sized again for its wiring. Until then the oscillator, divider and loop benches simulate the prescaler's schematic, which no longer carries wire estimates, so their figures are optimistic in the divider. Every other block is a schematic with estimated wire loads.
 - The whole transistor loop is run from a start in lock with a 100 ps reference step, not from reset, and its filter is held for the first 30 ns of the run while the oscillator recovers from the simulator's start. Lock times, bandwidth and peaking come from the model fitted to schematic blocks.
 - The coil is a pi model (2.0 nH, Q of 10, 20 fF to ground at each end), fixed at every corner.
 - The controller raises ``en_cp`` in the same cycle as it releases the preset, while the pump's dump node needs up to 0.5 us after ``en_cp`` to settle. The model's pump has no dump node, so the model runs do not show the effect.

@@ -105,7 +105,7 @@ The schematic has lost its estimated wire capacitors (0.5 to 1 fF on q1, q1b, q2
 Extracted against schematic
 ---------------------------
 
-The figures below come from the ``pre`` bench (``benches/pre.py``), which drives two copies of the prescaler from the real vco_buf, one with mc high and one with mc low, each loaded with a pcounter and an scounter clock input and the 10 fF pclk wire as in the divider. f_max_ghz is found by bisection between 4 and 10 GHz in 7 steps (about 47 MHz), and a frequency passes when every out period after 6 ns holds exactly 2 or 3 clock periods with full swings. The records are taken at 4.0 GHz. The extracted column is ``signoff sim signoff/prescaler.toml pre --corner CORNER`` on commit d541162. The schematic column is ``python3 -m fukal.devenv CORNER python3 benches/pre.py`` on commit a4b0d9b (the same schematic, without wire capacitors).
+The figures below come from the ``pre`` bench (``benches/pre.py``), which drives two copies of the prescaler from the real vco_buf, one with mc high and one with mc low, each loaded with a pcounter and an scounter clock input and the 10 fF pclk wire as in the divider. f_max_ghz is found by bisection between 4 and 10 GHz in 7 steps (about 47 MHz), and a frequency passes when every out period after 6 ns holds exactly 2 or 3 clock periods with full swings. The records are taken at 4.0 GHz. The extracted column is ``signoff sim signoff/prescaler.toml pre --corner CORNER`` on commit d541162, and the CI run of commit e591069 gave the same figures. The schematic column is ``python3 -m fukal.devenv CORNER python3 benches/pre.py`` on commit a4b0d9b (the same schematic, without wire capacitors).
 
 ==================================  ==========  ==========  ==========  ==========  ==========  ==========
 Figure                              tt sch      tt ext      ss sch      ss ext      ff sch      ff ext

@@ -25,38 +25,38 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 
 | Row | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4949 | 3.3696 | 3.5891 | at most 3.85 | osc bench, CI run of 14f5776 | schematic |
-| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4136 | 4.3682 | 4.393 | at least 4.03 | osc bench, CI run of 14f5776 | schematic |
-| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.499 | 0.425 | 0.569 | at least 0.25 | osc bench, CI run of 14f5776 | schematic |
+| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4949 | 3.3696 | 3.5891 | at most 3.85 | osc bench, CI run of e591069 | schematic |
+| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4136 | 4.3682 | 4.393 | at least 4.03 | osc bench, CI run of e591069 | schematic |
+| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.499 | 0.425 | 0.569 | at least 0.25 | osc bench, CI run of e591069 | schematic |
 | `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | pending | no row | no row | at most 1.5 | noise bench, not built | model estimate |
 | `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | pending | no row | no row | at most 1.2, gates nothing | noise bench, not built | model estimate |
-| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.0 | no row | at most -45 | pump bench, CI run of 14f5776 | schematic |
-| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of 14f5776 | schematic |
-| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0288 | 1.9355 | 2.9493 | 1.875 to 3.125 | model bench, CI run of 14f5776 | model fitted to schematic blocks |
-| `peaking` | Closed-loop peaking, highest (dB) | 0.812 | 1.101 | 0.927 | at most 1.5 | model bench, CI run of 14f5776 | model fitted to schematic blocks |
-| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 14.586 | 16.706 | 15.57 | at most 20 | model bench, CI run of 14f5776 | model with the controller RTL |
-| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 17.202 | 17.906 | 15.354 | at most 20 | model bench, CI run of 14f5776 | model with the controller RTL |
-| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of 14f5776 | schematic |
-| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | loop bench, CI run of 14f5776 | schematic |
-| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.481 | 13.038 (no row) | 18.149 (no row) | at most 35 | loop bench, CI run of 14f5776 | schematic |
-| `model_agreement` | Model against transistors on the step (% of the step) | 6.13 | 1.90 | 8.20 | at most 20 | loop bench, CI run of 14f5776 | schematic and model |
-| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of 14f5776 | schematic |
-| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of 14f5776 | schematic |
-| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of 14f5776 | model with the controller RTL |
-| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of 14f5776 | RTL |
+| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.0 | no row | at most -45 | pump bench, CI run of e591069 | schematic |
+| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of e591069 | schematic |
+| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0271 | 1.9352 | 2.9483 | 1.875 to 3.125 | model bench, CI run of e591069 | model fitted to schematic blocks |
+| `peaking` | Closed-loop peaking, highest (dB) | 0.811 | 1.101 | 0.926 | at most 1.5 | model bench, CI run of e591069 | model fitted to schematic blocks |
+| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 14.626 | 16.706 | 15.562 | at most 20 | model bench, CI run of e591069 | model with the controller RTL |
+| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 17.202 | 17.906 | 15.346 | at most 20 | model bench, CI run of e591069 | model with the controller RTL |
+| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of e591069 | schematic |
+| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | loop bench, CI run of e591069 | schematic |
+| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.472 | 13.031 (no row) | 18.139 (no row) | at most 35 | loop bench, CI run of e591069 | schematic |
+| `model_agreement` | Model against transistors on the step (% of the step) | 6.21 | 1.94 | 7.88 | at most 20 | loop bench, CI run of e591069 | schematic and model |
+| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of e591069 | schematic |
+| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of e591069 | schematic |
+| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of e591069 | model with the controller RTL |
+| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of e591069 | RTL |
 | `firmware` | Failed cases of the C bring-up routine | pending | no row | no row | 0 | not built | model with the C routine |
 | `flow_violations` | Routing and antenna violations | pending | no row | no row | 0 | not built | controller after the flow |
 | `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
 | `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
-| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.023 | no row | no row | at most 0.08 | drift bench, CI run of 14f5776 (0.008 by hand on commit 7a3a56c) | schematic |
-| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.25 | -3.21 | -1.18 | -12 to 12 | loop bench, CI run of 14f5776 | schematic |
-| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.835 | 1.766 | 1.938 | at most 1.95 | osc bench, CI run of 14f5776 | schematic |
-| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of 14f5776 | schematic |
-| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of 14f5776 | schematic |
-| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of 14f5776 | schematic |
-| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 5.4531 | 4.1875 | 6.5781 | at least 4.8 | pre bench, `signoff sim` on commit d541162 | extracted layout |
+| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.023 | no row | no row | at most 0.08 | drift bench, CI run of e591069 (0.008 by hand on commit 7a3a56c) | schematic |
+| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.25 | -3.21 | -1.18 | -12 to 12 | loop bench, CI run of e591069 | schematic |
+| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.835 | 1.766 | 1.938 | at most 1.95 | osc bench, CI run of e591069 | schematic |
+| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of e591069 | schematic |
+| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of e591069 | schematic |
+| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of e591069 | schematic |
+| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 5.4531 | 4.1875 | 6.5781 | at least 4.8 | pre bench, CI run of e591069 | extracted layout |
 
-The figures are those printed by the one whole CI run of commit 14f5776 on a clean clone (`.ci/run`, which runs `signoff run signoff/fukal.toml`), read from its `spec/values.csv` and the loop bench's logs. The commits after 14f5776 change documents, blank lines and one unit test's cycle count; no bench, leaf or deck. That run ended SIGNOFF OPEN: every failing item stands on the pending list. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
+The figures are those printed by the one whole CI run of commit e591069 on a clean clone (`.ci/run`, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml`), read from their `spec/values.csv` and the loop bench's logs. Against the CI run of 14f5776, the prescaler schematic lost its estimated wire capacitors in between, which moved bandwidth, peaking and lock times by at most 0.3%, power by 0.06% and model_agreement by up to 0.32 points; every other figure is unchanged. The commits after e591069 change documents and drop two unused names from the layout script, which leaves its GDS unchanged. Both runs ended SIGNOFF OPEN: every failing item stands on the pending list. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
 ### Pending rows
 
@@ -106,6 +106,7 @@ Both plots were drawn by `doc/plots.py` from the run folders of the first transi
 | logic bench | 2.9 (171 s for the 12 cases and the reset test) | run directly on a loaded machine |
 | drift bench | 4.6 (tt) | by hand, seven runs sharing the 8-core machine |
 | CI run of commit bc297fe on a clean clone | 30.7 (1844 s) of wall time on 8 cores, with the loop bench stopping at its start check | CI entry `.ci/run`, passed |
+| whole CI on a clean clone of commit e591069, with `signoff/prescaler.toml` | 62.2 of wall time on 8 cores, nothing else running (fukal: spec checks 2542 s, faults 434 s; prescaler: spec 743 s, of which the pre bench took 4.5 at tt, 12.4 at ss and 5.0 at ff), 211 core-minutes (206.8 user and 4.5 system), both configurations ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit 14f5776 | 39.6 of wall time on 8 cores, nothing else running (spec checks 2033 s, faults 338 s), 154 core-minutes (150.3 user and 3.7 system), ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit c138680, before the 30 ns release | 76.6 of wall time on 8 cores, nothing else running (spec checks 4032 s, faults 551 s), ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
 
