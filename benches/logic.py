@@ -2,6 +2,7 @@
 """Logic bench: the controller RTL closed around the behavioural loop, and its reset test."""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -295,6 +296,242 @@ CASES = {
 }
 
 
+# C bring-up routine as the bus master
+
+FIRMWARE_HEADER = ROOT / "firmware" / "fukal_bringup.h"
+
+
+def firmware_constants(path=FIRMWARE_HEADER):
+    """Result codes by name and the lock timeout in polls, from the routine's header."""
+    path = Path(path)
+    if not path.exists():
+        raise RuntimeError(f"no firmware header {path}")
+    text = path.read_text()
+    codes = {name: int(value) for name, value in
+             re.findall(r"^\s*FUKAL_(OK|ERROR_[A-Z_]+)\s*=\s*(\d+)\s*,?\s*$", text, re.M)}
+    timeout = re.findall(r"^#define\s+FUKAL_LOCK_TIMEOUT_POLLS\s+(\d+)u?\s*$", text, re.M)
+    needed = {"OK", "ERROR_CAL_FAIL", "ERROR_REF_LOST", "ERROR_TIMEOUT"}
+    if not needed <= set(codes) or len(set(codes.values())) != len(codes) or len(timeout) != 1:
+        raise RuntimeError(f"{path} lacks the result codes or the lock timeout")
+    return {"codes": codes, "timeout_polls": int(timeout[0])}
+
+
+FIELD_COUNTS = {"firmware_call": 3, "firmware_read": 2, "firmware_wait": 1, "firmware_done": 1,
+                "write": 2}
+
+
+def firmware_calls(log, codes):
+    """Calls of the routine from the wrapper's log, each with its bus traffic and result.
+
+    Raises on a call that never returned, a result without a call, an unknown
+    result code, a short entry, or a bus operation that the wrapper refused.
+    """
+    names = {value: name for name, value in codes.items()}
+    calls, current = [], None
+    for kind, when, fields in log:
+        if kind in ("firmware_bad_address", "firmware_stopped"):
+            raise RuntimeError(f"the wrapper stopped the routine: {kind} at {when} {fields}")
+        if kind not in FIELD_COUNTS or (kind == "write" and current is None):
+            continue
+        if len(fields) != FIELD_COUNTS[kind]:
+            raise RuntimeError(f"{kind} entry at {when} has {len(fields)} fields")
+        if kind == "firmware_call":
+            if current is not None:
+                raise RuntimeError(f"call at {when} before the one at {current['called']} returned")
+            n, icp, auto_recal = fields
+            current = {"called": when, "n": n, "icp": icp, "auto_recal": auto_recal,
+                       "reads": [], "writes": [], "waits": []}
+        elif current is None:
+            raise RuntimeError(f"{kind} at {when} outside a call of the routine")
+        elif kind == "firmware_read":
+            current["reads"].append((when, fields[0], fields[1]))
+        elif kind == "write":
+            current["writes"].append((when, fields[0], fields[1]))
+        elif kind == "firmware_wait":
+            current["waits"].append((when, fields[0]))
+        else:
+            if fields[0] not in names:
+                raise RuntimeError(f"unknown result code {fields[0]} at {when}")
+            current.update(returned=when, result=names[fields[0]])
+            calls.append(current)
+            current = None
+    if current is not None:
+        raise RuntimeError(f"the call at {current['called']} never returned")
+    if not calls:
+        raise RuntimeError("the log holds no call of the routine")
+    return calls
+
+
+def ctrl_writes(call):
+    return [(when, value) for when, address, value in call["writes"] if address == 0x00]
+
+
+def waits_after_start(call):
+    """HAL waits from the last CTRL write of a call to its return."""
+    writes = ctrl_writes(call)
+    if not writes:
+        return None
+    return sum(1 for when, _ in call["waits"] if when > writes[-1][0])
+
+
+def first_state(result, name, after):
+    return next((when for when, state in result["states"] if state == name and when > after), None)
+
+
+def one_call(result, expected):
+    constants = firmware_constants()
+    calls = firmware_calls(result["log"], constants["codes"])
+    call = calls[0]
+    return constants, call, [
+        ("routine called once", len(calls) == 1, f"{len(calls)} calls"),
+        (f"routine returned {expected}", call["result"] == expected, f"returned {call['result']}"),
+    ]
+
+
+def between(result, since, moment):
+    """The run as it stood at moment, seen from since: edges, traces and reads after since
+    and up to moment, with their times counted from since."""
+    cut = dict(result)
+    keep = (result["ref_edges"] > since) & (result["ref_edges"] <= moment)
+    cut["ref_edges"] = result["ref_edges"][keep] - since
+    cut["phase_error"] = result["phase_error"][keep]
+    for key in ("vtune", "frequency", "pump_scale"):
+        inside = (result[key]["time"] > since) & (result[key]["time"] <= moment)
+        cut[key] = {"time": result[key]["time"][inside] - since,
+                    "value": result[key]["value"][inside]}
+    cut["statuses"] = [(when - since, fields) for when, fields in result["statuses"]
+                       if since < when <= moment]
+    cut["states"] = [(when - since, state) for when, state in result["states"]
+                     if since < when <= moment]
+    if not cut["statuses"] or cut["vtune"]["time"].size == 0 or cut["ref_edges"].size < 2:
+        raise RuntimeError(f"nothing read or traced between {since} and {moment}")
+    cut["status"] = cut["statuses"][-1][1]
+    cut["locked_at"] = next((when for when, fields in cut["statuses"] if fields["locked"]), None)
+    return cut
+
+
+def bring_up_checks(result, call, nsel, timeout_polls, since=0.0):
+    """Checks of a call that must lock at nsel, on the run from since to the call's return."""
+    writes = ctrl_writes(call)
+    word = startup.ctrl_word(nsel)
+    found = [(f"routine returned OK for N = {31 + nsel}", call["result"] == "OK",
+              f"returned {call['result']}"),
+             (f"CTRL written once with {word:#04x}", [value for _, value in writes] == [word],
+              f"CTRL writes {writes}")]
+    locked = first_state(result, "LOCKED", since)
+    found.append(("returned only after the sequencer reached LOCKED",
+                  locked is not None and locked <= call["returned"],
+                  f"LOCKED at {locked}, returned at {call['returned']}"))
+    waits = waits_after_start(call)
+    found.append(("returned within the timeout", waits is not None and waits < timeout_polls,
+                  f"{waits} waits"))
+    return found + [(f"{check}, from the call to its return", passed, detail)
+                    for check, passed, detail in lock_checks(between(result, since,
+                                                                     call["returned"]), nsel)]
+
+
+def firmware_case_lock(nsel):
+    def checks(result):
+        constants = firmware_constants()
+        calls = firmware_calls(result["log"], constants["codes"])
+        return [("routine called once", len(calls) == 1, f"{len(calls)} calls")] \
+            + bring_up_checks(result, calls[0], nsel, constants["timeout_polls"])
+    return {"nsel": nsel, "stop": 19.5e-6, "scenario": "firmware_start", "params": NOMINAL,
+            "checks": checks}
+
+
+def firmware_case_nsel_change():
+    # bring-up at N = 32 from reset, then a second call for N = 31 in lock
+    def checks(result):
+        constants = firmware_constants()
+        calls = firmware_calls(result["log"], constants["codes"])
+        found = [("routine called twice", len(calls) == 2, f"{len(calls)} calls")]
+        if len(calls) != 2:
+            return found
+        first, second = calls
+        found += bring_up_checks(result, first, 1, constants["timeout_polls"])
+        writes = ctrl_writes(second)
+        if not writes:
+            return found + [("CTRL written by the second call", False, "no CTRL write")]
+        retune = writes[-1][0]
+        searched = first_state(result, "SEARCH", retune)
+        relocked = first_state(result, "LOCKED", retune)
+        found.append(("SEARCH entered after the write", searched is not None
+                      and (relocked is None or searched < relocked), f"states {result['states']}"))
+        stale = [(when, value) for when, address, value in second["reads"]
+                 if address == 0x08 and when > retune and (value >> 5) & 1
+                 and (relocked is None or when < relocked)]
+        found.append(("locked never read between the write and the new lock", not stale,
+                      f"reads {stale[:3]}"))
+        return found + bring_up_checks(result, second, 0, constants["timeout_polls"], retune)
+    return {"nsel": 1, "stop": 37e-6, "scenario": "firmware_nsel_change", "params": NOMINAL,
+            "checks": checks}
+
+
+def firmware_case_ref_lost():
+    def checks(result):
+        _, call, found = one_call(result, "ERROR_REF_LOST")
+        stopped = logged(result, "reference_stopped")
+        found.append(("reference stopped before the return, within 2.5 us of it",
+                      bool(stopped) and 0 < call["returned"] - stopped[0] <= 2.5e-6,
+                      f"stopped {stopped}, returned at {call['returned']}"))
+        status_reads = [value for _, address, value in call["reads"] if address == 0x08]
+        found.append(("last STATUS read shows ref_lost", bool(status_reads)
+                      and (status_reads[-1] >> 7) & 1 == 1, f"reads {status_reads[-2:]}"))
+        found.append(("lock bit never set", result["locked_at"] is None,
+                      f"lock bit at {result['locked_at']}"))
+        return found
+    return {"nsel": 1, "stop": 6e-6, "scenario": "firmware_ref_lost", "params": NOMINAL,
+            "checks": checks}
+
+
+def firmware_case_cal_fail():
+    def checks(result):
+        _, call, found = one_call(result, "ERROR_CAL_FAIL")
+        failed = first_state(result, "FAIL", 0.0)
+        found.append(("returned after the sequencer reached FAIL",
+                      failed is not None and failed <= call["returned"],
+                      f"FAIL at {failed}, returned at {call['returned']}"))
+        status = result["status"]
+        found.append(("FAIL with cal_fail", status["state"] == "FAIL" and status["cal_fail"] == 1,
+                      f"status {status}"))
+        found.append(("lock bit never set", result["locked_at"] is None,
+                      f"lock bit at {result['locked_at']}"))
+        return found
+    params = with_band_at(15, target(1) * (1 + 12 / 256))
+    return {"nsel": 1, "stop": 13e-6, "scenario": "firmware_start", "params": params,
+            "checks": checks}
+
+
+def firmware_case_timeout():
+    def checks(result):
+        constants, call, found = one_call(result, "ERROR_TIMEOUT")
+        waits = waits_after_start(call)
+        found.append((f"timed out after exactly {constants['timeout_polls']} waits",
+                      waits == constants["timeout_polls"], f"{waits} waits"))
+        found.append(("pump taken away after CLOSE", bool(logged(result, "pump_dead")),
+                      "no pump_dead entry"))
+        status = result["status"]
+        found.append(("calibration done", status["cal_done"] == 1 and status["cal_fail"] == 0,
+                      f"status {status}"))
+        states = [state for _, state in result["states"]]
+        found.append(("never LOCKED", "LOCKED" not in states, f"states {states}"))
+        found.append(("lock bit never set", result["locked_at"] is None,
+                      f"lock bit at {result['locked_at']}"))
+        return found
+    return {"nsel": 1, "stop": 27.5e-6, "scenario": "firmware_pump_dead", "params": NOMINAL,
+            "checks": checks}
+
+
+FIRMWARE_CASES = {
+    "firmware_n31": firmware_case_lock(0),
+    "firmware_nsel_change": firmware_case_nsel_change(),
+    "firmware_ref_lost": firmware_case_ref_lost(),
+    "firmware_cal_fail": firmware_case_cal_fail(),
+    "firmware_timeout": firmware_case_timeout(),
+}
+
+
 # reset test in Icarus
 
 def reset_test(folder):
@@ -361,6 +598,7 @@ def defines_lf(path):
 def main(names):
     header, netlist, folder = paths()
     failures = []
+    firmware_misses = []
     crashed = False
     began = time.time()
 
@@ -375,8 +613,9 @@ def main(names):
         crashed = True
         failures.append(("reset_test", "reset test ran", str(error)))
 
+    firmware_failed = 0
     for name in names:
-        case = CASES[name]
+        case = CASES.get(name) or FIRMWARE_CASES[name]
         started = time.time()
         try:
             result = startup.run(case["params"], header, netlist, folder / name,
@@ -396,24 +635,30 @@ def main(names):
             crashed = True
             traceback.print_exc(file=sys.stderr)
             checks = [("simulation ran", False, f"{type(error).__name__}: {error}")]
-        for check, passed, detail in checks:
-            if not passed:
-                failures.append((name, check, detail))
+        missed = [(name, check, detail) for check, passed, detail in checks if not passed]
+        if name in FIRMWARE_CASES:
+            firmware_failed += bool(missed)
+            firmware_misses.extend(missed)
+        else:
+            failures.extend(missed)
         print(f"# {name}: {sum(not passed for _, passed, _ in checks)} of {len(checks)} checks "
               f"failed, {time.time() - started:.0f} s", file=sys.stderr)
 
-    for name, check, detail in failures:
+    for name, check, detail in failures + firmware_misses:
         print(f"FAILED {name}: {check} ({detail})", file=sys.stderr)
     print(f"# bench took {time.time() - began:.0f} s", file=sys.stderr)
     print(f"failures = {len(failures)}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
+    if any(name in FIRMWARE_CASES for name in names):
+        print(f"firmware_failures = {firmware_failed}")
     return 1 if crashed else 0
 
 
 if __name__ == "__main__":
-    chosen = sys.argv[1:] or list(CASES)
-    unknown_names = [name for name in chosen if name not in CASES]
+    chosen = sys.argv[1:] or list(CASES) + list(FIRMWARE_CASES)
+    unknown_names = [name for name in chosen if name not in CASES and name not in FIRMWARE_CASES]
     if unknown_names:
-        sys.exit(f"unknown cases: {', '.join(unknown_names)}; known: {', '.join(CASES)}")
+        sys.exit(f"unknown cases: {', '.join(unknown_names)}; known: "
+                 f"{', '.join(list(CASES) + list(FIRMWARE_CASES))}")
     sys.exit(main(chosen))

@@ -115,6 +115,58 @@ module fukal_cosim (
         end
     endtask
 
+`ifdef FUKAL_FIRMWARE
+    // C bring-up routine as the bus master, one bus operation a step
+    localparam integer FIRMWARE_STEP_LIMIT = 100000;
+    reg [31:0] firmware_operation, firmware_address, firmware_data, firmware_read;
+    integer    firmware_steps;
+
+    task firmware_bring_up(input integer n, input integer icp, input integer auto_recal);
+        begin
+            $fdisplay(log_file, "firmware_call %0.3f %0x %0x %0x", $realtime, n, icp, auto_recal);
+            $fflush(log_file);
+            $fukal_firmware_begin(n, icp, auto_recal);
+            firmware_read = 32'd0;
+            firmware_operation = 32'd0;
+            firmware_steps = 0;
+            while (firmware_operation != 32'd4 && firmware_steps < FIRMWARE_STEP_LIMIT) begin
+                $fukal_firmware_step(firmware_read, firmware_operation, firmware_address,
+                                     firmware_data);
+                firmware_steps = firmware_steps + 1;
+                if ((firmware_operation == 32'd1 || firmware_operation == 32'd2)
+                    && (firmware_address > 32'h10 || firmware_address[1:0] != 2'b00)) begin
+                    $fdisplay(log_file, "firmware_bad_address %0.3f %08x", $realtime,
+                              firmware_address);
+                    firmware_operation = 32'd0;
+                end
+                case (firmware_operation)
+                    32'd1: begin
+                        apb_read(firmware_address[4:0], firmware_read);
+                        $fdisplay(log_file, "firmware_read %0.3f %02x %08x", $realtime,
+                                  firmware_address, firmware_read);
+                        if (firmware_address == 32'h08 && firmware_read !== last_status) begin
+                            $fdisplay(log_file, "status %0.3f %08x", $realtime, firmware_read);
+                            last_status = firmware_read;
+                        end
+                    end
+                    32'd2: apb_write(firmware_address[4:0], firmware_data);
+                    32'd3: begin
+                        $fdisplay(log_file, "firmware_wait %0.3f %0x", $realtime, firmware_data);
+                        #(firmware_data * 1000.0);
+                    end
+                    32'd4: $fdisplay(log_file, "firmware_done %0.3f %0x", $realtime, firmware_data);
+                    default: begin
+                        $fdisplay(log_file, "firmware_stopped %0.3f %0x", $realtime,
+                                  firmware_operation);
+                        firmware_steps = FIRMWARE_STEP_LIMIT;
+                    end
+                endcase
+                $fflush(log_file);
+            end
+        end
+    endtask
+`endif
+
     // controller state as clk_ctl sees it
     always @(dut.u_sequencer.state) begin
         if (log_file != 0) begin

@@ -1,6 +1,7 @@
 """Behavioural FUKAL loop from reset, with the controller RTL joined through d_cosim."""
 
 import math
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -14,6 +15,9 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 WRAPPER = ROOT / "model" / "fukal_cosim.v"
 OSCILLATOR = ROOT / "model" / "startup_oscillator.va"
 COSIM_LIBRARY = Path("/usr/local/lib/ngspice/ivlng.so")
+FIRMWARE = ROOT / "firmware"
+FIRMWARE_SOURCES = [FIRMWARE / "fukal_bringup.c", ROOT / "model" / "fukal_firmware_vpi.c"]
+FIRMWARE_FLAGS = ["-std=c99", "-pedantic", "-O2", "-Wall", "-Wextra", "-Werror", "-fPIC"]
 
 KEYS = ("fref", "vmid", "band_ref", "coeffs", "inv_f2_per_band", "icp_up", "icp_dn",
         "reset_s", "div_delay_s", "c_cp_out", "c_vtune")
@@ -86,6 +90,40 @@ SCENARIOS = {
 }
 
 
+# Scenarios in which the C bring-up routine is the bus master. {n} is N for the
+# chosen nsel and {retuned_n} the other N.
+FIRMWARE_SCENARIOS = {
+    "firmware_start": """
+        firmware_bring_up({n}, 0, 0);
+""",
+    "firmware_nsel_change": """
+        firmware_bring_up({n}, 0, 0);
+        firmware_bring_up({retuned_n}, 0, 0);
+""",
+    "firmware_ref_lost": """
+        fork
+            firmware_bring_up({n}, 0, 0);
+            begin
+                #3000.0;
+                reference_stopped = 1'b1;
+                $fdisplay(log_file, "reference_stopped %0.3f", $realtime); $fflush(log_file);
+            end
+        join
+""",
+    "firmware_pump_dead": """
+        fork
+            firmware_bring_up({n}, 0, 0);
+            begin
+                wait (dut.u_sequencer.state == 3'd4);
+                pump_dead = 1'b1;
+                $fdisplay(log_file, "pump_dead %0.3f", $realtime); $fflush(log_file);
+            end
+        join
+""",
+}
+SCENARIOS.update(FIRMWARE_SCENARIOS)
+
+
 class StartupError(ValueError):
     pass
 
@@ -146,7 +184,34 @@ def scenario_text(scenario, nsel):
     if name not in SCENARIOS:
         raise StartupError(f"unknown scenario {scenario!r}; known: {', '.join(SCENARIOS)}")
     return SCENARIOS[name].format(ctrl=f"32'h{ctrl_word(nsel):08x}",
-                                  retuned=f"32'h{ctrl_word(not nsel):08x}")
+                                  retuned=f"32'h{ctrl_word(not nsel):08x}",
+                                  n=32 if nsel else 31, retuned_n=31 if nsel else 32)
+
+
+def vpi_include():
+    """Folder of Icarus's vpi_user.h, beside the iverilog on PATH."""
+    iverilog = shutil.which("iverilog")
+    if not iverilog:
+        raise SimulationError("no iverilog on PATH")
+    folder = Path(iverilog).resolve().parent.parent / "include" / "iverilog"
+    if not (folder / "vpi_user.h").exists():
+        raise SimulationError(f"no vpi_user.h in {folder}")
+    return folder
+
+
+def build_firmware(folder):
+    """Compile the bring-up routine and its VPI driver into folder/fukal_firmware.vpi."""
+    module = folder / "fukal_firmware.vpi"
+    module.unlink(missing_ok=True)
+    missing = [str(path) for path in FIRMWARE_SOURCES if not path.exists()]
+    if missing:
+        raise SimulationError(f"no firmware source {', '.join(missing)}")
+    command = ["gcc", *FIRMWARE_FLAGS, "-shared", "-I", str(FIRMWARE), "-I", str(vpi_include()),
+               "-o", module.name, *[str(path) for path in FIRMWARE_SOURCES]]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or not module.exists():
+        raise SimulationError(f"gcc failed on the firmware: {result.stdout}{result.stderr}")
+    return module
 
 
 def compile_models(folder, scenario, nsel):
@@ -157,7 +222,13 @@ def compile_models(folder, scenario, nsel):
         (folder / stale).unlink(missing_ok=True)
     if not RTL:
         raise SimulationError(f"no RTL in {ROOT / 'rtl'}")
-    command = ["iverilog", "-g2012", "-o", "controller.vvp", "-I", ".",
+    firmware = []
+    if scenario in FIRMWARE_SCENARIOS:
+        # The module is named by a path relative to the run folder, which is
+        # where ngspice and its Icarus run.
+        build_firmware(folder)
+        firmware = ["-DFUKAL_FIRMWARE", "-L", ".", "-m", "fukal_firmware"]
+    command = ["iverilog", "-g2012", "-o", "controller.vvp", "-I", ".", *firmware,
                *[str(path) for path in RTL], str(WRAPPER)]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if result.returncode != 0 or not (folder / "controller.vvp").exists():
