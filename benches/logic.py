@@ -570,7 +570,7 @@ def parse_reset(text):
 # run
 
 def paths():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     if not header:
