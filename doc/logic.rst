@@ -222,7 +222,7 @@ The block answers every access at once (PREADY high, PSLVERR low). paddr[4:2] se
 
 COUNT (0x0C) holds the signed count error of the last window, sign-extended to 32 bits. ID (0x10) reads 0x464B4C01.
 
-A write that starts the sequencer, or that changes nsel, icp, band_force or band_manual while start is 1, hides locked, cal_done and cal_fail from that bus cycle on. They stay hidden until clk_ctl has taken the new word and a snapshot loaded after it has come back, so firmware never reads a stale lock from before the write. At 50 MHz PCLK this takes about 0.25 us.
+A write that starts the sequencer, or that changes nsel, icp, band_force or band_manual while start is 1, hides locked, cal_done and cal_fail from that bus cycle on. They stay hidden until clk_ctl has taken the new word and a snapshot loaded after it has come back, so firmware never reads a stale lock from before the write. At 50 MHz PCLK this takes about 0.25 us. The state field is not hidden. In the firmware case ``firmware_nsel_change`` the first STATUS read after the write to N = 31 returned 0x05, LOCKED with locked clear, so the bring-up routine takes a result only once a read shows the new run under way (Bring-up firmware).
 
 Model join
 ----------
@@ -359,6 +359,8 @@ Run it directly or under sign-off::
 
 The planted fault ``tests/faults/search_inverted.patch`` inverts the keep decision of the binary search. Applied to a copy of the tree, it made the same bench print ``failures = 39`` (tt, model), with nine of the twelve cases failing.
 
+The bench also runs five cases in which the C bring-up routine is the bus master, and prints ``firmware_failures``, the number of those cases with a failed check (Bring-up firmware).
+
 Lock detector testbench
 -----------------------
 
@@ -398,3 +400,91 @@ Lock detector testbench
      - lock at 530, no lock
 
 In the run here ``python3 -m pytest -q tests/test_logic.py`` passed all 57 tests. Run on copies of the tree, the earlier detector failed 17 of the lock detector tests, and a detector with both samples but a history of 32 cycles failed the two cases of four wide cycles over 32 whose last pulse falls on a rising-edge sample.
+
+Place and route
+---------------
+
+The controller goes through the stock OpenROAD flow for sky130hd (OpenROAD-flow-scripts, found through ``$FLOW_HOME``). ``flow/run.sh`` synthesises ``rtl/*.sv`` from source with the flow's own Yosys front end and writes every result, report and log under ``build/flow/``. The design settings are in ``flow/config.mk`` and the constraints in ``flow/constraint.sdc``. The script uses as many cores as ``nproc`` reports, and ``FLOW_MAX_CORES`` sets a lower cap.
+
+.. list-table:: Clocks
+   :header-rows: 1
+
+   * - Clock
+     - Period (ns)
+     - Why
+   * - pclk
+     - 10.0 (100 MHz)
+     - the fastest PCLK at which the read path meets timing (below)
+   * - clk_ctl
+     - 16.0 (62.5 MHz)
+     - ref/2
+   * - fdiv
+     - 6.45 (155 MHz)
+     - 4.8 GHz / 31, the fastest band search trial
+
+The three clocks are asynchronous clock groups, because every crossing goes through the synchronisers listed under Clock domains. Each clock has 0.15 ns of setup and 0.05 ns of hold uncertainty.
+
+The APB inputs get 30% of the PCLK period as input delay, and prdata, pready and pslverr 30% as output delay, which leaves the other 40% to the logic inside the macro. Minimum port delays are 0. presetn is timed like the other APB inputs, so the SoC must release it in step with PCLK, because the register block's flops take it without a synchroniser. The controls to the analog blocks (en_bias, en_vco, en_cp, preset, band, s and icp) come straight from clk_ctl flops and get 4 ns of output delay. inwin has a false path, because the lock detector samples it through its own synchronisers on purpose. Every input is driven by a sky130_fd_sc_hd__buf_4 and every output drives 20 fF.
+
+The SDC derates every cell and net delay by 5% (0.95 early, 1.05 late), so the flow's timing repair and its final reports both carry the derate. The flow repairs and reports two corners in one session. The slow corner is ss at 100 C and 1.60 V and the fast one ff at -40 C and 1.95 V. The kit has no Liberty view at 125 C, so the slow corner is taken at 100 C with its supply below the lowest one of the specification (1.71 V). Setup and hold are repaired to a margin of 0.1 ns. The final slack comes from the flow's own extraction of the routed layout.
+
+The PCLK limit comes from the read path. paddr, psel and pwrite select prdata through a mux with no register, so a read has the period less both port budgets, 4 ns at 100 MHz. At the slow corner the worst read path (paddr[2] to prdata[16], with the port buffers) took 3.27 ns of it. With the reference monitor's lower limit, PCLK must therefore run between about 20 MHz and 100 MHz.
+
+.. list-table:: Flow results (``FLOW_MAX_CORES=2 python3 flow/bench.py`` by hand on the present RTL, extracted layout)
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+     - Worst path
+   * - Routing and antenna violations
+     - 0
+     -
+     - 
+   * - Setup slack (ns)
+     - 0.5838
+     - 2.7051
+     - paddr[2] to prdata[16], slow
+   * - Hold slack (ns)
+     - 0.2527
+     - 0.0866
+     - removal at u_sequencer.count_error[6] from the clk_ctl reset synchroniser, fast
+
+The bench prints the worst of the two corners: ``violations = 0``, ``setup_slack_ns = 0.5838`` and ``hold_slack_ns = 0.0866``. Two runs from a clean folder gave the same figures and the same routed database.
+
+.. list-table:: Size
+   :header-rows: 1
+
+   * - Stage
+     - Cells
+     - Area (um2)
+   * - after synthesis
+     - 1446 (316 flops)
+     - 15 995
+   * - routed, without fill and tap cells
+     - 1566 (316 flops, 68 clock buffers and inverters, 119 repair buffers)
+     - 18 107
+   * - die
+     - 
+     - 202 x 202 um, cells (taps included) on 48% of the core
+
+Under the asynchronous groups the Gray count is not timed. On the routed layout, ``report_checks -unconstrained`` run by hand found that the ten Gray bits (bit 9 is the binary counter's top flop, which synthesis merged with it) reach their first synchroniser flops 1.28 to 1.35 ns after the fdiv edge at the slow corner. Their skew of 70 ps is small against the 6.45 ns period.
+
+.. image:: controller_layout.png
+
+The picture shows the routed controller up to met5, drawn by ``doc/layout_png.py`` from the flow's final GDS (``make flow``).
+
+Flow bench
+~~~~~~~~~~
+
+``flow/bench.py`` is the sign-off bench ``flow``. It runs ``flow/run.sh`` and then reads the flow's own reports and logs:
+
+- the last detailed-route violation count (DRT-0199) in ``5_2_route.log``, which must equal the number of entries in ``5_route_drc.rpt``;
+- the antenna count of the last check_antennas (ANT-0002, violating nets) in the same log;
+- the worst setup and hold slack of each corner from ``6_corner_slack.rpt``, which ``flow/corner_slack.tcl`` writes after the flow's final report, and which must agree with the worst slack of ``6_finish.rpt`` within its rounding.
+
+It prints ``violations`` (route and antenna violations together), ``setup_slack_ns`` and ``hold_slack_ns``. When the flow fails, a report is missing or a line cannot be read, it prints no figure and exits non-zero. Note that the flow itself exits with status 0 even when routing leaves violations. A run with the router stopped after its first pass ended with 251 violations (185 shorts and 66 spacing) and status 0, so the bench must read the count. ``tests/test_flow.py`` checks the reading on typed report excerpts in ``tests/cases/``, with the worst corner on either side and in either order and with missing and garbled reports. All 23 tests passed in the run here.
+
+The bench run above took 4.2 min of wall time and 6.5 min of CPU time (375 s user, 15 s system) on two cores of a loaded machine, mostly in detailed routing (135 s) and in global routing with its repair (49 s).
+
+The flow's KLayout DRC deck for sky130hd (``make drc`` in the flow) found no violation on the final GDS in one run by hand. Magic's rules and LVS have not been run on the controller, and the flow's ``make lvs`` fails as installed on sky130hd.
