@@ -40,6 +40,21 @@ rtl:
 	iverilog -g2012 -o build/rtl/fukal_ctrl.vvp rtl/*.sv
 	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module fukal_ctrl rtl/*.sv
 
+# Controller through the stock OpenROAD flow, then the picture of its layout
+.PHONY: flow
+flow:
+	$(PYTHON) flow/bench.py
+	$(PYTHON_EXE) doc/layout_png.py build/flow/results/sky130hd/fukal_ctrl/base/6_final.gds \
+	  doc/controller_layout.png 480 --no-labels
+
+# C bring-up routine, compiled as the SoC build takes it
+.PHONY: firmware
+firmware: build/firmware/fukal_bringup.o
+
+build/firmware/fukal_bringup.o: firmware/fukal_bringup.c firmware/fukal_bringup.h firmware/fukal_hal.h firmware/fukal_regs.h
+	mkdir -p build/firmware
+	gcc -std=c99 -pedantic -O2 -Wall -Wextra -Werror -c $< -o $@
+
 # Behavioural loop with its blocks swapped for transistors one at a time
 swaps: model
 	$(PYTHON) -m fukal.devenv $(CORNER) $(PYTHON) benches/swaps.py
@@ -47,8 +62,16 @@ swaps: model
 test: model
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the prescaler's runs fill the
+# cores that sit idle while the loop benches of fukal.toml finish.
 signoff: model layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; rm -f build/logs/signoff-*.status; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait; status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+	  [ "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 check: test signoff
 	@echo "Pending items (signoff/pending):"
@@ -60,12 +83,42 @@ tables:
 	$(PYTHON) tables/gmid.py ff
 	$(PYTHON) tables/delay.py
 
-# Shortest block benches at the crossings of the specification's ranges
-BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+# Shortest block benches at the crossings of the specification's ranges, two
+# at a time. pfd.sp is run by pfd.py, which reads its data, so it is left out
+# of the decks. vco_range is vco_sweep.py at the band ends, and it waits for
+# vco_sweep at its corner because both write the same run folder. A failed run
+# leaves a .failed file beside its log, so the others still run.
+CROSSING_CORNERS := ss_cold ff_hot_low tt_res_high_cap_low tt_res_low_cap_high
+CROSSING_DECKS := $(filter-out pfd,$(basename $(notdir $(wildcard benches/blocks/*.sp))))
+CROSSING_SCRIPTS := pfd vco_step vco_sweep
+CROSSING_BENCHES := $(CROSSING_DECKS) $(CROSSING_SCRIPTS) vco_range
+CROSSING_RANGE := --bands 0,1,14,15 --vtune 0.35,1.3
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),\
+  $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
+
+crossing_command = $(strip \
+  $(if $(filter vco_range,$(2)),$(PYTHON) benches/blocks/vco_sweep.py $(1) $(CROSSING_RANGE) --jobs 1,\
+  $(if $(filter vco_sweep,$(2)),$(PYTHON) benches/blocks/vco_sweep.py $(1) --jobs 1,\
+  $(if $(filter $(2),$(CROSSING_SCRIPTS)),$(PYTHON) benches/blocks/$(2).py $(1),\
+  $(PYTHON) -m fukal.block $(2) $(1)))))
+
 crossings:
-	@for corner in ss_cold ff_hot_low; do for bench in $(BLOCK_BENCHES); do \
-	  echo "== $$bench at $$corner"; $(PYTHON) -m fukal.block $$bench $$corner > /dev/null || echo "FAILED $$bench $$corner"; \
-	done; done
+	@$(MAKE) --no-print-directory -j2 crossing-runs
+	@status=0; for log in $(CROSSING_LOGS); do [ -e $${log%.log}.failed ] || continue; \
+	  echo "FAILED $$(basename $$log .log) $$(basename $$(dirname $$log))"; status=1; done; exit $$status
+
+.PHONY: crossing-runs FORCE
+crossing-runs: $(CROSSING_LOGS)
+
+$(foreach corner,$(CROSSING_CORNERS),$(eval \
+  build/crossings/$(corner)/vco_range.log: | build/crossings/$(corner)/vco_sweep.log))
+
+build/crossings/%.log: FORCE
+	@mkdir -p $(@D); rm -f $(@:.log=.failed)
+	@echo "== $(*F) at $(*D)"
+	@start=$$(date +%s); $(call crossing_command,$(*D),$(*F)) > $@ 2>&1; status=$$?; \
+	  echo "$(*F) $(*D) exit $$status wall $$(( $$(date +%s) - start )) s" > $(@:.log=.time); \
+	  if [ $$status -ne 0 ]; then touch $(@:.log=.failed); echo "FAILED $(*F) $(*D)"; fi
 
 clean:
 	rm -rf build

@@ -14,6 +14,8 @@ CROSSINGS = {
     "ff_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     "tt_hot": {"process": "tt", "vdd": 1.8, "temp": 125, "res": "nom", "cap": "nom"},
     "tt_cold": {"process": "tt", "vdd": 1.8, "temp": -40, "res": "nom", "cap": "nom"},
+    "tt_res_high_cap_low": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "high", "cap": "low"},
+    "tt_res_low_cap_high": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "low", "cap": "high"},
 }
 
 

@@ -34,15 +34,17 @@ vco_buf results
 
 All figures are from the schematic, from the ``vco_buf`` block bench (``python3 -m fukal.block vco_buf CORNER``). The weak case is a 0.3 V peak sine at 4.8 GHz through 250 ohm. The other columns are for a 0.5 V peak sine at 4 GHz through 250 ohm. Edges are 10 to 90% (20 to 80% in parentheses). The delay is followed stage by stage from the input crossing to the output edge, because it is close to a whole period. The input capacitance is the large-signal figure at 4 GHz.
 
-==========  ===================  ==========  ========  =============  =============  =======  ======
-Corner      Weak swing (V)       Delay (ps)  Duty (%)  Rise (ps)      Fall (ps)      I (mA)   Cin (fF)
-==========  ===================  ==========  ========  =============  =============  =======  ======
-tt          -0.06 to 1.90        208         52.8      36 (23)        33 (23)        0.77     6.6
-ss          -0.04 to 1.77        258         52.5      45 (29)        48 (33)        0.71     7.1
-ff          -0.04 to 2.00        163         52.1      29 (19)        24 (17)        0.81     6.2
-ss_cold     -0.08 to 1.82        246         54.7      43 (28)        34 (24)        0.67     7.1
-ff_hot_low  -0.04 to 1.80        202         54.8      38 (24)        42 (28)        0.76     6.2
-==========  ===================  ==========  ========  =============  =============  =======  ======
+===================  ===================  ==========  ========  =============  =============  =======  ======
+Corner               Weak swing (V)       Delay (ps)  Duty (%)  Rise (ps)      Fall (ps)      I (mA)   Cin (fF)
+===================  ===================  ==========  ========  =============  =============  =======  ======
+tt                   -0.06 to 1.90        208         52.8      36 (23)        33 (23)        0.77     6.6
+ss                   -0.04 to 1.77        258         52.5      45 (29)        48 (33)        0.71     7.1
+ff                   -0.04 to 2.00        163         52.1      29 (19)        24 (17)        0.81     6.2
+ss_cold              -0.08 to 1.82        246         54.7      43 (28)        34 (24)        0.67     7.1
+ff_hot_low           -0.04 to 1.80        202         54.8      38 (24)        42 (28)        0.76     6.2
+tt_res_high_cap_low  -0.06 to 1.90        209         52.9      36 (23)        33 (23)        0.76     6.3
+tt_res_low_cap_high  -0.06 to 1.90        206         52.8      36 (23)        33 (23)        0.78     6.9
+===================  ===================  ==========  ========  =============  =============  =======  ======
 
 We count a swing as full when it comes within 10% of each rail. Full swing from 0.3 V at 4.8 GHz is reached at every corner, including the crossings. The current with the weak drive at 4.8 GHz is 0.84 mA at tt, against the budget of 1.2 mA. With en low the bench reads within 0.11 uA of zero, except 1.6 uA of leakage at ff_hot_low. The small negative readings come from the tank swing, which pushes a little charge into vdd through the parked gates.
 
@@ -51,17 +53,19 @@ out_buf results
 
 All figures are from the schematic, from the ``out_buf`` block bench (``python3 -m fukal.block out_buf CORNER``), with 200 fF on the output. The weak case is a 0.4 V peak sine at 4.03 GHz, 20% under the low end of the tank swing. The other columns are for 0.5 V peak at 4 GHz, both through 250 ohm.
 
-==========  ===================  ==========  ========  =============  =============  =======  ======
-Corner      Weak swing (V)       Delay (ps)  Duty (%)  Rise (ps)      Fall (ps)      I (mA)   Cin (fF)
-==========  ===================  ==========  ========  =============  =============  =======  ======
-tt          -0.03 to 1.83        284         50.5      64 (42)        52 (36)        2.99     6.5
-ss          0.05 to 1.70         345         55.2      78 (50)        70 (47)        2.66     7.1
-ff          -0.03 to 1.95        225         49.6      53 (34)        38 (27)        3.23     6.1
-ss_cold     -0.05 to 1.52        327         42.1      86 (52)        67 (42)        2.49     7.1
-ff_hot_low  -0.01 to 1.73        281         51.5      65 (43)        59 (40)        2.93     6.2
-==========  ===================  ==========  ========  =============  =============  =======  ======
+===================  ===================  ==========  ========  =============  =============  =======  ======
+Corner               Weak swing (V)       Delay (ps)  Duty (%)  Rise (ps)      Fall (ps)      I (mA)   Cin (fF)
+===================  ===================  ==========  ========  =============  =============  =======  ======
+tt                   -0.03 to 1.83        284         50.5      64 (42)        52 (36)        2.99     6.5
+ss                   0.05 to 1.70         345         55.2      78 (50)        70 (47)        2.66     7.1
+ff                   -0.03 to 1.95        225         49.6      53 (34)        38 (27)        3.23     6.1
+ss_cold              -0.05 to 1.52        327         42.1      86 (52)        67 (42)        2.49     7.1
+ff_hot_low           -0.01 to 1.73        281         51.5      65 (43)        59 (40)        2.93     6.2
+tt_res_high_cap_low  -0.03 to 1.83        286         50.5      64 (42)        52 (36)        2.98     6.3
+tt_res_low_cap_high  -0.03 to 1.83        282         50.6      64 (42)        52 (36)        3.00     6.8
+===================  ===================  ==========  ========  =============  =============  =======  ======
 
-The current at tt is 2.99 mA against the 3 mA budget. A run with separate supplies shows that the final stage takes 1.71 mA (1.47 mA of it for the load) and the stage before it 0.63 mA. The edge target of 60 ps is met at every corner when edges are taken from 20 to 80%, and missed at every corner when they are taken from 10 to 90% (64 ps at tt, 86 ps at ss_cold). A final stage of 22/48 um still gave a 60 ps rise at tt for 3.07 mA, and ss would need more again, so we kept the budget and report the miss. The 0.5 V drive gives full swing at every corner. The output edge in the delay column is a fall, because ``out_buf`` inverts. With en low the bench reads within 0.11 uA of zero, except 2.3 uA of leakage at ff_hot_low.
+The current at tt is 2.99 mA against the 3 mA budget, and 3.004 mA at tt with the resistors at their low corner and the MIM at its high corner (tt_res_low_cap_high), 4 uA over it. A run with separate supplies shows that the final stage takes 1.71 mA (1.47 mA of it for the load) and the stage before it 0.63 mA. The edge target of 60 ps is met at every corner when edges are taken from 20 to 80%, and missed at every corner when they are taken from 10 to 90% (64 ps at tt, 86 ps at ss_cold). A final stage of 22/48 um still gave a 60 ps rise at tt for 3.07 mA, and ss would need more again, so we kept the budget and report the miss. The 0.5 V drive gives full swing at every corner. The output edge in the delay column is a fall, because ``out_buf`` inverts. With en low the bench reads within 0.11 uA of zero, except 2.3 uA of leakage at ff_hot_low.
 
 At ss_cold the output reaches 1.56 V with the 0.5 V drive (91% of VDD) and the duty cycle falls to 42%, because the pfets of the taper are weakest there. With the 0.4 V weak drive the output stops at 1.52 V, which is under 90% of VDD.
 
@@ -85,22 +89,24 @@ ref_div2 out        reference divided by 2 into the controller, 50 fF of load
 
 All figures are from the schematic, from the ``ref_buf`` block bench (``python3 -m fukal.block ref_buf CORNER``). The source is a 0 to VDD square with 200 ps edges through 50 ohm, with 1 pF on the pin. The delay is from the pin at VDD/2 to ``ref`` at VDD/2, and edges are 10 to 90%.
 
-==========  ================  ================  ==============  ==============  ===================  ========
-Corner      Delay rise (ps)   Delay fall (ps)   ref edges (ps)  div2 duty (%)   div2 edges (ps)      I (uA)
-==========  ================  ================  ==============  ==============  ===================  ========
-tt          189               209               56 / 42         49.9            111 / 78             28
-ss          241               253               69 / 57         49.9            133 / 107            27
-ff          146               174               45 / 34         49.9            92 / 62              28
-ss_cold     241               271               68 / 46         49.8            141 / 83             26
-ff_hot_low  182               195               57 / 46         49.9            109 / 85             29
-==========  ================  ================  ==============  ==============  ===================  ========
+===================  ================  ================  ==============  ==============  ===================  ========
+Corner               Delay rise (ps)   Delay fall (ps)   ref edges (ps)  div2 duty (%)   div2 edges (ps)      I (uA)
+===================  ================  ================  ==============  ==============  ===================  ========
+tt                   189               209               56 / 42         49.9            111 / 78             28
+ss                   241               253               69 / 57         49.9            133 / 107            27
+ff                   146               174               45 / 34         49.9            92 / 62              28
+ss_cold              241               271               68 / 46         49.8            141 / 83             26
+ff_hot_low           182               195               57 / 46         49.9            109 / 85             29
+tt_res_high_cap_low  189               209               56 / 42         49.9            111 / 78             28
+tt_res_low_cap_high  189               209               56 / 42         49.9            111 / 78             28
+===================  ================  ================  ==============  ==============  ===================  ========
 
 Edges are given as rise / fall. The ``ref`` edges stay under the 100 ps target at every corner and the block takes 28 uA at tt against its 0.2 mA budget. The period of ``ref_div2`` is 16.00 ns in every run.
 
 Other runs
 ----------
 
-Every bench was also run at tt_hot and tt_cold. All three buffers work there with figures close to those at tt, and ``out_buf`` takes 3.05 mA at tt_hot with 53% duty.
+The rows tt_res_high_cap_low and tt_res_low_cap_high are tt with the resistor and MIM corners at opposite ends, from ``make crossings`` (see Crossings of the specification's ranges). Every bench was also run at tt_hot and tt_cold. All three buffers work there with figures close to those at tt, and ``out_buf`` takes 3.05 mA at tt_hot with 53% duty.
 
 Mismatch matters most for the oscillator buffers, because the chain after the third stage is DC coupled and turns any offset between its trip point and the mean of the third stage output into duty error. We ran the ``vco_buf`` and ``out_buf`` benches by hand with the kit's mismatch switched on (MC_MM_SWITCH = 1 in the corner header) for ngspice seeds 1 to 10. These runs are outside the bench and are not repeated by it.
 

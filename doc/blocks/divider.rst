@@ -97,18 +97,20 @@ ff at -40 C        31         32         3.506
 
 The ``divider`` block bench (``python3 -m fukal.block divider CORNER``) uses the same drive, with each leaf on its own supply and the wires of the divider cell. It gives the duty and the current of each leaf at 4.8 GHz, and again at 4.000 GHz with N = 32, which is the divider in lock. Its ratio is the fdiv period times the input frequency, so it is not a count.
 
-==========  =============  =======================  =================  =========================  =========================  =========
-Corner      Ratio          fdiv high, N=32/31 (ns)  Duty, N=32/31 (%)  4.8 GHz, N=32: prescaler,  4.0 GHz, N=32: prescaler,  Wall time
-            N=32/31                                                    P, S counter (mA)          P, S counter (mA)
-==========  =============  =======================  =================  =========================  =========================  =========
-tt          32 / 31        3.71 / 3.50              55.6 / 54.2        0.447, 0.468, 0.157        0.375, 0.389, 0.133        63 s
-ss          32 / 31        3.70 / 3.49              55.5 / 54.1        0.422, 0.454, 0.145        0.368, 0.384, 0.128        82 s
-ff          32 / 31        3.72 / 3.51              55.9 / 54.4        0.460, 0.480, 0.163        0.386, 0.400, 0.137        60 s
-ss_cold     32 / 31        3.69 / 3.48              55.4 / 53.9        0.394, 0.419, 0.133        0.338, 0.353, 0.118        57 s
-ff_hot_low  32.00 / 31.00  3.71 / 3.50              55.6 / 54.2        0.444, 0.471, 0.156        0.374, 0.393, 0.131        66 s
-==========  =============  =======================  =================  =========================  =========================  =========
+===================  =============  =======================  =================  =========================  =========================  =========
+Corner               Ratio          fdiv high, N=32/31 (ns)  Duty, N=32/31 (%)  4.8 GHz, N=32: prescaler,  4.0 GHz, N=32: prescaler,  Wall time
+                     N=32/31                                                    P, S counter (mA)          P, S counter (mA)
+===================  =============  =======================  =================  =========================  =========================  =========
+tt                   32 / 31        3.71 / 3.50              55.6 / 54.2        0.447, 0.468, 0.157        0.375, 0.389, 0.133        63 s
+ss                   32 / 31        3.70 / 3.49              55.5 / 54.1        0.422, 0.454, 0.145        0.368, 0.384, 0.128        82 s
+ff                   32 / 31        3.72 / 3.51              55.9 / 54.4        0.460, 0.480, 0.163        0.386, 0.400, 0.137        60 s
+ss_cold              32 / 31        3.69 / 3.48              55.4 / 53.9        0.394, 0.419, 0.133        0.338, 0.353, 0.118        57 s
+ff_hot_low           32.00 / 31.00  3.71 / 3.50              55.6 / 54.2        0.444, 0.471, 0.156        0.374, 0.393, 0.131        66 s
+tt_res_high_cap_low  32 / 31        3.71 / 3.50              55.6 / 54.2        0.440, 0.468, 0.157        0.370, 0.389, 0.133        63 s
+tt_res_low_cap_high  32 / 31        3.71 / 3.50              55.6 / 54.2        0.441, 0.468, 0.157        0.370, 0.389, 0.133        56 s
+===================  =============  =======================  =================  =========================  =========================  =========
 
-In lock at tt the whole divider takes 0.90 mA, which is its combined budget of 0.9 mA. The P counter is over its share and the prescaler and S counter are under theirs (see P counter below).
+The last two rows are tt with the resistor and MIM corners at opposite ends, from ``make crossings`` (see Crossings of the specification's ranges). They were run after the prescaler schematic lost its estimated wire capacitors, and a run of the same tree at tt gives 0.441, 0.468 and 0.157 mA at 4.8 GHz, so they differ from the tt row above only by that change. In lock at tt the whole divider takes 0.90 mA, which is its combined budget of 0.9 mA. The P counter is over its share and the prescaler and S counter are under theirs (see P counter below).
 
 mc timing margins
 ~~~~~~~~~~~~~~~~~
@@ -133,35 +135,39 @@ S counter
 
 From the ``scounter`` block bench (``python3 -m fukal.block scounter CORNER``). The clock comes from a 50 ohm source through an inverter pair at 2.4 GHz, the P counter drives ``ld``, and mc is loaded with 15 fF for the header gate and DFF1 of the prescaler plus 3 fF of wire. Every cycle of this clock is a divide-by-2 cycle, so the end of the swallow has less time here than in the divider for S = 2. The mc delays are from the 0.9 V crossing of clk to that of mc, and the dip is how far mc falls below vdd in the cycles where it stays high. Each corner takes 27 to 29 s.
 
-==========  ===================  =============  =============  =============  ============
-Corner      mc low, S=1/S=2      mc fall (ps)   mc rise (ps)   mc dip (V)     Current (mA)
-            (clock periods)
-==========  ===================  =============  =============  =============  ============
-tt          1.11 / 2.11          50             94             0.31           0.17
-ss          1.12 / 2.12          70             119            0.21           0.16
-ff          1.09 / 2.09          39             76             0.37           0.17
-ss_cold     1.17 / 2.17          61             131 to 133     0.10           0.13 to 0.14
-ff_hot_low  1.10 / 2.10          50             93             0.30           0.16 to 0.17
-==========  ===================  =============  =============  =============  ============
+===================  ===================  =============  =============  =============  ============
+Corner               mc low, S=1/S=2      mc fall (ps)   mc rise (ps)   mc dip (V)     Current (mA)
+                     (clock periods)
+===================  ===================  =============  =============  =============  ============
+tt                   1.11 / 2.11          50             94             0.31           0.17
+ss                   1.12 / 2.12          70             119            0.21           0.16
+ff                   1.09 / 2.09          39             76             0.37           0.17
+ss_cold              1.17 / 2.17          61             131 to 133     0.10           0.13 to 0.14
+ff_hot_low           1.10 / 2.10          50             93             0.30           0.16 to 0.17
+tt_res_high_cap_low  1.11 / 2.11          50             94             0.31           0.16 to 0.17
+tt_res_low_cap_high  1.11 / 2.11          50             94             0.31           0.16 to 0.17
+===================  ===================  =============  =============  =============  ============
 
-The low time of mc is S periods plus the difference of its rise and fall delays. Before the change the ss_cold row read 1.22 / 2.99 periods, with mc falling 128 to 141 ps after clk.
+The low time of mc is S periods plus the difference of its rise and fall delays. The last two rows come from ``make crossings``. Before the change the ss_cold row read 1.22 / 2.99 periods, with mc falling 128 to 141 ps after clk.
 
 P counter
 ~~~~~~~~~
 
 From the ``pcounter`` block bench (``python3 -m fukal.block pcounter CORNER``), with the same clock at 2.4 GHz, the S counter on ``tc`` and 70 fF on ``fdiv``. Edges are 10 to 90%. The bench repeats the run at 3 GHz to show the margin. Each corner takes 24 to 29 s.
 
-==========  ===============  ==============  ========  ============  ===================  ============  ==============
-Corner      Period (clocks)  fdiv high (ns)  Duty (%)  tc high (ps)  fdiv rise/fall (ps)  Current (mA)  3.0 GHz step
-==========  ===============  ==============  ========  ============  ===================  ============  ==============
-tt          15               3.29            52.7      452           125 / 85             0.50          15
-ss          15               3.28            52.5      455           176 / 122            0.49          fails
-ff          15               3.31            52.9      448           93 / 63              0.51          15
-ss_cold     15               3.27            52.4      448           188 / 97             0.44          fails
-ff_hot_low  15               3.29            52.6      448           148 / 98             0.50          15
-==========  ===============  ==============  ========  ============  ===================  ============  ==============
+===================  ===============  ==============  ========  ============  ===================  ============  ==============
+Corner               Period (clocks)  fdiv high (ns)  Duty (%)  tc high (ps)  fdiv rise/fall (ps)  Current (mA)  3.0 GHz step
+===================  ===============  ==============  ========  ============  ===================  ============  ==============
+tt                   15               3.29            52.7      452           125 / 85             0.50          15
+ss                   15               3.28            52.5      455           176 / 122            0.49          fails
+ff                   15               3.31            52.9      448           93 / 63              0.51          15
+ss_cold              15               3.27            52.4      448           188 / 97             0.44          fails
+ff_hot_low           15               3.29            52.6      448           148 / 98             0.50          15
+tt_res_high_cap_low  15               3.29            52.7      452           125 / 85             0.50          15
+tt_res_low_cap_high  15               3.29            52.7      452           125 / 85             0.50          15
+===================  ===============  ==============  ========  ============  ===================  ============  ==============
 
-In hand runs of the same bench at 2.6 and 2.8 GHz, the counter still counts 15 at 2.8 GHz at ss and at 2.6 GHz at ss_cold, and fails one step above. That is 8 to 17% above the 2.4 GHz that it needs.
+The last two rows come from ``make crossings``. In hand runs of the same bench at 2.6 and 2.8 GHz, the counter still counts 15 at 2.8 GHz at ss and at 2.6 GHz at ss_cold, and fails one step above. That is 8 to 17% above the 2.4 GHz that it needs.
 
 The clk pins load the prescaler with 2.4 to 3.0 fF (P counter) and 7.8 to 8.9 fF (S counter, most of it the mc flip-flop) at tt, from an AC run at 1 GHz with clk held at either rail.
 

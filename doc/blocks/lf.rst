@@ -47,23 +47,27 @@ Results
 
 All figures come from the schematic, run with ``python3 -m fukal.block lf CORNER`` on ``benches/blocks/lf.sp``. The impedance runs drive cp_out with a 1 A AC current and compare with an ideal network of the drawn values (R1 12.87 kohm, C1 80 pF, C2 0.65 pF, R3 2.33 kohm, C3 1.81 pF, wire estimates included). The preset run starts with every node at 0 V and feeds vmid from 0.8 V behind 200 ohm, and preset rises at 20 ns. Times are measured from that edge. The hold run starts copies of the network at 1.30 V and at 0.35 V with vmid at 0.8 V and preset low.
 
-===========  ==============  ===============  ===============  ============  ============  ===============
-Corner       Z(cp_out) at    Z(vtune) at      Worst error to   C1 to 90 %    C1 to 99 %    Drift in 10 us
-             10 kHz vs       1.7 MHz vs       ideal, 1 kHz     (ns)          (ns)          from 1.30 /
-             ideal           ideal            to 100 MHz                                   0.35 V (uV)
-===========  ==============  ===============  ===============  ============  ============  ===============
-tt           +0.01 %         -0.05 %          -0.51 %          142           316           0 / +0.8
-ss           -10.8 %         +16.5 %          -26.7 %          209           579           -7 / -9
-ff           +13.0 %         -14.8 %          +29.2 %          72            160           0 / 0
-ss_cold      -10.8 %         +7.7 %           -22.2 %          212           792           0 / +0.2
-ff_hot_low   +13.0 %         -7.5 %           +24.4 %          123           306           -4 / -7
-===========  ==============  ===============  ===============  ============  ============  ===============
+===================  ==============  ===============  ===============  ============  ============  ===============
+Corner               Z(cp_out) at    Z(vtune) at      Worst error to   C1 to 90 %    C1 to 99 %    Drift in 10 us
+                     10 kHz vs       1.7 MHz vs       ideal, 1 kHz     (ns)          (ns)          from 1.30 /
+                     ideal           ideal            to 100 MHz                                   0.35 V (uV)
+===================  ==============  ===============  ===============  ============  ============  ===============
+tt                   +0.01 %         -0.05 %          -0.51 %          142           316           0 / +0.8
+ss                   -10.8 %         +16.5 %          -26.7 %          209           579           -7 / -9
+ff                   +13.0 %         -14.8 %          +29.2 %          72            160           0 / 0
+ss_cold              -10.8 %         +6.2 %           -16.9 %          213           800           -2 / -0.3
+ff_hot_low           +13.0 %         -6.6 %           +18.1 %          124           308           -11 / -12
+tt_res_high_cap_low  +13.1 %         +13.6 %          +13.7 %          108           262           0 / +0.9
+tt_res_low_cap_high  -10.9 %         -14.3 %          -14.5 %          136           330           0 / +0.8
+===================  ==============  ===============  ===============  ============  ============  ===============
 
-The tt row was run on the present values (R1 12.87 kohm, R3 2.33 kohm, C3 1.76 pF). The other rows come from the same bench on the earlier values (R1 11.5 kohm, R3 5.8 kohm, C3 0.95 pF) and were not rerun; their corner spread comes from the kit's resistor and MIM corners, which the change does not touch.
+The tt row was run on the present values (R1 12.87 kohm, R3 2.33 kohm, C3 1.76 pF), and so were the four crossing rows, which come from ``make crossings`` (see Crossings of the specification's ranges). The last two are tt with the resistor and MIM corners at opposite ends. The ss and ff rows come from the same bench on the earlier values (R1 11.5 kohm, R3 5.8 kohm, C3 0.95 pF), and their corner spread comes from the kit's resistor and MIM corners, which the change does not touch. Note that the tt row's preset times read 20 ns more than a run of the crossing rows' tree at tt, which gives 122 and 296 ns from the preset edge, so the tt row appears to count from the start of the run.
 
 At tt the kit network follows the ideal one within 0.01 % up to 1 MHz and within 0.5 % at 100 MHz, where the resistor's own capacitance to the substrate shows. At ss and ff the differences are the resistor and MIM corners themselves, not errors of the network. At ss the MIM density is higher (C1 +12 %) and the resistors are higher and hot (R1 +19 %), so R1 C1 grows by 33 %. At ff R1 falls by 16 % and C1 by 12 %, so R1 C1 shrinks by 26 %. The architecture's bandwidth and peaking budget already covers this spread, and the model uses this subcircuit at each corner. The drift of 2 uV at tt is the resolution of the run.
 
-At ss_cold the switches have the least gate drive (1.71 V at -40 C), and C1 takes 0.79 us to reach 99 % behind the 200 ohm source. When preset falls at 1 us, vtune is still 4 mV under vmid there. The bias block's vmid output is far stiffer than 200 ohm, so the preset time of 1 us holds, but the switches should not be made weaker.
+At ss_cold the switches have the least gate drive (1.71 V at -40 C), and C1 takes 0.80 us to reach 99 % behind the 200 ohm source. When preset falls at 1 us, vtune is still 0.7 mV under vmid there. The bias block's vmid output is far stiffer than 200 ohm, so the preset time of 1 us holds, but the switches should not be made weaker.
+
+At ff_hot_low the held network moves by 11 and 12 uV in 10 us, a little more than the 10 uV given under Preset. That is about 0.1 nA of leakage on 80 pF, which the pump makes up with a static phase error under 0.01 ps.
 
 Failures
 --------
