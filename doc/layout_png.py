@@ -1,4 +1,4 @@
-"""Draws a GDS as a small PNG with KLayout: $PYTHON_EXE doc/layout_png.py GDS PNG [WIDTH]"""
+"""Draws a GDS as a small PNG with KLayout: $PYTHON_EXE doc/layout_png.py GDS PNG [WIDTH] [--no-labels]"""
 
 import sys
 
@@ -15,14 +15,16 @@ LAYERS = [
     ((68, 20), 0x1f77b4, 9),   # met1
     ((69, 20), 0xe377c2, 13),  # met2
     ((70, 20), 0x17becf, 9),   # met3
+    ((71, 20), 0xff7f0e, 1),   # met4, outline only over the cells
+    ((72, 20), 0x8c564b, 1),   # met5
 ]
 
 
-def main(gds, png, width=900):
+def main(gds, png, width=900, labels=True):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if labels else "false")
     index = view.load_layout(gds)
     view.max_hier()
     layout = view.cellview(index).layout()
@@ -40,4 +42,5 @@ def main(gds, png, width=900):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2], *(int(word) for word in sys.argv[3:4]))
+    words = [word for word in sys.argv[1:] if word != "--no-labels"]
+    main(words[0], words[1], *(int(word) for word in words[2:3]), labels="--no-labels" not in sys.argv)

@@ -424,11 +424,11 @@ The controller goes through the stock OpenROAD flow for sky130hd (OpenROAD-flow-
 
 The three clocks are asynchronous clock groups, because every crossing goes through the synchronisers listed under Clock domains. Each clock has 0.15 ns of setup and 0.05 ns of hold uncertainty.
 
-The APB inputs get 30% of the PCLK period as input delay, and prdata, pready and pslverr 30% as output delay, which leaves the other 40% to the logic inside the macro. Minimum port delays are 0. presetn is timed like the other APB inputs, so the SoC must release it in step with PCLK, because the register block's flops take it without a synchroniser. The controls to the analog blocks (en_bias, en_vco, en_cp, preset, band, s and icp) come straight from clk_ctl flops and get 4 ns of output delay. inwin has a false path, because the lock detector samples it through its own synchronisers on purpose. Every input is driven by a sky130_fd_sc_hd__buf_4 and every output drives 20 fF.
+The APB inputs get 30% of the PCLK period as input delay, and prdata, pready and pslverr 30% as output delay, which leaves the other 40% to the logic inside the macro. Minimum port delays are 0. presetn is timed like the other APB inputs, so the SoC must release it in step with PCLK, because the register block's flops take it without a synchroniser. The controls to the analog blocks (en_bias, en_vco, en_cp, preset, band, s and icp) come straight from clk_ctl flops and get 4 ns of output delay. inwin changes at reference edges, which clk_ctl shares, and the lock detector samples it through its own synchronisers on purpose. Its input delay is 0 against clk_ctl, its hold check is false, and only its route to those flops is bounded, by a 2 ns maximum delay that ignores clock latency. Every input is driven by a sky130_fd_sc_hd__buf_4 and every output drives 20 fF.
 
-The SDC derates every cell and net delay by 5% (0.95 early, 1.05 late), so the flow's timing repair and its final reports both carry the derate. The flow repairs and reports two corners in one session. The slow corner is ss at 100 C and 1.60 V and the fast one ff at -40 C and 1.95 V. The kit has no Liberty view at 125 C, so the slow corner is taken at 100 C with its supply below the lowest one of the specification (1.71 V). Setup and hold are repaired to a margin of 0.1 ns. The final slack comes from the flow's own extraction of the routed layout.
+The SDC derates every cell and net delay by 5% (0.95 early, 1.05 late), so the flow's timing repair and its final reports both carry the derate. The flow repairs and reports two corners in one session. The slow corner is ss at 100 C and 1.60 V and the fast one ff at -40 C and 1.95 V. The kit has no Liberty view at 125 C, so the slow corner is taken at 100 C with its supply below the lowest one of the specification (1.71 V). Setup and hold are repaired toward a margin of 0.1 ns. The final slack comes from the flow's own extraction of the routed layout.
 
-The PCLK limit comes from the read path. paddr, psel and pwrite select prdata through a mux with no register, so a read has the period less both port budgets, 4 ns at 100 MHz. At the slow corner the worst read path (paddr[2] to prdata[16], with the port buffers) took 3.27 ns of it. With the reference monitor's lower limit, PCLK must therefore run between about 20 MHz and 100 MHz.
+The PCLK limit comes from the read path. paddr, psel and pwrite select prdata through a mux with no register, so a read has the period less both port budgets, 4 ns at 100 MHz. At the slow corner the worst read path (paddr[3] to prdata[22], with the port buffers) took 3.34 ns of it. With the reference monitor's lower limit, PCLK must therefore run between about 20 MHz and 100 MHz.
 
 .. list-table:: Flow results (``FLOW_MAX_CORES=2 python3 flow/bench.py`` by hand on the present RTL, extracted layout)
    :header-rows: 1
@@ -437,20 +437,16 @@ The PCLK limit comes from the read path. paddr, psel and pwrite select prdata th
      - slow
      - fast
      - Worst path
-   * - Routing and antenna violations
-     - 0
-     -
-     - 
    * - Setup slack (ns)
-     - 0.5838
-     - 2.7051
-     - paddr[2] to prdata[16], slow
+     - 0.5060
+     - 1.7882
+     - paddr[3] to prdata[22], slow
    * - Hold slack (ns)
-     - 0.2527
-     - 0.0866
-     - removal at u_sequencer.count_error[6] from the clk_ctl reset synchroniser, fast
+     - 0.2574
+     - 0.0961
+     - removal at u_lock.clean[3] from the lock detector's reset synchroniser, fast
 
-The bench prints the worst of the two corners: ``violations = 0``, ``setup_slack_ns = 0.5838`` and ``hold_slack_ns = 0.0866``. Two runs from a clean folder gave the same figures and the same routed database.
+Routing left no DRC or antenna violation. The bench prints the worst of the two corners: ``violations = 0``, ``setup_slack_ns = 0.5060`` and ``hold_slack_ns = 0.0961``. The bound on inwin met with 1.25 ns to spare. A second run on one thread gave the same figures and the same routed database, and so did runs on two and on eight threads (held to two cores) of the constraints before the inwin bound.
 
 .. list-table:: Size
    :header-rows: 1
@@ -462,13 +458,13 @@ The bench prints the worst of the two corners: ``violations = 0``, ``setup_slack
      - 1446 (316 flops)
      - 15 995
    * - routed, without fill and tap cells
-     - 1566 (316 flops, 68 clock buffers and inverters, 119 repair buffers)
-     - 18 107
+     - 1564 (316 flops, 67 clock buffers and inverters, 118 repair buffers)
+     - 17 922
    * - die
      - 
      - 202 x 202 um, cells (taps included) on 48% of the core
 
-Under the asynchronous groups the Gray count is not timed. On the routed layout, ``report_checks -unconstrained`` run by hand found that the ten Gray bits (bit 9 is the binary counter's top flop, which synthesis merged with it) reach their first synchroniser flops 1.28 to 1.35 ns after the fdiv edge at the slow corner. Their skew of 70 ps is small against the 6.45 ns period.
+Under the asynchronous groups the Gray count is not timed. On the routed layout, ``report_checks -unconstrained`` run by hand found that the ten Gray bits (bit 9 is the binary counter's top flop, which synthesis merged with it) reach their first synchroniser flops 1.30 to 1.37 ns after the fdiv edge at the slow corner. Their skew of 70 ps is small against the 6.45 ns period.
 
 .. image:: controller_layout.png
 
@@ -483,8 +479,8 @@ Flow bench
 - the antenna count of the last check_antennas (ANT-0002, violating nets) in the same log;
 - the worst setup and hold slack of each corner from ``6_corner_slack.rpt``, which ``flow/corner_slack.tcl`` writes after the flow's final report, and which must agree with the worst slack of ``6_finish.rpt`` within its rounding.
 
-It prints ``violations`` (route and antenna violations together), ``setup_slack_ns`` and ``hold_slack_ns``. When the flow fails, a report is missing or a line cannot be read, it prints no figure and exits non-zero. Note that the flow itself exits with status 0 even when routing leaves violations. A run with the router stopped after its first pass ended with 251 violations (185 shorts and 66 spacing) and status 0, so the bench must read the count. ``tests/test_flow.py`` checks the reading on typed report excerpts in ``tests/cases/``, with the worst corner on either side and in either order and with missing and garbled reports. All 23 tests passed in the run here.
+It prints ``violations`` (route and antenna violations together), ``setup_slack_ns`` and ``hold_slack_ns``. When the flow fails, a report is missing or a line cannot be read, it prints no figure and exits non-zero. Note that the flow itself exits with status 0 even when routing leaves violations. A run by hand with the router stopped after two passes (``-droute_end_iter 1``) ended with 251 violations (185 shorts and 66 spacing) and status 0, so the bench must read the count. ``tests/test_flow.py`` checks the reading on typed report excerpts in ``tests/cases/``, with the worst corner on either side and in either order and with missing and garbled reports. All 23 tests passed in the run here.
 
-The bench run above took 4.2 min of wall time and 6.5 min of CPU time (375 s user, 15 s system) on two cores of a loaded machine, mostly in detailed routing (135 s) and in global routing with its repair (49 s).
+The bench run above took 3.9 min of wall time and 6.2 min of CPU time (358 s user, 15 s system) on two cores of a loaded machine, mostly in detailed routing (125 s) and in global routing with its repair, which runs on one thread (about 50 s). Sign-off sets OMP_NUM_THREADS to 1 for its simulators and nproc follows it, so ``flow/run.sh`` counts the cores without that variable. The one run under sign-off here (``FLOW_MAX_CORES=2 signoff sim signoff/fukal.toml flow --corner tt``) came before that change, so the flow ran on one thread. It met all three rows with the same figures (0 violations, 0.506 ns setup and 0.0961 ns hold slack) and took 6.2 min of wall time beside another sign-off run. After the change, the bench run by hand with OMP_NUM_THREADS=1 and FLOW_MAX_CORES=2 ran the flow on two threads (3.9 min) and gave the same figures and the same routed database.
 
-The flow's KLayout DRC deck for sky130hd (``make drc`` in the flow) found no violation on the final GDS in one run by hand. Magic's rules and LVS have not been run on the controller, and the flow's ``make lvs`` fails as installed on sky130hd.
+The flow's KLayout DRC deck for sky130hd (``make drc`` in the flow) found no violation on the final GDS of the one-thread run, by hand. Magic's rules and LVS have not been run on the controller, and the flow's ``make lvs`` fails as installed on sky130hd.
