@@ -143,3 +143,15 @@ Loop bandwidth
 --------------
 
 - The bandwidth row was missed at tt and ss by N = 31 with the lock point 0.45 V above vmid: 1.803 MHz at tt and 1.681 MHz at ss, with 1.939 MHz at ff (model bench, model, R1 11.5 kohm). Kvco at 4 GHz there is 25% (tt) and 34% (ss) below its value at vmid, while the loop was sized for 10%. The loop gain at that point was low, and at ss the highest bandwidth was 1.69 times the lowest, wider than the 1.67 that the row allows. A larger R1 alone met the row at ss with under 1% to spare (Bandwidth attempt 1). R1 is now 12.87 kohm, and C3 grows to 1.76 pF behind an R3 of 2.33 kohm, so that C3 also loads cp_out near the crossover and narrows the spread. The same bench now gives 2.106 to 3.029 MHz at tt, 1.958 to 3.000 MHz at ss and 2.259 to 2.936 MHz at ff, with peaking at most 1.11 dB and lock within 18.2 us.
+
+Oscillator noise
+----------------
+
+- The first noise budget estimated 3.53 ps of integrated jitter at tt against the specification's 1.5 ps (noise bench by hand, schematic, estimate). The tail copied the 20 uA reference 200 times straight from the diode, and the tank moves about -88 kHz for each uA of tail current, so the noise of the bias block's mirrors and of the tail diode gave -85 dBc/Hz at 1 MHz from the free-running oscillator, 3.3 ps of the total, and most of the 1.17 ps booked to the core. The tail gate now sits behind a 2 Mohm, 8 pF filter with its corner near 10 kHz, where the loop suppresses the oscillator by over 60 dB, and a switch shorts the resistor while ``preset`` is high, so that the tail settles within the VCO state. The same bench then gave 0.49 ps. In a start-up run at tt (bias on 0.53 us ahead of ``en_vco``, as the sequencer does it) the oscillator was within 0.14 MHz of its final frequency 0.77 us after ``en_vco`` and within 0.01 MHz at the end of the VCO state.
+
+Crossings
+---------
+
+- At ss_cold (ss, 1.71 V, -40 C) the oscillator does not start at bands 14 and 15, nor at band 13 below 1.30 V (vco block benches, schematic). The start-up kick decays, and the tail carries 0.51 mA at the operating point against 2.31 mA at tt, because the thresholds of the pair (0.79 and 0.92 V) take about the whole supply. Bands 0 to 12 start and cover the output range. Not mended yet (Crossings of the specification's ranges).
+- ``out_buf`` draws 3.004 mA at tt with low resistors and high MIM, 4 uA over its 3.0 mA budget. Open.
+

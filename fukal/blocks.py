@@ -249,7 +249,7 @@ def vtune_capacitance(header, netlist, folder, vtune, vdd):
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Xbias vdd 0 en iref_cp iref_vco vmid bias
-Xvco vdd 0 en iref_vco vtune 0 0 0 0 tankp tankn vco
+Xvco vdd 0 en iref_vco vtune 0 0 0 0 tankp tankn 0 vco
 Lcoil tankp tankn 2n
 Vtune vtune 0 dc {vtune} ac 1
 

@@ -67,7 +67,7 @@ Vb0 b0 0 {b0}
 
 Xbias vdd 0 en iref_cp iref_vco vmid bias
 {tune}
-Xvco vdd 0 en iref_vco vtune b3 b2 b1 b0 tankp tankn vco
+Xvco vdd 0 en iref_vco vtune b3 b2 b1 b0 tankp tankn preset vco
 Xcoil tankp tankn 0 coil
 Xvbuf vdd 0 en tankp clk_div vco_buf
 Xpre vdd 0 clk_div mc pre_out prescaler
@@ -122,7 +122,8 @@ def subcircuits(text):
 
 
 def tank_devices(netlist_text, top="vco", instance="xvco",
-                 ports=("vdd", "0", "en", "iref_vco", "vtune", "b3", "b2", "b1", "b0", "tankp", "tankn")):
+                 ports=("vdd", "0", "en", "iref_vco", "vtune", "b3", "b2", "b1", "b0", "tankp", "tankn",
+                        "preset")):
     """Every kit MOSFET under the oscillator, with its flat drain, gate, source and bulk nodes.
 
     Nodes are named as ngspice names them in the osc deck (xvco.xvar.g1p).

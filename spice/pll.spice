@@ -10,7 +10,7 @@ Xpfd vdd vss ref fdiv up upb dn dnb inwin pfd
 Xcp vdd vss en_cp iref_cp icp1 icp0 up upb dn dnb cp_out cp
 Xlf vss cp_out vtune vmid preset lf
 
-Xvco vdd vss en_vco iref_vco vtune band3 band2 band1 band0 tankp tankn vco
+Xvco vdd vss en_vco iref_vco vtune band3 band2 band1 band0 tankp tankn preset vco
 Xvbuf vdd vss en_vco tankp clk_div vco_buf
 Xdiv vdd vss clk_div s1 s0 fdiv divider
 Xobuf vdd vss en_vco tankn clk_out out_buf

@@ -1,13 +1,24 @@
 * LC oscillator core: complementary cross-coupled pair under a PMOS tail
 
-.subckt vco_core vdd vss en iref tankp tankn
+.subckt vco_core vdd vss en iref tankp tankn settle
 
 * bias mirror
 Xdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA at |VGS| 1.14 V, L 0.3 to match the tail
 Xoff iref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only parks the mirror at vdd
 
+* tail gate filter
+* The tail copies iref 200 times and the tank moves about -88 kHz per uA of
+* tail current, so the bias block's noise must not reach the tail gate. The
+* filter's corner sits near 10 kHz, where the loop suppresses the oscillator by
+* over 60 dB. settle shorts the resistor while the controller presets the loop,
+* so that the tail settles within the VCO state; the 20 uA reference slews the
+* filter capacitor in about 0.45 us.
+Xfilter iref tgate vss sky130_fd_pr__res_high_po_0p35 l=1960 $ 2 Mohm, corner near 10 kHz with Xfiltercap and the tail gate
+Xfiltercap vdd tgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=10 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ 6.6 pF in inversion, 8 pF with the tail gate, slewed by 20 uA in 0.45 us
+Xsettle iref settle tgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small charge into the filter when it opens
+
 * tail
-Xtail tail iref vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.3 nf=24 ad=87 as=94.25 pd=607 ps=657.5 $ 200 times the diode, 3 mA while the swing pulls the tail toward triode
+Xtail tail tgate vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.3 nf=24 ad=87 as=94.25 pd=607 ps=657.5 $ 200 times the diode, 3 mA while the swing pulls the tail toward triode
 Xct1 tail vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ shorts the second harmonic at the tail
 
 * cross-coupled pair

@@ -100,7 +100,7 @@ Xm2 b a inner vss
 + sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xr a inner vss sky130_fd_pr__res_high_po_0p35 l=10
 .ends leaf
-.subckt vco vdd vss en iref vtune band3 band2 band1 band0 tankp tankn
+.subckt vco vdd vss en iref vtune band3 band2 band1 band0 tankp tankn settle
 Xleaf vss tankp tankn vtune leaf
 .ends vco
 """

@@ -23,7 +23,7 @@ Vb1 band1 0 {band1*vdd}
 Vb0 band0 0 {band0*vdd}
 
 * oscillator, coil and loads
-Xvco vdd 0 en iref vtune band3 band2 band1 band0 tankp tankn vco
+Xvco vdd 0 en iref vtune band3 band2 band1 band0 tankp tankn 0 vco
 Xcoil tankp tankn 0 coil
 Xvbuf vddbuf 0 en tankp clk_div vco_buf
 Cdiv clk_div 0 20f

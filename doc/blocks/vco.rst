@@ -32,13 +32,18 @@ Ports
    * - ``tankp``, ``tankn``
      - inout
      - coil terminals, ``tankp`` also feeds ``vco_buf`` and ``tankn`` feeds ``out_buf``
+   * - ``settle``
+     - in
+     - high shorts the tail gate filter for a fast start, tied to ``preset`` in ``pll``
 
-The leaves use these port orders: ``vco_core vdd vss en iref tankp tankn``, ``varactor vss tankp tankn vtune vdd`` and ``cap_bank vdd vss tankp tankn band3 band2 band1 band0``. The varactor takes ``vdd`` at the end for its gate bias ladder.
+The leaves use these port orders: ``vco_core vdd vss en iref tankp tankn settle``, ``varactor vss tankp tankn vtune vdd`` and ``cap_bank vdd vss tankp tankn band3 band2 band1 band0``. The varactor takes ``vdd`` at the end for its gate bias ladder.
 
 Core
 ----
 
 The NMOS pair (80 um, L 0.15) and the PMOS pair (160 um, L 0.15) switch the tank current, and a PMOS tail (600 um, L 0.3) mirrors the 20 uA at ``iref`` by 200 into the PMOS sources. With 1.8 V across two gate drops and a tail, the pair devices are sized for low gate drive, so the tail keeps a few hundred mV at rest. Once the tank swings, the tail spends part of each cycle near triode, which is why the mirror ratio is 200 and not 150. A 0.8 pF MIM from the tail node to ``vdd`` shorts the second harmonic there.
+
+The tail gate sits behind a low-pass filter (2 Mohm of high-resistance poly and a 6.6 pF PMOS capacitor, about 8 pF with the tail's own gate) with its corner near 10 kHz. Without it the noise of the bias block's mirrors and of the diode reached the tail multiplied by 200, and since the tank moves about -88 kHz for each uA of tail current, that noise alone gave 3.3 ps of the first noise budget's 3.53 ps (noise bench by hand at tt, schematic, estimate). With the filter the budget reads 0.49 ps. A 10 kHz corner would take 16 us to settle, so an nfet switch shorts the resistor while ``settle`` is high. The controller holds ``preset`` high through the VCO and SEARCH states, so the tail settles within the VCO state and the filter opens when the loop closes. In a start-up run at tt the frequency was within 0.14 MHz of its final value 0.77 us after ``en`` rose, and within 0.01 MHz at the end of the VCO state. Benches that do not sequence the macro tie ``settle`` low and start from the operating point, where the filter is already charged.
 
 The tank is voltage limited. The tank nodes swing from about 0 V to 1.3 to 1.6 V depending on the band, so no core node leaves the rails by more than 0.1 V.
 
