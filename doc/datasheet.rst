@@ -55,7 +55,7 @@ Macro ``pll``, in port order:
      - pump on. The pump's dump node needs up to 0.5 us after this pin rises to settle.
    * - ``preset``
      - in
-     - high ties cp_out, the C1 node and vtune to vmid
+     - high ties cp_out, the C1 node and vtune to vmid, and shorts the oscillator's tail gate filter so that the tail settles within the VCO state
    * - ``band3`` .. ``band0``
      - in
      - capacitor bank code, 0 is the highest band
@@ -76,7 +76,7 @@ Controller ``fukal_ctrl``. The macro-side ports connect to the macro pins of the
      - Meaning
    * - ``pclk``, ``presetn``
      - in
-     - APB clock (about 20 to 400 MHz) and active-low reset
+     - APB clock (20 to 100 MHz, the rate at which the routed controller meets timing) and active-low reset, released in step with PCLK
    * - ``psel``, ``penable``, ``pwrite``, ``paddr[4:0]``, ``pwdata[31:0]``
      - in
      - APB request

@@ -144,7 +144,7 @@ The frequency windows run back to back from CLOSE, so the lock bit can assert no
 Missing reference
 -----------------
 
-A monitor in the PCLK domain watches the heartbeat from clk_ctl, which toggles every 8 clk_ctl cycles. When it has not moved for 64 PCLK cycles (1.28 us at 50 MHz) ref_lost is set, and it clears on the next heartbeat edge. PCLK must run between about 20 MHz and 400 MHz for this to work. In the PCLK domain, locked reads 0 while ref_lost is set, and the rise of ref_lost sets lol when the last snapshot said locked. ref_lost also resets the lock detector, and the reset is released on clk_ctl once the reference is back. A search that sees ref_lost starts again.
+A monitor in the PCLK domain watches the heartbeat from clk_ctl, which toggles every 8 clk_ctl cycles. When it has not moved for 64 PCLK cycles (1.28 us at 50 MHz) ref_lost is set, and it clears on the next heartbeat edge. The monitor works with PCLK between about 20 MHz and 400 MHz, while the routed controller meets timing up to 100 MHz (Place and route), so PCLK runs at 20 to 100 MHz. In the PCLK domain, locked reads 0 while ref_lost is set, and the rise of ref_lost sets lol when the last snapshot said locked. ref_lost also resets the lock detector, and the reset is released on clk_ctl once the reference is back. A search that sees ref_lost starts again.
 
 Registers
 ---------
