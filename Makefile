@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model layout loop osc div drift swaps test signoff check tables crossings clean
+.PHONY: all model layout loop osc div drift noise swaps test signoff check tables crossings clean
 
 all: model
 
@@ -32,6 +32,9 @@ div:
 
 drift:
 	$(PYTHON) -m fukal.devenv tt $(PYTHON) benches/drift.py
+
+noise: model
+	$(PYTHON) -m fukal.devenv tt $(PYTHON) benches/pll.py noise
 
 # Controller RTL: compile and lint
 .PHONY: rtl

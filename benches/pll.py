@@ -4,6 +4,7 @@
     python3 benches/pll.py model     block runs, the fitted loop and lock from reset with the controller
     python3 benches/pll.py loop      transistor loop at N = 32 from its static offset, 100 ps reference step
     python3 benches/pll.py timing    a 50 ns transistor run, timed
+    python3 benches/pll.py noise     noise budget at N = 32, an estimate from .noise and the oscillator's ISF
 """
 
 import sys
@@ -114,11 +115,14 @@ def timing():
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "loop", "timing"):
-        sys.exit("usage: pll.py model|loop|timing")
+    if len(argv) != 2 or argv[1] not in ("model", "loop", "timing", "noise"):
+        sys.exit("usage: pll.py model|loop|timing|noise")
     if argv[1] == "model":
         from model import bench
         bench.main()
+    elif argv[1] == "noise":
+        from fukal import noise
+        noise.main()
     elif argv[1] == "loop":
         loop(blocks.LOOP_STOP)
     else:

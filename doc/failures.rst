@@ -149,6 +149,12 @@ Oscillator noise
 
 - The first noise budget estimated 3.53 ps of integrated jitter at tt against the specification's 1.5 ps (noise bench by hand, schematic, estimate). The tail copied the 20 uA reference 200 times straight from the diode, and the tank moves about -88 kHz for each uA of tail current, so the noise of the bias block's mirrors and of the tail diode gave -85 dBc/Hz at 1 MHz from the free-running oscillator, 3.3 ps of the total, and most of the 1.17 ps booked to the core. The tail gate now sits behind a 2 Mohm, 8 pF filter with its corner near 10 kHz, where the loop suppresses the oscillator by over 60 dB, and a switch shorts the resistor while ``preset`` is high, so that the tail settles within the VCO state. The same bench then gave 0.49 ps. In a start-up run at tt (bias on 0.53 us ahead of ``en_vco``, as the sequencer does it) the oscillator was within 0.14 MHz of its final frequency 0.77 us after ``en_vco`` and within 0.01 MHz at the end of the VCO state.
 
+Noise bench
+-----------
+
+- The pump's first .noise deck named an input source without an AC value. ngspice warned and stopped with too many iterations, although the operating point alone converged. Every noise deck now gives its input source an AC value.
+- The held stages of the edge paths were first one deck with a copy of each of the 20 leaves. Its operating point took 108 s, and a deck of the four reference-buffer copies alone failed gmin stepping. One deck a stage takes 16 s in all (noise bench by hand, tt, schematic).
+
 Crossings
 ---------
 

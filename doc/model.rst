@@ -181,6 +181,96 @@ peaking_db                              2.110       1.835       2.436
 bw_mhz                                  1.091       0.976       1.236
 ======================================  ==========  ==========  ==========
 
+Noise budget
+------------
+
+The noise bench (``python3 benches/pll.py noise``, code in ``fukal/noise.py``) estimates the integrated jitter from 10 kHz to 40 MHz at 4.000 GHz, N = 32 and the tt lock point. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate. Device noise comes from .noise at bias points, the oscillator's sensitivity comes from charge kicks (section Noise budget, the oscillator's sources), and the fitted linear loop shapes each source. The bench prints jitter_ps, one jitter_SOURCE_ps for each source and a line that calls them estimates, and it writes the output L(f) of every source into ``phase_noise.csv`` in its run folder. ``doc/noise_plot.py`` draws ``doc/phase_noise.png`` from that file.
+
+Loop and shaping
+~~~~~~~~~~~~~~~~
+
+The bench makes the model bench's block runs at the lock point (band and tuning cubic, divider and pfd delay, reset pulse, pump currents and output capacitance, vtune capacitance and the lf cell's AC response) and builds the open-loop gain G(f) at N = 32 with ``model/linear.py``. Each source is referred to one of three places and shaped from there:
+
+=============================================  ================================================  ===============
+Source                                         Referred as                                       Shaped by
+=============================================  ================================================  ===============
+oscillator (core, tank losses, varactor bias)  free-running L(f), from the oscillator's module   \|1/(1+G)\|^2
+pump, pump_bias                                S_phi at the PFD input, i_n^2 (2 pi / Icp)^2      \|N G/(1+G)\|^2
+reference_buffer, pfd, divider                 S_phi at the PFD input, S_t (2 pi fref)^2         \|N G/(1+G)\|^2
+loop_filter                                    S_phi = S_v (Kvco / f)^2, S_v the noise at vtune  \|1/(1+G)\|^2
+=============================================  ================================================  ===============
+
+Here S_phi is one-sided and L(f) = S_phi / 2. The jitter of a source is sqrt(2 times the integral of L(f)) / (2 pi 4.000 GHz), by the trapezoid rule on 50 points a decade, and jitter_ps is the jitter of the summed L(f), which equals the root sum of squares of the sources.
+
+In-loop sources
+~~~~~~~~~~~~~~~
+
+The pump's noise reaches cp_out only while its out switches conduct, which in lock is about the reset pulse of each cycle. We run .noise on the pump and bias with both currents steered to the output and the output held at the lock voltage, and split the devices of cp (pump) from those of bias (pump_bias). The dump node is held at the voltage that a first run with the currents steered into dump gives it, through a large inductor so that it stays free at the analysis frequencies. The on-state density is then folded through a rectangular window at fref, so white noise counts with the window's duty d and slow noise with d^2.
+
+The window is the time for which the drain current of each out switch exceeds half the pump current, in a run of the pfd into the pump with ref and fb aligned, averaged over the up and dn switches. It is longer than the reset pulse (by about a third at tt, Results below), because the switch drivers make before they break and the switch current peaks near three times the pump current while psrc and nsink settle. Note that the replica amplifier's trim loop cancels slow noise of the net current through the idle part of each cycle, and this run leaves that out, so the pump's flicker noise is an upper estimate. The bias block's own noise nearly cancels at the output, because the sources and the sinks both copy iref_cp.
+
+The loop filter's noise is the .noise voltage at vtune of the lf cell, with the pump's output capacitance on cp_out and the oscillator's capacitance on vtune, and cp_out held at the lock voltage by a noiseless DC hold.
+
+The edges of the reference buffer, the pfd and the divider are treated stage by stage. One transient drives the reference pin through 50 ohm and a 1 pF pad with 100 ps edges, and vco_buf and the divider from a 0.3 V, 4 GHz sine behind 250 ohm, with the pfd driving the pump. For each switching node we take its crossing of vdd/2 and its slew, hold every gate node of its leaf at the values of that instant, and hold the node itself through a sense source. The sense current is then the current that drives the edge, and .noise gives the stage's noise current. The noise charge gathered while the node runs from its rail to the threshold (vdd/2 over the slew), divided by that current, is the edge's time error. Sampled once a reference cycle, it folds down like the pump's noise. The stages of each path add:
+
+=================  ==============================================================
+Block              Switching nodes, first to last
+=================  ==============================================================
+reference_buffer   inb, gated, refn, ref
+pfd                up_stateb, up_state, up_inv, up, and the same four of dn
+divider            P counter's ckb, ck, f3_y, n3, qb3, fd1, fd2, fdiv
+=================  ==============================================================
+
+The prescaler and the counters retime the edge, so only the last counter flip-flop, its local clock buffers and its output drive count for the divider. Each stage is judged at its own bias point with its inputs frozen, so the Miller charge of a moving input is not in the drive current.
+
+Some noise is not in the budget: the prescaler's own output drive into pclk, the reference source outside the macro, the supply and the substrate.
+
+Results
+~~~~~~~
+
+Every figure below is an estimate from one whole run of the noise bench at tt, with schematic blocks and the model's linear loop. It was run by hand as ``python3 -m fukal.devenv tt env python3 benches/pll.py noise`` on the working tree after commit d73bd25 (``env`` only gives the run a folder of its own). The lock point was band 5 at 0.6612 V, where the loop had Icp 245.8 uA, Kvco 134.0 MHz/V, a loop delay of 232 ps and a closed-loop bandwidth of 3.007 MHz at N = 32. The pump's out switches conducted 239 ps (up) and 264 ps (dn) of each cycle against a 186 ps reset pulse, so the pump's window had a duty of 0.0314. The largest shares of the pump's on-state density at 100 MHz came from the replica amplifier's mirror load (amp_mb 19% and amp_ma 16%) and the sinks' bias diode nbias (8%). The whole bench took 5.8 minutes of wall time on one core, of which the oscillator's sources took 2.8.
+
+==========================  ======  =================================
+Figure (estimate)           ps rms  Line of the jitter budget
+==========================  ======  =================================
+jitter_core_ps              0.3187  oscillator core and tail
+jitter_tank_losses_ps       0.0337  oscillator core and tail
+jitter_vco_bias_ps          0.0943  oscillator core and tail
+jitter_ladder_taps_ps       0.0227  varactor bias networks
+jitter_gate_resistors_ps    0.0477  varactor bias networks
+jitter_tbias_ps             0.1589  varactor bias networks
+jitter_tsource_ps           0.1809  varactor bias networks
+jitter_pump_ps              0.2311  pump and bias
+jitter_pump_bias_ps         0.0126  pump and bias
+jitter_divider_ps           0.0416  divider, PFD and reference buffer
+jitter_pfd_ps               0.0456  divider, PFD and reference buffer
+jitter_reference_buffer_ps  0.0237  divider, PFD and reference buffer
+jitter_loop_filter_ps       0.0741  loop filter resistors
+jitter_buffers_ps           0.0029  not in the budget
+jitter_ps                   0.4856  all sources
+==========================  ======  =================================
+
+The total L(f) was -99.9 dBc/Hz at 100 kHz, -107.4 dBc/Hz at 1 MHz and -130.0 dBc/Hz at 10 MHz. Against the lines of the jitter budget (FUKAL architecture, section Model):
+
+=================================  ============  ===============================
+Line of the jitter budget          estimate, ps  budget, ps
+=================================  ============  ===============================
+oscillator core and tail           0.334         0.3
+varactor bias networks             0.247         0.2
+pump and bias                      0.231         0.5
+divider, PFD and reference buffer  0.066         0.6
+loop filter resistors              0.074         0.2
+root sum of squares                0.486         0.88, against 1.5 (stretch 1.2)
+=================================  ============  ===============================
+
+The in-loop sources stay well inside their lines, and the edges of the reference buffer, pfd and divider come to a tenth of theirs. The oscillator's core and its varactor bias networks are a little above their lines. The total of 0.486 ps is within the specification's 1.5 ps and the stretch row's 1.2 ps, as an estimate.
+
+One ``signoff sim signoff/fukal.toml noise --corner tt`` on the same tree read jitter_ps = 0.4843 and judged both the jitter row and the stretch row met on the schematic, in 6.0 minutes of wall time. Its lock point came out at 0.6571 V against 0.6612 V in the run above, with the same devices in its cells netlist, and pump moved most (0.2275 against 0.2311 ps). The two runs were not compared further.
+
+.. image:: phase_noise.png
+
+``doc/phase_noise.png`` was drawn by ``python3 doc/noise_plot.py RUN_DIR "RUN NAME"`` from the same run's ``phase_noise.csv``.
+
 Failures
 --------
 
@@ -189,3 +279,110 @@ Failures
 - ``eprvcd`` wrote its times in 1 ps units once the print step was 1 ns. The runner reads ``eprint`` instead, which prints ten significant digits.
 - Reference PWL times written with six digits were off by up to 0.5 ps after 1 us, which the runner's placement check caught. They are now written with twelve.
 - OpenVAF crashes on ``ceil`` in this module, so the code uses ``floor``.
+
+Noise budget, the oscillator's sources
+--------------------------------------
+
+The noise bench takes the free-running phase noise of the oscillator from ``fukal/noise_oscillator.py`` and shapes it by the loop's high-pass itself. ``oscillator_sources(header, netlist, folder, band, vtune, offsets)`` runs the oscillator deck of the osc bench (coil, buffers, prescaler load and the start-up kick, vtune driven through lf) at the given band and vtune and returns the single-sideband L(f) of each source at the offsets, in rad^2/Hz. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from simulated sensitivities and device noise, not from a noisy transient.
+
+Two paths are counted for every device, and they use different parts of its noise spectrum, so they add.
+
+- Noise near the carrier and its harmonics reaches the phase through the impulse sensitivity function (ISF). This is the white part.
+- Noise at the offset frequency itself moves a slow node that sets the tank frequency: a varactor gate or channel, or the tail current. This is the frequency-modulation part, and it carries the flicker noise.
+
+ISF
+~~~
+
+One transient with 1.2 ps steps (208 a cycle, trap) settles for 20 ns and then takes 20 charge kicks of 10 fC (about 0.9% of q_max) differentially into the tank, spaced 8 + 1/20 cycles apart, so that they step across the cycle by 18 degrees. Four kicks of 20 fC follow a quarter cycle apart. Each pulse is a 10 ps trapezoid. The time shift of the tank's zero crossings across each kick comes from a fit of the crossings before the kick and 1.4 to 2 ns after it to one smooth trend (offset, period and curvature) plus a step, so the oscillator's slow settling drops out and no unkicked run is needed. Then
+
+.. math::
+
+   \Gamma(\phi) = -\frac{2 \pi \, \Delta t}{T} \cdot \frac{q_{max}}{\Delta q}, \qquad q_{max} = C_{tank} V_{swing}
+
+where Δt is positive for later crossings, C_tank = 1/((2 pi f0)^2 L) with the 2.0 nH coil, and V_swing is the differential amplitude of the same oscillator. A Fourier series to the fifth harmonic is fitted to the 20 samples. The double kicks must land within 10% of the series' peak, or the run fails.
+
+After a kick at the peak of the swing the tank's amplitude recovers by about half each cycle and moves the phase while it does. Against an unkicked run of the same deck, a single kick at 89 degrees gave 237 fs of shift 1.5 ns after the kick and 257 fs 31 ns after it, so the ISF read 1.4 to 2 ns after each kick misses about 8% of the response of an amplitude kick (the part that settles through the varactor gates' slow nodes). Kicks near a zero crossing settle within two cycles.
+
+White noise at bias points
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The osc deck's settled run (4 ps steps, 25 to 29 ns) gives every node voltage at 12 phases of one cycle, with phase zero at a rising crossing of tankp - tankn as for the ISF. At each phase a .noise deck holds every node at that instant's voltage through a 1e9 H inductor, which fixes the operating point and is open at every offset. The tank nodes are held by sources behind noiseless 0.01 ohm sense resistors, and the coil returns through a 1 F capacitor so that it carries no DC current. The per-device output densities of v(tankp, tankn) at f0 give each device's differential short-circuit noise current S(phi) (the output is 2 Rs i_d). The sparse solver is used, because KLU breaks .noise. For a cyclostationary white source the effective ISF is Gamma alpha (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", IEEE JSSC, 1998), so
+
+.. math::
+
+   L(f) = \frac{\overline{\Gamma^2(\phi) \, S(\phi)}}{2 q_{max}^2 (2 \pi f)^2}
+
+The kicks are differential, so a common-mode injection is not weighed here. The tail current, whose noise enters the tank as a common-mode current, is taken through its frequency gain below instead of through the ISF's DC term c0. The differential ISF's c0/2 came out at +0.002, so the differential path adds almost nothing near the carrier.
+
+Slow nodes
+~~~~~~~~~~
+
+Each slow node's gain to the tank frequency comes from one osc run with a small DC current pushed into the node, against the settled run (same deck, same 4 ps step). A ladder tap moves both gates of its group, so its gain is the group's and each gate gets half. The tbias nudge moves the temperature group's gates the same way, and the tsource nudge moves its channel. A 30 uA current into the tail node gives the gain per ampere of tail current. A nudge that moves its node by less than 3 mV or more than 100 mV fails the run.
+
+A second held deck, at the cycle's mean voltages, has a zero-volt source in the tail's drain and a noiseless output
+
+.. math::
+
+   f_n = \sum_{gates} \frac{K_{group}}{2} v_{gate} + K_{tsource} v_{tsource} + K_{tail} \, i_{tail}
+
+so one .noise of f_n gives every device's frequency noise S_f(f) with the correlations between gates kept (the ladder moves all three tuning groups at once). Then
+
+.. math::
+
+   L(f) = \frac{S_f(f)}{2 f^2}
+
+A second .noise of the same deck gives the density at tbias.
+
+Sources
+~~~~~~~
+
+Devices are grouped by their place in the netlist. The loop filter's noise also reaches the oscillator deck, but the loop budget counts it through Kvco, so it is left out here (about -164 dBc/Hz at 1 MHz through the gates).
+
+==================  ==============================================================
+Source              Devices
+==================  ==============================================================
+core                cross-coupled pair, tail, tail mirror diode and its enable switch
+tank_losses         coil series resistance, bank switches and their bias, varactor channels
+ladder_taps         the four ladder resistors
+gate_resistors      the eight 10 k and 15 k gate resistors
+tbias               the temperature group's VGS multiplier and its 153 k feed
+tsource             the temperature group's channel bias and its 102 k feed
+vco_bias            the bias block, through iref_vco into the tail mirror (1:200)
+buffers             vco_buf, prescaler and out_buf
+==================  ==============================================================
+
+Results
+~~~~~~~
+
+The figures below are estimates from the oscillator part of the noise bench under ``signoff sim signoff/fukal.toml noise --corner tt`` on commit d73bd25, at band 5 and vtune 0.6571 V (the lock point for 4.000 GHz that ``blocks.lock_point`` gave). They are free-running levels of the schematic oscillator and are not jitter. The loop shapes them, and the noise bench integrates them.
+
+========================================  ======================
+Figure (schematic, estimate)              tt
+========================================  ======================
+free-running carrier                      4.00031 GHz
+differential swing, C_tank, q_max         1.459 V, 791 fF, 1154 fC
+Gamma_rms, peak, c0/2                     0.900, 1.399, -0.0001
+double kicks against single kicks         within 2.6% of the peak
+gain of low, mid and top taps             -46.8, -52.7, -75.8 MHz/V
+gain of tbias and tsource                 -74.5, +92.2 MHz/V
+gain of the tail current                  -88.2 kHz/uA
+========================================  ======================
+
+=================  ================  ==========  ==========
+Source             L(1 MHz), dBc/Hz  ISF part    slow nodes
+=================  ================  ==========  ==========
+core               -108.2            -116.3      -108.9
+tank_losses        -125.4            -125.4      -187.6
+ladder_taps        -128.6            -177.4      -128.6
+gate_resistors     -121.5            -137.7      -121.6
+tbias              -108.8            -197.9      -108.8
+tsource            -110.3            -166.4      -110.3
+vco_bias           -122.5            -225.1      -122.5
+buffers            -146.6            -146.6      below -250
+=================  ================  ==========  ==========
+
+The tail current sets the frequency with a gain of -88 kHz/uA, and the tail copies iref_vco 200 times, so the first version of this budget, with the tail gate tied straight to the diode, read -85.1 dBc/Hz at 1 MHz for vco_bias and -94.0 dBc/Hz for core (by hand on the tree of commit aa23505). The thermal and flicker noise of the bias block's vco_mirror and master (41 Hz/rtHz of frequency noise each at 1 MHz) and of the tail mirror diode (28 Hz/rtHz) reached the tank through the tail. The tail gate now sits behind the 10 kHz filter of ``vco_core`` (LC oscillator, Core), which takes both sources down by about 37 and 14 dB at 1 MHz. The tail device's own noise is small beside them (2 Hz/rtHz). As a check of the mean-bias linearisation, an AC current into iref_vco in the slow-node deck gave -12.4 MHz/uA against -14.2 MHz/uA from the nudged run on the unfiltered tail, so this path is read about 1.2 dB low.
+
+The tbias node carries 97 nV/rtHz at 10 kHz, 69 at 1 MHz and 14 at 10 MHz (86 at 100 kHz and 46 at 2 MHz in the first run), almost all from its own feed and multiplier. Its corner lies near 1.3 MHz, inside the loop bandwidth but not well inside it, and with -75 MHz/V it gives -108.8 dBc/Hz at 1 MHz. That is somewhat worse than the hand estimate in FUKAL architecture, section Model (about 50 nV/rtHz with a corner near 2 MHz, and -112 dBc/Hz).
+
+The oscillator part took 180 s of wall time on one core in that run: 11 s for the settled run, 69 s for the kick run, 30 s for the 12 bias-point decks and 69 s for the six nudged runs and the slow-node deck.
