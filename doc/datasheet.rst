@@ -293,7 +293,7 @@ A bring-up goes as follows.
 1. Release presetn with PCLK running and the reference on ``ref_in``.
 2. Read ID (0x464B4C01) to check the bus.
 3. Write CTRL with start = 1 and the wanted nsel, icp and auto_recal (for example 0x00000003 for N = 32 at 250 uA).
-4. Poll STATUS until locked is 1, or cal_fail or ref_lost is set, or 20 us have passed. In the model runs of the logic bench the lock bit was read 17.61 us after reset at both ratios, with the start write at 0.27 us.
+4. Poll STATUS until locked is 1 with the state LOCKED, or cal_fail or ref_lost is set, or 25 us have passed. The first reads after the write may still show the state of the previous run, so a result counts only once a read shows the new run under way (Bring-up firmware below does all of this). In the model runs of the logic bench the lock bit was read 17.61 us after reset at both ratios, with the start write at 0.27 us.
 5. After a cal_fail, write start = 0 and then start = 1 to try again. A loss of lock, ref_lost included, sends the sequencer back to CLOSE, or to SEARCH when auto_recal is set.
 6. Clear lol by writing 0x40 to STATUS.
 
@@ -573,15 +573,55 @@ The prescaler's own row, judged on the extracted layout by ``signoff run signoff
 
 The extracted figures come from the CI run of commit e591069 (``signoff run signoff/prescaler.toml``, which ended SIGNOFF OPEN) and agree with ``signoff sim`` on commit d541162. The schematic ones come from the same bench by hand on commit a4b0d9b. The other layouts (the controller, the rest of the macro) are not drawn.
 
+Bring-up firmware
+-----------------
+
+``firmware/`` holds the register map (``fukal_regs.h``), a HAL of three calls (read, write and a wait in microseconds, ``fukal_hal.h``) and the bring-up routine ``fukal_bring_up`` (``fukal_bringup.c``). The routine checks ID, writes CTRL, polls STATUS every microsecond and returns one of these codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Name
+     - Meaning
+   * - 0
+     - FUKAL_OK
+     - locked, cal_done set and the sequencer in LOCKED, read after the new run had started
+   * - 1
+     - FUKAL_ERROR_CAL_FAIL
+     - the band search failed
+   * - 2
+     - FUKAL_ERROR_REF_LOST
+     - the reference stopped, before or after the write
+   * - 3
+     - FUKAL_ERROR_TIMEOUT
+     - no lock after 25 polls of 1 us
+   * - 4
+     - FUKAL_ERROR_NO_DEVICE
+     - ID did not read 0x464B4C01
+   * - 5
+     - FUKAL_ERROR_ARGUMENT
+     - N other than 31 or 32, or an icp code above 3
+
+The lock bit comes about 17.4 us after the start write in the model runs, or near 21.5 us when a late phase pushes it into the next count window, so the 25 us timeout leaves about 3.5 us beyond that. The same source runs against the model through d_cosim in the logic bench (Bring-up firmware note), where its five cases (bring-up at N = 31, bring-up at N = 32 followed by a switch to N = 31, a lost reference, a calibration that cannot succeed, and a dead pump that ends in the timeout) pass.
+
+Controller layout
+-----------------
+
+``flow/`` takes ``fukal_ctrl`` through the stock OpenROAD flow for sky130hd with PCLK at 100 MHz, clk_ctl at 62.5 MHz and fdiv at 155 MHz (4.8 GHz over 31), the three clocks asynchronous, a 5% derate, and the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries. The routed block holds 1564 cells besides fill and taps on a 202 by 202 um die at 48% utilisation (flow bench by hand, Controller logic note, section Place and route).
+
+.. image:: controller_layout.png
+   :width: 480
+
 Estimated and not built
 -----------------------
 
-Several parts of the IP are not built yet, and some figures above rest on estimates.
+Some figures above rest on estimates, and some parts are not done.
 
-- Jitter and phase noise have no figure. The noise budget (device noise from ``.noise`` at bias points and the oscillator's impulse sensitivity function from charge kicks) is not built. Its result will be an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
-- The C bring-up routine and its run against the model through d_cosim are not built. The bring-up sequence above is what the routine must do.
-- The OpenROAD flow script for the controller is not built, so the controller has no timing or routing figure. It has been simulated in Icarus and through d_cosim and linted with Verilator.
-- The prescaler is drawn (338.76 um2, DRC and LVS clean), but its extracted netlist divides only up to 4.19 GHz at ss against the row's 4.8 GHz (5.45 GHz at tt, 6.58 GHz at ff; ``pre`` bench, CI run of commit e591069, extracted layout). The block needs to be sized again for its wiring. Until then the oscillator, divider and loop benches simulate the prescaler's schematic, which no longer carries wire estimates, so their figures are optimistic in the divider. Every other block is a schematic with estimated wire loads.
+- Jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from ``.noise`` at bias points, the oscillator's impulse sensitivity function from charge kicks, and slow nodes through their measured frequency gain, and shapes each source by the fitted linear loop. The pump's flicker noise is kept whole, although its trim loop cancels part of it, and the reference source, supply and substrate are not counted.
+- The prescaler is drawn (338.76 um2, DRC and LVS clean), but its extracted netlist divides only up to 4.19 GHz at ss against the row's 4.8 GHz (5.45 GHz at tt, 6.58 GHz at ff; ``pre`` bench, extracted layout). The block needs to be sized again for its wiring. Until then the oscillator, divider and loop benches simulate the prescaler's schematic, which no longer carries wire estimates, so their figures are optimistic in the divider. Every other block is a schematic with estimated wire loads.
 - The whole transistor loop is run from a start in lock with a 100 ps reference step, not from reset, and its filter is held for the first 30 ns of the run while the oscillator recovers from the simulator's start. Lock times, bandwidth and peaking come from the model fitted to schematic blocks.
 - The coil is a pi model (2.0 nH, Q of 10, 20 fF to ground at each end), fixed at every corner.
 - The controller raises ``en_cp`` in the same cycle as it releases the preset, while the pump's dump node needs up to 0.5 us after ``en_cp`` to settle. The model's pump has no dump node, so the model runs do not show the effect.
+- At ss with -40 C the oscillator does not start at bands 13 to 15, and a few block aims are missed at the crossings of the specification's ranges (Crossings of the specification's ranges). The controller's search does not reach those bands there, but a forced band would.
+- The controller's routed layout has been checked with the platform's KLayout deck in the flow only, not with Magic DRC and LVS.

@@ -2,7 +2,7 @@
 
 FUKAL is a 4 GHz integer-N charge-pump PLL hard macro for SKY130 at 1.8 V. It clocks the PHY of a stacked-memory interface at 8.0 Gb/s per pin (DDR off 4.000 GHz), with a 7.75 Gb/s fallback off 3.875 GHz. The reference is 125 MHz and N is 32 or 31, set by a U-TSPC 2/3 prescaler whose first flip-flop is power-gated in divide-by-2, followed by TSPC pulse-swallow P and S counters (N = 2P + S, P = 15, S = 1 or 2). The oscillator is a complementary cross-coupled LC core on an off-macro 2.0 nH coil, tuned by grouped nfet varactors and a 4-bit MIM bank. The loop gain is held by ratios: the pump current is mirrored from a resistor-referenced bias whose resistor is the same type as the filter's zero resistor, so Icp times R1 follows only VDD and a resistor ratio.
 
-Every analog block is a transistor circuit in `spice/`, one leaf a file. The controller (sequencer, band search, lock detector and APB registers) is SystemVerilog in `rtl/` and joins the behavioural loop model through d_cosim. The prescaler is drawn by a gdstk script in `layout/` and signed off on its own in `signoff/prescaler.toml`. The C bring-up routine, the noise budget and the controller's OpenROAD flow script are not built yet (see Pending rows below).
+Every analog block is a transistor circuit in `spice/`, one leaf a file. The controller (sequencer, band search, lock detector and APB registers) is SystemVerilog in `rtl/` and joins the behavioural loop model through d_cosim, and `flow/` takes it through the stock OpenROAD flow for sky130hd. The C bring-up routine in `firmware/` sits on a three-call HAL and runs against the same model through d_cosim in the logic bench. The noise bench estimates the jitter from `.noise` at bias points and the oscillator's impulse sensitivity function. The prescaler is drawn by a gdstk script in `layout/` and signed off on its own in `signoff/prescaler.toml`.
 
 ```
  ref_in 125 MHz --[ref_buf]--+-- ref/2 (62.5 MHz) --------------------------> clk_ctl
@@ -124,11 +124,13 @@ Run the unit tests, then sign-off on every configuration in `signoff/`, then pri
     make div CORNER=ff
     make loop CORNER=tt
     make drift
+    make noise
+    make flow
     python3 -m fukal.devenv tt python3 benches/pll.py model
     python3 -m fukal.devenv ss python3 benches/pump.py
     python3 benches/logic.py [CASE ...]
 
-`signoff sim signoff/fukal.toml BENCH --corner CORNER` runs one bench under sign-off. `make rtl` compiles the controller with Icarus and lints it with Verilator. `make swaps` runs the block swap record, `make crossings` runs every block bench at the crossings of the specification's ranges (slow and cold, fast and hot at low supply), and `python3 -m fukal.block NAME CORNER` runs one block bench of `benches/blocks/`.
+`signoff sim signoff/fukal.toml BENCH --corner CORNER` runs one bench under sign-off. `make rtl` compiles the controller with Icarus and lints it with Verilator, and `make firmware` compiles the bring-up routine. `make flow` runs the controller through the OpenROAD flow and redraws its layout picture. `make swaps` runs the block swap record, `make crossings` runs every block bench at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and tt with the resistor and MIM corners at opposite ends), two at a time, and writes each log to `build/crossings/`, and `python3 -m fukal.block NAME CORNER` runs one block bench of `benches/blocks/`.
 
 ## Sign-off
 
@@ -143,7 +145,9 @@ The benches are command benches that read the corner's models from `$SIGNOFF_HEA
 | pump | `benches/pump.py` | ref_buf, pfd, cp, bias and the filter held at vtune 0.35 V, vmid and 1.30 V, with the oscillator's Kvco and vtune load | phase_error_ps, spur_dbc |
 | model | `benches/pll.py model` | block runs at the corner, the linear loop on the lf cell's own response, then lock from reset with the controller RTL | bw_mhz, peaking_db, lock_n31_us, lock_n32_us |
 | loop | `benches/pll.py loop` | block runs at the corner, the whole transistor PLL at N = 32 started at its static offset with a 100 ps reference step, then the model on the same step | locked, offset_ps, model_error_pct, power_mw |
-| logic | `benches/logic.py` | the controller RTL around the model, 12 cases, and the reset test in Icarus | failures, unknown_outputs |
+| noise | `benches/pll.py noise` | block runs at tt, the oscillator's ISF from charge kicks and its device noise from `.noise` at 12 bias points, slow nodes by their frequency gain, `.noise` of the pump, filter and edges, each shaped by the fitted loop | jitter_ps and each source's jitter_SOURCE_ps (estimates) |
+| logic | `benches/logic.py` | the controller RTL around the model, 12 cases, 5 cases of the C bring-up routine, and the reset test in Icarus | failures, unknown_outputs, firmware_failures |
+| flow | `flow/bench.py` | the controller RTL through the stock OpenROAD flow (sky130hd, slow and fast corners, 5% derate) | violations, setup_slack_ns, hold_slack_ns |
 | drift | `benches/drift.py` | the oscillator with the band chosen at -40 C and held up to 125 C | vtune_shift_v |
 
 The drawn prescaler has a configuration of its own, `signoff/prescaler.toml` (kind analog). `make layout` writes `build/gds/prescaler.gds` from `layout/prescaler.py`, and sign-off checks it with the kit's KLayout deck and Magic's full rules (drc), extracts it with Magic and matches it to `spice/prescaler.spice` in netgen (lvs), and runs the bench `pre` (`benches/pre.py`) on the extracted netlist at tt, ss and ff. That bench drives two copies of the prescaler from vco_buf, one with mc high and one with mc low, loads each with the counters' clock inputs, and finds `f_max_ghz` by bisection from 4 to 10 GHz. The planted fault `tests/faults/missing_contact.patch` removes one gate contact from the layout and is caught by lvs.
@@ -156,16 +160,18 @@ The planted faults of `signoff/fukal.toml` are `tests/faults/search_inverted.pat
 |---|---|
 | `spice/` | the thirteen leaves and the parents `vco`, `divider` and `pll` |
 | `rtl/` | the controller, `fukal_ctrl` at the top |
+| `firmware/` | register map, HAL and C bring-up routine |
+| `flow/` | the controller's OpenROAD flow settings, constraints, script and bench |
 | `benches/` | sign-off benches, block benches (`blocks/`), the off-macro coil and the swap record |
 | `model/` | behavioural loop (Verilog-A oscillator, XSPICE divider and PFD, behavioural pump, the real filter), the linear loop, and the start-up model with the RTL through d_cosim |
 | `fukal/` | corners, ngspice runner, measurements and the block runs that the benches make |
 | `tables/` | gm/ID and inverter delay tables with their generators |
 | `tests/` | unit tests of every measurement and of the model, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | block notes, loop and model notes, controller note, design review, design failures, swap record, datasheet and attempts |
+| `doc/` | block notes, loop and model notes (with the noise budget), controller note, firmware note, crossings, design review, design failures, swap record, datasheet and attempts |
 | `layout/` | the prescaler's layout script |
 | `signoff/` | sign-off configurations (`fukal.toml`, `prescaler.toml`), the copies of the locked limits and the pending list |
 
-Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`), KLayout's Python module (`$PYTHON_EXE`, for the layout picture), Magic and Netgen (through `signoff`), ngspice 45, OpenVAF, Icarus Verilog, Verilator, the SKY130 kit under `$PDK_ROOT` and `signoff` are needed.
+Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`), KLayout's Python module (`$PYTHON_EXE`, for the layout pictures), Magic and Netgen (through `signoff`), ngspice 45, OpenVAF, Icarus Verilog, Verilator, gcc, OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`), the SKY130 kit under `$PDK_ROOT` and `signoff` are needed.
 
 ## Open points
 
@@ -180,3 +186,8 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 - out_buf edges are 64 to 86 ps (10 to 90%) against the 60 ps aim, and at ss_cold with mismatch some samples stop short of full swing.
 - The pump's up and down currents differ by 8.4% at ff, 1.71 V, 125 C with out at 0.35 V (a crossing, not a sign-off corner).
 - The P counter draws 0.39 mA in lock against its 0.2 mA budget.
+- At ss_cold the oscillator does not start at bands 13 to 15 (Crossings of the specification's ranges). The search starts at band 8, which runs below 3.875 GHz there, so it should not reach those bands, but a forced band 13 to 15 would leave the divider without a clock. This was not simulated with the controller.
+- The temperature group's bias nodes are the largest varactor sources of the noise budget (tbias 0.16 ps and tsource 0.18 ps at tt, estimate). tbias carries 69 nV/rtHz at 1 MHz with its corner near 1.3 MHz and has no capacitor of its own.
+- The pump's noise in the budget keeps its flicker part, which the replica amplifier's trim loop partly cancels, so its 0.23 ps is an upper estimate. The noise bench found the tt lock point at 0.6612 V by hand and 0.6571 V under `signoff sim` with the same leaves; the cause was not found.
+- The controller's routed layout has been checked with the platform's KLayout deck only. Magic DRC and LVS were not run on it, and the clock crossings carry no bound under the asynchronous clock groups.
+- The vco parent draws 3.25 mA at tt in its block bench, above the 3.0 mA budget of vco_core. The tt, ss and ff tables of the pump, pfd and prescaler notes come from earlier cuts; their present block-bench figures are in the crossings note.
