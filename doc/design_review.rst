@@ -43,7 +43,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - With the bus on the reference clock, a missing reference hangs the firmware, and a reference lost in lock leaves ``locked`` set.
      - medium
      - Registers on PCLK with synchronised handshakes. A reference-activity monitor sets ``ref_lost``, clears ``locked`` and sets ``lol``, and the firmware returns an error for ``ref_lost``.
-     - Logic bench cases ``ref_absent`` (reference stopped before start), ``ref_lost`` (stopped in lock) and ``ref_glitch`` (away for 2 us with auto_recal), met at tt. The firmware cases are not built (``firmware``, ``fukal:spec:firmware``).
+     - Logic bench cases ``ref_absent`` (reference stopped before start), ``ref_lost`` (stopped in lock) and ``ref_glitch`` (away for 2 us with auto_recal), met at tt. Firmware case ``firmware_ref_lost`` stops the reference during the search and checks that the bring-up routine returns its ref_lost code (logic bench, ``firmware_failures`` 0, model with the C routine); the routine also returns that code without writing when ref_lost is already set (``tests/test_firmware.py``). Met.
    * - DR-7
      - The CI budget was understated and would not fit two cores.
      - medium
@@ -93,7 +93,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - After a write that restarts the sequencer, an APB read 20 ns later can return the old ``locked`` or ``cal_fail``, because the new status needs two clk_ctl cycles to cross back.
      - medium
      - A write that starts or restarts the sequencer hides ``locked``, ``cal_done`` and ``cal_fail`` in the PCLK domain until a snapshot taken after the new word has come back.
-     - Logic bench case ``nsel_change`` checks that the first STATUS read after the write has all three clear, met at tt. The firmware cases are not built (``firmware``).
+     - Logic bench case ``nsel_change`` checks that the first STATUS read after the write has all three clear, met at tt. The state field is not hidden, so firmware case ``firmware_nsel_change`` read LOCKED with locked clear just after the write to N = 31, and the bring-up routine takes a result only once a read shows the new run under way. That case checks that the routine never reports the old lock (logic bench, ``firmware_failures`` 0), and ``tests/test_firmware.py`` fails a copy that judges lock on the state alone. Met.
    * - R2-3
      - No icp code was defined as 250 uA. A reset value of 0 with code 0 as the lowest current would run the loop at 150 uA and a bandwidth under the limit.
      - medium
