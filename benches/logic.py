@@ -316,6 +316,20 @@ def firmware_constants(path=FIRMWARE_HEADER):
     return {"codes": codes, "timeout_polls": int(timeout[0])}
 
 
+class StillRunning(RuntimeError):
+    """The routine had not returned when the run ended: a result of the case, not a broken run."""
+
+
+def returned_in_time(checks):
+    """Checks of a firmware case, failing on a routine that was still running at the end."""
+    def wrapped(result):
+        try:
+            return checks(result)
+        except StillRunning as running:
+            return [("routine returned before the run ended", False, str(running))]
+    return wrapped
+
+
 FIELD_COUNTS = {"firmware_call": 3, "firmware_read": 2, "firmware_wait": 1, "firmware_done": 1,
                 "write": 2}
 
@@ -323,8 +337,10 @@ FIELD_COUNTS = {"firmware_call": 3, "firmware_read": 2, "firmware_wait": 1, "fir
 def firmware_calls(log, codes):
     """Calls of the routine from the wrapper's log, each with its bus traffic and result.
 
-    Raises on a call that never returned, a result without a call, an unknown
-    result code, a short entry, or a bus operation that the wrapper refused.
+    Raises StillRunning when the last call had not returned by the end of the
+    run, and a plain RuntimeError on a call that was overtaken by another, a
+    result without a call, an unknown result code, a short entry, or a bus
+    operation that the wrapper refused.
     """
     names = {value: name for name, value in codes.items()}
     calls, current = [], None
@@ -356,7 +372,7 @@ def firmware_calls(log, codes):
             calls.append(current)
             current = None
     if current is not None:
-        raise RuntimeError(f"the call at {current['called']} never returned")
+        raise StillRunning(f"the call at {current['called']} never returned")
     if not calls:
         raise RuntimeError("the log holds no call of the routine")
     return calls
@@ -437,7 +453,7 @@ def firmware_case_lock(nsel):
         return [("routine called once", len(calls) == 1, f"{len(calls)} calls")] \
             + bring_up_checks(result, calls[0], nsel, constants["timeout_polls"])
     return {"nsel": nsel, "stop": 19.5e-6, "scenario": "firmware_start", "params": NOMINAL,
-            "checks": checks}
+            "checks": returned_in_time(checks)}
 
 
 def firmware_case_nsel_change():
@@ -465,7 +481,7 @@ def firmware_case_nsel_change():
                       f"reads {stale[:3]}"))
         return found + bring_up_checks(result, second, 0, constants["timeout_polls"], retune)
     return {"nsel": 1, "stop": 37e-6, "scenario": "firmware_nsel_change", "params": NOMINAL,
-            "checks": checks}
+            "checks": returned_in_time(checks)}
 
 
 def firmware_case_ref_lost():
@@ -482,7 +498,7 @@ def firmware_case_ref_lost():
                       f"lock bit at {result['locked_at']}"))
         return found
     return {"nsel": 1, "stop": 6e-6, "scenario": "firmware_ref_lost", "params": NOMINAL,
-            "checks": checks}
+            "checks": returned_in_time(checks)}
 
 
 def firmware_case_cal_fail():
@@ -500,7 +516,7 @@ def firmware_case_cal_fail():
         return found
     params = with_band_at(15, target(1) * (1 + 12 / 256))
     return {"nsel": 1, "stop": 13e-6, "scenario": "firmware_start", "params": params,
-            "checks": checks}
+            "checks": returned_in_time(checks)}
 
 
 def firmware_case_timeout():
@@ -520,7 +536,7 @@ def firmware_case_timeout():
                       f"lock bit at {result['locked_at']}"))
         return found
     return {"nsel": 1, "stop": 27.5e-6, "scenario": "firmware_pump_dead", "params": NOMINAL,
-            "checks": checks}
+            "checks": returned_in_time(checks)}
 
 
 FIRMWARE_CASES = {

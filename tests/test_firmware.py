@@ -342,3 +342,18 @@ def test_a_firmware_case_that_cannot_run_fails_the_bench(tmp_path, monkeypatch, 
 def test_vpi_driver_builds(tmp_path):
     module = startup.build_firmware(tmp_path)
     assert module.exists()
+
+
+def test_a_routine_still_running_fails_its_case_without_breaking_the_run(tmp_path):
+    lines = (ROOT / "tests" / "cases" / "firmware_controller.log").read_text().splitlines()
+    last_done = max(index for index, line in enumerate(lines) if line.startswith("firmware_done"))
+    path = tmp_path / "controller.log"
+    path.write_text("\n".join(lines[:last_done] + lines[last_done + 1:]) + "\n")
+    log = startup.read_log(path)
+    with pytest.raises(bench.StillRunning):
+        bench.firmware_calls(log, CODES)
+    found = bench.firmware_case_timeout()["checks"]({"log": log})
+    assert len(found) == 1
+    assert found[0][:2] == ("routine returned before the run ended", False)
+    assert "never returned" in found[0][2]
+
