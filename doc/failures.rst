@@ -147,7 +147,7 @@ Loop bandwidth
 Oscillator noise
 ----------------
 
-- The first noise budget estimated 3.53 ps of integrated jitter at tt against the specification's 1.5 ps (noise bench by hand, schematic, estimate). The tail copied the 20 uA reference 200 times straight from the diode, and the tank moves about -88 kHz for each uA of tail current, so the noise of the bias block's mirrors and of the tail diode gave -85 dBc/Hz at 1 MHz from the free-running oscillator, 3.3 ps of the total, and most of the 1.17 ps booked to the core. The tail gate now sits behind a 2 Mohm, 8 pF filter with its corner near 10 kHz, where the loop suppresses the oscillator by over 60 dB, and a switch shorts the resistor while ``preset`` is high, so that the tail settles within the VCO state. The same bench then gave 0.49 ps. In a start-up run at tt (bias on 0.53 us ahead of ``en_vco``, as the sequencer does it) the oscillator was within 0.14 MHz of its final frequency 0.77 us after ``en_vco`` and within 0.01 MHz at the end of the VCO state.
+- The first noise budget estimated 3.53 ps of integrated jitter at tt against the specification's 1.5 ps (noise bench by hand, schematic, estimate). The tail copied the 20 uA reference 200 times straight from the diode, and the tank moves about -88 kHz for each uA of tail current, so the noise of the bias block's mirrors and of the tail diode gave -85 dBc/Hz at 1 MHz from the free-running oscillator, 3.3 ps of the total, and most of the 1.17 ps booked to the core. The tail gate now sits behind a 2 Mohm, 8 pF filter with its corner near 10 kHz, where the loop suppresses the oscillator by over 60 dB, and a switch shorts the resistor while ``preset`` is high, so that the tail settles within the VCO state. The same bench then gave 0.49 ps. The first cut of the filter then failed the drift row in a whole sign-off run (0.085 V at tt against 0.08 V), because the osc runs read the oscillator 25 ns after its kick while the open filter still held the charge that the start-up couples onto the tail gate. The osc decks now hold ``settle`` high, as the controller does at start-up, and the settle switch is 4 um wide, so the drift bench reads 0.046 V (by hand at tt, schematic). In a start-up run at tt (bias on 0.53 us ahead of ``en_vco``, as the sequencer does it) the oscillator was within 0.14 MHz of its final frequency 0.77 us after ``en_vco`` and within 0.01 MHz at the end of the VCO state.
 
 Noise bench
 -----------

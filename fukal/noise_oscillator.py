@@ -299,7 +299,8 @@ def held_circuit(header, netlist, band, vtune, holds, tank, name):
     held by sources behind noiseless sense resistors, and the coil returns
     through a large capacitor so that it carries no DC current.
     """
-    text = oscillator.circuit(header, netlist, band, f"{vtune}", name)
+    # the loop is locked, so the tail gate filter is open as in lock
+    text = oscillator.circuit(header, netlist, band, f"{vtune}", name, settle=False)
     text = _replace_once(text, "Xcoil tankp tankn 0 coil", "Xcoil tankp coil_return 0 coil\n"
                          "Ccoil_return coil_return tankn 1")
     lines = [f"Vhold_p hold_p 0 dc {tank[0]:.9g} ac 1",
@@ -355,7 +356,7 @@ def state_run(header, netlist, band, vtune, folder, name="state"):
     folder = Path(folder)
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    text = oscillator.circuit(header, netlist, band, f"{vtune}", name) + f""".control
+    text = oscillator.circuit(header, netlist, band, f"{vtune}", name, settle=False) + f""".control
 set num_threads=1
 set filetype=ascii
 save all
@@ -376,7 +377,7 @@ def nudge_run(header, netlist, band, vtune, folder, name, element, probes):
     data_file = folder / f"{name}.dat"
     data_file.unlink(missing_ok=True)
     vectors = " ".join(f"v({node})" for node in ("tankp", "tankn", *probes))
-    text = oscillator.circuit(header, netlist, band, f"{vtune}", name) + element + f"""
+    text = oscillator.circuit(header, netlist, band, f"{vtune}", name, settle=False) + element + f"""
 .control
 set num_threads=1
 save {vectors}
@@ -404,7 +405,7 @@ def kick_run(header, netlist, band, vtune, folder, period):
     times = kick_times(KICK_SETTLE, period)
     charges = np.array([KICK_CHARGE] * KICKS + [2 * KICK_CHARGE] * LINEARITY_KICKS)
     stop = times[-1] + (KICK_CYCLES + 1) * period
-    text = oscillator.circuit(header, netlist, band, f"{vtune}", "kicks") + f"""Iisf tankn tankp PWL(
+    text = oscillator.circuit(header, netlist, band, f"{vtune}", "kicks", settle=False) + f"""Iisf tankn tankp PWL(
 {kick_pwl(times, charges)}
 + )
 .control

@@ -34,15 +34,18 @@ def bits(band):
     return [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def circuit(header, netlist, band, cp_source, name="osc", drive="lf"):
+def circuit(header, netlist, band, cp_source, name="osc", drive="lf", settle=True):
     """Oscillator, bias, lf, buffers, coil and loads, vtune driven through lf from cp_out.
 
     cp_source is the value of the source on cp_out (a level or a PWL). The
     preset is off, so vtune sees R3, C3 and the varactor's own charge as it
     does in the loop. drive="source" puts the source on vtune itself, which
-    only the comparison of the two drives uses.
+    only the comparison of the two drives uses. settle holds the tail gate
+    filter shorted, as the controller does while the oscillator starts, so
+    that a run read tens of ns after the kick sees the tail settled.
     """
     levels = " ".join(f"{value}" for value in bits(band))
+    settle_level = "{vdd}" if settle else "0"
     b3, b2, b1, b0 = ("{vdd}" if value else "0" for value in bits(band))
     if drive == "lf":
         tune = f"Vcp cp_out 0 {cp_source}\nXlf 0 cp_out vtune vmid preset lf"
@@ -60,6 +63,7 @@ Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 Vmc mc 0 {{vdd}}
 Vpreset preset 0 0
+Vsettle settle 0 {settle_level}
 Vb3 b3 0 {b3}
 Vb2 b2 0 {b2}
 Vb1 b1 0 {b1}
@@ -67,7 +71,7 @@ Vb0 b0 0 {b0}
 
 Xbias vdd 0 en iref_cp iref_vco vmid bias
 {tune}
-Xvco vdd 0 en iref_vco vtune b3 b2 b1 b0 tankp tankn preset vco
+Xvco vdd 0 en iref_vco vtune b3 b2 b1 b0 tankp tankn settle vco
 Xcoil tankp tankn 0 coil
 Xvbuf vdd 0 en tankp clk_div vco_buf
 Xpre vdd 0 clk_div mc pre_out prescaler
@@ -123,7 +127,7 @@ def subcircuits(text):
 
 def tank_devices(netlist_text, top="vco", instance="xvco",
                  ports=("vdd", "0", "en", "iref_vco", "vtune", "b3", "b2", "b1", "b0", "tankp", "tankn",
-                        "preset")):
+                        "settle")):
     """Every kit MOSFET under the oscillator, with its flat drain, gate, source and bulk nodes.
 
     Nodes are named as ngspice names them in the osc deck (xvco.xvar.g1p).

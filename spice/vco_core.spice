@@ -15,7 +15,7 @@ Xoff iref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * filter capacitor in about 0.45 us.
 Xfilter iref tgate vss sky130_fd_pr__res_high_po_0p35 l=1960 $ 2 Mohm, corner near 10 kHz with Xfiltercap and the tail gate
 Xfiltercap vdd tgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=10 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ 6.6 pF in inversion, 8 pF with the tail gate, slewed by 20 uA in 0.45 us
-Xsettle iref settle tgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small charge into the filter when it opens
+Xsettle iref settle tgate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 kohm beside the diode's 7.7 kohm, so the gate settles in about 60 ns
 
 * tail
 Xtail tail tgate vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.3 nf=24 ad=87 as=94.25 pd=607 ps=657.5 $ 200 times the diode, 3 mA while the swing pulls the tail toward triode

@@ -43,7 +43,7 @@ Core
 
 The NMOS pair (80 um, L 0.15) and the PMOS pair (160 um, L 0.15) switch the tank current, and a PMOS tail (600 um, L 0.3) mirrors the 20 uA at ``iref`` by 200 into the PMOS sources. With 1.8 V across two gate drops and a tail, the pair devices are sized for low gate drive, so the tail keeps a few hundred mV at rest. Once the tank swings, the tail spends part of each cycle near triode, which is why the mirror ratio is 200 and not 150. A 0.8 pF MIM from the tail node to ``vdd`` shorts the second harmonic there.
 
-The tail gate sits behind a low-pass filter (2 Mohm of high-resistance poly and a 6.6 pF PMOS capacitor, about 8 pF with the tail's own gate) with its corner near 10 kHz. Without it the noise of the bias block's mirrors and of the diode reached the tail multiplied by 200, and since the tank moves about -88 kHz for each uA of tail current, that noise alone gave 3.3 ps of the first noise budget's 3.53 ps (noise bench by hand at tt, schematic, estimate). With the filter the budget reads 0.49 ps. A 10 kHz corner would take 16 us to settle, so an nfet switch shorts the resistor while ``settle`` is high. The controller holds ``preset`` high through the VCO and SEARCH states, so the tail settles within the VCO state and the filter opens when the loop closes. In a start-up run at tt the frequency was within 0.14 MHz of its final value 0.77 us after ``en`` rose, and within 0.01 MHz at the end of the VCO state. Benches that do not sequence the macro tie ``settle`` low and start from the operating point, where the filter is already charged.
+The tail gate sits behind a low-pass filter (2 Mohm of high-resistance poly and a 6.6 pF PMOS capacitor, about 8 pF with the tail's own gate) with its corner near 10 kHz. Without it the noise of the bias block's mirrors and of the diode reached the tail multiplied by 200, and since the tank moves about -88 kHz for each uA of tail current, that noise alone gave 3.3 ps of the first noise budget's 3.53 ps (noise bench by hand at tt, schematic, estimate). With the filter the budget reads 0.49 ps. A 10 kHz corner would take 16 us to settle, so an nfet switch shorts the resistor while ``settle`` is high. The controller holds ``preset`` high through the VCO and SEARCH states, so the tail settles within the VCO state and the filter opens when the loop closes. In a start-up run at tt the frequency was within 0.14 MHz of its final value 0.77 us after ``en`` rose, and within 0.01 MHz at the end of the VCO state. When the oscillator starts, the tail node's mean voltage moves, and the tail's gate-drain capacitance couples part of that step onto the tail gate. The open filter holds that charge for tens of microseconds, so an oscillator run read 25 ns after its kick saw a tail current some hundred uA off. The osc decks of the benches therefore hold ``settle`` high, as the controller does while the oscillator starts, and the 4 um switch lets the gate settle through the diode in about 60 ns. The osc runs still read part of the start-up. At band 5 and 0.65 V the frequency moved by +14.0 MHz from -40 to 125 C with the filter open, +8.4 MHz with a minimum switch held on, +6.3 MHz with the 4 um switch, and +0.95 MHz without the filter (osc runs by hand at tt, schematic), and the drift bench read 0.085 V with the filter open and 0.046 V with ``settle`` high, against 0.023 V before the filter (CI run of commit e591069). The loop deck runs with ``settle`` low, as in lock, from a 450 ns oscillator run with it high, and the noise bench's oscillator decks hold it low.
 
 The tank is voltage limited. The tank nodes swing from about 0 V to 1.3 to 1.6 V depending on the band, so no core node leaves the rails by more than 0.1 V.
 
