@@ -460,11 +460,11 @@ These further figures are the design's own aims, all from the schematic.
      - Aim
      - Run
    * - Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V)
-     - 103 to 133
+     - 105 to 134
      - 100 to 146
      - 105 to 121
      - 120 within 10%
-     - ``vco_sweep.py`` by hand, band 7
+     - ``vco_sweep.py`` by hand, band 7 (tt on commit c048c3f with the tail gate filter, ss and ff before it)
    * - Frequency lag behind vtune after a 20 mV step on cp_out (ns)
      - 3.6
      - 4.2

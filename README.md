@@ -81,7 +81,7 @@ These are the design's own aims, not rows of the specification. All come from th
 | Figure | tt | ss | ff | Aim | Run |
 |---|---|---|---|---|---|
 | Frequency lag behind vtune after a 20 mV step on cp_out (ns) | 3.6 | 4.2 | 3.4 | at most 20 | `benches/blocks/vco_step.py` by hand on commit 14f5776, band 7 at 0.8 V |
-| Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V) | 103 to 133 | 100 to 146 | 105 to 121 | 120 within 10% | `benches/blocks/vco_sweep.py` by hand, band 7, vtune through lf |
+| Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V) | 105 to 134 | 100 to 146 | 105 to 121 | 120 within 10% | `benches/blocks/vco_sweep.py` by hand, band 7, vtune through lf (tt on commit c048c3f with the tail gate filter, ss and ff before it) |
 | Zero-charge offset of pfd and pump at 0.35, 0.8 and 1.30 V (ps) | -2.04, -2.87, +1.28 | +5.20, -2.86, +0.95 | not run | within 5 (tt) and 12 (ss) | pump bench by hand, no mismatch, so phase_error_ps reads 2.87 at tt and 5.20 at ss |
 | PFD reset pulse with the pump as load (ps) | 186.0 to 186.6 | 232.3 to 233.1 | not run | at most 250 at ss | pump bench by hand, no mismatch |
 | Reference spur without mismatch (dBc) | not recorded | -86.5 | not run | at most -45 with mismatch (the row) | pump bench by hand |
