@@ -10,7 +10,7 @@ The IP has two parts. The analog macro ``pll`` holds the reference buffer, the t
 
 In normal use, firmware writes ``start`` in CTRL and polls STATUS. The controller does the rest. In the model runs of the logic and model benches the lock bit came 17.4 to 17.6 us after reset, against the specification's 20 us.
 
-Every figure in this datasheet names its run and says whether it comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks, or, for the prescaler's own row, from its extracted layout. The prescaler's schematic has lost its estimated wire capacitors since it was drawn (lvs refuses them), and the other benches still simulate that schematic.
+Every figure in this datasheet names its run and says whether it comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks, or, for the prescaler's own row, from its extracted layout. Jitter and phase noise are estimates. The prescaler's schematic has lost its estimated wire capacitors since it was drawn (lvs refuses them), and the other benches still simulate that schematic.
 
 Pins
 ----
@@ -300,7 +300,7 @@ A bring-up goes as follows.
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit e591069 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN), where the prescaler is simulated as its schematic without wire capacitors. A cell reads "no row" where the row does not judge that corner and "pending" where no figure exists yet.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit 9056e00 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its schematic without wire capacitors. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -313,27 +313,27 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - Limit
      - Run and source
    * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.4949
-     - 3.3696
-     - 3.5891
+     - 3.4931
+     - 3.3691
+     - 3.5867
      - at most 3.85
      - osc bench, schematic
    * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.4136
-     - 4.3682
-     - 4.393
+     - 4.4116
+     - 4.3674
+     - 4.3896
      - at least 4.03
      - osc bench, schematic
    * - Smallest band overlap (share of a span)
-     - 0.499
-     - 0.425
-     - 0.569
+     - 0.501
+     - 0.426
+     - 0.57
      - at least 0.25
      - osc bench, schematic
    * - Largest tank device voltage over a cycle (V)
-     - 1.835
+     - 1.837
      - 1.766
-     - 1.938
+     - 1.939
      - at most 1.95
      - osc bench, schematic
    * - Division ratio, S = 1 / S = 2, 4.8 GHz in
@@ -354,6 +354,12 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - 3.506
      - at least 1.0
      - div bench, schematic
+   * - Integrated jitter, 10 kHz to 40 MHz (ps rms)
+     - 0.393
+     - no row
+     - no row
+     - at most 1.5 (stretch 1.2)
+     - noise bench, estimate from .noise and the ISF on schematic blocks, shaped by the fitted loop
    * - Static phase error, worst of 10 mismatch samples (ps)
      - no row
      - 20.4
@@ -362,32 +368,32 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - pump bench, schematic
    * - Reference spur, worst of 10 mismatch samples (dBc)
      - no row
-     - -84.0
+     - -84.1
      - no row
      - at most -45
      - pump bench, schematic
    * - Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz)
-     - 3.0271
-     - 1.9352
-     - 2.9483
+     - 3.0275
+     - 1.9394
+     - 2.9593
      - 1.875 to 3.125
      - model bench, model fitted to schematic blocks
    * - Closed-loop peaking (dB)
-     - 0.811
-     - 1.101
+     - 0.806
+     - 1.102
      - 0.926
      - at most 1.5
      - model bench, as above
    * - Lock from reset with band search, N = 31 (us)
-     - 14.626
-     - 16.706
-     - 15.562
+     - 15.25
+     - 17.618
+     - 15.89
      - at most 20
      - model bench, model with the controller RTL
    * - Lock from reset with band search, N = 32 (us)
-     - 17.202
-     - 17.906
-     - 15.346
+     - 17.138
+     - 16.914
+     - 15.714
      - at most 20
      - model bench, as above
    * - Transistor PLL locked after a 100 ps reference step
@@ -397,25 +403,25 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - 1
      - loop bench, schematic
    * - Zero-charge phase error of pfd and pump, no mismatch (ps)
-     - -3.25
-     - -3.21
-     - -1.18
+     - -3.23
+     - -3.23
+     - -1.22
      - -12 to 12
      - loop bench, schematic
    * - Model against transistors on the step (% of the step)
-     - 6.21
-     - 1.94
-     - 7.88
+     - 5.27
+     - 1.99
+     - 8.05
      - at most 20
      - loop bench, schematic and model
    * - Supply power in lock, 200 fF on clk_out (mW)
-     - 15.472
-     - 13.031 (no row)
-     - 18.139 (no row)
+     - 15.477
+     - 13.034 (no row)
+     - 18.133 (no row)
      - at most 35 (tt)
      - loop bench, schematic
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.023
+     - 0.03
      - no row
      - no row
      - at most 0.08
@@ -426,26 +432,20 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - no row
      - 0, 0
      - logic bench, model with the controller RTL, and Icarus
-   * - Integrated jitter, 10 kHz to 40 MHz (ps rms)
-     - pending
-     - no row
-     - no row
-     - at most 1.5
-     - noise budget, not built (an estimate when built)
    * - Failed cases of the C bring-up routine
-     - pending
+     - 0
      - no row
      - no row
      - 0
-     - not built
-   * - Routing and antenna violations, setup and hold slack of the controller
-     - pending
+     - logic bench, model with the controller RTL and the C routine
+   * - Routing and antenna violations, setup and hold slack of the controller (ns)
+     - 0, 0.506, 0.0961
      - no row
      - no row
-     - 0, at least 0 ns, at least 0 ns
-     - OpenROAD flow, not built
+     - 0, at least 0, at least 0
+     - flow bench, slow and fast corners with a 5% derate, the flow's extraction of the routed block
 
-The reasons for every pending cell are kept on the pending list (``signoff/pending``).
+The items still open, the prescaler's row among them, are kept on the pending list (``signoff/pending``).
 
 These further figures are the design's own aims, all from the schematic.
 
@@ -484,10 +484,33 @@ These further figures are the design's own aims, all from the schematic.
      - at most 250 at ss
      - pump bench by hand, no mismatch
 
+Plots
+-----
+
+Tuning curves of five bands at tt (``vco_sweep.py`` by hand on commit c048c3f, schematic). The window is 0.35 to 1.30 V, and the shaded strip is the output range of 3.85 to 4.03 GHz.
+
+.. image:: tuning.png
+   :width: 480
+
+Every band's frequency over the window at tt (osc bench, CI run of commit 9056e00, schematic).
+
+.. image:: bands.png
+   :width: 480
+
+Lock transient after a 100 ps reference step at N = 32 and tt, the whole transistor PLL against the model (loop bench, CI run of commit 9056e00).
+
+.. image:: step_response.png
+   :width: 480
+
+Phase noise at the output by source, an estimate (noise bench, CI run of commit 9056e00). The dashed lines mark the integration band of 10 kHz to 40 MHz.
+
+.. image:: phase_noise.png
+   :width: 480
+
 Power by block
 --------------
 
-The whole macro draws 15.472 mW in lock at tt (loop bench, CI run of commit e591069, schematic). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
+The whole macro draws 15.477 mW in lock at tt (loop bench, CI run of commit 9056e00, schematic). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -571,7 +594,7 @@ The prescaler's own row, judged on the extracted layout by ``signoff run signoff
      - 8.6406
      - (for comparison)
 
-The extracted figures come from the CI run of commit e591069 (``signoff run signoff/prescaler.toml``, which ended SIGNOFF OPEN) and agree with ``signoff sim`` on commit d541162. The schematic ones come from the same bench by hand on commit a4b0d9b. The other layouts (the controller, the rest of the macro) are not drawn.
+The extracted figures come from the CI run of commit 9056e00 (``signoff run signoff/prescaler.toml``, which ended SIGNOFF OPEN) and equal those of the CI run of e591069. The schematic ones come from the same bench by hand on commit a4b0d9b. The controller is laid out by the OpenROAD flow (below), and the rest of the macro is not drawn.
 
 Bring-up firmware
 -----------------

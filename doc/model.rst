@@ -250,7 +250,7 @@ jitter_buffers_ps           0.0029  not in the budget
 jitter_ps                   0.4856  all sources
 ==========================  ======  =================================
 
-The total L(f) was -99.9 dBc/Hz at 100 kHz, -107.4 dBc/Hz at 1 MHz and -130.0 dBc/Hz at 10 MHz. Against the lines of the jitter budget (FUKAL architecture, section Model):
+The total L(f) was -99.9 dBc/Hz at 100 kHz, -107.4 dBc/Hz at 1 MHz and -130.0 dBc/Hz at 10 MHz. In the CI run of commit 9056e00, where the osc runs that find the lock point hold the tail filter shorted and the oscillator's noise decks keep it open, the bench gave 0.393 ps in all, with the pump at 0.225 ps, tbias at 0.191 ps, tsource at 0.185 ps, the core at 0.134 ps and vco_bias at 0.031 ps (lock point band 5 at 0.6275 V, bandwidth 2.977 MHz). Against the lines of the jitter budget (FUKAL architecture, section Model):
 
 =================================  ============  ===============================
 Line of the jitter budget          estimate, ps  budget, ps

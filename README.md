@@ -21,42 +21,44 @@ Every analog block is a transistor circuit in `spice/`, one leaf a file. The con
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks, as the Source column says. Only `prescaler_fmax` comes from an extracted layout, the drawn prescaler's. The other benches still simulate the prescaler's schematic, now without its estimated wire capacitors, because the drawn prescaler misses 4.8 GHz at ss (see Pending rows). "By hand" means one bench at one corner outside sign-off, run with `python3 -m fukal.devenv CORNER` and the bench's command. A cell reads "no row" where the row does not judge that corner, and "pending" where no figure exists yet. The reasons for the pending cells are listed below the table.
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads), from the model fitted to schematic blocks, or from the noise bench's estimate, as the Source column says. `prescaler_fmax` comes from the drawn prescaler's extracted layout, and the flow rows from the flow's own extraction of the routed controller. The other benches still simulate the prescaler's schematic, now without its estimated wire capacitors, because the drawn prescaler misses 4.8 GHz at ss (see Pending rows). "By hand" means one bench at one corner outside sign-off, run with `python3 -m fukal.devenv CORNER` and the bench's command. A cell reads "no row" where the row does not judge that corner.
 
 | Row | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4949 | 3.3696 | 3.5891 | at most 3.85 | osc bench, CI run of e591069 | schematic |
-| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4136 | 4.3682 | 4.393 | at least 4.03 | osc bench, CI run of e591069 | schematic |
-| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.499 | 0.425 | 0.569 | at least 0.25 | osc bench, CI run of e591069 | schematic |
-| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | pending | no row | no row | at most 1.5 | noise bench, not built | model estimate |
-| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | pending | no row | no row | at most 1.2, gates nothing | noise bench, not built | model estimate |
-| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.0 | no row | at most -45 | pump bench, CI run of e591069 | schematic |
-| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of e591069 | schematic |
-| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0271 | 1.9352 | 2.9483 | 1.875 to 3.125 | model bench, CI run of e591069 | model fitted to schematic blocks |
-| `peaking` | Closed-loop peaking, highest (dB) | 0.811 | 1.101 | 0.926 | at most 1.5 | model bench, CI run of e591069 | model fitted to schematic blocks |
-| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 14.626 | 16.706 | 15.562 | at most 20 | model bench, CI run of e591069 | model with the controller RTL |
-| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 17.202 | 17.906 | 15.346 | at most 20 | model bench, CI run of e591069 | model with the controller RTL |
-| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of e591069 | schematic |
-| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | loop bench, CI run of e591069 | schematic |
-| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.472 | 13.031 (no row) | 18.139 (no row) | at most 35 | loop bench, CI run of e591069 | schematic |
-| `model_agreement` | Model against transistors on the step (% of the step) | 6.21 | 1.94 | 7.88 | at most 20 | loop bench, CI run of e591069 | schematic and model |
-| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of e591069 | schematic |
-| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of e591069 | schematic |
-| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of e591069 | model with the controller RTL |
-| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of e591069 | RTL |
-| `firmware` | Failed cases of the C bring-up routine | pending | no row | no row | 0 | not built | model with the C routine |
-| `flow_violations` | Routing and antenna violations | pending | no row | no row | 0 | not built | controller after the flow |
-| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
-| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | pending | no row | no row | at least 0 | not built | controller after the flow |
-| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.023 | no row | no row | at most 0.08 | drift bench, CI run of e591069 (0.008 by hand on commit 7a3a56c) | schematic |
-| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.25 | -3.21 | -1.18 | -12 to 12 | loop bench, CI run of e591069 | schematic |
-| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.835 | 1.766 | 1.938 | at most 1.95 | osc bench, CI run of e591069 | schematic |
-| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of e591069 | schematic |
-| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of e591069 | schematic |
-| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of e591069 | schematic |
-| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 5.4531 | 4.1875 | 6.5781 | at least 4.8 | pre bench, CI run of e591069 | extracted layout |
+| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4931 | 3.3691 | 3.5867 | at most 3.85 | osc bench, CI run of 9056e00 | schematic |
+| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4116 | 4.3674 | 4.3896 | at least 4.03 | osc bench, CI run of 9056e00 | schematic |
+| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.501 | 0.426 | 0.57 | at least 0.25 | osc bench, CI run of 9056e00 | schematic |
+| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.393 | no row | no row | at most 1.5 | noise bench, CI run of 9056e00 | estimate from .noise and the ISF on schematic blocks, shaped by the fitted loop |
+| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | 0.393 | no row | no row | at most 1.2, gates nothing | noise bench, CI run of 9056e00 | as above |
+| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.1 | no row | at most -45 | pump bench, CI run of 9056e00 | schematic |
+| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of 9056e00 | schematic |
+| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0275 | 1.9394 | 2.9593 | 1.875 to 3.125 | model bench, CI run of 9056e00 | model fitted to schematic blocks |
+| `peaking` | Closed-loop peaking, highest (dB) | 0.806 | 1.102 | 0.926 | at most 1.5 | model bench, CI run of 9056e00 | model fitted to schematic blocks |
+| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 15.25 | 17.618 | 15.89 | at most 20 | model bench, CI run of 9056e00 | model with the controller RTL |
+| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 17.138 | 16.914 | 15.714 | at most 20 | model bench, CI run of 9056e00 | model with the controller RTL |
+| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of 9056e00 | schematic |
+| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | loop bench, CI run of 9056e00 | schematic |
+| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.477 | 13.034 (no row) | 18.133 (no row) | at most 35 | loop bench, CI run of 9056e00 | schematic |
+| `model_agreement` | Model against transistors on the step (% of the step) | 5.27 | 1.99 | 8.05 | at most 20 | loop bench, CI run of 9056e00 | schematic and model |
+| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of 9056e00 | schematic |
+| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of 9056e00 | schematic |
+| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of 9056e00 | model with the controller RTL |
+| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of 9056e00 | RTL |
+| `firmware` | Failed cases of the C bring-up routine (5 cases) | 0 | no row | no row | 0 | logic bench, CI run of 9056e00 | model with the controller RTL and the C routine |
+| `flow_violations` | Routing and antenna violations | 0 | no row | no row | 0 | flow bench, CI run of 9056e00 | controller after the flow, its own extraction |
+| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | 0.506 | no row | no row | at least 0 | flow bench, CI run of 9056e00 | controller after the flow, its own extraction |
+| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | 0.0961 | no row | no row | at least 0 | flow bench, CI run of 9056e00 | controller after the flow, its own extraction |
+| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.03 | no row | no row | at most 0.08 | drift bench, CI run of 9056e00 | schematic |
+| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.23 | -3.23 | -1.22 | -12 to 12 | loop bench, CI run of 9056e00 | schematic |
+| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.837 | 1.766 | 1.939 | at most 1.95 | osc bench, CI run of 9056e00 | schematic |
+| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of 9056e00 | schematic |
+| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of 9056e00 | schematic |
+| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of 9056e00 | schematic |
+| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 5.4531 | 4.1875 | 6.5781 | at least 4.8 | pre bench, CI run of 9056e00 | extracted layout |
 
-The figures are those printed by the one whole CI run of commit e591069 on a clean clone (`.ci/run`, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml`), read from their `spec/values.csv` and the loop bench's logs. Against the CI run of 14f5776, the prescaler schematic lost its estimated wire capacitors in between, which moved bandwidth, peaking and lock times by at most 0.3%, power by 0.06% and model_agreement by up to 0.32 points; every other figure is unchanged. The commits after e591069 change documents and drop two unused names from the layout script, which leaves its GDS unchanged. Both runs ended SIGNOFF OPEN: every failing item stands on the pending list. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
+The figures are those printed by the one whole CI run of commit 9056e00 on a clean clone (`.ci/run` with an empty HOME, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml` side by side), read from their `spec/values.csv` and the loop bench's logs. `signoff/fukal.toml` ended SIGNOFF PASS (spec 28 of 28, faults 3 of 3), and `signoff/prescaler.toml` ended SIGNOFF OPEN with `prescaler_fmax` open. The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were the pump (0.225 ps), the temperature group's tbias and tsource (0.191 and 0.185 ps) and the oscillator core (0.134 ps).
+
+The oscillator's tail gate now sits behind a 10 kHz filter that a switch shorts while `preset` is high. Without it the noise bench estimated 3.53 ps (by hand on the tree of commit aa23505), because the tail copies the bias block's noise 200 times and the tank moves about -88 kHz for each uA of tail current. Between the CI runs of e591069 and 9056e00, where the filter is the only change to the circuits, the osc frequencies moved by at most 3.4 MHz, model_agreement by at most 0.94 points, power by at most 0.006 mW, the lock times by up to 1.0 us and the drift row from 0.023 to 0.03 V, all inside their rows. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
 ### Pending rows
 
@@ -64,15 +66,14 @@ These reasons are those of `signoff/pending`, under its own keys.
 
 | Key | Reason |
 |---|---|
-| `fukal:spec:jitter` | the noise budget script (.noise and the ISF) is not built yet |
-| `fukal:spec:firmware` | the C bring-up routine is not built yet |
-| `fukal:spec:flow_violations`, `fukal:spec:flow_setup`, `fukal:spec:flow_hold` | the OpenROAD flow script for the controller is not built yet |
-| `noise_budget` | Python noise budget from .noise at bias points and the ISF from charge kicks, not built yet |
-| `firmware` | C bring-up routine on a three-call HAL, run against the model through d_cosim, not built yet |
-| `flow` | stock OpenROAD flow of the controller at slow and fast corners, not built yet |
-| `cosim` | the C bring-up routine joined to the model through d_cosim, not built yet |
 | `prescaler:spec:prescaler_fmax` | extracted layout divides only to 4.19 GHz at ss (5.45 tt, 6.58 ff), the block needs a redesign for its wiring; three attempts in doc/attempts |
 | `prescaler_in_loop` | the osc, div and loop benches still simulate the prescaler schematic, without wire loads, until the drawn prescaler meets 4.8 GHz at ss |
+| `crossing_vco_start_ss_cold` | oscillator does not start at bands 13 to 15 at ss_cold, tail at 0.51 mA because the pair's thresholds take the supply |
+| `crossing_cp_ff_hot_low` | pump up and down currents differ by 8.3% with out at 0.35 V at ff_hot_low, dump 61 to 88 mV under out |
+| `crossing_out_buf_ss_cold` | clk_out reaches only 1.52 V from the weak drive at ss_cold, 42% duty |
+| `crossing_out_buf_current` | out_buf draws 3.004 mA at tt with low resistors and high MIM, over its 3.0 mA budget |
+| `crossing_kvco` | Kvco spans 82 to 154 MHz/V at ss_cold against 120 within 10%, model rows not run at the crossings |
+| `crossing_passives_ss_ff` | ss with low resistor and MIM corners and ff with high ones are not run yet |
 
 ### Other design figures
 
@@ -88,29 +89,35 @@ These are the design's own aims, not rows of the specification. All come from th
 
 ### Plots
 
-![Step response](doc/step_response.png)
+![Tuning curves](doc/tuning.png)
 
 ![Bands](doc/bands.png)
 
-Both plots were drawn by `doc/plots.py` from the run folders of the first transistor loop's CI run (schematic and model), on an earlier cut of the oscillator, pump and pfd. They are kept to show the form of the loop bench's results until a run of the present tree replaces them.
+![Step response](doc/step_response.png)
+
+![Phase noise by source](doc/phase_noise.png)
+
+The bands, the step response and the phase noise (an estimate) were drawn from the run folders of the CI run of commit 9056e00, the bands and the step by `doc/plots.py` and the phase noise by `doc/noise_plot.py`. The tuning curves were drawn by `doc/plots.py` from a `benches/blocks/vco_sweep.py` run at tt by hand on commit c048c3f, whose osc decks still had the tail filter open at the start (frequencies a few MHz low). The layouts of the prescaler and the routed controller are in the datasheet.
 
 ### Run time
 
 | Line | Minutes | Run |
 |---|---|---|
-| osc bench | 9.5 (tt), 8.9 (ss), 10.3 (ff) | by hand, one core each, seven runs sharing the 8-core machine |
-| div bench | 0.7 to 0.75 a corner with its -40 C run (43 to 45 s), 0.6 for ss at -40 C alone (38 s) | `signoff sim` |
-| loop bench | 23.3 (tt: 14.5 of them the 0.494 us loop), 21.3 (ss), 26.3 (ff) in the CI run of 14f5776; 19.7 (tt), 18.3 (ss), 22.4 (ff) by hand on the same tree, three corners at once on the otherwise idle machine | the CI run, and by hand |
-| pump bench | 6.7 to 8.6 a sample (30.3 for ten samples, three at once) | `signoff sim` at ss, ten samples |
-| model bench | 5.5 (tt), 5.3 (ss), 6.1 (ff) | by hand on a loaded machine, two at once |
-| logic bench | 2.9 (171 s for the 12 cases and the reset test) | run directly on a loaded machine |
-| drift bench | 4.6 (tt) | by hand, seven runs sharing the 8-core machine |
-| CI run of commit bc297fe on a clean clone | 30.7 (1844 s) of wall time on 8 cores, with the loop bench stopping at its start check | CI entry `.ci/run`, passed |
-| whole CI on a clean clone of commit e591069, with `signoff/prescaler.toml` | 62.2 of wall time on 8 cores, nothing else running (fukal: spec checks 2542 s, faults 434 s; prescaler: spec 743 s, of which the pre bench took 4.5 at tt, 12.4 at ss and 5.0 at ff), 211 core-minutes (206.8 user and 4.5 system), both configurations ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
-| whole CI on a clean clone of commit 14f5776 | 39.6 of wall time on 8 cores, nothing else running (spec checks 2033 s, faults 338 s), 154 core-minutes (150.3 user and 3.7 system), ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
-| whole CI on a clean clone of commit c138680, before the 30 ns release | 76.6 of wall time on 8 cores, nothing else running (spec checks 4032 s, faults 551 s), ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
+| whole CI on a clean clone of commit 9056e00, both configurations side by side | 39.2 of wall time on 8 cores, nothing else running (fukal: spec checks 2010 s, faults 331 s; prescaler: spec 856 s), 188.4 core-minutes (183.8 user and 4.6 system), fukal SIGNOFF PASS and prescaler SIGNOFF OPEN, exit 0 | `.ci/run` with an empty HOME |
+| osc bench | 8.7 (tt), 7.8 (ss), 9.4 (ff) | CI run of 9056e00 |
+| div bench | 0.7 (tt), 0.6 (ss), 0.9 (ff), 1.0 (ss at -40 C) | CI run of 9056e00 |
+| loop bench | 21.0 (tt), 19.5 (ss), 22.3 (ff) | CI run of 9056e00 |
+| pump bench | 4.2 to 6.6 a sample, ten samples | CI run of 9056e00 |
+| model bench | 3.2 (tt), 2.7 (ss), 3.8 (ff) | CI run of 9056e00 |
+| noise bench | 9.4 (tt), 5.8 by hand on one otherwise idle core | CI run of 9056e00, and by hand |
+| logic bench | 4.1 (12 cases, 5 firmware cases and the reset test) | CI run of 9056e00 |
+| flow bench | 3.6 | CI run of 9056e00 |
+| drift bench | 3.6 (tt) | CI run of 9056e00 |
+| pre bench (prescaler) | 6.9 (tt), 14.3 (ss), 6.6 (ff) | CI run of 9056e00 |
+| `make crossings` | 23.0 for 56 runs, two at a time, 44.8 core-minutes | by hand on commit aa23505 |
+| whole CI on a clean clone of commit e591069, one configuration after the other | 62.2 of wall time on 8 cores, nothing else running (fukal: spec checks 2542 s, faults 434 s; prescaler: spec 743 s), 211 core-minutes, both configurations ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
 
-Each bench's sign-off time-out is its `minutes` entry in `signoff/fukal.toml`.
+The bench minutes of the CI run are wall times of each run folder, with up to eight benches and the prescaler's runs sharing the eight cores. Each bench's sign-off time-out is its `minutes` entry in `signoff/fukal.toml`.
 
 ## Use
 
@@ -153,6 +160,10 @@ The benches are command benches that read the corner's models from `$SIGNOFF_HEA
 The drawn prescaler has a configuration of its own, `signoff/prescaler.toml` (kind analog). `make layout` writes `build/gds/prescaler.gds` from `layout/prescaler.py`, and sign-off checks it with the kit's KLayout deck and Magic's full rules (drc), extracts it with Magic and matches it to `spice/prescaler.spice` in netgen (lvs), and runs the bench `pre` (`benches/pre.py`) on the extracted netlist at tt, ss and ff. That bench drives two copies of the prescaler from vco_buf, one with mc high and one with mc low, loads each with the counters' clock inputs, and finds `f_max_ghz` by bisection from 4 to 10 GHz. The planted fault `tests/faults/missing_contact.patch` removes one gate contact from the layout and is caught by lvs.
 
 The planted faults of `signoff/fukal.toml` are `tests/faults/search_inverted.patch` (caught by `logic_bench`), `tests/faults/halved_r1.patch` (caught by `peaking`) and `tests/faults/replica_swap.patch` (caught by its own short check, `benches/pump.py balance`).
+
+## Release check
+
+`signoff run --release` was run once on each configuration by hand. On `signoff/prescaler.toml` (its files as in 9056e00) it ended SIGNOFF FAIL: drc, lvs, pex, lock and the missing-contact fault passed, and `prescaler_fmax` was missed at ss (4.1875 GHz against 4.8), which a release may not leave open. On `signoff/fukal.toml` at commit c048c3f it ended SIGNOFF FAIL on two items that were mended afterwards: the drift row read 0.085 V against 0.08 with the first cut of the tail filter (mended in bf4b2dc), and the planted fault `search_inverted` broke the logic bench instead of failing its row (mended in d7bf186). Every other row was met in that run. The release check was not run again on 9056e00, whose CI run ended SIGNOFF PASS on `signoff/fukal.toml`. No release can pass while the prescaler row and the crossing items stand on the pending list.
 
 ## Repository
 
