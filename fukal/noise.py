@@ -1,13 +1,12 @@
 """Noise budget: in-loop sources from .noise, shaped by the fitted loop and integrated to jitter."""
 
-import importlib
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure
+from . import blocks, measure, noise_oscillator
 from .corners import ROOT
 from .ngspice import SimulationError, read_wrdata, run, signoff_paths
 from .oscillator import subcircuits
@@ -794,13 +793,7 @@ def edge_noise(header, netlist, folder, vtune, vdd):
 
 def oscillator_part(header, netlist, folder, band, vtune, offsets):
     """Free-running L(f) of the oscillator's sources, from the oscillator's own module."""
-    try:
-        module = importlib.import_module("fukal.noise_oscillator")
-    except ModuleNotFoundError as missing:
-        if missing.name != "fukal.noise_oscillator":
-            raise
-        raise NoiseError("fukal.noise_oscillator, the oscillator's noise sources, is not built")
-    result = module.oscillator_sources(header, netlist, folder, band, vtune, offsets)
+    result = noise_oscillator.oscillator_sources(header, netlist, folder, band, vtune, offsets)
     try:
         f0 = float(result["f0"])
         sources = dict(result["sources"])

@@ -1,6 +1,3 @@
-import sys
-import types
-
 import numpy as np
 import pytest
 
@@ -311,9 +308,7 @@ def test_leaf_nodes_resolve_the_counter_inside_the_divider():
 # the oscillator part, stubbed
 
 def stub(monkeypatch, result):
-    module = types.ModuleType("fukal.noise_oscillator")
-    module.oscillator_sources = lambda *args: result
-    monkeypatch.setitem(sys.modules, "fukal.noise_oscillator", module)
+    monkeypatch.setattr(noise.noise_oscillator, "oscillator_sources", lambda *args: result)
 
 
 def test_oscillator_part_passes_its_sources_through(monkeypatch):
@@ -391,12 +386,6 @@ def test_held_deck_holds_gates_and_frees_stack_nodes():
     # the set stack's inner nodes stay free, so its lower devices reach the output
     assert not any("up_setx" in line or "up_sety" in line for line in lines if line.startswith("V"))
     assert not any(line.startswith("Vhold_up_stateb") for line in lines)
-
-
-def test_a_missing_oscillator_module_fails_the_bench(monkeypatch):
-    monkeypatch.setitem(sys.modules, "fukal.noise_oscillator", None)
-    with pytest.raises(noise.NoiseError, match="not built"):
-        noise.oscillator_part("h", "n", "f", 5, 0.6, grid())
 
 
 def test_bench_prints_every_source_and_the_estimate_line(monkeypatch, tmp_path, capsys):
