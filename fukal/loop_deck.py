@@ -21,9 +21,10 @@ Rlow fdiv vss 1k
 """
 
 
-# The temperature group's bias node (tbias) settles with a time constant of
-# about 110 ns after start-up (about 5 MHz at tt), so the oscillator state is
-# taken after four of them.
+# The tail gate and tbias filters are open here, as in lock, so the small
+# disturbance that the tank's common-mode step at start-up leaves on them is
+# still decaying; the state is taken after 450 ns and the held runs find the
+# lock voltage from it.
 STATE_TIME = 450e-9
 
 # The loop deck's free-running oscillator must sit within 0.1 MHz of the

@@ -1,6 +1,6 @@
 * Tuning varactor: three AC-coupled inversion-mode groups on offset gate bias, and a temperature group
 
-.subckt varactor vss tankp tankn vtune vdd
+.subckt varactor vss tankp tankn vtune vdd settle
 
 * gate bias ladder
 * The ladder is kept near 7 k, so that a tap moves little when a vtune step pushes charge
@@ -37,10 +37,21 @@ Xv2n vtune g2n vtune vss sky130_fd_pr__nfet_01v8 w=38 l=0.5 nf=8 ad=5.51 as=6.88
 * temperature group
 * Its gate bias falls and its channel bias rises as the die warms, so the group
 * loses capacitance while the cross-coupled pair gains it. It does not see vtune.
-Xtnm tbias tng vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ weak inversion, VGS 0.42 V at 27 C falling 0.7 mV/K
-Xtnr1 tbias tng vss sky130_fd_pr__res_high_po_0p35 l=400 $ 408 k, with Xtnr2 holds tbias at three times VGS
-Xtnr2 tng vss vss sky130_fd_pr__res_high_po_0p35 l=200 $ 204 k, 2 uA in the divider
-Xtnrf vdd tbias vss sky130_fd_pr__res_high_po_0p35 l=150 $ 153 k feed, tbias 1.39 V at -40 C to 1.05 V at 125 C
+* The gates take tbias from the VGS multiplier through a low-pass whose corner
+* lies near 130 kHz, well inside the loop bandwidth. When the oscillator starts,
+* the tank's common mode drops by about 0.1 V and pulls the gates and tbias down
+* through the coupling capacitors, so settle bypasses the filter resistor and the
+* multiplier restores tbias within the VCO state.
+Xtnm1 tbias_unfiltered tng vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 $ weak inversion, VGS 0.42 V at 27 C falling 0.7 mV/K; four times the first cut's 200 um
+Xtnm2 tbias_unfiltered tng vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 $ second half, the kit bins stop short of 1600 um in one device
+Xtnr1 tbias_unfiltered tng vss sky130_fd_pr__res_high_po_0p35 l=49.1 $ 50 k, with Xtnr2 holds tbias at three times VGS
+Xtnr2 tng vss vss sky130_fd_pr__res_high_po_0p35 l=24.08 $ 25 k, 17 uA in the divider
+Xtnrf vdd tbias_unfiltered vss sky130_fd_pr__res_high_po_0p35 l=17.84 $ 19.6 k feed, tbias 1.39 V at -40 C to 1.05 V at 125 C; every part of the multiplier is scaled by 8 from the first cut, so its output sees about 8 k and not 61 k
+Xtnfilter tbias_unfiltered tbias vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 k, corner near 130 kHz with Xtncap and the gates
+Xtncap vss tbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=18 nf=8 $ 12 pF in inversion, four times denser than a MIM; cuts the start-up step on tbias to 11 to 14 mV
+Xtnsettle tbias_unfiltered settleb tbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 $ about 1 k on, small beside the multiplier's 8 k, so tbias recovers in about 0.1 us
+Xtninvp settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ drives only the switch gate
+Xtninvn settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ minimum
 Xtpm tsource tpg vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ weak inversion, |VGS| 0.82 V at 27 C falling 1.7 mV/K
 Xtpr2 vdd tpg vss sky130_fd_pr__res_high_po_0p35 l=300 $ 306 k, with Xtpr1 holds tsource 1.5 times |VGS| below vdd
 Xtpr1 tpg tsource vss sky130_fd_pr__res_high_po_0p35 l=150 $ 153 k, sets the factor 1.5

@@ -211,6 +211,16 @@ def test_unknown_device_belongs_to_no_source():
         noise.group_of("m.xnokit.xq1")
 
 
+def test_temperature_bias_devices_are_sources_of_their_own():
+    text = (ROOT / "spice" / "varactor.spice").read_text()
+    names = [line.split()[0].lower() for line in text.splitlines() if line.startswith("Xt")]
+    assert {"xtnfilter", "xtncap", "xtnsettle", "xtnrf", "xtprf", "xtdec"} <= set(names)
+    for name in names:
+        expected = "tbias" if name.startswith("xtn") else "tsource"
+        assert noise.group_of(f"m.xvco.xvar.{name}.msky130_fd_pr__nfet_01v8") == expected
+        assert noise.group_of(f"r.xvco.xvar.{name}.x0.rbody") == expected
+
+
 # decks
 
 def test_coil_inductance_is_read():

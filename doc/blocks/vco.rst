@@ -34,9 +34,9 @@ Ports
      - coil terminals, ``tankp`` also feeds ``vco_buf`` and ``tankn`` feeds ``out_buf``
    * - ``settle``
      - in
-     - high shorts the tail gate filter for a fast start, tied to ``preset`` in ``pll``
+     - high shorts the tail gate filter and the temperature group's bias filter for a fast start, tied to ``preset`` in ``pll``
 
-The leaves use these port orders: ``vco_core vdd vss en iref tankp tankn settle``, ``varactor vss tankp tankn vtune vdd`` and ``cap_bank vdd vss tankp tankn band3 band2 band1 band0``. The varactor takes ``vdd`` at the end for its gate bias ladder.
+The leaves use these port orders: ``vco_core vdd vss en iref tankp tankn settle``, ``varactor vss tankp tankn vtune vdd settle`` and ``cap_bank vdd vss tankp tankn band3 band2 band1 band0``. The varactor takes ``vdd`` for its gate bias ladder and ``settle`` for the bias filter of its temperature group.
 
 Core
 ----
@@ -186,7 +186,7 @@ Bench and start-up
 Results
 -------
 
-The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc and drift bench runs are ``python3 -m fukal.devenv CORNER python3 benches/osc.py`` (and ``benches/drift.py``), by hand at one corner each on commit 7a3a56c, with the tank started from its operating point by a current kick. The Kvco and step rows come from earlier runs with the tank started from ``.ic`` values.
+The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc and drift bench runs are ``python3 -m fukal.devenv CORNER python3 benches/osc.py`` (and ``benches/drift.py``), by hand at one corner each on the working tree of commit c5f4437 with the filtered tbias, with the tank started from its operating point by a current kick. The Kvco and step rows come from earlier runs with the tank started from ``.ic`` values.
 
 .. list-table::
    :header-rows: 1
@@ -199,27 +199,27 @@ The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.
      - Limit or aim
      - Run
    * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.4945
-     - 3.3699
-     - 3.5847
+     - 3.4882
+     - 3.3666
+     - 3.5791
      - at most 3.85
      - osc bench
    * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.4132
-     - 4.3695
-     - 4.3931
+     - 4.4080
+     - 4.3660
+     - 4.3874
      - at least 4.03
      - osc bench
    * - Smallest overlap of adjacent bands
      - 0.500
-     - 0.427
+     - 0.428
      - 0.565
      - at least 0.25
      - osc bench
    * - ``oxide_v_max`` (V)
-     - 1.835
+     - 1.837, top varactor gs
      - 1.766, bank switch bulk
-     - 1.937, top varactor gs
+     - 1.938, top varactor gs
      - at most 1.95
      - osc bench
    * - Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V)
@@ -235,15 +235,15 @@ The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.
      - at most 20
      - ``vco_step.py``, band 7 at 0.8 V
    * - ``vtune`` shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.008
+     - 0.056
      - not run
      - not run
      - at most 0.08
      - drift bench (see Temperature)
 
-The range, overlap and device rows are met at every corner. Band 15 at ff lies 6.9% under 3.85 GHz and band 0 at ss 8.4% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. The device range at ff is 1.937 V, only 13 mV under its limit. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
+The range, overlap and device rows are met at every corner. Band 15 at ff lies 7.0% under 3.85 GHz and band 0 at ss 8.3% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. The device range at ff is 1.938 V, only 12 mV under its limit. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
 
-The osc runs read the tank 25 ns after start-up. The temperature group's bias node tbias then still rises, by about 70 mV under oscillation with a time constant of about 110 ns, so the settled oscillator at tt runs about 5.5 MHz below the osc runs' reading (oscillator alone, band 6 at 0.996 V, 300 ns, by hand). The cause of that rise was not found. The loop bench takes the oscillator after 450 ns and finds its own lock voltage (doc/loop.rst).
+The osc runs read the tank 25 ns after start-up, before every slow node has settled. With the first cut of the temperature group's bias, tbias was then still 75 mV below its settled value and the reading 2.8 MHz above the settled oscillator (band 6 at 0.996 V, tt). With the filtered bias tbias is 10 mV low at that time, and the reading is 0.8 to 1.4 MHz below the settled oscillator at 27 C, the rest coming from other nodes (see Temperature). The loop bench takes the oscillator after 450 ns and finds its own lock voltage (transistor loop note, section Start at the static offset).
 
 Earlier cut
 ^^^^^^^^^^^
@@ -460,15 +460,16 @@ Failures
 - The first cut put 100 kohm gate resistors on 2.4 pF couplings in the varactor and a 100 kohm, 0.85 pF filter on an L 0.5 tail gate. After start-up its frequency drifted by 20 MHz over 350 ns (band 8, tt). With the gate resistors at 15 kohm and the filter at 30 kohm the core current still fell from 3.04 to 2.57 mA over 140 ns. The tail node moves when the oscillation starts and pulls the tail gate through 2.9 pF of gate capacitance, which the filter let recover only slowly. The filter was removed and the tail went to L 0.3, so the diode recharges the gate within about 10 ns.
 - A first varactor of three groups at 0.5, 0.75 and 1.0 times ``vdd``, with coupling only 3.5 times the varactor, gave a Kvco of 130 MHz/V near 0.75 V that fell to 64 MHz/V at 1.30 V (band 8, tt). The top group cannot be biased above ``vdd``, so the groups were resized from the large-signal capacitance curves and the coupling was doubled.
 - With the tail at 140 times the diode the core settled at 2.2 mA instead of 2.8 mA, because the swing pulls the tail toward triode. The ratio is now 200.
+- The temperature group's ``tbias`` seemed to rise by about 70 mV under oscillation. It fell instead when the tank's mean dropped by 0.1 V at start-up, through the group's coupling capacitors and gate resistors onto a node with no capacitor and 61 kohm behind it, and then recovered with a time constant near 110 ns. The node also carried its noise up to a corner near 1.3 MHz. The multiplier was scaled by 8, a 100 kohm and 12 pF low-pass now feeds the gates, and a switch on ``settle`` bypasses its resistor while the oscillator starts (Temperature, Bias of the temperature group).
 
 Temperature
 -----------
 
 The band is chosen once and then held while the die warms, so the tank must hold 4.000 GHz within 0.08 V of ``vtune`` from -40 to 125 C. Driven alone with a 4 GHz sine, the cross-coupled pair gains about 34 fF of differential capacitance over that range, even with an ideal tail reference, and the tuning groups gain about 4 fF as their threshold falls. Without compensation this moved the lock point by 0.41 V at tt.
 
-A fourth group in ``varactor`` cancels this drift. It is built like the tuning groups (28 um, L 0.5, 20 x 20 um coupling, 15 kohm) but does not see ``vtune``. Its gates sit at ``tbias``, three times the VGS of a weak-inversion nfet, and its source and drain at ``tsource``, 1.5 times the VGS of a weak-inversion pfet below ``vdd``. Between -40 and 125 C at tt, ``tbias`` falls from 1.39 to 1.05 V and ``tsource`` rises from 0.42 to 0.83 V, so the group's large-signal capacitance falls from 43.5 to 21.7 fF. The two bias networks draw 7 to 12.5 uA. The group shifts the whole tuning curve without changing its shape, so Kvco at 4.0 GHz is unchanged.
+A fourth group in ``varactor`` cancels this drift. It is built like the tuning groups (28 um, L 0.5, 20 x 20 um coupling, 15 kohm) but does not see ``vtune``. Its gates sit at ``tbias``, three times the VGS of a weak-inversion nfet, and its source and drain at ``tsource``, 1.5 times the VGS of a weak-inversion pfet below ``vdd``. Between -40 and 125 C at tt, ``tbias`` falls from 1.39 to 1.05 V and ``tsource`` rises from 0.42 to 0.83 V, so the group's large-signal capacitance falls from 43.5 to 21.7 fF. The first cut's two bias networks drew 7 to 12.5 uA, and the filtered tbias multiplier below adds about 20 uA at -40 C and 33 uA at 125 C (operating point at tt). The group shifts the whole tuning curve without changing its shape, so Kvco at 4.0 GHz is unchanged.
 
-The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-point runs that the model bench also uses, holds it, and solves for the ``vtune`` of 4.000 GHz at 27 and 125 C from four tuning points. It was run by hand at tt with the present circuit (schematic).
+The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-point runs that the model bench also uses, holds it, and solves for the ``vtune`` of 4.000 GHz at 27 and 125 C from four tuning points. It was run by hand at tt (schematic) on the working tree of commit c5f4437 with the filtered tbias, in 2.7 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -478,9 +479,9 @@ The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-poi
      - ``vtune`` at -40, 27, 125 C (V)
      - Shift (V)
    * - tt
-     - 6
-     - 0.988, 0.999, 1.005
-     - 0.017
+     - 5
+     - 0.671, 0.659, 0.616
+     - 0.056
    * - ss
      - not run
      -
@@ -490,6 +491,85 @@ The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-poi
      -
      -
 
-Before the present varactor bias, the same bench read 0.678, 0.680 and 0.666 V at band 5 (tt). The temperature group was not trimmed again when the tuning groups changed, and the shift still stays well inside 0.08 V. Its width must be trimmed again whenever the core changes, at about 0.8 fF of drift for each um.
+With the first cut of the tbias network the same bench read 0.988, 0.999 and 1.005 V at band 6 (0.017 V), and the CI run of commit 9056e00 read 0.03 V. Before the present varactor bias it read 0.678, 0.680 and 0.666 V at band 5 (tt). The temperature group was not trimmed again when the tuning groups changed, and the shift still stays inside 0.08 V. Its width must be trimmed again whenever the core changes, at about 0.8 fF of drift for each um.
+
+The bench reads each point 25 to 29 ns after start-up, so its shift holds the start-up errors of the slow nodes as well as the drift itself. The filtered tbias has the same operating point as the first cut within 2 mV at tt, ss and ff from -40 to 125 C, and the settled oscillator is the same too. Run for 400 ns at band 5 and 0.66 V, both cuts settled within 0.1 MHz of each other at every temperature, and the settled frequency moved by +0.9 MHz from -40 to 125 C (about 0.007 V of ``vtune``) and by 4.1 MHz at most over the range. The early reading was 2.7 MHz low at -40 C and about 3 MHz high at 27 and 125 C with the first cut, and 5.9 MHz low, 0.8 MHz low and 0.7 MHz high with the filtered tbias (oscillator alone, ``settle`` high, tt, schematic, by hand on the working tree of commit c5f4437). At -40 C the tail gate is what still moves: between 29 and 150 ns it rises by 3.3 mV behind the settle switch, and the frequency rises by 5.9 MHz. The bench's 0.056 V is therefore mostly that error at -40 C, which the first cut's tbias drop had partly offset. The group was not trimmed to it.
 
 The group's gates swing between 0.65 and 2.00 V at -40 C (group driven alone, tt), 0.2 V above the rail with 1.6 V to their channel, which is less than the top tuning group. The osc bench's ``oxide_v_max`` takes these devices in with every other tank device, and its largest reading is a top tuning group gate at tt and ff and a bank switch bulk at ss. The drift has not been run at ss, ff or the supply ends.
+
+Bias of the temperature group
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``tbias`` is the output of the VGS multiplier (``Xtnm1``, ``Xtnm2``, ``Xtnr1``, ``Xtnr2`` and the feed ``Xtnrf``, at node ``tbias_unfiltered``) behind a low-pass of 100 kohm (``Xtnfilter``) and a 12 pF nfet capacitor (``Xtncap``), whose corner lies near 130 kHz. A pfet switch (``Xtnsettle``, driven through a minimum inverter) shorts the resistor while ``settle`` is high. Every part of the multiplier is eight times that of the first cut (1600 um of device at the same current density, 50, 25 and 19.6 kohm), so it holds the same voltage over temperature within 2 mV while its output sees about 8 kohm instead of 61 kohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - ``Xtnm1``, ``Xtnm2``
+     - 800 um each, L 0.5
+     - weak inversion at the first cut's current density; two devices, because the kit's bins stop short of 1600 um in one
+   * - ``Xtnr1``, ``Xtnr2``, ``Xtnrf``
+     - 50, 25 and 19.6 kohm
+     - an eighth of the first cut's 408, 204 and 153 kohm, so the multiplier settles 8 times faster
+   * - ``Xtnfilter``
+     - 100 kohm
+     - sets the corner with ``Xtncap`` and the gates' 1.8 pF
+   * - ``Xtncap``
+     - 1440 um^2, L 18
+     - 12 pF in inversion, about four times denser than a MIM capacitor
+   * - ``Xtnsettle``
+     - 4 um, L 0.15
+     - about 1 kohm on, small beside the multiplier's 8 kohm
+
+The first cut had no filter and fed ``tbias`` through 153 kohm. At its operating point (band 6, ``vtune`` 0.996 V, tt) the tank's common mode sits at 0.770 V. Within 4 ns of the start-up kick the running tank's mean falls to 0.676 V, and it settles at 0.669 V, because the complementary pair balances at a lower mean once it switches the full swing. The coupling capacitors ``Xc4p`` and ``Xc4n`` (0.8 pF each) carry that 0.1 V step onto the group's gates, which fell by 92 mV, and ``tbias``, with no capacitor of its own, followed through the 15 kohm gate resistors to 85 mV below its operating point. It then returned through the node's 61 kohm with the coupling capacitors hung on it, with a time constant near 110 ns, and settled 1.1 mV above the operating point after 500 ns. So ``tbias`` did not rise under oscillation. It recovered from a drop at start-up.
+
+Two runs separated the suspects. With ideal 15 kohm resistors in place of ``Xr4p`` and ``Xr4n``, ``tbias`` at 50 ns read the same within 0.1 mV (the kit's high_po model has no voltage coefficient, only its body capacitance). With linear 60 fF capacitors in place of ``Xv4p`` and ``Xv4n`` the drop at 50 ns was 56 mV instead of 64 mV, so the varactors' nonlinear gate charge adds about an eighth of it. Once the node had settled, the mean current through the gate resistors was zero within the run's resolution (0.15 uA), so no DC current enters ``tbias`` under oscillation. All runs were of the oscillator alone with ``settle`` high (tt, schematic, by hand on the working tree of commit c5f4437).
+
+With the filter the same step reaches ``tbias`` through 1.6 pF against about 14 pF, so ``tbias`` falls by 11 mV at tt and 14 mV at ss, and the gates recover into it through 15 kohm within about 15 ns. With ``settle`` high the multiplier restores it through the switch, within 1 mV of its settled value by 300 ns at tt and within 0.2 mV by 400 ns at tt and 500 ns at ss. At -40 C (tt) it is 4 mV low at 200 ns and within 1 mV at 400 ns, because the multiplier device then carries only a seventh of the feed current. The oscillator starts as the VCO state begins, so ``tbias`` settles within the 1 us of that state. When ``settle`` falls, ``tbias`` moves by 0.7 mV over the next 300 ns (about 50 kHz). The settled frequency is unchanged (3.98889 GHz against 3.98891 GHz after 1 us, band 6 at 0.996 V, tt).
+
+The bias networks are fed from ``vdd`` and are not switched by ``en``, so in normal use ``tbias`` has settled long before the controller starts. In the worst case, with the supply ramped over 100 ns as the controller starts, ``tbias`` charges through the filter resistor during BIAS and through the switch from the start of the VCO state. It is then within 1 mV 1.2 to 1.5 us after the ramp began at tt, ss, ff, ss_passives_low and ff_passives_high, before the VCO state ends at 1.6 us, but at ss_cold it is still 17 mV low at 1.6 us and within 1 mV only at 2.2 us, because the feed then leaves little current beyond the divider's to charge the capacitor (varactor alone, by hand on the same tree).
+
+In the noise budget the node now carries 56 nV/rtHz at 10 kHz, 6 at 1 MHz and 1 at 10 MHz, against 97, 69 and 14 before, and its share of the jitter fell from 0.191 to 0.023 ps (estimate, Loop model, section Noise budget, the oscillator's sources). tsource, built the same way with 0.8 pF and 102 kohm, is now the largest varactor source at 0.187 ps. It has the same start-up disturbance (17 mV at tt, settling in about 100 ns) and would take the same mend.
+
+The bench figures before and after the filter are below. Before is the CI run of commit 9056e00. After is by hand at one corner each on the working tree of commit c5f4437 (schematic, ``python3 -m fukal.devenv CORNER python3 benches/X.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Limit
+   * - osc ``f_low_ghz`` at tt, ss, ff
+     - 3.4931, 3.3691, 3.5867
+     - 3.4882, 3.3666, 3.5791
+     - at most 3.85
+   * - osc ``f_high_ghz`` at tt, ss, ff
+     - 4.4116, 4.3674, 4.3896
+     - 4.4080, 4.3660, 4.3874
+     - at least 4.03
+   * - osc ``overlap_min`` at tt, ss, ff
+     - 0.501, 0.426, 0.57
+     - 0.500, 0.428, 0.565
+     - at least 0.25
+   * - osc ``oxide_v_max`` at tt, ss, ff (V)
+     - 1.837, 1.766, 1.939
+     - 1.837, 1.766, 1.938
+     - at most 1.95
+   * - drift ``vtune_shift_v`` at tt (V)
+     - 0.03
+     - 0.056
+     - at most 0.08
+   * - noise ``jitter_ps`` at tt (estimate)
+     - 0.393
+     - 0.349
+     - at most 1.5
+   * - noise ``jitter_tbias_ps``, ``jitter_tsource_ps`` at tt (estimate)
+     - 0.191, 0.185
+     - 0.023, 0.187
+     -
+
+The osc runs took 5.3, 4.9 and 5.8 minutes, the drift bench 2.7 and the noise bench 6.1. The band edges moved down by 1 to 8 MHz, because the osc runs now read the tank with ``tbias`` nearer its settled value. The drift bench's larger shift comes from its early reading at -40 C (see above), not from the settled drift. The drift bench was not run at ss or ff, and the noise bench only at tt.
