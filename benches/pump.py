@@ -5,8 +5,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fukal import blocks, measure, offset, oscillator, pump  # noqa: E402
@@ -15,8 +13,14 @@ from fukal.settings import F_TARGET, FREF, VMID, VTUNE_WINDOW  # noqa: E402
 
 FIRST_BAND = 7
 BAND_SPACING = 58e6
-TUNING_POINTS = [0.35, 0.575, 0.8, 1.05, 1.30]
 POINTS = [VTUNE_WINDOW[0], VMID, VTUNE_WINDOW[1]]
+
+# dC/dvtune by central difference over +-STEP. The gates of the tuning groups
+# settle through 10 kohm in about 14 ns after the drive starts, so the
+# capacitance is read over the last 8 cycles of a 40 ns run.
+STEP = 0.05
+CAPACITANCE_STOP = 40e-9
+CAPACITANCE_CYCLES = 8
 
 # A working replica loop brings dump from 50 mV off to within a few mV of out
 # in well under the balance run's 150 ns.
@@ -29,28 +33,32 @@ def log(text):
 
 
 def band_near_target(header, netlist, folder):
-    """A band whose frequency at vmid lies within about one spacing of the target."""
+    """A band whose frequency at vmid lies within about one spacing of the target, and its tank."""
     band = FIRST_BAND
-    frequency = oscillator.frequency(header, netlist, band, VMID, folder)
-    steps = int(round((frequency - F_TARGET) / BAND_SPACING))
+    tank = oscillator.tank(header, netlist, band, VMID, folder)
+    steps = int(round((tank["frequency"] - F_TARGET) / BAND_SPACING))
     if steps:
         band = min(15, max(0, band + steps))
-        frequency = oscillator.frequency(header, netlist, band, VMID, folder)
-    log(f"band {band}: {frequency / 1e9:.4f} GHz at vmid")
-    return band, frequency
+        tank = oscillator.tank(header, netlist, band, VMID, folder)
+    log(f"band {band}: {tank['frequency'] / 1e9:.4f} GHz at vmid, {tank['amplitude']:.3f} V across, "
+        f"common mode {tank['common_mode']:.3f} V")
+    return band, tank
 
 
-def gains(header, netlist, folder):
-    """Kvco at 4 GHz at each bench point, from one band's tuning cubic."""
-    band, at_vmid = band_near_target(header, netlist, folder)
-    frequencies = []
-    for vtune in TUNING_POINTS:
-        if vtune == VMID:
-            frequencies.append(at_vmid)
-        else:
-            frequencies.append(oscillator.frequency(header, netlist, band, vtune, folder))
-    log("tuning " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(TUNING_POINTS, frequencies)))
-    return pump.tuning_gain(TUNING_POINTS, frequencies, POINTS, F_TARGET)
+def gains(header, netlist, folder, vdd):
+    """Kvco at 4 GHz at each bench point, from the varactor's capacitance against vtune.
+
+    The running tank near the target sets the drive of the capacitance runs,
+    and the coil sets the tank capacitance at the target.
+    """
+    band, tank = band_near_target(header, netlist, folder)
+    points = sorted({round(vtune + sign * STEP, 6) for vtune in POINTS for sign in (-1, 1)})
+    found = oscillator.varactor_capacitance(header, netlist, folder, vdd, points, tank["amplitude"],
+                                            tank["common_mode"], F_TARGET, CAPACITANCE_STOP,
+                                            CAPACITANCE_CYCLES)
+    log("varactor " + ", ".join(f"{v:.3f} V {c * 1e15:.2f} fF" for v, c in zip(points, found["capacitance"])))
+    slopes = pump.capacitance_slope(points, found["capacitance"], POINTS, STEP)
+    return pump.varactor_gain(slopes, F_TARGET, *found["coil"])
 
 
 def steady_ripple(data, vdd):
@@ -80,8 +88,8 @@ def main():
     header, netlist, folder = signoff_paths()
     started = time.time()
     vdd = blocks.corner_vdd()
-    kvco = gains(header, netlist, folder)
-    log(f"oscillator runs took {(time.time() - started) / 60:.1f} min")
+    kvco = gains(header, netlist, folder, vdd)
+    log(f"Kvco runs took {(time.time() - started) / 60:.1f} min")
 
     errors, spurs = [], []
     first, slope = offset.FIRST_SHIFT, offset.NOMINAL_CURRENT

@@ -1,4 +1,4 @@
-"""Oscillator runs shared by the osc, drift and loop benches."""
+"""Oscillator runs shared by the osc, drift, pump and loop benches."""
 
 import re
 from pathlib import Path
@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .pump import coil_susceptance, cycle_mean, differential_capacitance, fundamental
 from .corners import ROOT
 from .ngspice import read_wrdata, run
 from . import settings
@@ -18,7 +19,7 @@ KICK = 0.1
 # moving its common mode from the operating point. A start from .ic values
 # about vdd/2 put the tank 0.23 V above its running common mode at tt, and the
 # charge that this left on the temperature group's coupling capacitors took
-# over 300 ns to leak away through the 100 kohm tbias node, moving the
+# over 300 ns to leak away through the group's bias node, moving the
 # frequency by 10 MHz after the window.
 KICK_CURRENT = 2e-3
 KICK_WIDTH = 50e-12
@@ -300,3 +301,155 @@ def overlap(low_edges, high_edges):
         span = min(high[k] - low[k], high[k + 1] - low[k + 1])
         shares.append((high[k + 1] - low[k]) / span)
     return float(min(shares))
+
+
+def tank(header, netlist, band, vtune, folder, cycles=8):
+    """Frequency, differential amplitude and common mode of the running tank.
+
+    The amplitude is that of the fundamental of tankp - tankn, and the common
+    mode the mean of their average, both over the last whole cycles of the
+    window.
+    """
+    folder = Path(folder)
+    name = f"osc_b{band}_v{vtune:.3f}"
+    data_file = folder / "tank.dat"
+    data_file.unlink(missing_ok=True)
+    run(deck(header, netlist, band, vtune, name), folder, name)
+    data = read_wrdata(data_file, ["tankp", "tankn", "vtune"])
+    diff = data["tankp"] - data["tankn"]
+    swing = np.max(np.abs(diff))
+    if swing < 0.2:
+        raise measure.MeasureError(f"{name}: tank swings only {swing:.3f} V, not oscillating")
+    found = measure.frequency(data["time"], diff, 0.0, start=SETTLE)
+    common = (data["tankp"] + data["tankn"]) / 2
+    return {"frequency": found, "vtune": float(np.mean(data["vtune"])),
+            "amplitude": abs(fundamental(data["time"], diff, found, cycles)),
+            "common_mode": cycle_mean(data["time"], common, found, cycles)}
+
+
+# Deck nodes of the oscillator's ports, as circuit() connects them
+VCO_NODES = ("vdd", "0", "en", "iref_vco", "vtune", "b3", "b2", "b1", "b0", "tankp", "tankn", "settle")
+
+# Nodes that a cell on vtune may use in the capacitance deck
+CELL_NODES = {"vdd", "0", "en", "settle", "vtune", "tankp", "tankn"}
+
+
+def tuned_cells(vco_text, top="vco"):
+    """Instance lines of the oscillator's cells that connect to vtune, in deck nodes.
+
+    Read from the oscillator's own subcircuit, so that a cell added on vtune
+    (or the varactor's ports changed) follows into the capacitance runs.
+    """
+    library = subcircuits(vco_text)
+    if top not in library:
+        raise measure.MeasureError(f"no subcircuit {top} in the oscillator's netlist")
+    ports = library[top]["ports"]
+    if len(ports) != len(VCO_NODES):
+        raise measure.MeasureError(f"{top} has {len(ports)} ports, the deck gives {len(VCO_NODES)}")
+    mapping = dict(zip(ports, VCO_NODES))
+    lines = []
+    for words in library[top]["instances"]:
+        nodes = [word for word in words[1:] if "=" not in word]
+        parameters = [word for word in words[1:] if "=" in word]
+        model, nodes = nodes[-1], nodes[:-1]
+        flat = [mapping.get(node, "0" if node in ("0", "gnd") else f"{words[0]}_{node}") for node in nodes]
+        if "vtune" not in flat:
+            continue
+        foreign = sorted(set(node for node in flat if node in VCO_NODES) - CELL_NODES)
+        if foreign:
+            raise measure.MeasureError(f"{words[0]} on vtune also uses {', '.join(foreign)}")
+        lines.append(" ".join([words[0], *flat, model, *parameters]))
+    if not lines:
+        raise measure.MeasureError(f"no cell of {top} connects to vtune")
+    return lines
+
+
+def capacitance_deck(header, netlist, vdd, points, amplitude, common_mode, frequency, stop, cycles,
+                     spread=0.01):
+    """The oscillator's cells on vtune, driven across as the running tank drives them.
+
+    Every cell of the oscillator that connects to vtune (the varactor) sits
+    between two sine sources at the frequency, in antiphase about the tank's
+    common mode, and vtune is reached through lf from a source on cp_out as in
+    the oscillator deck. One circuit serves every vtune point, so that a
+    mismatch sample draws its devices once. The coil's admittance comes first
+    from an AC run at the frequency and spread either side.
+    """
+    cells = "\n".join(tuned_cells((ROOT / "spice" / "vco.spice").read_text()))
+    period = 1 / frequency
+    start = max(0.0, stop - cycles * period - 2 * settings.MAX_STEP)
+    steps = []
+    for index, vtune in enumerate(points):
+        steps.append(f"alter vcp dc = {vtune}\n"
+                     f"tran {settings.MAX_STEP} {stop:.6e} {start:.6e} {settings.MAX_STEP}\n"
+                     f"wrdata cap_{index}.dat v(tankp) v(tankn) i(vp) i(vn)\n"
+                     f"destroy all")
+    run_steps = "\n".join(steps)
+    return f"""* cells on vtune driven at {frequency / 1e9:.4f} GHz, {amplitude:.3f} V across
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/coil.spice
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsettle settle 0 {vdd}
+Vmid vmid 0 {settings.VMID}
+Vcp cp_out 0 {points[0]}
+Xlf 0 cp_out vtune vmid 0 lf
+Vp tankp 0 dc {common_mode:.5f} sin({common_mode:.5f} {amplitude / 2:.5f} {frequency:.6e} 0 0 0)
+Vn tankn 0 dc {common_mode:.5f} sin({common_mode:.5f} {amplitude / 2:.5f} {frequency:.6e} 0 0 180)
+{cells}
+
+Vcoilp coilp 0 dc 0 ac 0.5
+Vcoiln coiln 0 dc 0 ac 0.5 180
+Xcoil coilp coiln 0 coil
+
+.options method=trap
+.control
+set num_threads=1
+ac lin 3 {frequency * (1 - spread):.6e} {frequency * (1 + spread):.6e}
+let b = imag(-i(vcoilp))
+wrdata coil.dat b
+destroy all
+{run_steps}
+.endc
+.end
+"""
+
+
+def varactor_capacitance(header, netlist, folder, vdd, points, amplitude, common_mode, frequency,
+                         stop, cycles):
+    """Large-signal capacitance of the cells on vtune at each point, and the coil's susceptance."""
+    folder = Path(folder)
+    coil_file = folder / "coil.dat"
+    files = [folder / f"cap_{index}.dat" for index in range(len(points))]
+    for path in [coil_file, *files]:
+        path.unlink(missing_ok=True)
+    run(capacitance_deck(header, netlist, vdd, points, amplitude, common_mode, frequency, stop, cycles),
+        folder, "capacitance")
+    return read_capacitance(coil_file, files, frequency, stop, cycles)
+
+
+def _read_data(path, columns):
+    try:
+        return read_wrdata(path, columns)
+    except ValueError as failure:
+        raise measure.MeasureError(f"{Path(path).name}: {failure}")
+
+
+def read_capacitance(coil_file, files, frequency, stop, cycles):
+    """The coil's B and dB/domega at the frequency and each run's capacitance, from the data files.
+
+    Each capacitance is read over the last cycles of a run, which must reach
+    stop. ngspice's i(Vp) flows into the source's positive node, so the
+    current into the cell is its negative.
+    """
+    coil = _read_data(coil_file, ["b"])
+    found = {"coil": coil_susceptance(coil["time"], coil["b"], frequency), "capacitance": []}
+    for path in files:
+        data = _read_data(path, ["vp", "vn", "ip", "in"])
+        if data["time"][-1] < stop * (1 - 1e-6):
+            raise measure.MeasureError(f"{Path(path).name}: the run stopped at {data['time'][-1]:g} s")
+        found["capacitance"].append(differential_capacitance(data["time"], data["vp"], data["vn"],
+                                                             -data["ip"], -data["in"], frequency, cycles))
+    return found

@@ -39,30 +39,112 @@ def spur_dbc(kvco, amplitude, fref):
     return 20 * math.log10(kvco * amplitude / (2 * fref))
 
 
-def tuning_gain(points, frequencies, at, target):
-    """Kvco in Hz/V at the vtune values of at, scaled to the target frequency.
+def _last_cycles(time, value, frequency, cycles):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 4:
+        raise MeasureError("a cycle measurement needs equal 1-D time and value arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a NaN or an infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    if not (frequency > 0 and cycles >= 1):
+        raise MeasureError(f"no cycles at {frequency} Hz over {cycles} cycles")
+    start = time[-1] - cycles / frequency
+    if start < time[0]:
+        raise MeasureError(f"{cycles} cycles at {frequency:g} Hz do not fit the waveform")
+    points = int(round(256 * cycles))
+    grid = start + (cycles / frequency) * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
 
-    A cubic through the tuning points of one band gives df/dv there. At a
-    fixed frequency the tank capacitance is set by the coil, so the gain
-    follows the cube of the frequency and only the varactor's dC/dV, which is
-    the same in every band; the band's gain is scaled by (target / f)^3.
+
+def fundamental(time, value, frequency, cycles):
+    """Complex amplitude of the fundamental over the last whole cycles of a waveform.
+
+    value is taken as the real part of a exp(j 2 pi f t), with t the
+    waveform's own time, so two waveforms of one run keep their relative phase.
     """
-    points = np.asarray(points, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if points.size < 4 or points.size != frequencies.size:
-        raise MeasureError("the tuning cubic needs four or more points")
-    if np.unique(points).size != points.size:
-        raise MeasureError("tuning points repeat a vtune value")
-    coefficients = np.polyfit(points, frequencies, 3)
-    slope = np.polyder(coefficients)
-    gains = []
+    grid, sampled = _last_cycles(time, value, frequency, cycles)
+    return complex(2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid)))
+
+
+def cycle_mean(time, value, frequency, cycles):
+    """Mean of a waveform over its last whole cycles."""
+    return float(np.mean(_last_cycles(time, value, frequency, cycles)[1]))
+
+
+def differential_capacitance(time, vp, vn, into_p, into_n, frequency, cycles):
+    """Large-signal capacitance that a cell puts across the tank, from its drive current.
+
+    The tank sees the cell through the fundamental of its differential
+    current, (into_p - into_n) / 2, against the differential voltage vp - vn.
+    Their ratio is the cell's admittance Y = G + j 2 pi f C, so a capacitance
+    from each side to ground counts half.
+    """
+    voltage = fundamental(time, np.asarray(vp) - np.asarray(vn), frequency, cycles)
+    current = fundamental(time, (np.asarray(into_p) - np.asarray(into_n)) / 2, frequency, cycles)
+    if abs(voltage) < 1e-3:
+        raise MeasureError(f"drive of {abs(voltage):.2g} V is too small to read a capacitance")
+    admittance = current / voltage
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    if not capacitance > 0:
+        raise MeasureError(f"the cell reads {capacitance:g} F, not a capacitance")
+    return float(capacitance)
+
+
+def capacitance_slope(points, capacitance, at, step):
+    """dC/dvtune at each vtune of at, by central difference over at +- step."""
+    table = dict(zip((round(float(point), 6) for point in points), capacitance))
+    if len(table) != len(capacitance):
+        raise MeasureError("capacitance points repeat a vtune value or miss a capacitance")
+    slopes = []
     for vtune in np.atleast_1d(at):
-        if not points.min() <= vtune <= points.max():
-            raise MeasureError(f"vtune {vtune} V lies outside the tuning points")
-        frequency = np.polyval(coefficients, vtune)
-        gain = np.polyval(slope, vtune) * (target / frequency) ** 3
+        low, high = round(float(vtune) - step, 6), round(float(vtune) + step, 6)
+        if low not in table or high not in table:
+            raise MeasureError(f"no capacitance at {low} V and {high} V around {vtune} V")
+        slopes.append(float((table[high] - table[low]) / (high - low)))
+    return slopes
+
+
+def coil_susceptance(frequencies, susceptances, target):
+    """The coil's susceptance B and dB/domega at the target, from three AC points around it."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    susceptances = np.asarray(susceptances, dtype=float)
+    if frequencies.shape != (3,) or susceptances.shape != (3,):
+        raise MeasureError("the coil needs exactly three AC points")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(susceptances))):
+        raise MeasureError("the coil's AC points hold a NaN or an infinity")
+    if not (frequencies[0] < target < frequencies[2]) or abs(frequencies[1] / target - 1) > 1e-6:
+        raise MeasureError(f"the coil's AC points do not centre on {target:g} Hz")
+    if not np.all(susceptances < 0):
+        raise MeasureError("the coil is not inductive at the target")
+    omega = 2 * np.pi * frequencies
+    return float(susceptances[1]), float((susceptances[2] - susceptances[0]) / (omega[2] - omega[0]))
+
+
+def varactor_gain(slopes, frequency, susceptance, susceptance_slope):
+    """Kvco in Hz/V at the frequency from the varactor's dC/dvtune and the coil.
+
+    The tank oscillates where the coil's susceptance B(w) and the capacitance
+    C of the rest of the tank cancel, B(w) + w C = 0, so at a given frequency
+    C = -B(w) / w in every band. With vtune moving C,
+
+        dw/dv = -w (dC/dv) / (C + dB/dw)
+
+    so that Kvco = -f (dC/dv) / (C + dB/dw). For a lossless coil
+    C + dB/dw = 2 C, which gives the familiar -(f / 2) (dC/dv) / C. The
+    inversion-mode varactor loses capacitance as vtune rises, so dC/dv is
+    negative and Kvco positive.
+    """
+    if not (frequency > 0 and susceptance < 0 and susceptance_slope > 0):
+        raise MeasureError(f"no inductive coil at {frequency} Hz: B {susceptance}, dB/dw {susceptance_slope}")
+    omega = 2 * np.pi * frequency
+    tank = -susceptance / omega
+    gains = []
+    for slope in slopes:
+        gain = -frequency * slope / (tank + susceptance_slope)
         if not gain > 0:
-            raise MeasureError(f"tuning gain {gain:g} Hz/V at {vtune} V is not positive")
+            raise MeasureError(f"tuning gain {gain:g} Hz/V is not positive (dC/dv {slope:g} F/V)")
         gains.append(float(gain))
     return gains
 

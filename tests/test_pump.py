@@ -1,11 +1,16 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fukal import measure, pump
+from fukal import measure, oscillator, pump
+from fukal.ngspice import SimulationError
 
 PERIOD = 8e-9
+CASES = Path(__file__).resolve().parent / "cases"
+F_TANK = 4e9
+OMEGA = 2 * np.pi * F_TANK
 
 
 def ripple(amplitude, drift=0.0, harmonic=0.0, offset_phase=0.3):
@@ -53,25 +58,6 @@ def test_spur_rejects_missing_values():
         pump.spur_dbc(120e6, float("nan"), 125e6)
 
 
-def test_tuning_gain_of_a_known_cubic():
-    points = [0.35, 0.575, 0.8, 1.05, 1.30]
-    curve = lambda v: 3.9e9 + 110e6 * (v - 0.8) - 20e6 * (v - 0.8) ** 2 + 5e6 * (v - 0.8) ** 3
-    slope = lambda v: 110e6 - 40e6 * (v - 0.8) + 15e6 * (v - 0.8) ** 2
-    found = pump.tuning_gain(points, [curve(v) for v in points], [0.35, 0.8, 1.30], 4e9)
-    for vtune, gain in zip([0.35, 0.8, 1.30], found):
-        assert gain == pytest.approx(slope(vtune) * (4e9 / curve(vtune)) ** 3, rel=1e-6)
-
-
-def test_tuning_gain_fails_on_a_falling_curve_or_too_few_points():
-    points = [0.35, 0.575, 0.8, 1.05, 1.30]
-    with pytest.raises(measure.MeasureError):
-        pump.tuning_gain(points, [4e9 - 1e8 * v for v in points], [0.8], 4e9)
-    with pytest.raises(measure.MeasureError):
-        pump.tuning_gain(points[:3], [4e9, 4.01e9, 4.02e9], [0.8], 4e9)
-    with pytest.raises(measure.MeasureError):
-        pump.tuning_gain(points, [4e9 + 1e8 * v for v in points], [1.5], 4e9)
-
-
 def test_worst_magnitude_in_both_orders():
     assert pump.worst_magnitude([3e-12, -7e-12, 5e-12]) == -7e-12
     assert pump.worst_magnitude([5e-12, -7e-12, 3e-12][::-1]) == -7e-12
@@ -84,3 +70,177 @@ def test_worst_magnitude_fails_on_nothing():
         pump.worst_magnitude([])
     with pytest.raises(measure.MeasureError):
         pump.worst_magnitude([1e-12, float("nan")])
+
+
+def drive(capacitance, across=True, sign=1.0, conductance=1e-3, cycles=12):
+    """Tank voltages and cell currents of a linear capacitance at 4 GHz, 1.31 V across."""
+    time = np.arange(0, cycles / F_TANK, 2e-12)
+    vd = 1.31 * np.sin(OMEGA * time + 0.4)
+    slope = 1.31 * OMEGA * np.cos(OMEGA * time + 0.4)
+    if across:
+        into_p = capacitance * slope + conductance * vd
+        into_n = -into_p
+    else:
+        # the same capacitance from each side to ground
+        into_p = capacitance * slope / 2 + conductance * vd
+        into_n = -into_p
+    common = 0.2e-3 * np.sin(2 * OMEGA * time)
+    return time, 0.64 + vd / 2, 0.64 - vd / 2, sign * into_p + common, sign * into_n + common
+
+
+def test_fundamental_known_answer():
+    time = np.linspace(0, 5e-9, 5001)
+    value = 0.3 + 0.5 * np.cos(OMEGA * time - 0.7) + 0.2 * np.cos(2 * OMEGA * time)
+    found = pump.fundamental(time, value, F_TANK, 8)
+    assert abs(found) == pytest.approx(0.5, rel=1e-3)
+    assert np.angle(found) == pytest.approx(-0.7, abs=1e-3)
+    assert pump.cycle_mean(time, value, F_TANK, 8) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_fundamental_garbled_or_too_short_fails():
+    time = np.linspace(0, 1e-9, 1001)
+    value = np.sin(OMEGA * time)
+    with pytest.raises(measure.MeasureError):
+        pump.fundamental(time, value, F_TANK, 8)
+    value[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        pump.fundamental(time, value, F_TANK, 2)
+    with pytest.raises(measure.MeasureError):
+        pump.fundamental(time[::-1], np.sin(OMEGA * time), F_TANK, 2)
+
+
+def test_capacitance_of_a_linear_capacitor():
+    assert pump.differential_capacitance(*drive(120e-15), F_TANK, 8) == pytest.approx(120e-15, rel=0.01)
+    assert pump.differential_capacitance(*drive(60e-15), F_TANK, 8) == pytest.approx(60e-15, rel=0.01)
+
+
+def test_capacitance_to_ground_counts_half():
+    assert pump.differential_capacitance(*drive(120e-15, across=False), F_TANK, 8) == pytest.approx(60e-15, rel=0.01)
+
+
+def test_capacitance_with_the_current_sign_swapped_fails():
+    with pytest.raises(measure.MeasureError):
+        pump.differential_capacitance(*drive(120e-15, sign=-1.0), F_TANK, 8)
+
+
+def test_capacitance_of_no_drive_fails():
+    time, vp, vn, into_p, into_n = drive(120e-15)
+    with pytest.raises(measure.MeasureError):
+        pump.differential_capacitance(time, vp * 0 + 0.64, vn * 0 + 0.64, into_p, into_n, F_TANK, 8)
+
+
+def test_capacitance_slope_known_answer_in_both_orders():
+    points = [0.30, 0.40, 0.75, 0.85, 1.25, 1.35]
+    curve = lambda v: 130e-15 - 50e-15 * v + 10e-15 * v ** 2
+    expected = [-50e-15 + 20e-15 * v for v in (0.35, 0.8, 1.30)]
+    found = pump.capacitance_slope(points, [curve(v) for v in points], [0.35, 0.8, 1.30], 0.05)
+    backward = pump.capacitance_slope(points[::-1], [curve(v) for v in points[::-1]], [0.35, 0.8, 1.30], 0.05)
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert backward == pytest.approx(expected, rel=1e-9)
+
+
+def test_capacitance_slope_fails_on_a_missing_or_repeated_point():
+    with pytest.raises(measure.MeasureError):
+        pump.capacitance_slope([0.30, 0.40, 0.75], [1e-13, 0.9e-13, 0.8e-13], [0.8], 0.05)
+    with pytest.raises(measure.MeasureError):
+        pump.capacitance_slope([0.75, 0.75, 0.85], [1e-13, 0.9e-13, 0.8e-13], [0.8], 0.05)
+
+
+def lossy_coil(frequency, inductance=2e-9, resistance=5.03):
+    omega = 2 * np.pi * frequency
+    return (1 / (resistance + 1j * omega * inductance)).imag
+
+
+def test_coil_susceptance_of_an_ideal_coil():
+    frequencies = [0.99 * F_TANK, F_TANK, 1.01 * F_TANK]
+    b, slope = pump.coil_susceptance(frequencies, [-1 / (2 * np.pi * f * 2e-9) for f in frequencies], F_TANK)
+    assert b == pytest.approx(-1 / (OMEGA * 2e-9), rel=1e-9)
+    assert slope == pytest.approx(1 / (OMEGA ** 2 * 2e-9), rel=1e-3)
+
+
+def test_coil_susceptance_fails_off_target_or_capacitive():
+    frequencies = [0.99 * F_TANK, F_TANK, 1.01 * F_TANK]
+    with pytest.raises(measure.MeasureError):
+        pump.coil_susceptance(frequencies, [OMEGA * 1e-12] * 3, F_TANK)
+    with pytest.raises(measure.MeasureError):
+        pump.coil_susceptance(frequencies, [-0.02] * 3, 4.1e9)
+    with pytest.raises(measure.MeasureError):
+        pump.coil_susceptance(frequencies[:2], [-0.02] * 2, F_TANK)
+
+
+def test_varactor_gain_matches_the_resonance_of_a_lossy_tank():
+    # The tank of a series R L coil and C oscillates at w^2 = 1 / (L C) - R^2 / L^2.
+    inductance, resistance, slope = 2e-9, 5.03, -60e-15
+    b, db = pump.coil_susceptance([0.99 * F_TANK, F_TANK, 1.01 * F_TANK],
+                                  [lossy_coil(f) for f in (0.99 * F_TANK, F_TANK, 1.01 * F_TANK)], F_TANK)
+    tank = -b / OMEGA
+    resonance = lambda c: math.sqrt(1 / (inductance * c) - (resistance / inductance) ** 2) / (2 * math.pi)
+    assert resonance(tank) == pytest.approx(F_TANK, rel=1e-6)
+    dv = 1e-3
+    expected = (resonance(tank + slope * dv) - resonance(tank - slope * dv)) / (2 * dv)
+    found = pump.varactor_gain([slope, slope / 2], F_TANK, b, db)
+    assert found[0] == pytest.approx(expected, rel=0.002)
+    assert found[1] == pytest.approx(expected / 2, rel=0.002)
+
+
+def test_varactor_gain_of_an_ideal_tank_is_half_the_relative_slope():
+    b, db = -1 / (OMEGA * 2e-9), 1 / (OMEGA ** 2 * 2e-9)
+    tank = -b / OMEGA
+    assert pump.varactor_gain([-60e-15], F_TANK, b, db)[0] == pytest.approx(F_TANK / 2 * 60e-15 / tank, rel=1e-9)
+
+
+def test_varactor_gain_fails_on_a_rising_capacitance_or_no_coil():
+    b, db = -1 / (OMEGA * 2e-9), 1 / (OMEGA ** 2 * 2e-9)
+    with pytest.raises(measure.MeasureError):
+        pump.varactor_gain([60e-15], F_TANK, b, db)
+    with pytest.raises(measure.MeasureError):
+        pump.varactor_gain([-60e-15], F_TANK, -b, db)
+
+
+def test_read_capacitance_of_the_case_files():
+    found = oscillator.read_capacitance(CASES / "pump_coil.dat",
+                                        [CASES / "pump_cap_100f.dat", CASES / "pump_cap_90f.dat"],
+                                        F_TANK, 2e-9, 4)
+    assert found["capacitance"] == pytest.approx([100e-15, 90e-15], rel=0.01)
+    assert found["coil"][0] == pytest.approx(-1 / (OMEGA * 2e-9), rel=1e-6)
+    assert found["coil"][1] == pytest.approx(1 / (OMEGA ** 2 * 2e-9), rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["pump_cap_garbled.dat", "pump_cap_short.dat", "pump_cap_missing.dat"])
+def test_read_capacitance_fails_on_a_broken_file(name):
+    with pytest.raises((measure.MeasureError, SimulationError)):
+        oscillator.read_capacitance(CASES / "pump_coil.dat", [CASES / "pump_cap_100f.dat", CASES / name],
+                                    F_TANK, 2e-9, 4)
+
+
+def test_read_capacitance_fails_without_the_coil():
+    with pytest.raises(SimulationError):
+        oscillator.read_capacitance(CASES / "pump_coil_missing.dat", [CASES / "pump_cap_100f.dat"], F_TANK, 2e-9, 4)
+
+
+VCO = """.subckt vco vdd vss en iref vtune band3 band2 band1 band0 tankp tankn settle
+Xcore vdd vss en iref tankp tankn settle vco_core
+Xvar vss tankp tankn vtune vdd settle varactor
+Xbank vdd vss tankp tankn band3 band2 band1 band0 cap_bank
+.ends vco
+"""
+
+
+def test_tuned_cells_of_an_oscillator():
+    assert oscillator.tuned_cells(VCO) == ["xvar 0 tankp tankn vtune vdd settle varactor"]
+
+
+def test_tuned_cells_of_the_oscillator_in_the_tree():
+    text = (Path(__file__).resolve().parent.parent / "spice" / "vco.spice").read_text()
+    cells = [line.split() for line in oscillator.tuned_cells(text)]
+    assert [words[0] for words in cells] == ["xvar"]
+    assert {"tankp", "tankn", "vtune"} <= set(cells[0])
+
+
+def test_tuned_cells_fail_on_a_foreign_node_or_no_cell():
+    with pytest.raises(measure.MeasureError):
+        oscillator.tuned_cells(VCO.replace("vtune vdd settle varactor", "vtune vdd iref varactor"))
+    with pytest.raises(measure.MeasureError):
+        oscillator.tuned_cells(VCO.replace("tankn vtune vdd settle varactor", "tankn vdd vdd settle varactor"))
+    with pytest.raises(measure.MeasureError):
+        oscillator.tuned_cells(VCO.replace(".subckt vco ", ".subckt oscillator "))
