@@ -21,7 +21,7 @@ sys.path.insert(0, str(HERE))
 import pll
 from fukal import blocks, loop_deck, measure
 from fukal.corners import ROOT
-from fukal.loop import PRE_STEP_FROM, STEP_TIME, model_error, reference_pwl, step_sequence
+from fukal.loop import PRE_STEP_FROM, STEP_SIZE, STEP_TIME, model_error, reference_pwl, step_sequence
 from fukal.loop_deck import swapped_deck
 from fukal.ngspice import SimulationError, read_wrdata, run, signoff_paths
 from fukal.settings import FREF
@@ -97,7 +97,7 @@ def read_pins(folder, vdd, placed, vtune0):
 
 
 def behavioural(params, header, netlist, folder):
-    result = loop_model.run_step(params, header, folder, STOP, t_step=STEP_TIME, netlist=netlist)
+    result = loop_model.run_step(params, header, folder, STOP, t_step=STEP_TIME, step=STEP_SIZE, netlist=netlist)
     return {"ref": result["ref_edges"], "errors": result["phase_error"], "cpu_s": result["cpu_s"]}
 
 

@@ -139,24 +139,60 @@ def pre_step(ref_edges, errors, step_time=STEP_TIME, spread_limit=PRE_STEP_SPREA
     return mean, spread
 
 
-def judge(ref_edges, fb_edges, step_time=STEP_TIME):
-    """Lock verdict and phase errors from the edges of one run.
+def period_error(sequence, end):
+    """Mean divider period less the reference period over LOCK_CYCLES periods, as a share of the latter.
 
-    Returns the phase errors, the pre-step mean and spread, locked (0 or 1)
-    and the divider period error over the last LOCK_CYCLES cycles.
+    The periods are those that end at cycle end of a step sequence, so the
+    figure is the slope of the phase error there, signed (positive when fdiv
+    is slow).
     """
-    errors, slipped = cycle_errors(ref_edges, fb_edges)
-    mean, spread = pre_step(ref_edges, errors, step_time)
+    sequence = np.asarray(sequence, dtype=float)
+    if not LOCK_CYCLES <= end < sequence.size:
+        raise measure.MeasureError(f"no {LOCK_CYCLES} periods end at cycle {end} of {sequence.size}")
+    return float((sequence[end] - sequence[end - LOCK_CYCLES]) * FREF / LOCK_CYCLES)
+
+
+def judge(ref_edges, fb_edges, model_ref_edges, model_errors, boundary=STEP_TIME, model_boundary=STEP_TIME):
+    """Lock verdict of a transistor run against the model run through the same step.
+
+    locked is 1 when no cycle slipped, the phase error of the last LOCK_CYCLES
+    cycles is within LOCK_TOLERANCE of the pre-step mean, and the divider's
+    period error over the last LOCK_CYCLES periods is within PERIOD_TOLERANCE
+    of the model's over the same cycles after the step. The model's period
+    error is the linear loop's own settling tail, which is not a lost lock.
+
+    The runs place their references apart and can differ by a cycle after
+    the step, so the period window ends at the last cycle that both have.
+    """
     ref = np.asarray(ref_edges, dtype=float)
-    if np.count_nonzero(ref >= step_time) < LOCK_CYCLES + 1:
-        raise measure.MeasureError("fewer than 33 reference cycles after the step")
-    last = errors[-LOCK_CYCLES:] - mean
-    fb_last = np.asarray(fb_edges, dtype=float)[-(LOCK_CYCLES + 1):]
-    period = float(np.mean(np.diff(fb_last)))
-    period_error = abs(period * FREF - 1.0)
-    locked = int(not slipped and np.all(np.abs(last) <= LOCK_TOLERANCE) and period_error <= PERIOD_TOLERANCE)
-    return {"errors": errors, "mean": mean, "spread": spread, "locked": locked,
-            "period_error": period_error, "slipped": slipped}
+    model_ref = np.asarray(model_ref_edges, dtype=float)
+    model_errors = np.asarray(model_errors, dtype=float)
+    if model_ref.shape != model_errors.shape:
+        raise measure.MeasureError("the model needs one phase error for each reference edge")
+    if not (np.all(np.isfinite(model_ref)) and np.all(np.isfinite(model_errors))):
+        raise measure.MeasureError("a model edge or phase error is not finite")
+
+    errors, slipped = cycle_errors(ref, fb_edges)
+    mean, spread = pre_step(ref, errors, boundary)
+    model_mean, model_spread = pre_step(model_ref, model_errors, model_boundary)
+    transistor = step_sequence(ref, errors, boundary)
+    model = step_sequence(model_ref, model_errors, model_boundary)
+    if transistor.size < LOCK_CYCLES + 1:
+        raise measure.MeasureError(f"only {transistor.size} reference cycles after the step, "
+                                   f"fewer than {LOCK_CYCLES + 1}")
+    if model.size < LOCK_CYCLES + 1:
+        raise measure.MeasureError(f"only {model.size} model cycles after the step, fewer than {LOCK_CYCLES + 1}")
+
+    end = min(transistor.size, model.size) - 1
+    transistor_period = period_error(transistor, end)
+    model_period = period_error(model, end)
+    residual = transistor_period - model_period
+    largest = float(np.max(np.abs(transistor[-LOCK_CYCLES:])))
+    locked = int(not slipped and largest <= LOCK_TOLERANCE and abs(residual) <= PERIOD_TOLERANCE)
+    return {"errors": errors, "mean": mean, "spread": spread, "model_mean": model_mean,
+            "model_spread": model_spread, "transistor": transistor, "model": model, "locked": locked,
+            "largest": largest, "period_error": transistor_period, "model_period_error": model_period,
+            "residual": residual, "slipped": slipped}
 
 
 def mean_power(time_axis, supply, vdd, start, stop):

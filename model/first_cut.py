@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from fukal.corners import ROOT, header
+from fukal.loop import STEP_SIZE
 
 from . import linear, loop_model
 
@@ -33,7 +34,7 @@ def main(argv):
 
     params = dict(FIRST_CUT)
     params["filter"] = linear.measure_filter(header_path, folder)
-    result = loop_model.run_step(params, header_path, folder, t_stop)
+    result = loop_model.run_step(params, header_path, folder, t_stop, t_step=100e-9, step=STEP_SIZE)
     errors, mean = loop_model.step_errors(result)
     predicted = linear.step_response(params, errors.size)
     settle_model = loop_model.settling_time(errors, result["period"])

@@ -269,9 +269,11 @@ def read_events(path, names):
     return {name: np.array(times) for name, times in rises.items()}
 
 
-def run_step(params, header, folder, t_stop, t_step=100e-9, step=100e-12,
-             max_step=DEFAULT_MAX_STEP, netlist=None):
-    """Run the model from lock through a reference phase step.
+def run_step(params, header, folder, t_stop, *, t_step, step, max_step=DEFAULT_MAX_STEP, netlist=None):
+    """Run the model from lock through a reference phase step of step seconds at t_step.
+
+    t_step and step have no defaults, because the loop bench compares this run
+    with a transistor run and both must take the step from fukal.loop.
 
     Returns the reference and feedback edge times at the detector inputs, the
     phase error of every reference cycle (feedback minus reference), the index
@@ -285,8 +287,8 @@ def run_step(params, header, folder, t_stop, t_step=100e-9, step=100e-12,
     for path in (header, netlist):
         if not path.exists():
             raise ModelError(f"no file {path}")
-    if not 0 < t_step < t_stop or max_step <= 0:
-        raise ModelError("need 0 < t_step < t_stop and a positive max_step")
+    if not 0 < t_step < t_stop or max_step <= 0 or not np.isfinite(step):
+        raise ModelError("need 0 < t_step < t_stop, a finite step and a positive max_step")
 
     # The bridge must see the output low between two rising crossings.
     if max_step > 0.25 / frequency(values, values["vtune0"]):

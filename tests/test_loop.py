@@ -34,68 +34,192 @@ def test_reference_pwl_starts_low_when_the_first_edge_falls():
     assert loop.ideal_rises(pwl)[0] == pytest.approx(5e-9, abs=1e-15)
 
 
-def edges_with(errors, period=8e-9):
-    ref = np.arange(len(errors)) * period + 1e-9
-    return ref, ref + np.asarray(errors)
+# the loop run's length in reference cycles
+COUNT = round(blocks.LOOP_STOP * FREF)
+
+
+def run_edges(after_step, before=30e-12, offset=1e-9, count=COUNT):
+    """Reference edges and phase errors of a run, flat before the step and before + after_step from it."""
+    ref = np.arange(count) * 8e-9 + offset
+    errors = np.full(count, before)
+    stepped = ref >= loop.STEP_TIME
+    errors[stepped] += np.asarray(after_step)[:np.count_nonzero(stepped)]
+    return ref, errors
+
+
+def settling_tail(fast=11.25, share=0.15, scale=1.0, cycles=60):
+    """A 100 ps step closing on a fast exponential and the filter zero's slow tail of 125 cycles."""
+    k = np.arange(cycles)
+    return scale * 100e-12 * (-(1 + share) * np.exp(-k / fast) + share * np.exp(-k / 125.0))
+
+
+def judge_runs(transistor_tail, model_tail):
+    ref, errors = run_edges(transistor_tail)
+    # the model places its reference 2 ns later, keeps one more cycle and has its own pre-step mean
+    model_ref, model_errors = run_edges(model_tail, before=-5e-12, offset=3e-9, count=COUNT + 1)
+    return loop.judge(ref, ref + errors, model_ref, model_errors)
+
+
+SETTLED = np.zeros(60)
+
+
+def test_period_error_is_the_phase_slope():
+    sequence = np.zeros(40)
+    sequence[5:38] = 1.2e-12 * np.arange(33)
+    sequence[38:] = sequence[37]
+    assert loop.period_error(sequence, 37) == pytest.approx(150e-6, rel=1e-9)
+    assert loop.period_error(-sequence, 37) == pytest.approx(-150e-6, rel=1e-9)
+    # one cycle later the window holds a flat period
+    assert loop.period_error(sequence, 38) == pytest.approx(150e-6 * 31 / 32, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.period_error(sequence, 40)
+    with pytest.raises(measure.MeasureError):
+        loop.period_error(sequence, 31)
 
 
 def test_judge_locked_after_settled_step():
-    # the loop run's length in reference cycles
-    count = round(blocks.LOOP_STOP * FREF)
-    ref, _ = edges_with(np.zeros(count))
-    errors = np.full(count, 30e-12)
-    after = ref >= loop.STEP_TIME
-    errors[after] += 100e-12 * np.exp(-(ref[after] - loop.STEP_TIME) / 30e-9)
-    verdict = loop.judge(ref, ref + errors)
+    tail = -100e-12 * np.exp(-np.arange(60) * 8e-9 / 30e-9)
+    verdict = judge_runs(tail, tail)
     assert verdict["mean"] == pytest.approx(30e-12)
     assert verdict["spread"] == pytest.approx(0.0, abs=1e-18)
+    assert verdict["model_mean"] == pytest.approx(-5e-12)
+    assert verdict["transistor"][0] == pytest.approx(-100e-12)
+    assert verdict["transistor"].size == 51 and verdict["model"].size == 52
     assert verdict["locked"] == 1
-    assert verdict["period_error"] < 5e-6
+    assert abs(verdict["period_error"]) < 5e-6
     assert not verdict["slipped"]
 
 
-def test_judge_not_locked_when_error_stays():
-    count = 60
-    ref, _ = edges_with(np.zeros(count))
-    errors = np.zeros(count)
-    errors[ref >= loop.STEP_TIME] = 25e-12
-    assert loop.judge(ref, ref + errors)["locked"] == 0
-    errors[ref >= loop.STEP_TIME] = -25e-12
-    assert loop.judge(ref, ref + errors)["locked"] == 0
-    errors[ref >= loop.STEP_TIME] = 15e-12
-    assert loop.judge(ref, ref + errors)["locked"] == 1
+@pytest.mark.parametrize("fast, share, scale, slope", [
+    (11.25, 0.15, 1, 73.96e-6),
+    (11.25, 0.15, 2, 147.92e-6),
+    (9.0, 0.09, 3, 147.31e-6),
+])
+def test_judge_locked_on_the_linear_tail(fast, share, scale, slope):
+    # the step's tail over the last 32 cycles, with the model on the same tail
+    tail = settling_tail(fast, share, scale)
+    verdict = judge_runs(tail, tail)
+    assert verdict["period_error"] == pytest.approx(slope, rel=1e-3)
+    assert verdict["model_period_error"] == pytest.approx(slope, rel=1e-3)
+    assert verdict["residual"] == pytest.approx(0.0, abs=1e-9)
+    assert verdict["largest"] < loop.LOCK_TOLERANCE
+    assert verdict["locked"] == 1
 
 
-def test_judge_not_locked_on_wrong_period():
-    count = 60
-    ref = np.arange(count) * 8e-9 + 1e-9
-    fb = ref.copy()
-    # the last 33 fdiv edges run 150 ppm slow while the phase stays within 20 ps of its mean
-    tail = np.arange(33) * 8e-9 * 150e-6
-    fb[-33:] += tail - tail.mean()
-    assert np.max(np.abs(fb - ref)) < 20e-12
-    verdict = loop.judge(ref, fb)
-    assert verdict["period_error"] == pytest.approx(150e-6, rel=1e-3)
+def test_judge_period_error_agrees_with_the_divider_edges():
+    ref, errors = run_edges(settling_tail())
+    fb = ref + errors
+    model_ref, model_errors = run_edges(settling_tail(), offset=3e-9)
+    verdict = loop.judge(ref, fb, model_ref, model_errors)
+    assert verdict["period_error"] == pytest.approx(np.mean(np.diff(fb[-33:])) * FREF - 1, rel=1e-6)
+
+
+def test_judge_three_times_the_tail_leaves_the_phase_band():
+    # 3 x 74 ppm over 32 cycles is 57 ps of phase, more than a 20 ps band either side can hold
+    tail = settling_tail(scale=3)
+    verdict = judge_runs(tail, tail)
+    assert verdict["residual"] == pytest.approx(0.0, abs=1e-9)
+    assert verdict["largest"] == pytest.approx(26.11e-12, rel=1e-3)
     assert verdict["locked"] == 0
+
+
+@pytest.mark.parametrize("rate", [150e-6, -150e-6])
+def test_judge_not_locked_on_a_frequency_offset(rate):
+    # fdiv runs 150 ppm off over the last 33 edges while the phase stays within 20 ps of its mean
+    ramp = np.zeros(60)
+    ramp[18:51] = rate * 8e-9 * (np.arange(33) - 16)
+    verdict = judge_runs(ramp, SETTLED)
+    assert verdict["largest"] < loop.LOCK_TOLERANCE
+    assert verdict["period_error"] == pytest.approx(rate, rel=1e-6)
+    assert verdict["model_period_error"] == pytest.approx(0.0, abs=1e-12)
+    assert verdict["residual"] == pytest.approx(rate, rel=1e-6)
+    assert verdict["locked"] == 0
+    # the ramp in the model alone is the other order of the difference
+    verdict = judge_runs(SETTLED, ramp)
+    assert verdict["residual"] == pytest.approx(-rate, rel=1e-6)
+    assert verdict["locked"] == 0
+    # a ramp that the model predicts as well is tracking
+    assert judge_runs(ramp, ramp)["locked"] == 1
+
+
+def test_judge_residual_tolerance_and_sign():
+    tail = settling_tail()
+    # 74 ppm left over is within 100 ppm, 148 ppm is not
+    assert judge_runs(tail, SETTLED)["locked"] == 1
+    assert judge_runs(2 * tail, SETTLED)["locked"] == 0
+    # the model's tail is taken off the transistor's, not added to it
+    verdict = judge_runs(tail, -tail)
+    assert verdict["residual"] == pytest.approx(2 * 73.96e-6, rel=1e-3)
+    assert verdict["locked"] == 0
+
+
+def test_judge_not_locked_when_error_stays():
+    for level, locked in ((25e-12, 0), (-25e-12, 0), (15e-12, 1), (-15e-12, 1)):
+        verdict = judge_runs(np.full(60, level), SETTLED)
+        assert verdict["residual"] == pytest.approx(0.0, abs=1e-9)
+        assert verdict["locked"] == locked
+
+
+def test_judge_not_locked_when_the_tail_leaves_the_band():
+    # one cycle 21 ps out inside the last 32, then the same cycle out just before them
+    late = settling_tail()
+    late[40] += 21e-12
+    assert judge_runs(late, settling_tail())["locked"] == 0
+    early = settling_tail()
+    early[17] -= 21e-12
+    assert judge_runs(early, settling_tail())["locked"] == 1
 
 
 def test_judge_not_locked_after_a_slipped_cycle():
-    count = 60
-    ref = np.arange(count) * 8e-9 + 1e-9
+    ref, errors = run_edges(SETTLED)
+    model_ref, model_errors = run_edges(SETTLED, offset=3e-9)
     # one fdiv edge missing after the step: the phase is back, the count is not
-    fb = np.delete(ref.copy(), 20)
-    verdict = loop.judge(ref, fb)
+    fb = np.delete(ref + errors, 20)
+    verdict = loop.judge(ref, fb, model_ref, model_errors)
     assert verdict["slipped"]
     assert verdict["locked"] == 0
     # two fdiv edges in one reference period
-    fb = np.sort(np.append(ref, ref[20] + 3e-9))
-    assert loop.judge(ref, fb)["locked"] == 0
+    fb = np.sort(np.append(ref + errors, ref[20] + 3e-9))
+    assert loop.judge(ref, fb, model_ref, model_errors)["locked"] == 0
 
 
 def test_judge_needs_cycles_both_sides_of_the_step():
     ref = np.arange(10) * 8e-9
     with pytest.raises(measure.MeasureError):
-        loop.judge(ref, ref)
+        loop.judge(ref, ref, ref, np.zeros(10))
+    tail = settling_tail()
+    ref, errors = run_edges(tail)
+    model_ref, model_errors = run_edges(tail, offset=3e-9)
+    # 33 cycles after the step are enough, 32 are not, on either side
+    loop.judge(ref[:44], ref[:44] + errors[:44], model_ref, model_errors)
+    loop.judge(ref, ref + errors, model_ref[:44], model_errors[:44])
+    with pytest.raises(measure.MeasureError, match="only 32 reference cycles"):
+        loop.judge(ref[:43], ref[:43] + errors[:43], model_ref, model_errors)
+    with pytest.raises(measure.MeasureError, match="only 32 model cycles"):
+        loop.judge(ref, ref + errors, model_ref[:43], model_errors[:43])
+
+
+def test_judge_rejects_garbled_input():
+    tail = settling_tail()
+    ref, errors = run_edges(tail)
+    fb = ref + errors
+    model_ref, model_errors = run_edges(tail, offset=3e-9)
+    broken = fb.copy()
+    broken[30] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.judge(ref, broken, model_ref, model_errors)
+    broken = model_errors.copy()
+    broken[30] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.judge(ref, fb, model_ref, broken)
+    broken = model_ref.copy()
+    broken[50] = np.inf
+    with pytest.raises(measure.MeasureError):
+        loop.judge(ref, fb, broken, model_errors)
+    with pytest.raises(measure.MeasureError):
+        loop.judge(ref, fb, model_ref, model_errors[:-1])
+    with pytest.raises(measure.MeasureError):
+        loop.judge(ref, fb, model_ref[:-1], model_errors)
 
 
 def test_pre_step_spread_over_two_ps_is_a_start_error():
@@ -342,13 +466,38 @@ def test_step_boundary_keeps_a_late_edge_before_the_step():
         loop.step_boundary(rises[rises < loop.STEP_TIME])
 
 
-def test_model_curve_goes_through_the_target_at_the_loop_deck_lock_voltage():
+def pll_bench():
     import importlib.util
     from fukal.corners import ROOT
-    from fukal.settings import F_TARGET, VMID
     spec = importlib.util.spec_from_file_location("pll_bench", ROOT / "benches" / "pll.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+    return bench
+
+
+def test_model_run_takes_the_step_of_the_transistor_run(monkeypatch):
+    from model import loop_model
+    # a step and step time that no one would write by hand, so a copy of the old values fails
+    monkeypatch.setattr(loop, "STEP_SIZE", 250e-12)
+    monkeypatch.setattr(loop, "STEP_TIME", 96e-9)
+    bench = pll_bench()
+    received = {}
+
+    def run_step(params, header, folder, t_stop, **options):
+        received.update(options, t_stop=t_stop)
+        return "model result"
+
+    monkeypatch.setattr(loop_model, "run_step", run_step)
+    assert bench.model_run({}, "header.spice", "run", 494e-9, "netlist.spice") == "model result"
+    assert received["step"] == 250e-12
+    assert received["t_step"] == 96e-9
+    assert received["t_stop"] == 494e-9
+    assert received["netlist"] == "netlist.spice"
+
+
+def test_model_curve_goes_through_the_target_at_the_loop_deck_lock_voltage():
+    from fukal.settings import F_TARGET, VMID
+    bench = pll_bench()
     coefficients = [4.01e9, 120e6, 10e6, -50e6]
     lock = {"vtune": VMID + 0.2, "coeffs": coefficients}
     moved = bench.loop_deck_curve(lock)

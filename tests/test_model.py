@@ -116,6 +116,24 @@ def test_step_errors_take_pre_step_mean_from_second_edge():
     assert errors == pytest.approx([-100.0, -53.0])
 
 
+def test_run_step_has_no_step_of_its_own(header_tt, tmp_path):
+    with pytest.raises(TypeError, match="step"):
+        loop_model.run_step(params(), header_tt, tmp_path, 100e-9, t_step=20e-9)
+    with pytest.raises(TypeError, match="t_step"):
+        loop_model.run_step(params(), header_tt, tmp_path, 100e-9, step=100e-12)
+    with pytest.raises(loop_model.ModelError, match="finite step"):
+        loop_model.run_step(params(), header_tt, tmp_path, 100e-9, t_step=20e-9, step=float("nan"))
+
+
+def test_reference_edges_move_by_the_step_given():
+    for step in (100e-12, 300e-12, -50e-12):
+        rises, falls, moved = loop_model.reference_edges(1e-9, 8e-9, 60e-9, 20e-9, step)
+        steady = 1e-9 + 8e-9 * np.arange(rises.size)
+        assert rises[~moved] == pytest.approx(steady[~moved], abs=1e-18)
+        assert rises[moved] - steady[moved] == pytest.approx(np.full(np.count_nonzero(moved), step), abs=1e-18)
+        assert steady[moved][0] > 20e-9 > steady[~moved][-1]
+
+
 # params
 
 @pytest.mark.parametrize("key", loop_model.KEYS)
@@ -123,7 +141,7 @@ def test_missing_key_raises(key, header_tt, tmp_path):
     garbled = params()
     del garbled[key]
     with pytest.raises(loop_model.ModelError, match=key):
-        loop_model.run_step(garbled, header_tt, tmp_path, 100e-9, t_step=20e-9)
+        loop_model.run_step(garbled, header_tt, tmp_path, 100e-9, t_step=20e-9, step=100e-12)
     with pytest.raises(loop_model.ModelError, match=key):
         linear.bandwidth(garbled)
 
@@ -182,7 +200,7 @@ wrdata osc.txt v(osc)
 
 
 def test_transient_follows_linear_step(header_tt, tmp_path):
-    result = loop_model.run_step(params(), header_tt, tmp_path, 440e-9, t_step=40e-9)
+    result = loop_model.run_step(params(), header_tt, tmp_path, 440e-9, t_step=40e-9, step=100e-12)
     errors, mean = loop_model.step_errors(result)
     predicted = linear.step_response(params(), errors.size)
     assert abs(mean) < 1e-12
@@ -195,7 +213,7 @@ def test_transient_follows_linear_step(header_tt, tmp_path):
 def test_transient_holds_pump_offset_at_n31(header_tt, tmp_path):
     skewed = params(n=31, icp_up=240e-6, icp_dn=260e-6, coeffs=[3.93e9, 110e6, -15e6, 4e6])
     skewed["vtune0"] = loop_model.lock_voltage(skewed)
-    result = loop_model.run_step(skewed, header_tt, tmp_path, 320e-9, t_step=40e-9)
+    result = loop_model.run_step(skewed, header_tt, tmp_path, 320e-9, t_step=40e-9, step=100e-12)
     errors, mean = loop_model.step_errors(result)
     # up and down charges cancel at 200 ps x 20 uA / 240 uA
     assert mean == pytest.approx(16.7e-12, abs=0.5e-12)
@@ -206,4 +224,4 @@ def test_broken_header_fails(tmp_path):
     broken = tmp_path / "header.spice"
     broken.write_text("* no models\n.include /nokit/models.spice\n")
     with pytest.raises(SimulationError):
-        loop_model.run_step(params(), broken, tmp_path, 60e-9, t_step=20e-9)
+        loop_model.run_step(params(), broken, tmp_path, 60e-9, t_step=20e-9, step=100e-12)
