@@ -2,6 +2,8 @@
 """The loop script: block runs at the corner, the model, and the transistor loop.
 
     python3 benches/pll.py model     block runs, the fitted loop and lock from reset with the controller
+    python3 benches/pll.py model passives
+                                     the same with the resistor and capacitor corners at their other end
     python3 benches/pll.py loop      transistor loop at N = 32 from its static offset, 100 ps reference step
     python3 benches/pll.py timing    a 50 ns transistor run, timed
     python3 benches/pll.py noise     noise budget at N = 32, an estimate from .noise and the oscillator's ISF
@@ -16,8 +18,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fukal import blocks, loop_deck, measure
-from fukal.loop import (LOCK_CYCLES, STEP_TIME, cycle_errors, ideal_rises, judge, mean_power, model_error,
-                        pre_step, reference_pwl, step_boundary, step_sequence)
+from fukal.loop import (LOCK_CYCLES, STEP_SIZE, STEP_TIME, cycle_errors, ideal_rises, judge, mean_power,
+                        model_error, reference_pwl, step_boundary)
 from fukal.ngspice import SimulationError, signoff_paths
 from fukal.settings import F_TARGET, FREF, N_LOCK, VMID
 from model import loop_model
@@ -65,34 +67,37 @@ def loop(stop):
         f"(buffer delay {placed['buffer_delay'] * 1e12:.1f} ps, divider delay {placed['div_delay'] * 1e12:.0f} ps)")
 
     began = time.time()
-    pwl = reference_pwl(vdd, placed["first"], stop)
+    pwl = reference_pwl(vdd, placed["first"], stop, STEP_TIME, STEP_SIZE)
     data = loop_deck.transistor_run(header, netlist, lock, pwl, stop, True, folder, "loop", vdd)
     seconds["transistor loop"] = time.time() - began
     ref_edges, fb_edges = loop_deck.edges(data, vdd)
-    boundary = step_boundary(ideal_rises(pwl))
+    boundary = step_boundary(ideal_rises(pwl), STEP_TIME)
     errors, _ = cycle_errors(ref_edges, fb_edges)
     np.savetxt(Path(folder) / "phase_error.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="ref_edge_s,phase_error_s")
-    verdict = judge(ref_edges, fb_edges, boundary)
-    last_start = ref_edges[-LOCK_CYCLES - 1]
-    power = mean_power(data["time"], data["supply"], vdd, last_start, ref_edges[-1])
     log(f"transistor run: {stop * 1e6:.2f} us in {seconds['transistor loop']:.0f} s wall, one thread")
-    log(f"pre-step mean {verdict['mean'] * 1e12:.2f} ps, spread {verdict['spread'] * 1e12:.2f} ps "
-        f"(static offset {static * 1e12:.2f} ps), divider period error {verdict['period_error'] * 1e6:.1f} ppm"
-        f"{', a cycle slipped' if verdict['slipped'] else ''}")
 
     began = time.time()
     params = model_params(lock, fits["pump"], fits["offset"]["reset"], fits["c_vtune"], placed["div_delay"])
-    result = loop_model.run_step(params, header, Path(folder) / "model", stop, t_step=STEP_TIME, netlist=netlist)
-    model_boundary = result["ref_edges"][result["step_index"]] - 0.5 / FREF
-    model_mean, model_spread = pre_step(result["ref_edges"], result["phase_error"], model_boundary)
+    result = model_run(params, header, folder, stop, netlist)
     seconds["model"] = time.time() - began
-    transistor = step_sequence(ref_edges, verdict["errors"], boundary)
-    model = step_sequence(result["ref_edges"], result["phase_error"], model_boundary)
+    model_boundary = result["ref_edges"][result["step_index"]] - 0.5 / FREF
+
+    verdict = judge(ref_edges, fb_edges, result["ref_edges"], result["phase_error"], boundary, model_boundary)
+    last_start = ref_edges[-LOCK_CYCLES - 1]
+    power = mean_power(data["time"], data["supply"], vdd, last_start, ref_edges[-1])
+    log(f"pre-step mean {verdict['mean'] * 1e12:.2f} ps, spread {verdict['spread'] * 1e12:.2f} ps "
+        f"(static offset {static * 1e12:.2f} ps){', a cycle slipped' if verdict['slipped'] else ''}")
+    log(f"model pre-step mean {verdict['model_mean'] * 1e12:.2f} ps, spread {verdict['model_spread'] * 1e12:.2f} ps")
+    log(f"divider period error over the last {LOCK_CYCLES} common cycles: transistor "
+        f"{verdict['period_error'] * 1e6:+.1f} ppm, model {verdict['model_period_error'] * 1e6:+.1f} ppm, "
+        f"residual {verdict['residual'] * 1e6:+.1f} ppm")
+    log(f"largest phase error of the last {LOCK_CYCLES} cycles from the pre-step mean "
+        f"{verdict['largest'] * 1e12:.2f} ps")
+    transistor, model = verdict["transistor"], verdict["model"]
     length = min(len(transistor), len(model))
     np.savetxt(Path(folder) / "step.csv", np.column_stack([transistor[:length], model[:length]]),
                delimiter=",", header="transistor_s,model_s")
-    log(f"model pre-step mean {model_mean * 1e12:.2f} ps, spread {model_spread * 1e12:.2f} ps")
 
     seconds["whole bench"] = time.time() - bench_began
     timing = "\n".join(f"{name}: {value:.0f} s" for name, value in seconds.items())
@@ -102,6 +107,12 @@ def loop(stop):
     print(f"offset_ps = {static * 1e12:.2f}")
     print(f"model_error_pct = {100 * model_error(transistor, model):.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
+
+
+def model_run(params, header, folder, stop, netlist):
+    """The model from the same lock point through the transistor run's step."""
+    return loop_model.run_step(params, header, Path(folder) / "model", stop, t_step=STEP_TIME, step=STEP_SIZE,
+                               netlist=netlist)
 
 
 def timing():
@@ -115,8 +126,12 @@ def timing():
 
 
 def main(argv):
+    if argv[1:] == ["model", "passives"]:
+        from model import bench
+        bench.main(passives=True)
+        return
     if len(argv) != 2 or argv[1] not in ("model", "loop", "timing", "noise"):
-        sys.exit("usage: pll.py model|loop|timing|noise")
+        sys.exit("usage: pll.py model [passives]|loop|timing|noise")
     if argv[1] == "model":
         from model import bench
         bench.main()

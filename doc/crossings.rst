@@ -273,6 +273,50 @@ ff_hot_low  3.14               287                        0.65          0.44    
 
 With about a quarter of its usual current the pair's gm is too small to cancel the loss of the tank where most of the bank is switched in. Once a tank runs, its swing lifts the current, so band 8 started from its offset runs at 2.91 mA. The search of the controller tries band 8 first, which runs below 3.875 GHz at ss_cold, so it should move only towards the bands that start, but this was not simulated. A band forced to 13, 14 or 15 at ss_cold leaves the divider without a clock.
 
+Passives against transistors
+----------------------------
+
+Two more crossings put the resistor and MIM corners against the process: ss_passives_low (ss, 1.71 V, 125 C, resistors and MIM low) and ff_passives_high (ff, 1.89 V, -40 C, both high). They are defined in ``fukal/corners.py`` with the others. Here the architecture asks for the osc bench and for the loop rows that follow Kvco, because the MIM corner moves the bank, the coupling capacitors and so Kvco, while Icp times R1 stays put. The block benches of ``benches/blocks`` were not run at these two crossings.
+
+The osc bench ran by hand at each crossing (``python3 -m fukal.devenv CROSSING python3 benches/osc.py``). The model bench ran through its passives mode, ``python3 -m fukal.devenv ss python3 benches/pll.py model passives`` and the same at ff. That mode swaps the corner's resistor and MIM lines to their other end, which gives exactly the crossing's header (a unit test checks this), and it is the bench ``model_passives`` of the project rows ``bandwidth_passives``, ``peaking_passives``, ``lock_n31_passives`` and ``lock_n32_passives``. Every figure is from the schematic. The osc figures come from the osc bench and the loop figures from the model fitted to the schematic's block runs, with the lock points that the band search can give (Loop model, Lock points). The runs were made by hand on the working tree of c5f4437 with the two crossings and the model bench's lock-point bound added, and nothing else changed.
+
+=============================================  ========================  ========================  ==============
+Figure (osc bench, schematic)                  ss_passives_low           ff_passives_high          Limit
+=============================================  ========================  ========================  ==============
+f_low_ghz (band 15 at 0.35 V)                  3.6449                    3.3414                    at most 3.85
+f_high_ghz (band 0 at 1.30 V)                  4.5376                    4.3207                    at least 4.03
+overlap_min                                    0.582                     0.398                     at least 0.25
+oxide_v_max                                    1.757, bank switch        1.918, varactor gate to   at most 1.95
+                                               bulk to source (band 1,   source (band 0, 0.35 V)
+                                               1.30 V)
+band spacing near 4.0 GHz (band table)         48 to 52 MHz (bands 7/8)  64 to 69 MHz (bands 3/4)
+wall time, one core                            5.4 min                   6.2 min
+=============================================  ========================  ========================  ==============
+
+=============================================  ========================  ========================  ==============
+Figure (model bench, model)                    ss_passives_low           ff_passives_high          Limit
+=============================================  ========================  ========================  ==============
+lock point for 4.000 GHz                       band 8, 0.797 V           band 3, 0.576 V
+vmid of the bias block                         0.761 V                   0.840 V
+lock points judged, N = 32                     0.383 to 1.165 V          0.358 to 1.300 V
+lock points judged, N = 31                     0.374 to 1.175 V          0.350 to 1.300 V
+Icp at vmid, code 00                           260.8 uA                  230.6 uA
+Kvco at 4 GHz over the judged points           103.9 to 137.7 MHz/V      97.3 to 132.1 MHz/V
+bandwidth, lowest to highest                   2.013 to 2.986 MHz        2.151 to 3.023 MHz
+bw_mhz (farthest from 2.5 MHz)                 2.0130                    3.0228                    1.875 to 3.125
+peaking_db                                     0.965                     0.956                     at most 1.5
+lowest phase margin                            61.3 deg                  54.9 deg
+lock_n31_us                                    16.218                    17.330                    at most 20
+lock_n32_us                                    16.346                    17.970                    at most 20
+wall time, one core                            3.2 min                   3.2 min
+=============================================  ========================  ========================  ==============
+
+Every row is met at both crossings. The lowest bandwidth is N = 31 at the top lock point and the highest N = 32 near vmid, as at the sign-off corners. At ss_passives_low the bandwidth keeps 7% above its lower limit and at ff_passives_high 3% below its upper limit.
+
+With the earlier fixed lock points of 0.35, 0.80 and 1.25 V, the same bench on the same tree gave 1.764 MHz at ss_passives_low (N = 31 at 1.25 V, Kvco 82.6 MHz/V), a miss. The search cannot leave the loop there. At that crossing vmid is 0.761 V and the bands lie about 50 MHz apart, so the band kept is at most 41 MHz from 4.000 GHz at vmid, which puts the top lock point at N = 32 at 1.085 V, and at 1.165 V with the drift allowance.
+
+At ff_passives_high the high MIM corner widens the band spacing to about 69 MHz at 4 GHz, and the lock points with the drift allowance reach both ends of the tuning window. Without it they run from 0.438 to 1.241 V. The tank's largest device voltage there is 1.918 V, the varactor's gate to source at band 0 and 0.35 V, which leaves 32 mV to the kit's range.
+
 Failures
 --------
 
@@ -282,13 +326,12 @@ These were found at the crossings. None was mended here, because the leaves in `
 - The pump fails at ff_hot_low with out at 0.35 V (Iup - Idn -8.32 %, dump 61 to 88 mV under out). The Charge pump note lists this case as open.
 - ``out_buf`` at ss_cold gives 1.52 V from the weak drive, under full swing, with 42 % duty. The Buffers note lists this case as open.
 - ``out_buf`` draws 3.004 mA at tt_res_low_cap_high, 4 uA over its 3.0 mA budget, because its self-biased stages take more current with low resistors.
-- Kvco spans 82 to 154 MHz/V at ss_cold against the aim of 120 within 10 %, wider than at tt, ss and ff, which already miss it. The rows that follow Kvco (bandwidth, peaking and lock time) were not run at the crossings.
+- Kvco spans 82 to 154 MHz/V at ss_cold against the aim of 120 within 10 %, wider than at tt, ss and ff, which already miss it. The rows that follow Kvco (bandwidth, peaking and lock time) were run only at the two crossings of passives against transistors (Passives against transistors).
 
 Not run
 -------
 
-- ss with the resistor and MIM corners at their low end, and ff with them at their high end. These are the remaining crossings of passives against transistors, and they are later work.
-- The model bench (bandwidth, peaking and lock time) at the two passive crossings, which the architecture asks for because the MIM corner moves Kvco.
+- The block benches of ``benches/blocks`` and the drift bench at ss_passives_low and ff_passives_high. Only the osc and model benches were run there.
 - The osc bench's full band table, ``oxide_v_max`` over every band and the drift bench at the crossings. Only bands 0, 1, 14 and 15 (0, 1 and 12 at ss_cold) were read at the ends of the window.
 - The pump bench (pfd and pump with the held filter) and the loop bench at the crossings.
 - The extracted prescaler at the crossings.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
 
 The status words are used as follows. *Met* means the named run reads inside its limit, and the run is named. *Open* means the row is missed or not yet measured and stands on the pending list (``signoff/pending``) under the key given. *Not built* means the part that would cover the case is not in the tree. Every binding row that is not on the pending list was also met at each corner it judges in the CI run of commit bc297fe, which passed on a clean clone.
 
@@ -33,7 +33,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - Bandwidth and peaking leave their limits at ff once the zero moves with the resistor and MIM corners and C2 and C3 are small beside the block parasitics.
      - high
      - Icp 250 uA, R1 11.5 k, C1 80 p, C2 and C3 drawn with the block parasitics counted. The model's filter is an AC run of the lf cell at the corner.
-     - Rows ``bandwidth`` and ``peaking`` of the model bench, the worst over N = 31 and 32 and lock points at vmid and vmid +-0.45 V. The bandwidth runs from 2.106 to 3.029 MHz at tt, 1.958 to 3.000 MHz at ss and 2.259 to 2.936 MHz at ff, and peaking is at most 0.813, 1.106 and 0.932 dB (model bench by hand, model fitted to the schematic blocks, R1 12.87 k, R3 2.33 k, C3 1.76 pF). Met. The first filter missed the bandwidth at N = 31 and 1.25 V, and the attempts are in doc/attempts/. Planted fault ``halved_r1`` is caught by ``peaking`` (it also takes the bandwidth under 1.1 MHz). ``tests/test_model_bench.py`` checks the worst-case pick in both orders.
+     - Rows ``bandwidth`` and ``peaking`` of the model bench, the worst over N = 31 and 32 and, in this run, lock points at vmid and vmid +-0.45 V (the bench now judges the span that the search can leave, DR-20). The bandwidth runs from 2.106 to 3.029 MHz at tt, 1.958 to 3.000 MHz at ss and 2.259 to 2.936 MHz at ff, and peaking is at most 0.813, 1.106 and 0.932 dB (model bench by hand, model fitted to the schematic blocks, R1 12.87 k, R3 2.33 k, C3 1.76 pF). Met. The first filter missed the bandwidth at N = 31 and 1.25 V, and the attempts are in doc/attempts/. Planted fault ``halved_r1`` is caught by ``peaking`` (it also takes the bandwidth under 1.1 MHz). ``tests/test_model_bench.py`` checks the worst-case pick in both orders.
    * - DR-5
      - A transistor loop from reset does not fit 30 minutes a corner, and a ten-cycle fallback gives no step response to compare with the model.
      - high
@@ -104,3 +104,48 @@ The status words are used as follows. *Met* means the named run reads inside its
      - medium
      - In the PCLK domain, ``locked`` is gated by ``ref_lost`` and ``lol`` is set on its rise. ``ref_lost`` resets the lock detector with a release on clk_ctl.
      - Logic bench cases ``ref_lost`` (``ref_lost`` and ``lol`` set within 2 us, ``locked`` never read with ``ref_lost``) and ``ref_glitch`` (search again and lock once the reference is back), met at tt.
+   * - DR-15
+     - The extracted prescaler divides in both fixed modes only to 4.19 GHz at ss, below the oscillator's own 4.37 GHz at vtune 1.30 V there, so a search trial or an acquisition at the top of the range meets a divider that drops edges and reads the band as slow.
+     - high
+     - The block sized again against its own drawn wiring (schematic at 6.0 GHz at ss without it), a denser drawing, and vco_buf sized with it.
+     - Row ``prescaler_fmax`` of ``signoff/prescaler.toml`` on the extraction reads 5.4531, 4.1875 and 6.5781 GHz at tt, ss and ff (CI run of 9056e00, extracted layout). Open (``prescaler:spec:prescaler_fmax``), with three attempts recorded. The fukal benches still simulate the schematic (``prescaler_in_loop``).
+   * - DR-16
+     - The first drawing added 45 ps of clock-to-out at ss, which would leave 34 ps (ss) and 15 ps (ss at -40 C) of the out-to-mc window at 4.8 GHz, so with the extraction in the loop the S counter's mc could arrive a cycle late and N come out one off near the top of the range.
+     - high
+     - The drawn block's clock-to-out into the counters' load at or below the schematic's (about 190 ps at ss), or the swallow decoded one prescaler cycle early.
+     - Rows ``divide_n31``, ``divide_n32``, ``divide_n31_cold`` and ``divide_n32_cold`` of the div bench, met on the schematic in the CI run of 9056e00. Not yet run on the extraction, because its layout key is not in ``signoff/fukal.toml`` (``prescaler_in_loop``). Open.
+   * - DR-17
+     - fukal.toml took about 38 minutes before the prescaler configuration started, so CI ran past 45 minutes before the noise and flow benches were added, and each of the pump bench's ten samples repeated six oscillator runs for Kvco.
+     - high
+     - The two configurations run side by side in ``make signoff``. Kvco in each pump sample comes from one oscillator run near 4 GHz (two at most) and one short run of the varactor alone, driven at 4 GHz with the tank's amplitude at six vtune values, with the coil's susceptance from an AC run. Each bench's measured minutes are in the README.
+     - The CI run recorded in the README (wall time and core-minutes on 8 cores). Without mismatch the Kvco runs take 0.4 minutes against 1.2, and the pump bench 2.8 minutes at ss against 3.8 (by hand, schematic); the new measure has unit tests in ``tests/test_pump.py``. The static-offset search now takes most of a sample, so a sample still exceeds the plan's 1.5 minutes while the whole CI stays within its budget.
+   * - DR-18
+     - Settling from 0.77 spacing to 20 ps takes 3.4 to 5.3 us through the slow pole beside the zero, and the lock bit needs a whole 512-cycle count after CLOSE, so it asserts at about 17.4 us and not within the settling.
+     - medium
+     - The lock-time budget counts the lock bit's own time, and the bring-up routine's STATUS timeout is set from it with margin (25 polls of 1 us, against the lock bit at 17.4 us and the later window at 21.5 us).
+     - Rows ``lock_time_n31`` and ``lock_time_n32`` of the model bench (15.25/17.618/15.89 and 17.138/16.914/15.714 us at tt, ss and ff in the CI run of 9056e00, model). The logic bench's firmware cases ``firmware_n31``, ``firmware_nsel_change`` and ``firmware_timeout`` check that the routine returns OK within its timeout and TIMEOUT with a dead pump, and ``tests/test_firmware.py`` (``test_timeout_edge``, ``test_timeout_counted_in_waits``) checks the count against a fake HAL. Met.
+   * - DR-19
+     - With P = 15 and S = 2 the prescaler divides by 3 for 6 input cycles and by 2 for 26, so DFF1 is powered for 19% of the period and not 6%, and the header's saving was overstated.
+     - low
+     - The saving counted on both modes, and the prescaler's current in both modes measured on the extraction.
+     - The prescaler note gives current_div2_ua and current_div3_ua for the schematic and the extraction at tt, ss and ff (pre bench by hand, schematic and extracted layout). The currents of a new sizing are not measured yet (``prescaler:spec:prescaler_fmax``). Open.
+   * - DR-20
+     - The bandwidth left 3% at ss (1.935 MHz against 1.875), set by N = 31 at the top lock point where Kvco is lowest, and at ss with low resistor and MIM corners the coupling capacitors shrink and Kvco there with them. Judged at vmid +-0.45 V, ss with low passives read 1.764 MHz.
+     - high
+     - The model bench judges the lock points that the band search can leave, S/2 plus one count of the band spacing S about the bias block's vmid, widened by the drift row's 0.08 V, at both ends, at vmid and at the lowest and highest Kvco inside that span. The bound is proven in the loop model note and tested on every rounding of the sequencer's counts. A bench mode swaps the corner's passives to their other end.
+     - Project rows ``bandwidth_passives``, ``peaking_passives``, ``lock_n31_passives`` and ``lock_n32_passives`` of bench ``model_passives`` at ss and ff, and ``test_search_keeps_band_within_bound`` in ``tests/test_model_bench.py``. By hand (model, schematic blocks) the bandwidth read 3.0332, 3.0058 and 2.9524 MHz at tt, ss and ff and 2.0130 and 3.0228 MHz at the two crossings, with peaking at most 1.133 dB and lock at most 18.13 us. Met. The osc rows at both crossings are in the crossings note.
+   * - DR-21
+     - At the end of the 0.494 us run the phase error is still on the filter zero's slow tail, so the divider period test over the last 32 cycles read 73.5 ppm at tt and 75.3 ppm at ff against 100 ppm, and a loop that tracks but settles a little slower, or a larger step, would read unlocked.
+     - medium
+     - ``locked`` judges no slipped cycle, the phase error of the last 32 cycles within 20 ps of the pre-step mean, and the transistor's period error within 100 ppm of the model's over the same cycles after the same step.
+     - Unit tests in ``tests/test_loop.py`` (``test_judge_locked_on_the_linear_tail``, ``test_judge_not_locked_on_a_frequency_offset``, ``test_judge_not_locked_after_a_slipped_cycle``, ``test_judge_not_locked_when_the_tail_leaves_the_band``, ``test_judge_three_times_the_tail_leaves_the_phase_band``, ``test_judge_residual_tolerance_and_sign``, ``test_judge_rejects_garbled_input``, ``test_period_error_is_the_phase_slope``) and row ``lock_corners``. The loop bench read locked at tt, ss and ff with residuals of +37.6, -0.2 and +32.2 ppm (by hand, schematic). Met.
+   * - DR-22
+     - The transistor run took its step from the loop bench's constant and the model run from its own default of 100 ps, so a changed step would compare the transistors with a model that took another.
+     - low
+     - ``run_step`` has no step or step time of its own, and the loop bench passes ``STEP_SIZE`` and ``STEP_TIME`` of ``fukal/loop.py`` to both runs.
+     - ``test_model_run_takes_the_step_of_the_transistor_run`` in ``tests/test_loop.py`` and ``test_run_step_has_no_step_of_its_own`` and ``test_reference_edges_move_by_the_step_given`` in ``tests/test_model.py``. Met.
+   * - DR-23
+     - tbias, a weak-inversion VGS multiplier fed through 153 kohm with no capacitor, carried about 70 nV/rtHz up to a corner near 1.3 MHz into the tank at about -75 MHz/V, and moved by about 70 mV after start-up with a 110 ns time constant.
+     - medium
+     - The move was the tank's common-mode step at start-up coupled onto the group's gates, not a rise under oscillation. The multiplier is scaled by 8, a 100 kohm and 12 pF low-pass feeds the gates with its corner near 130 kHz, and a switch on ``settle`` bypasses the resistor while the oscillator starts. The noise bench prints every varactor bias network as a source of its own.
+     - The noise bench prints jitter_tbias_ps, jitter_tsource_ps and the ladder tap and gate resistor sources on their own lines (``tests/test_noise_oscillator.py``); tbias fell from 0.191 to 0.023 ps and the total from 0.393 to 0.349 ps at tt (by hand, estimate). Rows ``drift_band_held`` (0.056 V at tt by hand) and the osc rows stay met. Met. tsource (0.187 ps) has the same start-up disturbance and no mend yet.

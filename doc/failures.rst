@@ -19,7 +19,7 @@ Loop integration
 - The reset pulse was measured with every pfd output loaded by 10 fF, although the pump's 20 um switches load up and dn. The loop bench now takes the reset pulse from the static offset runs, where the pump is the pfd's load. At tt that gave 193 ps in the first loop run without the trim, against 185 ps with 10 fF loads in the swap record's fits (both schematic).
 - The phase error of the first loop bench raised an error when a reference edge had no fdiv edge within half a period, so a slipped cycle stopped the bench instead of reading as unlocked. A slip now gives ``locked = 0``.
 - Most of the 37 MHz by which the free-running run read below the lock point at tt was not the oscillator. ngspice's ``op`` does not hold ``.ic`` nodes, so the operating point that the loop deck starts from had the filter at 0.14 V and the pump's 18 pF dump node beside it, and the detector's floating state nodes came out with dn set or half-way. In the free-running run, with the pump off, dn joined out to the pump's discharged sink node, and vtune fell by 0.25 V in 8 ns (whole PLL, tt, schematic, probed by hand). The operating point now holds the filter nodes and the detector's state nodes with sources, the reference starts low, and the free-running runs hold the filter at the lock voltage. With that alone the same run read 9.5 MHz low, which the next entry explains.
-- The oscillator runs started the tank from ``.ic`` values about vdd/2, 0.23 V above its running common mode at tt. The charge that this left on the temperature group's coupling capacitors leaked away through the 100 kohm tbias node over more than 300 ns, and the frequency kept falling by about 10 MHz after the osc runs' 25 ns window (oscillator alone, band 6 at 0.996 V, tt, schematic). The tank now starts from its own operating point with a 50 ps current kick. tbias still rises by about 70 mV under oscillation, with a time constant of about 110 ns, and the cause of that rise was not found. The loop deck therefore takes the oscillator after 450 ns and finds its own lock voltage with the filter held. With vtune held by a source, the loop deck's oscillator then read 8.0 MHz (tt) and 7.3 MHz (ss) below 4.000 GHz at the tuning cubic's lock voltage, but a held vtune loses the 10 mV second-harmonic ripple that the varactors put on it behind R3 and C3, which moves the frequency by about 3 MHz at tt. With cp_out and the C1 node held instead, the loop deck read 5.8 MHz (tt) and 4.7 MHz (ss) low at that voltage, within 0.4 MHz of the oscillator alone after 450 ns (loop bench by hand, schematic). That is what remains of the 13 to 36 MHz: the osc runs' reading at 25 ns, before tbias has settled.
+- The oscillator runs started the tank from ``.ic`` values about vdd/2, 0.23 V above its running common mode at tt. The charge that this left on the temperature group's coupling capacitors leaked away through the 100 kohm tbias node over more than 300 ns, and the frequency kept falling by about 10 MHz after the osc runs' 25 ns window (oscillator alone, band 6 at 0.996 V, tt, schematic). The tank now starts from its own operating point with a 50 ps current kick. tbias still rises by about 70 mV under oscillation, with a time constant of about 110 ns. That was later traced to the tank's common-mode step at start-up and mended (Oscillator, below). The loop deck therefore takes the oscillator after 450 ns and finds its own lock voltage with the filter held. With vtune held by a source, the loop deck's oscillator then read 8.0 MHz (tt) and 7.3 MHz (ss) below 4.000 GHz at the tuning cubic's lock voltage, but a held vtune loses the 10 mV second-harmonic ripple that the varactors put on it behind R3 and C3, which moves the frequency by about 3 MHz at tt. With cp_out and the C1 node held instead, the loop deck read 5.8 MHz (tt) and 4.7 MHz (ss) low at that voltage, within 0.4 MHz of the oscillator alone after 450 ns (loop bench by hand, schematic). That is what remains of the 13 to 36 MHz: the osc runs' reading at 25 ns, before tbias has settled.
 - The divider's state was taken 50 ps after an fdiv rising edge, with fdiv itself left at the stub's 0 V, so the loop run began with an fdiv edge at 0.02 ns and an 8 ns dn pulse before the first reference edge. vtune fell from 0.67 to 0.24 V and the pre-step phase error spread 157 ps at tt and 206 ps at ss (loop bench by hand, schematic). The state is now taken 1 ns after an fdiv falling edge, so the detector starts idle with fdiv low.
 - After the divider fix the loop still drifted 3 to 5 ps a cycle before the step. The held runs had held vtune itself, and the loop's oscillator, with vtune free behind R3 and C3, ran 3 MHz faster (whole PLL, tt, schematic). The held runs and the start now hold only cp_out and the C1 node, and a 100 ns run then read a pre-step spread of 0.84 ps at tt and 1.42 ps at ss (loop bench by hand, schematic).
 - At ff the loop bench still stopped on its pre-step check (2.22 ps, the phase error falling from 1.25 to -0.97 ps over five cycles; loop bench by hand, schematic), although its last held run read the free-running oscillator 0.01 MHz from the target. Cause: the held runs read the frequency from 4 to 24 ns, but a ``uic`` start from the oscillator's saved state does not quite continue the oscillation. ngspice takes no ``.ic`` on the devices' internal body nodes, which start at 0 V, and the coil's current starts at zero. A 120 ns held run at ff read 4.00022 GHz over 4 to 24 ns but 4.00060 GHz from 28 ns on, and a run at the state's own vtune read 3.99492 GHz over its first 8 ns against 3.99588 GHz after 28 ns, with the tank's swing 2 mV and the core's tail 1 mV high at the start (whole PLL, filter held, ff, schematic). Starting vtune at its ripple value removed a 9 mV dip of vtune's mean but not the rise, and a start at a zero of the coil current made the first 8 ns slower still, so the cause was not separated further. Fix: the loop run holds cp_out and the C1 node until 30 ns instead of 1.5 ns, the held runs last 46 ns and read the frequency from 30 ns, and the loop first acts on the reference edge after the release; the step moved from 64 to 88 ns and the run from 0.47 to 0.494 us. With it the pre-step spread is 0.89 ps (tt), 1.04 ps (ss) and 0.59 ps (ff), and the model error fell from 15.25 to 6.58 % at tt (loop bench by hand, schematic and model).
@@ -82,6 +82,7 @@ Oscillator
 - Tying the varactor bodies to vtune to remove the body effect made the high end worse (Kvco below 40 MHz/V above 1.0 V at tt), and was dropped.
 - The bank's on switches saw 1.97 V from gate to drain at ff, because their inner nodes dip about 80 mV below vss on the tank's common-mode swing. Their gates now take 0.95 of the band level from a divider.
 - The drift bench took its tuning points from the loop script, and failed when that list became three points. It now has its own four.
+- The temperature group's bias node tbias seemed to rise by about 70 mV under oscillation with a 110 ns time constant. In fact it fell at start-up and recovered. The running tank's mean sits about 0.1 V below its operating point (0.669 against 0.770 V at band 6, tt), and the 0.8 pF coupling capacitors carried that step onto the group's gates and, through 15 kohm, onto tbias, which had no capacitor and 61 kohm behind it. tbias fell by 85 mV within 4 ns and came back to within 1.1 mV of its operating point over 500 ns (oscillator alone, tt, schematic). Ideal gate resistors changed nothing, and linear capacitors in place of the group's varactors took an eighth off the drop. The same node carried 97 nV/rtHz up to a corner near 1.3 MHz, inside the 2.5 MHz loop bandwidth. Fix: the multiplier scaled by 8 (about 8 kohm at its output), a 100 kohm and 12 pF low-pass to the gates with its corner near 130 kHz, and a pfet switch on ``settle`` that bypasses the resistor while the oscillator starts. The start-up drop is now 11 mV at tt and settles within 0.2 mV in 400 ns.
 
 Prescaler
 ---------
@@ -143,6 +144,8 @@ Loop bandwidth
 --------------
 
 - The bandwidth row was missed at tt and ss by N = 31 with the lock point 0.45 V above vmid: 1.803 MHz at tt and 1.681 MHz at ss, with 1.939 MHz at ff (model bench, model, R1 11.5 kohm). Kvco at 4 GHz there is 25% (tt) and 34% (ss) below its value at vmid, while the loop was sized for 10%. The loop gain at that point was low, and at ss the highest bandwidth was 1.69 times the lowest, wider than the 1.67 that the row allows. A larger R1 alone met the row at ss with under 1% to spare (Bandwidth attempt 1). R1 is now 12.87 kohm, and C3 grows to 1.76 pF behind an R3 of 2.33 kohm, so that C3 also loads cp_out near the crossover and narrows the spread. The same bench now gives 2.106 to 3.029 MHz at tt, 1.958 to 3.000 MHz at ss and 2.259 to 2.936 MHz at ff, with peaking at most 1.11 dB and lock within 18.2 us.
+- At ss with low resistor and MIM corners the bandwidth read 1.764 MHz against 1.875 (N = 31 at 1.25 V, model bench, model, tree of c5f4437), because the bench judged fixed lock points at vmid +-0.45 V that the band search cannot leave there (vmid 0.761 V, band spacing about 50 MHz). The bench now judges the span that the search can leave, S/2 plus one count about the bias block's vmid, widened by the drift row's 0.08 V, and its ends, vmid and the Kvco extremes inside it. That gave 2.013 MHz (Loop model, Lock points).
+- The loop bench's lock verdict read the step's slow tail through R1 C1 as a frequency error, 74 to 82 ppm over the last 32 cycles at tt and ff for the 100 ps step, near the 100 ppm tolerance. The verdict now takes off the model's period error over the same cycles after the step, and both runs take the step from the same constants. The residual read +37.6, -0.2 and +32.2 ppm at tt, ss and ff (loop bench by hand, schematic and model).
 
 Oscillator noise
 ----------------

@@ -43,7 +43,7 @@ A ``uic`` start also puts every device's internal body nodes at 0 V (ngspice tak
 
 The phase error is fdiv less ref at the pfd inputs (rising crossings of vdd/2 at ``xpll.ref`` and ``fdiv``). The loop must start at its own static offset, because an error left at the start decays with R1 C1 (about 1 us) and would still be in the step response at the end of the run. The reference is therefore placed so that it reaches the pfd exactly the static offset before the first fdiv edge after 30.5 ns of the last held run. For example, with fdiv at 35.995 ns, an offset of 14.4 ps and 205 ps through the reference buffer, the reference leaves the pin at 35.776 ns. The main run starts from the same state, and the pump's pulses before the release land on the held nodes, so its divider edges fall where they fell in the held run until the pump first acts after the release.
 
-The osc runs read the tank 25 ns after start-up, while the temperature group's bias node (tbias) is still settling with a time constant of about 110 ns, so the tuning cubic's lock voltage gives a frequency a little off 4.000 GHz in the loop deck, where the oscillator has run for 450 ns. A loop that starts 1 MHz off drifts 2 ps a reference cycle, which the pre-step check would reject. The held runs therefore find the lock voltage in the loop deck itself, and the bench prints how far it moved from the cubic's. The model's tuning cubic is moved by the same constant, so the model locks at the same voltage with the osc runs' slope.
+The osc runs read the tank 25 ns after start-up with the settle pin high, while the loop deck runs with it low (as in lock) and takes the oscillator after 450 ns, so the tuning cubic's lock voltage gives a frequency a little off 4.000 GHz in the loop deck. The held runs moved it by -7.8, 0.0 and -20.1 mV at tt, ss and ff on the tree with the filtered tbias (by hand, schematic), against +21.9 mV at tt before. A loop that starts 1 MHz off drifts 2 ps a reference cycle, which the pre-step check would reject. The held runs therefore find the lock voltage in the loop deck itself, and the bench prints how far it moved from the cubic's. The model's tuning cubic is moved by the same constant, so the model locks at the same voltage with the osc runs' slope.
 
 Judging the run
 ---------------
@@ -56,13 +56,17 @@ The reference steps by 100 ps at 88 ns and the run ends at 0.494 us, which leave
    * - Figure
      - Meaning
    * - ``locked``
-     - 1 when the phase error of the last 32 cycles is within 20 ps of the pre-step mean, the mean fdiv period over them is within 100 ppm of 8 ns, and no reference period from 46 ns on holds more or fewer than one fdiv edge.
+     - 1 when no reference period from 46 ns on holds more or fewer than one fdiv edge, the phase error of the last 32 cycles is within 20 ps of the pre-step mean, and the divider period error over the last 32 periods is within 100 ppm of the model's over the same cycles after the step (below).
    * - ``offset_ps``
      - The static offset from the held runs, signed, in ps.
    * - ``model_error_pct``
      - The largest difference between the transistor and model sequences after the step, each less its own pre-step mean, as a share of the step. The model starts at its own offset.
    * - ``power_mw``
      - The mean supply power over the last 32 cycles, with 200 fF on clk_out.
+
+The divider period error is the mean fdiv period over the window less the reference period, as a share of 8 ns, which is the slope of the phase error there. At the end of the run the phase error is still on the slow tail of the filter zero (R1 C1), so the period error alone reads 75 to 82 ppm at tt and ff for the 100 ps step (Results), and a loop that settles a little slower or a larger step would read unlocked while it tracks. The verdict therefore takes off the model's period error over the same cycles, which is the linear loop's own settling. Both runs take the step size and time from ``STEP_SIZE`` and ``STEP_TIME`` of ``fukal/loop.py``, and the model starts from the same lock point. Because the two runs place their references apart, the windows are matched by their count of cycles after the step, and the runs can differ by one cycle at the end. The period window therefore ends at the last cycle that both runs hold, while the phase test reads the transistor run's own last 32 cycles. The bench logs the transistor's and the model's period errors, their difference, and the largest phase error of the last 32 cycles.
+
+For example, a tail of 74 ppm in both runs reads locked, and so does twice that tail (148 ppm), which a limit of 100 ppm from 8 ns alone would read unlocked. A ramp of 150 ppm in the transistor run alone reads unlocked, although its phase stays within 19.2 ps of the mean. Note that the phase test still limits the step: three times the 74 ppm tail spans 57 ps over the window and cannot stay within a 20 ps band either side.
 
 When the phase error spreads over more than 2 ps (largest less smallest) in the judged cycles before the step, the run did not start in lock. The bench then exits non-zero with the spread and the errors in its message and prints no figure, because an unlocked verdict would blame the loop for a fault of the start. The same check is made on the model's run.
 
@@ -160,10 +164,78 @@ These runs were made by hand with ``make loop CORNER=...`` (``python3 -m fukal.d
      - 18.3
      - 22.4
 
+The verdict against the model was first run at tt on the working tree of c5f4437, and then at all three corners on the tree with the filtered tbias (LC oscillator note, Bias of the temperature group), three corners at once, by hand with ``python3 -m fukal.devenv CORNER python3 benches/pll.py loop`` (schematic, the model on the same step, one ngspice thread each). The windows held 51 cycles after the step in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, c5f4437
+     - tt
+     - ss
+     - ff
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``offset_ps``
+     - -2.51
+     - -2.55
+     - -2.83
+     - -2.24
+   * - ``model_error_pct``
+     - 5.40
+     - 5.66
+     - 1.22
+     - 7.67
+   * - ``power_mw``
+     - 15.500
+     - 15.544
+     - 13.152
+     - 18.172
+   * - Lock voltage moved by the held runs (mV)
+     - +21.9
+     - -7.8
+     - 0.0
+     - -20.1
+   * - Pre-step spread (ps)
+     - 0.95
+     - 0.71
+     - 1.15
+     - 0.59
+   * - Divider period error, transistor and model (ppm)
+     - +82.2, +47.6
+     - +85.5, +47.9
+     - +47.1, +47.3
+     - +82.9, +50.7
+   * - Difference of the two (ppm)
+     - +34.6
+     - +37.6
+     - -0.2
+     - +32.2
+   * - Largest phase error of the last 32 cycles (ps)
+     - 14.91
+     - 15.16
+     - 17.35
+     - 11.51
+   * - Transistor loop, 0.494 us (minutes)
+     - 10.6
+     - 10.5
+     - 9.3
+     - 11.0
+   * - Whole bench (minutes)
+     - 18.0
+     - 17.8
+     - 15.3
+     - 19.6
+
+The transistor's phase error is still further from its end than the model's when the window opens (-9.78 against -5.30 ps 18 cycles after the step), so its tail over the window is steeper, but the difference is well inside the tolerance.
+
 Before the release was moved from 1.5 to 30 ns, the same bench (by hand, schematic) stopped at ff on a pre-step spread of 2.22 ps (1.25, 0.53, 0.60, -0.66 and -0.97 ps), and gave a model error of 15.25 % at tt and 9.37 % at ss (see Design failures).
 
 Open points
 -----------
 
-- The divider period error over the last 32 cycles is 75 to 78 ppm at tt and ff against the 100 ppm of the lock rule, because the step's slow tail through R1 C1 is still settling.
+- The phase test limits the step that this run length can judge. At tt the largest phase error of the last 32 cycles is 14.91 ps for the 100 ps step, so a step over about 130 ps would leave the 20 ps band before the run ends, although the loop tracks it.
 - The cause of the start-up transient (the body nodes' charging or the coil's zero starting current) was not separated; the 30 ns hold works around it in the bench.

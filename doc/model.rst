@@ -53,7 +53,7 @@ filter          dict    optional, lf values for the linear model (r1, c1, c2, r3
 
 A missing, unknown or unusable key raises ``ModelError`` before anything runs. ``lock_voltage(params)`` solves the polynomial for N times fref nearest vmid, which is the vtune0 to use when the oscillator fit is the only source.
 
-``run_step(params, header, folder, t_stop, t_step=100e-9, step=100e-12, max_step=10e-12, netlist=None)`` runs the deck in folder with the kit lines of header (``$SIGNOFF_HEADER`` under sign-off). netlist replaces ``spice/lf.spice``, for example with ``$SIGNOFF_NETLIST``. It returns:
+``run_step(params, header, folder, t_stop, *, t_step, step, max_step=10e-12, netlist=None)`` runs the deck in folder with the kit lines of header (``$SIGNOFF_HEADER`` under sign-off). netlist replaces ``spice/lf.spice``, for example with ``$SIGNOFF_NETLIST``. t_step and step have no defaults, because the loop bench and the swap record pass the model the step of their transistor runs (``STEP_TIME`` and ``STEP_SIZE`` of ``fukal/loop.py``). It returns:
 
 =============  ============================================================
 Key            Content
@@ -83,7 +83,7 @@ Linear model
 
    L(s) = \frac{I_{cp} Z(s) K_{vco} e^{-s T_d}}{N s}, \qquad H(s) = \frac{L}{1 + L}
 
-where C2 and C3 hold the drawn capacitor, the lf's own wire estimate (50 fF) and the block parasitic. The bandwidth is the -3 dB point of |H| and the peaking its maximum in dB. The filter values are the drawn ones (R1 12.87 kohm, C1 80 pF, C2 0.65 pF, R3 2.33 kohm, C3 1.81 pF) unless params holds a ``filter`` entry. ``measure_filter(header, folder)`` fits these five values to an AC run of the lf subcircuit at a corner, and at a corner other than tt the comparison needs them.
+where C2 and C3 hold the drawn capacitor, the lf's own wire estimate (50 fF) and the block parasitic. The bandwidth is the -3 dB point of the closed-loop magnitude and the peaking its maximum in dB. The filter values are the drawn ones (R1 12.87 kohm, C1 80 pF, C2 0.65 pF, R3 2.33 kohm, C3 1.81 pF) unless params holds a ``filter`` entry. ``measure_filter(header, folder)`` fits these five values to an AC run of the lf subcircuit at a corner, and at a corner other than tt the comparison needs them.
 
 For the model bench the filter is not a set of element values. ``linear.filter_response(frequency, impedance)`` takes the transimpedance of an AC run of the lf cell and ``linear.loop(fref, n, icp, kvco, delay, response)`` builds the loop on it, so Z(s) is the measured one, interpolated in log magnitude and phase on log frequency. The drawn values above follow neither the kit's resistor and capacitor corners nor a change to the netlist, and the measured response follows both.
 
@@ -126,26 +126,66 @@ C on vtune                  ``blocks.vtune_capacitance`` at each lock point's vt
 filter                      AC run of the lf cell, 1 A into cp_out, both capacitances above added, 200 points a decade from 1 kHz to 1 GHz
 loop delay                  tank crossing to fdiv (vco_buf and divider from a 0.3 V, 4 GHz sine behind 250 ohm) plus ref or fb to up or dn (pfd into the pump)
 reset pulse                 the same pfd run, mean width of up and dn with ref and fb aligned
+vmid                        ``blocks.bias_vmid``, operating point of the bias block
 ==========================  ===================================================================
 
-The bench judges six cases: N = 31 and 32, each with a lock point at vmid and at vmid +-0.45 V (0.35, 0.80 and 1.25 V). Kvco for a lock point at vtune v and frequency F comes from the cubic f_b(v) of the band found for 4.000 GHz,
+The bench judges each ratio at the lock points that the band search can leave it at (Lock points, below). Kvco for a lock point at vtune v and frequency F comes from the cubic f_b(v) of the band found for 4.000 GHz,
 
 .. math::
 
    K_{vco}(F, v) = f_b'(v) \left(\frac{F}{f_b(v)}\right)^3
 
-because the varactor's dC/dV at v is the same in every band and, with the coil fixed, Kvco goes as the frequency cubed for the same dC/dV. So N = 31 runs at (31/32)^3 = 0.909 of the N = 32 gain at the same vtune. We use this scaling and not a fit of the band table. bw_mhz is the bandwidth farthest from 2.5 MHz over the six cases and peaking_db the highest peaking. The log also gives the lowest and highest bandwidth.
+because the varactor's dC/dV at v is the same in every band and, with the coil fixed, Kvco goes as the frequency cubed for the same dC/dV. So N = 31 runs at (31/32)^3 = 0.909 of the N = 32 gain at the same vtune. We use this scaling and not a fit of the band table. bw_mhz is the bandwidth farthest from 2.5 MHz over the cases and peaking_db the highest peaking. The log also gives the lowest and highest bandwidth.
 
 Lock from reset uses ``model.startup.run`` at nsel 0 and 1 with the lock point's cubic and band, the bank's step of 1/f^2, the code-00 pump currents at the lock vtune, the reset pulse and the divider delay. The lock time is the first reference edge from which the phase error stays within 20 ps for 32 cycles. A cycle with no feedback edge within half a period counts as outside. The phase error has entered the 0.7 ns window at the first edge from which it never leaves it again. The bench fails when the lock bit never asserts or asserts before that entry. The lock bit's time is the earlier of the first STATUS read that shows it and the controller's entry into LOCKED, because the bus reads STATUS only every 0.2 us or so.
 
 A few things are left out of the fit. The divider delay is taken modulo a tank cycle, because the waves do not show which edge set the last stage. One cycle more (250 ps) moves the first-cut bandwidth by 0.3% and its peaking by 0.002 dB. The pump's own switching after the up and dn crossings is not counted, and the vtune capacitance is the small-signal value at the oscillator's operating point, not an average over its swing.
+
+Lock points
+~~~~~~~~~~~
+
+The loop is judged where the band search can leave it, which depends on the corner's band spacing and tuning curve. The search holds vtune at the bias block's vmid (4/9 of VDD, so 0.761 V at 1.71 V and 0.840 V at 1.89 V) and counts fdiv over exact windows of reference cycles. Each count is the real count error rounded up or down, so it is off by less than one count. In the 256-cycle comparison one count is c = N fref / 256, which is 15.625 MHz at N = 32 and 15.137 MHz at N = 31.
+
+Take S as the spacing of the two bands that straddle the target. The nearest band lies within S/2 of it, and the band kept never has a larger count magnitude than the nearest band. If the kept band is the nearest, its error is at most S/2. If it lies on the other side of the target, its error is S - \|e_near\| and less than \|e_near\| + 2c, so it is less than S/2 + c. A band two codes away cannot win while S is more than two counts, and the same condition keeps the nearest band among the three that the 128-cycle binary search hands on, because only one band can then lie in the binary search's one uncertain count. So the band kept is within
+
+.. math::
+
+   \delta = \frac{S}{2} + c
+
+of the target at vmid. This is the architecture's 0.77 spacing at tt. The bound is reached within half a count when S is an even number of counts. ``test_search_keeps_band_within_bound`` runs the sequencer's decisions (keep a trial bit on a count error of zero or more, then the chosen band and its neighbours in that order, a later band replacing the best only with a strictly smaller magnitude) on every rounding of every count, at spacings of 2.6 to 4.3 counts, and checks both statements. A naive sum of one count of error on each of the two bands compared would give S/2 + 2c, which is one count (about 0.13 V) wider than the search can deliver. The bench fails when S is two counts or less, where the argument no longer holds.
+
+S is taken as the largest spacing of two adjacent bands that can straddle the target. The step of 1/f^2 from one code to the next is not constant. It grows along the code, by about 0.5% a code at ff and 1.6% at ss in the osc bench's band tables, so ``largest_spacing`` fits a quadratic in the code to the runs at vmid that the lock point made (bands 0, 5, 10 and 15 and the two checking runs). It takes the larger step one code either side of the target's position, and S is the spacing of a pair whose slower band sits exactly on the target.
+
+With the coil fixed, the varactor moves 1/f^2 by the same amount in every band. A band that is δ fast at vmid therefore locks where the measured band's 1/f^2 has risen by F^-2 - (F + δ)^-2 from its value at vmid, and a band δ slow where it has fallen by (F - δ)^-2 - F^-2. ``lock_span`` solves both on the tuning cubic, widens the span by the drift row's 0.08 V (a band held while the die warms) and clips it to the tuning window of 0.35 to 1.30 V. For each ratio the bench judges the two ends, vmid, and the voltages of the lowest and highest Kvco inside the span when they lie more than 20 mV from those points. Kvco at a fixed frequency goes as the fall of 1/f^2 with vtune, so its peak lies a little below the cubic's steepest point. The pump, the vtune capacitance and the filter are run once at each distinct voltage. After the start-up runs the bench checks that vtune settled inside the span of its ratio, and fails if it did not.
+
+Each figure below is from the model bench on the schematic's block runs, by hand on the working tree of c5f4437 with the two crossings and this lock-point bound added (``python3 -m fukal.devenv CORNER python3 benches/pll.py model``, and ``model passives`` at ss and ff for the two crossings). The span is given without and with the 0.08 V of drift.
+
+============================  ================  ================  ================  ================  ================  ==============
+Figure (model bench, model)   tt                ss                ff                ss_passives_low   ff_passives_high  Limit
+============================  ================  ================  ================  ================  ================  ==============
+vmid of the bias block        0.801 V           0.761 V           0.840 V           0.761 V           0.840 V
+S and delta, N = 32           58.5, 44.9 MHz    67.7, 49.5 MHz    49.1, 40.2 MHz    50.5, 40.9 MHz    69.4, 50.3 MHz
+lock points, N = 32           0.464 to 1.162 V  0.410 to 1.129 V  0.517 to 1.189 V  0.463 to 1.085 V  0.438 to 1.241 V
+with drift, N = 32            0.384 to 1.242 V  0.350 to 1.209 V  0.437 to 1.269 V  0.383 to 1.165 V  0.358 to 1.300 V
+S and delta, N = 31           54.2, 42.3 MHz    63.5, 46.9 MHz    45.2, 37.7 MHz    46.3, 38.3 MHz    64.2, 47.3 MHz
+lock points, N = 31           0.451 to 1.176 V  0.393 to 1.147 V  0.506 to 1.201 V  0.454 to 1.095 V  0.423 to 1.255 V
+with drift, N = 31            0.371 to 1.256 V  0.350 to 1.227 V  0.426 to 1.281 V  0.374 to 1.175 V  0.350 to 1.300 V
+bandwidth, lowest to highest  2.090 to 3.033    2.049 to 3.006    2.190 to 2.952    2.013 to 2.986    2.151 to 3.023
+bw_mhz                        3.0332            3.0058            2.9524            2.0130            3.0228            1.875 to 3.125
+peaking_db                    0.800             1.133             0.941             0.965             0.956             at most 1.5
+lock_n31_us                   15.498            17.114            14.850            16.218            17.330            at most 20
+lock_n32_us                   17.322            18.130            16.090            16.346            17.970            at most 20
+wall time, one core           2.8 min           2.5 min           3.1 min           3.2 min           3.2 min
+============================  ================  ================  ================  ================  ================  ==============
+
+Every row is met at the three corners and both crossings. The bandwidth is in MHz. The smallest margins are at ss_passives_low (bandwidth 7% above its lower limit, N = 31 at the top lock point) and at tt (3% under its upper limit, N = 32 near vmid). Every start-up run settled inside its span, the furthest from vmid at 0.576 V for N = 32 at ff_passives_high (0.264 V under vmid, against 0.402 V to the end of the span without drift). With the fixed lock points the same bench gave 1.764 MHz at ss_passives_low on the same tree, a miss, because 1.25 V lies 0.075 V above the highest lock point that the search can give there even with the drift allowance. The tt column was run on the working tree while it held only these changes. The other four columns come from a copy of the same tree made later, and its ss_passives_low and ff_passives_high runs repeated the working tree's earlier runs to the last digit.
 
 Bench results
 ~~~~~~~~~~~~~
 
 The lf holds R1 12.87 kohm, C1 80 pF, C2 0.6 pF, R3 2.33 kohm and C3 1.76 pF (drawn values at tt, wire estimates not included). R1 sets the level of the bandwidth. R3 is small, so C3 sits almost in parallel with C2 near the crossover and the capacitance behind R1 comes to about 3 pF with the block loads. The pole that it forms with R1 lies near 4 MHz at tt, and its lag and roll-off grow with the crossover, so a lock point with a high Kvco gains less bandwidth than one with a low Kvco. This narrows the spread over the lock points, which the oscillator sets. The third pole, R3 with C3 and the oscillator load, lies 12.8 to 30 times higher than the crossover over the corners and lock points.
 
-Every figure below comes from the model, fitted to the schematic's block runs (model bench by ``python3 -m fukal.devenv CORNER python3 benches/pll.py model``, two benches at a time on a copy of the working tree at the commit "Oscillator starts from its own operating point with a current kick", with this lf).
+The table below is older. It was made with the lock points fixed at 0.35, 0.80 and 1.25 V, before the bench followed the search. Every figure in it comes from the model, fitted to the schematic's block runs (model bench by ``python3 -m fukal.devenv CORNER python3 benches/pll.py model``, two benches at a time on a copy of the working tree at the commit "Oscillator starts from its own operating point with a current kick", with this lf).
 
 ======================================  ===============  ===============  ===============  ==============
 Figure (model bench, model)             tt               ss               ff               Limit
@@ -267,6 +307,8 @@ The in-loop sources stay well inside their lines, and the edges of the reference
 
 One ``signoff sim signoff/fukal.toml noise --corner tt`` on the same tree read jitter_ps = 0.4843 and judged both the jitter row and the stretch row met on the schematic, in 6.0 minutes of wall time. Its lock point came out at 0.6571 V against 0.6612 V in the run above, with the same devices in its cells netlist, and pump moved most (0.2275 against 0.2311 ps). The two runs were not compared further.
 
+With the temperature group's tbias behind its filter (LC oscillator, Temperature), a run by hand as ``python3 -m fukal.devenv tt python3 benches/pll.py noise`` on the working tree of commit c5f4437 gave 0.349 ps in all, against 0.393 ps in the CI run above. tbias fell from 0.191 to 0.023 ps, and the varactor bias networks' line came to 0.197 ps against its 0.2 ps, now set almost wholly by tsource (0.187 ps). The pump read 0.231 ps and the core 0.132 ps (lock point band 5 at 0.6617 V, bandwidth 3.003 MHz, 6.1 minutes of wall time, schematic, estimate).
+
 .. image:: phase_noise.png
 
 ``doc/phase_noise.png`` was drawn by ``python3 doc/noise_plot.py RUN_DIR "RUN NAME"`` from the same run's ``phase_noise.csv``.
@@ -345,7 +387,7 @@ core                cross-coupled pair, tail, tail mirror diode and its enable s
 tank_losses         coil series resistance, bank switches and their bias, varactor channels
 ladder_taps         the four ladder resistors
 gate_resistors      the eight 10 k and 15 k gate resistors
-tbias               the temperature group's VGS multiplier and its 153 k feed
+tbias               the temperature group's VGS multiplier, its feed, filter and settle switch
 tsource             the temperature group's channel bias and its 102 k feed
 vco_bias            the bias block, through iref_vco into the tail mirror (1:200)
 buffers             vco_buf, prescaler and out_buf
@@ -383,6 +425,6 @@ buffers            -146.6            -146.6      below -250
 
 The tail current sets the frequency with a gain of -88 kHz/uA, and the tail copies iref_vco 200 times, so the first version of this budget, with the tail gate tied straight to the diode, read -85.1 dBc/Hz at 1 MHz for vco_bias and -94.0 dBc/Hz for core (by hand on the tree of commit aa23505). The thermal and flicker noise of the bias block's vco_mirror and master (41 Hz/rtHz of frequency noise each at 1 MHz) and of the tail mirror diode (28 Hz/rtHz) reached the tank through the tail. The tail gate now sits behind the 10 kHz filter of ``vco_core`` (LC oscillator, Core), which takes both sources down by about 37 and 14 dB at 1 MHz. The tail device's own noise is small beside them (2 Hz/rtHz). As a check of the mean-bias linearisation, an AC current into iref_vco in the slow-node deck gave -12.4 MHz/uA against -14.2 MHz/uA from the nudged run on the unfiltered tail, so this path is read about 1.2 dB low.
 
-The tbias node carries 97 nV/rtHz at 10 kHz, 69 at 1 MHz and 14 at 10 MHz (86 at 100 kHz and 46 at 2 MHz in the first run), almost all from its own feed and multiplier. Its corner lies near 1.3 MHz, inside the loop bandwidth but not well inside it, and with -75 MHz/V it gives -108.8 dBc/Hz at 1 MHz. That is somewhat worse than the hand estimate in FUKAL architecture, section Model (about 50 nV/rtHz with a corner near 2 MHz, and -112 dBc/Hz).
+In that run the tbias node, then the multiplier's output with no capacitor, carried 97 nV/rtHz at 10 kHz, 69 at 1 MHz and 14 at 10 MHz (86 at 100 kHz and 46 at 2 MHz in the first run), almost all from its own feed and multiplier. Its corner lay near 1.3 MHz, inside the loop bandwidth but not well inside it, and with -75 MHz/V it gave -108.8 dBc/Hz at 1 MHz. That is somewhat worse than the hand estimate in FUKAL architecture, section Model (about 50 nV/rtHz with a corner near 2 MHz, and -112 dBc/Hz). The gates now take tbias through a 100 kohm, 12 pF low-pass from a multiplier scaled by 8, with its corner near 130 kHz. In the run by hand on the working tree of commit c5f4437 (above) the node carried 56 nV/rtHz at 10 kHz, 6 at 1 MHz and 1 at 10 MHz, mostly the filter resistor's own noise below the corner, and with -76.8 MHz/V (a 53 mV nudge) it gave -129.7 dBc/Hz at 1 MHz.
 
 The oscillator part took 180 s of wall time on one core in that run: 11 s for the settled run, 69 s for the kick run, 30 s for the 12 bias-point decks and 69 s for the six nudged runs and the slow-node deck.

@@ -238,6 +238,35 @@ wrdata pfd.dat v(up) v(dn)
     return float(np.mean(widths))
 
 
+def bias_vmid(header, netlist, folder, vdd):
+    """vmid of the bias block, the voltage at which the search holds vtune."""
+    folder = Path(folder)
+    (folder / "vmid.txt").unlink(missing_ok=True)
+    deck = f"""* vmid of the bias block
+.include {header}
+.include {netlist}
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xbias vdd 0 en iref_cp iref_vco vmid bias
+Vcp iref_cp 0 0.7
+Vvco iref_vco 0 0.7
+
+.control
+set num_threads=1
+op
+let vmid = v(vmid)
+echo "$&vmid" > vmid.txt
+.endc
+.end
+"""
+    run(deck, folder, "vmid")
+    vmid = _values(folder / "vmid.txt", ["vmid"])["vmid"]
+    if not 0.3 * vdd < vmid < 0.6 * vdd:
+        raise measure.MeasureError(f"vmid of {vmid:.4f} V is not the bias block's")
+    return vmid
+
+
 def vtune_capacitance(header, netlist, folder, vtune, vdd):
     """Capacitance the oscillator puts on vtune, at its operating point."""
     folder = Path(folder)

@@ -16,6 +16,8 @@ CROSSINGS = {
     "tt_cold": {"process": "tt", "vdd": 1.8, "temp": -40, "res": "nom", "cap": "nom"},
     "tt_res_high_cap_low": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "high", "cap": "low"},
     "tt_res_low_cap_high": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "low", "cap": "high"},
+    "ss_passives_low": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "ff_passives_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
 }
 
 

@@ -1,6 +1,7 @@
 """The model bench: loop bandwidth and peaking from the blocks at the corner, and lock from reset."""
 
 import importlib
+import re
 import sys
 import time
 from pathlib import Path
@@ -9,14 +10,22 @@ import numpy as np
 
 from fukal import blocks, measure
 from fukal.ngspice import SimulationError, signoff_paths
-from fukal.settings import FREF, VMID
+from fukal.settings import FREF, VMID, VTUNE_WINDOW
 
 from . import fit, linear
 from .loop_model import ModelError
 
 RATIOS = (31, 32)
-LOCK_OFFSETS = (-0.45, 0.0, 0.45)
 BANDWIDTH_CENTRE = 2.5e6
+
+# The search's last counts span 256 reference cycles, so one count is N fref / 256
+COMPARE_CYCLES = 256
+
+# Shift of the lock point allowed to a band held while the die warms (the drift row)
+DRIFT_V = 0.08
+
+# A Kvco extreme inside the lock span is judged too unless it lies this close to a judged point
+POINT_SPACING = 0.02
 
 LOCK_BAND = 20e-12
 LOCK_HOLD = 32
@@ -32,24 +41,158 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def loop_cases(header, netlist, folder, vdd, lock):
-    """Bandwidth and peaking of the fitted loop at both ratios and three lock points."""
+def count_hz(n, fref=FREF):
+    """Frequency error of one count in the search's 256-cycle comparison."""
+    return n * fref / COMPARE_CYCLES
+
+
+def largest_spacing(measured, target):
+    """Largest spacing of two adjacent bands that can straddle the target, in Hz.
+
+    measured maps band codes to frequencies at vmid. The step of 1/f^2 from
+    one code to the next grows a little over the bank, so a quadratic in the
+    code is fitted, and the largest step within a code of the target's own
+    position is taken. Two bands that straddle the target are at most that
+    step apart in 1/f^2.
+    """
+    try:
+        bands = np.array([int(band) for band in measured], dtype=float)
+        frequencies = np.array([float(measured[band]) for band in measured])
+        target = float(target)
+    except (TypeError, ValueError, AttributeError) as failure:
+        raise ModelError(f"the band table is not a map of codes to frequencies: {failure}")
+    if bands.size < 3 or np.unique(bands).size != bands.size:
+        raise ModelError(f"the band table needs three or more distinct bands, not {bands.size}")
+    if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0) and np.isfinite(target) and target > 0):
+        raise ModelError("band frequencies and the target must be finite and positive")
+    inverse = frequencies ** -2.0
+    curve = np.polyfit(bands, inverse, 2 if bands.size > 3 else 1)
+    slope = np.polyder(curve)
+    roots = np.roots(np.polysub(curve, [target ** -2.0]))
+    position = [float(root.real) for root in roots if abs(root.imag) < 1e-9 and 0 <= root.real <= 15]
+    if not position:
+        raise ModelError(f"{target / 1e9:.4f} GHz lies outside the bank's bands")
+    if len(position) > 1:
+        raise ModelError("the band table does not fall steadily with the code")
+    step = max(np.polyval(slope, position[0] + side) for side in (-1.0, 1.0))
+    if step <= 0 or np.polyval(slope, position[0]) <= 0:
+        raise ModelError("the bank's frequency does not fall with its code")
+    if step >= target ** -2.0:
+        raise ModelError("the bank's step is larger than the target itself")
+    return float((target ** -2.0 - step) ** -0.5 - target)
+
+
+def search_error(spacing, count):
+    """Largest frequency error at vmid of the band that the search keeps, in Hz.
+
+    Each 256-cycle count is the real count error e rounded up or down, so it
+    is off by less than one count. The nearest band lies within half a
+    spacing S of the target, and the band kept has a count no larger than
+    its. A kept band on the other side of the target has |e| = S - |e_near|
+    and |e| < |e_near| + 2, so |e| < S / 2 + 1. A band two codes away can
+    never win while S exceeds two counts, which also keeps the nearest band
+    among the three that the 128-cycle binary search hands on.
+    """
+    try:
+        spacing, count = float(spacing), float(count)
+    except (TypeError, ValueError):
+        raise ModelError(f"spacing and count must be numbers: {spacing!r}, {count!r}") from None
+    if not (np.isfinite(spacing) and np.isfinite(count) and count > 0):
+        raise ModelError("spacing and count must be finite and the count positive")
+    if spacing <= 2 * count:
+        raise ModelError(f"a band spacing of {spacing / 1e6:.1f} MHz is within two counts "
+                         f"({2 * count / 1e6:.1f} MHz), where the search's bound does not hold")
+    return 0.5 * spacing + count
+
+
+def _cubic(coeffs, vtune, vmid=VMID):
+    try:
+        c0, c1, c2, c3 = (float(value) for value in coeffs)
+    except (TypeError, ValueError):
+        raise ModelError(f"coeffs must be four numbers, c0 to c3: {coeffs!r}") from None
+    offset = np.asarray(vtune, dtype=float) - vmid
+    return c0 + offset * (c1 + offset * (c2 + offset * c3))
+
+
+def lock_span(coeffs, centre, target, error, drift=DRIFT_V, window=VTUNE_WINDOW):
+    """Lowest and highest lock point of a band kept within error of the target.
+
+    coeffs is the tuning cubic of one band, and centre the voltage at which
+    the search held vtune. With the coil fixed the varactor moves 1/f^2 by
+    the same amount in every band, so a band error Hz fast at centre locks
+    where this band's 1/f^2 has risen by target^-2 - (target + error)^-2
+    from its value at centre, and a band error Hz slow where it has fallen by
+    (target - error)^-2 - target^-2. drift widens both ends, and the window
+    clips them.
+    """
+    low_end, high_end = (float(value) for value in window)
+    grid = np.linspace(low_end, high_end, 951)
+    inverse = _cubic(coeffs, grid) ** -2.0
+    if not (np.all(np.isfinite(inverse)) and np.all(np.diff(inverse) < 0)):
+        raise ModelError("the tuning cubic does not rise steadily over the window")
+    if not (low_end <= centre <= high_end and 0 < error < target):
+        raise ModelError(f"centre {centre!r} or error {error!r} is unusable")
+    at_centre = float(_cubic(coeffs, centre)) ** -2.0
+    ends = []
+    for shift in (target ** -2.0 - (target + error) ** -2.0, target ** -2.0 - (target - error) ** -2.0):
+        wanted = at_centre + shift
+        # the grid falls, so it is searched reversed
+        vtune = float(np.interp(wanted, inverse[::-1], grid[::-1], left=high_end, right=low_end))
+        ends.append(vtune)
+    low = max(low_end, ends[0] - drift)
+    high = min(high_end, ends[1] + drift)
+    return low, high
+
+
+def judged_points(coeffs, low, centre, high, spacing=POINT_SPACING):
+    """The span's ends, its centre and the voltages of the lowest and highest Kvco within it."""
+    if not low <= centre <= high:
+        raise ModelError(f"the lock span {low:.3f} to {high:.3f} V does not hold {centre:.3f} V")
+    points = [low, centre, high]
+    grid = np.linspace(low, high, 201)
+    # Kvco at a fixed lock frequency goes as the fall of 1/f^2 with vtune
+    gain = -np.gradient(_cubic(coeffs, grid) ** -2.0, grid)
+    for extreme in (float(grid[np.argmin(gain)]), float(grid[np.argmax(gain)])):
+        if min(abs(extreme - point) for point in points) > spacing:
+            points.append(extreme)
+    return sorted(points)
+
+
+def lock_points(lock, centre):
+    """Judged lock points and the search's bound for each ratio."""
+    spans = {}
+    for n in RATIOS:
+        target = n * FREF
+        spacing = largest_spacing(lock["table"], target)
+        error = search_error(spacing, count_hz(n))
+        low, high = lock_span(lock["coeffs"], centre, target, error)
+        bare = lock_span(lock["coeffs"], centre, target, error, drift=0.0)
+        spans[n] = {"spacing": spacing, "error": error, "low": low, "high": high, "bare": bare,
+                    "points": judged_points(lock["coeffs"], low, centre, high)}
+    return spans
+
+
+def loop_cases(header, netlist, folder, vdd, lock, spans):
+    """Bandwidth and peaking of the fitted loop at both ratios and their judged lock points."""
     divider = fit.divider_delay(header, netlist, folder)
     pfd = fit.detector(header, netlist, folder, VMID, vdd)
     delay = divider + pfd["delay"]
     log(f"divider delay {divider * 1e12:.0f} ps (modulo a tank cycle), pfd to pump "
         f"{pfd['delay'] * 1e12:.0f} ps, reset pulse {pfd['reset'] * 1e12:.0f} ps")
 
+    loads = {}
     cases = []
-    for offset in LOCK_OFFSETS:
-        vtune = VMID + offset
-        pump = blocks.pump(header, netlist, folder, vtune, vdd)
-        c_vtune = blocks.vtune_capacitance(header, netlist, folder, vtune, vdd)
-        frequency, impedance = fit.filter_response(header, netlist, folder, vtune,
-                                                   pump["c_out"], c_vtune)
-        response = linear.filter_response(frequency, impedance)
-        icp = 0.5 * (pump["up"] + pump["dn"])
-        for n in RATIOS:
+    for n in RATIOS:
+        for vtune in spans[n]["points"]:
+            key = round(vtune, 4)
+            if key not in loads:
+                pump = blocks.pump(header, netlist, folder, vtune, vdd)
+                c_vtune = blocks.vtune_capacitance(header, netlist, folder, vtune, vdd)
+                frequency, impedance = fit.filter_response(header, netlist, folder, vtune,
+                                                           pump["c_out"], c_vtune)
+                loads[key] = (pump, c_vtune, linear.filter_response(frequency, impedance))
+            pump, c_vtune, response = loads[key]
+            icp = 0.5 * (pump["up"] + pump["dn"])
             kvco = fit.tuning_gain(lock["coeffs"], vtune, n * FREF)
             values = linear.loop(FREF, n, icp, kvco, delay, response)
             cases.append({
@@ -155,7 +298,22 @@ def band_table(header, netlist, folder, lock):
     return blocks.band_table(header, netlist, folder)
 
 
-def lock_times(header, netlist, folder, vdd, lock, detector):
+def settled_vtune(result, span):
+    """vtune at the end of a start-up run, which must lie within the judged lock points."""
+    try:
+        values = np.asarray(result["vtune"]["value"], dtype=float)
+        settled = float(values[-1])
+    except (KeyError, TypeError, ValueError, IndexError) as failure:
+        raise BenchError(f"the start-up run returned no vtune: {failure!r}")
+    if not np.isfinite(settled):
+        raise BenchError("the start-up run's vtune is not finite")
+    if not span["low"] <= settled <= span["high"]:
+        raise BenchError(f"the search locked at {settled:.3f} V, outside the judged lock points "
+                         f"{span['low']:.3f} to {span['high']:.3f} V")
+    return settled
+
+
+def lock_times(header, netlist, folder, vdd, lock, detector, spans):
     """Lock time from reset at N = 31 and N = 32, in seconds."""
     table = band_table(header, netlist, folder, lock)
     pump = blocks.pump(header, netlist, folder, lock["vtune"], vdd)
@@ -170,23 +328,74 @@ def lock_times(header, netlist, folder, vdd, lock, detector):
     for n, nsel in ((31, 0), (32, 1)):
         result = start_up(params, header, netlist, Path(folder) / f"start_n{n}", nsel)
         figures = lock_figures(result)
+        settled = settled_vtune(result, spans[n])
         # no "name = number" in the log, which sign-off would read as a figure
-        log(f"ratio {n}: band {result.get('band')}, phase error within {LOCK_BAND * 1e12:.0f} ps from "
-            f"{figures['lock'] * 1e6:.3f} us, inside {INWIN * 1e9:.1f} ns from "
+        log(f"ratio {n}: band {result.get('band')} settled at {settled:.3f} V, phase error within "
+            f"{LOCK_BAND * 1e12:.0f} ps from {figures['lock'] * 1e6:.3f} us, inside {INWIN * 1e9:.1f} ns from "
             f"{figures['entry'] * 1e6:.3f} us, lock bit at {figures['locked_at'] * 1e6:.3f} us")
         times[n] = figures["lock"]
     return times
 
 
-def main():
+OTHER_END = {"high": "low", "low": "high"}
+
+PASSIVE_LINES = {
+    "resistor parameters": r"(parameters_res_)([a-z]+)(\.spice)",
+    "capacitor parameters": r"(parameters_cap_)([a-z]+)(\.spice)",
+    "rescap models": r"(rescap/res_)([a-z]+)(__cap_)([a-z]+)(\.spice)",
+    "rescap linear models": r"(rescap/res_)([a-z]+)(__cap_)([a-z]+)(__lin\.spice)",
+}
+
+
+def swap_passives(text):
+    """The corner's header with its resistor and capacitor corners at the other end.
+
+    Each of the four kit lines that set the passives must appear exactly once,
+    and each must name a high or low corner, or the bench fails.
+    """
+    lines = text.splitlines()
+    for name, pattern in PASSIVE_LINES.items():
+        found = [k for k, line in enumerate(lines)
+                 if re.match(r"\s*\.include\s", line, re.IGNORECASE) and re.search(pattern + "$", line.strip())]
+        if len(found) != 1:
+            raise BenchError(f"the header holds {len(found)} lines of {name}, not one")
+        line = lines[found[0]]
+        match = re.search(pattern + "$", line.strip())
+        parts = list(match.groups())
+        for k in ((1,) if len(parts) == 3 else (1, 3)):
+            if parts[k] not in OTHER_END:
+                raise BenchError(f"the header's {name} are at the {parts[k]} corner, which has no other end")
+            parts[k] = OTHER_END[parts[k]]
+        lines[found[0]] = line[:line.rindex(match.group(0))] + "".join(parts)
+    return "\n".join(lines) + "\n"
+
+
+def main(passives=False):
     began = time.time()
     try:
         header, netlist, folder = signoff_paths()
+        if passives:
+            try:
+                text = Path(header).read_text()
+            except OSError as failure:
+                raise BenchError(f"cannot read the corner's header: {failure}")
+            header = Path(folder) / "header_passives.spice"
+            header.write_text("* resistor and capacitor corners at the other end\n" + swap_passives(text))
+            log(f"passives at the other end, header {header}")
         vdd = blocks.corner_vdd()
         lock = blocks.lock_point(header, netlist, folder)
         log(f"lock point: band {lock['band']}, vtune {lock['vtune']:.4f} V")
+        centre = blocks.bias_vmid(header, netlist, folder, vdd)
+        spans = lock_points(lock, centre)
+        for n in RATIOS:
+            span = spans[n]
+            log(f"ratio {n}: spacing {span['spacing'] / 1e6:.1f} MHz, band error at most "
+                f"{span['error'] / 1e6:.1f} MHz, lock points {span['bare'][0]:.3f} to {span['bare'][1]:.3f} V "
+                f"about vmid {centre:.4f} V, {span['low']:.3f} to {span['high']:.3f} V with {DRIFT_V} V "
+                f"of drift, judged at "
+                + ", ".join(f"{point:.3f}" for point in span["points"]) + " V")
 
-        cases, detector = loop_cases(header, netlist, folder, vdd, lock)
+        cases, detector = loop_cases(header, netlist, folder, vdd, lock, spans)
         log(" N  vtune V  icp uA  Kvco MHz/V  cp_out fF  vtune fF  bw MHz  peak dB  margin deg")
         for case in cases:
             log(f"{case['n']:2d}  {case['vtune']:7.3f}  {case['icp'] * 1e6:6.1f}  "
@@ -200,7 +409,7 @@ def main():
         print(f"peaking_db = {peaking:.3f}", flush=True)
         log(f"loop fit done after {time.time() - began:.0f} s")
 
-        times = lock_times(header, netlist, folder, vdd, lock, detector)
+        times = lock_times(header, netlist, folder, vdd, lock, detector, spans)
         print(f"lock_n31_us = {times[31] * 1e6:.3f}")
         print(f"lock_n32_us = {times[32] * 1e6:.3f}")
     except (BenchError, ModelError, SimulationError, measure.MeasureError) as failure:

@@ -1,3 +1,5 @@
+import itertools
+
 import numpy as np
 import pytest
 
@@ -306,3 +308,221 @@ def test_lf_response_fails_without_the_cell(header_tt, tmp_path):
     empty.write_text("* no cells\n")
     with pytest.raises(SimulationError):
         fit.filter_response(header_tt, empty, tmp_path, 0.8, 0.2e-12, 0.35e-12)
+
+
+# lock points that the band search can give
+
+def rounded(error):
+    """Counts that a window can read for a real count error: rounded down or up."""
+    return {float(np.floor(error)), float(np.ceil(error))}
+
+
+def kept_bands(errors):
+    """Every band that the sequencer's search can keep, over every rounding of its counts.
+
+    errors[k] is band k's real count error over 256 reference cycles (a higher
+    code runs slower). The binary search keeps a trial bit when its 128-cycle
+    count error is zero or more, then the chosen band and its neighbours are
+    counted over 256 cycles in that order, and a later band replaces the
+    best only with a strictly smaller error.
+    """
+    codes = {0}
+    for bit in (3, 2, 1, 0):
+        following = set()
+        for code in codes:
+            trial = code | (1 << bit)
+            for count in rounded(errors[trial] / 2):
+                following.add(trial if count >= 0 else code)
+        codes = following
+    kept = set()
+    for code in codes:
+        order = [code] + [band for band in (code - 1, code + 1) if 0 <= band <= 15]
+        for counts in itertools.product(*(sorted(rounded(errors[band])) for band in order)):
+            best = min(range(len(order)), key=lambda k: (abs(counts[k]), k))
+            kept.add(order[best])
+    return kept
+
+
+def worst_kept_error(spacing_counts, positions=400):
+    """Largest real error of a kept band over target positions between bands 5 and 7."""
+    worst = 0.0
+    for position in np.linspace(5.0, 7.0, positions):
+        errors = (position - np.arange(16)) * spacing_counts
+        worst = max(worst, max(abs(errors[band]) for band in kept_bands(errors)))
+    return worst
+
+
+@pytest.mark.parametrize("spacing_counts", [2.6, 3.3, 4.0, 4.3])
+def test_search_keeps_band_within_bound(spacing_counts):
+    # the bound holds for every rounding and is reached within half a count
+    bound = bench.search_error(spacing_counts * 15.625e6, 15.625e6) / 15.625e6
+    worst = worst_kept_error(spacing_counts)
+    assert worst <= bound
+    assert worst > bound - 0.5
+
+
+def test_search_error_known_answer():
+    assert bench.search_error(58e6, 15.625e6) == pytest.approx(44.625e6)
+    assert bench.count_hz(32) == pytest.approx(15.625e6)
+    assert bench.count_hz(31) == pytest.approx(15.136719e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("spacing, count", [(30e6, 15.625e6), (float("nan"), 15.625e6), (58e6, 0.0),
+                                            ("58e6", None)])
+def test_search_error_rejects_unusable_input(spacing, count):
+    with pytest.raises(ModelError):
+        bench.search_error(spacing, count)
+
+
+def ideal_bank(step, first=4.4e9, bands=(0, 5, 10, 15), curve=0.0):
+    """Band frequencies of a bank whose 1/f^2 grows by step a code, plus curve times code squared."""
+    return {band: float((first ** -2 + step * band + curve * band ** 2) ** -0.5) for band in bands}
+
+
+def test_largest_spacing_of_an_ideal_bank():
+    # 1.45% of 4 GHz: the pair with its lower band at the target is 58.5 MHz apart
+    step = 4e9 ** -2 * (1.0145 ** 2 - 1) / 1.0145 ** 2
+    spacing = bench.largest_spacing(ideal_bank(step), 4e9)
+    assert spacing == pytest.approx(58.0e6, rel=1e-3)
+    assert bench.largest_spacing(dict(reversed(list(ideal_bank(step).items()))), 4e9) == pytest.approx(spacing)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_largest_spacing_takes_the_wider_side(sign):
+    # 1/f^2 = a + s k + q k^2 with the target on code 6, so the slope is s + 2 q k and the
+    # wider side is code 7 when the step grows (+14%) and code 5 when it shrinks (-10%)
+    step, curve = 4e9 ** -2 * 0.0288, sign * 0.01 * 4e9 ** -2 * 0.0288
+    first = 4e9 ** -2 - 6 * step - 36 * curve
+    table = {band: (first + step * band + curve * band ** 2) ** -0.5 for band in (0, 3, 5, 10, 15)}
+    wider = step + 2 * curve * (7 if sign > 0 else 5)
+    expected = (4e9 ** -2 - wider) ** -0.5 - 4e9
+    assert bench.largest_spacing(table, 4e9) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(58.8e6 * (1.14 if sign > 0 else 0.90), rel=0.01)
+
+
+@pytest.mark.parametrize("table, target", [
+    ({0: 4.4e9, 5: 4.1e9}, 4e9),
+    ({0: 4.4e9, 5: 4.1e9, 10: 3.8e9, 15: 3.5e9}, 3e9),
+    ({0: 3.5e9, 5: 3.8e9, 10: 4.1e9, 15: 4.4e9}, 4e9),
+    ({0: 4.4e9, 5: "fast", 10: 3.8e9}, 4e9),
+    ({0: 4.4e9, 5: 0.0, 10: 3.8e9, 15: 3.5e9}, 4e9),
+    ("garbled", 4e9),
+])
+def test_largest_spacing_rejects_unusable_tables(table, target):
+    with pytest.raises(ModelError):
+        bench.largest_spacing(table, target)
+
+
+LINEAR = [4.02e9, 120e6, 0.0, 0.0]
+
+
+def test_lock_span_known_answer():
+    # a band 36 MHz fast locks where this band's 1/f^2 has risen by 4.0^-2 - 4.036^-2 GHz^-2,
+    # at 3.98442 GHz, 35.58 MHz below its own 4.02 GHz; a band 36 MHz slow at 4.05756 GHz
+    low, high = bench.lock_span(LINEAR, 0.8, 4e9, 36e6)
+    assert low == pytest.approx(0.8 - 0.2965 - 0.08, abs=2e-4)
+    assert high == pytest.approx(0.8 + 0.3130 + 0.08, abs=2e-4)
+    # no drift, and a centre moved up by the bias block to a band 4.8 MHz faster
+    low, high = bench.lock_span(LINEAR, 0.84, 4e9, 36e6, drift=0.0)
+    assert low == pytest.approx(0.84 - 0.2975, abs=2e-4)
+    assert high == pytest.approx(0.84 + 0.3141, abs=2e-4)
+
+
+def test_lock_span_clips_to_the_window():
+    low, high = bench.lock_span(LINEAR, 0.8, 4e9, 60e6)
+    assert (low, high) == (0.35, 1.30)
+
+
+def test_lock_span_follows_a_falling_gain_at_the_top():
+    # Kvco falls towards 1.30 V, so the top end lies further from vmid than the bottom
+    falling = [4.02e9, 120e6, -40e6, 0.0]
+    low, high = bench.lock_span(falling, 0.8, 4e9, 36e6, drift=0.0)
+    assert 0.8 - low < high - 0.8
+    flipped = [4.02e9, 120e6, 40e6, 0.0]
+    low, high = bench.lock_span(flipped, 0.8, 4e9, 36e6, drift=0.0)
+    assert 0.8 - low > high - 0.8
+
+
+@pytest.mark.parametrize("coeffs, centre, error", [
+    ([4.02e9, -120e6, 0.0, 0.0], 0.8, 36e6),
+    ([4.02e9, 120e6, -400e6, 0.0], 0.8, 36e6),
+    (LINEAR, 1.5, 36e6),
+    (LINEAR, 0.8, -36e6),
+    ([4.02e9, 120e6], 0.8, 36e6),
+])
+def test_lock_span_rejects_unusable_input(coeffs, centre, error):
+    with pytest.raises(ModelError):
+        bench.lock_span(coeffs, centre, 4e9, error)
+
+
+def test_judged_points_add_the_gain_peak():
+    # Kvco at a fixed frequency goes as f'/f^3, which peaks where f f'' = 3 f'^2, near 0.615 V
+    peaked = [4.02e9, 120e6, -50e6, -100e6]
+    points = bench.judged_points(peaked, 0.4, 0.8, 1.2)
+    assert points[0] == 0.4 and points[-1] == 1.2 and 0.8 in points
+    assert len(points) == 4
+    assert points[1] == pytest.approx(0.615, abs=0.005)
+    assert bench.judged_points(LINEAR, 0.4, 0.8, 1.2)[1] == 0.8
+    with pytest.raises(ModelError):
+        bench.judged_points(LINEAR, 0.9, 0.8, 1.2)
+
+
+# the passive corners swapped
+
+def test_swapped_passives_give_the_crossings():
+    for corner, crossing in (("ss", "ss_passives_low"), ("ff", "ff_passives_high")):
+        swapped = bench.swap_passives(header(corner)).splitlines()[1:]
+        assert swapped == header(crossing).splitlines()[1:]
+    back = bench.swap_passives(bench.swap_passives(header("ss")))
+    assert back == header("ss")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text,
+    lambda text: text.replace("parameters_cap_nom.spice", "parameters_cap_high.spice"),
+    lambda text: "\n".join(line for line in text.splitlines() if "__lin" not in line),
+    lambda text: text.replace(".include", "* .include"),
+])
+def test_swap_fails_on_nominal_or_missing_lines(change):
+    text = change(header("tt"))
+    with pytest.raises(bench.BenchError):
+        bench.swap_passives(text)
+
+
+def test_swap_fails_on_a_doubled_line():
+    text = header("ss")
+    line = next(line for line in text.splitlines() if "parameters_res_" in line)
+    with pytest.raises(bench.BenchError, match="2 lines"):
+        bench.swap_passives(text + line + "\n")
+
+
+# vmid of the bias block in ngspice
+
+def test_bias_vmid_is_four_ninths_of_the_supply(header_tt, tmp_path):
+    from fukal import blocks
+    assert blocks.bias_vmid(header_tt, ROOT / "spice" / "bias.spice", tmp_path, 1.8) == pytest.approx(0.8, abs=0.01)
+    assert blocks.bias_vmid(header_tt, ROOT / "spice" / "bias.spice", tmp_path, 1.71) == pytest.approx(0.76, abs=0.01)
+
+
+def test_bias_vmid_fails_without_the_cell(header_tt, tmp_path):
+    from fukal import blocks
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no cells\n")
+    with pytest.raises(SimulationError):
+        blocks.bias_vmid(header_tt, empty, tmp_path, 1.8)
+
+
+def test_settled_vtune_inside_the_span():
+    span = {"low": 0.38, "high": 1.17}
+    assert bench.settled_vtune({"vtune": {"value": [0.8, 0.95, 0.924]}}, span) == pytest.approx(0.924)
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.settled_vtune({"vtune": {"value": [0.8, 1.2]}}, span)
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.settled_vtune({"vtune": {"value": [0.8, 0.35]}}, span)
+
+
+@pytest.mark.parametrize("result", [{}, {"vtune": {"value": []}}, {"vtune": {"value": [float("nan")]}},
+                                    {"vtune": "garbled"}])
+def test_settled_vtune_garbled_fails(result):
+    with pytest.raises(bench.BenchError):
+        bench.settled_vtune(result, {"low": 0.38, "high": 1.17})

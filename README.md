@@ -72,8 +72,7 @@ These reasons are those of `signoff/pending`, under its own keys.
 | `crossing_cp_ff_hot_low` | pump up and down currents differ by 8.3% with out at 0.35 V at ff_hot_low, dump 61 to 88 mV under out |
 | `crossing_out_buf_ss_cold` | clk_out reaches only 1.52 V from the weak drive at ss_cold, 42% duty |
 | `crossing_out_buf_current` | out_buf draws 3.004 mA at tt with low resistors and high MIM, over its 3.0 mA budget |
-| `crossing_kvco` | Kvco spans 82 to 154 MHz/V at ss_cold against 120 within 10%, model rows not run at the crossings |
-| `crossing_passives_ss_ff` | ss with low resistor and MIM corners and ff with high ones are not run yet |
+| `crossing_kvco` | Kvco spans 82 to 154 MHz/V at ss_cold against 120 within 10%, the model rows are not run at ss_cold |
 
 ### Other design figures
 
@@ -149,13 +148,16 @@ The benches are command benches that read the corner's models from `$SIGNOFF_HEA
 |---|---|---|---|
 | osc | `benches/osc.py` | vco leaves, bias, lf, vco_buf, prescaler and out_buf with the coil and 200 fF, bands 0 to 15 at vtune 0.35 and 1.30 V through lf | f_low_ghz, f_high_ghz, overlap_min, oxide_v_max |
 | div | `benches/div.py` | vco_buf and the divider from a 0.3 V, 4.8 GHz sine behind 250 ohm, swallow pattern of every period | ratio_n31, ratio_n32, fdiv_high_ns |
-| pump | `benches/pump.py` | ref_buf, pfd, cp, bias and the filter held at vtune 0.35 V, vmid and 1.30 V, with the oscillator's Kvco and vtune load | phase_error_ps, spur_dbc |
+| pump | `benches/pump.py` | ref_buf, pfd, cp, bias and the filter held at vtune 0.35 V, vmid and 1.30 V, with the oscillator's vtune load and Kvco from the varactor's capacitance at 4 GHz | phase_error_ps, spur_dbc |
 | model | `benches/pll.py model` | block runs at the corner, the linear loop on the lf cell's own response, then lock from reset with the controller RTL | bw_mhz, peaking_db, lock_n31_us, lock_n32_us |
+| model_passives | `benches/pll.py model passives` | the model bench with the corner's resistor and MIM corners swapped to their other end (ss with both low, ff with both high) | bw_mhz, peaking_db, lock_n31_us, lock_n32_us |
 | loop | `benches/pll.py loop` | block runs at the corner, the whole transistor PLL at N = 32 started at its static offset with a 100 ps reference step, then the model on the same step | locked, offset_ps, model_error_pct, power_mw |
 | noise | `benches/pll.py noise` | block runs at tt, the oscillator's ISF from charge kicks and its device noise from `.noise` at 12 bias points, slow nodes by their frequency gain, `.noise` of the pump, filter and edges, each shaped by the fitted loop | jitter_ps and each source's jitter_SOURCE_ps (estimates) |
 | logic | `benches/logic.py` | the controller RTL around the model, 12 cases, 5 cases of the C bring-up routine, and the reset test in Icarus | failures, unknown_outputs, firmware_failures |
 | flow | `flow/bench.py` | the controller RTL through the stock OpenROAD flow (sky130hd, slow and fast corners, 5% derate) | violations, setup_slack_ns, hold_slack_ns |
 | drift | `benches/drift.py` | the oscillator with the band chosen at -40 C and held up to 125 C | vtune_shift_v |
+
+The pump bench takes Kvco at 4 GHz from the varactor rather than from a tuning curve, so that each mismatch sample stays short. One oscillator run at vmid (two when band 7 lies more than half a band from 4 GHz) gives the tank's amplitude and common mode. The cells on vtune are then driven alone between two antiphase 4 GHz sines of that amplitude at six vtune values in one ngspice session, and the fundamental of the drive current gives their large-signal capacitance. An AC run of the coil gives its susceptance B and dB/dw at 4 GHz, and since the coil fixes the tank capacitance there (C = -B/w), Kvco = -f (dC/dv) / (C + dB/dw). By hand at ss and tt without mismatch (schematic, working tree of c5f4437) this read within 4.7% and 6.8% of the whole oscillator's own slope over the same 50 mV after 70 ns of settling, where the earlier cubic through five oscillator runs was 5 to 13% off at the ends of the window.
 
 The drawn prescaler has a configuration of its own, `signoff/prescaler.toml` (kind analog). `make layout` writes `build/gds/prescaler.gds` from `layout/prescaler.py`, and sign-off checks it with the kit's KLayout deck and Magic's full rules (drc), extracts it with Magic and matches it to `spice/prescaler.spice` in netgen (lvs), and runs the bench `pre` (`benches/pre.py`) on the extracted netlist at tt, ss and ff. That bench drives two copies of the prescaler from vco_buf, one with mc high and one with mc low, loads each with the counters' clock inputs, and finds `f_max_ghz` by bisection from 4 to 10 GHz. The planted fault `tests/faults/missing_contact.patch` removes one gate contact from the layout and is caught by lvs.
 
@@ -198,7 +200,7 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 - The pump's up and down currents differ by 8.4% at ff, 1.71 V, 125 C with out at 0.35 V (a crossing, not a sign-off corner).
 - The P counter draws 0.39 mA in lock against its 0.2 mA budget.
 - At ss_cold the oscillator does not start at bands 13 to 15 (Crossings of the specification's ranges). The search starts at band 8, which runs below 3.875 GHz there, so it should not reach those bands, but a forced band 13 to 15 would leave the divider without a clock. This was not simulated with the controller.
-- The temperature group's bias nodes are the largest varactor sources of the noise budget (tbias 0.16 ps and tsource 0.18 ps at tt, estimate). tbias carries 69 nV/rtHz at 1 MHz with its corner near 1.3 MHz and has no capacitor of its own.
+- tsource is now the largest varactor source of the noise budget (0.187 ps at tt by hand, estimate). It takes the same start-up step from the tank's common mode that tbias took (about 17 mV) and has not been given tbias's filter and settle switch.
 - The pump's noise in the budget keeps its flicker part, which the replica amplifier's trim loop partly cancels, so its 0.23 ps is an upper estimate. The noise bench found the tt lock point at 0.6612 V by hand and 0.6571 V under `signoff sim` with the same leaves; the cause was not found.
 - The controller's routed layout has been checked with the platform's KLayout deck only. Magic DRC and LVS were not run on it, and the clock crossings carry no bound under the asynchronous clock groups.
 - The vco parent draws 3.25 mA at tt in its block bench, above the 3.0 mA budget of vco_core. The tt, ss and ff tables of the pump, pfd and prescaler notes come from earlier cuts; their present block-bench figures are in the crossings note.
