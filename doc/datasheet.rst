@@ -55,7 +55,7 @@ Macro ``pll``, in port order:
      - pump on. The pump's dump node needs up to 0.5 us after this pin rises to settle.
    * - ``preset``
      - in
-     - high ties cp_out, the C1 node and vtune to vmid, and shorts the oscillator's tail gate filter so that the tail settles within the VCO state
+     - high ties cp_out, the C1 node and vtune to vmid, and shorts the oscillator's tail gate filter and the temperature group's bias filter so that both settle within the VCO state
    * - ``band3`` .. ``band0``
      - in
      - capacitor bank code, 0 is the highest band
@@ -300,7 +300,7 @@ A bring-up goes as follows.
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit 9056e00 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its schematic without wire capacitors. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit 3f6bfd6 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its schematic without wire capacitors. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -313,21 +313,21 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - Limit
      - Run and source
    * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.4931
-     - 3.3691
-     - 3.5867
+     - 3.4886
+     - 3.3663
+     - 3.5834
      - at most 3.85
      - osc bench, schematic
    * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.4116
-     - 4.3674
-     - 4.3896
+     - 4.4084
+     - 4.3646
+     - 4.3873
      - at least 4.03
      - osc bench, schematic
    * - Smallest band overlap (share of a span)
-     - 0.501
+     - 0.499
      - 0.426
-     - 0.57
+     - 0.569
      - at least 0.25
      - osc bench, schematic
    * - Largest tank device voltage over a cycle (V)
@@ -355,7 +355,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - at least 1.0
      - div bench, schematic
    * - Integrated jitter, 10 kHz to 40 MHz (ps rms)
-     - 0.393
+     - 0.347
      - no row
      - no row
      - at most 1.5 (stretch 1.2)
@@ -368,32 +368,32 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - pump bench, schematic
    * - Reference spur, worst of 10 mismatch samples (dBc)
      - no row
-     - -84.1
+     - -84.7
      - no row
      - at most -45
      - pump bench, schematic
    * - Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz)
-     - 3.0275
-     - 1.9394
-     - 2.9593
+     - 3.0345
+     - 2.9999
+     - 2.9712
      - 1.875 to 3.125
      - model bench, model fitted to schematic blocks
    * - Closed-loop peaking (dB)
-     - 0.806
-     - 1.102
-     - 0.926
+     - 0.805
+     - 1.129
+     - 0.938
      - at most 1.5
      - model bench, as above
    * - Lock from reset with band search, N = 31 (us)
-     - 15.25
-     - 17.618
-     - 15.89
+     - 16.29
+     - 18.138
+     - 16.21
      - at most 20
      - model bench, model with the controller RTL
    * - Lock from reset with band search, N = 32 (us)
-     - 17.138
-     - 16.914
-     - 15.714
+     - 16.554
+     - 17.338
+     - 15.866
      - at most 20
      - model bench, as above
    * - Transistor PLL locked after a 100 ps reference step
@@ -403,29 +403,47 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - 1
      - loop bench, schematic
    * - Zero-charge phase error of pfd and pump, no mismatch (ps)
-     - -3.23
-     - -3.23
-     - -1.22
+     - -3.2
+     - -3.29
+     - -1.27
      - -12 to 12
      - loop bench, schematic
    * - Model against transistors on the step (% of the step)
-     - 5.27
-     - 1.99
-     - 8.05
+     - 5.38
+     - 1.28
+     - 7.68
      - at most 20
      - loop bench, schematic and model
    * - Supply power in lock, 200 fF on clk_out (mW)
-     - 15.477
-     - 13.034 (no row)
-     - 18.133 (no row)
+     - 15.522
+     - 13.079 (no row)
+     - 18.182 (no row)
      - at most 35 (tt)
      - loop bench, schematic
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.03
+     - 0.04
      - no row
      - no row
      - at most 0.08
      - drift bench, schematic
+   * - Bandwidth, resistors and MIM at the other end of the corner (MHz)
+     - no row
+     - 1.9873
+     - 3.0427
+     - 1.875 to 3.125
+     - model_passives bench, model fitted to schematic blocks
+   * - Peaking, as above (dB)
+     - no row
+     - 0.973
+     - 0.968
+     - at most 1.5
+     - model_passives bench, as above
+   * - Lock from reset, N = 31 / N = 32, as above (us)
+     - no row
+     - 15.306 / 13.506
+     - 18.002 / 17.658
+     - at most 20
+     - model_passives bench, model with the controller RTL
    * - Failed checks of the logic bench, unknown outputs after reset
      - 0, 0
      - no row
@@ -510,7 +528,7 @@ Phase noise at the output by source, an estimate (noise bench, CI run of commit 
 Power by block
 --------------
 
-The whole macro draws 15.477 mW in lock at tt (loop bench, CI run of commit 9056e00, schematic). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
+The whole macro draws 15.522 mW in lock at tt (loop bench, CI run of commit 3f6bfd6, schematic). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
 
-The status words are used as follows. *Met* means the named run reads inside its limit, and the run is named. *Open* means the row is missed or not yet measured and stands on the pending list (``signoff/pending``) under the key given. *Not built* means the part that would cover the case is not in the tree. Every binding row that is not on the pending list was also met at each corner it judges in the CI run of commit bc297fe, which passed on a clean clone.
+The status words are used as follows. *Met* means the named run reads inside its limit, and the run is named. *Open* means the row is missed or not yet measured and stands on the pending list (``signoff/pending``) under the key given. *Not built* means the part that would cover the case is not in the tree. Every binding row that is not on the pending list was also met at each corner it judges in the CI run of commit 3f6bfd6, which passed on a clean clone.
 
 .. list-table::
    :header-rows: 1

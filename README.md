@@ -25,38 +25,42 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 
 | Row | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4931 | 3.3691 | 3.5867 | at most 3.85 | osc bench, CI run of 9056e00 | schematic |
-| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4116 | 4.3674 | 4.3896 | at least 4.03 | osc bench, CI run of 9056e00 | schematic |
-| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.501 | 0.426 | 0.57 | at least 0.25 | osc bench, CI run of 9056e00 | schematic |
-| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.393 | no row | no row | at most 1.5 | noise bench, CI run of 9056e00 | estimate from .noise and the ISF on schematic blocks, shaped by the fitted loop |
-| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | 0.393 | no row | no row | at most 1.2, gates nothing | noise bench, CI run of 9056e00 | as above |
-| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.1 | no row | at most -45 | pump bench, CI run of 9056e00 | schematic |
-| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of 9056e00 | schematic |
-| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0275 | 1.9394 | 2.9593 | 1.875 to 3.125 | model bench, CI run of 9056e00 | model fitted to schematic blocks |
-| `peaking` | Closed-loop peaking, highest (dB) | 0.806 | 1.102 | 0.926 | at most 1.5 | model bench, CI run of 9056e00 | model fitted to schematic blocks |
-| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 15.25 | 17.618 | 15.89 | at most 20 | model bench, CI run of 9056e00 | model with the controller RTL |
-| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 17.138 | 16.914 | 15.714 | at most 20 | model bench, CI run of 9056e00 | model with the controller RTL |
-| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of 9056e00 | schematic |
-| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | loop bench, CI run of 9056e00 | schematic |
-| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.477 | 13.034 (no row) | 18.133 (no row) | at most 35 | loop bench, CI run of 9056e00 | schematic |
-| `model_agreement` | Model against transistors on the step (% of the step) | 5.27 | 1.99 | 8.05 | at most 20 | loop bench, CI run of 9056e00 | schematic and model |
-| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of 9056e00 | schematic |
-| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of 9056e00 | schematic |
-| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of 9056e00 | model with the controller RTL |
-| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of 9056e00 | RTL |
-| `firmware` | Failed cases of the C bring-up routine (5 cases) | 0 | no row | no row | 0 | logic bench, CI run of 9056e00 | model with the controller RTL and the C routine |
-| `flow_violations` | Routing and antenna violations | 0 | no row | no row | 0 | flow bench, CI run of 9056e00 | controller after the flow, its own extraction |
-| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | 0.506 | no row | no row | at least 0 | flow bench, CI run of 9056e00 | controller after the flow, its own extraction |
-| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | 0.0961 | no row | no row | at least 0 | flow bench, CI run of 9056e00 | controller after the flow, its own extraction |
-| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.03 | no row | no row | at most 0.08 | drift bench, CI run of 9056e00 | schematic |
-| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.23 | -3.23 | -1.22 | -12 to 12 | loop bench, CI run of 9056e00 | schematic |
-| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.837 | 1.766 | 1.939 | at most 1.95 | osc bench, CI run of 9056e00 | schematic |
-| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of 9056e00 | schematic |
-| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of 9056e00 | schematic |
-| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of 9056e00 | schematic |
-| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 5.4531 | 4.1875 | 6.5781 | at least 4.8 | pre bench, CI run of 9056e00 | extracted layout |
+| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4886 | 3.3663 | 3.5834 | at most 3.85 | osc bench, CI run of 3f6bfd6 | schematic |
+| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4084 | 4.3646 | 4.3873 | at least 4.03 | osc bench, CI run of 3f6bfd6 | schematic |
+| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.499 | 0.426 | 0.569 | at least 0.25 | osc bench, CI run of 3f6bfd6 | schematic |
+| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.347 | no row | no row | at most 1.5 | noise bench, CI run of 3f6bfd6 | estimate from .noise and the ISF on schematic blocks, shaped by the fitted loop |
+| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | 0.347 | no row | no row | at most 1.2, gates nothing | noise bench, CI run of 3f6bfd6 | as above |
+| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.7 | no row | at most -45 | pump bench, CI run of 3f6bfd6 | schematic |
+| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of 3f6bfd6 | schematic |
+| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0345 | 2.9999 | 2.9712 | 1.875 to 3.125 | model bench, CI run of 3f6bfd6 | model fitted to schematic blocks |
+| `peaking` | Closed-loop peaking, highest (dB) | 0.805 | 1.129 | 0.938 | at most 1.5 | model bench, CI run of 3f6bfd6 | model fitted to schematic blocks |
+| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 16.29 | 18.138 | 16.21 | at most 20 | model bench, CI run of 3f6bfd6 | model with the controller RTL |
+| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 16.554 | 17.338 | 15.866 | at most 20 | model bench, CI run of 3f6bfd6 | model with the controller RTL |
+| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of 3f6bfd6 | schematic |
+| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | loop bench, CI run of 3f6bfd6 | schematic |
+| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.522 | 13.079 (no row) | 18.182 (no row) | at most 35 | loop bench, CI run of 3f6bfd6 | schematic |
+| `model_agreement` | Model against transistors on the step (% of the step) | 5.38 | 1.28 | 7.68 | at most 20 | loop bench, CI run of 3f6bfd6 | schematic and model |
+| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of 3f6bfd6 | schematic |
+| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of 3f6bfd6 | schematic |
+| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of 3f6bfd6 | model with the controller RTL |
+| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of 3f6bfd6 | RTL |
+| `firmware` | Failed cases of the C bring-up routine (5 cases) | 0 | no row | no row | 0 | logic bench, CI run of 3f6bfd6 | model with the controller RTL and the C routine |
+| `flow_violations` | Routing and antenna violations | 0 | no row | no row | 0 | flow bench, CI run of 3f6bfd6 | controller after the flow, its own extraction |
+| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | 0.506 | no row | no row | at least 0 | flow bench, CI run of 3f6bfd6 | controller after the flow, its own extraction |
+| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | 0.0961 | no row | no row | at least 0 | flow bench, CI run of 3f6bfd6 | controller after the flow, its own extraction |
+| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.04 | no row | no row | at most 0.08 | drift bench, CI run of 3f6bfd6 | schematic |
+| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.2 | -3.29 | -1.27 | -12 to 12 | loop bench, CI run of 3f6bfd6 | schematic |
+| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.837 | 1.766 | 1.939 | at most 1.95 | osc bench, CI run of 3f6bfd6 | schematic |
+| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of 3f6bfd6 | schematic |
+| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of 3f6bfd6 | schematic |
+| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of 3f6bfd6 | schematic |
+| `bandwidth_passives` (project) | Bandwidth with resistors and MIM at the other end of the corner (MHz) | no row | 1.9873 | 3.0427 | 1.875 to 3.125 | model_passives bench, CI run of 3f6bfd6 | model fitted to schematic blocks |
+| `peaking_passives` (project) | Peaking, as above (dB) | no row | 0.973 | 0.968 | at most 1.5 | model_passives bench, CI run of 3f6bfd6 | model fitted to schematic blocks |
+| `lock_n31_passives` (project) | Lock from reset, N = 31, as above (us) | no row | 15.306 | 18.002 | at most 20 | model_passives bench, CI run of 3f6bfd6 | model with the controller RTL |
+| `lock_n32_passives` (project) | Lock from reset, N = 32, as above (us) | no row | 13.506 | 17.658 | at most 20 | model_passives bench, CI run of 3f6bfd6 | model with the controller RTL |
+| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 5.4531 | 4.1875 | 6.5781 | at least 4.8 | pre bench, CI run of 3f6bfd6 | extracted layout |
 
-The figures are those printed by the one whole CI run of commit 9056e00 on a clean clone (`.ci/run` with an empty HOME, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml` side by side), read from their `spec/values.csv` and the loop bench's logs. `signoff/fukal.toml` ended SIGNOFF PASS (spec 28 of 28, faults 3 of 3), and `signoff/prescaler.toml` ended SIGNOFF OPEN with `prescaler_fmax` open. The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were the pump (0.225 ps), the temperature group's tbias and tsource (0.191 and 0.185 ps) and the oscillator core (0.134 ps).
+The figures are those printed by the one whole CI run of commit 3f6bfd6 on a clean clone (`.ci/run` with an empty HOME, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml` side by side), read from their `spec/values.csv` and the loop bench's logs. `signoff/fukal.toml` ended SIGNOFF PASS (spec 32 of 32, faults 3 of 3), and `signoff/prescaler.toml` ended SIGNOFF OPEN with `prescaler_fmax` open. The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were the pump (0.227 ps), tsource (0.187 ps) and the oscillator core (0.132 ps). tbias gave 0.023 ps, down from 0.191 ps in the CI run of 9056e00, since its node was filtered (LC oscillator note, Bias of the temperature group). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points), where the CI run of 9056e00 judged fixed points at vmid +-0.45 V.
 
 The oscillator's tail gate now sits behind a 10 kHz filter that a switch shorts while `preset` is high. Without it the noise bench estimated 3.53 ps (by hand on the tree of commit aa23505), because the tail copies the bias block's noise 200 times and the tank moves about -88 kHz for each uA of tail current. Between the CI runs of e591069 and 9056e00, where the filter is the only change to the circuits, the osc frequencies moved by at most 3.4 MHz, model_agreement by at most 0.94 points, power by at most 0.006 mW, the lock times by up to 1.0 us and the drift row from 0.023 to 0.03 V, all inside their rows. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
@@ -102,17 +106,19 @@ The bands, the step response and the phase noise (an estimate) were drawn from t
 
 | Line | Minutes | Run |
 |---|---|---|
-| whole CI on a clean clone of commit 9056e00, both configurations side by side | 39.2 of wall time on 8 cores, nothing else running (fukal: spec checks 2010 s, faults 331 s; prescaler: spec 856 s), 188.4 core-minutes (183.8 user and 4.6 system), fukal SIGNOFF PASS and prescaler SIGNOFF OPEN, exit 0 | `.ci/run` with an empty HOME |
-| osc bench | 8.7 (tt), 7.8 (ss), 9.4 (ff) | CI run of 9056e00 |
-| div bench | 0.7 (tt), 0.6 (ss), 0.9 (ff), 1.0 (ss at -40 C) | CI run of 9056e00 |
-| loop bench | 21.0 (tt), 19.5 (ss), 22.3 (ff) | CI run of 9056e00 |
-| pump bench | 4.2 to 6.6 a sample, ten samples | CI run of 9056e00 |
-| model bench | 3.2 (tt), 2.7 (ss), 3.8 (ff) | CI run of 9056e00 |
-| noise bench | 9.4 (tt), 5.8 by hand on one otherwise idle core | CI run of 9056e00, and by hand |
-| logic bench | 4.1 (12 cases, 5 firmware cases and the reset test) | CI run of 9056e00 |
-| flow bench | 3.6 | CI run of 9056e00 |
-| drift bench | 3.6 (tt) | CI run of 9056e00 |
-| pre bench (prescaler) | 6.9 (tt), 14.3 (ss), 6.6 (ff) | CI run of 9056e00 |
+| whole CI on a clean clone of commit 3f6bfd6, both configurations side by side | 44.2 of wall time on 8 cores, nothing else running (fukal: spec checks 2253 s, faults 387 s; prescaler: spec 855 s), 208.5 core-minutes (203.0 user and 5.5 system), fukal SIGNOFF PASS and prescaler SIGNOFF OPEN, exit 0 | `.ci/run` with an empty HOME |
+| osc bench | 8.8 (tt), 8.0 (ss), 8.9 (ff) | CI run of 3f6bfd6 |
+| div bench | 0.8 (tt), 0.6 (ss), 0.9 (ff), 0.8 (ss at -40 C) | CI run of 3f6bfd6 |
+| loop bench | 25.8 (tt), 22.3 (ss), 27.8 (ff); 17.8, 15.3 and 19.6 with three at once on an otherwise idle machine | CI run of 3f6bfd6, and by hand on its tree |
+| pump bench | 3.9 to 5.1 a sample, ten samples; 2.8 a sample alone, of which 0.4 for Kvco (3.8 with the six oscillator runs) | CI run of 3f6bfd6, and by hand at ss |
+| model bench | 3.8 (tt), 3.3 (ss), 4.2 (ff) | CI run of 3f6bfd6 |
+| model_passives bench | 4.8 (ss), 4.9 (ff) | CI run of 3f6bfd6 |
+| noise bench | 9.4 (tt), 6.1 by hand with a few other runs | CI run of 3f6bfd6, and by hand |
+| logic bench | 4.8 (12 cases, 5 firmware cases and the reset test) | CI run of 3f6bfd6 |
+| flow bench | 4.3 | CI run of 3f6bfd6 |
+| drift bench | 4.7 (tt) | CI run of 3f6bfd6 |
+| pre bench (prescaler) | 14.3 (spec checks of the three corners, 855 s in all) | CI run of 3f6bfd6 |
+| whole CI on a clean clone of commit 9056e00 | 39.2 of wall time, 188.4 core-minutes, before the model_passives bench, the lock-point span and the filtered tbias | `.ci/run` with an empty HOME |
 | `make crossings` | 23.0 for 56 runs, two at a time, 44.8 core-minutes | by hand on commit aa23505 |
 | whole CI on a clean clone of commit e591069, one configuration after the other | 62.2 of wall time on 8 cores, nothing else running (fukal: spec checks 2542 s, faults 434 s; prescaler: spec 743 s), 211 core-minutes, both configurations ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
 
@@ -190,7 +196,8 @@ Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`)
 
 These were found by the benches and hand runs and are not fixed yet. The notes in `doc/` give the run that shows each one.
 
-- Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim. The bandwidth row holds with 3 to 4% margin at its ends (tt high, ss low).
+- Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim. The bandwidth rows hold with 3% margin at the top (3.0345 MHz at tt, 3.0427 MHz with high passives at ff) and 6% at the bottom (1.9873 MHz with low passives at ss).
+- The CI run of 3f6bfd6 took 44.2 minutes and 208.5 core-minutes, inside the 45 minutes and 220 core-minutes of the plan with little margin. The loop bench took 25.8 to 27.8 minutes a corner there, over the plan's 25, and sets the critical path with the faults that follow the spec checks. A pump sample still takes about twice its 1.5-minute budget, most of it in the static-offset search.
 - The static phase error holds with little margin: 21.58 ps on the worst of the ten samples at ss against 25 ps. The replica amplifier and the pfd carry about 9.6 and 9.5 ps of it (Charge pump block note).
 - The loop bench holds its filter for the first 30 ns because a `uic` start from the oscillator's saved state ran up to 0.9 MHz slow for about 28 ns in a 120 ns held run at ff (by hand, schematic; Design failures, section Loop integration); the cause (the body nodes' charging or the coil's zero starting current) was not separated.
 - The drift row has been run at the typical process and supply only.
