@@ -7,7 +7,7 @@ import numpy as np
 
 from . import measure, oscillator
 from .corners import ROOT
-from .ngspice import read_wrdata, run
+from .ngspice import read_wrdata, run, together
 from .settings import F_TARGET, VMID, VTUNE_WINDOW
 
 # Filter nodes preset to the lock voltage, as the loop deck names them
@@ -112,7 +112,9 @@ def checked_band(table, frequency_of, measured, target):
 
 def band_table(header, netlist, folder):
     """The bank's equation fitted to four oscillator runs at vmid."""
-    measured = {band: oscillator.frequency(header, netlist, band, VMID, folder) for band in TABLE_BANDS}
+    found = together([lambda band=band: oscillator.frequency(header, netlist, band, VMID, folder)
+                      for band in TABLE_BANDS])
+    measured = dict(zip(TABLE_BANDS, found))
     table = fit_band_table(measured)
     table["measured"] = measured
     return table
@@ -129,8 +131,8 @@ def lock_point(header, netlist, folder, target=F_TARGET):
     band = checked_band(table, lambda b: oscillator.frequency(header, netlist, b, VMID, folder),
                         measured, target)
     points = [VMID] + list(TUNE_POINTS)
-    frequencies = [measured[band]] + [oscillator.frequency(header, netlist, band, v, folder)
-                                      for v in TUNE_POINTS]
+    frequencies = [measured[band]] + together([lambda v=v: oscillator.frequency(header, netlist, band, v, folder)
+                                               for v in TUNE_POINTS])
     vtune, coefficients = solve_vtune(points, frequencies, target)
     return {"band": band, "vtune": vtune, "coeffs": list(coefficients), "table": measured,
             "inv_f2_per_band": table["inv_f2_per_band"], "inv_f2_band0": table["inv_f2_band0"]}

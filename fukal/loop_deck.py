@@ -9,7 +9,7 @@ import numpy as np
 from . import blocks, measure, offset, oscillator, settings
 from .corners import ROOT
 from .loop import ALIGN_TIME, STEP_SIZE, STEP_TIME, ideal_rises, reference_pwl, reference_start
-from .ngspice import SimulationError, read_wrdata, run
+from .ngspice import SimulationError, read_wrdata, run, together
 from .settings import F_TARGET, FREF, N_LOCK
 
 PERIOD = 1.0 / FREF
@@ -234,29 +234,30 @@ def block_runs(header, netlist, folder, vdd):
     """
     seconds = {}
     began = time.time()
-    lock = blocks.lock_point(header, netlist, folder)
-    seconds["band table and tuning cubic"] = time.time() - began
+    lock, divider = together([lambda: blocks.lock_point(header, netlist, folder),
+                              lambda: blocks.divider_state(header, netlist, folder, vdd)])
+    lock["divider"] = divider
+    seconds["band table, tuning cubic and divider state"] = time.time() - began
     log(f"lock point: band {lock['band']}, vtune {lock['vtune']:.4f} V "
         f"(bank runs at vmid: {', '.join(f'{b}: {f / 1e9:.4f}' for b, f in sorted(lock['table'].items()))} GHz)")
 
-    began = time.time()
-    pump = blocks.pump(header, netlist, folder, lock["vtune"], vdd)
-    c_vtune = blocks.vtune_capacitance(header, netlist, folder, lock["vtune"], vdd)
-    seconds["pump and vtune load"] = time.time() - began
+    # the pump's runs, the offset search and the oscillator's start all begin from the lock point alone
+    def pump_and_offset():
+        pump = blocks.pump(header, netlist, folder, lock["vtune"], vdd)
+        c_vtune = blocks.vtune_capacitance(header, netlist, folder, lock["vtune"], vdd)
+        extra = f"Cvtune_load vtune 0 {c_vtune:.4e}"
+        balance = offset.static_offset(header, netlist, Path(folder) / "offset", vdd, lock["vtune"], extra)
+        return pump, c_vtune, balance
 
     began = time.time()
-    extra = f"Cvtune_load vtune 0 {c_vtune:.4e}"
-    balance = offset.static_offset(header, netlist, Path(folder) / "offset", vdd, lock["vtune"], extra)
-    seconds["static offset"] = time.time() - began
+    (pump, c_vtune, balance), running = together([pump_and_offset,
+                                                  lambda: oscillator_start(header, netlist, lock, folder)])
+    lock["oscillator"] = running
+    seconds["pump, vtune load, static offset and oscillator state"] = time.time() - began
     log(f"pump up {pump['up'] * 1e6:.1f} uA, dn {pump['dn'] * 1e6:.1f} uA, "
         f"{pump['c_out'] * 1e15:.0f} fF on cp_out, {c_vtune * 1e15:.0f} fF on vtune; static offset "
         f"{balance['offset'] * 1e12:.2f} ps with a {balance['reset'] * 1e12:.0f} ps reset pulse "
         f"({balance['runs']} held runs)")
-
-    began = time.time()
-    lock["divider"] = blocks.divider_state(header, netlist, folder, vdd)
-    lock["oscillator"] = oscillator_start(header, netlist, lock, folder)
-    seconds["divider and oscillator state"] = time.time() - began
     return {"lock": lock, "pump": pump, "c_vtune": c_vtune, "offset": balance, "seconds": seconds}
 
 

@@ -77,6 +77,22 @@ def run(deck, folder, name="run", timeout=None, stop=None):
     return text
 
 
+def together(calls):
+    """Results of independent runs, each call in its own thread, in the order given.
+
+    Each call starts its own single-threaded ngspice process, so runs that do
+    not depend on each other share the wall time. The first call to raise
+    raises here, after every call has ended.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+    calls = list(calls)
+    if not calls:
+        return []
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
 def read_wrdata(path, columns):
     """Read a wrdata file of vectors that share one scale.
 

@@ -506,3 +506,26 @@ def test_model_curve_goes_through_the_target_at_the_loop_deck_lock_voltage():
     # only the constant term moves, so the slope the model sees is the osc runs'
     assert moved[1:] == coefficients[1:]
     assert moved[0] == pytest.approx(4.01e9 - (4.01e9 + 24e6 + 0.4e6 - 0.4e6 - F_TARGET), abs=1.0)
+
+
+def test_together_keeps_the_order_of_the_calls():
+    import threading
+    from fukal.ngspice import together
+    gate = threading.Barrier(3)
+
+    def call(value):
+        gate.wait(timeout=10)  # all three must be running at once to pass the barrier
+        return value
+
+    assert together([lambda: call(3), lambda: call(1), lambda: call(2)]) == [3, 1, 2]
+    assert together([]) == []
+
+
+def test_together_raises_what_a_call_raised():
+    from fukal.ngspice import SimulationError, together
+
+    def fails():
+        raise SimulationError("run 2 failed")
+
+    with pytest.raises(SimulationError, match="run 2 failed"):
+        together([lambda: 1, fails, lambda: 3])
