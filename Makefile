@@ -17,7 +17,7 @@ build/model/oscillator.osdi: model/oscillator.va
 # Drawn prescaler
 layout: build/gds/prescaler.gds
 
-build/gds/prescaler.gds: layout/prescaler.py
+build/gds/prescaler.gds: layout/prescaler.py spice/prescaler.spice
 	$(PYTHON) layout/prescaler.py $@
 
 # One bench at one corner, outside sign-off

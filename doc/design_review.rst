@@ -108,12 +108,12 @@ The status words are used as follows. *Met* means the named run reads inside its
      - The extracted prescaler divides in both fixed modes only to 4.19 GHz at ss, below the oscillator's own 4.37 GHz at vtune 1.30 V there, so a search trial or an acquisition at the top of the range meets a divider that drops edges and reads the band as slow.
      - high
      - The block sized again against its own drawn wiring (schematic at 6.0 GHz at ss without it), a denser drawing, and vco_buf sized with it.
-     - Row ``prescaler_fmax`` of ``signoff/prescaler.toml`` on the extraction reads 5.4531, 4.1875 and 6.5781 GHz at tt, ss and ff (CI run of 9056e00, extracted layout). Open (``prescaler:spec:prescaler_fmax``), with three attempts recorded. The fukal benches still simulate the schematic (``prescaler_in_loop``).
+     - Row ``prescaler_fmax`` of ``signoff/prescaler.toml`` on the extraction of the block sized for its wiring and drawn folded reads 6.7656, 5.2188 and 8.9688 GHz at tt, ss and ff (pre bench by hand, extracted layout; prescaler f_max attempt 4). The schematic alone reads 5.4531 GHz at ss in the same bench, where vco_buf's clock ends the search, not the 6.0 GHz aimed at; with a stronger stand-in driver it passed 7.0 GHz at ss. Every fukal bench that lists the prescaler simulates its extraction through its layout key in ``signoff/fukal.toml``. Met, as the CI run named in the README confirms.
    * - DR-16
      - The first drawing added 45 ps of clock-to-out at ss, which would leave 34 ps (ss) and 15 ps (ss at -40 C) of the out-to-mc window at 4.8 GHz, so with the extraction in the loop the S counter's mc could arrive a cycle late and N come out one off near the top of the range.
      - high
      - The drawn block's clock-to-out into the counters' load at or below the schematic's (about 190 ps at ss), or the swallow decoded one prescaler cycle early.
-     - Rows ``divide_n31``, ``divide_n32``, ``divide_n31_cold`` and ``divide_n32_cold`` of the div bench, met on the schematic in the CI run of 9056e00. Not yet run on the extraction, because its layout key is not in ``signoff/fukal.toml`` (``prescaler_in_loop``). Open.
+     - The extracted block's clock-to-out at 4.8 GHz is 180.6 and 183.8 ps at ss and 180.4 and 185.4 ps at ss -40 C in divide-by-2 and divide-by-3 (pre deck by hand, extracted layout), below the first sizing's schematic. Rows ``divide_n31``, ``divide_n32``, ``divide_n31_cold`` and ``divide_n32_cold`` read 31 and 32 at ss and at ss -40 C on the extraction (div bench by hand, extracted prescaler). The early swallow decode was not needed. Met.
    * - DR-17
      - fukal.toml took about 38 minutes before the prescaler configuration started, so CI ran past 45 minutes before the noise and flow benches were added, and each of the pump bench's ten samples repeated six oscillator runs for Kvco.
      - high
@@ -128,7 +128,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - With P = 15 and S = 2 the prescaler divides by 3 for 6 input cycles and by 2 for 26, so DFF1 is powered for 19% of the period and not 6%, and the header's saving was overstated.
      - low
      - The saving counted on both modes, and the prescaler's current in both modes measured on the extraction.
-     - The prescaler note gives current_div2_ua and current_div3_ua for the schematic and the extraction at tt, ss and ff (pre bench by hand, schematic and extracted layout). The currents of a new sizing are not measured yet (``prescaler:spec:prescaler_fmax``). Open.
+     - The prescaler note gives current_div2_ua and current_div3_ua of the present sizing for the schematic and the extraction at tt, ss and ff (pre bench by hand, schematic and extracted layout). At tt the extraction draws 441.5 uA in divide-by-2 and 517 uA in divide-by-3 at 4.0 GHz, about 456 uA as the divider uses it. Divide-by-3 alone is over the 0.5 mA budget of the plan, which is written down in the prescaler note. Met as a record.
    * - DR-20
      - The bandwidth left 3% at ss (1.935 MHz against 1.875), set by N = 31 at the top lock point where Kvco is lowest, and at ss with low resistor and MIM corners the coupling capacitors shrink and Kvco there with them. Judged at vmid +-0.45 V, ss with low passives read 1.764 MHz.
      - high

@@ -96,7 +96,17 @@ Prescaler
 - Layout, first draw: one channel of met2 tracks fed by met1 stubs from both rows could not be ordered, because nmos and pmos stubs of different nets within a column pitch needed each other's track lower. Two channels joined in met3 drew, but gate pads two levels apart were 0.15 um apart (poly.2) and met3 enclosed via2 by 0.05 um (m3.4). The pads were spread to 0.48 um and met3 widened to 0.33 um. That layout failed divide-by-3 at tt and 4.8 GHz once extracted.
 - Layout, one row with the pmos wells between nmos strips: the well tie band was 0.78 um tall (nwell.1), the ties enclosed their licons by 0.115 um (licon.7), and psdm corners of neighbouring strips came 0.01 um apart (psdm.1). All three were mended in the script. Its wiring was no lighter than that of the two-row layout.
 - Layout, two rows with li and met2 stubs: pmos via pads on neighbouring tracks 0.40 um apart came 0.08 um apart diagonally (m2.2). The track pitch went to 0.46 um.
-- The drawn prescaler divides only up to 4.19 GHz at ss (extracted, pre bench), against 5.08 GHz for the schematic and the row's 4.8 GHz. Cause: the schematic was sized with 0.5 to 1 fF wire estimates and 6% of margin at ss, while the wiring and gate pads add 2.0 to 8.5 fF a node. Proportional upsizing of DFF1, DFF2 and the output buffer in the extracted netlist did not recover 4.8 GHz. Not fixed: the block must be sized again with its extracted loads, vco_buf and the output buffer with it. The osc, div and loop benches simulate the schematic until then (see the prescaler attempts).
+- The drawn prescaler divides only up to 4.19 GHz at ss (extracted, pre bench), against 5.08 GHz for the schematic and the row's 4.8 GHz. Cause: the schematic was sized with 0.5 to 1 fF wire estimates and 6% of margin at ss, while the wiring and gate pads add 2.0 to 8.5 fF a node. Proportional upsizing of DFF1, DFF2 and the output buffer in the extracted netlist did not recover 4.8 GHz. The block was then sized again for its drawn wiring and drawn folded, with vco_buf widened, and the extraction divides to 5.22 GHz at ss (prescaler f_max attempt 4, and the entries below).
+- Sizing for the wiring, old widths: the first sizing with folded junction areas and the first drawing's full wiring added as capacitors divided only to 4.5 GHz at ss (pre deck by hand with a stand-in driver, schematic), failing on DFF1's divide-by-3 and on the low phase of out. The stages were resized as below.
+- Low-threshold NMOS alone in the stacks gave 5.0 GHz at ss with the full wiring. q2 rose slowly with about 30 fF behind a 3.5 um PMOS, dff1_s1 fell late, and q1 peaked near 1 V in divide-by-2. dff2_p5 went to 6 um, dff1_n1 to 1 um and dff1_p4 to 4 um.
+- At 5.125 GHz out missed its one-cycle low phase in divide-by-3, because buf rose about 130 ps after q2 fell through the 1.5 um buf1 PMOS. buf1 went to 2.5/1.5 um.
+- Divide-by-3 miscounted at 5.0 GHz at ss: q1b fell 170 to 196 ps after clk and partly discharged dff2_s1, and the dff2_s2 precharge ended 60 ps after clk fell. dff1_p4 went to 4 um, the q1 inverter's PMOS to 2 um and dff2_p4 to 3.5 um.
+- With dff1_p1 at 3 um the three-PMOS pull-up of dff1_s1 was too weak, and DFF1 never divided by 3 at 5.125 GHz at ss. dff1_p1 and dff1_p2 went to 5 and 5.5 um.
+- The vco_buf of the first sizing stopped swinging the clock above about 5.1 GHz at ss in the pre bench, before the resized prescaler failed, so the prescaler's own limit had to be found with a stand-in driver (7.0 GHz at ss without wiring). vco_buf was widened (Buffers), and the pre bench at ss still ends on vco_buf at 5.45 GHz (schematic). The 6.0 GHz that the sizing aimed at in the pre bench is therefore not shown by the bench.
+- Divide-by-3 draws 517 uA at tt at 4.0 GHz on the extraction, above the 0.5 mA budget. Trimming the output buffer and the clock devices saved about 4%. Not fixed; the mean in the divider is about 456 uA because DFF1 runs only in the divide-by-3 cycles.
+- Layout, folded drawing: lvs counted 20 nfets in the layout against 16 in the schematic. In a folded series stack every finger pair had its own node between the gates, and netgen merges only parallel devices. The stack nodes of stacks with two or more fingers are now contacted and joined on met1, so only single-finger stacks abut without a contact.
+- Layout, folded drawing: licon widths and spacings of 0.165 um (licon.1, licon.2, licon.3), poly under 0.15 um (poly.1a) and a device drawn at L = 0.145 um. Centring a shorter row and stacks of cuts put shapes on a 0.0025 um grid, and each edge was then snapped on its own. Centres, row shifts and the first cut of a stack are now snapped once, and the widths and pitches are added after that.
+- Layout, folded drawing: poly spacing under 0.21 um (poly.2) where an inverter's nmos gate stood between two pmos gates of the same net, whose pads came within 0.005 um of the pmos poly. A group that joins nmos and pmos gates now gets one solid poly pad across it.
 
 Counters and divider
 --------------------

@@ -6,13 +6,13 @@ Three leaves square up the clocks at the edges of the loop. ``ref_buf`` takes th
 Oscillator buffers
 ------------------
 
-``vco_buf`` and ``out_buf`` share one front end. The tank node is AC coupled into two gain stages whose gates are split. The nfet gate of each stage gets its DC level from a replica diode through a 41 kohm resistor, and the pfet gate is self-biased from the stage output through another 41 kohm resistor. Each gate has its own MIM coupling capacitor, which passes about 85% of the swing. The stage current is therefore set by the replica and not by the trip point of an inverter. The two stages take 51 and 72 uA in ``vco_buf`` at tt, and 30 and 43 uA in ``out_buf``, whose replica resistor is longer.
+``vco_buf`` and ``out_buf`` share one front end. The tank node is AC coupled into two gain stages whose gates are split. The nfet gate of each stage gets its DC level from a replica diode through a 41 kohm resistor, and the pfet gate is self-biased from the stage output through another 41 kohm resistor. Each gate has its own MIM coupling capacitor, which passes about 85% of the swing. The stage current is therefore set by the replica and not by the trip point of an inverter. The two stages take 51 and 79 uA in ``vco_buf`` at tt, and 30 and 43 uA in ``out_buf``, whose replica resistor is longer.
 
 We need the replica because a plain self-biased inverter has almost no current at ss, 1.71 V and -40 C. At its trip point it carries 2.5 uA per um of nfet width there, against 25 uA at tt, and its gm over its own gate capacitance falls from about 25 GHz to 6 GHz. Such a stage has a gain below one at 4.8 GHz, and the buffer stops switching.
 
-The output of a replica-biased stage sits where its pfet carries the replica current, which is about 0.25 V below the trip point of a plain inverter at ss_cold. The third stage is therefore an ordinary self-biased inverter, AC coupled again, whose output rests at the trip point of the chain that follows it. ``vco_buf`` then has three inverters that square the edges and drive about 20 fF of prescaler and wire. ``out_buf`` has a taper of four inverters (2, 3, 8 and 19 um of nfet) into the 200 fF of clk_out.
+The output of a replica-biased stage sits where its pfet carries the replica current, which is about 0.25 V below the trip point of a plain inverter at ss_cold. The third stage is therefore an ordinary self-biased inverter, AC coupled again, whose output rests at the trip point of the chain that follows it. ``vco_buf`` then has three inverters (2, 3 and 8 um of nfet) that square the edges and drive up to about 45 fF of prescaler clock and wire. ``out_buf`` has a taper of four inverters (2, 3, 8 and 19 um of nfet) into the 200 fF of clk_out.
 
-The feedback resistors go straight to the gates. A switch in that path behaves as a rectifier at large swing and shifts the bias by 0.1 to 0.2 V, so the stages are disabled at their other terminals. When en is low the replica is switched off and vbn is pulled to vss, the pfet gates are pulled to vdd, and the third stage loses its nfet source. Every node then rests at a rail, ``vco_buf`` holds out low and ``out_buf`` holds clk_out high. After en rises the outputs switch at full swing within 8 ns at tt and within 13 ns at ss_cold (hand runs of the schematic at those two corners only).
+The feedback resistors go straight to the gates. A switch in that path behaves as a rectifier at large swing and shifts the bias by 0.1 to 0.2 V, so the stages are disabled at their other terminals. When en is low the replica is switched off and vbn is pulled to vss, the pfet gates are pulled to vdd, and the third stage loses its nfet source. Every node then rests at a rail, ``vco_buf`` holds out low and ``out_buf`` holds clk_out high. After en rises ``out_buf`` switches at full swing within 8 ns at tt and within 13 ns at ss_cold, and ``vco_buf`` within 7.0 ns at tt and 11.9 ns at ss_cold from the 0.3 V drive at 4.8 GHz into the prescaler and 16 fF more (hand runs of the schematic at those two corners only).
 
 Ports
 ~~~~~
@@ -22,9 +22,9 @@ Pin    Direction  Meaning
 =====  =========  ========================================================================================
 vdd    supply     1.71 to 1.89 V
 vss    supply     ground and substrate
-en     in         high turns the buffer on, about 7 um of gate, no static current
+en     in         high turns the buffer on, no static current, about 18 um of gate (vco_buf) or 7 um (out_buf)
 in     in         tank node (tankp for vco_buf, tankn for out_buf), AC coupled, 6.6 fF and 16 to 18 kohm at tt
-out    out        rail-to-rail clock, 20 fF (vco_buf) or 200 fF (out_buf) of load
+out    out        rail-to-rail clock, up to 45 fF (vco_buf) or 200 fF (out_buf) of load
 =====  =========  ========================================================================================
 
 The input capacitance stays within 6.0 to 7.3 fF at every corner, and it is nearly the same for the large-signal fundamental at 4 GHz and for a small-signal AC run from 3.5 to 4.8 GHz. The parallel input resistance is 11 to 24 kohm, which is light beside the tank.
@@ -37,16 +37,35 @@ All figures are from the schematic, from the ``vco_buf`` block bench (``python3 
 ===================  ===================  ==========  ========  =============  =============  =======  ======
 Corner               Weak swing (V)       Delay (ps)  Duty (%)  Rise (ps)      Fall (ps)      I (mA)   Cin (fF)
 ===================  ===================  ==========  ========  =============  =============  =======  ======
-tt                   -0.06 to 1.90        208         52.8      36 (23)        33 (23)        0.77     6.6
-ss                   -0.04 to 1.77        258         52.5      45 (29)        48 (33)        0.71     7.1
-ff                   -0.04 to 2.00        163         52.1      29 (19)        24 (17)        0.81     6.2
-ss_cold              -0.08 to 1.82        246         54.7      43 (28)        34 (24)        0.67     7.1
-ff_hot_low           -0.04 to 1.80        202         54.8      38 (24)        42 (28)        0.76     6.2
-tt_res_high_cap_low  -0.06 to 1.90        209         52.9      36 (23)        33 (23)        0.76     6.3
-tt_res_low_cap_high  -0.06 to 1.90        206         52.8      36 (23)        33 (23)        0.78     6.9
+tt                   -0.05 to 1.92        211         48.6      28 (18)        22 (15)        1.07     6.6
+ss                   -0.04 to 1.80        258         47.8      36 (23)        29 (20)        0.98     7.1
+ff                   -0.04 to 2.02        167         48.9      23 (14)        16 (12)        1.12     6.2
+ss_cold              -0.10 to 1.86        246         50.1      31 (20)        24 (17)        0.94     7.1
+ff_hot_low           -0.03 to 1.80        205         49.5      31 (20)        25 (17)        1.07     6.2
+tt_res_high_cap_low  -0.05 to 1.92        212         48.6      28 (18)        22 (15)        1.05     6.3
+tt_res_low_cap_high  -0.05 to 1.92        209         48.5      28 (18)        22 (15)        1.08     6.9
 ===================  ===================  ==========  ========  =============  =============  =======  ======
 
-We count a swing as full when it comes within 10% of each rail. Full swing from 0.3 V at 4.8 GHz is reached at every corner, including the crossings. The current with the weak drive at 4.8 GHz is 0.84 mA at tt, against the budget of 1.2 mA. With en low the bench reads within 0.11 uA of zero, except 1.6 uA of leakage at ff_hot_low. The small negative readings come from the tank swing, which pushes a little charge into vdd through the parked gates.
+We count a swing as full when it comes within 10% of each rail. Full swing from 0.3 V at 4.8 GHz is reached at every corner, including the crossings. The bench loads the output with only 20 fF, so its current and edges are lighter than in use. With the weak drive at 4.8 GHz it reads 1.17 mA at tt. With en low the bench reads within 0.13 uA of zero, except 2.7 uA of leakage at ff_hot_low. The small negative readings come from the tank swing, which pushes a little charge into vdd through the parked gates.
+
+The stages after the front end are sized for the clock input of the prescaler. Its schematic takes 29 fF of charge per volt on a rising clock edge (measured with an ideal 20 ps edge at tt and ss), and we plan for up to about 45 fF once the drawn block's gates and wire are added. Hand runs of the schematic outside the bench drove ``vco_buf`` as the ``pre`` bench does (0.3 V peak through 250 ohm) into the prescaler with 16 fF more on its clock input. Swing is the worst phase of the clock over 16 cycles after 6 ns, edges are 10 to 90%, and the current is that of ``vco_buf`` alone.
+
+==========  =========  ===============  ========  =========  =========  =======
+Corner      f (GHz)    Clock swing (V)  Duty (%)  Rise (ps)  Fall (ps)  I (mA)
+==========  =========  ===============  ========  =========  =========  =======
+tt          4.0        -0.04 to 1.90    48.9      40         31         1.19
+ss          4.0        -0.03 to 1.78    48.1      50         41         1.09
+ss          4.8        -0.02 to 1.74    47.1      50         42         1.17
+ss          5.25       0.01 to 1.65     47.4      55         46         1.16
+ss_cold     4.8        -0.05 to 1.80    52.8      45         33         1.15
+ff          4.0        -0.03 to 1.99    48.9      33         23         1.28
+==========  =========  ===============  ========  =========  =========  =======
+
+These figures are from the divide-by-2 prescaler. With the prescaler dividing by 3 the rise is up to 2.4 ps slower (52 ps at ss and 4.8 GHz), and the swing and duty stay within 0.02 V and 0.5%. With 21 fF more in place of 16 fF the clock still swings fully at ss, ss_cold and tt, with rises of 53 to 55 ps at ss and 1.23 mA at tt. The current at tt with the 45 fF load is 1.19 mA against the budget of 1.2 mA, so the last two stages cannot grow further. A pfet of 22 um in the output inverter evened the edges (49 ps rise at ss) and drew 1.215 mA at tt.
+
+At ss the clock stops swinging fully between 5.25 and 5.5 GHz with this load. At 6.0 and 6.5 GHz it rests high. With the prescaler alone on the clock (the ``pre`` bench's load) full swing holds to 5.5 GHz at ss, 6.6 GHz at tt and 8.0 GHz at ff, and fails at 6.0, 7.0 and 8.6 GHz. The former sizing, into the same load, swung fully at 5.0 GHz and not at 5.25 GHz at ss, at 6.6 and not 7.0 GHz at tt, and at 8.6 and not 9.0 GHz at ff, so the new sizing gains at ss and gives up some margin at ff, where it stays far above 4.8 GHz. The limit is the chain after the self-biased stage, which is DC coupled. Near its bandwidth the signal at second is only about 0.4 V peak, while a mismatch of a few mV between the trip points of the stages is amplified with the DC gain of about 15. The mean of s4 and s5 then drifts away from the next trip point, and the output stops at one rail. Raising the pfet ratio of X4 and X5 helps at ss and costs at ff, and more current in the second gain stage and the third stage helps only a little (see Failures).
+
+The ``pre`` bench at ss with this ``vco_buf`` and the present prescaler schematic gave f_max 5.453 GHz, against 5.078 GHz with the former sizing. Its search failed at 5.5 GHz in the prescaler (out did not fall below 20% of vdd in divide-by-2, and DFF1 missed divide-by-3), not in the clock. At 4 GHz it reads 187.9 / 194.4 ps clock to out and 354 / 395 uA for divide-by-2 / divide-by-3. The ``osc``, ``pump``, ``loop`` and ``div`` benches, which also contain ``vco_buf``, were not rerun with these sizes.
 
 out_buf results
 ~~~~~~~~~~~~~~~
@@ -121,13 +140,18 @@ out_buf    ss        full swing from 0.5 V in every sample, duty 51.8 to 57.2% i
 out_buf    ss_cold   the output tops out at 1.51 to 1.54 V in six samples, whose edge measure fails, and at 1.55 to 1.63 V with 42 to 47% duty in the other four
 =========  ========  ===================================================================================
 
-The replica resistor of ``vco_buf`` was shortened from 80 to 60 um after the first of these runs, which had left one sample at ss at 1.55 V, just above 90% of VDD. That added 10 uA at tt.
+The replica resistor of ``vco_buf`` was shortened from 80 to 60 um after the first of these runs, which had left one sample at ss at 1.55 V, just above 90% of VDD. That added 10 uA at tt. The ``vco_buf`` rows are from the former sizing (a second gain stage of four replica units and a 4/10 um output inverter into 20 fF), and they have not been repeated with the present sizes.
 
 ``out_buf`` at ss_cold does not work reliably. Its duty moves from 55% at ss to 42% at ss_cold, so no fixed ratio of the taper suits both, and with mismatch the high time at ss_cold is too short for the 200 fF to reach the rail. Larger pfets in the taper helped at ss_cold and broke ss in our trials. A duty-cycle correction loop around the taper, or a larger driver beyond the 3 mA budget, would be needed. This case stays listed until then.
 
 Failures
 --------
 
+- Into the prescaler's clock plus 21 fF (about 50 fF), the former ``vco_buf`` failed at ss. At 4.8 GHz the clock reached only 0.15 to 1.55 V, and at 6.0 and 6.5 GHz it stayed at vss. With the prescaler alone on the clock it already stopped between 5.0 and 5.25 GHz at ss. At 6.5 GHz its self-biased stage gave only 0.28 V peak at second, and the mean of s4 sat 0.25 V under the trip point of the next inverter.
+- The footer of the third stage, at twice its nfet, set that stage's DC level 9 mV above the trip point of X4 at ss, and the chain's DC gain of about 15 turned that into 0.15 V at s4. A footer of five times the nfet leaves about 3 mV, which is what the present sizes use. It does not remove the drift at high frequency, because there the mean of each stage also moves with its rise and fall strengths.
+- Scaling the last two inverters alone for the load (4/10 and 10/25 um) broke 4.8 GHz at ss and ss_cold, because X4 could not drive the larger X5, and drew 1.30 mA at tt. Scaling the second gain stage, the third stage and X4 up as well (4 um of nfet in each) passed 4.0 and 4.8 GHz but drew 1.39 mA at tt and still failed at 6.0 GHz at ss.
+- With pfet ratios of 2 in X4 and X5 (and a 4/8 um X5) the clock had 45% duty at ss and 55% at ss_cold at 4.8 GHz, and above its limit at ss it stopped at vss. With ratios of 2.5 and 3 it has 47 and 53%, and above the limit it stops at vdd, at ss as at ff. We kept these ratios, with the lower ff limit that came with them (8.0 GHz with the prescaler alone, from 8.6).
+- Variants with a 6 um nfet in three fingers ended without data in our sweep. We did not find the cause and dropped them. Every nfet of the present sizes has an even finger count and fingers of 2 um or less, and every corner in the tables above ran.
 - The first ``vco_buf`` had one self-biased inverter with a header and a footer for en, followed by plain inverters. With two plain inverters the 0.3 V, 4.8 GHz drive gave only 0.21 to 1.72 V at tt. With three it switched at tt but gave 0.39 to 1.69 V at ss, and at ss_cold the output did not switch at all. The switches moved the trip point of the first stage away from that of the second, and the DC-coupled chain amplified the difference until its last stages sat at a rail. Every gain stage is now AC coupled and biased on its own.
 - A switch in series with the feedback resistor, used for en, rectified the swing. With an nfet switch the mean of the first stage output sat 0.19 V above its gate bias at tt (1.02 V against 0.83 V). With a transmission gate the shift was still 0.10 to 0.13 V at ss_cold, which held the chain at a rail. The resistors now go straight to the gates and the stages are disabled at the bias and source side.
 - Self-biased inverters alone had no gain at 4.8 GHz at ss_cold, even after every stage was AC coupled. The two replica-biased gain stages fixed this.
