@@ -3,6 +3,11 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Sign-off starts the benches in the order of the locked rows, so the three loop
+# benches, the longest, waited about 13 minutes behind the osc, noise, pump and
+# model runs with one bench a core. With 2.5 benches a core all of them start
+# at once and the loop benches share the cores from the start.
+SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) * 5 / 2 )))
 
 .PHONY: all model layout loop osc div drift noise swaps test signoff check tables crossings clean
 
@@ -70,7 +75,7 @@ test: model
 signoff: model layout
 	@mkdir -p build/logs; rm -f build/logs/signoff-*.status; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	  ( signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
 	done; wait; status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
 	  [ "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \

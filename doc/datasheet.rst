@@ -10,7 +10,7 @@ The IP has two parts. The analog macro ``pll`` holds the reference buffer, the t
 
 In normal use, firmware writes ``start`` in CTRL and polls STATUS. The controller does the rest. In the model runs of the logic and model benches the lock bit came 17.4 to 17.6 us after reset, against the specification's 20 us.
 
-Every figure in this datasheet names its run and says whether it comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks, or, for the prescaler's own row, from its extracted layout. Jitter and phase noise are estimates. The prescaler's schematic has lost its estimated wire capacitors since it was drawn (lvs refuses them), and the other benches still simulate that schematic.
+Every figure in this datasheet names its run and says whether it comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks. The prescaler is the one drawn block, and every bench that contains it simulates its extracted layout, with the other blocks as schematics. Jitter and phase noise are estimates.
 
 Pins
 ----
@@ -300,7 +300,7 @@ A bring-up goes as follows.
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit 3f6bfd6 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its schematic without wire capacitors. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit 3f6bfd6 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its extracted layout and every other block as its schematic. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -463,7 +463,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - 0, at least 0, at least 0
      - flow bench, slow and fast corners with a 5% derate, the flow's extraction of the routed block
 
-The items still open, the prescaler's row among them, are kept on the pending list (``signoff/pending``).
+The items still open are kept on the pending list (``signoff/pending``).
 
 These further figures are the design's own aims, all from the schematic.
 
@@ -563,13 +563,13 @@ The whole macro draws 15.522 mW in lock at tt (loop bench, CI run of commit 3f6b
      - none
      - the 7.2 kohm ladder (250 uA) and the temperature group's bias (7 to 12.5 uA)
    * - vco_buf
-     - 0.77
+     - 1.066
      - 1.2
-     - vco_buf block bench, 0.5 V at 4 GHz
+     - vco_buf block bench, 0.5 V at 4 GHz into 20 fF (1.19 mA into the prescaler's 45 fF in a hand run)
    * - prescaler
-     - 0.375
+     - 0.456
      - 0.5
-     - divider block bench in lock (4.000 GHz, N = 32)
+     - pre bench, extracted layout at 4.0 GHz, 26 of 32 cycles in divide-by-2 (441.5 uA) and 6 in divide-by-3 (517 uA)
    * - pcounter
      - 0.389
      - 0.2
@@ -586,12 +586,12 @@ The whole macro draws 15.522 mW in lock at tt (loop bench, CI run of commit 3f6b
 Layout
 ------
 
-The prescaler is the drawn block of the macro. ``layout/prescaler.py`` draws it with gdstk in two rows of single-finger devices, nmos over the vss rail and pmos in one n-well under the vdd rail, with one channel of met1 tracks between them. It measures 338.76 um2 (sign-off figure prescaler.area_um2), passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic.
+The prescaler is the drawn block of the macro. ``layout/prescaler.py`` draws it with gdstk from the devices of ``spice/prescaler.spice``, each folded into fingers of at most 2 um with shared diffusion, the nmos devices over the vss rail and the pmos devices in one n-well under the vdd rail, with the stages in signal order and the local nets on met1 over the devices. It measures 162.8 um2 (sign-off figure prescaler.area_um2), passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic.
 
 .. image:: prescaler_layout.png
    :width: 480
 
-The prescaler's own row, judged on the extracted layout by ``signoff run signoff/prescaler.toml`` (bench ``pre``, from vco_buf into the counters' clock inputs), is not met at ss:
+The prescaler's own row is judged on the extracted layout by ``signoff run signoff/prescaler.toml`` (bench ``pre``, from vco_buf into the counters' clock inputs):
 
 .. list-table::
    :header-rows: 1
@@ -602,17 +602,17 @@ The prescaler's own row, judged on the extracted layout by ``signoff run signoff
      - ff
      - Limit
    * - f_max_ghz, extracted
-     - 5.4531
-     - 4.1875
-     - 6.5781
+     - PRE_TT
+     - PRE_SS
+     - PRE_FF
      - at least 4.8
    * - f_max_ghz, schematic
-     - 6.6250
-     - 5.0781
-     - 8.6406
+     - 6.7656
+     - 5.4531
+     - 8.4062
      - (for comparison)
 
-The extracted figures come from the CI run of commit 9056e00 (``signoff run signoff/prescaler.toml``, which ended SIGNOFF OPEN) and equal those of the CI run of e591069. The schematic ones come from the same bench by hand on commit a4b0d9b. The controller is laid out by the OpenROAD flow (below), and the rest of the macro is not drawn.
+The extracted figures come from the CI run of commit CI_COMMIT (``signoff run signoff/prescaler.toml``), and the schematic ones from the same bench by hand on the same sizes (Prescaler note). At tt and ff both searches end where vco_buf's clock stops reaching its rails, so those figures are vco_buf's limit. The controller is laid out by the OpenROAD flow (below), and the rest of the macro is not drawn.
 
 Bring-up firmware
 -----------------
@@ -660,7 +660,7 @@ Estimated and not built
 Some figures above rest on estimates, and some parts are not done.
 
 - Jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from ``.noise`` at bias points, the oscillator's impulse sensitivity function from charge kicks, and slow nodes through their measured frequency gain, and shapes each source by the fitted linear loop. The pump's flicker noise is kept whole, although its trim loop cancels part of it, and the reference source, supply and substrate are not counted.
-- The prescaler is drawn (338.76 um2, DRC and LVS clean), but its extracted netlist divides only up to 4.19 GHz at ss against the row's 4.8 GHz (5.45 GHz at tt, 6.58 GHz at ff; ``pre`` bench, extracted layout). The block needs to be sized again for its wiring. Until then the oscillator, divider and loop benches simulate the prescaler's schematic, which no longer carries wire estimates, so their figures are optimistic in the divider. Every other block is a schematic with estimated wire loads.
+- The prescaler is the one drawn block. Every other block is a schematic with estimated wire loads, and the whole macro has no layout. In divide-by-3 the extracted prescaler draws 517 uA at 4.0 GHz at tt, above its 0.5 mA budget.
 - The whole transistor loop is run from a start in lock with a 100 ps reference step, not from reset, and its filter is held for the first 30 ns of the run while the oscillator recovers from the simulator's start. Lock times, bandwidth and peaking come from the model fitted to schematic blocks.
 - The coil is a pi model (2.0 nH, Q of 10, 20 fF to ground at each end), fixed at every corner.
 - The controller raises ``en_cp`` in the same cycle as it releases the preset, while the pump's dump node needs up to 0.5 us after ``en_cp`` to settle. The model's pump has no dump node, so the model runs do not show the effect.

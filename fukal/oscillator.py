@@ -77,6 +77,11 @@ Xcoil tankp tankn 0 coil
 Xvbuf vdd 0 en tankp clk_div vco_buf
 Xpre vdd 0 clk_div mc pre_out prescaler
 Cpre pre_out 0 26f
+* The prescaler's dynamic stages sit half on with clk_div at the buffer's DC level, and with its
+* low-threshold stacks gmin and source stepping failed at ff with high resistors and MIM, after
+* which ngspice's transient operating point ran for over 25 minutes. A start with clk_div low
+* lets source stepping finish.
+.nodeset v(clk_div)=0
 Xobuf vdd 0 en tankn clk_out out_buf
 Cload clk_out 0 200f
 
@@ -85,15 +90,15 @@ Ikick tankn tankp PULSE(0 {KICK_CURRENT:g} 0 10p 10p {KICK_WIDTH:g} 1)
 """
 
 
-def deck(header, netlist, band, vtune, name="osc", probes=(), drive="lf"):
-    """The oscillator at one band and vtune, writing the tank and probes over the window."""
+def deck(header, netlist, band, vtune, name="osc", probes=(), drive="lf", data="tank.dat"):
+    """The oscillator at one band and vtune, writing the tank and probes over the window into data."""
     stop = SETTLE + WINDOW
     vectors = " ".join(f"v({node})" for node in ("tankp", "tankn", "vtune", *probes))
     return circuit(header, netlist, band, f"{vtune}", name, drive) + f""".control
 set num_threads=1
 save {vectors}
 tran {settings.MAX_STEP} {stop} {SETTLE} {settings.MAX_STEP}
-wrdata tank.dat {vectors}
+wrdata {data} {vectors}
 .endc
 .end
 """
@@ -223,9 +228,10 @@ def point(header, netlist, band, vtune, folder, devices=None, drive="lf"):
     folder = Path(folder)
     name = f"osc_b{band}_v{vtune:.3f}" + ("" if drive == "lf" else f"_{drive}")
     probes = probe_nodes(devices) if devices else []
-    data_file = folder / "tank.dat"
+    # a data file of the run's own, because independent runs share the folder at the same time
+    data_file = folder / f"{name}.dat"
     data_file.unlink(missing_ok=True)
-    run(deck(header, netlist, band, vtune, name, probes, drive), folder, name)
+    run(deck(header, netlist, band, vtune, name, probes, drive, data_file.name), folder, name)
     columns = ["tankp", "tankn", "vtune"] + probes
     data = read_wrdata(data_file, columns)
     diff = data["tankp"] - data["tankn"]
@@ -312,9 +318,9 @@ def tank(header, netlist, band, vtune, folder, cycles=8):
     """
     folder = Path(folder)
     name = f"osc_b{band}_v{vtune:.3f}"
-    data_file = folder / "tank.dat"
+    data_file = folder / f"{name}.dat"
     data_file.unlink(missing_ok=True)
-    run(deck(header, netlist, band, vtune, name), folder, name)
+    run(deck(header, netlist, band, vtune, name, data=data_file.name), folder, name)
     data = read_wrdata(data_file, ["tankp", "tankn", "vtune"])
     diff = data["tankp"] - data["tankn"]
     swing = np.max(np.abs(diff))
