@@ -195,7 +195,11 @@ Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`)
 These were found by the benches and hand runs and are not fixed yet. The notes in `doc/` give the run that shows each one.
 
 - Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim. The bandwidth rows hold with 3% margin at the top (3.0345 MHz at tt, 3.0427 MHz with high passives at ff) and 6% at the bottom (1.9873 MHz with low passives at ss).
-- The CI run of 3f6bfd6 took 44.2 minutes and 208.5 core-minutes, inside the 45 minutes and 220 core-minutes of the plan with little margin. The loop bench took 25.8 to 27.8 minutes a corner there, over the plan's 25, and sets the critical path with the faults that follow the spec checks. A pump sample still takes about twice its 1.5-minute budget, most of it in the static-offset search.
+- Sign-off starts its benches in the order of the locked rows. With one bench a core, the loop benches started 13 to 15 minutes into the CI run of 6d3116c and it took 51.8 minutes, so the Makefile now starts 2.5 benches a core and `signoff/fukal.toml` doubles every time-out (`patience = 2`). The loop bench with the extracted prescaler took 27.0 minutes at tt by hand (block runs side by side, 4.6 minutes of them), against 29.6 minutes with its block runs one after another.
+- The extracted prescaler draws 517 uA in divide-by-3 at 4.0 GHz at tt, above its 0.5 mA budget; as the divider uses it (6 of 32 cycles in divide-by-3) it draws about 456 uA.
+- The `pre` bench's search ends on vco_buf's clock swing at tt and ff, and at ss the prescaler's schematic reaches 5.45 GHz in that bench, short of the 6.0 GHz that its sizing aimed at, for the same reason. With a stronger stand-in driver the schematic passed 7.0 GHz at ss (Prescaler note, Sizing). vco_buf draws 1.19 mA into 45 fF at tt and 1.28 mA at ff (hand runs, schematic), at and over its 1.2 mA budget.
+- The divider delay that the loop and model benches fit is taken modulo one tank cycle (250 ps), as their logs say. With the extracted prescaler the path may be one tank cycle longer than the figure used, which moves the loop's pure delay by 0.27 degrees at 3 MHz; it was not measured.
+- `layout/prescaler.py` is a placer and router for this one block (857 lines), not the short script that was planned, and the drawing takes 10 to 47% off the first drawing's wiring, not the half that the sizing assumed.
 - The static phase error holds with little margin: 21.58 ps on the worst of the ten samples at ss against 25 ps. The replica amplifier and the pfd carry about 9.6 and 9.5 ps of it (Charge pump block note).
 - The loop bench holds its filter for the first 30 ns because a `uic` start from the oscillator's saved state ran up to 0.9 MHz slow for about 28 ns in a 120 ns held run at ff (by hand, schematic; Design failures, section Loop integration); the cause (the body nodes' charging or the coil's zero starting current) was not separated.
 - The drift row has been run at the typical process and supply only.
@@ -208,4 +212,4 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 - tsource is now the largest varactor source of the noise budget (0.187 ps at tt by hand, estimate). It takes the same start-up step from the tank's common mode that tbias took (about 17 mV) and has not been given tbias's filter and settle switch.
 - The pump's noise in the budget keeps its flicker part, which the replica amplifier's trim loop partly cancels, so its 0.23 ps is an upper estimate. The noise bench found the tt lock point at 0.6612 V by hand and 0.6571 V under `signoff sim` with the same leaves; the cause was not found.
 - The controller's routed layout has been checked with the platform's KLayout deck only. Magic DRC and LVS were not run on it, and the clock crossings carry no bound under the asynchronous clock groups.
-- The vco parent draws 3.25 mA at tt in its block bench, above the 3.0 mA budget of vco_core. The tt, ss and ff tables of the pump, pfd and prescaler notes come from earlier cuts; their present block-bench figures are in the crossings note.
+- The vco parent draws 3.25 mA at tt in its block bench, above the 3.0 mA budget of vco_core. The tt, ss and ff tables of the pump and pfd notes, and the Results tables of the prescaler note, come from earlier cuts; the present pump and pfd figures are in the crossings note and the prescaler's under its Sizing and Extracted sections. The crossings note's vco_buf and prescaler figures are of the earlier sizing.
