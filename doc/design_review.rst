@@ -117,7 +117,7 @@ The status words are used as follows. *Met* means the named run reads inside its
    * - DR-17
      - fukal.toml took about 38 minutes before the prescaler configuration started, so CI ran past 45 minutes before the noise and flow benches were added, and each of the pump bench's ten samples repeated six oscillator runs for Kvco.
      - high
-     - The two configurations run side by side in ``make signoff``. Kvco in each pump sample comes from one oscillator run near 4 GHz (two at most) and one short run of the varactor alone, driven at 4 GHz with the tank's amplitude at six vtune values, with the coil's susceptance from an AC run. Each bench's measured minutes are in the README.
+     - The two configurations run side by side in ``make signoff``, every bench starts at once (2.5 a core) and every bench but the loop runs at a lower priority, because sign-off starts benches in the order of the locked rows and the loop benches, the longest, came 13 to 15 minutes in. Kvco in each pump sample comes from one oscillator run near 4 GHz (two at most) and one short run of the varactor alone, driven at 4 GHz with the tank's amplitude at six vtune values, with the coil's susceptance from an AC run. Each bench's measured minutes are in the README.
      - The CI run recorded in the README (wall time and core-minutes on 8 cores). Without mismatch the Kvco runs take 0.4 minutes against 1.2, and the pump bench 2.8 minutes at ss against 3.8 (by hand, schematic); the new measure has unit tests in ``tests/test_pump.py``. The static-offset search now takes most of a sample, so a sample still exceeds the plan's 1.5 minutes while the whole CI stays within its budget.
    * - DR-18
      - Settling from 0.77 spacing to 20 ps takes 3.4 to 5.3 us through the slow pole beside the zero, and the lock bit needs a whole 512-cycle count after CLOSE, so it asserts at about 17.4 us and not within the settling.

@@ -195,7 +195,7 @@ Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`)
 These were found by the benches and hand runs and are not fixed yet. The notes in `doc/` give the run that shows each one.
 
 - Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim. The bandwidth rows hold with 3% margin at the top (3.0345 MHz at tt, 3.0427 MHz with high passives at ff) and 6% at the bottom (1.9873 MHz with low passives at ss).
-- Sign-off starts its benches in the order of the locked rows. With one bench a core, the loop benches started 13 to 15 minutes into the CI run of 6d3116c and it took 51.8 minutes, so the Makefile now starts 2.5 benches a core and `signoff/fukal.toml` doubles every time-out (`patience = 2`). The loop bench with the extracted prescaler took 27.0 minutes at tt by hand (block runs side by side, 4.6 minutes of them), against 29.6 minutes with its block runs one after another.
+- Sign-off starts its benches in the order of the locked rows. With one bench a core, the loop benches started 13 to 15 minutes into the CI run of 6d3116c and it took 51.8 minutes, so the Makefile now starts 2.5 benches a core, `signoff/fukal.toml` doubles every time-out (`patience = 2`) and runs every bench but the loop under `nice -n 10`, so that the loop benches keep a core each from the start. The loop bench with the extracted prescaler took 27.0 minutes at tt by hand (block runs side by side, 4.6 minutes of them), against 29.6 minutes with its block runs one after another.
 - The extracted prescaler draws 517 uA in divide-by-3 at 4.0 GHz at tt, above its 0.5 mA budget; as the divider uses it (6 of 32 cycles in divide-by-3) it draws about 456 uA.
 - The `pre` bench's search ends on vco_buf's clock swing at tt and ff, and at ss the prescaler's schematic reaches 5.45 GHz in that bench, short of the 6.0 GHz that its sizing aimed at, for the same reason. With a stronger stand-in driver the schematic passed 7.0 GHz at ss (Prescaler note, Sizing). vco_buf draws 1.19 mA into 45 fF at tt and 1.28 mA at ff (hand runs, schematic), at and over its 1.2 mA budget.
 - The divider delay that the loop and model benches fit is taken modulo one tank cycle (250 ps), as their logs say. With the extracted prescaler the path may be one tank cycle longer than the figure used, which moves the loop's pure delay by 0.27 degrees at 3 MHz; it was not measured.
