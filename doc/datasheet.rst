@@ -300,7 +300,7 @@ A bring-up goes as follows.
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the one whole CI run of commit 3f6bfd6 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its extracted layout and every other block as its schematic. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the whole CI run of commit d93e8ab on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its extracted layout and every other block as its schematic. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -349,13 +349,13 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - 31 / 32
      - div bench, schematic
    * - Shortest fdiv high phase (ns)
-     - 3.497
-     - 3.495
+     - 3.494
+     - 3.493
      - 3.506
      - at least 1.0
      - div bench, schematic
    * - Integrated jitter, 10 kHz to 40 MHz (ps rms)
-     - 0.347
+     - 0.3463
      - no row
      - no row
      - at most 1.5 (stretch 1.2)
@@ -373,27 +373,27 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - at most -45
      - pump bench, schematic
    * - Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz)
-     - 3.0345
-     - 2.9999
-     - 2.9712
+     - 3.0333
+     - 2.9998
+     - 2.9714
      - 1.875 to 3.125
      - model bench, model fitted to schematic blocks
    * - Closed-loop peaking (dB)
-     - 0.805
+     - 0.804
      - 1.129
      - 0.938
      - at most 1.5
      - model bench, as above
    * - Lock from reset with band search, N = 31 (us)
-     - 16.29
-     - 18.138
-     - 16.21
+     - 16.322
+     - 18.154
+     - 16.226
      - at most 20
      - model bench, model with the controller RTL
    * - Lock from reset with band search, N = 32 (us)
-     - 16.554
-     - 17.338
-     - 15.866
+     - 16.57
+     - 17.354
+     - 15.89
      - at most 20
      - model bench, as above
    * - Transistor PLL locked after a 100 ps reference step
@@ -409,15 +409,15 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - -12 to 12
      - loop bench, schematic
    * - Model against transistors on the step (% of the step)
-     - 5.38
-     - 1.28
-     - 7.68
+     - 5.49
+     - 1.59
+     - 7.39
      - at most 20
      - loop bench, schematic and model
    * - Supply power in lock, 200 fF on clk_out (mW)
-     - 15.522
-     - 13.079 (no row)
-     - 18.182 (no row)
+     - 16.31
+     - 13.746 (no row)
+     - 19.077 (no row)
      - at most 35 (tt)
      - loop bench, schematic
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
@@ -428,20 +428,20 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - drift bench, schematic
    * - Bandwidth, resistors and MIM at the other end of the corner (MHz)
      - no row
-     - 1.9873
-     - 3.0427
+     - 1.9878
+     - 3.0439
      - 1.875 to 3.125
      - model_passives bench, model fitted to schematic blocks
    * - Peaking, as above (dB)
      - no row
      - 0.973
-     - 0.968
+     - 0.969
      - at most 1.5
      - model_passives bench, as above
    * - Lock from reset, N = 31 / N = 32, as above (us)
      - no row
-     - 15.306 / 13.506
-     - 18.002 / 17.658
+     - 15.33 / 13.506
+     - 18.026 / 17.69
      - at most 20
      - model_passives bench, model with the controller RTL
    * - Failed checks of the logic bench, unknown outputs after reset
@@ -528,7 +528,7 @@ Phase noise at the output by source, an estimate (noise bench, CI run of commit 
 Power by block
 --------------
 
-The whole macro draws 15.522 mW in lock at tt (loop bench, CI run of commit 3f6bfd6, schematic). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
+The whole macro draws 16.31 mW in lock at tt (loop bench, CI run of commit d93e8ab, schematic with the extracted prescaler). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -602,9 +602,9 @@ The prescaler's own row is judged on the extracted layout by ``signoff run signo
      - ff
      - Limit
    * - f_max_ghz, extracted
-     - PRE_TT
-     - PRE_SS
-     - PRE_FF
+     - 6.7656
+     - 5.2188
+     - 8.9688
      - at least 4.8
    * - f_max_ghz, schematic
      - 6.7656
@@ -612,7 +612,7 @@ The prescaler's own row is judged on the extracted layout by ``signoff run signo
      - 8.4062
      - (for comparison)
 
-The extracted figures come from the CI run of commit CI_COMMIT (``signoff run signoff/prescaler.toml``), and the schematic ones from the same bench by hand on the same sizes (Prescaler note). At tt and ff both searches end where vco_buf's clock stops reaching its rails, so those figures are vco_buf's limit. The controller is laid out by the OpenROAD flow (below), and the rest of the macro is not drawn.
+The extracted figures come from ``signoff run signoff/prescaler.toml`` alone on commit 206ce38 (SIGNOFF PASS), and the schematic ones from the same bench by hand on the same sizes (Prescaler note). At tt and ff both searches end where vco_buf's clock stops reaching its rails, so those figures are vco_buf's limit. The controller is laid out by the OpenROAD flow (below), and the rest of the macro is not drawn.
 
 Bring-up firmware
 -----------------

@@ -25,42 +25,42 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 
 | Row | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4886 | 3.3663 | 3.5834 | at most 3.85 | osc bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4084 | 4.3646 | 4.3873 | at least 4.03 | osc bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.499 | 0.426 | 0.569 | at least 0.25 | osc bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.347 | no row | no row | at most 1.5 | noise bench, CI run of 3f6bfd6 | estimate from .noise and the ISF on schematic blocks and the extracted prescaler, shaped by the fitted loop |
-| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | 0.347 | no row | no row | at most 1.2, gates nothing | noise bench, CI run of 3f6bfd6 | as above |
-| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.7 | no row | at most -45 | pump bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0345 | 2.9999 | 2.9712 | 1.875 to 3.125 | model bench, CI run of 3f6bfd6 | model fitted to schematic blocks and the extracted prescaler |
-| `peaking` | Closed-loop peaking, highest (dB) | 0.805 | 1.129 | 0.938 | at most 1.5 | model bench, CI run of 3f6bfd6 | model fitted to schematic blocks and the extracted prescaler |
-| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 16.29 | 18.138 | 16.21 | at most 20 | model bench, CI run of 3f6bfd6 | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 16.554 | 17.338 | 15.866 | at most 20 | model bench, CI run of 3f6bfd6 | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | loop bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.522 | 13.079 (no row) | 18.182 (no row) | at most 35 | loop bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `model_agreement` | Model against transistors on the step (% of the step) | 5.38 | 1.28 | 7.68 | at most 20 | loop bench, CI run of 3f6bfd6 | schematic with the extracted prescaler, and model |
-| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of 3f6bfd6 | model with the controller RTL |
-| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of 3f6bfd6 | RTL |
-| `firmware` | Failed cases of the C bring-up routine (5 cases) | 0 | no row | no row | 0 | logic bench, CI run of 3f6bfd6 | model with the controller RTL and the C routine |
-| `flow_violations` | Routing and antenna violations | 0 | no row | no row | 0 | flow bench, CI run of 3f6bfd6 | controller after the flow, its own extraction |
-| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | 0.506 | no row | no row | at least 0 | flow bench, CI run of 3f6bfd6 | controller after the flow, its own extraction |
-| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | 0.0961 | no row | no row | at least 0 | flow bench, CI run of 3f6bfd6 | controller after the flow, its own extraction |
-| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.04 | no row | no row | at most 0.08 | drift bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.2 | -3.29 | -1.27 | -12 to 12 | loop bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.837 | 1.766 | 1.939 | at most 1.95 | osc bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.497 | 3.495 | 3.506 | at least 1.0 | div bench, CI run of 3f6bfd6 | schematic, extracted prescaler |
-| `bandwidth_passives` (project) | Bandwidth with resistors and MIM at the other end of the corner (MHz) | no row | 1.9873 | 3.0427 | 1.875 to 3.125 | model_passives bench, CI run of 3f6bfd6 | model fitted to schematic blocks and the extracted prescaler |
-| `peaking_passives` (project) | Peaking, as above (dB) | no row | 0.973 | 0.968 | at most 1.5 | model_passives bench, CI run of 3f6bfd6 | model fitted to schematic blocks and the extracted prescaler |
-| `lock_n31_passives` (project) | Lock from reset, N = 31, as above (us) | no row | 15.306 | 18.002 | at most 20 | model_passives bench, CI run of 3f6bfd6 | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_n32_passives` (project) | Lock from reset, N = 32, as above (us) | no row | 13.506 | 17.658 | at most 20 | model_passives bench, CI run of 3f6bfd6 | model with the controller RTL, fitted with the extracted prescaler |
-| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 5.4531 | 4.1875 | 6.5781 | at least 4.8 | pre bench, CI run of 3f6bfd6 | extracted layout |
+| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4886 | 3.3663 | 3.5834 | at most 3.85 | osc bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4084 | 4.3646 | 4.3873 | at least 4.03 | osc bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.499 | 0.426 | 0.569 | at least 0.25 | osc bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.3463 | no row | no row | at most 1.5 | noise bench, CI run of d93e8ab | estimate from .noise and the ISF on schematic blocks and the extracted prescaler, shaped by the fitted loop |
+| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | 0.3463 | no row | no row | at most 1.2, gates nothing | noise bench, CI run of d93e8ab | as above |
+| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.7 | no row | at most -45 | pump bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0333 | 2.9998 | 2.9714 | 1.875 to 3.125 | model bench, CI run of d93e8ab | model fitted to schematic blocks and the extracted prescaler |
+| `peaking` | Closed-loop peaking, highest (dB) | 0.804 | 1.129 | 0.938 | at most 1.5 | model bench, CI run of d93e8ab | model fitted to schematic blocks and the extracted prescaler |
+| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 16.322 | 18.154 | 16.226 | at most 20 | model bench, CI run of d93e8ab | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 16.57 | 17.354 | 15.89 | at most 20 | model bench, CI run of d93e8ab | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | loop bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `power` | Supply power in lock, 200 fF on clk_out (mW) | 16.31 | 13.746 (no row) | 19.077 (no row) | at most 35 | loop bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `model_agreement` | Model against transistors on the step (% of the step) | 5.49 | 1.59 | 7.39 | at most 20 | loop bench, CI run of d93e8ab | schematic with the extracted prescaler, and model |
+| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of d93e8ab | model with the controller RTL |
+| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of d93e8ab | RTL |
+| `firmware` | Failed cases of the C bring-up routine (5 cases) | 0 | no row | no row | 0 | logic bench, CI run of d93e8ab | model with the controller RTL and the C routine |
+| `flow_violations` | Routing and antenna violations | 0 | no row | no row | 0 | flow bench, CI run of d93e8ab | controller after the flow, its own extraction |
+| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | 0.506 | no row | no row | at least 0 | flow bench, CI run of d93e8ab | controller after the flow, its own extraction |
+| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | 0.0961 | no row | no row | at least 0 | flow bench, CI run of d93e8ab | controller after the flow, its own extraction |
+| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.04 | no row | no row | at most 0.08 | drift bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.2 | -3.29 | -1.27 | -12 to 12 | loop bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.837 | 1.766 | 1.939 | at most 1.95 | osc bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.494 | 3.493 | 3.506 | at least 1.0 | div bench, CI run of d93e8ab | schematic, extracted prescaler |
+| `bandwidth_passives` (project) | Bandwidth with resistors and MIM at the other end of the corner (MHz) | no row | 1.9878 | 3.0439 | 1.875 to 3.125 | model_passives bench, CI run of d93e8ab | model fitted to schematic blocks and the extracted prescaler |
+| `peaking_passives` (project) | Peaking, as above (dB) | no row | 0.973 | 0.969 | at most 1.5 | model_passives bench, CI run of d93e8ab | model fitted to schematic blocks and the extracted prescaler |
+| `lock_n31_passives` (project) | Lock from reset, N = 31, as above (us) | no row | 15.33 | 18.026 | at most 20 | model_passives bench, CI run of d93e8ab | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_n32_passives` (project) | Lock from reset, N = 32, as above (us) | no row | 13.506 | 17.69 | at most 20 | model_passives bench, CI run of d93e8ab | model with the controller RTL, fitted with the extracted prescaler |
+| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 6.7656 | 5.2188 | 8.9688 | at least 4.8 | pre bench, `signoff run signoff/prescaler.toml` alone on 206ce38 | extracted layout |
 
-The figures are those printed by the one whole CI run of commit 3f6bfd6 on a clean clone (`.ci/run` with an empty HOME, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml` side by side), read from their `spec/values.csv` and the loop bench's logs. `signoff/fukal.toml` ended SIGNOFF PASS (spec 32 of 32, faults 3 of 3), and `signoff/prescaler.toml` ended SIGNOFF OPEN with `prescaler_fmax` open. The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were the pump (0.227 ps), tsource (0.187 ps) and the oscillator core (0.132 ps). tbias gave 0.023 ps, down from 0.191 ps in the CI run of 9056e00, since its node was filtered (LC oscillator note, Bias of the temperature group). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points), where the CI run of 9056e00 judged fixed points at vmid +-0.45 V.
+The figures are those printed by the whole CI run of commit d93e8ab on a clean clone (`.ci/run` with an empty HOME, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml` side by side), read from its `spec/values.csv` and the loop bench's logs. `signoff/fukal.toml` ended SIGNOFF PASS (spec 32 of 32, faults 3 of 3). In that run the prescaler's pre bench ran into its time-out at lower priority, so `prescaler_fmax` comes from `signoff run signoff/prescaler.toml` alone on the next commit, which changes only that configuration's priority and time-out. The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were the pump (0.227 ps), tsource (0.187 ps) and the oscillator core (0.132 ps). tbias gave 0.023 ps, down from 0.191 ps in the CI run of 9056e00, since its node was filtered (LC oscillator note, Bias of the temperature group). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points), where the CI run of 9056e00 judged fixed points at vmid +-0.45 V.
 
 The oscillator's tail gate now sits behind a 10 kHz filter that a switch shorts while `preset` is high. Without it the noise bench estimated 3.53 ps (by hand on the tree of commit aa23505), because the tail copies the bias block's noise 200 times and the tank moves about -88 kHz for each uA of tail current. Between the CI runs of e591069 and 9056e00, where the filter is the only change to the circuits, the osc frequencies moved by at most 3.4 MHz, model_agreement by at most 0.94 points, power by at most 0.006 mW, the lock times by up to 1.0 us and the drift row from 0.023 to 0.03 V, all inside their rows. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
@@ -104,23 +104,25 @@ The bands, the step response and the phase noise (an estimate) were drawn from t
 
 | Line | Minutes | Run |
 |---|---|---|
-| whole CI on a clean clone of commit 3f6bfd6, both configurations side by side | 44.2 of wall time on 8 cores, nothing else running (fukal: spec checks 2253 s, faults 387 s; prescaler: spec 855 s), 208.5 core-minutes (203.0 user and 5.5 system), fukal SIGNOFF PASS and prescaler SIGNOFF OPEN, exit 0 | `.ci/run` with an empty HOME |
-| osc bench | 8.8 (tt), 8.0 (ss), 8.9 (ff) | CI run of 3f6bfd6 |
-| div bench | 0.8 (tt), 0.6 (ss), 0.9 (ff), 0.8 (ss at -40 C) | CI run of 3f6bfd6 |
-| loop bench | 25.8 (tt), 22.3 (ss), 27.8 (ff); 17.8, 15.3 and 19.6 with three at once on an otherwise idle machine | CI run of 3f6bfd6, and by hand on its tree |
-| pump bench | 3.9 to 5.1 a sample, ten samples; 2.8 a sample alone, of which 0.4 for Kvco (3.8 with the six oscillator runs) | CI run of 3f6bfd6, and by hand at ss |
-| model bench | 3.8 (tt), 3.3 (ss), 4.2 (ff) | CI run of 3f6bfd6 |
-| model_passives bench | 4.8 (ss), 4.9 (ff) | CI run of 3f6bfd6 |
-| noise bench | 9.4 (tt), 6.1 by hand with a few other runs | CI run of 3f6bfd6, and by hand |
-| logic bench | 4.8 (12 cases, 5 firmware cases and the reset test) | CI run of 3f6bfd6 |
-| flow bench | 4.3 | CI run of 3f6bfd6 |
-| drift bench | 4.7 (tt) | CI run of 3f6bfd6 |
-| pre bench (prescaler) | 14.3 (spec checks of the three corners, 855 s in all) | CI run of 3f6bfd6 |
+| whole CI on a clean clone of commit d93e8ab, both configurations side by side, every bench started at once, all but the loop at lower priority | 36.6 of wall time on 8 cores, nothing else running (fukal: spec checks 1945 s, faults 237 s), 260 core-minutes (254.9 user and 5.1 system), over the plan's 220; fukal SIGNOFF PASS; prescaler SIGNOFF FAIL because its pre bench, then also at lower priority, ran into its 15-minute time-out (mended in the next commit, below) | `.ci/run` with an empty HOME |
+| `signoff run signoff/prescaler.toml` alone on a clean clone of the commit after d93e8ab (pre bench at normal priority, doubled time-out) | 7.8 of wall time (pre bench 3 corners), 17.8 core-minutes, SIGNOFF PASS (prescaler_fmax 6.7656, 5.2188 and 8.9688 GHz) | by hand, nothing else running |
+| osc bench | 31.1 (tt), 30.5 (ss), 32.4 (ff), at lower priority beside the loop benches | CI run of d93e8ab |
+| div bench | 3.3 (tt), 3.5 (ss), 4.9 (ff), 3.0 (ss at -40 C) | CI run of d93e8ab |
+| loop bench | 29.1 (tt), 23.1 (ss), 31.4 (ff); 27.0 at tt by hand with two other benches running (extracted prescaler) | CI run of d93e8ab, and by hand on its tree |
+| pump bench | 22.2 to 25.4 a sample at lower priority, ten samples | CI run of d93e8ab |
+| model bench | 14.1 (tt), 13.3 (ss), 16.3 (ff), at lower priority | CI run of d93e8ab |
+| model_passives bench | 7.1 (ss), 7.3 (ff) | CI run of d93e8ab |
+| noise bench | 30.5 (tt), at lower priority | CI run of d93e8ab |
+| logic bench | 11.0 | CI run of d93e8ab |
+| flow bench | 11.6 | CI run of d93e8ab |
+| drift bench | 8.3 (tt) | CI run of d93e8ab |
+| whole CI on a clean clone of commit 6d3116c, one bench a core | 51.8 of wall time, 238 core-minutes; the loop benches started 13 to 15 minutes in, and model_passives at ff hung in an operating point (mended in 043bc7e) | `.ci/run` with an empty HOME |
+| whole CI on a clean clone of commit 3f6bfd6, both configurations side by side | 44.2 of wall time, 208.5 core-minutes, with the prescaler's schematic in the loop benches | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit 9056e00 | 39.2 of wall time, 188.4 core-minutes, before the model_passives bench, the lock-point span and the filtered tbias | `.ci/run` with an empty HOME |
 | `make crossings` | 23.0 for 56 runs, two at a time, 44.8 core-minutes | by hand on commit aa23505 |
 | whole CI on a clean clone of commit e591069, one configuration after the other | 62.2 of wall time on 8 cores, nothing else running (fukal: spec checks 2542 s, faults 434 s; prescaler: spec 743 s), 211 core-minutes, both configurations ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
 
-The bench minutes of the CI run are wall times of each run folder, with up to eight benches and the prescaler's runs sharing the eight cores. Each bench's sign-off time-out is its `minutes` entry in `signoff/fukal.toml`.
+The bench minutes of the CI run are wall times of each run folder, with every bench and the prescaler's runs started at once on the eight cores. Each bench's sign-off time-out is its `minutes` entry in `signoff/fukal.toml`.
 
 ## Use
 
