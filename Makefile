@@ -3,11 +3,18 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Sign-off starts the benches in the order of the locked rows, so the three loop
-# benches, the longest, waited about 13 minutes behind the osc, noise, pump and
-# model runs with one bench a core. With 2.5 benches a core all of them start
-# at once and the loop benches share the cores from the start.
-SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) * 5 / 2 )))
+# nproc follows OMP_NUM_THREADS, which a simulator's environment may set to 1
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+# Side-by-side runs inside one bench outside sign-off
+WORKERS ?= 4
+
+# Sign-off gets one job a core over all configurations together: the
+# prescaler's five short pre runs share one core, and fukal.toml takes the rest.
+# Every bench there runs one ngspice at a time (FUKAL_WORKERS unset) and the
+# flow bench caps OpenROAD at one thread, so each job is one core.
+JOBS_prescaler := 1
+JOBS_fukal := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
+DEV := FUKAL_WORKERS=$(WORKERS) $(PYTHON) -m fukal.devenv
 
 .PHONY: all model layout loop osc div drift noise swaps test signoff check tables crossings clean
 
@@ -27,19 +34,19 @@ build/gds/prescaler.gds: layout/prescaler.py spice/prescaler.spice
 
 # One bench at one corner, outside sign-off
 loop: model
-	$(PYTHON) -m fukal.devenv $(CORNER) $(PYTHON) benches/pll.py loop
+	$(DEV) $(CORNER) $(PYTHON) benches/pll.py loop
 
 osc:
-	$(PYTHON) -m fukal.devenv $(CORNER) $(PYTHON) benches/osc.py
+	$(DEV) $(CORNER) $(PYTHON) benches/osc.py
 
 div:
-	$(PYTHON) -m fukal.devenv $(CORNER) $(PYTHON) benches/div.py
+	$(DEV) $(CORNER) $(PYTHON) benches/div.py
 
 drift:
-	$(PYTHON) -m fukal.devenv tt $(PYTHON) benches/drift.py
+	$(DEV) tt $(PYTHON) benches/drift.py
 
 noise: model
-	$(PYTHON) -m fukal.devenv tt $(PYTHON) benches/pll.py noise
+	$(DEV) tt $(PYTHON) benches/pll.py noise
 
 # Controller RTL: compile and lint
 .PHONY: rtl
@@ -65,17 +72,18 @@ build/firmware/fukal_bringup.o: firmware/fukal_bringup.c firmware/fukal_bringup.
 
 # Behavioural loop with its blocks swapped for transistors one at a time
 swaps: model
-	$(PYTHON) -m fukal.devenv $(CORNER) $(PYTHON) benches/swaps.py
+	$(DEV) $(CORNER) $(PYTHON) benches/swaps.py
 
 test: model
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, because the prescaler's runs fill the
-# cores that sit idle while the loop benches of fukal.toml finish.
+# The configurations run side by side, each with its own share of the cores.
 signoff: model layout
 	@mkdir -p build/logs; rm -f build/logs/signoff-*.status; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	  jobs=$$(case $$name in prescaler) echo $(JOBS_prescaler);; fukal) echo $(JOBS_fukal);; *) echo 0;; esac); \
+	  [ "$$jobs" -gt 0 ] || { echo "no share of the cores for $$config" > build/logs/signoff-$$name.log; echo 2 > build/logs/signoff-$$name.status; continue; }; \
+	  ( signoff run -j $$jobs $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
 	done; wait; status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
 	  [ "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \

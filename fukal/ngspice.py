@@ -77,18 +77,33 @@ def run(deck, folder, name="run", timeout=None, stop=None):
     return text
 
 
-def together(calls):
-    """Results of independent runs, each call in its own thread, in the order given.
+def workers():
+    """How many runs a bench keeps going at once: FUKAL_WORKERS, or 1 when unset.
 
-    Each call starts its own single-threaded ngspice process, so runs that do
-    not depend on each other share the wall time. The first call to raise
-    raises here, after every call has ended.
+    Sign-off gives every bench one core, so there a bench runs its calls one
+    after another. The make targets for a single bench set more.
+    """
+    import os
+    text = os.environ.get("FUKAL_WORKERS", "1").strip()
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationError(f"FUKAL_WORKERS must be a whole number of at least 1, not {text!r}")
+    return int(text)
+
+
+def together(calls):
+    """Results of independent runs, in the order given, at most workers() at a time.
+
+    Each call starts its own single-threaded ngspice process. The first call
+    to raise raises here, after every started call has ended.
     """
     from concurrent.futures import ThreadPoolExecutor
     calls = list(calls)
     if not calls:
         return []
-    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+    count = min(workers(), len(calls))
+    if count == 1:
+        return [call() for call in calls]
+    with ThreadPoolExecutor(max_workers=count) as pool:
         futures = [pool.submit(call) for call in calls]
         return [future.result() for future in futures]
 

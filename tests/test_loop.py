@@ -508,9 +508,10 @@ def test_model_curve_goes_through_the_target_at_the_loop_deck_lock_voltage():
     assert moved[0] == pytest.approx(4.01e9 - (4.01e9 + 24e6 + 0.4e6 - 0.4e6 - F_TARGET), abs=1.0)
 
 
-def test_together_keeps_the_order_of_the_calls():
+def test_together_keeps_the_order_of_the_calls(monkeypatch):
     import threading
     from fukal.ngspice import together
+    monkeypatch.setenv("FUKAL_WORKERS", "3")
     gate = threading.Barrier(3)
 
     def call(value):
@@ -519,6 +520,50 @@ def test_together_keeps_the_order_of_the_calls():
 
     assert together([lambda: call(3), lambda: call(1), lambda: call(2)]) == [3, 1, 2]
     assert together([]) == []
+
+
+def test_together_runs_one_call_at_a_time_by_default(monkeypatch):
+    from fukal.ngspice import together
+    monkeypatch.delenv("FUKAL_WORKERS", raising=False)
+    running, most = [0], [0]
+
+    def call(value):
+        running[0] += 1
+        most[0] = max(most[0], running[0])
+        running[0] -= 1
+        return value
+
+    assert together([lambda: call(2), lambda: call(1)]) == [2, 1]
+    assert most[0] == 1
+
+
+def test_together_caps_the_runs_at_the_workers(monkeypatch):
+    import threading
+    import time
+    from fukal.ngspice import together
+    monkeypatch.setenv("FUKAL_WORKERS", "2")
+    lock = threading.Lock()
+    running, most = [0], [0]
+
+    def call(value):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return value
+
+    assert together([lambda v=v: call(v) for v in (5, 4, 3, 2)]) == [5, 4, 3, 2]
+    assert most[0] == 2
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", "1.5", ""])
+def test_garbled_worker_count_fails(monkeypatch, text):
+    from fukal.ngspice import SimulationError, together
+    monkeypatch.setenv("FUKAL_WORKERS", text)
+    with pytest.raises(SimulationError, match="FUKAL_WORKERS"):
+        together([lambda: 1, lambda: 2])
 
 
 def test_together_raises_what_a_call_raised():
