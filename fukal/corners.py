@@ -8,10 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "fukal.limits.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
-# Crossings of the specification's ranges, for the block benches run by hand
+# Crossings of the specification's ranges that sign-off does not run, for the
+# block benches run by hand
 CROSSINGS = {
-    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
-    "ff_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     "tt_hot": {"process": "tt", "vdd": 1.8, "temp": 125, "res": "nom", "cap": "nom"},
     "tt_cold": {"process": "tt", "vdd": 1.8, "temp": -40, "res": "nom", "cap": "nom"},
     "tt_res_high_cap_low": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "high", "cap": "low"},
@@ -34,7 +33,10 @@ def corners():
             "res": entry.get("res", "nom"),
             "cap": entry.get("cap", "nom"),
         }
-    found.update(CROSSINGS)
+    for name, values in CROSSINGS.items():
+        if name in found:
+            raise ValueError(f"crossing {name} is also a corner of {LIMITS.name}")
+        found[name] = values
     return found
 
 
