@@ -115,9 +115,12 @@ xdnb_drv2_p dnb_gate dnb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 
 * replica amplifier
 * The amplifier holds dump at out by trimming the sink current, so the dump node
 * balances only when the sinks carry exactly the source current.
+* The pair's well is tied to vdd, not to the tail. With out at 0.35 V at 1.71 V and 125 C on
+* the fast process, the body effect then lifts the pair's threshold from 0.12 to 0.35 V and its
+* tail by 0.15 V, so the pair stays saturated above the lvt mirror and trim nodes.
 xtail tail pgate_a vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 $ 40 uA, four fingers of the source unit
-xamp_a mirror dump tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 $ low threshold and 0.2 uA/um, so the pair works with out up to 1.30 V
-xamp_b trim out tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 $ matches amp_a
+xamp_a mirror dump tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 $ low threshold and 0.2 uA/um, so the pair works with out up to 1.30 V
+xamp_b trim out tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 $ matches amp_a
 xamp_ma mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 uA at 2 uA/um, low threshold for the pair's headroom at out 0.35 V
 xamp_mb trim mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches amp_ma
 
