@@ -1,0 +1,29 @@
+#!/usr/bin/env python3
+"""Static offset of the loop's held-filter runs at both ends of the tuning window and at vmid."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fukal import blocks, offset  # noqa: E402
+from fukal.ngspice import signoff_paths  # noqa: E402
+from fukal.settings import VMID, VTUNE_WINDOW  # noqa: E402
+
+
+def main():
+    header, netlist, folder = signoff_paths()
+    vdd = blocks.corner_vdd()
+    worst = 0.0
+    for vtune in (VTUNE_WINDOW[0], VMID, VTUNE_WINDOW[1]):
+        load = blocks.vtune_capacitance(header, netlist, folder, vtune, vdd)
+        found = offset.static_offset(header, netlist, folder / "offset", vdd, vtune,
+                                     f"Cvtune_load vtune 0 {load:.4e}")
+        print(f"vtune {vtune:.3f} V: offset {found['offset'] * 1e12:+.2f} ps, reset "
+              f"{found['reset'] * 1e12:.0f} ps, {load * 1e15:.0f} fF on vtune, {found['runs']} runs", flush=True)
+        worst = max(worst, abs(found["offset"]))
+    print(f"offset_ps_worst {worst * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    main()
