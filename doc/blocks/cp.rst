@@ -12,7 +12,7 @@ The remaining 10 uA of each unit sink is a trim device on its own gate line, the
 
 The amplifier is a five-transistor stage with a pfet_01v8_lvt pair and an nfet_01v8_lvt mirror. Its output current goes straight into the trim diode, which carries 5 uA from a half finger of the reference. The diode is one finger of a unit's trim device (two fingers), so each enabled unit trims at twice the diode current. Dump carries 18 pF of MIM (eleven 1.6 pF units), which is the dominant pole of this loop. The trim node is the second pole and is fast because it is a diode. In hand runs with icp = 01, a 20 mV step on out leaves a 23 mV error on dump that decays within about 20 ns at tt, ss, ff and ss_cold.
 
-Note that a plain pfet_01v8 pair could not do this job. In this kit pfet_01v8 has a threshold near 1.0 V and nfet_01v8 near 0.6 V, so an NMOS pair fails below about 0.8 V on out and a PMOS pair above about 0.7 V, and a complementary pair of these leaves a gap around vmid at tt. The low-threshold pair covers 0.35 to 1.30 V at tt, ss and ff. The lvt NMOS mirror and trim devices keep the pair's drains low enough that it stays saturated with out at 0.35 V. At 1.71 V and -40 C the lvt pair itself needs about 0.6 V under VDD and gives up above about 1.0 V on out. An NMOS pair (nfet_01v8 on a 10 uA tail from nbias) adds its current to the trim node through lvt PMOS mirrors there. Where both pairs conduct, the loop gain is higher and a 20 mV step on out overshoots by about 20 %, which we accept.
+Note that a plain pfet_01v8 pair could not do this job. In this kit pfet_01v8 has a threshold near 1.0 V and nfet_01v8 near 0.6 V, so an NMOS pair fails below about 0.8 V on out and a PMOS pair above about 0.7 V, and a complementary pair of these leaves a gap around vmid at tt. The low-threshold pair covers 0.35 to 1.30 V at tt, ss and ff. The lvt NMOS mirror and trim devices keep the pair's drains low enough that it stays saturated with out at 0.35 V. The pair's well is tied to vdd rather than to its tail. At 1.71 V and 125 C on the fast process the lvt PMOS threshold falls to about 0.12 V, so with the well on the tail the tail sat at 0.55 V with out at 0.35 V, only 0.03 V above the 0.52 V of the lvt mirror diode, and the pair ran in triode. With the well on vdd the body effect lifts the threshold to about 0.35 V there and the tail to 0.70 V, which leaves the pair about 0.17 V of drain margin. Near the top of the window the tail is close to vdd and the body effect is small, so the upper end is not changed. At 1.71 V and -40 C the lvt pair itself needs about 0.6 V under VDD and gives up above about 1.0 V on out. An NMOS pair (nfet_01v8 on a 10 uA tail from nbias) adds its current to the trim node through lvt PMOS mirrors there. Where both pairs conduct, the loop gain is higher and a 20 mV step on out overshoots by about 20 %, which we accept.
 
 The switches are single devices. The up pair is pfet_01v8 (up_out conducts when upb is low, up_dump when up is low) and the down pair is nfet_01v8 (dn_out conducts when dn is high, dn_dump when dnb is high). With out at the far end of the window, the switch that has too little gate drive runs in saturation and works as a cascode for its source. Because the complementary PFD signals cross near VDD/2, both switches of a pair are briefly off at each edge, and the source or sink node moves. We balanced that charge between the two pairs by size. A wide PMOS pair (20/0.15 um) and a narrow NMOS pair (4/0.3 um) bring the net charge per cycle within about 1 fC at tt, ss and ff. The NMOS pair is drawn at L = 0.3 um to cut the threshold mismatch between dn_out and dn_dump, which set most of the static phase error under mismatch with the earlier 2.5/0.15 um pair (see Failures).
 
@@ -57,7 +57,7 @@ up        in         PFD up, high during the up pulse, driver of up_dump's gate
 upb       in         complement of up, driver of up_out's gate
 dn        in         PFD down, high during the down pulse, driver of dn_out's gate
 dnb       in         complement of dn, driver of dn_dump's gate
-out       out        pump current into the loop filter, 0.35 to 1.30 V window, 0.16 to 0.18 pF of its own
+out       out        pump current into the loop filter, 0.35 to 1.30 V window, 0.15 to 0.20 pF of its own
 ========  =========  ===============================================================================
 
 Each of up, upb, dn and dnb sees one driver input, a 1/0.3 um NMOS and a 2.5/0.15 um PMOS on the up pair and a 2/0.15 um NMOS and a 2/0.3 um PMOS on the down pair.
@@ -71,7 +71,7 @@ Device             Current       W/L (um)          Reason
 sources            50 uA         5 x 25 / 1        0.4 uA/um, about 0.2 V of saturation margin at out 1.30 V and ss
 main sinks         40 uA         4 x 10 / 1        1 uA/um, saturated with out at 0.35 V
 trim devices       10 uA         2 x 5 / 0.3 lvt   fast trim node, low gate voltage
-amplifier pair     20 uA each    4 x 25 / 0.5 lvt  0.2 uA/um, enough headroom under VDD with out at 1.30 V
+amplifier pair     20 uA each    4 x 25 / 0.5 lvt  0.2 uA/um for headroom under VDD, well on vdd for out 0.35 V hot
 amplifier mirror   20 uA         10 / 1 lvt        low gate voltage under the pair
 upper pair         5 uA each     25 / 0.5          0.2 uA/um, covers out near 1.30 V when cold
 up switches        up to 350 uA  20 / 0.15         charge balance, 0.07 V drop with out at 1.30 V
@@ -88,7 +88,7 @@ The driver sizes are given NMOS first. The weak devices of the drivers are drawn
 Results
 -------
 
-The block bench has not been run again since the switch drivers went in. The drivers carry no current of the pump, but the current, match and charge figures below are those of the pump without them until it is. With the drivers, the detector and pump reach zero net charge between -2.9 and +1.3 ps at tt and between -2.9 and +5.2 ps at ss over 0.35, 0.8 and 1.30 V (pump bench, schematic, no mismatch; the pfd note gives the table). In two hand runs at ss with the kit's mismatch on (seeds 11 and 12, an earlier cut with the fb stack at 1.05 um) the worst of the three was 15.1 and 17.4 ps.
+With the drivers, the detector and pump reach zero net charge between -2.9 and +1.3 ps at tt and between -2.9 and +5.2 ps at ss over 0.35, 0.8 and 1.30 V (pump bench, schematic, no mismatch; the pfd note gives the table). In two hand runs at ss with the kit's mismatch on (seeds 11 and 12, an earlier cut with the fb stack at 1.05 um) the worst of the three was 15.1 and 17.4 ps.
 
 The static phase error and reference spur rows were run under sign-off at ss with their ten mismatch samples (``signoff sim signoff/fukal.toml pump --corner ss --samples 10``, schematic of every cell, samples 1 to 10 as sign-off draws them). Each sample carries the kit's mismatch in every block of the bench, the oscillator included. The table gives the zero of the net charge at each vtune point and the two figures that the bench prints, which are the largest magnitude of the three zeros and the highest of the three spurs.
 
@@ -127,48 +127,55 @@ The phase error under mismatch is therefore set by the amplifier's input offset 
 
 All figures below come from the schematic, run with ``python3 -m fukal.block cp CORNER`` on ``benches/blocks/cp.sp``. The bench sinks 20 uA from iref through 5 Mohm, holds out with a voltage source and drives the four switch pins from 50 ohm with 50 ps edges. Each point starts from the operating point with both pairs steered to dump. Both pairs are then steered to out for 3 ns, and the current into out over the last 1.5 ns is Iup minus Idn. Up alone gives Iup the same way. Idn is taken as the difference, because a down pulse alone starves dump of the source current, dump rises by 14 mV per ns and the trim follows it. For the same reason the pump must never be measured at a DC operating point with one pair held on out. Dump then runs to a rail and the trim saturates, and at tt the down current reads 698 uA instead of 247 uA.
 
-==========  ===============  =================  ==================  ================  ===================
-Corner      Iup at 0.8 V,    Iup over 0.35 to   Worst Iup - Idn     Dump minus out    Out capacitance
-            code 00 (uA)     1.30 V, code 00    over every code     (mV)              (fF)
-==========  ===============  =================  ==================  ================  ===================
-tt          247.0            244.4 to 247.9     -0.48 %             -5.4 to +1.5      162 to 176
-ss          247.9            243.8 to 249.0     +1.38 % (01, 0.35)  -6.6 to +8.0      175 to 177
-ff          246.6            244.2 to 247.6     -0.55 %             -4.8 to +2.5      150 to 179
-ss_cold     243.4            242.0 to 244.2     +0.35 %             -6.9 to +3.4      144 to 185
-ff_hot_low  247.3            242.0 to 249.3     -8.38 % (00, 0.35)  -88 to -3.9       175 to 221
-==========  ===============  =================  ==================  ================  ===================
+The table gives the five sign-off corners on the tree of e7bab41, with the amplifier's well on vdd (``python3 -m fukal.block cp CORNER``, schematic, 100 to 118 s a corner). Iup - Idn is taken at every code and at out = 0.35, 0.5, 0.65, 0.8, 0.95, 1.1 and 1.30 V, and dump minus out is read just before the pulses of each of these 28 points. The supply current is taken at out = 0.8 V, idle and during the 200 ps pulses below.
 
-At tt the codes give 247.0, 345.3, 148.5 and 197.8 uA at out = 0.8 V for icp = 00, 01, 10 and 11, which is 98.8 % of the table in every code. The shortfall is the PMOS mirror's own drain-voltage error and is the same in every code, so it goes into the model as measured.
+==========  ============  ==============  ==================  ==============  ============  ==========
+Corner      Iup at 0.8    Iup over the    Worst Iup - Idn     Dump minus      Out           Supply,
+            V, code 00    window, code    (code, out)         out (mV)        capacitance   idle /
+            (uA)          00 (uA)                                             (fF)          pulses (uA)
+==========  ============  ==============  ==================  ==============  ============  ==========
+tt          247.8         245.1 to 248.6  +0.30 % (01, 0.35)  -5.4 to +2.1    164 to 194    353 / 383
+ss          248.6         244.3 to 249.4  +1.76 % (01, 0.35)  -6.5 to +9.2    177 to 196    354 / 382
+ff          247.4         245.2 to 248.4  -0.32 % (10, 0.80)  -4.8 to +2.6    154 to 195    352 / 384
+ss_cold     244.1         241.6 to 244.8  +0.41 % (01, 0.35)  -6.9 to +3.3    157 to 189    347 / 373
+ff_hot_low  248.2         242.9 to 249.6  +0.66 % (01, 0.35)  -7.7 to +3.2    180 to 192    356 / 385
+==========  ============  ==============  ==================  ==============  ============  ==========
 
-The charge per cycle is measured with up and dn pulses of 200 ps together at 125 MHz, code 00, out held, over the last ten of 25 cycles. The static phase error is that charge over 250 uA.
+The match is within 2 % and dump within 9.2 mV of out at every code, out voltage and corner. The largest dump error is +9.2 mV at ss (code 01, out 0.35 V). With the well on the tail the crossings run gave -8.32 % and a dump error of -88.1 mV at ff_hot_low (crossings note, Charge pump).
 
-==========  ====================  ====================  ====================  ==============
-Corner      out = 0.35 V          out = 0.80 V          out = 1.30 V          Supply at
-            fC (ps)               fC (ps)               fC (ps)               0.8 V (uA)
-==========  ====================  ====================  ====================  ==============
-tt          -0.83 (-3.3)          -0.06 (-0.3)          +0.85 (+3.4)          353
-ss          -0.78 (-3.1)          +0.03 (+0.1)          +0.69 (+2.8)          354
-ff          -0.14 (-0.5)          -0.34 (-1.4)          +0.75 (+3.0)          353
-ss_cold     -0.29 (-1.2)          +0.38 (+1.5)          -0.14 (-0.6)          347
-ff_hot_low  -14.7 (-58.8)         -0.26 (-1.0)          -0.08 (-0.3)          355
-==========  ====================  ====================  ====================  ==============
+At tt the codes give 247.8, 346.3, 148.9 and 198.4 uA at out = 0.8 V for icp = 00, 01, 10 and 11, which is 98.9 to 99.3 % of the table. The shortfall is the PMOS mirror's own drain-voltage error and is nearly the same in every code, so it goes into the model as measured.
 
-The supply current includes the 20 uA of the reference diode and is the same within 1 % idle and during the pulses, so the pump draws about 0.35 mA against its 1.0 mA budget. With en low only the reference current remains and out leaks less than 0.1 nA. The iref pin sits at 0.70 V at tt, 0.75 V at ss, 0.70 V at ff, 0.50 V at ss_cold and 0.78 V at ff_hot_low.
+The charge per cycle is measured with up and dn pulses of 200 ps together at 125 MHz from the bench's sources, code 00, out held, over the last ten of 25 cycles. The phase error in parentheses is that charge over 250 uA. It is not the zero of the net charge with the pfd, because the bench's 50 ps edges cross at mid-rail and do not give the drivers the pfd's timing. The pump bench and the loop's held runs judge the zero.
+
+==========  ====================  ====================  ====================
+Corner      out = 0.35 V          out = 0.80 V          out = 1.30 V
+            fC (ps)               fC (ps)               fC (ps)
+==========  ====================  ====================  ====================
+tt          -0.78 (-3.1)          -1.36 (-5.5)          -3.85 (-15.4)
+ss          -4.13 (-16.5)         -2.60 (-10.4)         -6.85 (-27.4)
+ff          +0.66 (+2.6)          -0.38 (-1.5)          -1.17 (-4.7)
+ss_cold     -0.63 (-2.5)          -2.02 (-8.1)          -4.64 (-18.6)
+ff_hot_low  -3.20 (-12.8)         -2.80 (-11.2)         -7.00 (-28.0)
+==========  ====================  ====================  ====================
+
+At ff_hot_low and out = 0.35 V the charge was -22.0 fC with the well on the tail and is now -3.2 fC, inside the spread of the other corners.
+
+The supply current includes the 20 uA of the reference diode. The switch drivers add about 30 uA while they run at 125 MHz, so the pump draws at most 0.39 mA against its 1.0 mA budget. With en low only the reference current remains (20.1 to 20.9 uA) and out leaks less than 0.1 nA. The iref pin sits at 0.70 V at tt, 0.75 V at ss, 0.70 V at ff, 0.50 V at ss_cold and 0.78 V at ff_hot_low.
 
 Mismatch was checked by hand at ss with the kit's mismatch switched on (MC_MM_SWITCH = 1, ngspice seeds 11 to 15, code 00), outside the bench. The charge-per-cycle run gave a static phase error between -9.6 and +8.1 ps over the three out voltages and five samples, with dump within 11 mV of out. These are five samples, not a statistical result.
 
 The pump needs time after en rises, because the amplifier's 40 uA tail must bring 18 pF of dump to out. In hand runs at tt (code 00, dump starting near 0 V), dump settles within 5 mV of out 0.19 us after en with out at 0.35 V, 0.31 us at 0.8 V and 0.50 us at 1.30 V. The sequencer should raise en at least 0.5 us before it closes the loop.
 
-A 20 mV step on out was run by hand with icp = 01 at tt, ss, ff and ss_cold. The dump error decays from about 23 mV to its offset within 20 ns, with an overshoot of at most 20 %.
+A 20 mV step on out was run by hand with icp = 01 at tt, ss, ff and ss_cold. The dump error decays from about 23 mV to its offset within 20 ns, with an overshoot of at most 20 %. With the well on vdd the step was run again by hand at all five corners (icp = 01, out 0.35, 0.8 and 1.30 V, e7bab41, outside the bench). Twenty nanoseconds after the step the dump error is within 2.3 mV of its final value at every corner, and the overshoot is at most 21 % (ff, 0.8 V).
 
 Open issues
 -----------
 
-At ff_hot_low (ff, 1.71 V, 125 C) with out at 0.35 V the pump fails. The lvt pair has only about 0.2 V of gate drive there, so its drains meet the trim node and it drops out of saturation. Dump then sits 27 to 88 mV below out, Iup - Idn reaches -8.4 % and the static phase error -59 ps. From out = 0.5 V upwards the same corner is within 0.5 % and 1.1 ps. A fix must lower the trim and mirror nodes further or add a low-side pair of standard pfet_01v8 devices, and it has not been tried.
+The closest point to the 2 % is ss at code 01 with out at 0.35 V (+1.76 %). There the down switch drops 0.23 V at 350 uA, so the sink node sits at 0.12 V and the main sinks are at the edge of saturation. The trim devices then carry about 14.5 uA each instead of 10, and the amplifier needs about 9 mV between dump and out to give the trim diode that extra current. A wider down pair or a stronger amplifier would gain margin here, but both move the charge balance and the loop's second pole and were not tried.
 
 Under mismatch at ss the worst of the ten sign-off samples is 21.58 ps, so little is left for the layout. If extraction moves it, the amplifier pair and mirror and the pfd's up and dn paths are where to gain, because they carry most of that sample's offset (see Results). Which devices of the pfd carry its share has not been split further.
 
-The pump measures 0.15 to 0.22 pF on out, less than the 0.25 pF that the filter assumed, so C2 in the loop is about 0.8 pF rather than 0.9 pF.
+The pump measures 0.15 to 0.20 pF on out, less than the 0.25 pF that the filter assumed, so C2 in the loop is about 0.8 pF rather than 0.9 pF.
 
 Failures
 --------
@@ -178,6 +185,6 @@ Failures
 - Trim devices at L = 0.15 lost their ratio to the trim diode at low drain voltage and left 26 mV of dump offset at ss (icp = 01, out 0.35 V). They are now L = 0.3, and the main sinks run at 1 uA/um instead of 2.
 - Under mismatch at ss (seed 12), a 2.5/0.15 NMOS pair gave -16.7 ps. The threshold difference between dn_out and dn_dump moved the sink node by 19 mV when the pair steered. The pair is now 4/0.3.
 - At ss_cold with out at 1.30 V the lvt pair's tail reached VDD, dump ended 40 to 62 mV under out and the net charge was -9.7 fC (-39 ps). The NMOS upper pair fixed it (-0.6 ps).
-- The ff_hot_low failure at out = 0.35 V above is still open.
+- At ff_hot_low with out at 0.35 V the lvt pair, with its well on the tail, had a threshold of 0.12 V and its tail sat at 0.55 V, only 0.03 V above the lvt mirror diode. The pair ran in triode, dump sat 61 to 88 mV under out, Iup - Idn reached -8.32 % and the charge -22.0 fC a cycle. With the well on vdd the match is +0.66 % and dump within 7.7 mV of out there.
 - Driven by the pfd, each switch pair was off on both sides for part of every edge, and the charge that went astray followed out (9 fC a cycle across the window at ss, about 36 ps). Skewed make-before-break drivers on every gate fixed it.
 - Equal drivers with a dummy of the other pair's switch on each gate slowed the NMOS gates to about 50 ps, and the down charge fell by 4.7 fC from out 0.35 to 1.30 V at ss. The skewed drivers replaced them.
