@@ -214,6 +214,24 @@ def worst(cases):
     return linear.farthest([case["bandwidth"] for case in cases], BANDWIDTH_CENTRE), max(peaking)
 
 
+def kvco_spread(cases):
+    """Lowest and highest Kvco over the cases, and the lowest over the highest.
+
+    With one pump current the bandwidth follows Kvco, so this ratio says how
+    much of the bandwidth window the tuning curve alone takes.
+    """
+    try:
+        gains = np.array([float(case["kvco"]) for case in cases])
+    except (KeyError, TypeError, ValueError) as failure:
+        raise ModelError(f"a loop case has no usable Kvco: {failure!r}") from None
+    if gains.size == 0:
+        raise ModelError("no loop cases to take Kvco's spread over")
+    if not (np.all(np.isfinite(gains)) and np.all(gains > 0)):
+        raise ModelError("every Kvco must be finite and positive")
+    low, high = float(gains.min()), float(gains.max())
+    return {"min": low, "max": high, "spread": low / high}
+
+
 def first_hold(errors, band, hold):
     """Index of the first edge that starts hold edges within band, or None."""
     inside = np.abs(errors) <= band
@@ -407,6 +425,10 @@ def main(passives=False):
         bandwidth, peaking = worst(cases)
         print(f"bw_mhz = {bandwidth / 1e6:.4f}", flush=True)
         print(f"peaking_db = {peaking:.3f}", flush=True)
+        gains = kvco_spread(cases)
+        print(f"kvco_min_mhz_v = {gains['min'] / 1e6:.2f}", flush=True)
+        print(f"kvco_max_mhz_v = {gains['max'] / 1e6:.2f}", flush=True)
+        print(f"kvco_spread = {gains['spread']:.4f}", flush=True)
         log(f"loop fit done after {time.time() - began:.0f} s")
 
         times = lock_times(header, netlist, folder, vdd, lock, detector, spans)

@@ -106,6 +106,28 @@ def test_worst_rejects_empty_and_garbled():
         bench.worst([{"bandwidth": float("nan"), "peaking": 1.0}])
 
 
+# Kvco's spread over the lock points
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kvco_spread_in_both_orders(order):
+    cases = [{"kvco": 82e6}, {"kvco": 120e6}, {"kvco": 154e6}][::order]
+    gains = bench.kvco_spread(cases)
+    assert gains["min"] == 82e6
+    assert gains["max"] == 154e6
+    assert gains["spread"] == pytest.approx(0.5325, abs=1e-4)
+
+
+def test_kvco_spread_of_one_case_is_one():
+    assert bench.kvco_spread([{"kvco": 120e6}])["spread"] == 1.0
+
+
+@pytest.mark.parametrize("cases", [[], [{"kvco": float("nan")}], [{"kvco": -120e6}, {"kvco": 100e6}],
+                                   [{"kvco": 0.0}], [{"bandwidth": 2.5e6}], [{"kvco": "fast"}], None])
+def test_kvco_spread_rejects_garbled(cases):
+    with pytest.raises(ModelError):
+        bench.kvco_spread(cases)
+
+
 # garbled input
 
 @pytest.mark.parametrize("frequency, impedance", [
