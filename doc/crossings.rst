@@ -5,6 +5,8 @@ The sign-off corners pair each process with the supply and temperature that push
 
 We ran every block bench of ``benches/blocks`` at four crossings.
 
+ss_cold and ff_hot_low have since become sign-off corners of both limits files, so every row is now judged there by sign-off, and ``make crossings`` runs tt hot (125 C), tt cold (-40 C) and the two tt crossings of the passives instead. The tables below are those of the run on commit aa23505, when ss_cold and ff_hot_low were still crossings, and the block notes give the figures of the present cut at five corners.
+
 ===================  =======  =======  ===============  =========  ====
 Crossing             Process  VDD (V)  Temperature (C)  Resistors  MIM
 ===================  =======  =======  ===============  =========  ====

@@ -25,7 +25,7 @@ Loop integration
 - At ff the loop bench still stopped on its pre-step check (2.22 ps, the phase error falling from 1.25 to -0.97 ps over five cycles; loop bench by hand, schematic), although its last held run read the free-running oscillator 0.01 MHz from the target. Cause: the held runs read the frequency from 4 to 24 ns, but a ``uic`` start from the oscillator's saved state does not quite continue the oscillation. ngspice takes no ``.ic`` on the devices' internal body nodes, which start at 0 V, and the coil's current starts at zero. A 120 ns held run at ff read 4.00022 GHz over 4 to 24 ns but 4.00060 GHz from 28 ns on, and a run at the state's own vtune read 3.99492 GHz over its first 8 ns against 3.99588 GHz after 28 ns, with the tank's swing 2 mV and the core's tail 1 mV high at the start (whole PLL, filter held, ff, schematic). Starting vtune at its ripple value removed a 9 mV dip of vtune's mean but not the rise, and a start at a zero of the coil current made the first 8 ns slower still, so the cause was not separated further. Fix: the loop run holds cp_out and the C1 node until 30 ns instead of 1.5 ns, the held runs last 46 ns and read the frequency from 30 ns, and the loop first acts on the reference edge after the release; the step moved from 64 to 88 ns and the run from 0.47 to 0.494 us. With it the pre-step spread is 0.89 ps (tt), 1.04 ps (ss) and 0.59 ps (ff), and the model error fell from 15.25 to 6.58 % at tt (loop bench by hand, schematic and model).
 - With the band runs side by side, every oscillator run of a bench still wrote its waves to one file of the run folder (tank.dat), so a run could read another band's waves. Under the halved-R1 fault the model bench at ff stopped on a tuning cubic that did not rise steadily (whole CI run of 6d3116c). Each oscillator run now writes a file named after itself.
 - In the same CI run the model_passives bench at ff (high resistors and MIM) ran into its 30-minute time-out: the oscillator runs at bands 0 and 15 failed gmin and source stepping in their operating point, with the low-threshold stacks of the resized prescaler half on at the clock buffer's DC level, and ngspice's transient operating point then never finished. Run alone with the sign-off's ngspice settings the same deck hung again, and it converged in 20 s once clk_div was given a ``.nodeset`` at 0 V, which the oscillator decks now carry.
-- The same CI run took 51.8 minutes. Sign-off starts the benches in the order of the locked rows, and the three loop benches started 13 to 15 minutes in, behind the osc, noise, pump and model runs, and took about 30 minutes each. The Makefile now lets 2.5 benches a core start at once, and the time-outs of ``signoff/fukal.toml`` are doubled for the shared cores. In the next CI run (commit 043bc7e, stopped at 27 minutes) every bench started at once, but with 23 benches sharing the cores the loop benches got so little of them that two were still in their held runs 26 minutes in. Every bench but the loop now runs under ``nice -n 10``, so the loop benches keep a core each.
+- The same CI run took 51.8 minutes. Sign-off starts the benches in the order of the locked rows, and the three loop benches started 13 to 15 minutes in, behind the osc, noise, pump and model runs, and took about 30 minutes each. The Makefile now lets 2.5 benches a core start at once, and the time-outs of ``signoff/fukal.toml`` are doubled for the shared cores. In the next CI run (commit 043bc7e, stopped at 27 minutes) every bench started at once, but with 23 benches sharing the cores the loop benches got so little of them that two were still in their held runs 26 minutes in. Every bench but the loop now runs under ``nice -n 10``, so the loop benches keep a core each. That in turn failed on a clean 8-core machine (clone of ce0b5f6): with 2.5 jobs a core and the prescaler's pre bench raised to normal priority, the niced benches ran at about a tenth of a core, and 12 of 32 rows gave no value because their benches ran into their time-outs (103 minutes of wall time, 571 core-minutes). Sign-off now gets one job a core over all configurations together and no nice: the prescaler configuration runs one job and fukal.toml the rest, every bench runs one ngspice at a time (``FUKAL_WORKERS`` unset), the flow runs OpenROAD on one thread, and each bench's time-out is at least one and a half times its wall time in the whole CI run.
 
 Bias
 ----

@@ -165,9 +165,11 @@ The benches are command benches that read the corner's models from `$SIGNOFF_HEA
 
 The pump bench takes Kvco at 4 GHz from the varactor rather than from a tuning curve, so that each mismatch sample stays short. One oscillator run at vmid (two when band 7 lies more than half a band from 4 GHz) gives the tank's amplitude and common mode. The cells on vtune are then driven alone between two antiphase 4 GHz sines of that amplitude at six vtune values in one ngspice session, and the fundamental of the drive current gives their large-signal capacitance. An AC run of the coil gives its susceptance B and dB/dw at 4 GHz, and since the coil fixes the tank capacitance there (C = -B/w), Kvco = -f (dC/dv) / (C + dB/dw). By hand at ss and tt without mismatch (schematic, working tree of c5f4437) this read within 4.7% and 6.8% of the whole oscillator's own slope over the same 50 mV after 70 ns of settling, where the earlier cubic through five oscillator runs was 5 to 13% off at the ends of the window.
 
-The drawn prescaler has a configuration of its own, `signoff/prescaler.toml` (kind analog). `make layout` writes `build/gds/prescaler.gds` from `layout/prescaler.py`, and sign-off checks it with the kit's KLayout deck and Magic's full rules (drc), extracts it with Magic and matches it to `spice/prescaler.spice` in netgen (lvs), and runs the bench `pre` (`benches/pre.py`) on the extracted netlist at tt, ss and ff. The script reads every device from `spice/prescaler.spice` and folds it into fingers of at most 2 um, so a resized schematic is drawn again by `make layout`. That bench drives two copies of the prescaler from vco_buf, one with mc high and one with mc low, loads each with the counters' clock inputs, and finds `f_max_ghz` by bisection from 4 to 10 GHz. The planted fault `tests/faults/missing_contact.patch` removes one gate contact from the layout and is caught by lvs.
+The drawn prescaler has a configuration of its own, `signoff/prescaler.toml` (kind analog). `make layout` writes `build/gds/prescaler.gds` from `layout/prescaler.py`, and sign-off checks it with the kit's KLayout deck and Magic's full rules (drc), extracts it with Magic and matches it to `spice/prescaler.spice` in netgen (lvs), and runs the bench `pre` (`benches/pre.py`) on the extracted netlist at the five corners. The script reads every device from `spice/prescaler.spice` and folds it into fingers of at most 2 um, so a resized schematic is drawn again by `make layout`. That bench drives two copies of the prescaler from vco_buf, one with mc high and one with mc low, loads each with the counters' clock inputs, and finds `f_max_ghz` by bisection from 4 to 10 GHz. The planted fault `tests/faults/missing_contact.patch` removes one gate contact from the layout and is caught by lvs.
 
 The planted faults of `signoff/fukal.toml` are `tests/faults/search_inverted.patch` (caught by `logic_bench`), `tests/faults/halved_r1.patch` (caught by `peaking`) and `tests/faults/replica_swap.patch` (caught by its own short check, `benches/pump.py balance`).
+
+Sign-off is given cores, not priorities. `make signoff` runs both configurations side by side with one job a core between them: `signoff/prescaler.toml` gets one job and `signoff/fukal.toml` the other nproc - 1, and no bench runs under nice. Inside a bench the block runs go one ngspice at a time unless `FUKAL_WORKERS` asks for more (the development targets of the Makefile set it from `WORKERS`, 4 by default), and the flow bench caps OpenROAD at one thread, so every sign-off job is one core. The locked rows put the loop first, so the five loop benches start first and the other benches fill the remaining cores. Each bench's `minutes` in `signoff/fukal.toml` is at least one and a half times its wall time in the whole CI run (Run time).
 
 ## Release check
 
@@ -197,7 +199,6 @@ Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`)
 These were found by the benches and hand runs and are not fixed yet. The notes in `doc/` give the run that shows each one.
 
 - Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim. The bandwidth rows hold with 3% margin at the top (3.0345 MHz at tt, 3.0427 MHz with high passives at ff) and 6% at the bottom (1.9873 MHz with low passives at ss).
-- Sign-off starts its benches in the order of the locked rows. With one bench a core, the loop benches started 13 to 15 minutes into the CI run of 6d3116c and it took 51.8 minutes, so the Makefile now starts 2.5 benches a core, `signoff/fukal.toml` doubles every time-out (`patience = 2`) and runs every bench but the loop under `nice -n 10`, so that the loop benches keep a core each from the start. The loop bench with the extracted prescaler took 27.0 minutes at tt by hand (block runs side by side, 4.6 minutes of them), against 29.6 minutes with its block runs one after another.
 - The extracted prescaler draws 517 uA in divide-by-3 at 4.0 GHz at tt, above its 0.5 mA budget; as the divider uses it (6 of 32 cycles in divide-by-3) it draws about 456 uA.
 - The `pre` bench's search ends on vco_buf's clock swing at tt and ff, and at ss the prescaler's schematic reaches 5.45 GHz in that bench, short of the 6.0 GHz that its sizing aimed at, for the same reason. With a stronger stand-in driver the schematic passed 7.0 GHz at ss (Prescaler note, Sizing). vco_buf draws 1.19 mA into 45 fF at tt and 1.28 mA at ff (hand runs, schematic), at and over its 1.2 mA budget.
 - The divider delay that the loop and model benches fit is taken modulo one tank cycle (250 ps), as their logs say. With the extracted prescaler the path may be one tank cycle longer than the figure used, which moves the loop's pure delay by 0.27 degrees at 3 MHz; it was not measured.
