@@ -40,9 +40,9 @@ Xdn_armp2 dn_armed fb dn_army vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 Xdn_armp3 dn_armed dn_armedb dn_army vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
 Xdn_armin dn_armedb dn_armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, latch loop
 Xdn_armip dn_armedb dn_armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos
-Xdn_setn1 dn_stateb rstb dn_setx vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 5% over the ref side, because fb's slower edge sets an equal stack late, most at ss_cold
-Xdn_setn2 dn_setx fb dn_sety vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 5% over the ref side, because fb's slower edge sets an equal stack late, most at ss_cold
-Xdn_setn3 dn_sety dn_armed vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 5% over the ref side, because fb's slower edge sets an equal stack late, most at ss_cold
+Xdn_setn1 dn_stateb rstb dn_setx vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 5% over the ref side for fb's slower edge, which centres the held offset between ss_cold and ff_hot_low
+Xdn_setn2 dn_setx fb dn_sety vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 5% over the ref side for fb's slower edge, which centres the held offset between ss_cold and ff_hot_low
+Xdn_setn3 dn_sety dn_armed vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 5% over the ref side for fb's slower edge, which centres the held offset between ss_cold and ff_hot_low
 Xdn_holdn dn_setx dn_state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the set state
 Xdn_rstp dn_stateb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reset pull-up, sets the pulse end
 Xdn_holdp dn_holdy dn_state vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper only
