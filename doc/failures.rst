@@ -177,3 +177,12 @@ Crossings
 - At ss_cold (ss, 1.71 V, -40 C) the oscillator does not start at bands 14 and 15, nor at band 13 below 1.30 V (vco block benches, schematic). The start-up kick decays, and the tail carries 0.51 mA at the operating point against 2.31 mA at tt, because the thresholds of the pair (0.79 and 0.92 V) take about the whole supply. Bands 0 to 12 start and cover the output range. Not mended yet (Crossings of the specification's ranges).
 - ``out_buf`` draws 3.004 mA at tt with low resistors and high MIM, 4 uA over its 3.0 mA budget. Open.
 
+Charge pump at the ends of the range
+------------------------------------
+
+- At ff_hot_low (ff, 1.71 V, 125 C) with out at 0.35 V the replica amplifier's lvt pair, its well then tied to its tail, had a threshold of only 0.12 V, so the tail sat 0.03 V above the lvt mirror diode and the pair ran in triode. Dump sat 61 to 88 mV under out and Iup - Idn reached -8.32 % (pump block bench, schematic). The pair's well is now tied to vdd, and the body effect keeps the pair saturated. The same bench on e7bab41 gives +0.66 % and dump within 7.7 mV of out there.
+
+Phase detector at the ends of the range
+---------------------------------------
+
+- With the fb set stack 2.5 % over the ref side, the held-filter offset at ss_cold was -12.18 ps at vtune 0.35 V and -10.54 ps at vmid, past or close to the 12 ps of the offset row, while ff_hot_low read up to +6.80 ps (``benches/offset_window.py``, schematic, 5029e18). The stack is now 5 % over the ref side, which moves every corner by about +2.5 ps. The worst of the window is then -9.72 ps at ss_cold and +8.95 ps at ff_hot_low.

@@ -88,28 +88,42 @@ The driver sizes are given NMOS first. The weak devices of the drivers are drawn
 Results
 -------
 
-With the drivers, the detector and pump reach zero net charge between -2.9 and +1.3 ps at tt and between -2.9 and +5.2 ps at ss over 0.35, 0.8 and 1.30 V (pump bench, schematic, no mismatch; the pfd note gives the table). In two hand runs at ss with the kit's mismatch on (seeds 11 and 12, an earlier cut with the fb stack at 1.05 um) the worst of the three was 15.1 and 17.4 ps.
+Without mismatch the detector and pump reach zero net charge within 10 ps of zero phase error at every corner and over the whole tuning window. The table gives the held-filter offset at both ends of the window and at vmid, made with ``python3 -m fukal.devenv CORNER python3 benches/offset_window.py`` (schematic of every cell, no mismatch, the oscillator's vtune load). tt ran on 0ad03b2 and the other corners on cbb8e2a, which differs from it only in a comment. The loop bench runs the same search at its own lock point and prints it as offset_ps, which must stay within 12 ps. A corner took 3.4 to 4.6 minutes of wall time on one core.
 
-The static phase error and reference spur rows were run under sign-off at ss with their ten mismatch samples (``signoff sim signoff/fukal.toml pump --corner ss --samples 10``, schematic of every cell, samples 1 to 10 as sign-off draws them). Each sample carries the kit's mismatch in every block of the bench, the oscillator included. The table gives the zero of the net charge at each vtune point and the two figures that the bench prints, which are the largest magnitude of the three zeros and the highest of the three spurs.
+==========  ===========  ===========  ===========  ==========  ==========
+Corner      0.35 V (ps)  0.80 V (ps)  1.30 V (ps)  Worst (ps)  Reset (ps)
+==========  ===========  ===========  ===========  ==========  ==========
+tt          -0.38        -0.38        +4.05        +4.05       186 to 187
+ss          +4.26        +0.93        +5.92        +5.92       232 to 233
+ff          -0.14        +0.01        +2.46        +2.46       158
+ss_cold     -9.72        -7.80        +3.21        -9.72       242 to 243
+ff_hot_low  +8.95        +4.86        +3.51        +8.95       181 to 182
+==========  ===========  ===========  ===========  ==========  ==========
 
-======  ===========  ===========  ===========  ==============  ==========
-Sample  0.35 V (ps)  0.80 V (ps)  1.30 V (ps)  phase_error_ps  spur_dbc
-======  ===========  ===========  ===========  ==============  ==========
-1       -5.51        -3.22        -3.18        5.51            -87.4
-2       +6.03        -1.14        -5.25        6.03            -86.2
-3       +4.16        -4.99        -1.84        4.99            -86.7
-4       -2.02        -4.04        -1.43        4.04            -86.6
-5       +8.77        +1.12        +11.41       11.41           -87.4
-6       +8.22        +1.20        -12.22       12.22           -86.9
-7       -2.89        -2.19        -7.28        7.28            -87.2
-8       +2.03        -2.71        -12.48       12.48           -86.1
-9       +1.85        +0.28        +1.31        1.85            -87.2
-10      -7.60        -13.15       -21.58       21.58           -86.2
-======  ===========  ===========  ===========  ==============  ==========
+With the fb set stack 2.5 % over the ref side, the same script on 5029e18 gave -12.18, -10.54 and +0.48 ps at ss_cold and +6.80, +2.30 and +1.27 ps at ff_hot_low, so ss_cold was past 12 ps at the low end of the window. The stack is now 5 % over the ref side (pfd note), which moved both corners by +2.2 to +2.7 ps. At ss_cold the offset still falls by about 13 ps from 1.30 to 0.35 V, more than at any other corner. We have not split that slope between the detector and the pump.
 
-Every sample meets both rows. The spur lies between -87.4 and -86.1 dBc and is highest at vtune 1.30 V in every sample, where the ripple on vtune is largest (115 to 136 uV against 2 to 13 uV at 0.35 V). The phase error has far less room. Sample 10 reaches 21.58 ps at 1.30 V, and the next worst are sample 8 (12.48 ps) and sample 6 (12.22 ps). The mean reset pulse at the zero stays between 229 and 241 ps. A sample took 6.7 to 8.6 minutes of one core, and the whole run took 30.3 minutes with three samples at a time.
+The static phase error and reference spur rows were run under sign-off at ss with their ten mismatch samples (``signoff sim -j 2 signoff/fukal.toml pump --corner ss --samples 10``, samples 1 to 10 as sign-off draws them, two samples at a time in their own run folders, on 0ad03b2). Every cell is the schematic except the prescaler, which is its extraction. Each sample carries the kit's mismatch in every block of the bench, the oscillator included. The table gives the zero of the net charge at each vtune point and the two figures that the bench prints, which are the largest magnitude of the three zeros and the highest of the three spurs. The last column is phase_error_ps from the same run on 5029e18, before the fb stack was widened.
 
-To find where the offset of sample 10 comes from, we repeated its held-filter search at vtune 1.30 V outside the bench with the kit's mismatch kept on one group of devices at a time. The other FETs used copies of the kit's models that still draw their random value but multiply it by zero, so every device keeps the draw of sample 10. MIM and resistor mismatch stayed on in every run. With all groups on the search gives -21.58 ps, as in the bench, and with none -1.33 ps. Each share below is the zero with that group on, less the zero with none, and the shares add up to within 0.4 ps of the whole.
+======  ===========  ===========  ===========  ==============  ==========  ==================
+Sample  0.35 V (ps)  0.80 V (ps)  1.30 V (ps)  phase_error_ps  spur_dbc    Before, 5029e18
+======  ===========  ===========  ===========  ==============  ==========  ==================
+1       -4.92        +0.31        +1.73        4.92            -86.7       8.49
+2       +6.16        +2.56        -0.16        6.16            -85.4       3.52
+3       +3.23        -1.10        +3.52        3.52            -85.7       4.86
+4       -1.85        -0.18        +3.57        3.57            -85.9       5.54
+5       +8.02        +4.62        +16.51       16.51           -86.6       12.73
+6       +8.17        +4.56        -7.11        8.17            -86.4       10.56
+7       -2.02        +1.41        -2.55        2.55            -86.5       5.88
+8       +2.76        +0.94        -7.37        7.37            -85.3       10.71
+9       +1.90        +3.95        +6.41        6.41            -86.3       2.92
+10      -6.69        -9.27        -16.03       16.03           -85.6       19.90
+======  ===========  ===========  ===========  ==============  ==========  ==================
+
+Every sample meets both rows. The worst phase error is 16.51 ps (sample 5 at 1.30 V), then 16.03 ps (sample 10 at 1.30 V), against 25 ps. On 5029e18 the worst was 19.90 ps (sample 10) and the spur the same. The spur lies between -86.7 and -85.3 dBc and is highest at vtune 1.30 V in every sample, where the ripple on vtune is largest (142 to 166 uV against 4 to 20 uV at 0.35 V) although Kvco there is lowest (79 to 82 MHz/V against 150 to 154 MHz/V at 0.35 and 0.80 V). The mean reset pulse at the zero stays between 229 and 241 ps. A sample took 4.0 to 5.1 minutes of one core by the bench's own clock, and the whole run took 22.6 minutes of wall time with two samples at a time (22.3 minutes on 5029e18).
+
+The planted fault replica_swap swaps the amplifier's inputs on both pairs and is caught by its own short check, ``python3 -m fukal.devenv tt python3 benches/pump.py balance``, which starts dump 50 mV off out and reads it after 150 ns. On a copy of the tree of cbb8e2a with the patch applied it printed dump_error_mv = -680.01 and "replica loop does not hold dump at out" and exited 1. The tree itself gave -3.62 mV and exited 0. Each run took about 2 s.
+
+An earlier run of the same rows, before the amplifier's well went to vdd and before the oscillator's present core, gave -21.58 ps in sample 10 at vtune 1.30 V. To find where that offset came from, we repeated its held-filter search at vtune 1.30 V outside the bench with the kit's mismatch kept on one group of devices at a time. The other FETs used copies of the kit's models that still draw their random value but multiply it by zero, so every device keeps the draw of sample 10. MIM and resistor mismatch stayed on in every run. With all groups on the search gave -21.58 ps, as in that run, and with none -1.33 ps. Each share below is the zero with that group on, less the zero with none, and the shares add up to within 0.4 ps of the whole.
 
 ===================================================================  ==========
 Group with mismatch, sample 10, vtune 1.30 V                         Share (ps)
@@ -173,7 +187,9 @@ Open issues
 
 The closest point to the 2 % is ss at code 01 with out at 0.35 V (+1.76 %). There the down switch drops 0.23 V at 350 uA, so the sink node sits at 0.12 V and the main sinks are at the edge of saturation. The trim devices then carry about 14.5 uA each instead of 10, and the amplifier needs about 9 mV between dump and out to give the trim diode that extra current. A wider down pair or a stronger amplifier would gain margin here, but both move the charge balance and the loop's second pole and were not tried.
 
-Under mismatch at ss the worst of the ten sign-off samples is 21.58 ps, so little is left for the layout. If extraction moves it, the amplifier pair and mirror and the pfd's up and dn paths are where to gain, because they carry most of that sample's offset (see Results). Which devices of the pfd carry its share has not been split further.
+Under mismatch at ss the worst of the ten sign-off samples is 16.51 ps, which leaves 8.5 ps for the layout. If extraction moves it, the amplifier pair and mirror and the pfd's up and dn paths are where to gain, because they carried most of the earlier run's worst offset (see Results). Which devices of the pfd carry its share has not been split further.
+
+At ss_cold the held offset falls by about 13 ps from vtune 1.30 to 0.35 V and reaches -9.72 ps there, 2.3 ps inside the offset row. The fb stack trim only moves every corner together, so a further gain at ss_cold must come from that slope, which has not been split between the detector and the pump.
 
 The pump measures 0.15 to 0.20 pF on out, less than the 0.25 pF that the filter assumed, so C2 in the loop is about 0.8 pF rather than 0.9 pF.
 

@@ -29,12 +29,14 @@ capacitor spread least, while narrow or long-channel pull-ups spread more and we
 slowest at ss_cold. Both delays use the first kind. In the bench the reset pulse now
 spreads by 1.51 and the window by 1.45 between ss_cold and ff.
 
-The fb side's set stack is 2.5 % wider than the ref side's (1.025 against 1.0 um). In
+The fb side's set stack is 5 % wider than the ref side's (1.05 against 1.0 um). In
 the macro fb comes from the P counter's driver with edges of about 55 ps (10 to 90 % at
 tt), while ref_buf gives 32 ps, and with equal stacks the slower edge set dn about 6 ps
-later after its mid-rail crossing than ref set up. The trim takes out about half of that,
-which centres the offset over the tuning window at tt and ss (see Offset with the pump).
-A bench that drives both inputs with equal edges therefore reads a few ps toward fb.
+later after its mid-rail crossing than ref set up. A 2.5 % trim took out about half of
+that and centred the offset at tt and ss, but left ss_cold at -12.18 ps with vtune at
+0.35 V. The 5 % trim moves the offset by about +2.5 ps at every corner, which centres it
+between ss_cold and ff_hot_low (see Offset with the pump). A bench that drives both
+inputs with equal edges therefore reads a few ps toward fb.
 
 Note that an edge arriving while rst is still high is lost, as in any tri-state detector.
 The release of rstb is not sized for speed and we have not measured how long the
@@ -140,27 +142,35 @@ filter held at vtune, and finds by secant steps the phase error at the pfd input
 edges at vdd/2) at which the net charge into cp_out over a reference cycle is zero. Each run
 lets the pump's replica loop settle for 80 ns and counts two cycles.
 
-==========  ==========  =============  ============  ==============================
-Corner      vtune (V)   Offset (ps)    Reset (ps)    Run
-==========  ==========  =============  ============  ==============================
-tt          0.35        -2.04          186.1         pump bench at tt, schematic
-tt          0.80        -2.87          186.0         pump bench at tt, schematic
-tt          1.30        +1.28          186.6         pump bench at tt, schematic
-ss          0.35        +5.20          233.1         pump bench at ss, schematic
-ss          0.80        -2.86          232.3         pump bench at ss, schematic
-ss          1.30        +0.95          232.4         pump bench at ss, schematic
-==========  ==========  =============  ============  ==============================
+==========  ===========  ===========  ===========  ==========  ===========  ===========
+Corner      0.35 V (ps)  0.80 V (ps)  1.30 V (ps)  Reset (ps)  0.35 V (ps)  0.80 V (ps)
+                                                               at 2.5 %     at 2.5 %
+==========  ===========  ===========  ===========  ==========  ===========  ===========
+tt          -0.38        -0.38        +4.05        186 to 187
+ss          +4.26        +0.93        +5.92        232 to 233
+ff          -0.14        +0.01        +2.46        158
+ss_cold     -9.72        -7.80        +3.21        242 to 243  -12.18       -10.54
+ff_hot_low  +8.95        +4.86        +3.51        181 to 182  +6.80        +2.30
+==========  ===========  ===========  ===========  ==========  ===========  ===========
 
-These come from ``python3 -m fukal.devenv CORNER python3 benches/pump.py``, without
-mismatch, with the oscillator's vtune load. ff has not been run.
+These come from ``python3 -m fukal.devenv CORNER python3 benches/offset_window.py``, which
+runs the search at both ends of the tuning window and at vmid with the oscillator's vtune
+load, without mismatch, on the schematic of every cell. The three vtune columns and the
+reset pulse are the present 5 % fb stack (tt on 0ad03b2, the other corners on cbb8e2a,
+which differs only in a comment). The last two columns are the 2.5 % stack on 5029e18, at
+the two corners that had not been searched before, and at 1.30 V it gave +0.48 ps at
+ss_cold and +1.27 ps at ff_hot_low. The loop bench prints the same search at its own lock point as
+offset_ps. The whole window lies between -9.72 ps (ss_cold, 0.35 V) and +8.95 ps
+(ff_hot_low, 0.35 V), and tt stays within 4.05 ps.
 
 The first design, with the pump's switches on the detector's outputs, gave +12.7 ps at tt
 and 0.8 V in the same search.
 
 Under the kit's mismatch at ss the same search is part of the pump bench, and its ten
-sign-off samples are tabled in the charge pump note (Results). The worst, sample 10, gives
--21.58 ps at vtune 1.30 V, and about -9.5 ps of it comes from the mismatch of the pfd's own
-devices.
+sign-off samples are tabled in the charge pump note (Results). On 0ad03b2 the worst is
+16.51 ps (sample 5, vtune 1.30 V). In an earlier run, before the pump's amplifier well
+moved to vdd, sample 10 reached -21.58 ps, and about -9.5 ps of it came from the mismatch
+of the pfd's own devices.
 
 Failures
 --------
@@ -180,8 +190,13 @@ Failures
   until it slipped a cycle. The bench now starts both flip-flops clear with ``.ic``.
 - With the pump as its load the first design gave zero net charge at +12.7 ps at tt. Most
   of it was the pump's switch pairs, which lost charge in a both-off gap at every edge
-  (see the pump note). The rest is fb's slower edge, which the 2.5 % wider fb stack halves.
+  (see the pump note). The rest is fb's slower edge, which a 2.5 % wider fb stack halved.
 - Output stages three times wider loaded the state nodes through a doubled first stage,
   and the reset pulse grew to 252 ps at ss. They were not kept.
 - Two inverters on each input did not make the trigger independent of the input edge
   (fb still set 6 ps late) and were not kept.
+- With the fb stack 2.5 % over the ref side, the held-filter offset at ss_cold was
+  -12.18 ps at vtune 0.35 V and -10.54 ps at vmid (``benches/offset_window.py``,
+  schematic, 5029e18), past or close to the 12 ps of the offset row, while ff_hot_low
+  read up to +6.80 ps. The stack is now 5 % over the ref side, which moved every corner by
+  about +2.5 ps, and the window now lies between -9.72 and +8.95 ps.
