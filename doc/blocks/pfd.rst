@@ -106,7 +106,31 @@ The table below was taken before the pump's drivers, with every output loaded by
 The bench with the pump as the load was run once at tt on an earlier cut (fb stack 1.05 um,
 drivers at L 0.15) and gave a reset pulse of 185.8/193.2 ps (up/dn), a fine gain of 1.11,
 an offset of -6.1 ps, skews of 3.6 and 5.3 ps, a window of 640 to 655 ps, inwin 1 / 0 after
-0.3 / 1.2 ns and 56.2 uA. It has not been run on the present cut.
+0.3 / 1.2 ns and 56.2 uA.
+
+On the present cut with the pump as the load, the bench was run at ss, ss_cold and ff on
+cbb8e2a (5 % fb stack), and at ss and ss_cold on 5029e18 (2.5 % stack) for comparison. Each
+run took 93 to 101 s on one core. The wider stack sets dn about 3 ps earlier, so the dn
+pulse at zero phase grows by about 3 ps and the fine offset moves about 3 ps toward fb,
+while the window, the skews and the current stay put.
+
+=====================================  ========  ========  ========  ========  ========
+Figure, pump load                      ss        ss_cold   ff        ss        ss_cold
+                                       5 %       5 %       5 %       2.5 %     2.5 %
+=====================================  ========  ========  ========  ========  ========
+Reset pulse at zero phase, up/dn (ps)  233.7     243.3     158.1     234.8     243.7
+                                       238.7     248.2     159.3     236.0     245.2
+Fine gain                              1.112     1.128     1.091     1.114     1.128
+Fine offset (ps)                       -4.2      -3.2      0.0       -0.4      -0.1
+Skew up/upb, dn/dnb (ps)               7.4, 3.5  15.9,     6.1, 3.0  7.5, 3.7  15.7,
+                                                 11.8                          11.9
+Window, inside to outside (ps)         778-793   835-850   604-619   767-782   840-855
+Supply current at 125 MHz (uA)         57.8      52.2      58.1      57.8      52.2
+=====================================  ========  ========  ========  ========  ========
+
+The dn pulse at ss_cold (248.2 ps) is the closest figure to its limit of 250 ps. In the
+loop fb's slower edge sets dn later than in this bench, and the held searches at the
+offset give a mean pulse of 242 to 243 ps there.
 
 =====================================  =======  =======  =======  ========  ==========  ===========
 Figure, 10 fF loads                    tt       ss       ff       ss_cold   ff_hot_low  Limit
