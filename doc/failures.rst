@@ -53,7 +53,7 @@ Phase detector
 - The first window filter released its slow stages one after the other through weak inverters. The release was slower than the charge, which shortened the window and made it depend on the corner. Every slow node is now discharged from win1 directly.
 - With a 0.5/1 um inverter against the pass gate, up and upb crossed up to 21 ps apart in a short two-cycle run at ff. A 0.8/1.6 um inverter brings it to 4 ps at ff and 15 ps at ss_cold.
 - At ff the operating point started the bench with up already set, so the detector ran on the other branch of its characteristic (up high for a period less the phase error) until it slipped a cycle. The bench now starts both flip-flops clear with ``.ic``.
-- With the pump as its load instead of 10 fF, the detector and pump gave zero net charge at +12.7 ps of phase error at tt and vmid (``fukal.offset.static_offset``, reference through ref_buf, fb from a copy of the P counter's driver). Held runs at zero phase error at ss read -6.0 fC a cycle at out 0.35 V and +3.5 fC at 1.30 V, about +24 and -12 ps. Most of it came from the pump's switch pairs (see Charge pump). The rest is fb's slower edge (about 55 ps against 32 ps from ref_buf at tt), which sets the dn flip-flop about 6 ps later after its mid-rail crossing than ref sets up. Its set stack is now 2.5 % wider than the ref side's, which halves that part.
+- With the pump as its load instead of 10 fF, the detector and pump gave zero net charge at +12.7 ps of phase error at tt and vmid (``fukal.offset.static_offset``, reference through ref_buf, fb from a copy of the P counter's driver). Held runs at zero phase error at ss read -6.0 fC a cycle at out 0.35 V and +3.5 fC at 1.30 V, about +24 and -12 ps. Most of it came from the pump's switch pairs (see Charge pump). The rest is fb's slower edge (about 55 ps against 32 ps from ref_buf at tt), which sets the dn flip-flop about 6 ps later after its mid-rail crossing than ref sets up. Its set stack was made 2.5 % wider than the ref side's, which halves that part, and later 5 % wider (below).
 - Output stages three times wider, with the first inverter and pass gate doubled, gave faster switch gate edges but loaded up_state and dn_state, and the reset pulse grew to 252 ps at ss. The net charge still moved from -5.8 to +0.8 fC between out 0.35 and 1.30 V at ss. The outputs were left as they were and the pump got its own drivers.
 - Two inverters on each input, meant to make the trigger independent of the input edge, moved nothing. fb still set 6 ps late, so they were not kept.
 
@@ -65,7 +65,6 @@ Charge pump
 - Trim devices at L = 0.15 lost their ratio to the trim diode at low drain voltage and left 26 mV of dump offset at ss (icp = 01, out 0.35 V). They are now L = 0.3, and the main sinks run at 1 uA/um instead of 2.
 - Under mismatch at ss (seed 12), a 2.5/0.15 NMOS pair gave -16.7 ps. The threshold difference between dn_out and dn_dump moved the sink node by 19 mV when the pair steered. The pair is now 4/0.3.
 - At ss_cold with out at 1.30 V the lvt pair's tail reached VDD, dump ended 40 to 62 mV under out and the net charge was -9.7 fC (-39 ps). The NMOS upper pair fixed it (-0.6 ps).
-- The ff_hot_low failure at out = 0.35 V above is still open.
 - Driven by the detector, each switch pair was briefly off on both sides at every edge, because its gates crossed near mid-rail where neither switch can carry the current with psrc or nsink where out puts them. The charge that went astray followed out. At ss and zero phase error the up output switch passed 36.5 fC a cycle at out 0.35 V and 43.6 fC at 1.30 V, and the down switch 42.6 and 40.2 fC. Each gate now has a skewed two-inverter driver, so that a pair always makes before it breaks (PMOS gates fall early and rise late, NMOS gates the reverse). The same held runs then gave -0.4 and +1.1 fC.
 - Equal drivers with a dummy of the other pair's switch on every gate balanced the detector's loads, but slowed the NMOS gates to about 50 ps, and the down charge then fell by 4.7 fC from out 0.35 to 1.30 V at ss. The skewed drivers replaced them.
 
