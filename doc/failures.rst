@@ -177,3 +177,8 @@ Crossings
 - At ss_cold (ss, 1.71 V, -40 C) the oscillator does not start at bands 14 and 15, nor at band 13 below 1.30 V (vco block benches, schematic). The start-up kick decays, and the tail carries 0.51 mA at the operating point against 2.31 mA at tt, because the thresholds of the pair (0.79 and 0.92 V) take about the whole supply. Bands 0 to 12 start and cover the output range. Not mended yet (Crossings of the specification's ranges).
 - ``out_buf`` draws 3.004 mA at tt with low resistors and high MIM, 4 uA over its 3.0 mA budget. Open.
 
+
+LC oscillator start-up
+----------------------
+
+- At ss_cold the oscillator did not start at bands 14 and 15, nor at band 13 below 1.30 V, because the standard-threshold pairs' thresholds took about the whole 1.71 V at -40 C and the tail fell to 0.51 mA. The pairs are now nfet_01v8_lvt and pfet_01v8_lvt and the tail mirrors 175 to 1: the start margin at band 15 and 0.35 V is 2.60 at ss_cold, the core draws at most 2.73 mA running at tt, and every band starts at both ends of the tuning window at all five corners (start-margin script and osc bench, schematic, tree of commit 5029e18).

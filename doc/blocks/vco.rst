@@ -41,16 +41,154 @@ The leaves use these port orders: ``vco_core vdd vss en iref tankp tankn settle`
 Core
 ----
 
-The NMOS pair (80 um, L 0.15) and the PMOS pair (160 um, L 0.15) switch the tank current, and a PMOS tail (600 um, L 0.3) mirrors the 20 uA at ``iref`` by 200 into the PMOS sources. With 1.8 V across two gate drops and a tail, the pair devices are sized for low gate drive, so the tail keeps a few hundred mV at rest. Once the tank swings, the tail spends part of each cycle near triode, which is why the mirror ratio is 200 and not 150. A 0.8 pF MIM from the tail node to ``vdd`` shorts the second harmonic there.
+The core is a complementary cross-coupled pair under a PMOS tail. Both pairs are low-threshold devices: the NMOS pair is nfet_01v8_lvt (100 um, L 0.15) and the PMOS pair pfet_01v8_lvt (80 um, L 0.35). The tail (pfet_01v8, 525 um, L 0.3) mirrors the 20 uA at ``iref`` by 175 into the PMOS sources, and a 0.8 pF MIM from the tail node to ``vdd`` shorts the second harmonic there.
 
-The tail gate sits behind a low-pass filter (2 Mohm of high-resistance poly and a 6.6 pF PMOS capacitor, about 8 pF with the tail's own gate) with its corner near 10 kHz. Without it the noise of the bias block's mirrors and of the diode reached the tail multiplied by 200, and since the tank moves about -88 kHz for each uA of tail current, that noise alone gave 3.3 ps of the first noise budget's 3.53 ps (noise bench by hand at tt, schematic, estimate). With the filter the budget reads 0.49 ps. A 10 kHz corner would take 16 us to settle, so an nfet switch shorts the resistor while ``settle`` is high. The controller holds ``preset`` high through the VCO and SEARCH states, so the tail settles within the VCO state and the filter opens when the loop closes. In a start-up run at tt the frequency was within 0.14 MHz of its final value 0.77 us after ``en`` rose, and within 0.01 MHz at the end of the VCO state. When the oscillator starts, the tail node's mean voltage moves, and the tail's gate-drain capacitance couples part of that step onto the tail gate. The open filter holds that charge for tens of microseconds, so an oscillator run read 25 ns after its kick saw a tail current some hundred uA off. The osc decks of the benches therefore hold ``settle`` high, as the controller does while the oscillator starts, and the 4 um switch lets the gate settle through the diode in about 60 ns. The osc runs still read part of the start-up. At band 5 and 0.65 V the frequency moved by +14.0 MHz from -40 to 125 C with the filter open, +8.4 MHz with a minimum switch held on, +6.3 MHz with the 4 um switch, and +0.95 MHz without the filter (osc runs by hand at tt, schematic), and the drift bench read 0.085 V with the filter open and 0.046 V with ``settle`` high, against 0.023 V before the filter (CI run of commit e591069). The loop deck runs with ``settle`` low, as in lock, from a 450 ns oscillator run with it high, and the noise bench's oscillator decks hold it low.
+The supply has to hold the NMOS gate drop, the PMOS gate drop and the tail's drain-source voltage. The previous core used standard-threshold pairs, and at ss_cold (ss, 1.71 V, -40 C) their thresholds of 0.79 and 0.92 V took about the whole supply, so the tail fell to 0.51 mA and bands 14 and 15 (and 13 below 1.30 V) did not start (Failures). The low-threshold pairs leave the tail 0.13 V at rest there and 0.33 V at tt. At ss_cold the tail then sits just inside triode at rest (0.13 V against a saturation voltage of 0.17 V) and carries 1.72 mA, which rises to 2.17 mA once the tank swings. The operating point at band 15 and 0.35 V, with the tank nodes at rest, is below (``op`` of the start-margin deck, schematic).
 
-The tank is voltage limited. The tank nodes swing from about 0 V to 1.3 to 1.6 V depending on the band, so no core node leaves the rails by more than 0.1 V.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NMOS VGS / Vth (V)
+     - PMOS \|VGS\| / \|Vth\| (V)
+     - Tail VDS (V)
+     - Tail current (mA)
+     - gm NMOS / PMOS, each (mS)
+   * - tt
+     - 0.669 / 0.534
+     - 0.799 / 0.418
+     - 0.325
+     - 2.57
+     - 18.7 / 5.8
+   * - ss
+     - 0.673 / 0.487
+     - 0.755 / 0.321
+     - 0.276
+     - 2.19
+     - 13.0 / 4.5
+   * - ss_cold
+     - 0.722 / 0.657
+     - 0.858 / 0.622
+     - 0.126
+     - 1.72
+     - 15.9 / 5.6
+
+At band 15 the PMOS pair carries about 0.1 mA more than the NMOS pair, which flows to ``vss`` through the bank's 100 kohm bias resistors of the 15 cells that are switched in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - ``Xn1``, ``Xn2``
+     - nfet_01v8_lvt, 100 um, L 0.15, 10 fingers
+     - low threshold, so the tail keeps its headroom at ss_cold; the width gives most of the core's gm (gm/ID about 16 at tt) and sets the start margin of 2.6 at band 15 and 0.35 V at ss_cold; minimum length for the least capacitance on the tank
+   * - ``Xp1``, ``Xp2``
+     - pfet_01v8_lvt, 80 um, L 0.35, 8 fingers
+     - \|VGS\| about 0.28 V below a standard pfet's at -40 C; L 0.35 is the shortest length of this device; each puts about 0.16 pF of gate capacitance on the tank, twice the NMOS device's, so it is kept at 80 um and the NMOS pair gives the gm
+   * - ``Xtail``
+     - pfet_01v8, 525 um, L 0.3, 24 fingers
+     - 175 times the diode, 2.64 to 2.73 mA running at tt, inside the 3 mA budget; L 0.3 as the diode
+   * - ``Xdiode``
+     - pfet_01v8, 3 um, L 0.3
+     - 20 uA at \|VGS\| 1.14 V
+   * - ``Xct1``
+     - MIM, 20 x 20 um
+     - 0.8 pF, shorts the second harmonic at the tail node
+   * - ``Xfilter``, ``Xfiltercap``, ``Xsettle``
+     - 2 Mohm, 6.6 pF, 4 um
+     - tail gate filter and its bypass (below)
+
+Start margin
+^^^^^^^^^^^^
+
+``benches/blocks/vco_start.py CORNER [--band B] [--vtune V] [--running]`` finds the operating point of the whole oscillator (bias, ``vco``, coil, both buffers with their loads) and drives two copies at that point with a 1 V differential AC source: the core alone, and the tank alone (varactor, bank, coil and the buffers' inputs). The copies' tank nodes follow the whole oscillator's through unity voltage sources, so each half sits exactly at its DC level. The resonance is where the sum of the two differential susceptances rises through zero, and the start margin is the core's negative conductance over the tank's loss there. With ``--running`` the script also runs the osc bench's own deck (start-up kick, ``settle`` high, ``vtune`` through lf) with the core on a supply of its own, and prints the core's mean current over whole cycles, the peak differential swing and the frequency.
+
+The design asks for a margin of at least two at band 15 and 0.35 V, the largest tank capacitance, at ss_cold. The table gives it at every corner. Every figure is from the schematic, by ``python3 benches/blocks/vco_start.py CORNER --running`` on the tree of commit 5029e18 (the core of commit 5a61523), one ngspice run at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Resonance (GHz)
+     - Core (mS)
+     - Tank loss (mS)
+     - Margin
+     - Core current at rest / running (mA)
+     - Swing, peak differential (V)
+   * - tt
+     - 3.450
+     - -11.10
+     - 3.49
+     - 3.18
+     - 2.59 / 2.73
+     - 1.01
+   * - ss
+     - 3.325
+     - -8.03
+     - 4.17
+     - 1.93
+     - 2.20 / 2.32
+     - 0.71
+   * - ff
+     - 3.597
+     - -14.40
+     - 2.98
+     - 4.83
+     - 3.08 / 3.18
+     - 1.19
+   * - ss_cold
+     - 3.296
+     - -9.94
+     - 3.83
+     - 2.60
+     - 1.74 / 2.17
+     - 0.88
+   * - ff_hot_low
+     - 3.647
+     - -9.30
+     - 3.27
+     - 2.84
+     - 2.94 / 2.98
+     - 0.94
+
+ss_cold holds the margin of two with 2.60. The least margin is at ss (1.93), not at ss_cold: at 125 C the tank's loss is 9% higher than at -40 C, and the pair's gm over its current is lower (about 13 per volt for the NMOS device against 21 at -40 C), so the core gives less negative conductance from more current. The oscillator still starts there at every band and both ends of the tuning window (osc bench, below), but with less than a factor of two at its largest capacitance.
+
+The core's current at tt against its 3 mA budget, from the same script with ``--band`` and ``--vtune`` (running, mean over whole cycles, including the diode's 20 uA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band, ``vtune``
+     - Core current (mA)
+     - Swing, peak differential (V)
+   * - 0, 0.35 V
+     - 2.648
+     - 1.347
+   * - 0, 1.30 V
+     - 2.639
+     - 1.376
+   * - 8, 0.80 V
+     - 2.704
+     - 1.154
+   * - 15, 0.35 V
+     - 2.726
+     - 1.010
+   * - 15, 1.30 V
+     - 2.725
+     - 1.022
+
+The highest is 2.73 mA at band 15, 9% under the budget.
+
+The tail gate sits behind a low-pass filter (2 Mohm of high-resistance poly and a 6.6 pF PMOS capacitor, about 8 pF with the tail's own gate) with its corner near 10 kHz. Without it the noise of the bias block's mirrors and of the diode reached the tail multiplied by the mirror ratio (200 at the time), and since the tank moves about -88 kHz for each uA of tail current, that noise alone gave 3.3 ps of the first noise budget's 3.53 ps (noise bench by hand at tt, schematic, estimate). With the filter the budget reads 0.49 ps. A 10 kHz corner would take 16 us to settle, so an nfet switch shorts the resistor while ``settle`` is high. The controller holds ``preset`` high through the VCO and SEARCH states, so the tail settles within the VCO state and the filter opens when the loop closes. In a start-up run at tt the frequency was within 0.14 MHz of its final value 0.77 us after ``en`` rose, and within 0.01 MHz at the end of the VCO state. When the oscillator starts, the tail node's mean voltage moves, and the tail's gate-drain capacitance couples part of that step onto the tail gate. The open filter holds that charge for tens of microseconds, so an oscillator run read 25 ns after its kick saw a tail current some hundred uA off. The osc decks of the benches therefore hold ``settle`` high, as the controller does while the oscillator starts, and the 4 um switch lets the gate settle through the diode in about 60 ns. The osc runs still read part of the start-up. At band 5 and 0.65 V the frequency moved by +14.0 MHz from -40 to 125 C with the filter open, +8.4 MHz with a minimum switch held on, +6.3 MHz with the 4 um switch, and +0.95 MHz without the filter (osc runs by hand at tt, schematic), and the drift bench read 0.085 V with the filter open and 0.046 V with ``settle`` high, against 0.023 V before the filter (CI run of commit e591069). The loop deck runs with ``settle`` low, as in lock, from a 450 ns oscillator run with it high, and the noise bench's oscillator decks hold it low.
+
+Where most of the bank is switched in, the tank is current limited: the core switches its current through the tank's loss, so the peak differential swing is about 4/pi times the current over the loss. At ss, band 15 and 0.35 V this gives 0.70 V, as the run reads (0.705 V). The swing then grows towards band 0 (0.92 V at band 8 and 1.24 V at band 0 at ss, 1.01 to 1.38 V over the bands at tt).
 
 Capacitor bank
 --------------
 
-The bank is built from one unit cell repeated 15 times (1, 2, 4 and 8 cells for ``band0`` to ``band3``). A cell is two 5.3 x 5.3 um MIM capacitors (59 fF each) from the tank nodes to a switch, an NMOS switch of 8 um (L 0.15, 96 ohm on) across the two inner nodes, two minimum NMOS pull-downs and two 100 kohm resistors from the inner nodes back to the tank nodes. When the cell is off, the resistors hold the inner nodes at the tank's own DC level. This keeps every junction reverse biased and keeps the inner nodes inside the rails, which biasing them to ``vdd`` would not do. A fixed 210 fF MIM across the tank sets band 0 at the top of the range. The switch gives a cell a Q of about 14 at 4 GHz, so the bank loads the tank more as cells switch in, and the swing falls from 1.61 V at band 0 to 1.26 V at band 15 (tt). A wider switch would raise that Q but add off capacitance to every cell.
+The bank is built from one unit cell repeated 15 times (1, 2, 4 and 8 cells for ``band0`` to ``band3``). A cell is two 5.3 x 5.3 um MIM capacitors (59 fF each) from the tank nodes to a switch, an NMOS switch of 8 um (L 0.15, 96 ohm on) across the two inner nodes, two minimum NMOS pull-downs and two 100 kohm resistors from the inner nodes back to the tank nodes. When the cell is off, the resistors hold the inner nodes at the tank's own DC level. This keeps every junction reverse biased and keeps the inner nodes inside the rails, which biasing them to ``vdd`` would not do. A fixed 210 fF MIM across the tank sets band 0 at the top of the range. The switch gives a cell a Q of about 14 at 4 GHz, so the bank loads the tank more as cells switch in, and the swing falls from 1.38 V at band 0 to 1.01 V at band 15 (tt, 1.30 and 0.35 V). A wider switch would raise that Q but add off capacitance to every cell.
 
 Varactor
 --------
@@ -84,7 +222,7 @@ The groups were sized from single-group tuning curves at tt, ss and ff (``benche
 Final circuit on the osc bench
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``benches/osc.py`` drives ``vtune`` through the lf cell (a source on ``cp_out``, preset off) and runs bands 0 to 15 at 0.35 and 1.30 V. In each run it saves the terminal voltages of every tank device (core, varactor, bank) over the 4 ns window and prints ``oxide_v_max``, the largest of \|vgs\|, \|vgd\| and \|vds\| and, for the bulk, 1.95 V less its margin to the nearer end of +0.3 to -1.95 V (taken against the lower terminal of an NMOS and the higher of a PMOS). All figures are schematic runs by ``python3 -m fukal.devenv CORNER python3 benches/osc.py`` on one core each, two benches sharing a busy machine.
+``benches/osc.py`` drives ``vtune`` through the lf cell (a source on ``cp_out``, preset off) and runs bands 0 to 15 at 0.35 and 1.30 V. In each run it saves the terminal voltages of every tank device (core, varactor, bank) over the 4 ns window and prints ``oxide_v_max``, the largest of \|vgs\|, \|vgd\| and \|vds\| and, for the bulk, 1.95 V less its margin to the nearer end of +0.3 to -1.95 V (taken against the lower terminal of an NMOS and the higher of a PMOS). The figures below are from ``make osc CORNER=... WORKERS=1`` (``python3 -m fukal.devenv CORNER python3 benches/osc.py``) on the tree of commit 5029e18, with the low-threshold core of commit 5a61523. The tank is the schematic, and so is the prescaler on ``vco_buf``, because ``fukal.devenv`` hands the bench the schematic leaves. Each bench ran alone in one ngspice process, beside one other run of ours and the benches of other work on the shared 8-core machine. Every row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -96,25 +234,45 @@ Final circuit on the osc bench
      - oxide_v_max (V), device
      - Minutes
    * - tt
-     - 3.5010
-     - 4.4189
-     - 0.489
-     - 1.828, top varactor gs, band 0, 0.35 V
-     - 6.3
+     - 3.4751
+     - 4.3985
+     - 0.507
+     - 1.800, settle inverter pfet gd (``vdd``), band 0, 1.30 V
+     - 7.3
    * - ss
-     - 3.3734
-     - 4.3725
-     - 0.413
-     - 1.766, bank switch bulk, band 1, 1.30 V
-     - 5.7
-   * - ff
-     - 3.5921
-     - 4.4006
-     - 0.554
-     - 1.928, top varactor gs, band 0, 0.35 V
+     - 3.3526
+     - 4.3614
+     - 0.431
+     - 1.739, bank switch bulk, band 1, 1.30 V
      - 7.0
+   * - ff
+     - 3.5666
+     - 4.4030
+     - 0.575
+     - 1.890, settle inverter pfet gd (``vdd``), band 0, 1.30 V
+     - 8.3
+   * - ss_cold
+     - 3.3626
+     - 4.3909
+     - 0.388
+     - 1.734, bank switch bulk, band 1, 1.30 V
+     - 6.9
+   * - ff_hot_low
+     - 3.6058
+     - 4.4708
+     - 0.584
+     - 1.738, bank switch bulk, band 1, 1.30 V
+     - 6.7
+   * - limit
+     - at most 3.85
+     - at least 4.03
+     - at least 0.25
+     - at most 1.95
+     -
 
-The drift bench (``benches/drift.py``, tt, schematic) holds band 6 and reads ``vtune`` 0.988, 0.999 and 1.005 V at -40, 27 and 125 C, a shift of 0.017 V.
+Band 15 lies 6.3% under 3.85 GHz at ff_hot_low and 7.4% at ff, and band 0 reaches 8.2% over 4.03 GHz at ss, so the 5% of the frequency plan holds at both ends. With the smaller swing of this core the top varactor group no longer sets the figure: at tt and ff the largest reading is the full ``vdd`` across the settle inverter of the temperature group, and at the three corners at 1.71 V the bulk of a switched-in bank cell, whose inner node dips about 90 mV under ``vss``. The top varactor group, which set 1.928 V at ff with the first core, stays under ``vdd``. Against the first core the range moved by at most 16 MHz (band 15 at tt 3.4882 to 3.4751 GHz, band 0 at ff 4.3874 to 4.4030 GHz).
+
+The drift bench (``make drift WORKERS=1``, tt, schematic, same tree, 3.9 minutes) holds band 5 and reads ``vtune`` 0.708, 0.761 and 0.717 V at -40, 27 and 125 C, a shift of 0.010 V between the ends (row at most 0.08 V). The reading at 27 C lies 0.053 V above both ends. The row judges the ends only, and the largest excursion is also inside 0.08 V.
 
 Tuning step response
 ^^^^^^^^^^^^^^^^^^^^
@@ -186,7 +344,7 @@ Bench and start-up
 Results
 -------
 
-The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc and drift bench runs are ``python3 -m fukal.devenv CORNER python3 benches/osc.py`` (and ``benches/drift.py``), by hand at one corner each on the working tree of commit c5f4437 with the filtered tbias, with the tank started from its operating point by a current kick. The Kvco and step rows come from earlier runs with the tank started from ``.ic`` values.
+The present circuit (the low-threshold core with its 175-to-1 tail, varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc, drift and noise rows are bench runs through ``make osc CORNER=... WORKERS=1``, ``make drift WORKERS=1`` and ``make noise WORKERS=1`` on the tree of commit 5029e18 (Final circuit on the osc bench gives all five corners). The Kvco and step rows come from earlier runs with the first core and with the tank started from ``.ic`` values, and were not run again on this core.
 
 .. list-table::
    :header-rows: 1
@@ -199,29 +357,35 @@ The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.
      - Limit or aim
      - Run
    * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.4882
-     - 3.3666
-     - 3.5791
+     - 3.4751
+     - 3.3526
+     - 3.5666
      - at most 3.85
      - osc bench
    * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.4080
-     - 4.3660
-     - 4.3874
+     - 4.3985
+     - 4.3614
+     - 4.4030
      - at least 4.03
      - osc bench
    * - Smallest overlap of adjacent bands
-     - 0.500
-     - 0.428
-     - 0.565
+     - 0.507
+     - 0.431
+     - 0.575
      - at least 0.25
      - osc bench
    * - ``oxide_v_max`` (V)
-     - 1.837, top varactor gs
-     - 1.766, bank switch bulk
-     - 1.938, top varactor gs
+     - 1.800, settle inverter
+     - 1.739, bank switch bulk
+     - 1.890, settle inverter
      - at most 1.95
      - osc bench
+   * - Start margin, band 15 at 0.35 V
+     - 3.18
+     - 1.93
+     - 4.83
+     - at least 2 at ss_cold (2.60)
+     - ``vco_start.py``
    * - Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V)
      - 103 to 133
      - 100 to 146
@@ -235,13 +399,57 @@ The present circuit (varactor taps from the 7.2 kohm ladder, the top group at 0.
      - at most 20
      - ``vco_step.py``, band 7 at 0.8 V
    * - ``vtune`` shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.056
+     - 0.010
      - not run
      - not run
      - at most 0.08
      - drift bench (see Temperature)
+   * - Integrated jitter, 10 kHz to 40 MHz (ps, estimate)
+     - 0.371
+     - not run
+     - not run
+     - at most 1.5 (stretch 1.2)
+     - noise bench
 
-The range, overlap and device rows are met at every corner. Band 15 at ff lies 7.0% under 3.85 GHz and band 0 at ss 8.3% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. The device range at ff is 1.938 V, only 12 mV under its limit. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
+The range, overlap and device rows are met at all five corners. Band 15 at ff lies 7.4% under 3.85 GHz and band 0 at ss 8.2% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
+
+The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 5029e18, 8.6 minutes) estimates 0.371 ps of integrated jitter from 10 kHz to 40 MHz at N = 32 (lock point band 5, 0.773 V), against 0.349 ps with the first core on the tree of commit c5f4437. It is an estimate from .noise at bias points and the oscillator's impulse sensitivity function, shaped by the fitted loop, and not from a noisy transient. The free-running core alone gives -113.7 dBc/Hz at 1 MHz (carrier 4.000 GHz, 1.225 V peak differential swing). Its sources:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter (ps, estimate)
+   * - oscillator core and tail
+     - 0.147
+   * - temperature group, ``tsource``
+     - 0.212
+   * - temperature group, ``tbias``
+     - 0.025
+   * - varactor gate resistors
+     - 0.054
+   * - varactor ladder taps
+     - 0.019
+   * - tank losses
+     - 0.038
+   * - tail bias (``iref`` and its filter)
+     - 0.033
+   * - buffers
+     - 0.004
+   * - pump
+     - 0.233
+   * - pump bias
+     - 0.013
+   * - loop filter
+     - 0.075
+   * - pfd
+     - 0.046
+   * - divider
+     - 0.042
+   * - reference buffer
+     - 0.024
+   * - total, against 1.5 (stretch 1.2)
+     - 0.371
 
 The osc runs read the tank 25 ns after start-up, before every slow node has settled. With the first cut of the temperature group's bias, tbias was then still 75 mV below its settled value and the reading 2.8 MHz above the settled oscillator (band 6 at 0.996 V, tt). With the filtered bias tbias is 10 mV low at that time, and the reading is 0.8 to 1.4 MHz below the settled oscillator at 27 C, the rest coming from other nodes (see Temperature). The loop bench takes the oscillator after 450 ns and finds its own lock voltage (transistor loop note, section Start at the static offset).
 
@@ -449,17 +657,17 @@ Other figures of that cut at tt, band 8 and 0.8 V. The start-up, settling, pin a
 Open points
 -----------
 
-- The top varactor group has its gates biased at ``vdd``, so they peak at 2.42 V (tt, band 8, 0.8 V), 0.62 V above the rail, and see up to 2.1 V to their channel at ``vtune`` 0.35 V. Tuning up to 1.30 V needs gate peaks this high, because the body effect raises the threshold with ``vtune``. Lowering that bias to 1.5 V would keep the gates within 0.4 V of the rail, but the large-signal curves then give a Kvco that varies by about 40% over the window. This needs a decision on the oxide limit.
-- The local Kvco spread over the corners at 4.0 GHz (108 to 132 MHz/V) is at the edge of the 10% target, and the window edges at tt are within 7% of the mean. Both depend on the tank swing, which changes with band and corner.
-- Band 15 at ff sits 3.9% below 3.85 GHz, short of the 5% design margin. About 16 fF more fixed capacitance would move the whole range down by 1%, and ss still keeps 7% above 4.03 GHz.
-- The tail mirror has no filter, so the noise of the ``iref`` diode reaches the tail unfiltered. The jitter estimate must include it.
+- At ss the core is current limited where most of the bank is switched in, and band 15 swings only 0.705 V peak differential at 0.35 V and 0.715 V at 1.30 V (``vco_start.py ss --running``, schematic). That is under the 0.8 V of the drawn oscillator's own row (0.4 V a side, the drive with which ``out_buf`` is proven), before the extraction adds its loss. The bands near the lock points swing more (0.92 V at band 8). More tail current mends it only past the 3 mA budget: on a copy of the tree with the tail at 600 um (200 to 1) band 15 at ss swung 0.794 V and the core drew 3.07 mA at tt, and at 675 um (225 to 1) 0.869 V for 3.40 mA. Holding both needs a lower-loss bank, a tail current that does not fall at ss, or a larger budget.
+- The start margin at ss (1.93) is under two, while the design asks two at ss_cold, where it is 2.60.
+- Kvco spreads from 100 to 146 MHz/V over the window and the corners (first core), against the 10% aim, and has not been run again on this core.
 
 Failures
 --------
 
 - The first cut put 100 kohm gate resistors on 2.4 pF couplings in the varactor and a 100 kohm, 0.85 pF filter on an L 0.5 tail gate. After start-up its frequency drifted by 20 MHz over 350 ns (band 8, tt). With the gate resistors at 15 kohm and the filter at 30 kohm the core current still fell from 3.04 to 2.57 mA over 140 ns. The tail node moves when the oscillation starts and pulls the tail gate through 2.9 pF of gate capacitance, which the filter let recover only slowly. The filter was removed and the tail went to L 0.3, so the diode recharges the gate within about 10 ns.
 - A first varactor of three groups at 0.5, 0.75 and 1.0 times ``vdd``, with coupling only 3.5 times the varactor, gave a Kvco of 130 MHz/V near 0.75 V that fell to 64 MHz/V at 1.30 V (band 8, tt). The top group cannot be biased above ``vdd``, so the groups were resized from the large-signal capacitance curves and the coupling was doubled.
-- With the tail at 140 times the diode the core settled at 2.2 mA instead of 2.8 mA, because the swing pulls the tail toward triode. The ratio is now 200.
+- With the tail at 140 times the diode the core settled at 2.2 mA instead of 2.8 mA, because the swing pulls the tail toward triode. The ratio was then 200.
+- At ss_cold (ss, 1.71 V, -40 C, passives high) the oscillator did not start at bands 14 and 15, nor at band 13 below 1.30 V. The standard-threshold pairs' thresholds (0.79 and 0.92 V) took about the whole 1.71 V at -40 C, and the tail fell to 0.51 mA. The pairs are now low-threshold devices (nfet_01v8_lvt 100 um, pfet_01v8_lvt 80 um at L 0.35) and the tail mirrors 175 to 1, so the core's negative conductance is 2.60 times the tank's loss at band 15 and 0.35 V at ss_cold, the core draws 2.64 to 2.73 mA running at tt, and every band starts at both ends of the tuning window at all five corners (Start margin, Final circuit on the osc bench).
 - The temperature group's ``tbias`` seemed to rise by about 70 mV under oscillation. It fell instead when the tank's mean dropped by 0.1 V at start-up, through the group's coupling capacitors and gate resistors onto a node with no capacitor and 61 kohm behind it, and then recovered with a time constant near 110 ns. The node also carried its noise up to a corner near 1.3 MHz. The multiplier was scaled by 8, a 100 kohm and 12 pF low-pass now feeds the gates, and a switch on ``settle`` bypasses its resistor while the oscillator starts (Temperature, Bias of the temperature group).
 
 Temperature
@@ -469,7 +677,7 @@ The band is chosen once and then held while the die warms, so the tank must hold
 
 A fourth group in ``varactor`` cancels this drift. It is built like the tuning groups (28 um, L 0.5, 20 x 20 um coupling, 15 kohm) but does not see ``vtune``. Its gates sit at ``tbias``, three times the VGS of a weak-inversion nfet, and its source and drain at ``tsource``, 1.5 times the VGS of a weak-inversion pfet below ``vdd``. Between -40 and 125 C at tt, ``tbias`` falls from 1.39 to 1.05 V and ``tsource`` rises from 0.42 to 0.83 V, so the group's large-signal capacitance falls from 43.5 to 21.7 fF. The first cut's two bias networks drew 7 to 12.5 uA, and the filtered tbias multiplier below adds about 20 uA at -40 C and 33 uA at 125 C (operating point at tt). The group shifts the whole tuning curve without changing its shape, so Kvco at 4.0 GHz is unchanged.
 
-The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-point runs that the model bench also uses, holds it, and solves for the ``vtune`` of 4.000 GHz at 27 and 125 C from four tuning points. It was run by hand at tt (schematic) on the working tree of commit c5f4437 with the filtered tbias, in 2.7 minutes.
+The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-point runs that the model bench also uses, holds it, and solves for the ``vtune`` of 4.000 GHz at 27 and 125 C from four tuning points. It was run at tt (schematic) with ``make drift WORKERS=1`` on the tree of commit 5029e18, with the low-threshold core, in 3.9 minutes. The previous core's figures (working tree of commit c5f4437) are in the second row.
 
 .. list-table::
    :header-rows: 1
@@ -479,6 +687,10 @@ The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-poi
      - ``vtune`` at -40, 27, 125 C (V)
      - Shift (V)
    * - tt
+     - 5
+     - 0.708, 0.761, 0.717
+     - 0.010
+   * - tt, previous core
      - 5
      - 0.671, 0.659, 0.616
      - 0.056
@@ -492,6 +704,8 @@ The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-poi
      -
 
 With the first cut of the tbias network the same bench read 0.988, 0.999 and 1.005 V at band 6 (0.017 V), and the CI run of commit 9056e00 read 0.03 V. Before the present varactor bias it read 0.678, 0.680 and 0.666 V at band 5 (tt). The temperature group was not trimmed again when the tuning groups changed, and the shift still stays inside 0.08 V. Its width must be trimmed again whenever the core changes, at about 0.8 fF of drift for each um.
+
+The group was not trimmed for the low-threshold core either. The shift between the ends fell to 0.010 V, while the 27 C reading lies 0.053 V above both ends. The row judges the ends, and the largest excursion also stays inside 0.08 V. Where the bow comes from (the core's own capacitance over temperature, or the bench's early reading at -40 C) was not looked into.
 
 The bench reads each point 25 to 29 ns after start-up, so its shift holds the start-up errors of the slow nodes as well as the drift itself. The filtered tbias has the same operating point as the first cut within 2 mV at tt, ss and ff from -40 to 125 C, and the settled oscillator is the same too. Run for 400 ns at band 5 and 0.66 V, both cuts settled within 0.1 MHz of each other at every temperature, and the settled frequency moved by +0.9 MHz from -40 to 125 C (about 0.007 V of ``vtune``) and by 4.1 MHz at most over the range. The early reading was 2.7 MHz low at -40 C and about 3 MHz high at 27 and 125 C with the first cut, and 5.9 MHz low, 0.8 MHz low and 0.7 MHz high with the filtered tbias (oscillator alone, ``settle`` high, tt, schematic, by hand on the working tree of commit c5f4437). At -40 C the tail gate is what still moves: between 29 and 150 ns it rises by 3.3 mV behind the settle switch, and the frequency rises by 5.9 MHz. The bench's 0.056 V is therefore mostly that error at -40 C, which the first cut's tbias drop had partly offset. The group was not trimmed to it.
 
