@@ -100,6 +100,10 @@ At band 15 the PMOS pair carries about 0.1 mA more than the NMOS pair, which flo
      - 2 Mohm, 6.6 pF, 4 um
      - tail gate filter and its bypass (below)
 
+The tail gate sits behind a low-pass filter (2 Mohm of high-resistance poly and a 6.6 pF PMOS capacitor, about 8 pF with the tail's own gate) with its corner near 10 kHz. Without it the noise of the bias block's mirrors and of the diode reached the tail multiplied by the mirror ratio (200 at the time), and since the tank moves about -88 kHz for each uA of tail current, that noise alone gave 3.3 ps of the first noise budget's 3.53 ps (noise bench by hand at tt, schematic, estimate). With the filter the budget reads 0.49 ps. A 10 kHz corner would take 16 us to settle, so an nfet switch shorts the resistor while ``settle`` is high. The controller holds ``preset`` high through the VCO and SEARCH states, so the tail settles within the VCO state and the filter opens when the loop closes. In a start-up run at tt the frequency was within 0.14 MHz of its final value 0.77 us after ``en`` rose, and within 0.01 MHz at the end of the VCO state. When the oscillator starts, the tail node's mean voltage moves, and the tail's gate-drain capacitance couples part of that step onto the tail gate. The open filter holds that charge for tens of microseconds, so an oscillator run read 25 ns after its kick saw a tail current some hundred uA off. The osc decks of the benches therefore hold ``settle`` high, as the controller does while the oscillator starts, and the 4 um switch lets the gate settle through the diode in about 60 ns. The osc runs still read part of the start-up. At band 5 and 0.65 V the frequency moved by +14.0 MHz from -40 to 125 C with the filter open, +8.4 MHz with a minimum switch held on, +6.3 MHz with the 4 um switch, and +0.95 MHz without the filter (osc runs by hand at tt, schematic), and the drift bench read 0.085 V with the filter open and 0.046 V with ``settle`` high, against 0.023 V before the filter (CI run of commit e591069). The loop deck runs with ``settle`` low, as in lock, from a 450 ns oscillator run with it high, and the noise bench's oscillator decks hold it low.
+
+Where most of the bank is switched in, the tank is current limited: the core switches its current through the tank's loss, so the peak differential swing is about 4/pi times the current over the loss. At ss, band 15 and 0.35 V this gives 0.70 V, as the run reads (0.705 V). The swing then grows towards band 0 (0.92 V at band 8 and 1.24 V at band 0 at ss, 1.01 to 1.38 V over the bands at tt).
+
 Start margin
 ^^^^^^^^^^^^
 
@@ -181,10 +185,6 @@ The core's current at tt against its 3 mA budget, from the same script with ``--
 
 The highest is 2.73 mA at band 15, 9% under the budget.
 
-The tail gate sits behind a low-pass filter (2 Mohm of high-resistance poly and a 6.6 pF PMOS capacitor, about 8 pF with the tail's own gate) with its corner near 10 kHz. Without it the noise of the bias block's mirrors and of the diode reached the tail multiplied by the mirror ratio (200 at the time), and since the tank moves about -88 kHz for each uA of tail current, that noise alone gave 3.3 ps of the first noise budget's 3.53 ps (noise bench by hand at tt, schematic, estimate). With the filter the budget reads 0.49 ps. A 10 kHz corner would take 16 us to settle, so an nfet switch shorts the resistor while ``settle`` is high. The controller holds ``preset`` high through the VCO and SEARCH states, so the tail settles within the VCO state and the filter opens when the loop closes. In a start-up run at tt the frequency was within 0.14 MHz of its final value 0.77 us after ``en`` rose, and within 0.01 MHz at the end of the VCO state. When the oscillator starts, the tail node's mean voltage moves, and the tail's gate-drain capacitance couples part of that step onto the tail gate. The open filter holds that charge for tens of microseconds, so an oscillator run read 25 ns after its kick saw a tail current some hundred uA off. The osc decks of the benches therefore hold ``settle`` high, as the controller does while the oscillator starts, and the 4 um switch lets the gate settle through the diode in about 60 ns. The osc runs still read part of the start-up. At band 5 and 0.65 V the frequency moved by +14.0 MHz from -40 to 125 C with the filter open, +8.4 MHz with a minimum switch held on, +6.3 MHz with the 4 um switch, and +0.95 MHz without the filter (osc runs by hand at tt, schematic), and the drift bench read 0.085 V with the filter open and 0.046 V with ``settle`` high, against 0.023 V before the filter (CI run of commit e591069). The loop deck runs with ``settle`` low, as in lock, from a 450 ns oscillator run with it high, and the noise bench's oscillator decks hold it low.
-
-Where most of the bank is switched in, the tank is current limited: the core switches its current through the tank's loss, so the peak differential swing is about 4/pi times the current over the loss. At ss, band 15 and 0.35 V this gives 0.70 V, as the run reads (0.705 V). The swing then grows towards band 0 (0.92 V at band 8 and 1.24 V at band 0 at ss, 1.01 to 1.38 V over the bands at tt).
-
 Capacitor bank
 --------------
 
@@ -222,7 +222,7 @@ The groups were sized from single-group tuning curves at tt, ss and ff (``benche
 Final circuit on the osc bench
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``benches/osc.py`` drives ``vtune`` through the lf cell (a source on ``cp_out``, preset off) and runs bands 0 to 15 at 0.35 and 1.30 V. In each run it saves the terminal voltages of every tank device (core, varactor, bank) over the 4 ns window and prints ``oxide_v_max``, the largest of \|vgs\|, \|vgd\| and \|vds\| and, for the bulk, 1.95 V less its margin to the nearer end of +0.3 to -1.95 V (taken against the lower terminal of an NMOS and the higher of a PMOS). The figures below are from ``make osc CORNER=... WORKERS=1`` (``python3 -m fukal.devenv CORNER python3 benches/osc.py``) on the tree of commit 5029e18, with the low-threshold core of commit 5a61523. The tank is the schematic, and so is the prescaler on ``vco_buf``, because ``fukal.devenv`` hands the bench the schematic leaves. Each bench ran alone in one ngspice process, beside one other run of ours and the benches of other work on the shared 8-core machine. Every row is met at every corner.
+``benches/osc.py`` drives ``vtune`` through the lf cell (a source on ``cp_out``, preset off) and runs bands 0 to 15 at 0.35 and 1.30 V. In each run it saves the terminal voltages of every tank device (core, varactor, bank) over the 4 ns window and prints ``oxide_v_max``, the largest of \|vgs\|, \|vgd\| and \|vds\| and, for the bulk, 1.95 V less its margin to the nearer end of +0.3 to -1.95 V (taken against the lower terminal of an NMOS and the higher of a PMOS). The figures below are from ``FUKAL_WORKERS=1 signoff sim signoff/fukal.toml osc --corner CORNER`` on the tree of commit 7891cc1, whose circuits are those of commit 5029e18 with the low-threshold core of commit 5a61523. The tank is the schematic and the prescaler on ``vco_buf`` is its extraction. Each run was one ngspice process at a time, beside one other run of ours and the benches of other work on the shared 8-core machine, and its minutes are wall time including the extraction. Every row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -234,35 +234,35 @@ Final circuit on the osc bench
      - oxide_v_max (V), device
      - Minutes
    * - tt
-     - 3.4751
-     - 4.3985
-     - 0.507
+     - 3.4755
+     - 4.3989
+     - 0.506
      - 1.800, settle inverter pfet gd (``vdd``), band 0, 1.30 V
-     - 7.3
+     - 9.3
    * - ss
-     - 3.3526
-     - 4.3614
-     - 0.431
+     - 3.3523
+     - 4.3601
+     - 0.428
      - 1.739, bank switch bulk, band 1, 1.30 V
-     - 7.0
+     - 8.8
    * - ff
-     - 3.5666
-     - 4.4030
-     - 0.575
+     - 3.5703
+     - 4.4034
+     - 0.578
      - 1.890, settle inverter pfet gd (``vdd``), band 0, 1.30 V
-     - 8.3
+     - 10.7
    * - ss_cold
-     - 3.3626
-     - 4.3909
-     - 0.388
+     - 3.3628
+     - 4.3910
+     - 0.383
      - 1.734, bank switch bulk, band 1, 1.30 V
-     - 6.9
+     - 8.9
    * - ff_hot_low
-     - 3.6058
-     - 4.4708
-     - 0.584
-     - 1.738, bank switch bulk, band 1, 1.30 V
-     - 6.7
+     - 3.6040
+     - 4.4729
+     - 0.583
+     - 1.733, bank switch bulk, band 1, 1.30 V
+     - 9.4
    * - limit
      - at most 3.85
      - at least 4.03
@@ -270,7 +270,9 @@ Final circuit on the osc bench
      - at most 1.95
      -
 
-Band 15 lies 6.3% under 3.85 GHz at ff_hot_low and 7.4% at ff, and band 0 reaches 8.2% over 4.03 GHz at ss, so the 5% of the frequency plan holds at both ends. With the smaller swing of this core the top varactor group no longer sets the figure: at tt and ff the largest reading is the full ``vdd`` across the settle inverter of the temperature group, and at the three corners at 1.71 V the bulk of a switched-in bank cell, whose inner node dips about 90 mV under ``vss``. The top varactor group, which set 1.928 V at ff with the first core, stays under ``vdd``. Against the first core the range moved by at most 16 MHz (band 15 at tt 3.4882 to 3.4751 GHz, band 0 at ff 4.3874 to 4.4030 GHz).
+The devices named at ss, ss_cold and ff_hot_low are those of the same bench run through ``make osc CORNER=... WORKERS=1`` (``fukal.devenv``, which hands the bench the schematic prescaler) on the tree of commit 5029e18, because the sign-off runs' logs were overwritten. Those runs read within 4 MHz, 0.005 of overlap and 5 mV of the table at every corner (f_low_ghz 3.4751, 3.3526, 3.5666, 3.3626 and 3.6058 at tt, ss, ff, ss_cold and ff_hot_low) and took 6.7 to 8.3 minutes.
+
+Band 15 lies 6.4% under 3.85 GHz at ff_hot_low and 7.3% at ff, and band 0 reaches 8.2% over 4.03 GHz at ss, so the 5% of the frequency plan holds at both ends. With the smaller swing of this core the top varactor group no longer sets the figure: at tt and ff the largest reading is the full ``vdd`` across the settle inverter of the temperature group, and at the three corners at 1.71 V the bulk of a switched-in bank cell, whose inner node dips about 90 mV under ``vss``. The top varactor group, which set 1.928 V at ff with the first core, stays under ``vdd``. Against the first core the range moved by at most 16 MHz (band 15 at tt 3.4882 to 3.4751 GHz, band 0 at ff 4.3874 to 4.4030 GHz).
 
 The drift bench (``make drift WORKERS=1``, tt, schematic, same tree, 3.9 minutes) holds band 5 and reads ``vtune`` 0.708, 0.761 and 0.717 V at -40, 27 and 125 C, a shift of 0.010 V between the ends (row at most 0.08 V). The reading at 27 C lies 0.053 V above both ends. The row judges the ends only, and the largest excursion is also inside 0.08 V.
 
@@ -344,7 +346,7 @@ Bench and start-up
 Results
 -------
 
-The present circuit (the low-threshold core with its 175-to-1 tail, varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc, drift and noise rows are bench runs through ``make osc CORNER=... WORKERS=1``, ``make drift WORKERS=1`` and ``make noise WORKERS=1`` on the tree of commit 5029e18 (Final circuit on the osc bench gives all five corners). The Kvco and step rows come from earlier runs with the first core and with the tank started from ``.ic`` values, and were not run again on this core.
+The present circuit (the low-threshold core with its 175-to-1 tail, varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc rows are ``signoff sim`` runs with the extracted prescaler on the tree of commit 7891cc1, and the drift and noise rows are ``make drift WORKERS=1`` and ``make noise WORKERS=1`` on the tree of commit 5029e18, both with the circuits of 5029e18 (Final circuit on the osc bench gives all five corners). The Kvco and step rows come from earlier runs with the first core and with the tank started from ``.ic`` values, and were not run again on this core.
 
 .. list-table::
    :header-rows: 1
@@ -357,21 +359,21 @@ The present circuit (the low-threshold core with its 175-to-1 tail, varactor tap
      - Limit or aim
      - Run
    * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.4751
-     - 3.3526
-     - 3.5666
+     - 3.4755
+     - 3.3523
+     - 3.5703
      - at most 3.85
      - osc bench
    * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.3985
-     - 4.3614
-     - 4.4030
+     - 4.3989
+     - 4.3601
+     - 4.4034
      - at least 4.03
      - osc bench
    * - Smallest overlap of adjacent bands
-     - 0.507
-     - 0.431
-     - 0.575
+     - 0.506
+     - 0.428
+     - 0.578
      - at least 0.25
      - osc bench
    * - ``oxide_v_max`` (V)
@@ -411,7 +413,7 @@ The present circuit (the low-threshold core with its 175-to-1 tail, varactor tap
      - at most 1.5 (stretch 1.2)
      - noise bench
 
-The range, overlap and device rows are met at all five corners. Band 15 at ff lies 7.4% under 3.85 GHz and band 0 at ss 8.2% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
+The range, overlap and device rows are met at all five corners. Band 15 at ff lies 7.3% under 3.85 GHz and band 0 at ss 8.2% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
 
 The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 5029e18, 8.6 minutes) estimates 0.371 ps of integrated jitter from 10 kHz to 40 MHz at N = 32 (lock point band 5, 0.773 V), against 0.349 ps with the first core on the tree of commit c5f4437. It is an estimate from .noise at bias points and the oscillator's impulse sensitivity function, shaped by the fitted loop, and not from a noisy transient. The free-running core alone gives -113.7 dBc/Hz at 1 MHz (carrier 4.000 GHz, 1.225 V peak differential swing). Its sources:
 
@@ -657,7 +659,7 @@ Other figures of that cut at tt, band 8 and 0.8 V. The start-up, settling, pin a
 Open points
 -----------
 
-- At ss the core is current limited where most of the bank is switched in, and band 15 swings only 0.705 V peak differential at 0.35 V and 0.715 V at 1.30 V (``vco_start.py ss --running``, schematic). That is under the 0.8 V of the drawn oscillator's own row (0.4 V a side, the drive with which ``out_buf`` is proven), before the extraction adds its loss. The bands near the lock points swing more (0.92 V at band 8). More tail current mends it only past the 3 mA budget: on a copy of the tree with the tail at 600 um (200 to 1) band 15 at ss swung 0.794 V and the core drew 3.07 mA at tt, and at 675 um (225 to 1) 0.869 V for 3.40 mA. Holding both needs a lower-loss bank, a tail current that does not fall at ss, or a larger budget.
+- At ss the core is current limited where most of the bank is switched in, and band 15 swings only 0.705 V peak differential at 0.35 V and 0.715 V at 1.30 V (``vco_start.py ss --running``, schematic). That is under the 0.8 V of the drawn oscillator's own row (0.4 V a side, the drive with which ``out_buf`` is proven), before the extraction adds its loss. The bands near the lock points swing more (0.92 V at band 8). The bias block's reference is 20% lower at ss than at tt (15.9 against 20.0 uA, Bias note), so more tail current mends it only past the 3 mA budget: on a copy of the tree with the tail at 600 um (200 to 1) band 15 at ss swung 0.794 V and the core drew 3.07 mA at tt, and at 675 um (225 to 1) 0.869 V for 3.40 mA. Holding both needs a lower-loss bank, a tail current that does not fall at ss, or a larger budget (Oscillator swing attempt 1).
 - The start margin at ss (1.93) is under two, while the design asks two at ss_cold, where it is 2.60.
 - Kvco spreads from 100 to 146 MHz/V over the window and the corners (first core), against the 10% aim, and has not been run again on this core.
 
