@@ -661,7 +661,7 @@ Open points
 
 - At ss the core is current limited where most of the bank is switched in, and band 15 swings only 0.705 V peak differential at 0.35 V and 0.715 V at 1.30 V (``vco_start.py ss --running``, schematic). That is under the 0.8 V of the drawn oscillator's own row (0.4 V a side, the drive with which ``out_buf`` is proven), before the extraction adds its loss. The bands near the lock points swing more (0.92 V at band 8). The bias block's reference is 20% lower at ss than at tt (15.9 against 20.0 uA, Bias note), so more tail current mends it only past the 3 mA budget: on a copy of the tree with the tail at 600 um (200 to 1) band 15 at ss swung 0.794 V and the core drew 3.07 mA at tt, and at 675 um (225 to 1) 0.869 V for 3.40 mA. Holding both needs a lower-loss bank, a tail current that does not fall at ss, or a larger budget (Oscillator swing attempt 1).
 - The start margin at ss (1.93) is under two, while the design asks two at ss_cold, where it is 2.60.
-- Kvco spreads from 100 to 146 MHz/V over the window and the corners (first core), against the 10% aim, and has not been run again on this core.
+- Kvco spreads from 100 to 146 MHz/V over the window and the corners with the previous core, against the 10% aim, and has not been run again on this core.
 
 Failures
 --------
