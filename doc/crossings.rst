@@ -35,7 +35,7 @@ cp                           fails at ff_hot_low with out at 0.35 V (known), met
 lf                           follows the kit's corners, C1 preset within 1 us
 divider, pcounter, scounter  divide by 31 and 32 at every crossing
 prescaler                    both fixed modes pass 4.8 GHz at every crossing
-vco range                    met at three crossings, bands 13 to 15 do not start at ss_cold
+vco range                    met at three crossings, bands 13 to 15 did not start at ss_cold (mended)
 vco tuning                   step lag met, Kvco spread wider than the aim (as at tt, ss and ff)
 ===========================  =========================================================================================
 
@@ -274,6 +274,8 @@ ff_hot_low  3.14               287                        0.65          0.44    
 ==========  =================  =========================  ============  ============  ======================
 
 With about a quarter of its usual current the pair's gm is too small to cancel the loss of the tank where most of the bank is switched in. Once a tank runs, its swing lifts the current, so band 8 started from its offset runs at 2.91 mA. The search of the controller tries band 8 first, which runs below 3.875 GHz at ss_cold, so it should move only towards the bands that start, but this was not simulated. A band forced to 13, 14 or 15 at ss_cold leaves the divider without a clock.
+
+The core has since moved to low-threshold pairs (nfet_01v8_lvt and pfet_01v8_lvt) with a 175-to-1 tail. At ss_cold its start margin at band 15 and 0.35 V is 2.60, and every band starts at both ends of the tuning window at all five corners (LC oscillator note, Start margin).
 
 Passives against transistors
 ----------------------------
