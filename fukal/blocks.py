@@ -7,6 +7,7 @@ import numpy as np
 
 from . import measure, oscillator
 from .corners import ROOT
+from .tuning import TuningCurve
 from .ngspice import read_wrdata, run, together
 from .settings import F_TARGET, VMID, VTUNE_WINDOW
 
@@ -19,6 +20,10 @@ LOOP_STOP = 0.494e-6
 # Bands run for the bank's equation, and the tuning points run besides vmid
 TABLE_BANDS = (0, 5, 10, 15)
 TUNE_POINTS = (0.35, 1.05, 1.30)
+
+# Tuning points of the benches that judge Kvco, about 0.1 V apart so that the
+# spline follows the varactor groups' ripple
+CURVE_POINTS = (0.35, 0.45, 0.55, 0.65, 0.9, 1.0, 1.1, 1.2, 1.3)
 FIT_TOLERANCE = 0.01
 
 
@@ -120,21 +125,24 @@ def band_table(header, netlist, folder):
     return table
 
 
-def lock_point(header, netlist, folder, target=F_TARGET):
+def lock_point(header, netlist, folder, target=F_TARGET, points=TUNE_POINTS):
     """Band, vtune and the band's tuning curve for the target frequency.
 
     The band comes from the fitted bank and at most two checking runs. The
-    tuning cubic goes through the chosen band's run at vmid and TUNE_POINTS.
+    tuning curve goes through the chosen band's run at vmid and points, and
+    coeffs is the cubic through the four runs nearest the lock point (with
+    three points besides vmid, the one cubic through all four).
     """
     table = band_table(header, netlist, folder)
     measured = dict(table["measured"])
     band = checked_band(table, lambda b: oscillator.frequency(header, netlist, b, VMID, folder),
                         measured, target)
-    points = [VMID] + list(TUNE_POINTS)
+    points = [float(v) for v in points if abs(v - VMID) > 1e-9]
     frequencies = [measured[band]] + together([lambda v=v: oscillator.frequency(header, netlist, band, v, folder)
-                                               for v in TUNE_POINTS])
-    vtune, coefficients = solve_vtune(points, frequencies, target)
-    return {"band": band, "vtune": vtune, "coeffs": list(coefficients), "table": measured,
+                                               for v in points])
+    curve = TuningCurve([VMID] + points, frequencies)
+    vtune = curve.solve(target, VTUNE_WINDOW, VMID)
+    return {"band": band, "vtune": vtune, "coeffs": curve.cubic(vtune, VMID), "curve": curve, "table": measured,
             "inv_f2_per_band": table["inv_f2_per_band"], "inv_f2_band0": table["inv_f2_band0"]}
 
 

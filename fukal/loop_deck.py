@@ -234,7 +234,7 @@ def block_runs(header, netlist, folder, vdd):
     """
     seconds = {}
     began = time.time()
-    lock, divider = together([lambda: blocks.lock_point(header, netlist, folder),
+    lock, divider = together([lambda: blocks.lock_point(header, netlist, folder, points=blocks.CURVE_POINTS),
                               lambda: blocks.divider_state(header, netlist, folder, vdd)])
     lock["divider"] = divider
     seconds["band table, tuning cubic and divider state"] = time.time() - began

@@ -105,19 +105,10 @@ def search_error(spacing, count):
     return 0.5 * spacing + count
 
 
-def _cubic(coeffs, vtune, vmid=VMID):
-    try:
-        c0, c1, c2, c3 = (float(value) for value in coeffs)
-    except (TypeError, ValueError):
-        raise ModelError(f"coeffs must be four numbers, c0 to c3: {coeffs!r}") from None
-    offset = np.asarray(vtune, dtype=float) - vmid
-    return c0 + offset * (c1 + offset * (c2 + offset * c3))
-
-
-def lock_span(coeffs, centre, target, error, drift=DRIFT_V, window=VTUNE_WINDOW):
+def lock_span(curve, centre, target, error, drift=DRIFT_V, window=VTUNE_WINDOW):
     """Lowest and highest lock point of a band kept within error of the target.
 
-    coeffs is the tuning cubic of one band, and centre the voltage at which
+    curve is the tuning curve of one band, and centre the voltage at which
     the search held vtune. With the coil fixed the varactor moves 1/f^2 by
     the same amount in every band, so a band error Hz fast at centre locks
     where this band's 1/f^2 has risen by target^-2 - (target + error)^-2
@@ -127,12 +118,12 @@ def lock_span(coeffs, centre, target, error, drift=DRIFT_V, window=VTUNE_WINDOW)
     """
     low_end, high_end = (float(value) for value in window)
     grid = np.linspace(low_end, high_end, 951)
-    inverse = _cubic(coeffs, grid) ** -2.0
+    inverse = curve.frequency(grid) ** -2.0
     if not (np.all(np.isfinite(inverse)) and np.all(np.diff(inverse) < 0)):
-        raise ModelError("the tuning cubic does not rise steadily over the window")
+        raise ModelError("the tuning curve does not rise steadily over the window")
     if not (low_end <= centre <= high_end and 0 < error < target):
         raise ModelError(f"centre {centre!r} or error {error!r} is unusable")
-    at_centre = float(_cubic(coeffs, centre)) ** -2.0
+    at_centre = curve.frequency(centre) ** -2.0
     ends = []
     for shift in (target ** -2.0 - (target + error) ** -2.0, target ** -2.0 - (target - error) ** -2.0):
         wanted = at_centre + shift
@@ -144,14 +135,14 @@ def lock_span(coeffs, centre, target, error, drift=DRIFT_V, window=VTUNE_WINDOW)
     return low, high
 
 
-def judged_points(coeffs, low, centre, high, spacing=POINT_SPACING):
+def judged_points(curve, low, centre, high, spacing=POINT_SPACING):
     """The span's ends, its centre and the voltages of the lowest and highest Kvco within it."""
     if not low <= centre <= high:
         raise ModelError(f"the lock span {low:.3f} to {high:.3f} V does not hold {centre:.3f} V")
     points = [low, centre, high]
     grid = np.linspace(low, high, 201)
     # Kvco at a fixed lock frequency goes as the fall of 1/f^2 with vtune
-    gain = -np.gradient(_cubic(coeffs, grid) ** -2.0, grid)
+    gain = 2.0 * curve.slope(grid) * curve.frequency(grid) ** -3.0
     for extreme in (float(grid[np.argmin(gain)]), float(grid[np.argmax(gain)])):
         if min(abs(extreme - point) for point in points) > spacing:
             points.append(extreme)
@@ -161,14 +152,15 @@ def judged_points(coeffs, low, centre, high, spacing=POINT_SPACING):
 def lock_points(lock, centre):
     """Judged lock points and the search's bound for each ratio."""
     spans = {}
+    curve = lock["curve"]
     for n in RATIOS:
         target = n * FREF
         spacing = largest_spacing(lock["table"], target)
         error = search_error(spacing, count_hz(n))
-        low, high = lock_span(lock["coeffs"], centre, target, error)
-        bare = lock_span(lock["coeffs"], centre, target, error, drift=0.0)
+        low, high = lock_span(curve, centre, target, error)
+        bare = lock_span(curve, centre, target, error, drift=0.0)
         spans[n] = {"spacing": spacing, "error": error, "low": low, "high": high, "bare": bare,
-                    "points": judged_points(lock["coeffs"], low, centre, high)}
+                    "points": judged_points(curve, low, centre, high)}
     return spans
 
 
@@ -193,7 +185,7 @@ def loop_cases(header, netlist, folder, vdd, lock, spans):
                 loads[key] = (pump, c_vtune, linear.filter_response(frequency, impedance))
             pump, c_vtune, response = loads[key]
             icp = 0.5 * (pump["up"] + pump["dn"])
-            kvco = fit.tuning_gain(lock["coeffs"], vtune, n * FREF)
+            kvco = lock["curve"].gain(vtune, n * FREF)
             values = linear.loop(FREF, n, icp, kvco, delay, response)
             cases.append({
                 "n": n, "vtune": vtune, "icp": icp, "kvco": kvco,
@@ -401,8 +393,10 @@ def main(passives=False):
             header.write_text("* resistor and capacitor corners at the other end\n" + swap_passives(text))
             log(f"passives at the other end, header {header}")
         vdd = blocks.corner_vdd()
-        lock = blocks.lock_point(header, netlist, folder)
-        log(f"lock point: band {lock['band']}, vtune {lock['vtune']:.4f} V")
+        lock = blocks.lock_point(header, netlist, folder, points=blocks.CURVE_POINTS)
+        curve = lock["curve"]
+        log(f"lock point: band {lock['band']}, vtune {lock['vtune']:.4f} V; band {lock['band']} runs "
+            + ", ".join(f"{v:.2f} V {f / 1e9:.5f}" for v, f in zip(curve.points, curve.frequencies)) + " GHz")
         centre = blocks.bias_vmid(header, netlist, folder, vdd)
         spans = lock_points(lock, centre)
         for n in RATIOS:

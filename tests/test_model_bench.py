@@ -3,9 +3,11 @@ import itertools
 import numpy as np
 import pytest
 
+from fukal import blocks
 from fukal.corners import ROOT, header
 from fukal.measure import MeasureError
 from fukal.ngspice import SimulationError
+from fukal.tuning import TuningCurve
 from model import bench, fit, linear
 from model.loop_model import ModelError
 
@@ -435,7 +437,15 @@ def test_largest_spacing_rejects_unusable_tables(table, target):
         bench.largest_spacing(table, target)
 
 
-LINEAR = [4.02e9, 120e6, 0.0, 0.0]
+def sampled(coeffs):
+    """The tuning curve through the bench's runs of a known cubic, which the spline gives back exactly."""
+    points = np.array([0.8, *blocks.CURVE_POINTS])
+    offset = points - 0.8
+    c0, c1, c2, c3 = coeffs
+    return TuningCurve(points, c0 + offset * (c1 + offset * (c2 + offset * c3)))
+
+
+LINEAR = sampled([4.02e9, 120e6, 0.0, 0.0])
 
 
 def test_lock_span_known_answer():
@@ -457,10 +467,10 @@ def test_lock_span_clips_to_the_window():
 
 def test_lock_span_follows_a_falling_gain_at_the_top():
     # Kvco falls towards 1.30 V, so the top end lies further from vmid than the bottom
-    falling = [4.02e9, 120e6, -40e6, 0.0]
+    falling = sampled([4.02e9, 120e6, -40e6, 0.0])
     low, high = bench.lock_span(falling, 0.8, 4e9, 36e6, drift=0.0)
     assert 0.8 - low < high - 0.8
-    flipped = [4.02e9, 120e6, 40e6, 0.0]
+    flipped = sampled([4.02e9, 120e6, 40e6, 0.0])
     low, high = bench.lock_span(flipped, 0.8, 4e9, 36e6, drift=0.0)
     assert 0.8 - low > high - 0.8
 
@@ -468,18 +478,17 @@ def test_lock_span_follows_a_falling_gain_at_the_top():
 @pytest.mark.parametrize("coeffs, centre, error", [
     ([4.02e9, -120e6, 0.0, 0.0], 0.8, 36e6),
     ([4.02e9, 120e6, -400e6, 0.0], 0.8, 36e6),
-    (LINEAR, 1.5, 36e6),
-    (LINEAR, 0.8, -36e6),
-    ([4.02e9, 120e6], 0.8, 36e6),
+    ([4.02e9, 120e6, 0.0, 0.0], 1.5, 36e6),
+    ([4.02e9, 120e6, 0.0, 0.0], 0.8, -36e6),
 ])
 def test_lock_span_rejects_unusable_input(coeffs, centre, error):
     with pytest.raises(ModelError):
-        bench.lock_span(coeffs, centre, 4e9, error)
+        bench.lock_span(sampled(coeffs), centre, 4e9, error)
 
 
 def test_judged_points_add_the_gain_peak():
     # Kvco at a fixed frequency goes as f'/f^3, which peaks where f f'' = 3 f'^2, near 0.615 V
-    peaked = [4.02e9, 120e6, -50e6, -100e6]
+    peaked = sampled([4.02e9, 120e6, -50e6, -100e6])
     points = bench.judged_points(peaked, 0.4, 0.8, 1.2)
     assert points[0] == 0.4 and points[-1] == 1.2 and 0.8 in points
     assert len(points) == 4
