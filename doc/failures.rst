@@ -177,3 +177,9 @@ Crossings
 - At ss_cold (ss, 1.71 V, -40 C) the oscillator does not start at bands 14 and 15, nor at band 13 below 1.30 V (vco block benches, schematic). The start-up kick decays, and the tail carries 0.51 mA at the operating point against 2.31 mA at tt, because the thresholds of the pair (0.79 and 0.92 V) take about the whole supply. Bands 0 to 12 start and cover the output range. Not mended yet (Crossings of the specification's ranges).
 - ``out_buf`` draws 3.004 mA at tt with low resistors and high MIM, 4 uA over its 3.0 mA budget. Open.
 
+
+Loop at five corners
+--------------------
+
+- The model bench took Kvco from a cubic through four tuning runs, which misses the varactor's ripple. It read 59 MHz/V at 0.35 V at ss_cold against about 128 MHz/V from the runs themselves, failed ss_cold and ss at the bottom of the bandwidth row and passed tt, whose top lies at 3.208 MHz. Kvco now comes from a spline through ten runs about 0.1 V apart.
+- With that Kvco the bandwidth row is missed at the top at tt (3.208 MHz), ff (3.275 MHz) and ss_cold (3.236 MHz), and at ff_passives_high (3.477 MHz), because Kvco over the lock points spreads to 0.564 (ss_cold) and 0.537 (ff_passives_high) of its highest value, against the 0.61 that one pump current allows (model bench, model, commit bed6e67). R1, the ripple poles and a pump code chosen from the search's count were tried and cannot close it (Bandwidth attempt 3, 4 and 5). Open, for a flatter Kvco in the varactor.
