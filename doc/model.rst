@@ -120,7 +120,7 @@ The model bench (``python3 benches/pll.py model``, code in ``model/bench.py`` an
 ==========================  ===================================================================
 Loop quantity               Block run
 ==========================  ===================================================================
-band and tuning cubic       ``blocks.lock_point``: the bank's equation from four oscillator runs at vmid, up to two checking runs, and the cubic of the chosen band through vmid, 0.35, 1.05 and 1.30 V
+band and tuning curve       ``blocks.lock_point``: the bank's equation from four oscillator runs at vmid, up to two checking runs, and a spline through the chosen band's runs at vmid and 0.35, 0.45, 0.55, 0.65, 0.9, 1.0, 1.1, 1.2 and 1.3 V
 Icp (code 00), C on cp_out  ``blocks.pump`` at each lock point's vtune, the mean of up and down
 C on vtune                  ``blocks.vtune_capacitance`` at each lock point's vtune
 filter                      AC run of the lf cell, 1 A into cp_out, both capacitances above added, 200 points a decade from 1 kHz to 1 GHz
@@ -129,15 +129,17 @@ reset pulse                 the same pfd run, mean width of up and dn with ref a
 vmid                        ``blocks.bias_vmid``, operating point of the bias block
 ==========================  ===================================================================
 
-The bench judges each ratio at the lock points that the band search can leave it at (Lock points, below). Kvco for a lock point at vtune v and frequency F comes from the cubic f_b(v) of the band found for 4.000 GHz,
+The bench judges each ratio at the lock points that the band search can leave it at (Lock points, below). Kvco for a lock point at vtune v and frequency F comes from the tuning curve f_b(v) of the band found for 4.000 GHz,
 
 .. math::
 
    K_{vco}(F, v) = f_b'(v) \left(\frac{F}{f_b(v)}\right)^3
 
-because the varactor's dC/dV at v is the same in every band and, with the coil fixed, Kvco goes as the frequency cubed for the same dC/dV. So N = 31 runs at (31/32)^3 = 0.909 of the N = 32 gain at the same vtune. We use this scaling and not a fit of the band table. bw_mhz is the bandwidth farthest from 2.5 MHz over the cases and peaking_db the highest peaking. The log also gives the lowest and highest bandwidth.
+because the varactor's dC/dV at v is the same in every band and, with the coil fixed, Kvco goes as the frequency cubed for the same dC/dV. So N = 31 runs at (31/32)^3 = 0.909 of the N = 32 gain at the same vtune. We use this scaling and not a fit of the band table.
 
-Lock from reset uses ``model.startup.run`` at nsel 0 and 1 with the lock point's cubic and band, the bank's step of 1/f^2, the code-00 pump currents at the lock vtune, the reset pulse and the divider delay. The lock time is the first reference edge from which the phase error stays within 20 ps for 32 cycles. A cycle with no feedback edge within half a period counts as outside. The phase error has entered the 0.7 ns window at the first edge from which it never leaves it again. The bench fails when the lock bit never asserts or asserts before that entry. The lock bit's time is the earlier of the first STATUS read that shows it and the controller's entry into LOCKED, because the bus reads STATUS only every 0.2 us or so.
+The tuning curve is a not-a-knot cubic spline (``fukal/tuning.py``) through ten oscillator runs about 0.1 V apart. The varactor's groups sit at staggered bias offsets, so Kvco ripples across the window, with a dip and a peak about 0.4 V apart whose places move with the corner. The bench used to take f_b(v) from the one cubic through the runs at vmid, 0.35, 1.05 and 1.30 V, which cannot follow that ripple. At ss_cold it read Kvco at 0.35 V as 59 MHz/V, where two runs of the same band 50 mV apart give 128 MHz/V, and at tt it put the highest bandwidth at 3.109 MHz where the spline gives 3.208 MHz (Five corners, below). The spline gives back a cubic exactly, and on a rippled curve sampled like the bench it stays within 3% of the true slope over the window (``tests/test_tuning.py``). A sweep by hand of band 4 at ss_cold in 50 mV steps from 0.35 to 0.70 V and 0.1 V steps above (schematic, 14 runs) moved the spline's slope by at most 3.4 MHz/V, at 0.35 V, against the bench's ten runs. bw_mhz is the bandwidth farthest from 2.5 MHz over the cases and peaking_db the highest peaking. The log also gives the lowest and highest bandwidth.
+
+Lock from reset uses ``model.startup.run`` at nsel 0 and 1 with the cubic through the four runs nearest the lock point, the lock point's band, the bank's step of 1/f^2, the code-00 pump currents at the lock vtune, the reset pulse and the divider delay. The lock time is the first reference edge from which the phase error stays within 20 ps for 32 cycles. A cycle with no feedback edge within half a period counts as outside. The phase error has entered the 0.7 ns window at the first edge from which it never leaves it again. The bench fails when the lock bit never asserts or asserts before that entry. The lock bit's time is the earlier of the first STATUS read that shows it and the controller's entry into LOCKED, because the bus reads STATUS only every 0.2 us or so.
 
 A few things are left out of the fit. The divider delay is taken modulo a tank cycle, because the waves do not show which edge set the last stage. One cycle more (250 ps) moves the first-cut bandwidth by 0.3% and its peaking by 0.002 dB. The pump's own switching after the up and dn crossings is not counted, and the vtune capacitance is the small-signal value at the oscillator's operating point, not an average over its swing.
 
@@ -156,9 +158,9 @@ of the target at vmid. This is the architecture's 0.77 spacing at tt. The bound 
 
 S is taken as the largest spacing of two adjacent bands that can straddle the target. The step of 1/f^2 from one code to the next is not constant. It grows along the code, by about 0.5% a code at ff and 1.6% at ss in the osc bench's band tables, so ``largest_spacing`` fits a quadratic in the code to the runs at vmid that the lock point made (bands 0, 5, 10 and 15 and the two checking runs). It takes the larger step one code either side of the target's position, and S is the spacing of a pair whose slower band sits exactly on the target.
 
-With the coil fixed, the varactor moves 1/f^2 by the same amount in every band. A band that is δ fast at vmid therefore locks where the measured band's 1/f^2 has risen by F^-2 - (F + δ)^-2 from its value at vmid, and a band δ slow where it has fallen by (F - δ)^-2 - F^-2. ``lock_span`` solves both on the tuning cubic, widens the span by the drift row's 0.08 V (a band held while the die warms) and clips it to the tuning window of 0.35 to 1.30 V. For each ratio the bench judges the two ends, vmid, and the voltages of the lowest and highest Kvco inside the span when they lie more than 20 mV from those points. Kvco at a fixed frequency goes as the fall of 1/f^2 with vtune, so its peak lies a little below the cubic's steepest point. The pump, the vtune capacitance and the filter are run once at each distinct voltage. After the start-up runs the bench checks that vtune settled inside the span of its ratio, and fails if it did not.
+With the coil fixed, the varactor moves 1/f^2 by the same amount in every band. A band that is δ fast at vmid therefore locks where the measured band's 1/f^2 has risen by F^-2 - (F + δ)^-2 from its value at vmid, and a band δ slow where it has fallen by (F - δ)^-2 - F^-2. ``lock_span`` solves both on the tuning curve, widens the span by the drift row's 0.08 V (a band held while the die warms) and clips it to the tuning window of 0.35 to 1.30 V. For each ratio the bench judges the two ends, vmid, and the voltages of the lowest and highest Kvco inside the span when they lie more than 20 mV from those points. Kvco at a fixed frequency goes as the fall of 1/f^2 with vtune, so its peak lies a little below the curve's steepest point. The pump, the vtune capacitance and the filter are run once at each distinct voltage. After the start-up runs the bench checks that vtune settled inside the span of its ratio, and fails if it did not.
 
-Each figure below is from the model bench on the schematic's block runs, by hand on the working tree of c5f4437 with the two crossings and this lock-point bound added (``python3 -m fukal.devenv CORNER python3 benches/pll.py model``, and ``model passives`` at ss and ff for the two crossings). The span is given without and with the 0.08 V of drift.
+Each figure below is from the model bench on the schematic's block runs with the four-run cubic and the earlier oscillator core, by hand on the working tree of c5f4437 with the two crossings and this lock-point bound added (``python3 -m fukal.devenv CORNER python3 benches/pll.py model``, and ``model passives`` at ss and ff for the two crossings). The span is given without and with the 0.08 V of drift.
 
 ============================  ================  ================  ================  ================  ================  ==============
 Figure (model bench, model)   tt                ss                ff                ss_passives_low   ff_passives_high  Limit
@@ -179,6 +181,41 @@ wall time, one core           2.8 min           2.5 min           3.1 min       
 ============================  ================  ================  ================  ================  ================  ==============
 
 Every row is met at the three corners and both crossings. The bandwidth is in MHz. The smallest margins are at ss_passives_low (bandwidth 7% above its lower limit, N = 31 at the top lock point) and at tt (3% under its upper limit, N = 32 near vmid). Every start-up run settled inside its span, the furthest from vmid at 0.576 V for N = 32 at ff_passives_high (0.264 V under vmid, against 0.402 V to the end of the span without drift). With the fixed lock points the same bench gave 1.764 MHz at ss_passives_low on the same tree, a miss, because 1.25 V lies 0.075 V above the highest lock point that the search can give there even with the drift allowance. The tt column was run on the working tree while it held only these changes. The other four columns come from a copy of the same tree made later, and its ss_passives_low and ff_passives_high runs repeated the working tree's earlier runs to the last digit.
+
+Five corners
+~~~~~~~~~~~~
+
+The table gives the model bench at the five sign-off corners and the two crossings of the passives, on commit bed6e67 (the spline above, the low-threshold oscillator core and the pump's amplifier well on vdd). Every figure comes from the model fitted to the schematic's block runs with the extracted prescaler. The ss_cold column is ``signoff sim signoff/fukal.toml model --corner ss_cold``. Two ``signoff sim`` runs of one bench share one run folder, so the other columns come from a script that hands ``benches/pll.py model`` (``model passives`` for the crossings) exactly what ``signoff sim`` hands it (the corner's header, the cells netlist with the extracted prescaler, and sign-off's ``.spiceinit``) in a folder of its own. Up to three benches ran at once beside other work on the 8-core machine, so the wall times run long.
+
+============================  ==============  ==============  ==============  ==============  ==============  ===============  ================  ==============
+Figure (model bench, model)   tt              ss              ff              ss_cold         ff_hot_low      ss_passives_low  ff_passives_high  Limit
+============================  ==============  ==============  ==============  ==============  ==============  ===============  ================  ==============
+vmid of the bias block        0.801 V         0.761 V         0.840 V         0.760 V         0.761 V         0.761 V          0.840 V
+Kvco over the lock points     103.7 to 142.9  103.1 to 150.8  95.5 to 136.8   89.5 to 158.8   109.1 to 141.2  104.2 to 138.0   83.5 to 155.6     MHz/V
+kvco_spread                   0.725           0.683           0.698           0.564           0.773           0.755            0.537
+bandwidth, lowest to highest  2.442 to 3.208  2.282 to 3.087  2.348 to 3.275  1.969 to 3.236  2.426 to 3.058  2.291 to 2.995   2.064 to 3.477    MHz
+bw_mhz                        3.2077          3.0869          3.2747          3.2361          3.0579          2.9955           3.4773            1.875 to 3.125
+peaking_db                    0.835           1.282           0.953           1.021           0.880           0.898            1.238             at most 1.5
+lock_n31_us                   16.194          15.042          15.906          17.026          15.538          16.154           14.426            at most 20
+lock_n32_us                   15.418          15.130          15.362          17.298          16.074          15.210           16.858            at most 20
+wall time                     6.0 min         5.5 min         6.1 min         6.3 min         6.3 min         6.4 min          7.5 min
+============================  ==============  ==============  ==============  ==============  ==============  ===============  ================  ==============
+
+The bandwidth row is missed at tt, ff and ss_cold, and the passives' row at ff_passives_high, each at its top. The highest bandwidth is N = 32 at the peak of Kvco inside the lock span, which lies near 1.0 V at tt, 0.87 V at ss_cold and 1.08 V at ff_passives_high, and at the bottom of the span (0.41 V) at ff, where the pump's current is highest (309 uA, since Icp R1 follows VDD). The lowest is N = 31 at the top of the span at ss_cold (1.198 V, Kvco 89.5 MHz/V, where the curve falls steeply above 1.1 V) and at the dip near 0.69 V at ff_passives_high (83.5 MHz/V). Peaking and both lock times are met everywhere, the slowest lock being N = 32 at ss_cold (17.298 us). Every start-up run settled inside the span of its ratio.
+
+The spread of Kvco over the lock points sets how much of the window the oscillator alone takes. With one pump current the row needs the lowest Kvco above about 0.61 of the highest (architecture, Corners), and ss_cold (0.564) and ff_passives_high (0.537) fall below it, so no setting of the filter can hold both ends there. Across the corners the lowest bandwidth (1.969 MHz, ss_cold) and the highest (3.477 MHz, ff_passives_high) are 1.77 apart, against the 1.67 of the row. The three attempts at a mend within the loop (Bandwidth attempt 3, 4 and 5) confirm it: no R1, no set of R1, C2, R3 and C3 with peaking within its row, and no pump code chosen from the search's count meets all seven columns. A flatter Kvco is needed, which is the oscillator's part.
+
+The same bench on commit 5029e18, with the four-run cubic, gave the figures below (ss_cold, tt and ss by ``signoff sim``, ff and ff_hot_low by the script above before it took sign-off's ``.spiceinit``, which moves the tank by about 1 MHz). The cubic read the lowest Kvco far too low at the window's ends and missed the peaks, so it failed ss_cold and ss at the bottom and passed tt.
+
+=========================  ==============  ==============  ==============  ==============  ==============
+Figure (cubic, 5029e18)    tt              ss              ff              ss_cold         ff_hot_low
+=========================  ==============  ==============  ==============  ==============  ==============
+Kvco over the lock points  91.8 to 138.4   83.1 to 152.2   107.6 to 138.5  59.3 to 161.9   101.7 to 136.0
+bw_mhz                     3.1092          1.8693          3.2933          1.2969          2.9484
+peaking_db                 0.840           1.248           0.886           1.128           0.936
+lock_n31_us, lock_n32_us   16.074, 15.378  14.914, 15.058  16.042, 15.762  18.162, 17.650  15.010, 15.954
+wall time                  3.8 min         4.0 min         4.4 min         3.6 min         3.9 min
+=========================  ==============  ==============  ==============  ==============  ==============
 
 Bench results
 ~~~~~~~~~~~~~
@@ -321,6 +358,8 @@ Failures
 - ``eprvcd`` wrote its times in 1 ps units once the print step was 1 ns. The runner reads ``eprint`` instead, which prints ten significant digits.
 - Reference PWL times written with six digits were off by up to 0.5 ps after 1 us, which the runner's placement check caught. They are now written with twelve.
 - OpenVAF crashes on ``ceil`` in this module, so the code uses ``floor``.
+- The model bench took Kvco from the one cubic through the band's runs at vmid, 0.35, 1.05 and 1.30 V, which cannot follow the ripple that the varactor's staggered groups put on Kvco. At ss_cold it read 59 MHz/V at 0.35 V against about 128 MHz/V from the band's own runs, so the bench failed ss_cold at 1.297 MHz and ss at 1.869 MHz at the bottom, and passed tt at 3.109 MHz where the top lies at 3.208 MHz (commit 5029e18 against bed6e67). The bench now takes Kvco and the lock span from a spline through ten runs about 0.1 V apart (Model bench).
+- With Kvco from the spline, the bandwidth row is missed at the top at tt (3.208 MHz), ff (3.275 MHz) and ss_cold (3.236 MHz), and the passives' row at ff_passives_high (3.477 MHz), while ss_cold's lowest case sits at 1.969 MHz (model bench, model, commit bed6e67). Kvco over the lock points spreads to 0.564 of its highest value at ss_cold and 0.537 at ff_passives_high, against the 0.61 that one pump current allows, and the seven runs together span 1.77 against the row's 1.67. R1, the ripple poles and a pump code chosen from the search's count cannot close it (Bandwidth attempt 3, 4 and 5). Open: the mend is a flatter Kvco in the varactor.
 
 Noise budget, the oscillator's sources
 --------------------------------------
