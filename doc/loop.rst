@@ -17,8 +17,8 @@ The block runs are kept short, because no bench reuses another's results.
      - The oscillator (with its bias, lf with a source on cp_out, ``vco_buf``, the prescaler as load, ``out_buf`` into 200 fF and the coil) at vtune = vmid in bands 0, 5, 10 and 15. A line of 1/f^2 against the band code is fitted to them, because f = 1 / (2 pi sqrt(L (C0 + k Cu))). A run more than 1% off the line fails the bench.
    * - band check
      - The band of the fitted bank nearest 4.000 GHz is run, then its neighbour on the side of the target that this run shows, and the nearer of the two is taken, as the controller's search would. This costs at most two runs.
-   * - tuning cubic
-     - The chosen band at vtune 0.35, 1.05 and 1.30 V. A cubic through these and the band's run at vmid gives the lock voltage and the model's tuning polynomial.
+   * - tuning curve
+     - The chosen band at vtune 0.35, 0.45, 0.55, 0.65, 0.9, 1.0, 1.1, 1.2 and 1.3 V. A spline through these and the band's run at vmid gives the lock voltage, and the cubic through the four runs nearest it is the model's tuning polynomial, so that the model's Kvco at the lock point follows the varactor's ripple (Loop model, Model bench).
    * - pump
      - Up and down currents into the lock voltage at code 00 from the transistor bias, and the pump's capacitance on cp_out.
    * - vtune load
@@ -233,6 +233,79 @@ The verdict against the model was first run at tt on the working tree of c5f4437
 The transistor's phase error is still further from its end than the model's when the window opens (-9.78 against -5.30 ps 18 cycles after the step), so its tail over the window is steeper, but the difference is well inside the tolerance.
 
 Before the release was moved from 1.5 to 30 ns, the same bench (by hand, schematic) stopped at ff on a pre-step spread of 2.22 ps (1.25, 0.53, 0.60, -0.66 and -0.97 ps), and gave a model error of 15.25 % at tt and 9.37 % at ss (see Design failures).
+
+Results at five corners
+-----------------------
+
+With ss_cold and ff_hot_low added as sign-off corners, the bench was run at both on commit bed6e67, which carries the low-threshold oscillator core, the pump's amplifier well on vdd and the tuning spline, and then at tt on the same commit. ss_cold and tt ran under ``signoff sim signoff/fukal.toml loop --corner CORNER``, and ff_hot_low in a folder of its own with exactly what ``signoff sim`` hands the bench (the corner's header, the cells netlist with the extracted prescaler and sign-off's ``.spiceinit``), because two ``signoff sim`` runs of one bench share one folder. Every figure comes from the schematic with the extracted prescaler, and model_error_pct from the schematic and the model on the same step. Up to three benches of this note ran at once, beside about five other ngspice runs on the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - tt
+   * - Lock band and lock voltage from the osc runs
+     - 4, 0.6288 V
+     - 7, 0.7891 V
+     - 5, 0.7652 V
+   * - Lock voltage moved by the held runs (mV)
+     - -2.3
+     - +8.5
+     - +20.0
+   * - Held runs
+     - 2
+     - 2
+     - 2
+   * - Pump up and down at the lock voltage (uA)
+     - 211.1, 211.3
+     - 255.8, 256.4
+     - 246.1, 246.6
+   * - Pre-step mean and spread (ps)
+     - -10.71, 0.76
+     - 2.07, 0.48
+     - -3.70, 1.08
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+   * - ``offset_ps``
+     - -11.15
+     - 1.87
+     - -3.17
+   * - ``model_error_pct``
+     - 1.19
+     - 6.15
+     - 5.37
+   * - ``power_mw``
+     - 12.490
+     - 15.440
+     - 15.778
+   * - Divider period error, transistor and model (ppm)
+     - +97.0, +100.3
+     - +92.4, +71.3
+     - +89.6, +74.5
+   * - Largest phase error of the last 32 cycles (ps)
+     - 13.98
+     - 11.60
+     - 12.48
+   * - Block runs before the loop (minutes)
+     - 14.4
+     - 18.4
+     - 14.5
+   * - Transistor loop, 0.494 us (minutes)
+     - 20.8
+     - 18.6
+     - 19.9
+   * - Whole bench (minutes)
+     - 35.3
+     - 37.0
+     - 34.5
+
+The loop holds lock at all three corners, and the model follows the transistors within 6.15% of the step, so lock_corners and model_agreement are met at ss_cold and ff_hot_low and every loop row is met at tt. The static offset at ss_cold (-11.15 ps) lies within 0.85 ps of the project row's 12 ps, with the pump's currents within 0.2 uA of each other, and the pre-step mean in the loop (-10.71 ps) agrees with it. Power at tt fell from 16.31 mW in the CI run of d93e8ab to 15.778 mW after the oscillator core's change (low-threshold pairs and a 175-to-1 tail) and the move of the pump amplifier's well, which were not separated. Power is judged at tt alone.
+
+Each whole run took 34.5 to 37.0 minutes of wall time, over the 30 minutes a corner that the architecture budgets for the loop bench (its time-out in ``signoff/fukal.toml`` is 55 minutes). The transistor loop itself took 18.6 to 20.8 minutes, against 9.3 to 11.0 in the quiet runs above. The machine was loaded (up to three benches of this note at once and about five other ngspice runs), and the block runs grew by six oscillator runs for the tuning curve, about a minute on a quiet machine. Whether the bench stays under 30 minutes a corner on the CI machine is for the whole CI run to show.
 
 Open points
 -----------
