@@ -115,7 +115,7 @@ With vtune ramping at 0.1 V/ns, the bridge fired 50.1 to 50.7 fs after the true 
 Model bench
 -----------
 
-The model bench (``python3 benches/pll.py model``, code in ``model/bench.py`` and ``model/fit.py``) fits the linear loop to block runs made at its own corner through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and then starts the behavioural loop from reset with the controller RTL. It prints bw_mhz, peaking_db, lock_n31_us and lock_n32_us, and logs every case on stderr.
+The model bench (``python3 benches/pll.py model``, code in ``model/bench.py`` and ``model/fit.py``) fits the linear loop to block runs made at its own corner through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and then starts the behavioural loop from reset with the controller RTL. It prints bw_mhz, peaking_db, lock_n31_us and lock_n32_us, which the rows judge, and kvco_min_mhz_v, kvco_max_mhz_v and kvco_spread (the lowest Kvco over the highest, over every judged lock point of both ratios), which no row judges, and logs every case on stderr.
 
 ==========================  ===================================================================
 Loop quantity               Block run
