@@ -190,3 +190,9 @@ LC oscillator start-up
 ----------------------
 
 - At ss_cold the oscillator did not start at bands 14 and 15, nor at band 13 below 1.30 V, because the standard-threshold pairs' thresholds took about the whole 1.71 V at -40 C and the tail fell to 0.51 mA. The pairs are now nfet_01v8_lvt and pfet_01v8_lvt and the tail mirrors 175 to 1: the start margin at band 15 and 0.35 V is 2.60 at ss_cold, the core draws at most 2.73 mA running at tt, and every band starts at both ends of the tuning window at all five corners (start-margin script and osc bench, schematic, tree of commit 5029e18).
+
+Loop at five corners
+--------------------
+
+- The model bench took Kvco from a cubic through four tuning runs, which misses the varactor's ripple. It read 59 MHz/V at 0.35 V at ss_cold against about 128 MHz/V from the runs themselves, failed ss_cold and ss at the bottom of the bandwidth row and passed tt, whose top lies at 3.208 MHz. Kvco now comes from a spline through ten runs about 0.1 V apart.
+- With that Kvco the bandwidth row is missed at the top at tt (3.208 MHz), ff (3.275 MHz) and ss_cold (3.236 MHz), and at ff_passives_high (3.477 MHz), because Kvco over the lock points spreads to 0.564 (ss_cold) and 0.537 (ff_passives_high) of its highest value, against the 0.61 that one pump current allows (model bench, model, commit bed6e67). R1, the ripple poles and a pump code chosen from the search's count were tried and cannot close it (Bandwidth attempt 3, 4 and 5). Open, for a flatter Kvco in the varactor.
