@@ -237,7 +237,7 @@ def block_runs(header, netlist, folder, vdd):
     lock, divider = together([lambda: blocks.lock_point(header, netlist, folder, points=blocks.CURVE_POINTS),
                               lambda: blocks.divider_state(header, netlist, folder, vdd)])
     lock["divider"] = divider
-    seconds["band table, tuning cubic and divider state"] = time.time() - began
+    seconds["band table, tuning runs and divider state"] = time.time() - began
     log(f"lock point: band {lock['band']}, vtune {lock['vtune']:.4f} V "
         f"(bank runs at vmid: {', '.join(f'{b}: {f / 1e9:.4f}' for b, f in sorted(lock['table'].items()))} GHz)")
 
