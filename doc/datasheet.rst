@@ -300,40 +300,50 @@ A bring-up goes as follows.
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high) and ff (1.89 V, -40 C, resistors and MIM capacitors low). Every figure below comes from the whole CI run of commit d93e8ab on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its extracted layout and every other block as its schematic. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high), ff (1.89 V, -40 C, resistors and MIM capacitors low), ss_cold (ss, 1.71 V, -40 C, resistors and MIM capacitors high) and ff_hot_low (ff, 1.71 V, 125 C, resistors and MIM capacitors low), which together cover -40 to 125 C at 1.71 to 1.89 V. Every figure below comes from the whole CI run of commit 429d715 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN on the two bandwidth rows, and ``signoff run signoff/prescaler.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its extracted layout and every other block as its schematic. The bandwidth is missed at the top at tt, ff and ss_cold, and with high passives at ff, and those rows stand on the pending list as out of reach with the present varactor, whose Kvco ripples across the window. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 9 9 9 14 29
+   :widths: 24 9 9 9 9 9 12 19
 
    * - Parameter (unit)
      - tt
      - ss
      - ff
+     - ss_cold
+     - ff_hot_low
      - Limit
      - Run and source
    * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.4886
-     - 3.3663
-     - 3.5834
+     - 3.4755
+     - 3.3523
+     - 3.5703
+     - 3.3628
+     - 3.604
      - at most 3.85
      - osc bench, schematic
    * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.4084
-     - 4.3646
-     - 4.3873
+     - 4.3989
+     - 4.3601
+     - 4.4034
+     - 4.391
+     - 4.4729
      - at least 4.03
      - osc bench, schematic
    * - Smallest band overlap (share of a span)
-     - 0.499
-     - 0.426
-     - 0.569
+     - 0.506
+     - 0.428
+     - 0.578
+     - 0.383
+     - 0.583
      - at least 0.25
      - osc bench, schematic
    * - Largest tank device voltage over a cycle (V)
-     - 1.837
-     - 1.766
-     - 1.939
+     - 1.8
+     - 1.739
+     - 1.89
+     - 1.734
+     - 1.733
      - at most 1.95
      - osc bench, schematic
    * - Division ratio, S = 1 / S = 2, 4.8 GHz in
@@ -341,59 +351,71 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - 31 / 32
      - 31 / 32
      - 31 / 32
-     - div bench, schematic
-   * - Division ratio at ss and -40 C
-     - no row
      - 31 / 32
-     - no row
      - 31 / 32
      - div bench, schematic
    * - Shortest fdiv high phase (ns)
      - 3.494
      - 3.493
      - 3.506
+     - 3.482
+     - 3.498
      - at least 1.0
      - div bench, schematic
    * - Integrated jitter, 10 kHz to 40 MHz (ps rms)
-     - 0.3463
+     - 0.3419
+     - no row
+     - no row
      - no row
      - no row
      - at most 1.5 (stretch 1.2)
      - noise bench, estimate from .noise and the ISF on schematic blocks, shaped by the fitted loop
    * - Static phase error, worst of 10 mismatch samples (ps)
      - no row
-     - 20.4
+     - 16.51
+     - no row
+     - no row
      - no row
      - at most 25
      - pump bench, schematic
    * - Reference spur, worst of 10 mismatch samples (dBc)
      - no row
-     - -84.7
+     - -85.3
+     - no row
+     - no row
      - no row
      - at most -45
      - pump bench, schematic
    * - Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz)
-     - 3.0333
-     - 2.9998
-     - 2.9714
+     - 3.2076
+     - 3.0869
+     - 3.2747
+     - 3.2361
+     - 3.0578
      - 1.875 to 3.125
      - model bench, model fitted to schematic blocks
    * - Closed-loop peaking (dB)
-     - 0.804
-     - 1.129
-     - 0.938
+     - 0.835
+     - 1.282
+     - 0.953
+     - 1.021
+     - 0.88
      - at most 1.5
      - model bench, as above
    * - Lock from reset with band search, N = 31 (us)
-     - 16.322
-     - 18.154
-     - 16.226
+     - 16.194
+     - 15.042
+     - 15.906
+     - 17.026
+     - 15.538
      - at most 20
      - model bench, model with the controller RTL
    * - Lock from reset with band search, N = 32 (us)
-     - 16.57
-     - 17.354
-     - 15.89
+     - 15.418
+     - 15.13
+     - 15.362
+     - 17.298
+     - 16.074
      - at most 20
      - model bench, as above
    * - Transistor PLL locked after a 100 ps reference step
@@ -401,51 +423,69 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - 1
      - 1
      - 1
+     - 1
+     - 1
      - loop bench, schematic
    * - Zero-charge phase error of pfd and pump, no mismatch (ps)
-     - -3.2
-     - -3.29
-     - -1.27
+     - -0.71
+     - 0.4
+     - -0.41
+     - -8.19
+     - 4.24
      - -12 to 12
      - loop bench, schematic
    * - Model against transistors on the step (% of the step)
-     - 5.49
-     - 1.59
-     - 7.39
+     - 5.69
+     - 3.99
+     - 9.89
+     - 1.46
+     - 6.35
      - at most 20
      - loop bench, schematic and model
    * - Supply power in lock, 200 fF on clk_out (mW)
-     - 16.31
-     - 13.746 (no row)
-     - 19.077 (no row)
+     - 15.779
+     - 13.206 (no row)
+     - 18.506 (no row)
+     - 12.490 (no row)
+     - 15.440 (no row)
      - at most 35 (tt)
      - loop bench, schematic
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.04
+     - 0.025
+     - no row
+     - no row
      - no row
      - no row
      - at most 0.08
      - drift bench, schematic
    * - Bandwidth, resistors and MIM at the other end of the corner (MHz)
      - no row
-     - 1.9878
-     - 3.0439
+     - 2.9954
+     - 3.4773
+     - no row
+     - no row
      - 1.875 to 3.125
      - model_passives bench, model fitted to schematic blocks
    * - Peaking, as above (dB)
      - no row
-     - 0.973
-     - 0.969
+     - 0.898
+     - 1.238
+     - no row
+     - no row
      - at most 1.5
      - model_passives bench, as above
    * - Lock from reset, N = 31 / N = 32, as above (us)
      - no row
-     - 15.33 / 13.506
-     - 18.026 / 17.69
+     - 16.154 / 15.21
+     - 14.426 / 16.858
+     - no row
+     - no row
      - at most 20
      - model_passives bench, model with the controller RTL
    * - Failed checks of the logic bench, unknown outputs after reset
      - 0, 0
+     - no row
+     - no row
      - no row
      - no row
      - 0, 0
@@ -454,10 +494,14 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - 0
      - no row
      - no row
+     - no row
+     - no row
      - 0
      - logic bench, model with the controller RTL and the C routine
    * - Routing and antenna violations, setup and hold slack of the controller (ns)
      - 0, 0.506, 0.0961
+     - no row
+     - no row
      - no row
      - no row
      - 0, at least 0, at least 0
@@ -528,7 +572,7 @@ Phase noise at the output by source, an estimate (noise bench, CI run of commit 
 Power by block
 --------------
 
-The whole macro draws 16.31 mW in lock at tt (loop bench, CI run of commit d93e8ab, schematic with the extracted prescaler). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.6 mA, or 15.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
+The whole macro draws 15.779 mW in lock at tt (loop bench, CI run of commit 429d715, schematic with the extracted prescaler). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.7 mA, or 15.7 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -551,13 +595,13 @@ The whole macro draws 16.31 mW in lock at tt (loop bench, CI run of commit d93e8
      - 0.2
      - pfd block bench at 125 MHz with 10 fF loads, cut before the pump's drivers
    * - cp
-     - 0.353
+     - 0.385
      - 1.0
-     - cp block bench at out = 0.8 V, cut before the switch drivers
+     - cp block bench at out = 0.8 V during 200 ps pulses at 125 MHz, on e7bab41 (0.353 idle)
    * - vco_core
-     - 2.99
+     - 2.73
      - 3.0
-     - vco block bench, band 8 at 0.8 V, before the temperature group and the present varactor bias
+     - ``benches/blocks/vco_start.py tt --running`` by hand on 5029e18, highest over bands 0, 8 and 15 at both window ends (band 15 at 0.35 V)
    * - varactor bias
      - 0.26
      - none

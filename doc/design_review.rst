@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36. DR-24 to DR-26, DR-33 and DR-35 are taken into this design; DR-27 to DR-32, DR-34 and DR-36 belong to the output clock, the pump's enable, the lock verdict, the plots and the drawn oscillator, which are later work, and their rows say so. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
 
-The status words are used as follows. *Met* means the named run reads inside its limit, and the run is named. *Open* means the row is missed or not yet measured and stands on the pending list (``signoff/pending``) under the key given. *Not built* means the part that would cover the case is not in the tree. Every binding row that is not on the pending list was also met at each corner it judges in the CI run of commit d93e8ab, whose fukal configuration passed on a clean clone with the extracted prescaler in its benches.
+The status words are used as follows. *Met* means the named run reads inside its limit, and the run is named. *Open* means the row is missed or not yet measured and stands on the pending list (``signoff/pending``) under the key given. *Not built* means the part that would cover the case is not in the tree. Every binding row that is not on the pending list was also met at each of the five corners it judges in the CI run of commit 429d715 on a clean clone with the extracted prescaler in its benches, where the fukal configuration ended SIGNOFF OPEN on the two bandwidth rows of the pending list and the prescaler configuration SIGNOFF PASS. Figures in the older rows name the runs they came from, at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -153,17 +153,17 @@ The status words are used as follows. *Met* means the named run reads inside its
      - On a clean clone of ce0b5f6 with an empty HOME on a quiet 8-core machine, 12 of 32 rows gave no value because their benches ran into their time-outs (osc after 60 minutes, noise and every pump sample after 40, div after 10). The Makefile started 2.5 jobs a core with every bench but the loop under nice 10, and the pre bench had been raised to normal priority, so the niced benches ran at about a tenth of a core. The run took 103 minutes and 571 core-minutes.
      - high
      - One sign-off job a core over both configurations together (the prescaler configuration one, fukal.toml the rest), no nice and no patience, every bench one ngspice at a time and the flow on one OpenROAD thread, the loop rows first in the locked limits, and each bench's minutes at least one and a half times its wall time in the whole CI run. The ss -40 C divider rows went, since the ss_cold corner's divide rows judge them.
-     - The whole CI run on a clean clone of the final commit, with each bench's minutes beside its time-out in the README (Run time). XXX-CI
+     - The whole CI run on a clean clone of 429d715 with an empty HOME and nothing else running: exit 0, no bench near its time-out (each time-out is at least 1.5 times the bench's longest run, README, Run time), 385.5 core-minutes and 64.8 minutes of wall time. Open: the wall time is 4.8 minutes over the 60 of the plan, set by the loop bench's 33.6 to 37.8 minutes a corner and the ``halved_r1`` fault's five model runs on two cores.
    * - DR-25
      - At ss_cold (ss, 1.71 V, -40 C, passives high) the tank swung 25 mV at band 13 and 0.35 V and 2 mV at band 15 and 0.8 V, because the standard-threshold pairs took the whole supply and the tail fell to 0.51 mA. The osc and loop benches stopped before they measured anything.
      - high
      - The core's pairs are nfet_01v8_lvt (100 um) and pfet_01v8_lvt (80 um, L 0.35), and the tail mirrors 175 to 1, so the tail keeps its headroom at -40 C and the core stays inside its 3 mA at tt.
-     - ``benches/blocks/vco_start.py`` with its tests (``tests/test_vco_start.py``). At band 15 and 0.35 V the start margin is 2.60 at ss_cold, 3.18 at tt, 1.93 at ss, 4.83 at ff and 2.84 at ff_hot_low, and the core draws at most 2.73 mA running at tt (by hand, schematic, tree of 5029e18, LC oscillator note). The osc rows at ss_cold read 3.3628 and 4.3910 GHz, overlap 0.383 and 1.734 V (``signoff sim`` by hand on 7891cc1, extracted prescaler). The osc, div, model and loop rows at ss_cold in the CI run. XXX-CI Met. The margin is asked at ss_cold only; at ss it is 1.93, and the swing there (0.705 V at band 15) is under the drawn oscillator's locked 0.8 V, which is later work (DR-34).
+     - ``benches/blocks/vco_start.py`` with its tests (``tests/test_vco_start.py``). At band 15 and 0.35 V the start margin is 2.60 at ss_cold, 3.18 at tt, 1.93 at ss, 4.83 at ff and 2.84 at ff_hot_low, and the core draws at most 2.73 mA running at tt (by hand, schematic, tree of 5029e18, LC oscillator note). The osc rows at ss_cold read 3.3628 and 4.3910 GHz, overlap 0.383 and 1.734 V (``signoff sim`` by hand on 7891cc1, extracted prescaler). In the CI run of 429d715 every osc, div, model and loop row is met at ss_cold (3.3628 and 4.3910 GHz, overlap 0.383, 1.734 V, ratios 31 and 32, locked with the model within 1.46% of the step) but the bandwidth, which is DR-33's. Met. The margin is asked at ss_cold only; at ss it is 1.93, and the swing there (0.705 V at band 15) is under the drawn oscillator's locked 0.8 V, which is later work (DR-34).
    * - DR-26
      - At ff_hot_low (ff, 1.71 V, 125 C) with out at 0.35 V the pump's up and down currents parted by 8.3% and dump sat 61 to 88 mV under out, because the replica amplifier's lvt pair, its well on its tail, had a threshold of 0.12 V and ran in triode.
      - medium
      - The pair's well is tied to vdd, so the body effect keeps it saturated. The fb set stack of the pfd is 5% over the ref side, which centres the held offset between ss_cold and ff_hot_low.
-     - The pump block bench at five corners (``python3 -m fukal.block cp CORNER``, schematic, e7bab41): Iup - Idn within 2% (worst +1.76% at ss, code 01, out 0.35 V; +0.66% at ff_hot_low) and dump within 9.2 mV of out at every code, out voltage and corner. ``benches/offset_window.py`` gives the held offset at 0.35 V, vmid and 1.30 V at five corners, from -9.72 ps (ss_cold, 0.35 V) to +8.95 ps (ff_hot_low, 0.35 V) (by hand, schematic, cbb8e2a). The ten ss samples give at most 16.51 ps and -85.3 dBc (``signoff sim`` by hand on 0ad03b2, extracted prescaler), and ``replica_swap`` is still caught (dump error -680 mV patched, -3.6 mV unpatched). The loop, osc and model rows at ff_hot_low in the CI run. XXX-CI Met.
+     - The pump block bench at five corners (``python3 -m fukal.block cp CORNER``, schematic, e7bab41): Iup - Idn within 2% (worst +1.76% at ss, code 01, out 0.35 V; +0.66% at ff_hot_low) and dump within 9.2 mV of out at every code, out voltage and corner. ``benches/offset_window.py`` gives the held offset at 0.35 V, vmid and 1.30 V at five corners, from -9.72 ps (ss_cold, 0.35 V) to +8.95 ps (ff_hot_low, 0.35 V) (by hand, schematic, cbb8e2a). The ten ss samples give at most 16.51 ps and -85.3 dBc (``signoff sim`` by hand on 0ad03b2, extracted prescaler), and ``replica_swap`` is still caught (dump error -680 mV patched, -3.6 mV unpatched). In the CI run of 429d715 the loop, osc and model rows are met at ff_hot_low (locked, offset +4.24 ps, model within 6.35% of the step, bandwidth 3.0578 MHz), and offset_ps reads -8.19 ps at ss_cold. The same run gives 16.51 ps and -85.3 dBc at ss with mismatch. Met.
    * - DR-27
      - clk_out's duty cycle is no row, and out_buf at ss_cold gives 42.1% and 1.52 V into 200 fF, while the DDR PHY times data on both edges.
      - medium
@@ -198,7 +198,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - By hand from the crossings run, Kvco at ss_cold spans 82 to 154 MHz/V, which puts the bandwidth's top near 3.15 MHz and its bottom near 1.76 MHz.
      - medium
      - The model bench prints Kvco's lowest and highest value over the lock points and their ratio beside bw_mhz, and takes Kvco from a spline through ten oscillator runs about 0.1 V apart (``fukal/tuning.py``). The four-run cubic before it missed the varactor groups' ripple and read 59 MHz/V at 0.35 V at ss_cold where the runs give about 128. A flatter Kvco in the varactor is the mend and is not built; R1 alone, the whole filter and a pump code chosen from the search's count were tried and do not hold the row (Bandwidth attempts 3 to 5).
-     - Rows ``bandwidth``, ``peaking``, ``lock_time_n31`` and ``lock_time_n32`` at five corners and the ``_passives`` rows at ss and ff, with ``tests/test_tuning.py`` and ``tests/test_model_bench.py``. By hand on bed6e67 (model fitted to schematic blocks and the extracted prescaler) Kvco spans 89.5 to 158.8 MHz/V at ss_cold (0.564 of its peak) and 83.5 to 155.6 MHz/V with high passives at ff (0.537). The bandwidth tops 3.2361 MHz at ss_cold, 3.2077 at tt, 3.2747 at ff and 3.4773 with high passives at ff, against 3.125, and peaking and both lock times are met everywhere (at most 1.282 dB and 17.298 us). Open: ``fukal:spec:bandwidth`` and ``fukal:spec:bandwidth_passives`` stand on the pending list as out of reach with this varactor, and ``crossing_kvco`` with them. XXX-CI
+     - Rows ``bandwidth``, ``peaking``, ``lock_time_n31`` and ``lock_time_n32`` at five corners and the ``_passives`` rows at ss and ff, with ``tests/test_tuning.py`` and ``tests/test_model_bench.py``. By hand on bed6e67 (model fitted to schematic blocks and the extracted prescaler) Kvco spans 89.5 to 158.8 MHz/V at ss_cold (0.564 of its peak) and 83.5 to 155.6 MHz/V with high passives at ff (0.537). The bandwidth tops 3.2361 MHz at ss_cold, 3.2077 at tt, 3.2747 at ff and 3.4773 with high passives at ff, against 3.125, and peaking and both lock times are met everywhere (at most 1.282 dB and 17.298 us). Open: ``fukal:spec:bandwidth`` and ``fukal:spec:bandwidth_passives`` stand on the pending list as out of reach with this varactor, and ``crossing_kvco`` with them. The CI run of 429d715 gives the same bandwidths to the fourth digit.
    * - DR-34
      - The drawn oscillator's row at 0.6 V peak lay below the 0.4 V a side that out_buf is proven with.
      - medium
@@ -208,7 +208,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - The minutes table budgeted the loop at 25 minutes a corner against 29.1 to 31.4 measured, had no line for the drawn oscillator's configuration, and the job rule counted two configurations.
      - medium
      - The loop's time-out is set from its measured time, and the Makefile splits one job count of nproc over every configuration in ``signoff/`` (a configuration without a share fails the target).
-     - The README's per-bench minutes of the whole CI run on the final commit. XXX-CI
+     - The README's per-bench minutes of the CI run of 429d715 beside each time-out (loop 33.6 to 37.8 against 60, osc 8.0 to 10.0 against 25, pre 4.0 to 8.7 against 15), 385.5 core-minutes. Met for the time-outs and the core-minutes; the wall time stays open under DR-24.
    * - DR-36
      - The lock verdict's phase test asks the last 32 cycles to sit within a fixed 20 ps of the pre-step mean, so a larger step that the loop is still settling reads unlocked.
      - medium

@@ -23,44 +23,42 @@ Every analog block is a transistor circuit in `spice/`, one leaf a file. The con
 
 Every figure below comes from the schematic (kit models, junction areas and estimated wire loads), from the model fitted to schematic blocks, or from the noise bench's estimate, as the Source column says. The prescaler is the one drawn block. Every bench that lists it (osc, div, loop, pump, model, model_passives, noise and drift) simulates its Magic extraction through its layout key in `signoff/fukal.toml`, with the other blocks as schematics, and the Source column says so ("extracted prescaler"). `prescaler_fmax` comes from the extracted prescaler alone, and the flow rows from the flow's own extraction of the routed controller. "By hand" means one bench at one corner outside sign-off, run with `python3 -m fukal.devenv CORNER` and the bench's command. A cell reads "no row" where the row does not judge that corner.
 
-| Row | Figure | tt | ss | ff | Limit | Run | Source |
-|---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4886 | 3.3663 | 3.5834 | at most 3.85 | osc bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.4084 | 4.3646 | 4.3873 | at least 4.03 | osc bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.499 | 0.426 | 0.569 | at least 0.25 | osc bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.3463 | no row | no row | at most 1.5 | noise bench, CI run of d93e8ab | estimate from .noise and the ISF on schematic blocks and the extracted prescaler, shaped by the fitted loop |
-| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | 0.3463 | no row | no row | at most 1.2, gates nothing | noise bench, CI run of d93e8ab | as above |
-| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -84.7 | no row | at most -45 | pump bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 20.4 | no row | at most 25 | pump bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0333 | 2.9998 | 2.9714 | 1.875 to 3.125 | model bench, CI run of d93e8ab | model fitted to schematic blocks and the extracted prescaler |
-| `peaking` | Closed-loop peaking, highest (dB) | 0.804 | 1.129 | 0.938 | at most 1.5 | model bench, CI run of d93e8ab | model fitted to schematic blocks and the extracted prescaler |
-| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 16.322 | 18.154 | 16.226 | at most 20 | model bench, CI run of d93e8ab | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 16.57 | 17.354 | 15.89 | at most 20 | model bench, CI run of d93e8ab | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | 1 | loop bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | loop bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `power` | Supply power in lock, 200 fF on clk_out (mW) | 16.31 | 13.746 (no row) | 19.077 (no row) | at most 35 | loop bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `model_agreement` | Model against transistors on the step (% of the step) | 5.49 | 1.59 | 7.39 | at most 20 | loop bench, CI run of d93e8ab | schematic with the extracted prescaler, and model |
-| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | exactly 31 | div bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | exactly 32 | div bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | 0 | logic bench, CI run of d93e8ab | model with the controller RTL |
-| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | 0 | logic bench's reset test in Icarus, CI run of d93e8ab | RTL |
-| `firmware` | Failed cases of the C bring-up routine (5 cases) | 0 | no row | no row | 0 | logic bench, CI run of d93e8ab | model with the controller RTL and the C routine |
-| `flow_violations` | Routing and antenna violations | 0 | no row | no row | 0 | flow bench, CI run of d93e8ab | controller after the flow, its own extraction |
-| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | 0.506 | no row | no row | at least 0 | flow bench, CI run of d93e8ab | controller after the flow, its own extraction |
-| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | 0.0961 | no row | no row | at least 0 | flow bench, CI run of d93e8ab | controller after the flow, its own extraction |
-| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.04 | no row | no row | at most 0.08 | drift bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -3.2 | -3.29 | -1.27 | -12 to 12 | loop bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.837 | 1.766 | 1.939 | at most 1.95 | osc bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `divide_n31_cold` (project) | Division ratio, S = 1, ss at -40 C | no row | 31 | no row | exactly 31 | div bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `divide_n32_cold` (project) | Division ratio, S = 2, ss at -40 C | no row | 32 | no row | exactly 32 | div bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.494 | 3.493 | 3.506 | at least 1.0 | div bench, CI run of d93e8ab | schematic, extracted prescaler |
-| `bandwidth_passives` (project) | Bandwidth with resistors and MIM at the other end of the corner (MHz) | no row | 1.9878 | 3.0439 | 1.875 to 3.125 | model_passives bench, CI run of d93e8ab | model fitted to schematic blocks and the extracted prescaler |
-| `peaking_passives` (project) | Peaking, as above (dB) | no row | 0.973 | 0.969 | at most 1.5 | model_passives bench, CI run of d93e8ab | model fitted to schematic blocks and the extracted prescaler |
-| `lock_n31_passives` (project) | Lock from reset, N = 31, as above (us) | no row | 15.33 | 18.026 | at most 20 | model_passives bench, CI run of d93e8ab | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_n32_passives` (project) | Lock from reset, N = 32, as above (us) | no row | 13.506 | 17.69 | at most 20 | model_passives bench, CI run of d93e8ab | model with the controller RTL, fitted with the extracted prescaler |
-| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 6.7656 | 5.2188 | 8.9688 | at least 4.8 | pre bench, `signoff run signoff/prescaler.toml` alone on 206ce38 | extracted layout |
+| Row | Figure | tt | ss | ff | ss_cold | ff_hot_low | Limit | Run | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4755 | 3.3523 | 3.5703 | 3.3628 | 3.604 | at most 3.85 | osc bench, CI run of 429d715 | schematic, extracted prescaler |
+| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.3989 | 4.3601 | 4.4034 | 4.391 | 4.4729 | at least 4.03 | osc bench, CI run of 429d715 | schematic, extracted prescaler |
+| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.506 | 0.428 | 0.578 | 0.383 | 0.583 | at least 0.25 | osc bench, CI run of 429d715 | schematic, extracted prescaler |
+| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.3419 | no row | no row | no row | no row | at most 1.5 | noise bench, CI run of 429d715 | estimate from .noise and the ISF on schematic blocks and the extracted prescaler, shaped by the fitted loop |
+| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | 0.3419 | no row | no row | no row | no row | at most 1.2, gates nothing | noise bench, CI run of 429d715 | as above |
+| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -85.3 | no row | no row | no row | at most -45 | pump bench, CI run of 429d715 | schematic, extracted prescaler |
+| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 16.51 | no row | no row | no row | at most 25 | pump bench, CI run of 429d715 | schematic, extracted prescaler |
+| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.2076 | 3.0869 | 3.2747 | 3.2361 | 3.0578 | 1.875 to 3.125 | model bench, CI run of 429d715 | model fitted to schematic blocks and the extracted prescaler |
+| `peaking` | Closed-loop peaking, highest (dB) | 0.835 | 1.282 | 0.953 | 1.021 | 0.88 | at most 1.5 | model bench, CI run of 429d715 | model fitted to schematic blocks and the extracted prescaler |
+| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 16.194 | 15.042 | 15.906 | 17.026 | 15.538 | at most 20 | model bench, CI run of 429d715 | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 15.418 | 15.13 | 15.362 | 17.298 | 16.074 | at most 20 | model bench, CI run of 429d715 | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | no row | no row | 1 | loop bench, CI run of 429d715 | schematic, extracted prescaler |
+| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | 1 | 1 | loop bench, CI run of 429d715 | schematic, extracted prescaler |
+| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.779 | 13.206 (no row) | 18.506 (no row) | 12.490 (no row) | 15.440 (no row) | at most 35 | loop bench, CI run of 429d715 | schematic, extracted prescaler |
+| `model_agreement` | Model against transistors on the step (% of the step) | 5.69 | 3.99 | 9.89 | 1.46 | 6.35 | at most 20 | loop bench, CI run of 429d715 | schematic with the extracted prescaler, and model |
+| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | 31 | 31 | exactly 31 | div bench, CI run of 429d715 | schematic, extracted prescaler |
+| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | 32 | 32 | exactly 32 | div bench, CI run of 429d715 | schematic, extracted prescaler |
+| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | no row | no row | 0 | logic bench, CI run of 429d715 | model with the controller RTL |
+| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | no row | no row | 0 | logic bench's reset test in Icarus, CI run of 429d715 | RTL |
+| `firmware` | Failed cases of the C bring-up routine (5 cases) | 0 | no row | no row | no row | no row | 0 | logic bench, CI run of 429d715 | model with the controller RTL and the C routine |
+| `flow_violations` | Routing and antenna violations | 0 | no row | no row | no row | no row | 0 | flow bench, CI run of 429d715 | controller after the flow, its own extraction |
+| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | 0.506 | no row | no row | no row | no row | at least 0 | flow bench, CI run of 429d715 | controller after the flow, its own extraction |
+| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | 0.0961 | no row | no row | no row | no row | at least 0 | flow bench, CI run of 429d715 | controller after the flow, its own extraction |
+| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.025 | no row | no row | no row | no row | at most 0.08 | drift bench, CI run of 429d715 | schematic, extracted prescaler |
+| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -0.71 | 0.4 | -0.41 | -8.19 | 4.24 | -12 to 12 | loop bench, CI run of 429d715 | schematic, extracted prescaler |
+| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.8 | 1.739 | 1.89 | 1.734 | 1.733 | at most 1.95 | osc bench, CI run of 429d715 | schematic, extracted prescaler |
+| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.494 | 3.493 | 3.506 | 3.482 | 3.498 | at least 1.0 | div bench, CI run of 429d715 | schematic, extracted prescaler |
+| `bandwidth_passives` (project) | Bandwidth with resistors and MIM at the other end of the corner (MHz) | no row | 2.9954 | 3.4773 | no row | no row | 1.875 to 3.125 | model_passives bench, CI run of 429d715 | model fitted to schematic blocks and the extracted prescaler |
+| `peaking_passives` (project) | Peaking, as above (dB) | no row | 0.898 | 1.238 | no row | no row | at most 1.5 | model_passives bench, CI run of 429d715 | model fitted to schematic blocks and the extracted prescaler |
+| `lock_n31_passives` (project) | Lock from reset, N = 31, as above (us) | no row | 16.154 | 14.426 | no row | no row | at most 20 | model_passives bench, CI run of 429d715 | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_n32_passives` (project) | Lock from reset, N = 32, as above (us) | no row | 15.21 | 16.858 | no row | no row | at most 20 | model_passives bench, CI run of 429d715 | model with the controller RTL, fitted with the extracted prescaler |
+| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 6.7656 | 5.2188 | 8.9688 | 5.2188 | 6.625 | at least 4.8 | pre bench, CI run of 429d715 | extracted layout |
 
-The figures are those printed by the whole CI run of commit d93e8ab on a clean clone (`.ci/run` with an empty HOME, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml` side by side), read from its `spec/values.csv` and the loop bench's logs. `signoff/fukal.toml` ended SIGNOFF PASS (spec 32 of 32, faults 3 of 3). In that run the prescaler's pre bench ran into its time-out at lower priority, so `prescaler_fmax` comes from `signoff run signoff/prescaler.toml` alone on the next commit, which changes only that configuration's priority and time-out. The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were the pump (0.227 ps), tsource (0.187 ps) and the oscillator core (0.132 ps). tbias gave 0.023 ps, down from 0.191 ps in the CI run of 9056e00, since its node was filtered (LC oscillator note, Bias of the temperature group). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points), where the CI run of 9056e00 judged fixed points at vmid +-0.45 V.
+The figures are those printed by the whole CI run of commit 429d715 on a clean clone (`.ci/run` with an empty HOME on the quiet 8-core machine, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml` side by side at the five corners), read from its `spec/values.csv` and the loop bench's logs. `signoff/prescaler.toml` ended SIGNOFF PASS. `signoff/fukal.toml` ended SIGNOFF OPEN (spec 28 of 30, faults 3 of 3): every row is met but `bandwidth`, missed at the top at tt, ff and ss_cold, and `bandwidth_passives`, missed at ff, which stand on the pending list as out of reach with this varactor (Pending rows, and Open points). Those two rows were met at tt, ss and ff in the CI run of d93e8ab, whose model bench took Kvco from a cubic through four oscillator runs. That cubic missed the varactor groups' ripple, and the bench now takes Kvco from a spline through ten runs about 0.1 V apart (Loop model). The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were tsource (0.211 ps), the pump (0.184 ps) and the oscillator core (0.148 ps). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points). The power row is judged at tt only; the other corners' figures are the loop bench's own.
 
 The oscillator's tail gate now sits behind a 10 kHz filter that a switch shorts while `preset` is high. Without it the noise bench estimated 3.53 ps (by hand on the tree of commit aa23505), because the tail copies the bias block's noise 200 times and the tank moves about -88 kHz for each uA of tail current. Between the CI runs of e591069 and 9056e00, where the filter is the only change to the circuits, the osc frequencies moved by at most 3.4 MHz, model_agreement by at most 0.94 points, power by at most 0.006 mW, the lock times by up to 1.0 us and the drift row from 0.023 to 0.03 V, all inside their rows. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
@@ -70,11 +68,11 @@ These reasons are those of `signoff/pending`, under its own keys.
 
 | Key | Reason |
 |---|---|
-| `crossing_vco_start_ss_cold` | oscillator does not start at bands 13 to 15 at ss_cold, tail at 0.51 mA because the pair's thresholds take the supply |
-| `crossing_cp_ff_hot_low` | pump up and down currents differ by 8.3% with out at 0.35 V at ff_hot_low, dump 61 to 88 mV under out |
+| `fukal:spec:bandwidth` | out of reach with this varactor: 3.2077 MHz at tt, 3.2747 at ff and 3.2361 at ss_cold against 3.125, because Kvco over the lock points spreads to 0.56 of its peak at ss_cold; R1, the whole filter and a pump code from the search's count were tried (bandwidth attempts 3 to 5), a flatter Kvco is the mend |
+| `fukal:spec:bandwidth_passives` | out of reach with this varactor: 3.4773 MHz at ff with high resistors and MIM against 3.125, Kvco spreads to 0.54 of its peak there; same attempts as the bandwidth row |
+| `crossing_kvco` | Kvco over the lock points spans 89.5 to 158.8 MHz/V at ss_cold and 83.5 to 155.6 with high passives at ff, against 120 within 10%; the varactor groups' ripple sets it |
 | `crossing_out_buf_ss_cold` | clk_out reaches only 1.52 V from the weak drive at ss_cold, 42% duty |
 | `crossing_out_buf_current` | out_buf draws 3.004 mA at tt with low resistors and high MIM, over its 3.0 mA budget |
-| `crossing_kvco` | Kvco spans 82 to 154 MHz/V at ss_cold against 120 within 10%, the model rows are not run at ss_cold |
 
 ### Other design figures
 
@@ -84,7 +82,9 @@ These are the design's own aims, not rows of the specification. All come from th
 |---|---|---|---|---|---|
 | Frequency lag behind vtune after a 20 mV step on cp_out (ns) | 3.6 | 4.2 | 3.4 | at most 20 | `benches/blocks/vco_step.py` by hand on commit 14f5776, band 7 at 0.8 V |
 | Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V) | 105 to 134 | 100 to 146 | 105 to 121 | 120 within 10% | `benches/blocks/vco_sweep.py` by hand, band 7, vtune through lf (tt on commit c048c3f with the tail gate filter, ss and ff before it) |
-| Zero-charge offset of pfd and pump at 0.35, 0.8 and 1.30 V (ps) | -2.04, -2.87, +1.28 | +5.20, -2.86, +0.95 | not run | within 5 (tt) and 12 (ss) | pump bench by hand, no mismatch, so phase_error_ps reads 2.87 at tt and 5.20 at ss |
+| Held-filter offset of pfd and pump at 0.35, 0.8 and 1.30 V (ps) | -0.38, -0.38, +4.05 | +4.26, +0.93, +5.92 | -0.14, +0.01, +2.46 | within 12 at every corner | `benches/offset_window.py` by hand, no mismatch, tt on 0ad03b2 and the others on cbb8e2a; at ss_cold -9.72, -7.80, +3.21 and at ff_hot_low +8.95, +4.86, +3.51 |
+| Oscillator start margin at band 15 and 0.35 V (core's negative conductance over the tank's loss) | 3.18 | 1.93 | 4.83 | at least 2 at ss_cold | `benches/blocks/vco_start.py CORNER --running` by hand on 5029e18; 2.60 at ss_cold and 2.84 at ff_hot_low |
+| Oscillator core current, running, over bands and window ends (mA) | 2.64 to 2.73 | not run | not run | at most 3.0 at tt | the same script with `--band` and `--vtune`, by hand on 5029e18 |
 | PFD reset pulse with the pump as load (ps) | 186.0 to 186.6 | 232.3 to 233.1 | not run | at most 250 at ss | pump bench by hand, no mismatch |
 | Reference spur without mismatch (dBc) | not recorded | -86.5 | not run | at most -45 with mismatch (the row) | pump bench by hand |
 
@@ -102,27 +102,34 @@ The bands, the step response and the phase noise (an estimate) were drawn from t
 
 ### Run time
 
+The whole CI run of commit 429d715 on a clean clone (`.ci/run` with an empty HOME, nothing else running on the 8-core machine) took 64.8 minutes of wall time and 385.5 core-minutes (22709.7 s user and 419.0 s system, `/usr/bin/time`), and exited 0. The fukal configuration's spec checks took 2996 s and its faults 880 s; the prescaler configuration's spec took 1694 s beside them. The core-minutes are inside the 400 of the plan, and the wall time is 4.8 minutes over its 60. Two things set the wall time: the loop bench takes 33.6 to 37.8 minutes a corner (about 14 minutes of block runs one ngspice at a time, then the transistor run), and the planted fault `halved_r1` reruns the model bench at the five corners on the two cores that sign-off gives each fault (about 14 minutes).
+
+| Bench | Minutes a run in the CI run of 429d715 | Time-out (`minutes`) |
+|---|---|---|
+| loop | 33.6 (tt), 33.7 (ss), 37.8 (ff), 33.8 (ss_cold), 36.7 (ff_hot_low) | 60 |
+| osc | 8.8 (tt), 8.0 (ss), 10.0 (ff), 8.5 (ss_cold), 8.3 (ff_hot_low) | 25 |
+| div | 0.6 (tt), 0.8 (ss), 1.2 (ff), 0.9 (ss_cold), 0.9 (ff_hot_low) | 10 |
+| pump | 3.7 to 4.6 a sample, ten samples at ss | 10 |
+| model | 5.7 (tt), 5.4 (ss), 6.3 (ff), 5.5 (ss_cold), 5.5 (ff_hot_low); 4.7 to 5.8 again under the fault `halved_r1` | 15 |
+| model_passives | 5.2 (ss), 6.4 (ff) | 15 |
+| noise | 9.5 (tt) | 20 |
+| logic | 4.0; 3.4 again under the fault `search_inverted` | 10 |
+| flow | 6.3 at the most (one OpenROAD thread) | 20 |
+| drift | 4.4 (tt) | 10 |
+| pre (prescaler configuration) | 4.0 (tt), 8.7 (ss), 6.1 (ff), 4.7 (ss_cold), 4.5 (ff_hot_low) | 15 |
+
+Each time-out is at least one and a half times the longest run of its bench above. The minutes are the span of each run folder's files, from the first file that the bench wrote to its log's last line, so they leave out the start of the Python process. The flow bench writes its results outside its run folder, so its figure is the span of the whole folder, which may start before the bench did.
+
 | Line | Minutes | Run |
 |---|---|---|
+| whole CI on a clean clone of commit 429d715, five corners, one sign-off job a core over both configurations, no nice | 64.8 of wall time on 8 cores, nothing else running (fukal: spec checks 2996 s, faults 880 s; prescaler: spec 1694 s), 385.5 core-minutes; fukal SIGNOFF OPEN (the two bandwidth rows, pending), prescaler SIGNOFF PASS, exit 0 | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit d93e8ab, both configurations side by side, every bench started at once, all but the loop at lower priority | 36.6 of wall time on 8 cores, nothing else running (fukal: spec checks 1945 s, faults 237 s), 260 core-minutes (254.9 user and 5.1 system), over the plan's 220; fukal SIGNOFF PASS; prescaler SIGNOFF FAIL because its pre bench, then also at lower priority, ran into its 15-minute time-out (mended in the next commit, below) | `.ci/run` with an empty HOME |
 | `signoff run signoff/prescaler.toml` alone on a clean clone of the commit after d93e8ab (pre bench at normal priority, doubled time-out) | 7.8 of wall time (pre bench 3 corners), 17.8 core-minutes, SIGNOFF PASS (prescaler_fmax 6.7656, 5.2188 and 8.9688 GHz) | by hand, nothing else running |
-| osc bench | 31.1 (tt), 30.5 (ss), 32.4 (ff), at lower priority beside the loop benches | CI run of d93e8ab |
-| div bench | 3.3 (tt), 3.5 (ss), 4.9 (ff), 3.0 (ss at -40 C) | CI run of d93e8ab |
-| loop bench | 29.1 (tt), 23.1 (ss), 31.4 (ff); 27.0 at tt by hand with two other benches running (extracted prescaler) | CI run of d93e8ab, and by hand on its tree |
-| pump bench | 22.2 to 25.4 a sample at lower priority, ten samples | CI run of d93e8ab |
-| model bench | 14.1 (tt), 13.3 (ss), 16.3 (ff), at lower priority | CI run of d93e8ab |
-| model_passives bench | 7.1 (ss), 7.3 (ff) | CI run of d93e8ab |
-| noise bench | 30.5 (tt), at lower priority | CI run of d93e8ab |
-| logic bench | 11.0 | CI run of d93e8ab |
-| flow bench | 11.6 | CI run of d93e8ab |
-| drift bench | 8.3 (tt) | CI run of d93e8ab |
 | whole CI on a clean clone of commit 6d3116c, one bench a core | 51.8 of wall time, 238 core-minutes; the loop benches started 13 to 15 minutes in, and model_passives at ff hung in an operating point (mended in 043bc7e) | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit 3f6bfd6, both configurations side by side | 44.2 of wall time, 208.5 core-minutes, with the prescaler's schematic in the loop benches | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit 9056e00 | 39.2 of wall time, 188.4 core-minutes, before the model_passives bench, the lock-point span and the filtered tbias | `.ci/run` with an empty HOME |
 | `make crossings` | 23.0 for 56 runs, two at a time, 44.8 core-minutes | by hand on commit aa23505 |
 | whole CI on a clean clone of commit e591069, one configuration after the other | 62.2 of wall time on 8 cores, nothing else running (fukal: spec checks 2542 s, faults 434 s; prescaler: spec 743 s), 211 core-minutes, both configurations ending SIGNOFF OPEN with exit 0 | `.ci/run` with an empty HOME |
-
-The bench minutes of the CI run are wall times of each run folder, with every bench and the prescaler's runs started at once on the eight cores. Each bench's sign-off time-out is its `minutes` entry in `signoff/fukal.toml`.
 
 ## Use
 
@@ -198,21 +205,21 @@ Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`)
 
 These were found by the benches and hand runs and are not fixed yet. The notes in `doc/` give the run that shows each one.
 
-- Kvco at 4 GHz spans 100 to 146 MHz/V over the window and the corners, against a 10% aim. The bandwidth rows hold with 3% margin at the top (3.0345 MHz at tt, 3.0427 MHz with high passives at ff) and 6% at the bottom (1.9873 MHz with low passives at ss).
+- Kvco ripples by about 20 to 25% across the window because the varactor groups sit at staggered offsets. Over the lock points that the search can leave it spans 89.5 to 158.8 MHz/V at ss_cold and 83.5 to 155.6 MHz/V with high passives at ff (model bench by hand on bed6e67), below the 0.61 of its peak that one pump current allows, so the bandwidth row is missed at the top at tt, ff and ss_cold and with high passives at ff (Pending rows). A flatter Kvco in the varactor is the mend; the filter alone and a pump code chosen from the search's count do not hold the row (Bandwidth attempts 3 to 5).
 - The extracted prescaler draws 517 uA in divide-by-3 at 4.0 GHz at tt, above its 0.5 mA budget; as the divider uses it (6 of 32 cycles in divide-by-3) it draws about 456 uA.
 - The `pre` bench's search ends on vco_buf's clock swing at tt and ff, and at ss the prescaler's schematic reaches 5.45 GHz in that bench, short of the 6.0 GHz that its sizing aimed at, for the same reason. With a stronger stand-in driver the schematic passed 7.0 GHz at ss (Prescaler note, Sizing). vco_buf draws 1.19 mA into 45 fF at tt and 1.28 mA at ff (hand runs, schematic), at and over its 1.2 mA budget.
 - The divider delay that the loop and model benches fit is taken modulo one tank cycle (250 ps), as their logs say. With the extracted prescaler the path may be one tank cycle longer than the figure used, which moves the loop's pure delay by 0.27 degrees at 3 MHz; it was not measured.
 - `layout/prescaler.py` is a placer and router for this one block (857 lines), not the short script that was planned, and the drawing takes 10 to 47% off the first drawing's wiring, not the half that the sizing assumed.
-- The static phase error holds with little margin: 21.58 ps on the worst of the ten samples at ss against 25 ps. The replica amplifier and the pfd carry about 9.6 and 9.5 ps of it (Charge pump block note).
+- The static phase error at ss with mismatch reads at most 16.51 ps in the CI run of 429d715 (sample 5 of ten, schematic with the extracted prescaler) against 25 ps. The held offset without mismatch reaches -9.72 ps at ss_cold with vtune at 0.35 V against the 12 ps of its row (Charge pump note).
 - The loop bench holds its filter for the first 30 ns because a `uic` start from the oscillator's saved state ran up to 0.9 MHz slow for about 28 ns in a 120 ns held run at ff (by hand, schematic; Design failures, section Loop integration); the cause (the body nodes' charging or the coil's zero starting current) was not separated.
 - The drift row has been run at the typical process and supply only.
 - The pump note asks for `en_cp` at least 0.5 us before the loop is closed, so that the pump's dump node settles, but the controller raises `en_cp` in the same cycle that it releases the preset (CLOSE). The model's pump has no dump node, so the logic and model benches cannot show the effect.
-- The pfd block bench has not been run on the present cut, and the pump block bench not since the switch drivers went in.
 - out_buf edges are 64 to 86 ps (10 to 90%) against the 60 ps aim, and at ss_cold with mismatch some samples stop short of full swing.
-- The pump's up and down currents differ by 8.4% at ff, 1.71 V, 125 C with out at 0.35 V (a crossing, not a sign-off corner).
 - The P counter draws 0.39 mA in lock against its 0.2 mA budget.
-- At ss_cold the oscillator does not start at bands 13 to 15 (Crossings of the specification's ranges). The search starts at band 8, which runs below 3.875 GHz there, so it should not reach those bands, but a forced band 13 to 15 would leave the divider without a clock. This was not simulated with the controller.
 - tsource is now the largest varactor source of the noise budget (0.187 ps at tt by hand, estimate). It takes the same start-up step from the tank's common mode that tbias took (about 17 mV) and has not been given tbias's filter and settle switch.
 - The pump's noise in the budget keeps its flicker part, which the replica amplifier's trim loop partly cancels, so its 0.23 ps is an upper estimate. The noise bench found the tt lock point at 0.6612 V by hand and 0.6571 V under `signoff sim` with the same leaves; the cause was not found.
 - The controller's routed layout has been checked with the platform's KLayout deck only. Magic DRC and LVS were not run on it, and the clock crossings carry no bound under the asynchronous clock groups.
-- The vco parent draws 3.25 mA at tt in its block bench, above the 3.0 mA budget of vco_core. The tt, ss and ff tables of the pump and pfd notes, and the Results tables of the prescaler note, come from earlier cuts; the present pump and pfd figures are in the crossings note and the prescaler's under its Sizing and Extracted sections. The crossings note's vco_buf and prescaler figures are of the earlier sizing.
+- The tt, ss and ff tables of the pfd note's 10 fF bench, and the Results tables of the prescaler note, come from earlier cuts; the present pump figures at five corners are in the Charge pump note and the prescaler's under its Sizing and Extracted sections. The crossings note's vco_buf and prescaler figures are of the earlier sizing.
+- The oscillator's start margin at band 15 and 0.35 V is 2.60 at ss_cold, where it is asked, but 1.93 at ss (125 C), where the tank is current limited. There band 15 swings 0.705 V peak differential on the schematic, under the 0.8 V that the drawn oscillator's locked row asks (LC oscillator note, Oscillator swing attempt 1). A 3 mA core budget and that row cannot both hold with this bank, because iref falls to 15.9 uA at ss.
+- The loop bench took 33.6 to 37.8 minutes a corner in the CI run of 429d715 (block runs about 14 minutes, one ngspice at a time, and the transistor run about 21 minutes), over the 30 minutes a corner beyond which the specification takes two runs in its place, and it sets most of the CI run's 64.8 minutes of wall time (Run time).
+- The pump's enable before CLOSE, the pfd's reset from preset, out_buf's duty loop and the shorter layout script are later work (Design review, DR-27 to DR-32, DR-34 and DR-36).
