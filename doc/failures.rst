@@ -26,6 +26,7 @@ Loop integration
 - With the band runs side by side, every oscillator run of a bench still wrote its waves to one file of the run folder (tank.dat), so a run could read another band's waves. Under the halved-R1 fault the model bench at ff stopped on a tuning cubic that did not rise steadily (whole CI run of 6d3116c). Each oscillator run now writes a file named after itself.
 - In the same CI run the model_passives bench at ff (high resistors and MIM) ran into its 30-minute time-out: the oscillator runs at bands 0 and 15 failed gmin and source stepping in their operating point, with the low-threshold stacks of the resized prescaler half on at the clock buffer's DC level, and ngspice's transient operating point then never finished. Run alone with the sign-off's ngspice settings the same deck hung again, and it converged in 20 s once clk_div was given a ``.nodeset`` at 0 V, which the oscillator decks now carry.
 - The same CI run took 51.8 minutes. Sign-off starts the benches in the order of the locked rows, and the three loop benches started 13 to 15 minutes in, behind the osc, noise, pump and model runs, and took about 30 minutes each. The Makefile now lets 2.5 benches a core start at once, and the time-outs of ``signoff/fukal.toml`` are doubled for the shared cores. In the next CI run (commit 043bc7e, stopped at 27 minutes) every bench started at once, but with 23 benches sharing the cores the loop benches got so little of them that two were still in their held runs 26 minutes in. Every bench but the loop now runs under ``nice -n 10``, so the loop benches keep a core each. That in turn failed on a clean 8-core machine (clone of ce0b5f6): with 2.5 jobs a core and the prescaler's pre bench raised to normal priority, the niced benches ran at about a tenth of a core, and 12 of 32 rows gave no value because their benches ran into their time-outs (103 minutes of wall time, 571 core-minutes). Sign-off now gets one job a core over all configurations together and no nice: the prescaler configuration runs one job and fukal.toml the rest, every bench runs one ngspice at a time (``FUKAL_WORKERS`` unset), the flow runs OpenROAD on one thread, and each bench's time-out is at least one and a half times its wall time in the whole CI run.
+- On one job a core the CI run of 429d715 passed with no bench near its time-out, but took 64.8 minutes of wall time against the 60 of the plan (385.5 core-minutes). The loop bench took 33.6 to 37.8 minutes a corner, about 14 of them block runs one ngspice at a time, and the planted fault ``halved_r1`` reran the model bench at five corners on two cores for about 14 minutes. Not mended yet: the loop bench's block runs must shrink below 30 minutes a corner, or the fault get a shorter check that still moves a model row.
 
 Bias
 ----
