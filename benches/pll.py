@@ -4,7 +4,8 @@
     python3 benches/pll.py model     block runs, the fitted loop and lock from reset with the controller
     python3 benches/pll.py model passives
                                      the same with the resistor and capacitor corners at their other end
-    python3 benches/pll.py loop      transistor loop at N = 32 from its static offset, 100 ps reference step
+    python3 benches/pll.py loop      transistor loop at N = 32 from its static offset, 100 ps reference step,
+                                     as long as the model run of the same step sets
     python3 benches/pll.py timing    a 50 ns transistor run, timed
     python3 benches/pll.py noise     noise budget at N = 32, an estimate from .noise and the oscillator's ISF
 """
@@ -18,8 +19,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fukal import blocks, loop_deck, measure
-from fukal.loop import (LOCK_CYCLES, STEP_SIZE, STEP_TIME, cycle_errors, ideal_rises, judge, mean_power,
-                        model_error, reference_pwl, step_boundary)
+from fukal.loop import (LOCK_CYCLES, LOCK_TOLERANCE, MODEL_STOP, STEP_SIZE, STEP_TIME, cycle_errors, ideal_rises,
+                        judge, mean_power, model_error, reference_pwl, run_stop, settle_cycle, step_boundary,
+                        step_sequence)
 from fukal.ngspice import SimulationError, signoff_paths
 from fukal.settings import F_TARGET, FREF, N_LOCK, VMID
 from model import loop_model
@@ -49,7 +51,7 @@ def model_params(lock, pump, reset, c_vtune, div_delay):
     return params
 
 
-def loop(stop):
+def loop():
     header, netlist, folder = signoff_paths()
     vdd = blocks.corner_vdd()
     bench_began = time.time()
@@ -66,6 +68,19 @@ def loop(stop):
     log(f"reference placed at {placed['first'] * 1e9:.4f} ns for {static * 1e12:.2f} ps at the pfd "
         f"(buffer delay {placed['buffer_delay'] * 1e12:.1f} ps, divider delay {placed['div_delay'] * 1e12:.0f} ps)")
 
+    # the model's settling sets how long the transistor run lasts
+    began = time.time()
+    params = model_params(lock, fits["pump"], fits["offset"]["reset"], fits["c_vtune"], placed["div_delay"])
+    result = model_run(params, header, folder, MODEL_STOP, netlist)
+    seconds["model"] = time.time() - began
+    model_boundary = result["ref_edges"][result["step_index"]] - 0.5 / FREF
+    model = step_sequence(result["ref_edges"], result["phase_error"], model_boundary)
+    np.savetxt(Path(folder) / "model_step.csv", model, delimiter=",", header="model_s")
+    first = settle_cycle(model)
+    stop = run_stop(ideal_rises(reference_pwl(vdd, placed["first"], MODEL_STOP, STEP_TIME, STEP_SIZE)), first)
+    log(f"model within {LOCK_TOLERANCE * 1e12:.0f} ps of its pre-step mean from cycle {first} after the step, "
+        f"so cycles {first} to {first + LOCK_CYCLES - 1} are judged and the transistor run lasts {stop * 1e6:.4f} us")
+
     began = time.time()
     pwl = reference_pwl(vdd, placed["first"], stop, STEP_TIME, STEP_SIZE)
     data = loop_deck.transistor_run(header, netlist, lock, pwl, stop, True, folder, "loop", vdd)
@@ -75,25 +90,20 @@ def loop(stop):
     errors, _ = cycle_errors(ref_edges, fb_edges)
     np.savetxt(Path(folder) / "phase_error.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="ref_edge_s,phase_error_s")
-    log(f"transistor run: {stop * 1e6:.2f} us in {seconds['transistor loop']:.0f} s wall, one thread")
-
-    began = time.time()
-    params = model_params(lock, fits["pump"], fits["offset"]["reset"], fits["c_vtune"], placed["div_delay"])
-    result = model_run(params, header, folder, stop, netlist)
-    seconds["model"] = time.time() - began
-    model_boundary = result["ref_edges"][result["step_index"]] - 0.5 / FREF
+    log(f"transistor run: {stop * 1e6:.4f} us in {seconds['transistor loop']:.0f} s wall, one thread")
 
     verdict = judge(ref_edges, fb_edges, result["ref_edges"], result["phase_error"], boundary, model_boundary)
-    last_start = ref_edges[-LOCK_CYCLES - 1]
-    power = mean_power(data["time"], data["supply"], vdd, last_start, ref_edges[-1])
+    judged_from = ref_edges[ref_edges >= boundary][verdict["first"] - 1]
+    power = mean_power(data["time"], data["supply"], vdd, judged_from, ref_edges[-1])
     log(f"pre-step mean {verdict['mean'] * 1e12:.2f} ps, spread {verdict['spread'] * 1e12:.2f} ps "
         f"(static offset {static * 1e12:.2f} ps){', a cycle slipped' if verdict['slipped'] else ''}")
     log(f"model pre-step mean {verdict['model_mean'] * 1e12:.2f} ps, spread {verdict['model_spread'] * 1e12:.2f} ps")
-    log(f"divider period error over the last {LOCK_CYCLES} common cycles: transistor "
+    log(f"{verdict['judged']} judged cycles from cycle {verdict['first']} after the step")
+    log(f"divider period error over the last {LOCK_CYCLES} periods: transistor "
         f"{verdict['period_error'] * 1e6:+.1f} ppm, model {verdict['model_period_error'] * 1e6:+.1f} ppm, "
         f"residual {verdict['residual'] * 1e6:+.1f} ppm")
-    log(f"largest phase error of the last {LOCK_CYCLES} cycles from the pre-step mean "
-        f"{verdict['largest'] * 1e12:.2f} ps")
+    log(f"largest phase error of the judged cycles from the pre-step mean {verdict['largest'] * 1e12:.2f} ps, "
+        f"from the model's {verdict['apart'] * 1e12:.2f} ps")
     transistor, model = verdict["transistor"], verdict["model"]
     length = min(len(transistor), len(model))
     np.savetxt(Path(folder) / "step.csv", np.column_stack([transistor[:length], model[:length]]),
@@ -139,7 +149,7 @@ def main(argv):
         from fukal import noise
         noise.main()
     elif argv[1] == "loop":
-        loop(blocks.LOOP_STOP)
+        loop()
     else:
         timing()
 

@@ -7,8 +7,9 @@ from .settings import FREF
 
 # The filter is held for the first 30 ns of the transistor run (see
 # loop_deck.RELEASE_TIME). The step comes after five judged cycles that start
-# two cycles after the release, and the run ends 32 cycles after the model's
-# settling time of about 17 cycles.
+# two cycles after the release. The model run of the same step comes first and
+# lasts MODEL_STOP, and the transistor run ends STOP_MARGIN after the last
+# cycle that the model's settling sets for judgement (see settle_cycle).
 STEP_TIME = 88e-9
 STEP_SIZE = 100e-12
 ALIGN_TIME = 16e-9
@@ -17,6 +18,12 @@ PRE_STEP_SPREAD = 2e-12
 LOCK_CYCLES = 32
 LOCK_TOLERANCE = 20e-12
 PERIOD_TOLERANCE = 100e-6
+MODEL_STOP = 2.0e-6
+# Half a period lets the slip count see the whole period about the last
+# judged edge, and 1 ns covers the reference buffer's delay to the pfd.
+STOP_MARGIN = 5e-9
+# A transistor run over this would not finish inside the bench's time-out.
+LONGEST_RUN = 0.9e-6
 EDGE = 100e-12
 
 
@@ -152,17 +159,54 @@ def period_error(sequence, end):
     return float((sequence[end] - sequence[end - LOCK_CYCLES]) * FREF / LOCK_CYCLES)
 
 
+def settle_cycle(model_sequence, tolerance=LOCK_TOLERANCE):
+    """First cycle after the step from which the model stays within tolerance for LOCK_CYCLES cycles.
+
+    Cycle 0 is the first stepped edge. The search starts at cycle 1, so that
+    the period window over the judged cycles has its first edge after the step.
+    """
+    sequence = np.asarray(model_sequence, dtype=float)
+    if not np.all(np.isfinite(sequence)):
+        raise measure.MeasureError("a model phase error after the step is not finite")
+    inside = np.abs(sequence) <= tolerance
+    for first in range(1, sequence.size - LOCK_CYCLES + 1):
+        if np.all(inside[first:first + LOCK_CYCLES]):
+            return first
+    raise measure.MeasureError(f"the model did not stay within {tolerance * 1e12:.0f} ps of its pre-step mean "
+                               f"for {LOCK_CYCLES} cycles in its {sequence.size} cycles after the step")
+
+
+def run_stop(pin_rises, first, step_time=STEP_TIME, margin=STOP_MARGIN, longest=LONGEST_RUN):
+    """End of the transistor run: margin after the pin edge of the last judged cycle.
+
+    first is the first judged cycle after the step, from settle_cycle, and
+    pin_rises are the reference's rises at the pin, stepped from step_time on.
+    """
+    rises = np.asarray(pin_rises, dtype=float)
+    stepped = rises[rises >= step_time]
+    last = first + LOCK_CYCLES - 1
+    if first < 1 or last >= stepped.size:
+        raise measure.MeasureError(f"the reference has {stepped.size} edges after the step, "
+                                   f"not the {last + 1} that judged cycles {first} to {last} need")
+    stop = float(stepped[last]) + margin
+    if stop > longest:
+        raise measure.MeasureError(f"a transistor run of {stop * 1e6:.3f} us, to judge cycles {first} to {last} "
+                                   f"after the step, is over the longest of {longest * 1e6:.2f} us")
+    return stop
+
+
 def judge(ref_edges, fb_edges, model_ref_edges, model_errors, boundary=STEP_TIME, model_boundary=STEP_TIME):
     """Lock verdict of a transistor run against the model run through the same step.
 
-    locked is 1 when no cycle slipped, the phase error of the last LOCK_CYCLES
-    cycles is within LOCK_TOLERANCE of the pre-step mean, and the divider's
-    period error over the last LOCK_CYCLES periods is within PERIOD_TOLERANCE
-    of the model's over the same cycles after the step. The model's period
-    error is the linear loop's own settling tail, which is not a lost lock.
-
-    The runs place their references apart and can differ by a cycle after
-    the step, so the period window ends at the last cycle that both have.
+    The judged cycles run from the model's settle_cycle to the end of the
+    transistor run, at least LOCK_CYCLES of them. locked is 1 when no cycle
+    slipped, and over the judged cycles the phase error is within
+    LOCK_TOLERANCE of the pre-step mean and of the model's (each less its own
+    pre-step mean), and the divider's period error over the last LOCK_CYCLES
+    periods is within PERIOD_TOLERANCE of the model's over the same cycles.
+    The model's period error is the linear loop's own settling tail, which is
+    not a lost lock. Cycles are matched by their count after the step,
+    because the two runs place their references apart.
     """
     ref = np.asarray(ref_edges, dtype=float)
     model_ref = np.asarray(model_ref_edges, dtype=float)
@@ -177,21 +221,26 @@ def judge(ref_edges, fb_edges, model_ref_edges, model_errors, boundary=STEP_TIME
     model_mean, model_spread = pre_step(model_ref, model_errors, model_boundary)
     transistor = step_sequence(ref, errors, boundary)
     model = step_sequence(model_ref, model_errors, model_boundary)
-    if transistor.size < LOCK_CYCLES + 1:
-        raise measure.MeasureError(f"only {transistor.size} reference cycles after the step, "
-                                   f"fewer than {LOCK_CYCLES + 1}")
-    if model.size < LOCK_CYCLES + 1:
-        raise measure.MeasureError(f"only {model.size} model cycles after the step, fewer than {LOCK_CYCLES + 1}")
+    first = settle_cycle(model)
+    end = transistor.size
+    if end < first + LOCK_CYCLES:
+        raise measure.MeasureError(f"only {end} reference cycles after the step, fewer than the "
+                                   f"{first + LOCK_CYCLES} that the model's settling at cycle {first} needs")
+    if model.size < end:
+        raise measure.MeasureError(f"only {model.size} model cycles after the step, fewer than the "
+                                   f"transistor run's {end}")
 
-    end = min(transistor.size, model.size) - 1
-    transistor_period = period_error(transistor, end)
-    model_period = period_error(model, end)
+    transistor_period = period_error(transistor, end - 1)
+    model_period = period_error(model, end - 1)
     residual = transistor_period - model_period
-    largest = float(np.max(np.abs(transistor[-LOCK_CYCLES:])))
-    locked = int(not slipped and largest <= LOCK_TOLERANCE and abs(residual) <= PERIOD_TOLERANCE)
+    largest = float(np.max(np.abs(transistor[first:end])))
+    apart = float(np.max(np.abs(transistor[first:end] - model[first:end])))
+    locked = int(not slipped and largest <= LOCK_TOLERANCE and apart <= LOCK_TOLERANCE
+                 and abs(residual) <= PERIOD_TOLERANCE)
     return {"errors": errors, "mean": mean, "spread": spread, "model_mean": model_mean,
             "model_spread": model_spread, "transistor": transistor, "model": model, "locked": locked,
-            "largest": largest, "period_error": transistor_period, "model_period_error": model_period,
+            "first": first, "judged": end - first, "largest": largest, "apart": apart,
+            "period_error": transistor_period, "model_period_error": model_period,
             "residual": residual, "slipped": slipped}
 
 

@@ -34,33 +34,44 @@ def test_reference_pwl_starts_low_when_the_first_edge_falls():
     assert loop.ideal_rises(pwl)[0] == pytest.approx(5e-9, abs=1e-15)
 
 
-# the loop run's length in reference cycles
-COUNT = round(blocks.LOOP_STOP * FREF)
+# reference edges before the step in run_edges, either offset
+PRE_COUNT = 11
 
 
-def run_edges(after_step, before=30e-12, offset=1e-9, count=COUNT):
+def run_edges(after_step, before=30e-12, offset=1e-9):
     """Reference edges and phase errors of a run, flat before the step and before + after_step from it."""
-    ref = np.arange(count) * 8e-9 + offset
-    errors = np.full(count, before)
-    stepped = ref >= loop.STEP_TIME
-    errors[stepped] += np.asarray(after_step)[:np.count_nonzero(stepped)]
+    after_step = np.asarray(after_step, dtype=float)
+    ref = np.arange(PRE_COUNT + after_step.size) * 8e-9 + offset
+    assert ref[PRE_COUNT - 1] < loop.STEP_TIME <= ref[PRE_COUNT]
+    errors = np.full(ref.size, before)
+    errors[PRE_COUNT:] += after_step
     return ref, errors
 
 
-def settling_tail(fast=11.25, share=0.15, scale=1.0, cycles=60):
+def settling_tail(fast=11.25, share=0.15, scale=1.0, cycles=200):
     """A 100 ps step closing on a fast exponential and the filter zero's slow tail of 125 cycles."""
     k = np.arange(cycles)
     return scale * 100e-12 * (-(1 + share) * np.exp(-k / fast) + share * np.exp(-k / 125.0))
 
 
-def judge_runs(transistor_tail, model_tail):
-    ref, errors = run_edges(transistor_tail)
-    # the model places its reference 2 ns later, keeps one more cycle and has its own pre-step mean
-    model_ref, model_errors = run_edges(model_tail, before=-5e-12, offset=3e-9, count=COUNT + 1)
+def judge_runs(transistor_tail, model_tail, length=None):
+    """Verdict on a transistor run that ends where the model's settling sets, or after length cycles of the step.
+
+    The model places its reference 2 ns later and has its own pre-step mean.
+    """
+    if length is None:
+        length = loop.settle_cycle(model_tail) + loop.LOCK_CYCLES
+    ref, errors = run_edges(np.asarray(transistor_tail)[:length])
+    model_ref, model_errors = run_edges(model_tail, before=-5e-12, offset=3e-9)
     return loop.judge(ref, ref + errors, model_ref, model_errors)
 
 
-SETTLED = np.zeros(60)
+def slope(tail, end):
+    """Period error of a tail over the 32 periods that end at cycle end, from its own values."""
+    return (tail[end] - tail[end - 32]) / (32 * 8e-9)
+
+
+SETTLED = np.zeros(200)
 
 
 def test_period_error_is_the_phase_slope():
@@ -77,58 +88,120 @@ def test_period_error_is_the_phase_slope():
         loop.period_error(sequence, 31)
 
 
+def test_settle_cycle_of_an_exponential():
+    # 100 ps e^(-k/10) is within 20 ps from k = 10 ln 5 = 16.1, 200 ps from k = 10 ln 10 = 23.0
+    k = np.arange(80)
+    assert loop.settle_cycle(-100e-12 * np.exp(-k / 10)) == 17
+    assert loop.settle_cycle(-200e-12 * np.exp(-k / 10)) == 24
+    assert loop.settle_cycle(100e-12 * np.exp(-k / 10)) == 17
+    # an overshoot of 21 ps at cycle 30 moves the window past it, one of 20 ps does not
+    late = -100e-12 * np.exp(-k / 10)
+    late[30] = 21e-12
+    assert loop.settle_cycle(late) == 31
+    late[30] = 20e-12
+    assert loop.settle_cycle(late) == 17
+
+
+def test_settle_cycle_starts_after_the_stepped_edge():
+    # a step inside the band is judged from cycle 1, so that the period window starts after the step
+    assert loop.settle_cycle(np.full(40, -10e-12)) == 1
+
+
+def test_settle_cycle_fails_without_32_settled_cycles():
+    k = np.arange(80)
+    with pytest.raises(measure.MeasureError, match="did not stay within 20 ps"):
+        loop.settle_cycle(-100e-12 * np.exp(-k / 10)[:48])
+    loop.settle_cycle(-100e-12 * np.exp(-k / 10)[:49])
+    with pytest.raises(measure.MeasureError):
+        loop.settle_cycle(np.full(31, 1e-12))
+    broken = -100e-12 * np.exp(-k / 10)
+    broken[60] = np.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        loop.settle_cycle(broken)
+
+
+def test_run_stop_ends_after_the_last_judged_cycle():
+    rises = loop.ideal_rises(loop.reference_pwl(1.8, 21e-9, loop.MODEL_STOP))
+    # the first stepped pin edge is 93 ns + 100 ps, and cycle 16 + 31 comes 47 periods later
+    assert loop.run_stop(rises, 16) == pytest.approx(93.1e-9 + 47 * 8e-9 + loop.STOP_MARGIN, abs=1e-15)
+    # a model that settles seven cycles later lengthens the run by seven periods
+    assert loop.run_stop(rises, 23) - loop.run_stop(rises, 16) == pytest.approx(56e-9, abs=1e-15)
+
+
+def test_run_stop_fails_when_the_run_cannot_hold_the_window():
+    rises = loop.ideal_rises(loop.reference_pwl(1.8, 21e-9, 400e-9))
+    stepped = np.count_nonzero(rises >= loop.STEP_TIME)
+    loop.run_stop(rises, stepped - 32, longest=1e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.run_stop(rises, stepped - 31, longest=1e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.run_stop(rises, 0)
+    with pytest.raises(measure.MeasureError, match="over the longest"):
+        loop.run_stop(loop.ideal_rises(loop.reference_pwl(1.8, 21e-9, 2e-6)), 120)
+
+
 def test_judge_locked_after_settled_step():
-    tail = -100e-12 * np.exp(-np.arange(60) * 8e-9 / 30e-9)
+    tail = -100e-12 * np.exp(-np.arange(200) * 8e-9 / 30e-9)
     verdict = judge_runs(tail, tail)
     assert verdict["mean"] == pytest.approx(30e-12)
     assert verdict["spread"] == pytest.approx(0.0, abs=1e-18)
     assert verdict["model_mean"] == pytest.approx(-5e-12)
     assert verdict["transistor"][0] == pytest.approx(-100e-12)
-    assert verdict["transistor"].size == 51 and verdict["model"].size == 52
+    # 100 ps e^(-k/3.75) is within 20 ps from k = 3.75 ln 5 = 6.04
+    assert verdict["first"] == 7 and verdict["judged"] == 32
+    assert verdict["transistor"].size == 39 and verdict["model"].size == 200
     assert verdict["locked"] == 1
-    assert abs(verdict["period_error"]) < 5e-6
+    assert verdict["apart"] == pytest.approx(0.0, abs=1e-18)
+    assert verdict["period_error"] == pytest.approx(slope(tail, 38), rel=1e-6)
     assert not verdict["slipped"]
 
 
-@pytest.mark.parametrize("fast, share, scale, slope", [
-    (11.25, 0.15, 1, 73.96e-6),
-    (11.25, 0.15, 2, 147.92e-6),
-    (9.0, 0.09, 3, 147.31e-6),
+@pytest.mark.parametrize("fast, share, scale, first", [
+    (11.25, 0.15, 1, 14),
+    (11.25, 0.15, 2, 19),
+    (9.0, 0.09, 3, 19),
+    (11.25, 0.15, 3, 102),
 ])
-def test_judge_locked_on_the_linear_tail(fast, share, scale, slope):
-    # the step's tail over the last 32 cycles, with the model on the same tail
+def test_judge_locked_on_the_linear_tail(fast, share, scale, first):
+    # a larger step settles later in the model and lengthens the run, so its tail is judged in lock
     tail = settling_tail(fast, share, scale)
     verdict = judge_runs(tail, tail)
-    assert verdict["period_error"] == pytest.approx(slope, rel=1e-3)
-    assert verdict["model_period_error"] == pytest.approx(slope, rel=1e-3)
+    assert verdict["first"] == first
+    end = first + loop.LOCK_CYCLES - 1
+    assert verdict["period_error"] == pytest.approx(slope(tail, end), rel=1e-6)
+    assert verdict["model_period_error"] == pytest.approx(slope(tail, end), rel=1e-6)
     assert verdict["residual"] == pytest.approx(0.0, abs=1e-9)
-    assert verdict["largest"] < loop.LOCK_TOLERANCE
+    assert verdict["largest"] <= loop.LOCK_TOLERANCE
     assert verdict["locked"] == 1
 
 
 def test_judge_period_error_agrees_with_the_divider_edges():
-    ref, errors = run_edges(settling_tail())
+    tail = settling_tail()
+    ref, errors = run_edges(tail[:46])
     fb = ref + errors
-    model_ref, model_errors = run_edges(settling_tail(), offset=3e-9)
+    model_ref, model_errors = run_edges(tail, offset=3e-9)
     verdict = loop.judge(ref, fb, model_ref, model_errors)
     assert verdict["period_error"] == pytest.approx(np.mean(np.diff(fb[-33:])) * FREF - 1, rel=1e-6)
 
 
-def test_judge_three_times_the_tail_leaves_the_phase_band():
-    # 3 x 74 ppm over 32 cycles is 57 ps of phase, more than a 20 ps band either side can hold
+def test_judge_cannot_judge_a_run_shorter_than_the_model_sets():
+    # three times the tail overshoots 26 ps on the slow zero, so the model keeps the run going to
+    # cycle 133, and a run of the fixed 51 cycles cannot be judged
     tail = settling_tail(scale=3)
-    verdict = judge_runs(tail, tail)
-    assert verdict["residual"] == pytest.approx(0.0, abs=1e-9)
-    assert verdict["largest"] == pytest.approx(26.11e-12, rel=1e-3)
-    assert verdict["locked"] == 0
+    with pytest.raises(measure.MeasureError, match="fewer than the 134"):
+        judge_runs(tail, tail, length=51)
+    # a model run too short to show its settling fails as well
+    with pytest.raises(measure.MeasureError, match="did not stay"):
+        judge_runs(tail, tail[:60], length=51)
 
 
 @pytest.mark.parametrize("rate", [150e-6, -150e-6])
 def test_judge_not_locked_on_a_frequency_offset(rate):
-    # fdiv runs 150 ppm off over the last 33 edges while the phase stays within 20 ps of its mean
-    ramp = np.zeros(60)
-    ramp[18:51] = rate * 8e-9 * (np.arange(33) - 16)
+    # fdiv runs 150 ppm off over the last 33 edges of the run while the phase stays within 20 ps of its mean
+    ramp = np.zeros(200)
+    ramp[0:33] = rate * 8e-9 * (np.arange(33) - 16)
     verdict = judge_runs(ramp, SETTLED)
+    assert verdict["first"] == 1 and verdict["judged"] == 32
     assert verdict["largest"] < loop.LOCK_TOLERANCE
     assert verdict["period_error"] == pytest.approx(rate, rel=1e-6)
     assert verdict["model_period_error"] == pytest.approx(0.0, abs=1e-12)
@@ -143,36 +216,65 @@ def test_judge_not_locked_on_a_frequency_offset(rate):
 
 
 def test_judge_residual_tolerance_and_sign():
-    tail = settling_tail()
-    # 74 ppm left over is within 100 ppm, 148 ppm is not
-    assert judge_runs(tail, SETTLED)["locked"] == 1
-    assert judge_runs(2 * tail, SETTLED)["locked"] == 0
+    # a ramp over the 33 edges of the window: 74 ppm left over is within 100 ppm, 148 ppm is not
+    for rate, locked in ((73.96e-6, 1), (147.92e-6, 0)):
+        ramp = np.zeros(200)
+        ramp[0:33] = rate * 8e-9 * (np.arange(33) - 16)
+        verdict = judge_runs(ramp, SETTLED)
+        assert verdict["residual"] == pytest.approx(rate, rel=1e-6)
+        assert verdict["largest"] < loop.LOCK_TOLERANCE
+        assert verdict["locked"] == locked
     # the model's tail is taken off the transistor's, not added to it
-    verdict = judge_runs(tail, -tail)
-    assert verdict["residual"] == pytest.approx(2 * 73.96e-6, rel=1e-3)
-    assert verdict["locked"] == 0
+    tail = settling_tail()
+    verdict = judge_runs(2 * tail, tail)
+    assert verdict["residual"] == pytest.approx(slope(tail, 45), rel=1e-6)
+    verdict = judge_runs(SETTLED, tail)
+    assert verdict["residual"] == pytest.approx(-slope(tail, 45), rel=1e-6)
 
 
 def test_judge_not_locked_when_error_stays():
     for level, locked in ((25e-12, 0), (-25e-12, 0), (15e-12, 1), (-15e-12, 1)):
-        verdict = judge_runs(np.full(60, level), SETTLED)
+        verdict = judge_runs(np.full(200, level), SETTLED)
         assert verdict["residual"] == pytest.approx(0.0, abs=1e-9)
         assert verdict["locked"] == locked
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_judge_not_locked_25_ps_off_the_model(sign):
+    # the model settles at 12 ps from cycle 3; the transistors sit 25 ps from it, inside the pre-step band
+    model = np.full(200, sign * 12e-12)
+    model[:3] = [-100e-12, -60e-12, -30e-12]
+    off = model - sign * 25e-12
+    off[:2] = model[:2]
+    verdict = judge_runs(off, model)
+    assert verdict["first"] == 3
+    assert verdict["largest"] == pytest.approx(13e-12)
+    assert verdict["residual"] == pytest.approx(0.0, abs=1e-9)
+    assert verdict["apart"] == pytest.approx(25e-12)
+    assert verdict["locked"] == 0
+    # 15 ps from the model is tracking
+    near = model - sign * 15e-12
+    near[:2] = model[:2]
+    verdict = judge_runs(near, model)
+    assert verdict["apart"] == pytest.approx(15e-12)
+    assert verdict["locked"] == 1
+
+
 def test_judge_not_locked_when_the_tail_leaves_the_band():
-    # one cycle 21 ps out inside the last 32, then the same cycle out just before them
+    # one cycle 21 ps out inside the judged cycles, then the same cycle out just before them
     late = settling_tail()
     late[40] += 21e-12
     assert judge_runs(late, settling_tail())["locked"] == 0
     early = settling_tail()
-    early[17] -= 21e-12
+    early[13] -= 21e-12
     assert judge_runs(early, settling_tail())["locked"] == 1
 
 
 def test_judge_not_locked_after_a_slipped_cycle():
-    ref, errors = run_edges(SETTLED)
+    ref, errors = run_edges(SETTLED[:33])
     model_ref, model_errors = run_edges(SETTLED, offset=3e-9)
+    verdict = loop.judge(ref, ref + errors, model_ref, model_errors)
+    assert verdict["locked"] == 1
     # one fdiv edge missing after the step: the phase is back, the count is not
     fb = np.delete(ref + errors, 20)
     verdict = loop.judge(ref, fb, model_ref, model_errors)
@@ -188,20 +290,24 @@ def test_judge_needs_cycles_both_sides_of_the_step():
     with pytest.raises(measure.MeasureError):
         loop.judge(ref, ref, ref, np.zeros(10))
     tail = settling_tail()
-    ref, errors = run_edges(tail)
+    # the model settles at cycle 14, so the transistor run needs 46 cycles after the step
+    ref, errors = run_edges(tail[:46])
     model_ref, model_errors = run_edges(tail, offset=3e-9)
-    # 33 cycles after the step are enough, 32 are not, on either side
-    loop.judge(ref[:44], ref[:44] + errors[:44], model_ref, model_errors)
-    loop.judge(ref, ref + errors, model_ref[:44], model_errors[:44])
-    with pytest.raises(measure.MeasureError, match="only 32 reference cycles"):
-        loop.judge(ref[:43], ref[:43] + errors[:43], model_ref, model_errors)
-    with pytest.raises(measure.MeasureError, match="only 32 model cycles"):
-        loop.judge(ref, ref + errors, model_ref[:43], model_errors[:43])
+    loop.judge(ref, ref + errors, model_ref, model_errors)
+    with pytest.raises(measure.MeasureError, match="only 45 reference cycles"):
+        loop.judge(ref[:-1], ref[:-1] + errors[:-1], model_ref, model_errors)
+    # the model must hold every cycle of the transistor run
+    ref, errors = run_edges(SETTLED[:46])
+    model_ref, model_errors = run_edges(SETTLED, offset=3e-9)
+    short = PRE_COUNT + 46
+    loop.judge(ref, ref + errors, model_ref[:short], model_errors[:short])
+    with pytest.raises(measure.MeasureError, match="only 45 model cycles"):
+        loop.judge(ref, ref + errors, model_ref[:short - 1], model_errors[:short - 1])
 
 
 def test_judge_rejects_garbled_input():
     tail = settling_tail()
-    ref, errors = run_edges(tail)
+    ref, errors = run_edges(tail[:46])
     fb = ref + errors
     model_ref, model_errors = run_edges(tail, offset=3e-9)
     broken = fb.copy()
@@ -574,3 +680,61 @@ def test_together_raises_what_a_call_raised():
 
     with pytest.raises(SimulationError, match="run 2 failed"):
         together([lambda: 1, fails, lambda: 3])
+
+
+def run_bench_loop(monkeypatch, tmp_path, model_tail):
+    """The loop bench with every run replaced: the model gives model_tail, the transistors follow it."""
+    bench = pll_bench()
+    period = 1 / FREF
+    model_ref, model_errors = run_edges(model_tail, offset=3e-9)
+    received = {}
+
+    def transistor_run(header, netlist, lock, pwl, stop, pump_on, folder, name, vdd):
+        received.update(stop=stop, pwl=pwl)
+        time = np.linspace(0, stop, 2000)
+        return {"time": time, "supply": np.full(time.size, 8e-3)}
+
+    def edges(data, vdd):
+        rises = loop.ideal_rises(received["pwl"]) + 0.2e-9
+        stepped = rises >= loop.STEP_TIME + 0.2e-9
+        errors = np.full(rises.size, -2e-12)
+        errors[stepped] += np.asarray(model_tail)[:np.count_nonzero(stepped)]
+        return rises, rises + errors
+
+    monkeypatch.setattr(bench, "signoff_paths", lambda: ("header.spice", "cells.spice", tmp_path))
+    monkeypatch.setattr(bench.blocks, "corner_vdd", lambda: 1.8)
+    monkeypatch.setattr(bench.loop_deck, "block_runs", lambda *args: {
+        "lock": {"vtune": 0.8}, "offset": {"offset": -2e-12, "reset": 100e-12}, "seconds": {},
+        "pump": {}, "c_vtune": 0.0})
+    monkeypatch.setattr(bench.loop_deck, "align", lambda *args: {
+        "first": 21e-9, "frequency": 4e9, "frequency_error": 0.0, "vtune_shift": 0.0, "runs": 1,
+        "buffer_delay": 0.2e-9, "div_delay": 0.3e-9})
+    monkeypatch.setattr(bench, "model_params", lambda *args: {})
+    def model_run(params, header, folder, stop, netlist):
+        received["model_stop"] = stop
+        return {"ref_edges": model_ref, "phase_error": model_errors, "step_index": PRE_COUNT}
+
+    monkeypatch.setattr(bench, "model_run", model_run)
+    monkeypatch.setattr(bench.loop_deck, "transistor_run", transistor_run)
+    monkeypatch.setattr(bench.loop_deck, "edges", edges)
+    bench.loop()
+    assert received["model_stop"] == loop.MODEL_STOP
+    assert loop.ideal_rises(received["pwl"])[-1] < received["stop"]
+    return received["stop"]
+
+
+def test_bench_model_settling_sets_the_transistor_run(monkeypatch, tmp_path, capsys):
+    # the model settles at cycle 14, so the run judges cycles 14 to 45 and ends 5 ns after the pin edge of
+    # cycle 45; the first stepped pin edge is 93.1 ns
+    stop = run_bench_loop(monkeypatch, tmp_path, settling_tail())
+    assert stop == pytest.approx(93.1e-9 + 45 * 8e-9 + loop.STOP_MARGIN, abs=1e-15)
+    assert "locked = 1" in capsys.readouterr().out
+    # twice the step settles at cycle 19 and lengthens the run by five periods
+    longer = run_bench_loop(monkeypatch, tmp_path, settling_tail(scale=2))
+    assert longer - stop == pytest.approx(5 * 8e-9, abs=1e-15)
+    assert "locked = 1" in capsys.readouterr().out
+
+
+def test_bench_fails_when_the_model_does_not_settle(monkeypatch, tmp_path):
+    with pytest.raises(measure.MeasureError, match="did not stay"):
+        run_bench_loop(monkeypatch, tmp_path, np.full(200, 30e-12))
