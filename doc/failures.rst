@@ -197,3 +197,8 @@ Loop at five corners
 
 - The model bench took Kvco from a cubic through four tuning runs, which misses the varactor's ripple. It read 59 MHz/V at 0.35 V at ss_cold against about 128 MHz/V from the runs themselves, failed ss_cold and ss at the bottom of the bandwidth row and passed tt, whose top lies at 3.208 MHz. Kvco now comes from a spline through ten runs about 0.1 V apart.
 - With that Kvco the bandwidth row is missed at the top at tt (3.208 MHz), ff (3.275 MHz) and ss_cold (3.236 MHz), and at ff_passives_high (3.477 MHz), because Kvco over the lock points spreads to 0.564 (ss_cold) and 0.537 (ff_passives_high) of its highest value, against the 0.61 that one pump current allows (model bench, model, commit bed6e67). R1, the ripple poles and a pump code chosen from the search's count were tried and cannot close it (Bandwidth attempt 3, 4 and 5). Open, for a flatter Kvco in the varactor.
+
+Lock verdict
+------------
+
+- With the transistor run's length set by the model (judged cycles from where the model has stayed within 20 ps of its pre-step mean for 32 cycles), the first judged cycle lies where the model has just entered the band, and the transistors, which lag the model by about 5 ps through the approach, lie 24.01 ps from the pre-step mean there at tt. The loop reads unlocked while it tracks the model within 5.69 ps (loop bench, tt, schematic, 59fefc9), and the step sequences of the CI run of 429d715 read unlocked the same way at ff (25.60 ps) and ff_hot_low (22.46 ps). Open: the transistors' approach must come closer to the model's, or the run-length rule must leave them room inside the band.
