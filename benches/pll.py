@@ -19,7 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fukal import blocks, loop_deck, measure
-from fukal.loop import (LOCK_CYCLES, LOCK_TOLERANCE, MODEL_STOP, STEP_SIZE, STEP_TIME, cycle_errors, ideal_rises,
+from fukal.loop import (LOCK_CYCLES, LOCK_TOLERANCE, MODEL_STOP, SHORTEST_RUN, STEP_SIZE, STEP_TIME, cycle_errors, ideal_rises,
                         judge, mean_power, model_error, reference_pwl, run_stop, settle_cycle, step_boundary,
                         step_sequence)
 from fukal.ngspice import SimulationError, signoff_paths
@@ -79,7 +79,8 @@ def loop():
     first = settle_cycle(model)
     stop = run_stop(ideal_rises(reference_pwl(vdd, placed["first"], MODEL_STOP, STEP_TIME, STEP_SIZE)), first)
     log(f"model within {LOCK_TOLERANCE * 1e12:.0f} ps of its pre-step mean from cycle {first} after the step, "
-        f"so cycles {first} to {first + LOCK_CYCLES - 1} are judged and the transistor run lasts {stop * 1e6:.4f} us")
+        f"so the transistor run lasts {stop * 1e6:.4f} us (at least {SHORTEST_RUN * 1e6:.3f} us) and its last "
+        f"{LOCK_CYCLES} cycles are judged")
 
     began = time.time()
     pwl = reference_pwl(vdd, placed["first"], stop, STEP_TIME, STEP_SIZE)

@@ -201,4 +201,4 @@ Loop at five corners
 Lock verdict
 ------------
 
-- With the transistor run's length set by the model (judged cycles from where the model has stayed within 20 ps of its pre-step mean for 32 cycles), the first judged cycle lies where the model has just entered the band, and the transistors, which lag the model by about 5 ps through the approach, lie 24.01 ps from the pre-step mean there at tt. The loop reads unlocked while it tracks the model within 5.69 ps (loop bench, tt, schematic, 59fefc9), and the step sequences of the CI run of 429d715 read unlocked the same way at ff (25.60 ps) and ff_hot_low (22.46 ps). Open: the transistors' approach must come closer to the model's, or the run-length rule must leave them room inside the band.
+- With the transistor run's length set by the model alone (judged cycles from where the model has stayed within 20 ps of its pre-step mean for 32 cycles), the first judged cycle lay where the model had just entered the band, and the transistors, which lag the model by about 5 ps through the approach, lay 24.01 ps from the pre-step mean there at tt. The loop read unlocked while it tracked the model within 5.69 ps (loop bench, tt, schematic, 59fefc9), and the step sequences of the CI run of 429d715 read unlocked the same way at ff (25.60 ps) and ff_hot_low (22.46 ps). Mended: the run is never shorter than the fixed 0.494 us of the verdict before, and its last 32 cycles are judged.

@@ -48,7 +48,9 @@ The osc runs read the tank 25 ns after start-up with the settle pin high, while 
 Judging the run
 ---------------
 
-The reference steps by 100 ps at 88 ns. The model run of the same step comes first and runs to 2 us, 239 cycles after the step, which took 7 s in the tt run below. Its step sequence (phase error less its own pre-step mean, cycle 0 being the first stepped edge) sets how long the transistor run lasts. The judged cycles are the first 32 from which the model stays within 20 ps of its pre-step mean, searched from cycle 1 so that the period window below starts after the step. The transistor run ends 5 ns after the last judged reference edge leaves the pin, which is half a period for the slip count about that edge and 1 ns for the reference buffer. For example, in the tt run below the model entered the band at cycle 16 and the first stepped edge left the pin at 90.569 ns, so cycles 16 to 47 were judged and the run ended at 90.569 + 47 x 8 + 5 = 471.6 ns, against the fixed 494 ns before. A step that the model settles later lengthens the run, so the 20 ps band never reads the linear loop's own tail. A run over 0.9 us, which would not finish inside the bench's time-out, fails the bench before it starts, and so does a model that does not stay within the band for 32 cycles in its 2 us.
+The reference steps by 100 ps at 88 ns. The model run of the same step comes first and runs to 2 us, 239 cycles after the step, which took 7 s at tt. Its step sequence (phase error less its own pre-step mean, cycle 0 being the first stepped edge) sets how long the transistor run lasts. The model settles at the first cycle from which it stays within 20 ps of its pre-step mean for 32 cycles, searched from cycle 1 so that the period window below starts after the step, and the transistor run lasts until 5 ns after the last of those 32 cycles leaves the pin (half a period for the slip count about that edge and 1 ns for the reference buffer), but never less than the fixed 0.494 us that the verdict judged before. The judged cycles are the last 32 of the transistor run. For the 100 ps step of the rows the model settles at cycle 16 (tt, ss, ff, ff_hot_low) or 18 (ss_cold), which would end the run at about 0.47 to 0.49 us, so the run stays at 0.494 us and judges cycles 19 to 50 as before. A step that the model settles later lengthens the run, so the 20 ps band never reads the linear loop's own tail. A run over 0.9 us, which would not finish inside the bench's time-out, fails the bench before it starts, and so does a model that does not stay within the band for 32 cycles in its 2 us.
+
+The floor is there because at its first settled cycle the model sits just inside the band (-19.02 ps at cycle 16 at tt), while the transistors lag it by about 5 ps through the approach. Judged from there, a loop that follows the model within 5.69 ps read unlocked (Failures).
 
 The cycles judged before the step are those from 46 ns to 88 ns (five or six cycles, from the second or third after the release).
 
@@ -58,7 +60,7 @@ The cycles judged before the step are those from 46 ns to 88 ns (five or six cyc
    * - Figure
      - Meaning
    * - ``locked``
-     - 1 when no reference period from 46 ns on holds more or fewer than one fdiv edge, and over the judged cycles the phase error is within 20 ps of the pre-step mean and within 20 ps of the model's (each less its own pre-step mean), and the divider period error over the last 32 periods is within 100 ppm of the model's over the same cycles (below).
+     - 1 when no reference period from 46 ns on holds more or fewer than one fdiv edge, and over the judged cycles (the last 32 of the run) the phase error is within 20 ps of the pre-step mean and within 20 ps of the model's (each less its own pre-step mean), and the divider period error over the last 32 periods is within 100 ppm of the model's over the same cycles (below).
    * - ``offset_ps``
      - The static offset from the held runs, signed, in ps.
    * - ``model_error_pct``
@@ -66,11 +68,11 @@ The cycles judged before the step are those from 46 ns to 88 ns (five or six cyc
    * - ``power_mw``
      - The mean supply power over the judged cycles, with 200 fF on clk_out.
 
-The divider period error is the mean fdiv period over the window less the reference period, as a share of 8 ns, which is the slope of the phase error there. When the window opens the phase error is still on the slow tail of the filter zero (R1 C1), so the period error alone reads +128.8 ppm in the model and +141.9 ppm in the transistors at tt for the 100 ps step (Results with the run length from the model), and a loop that settles a little slower would read unlocked while it tracks. The verdict therefore takes off the model's period error over the same cycles, which is the linear loop's own settling. Both runs take the step size and time from ``STEP_SIZE`` and ``STEP_TIME`` of ``fukal/loop.py``, and the model starts from the same lock point. Because the two runs place their references apart, cycles are matched by their count after the step. The transistor run holds exactly the judged cycles after the model's settling, and should it hold more, every cycle from the first judged one to its end is judged and the model must hold each of them.
+The divider period error is the mean fdiv period over the window less the reference period, as a share of 8 ns, which is the slope of the phase error there. When the window opens the phase error is still on the slow tail of the filter zero (R1 C1), so the period error alone reads 75 to 82 ppm at tt and ff for the 100 ps step over cycles 19 to 50 (Results), and a loop that settles a little slower would read unlocked while it tracks. The verdict therefore takes off the model's period error over the same cycles, which is the linear loop's own settling. Both runs take the step size and time from ``STEP_SIZE`` and ``STEP_TIME`` of ``fukal/loop.py``, and the model starts from the same lock point. Because the two runs place their references apart, cycles are matched by their count after the step. The model must have settled by the first judged cycle, or the bench fails.
 
 The unit tests of the verdict give examples. A 74 ppm ramp in the transistor run alone reads locked, and a 148 ppm ramp reads unlocked, although its phase stays within 19 ps of the mean. A tail of three times a 100 ps settling shape overshoots 26 ps on the slow zero, so the model keeps the run going to cycle 133 and the same tail in the transistors reads locked there, where a fixed run of 51 cycles would read it as lost lock. A transistor tail that sits 25 ps from the model's reads unlocked, although it stays 13 ps from the pre-step mean.
 
-The largest step that the run can judge is now set by the run's length and not by the band. Scaling the model's step sequence of the tt run below (a linear estimate, model), the judged cycles open at cycle 12 for a 50 ps step, 16 for 100 ps and 18 for 150 ps. Above about 155 ps the slow zero's overshoot (12.8 ps for every 100 ps of step) leaves the band, and the window opens after it, at cycle 45 for 200 ps (a run of 0.70 us) and 58 for 300 ps (0.81 us). Steps up to about 350 ps fit under the 0.9 us limit, and a larger one fails the bench before the transistor run starts.
+The largest step that the run can judge is now set by the run's length and not by the band. Scaling the model's step sequence of the tt run below (a linear estimate, model), the model settles at cycle 12 for a 50 ps step, 16 for 100 ps and 18 for 150 ps, all inside the fixed 0.494 us. Above about 155 ps the slow zero's overshoot (12.8 ps for every 100 ps of step) leaves the band, and the model settles after it, at cycle 45 for 200 ps (a run of 0.70 us) and 58 for 300 ps (0.81 us). Steps up to about 350 ps fit under the 0.9 us limit, and a larger one fails the bench before the transistor run starts.
 
 When the phase error spreads over more than 2 ps (largest less smallest) in the judged cycles before the step, the run did not start in lock. The bench then exits non-zero with the spread and the errors in its message and prints no figure, because an unlocked verdict would blame the loop for a fault of the start. The same check is made on the model's run.
 
@@ -314,45 +316,9 @@ Each whole run took 34.5 to 37.0 minutes of wall time, over the 30 minutes a cor
 Results with the run length from the model
 ------------------------------------------
 
-The bench with the run length set by the model was run at tt under ``signoff sim signoff/fukal.toml loop --corner tt`` on commit 59fefc9 (schematic with the extracted prescaler, and the model on the same step), one ngspice at a time, beside other ngspice runs on the 8-core machine. Its circuits are those of the CI run of 429d715.
+The first cut of the rule judged the 32 cycles from the model's settling, with no floor on the run. It was run at tt under ``signoff sim signoff/fukal.toml loop --corner tt`` on commit 59fefc9 (schematic with the extracted prescaler, and the model on the same step), one ngspice at a time, beside other ngspice runs on the 8-core machine. Its circuits are those of the CI run of 429d715. The model settled at cycle 16 (-19.02 ps there), the run judged cycles 16 to 47 and lasted 0.4716 us, and the loop read ``locked`` 0 with ``offset_ps`` -0.71, ``model_error_pct`` 5.69 and ``power_mw`` 15.778. No cycle slipped, the transistors stayed within 5.69 ps of the model and the period error was 13.1 ppm from the model's (+141.9 against +128.8 ppm). Only the band test failed, at -24.01 ps at cycle 16 and -20.32 ps at cycle 17 (the model -19.02 and -14.68 ps), because the transistors enter the band two cycles after the model. The transistor loop took 17.7 minutes and the whole bench 29.6 minutes.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-   * - Model within 20 ps of its pre-step mean from cycle
-     - 16 (-19.02 ps there)
-   * - Judged cycles, transistor run
-     - 16 to 47, 0.4716 us
-   * - Pre-step mean and spread (ps)
-     - -1.23, 1.11
-   * - ``locked``
-     - 0
-   * - ``offset_ps``
-     - -0.71
-   * - ``model_error_pct``
-     - 5.69
-   * - ``power_mw``
-     - 15.778
-   * - Largest phase error of the judged cycles from the pre-step mean (ps)
-     - 24.01, at cycle 16
-   * - Largest distance from the model over the judged cycles (ps)
-     - 5.69
-   * - Divider period error, transistor and model (ppm)
-     - +141.9, +128.8
-   * - Difference of the two (ppm)
-     - +13.1
-   * - Model run, 2 us (seconds)
-     - 7
-   * - Transistor loop (minutes)
-     - 17.7
-   * - Whole bench (minutes)
-     - 29.6
-
-The loop reads unlocked at tt, and only the band test fails. No cycle slipped, the transistors stay within 5.69 ps of the model and the period error is 13.1 ppm from the model's. The transistors' step response lags the model's by about 5 ps through the approach (-24.01 against -19.02 ps at cycle 16, -20.32 against -14.68 ps at cycle 17), so they enter the 20 ps band at cycle 18, two cycles after the model, and the first two judged cycles lie outside it (see Failures).
-
-The step sequences that the CI run of 429d715 wrote (``step.csv`` of each corner, schematic with the extracted prescaler) were judged again by this verdict, without a new run. The slip count needs the edges and is not in these files, and that run found no slipped cycle.
+The step sequences that the CI run of 429d715 wrote (``step.csv`` of each corner, schematic with the extracted prescaler, cycles 0 to 50 after the step) were judged again by the present rule, without a new run. The model settles by cycle 18 at every corner, so the run keeps its 0.494 us and the judged cycles are the same as that run's. The slip count needs the edges and is not in these files, and that run found no slipped cycle.
 
 .. list-table::
    :header-rows: 1
@@ -361,48 +327,40 @@ The step sequences that the CI run of 429d715 wrote (``step.csv`` of each corner
      - Model settles at cycle
      - Largest from the pre-step mean (ps)
      - Largest from the model (ps)
-     - Period difference (ppm)
      - ``locked``
    * - tt
      - 16
-     - 24.01
+     - 12.79
      - 5.69
-     - +13.1
-     - 0
+     - 1
    * - ss
      - 16
-     - 18.20
+     - 14.55
      - 3.99
-     - -10.5
      - 1
    * - ff
      - 16
-     - 25.60
-     - 9.82
-     - +36.5
-     - 0
+     - 15.35
+     - 9.43
+     - 1
    * - ss_cold
      - 18
-     - 15.77
+     - 13.72
      - 1.46
-     - -4.3
      - 1
    * - ff_hot_low
      - 16
-     - 22.46
-     - 6.27
-     - +21.3
-     - 0
-
-The tt figures agree with the run above to the last digit, because the circuits and the start are the same. With this verdict, lock_typical and lock_corners are missed at tt, ff and ff_hot_low, where the fixed 0.494 us run (cycles 19 to 50) read them locked.
+     - 11.80
+     - 5.97
+     - 1
 
 Failures
 --------
 
-- With the run length set by the model, the first judged cycle is where the model has just entered the 20 ps band, so the band leaves no room for the transistors' own lag behind the model. At tt the transistors lag it by about 5 ps and lie 24.01 ps from the pre-step mean at cycle 16, and the loop reads unlocked while it tracks the model within 5.69 ps (loop bench, tt, schematic, 59fefc9). Re-judging the CI run of 429d715 gives the same at ff (25.60 ps) and ff_hot_low (22.46 ps). Not mended. Either the transistors' approach must come closer to the model's (the lag is the model agreement of 5 to 10 %), or the run-length rule must leave the transistors room inside the band. A narrower band for the model alone does not help, because the slow zero's overshoot of 12.8 ps keeps the model from staying within 10 ps for 32 cycles in 2 us.
+- With the run length set by the model alone, the first judged cycle was where the model had just entered the 20 ps band, so the band left no room for the transistors' own lag behind the model. At tt the transistors lag it by about 5 ps and lay 24.01 ps from the pre-step mean at cycle 16, and the loop read unlocked while it tracked the model within 5.69 ps (loop bench, tt, schematic, 59fefc9). Re-judging the CI run of 429d715 gave the same at ff (25.60 ps) and ff_hot_low (22.46 ps). The run is now never shorter than the fixed 0.494 us of the verdict before, and its last 32 cycles are judged, so nothing of that verdict is dropped and a step that the model settles later still lengthens the run.
 
 Open points
 -----------
 
-- The judged cycles open where the model has just entered the 20 ps band, so the transistors' lag behind the model reads as lost lock at tt, ff and ff_hot_low (Failures).
+- For a step whose model settles after cycle 19, the judged cycles open where the model has just entered the 20 ps band, and a transistor lag of a few picoseconds would read as lost lock there (Failures). The rows' 100 ps step is judged inside the fixed run.
 - The cause of the start-up transient (the body nodes' charging or the coil's zero starting current) was not separated; the 30 ns hold works around it in the bench.

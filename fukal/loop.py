@@ -24,6 +24,11 @@ MODEL_STOP = 2.0e-6
 STOP_MARGIN = 5e-9
 # A transistor run over this would not finish inside the bench's time-out.
 LONGEST_RUN = 0.9e-6
+# The run is never shorter than the fixed run that the verdict judged before
+# the model set its length. At its first settled cycles the model sits just
+# inside the band, where a transistor loop that lags it by a few picoseconds
+# would read unlocked although it follows the model (tt, 100 ps step).
+SHORTEST_RUN = 0.494e-6
 EDGE = 100e-12
 
 
@@ -176,11 +181,13 @@ def settle_cycle(model_sequence, tolerance=LOCK_TOLERANCE):
                                f"for {LOCK_CYCLES} cycles in its {sequence.size} cycles after the step")
 
 
-def run_stop(pin_rises, first, step_time=STEP_TIME, margin=STOP_MARGIN, longest=LONGEST_RUN):
-    """End of the transistor run: margin after the pin edge of the last judged cycle.
+def run_stop(pin_rises, first, step_time=STEP_TIME, margin=STOP_MARGIN, longest=LONGEST_RUN,
+             shortest=SHORTEST_RUN):
+    """End of the transistor run: margin after the pin edge of the model's last settled cycle, or shortest.
 
-    first is the first judged cycle after the step, from settle_cycle, and
-    pin_rises are the reference's rises at the pin, stepped from step_time on.
+    first is the model's first settled cycle after the step, from
+    settle_cycle, and pin_rises are the reference's rises at the pin, stepped
+    from step_time on.
     """
     rises = np.asarray(pin_rises, dtype=float)
     stepped = rises[rises >= step_time]
@@ -188,7 +195,7 @@ def run_stop(pin_rises, first, step_time=STEP_TIME, margin=STOP_MARGIN, longest=
     if first < 1 or last >= stepped.size:
         raise measure.MeasureError(f"the reference has {stepped.size} edges after the step, "
                                    f"not the {last + 1} that judged cycles {first} to {last} need")
-    stop = float(stepped[last]) + margin
+    stop = max(float(stepped[last]) + margin, shortest)
     if stop > longest:
         raise measure.MeasureError(f"a transistor run of {stop * 1e6:.3f} us, to judge cycles {first} to {last} "
                                    f"after the step, is over the longest of {longest * 1e6:.2f} us")
@@ -198,8 +205,8 @@ def run_stop(pin_rises, first, step_time=STEP_TIME, margin=STOP_MARGIN, longest=
 def judge(ref_edges, fb_edges, model_ref_edges, model_errors, boundary=STEP_TIME, model_boundary=STEP_TIME):
     """Lock verdict of a transistor run against the model run through the same step.
 
-    The judged cycles run from the model's settle_cycle to the end of the
-    transistor run, at least LOCK_CYCLES of them. locked is 1 when no cycle
+    The judged cycles are the last LOCK_CYCLES of the transistor run, and the
+    model must have settled (settle_cycle) by the first of them. locked is 1 when no cycle
     slipped, and over the judged cycles the phase error is within
     LOCK_TOLERANCE of the pre-step mean and of the model's (each less its own
     pre-step mean), and the divider's period error over the last LOCK_CYCLES
@@ -221,11 +228,12 @@ def judge(ref_edges, fb_edges, model_ref_edges, model_errors, boundary=STEP_TIME
     model_mean, model_spread = pre_step(model_ref, model_errors, model_boundary)
     transistor = step_sequence(ref, errors, boundary)
     model = step_sequence(model_ref, model_errors, model_boundary)
-    first = settle_cycle(model)
+    settled = settle_cycle(model)
     end = transistor.size
-    if end < first + LOCK_CYCLES:
+    first = end - LOCK_CYCLES
+    if first < settled:
         raise measure.MeasureError(f"only {end} reference cycles after the step, fewer than the "
-                                   f"{first + LOCK_CYCLES} that the model's settling at cycle {first} needs")
+                                   f"{settled + LOCK_CYCLES} that the model's settling at cycle {settled} needs")
     if model.size < end:
         raise measure.MeasureError(f"only {model.size} model cycles after the step, fewer than the "
                                    f"transistor run's {end}")
@@ -239,7 +247,7 @@ def judge(ref_edges, fb_edges, model_ref_edges, model_errors, boundary=STEP_TIME
                  and abs(residual) <= PERIOD_TOLERANCE)
     return {"errors": errors, "mean": mean, "spread": spread, "model_mean": model_mean,
             "model_spread": model_spread, "transistor": transistor, "model": model, "locked": locked,
-            "first": first, "judged": end - first, "largest": largest, "apart": apart,
+            "settled": settled, "first": first, "judged": end - first, "largest": largest, "apart": apart,
             "period_error": transistor_period, "model_period_error": model_period,
             "residual": residual, "slipped": slipped}
 

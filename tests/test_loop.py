@@ -123,9 +123,18 @@ def test_settle_cycle_fails_without_32_settled_cycles():
 def test_run_stop_ends_after_the_last_judged_cycle():
     rises = loop.ideal_rises(loop.reference_pwl(1.8, 21e-9, loop.MODEL_STOP))
     # the first stepped pin edge is 93 ns + 100 ps, and cycle 16 + 31 comes 47 periods later
-    assert loop.run_stop(rises, 16) == pytest.approx(93.1e-9 + 47 * 8e-9 + loop.STOP_MARGIN, abs=1e-15)
+    assert loop.run_stop(rises, 16, shortest=0) == pytest.approx(93.1e-9 + 47 * 8e-9 + loop.STOP_MARGIN, abs=1e-15)
     # a model that settles seven cycles later lengthens the run by seven periods
-    assert loop.run_stop(rises, 23) - loop.run_stop(rises, 16) == pytest.approx(56e-9, abs=1e-15)
+    assert (loop.run_stop(rises, 23, shortest=0) - loop.run_stop(rises, 16, shortest=0)
+            == pytest.approx(56e-9, abs=1e-15))
+
+
+def test_run_stop_is_never_shorter_than_the_fixed_run():
+    rises = loop.ideal_rises(loop.reference_pwl(1.8, 21e-9, loop.MODEL_STOP))
+    # cycle 16 ends the window at 474.1 ns, under the fixed run, and cycle 19 at 498.1 ns, over it
+    assert loop.run_stop(rises, 16) == loop.SHORTEST_RUN
+    assert loop.run_stop(rises, 19) == pytest.approx(93.1e-9 + 50 * 8e-9 + loop.STOP_MARGIN, abs=1e-15)
+    assert loop.run_stop(rises, 19) > loop.SHORTEST_RUN
 
 
 def test_run_stop_fails_when_the_run_cannot_hold_the_window():
@@ -724,14 +733,14 @@ def run_bench_loop(monkeypatch, tmp_path, model_tail):
 
 
 def test_bench_model_settling_sets_the_transistor_run(monkeypatch, tmp_path, capsys):
-    # the model settles at cycle 14, so the run judges cycles 14 to 45 and ends 5 ns after the pin edge of
-    # cycle 45; the first stepped pin edge is 93.1 ns
+    # the model settles at cycle 14, whose window would end 5 ns after the pin edge of cycle 45 at
+    # 458.1 ns, so the run keeps the fixed length; the first stepped pin edge is 93.1 ns
     stop = run_bench_loop(monkeypatch, tmp_path, settling_tail())
-    assert stop == pytest.approx(93.1e-9 + 45 * 8e-9 + loop.STOP_MARGIN, abs=1e-15)
+    assert stop == loop.SHORTEST_RUN
     assert "locked = 1" in capsys.readouterr().out
-    # twice the step settles at cycle 19 and lengthens the run by five periods
+    # twice the step settles at cycle 19 and ends the run 5 ns after the pin edge of cycle 50
     longer = run_bench_loop(monkeypatch, tmp_path, settling_tail(scale=2))
-    assert longer - stop == pytest.approx(5 * 8e-9, abs=1e-15)
+    assert longer == pytest.approx(93.1e-9 + 50 * 8e-9 + loop.STOP_MARGIN, abs=1e-15)
     assert "locked = 1" in capsys.readouterr().out
 
 
