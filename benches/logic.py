@@ -41,6 +41,8 @@ PHASE_BAND = 20e-12
 WINDOW = 0.7e-9
 TUNING = (0.35, 1.30)
 FREQUENCY_TOLERANCE = 100e-6
+# The pump's dump node and replica amplifier need this long from en_cp to settle.
+PUMP_LEAD = 0.5e-6
 
 
 def target(nsel):
@@ -107,6 +109,55 @@ def window_entry(ref, errors, until):
     return float(ref[before][first])
 
 
+def level_at(changes, when):
+    """Level of a node just after when, from its (times, levels) changes; None before the first."""
+    times, levels = changes
+    k = int(np.searchsorted(times, when, side="right")) - 1
+    return int(levels[k]) if k >= 0 else None
+
+
+def pump_checks(result, closes=0):
+    """The pump is enabled and idle ahead of every CLOSE.
+
+    en_cp must rise only while preset is high, and be high for PUMP_LEAD
+    before every fall of preset, of which there must be at least closes. No
+    up or dn edge may come while preset holds the pfd clear with en_cp high,
+    because that pulse would reach the filter before CLOSE.
+    """
+    controls = result.get("controls")
+    if not controls or "en_cp" not in controls or "preset" not in controls:
+        raise RuntimeError("the run traced no en_cp or preset")
+    for name in ("en_cp", "preset"):
+        times, levels = controls[name]
+        if len(times) == 0 or len(times) != len(levels) or np.any(np.diff(times) < 0) \
+                or not set(np.unique(levels)) <= {0, 1}:
+            raise RuntimeError(f"garbled {name} trace")
+    enable, preset = controls["en_cp"], controls["preset"]
+    rises = enable[0][1:][enable[1][1:] == 1]
+    falls = preset[0][1:][preset[1][1:] == 0]
+
+    leads = []
+    for fall in falls:
+        if level_at(enable, fall) != 1:
+            leads.append(0.0)
+            continue
+        earlier = np.concatenate([enable[0][:1][enable[1][:1] == 1], rises])
+        earlier = earlier[earlier <= fall]
+        leads.append(float(fall - earlier[-1]) if earlier.size else 0.0)
+    shortest = min(leads) if leads else None
+    unguarded = [float(when) for when in rises if level_at(preset, when) != 1]
+    pulses = [float(when) for name in ("up_edges", "dn_edges") for when in result[name]
+              if level_at(preset, when) == 1 and level_at(enable, when) == 1]
+    return [
+        (f"at least {closes} CLOSE entries", len(falls) >= closes, f"preset falls at {list(falls)}"),
+        (f"en_cp high {PUMP_LEAD * 1e6:g} us before every CLOSE",
+         all(lead >= PUMP_LEAD for lead in leads),
+         f"shortest lead {shortest * 1e6 if shortest is not None else float('nan'):.3f} us"),
+        ("en_cp rises only with preset high", not unguarded, f"en_cp rises at {unguarded[:3]}"),
+        ("no pump pulse before CLOSE", not pulses, f"up or dn at {pulses[:3]}"),
+    ]
+
+
 def reads_after(result, when):
     return [(time_read, fields) for time_read, fields in result["statuses"] if time_read > when]
 
@@ -120,7 +171,8 @@ def logged(result, kind):
 def case_lock(nsel):
     def checks(result):
         return lock_checks(result, nsel)
-    return {"nsel": nsel, "stop": 25e-6, "scenario": None, "params": NOMINAL, "checks": checks}
+    return {"nsel": nsel, "stop": 25e-6, "scenario": None, "params": NOMINAL, "checks": checks,
+            "closes": 1}
 
 
 def case_midpoint():
@@ -150,7 +202,7 @@ def case_cal_fail():
              and status["cal_done"] == 0, f"status {status}"),
             ("lowest band reported", result["band"] == 15, f"band {result['band']}"),
             ("lock bit never set", result["locked_at"] is None, f"lock bit at {result['locked_at']}"),
-            ("pump never enabled", float(np.max(scale)) < 0.01, f"pump scale up to {np.max(scale):.3f}"),
+            ("pump off in FAIL", float(scale[-1]) < 0.01, f"pump scale {scale[-1]:.3f} at the end"),
         ]
     params = with_band_at(15, target(1) * (1 + 12 / 256))
     return {"nsel": 1, "stop": 15e-6, "scenario": None, "params": params, "checks": checks}
@@ -196,7 +248,7 @@ def case_nsel_change():
                       f"{frequency / 1e9:.6f} GHz"))
         return found
     return {"nsel": 1, "stop": 36e-6, "scenario": "nsel_change", "params": NOMINAL,
-            "checks": checks}
+            "checks": checks, "closes": 2}
 
 
 def case_ref_lost():
@@ -229,7 +281,7 @@ def case_vtune_railed():
             ("never LOCKED", "LOCKED" not in states, f"states {states}"),
         ]
     return {"nsel": 1, "stop": 22e-6, "scenario": "band_forced_off", "params": NOMINAL,
-            "checks": checks}
+            "checks": checks, "closes": 1}
 
 
 def case_ref_absent():
@@ -268,7 +320,7 @@ def case_ref_glitch():
              f"{frequency / 1e9:.6f} GHz"),
         ]
     return {"nsel": 1, "stop": 40e-6, "scenario": "ref_glitch", "params": NOMINAL,
-            "checks": checks}
+            "checks": checks, "closes": 2}
 
 
 def case_icp_01():
@@ -636,7 +688,7 @@ def main(names):
         try:
             result = startup.run(case["params"], header, netlist, folder / name,
                                  nsel=case["nsel"], stop=case["stop"], scenario=case["scenario"])
-            checks = case["checks"](result)
+            checks = case["checks"](result) + pump_checks(result, case.get("closes", 0))
             if name == "lock_n32":
                 scale = result["pump_scale"]["value"]
                 checks.append(("model pump at code 00 after reset",

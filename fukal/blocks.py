@@ -219,7 +219,7 @@ def reset_pulse(header, netlist, folder, vdd):
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse(0 {vdd} 2n {edge})
 Vfb fb 0 pulse(0 {vdd} 2n {edge})
-Xpfd vdd 0 ref fb up upb dn dnb inwin pfd
+Xpfd vdd 0 ref fb up upb dn dnb inwin 0 pfd
 Cup up 0 10f
 Cupb upb 0 10f
 Cdn dn 0 10f

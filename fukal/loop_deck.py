@@ -395,7 +395,7 @@ def detector_block(fb_pin, bridged):
     lines = ["* phase detector"]
     if bridged:
         lines += ["Afb [fdiv] [fb_drive] drive_bridge", f"Rfb fb_drive {fb_pin} {DRIVE_RESISTANCE}"]
-    lines += [f"Xpfd vdd 0 ref_pin {fb_pin} up upb dn dnb inwin pfd", f"Cinwin inwin 0 {INWIN_LOAD:g}"]
+    lines += [f"Xpfd vdd 0 ref_pin {fb_pin} up upb dn dnb inwin 0 pfd", f"Cinwin inwin 0 {INWIN_LOAD:g}"]
     return "\n".join(lines)
 
 

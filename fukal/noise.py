@@ -87,7 +87,7 @@ PATHS = {
 # Top-level instances of the edge run: subcircuit and the nodes that it is placed on
 EDGE_INSTANCES = {
     "xref": ("ref_buf", ["vdd", "0", "vdd", "ref_in", "ref", "ref_div2"]),
-    "xpfd": ("pfd", ["vdd", "0", "ref", "fdiv", "up", "upb", "dn", "dnb", "inwin"]),
+    "xpfd": ("pfd", ["vdd", "0", "ref", "fdiv", "up", "upb", "dn", "dnb", "inwin", "0"]),
     "xdiv": ("divider", ["vdd", "0", "clk", "s1", "s0", "fdiv"]),
 }
 
@@ -509,7 +509,7 @@ Ven en 0 {vdd}
 Vref ref 0 pulse(0 {vdd} {ALIGNED_FIRST:g} {ALIGNED_EDGES})
 Vfb fb 0 pulse(0 {vdd} {ALIGNED_FIRST:g} {ALIGNED_EDGES})
 Xbias vdd 0 en iref_cp iref_vco vmid bias
-Xpfd vdd 0 ref fb up upb dn dnb inwin pfd
+Xpfd vdd 0 ref fb up upb dn dnb inwin 0 pfd
 Xcp vdd 0 en iref_cp 0 0 up upb dn dnb out cp
 Vout out 0 {vtune}
 Cinwin inwin 0 {INWIN_LOAD:g}
@@ -642,7 +642,7 @@ Rtank tank tankp {fit.TANK_OHMS}
 Xbuf vdd 0 vdd tankp clk vco_buf
 Xdiv vdd 0 clk s1 s0 fdiv divider
 Cfdiv fdiv 0 {fit.FDIV_LOAD:g}
-Xpfd vdd 0 ref fdiv up upb dn dnb inwin pfd
+Xpfd vdd 0 ref fdiv up upb dn dnb inwin 0 pfd
 Cinwin inwin 0 {INWIN_LOAD:g}
 Xbias vdd 0 en iref_cp iref_vco vmid bias
 Xcp vdd 0 en iref_cp 0 0 up upb dn dnb out cp

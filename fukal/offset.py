@@ -73,7 +73,7 @@ Cpin fdiv 0 20f
 * detector, pump at code 00, bias and filter
 Xbias vdd 0 vdd iref_cp iref_vco vmid bias
 Xvcodiode iref_vco iref_vco vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xpfd vdd 0 ref fdiv up upb dn dnb inwin pfd
+Xpfd vdd 0 ref fdiv up upb dn dnb inwin 0 pfd
 Cinwin inwin 0 20f
 Xcp vdd 0 vdd iref_cp 0 0 up upb dn dnb pump_out cp
 Vsense pump_out cp_out 0

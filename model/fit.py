@@ -82,7 +82,7 @@ Ven en 0 {vdd}
 Vref ref 0 pulse(0 {vdd} 2n {edge})
 Vfb fb 0 pulse(0 {vdd} 2n {edge})
 Xbias vdd 0 en iref_cp iref_vco vmid bias
-Xpfd vdd 0 ref fb up upb dn dnb inwin pfd
+Xpfd vdd 0 ref fb up upb dn dnb inwin 0 pfd
 Xcp vdd 0 en iref_cp 0 0 up upb dn dnb out cp
 Vout out 0 {vtune}
 Cinwin inwin 0 50f

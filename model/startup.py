@@ -38,7 +38,8 @@ OVERSHOOT = 50e-15
 # CTRL fields
 START, NSEL, AUTO_RECAL, BAND_FORCE = 0x01, 0x02, 0x04, 0x20
 STATES = ("OFF", "BIAS", "VCO", "SEARCH", "CLOSE", "LOCKED", "FAIL")
-EVENTS = ("ref", "fdiv", "up", "dn", "inwin", "clk_ctl")
+EVENTS = ("ref", "fdiv", "up", "dn", "inwin", "clk_ctl", "en_cp", "preset")
+CONTROLS = ("en_cp", "preset")
 
 # Scenarios of the logic bench. Each is the Verilog that the wrapper runs after
 # reset, with {ctrl} standing for the CTRL word of a start at the chosen nsel.
@@ -242,7 +243,8 @@ def compile_models(folder, scenario, nsel):
 def deck(values, header, netlist, vdd, stop, max_step=MAX_STEP):
     c0, c1, c2, c3 = values["coeffs"]
     period = 1.0 / values["fref"]
-    and_delay = values["reset_s"] - FLOP_DELAY
+    # the or with preset adds a gate delay, which comes off the and's
+    and_delay = values["reset_s"] - FLOP_DELAY - GATE_DELAY
     flop_delay = FLOP_DELAY - GATE_DELAY
     divider_delay = max(values["div_delay_s"], BRIDGE_DELAY)
     return f"""* FUKAL start-up model with the controller RTL
@@ -261,17 +263,19 @@ Adiv2 clk_ctl_b ref null null clk_ctl clk_ctl_b halver
 .model halver d_dff clk_delay={FLOP_DELAY:g} set_delay={FLOP_DELAY:g} reset_delay={FLOP_DELAY:g}
 + rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g} ic=0
 
-* phase detector
+* phase detector, held clear while preset is high as the pfd is
 Ahigh high logic_high
 .model logic_high d_pullup
 Alow low logic_low
 .model logic_low d_pulldown
 Aup high ref null reset up up_b detector_flop
 Adn high fdiv null reset dn dn_b detector_flop
-Areset [up dn] reset reset_gate
+Aboth [up dn] both reset_gate
+Areset [both preset] reset hold_gate
 .model detector_flop d_dff clk_delay={flop_delay:g} reset_delay={flop_delay:g}
 + set_delay={GATE_DELAY:g} rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g} ic=0
 .model reset_gate d_and rise_delay={and_delay:.6g} fall_delay={GATE_DELAY:g}
+.model hold_gate d_or rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g}
 
 * inwin: low for a reference cycle in which up or dn outlasted the window
 Aup_late up up_late window_delay
@@ -335,6 +339,45 @@ wrdata trace.txt v(vtune) v(frequency) v(pump_scale)
 .endc
 .end
 """
+
+
+def read_levels(path, columns, names):
+    """Level changes of the named digital nodes from an eprint listing of columns.
+
+    Each name maps to (times, levels): the first entry is the level at the
+    listing's first line, and every later one a change to 0 or 1. An unknown
+    level (x, z or u) or a line with the wrong number of columns raises.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no event file {path}")
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise StartupError(f"{', '.join(missing)} not among the listed nodes")
+    index = [list(columns).index(name) + 1 for name in names]
+    changes = {name: ([], []) for name in names}
+    last = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            now = float(words[0])
+        except ValueError:
+            continue
+        if len(words) != len(columns) + 1:
+            raise SimulationError(f"{path}:{number}: {len(words) - 1} levels where {len(columns)} were listed")
+        for name, column in zip(names, index):
+            level = words[column][0]
+            if level not in "01":
+                raise SimulationError(f"{path}:{number}: {name} reads {words[column]!r}")
+            if last.get(name) != level:
+                changes[name][0].append(now)
+                changes[name][1].append(int(level))
+                last[name] = level
+    if not last:
+        raise SimulationError(f"{path} holds no events")
+    return {name: (np.array(times), np.array(levels)) for name, (times, levels) in changes.items()}
 
 
 def read_log(path):
@@ -444,6 +487,7 @@ def run(params, header, netlist, folder, nsel=1, stop=25e-6, scenario=None):
                       "startup", stop=stop)
 
     edges = read_events(folder / "edges.txt", EVENTS)
+    controls = read_levels(folder / "edges.txt", EVENTS, CONTROLS)
     trace = read_wrdata(folder / "trace.txt", ["vtune", "frequency", "pump_scale"])
     entries = read_log(folder / "controller.log")
     ref = edges["ref"]
@@ -461,6 +505,9 @@ def run(params, header, netlist, folder, nsel=1, stop=25e-6, scenario=None):
         "fb_edges": edges["fdiv"],
         "phase_error": phase_errors(ref, edges["fdiv"]),
         "inwin_edges": edges["inwin"],
+        "up_edges": edges["up"],
+        "dn_edges": edges["dn"],
+        "controls": controls,
         "locked_at": locked_at,
         "band": (bands[-1] >> 8) & 15 if bands else None,
         "count_error": count - (1 << 32) if count >> 31 else count,

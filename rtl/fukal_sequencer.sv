@@ -5,6 +5,9 @@
 // on 128-reference-cycle counts of fdiv, then the chosen band and both its
 // neighbours on 256-cycle counts, keeping the smallest error. The loop is then
 // closed, and the lock detector's verdict moves it between CLOSE and LOCKED.
+// The pump is enabled from the VCO state on, with the pfd held clear by preset,
+// so that its dump node has settled for at least the 65 cycles of VCO or a
+// restart before the preset falls.
 
 `timescale 1ns/1ps
 
@@ -275,7 +278,7 @@ module fukal_sequencer (
         end else begin
             en_bias <= (state != OFF);
             en_vco <= (state != OFF) && (state != BIAS);
-            en_cp <= (state == CLOSE) || (state == LOCKED);
+            en_cp <= (state == VCO) || (state == SEARCH) || (state == CLOSE) || (state == LOCKED);
             preset <= (state == VCO) || (state == SEARCH) || (state == FAIL);
             band <= (state == SEARCH && step != STEP_PRESET) ? trial : band_found;
             s <= nsel_applied ? 2'b10 : 2'b01;

@@ -1,5 +1,5 @@
 * Tri-state phase-frequency detector with a phase-window flag
-.subckt pfd vdd vss ref fb up upb dn dnb inwin
+.subckt pfd vdd vss ref fb up upb dn dnb inwin hold
 
 * Reference flip-flop
 Xup_armn1 up_armed ref up_armx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arming path, not timed
@@ -70,7 +70,11 @@ Xrst_slown rst_slow rst_nand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 
 Xrst_slowp rst_slow rst_nand vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum L spreads least over corners
 Xrst_capp vdd rst_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ load sets the reset pulse to about 190 ps
 Xrstbin rstb rst_slow vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low trip point, strong edge starts the reset
-Xrstbip rstb rst_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ release edge, not timed
+Xrstbip rstb rst_slow rstb_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ release edge, not timed
+* hold keeps rstb low, so both flip-flops stay clear and disarmed while the filter is preset.
+* Its pull-up sits on the far side of the release device, so rstb sees only one small drain more.
+Xholdp rstb_top hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the release device, keeps its edge
+Xholdn rstb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least load on the timed fall of rstb; nothing pulls against it
 Xrstin rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clears the arming latches
 Xrstip rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nmos
 Cwrst rst vss 2f $ wire, estimate

@@ -6,7 +6,7 @@
 Xref vdd vss vdd ref_in ref clk_ctl ref_buf
 Xbias vdd vss en_bias iref_cp iref_vco vmid bias
 
-Xpfd vdd vss ref fdiv up upb dn dnb inwin pfd
+Xpfd vdd vss ref fdiv up upb dn dnb inwin preset pfd
 Xcp vdd vss en_cp iref_cp icp1 icp0 up upb dn dnb cp_out cp
 Xlf vss cp_out vtune vmid preset lf
 

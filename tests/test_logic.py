@@ -381,3 +381,71 @@ def test_ref_lost_clears_lock_at_once(detector):
 @pytest.mark.parametrize("extra_every, locks", [(512, [FIRST_WINDOW_LOCK]), (256, [])])
 def test_count_one_off_locks_and_two_off_does_not(detector, extra_every, locks):
     assert rises(detector(inwin_pattern(2000), extra_every=extra_every)) == locks
+
+
+# pump enable ahead of CLOSE
+
+def controls(enable, preset):
+    """Result fields of a run from (times, levels) of en_cp and preset, in us, with no up or dn."""
+    def changes(pairs):
+        return (np.array([when * 1e-6 for when, _ in pairs]), np.array([level for _, level in pairs]))
+    return {"controls": {"en_cp": changes(enable), "preset": changes(preset)},
+            "up_edges": np.array([]), "dn_edges": np.array([])}
+
+
+def failed(checks):
+    return [name for name, passed, _ in checks if not passed]
+
+
+def test_pump_lead_known_answer():
+    # en_cp with preset at 1.0 us, CLOSE at 1.6 us (0.6 us lead) or at 1.4 us (0.4 us)
+    preset_early = [(0, 0), (1.0, 1), (1.6, 0)]
+    assert failed(bench.pump_checks(controls([(0, 0), (1.0, 1)], preset_early), 1)) == []
+    short = bench.pump_checks(controls([(0, 0), (1.0, 1)], [(0, 0), (1.0, 1), (1.4, 0)]), 1)
+    assert failed(short) == ["en_cp high 0.5 us before every CLOSE"]
+    assert "0.400 us" in [detail for name, _, detail in short if "before every" in name][0]
+
+
+def test_pump_raised_at_close_fails_twice():
+    # as the sequencer did before: en_cp rises in the cycle that preset falls
+    checks = bench.pump_checks(controls([(0, 0), (1.6, 1)], [(0, 0), (1.0, 1), (1.6, 0)]), 1)
+    assert failed(checks) == ["en_cp high 0.5 us before every CLOSE", "en_cp rises only with preset high"]
+
+
+def test_pump_lead_counts_from_the_last_rise_in_both_orders():
+    # a drop of en_cp during the preset restarts the lead; the worst CLOSE decides
+    dropped = controls([(0, 0), (1.0, 1), (1.3, 0), (1.4, 1)], [(0, 0), (1.0, 1), (1.6, 0)])
+    assert "en_cp high 0.5 us before every CLOSE" in failed(bench.pump_checks(dropped, 1))
+    preset = [(0, 0), (1.0, 1), (2.0, 0), (3.0, 1), (3.2, 0)]
+    late_short = controls([(0, 0), (1.0, 1), (2.5, 0), (3.0, 1)], preset)
+    preset_first = [(0, 0), (1.0, 1), (1.2, 0), (3.0, 1), (4.0, 0)]
+    first_short = controls([(0, 0), (1.0, 1), (1.1, 0), (1.1, 1)], preset_first)
+    for run in (late_short, first_short):
+        assert failed(bench.pump_checks(run, 2)) == ["en_cp high 0.5 us before every CLOSE"]
+    # en_cp low at a preset fall, after a rise long before
+    off = controls([(0, 0), (0.5, 1), (1.5, 0)], [(0, 0), (1.0, 1), (2.0, 0)])
+    assert "en_cp high 0.5 us before every CLOSE" in failed(bench.pump_checks(off, 1))
+
+
+def test_pump_pulse_under_preset_and_missing_close_fail():
+    run = controls([(0, 0), (1.0, 1)], [(0, 0), (1.0, 1), (2.0, 0)])
+    run["up_edges"] = np.array([1.5e-6])
+    assert failed(bench.pump_checks(run, 1)) == ["no pump pulse before CLOSE"]
+    run["up_edges"] = np.array([0.5e-6, 2.5e-6])
+    run["dn_edges"] = np.array([2.6e-6])
+    assert failed(bench.pump_checks(run, 1)) == []
+    assert failed(bench.pump_checks(run, 2)) == ["at least 2 CLOSE entries"]
+
+
+@pytest.mark.parametrize("broken", [
+    {},
+    {"controls": {"en_cp": (np.array([0.0]), np.array([0]))}},
+    {"controls": {"en_cp": (np.array([]), np.array([])), "preset": (np.array([0.0]), np.array([0]))}},
+    {"controls": {"en_cp": (np.array([0.0, 1e-6]), np.array([0, 2])),
+                  "preset": (np.array([0.0]), np.array([0]))}},
+    {"controls": {"en_cp": (np.array([1e-6, 0.0]), np.array([0, 1])),
+                  "preset": (np.array([0.0]), np.array([0]))}},
+])
+def test_pump_checks_refuse_a_missing_or_garbled_trace(broken):
+    with pytest.raises(RuntimeError):
+        bench.pump_checks(dict(broken, up_edges=np.array([]), dn_edges=np.array([])), 0)

@@ -13,7 +13,7 @@ Rfb fb_source fb 1k
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Xpfd vdd vss ref fb up upb dn dnb inwin pfd
+Xpfd vdd vss ref fb up upb dn dnb inwin vss pfd
 
 * Start with both flip-flops clear, so the first cycle lands on the branch the sweep measures
 .ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0
