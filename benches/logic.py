@@ -116,6 +116,19 @@ def level_at(changes, when):
     return int(levels[k]) if k >= 0 else None
 
 
+def pump_leads(enable, rises, falls):
+    """Time that en_cp has been high at each preset fall, 0 where it is low."""
+    leads = []
+    for fall in falls:
+        if level_at(enable, fall) != 1:
+            leads.append(0.0)
+            continue
+        earlier = np.concatenate([enable[0][:1][enable[1][:1] == 1], rises])
+        earlier = earlier[earlier <= fall]
+        leads.append(float(fall - earlier[-1]) if earlier.size else 0.0)
+    return leads
+
+
 def pump_checks(result, closes=0):
     """The pump is enabled and idle ahead of every CLOSE.
 
@@ -135,15 +148,7 @@ def pump_checks(result, closes=0):
     enable, preset = controls["en_cp"], controls["preset"]
     rises = enable[0][1:][enable[1][1:] == 1]
     falls = preset[0][1:][preset[1][1:] == 0]
-
-    leads = []
-    for fall in falls:
-        if level_at(enable, fall) != 1:
-            leads.append(0.0)
-            continue
-        earlier = np.concatenate([enable[0][:1][enable[1][:1] == 1], rises])
-        earlier = earlier[earlier <= fall]
-        leads.append(float(fall - earlier[-1]) if earlier.size else 0.0)
+    leads = pump_leads(enable, rises, falls)
     shortest = min(leads) if leads else None
     unguarded = [float(when) for when in rises if level_at(preset, when) != 1]
     pulses = [float(when) for name in ("up_edges", "dn_edges") for when in result[name]
@@ -152,7 +157,8 @@ def pump_checks(result, closes=0):
         (f"at least {closes} CLOSE entries", len(falls) >= closes, f"preset falls at {list(falls)}"),
         (f"en_cp high {PUMP_LEAD * 1e6:g} us before every CLOSE",
          all(lead >= PUMP_LEAD for lead in leads),
-         f"shortest lead {shortest * 1e6 if shortest is not None else float('nan'):.3f} us"),
+         f"leads {', '.join(f'{lead * 1e6:.3f}' for lead in leads)} us, shortest "
+         f"{shortest * 1e6 if shortest is not None else float('nan'):.3f} us"),
         ("en_cp rises only with preset high", not unguarded, f"en_cp rises at {unguarded[:3]}"),
         ("no pump pulse before CLOSE", not pulses, f"up or dn at {pulses[:3]}"),
     ]
@@ -689,6 +695,8 @@ def main(names):
             result = startup.run(case["params"], header, netlist, folder / name,
                                  nsel=case["nsel"], stop=case["stop"], scenario=case["scenario"])
             checks = case["checks"](result) + pump_checks(result, case.get("closes", 0))
+            lead = next(detail for check, _, detail in checks if check.startswith("en_cp high"))
+            print(f"# {name}: en_cp before CLOSE: {lead}", file=sys.stderr)
             if name == "lock_n32":
                 scale = result["pump_scale"]["value"]
                 checks.append(("model pump at code 00 after reset",

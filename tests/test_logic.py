@@ -449,3 +449,33 @@ def test_pump_pulse_under_preset_and_missing_close_fail():
 def test_pump_checks_refuse_a_missing_or_garbled_trace(broken):
     with pytest.raises(RuntimeError):
         bench.pump_checks(dict(broken, up_edges=np.array([]), dn_edges=np.array([])), 0)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_control_levels_known_answer():
+    levels = startup.read_levels(CASES / "startup_controls_edges.txt", startup.EVENTS, startup.CONTROLS)
+    times, values = levels["en_cp"]
+    assert times == pytest.approx([0.0, 1.052e-6, 3.0e-6])
+    assert list(values) == [0, 1, 0]
+    times, values = levels["preset"]
+    assert times == pytest.approx([0.0, 1.052e-6, 2.212e-6])
+    assert list(values) == [0, 1, 0]
+    # en_cp with preset at VCO, CLOSE 1.160 us later
+    run = {"controls": levels, "up_edges": np.array([2.221e-6]), "dn_edges": np.array([])}
+    checks = bench.pump_checks(run, 1)
+    assert failed(checks) == []
+    assert "1.160" in checks[1][2]
+
+
+@pytest.mark.parametrize("name", ["startup_controls_unknown.txt", "startup_controls_short.txt",
+                                  "missing_controls.txt"])
+def test_control_levels_refuse_unknown_short_or_missing(name):
+    with pytest.raises(SimulationError):
+        startup.read_levels(CASES / name, startup.EVENTS, startup.CONTROLS)
+
+
+def test_control_levels_refuse_an_unlisted_node():
+    with pytest.raises(startup.StartupError):
+        startup.read_levels(CASES / "startup_controls_edges.txt", startup.EVENTS, ("en_vco",))

@@ -244,3 +244,84 @@ def test_tuned_cells_fail_on_a_foreign_node_or_no_cell():
         oscillator.tuned_cells(VCO.replace("tankn vtune vdd settle varactor", "tankn vdd vdd settle varactor"))
     with pytest.raises(measure.MeasureError):
         oscillator.tuned_cells(VCO.replace(".subckt vco ", ".subckt oscillator "))
+
+
+# parked-preset run
+
+def load_pump_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "pump_bench", Path(__file__).resolve().parent.parent / "benches" / "pump.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+pump_bench = load_pump_bench()
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dump_settling_known_answer_either_way(sign):
+    # 100 mV off with a 50 ns time constant: within 5 mV after 50 ns * ln(20)
+    time = np.linspace(0, 1e-6, 20001)
+    start = 0.1e-6
+    value = 0.9 + sign * 0.1 * np.exp(-np.clip(time - start, 0, None) / 50e-9)
+    settle, final = pump_bench.settling_time(time, value, start)
+    assert settle == pytest.approx(50e-9 * math.log(20), abs=0.2e-9)
+    assert final == pytest.approx(0.9, abs=1e-6)
+
+
+def test_dump_settling_is_zero_when_already_settled_and_refuses_a_late_one():
+    time = np.linspace(0, 1e-6, 2001)
+    settle, _ = pump_bench.settling_time(time, np.full(time.size, 0.7), 0.1e-6)
+    assert settle == 0.0
+    late = np.where(time > 0.97e-6, 0.75, 0.7)
+    with pytest.raises(measure.MeasureError):
+        pump_bench.settling_time(time, late, 0.1e-6)
+
+
+@pytest.mark.parametrize("time, value, start", [
+    (np.linspace(0, 1e-6, 11), np.full(10, 0.7), 0.1e-6),
+    (np.linspace(0, 1e-6, 11), np.where(np.arange(11) == 5, np.nan, 0.7), 0.1e-6),
+    (np.linspace(0, 1e-6, 11)[::-1], np.full(11, 0.7), 0.1e-6),
+    (np.linspace(0, 1e-6, 11), np.full(11, 0.7), 2e-6),
+])
+def test_dump_settling_refuses_garbled_input(time, value, start):
+    with pytest.raises(measure.MeasureError):
+        pump_bench.settling_time(time, value, start)
+
+
+def test_excursion_picks_the_largest_in_both_orders():
+    time = np.linspace(0, 2e-6, 2001)
+    small = 3e-3 * np.exp(-((time - 0.5e-6) / 20e-9) ** 2)
+    large = -7e-3 * np.exp(-((time - 1.5e-6) / 20e-9) ** 2)
+    for first, second, where in ((small, large, 1.5e-6), (large[::-1], small[::-1], 0.5e-6)):
+        excursion, at = pump_bench.largest_excursion(time, 0.8 + first + second, 0.8, 0.0)
+        assert excursion == pytest.approx(-7e-3, rel=1e-3)
+        assert at == pytest.approx(where, abs=2e-9)
+    # from the start on only
+    excursion, _ = pump_bench.largest_excursion(time, 0.8 + small + large, 0.8, 1.0e-6)
+    assert excursion == pytest.approx(-7e-3, rel=1e-3)
+    excursion, _ = pump_bench.largest_excursion(time, 0.8 + small, 0.8, 1.0e-6)
+    assert abs(excursion) < 1e-6
+
+
+def test_excursion_refuses_garbled_input():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        pump_bench.largest_excursion(time, np.full(10, 0.8), 0.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        pump_bench.largest_excursion(time, np.full(11, np.nan), 0.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        pump_bench.largest_excursion(time, np.full(11, 0.8), 0.8, 2e-6)
+
+
+def test_parked_deck_ties_hold_to_preset_and_cuts_it_in_the_copy():
+    deck = pump_bench.parked_deck("h.spice", "n.spice", 1.8)
+    cut = pump_bench.parked_deck("h.spice", "n.spice", 1.8, cut=True)
+    assert "Xpfd vdd 0 ref fdiv up upb dn dnb inwin preset pfd" in deck
+    assert "Xpfd vdd 0 ref fdiv up upb dn dnb inwin 0 pfd" in cut
+    assert "Xlf 0 cp_out vtune vmid preset lf" in cut
+    assert "Xcp vdd 0 en_cp iref_cp 0 vdd up upb dn dnb cp_out cp" in deck
+    assert "8.480000e-09" in deck
+    assert pump_bench.parked_stop() >= pump_bench.PARK_ENABLE + pump_bench.PARK_SETTLE + 256 / 125e6
