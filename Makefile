@@ -48,6 +48,14 @@ drift:
 noise: model
 	$(DEV) tt $(PYTHON) benches/pll.py noise
 
+# Pump enabled under preset with fdiv 6% slow; parked-cut repeats it with the pfd's hold tied low
+.PHONY: parked parked-cut
+parked:
+	$(DEV) $(CORNER) $(PYTHON) benches/pump.py parked
+
+parked-cut:
+	$(DEV) $(CORNER) $(PYTHON) benches/pump.py parked --cut
+
 # Controller RTL: compile and lint
 .PHONY: rtl
 rtl:

@@ -215,7 +215,6 @@ def parked(cut=False):
     whole, at = largest_excursion(data["time"], data["vtune"], mid, PARK_ENABLE)
     counted, counted_at = largest_excursion(data["time"], data["vtune"], mid, window)
     drift, _ = largest_excursion(data["time"], data["vmid"], mid, PARK_ENABLE)
-    settle, final = settling_time(data["time"], data["dump"], PARK_ENABLE)
     print(f"parked preset{' with the pfd hold cut' if cut else ''}: fdiv period "
           f"{np.median(np.diff(fb)) * 1e9:.3f} ns, vmid {mid:.4f} V at en_cp, "
           f"{pulses['up']} up and {pulses['dn']} dn pulses")
@@ -223,9 +222,15 @@ def parked(cut=False):
     print(f"vtune_excursion_counted_mv = {counted * 1e3:+.2f} (at {counted_at * 1e6:.3f} us, "
           f"over {PARK_CYCLES} cycles from {window * 1e6:.1f} us)")
     print(f"vmid_drift_mv = {drift * 1e3:+.2f}")
-    print(f"dump_settling_us = {settle * 1e6:.3f} (within {DUMP_BAND * 1e3:g} mV of {final:.4f} V, "
-          f"from en_cp)")
     log(f"parked run took {(time.time() - started) / 60:.1f} min")
+    if cut:
+        # the switches run with the hold cut, so dump never rests
+        print("dump settling not judged with the hold cut")
+        settle = 0.0
+    else:
+        settle, final = settling_time(data["time"], data["dump"], PARK_ENABLE)
+        print(f"dump_settling_us = {settle * 1e6:.3f} (within {DUMP_BAND * 1e3:g} mV of {final:.4f} V, "
+              f"from en_cp)")
     if abs(whole) > PARK_LIMIT or settle > PARK_SETTLE:
         print(f"vtune left vmid by more than {PARK_LIMIT * 1e3:g} mV or dump took over "
               f"{PARK_SETTLE * 1e6:g} us")
