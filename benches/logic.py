@@ -43,6 +43,8 @@ TUNING = (0.35, 1.30)
 FREQUENCY_TOLERANCE = 100e-6
 # The pump's dump node and replica amplifier need this long from en_cp to settle.
 PUMP_LEAD = 0.5e-6
+# scenarios whose wrapper takes the pump away as CLOSE begins
+PUMP_TAKEN = ("pump_dead", "firmware_pump_dead")
 
 
 def target(nsel):
@@ -129,13 +131,14 @@ def pump_leads(enable, rises, falls):
     return leads
 
 
-def pump_checks(result, closes=0):
+def pump_checks(result, closes=0, taken_away=False):
     """The pump is enabled and idle ahead of every CLOSE.
 
     en_cp must rise only while preset is high, and be high for PUMP_LEAD
     before every fall of preset, of which there must be at least closes. No
     up or dn edge may come while preset holds the pfd clear with en_cp high,
-    because that pulse would reach the filter before CLOSE.
+    because that pulse would reach the filter before CLOSE. taken_away marks a
+    run whose wrapper holds en_cp low from CLOSE on, where the lead is not judged.
     """
     controls = result.get("controls")
     if not controls or "en_cp" not in controls or "preset" not in controls:
@@ -156,7 +159,7 @@ def pump_checks(result, closes=0):
     return [
         (f"at least {closes} CLOSE entries", len(falls) >= closes, f"preset falls at {list(falls)}"),
         (f"en_cp high {PUMP_LEAD * 1e6:g} us before every CLOSE",
-         all(lead >= PUMP_LEAD for lead in leads),
+         taken_away or all(lead >= PUMP_LEAD for lead in leads),
          f"leads {', '.join(f'{lead * 1e6:.3f}' for lead in leads)} us, shortest "
          f"{shortest * 1e6 if shortest is not None else float('nan'):.3f} us"),
         ("en_cp rises only with preset high", not unguarded, f"en_cp rises at {unguarded[:3]}"),
@@ -694,7 +697,8 @@ def main(names):
         try:
             result = startup.run(case["params"], header, netlist, folder / name,
                                  nsel=case["nsel"], stop=case["stop"], scenario=case["scenario"])
-            checks = case["checks"](result) + pump_checks(result, case.get("closes", 0))
+            checks = case["checks"](result) + pump_checks(result, case.get("closes", 0),
+                                                          case["scenario"] in PUMP_TAKEN)
             lead = next(detail for check, _, detail in checks if check.startswith("en_cp high"))
             print(f"# {name}: en_cp before CLOSE: {lead}", file=sys.stderr)
             if name == "lock_n32":

@@ -479,3 +479,11 @@ def test_control_levels_refuse_unknown_short_or_missing(name):
 def test_control_levels_refuse_an_unlisted_node():
     with pytest.raises(startup.StartupError):
         startup.read_levels(CASES / "startup_controls_edges.txt", startup.EVENTS, ("en_vco",))
+
+
+def test_pump_lead_is_not_judged_where_the_wrapper_takes_the_pump_away():
+    run = controls([(0, 0), (1.0, 1), (1.6, 0)], [(0, 0), (1.0, 1), (1.6, 0)])
+    assert failed(bench.pump_checks(run, 1)) == ["en_cp high 0.5 us before every CLOSE"]
+    assert failed(bench.pump_checks(run, 1, taken_away=True)) == []
+    run["up_edges"] = np.array([1.2e-6])
+    assert failed(bench.pump_checks(run, 1, taken_away=True)) == ["no pump pulse before CLOSE"]
