@@ -197,3 +197,9 @@ Loop at five corners
 
 - The model bench took Kvco from a cubic through four tuning runs, which misses the varactor's ripple. It read 59 MHz/V at 0.35 V at ss_cold against about 128 MHz/V from the runs themselves, failed ss_cold and ss at the bottom of the bandwidth row and passed tt, whose top lies at 3.208 MHz. Kvco now comes from a spline through ten runs about 0.1 V apart.
 - With that Kvco the bandwidth row is missed at the top at tt (3.208 MHz), ff (3.275 MHz) and ss_cold (3.236 MHz), and at ff_passives_high (3.477 MHz), because Kvco over the lock points spreads to 0.564 (ss_cold) and 0.537 (ff_passives_high) of its highest value, against the 0.61 that one pump current allows (model bench, model, commit bed6e67). R1, the ripple poles and a pump code chosen from the search's count were tried and cannot close it (Bandwidth attempt 3, 4 and 5). Open, for a flatter Kvco in the varactor.
+
+Pump enable and pfd hold
+------------------------
+
+- The sequencer raised en_cp in the cycle that it released the preset, so the pump's dump node, which needs 0.24 to 0.5 us to settle, was still moving under the first pulses of the closed loop. The logic bench's new pump checks read a lead of 0 us at every CLOSE of lock_n32, vtune_railed, ref_glitch and nsel_change with that sequencer (``failures = 8``, sequencer of 1683e65 in a copy of the tree of fbb4964). en_cp now rises on entering the VCO state, at least 74 clk_ctl cycles (1.18 us) ahead of CLOSE on the bench's paths.
+- Raising en_cp early with the pfd running free lets up drive the pump into the preset switches while a slow band is counted. With the pfd's hold tied low, the parked run at ss_cold (``benches/pump.py parked --cut``, schematic, 88a84b4) moved vtune up to 731 mV off vmid and by 289 mV on average over the count. The pfd now has a hold input tied to preset inside pll, and the same run with it keeps vtune within 0.55 mV of vmid at tt and ss_cold.

@@ -76,14 +76,14 @@ Start-up
      - 1
      - 1
      - 1
-     - 0
+     - 1
      - 65 cycles have passed (1.04 us), which charges C1 to vmid
    * - 3
      - SEARCH
      - 1
      - 1
      - 1
-     - 0
+     - 1
      - the band is chosen (CLOSE) or the search fails (FAIL)
    * - 4
      - CLOSE
@@ -108,6 +108,35 @@ Start-up
      - a new control word is written
 
 Writing start to 0 returns to OFF from any state. A write that changes nsel, icp, band_force or band_manual while the sequencer runs (past VCO) sends it back to SEARCH, where it waits 64 cycles with the preset on to bring vtune back to vmid before it counts. In LOCKED, a loss of lock toggles the loss bit that PCLK turns into the sticky lol, and the sequencer returns to CLOSE, or to SEARCH when auto_recal is set. To retry after FAIL, firmware writes start to 0 and then to 1. The macro controls are registered, so that no glitch of the state decode reaches the analog blocks. s is 2 (N = 32) for nsel = 1 and 1 (N = 31) for nsel = 0, and icp follows CTRL.icp.
+
+Pump enable
+~~~~~~~~~~~
+
+en_cp rises with preset on entering the VCO state and stays high through SEARCH, CLOSE and LOCKED. While preset is high the pfd's hold input keeps up and dn low, so the pump runs with both switch pairs steered to dump and no charge reaches the filter. Its dump node and replica amplifier thus settle before the loop closes, which takes up to 0.5 us (charge pump note, Parked preset). en_cp is low in OFF, BIAS and FAIL.
+
+.. list-table:: en_cp ahead of the preset's fall, by path
+   :header-rows: 1
+
+   * - Path
+     - en_cp high before CLOSE
+     - Logic bench case, lead measured
+   * - start with a full search
+     - 65 cycles of VCO and the whole search
+     - lock_n32, 12.448 us (778 clk_ctl cycles)
+   * - start with band_force
+     - 65 cycles of VCO and 9 of SEARCH
+     - vtune_railed, 1.184 us (74 cycles)
+   * - restart after loss of lock with auto_recal
+     - en_cp stays high from the first start
+     - ref_glitch, 31.984 us at the second CLOSE
+   * - register write in CLOSE or LOCKED
+     - en_cp stays high from the first start
+     - nsel_change, 29.840 us at the second CLOSE
+   * - register write in FAIL
+     - rises on entering SEARCH, 65 restart cycles and more
+     - none, by the RTL
+
+The shortest lead is the band_force start, 74 cycles (1.18 us), against the 0.5 us that the pump needs. A write in FAIL with band_force set would give 66 cycles (1.06 us).
 
 Band search
 -----------
@@ -230,7 +259,7 @@ Model join
 ``model/startup.py`` runs the behavioural loop from reset with this RTL inside it. Its ngspice deck holds the following parts:
 
 - a 125 MHz reference with 50 ps edges through an adc_bridge, and clk_ctl as ref/2 from a d_dff;
-- the pfd as two d_dff and a d_and whose delay gives the reset pulse, and inwin from two 0.7 ns d_buffer delays, an OR of the wide pulses into a flop set, and a flop clocked by the reference;
+- the pfd as two d_dff and a d_and whose delay gives the reset pulse, or'ed with preset so that the detector is held clear while the filter is preset, as the pfd's hold input does, and inwin from two 0.7 ns d_buffer delays, an OR of the wide pulses into a flop set, and a flop clocked by the reference;
 - a behavioural pump, a B source of icp_up v(up) - icp_dn v(dn) scaled by the code on the RTL's icp pins and gated by en_cp, each side fading out over the last 0.2 V to its rail so that vtune stays between the rails;
 - the lf subcircuit from the netlist, with preset driven to vdd by the RTL and vmid from a source, plus the blocks' capacitance on cp_out and vtune;
 - the Verilog-A oscillator and divider of ``model/startup_oscillator.va``, which integrates the divided phase and puts out the divided edge directly, with the band, the modulus (30 + s) and en_vco taken from the RTL;
@@ -247,6 +276,10 @@ Logic bench
 
 ``benches/logic.py`` closes the controller around the model with fixed nominal parameters from the first loop's tt block runs (band 7 near 4.0 GHz at vmid, 58 MHz a band step, Kvco 120 MHz/V at 4 GHz, 247 uA of pump current each way, a 190 ps reset pulse, 0.3 ns of divider delay, and 200 fF on cp_out and 350 fF on vtune). It takes the tt models from the sign-off header when it runs under sign-off, and from ``fukal.corners`` when it does not. The bench's sign-off entry lists no cells, so the lf cell comes from ``spice/`` unless the sign-off netlist holds it, and the bench notes on stderr which one it used. The cases that move the oscillator's range keep Kvco near the target at its nominal value.
 
+Every case also reads en_cp and preset from the model's event listing and the up and dn edges of its detector, and fails when en_cp rises while preset is low, when en_cp has not been high for 0.5 us (32 clk_ctl cycles by the design review's wording, the bench uses the time) at any fall of preset, or when an up or dn edge comes while preset and en_cp are both high, because that pulse would reach the filter before CLOSE. The cases of each path must reach CLOSE as often as the path does: lock_n32 and lock_n31 (full search) and vtune_railed (band_force) once, and ref_glitch (restart with auto_recal) and nsel_change (register write in lock) twice. The lead is not judged in pump_dead and firmware_timeout, whose wrapper holds en_cp low from the moment the sequencer enters CLOSE. The bench prints every case's leads on stderr.
+
+These checks fail on the sequencer that raised en_cp only in CLOSE and LOCKED. With that sequencer (the one of 1683e65) put into a copy of the tree of fbb4964, ``python3 benches/logic.py lock_n32 vtune_railed ref_glitch nsel_change`` printed ``failures = 8``. Each of the four cases failed the lead (0.000 us) and the rise with preset low, and every other check passed (76 s of wall time).
+
 A locking case passes when the lock bit is read, cal_done is set and cal_fail is not, the phase error at the pfd inputs stays within 20 ps for 32 cycles from some time before 20 us, the lock bit was not read before the phase error entered the 0.7 ns window for good, vtune ends inside 0.35 to 1.30 V, and the oscillator ends within 100 ppm of N times the reference.
 
 .. list-table:: Cases (logic bench run directly, model, tt models)
@@ -262,33 +295,33 @@ A locking case passes when the lock bit is read, cal_done is set and cal_fail is
    * - lock_n32
      - lock from reset at N = 32, and the model pump at code 00
      - 7
-     - 16.03
+     - 16.19
      - 17.61
      - 0.800
      - pass
    * - lock_n31
      - lock from reset at N = 31
      - 9
-     - 16.64
+     - 13.80
      - 17.61
      - 0.675
      - pass
    * - band_midpoint
      - target halfway between bands 7 and 8 at vmid, no false cal_fail
      - 8
-     - 14.69
+     - 16.99
      - 17.61
      - 1.044
      - pass
    * - range_end
      - band 15 runs 2.5 counts fast at vmid, chosen without cal_fail and pulled in
      - 15
-     - 12.89
+     - 13.59
      - 15.45
      - 0.485
      - pass
    * - cal_fail
-     - every band at least 12 counts fast, FAIL with cal_fail and the pump never on
+     - every band at least 12 counts fast, FAIL with cal_fail and the pump off in FAIL
      - 15
      - none
      - none
@@ -299,33 +332,33 @@ A locking case passes when the lock bit is read, cal_done is set and cal_fail is
      - 7
      - none
      - none
-     - 0.924
+     - 0.677
      - pass
    * - nsel_change
      - nsel written to 0 in lock, status cleared at the first read, SEARCH again, lock at N = 31
      - 7, then 9
-     - 16.03, then 33.63
+     - 16.19, then 33.46
      - 17.61, then 34.95
      - 0.675
      - pass
    * - ref_lost
      - reference stopped in lock, ref_lost and lol set and locked read 0 within 2 us, locked not read with ref_lost
      - 7
-     - 16.03
+     - 16.19
      - 17.61
-     - 0.001
+     - 0.002
      - pass
    * - ref_glitch
      - auto_recal set, reference away for 2 us in lock, lol set, ref_lost clears on return, search again and lock
      - 7, then 7
-     - 16.03
+     - 16.19
      - 17.61, then 37.23
      - 0.800
      - pass
    * - icp_01
      - started with icp = 01, model pump at 1.4 times, lock as above
      - 7
-     - 15.76
+     - 15.87
      - 17.61
      - 0.800
      - pass
@@ -334,7 +367,7 @@ A locking case passes when the lock bit is read, cal_done is set and cal_fail is
      - 3
      - none
      - none
-     - 0.019
+     - 0.011
      - pass
    * - ref_absent
      - reference stopped before start, the bus still answers, ref_lost is read and the sequencer stays in OFF
@@ -344,7 +377,7 @@ A locking case passes when the lock bit is read, cal_done is set and cal_fail is
      - 0.000
      - pass
 
-The times are from reset, and the start write lands 0.27 us after it. In nsel_change the write came at 18.33 us, and the first STATUS read after it (18.39 us) had locked and cal_done clear. In ref_lost the reference stopped at 18.27 us and STATUS read ref_lost, lol and no lock at 19.59 us. In ref_glitch it came back at 20.43 us, the sequencer went to SEARCH on the next clk_ctl edge and was LOCKED again at 36.96 us. The table is from a run of ``python3 -m fukal.devenv tt python3 benches/logic.py`` with the lock detector that judges every reference cycle. Its figures are the same as those of the earlier detector, which sampled inwin on the rising edge alone, because in every case the lock bit waits for the end of a count window. The whole bench took 213 s of wall time (12 cases and the reset test) on a machine loaded with other runs.
+The times are from reset, and the start write lands 0.27 us after it. In nsel_change the write came at 18.33 us, and the first STATUS read after it (18.39 us) had locked and cal_done clear. In ref_lost the reference stopped at 18.27 us and STATUS read ref_lost, lol and no lock at 19.59 us. In ref_glitch it came back at 20.43 us, the sequencer went to SEARCH on the next clk_ctl edge and was LOCKED again at 36.96 us. The table is from a run of ``python3 benches/logic.py`` on 42857be, with the pump enabled from the VCO state and the model's detector held clear by preset. Against the run before that change, the lock bits and the states came at the same times, and the phase settled up to 2.8 us earlier or 2.3 us later, because the loop now starts at CLOSE from a detector released with both flip-flops clear. The whole bench took 200 s of wall time (17 cases with the firmware ones, and the reset test) on a machine loaded with other runs, against 213 s before.
 
 The bench also runs a reset test in Icarus (``tests/cases/logic_reset_tb.sv``). It resets the controller once with clk_ctl running and once with no reference at all, and reads every register over the bus, checking every output and prdata bit for x or z at each step. It prints the count as ``unknown_outputs`` (0 in the run below). The same run checks that CTRL.icp and the icp pins read 00 after reset.
 
@@ -447,6 +480,8 @@ The PCLK limit comes from the read path. paddr, psel and pwrite select prdata th
      - removal at u_lock.clean[3] from the lock detector's reset synchroniser, fast
 
 Routing left no DRC or antenna violation. The bench prints the worst of the two corners: ``violations = 0``, ``setup_slack_ns = 0.5060`` and ``hold_slack_ns = 0.0961``. The bound on inwin met with 1.25 ns to spare. A second run on one thread gave the same figures and the same routed database, and so did runs on two and on eight threads (held to two cores) of the constraints before the inwin bound.
+
+The tables above are of the RTL before en_cp was raised from the VCO state. With that change (fbb4964) one run on one thread (``env FLOW_MAX_CORES=1 python3 flow/bench.py``, 8.9 minutes of wall time) printed ``violations = 0``, ``setup_slack_ns = 0.6356`` and ``hold_slack_ns = 0.0988``.
 
 .. list-table:: Size
    :header-rows: 1

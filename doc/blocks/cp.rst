@@ -178,9 +178,50 @@ The supply current includes the 20 uA of the reference diode. The switch drivers
 
 Mismatch was checked by hand at ss with the kit's mismatch switched on (MC_MM_SWITCH = 1, ngspice seeds 11 to 15, code 00), outside the bench. The charge-per-cycle run gave a static phase error between -9.6 and +8.1 ps over the three out voltages and five samples, with dump within 11 mV of out. These are five samples, not a statistical result.
 
-The pump needs time after en rises, because the amplifier's 40 uA tail must bring 18 pF of dump to out. In hand runs at tt (code 00, dump starting near 0 V), dump settles within 5 mV of out 0.19 us after en with out at 0.35 V, 0.31 us at 0.8 V and 0.50 us at 1.30 V. The sequencer should raise en at least 0.5 us before it closes the loop.
+The pump needs time after en rises, because the amplifier's 40 uA tail must bring 18 pF of dump to out. In hand runs at tt (code 00, dump starting near 0 V), dump settles within 5 mV of out 0.19 us after en with out at 0.35 V, 0.31 us at 0.8 V and 0.50 us at 1.30 V. The sequencer therefore raises en_cp on entering the VCO state, at least 65 clk_ctl cycles (1.04 us) before the preset falls, while the pfd's hold input keeps the switches idle (see Parked preset).
 
 A 20 mV step on out was run by hand with icp = 01 at tt, ss, ff and ss_cold. The dump error decays from about 23 mV to its offset within 20 ns, with an overshoot of at most 20 %. With the well on vdd the step was run again by hand at all five corners (icp = 01, out 0.35, 0.8 and 1.30 V, e7bab41, outside the bench). Twenty nanoseconds after the step the dump error is within 2.3 mV of its final value at every corner, and the overshoot is at most 21 % (ff, 0.8 V).
+
+Parked preset
+-------------
+
+From the VCO state until CLOSE the pump is enabled while preset holds the filter at vmid, and the pfd's hold input, which is wired to preset inside pll, keeps up and dn low. ``benches/pump.py parked`` runs this on transistors. ref_buf is driven from a 50 ohm source and fdiv comes 6 % slow (8.48 ns) from a copy of the P counter's last two inverters, as when a slow band is counted. The pfd has hold on preset, and the bias block, the pump at code 01 and the filter follow with preset high and 0.66 pF of oscillator load on vtune (the largest that the filter note gives). en_cp rises through 1 kohm 0.1 us into the run, which then lasts 0.5 us more plus 258 reference cycles, so one whole 256-cycle count fits after the dump has settled.
+
+The bench prints the largest excursion of vtune from vmid from en_cp on, and again over the 256 cycles that follow the first 0.5 us. vmid is taken as it stood when en_cp rose, so a drift of the vmid buffer counts too. It also prints the drift of vmid, the number of up and dn pulses, and the time dump takes to come within 5 mV of its final value (its mean over the last 50 ns). It fails when vtune leaves vmid by more than 5 mV or dump needs more than 0.5 us. The 5 mV bound is far inside what the search can notice. At 150 MHz/V, 5 mV moves the oscillator by 0.75 MHz, which is less than 0.05 of a count in a 256-cycle window, while neighbouring bands lie about 3.7 counts apart. ``make parked CORNER=...`` runs it, and ``make parked-cut CORNER=...`` runs a copy of the deck with the pfd's hold tied low and the filter still preset.
+
+.. list-table:: Parked preset (schematic, ``python3 -m fukal.devenv CORNER python3 benches/pump.py parked [--cut]``)
+   :header-rows: 1
+
+   * - Run
+     - up / dn pulses
+     - vtune from vmid, whole run (mV)
+     - vtune from vmid, 256 counted cycles (mV)
+     - vmid drift (mV)
+     - dump settling (us)
+     - Wall time (min)
+   * - tt, hold on preset
+     - 0 / 0
+     - -0.55 at 0.313 us
+     - -0.00
+     - -0.41
+     - 0.235
+     - 3.4
+   * - ss_cold, hold on preset
+     - 0 / 0
+     - -0.53 at 0.354 us
+     - -0.00
+     - -0.29
+     - 0.265
+     - 2.9
+   * - ss_cold, hold cut
+     - 314 / 314
+     - +731.16 at 0.682 us
+     - +731.16
+     - -54.21
+     - not judged
+     - 3.4
+
+The runs with the hold on preset were made on the tree of 7afe02b and the cut run on 88a84b4, which differs only in the bench's printout. With the hold in place the only disturbance is the step of en_cp itself, about half a millivolt that has decayed before the count starts, and dump settles within 0.27 us at ss_cold, inside the 1.04 us that the sequencer gives it. With the hold cut, up and dn pulse every cycle and the pump pushes up to 350 uA into the preset switches, which carry it only with a large drop. vtune then swings between about 0.73 and 1.49 V with each slip of the slow fdiv, and vmid moves by up to 54 mV. Over the 256 counted cycles vtune averaged 289 mV above vmid (read by hand from the cut run's trace), which at about 120 MHz/V biases the count by about 2.2, or 0.6 of the spacing between bands, enough to keep the slower neighbour. The cut run shows why the sequencer could not raise en_cp early with a free-running pfd.
 
 Open issues
 -----------
@@ -204,3 +245,4 @@ Failures
 - At ff_hot_low with out at 0.35 V the lvt pair, with its well on the tail, had a threshold of 0.12 V and its tail sat at 0.55 V, only 0.03 V above the lvt mirror diode. The pair ran in triode, dump sat 61 to 88 mV under out, Iup - Idn reached -8.32 % and the charge -22.0 fC a cycle. With the well on vdd the match is +0.66 % and dump within 7.7 mV of out there.
 - Driven by the pfd, each switch pair was off on both sides for part of every edge, and the charge that went astray followed out (9 fC a cycle across the window at ss, about 36 ps). Skewed make-before-break drivers on every gate fixed it.
 - Equal drivers with a dummy of the other pair's switch on each gate slowed the NMOS gates to about 50 ps, and the down charge fell by 4.7 fC from out 0.35 to 1.30 V at ss. The skewed drivers replaced them.
+- The sequencer raised en_cp in the cycle that it released the preset, so dump (0.24 to 0.5 us to settle) was still moving under the first pulses of the closed loop. en_cp now rises on entering the VCO state. Enabling the pump early with the pfd running free drove vtune 731 mV off vmid at ss_cold (parked run with the hold cut), so the pfd got a hold input on preset.

@@ -38,6 +38,19 @@ that and centred the offset at tt and ss, but left ss_cold at -12.18 ps with vtu
 between ss_cold and ff_hot_low (see Offset with the pump). A bench that drives both
 inputs with equal edges therefore reads a few ps toward fb.
 
+The hold input keeps the detector clear while the loop filter is preset. It turns the
+rstb inverter into a NOR, with a 0.42 um NMOS from rstb to ground and a 0.84 um PMOS in
+series above the release device. While hold is high, rstb stays low, so both state gates
+are pulled high, both set stacks are cut and rst keeps both arming latches cleared. up
+and dn then stay low whatever ref and fb do. When hold falls, rstb rises through the
+release path as after any reset, and the first edge of each input after it arms and sets
+its flip-flop as usual. The series PMOS sits on the supply side of the release device, so
+rstb carries only one more small drain, and the reset pulse moved by less than 0.5 ps (see
+Results). Inside pll, hold is wired to preset, as the filter's preset switches are. The
+sequencer enables the pump from the VCO state on, so the pump runs with its switches idle
+for the whole search, and its first pulse into the filter comes after the preset falls.
+Every bench that places the pfd on its own ties hold to ground.
+
 Note that an edge arriving while rst is still high is lost, as in any tri-state detector.
 The release of rstb is not sized for speed and we have not measured how long the
 detector stays blind after a reset. It only matters for phase errors close to a full
@@ -86,6 +99,8 @@ dn       output     high while fb leads, gate of the pump's down output switch
 dnb      output     complement of dn, gate of the pump's down dump switch
 inwin    output     registered on the rising edge of ref, high when neither pulse
                     of the cycle just ended outlasted the window
+hold     input      high holds up and dn low and both flip-flops clear, tied to
+                    preset in pll, about 2 fF
 =======  =========  ===========================================================
 
 Each of up, upb, dn and dnb drives one of the pump's driver inputs (3.5 to 4 um of gate) and its
@@ -127,6 +142,32 @@ Skew up/upb, dn/dnb (ps)               7.4, 3.5  15.9,     6.1, 3.0  7.5, 3.7  1
 Window, inside to outside (ps)         778-793   835-850   604-619   767-782   840-855
 Supply current at 125 MHz (uA)         57.8      52.2      58.1      57.8      52.2
 =====================================  ========  ========  ========  ========  ========
+
+With the hold input in place the bench was run again at ss_cold and tt on fbb4964 (hold
+tied to vss), against the same deck on fdb65c3 just before it. Each run took 80 to 101 s of
+wall time on one core, two at a time.
+
+=====================================  ============  ============  ============  ============
+Figure, pump load                      ss_cold       ss_cold       tt            tt
+                                       before        with hold     before        with hold
+=====================================  ============  ============  ============  ============
+Reset pulse at zero phase, up/dn (ps)  243.3/248.2   242.8/247.8   187.4/189.3   187.3/189.2
+Fine gain                              1.128         1.141         1.101         1.113
+Fine offset (ps)                       -3.2          -3.2          -1.2          -1.3
+Coarse gain                            1.0018        1.0020        1.0011        1.0012
+Skew up/upb, dn/dnb (ps)               15.9, 11.8    15.9, 11.8    6.2, 2.2      6.2, 2.1
+Window, inside to outside (ps)         835-850       837-852       642-657       642-657
+Supply current at 125 MHz (uA)         52.2          52.2          58.0          58.0
+Input capacitance of ref and fb (fF)   4.7, 4.7      4.8, 4.8      4.5, 4.6      4.8, 4.9
+=====================================  ============  ============  ============  ============
+
+The reset pulse and the offset are unchanged within 0.5 ps. The fine gain rose by about 1 %
+because the pulses 50 to 100 ps from zero moved by about 1 ps, which we put down to the
+later release of rstb (the series PMOS) and to the solver's steps. The held-filter offset
+of the Offset with the pump section was run again at ss_cold alone, on 88a84b4
+(``python3 -m fukal.devenv ss_cold python3 benches/offset_window.py``, 3.0 minutes). It gave
+-9.72, -7.72 and +3.12 ps at vtune 0.35, 0.80 and 1.30 V with a 242 to 243 ps reset, against
+-9.72, -7.80 and +3.21 ps before. The other corners were not run again.
 
 The dn pulse at ss_cold (248.2 ps) is the closest figure to its limit of 250 ps. In the
 loop fb's slower edge sets dn later than in this bench, and the held searches at the
@@ -219,6 +260,10 @@ Failures
   and the reset pulse grew to 252 ps at ss. They were not kept.
 - Two inverters on each input did not make the trigger independent of the input edge
   (fb still set 6 ps late) and were not kept.
+- Before the hold input the pfd ran free while the filter was preset. With the pump
+  enabled during the search and fdiv slow, up then drove the pump into the preset switch
+  at every cycle and moved vtune away from vmid (see the charge pump note, Parked preset).
+  The hold input, tied to preset in pll, fixed it.
 - With the fb stack 2.5 % over the ref side, the held-filter offset at ss_cold was
   -12.18 ps at vtune 0.35 V and -10.54 ps at vmid (``benches/offset_window.py``,
   schematic, 5029e18), past or close to the 12 ps of the offset row, while ff_hot_low
