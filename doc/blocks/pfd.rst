@@ -100,7 +100,7 @@ dnb      output     complement of dn, gate of the pump's down dump switch
 inwin    output     registered on the rising edge of ref, high when neither pulse
                     of the cycle just ended outlasted the window
 hold     input      high holds up and dn low and both flip-flops clear, tied to
-                    preset in pll, about 2 fF
+                    preset in pll, about 2 fF of gate (estimate)
 =======  =========  ===========================================================
 
 Each of up, upb, dn and dnb drives one of the pump's driver inputs (3.5 to 4 um of gate) and its
