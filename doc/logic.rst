@@ -138,7 +138,7 @@ en_cp rises with preset on entering the VCO state and stays high through SEARCH,
 
 The shortest lead is the band_force start, 74 cycles (1.18 us), against the 0.5 us that the pump needs. A write in FAIL with band_force set would give 66 cycles (1.06 us).
 
-The model bench's lock from reset moves with this, because the model's detector now leaves the preset with both flip-flops clear. With ``python3 -m fukal.devenv CORNER python3 benches/pll.py model`` (model fitted to the schematic of every cell, the prescaler included) the same bands were chosen and the lock times went from 16.426 to 15.274 us (N = 31) and from 15.618 to 16.138 us (N = 32) at tt, and from 16.714 to 16.218 us and from 17.354 to 16.794 us at ss_cold, on fdb65c3 and on 88a84b4. Each run took 4.3 to 4.7 minutes. The other corners were not run.
+The model bench's lock from reset moves with this, because the model's detector now leaves the preset with both flip-flops clear. With ``python3 -m fukal.devenv CORNER python3 benches/pll.py model`` (model fitted to the schematic of every cell, the prescaler included) the same bands were chosen and the lock times went from 16.426 to 15.274 us (N = 31) and from 15.618 to 16.138 us (N = 32) at tt, and from 16.714 to 16.218 us and from 17.354 to 16.794 us at ss_cold, on fdb65c3 and on 3d956d2. Each run took 4.3 to 4.7 minutes. The other corners were not run.
 
 Band search
 -----------
