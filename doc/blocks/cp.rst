@@ -213,6 +213,20 @@ The bench prints the largest excursion of vtune from vmid from en_cp on, and aga
      - -0.29
      - 0.265
      - 2.9
+   * - ss, hold on preset
+     - 0 / 0
+     - -0.39 at 0.437 us
+     - +0.00
+     - -0.26
+     - 0.360
+     - 3.1
+   * - ff_hot_low, hold on preset
+     - 0 / 0
+     - -0.42 at 0.319 us
+     - -0.00
+     - -0.31
+     - 0.240
+     - 3.1
    * - ss_cold, hold cut
      - 314 / 314
      - +731.16 at 0.682 us
@@ -221,7 +235,7 @@ The bench prints the largest excursion of vtune from vmid from en_cp on, and aga
      - not judged
      - 3.4
 
-The runs with the hold on preset were made on the tree of 7afe02b and the cut run on 88a84b4, which differs only in the bench's printout. With the hold in place the only disturbance is the step of en_cp itself, about half a millivolt that has decayed before the count starts, and dump settles within 0.27 us at ss_cold, inside the 1.04 us that the sequencer gives it. With the hold cut, up and dn pulse every cycle and the pump pushes up to 350 uA into the preset switches, which carry it only with a large drop. vtune then swings between about 0.73 and 1.49 V with each slip of the slow fdiv, and vmid moves by up to 54 mV. Over the 256 counted cycles vtune averaged 289 mV above vmid (read by hand from the cut run's trace), which at about 120 MHz/V biases the count by about 2.2, or 0.6 of the spacing between bands, enough to keep the slower neighbour. The cut run shows why the sequencer could not raise en_cp early with a free-running pfd.
+The tt and ss_cold runs with the hold on preset were made on the tree of 7afe02b, the ss and ff_hot_low runs on 425df7e, and the cut run on 88a84b4. These trees differ only in the bench's printout and in documents. With the hold in place the only disturbance is the step of en_cp itself, about half a millivolt that has decayed before the count starts. Dump settles within 0.27 us at ss_cold and 0.36 us at ss, the slowest of the four corners, inside the 1.04 us that the sequencer gives it. With the hold cut, up and dn pulse every cycle and the pump pushes up to 350 uA into the preset switches, which carry it only with a large drop. vtune then swings between about 0.73 and 1.49 V with each slip of the slow fdiv, and vmid moves by up to 54 mV. Over the 256 counted cycles vtune averaged 289 mV above vmid (read by hand from the cut run's trace), which at about 120 MHz/V biases the count by about 2.2, or 0.6 of the spacing between bands, enough to keep the slower neighbour. The cut run shows why the sequencer could not raise en_cp early with a free-running pfd.
 
 Open issues
 -----------
