@@ -202,3 +202,9 @@ Lock verdict
 ------------
 
 - With the transistor run's length set by the model alone (judged cycles from where the model has stayed within 20 ps of its pre-step mean for 32 cycles), the first judged cycle lay where the model had just entered the band, and the transistors, which lag the model by about 5 ps through the approach, lay 24.01 ps from the pre-step mean there at tt. The loop read unlocked while it tracked the model within 5.69 ps (loop bench, tt, schematic, 59fefc9), and the step sequences of the CI run of 429d715 read unlocked the same way at ff (25.60 ps) and ff_hot_low (22.46 ps). Mended: the run is never shorter than the fixed 0.494 us of the verdict before, and its last 32 cycles are judged.
+
+Pump enable and pfd hold
+------------------------
+
+- The sequencer raised en_cp in the cycle that it released the preset, so the pump's dump node, which needs 0.24 to 0.5 us to settle, was still moving under the first pulses of the closed loop. The logic bench's new pump checks read a lead of 0 us at every CLOSE of lock_n32, vtune_railed, ref_glitch and nsel_change with that sequencer (``failures = 8``, sequencer of 1683e65 in a copy of the tree of fbb4964). en_cp now rises on entering the VCO state, at least 74 clk_ctl cycles (1.18 us) ahead of CLOSE on the bench's paths.
+- Raising en_cp early with the pfd running free lets up drive the pump into the preset switches while a slow band is counted. With the pfd's hold tied low, the parked run at ss_cold (``benches/pump.py parked --cut``, schematic, 88a84b4) moved vtune up to 731 mV off vmid and by 289 mV on average over the count. The pfd now has a hold input tied to preset inside pll, and the same run with it keeps vtune within 0.55 mV of vmid at tt and ss_cold.
