@@ -172,8 +172,8 @@ The status words are used as follows. *Met* means the named run reads inside its
    * - DR-28
      - en_cp rises in the cycle that the loop closes, while the pump's dump node needs 0.5 us to settle.
      - medium
-     - en_cp rises at least 0.5 us before CLOSE, with the pfd's pulses kept off the filter until CLOSE.
-     - Not built. Later work with the pump's enable.
+     - en_cp rises with preset on entering the VCO state and stays high through SEARCH, CLOSE and LOCKED, so it leads CLOSE by at least 74 clk_ctl cycles (1.18 us, the band_force path) and by 12.4 us on a full search. The pfd's pulses are kept off the filter until CLOSE by its hold input (DR-31).
+     - Every case of the logic bench fails when en_cp rises while preset is low, when en_cp has been high for less than 0.5 us at a fall of preset, or when up or dn fires while preset and en_cp are both high, and each path (full search, band_force, auto_recal restart, register write) must reach CLOSE the expected number of times. On the old sequencer the four path cases fail (``failures = 8``, lead 0.000 us), and on the new one the whole bench gives ``failures = 0`` (by hand, ``benches/logic.py``). In the parked runs the dump node settles within 5 mV in 0.235 us at tt, 0.265 us at ss_cold, 0.360 us at ss and 0.240 us at ff_hot_low after en_cp rises (``benches/pump.py parked``, schematic, by hand). Met.
    * - DR-29
      - ``layout/prescaler.py`` is an 857-line placer and router rather than a drawing that can be read line by line.
      - low
@@ -187,8 +187,8 @@ The status words are used as follows. *Met* means the named run reads inside its
    * - DR-31
      - With en_cp raised during the search and the pump parked on the preset path, the pump's current exceeds what the vmid buffer sinks and biases the band count.
      - high
-     - en_cp rises on entering the VCO state, and the pfd is held in reset by preset inside pll.
-     - Not built. Later work with DR-28.
+     - en_cp rises on entering the VCO state, and the pfd has an input ``hold`` that holds both state nodes low, tied to preset inside pll as settle is. The model's detector is held by preset in the same way.
+     - ``benches/pump.py parked`` (``make parked``): reference buffer, pfd, bias, pump and filter at transistor level with preset and en_cp high, fdiv 6% slow and icp code 01 over a 256-cycle comparison. vtune stays within 0.55 mV of vmid at tt, ss, ss_cold and ff_hot_low with no up or dn pulse (bound 5 mV, under 0.05 of a count). With the hold cut (``make parked-cut``, ss_cold) 314 pulses reach the filter and vtune moves by +731 mV, +289 mV on average over the count. The pfd's reset pulse at ss_cold moves from 243.3/248.2 to 242.8/247.8 ps (up/dn, pfd block bench). All schematic, by hand. Met.
    * - DR-32
      - No fixed sizing of out_buf holds the duty between ss (55.2%) and ss_cold (42.1%).
      - high
@@ -212,5 +212,5 @@ The status words are used as follows. *Met* means the named run reads inside its
    * - DR-36
      - The lock verdict's phase test asks the last 32 cycles to sit within a fixed 20 ps of the pre-step mean, so a larger step that the loop is still settling reads unlocked.
      - medium
-     - The model's run of the same step sets the transistor run's length, and the transistors' phase stays within 20 ps of the model's over the judged cycles.
-     - Not built. Later work with the lock verdict.
+     - The model's run of the same step comes first and sets the transistor run's length, until the model has stayed within 20 ps of its pre-step mean for 32 cycles, but never shorter than the fixed 0.494 us of the verdict before, and the last 32 cycles of the run are judged. The transistors' phase over the judged cycles must also stay within 20 ps of the model's. Nothing of the verdict before is dropped. Without the floor, the judged cycles opened where the model had just entered the band, and the transistors, which lag the model by about 5 ps, read unlocked at tt (24.01 ps at cycle 16, loop bench on 59fefc9) while they followed it within 5.69 ps.
+     - Unit tests in ``tests/test_loop.py``: a model that settles late lengthens the run (``test_run_stop_ends_after_the_last_judged_cycle``, ``test_run_stop_is_never_shorter_than_the_fixed_run``, ``test_bench_model_settling_sets_the_transistor_run``), a transistor tail 25 ps off the model's reads unlocked (``test_judge_not_locked_25_ps_off_the_model``), a slipped cycle reads unlocked (``test_judge_not_locked_after_a_slipped_cycle``), and garbled or short input fails. The model settles by cycle 18 at every corner for the rows' 100 ps step (CI run of 429d715, judged again), so the run stays 0.494 us; rows ``lock_typical`` and ``lock_corners``.
