@@ -32,6 +32,11 @@ LOCK_HOLD = 32
 INWIN = 0.7e-9
 START_STOP = 25e-6
 
+# The lock from reset at this ratio is kept for the datasheet's plot
+TRACE_RATIO = 32
+TRACE_ROWS = 4000
+TRACE_COLUMNS = "time_s,band,vtune_v,phase_error_s"
+
 
 class BenchError(RuntimeError):
     pass
@@ -323,6 +328,51 @@ def settled_vtune(result, span):
     return settled
 
 
+def lock_trace(result, rows=TRACE_ROWS):
+    """Band code, vtune and phase error at the reference edges of a start-up run.
+
+    One row a reference edge, thinned to at most rows rows. The band code is
+    the oscillator's band input at the edge, and the phase error is NaN where
+    no feedback edge lies near the reference edge.
+    """
+    try:
+        edges = np.asarray(result["ref_edges"], dtype=float)
+        errors = np.asarray(result["phase_error"], dtype=float)
+        vtune = (np.asarray(result["vtune"]["time"], dtype=float), np.asarray(result["vtune"]["value"], dtype=float))
+        band = (np.asarray(result["band_code"]["time"], dtype=float),
+                np.asarray(result["band_code"]["value"], dtype=float))
+    except (KeyError, TypeError, ValueError) as failure:
+        raise BenchError(f"the start-up run returned no trace to keep: {failure!r}")
+    if edges.ndim != 1 or edges.shape != errors.shape or edges.size < 2:
+        raise BenchError(f"{edges.size} reference edges and {errors.size} phase errors")
+    for times, values in (vtune, band):
+        if times.ndim != 1 or times.shape != values.shape or times.size < 2 or np.any(np.diff(times) < 0):
+            raise BenchError("a trace of the start-up run is not a rising time series")
+    step = max(1, int(np.ceil(edges.size / rows)))
+    kept = slice(0, edges.size, step)
+    return np.column_stack([edges[kept], np.round(np.interp(edges[kept], *band)),
+                            np.interp(edges[kept], *vtune), errors[kept]])
+
+
+def write_lock_trace(path, result):
+    table = lock_trace(result)
+    np.savetxt(path, table, delimiter=",", header=TRACE_COLUMNS, comments="", fmt="%.6g")
+    log(f"lock from reset at N = {TRACE_RATIO} kept in {path}, {table.shape[0]} rows")
+
+
+def write_tuning(folder, lock, step=0.01):
+    """The lock band's oscillator runs, and its spline with slope across the window, for the tuning plot."""
+    curve = lock["curve"]
+    band = np.full(curve.points.size, lock["band"])
+    np.savetxt(Path(folder) / "tuning_runs.csv", np.column_stack([band, curve.points, curve.frequencies]),
+               delimiter=",", header="band,vtune_v,frequency_hz", comments="", fmt="%.8g")
+    grid = np.arange(curve.points[0], curve.points[-1] + 0.5 * step, step)
+    grid = grid[grid <= curve.points[-1]]
+    np.savetxt(Path(folder) / "tuning.csv",
+               np.column_stack([np.full(grid.size, lock["band"]), grid, curve.frequency(grid), curve.slope(grid)]),
+               delimiter=",", header="band,vtune_v,frequency_hz,slope_hz_per_v", comments="", fmt="%.8g")
+
+
 def lock_times(header, netlist, folder, vdd, lock, detector, spans):
     """Lock time from reset at N = 31 and N = 32, in seconds."""
     table = band_table(header, netlist, folder, lock)
@@ -337,6 +387,8 @@ def lock_times(header, netlist, folder, vdd, lock, detector, spans):
     times = {}
     for n, nsel in ((31, 0), (32, 1)):
         result = start_up(params, header, netlist, Path(folder) / f"start_n{n}", nsel)
+        if n == TRACE_RATIO:
+            write_lock_trace(Path(folder) / f"lock_n{n}.csv", result)
         figures = lock_figures(result)
         settled = settled_vtune(result, spans[n])
         # no "name = number" in the log, which sign-off would read as a figure
@@ -397,6 +449,7 @@ def main(passives=False):
         curve = lock["curve"]
         log(f"lock point: band {lock['band']}, vtune {lock['vtune']:.4f} V; band {lock['band']} runs "
             + ", ".join(f"{v:.2f} V {f / 1e9:.5f}" for v, f in zip(curve.points, curve.frequencies)) + " GHz")
+        write_tuning(folder, lock)
         centre = blocks.bias_vmid(header, netlist, folder, vdd)
         spans = lock_points(lock, centre)
         for n in RATIOS:

@@ -330,8 +330,8 @@ set num_threads=1
 pre_osdi oscillator.osdi
 tran {TRACE_STEP:g} {stop:.6g} 0 {max_step:g}
 eprint {' '.join(EVENTS)} > edges.txt
-linearize v(vtune) v(frequency) v(pump_scale)
-wrdata trace.txt v(vtune) v(frequency) v(pump_scale)
+linearize v(vtune) v(frequency) v(pump_scale) v(band)
+wrdata trace.txt v(vtune) v(frequency) v(pump_scale) v(band)
 .endc
 .end
 """
@@ -444,7 +444,7 @@ def run(params, header, netlist, folder, nsel=1, stop=25e-6, scenario=None):
                       "startup", stop=stop)
 
     edges = read_events(folder / "edges.txt", EVENTS)
-    trace = read_wrdata(folder / "trace.txt", ["vtune", "frequency", "pump_scale"])
+    trace = read_wrdata(folder / "trace.txt", ["vtune", "frequency", "pump_scale", "band"])
     entries = read_log(folder / "controller.log")
     ref = edges["ref"]
     if ref.size < 2:
@@ -472,6 +472,7 @@ def run(params, header, netlist, folder, nsel=1, stop=25e-6, scenario=None):
         "vtune": {"time": trace["time"], "value": trace["vtune"]},
         "frequency": {"time": trace["time"], "value": 1e9 * trace["frequency"]},
         "pump_scale": {"time": trace["time"], "value": trace["pump_scale"]},
+        "band_code": {"time": trace["time"], "value": trace["band"]},
         "ngspice_log": log,
     }
 
