@@ -29,7 +29,7 @@ def read_table(path):
     return names, table
 
 
-def phase_noise(folder, run_name):
+def phase_noise(folder, run_name, path=HERE / "phase_noise.png"):
     names, table = read_table(Path(folder) / "phase_noise.csv")
     offsets = table[:, 0]
     with np.errstate(divide="ignore"):
@@ -48,20 +48,25 @@ def phase_noise(folder, run_name):
     axis.set_ylim(top - SHOWN_RANGE_DB, top + 10)
     axis.set_xlabel("offset from 4.000 GHz (Hz)")
     axis.set_ylabel("L(f) at the output (dBc/Hz)")
-    axis.set_title(f"Phase noise by source, estimate\n({run_name})", fontsize=9)
+    axis.set_title("Phase noise by source at N = 32, an estimate from .noise and the ISF\n"
+                   f"(schematic blocks, extracted prescaler, fitted loop; {run_name})", fontsize=9)
     axis.legend(fontsize=7, ncol=2, loc="lower left")
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
-    path = HERE / "phase_noise.png"
     figure.savefig(path)
+    plt.close(figure)
     # a 256-colour palette keeps the committed picture small
     Image.open(path).convert("RGB").quantize(colors=256).save(path, optimize=True)
+    return path
 
 
 def main(argv):
     if len(argv) != 3:
         sys.exit('usage: python3 doc/noise_plot.py RUN_DIR "RUN NAME"')
-    phase_noise(Path(argv[1]), argv[2])
+    try:
+        phase_noise(Path(argv[1]), argv[2])
+    except (OSError, ValueError) as failure:
+        sys.exit(f"noise_plot: {failure}")
 
 
 if __name__ == "__main__":
