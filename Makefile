@@ -16,7 +16,7 @@ JOBS_prescaler := 1
 JOBS_fukal := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
 DEV := FUKAL_WORKERS=$(WORKERS) $(PYTHON) -m fukal.devenv
 
-.PHONY: all model layout loop osc div drift noise swaps test signoff check tables crossings clean
+.PHONY: all model layout loop osc div drift noise swaps test signoff check tables crossings clean first-loop plots
 
 all: model
 
@@ -47,6 +47,29 @@ drift:
 
 noise: model
 	$(DEV) tt $(PYTHON) benches/pll.py noise
+
+# First run on a fresh machine: the Python packages, the oscillator model and the
+# drawn prescaler, then the loop bench at tt as sign-off runs it. signoff sim
+# prints its rows only at the end, so the bench's own log is followed while it
+# runs; the bench takes about 35 minutes.
+FIRST_LOOP := build/first-loop
+
+first-loop:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	@$(MAKE) --no-print-directory model layout
+	@rm -rf $(FIRST_LOOP); mkdir -p $(FIRST_LOOP)
+	@export PYTHONUNBUFFERED=1; \
+	  signoff sim signoff/fukal.toml loop --corner tt --out $(FIRST_LOOP)/run > $(FIRST_LOOP)/rows.txt 2>&1 & pid=$$!; \
+	  log=$(FIRST_LOOP)/run/spec/loop/tt/command.log; \
+	  while kill -0 $$pid 2> /dev/null && [ ! -e $$log ]; do sleep 1; done; \
+	  [ -e $$log ] && tail -n +1 --pid=$$pid -f $$log; \
+	  wait $$pid; status=$$?; cat $(FIRST_LOOP)/rows.txt; exit $$status
+
+# Every datasheet plot from the run folders of a whole sign-off run
+PLOT_RUN ?= build/signoff
+PLOT_NAME ?= CI run of $(shell git rev-parse --short HEAD)
+plots:
+	$(PYTHON) doc/plots.py all $(PLOT_RUN) "$(PLOT_NAME)"
 
 # Controller RTL: compile and lint
 .PHONY: rtl
