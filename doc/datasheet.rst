@@ -549,22 +549,29 @@ These further figures are the design's own aims, all from the schematic.
 Plots
 -----
 
-Tuning curves of five bands at tt (``vco_sweep.py`` by hand on commit c048c3f, schematic). The window is 0.35 to 1.30 V, and the shaded strip is the output range of 3.85 to 4.03 GHz.
+Every plot is drawn by ``make plots`` (``python3 doc/plots.py all build/signoff "CI run of COMMIT"``) from the run folders of one whole CI run, and its title names that run, the bench and the corner. The shaded strips mark the output range of 3.85 to 4.03 GHz and the 20 ps lock band.
+
+Lock from reset with the band search at N = 32 and tt (model bench, the model with the controller RTL, fitted to schematic blocks and the extracted prescaler). The three axes show the band code that the search sets, vtune, and the phase error at every reference edge on a scale that is linear within 5 ps. The dashed line marks the lock time, the first edge from which the phase error stays within 20 ps for 32 cycles.
+
+.. image:: lock_transient.png
+   :width: 480
+
+Tuning curve of the lock band at tt (model bench, schematic with the extracted prescaler): the oscillator runs across the window, the spline through them that the bench takes Kvco from, and the spline's slope.
 
 .. image:: tuning.png
    :width: 480
 
-Every band's frequency over the window at tt (osc bench, CI run of commit 9056e00, schematic).
+Every band's frequency over the window at tt (osc bench, schematic with the extracted prescaler).
 
 .. image:: bands.png
    :width: 480
 
-Lock transient after a 100 ps reference step at N = 32 and tt, the whole transistor PLL against the model (loop bench, CI run of commit 9056e00).
+Lock transient after a 100 ps reference step at N = 32 and tt, the whole transistor PLL against the model (loop bench, schematic with the extracted prescaler, and model).
 
 .. image:: step_response.png
    :width: 480
 
-Phase noise at the output by source, an estimate (noise bench, CI run of commit 9056e00). The dashed lines mark the integration band of 10 kHz to 40 MHz.
+Phase noise at the output by source, an estimate (noise bench at tt). The dashed lines mark the integration band of 10 kHz to 40 MHz.
 
 .. image:: phase_noise.png
    :width: 480

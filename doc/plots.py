@@ -36,7 +36,7 @@ BENCHES = {
     "lock": "fukal/spec/model/tt",
 }
 LAYOUTS = {
-    "prescaler_layout.png": ("prescaler/cells/prescaler/flat.gds", ["480"]),
+    "prescaler_layout.png": ("prescaler/drc/checked.gds", ["480", "--no-labels"]),
     "controller_layout.png": ("../flow/results/sky130hd/fukal_ctrl/base/6_final.gds", ["480", "--no-labels"]),
 }
 

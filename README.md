@@ -90,6 +90,10 @@ These are the design's own aims, not rows of the specification. All come from th
 
 ### Plots
 
+![Lock from reset at N = 32](doc/lock_transient.png)
+
+Lock from reset with the band search at N = 32 and tt: band code, vtune and phase error against time, with the 20 ps band and the lock time marked (model bench, the model with the controller RTL fitted to schematic blocks and the extracted prescaler, drawn by `make plots` from the CI run its title names).
+
 ![Tuning curves](doc/tuning.png)
 
 ![Bands](doc/bands.png)
@@ -133,11 +137,15 @@ Each time-out is at least one and a half times the longest run of its bench abov
 
 ## Use
 
-Run the unit tests, then sign-off on every configuration in `signoff/`, then print the pending list:
+On a fresh machine, the first command installs the Python packages of `requirements.txt`, builds the oscillator's OSDI model and the drawn prescaler, and runs the loop bench at tt as sign-off runs it, with the extracted prescaler. It prints the bench's log as the bench writes it, then the rows of the typical closed loop, and takes about 35 minutes of wall time with one ngspice at a time. The run folder is `build/first-loop/run/spec/loop/tt/`.
+
+    make first-loop
+
+The second is the test command that `.ci/run` calls. It runs the unit tests, then sign-off on every configuration in `signoff/`, then prints the pending list:
 
     make check
 
-`make test` runs the unit tests alone. One bench at one corner outside sign-off:
+After a whole sign-off run, `make plots` redraws every plot of the README and the datasheet from its run folders under `build/signoff/` (`python3 doc/plots.py all build/signoff "CI run of COMMIT"`, with `PLOT_RUN` and `PLOT_NAME` to name another run). A plot whose input is missing is not drawn, and the command then exits non-zero. `make test` runs the unit tests alone. One bench at one corner outside sign-off:
 
     make osc CORNER=ss
     make div CORNER=ff
