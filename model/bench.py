@@ -366,8 +366,8 @@ def write_tuning(folder, lock, step=0.01):
     band = np.full(curve.points.size, lock["band"])
     np.savetxt(Path(folder) / "tuning_runs.csv", np.column_stack([band, curve.points, curve.frequencies]),
                delimiter=",", header="band,vtune_v,frequency_hz", comments="", fmt="%.8g")
-    grid = np.arange(curve.points[0], curve.points[-1] + 0.5 * step, step)
-    grid = grid[grid <= curve.points[-1]]
+    first, last = float(curve.points[0]), float(curve.points[-1])
+    grid = np.linspace(first, last, int(round((last - first) / step)) + 1)
     np.savetxt(Path(folder) / "tuning.csv",
                np.column_stack([np.full(grid.size, lock["band"]), grid, curve.frequency(grid), curve.slope(grid)]),
                delimiter=",", header="band,vtune_v,frequency_hz,slope_hz_per_v", comments="", fmt="%.8g")

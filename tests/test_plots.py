@@ -170,3 +170,15 @@ def test_lock_trace_without_a_band_trace_fails():
     result["vtune"]["time"] = result["vtune"]["time"][::-1]
     with pytest.raises(bench.BenchError):
         bench.lock_trace(result)
+
+
+def test_tuning_tables_are_read_back_by_the_plot(tmp_path):
+    from fukal.tuning import TuningCurve
+
+    curve = TuningCurve([0.35, 0.55, 0.8, 1.05, 1.3], [3.95e9, 3.97e9, 4.0e9, 4.03e9, 4.06e9])
+    bench.write_tuning(tmp_path, {"band": 5, "curve": curve})
+    band, runs, spline = plots.read_tuning(tmp_path)
+    assert band == 5
+    assert runs[:, 1].tolist() == pytest.approx(curve.frequencies.tolist())
+    assert spline[0, 0] == pytest.approx(0.35) and spline[-1, 0] == pytest.approx(1.3)
+    assert spline[45, 2] == pytest.approx(curve.slope(spline[45, 0]), rel=1e-6)
