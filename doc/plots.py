@@ -27,7 +27,7 @@ from model.bench import LOCK_BAND, LOCK_HOLD, TRACE_COLUMNS, first_hold  # noqa:
 TARGET_RANGE = (3.85, 4.03)
 LOCK_AGREEMENT = 1e-9
 
-# bench folder of each plot within a sign-off run, and the source it states
+# bench folder of each plot within a sign-off run
 BENCHES = {
     "step": "fukal/spec/loop/tt",
     "bands": "fukal/spec/osc/tt",
@@ -52,8 +52,8 @@ def read_csv(path, columns, rows=2):
         raise PlotError(f"no file {path}")
     lines = path.read_text().splitlines()
     names = lines[0].lstrip("# ").split(",") if lines else []
-    if names[:len(columns)] != list(columns) or len(names) != len(columns):
-        raise PlotError(f"{path} does not start with the columns {','.join(columns)}")
+    if names != list(columns):
+        raise PlotError(f"{path} does not hold exactly the columns {','.join(columns)}")
     try:
         table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
     except ValueError as failure:
@@ -71,7 +71,10 @@ def bench_figure(folder, name):
     found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", path.read_text(), re.MULTILINE)
     if len(found) != 1:
         raise PlotError(f"{path} prints {name} {len(found)} times, not once")
-    return float(found[0])
+    try:
+        return float(found[0])
+    except ValueError:
+        raise PlotError(f"{path} prints {name} as {found[0]!r}") from None
 
 
 def saved(figure, path):
