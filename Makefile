@@ -51,7 +51,7 @@ noise: model
 # First run on a fresh machine: the Python packages, the oscillator model and the
 # drawn prescaler, then the loop bench at tt as sign-off runs it. signoff sim
 # prints its rows only at the end, so the bench's own log is followed while it
-# runs; the bench takes about 35 minutes.
+# runs; the bench takes about 30 minutes.
 FIRST_LOOP := build/first-loop
 
 first-loop:

@@ -137,7 +137,7 @@ Each time-out is at least one and a half times the longest run of its bench abov
 
 ## Use
 
-On a fresh machine, the first command installs the Python packages of `requirements.txt`, builds the oscillator's OSDI model and the drawn prescaler, and runs the loop bench at tt as sign-off runs it, with the extracted prescaler. It prints the bench's log as the bench writes it, then the rows of the typical closed loop, and takes about 35 minutes of wall time with one ngspice at a time. The run folder is `build/first-loop/run/spec/loop/tt/`.
+On a fresh machine, the first command installs the Python packages of `requirements.txt`, builds the oscillator's OSDI model and the drawn prescaler, and runs the loop bench at tt as sign-off runs it, with the extracted prescaler. It prints the bench's log as the bench writes it, then the rows of the typical closed loop, and takes about 30 minutes of wall time with one ngspice at a time (29.6 minutes at tt by hand on commit d25bc50). The run folder is `build/first-loop/run/spec/loop/tt/`.
 
     make first-loop
 
