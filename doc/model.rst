@@ -249,7 +249,7 @@ Every row is met at every corner. The lowest bandwidth is always N = 31 at 1.25 
 
 The phase error enters the 0.7 ns window 13.4 to 14.0 us after reset and settles within 20 ps 1.8 to 4.3 us later. The controller enters LOCKED at the same time in every run (17.43 us), because the search and the lock detector's count windows run on fixed counts of reference cycles. The slowest settling is N = 31 at ss (4.3 us).
 
-The halved R1 (planted fault ``tests/faults/halved_r1.patch``, 6.44 kohm) fails both the peaking row and the bandwidth row at every corner. The same bench on a patched copy of the same tree gave the figures below.
+The halved R1 (planted fault ``tests/faults/halved_r1.patch``, 6.44 kohm) fails both the peaking row and the bandwidth row at every corner. The same bench on a patched copy of the same tree gave the figures below. Sign-off judges the fault on ``peaking_passives``, whose bench reruns at ss and ff only, to keep the fault's share of the CI run short: on a patched copy of 1683e65 the model_passives bench at ss gave 2.36 dB and 1.2232 MHz against 1.5 dB and 1.875 MHz (``signoff sim`` by hand, model fitted to schematic blocks and the extracted prescaler, 5.7 minutes), and the CI run of 429d715 gave 1.654 to 2.456 dB for the fault at the five corners.
 
 ======================================  ==========  ==========  ==========
 Halved R1 (model bench, model)          tt          ss          ff

@@ -182,7 +182,7 @@ The pump bench takes Kvco at 4 GHz from the varactor rather than from a tuning c
 
 The drawn prescaler has a configuration of its own, `signoff/prescaler.toml` (kind analog). `make layout` writes `build/gds/prescaler.gds` from `layout/prescaler.py`, and sign-off checks it with the kit's KLayout deck and Magic's full rules (drc), extracts it with Magic and matches it to `spice/prescaler.spice` in netgen (lvs), and runs the bench `pre` (`benches/pre.py`) on the extracted netlist at the five corners. The script reads every device from `spice/prescaler.spice` and folds it into fingers of at most 2 um, so a resized schematic is drawn again by `make layout`. That bench drives two copies of the prescaler from vco_buf, one with mc high and one with mc low, loads each with the counters' clock inputs, and finds `f_max_ghz` by bisection from 4 to 10 GHz. The planted fault `tests/faults/missing_contact.patch` removes one gate contact from the layout and is caught by lvs.
 
-The planted faults of `signoff/fukal.toml` are `tests/faults/search_inverted.patch` (caught by `logic_bench`), `tests/faults/halved_r1.patch` (caught by `peaking`) and `tests/faults/replica_swap.patch` (caught by its own short check, `benches/pump.py balance`).
+The planted faults of `signoff/fukal.toml` are `tests/faults/search_inverted.patch` (caught by `logic_bench`), `tests/faults/halved_r1.patch` (caught by `peaking_passives`, which reruns the model bench at two corners instead of the five of `peaking`) and `tests/faults/replica_swap.patch` (caught by its own short check, `benches/pump.py balance`).
 
 Sign-off is given cores, not priorities. `make signoff` runs both configurations side by side with one job a core between them: `signoff/prescaler.toml` gets one job and `signoff/fukal.toml` the other nproc - 1, and no bench runs under nice. Inside a bench the block runs go one ngspice at a time unless `FUKAL_WORKERS` asks for more (the development targets of the Makefile set it from `WORKERS`, 4 by default), and the flow bench caps OpenROAD at one thread, so every sign-off job is one core. The locked rows put the loop first, so the five loop benches start first and the other benches fill the remaining cores. Each bench's `minutes` in `signoff/fukal.toml` is at least one and a half times its wall time in the whole CI run (Run time).
 
