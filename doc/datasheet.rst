@@ -247,14 +247,14 @@ The sequencer runs on clk_ctl and drives the macro controls from its state.
      - 1
      - 1
      - 1
-     - 0
+     - 1
      - 65 cycles have passed (1.04 us), which charges C1 to vmid
    * - 3
      - SEARCH
      - 1
      - 1
      - 1
-     - 0
+     - 1
      - the band is chosen (CLOSE) or the search fails (FAIL)
    * - 4
      - CLOSE
@@ -278,7 +278,7 @@ The sequencer runs on clk_ctl and drives the macro controls from its state.
      - 0
      - a new control word is written
 
-The search holds vtune at vmid. A binary search over band[3:0] counts fdiv over 128 reference cycles a bit, and the result is then compared with both of its neighbours over 256 cycles each. Lock is declared after 128 reference cycles with ``inwin`` high and 511 to 513 fdiv edges in the last 512 reference cycles. Lock is dropped on four wide pulses within 32 cycles, a count off by two, or ref_lost.
+The search holds vtune at vmid. en_cp rises with preset on entering the VCO state, so the pump's dump node and replica amplifier have settled long before CLOSE (dump within 5 mV in at most 0.36 us at tt, ss, ss_cold and ff_hot_low, parked runs of the pump bench by hand, schematic), and the pfd is held idle by its hold input, tied to preset, until the loop closes. A binary search over band[3:0] counts fdiv over 128 reference cycles a bit, and the result is then compared with both of its neighbours over 256 cycles each. Lock is declared after 128 reference cycles with ``inwin`` high and 511 to 513 fdiv edges in the last 512 reference cycles. Lock is dropped on four wide pulses within 32 cycles, a count off by two, or ref_lost.
 
 The modes are set in CTRL:
 
