@@ -146,6 +146,7 @@ Model bench
 
 - The bandwidth row is missed at every corner by the lock point 0.45 V above vmid at N = 31: 1.845 MHz at tt, 1.828 MHz at ss and 1.825 MHz at ff (model bench, model). The tuning cubic's slope at 1.25 V is about 19% below its slope at vmid (101 against 125 MHz/V at 4 GHz, tt), while the loop was sized for 10%. Nothing has been changed yet, because the fix lies in the varactor groups or in the loop gain. On a copy of the tree with R1 raised by 10% (12.65 kohm) the same bench gave 2.019 to 2.954 MHz at ss and 1.993 to 2.693 MHz at ff, with peaking at most 0.96 dB (open).
 - The halved R1 was planted for the bandwidth row, but that row already fails on the design, so the fault is judged by the peaking row. Halving R1 raises the peaking to 1.93 to 2.81 dB over the three corners.
+- Under the halved R1, judged on model_passives at ss and ff, the CI run of 4f5e6e1 failed: at ss the loop from reset at N = 31 never held within 20 ps for 32 cycles in its 25 us run, the bench exited with an error, and sign-off took every row of that run, peaking too, as giving no value, so the fault read as not caught. A loop that does not lock within the run is a measured miss, not a broken run: the bench now prints the run's length as the lock time, a lower bound above the 20 us limit, and exits normally. On a patched copy at ss (``signoff sim`` of model_passives, schematic) peaking_passives then reads 2.36 dB against 1.5 and lock_n31_passives 25 us against 20.
 - The first start-up log line read ``N = 31: band 8, ...``, and sign-off took it for a figure named n with no value. The log now names the ratio without an equals sign.
 
 Lock detector

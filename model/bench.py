@@ -30,6 +30,8 @@ POINT_SPACING = 0.02
 LOCK_BAND = 20e-12
 LOCK_HOLD = 32
 INWIN = 0.7e-9
+# Longer than the specification's 20 us lock time, so a loop that never locks
+# within the run prints this length as its lock time and fails that row
 START_STOP = 25e-6
 
 # The lock from reset at this ratio is kept for the datasheet's plot
@@ -258,9 +260,10 @@ def lock_figures(result, band=LOCK_BAND, hold=LOCK_HOLD, window=INWIN):
     Lock is the first reference edge from which the phase error stays within
     band for hold cycles. The window is entered at the first edge from which
     the phase error never again leaves it. A cycle without a feedback edge
-    near its reference edge (NaN) counts as outside both. Raises when the
-    loop never locks, and when the lock bit never asserts or asserts before
-    that entry.
+    near its reference edge (NaN) counts as outside both. A loop that never
+    holds within band gives a lock of None, which the bench prints as the
+    run's length. Raises when no cycle has a feedback edge at all, and when
+    the lock bit never asserts or asserts before the window's entry.
     """
     try:
         edges = np.asarray(result["ref_edges"], dtype=float)
@@ -273,10 +276,12 @@ def lock_figures(result, band=LOCK_BAND, hold=LOCK_HOLD, window=INWIN):
     if not np.all(np.isfinite(edges)) or np.any(np.isinf(errors)):
         raise BenchError("the edges hold a NaN, or the phase error an infinity")
     # a cycle with no feedback edge near its reference edge (NaN) counts as outside
+    if not np.any(np.isfinite(errors)):
+        raise BenchError("no reference edge has a feedback edge near it")
     errors = np.where(np.isnan(errors), np.inf, errors)
     start = first_hold(errors, band, hold)
     if start is None:
-        raise BenchError(f"the phase error never stays within {band * 1e12:.0f} ps for {hold} cycles")
+        return {"lock": None, "entry": None, "locked_at": locked_at}
     outside = np.nonzero(np.abs(errors) > window)[0]
     entry_index = int(outside[-1]) + 1 if outside.size else 0
     if entry_index >= edges.size:
@@ -390,6 +395,12 @@ def lock_times(header, netlist, folder, vdd, lock, detector, spans):
         if n == TRACE_RATIO:
             write_lock_trace(Path(folder) / f"lock_n{n}.csv", result)
         figures = lock_figures(result)
+        if figures["lock"] is None:
+            log(f"ratio {n}: the phase error never stays within {LOCK_BAND * 1e12:.0f} ps for {LOCK_HOLD} "
+                f"cycles in the {START_STOP * 1e6:.0f} us run, so the lock time printed is the run's length, "
+                f"a lower bound")
+            times[n] = None
+            continue
         settled = settled_vtune(result, spans[n])
         # no "name = number" in the log, which sign-off would read as a figure
         log(f"ratio {n}: band {result.get('band')} settled at {settled:.3f} V, phase error within "
@@ -397,6 +408,11 @@ def lock_times(header, netlist, folder, vdd, lock, detector, spans):
             f"{figures['entry'] * 1e6:.3f} us, lock bit at {figures['locked_at'] * 1e6:.3f} us")
         times[n] = figures["lock"]
     return times
+
+
+def lock_us(lock):
+    """The lock time to print, in us: the run's length when the loop never locked in it."""
+    return (START_STOP if lock is None else lock) * 1e6
 
 
 OTHER_END = {"high": "low", "low": "high"}
@@ -479,8 +495,8 @@ def main(passives=False):
         log(f"loop fit done after {time.time() - began:.0f} s")
 
         times = lock_times(header, netlist, folder, vdd, lock, detector, spans)
-        print(f"lock_n31_us = {times[31] * 1e6:.3f}")
-        print(f"lock_n32_us = {times[32] * 1e6:.3f}")
+        print(f"lock_n31_us = {lock_us(times[31]):.3f}")
+        print(f"lock_n32_us = {lock_us(times[32]):.3f}")
     except (BenchError, ModelError, SimulationError, measure.MeasureError) as failure:
         sys.exit(f"model bench failed: {failure}")
     finally:

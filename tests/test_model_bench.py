@@ -269,9 +269,17 @@ def test_cycles_without_feedback_count_as_outside():
     assert figures["entry"] == pytest.approx(151 * 8e-9)
 
 
-def test_loop_that_never_settles_fails():
-    with pytest.raises(bench.BenchError, match="never stays"):
-        bench.lock_figures(start_result(2.5e-6, errors=np.full(300, 30e-12)))
+def test_loop_that_never_settles_prints_the_run_length():
+    figures = bench.lock_figures(start_result(2.5e-6, errors=np.full(300, 30e-12)))
+    assert figures["lock"] is None
+    assert bench.lock_us(None) == pytest.approx(bench.START_STOP * 1e6)
+    assert bench.lock_us(140 * 8e-9) == pytest.approx(1.12)
+
+
+def test_run_length_fails_the_lock_row():
+    # the specification's lock time is at most 20 us, so a loop that never
+    # locks in the run must print more than that
+    assert bench.lock_us(None) > 20
 
 
 @pytest.mark.parametrize("result", [
