@@ -139,7 +139,7 @@ because the varactor's dC/dV at v is the same in every band and, with the coil f
 
 The tuning curve is a not-a-knot cubic spline (``fukal/tuning.py``) through ten oscillator runs about 0.1 V apart. The varactor's groups sit at staggered bias offsets, so Kvco ripples across the window, with a dip and a peak about 0.4 V apart whose places move with the corner. The bench used to take f_b(v) from the one cubic through the runs at vmid, 0.35, 1.05 and 1.30 V, which cannot follow that ripple. At ss_cold it read Kvco at 0.35 V as 59 MHz/V, where two runs of the same band 50 mV apart give 128 MHz/V, and at tt it put the highest bandwidth at 3.109 MHz where the spline gives 3.208 MHz (Five corners, below). The spline gives back a cubic exactly, and on a rippled curve sampled like the bench it stays within 3% of the true slope over the window (``tests/test_tuning.py``). A sweep by hand of band 4 at ss_cold in 50 mV steps from 0.35 to 0.70 V and 0.1 V steps above (schematic, 14 runs) moved the spline's slope by at most 3.4 MHz/V, at 0.35 V, against the bench's ten runs. bw_mhz is the bandwidth farthest from 2.5 MHz over the cases and peaking_db the highest peaking. The log also gives the lowest and highest bandwidth.
 
-Lock from reset uses ``model.startup.run`` at nsel 0 and 1 with the cubic through the four runs nearest the lock point, the lock point's band, the bank's step of 1/f^2, the code-00 pump currents at the lock vtune, the reset pulse and the divider delay. The lock time is the first reference edge from which the phase error stays within 20 ps for 32 cycles. A cycle with no feedback edge within half a period counts as outside. The phase error has entered the 0.7 ns window at the first edge from which it never leaves it again. The bench fails when the lock bit never asserts or asserts before that entry. The lock bit's time is the earlier of the first STATUS read that shows it and the controller's entry into LOCKED, because the bus reads STATUS only every 0.2 us or so.
+Lock from reset uses ``model.startup.run`` at nsel 0 and 1 with the cubic through the four runs nearest the lock point, the lock point's band, the bank's step of 1/f^2, the code-00 pump currents at the lock vtune, the reset pulse and the divider delay. The lock time is the first reference edge from which the phase error stays within 20 ps for 32 cycles. A loop that never does so within the 25 us run prints 25 us, the run's length, as a lower bound that fails the 20 us row. A cycle with no feedback edge within half a period counts as outside. The phase error has entered the 0.7 ns window at the first edge from which it never leaves it again. The bench fails when the lock bit never asserts or asserts before that entry. The lock bit's time is the earlier of the first STATUS read that shows it and the controller's entry into LOCKED, because the bus reads STATUS only every 0.2 us or so.
 
 A few things are left out of the fit. The divider delay is taken modulo a tank cycle, because the waves do not show which edge set the last stage. One cycle more (250 ps) moves the first-cut bandwidth by 0.3% and its peaking by 0.002 dB. The pump's own switching after the up and dn crossings is not counted, and the vtune capacitance is the small-signal value at the oscillator's operating point, not an average over its swing.
 
