@@ -51,17 +51,37 @@ X3p second g3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 Cwg3 g3 vss 1f $ wire, estimate
 Cwsecond second vss 1f $ wire, estimate
 
+* duty loop
+* clk_out's mean against vdd/2 sets the trim node through an integrator, and a resistor from the
+* trim node into g3 moves the third stage's output bias and so the taper's duty cycle. The loop
+* is slow beside every other pole of the buffer, so the bias poles see the trim as a DC level.
+Xrsense out avg vss sky130_fd_pr__res_high_po w=0.35 l=190 $ about 200 k, small load on out
+Xcsense avg vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 80 fF, a 16 ns pole, fast beside the loop at ss_cold
+Xrhs rhalf enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch, drops under 1 mV at 2 uA
+Xrh1 rhalf ref vss sky130_fd_pr__res_high_po w=0.35 l=380 $ about 400 k, half of the vdd/2 divider
+Xrh2 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=380 $ the other half, same size to match
+Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, takes a fraction of a uA from the replica gate
+Xip oa ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion, gm/ID about 20 at 0.35 uA
+Xim trim avg tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches Xip, a high clk_out mean pulls the trim down
+Xlp oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long mirror for a low offset
+Xlm trim oa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches Xlp
+Xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ about 2.5 pF, time constant 2 us at ff, where the trim is weakest
+Xtrim g3 trim tdeg vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower onto the degeneration, so the integrator drives only a gate
+Xrdeg tdeg cent vss sky130_fd_pr__res_high_po w=0.35 l=57 $ about 60 k, near 13 uA of trim current per V, so ff keeps +-8 points
+Xrup vdd g3 vss sky130_fd_pr__res_high_po w=0.35 l=175 $ about 184 k, balances the trim current near 1.1 V, mid-range of the integrator
+Xcsw cent en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, opens the trim path from the parked g3
+
 * tapered driver
 X4n s4 second vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 1.3, squares the edges before the taper
 X4p s4 second vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
 Cws4 s4 vss 1f $ wire, estimate
-X5n s5 s4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper of 2.7
-X5p s5 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the nfet
+X5n s5 s4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87 $ taper of 2.6, 2 um fingers
+X5p s5 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87 $ twice the nfet, 4 um fingers
 Cws5 s5 vss 2f $ wire, estimate
-X6n s6 s5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ taper of 2.7, 2 um fingers
-X6p s6 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice the nfet, 4 um fingers
+X6n s6 s5 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=6 ad=1.45 as=1.933 pd=11.99 ps=15.98 $ taper of 2.5, 1.7 um fingers
+X6p s6 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=2.9 as=3.48 pd=21.45 ps=25.74 $ twice the nfet, 4 um fingers
 Cws6 s6 vss 3f $ wire, estimate
-X7n out s6 vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 nf=10 ad=2.755 as=3.306 pd=21.9 ps=26.28 $ largest that keeps the block within 3 mA at tt, 1.9 um fingers
-X7p out s6 vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 2.3 times the nfet for even edges, 4 um fingers
+X7n out s6 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ full swing into 200 fF at ss_cold within 4 mA at tt, 2 um fingers
+X7p out s6 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=8.12 pd=60.32 ps=60.32 $ 2.3 times the nfet for even edges, 4 um fingers
 
 .ends out_buf
