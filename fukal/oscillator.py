@@ -223,8 +223,11 @@ def device_range(voltages, devices):
     return {"value": worst[0], "device": worst[1], "pair": worst[2]}
 
 
-def point(header, netlist, band, vtune, folder, devices=None, drive="lf"):
-    """Frequency after start-up and, with devices given, their range over the window."""
+def point(header, netlist, band, vtune, folder, devices=None, drive="lf", wave=False):
+    """Frequency after start-up and, with devices given, their range over the window.
+
+    With wave set, tankn over the window comes back under "wave" as (time, value).
+    """
     folder = Path(folder)
     name = f"osc_b{band}_v{vtune:.3f}" + ("" if drive == "lf" else f"_{drive}")
     probes = probe_nodes(devices) if devices else []
@@ -245,6 +248,8 @@ def point(header, netlist, band, vtune, folder, devices=None, drive="lf"):
         varactors = [device for device in devices if ".xvar." in device["name"]]
         if varactors:
             found["varactor_range"] = device_range(data, varactors)
+    if wave:
+        found["wave"] = (data["time"], data["tankn"])
     return found
 
 
@@ -459,3 +464,218 @@ def read_capacitance(coil_file, files, frequency, stop, cycles):
         found["capacitance"].append(differential_capacitance(data["time"], data["vp"], data["vn"],
                                                              -data["ip"], -data["in"], frequency, cycles))
     return found
+
+
+def clock_cycles(time, value, vdd, start=0.0):
+    """Duty cycle and levels of a clock over its whole cycles after start.
+
+    Cycles run from one rise through vdd/2 to the next. The duty cycle is the
+    high time over the whole cycles, the low level is the highest of the
+    cycles' minima and the high level the lowest of their maxima, so one
+    cycle that misses a rail sets the figure. The mean over the same cycles
+    comes back as "mean_v" for the duty loop's error.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise measure.MeasureError(f"supply {vdd} is not a positive voltage")
+    if time.ndim != 1 or time.shape != value.shape:
+        raise measure.MeasureError("time and clock must be equal 1-D arrays")
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    half = vdd / 2
+    rises = measure.crossings(time, value, half, "rise")
+    falls = measure.crossings(time, value, half, "fall")
+    if rises.size < 3:
+        raise measure.MeasureError(f"the clock rises through {half:.3f} V only {rises.size} times")
+    high = 0.0
+    lows, highs = [], []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"{inside.size} falls in the cycle from {begin:.4e} s")
+        high += inside[0] - begin
+        cycle = (time >= begin) & (time <= end)
+        lows.append(np.min(value[cycle]))
+        highs.append(np.max(value[cycle]))
+    span = rises[-1] - rises[0]
+    whole = (time >= rises[0]) & (time <= rises[-1])
+    mean = np.trapezoid(value[whole], time[whole]) / (time[whole][-1] - time[whole][0])
+    return {"duty_pct": 100 * high / span, "low_v": float(max(lows)), "high_v": float(min(highs)),
+            "mean_v": float(mean), "cycles": int(rises.size - 1)}
+
+
+# Duty loop of out_buf, settled by held runs
+CLOCK_RUN = 8e-9
+CLOCK_START = 4e-9
+CLOCK_HARMONICS = 5
+TRIM_RANGE = (0.3, 1.7)
+TRIM_COPIES = 8
+TRIM_ROUNDS = 2
+TRIM_TOLERANCE = 0.002
+TRIM_STEPS = 3
+
+
+def harmonics(time, value, frequency, count=CLOCK_HARMONICS):
+    """Mean and the first count harmonics of a periodic waveform over its last whole cycles.
+
+    Returns (mean, [(amplitude, phase_deg), ...]) with harmonic k as
+    amplitude * sin(2 pi k f t + phase), so that ngspice's sin source gives
+    it back.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 8:
+        raise measure.MeasureError("a waveform needs equal time and value arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or frequency <= 0:
+        raise measure.MeasureError("waveform or frequency unusable")
+    cycles = int(np.floor((time[-1] - time[0]) * frequency))
+    if cycles < 4:
+        raise measure.MeasureError(f"only {cycles} whole cycles to fit")
+    keep = time >= time[-1] - cycles / frequency
+    t, v = time[keep], value[keep]
+    columns = [np.ones_like(t)]
+    for k in range(1, count + 1):
+        columns += [np.sin(2 * np.pi * k * frequency * t), np.cos(2 * np.pi * k * frequency * t)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), v, rcond=None)
+    series = [(float(np.hypot(fit[2 * k - 1], fit[2 * k])),
+               float(np.degrees(np.arctan2(fit[2 * k], fit[2 * k - 1])))) for k in range(1, count + 1)]
+    return float(fit[0]), series
+
+
+def trim_deck(header, netlist, vdd, mean, series, frequency, trims, data="trim.dat"):
+    """Copies of out_buf on the replayed tankn, each with its trim node held and 200 fF on clk_out."""
+    sources = []
+    node = "tank"
+    for k, (amplitude, phase) in enumerate(series, start=1):
+        below = f"h{k}" if k < len(series) else "0"
+        offset = mean if k == 1 else 0.0
+        sources.append(f"Vh{k} {node} {below} sin({offset:.6f} {amplitude:.6f} {k * frequency:.8e} 0 0 {phase:.4f})")
+        node = below
+    copies, vectors = [], []
+    for index, trim in enumerate(trims):
+        copies.append(f"X{index} vdd 0 vdd tank clk{index} out_buf\nC{index} clk{index} 0 200f\n"
+                      f"Vtrim{index} x{index}.trim 0 {trim:.6f}")
+        vectors += [f"v(clk{index})", f"v(x{index}.ref)"]
+    lines = "\n".join(sources + copies)
+    names = " ".join(vectors)
+    return f"""* out_buf with its trim held, on the tank's own waveform at {frequency / 1e9:.4f} GHz
+.include {header}
+.include {netlist}
+
+Vdd vdd 0 {vdd}
+{lines}
+.options method=trap
+.control
+set num_threads=1
+save {names}
+tran {settings.MAX_STEP} {CLOCK_RUN} {CLOCK_START - 2 * settings.MAX_STEP} {settings.MAX_STEP}
+wrdata {data} {names}
+.endc
+.end
+"""
+
+
+def read_trim_runs(path, count, vdd, start=CLOCK_START):
+    """The duty loop's error (clk_out's mean less ref) and the clock figures of each held copy.
+
+    The clock figures are None where clk_out does not toggle, whose error is
+    still read from the mean.
+    """
+    columns = []
+    for index in range(count):
+        columns += [f"clk{index}", f"ref{index}"]
+    data = _read_data(path, columns)
+    if data["time"][-1] < CLOCK_RUN * (1 - 1e-6):
+        raise measure.MeasureError(f"{Path(path).name}: the run stopped at {data['time'][-1]:g} s")
+    window = data["time"] >= start
+    found = []
+    for index in range(count):
+        try:
+            clock = clock_cycles(data["time"], data[f"clk{index}"], vdd, start)
+        except measure.MeasureError:
+            clock = None
+        mean = clock["mean_v"] if clock else float(np.mean(data[f"clk{index}"][window]))
+        found.append({"error_v": mean - float(np.mean(data[f"ref{index}"][window])), "clock": clock})
+    return found
+
+
+def settle_trim(evaluate, vdd, low=TRIM_RANGE[0], high=TRIM_RANGE[1], copies=TRIM_COPIES,
+                rounds=TRIM_ROUNDS, steps=TRIM_STEPS, tolerance=TRIM_TOLERANCE):
+    """Trim voltage at which the duty loop's error is zero, by held runs.
+
+    evaluate(trims) returns read_trim_runs' entries for a list of trims. The
+    error rises with the trim. Rounds of copies spread over the bracket
+    narrow it, then secant steps from the bracket's ends go on until the
+    error is within tolerance times vdd (0.2 duty points). A bracket without
+    a sign change or steps that do not converge raise.
+    """
+    for _ in range(rounds):
+        trims = list(np.linspace(low, high, copies))
+        found = evaluate(trims)
+        errors = [entry["error_v"] for entry in found]
+        change = [k for k in range(len(trims) - 1) if errors[k] <= 0 < errors[k + 1]]
+        if not change:
+            raise measure.MeasureError("the duty loop's error does not change sign from "
+                                       f"{trims[0]:.3f} to {trims[-1]:.3f} V (errors "
+                                       f"{errors[0] * 1e3:.1f} to {errors[-1] * 1e3:.1f} mV)")
+        k = change[0]
+        low, high = trims[k], trims[k + 1]
+        low_error, high_error = errors[k], errors[k + 1]
+    for _ in range(steps):
+        trim = low - low_error * (high - low) / (high_error - low_error)
+        entry = evaluate([trim])[0]
+        if abs(entry["error_v"]) <= tolerance * vdd:
+            if entry["clock"] is None:
+                raise measure.MeasureError(f"clk_out does not toggle at the settled trim {trim:.4f} V")
+            return {"trim": trim, **entry}
+        if entry["error_v"] <= 0:
+            low, low_error = trim, entry["error_v"]
+        else:
+            high, high_error = trim, entry["error_v"]
+    raise measure.MeasureError(f"the duty loop's error is still {entry['error_v'] * 1e3:.1f} mV "
+                               f"after {steps} secant steps")
+
+
+def settled_clock(header, netlist, vdd, time, tankn, frequency, folder, name):
+    """clk_out's duty cycle and levels at the duty loop's settled trim, for one oscillator point."""
+    folder = Path(folder)
+    mean, series = harmonics(time, tankn, frequency)
+    runs = [0]
+
+    def evaluate(trims):
+        runs[0] += 1
+        label = f"{name}_trim{runs[0]}"
+        data_file = folder / f"{label}.dat"
+        data_file.unlink(missing_ok=True)
+        run(trim_deck(header, netlist, vdd, mean, series, frequency, trims, data_file.name), folder, label)
+        return read_trim_runs(data_file, len(trims), vdd)
+
+    settled = settle_trim(evaluate, vdd)
+    return {"trim": settled["trim"], "error_v": settled["error_v"], "runs": runs[0], **settled["clock"]}
+
+
+def clock_worst(points):
+    """Worst duty cycle either way and worst levels over settled clock points."""
+    if not points:
+        raise measure.MeasureError("no clock points to judge")
+    for entry in points:
+        for key in ("duty_pct", "low_v", "high_v"):
+            if key not in entry or not np.isfinite(entry[key]):
+                raise measure.MeasureError(f"a clock point has no usable {key}")
+    return {"duty_min_pct": min(entry["duty_pct"] for entry in points),
+            "duty_max_pct": max(entry["duty_pct"] for entry in points),
+            "low_v_max": max(entry["low_v"] for entry in points),
+            "high_v_min": min(entry["high_v"] for entry in points)}
+
+
+def clock_band(low_edges, high_edges, target=settings.F_TARGET):
+    """The band whose tuning window holds target with the widest margin to both edges."""
+    best = None
+    for band, (low, high) in enumerate(zip(low_edges, high_edges)):
+        margin = min(target - low, high - target)
+        if margin >= 0 and (best is None or margin > best[1]):
+            best = (band, margin)
+    if best is None:
+        raise measure.MeasureError(f"no band holds {target / 1e9:.4f} GHz")
+    return best[0]

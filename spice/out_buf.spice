@@ -65,11 +65,11 @@ Xip oa ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 Xim trim avg tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches Xip, a high clk_out mean pulls the trim down
 Xlp oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long mirror for a low offset
 Xlm trim oa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches Xlp
-Xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ about 2.5 pF, time constant 2 us at ff, where the trim is weakest
+Xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=43 l=43 $ about 4 pF, time constant under 2 us at ff, where the trim is weakest
 Xtrim g3 trim tdeg vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower onto the degeneration, so the integrator drives only a gate
-Xrdeg tdeg cent vss sky130_fd_pr__res_high_po w=0.35 l=57 $ about 60 k, near 13 uA of trim current per V, so ff keeps +-8 points
-Xrup vdd g3 vss sky130_fd_pr__res_high_po w=0.35 l=175 $ about 184 k, balances the trim current near 1.1 V, mid-range of the integrator
-Xcsw cent en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, opens the trim path from the parked g3
+Xrdeg tdeg cent vss sky130_fd_pr__res_high_po w=0.35 l=28.5 $ about 30 k, near 25 uA of trim current per V, so ff and ff_hot_low keep +-8 points
+Xrup vdd g3 vss sky130_fd_pr__res_high_po w=0.35 l=104.5 $ about 110 k, balances the trim current near 0.95 V, so the settled trims sit mid-range
+Xcsw cent en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, opens the trim path from the parked g3, small beside 30 k
 
 * tapered driver
 X4n s4 second vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 1.3, squares the edges before the taper

@@ -1,4 +1,4 @@
-* out_buf bench: low and nominal tank swing into 200 fF, disabled, input capacitance
+* out_buf bench: duty loop settled by held runs, low and nominal tank swing into 200 fF, disabled, input capacitance
 .include header.spice
 .include $ROOT/spice/out_buf.spice
 
@@ -14,6 +14,7 @@ Vsweak sweak 0 sin({vdd/2} 0.4 4.03g)
 Rsweak sweak tweak 250
 Xweak vweak 0 sup tweak outweak out_buf
 Cweak outweak 0 200f
+Vhweak xweak.trim 0 1.0
 
 * tank swing at 4 GHz
 Vsnom snom 0 sin({vdd/2} 0.5 4g)
@@ -21,6 +22,7 @@ Rsnom snom tnom 250
 Vsense tnom tnomx 0
 Xnom vnom 0 sup tnomx outnom out_buf
 Cnom outnom 0 200f
+Vhnom xnom.trim 0 1.0
 
 * disabled
 Vsoff soff 0 sin({vdd/2} 0.5 4g)
@@ -32,10 +34,69 @@ Coff outoff 0 200f
 Vin tac 0 dc {vdd/2} ac 1
 Xac vac 0 sup tac outac out_buf
 Cac outac 0 200f
+Vhac xac.trim 0 1.0
 
 .control
 set num_threads=1
 option method=trap
+
+* settled trim of each drive
+* The trim nodes are held and bisected on the loop's own error, clk_out's mean over whole cycles
+* less ref, which rises with the trim. A settling run at 4 GHz would take microseconds.
+* Every vector the steps share is made before the first analysis, so it stays in the const plot.
+let lo_weak = 0.3
+let hi_weak = 1.7
+let lo_nom = 0.3
+let hi_nom = 1.7
+let mid_weak = 0
+let mid_nom = 0
+let trim_weak = 0
+let trim_nom = 0
+let duty_trim_low_pct = 0
+let duty_trim_high_pct = 0
+let step = 0
+while step < 11
+  let mid_weak = (lo_weak + hi_weak)/2
+  let mid_nom = (lo_nom + hi_nom)/2
+  alter vhweak dc = $&mid_weak
+  alter vhnom dc = $&mid_nom
+  tran 1p 8n
+  meas tran e_weak_out avg v(outweak) from=4.0298n to=8n
+  meas tran e_weak_ref avg v(xweak.ref) from=4.0298n to=8n
+  meas tran e_nom_out avg v(outnom) from=4n to=8n
+  meas tran e_nom_ref avg v(xnom.ref) from=4n to=8n
+  if e_weak_out gt e_weak_ref
+    let hi_weak = mid_weak
+  else
+    let lo_weak = mid_weak
+  end
+  if e_nom_out gt e_nom_ref
+    let hi_nom = mid_nom
+  else
+    let lo_nom = mid_nom
+  end
+  let step = step + 1
+end
+let trim_weak = (lo_weak + hi_weak)/2
+let trim_nom = (lo_nom + hi_nom)/2
+print trim_weak trim_nom
+
+* duty at the ends of the trim range, nominal drive, from the mean as the loop senses it
+alter vhnom dc = 0.3
+tran 1p 8n
+meas tran bot_duty_avg avg v(outnom) from=4n to=8n
+let vs = v(sup)[0]
+let duty_trim_low_pct = 100*bot_duty_avg/vs
+alter vhnom dc = 1.7
+tran 1p 8n
+meas tran top_duty_avg avg v(outnom) from=4n to=8n
+let vs = v(sup)[0]
+let duty_trim_high_pct = 100*top_duty_avg/vs
+print duty_trim_low_pct duty_trim_high_pct
+
+alter vhweak dc = $&trim_weak
+alter vhnom dc = $&trim_nom
+alter vhac dc = $&trim_nom
 tran 1p 8n
 let vs = v(sup)[0]
 let half = vs/2
