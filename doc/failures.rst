@@ -197,3 +197,8 @@ Loop at five corners
 
 - The model bench took Kvco from a cubic through four tuning runs, which misses the varactor's ripple. It read 59 MHz/V at 0.35 V at ss_cold against about 128 MHz/V from the runs themselves, failed ss_cold and ss at the bottom of the bandwidth row and passed tt, whose top lies at 3.208 MHz. Kvco now comes from a spline through ten runs about 0.1 V apart.
 - With that Kvco the bandwidth row is missed at the top at tt (3.208 MHz), ff (3.275 MHz) and ss_cold (3.236 MHz), and at ff_passives_high (3.477 MHz), because Kvco over the lock points spreads to 0.564 (ss_cold) and 0.537 (ff_passives_high) of its highest value, against the 0.61 that one pump current allows (model bench, model, commit bed6e67). R1, the ripple poles and a pump code chosen from the search's count were tried and cannot close it (Bandwidth attempt 3, 4 and 5). Open, for a flatter Kvco in the varactor.
+
+Output buffer duty loop
+-----------------------
+
+- clk_out's duty cycle moved from 55.2% at ss to 42.1% at ss_cold, and at ss_cold clk_out reached only 1.52 V from the 0.4 V drive. No fixed taper held both corners, because the duty is set in the DC-coupled taper. ``out_buf`` now has a slow loop that trims the third stage's bias from clk_out's mean, and a taper about a quarter wider. Its first version fed the trim through a resistor that loaded the integrator to a gain near one, and its second left ff_hot_low at the bottom of the trim range (see the Buffers note's Failures).

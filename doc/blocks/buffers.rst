@@ -10,7 +10,7 @@ Oscillator buffers
 
 We need the replica because a plain self-biased inverter has almost no current at ss, 1.71 V and -40 C. At its trip point it carries 2.5 uA per um of nfet width there, against 25 uA at tt, and its gm over its own gate capacitance falls from about 25 GHz to 6 GHz. Such a stage has a gain below one at 4.8 GHz, and the buffer stops switching.
 
-The output of a replica-biased stage sits where its pfet carries the replica current, which is about 0.25 V below the trip point of a plain inverter at ss_cold. The third stage is therefore an ordinary self-biased inverter, AC coupled again, whose output rests at the trip point of the chain that follows it. ``vco_buf`` then has three inverters (2, 3 and 8 um of nfet) that square the edges and drive up to about 45 fF of prescaler clock and wire. ``out_buf`` has a taper of four inverters (2, 3, 8 and 19 um of nfet) into the 200 fF of clk_out.
+The output of a replica-biased stage sits where its pfet carries the replica current, which is about 0.25 V below the trip point of a plain inverter at ss_cold. The third stage is therefore an ordinary self-biased inverter, AC coupled again, whose output rests at the trip point of the chain that follows it. ``vco_buf`` then has three inverters (2, 3 and 8 um of nfet) that square the edges and drive up to about 45 fF of prescaler clock and wire. ``out_buf`` has a taper of four inverters (2, 4, 10 and 24 um of nfet) into the 200 fF of clk_out, and a slow duty loop that trims the bias of its third stage (see out_buf duty loop).
 
 The feedback resistors go straight to the gates. A switch in that path behaves as a rectifier at large swing and shifts the bias by 0.1 to 0.2 V, so the stages are disabled at their other terminals. When en is low the replica is switched off and vbn is pulled to vss, the pfet gates are pulled to vdd, and the third stage loses its nfet source. Every node then rests at a rail, ``vco_buf`` holds out low and ``out_buf`` holds clk_out high. After en rises ``out_buf`` switches at full swing within 8 ns at tt and within 13 ns at ss_cold, and ``vco_buf`` within 7.0 ns at tt and 11.9 ns at ss_cold from the 0.3 V drive at 4.8 GHz into the prescaler and 16 fF more (hand runs of the schematic at those two corners only).
 
@@ -67,26 +67,68 @@ At ss the clock stops swinging fully between 5.25 and 5.5 GHz with this load. At
 
 The ``pre`` bench at ss with this ``vco_buf`` and the present prescaler schematic gave f_max 5.453 GHz, against 5.078 GHz with the former sizing. Its search failed at 5.5 GHz in the prescaler (out did not fall below 20% of vdd in divide-by-2, and DFF1 missed divide-by-3), not in the clock. At 4 GHz it reads 187.9 / 194.4 ps clock to out and 354 / 395 uA for divide-by-2 / divide-by-3. The ``osc``, ``pump``, ``loop`` and ``div`` benches, which also contain ``vco_buf``, were not rerun with these sizes.
 
+out_buf duty loop
+~~~~~~~~~~~~~~~~~
+
+clk_out clocks a DDR PHY that uses both edges, so its duty cycle must stay within 45 to 55%. The duty cycle is set in the DC-coupled taper behind the third stage, by the rise and fall strengths of each inverter and by any offset between the mean of ``second`` and the trip point of X4. Without correction it was 55.2% at ss and 42.1% at ss_cold, and wider taper pfets mended ss_cold and broke ss. ``out_buf`` therefore carries a slow loop that holds the mean of clk_out at vdd/2.
+
+The loop senses clk_out after the taper through 200 kohm and 80 fF (a 16 ns pole, about 2 mV of 4 GHz ripple) and compares that mean with ``ref``, the middle of two 400 kohm resistors across the supply. The integrator is a current-mirror amplifier of long transistors in weak inversion (about 0.9 uA of tail current from the replica gate, 7 uS at tt) into 4 pF on the ``trim`` node. ``trim`` drives only the gate of Xtrim, whose 30 kohm degeneration turns it into a current of about 25 uA per V drawn out of ``g3``, the gate of the self-biased third stage. A 110 kohm resistor from vdd into ``g3`` balances that current near 0.95 V, in the middle of the amplifier's output range. The difference flows through the stage's 41 kohm feedback resistor, so it moves the DC level of ``second`` against the trip point of the taper, and with it the duty cycle. A higher trim gives a longer high time at clk_out, and a high clk_out mean pulls the trim down. With en low the divider, the amplifier's tail and the trim path are all switched off.
+
+The gain from the trim to the duty cycle depends strongly on the corner, because the taper runs close to its bandwidth at the slow corners, where a small offset at ``second`` is amplified by the taper's DC gain while the 4 GHz swing is not. Near the settled point the duty moves by about 15 to 20 points per V of trim at ff and about 25 at tt (block bench, from the range table below). At ss_cold an earlier version with a third of the present trim gain moved by about 350 points per V, 43 to 54% over 33 mV of trim (held runs by hand with the 0.4 V drive), so the present gain is near a thousand there. The integrator is sized for ff, the weakest case, where the linear time constant C / (gm x vdd x dD/dV) is about 2 us by that estimate, and the sense pole is kept at 16 ns so that the loop stays stable at ss_cold, whose time constant is a few tens of ns. SETTLING_TEXT
+
+The settled trim is found by short held runs rather than by a settling run at 4 GHz. The ``trim`` node of each copy is held by a voltage source, and the loop's own error, the mean of clk_out over whole cycles less ``ref``, is driven to zero. That error rises with the trim. The block bench bisects each drive's trim from 0.3 to 1.7 V in 11 steps, to within 1.4 mV. The ``osc`` bench takes tankn of the band that holds 4.000 GHz at both ends of the tuning window from its own oscillator runs, fits its mean and first five harmonics over the window's whole cycles, and replays it into copies of ``out_buf``, each with 200 fF and its own held trim. Two rounds of eight copies bracket the zero, and secant steps follow until the error is within 0.2% of vdd (0.2 duty points). The amplifier's own offset is left out of the held runs. In the settling run at tt it left ``avg`` 2.0 mV under ``ref``, which is 0.1 duty point. The duty cycle at the settled trim reads 50.3 to 50.9%, not 50.0%, because the mean of clk_out also carries its unequal edges and its overshoot beyond both rails.
+
+Decks that do not hold the trim (the loop, pump, div and noise benches) start with ``trim`` at their DC operating point, and the 4 pF keeps it there over their runs. At tt that point was 1.083 V against 1.007 V settled for the same drive, which is about 2 duty points, and it was not checked at the other corners. Only the ``osc`` bench reads clk_out.
+
 out_buf results
 ~~~~~~~~~~~~~~~
 
-All figures are from the schematic, from the ``out_buf`` block bench (``python3 -m fukal.block out_buf CORNER``), with 200 fF on the output. The weak case is a 0.4 V peak sine at 4.03 GHz, 20% under the low end of the tank swing. The other columns are for 0.5 V peak at 4 GHz, both through 250 ohm.
+All figures are from the schematic, from the ``out_buf`` block bench (``python3 -m fukal.block out_buf CORNER``) on commit 6fc443b, with 200 fF on the output and each drive at its own settled trim. The weak case is a 0.4 V peak sine at 4.03 GHz, 20% under the low end of the tank swing (0.8 V peak across the tank). The other columns are for 0.5 V peak at 4 GHz, both through 250 ohm. Edges are 10 to 90% (20 to 80% in parentheses).
 
-===================  ===================  ==========  ========  =============  =============  =======  ======
-Corner               Weak swing (V)       Delay (ps)  Duty (%)  Rise (ps)      Fall (ps)      I (mA)   Cin (fF)
-===================  ===================  ==========  ========  =============  =============  =======  ======
-tt                   -0.03 to 1.83        284         50.5      64 (42)        52 (36)        2.99     6.5
-ss                   0.05 to 1.70         345         55.2      78 (50)        70 (47)        2.66     7.1
-ff                   -0.03 to 1.95        225         49.6      53 (34)        38 (27)        3.23     6.1
-ss_cold              -0.05 to 1.52        327         42.1      86 (52)        67 (42)        2.49     7.1
-ff_hot_low           -0.01 to 1.73        281         51.5      65 (43)        59 (40)        2.93     6.2
-tt_res_high_cap_low  -0.03 to 1.83        286         50.5      64 (42)        52 (36)        2.98     6.3
-tt_res_low_cap_high  -0.03 to 1.83        282         50.6      64 (42)        52 (36)        3.00     6.8
-===================  ===================  ==========  ========  =============  =============  =======  ======
+===================  ===================  ===================  ==========  ========  =============  =============  =======  ======
+Corner               Weak swing (V)       Nominal swing (V)    Delay (ps)  Duty (%)  Rise (ps)      Fall (ps)      I (mA)   Cin (fF)
+===================  ===================  ===================  ==========  ========  =============  =============  =======  ======
+tt                   -0.04 to 1.86        -0.04 to 1.86        290         50.7      54 (35)        45 (31)        3.39     6.6
+ss                   -0.03 to 1.72        -0.02 to 1.72        351         50.8      65 (42)        60 (40)        3.05     7.1
+ff                   -0.03 to 1.97        -0.03 to 1.97        228         50.5      44 (29)        33 (23)        3.63     6.2
+ss_cold              -0.05 to 1.74        -0.05 to 1.74        345         50.9      65 (44)        49 (34)        2.93     7.1
+ff_hot_low           -0.02 to 1.74        -0.02 to 1.75        288         50.4      56 (36)        51 (35)        3.30     6.3
+tt_res_high_cap_low  -0.04 to 1.86        -0.04 to 1.86        291         50.7      54 (35)        45 (31)        3.37     6.3
+tt_res_low_cap_high  -0.04 to 1.86        -0.04 to 1.86        288         50.6      54 (35)        45 (31)        3.41     6.9
+===================  ===================  ===================  ==========  ========  =============  =============  =======  ======
 
-The current at tt is 2.99 mA against the 3 mA budget, and 3.004 mA at tt with the resistors at their low corner and the MIM at its high corner (tt_res_low_cap_high), 4 uA over it. A run with separate supplies shows that the final stage takes 1.71 mA (1.47 mA of it for the load) and the stage before it 0.63 mA. The edge target of 60 ps is met at every corner when edges are taken from 20 to 80%, and missed at every corner when they are taken from 10 to 90% (64 ps at tt, 86 ps at ss_cold). A final stage of 22/48 um still gave a 60 ps rise at tt for 3.07 mA, and ss would need more again, so we kept the budget and report the miss. The 0.5 V drive gives full swing at every corner. The output edge in the delay column is a fall, because ``out_buf`` inverts. With en low the bench reads within 0.11 uA of zero, except 2.3 uA of leakage at ff_hot_low.
+The second table gives the settled trim of each drive and the loop's range. The range is the duty cycle, read from the mean of clk_out as the loop senses it, with the trim held at 0.3 and at 1.7 V, the ends of the amplifier's output range, with the 0.5 V drive. A duty of 0 or 100% means that clk_out stops at a rail.
 
-At ss_cold the output reaches 1.56 V with the 0.5 V drive (91% of VDD) and the duty cycle falls to 42%, because the pfets of the taper are weakest there. With the 0.4 V weak drive the output stops at 1.52 V, which is under 90% of VDD.
+===================  ====================  ====================  ========================
+Corner               Settled trim, weak    Settled trim, 0.5 V   Duty at 0.3 / 1.7 V (%)
+===================  ====================  ====================  ========================
+tt                   1.044                 1.038                 31.4 / 98.8
+ss                   0.963                 0.946                 0.0 / 100
+ff                   1.182                 1.187                 37.3 / 59.8
+ss_cold              1.188                 1.212                 0.0 / 100
+ff_hot_low           0.810                 0.792                 39.5 / 100
+tt_res_high_cap_low  1.031                 1.025                 30.9 / 100
+tt_res_low_cap_high  1.063                 1.056                 31.3 / 90.8
+===================  ====================  ====================  ========================
+
+The loop reaches at least 9 points either side of the 50% to which it settles its mean at every corner. The narrowest side is ff above its balance, where 1.7 V gives 59.8%, and then ff_hot_low below it, where 0.3 V gives 39.5%. Every drive takes clk_out past both rails at every corner (by up to 0.08 V), including ss_cold, where the weak drive now gives -0.05 to 1.74 V against 0.05 to 1.52 V before. The current at tt is 3.39 mA, and 3.41 mA at tt with the resistors at their low corner and the MIM at its high corner, within the 4.0 mA budget. The 10 to 90% edges are 44 to 65 ps, so the 60 ps aim is still missed at ss and ss_cold by 5 ps. With en low the bench reads within 0.11 uA of zero, except 2.8 uA of leakage at ff_hot_low (2.3 uA before the wider taper). The output edge in the delay column is a fall, because ``out_buf`` inverts. The bench takes 85 to 104 s a corner, most of it in the 13 held runs of the bisection.
+
+clk_out in the osc bench
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``osc`` bench judges clk_out in the full oscillator deck, with the prescaler extracted and ``out_buf`` and the other blocks as schematics. It takes the band that holds 4.000 GHz with the widest margin and, at both ends of the tuning window, settles the trim by held runs on the replayed tankn (see out_buf duty loop). It prints the lowest and highest duty cycle, the highest low level and the lowest high level over the two points, the levels as a share of vdd. A level past a rail reads under 0% or over 100%. The runs are ``signoff sim signoff/fukal.toml osc --corner CORNER`` on commit 6fc443b.
+
+===========  ====  ==================  ===============  ==============  ================  ============
+Corner       Band  Frequency (GHz)     Trim (V)         Duty (%)        Low / high (%)    Bench (min)
+===========  ====  ==================  ===============  ==============  ================  ============
+tt           5     3.9497 / 4.0726     1.084 / 1.088    50.66 / 50.69   -2.09 / 102.95    9.5
+ss           OSC_SS
+ff           OSC_FF
+ss_cold      4     3.9667 / 4.0922     1.245 / 1.221    51.00 / 50.90   -2.23 / 96.92     9.4
+ff_hot_low   7     3.9448 / 4.0658     0.949 / 0.952    50.41 / 50.45   -1.24 / 102.47    9.2
+===========  ====  ==================  ===============  ==============  ================  ============
+
+The pairs are for vtune 0.35 / 1.30 V, and the level column gives the worse of the two points. Each point took three held runs (two rounds of eight copies and one secant step), and the clock part adds under half a minute to the bench. The duty rows (45 to 55%) and the level rows (under 10% and over 90% of vdd) are met at every corner. The settled trims differ from the block bench's by up to 0.16 V (ff_hot_low), because the tank's own waveform has another amplitude and harmonics than the bench's sine. At ss_cold clk_out tops at 1.657 V (96.9% of vdd) on the tank, against 1.74 V from the bench's sine.
 
 Reference buffer
 ----------------
@@ -125,7 +167,7 @@ Edges are given as rise / fall. The ``ref`` edges stay under the 100 ps target a
 Other runs
 ----------
 
-The rows tt_res_high_cap_low and tt_res_low_cap_high are tt with the resistor and MIM corners at opposite ends, from ``make crossings`` (see Crossings of the specification's ranges). Every bench was also run at tt_hot and tt_cold. All three buffers work there with figures close to those at tt, and ``out_buf`` takes 3.05 mA at tt_hot with 53% duty.
+The rows tt_res_high_cap_low and tt_res_low_cap_high are tt with the resistor and MIM corners at opposite ends, from ``make crossings`` (see Crossings of the specification's ranges). Every bench was also run at tt_hot and tt_cold. All three buffers work there with figures close to those at tt, and ``out_buf`` took 3.05 mA at tt_hot with 53% duty before the duty loop and the wider taper. The tt_hot and tt_cold runs were not repeated with the present ``out_buf``.
 
 Mismatch matters most for the oscillator buffers, because the chain after the third stage is DC coupled and turns any offset between its trip point and the mean of the third stage output into duty error. We ran the ``vco_buf`` and ``out_buf`` benches by hand with the kit's mismatch switched on (MC_MM_SWITCH = 1 in the corner header) for ngspice seeds 1 to 10. These runs are outside the bench and are not repeated by it.
 
@@ -142,7 +184,7 @@ out_buf    ss_cold   the output tops out at 1.51 to 1.54 V in six samples, whose
 
 The replica resistor of ``vco_buf`` was shortened from 80 to 60 um after the first of these runs, which had left one sample at ss at 1.55 V, just above 90% of VDD. That added 10 uA at tt. The ``vco_buf`` rows are from the former sizing (a second gain stage of four replica units and a 4/10 um output inverter into 20 fF), and they have not been repeated with the present sizes.
 
-``out_buf`` at ss_cold does not work reliably. Its duty moves from 55% at ss to 42% at ss_cold, so no fixed ratio of the taper suits both, and with mismatch the high time at ss_cold is too short for the 200 fF to reach the rail. Larger pfets in the taper helped at ss_cold and broke ss in our trials. A duty-cycle correction loop around the taper, or a larger driver beyond the 3 mA budget, would be needed. This case stays listed until then.
+The ``out_buf`` rows are from the design before the duty loop and the wider taper, and they have not been repeated with it. Without the loop the duty moved from 55% at ss to 42% at ss_cold, so no fixed ratio of the taper suited both, and with mismatch the high time at ss_cold was too short for the 200 fF to reach the rail. The loop now trims each corner to its own balance, and its range covers at least 9 points either side of the settled duty at every corner, and every duty from one rail to the other at ss and ss_cold. A mismatch offset of the taper should therefore move the settled trim rather than the duty, but no mismatch run backs this yet.
 
 Failures
 --------
@@ -158,3 +200,6 @@ Failures
 - A replica-biased stage feeding the chain directly held the chain at a rail at ss_cold, because its output sat at 0.53 V against a trip point of 0.79 V. The AC-coupled self-biased third stage fixed this.
 - In ``out_buf`` a header in place of the third stage footer, meant to hold clk_out low when disabled, moved the trip point enough to give 42% duty at tt and no clean edges at ss. The footer was kept and clk_out rests high.
 - sky130_fd_pr__nfet_01v8 at w = 6 or 7 um with nf = 2 stops ngspice at ff and ff_hot_low (BSIM4 parameter check, negative Pclm in nshort_model.16). The drivers use nfet fingers of about 2 um and pfet fingers of 4 um, which pass at every corner.
+- The first duty loop fed the trim current into ``g3`` through a 400 kohm resistor straight from the integrator's node. That resistor loaded the amplifier (about 7 uS) to a DC gain near one, so the loop was proportional with almost no gain. Xtrim now buffers the node, and the integrator drives only its gate.
+- With Xtrim balanced by a matched transistor on ``ref`` and a pfet mirror, the balance no longer moved with the threshold, but the corners' own need did: ff_hot_low wanted a trim under 0.3 V and settled at the bottom of the range with 52.2% duty (block bench). The balance is now set by the resistor from vdd, and the trim gain was doubled (60 to 30 kohm of degeneration), which drew the settled trims of the five corners into 0.79 to 1.21 V and left at least 9 points of range either side.
+- Before the taper was widened the 0.4 V drive at ss_cold gave a high level of only 1.52 V. With the first loop's trim held near its settled value the old taper already reached 1.61 V at 48.5% duty (held run by hand, schematic), so most of the loss was the short high time of a 42% duty cycle. The wider taper (X5 to X7 grown by about a quarter) gives 1.74 V and stays within 3.4 mA at tt.
