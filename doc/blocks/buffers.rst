@@ -111,7 +111,7 @@ tt_res_high_cap_low  1.031                 1.025                 30.9 / 100
 tt_res_low_cap_high  1.063                 1.056                 31.3 / 90.8
 ===================  ====================  ====================  ========================
 
-The loop reaches at least 9 points either side of the 50% to which it settles its mean at every corner. The narrowest side is ff above its balance, where 1.7 V gives 59.8%, and then ff_hot_low below it, where 0.3 V gives 39.5%. Every drive takes clk_out past both rails at every corner (by up to 0.08 V), including ss_cold, where the weak drive now gives -0.05 to 1.74 V against 0.05 to 1.52 V before. The current at tt is 3.39 mA, and 3.41 mA at tt with the resistors at their low corner and the MIM at its high corner, within the 4.0 mA budget. The 10 to 90% edges are 44 to 65 ps, so the 60 ps aim is still missed at ss and ss_cold by 5 ps. With en low the bench reads within 0.11 uA of zero, except 2.8 uA of leakage at ff_hot_low (2.3 uA before the wider taper). The output edge in the delay column is a fall, because ``out_buf`` inverts. The bench takes 85 to 104 s a corner, most of it in the 13 held runs of the bisection.
+The loop reaches at least 9 points either side of the 50% to which it settles its mean at every corner. The narrowest side is ff above its balance, where 1.7 V gives 59.8%, and then ff_hot_low below it, where 0.3 V gives 39.5%. Every drive takes clk_out past both rails at every corner (by up to 0.08 V), including ss_cold, where the weak drive now gives -0.05 to 1.74 V against -0.05 to 1.52 V before. The current at tt is 3.39 mA, and 3.41 mA at tt with the resistors at their low corner and the MIM at its high corner, within the 4.0 mA budget. The 10 to 90% edges are 44 to 65 ps, so the 60 ps aim is still missed at ss and ss_cold by 5 ps. With en low the bench reads within 0.11 uA of zero, except 2.8 uA of leakage at ff_hot_low (2.3 uA before the wider taper). The output edge in the delay column is a fall, because ``out_buf`` inverts. The bench takes 85 to 104 s a corner, most of it in the 13 held runs of the bisection.
 
 clk_out in the osc bench
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -122,13 +122,13 @@ The ``osc`` bench judges clk_out in the full oscillator deck, with the prescaler
 Corner       Band  Frequency (GHz)     Trim (V)         Duty (%)        Low / high (%)    Bench (min)
 ===========  ====  ==================  ===============  ==============  ================  ============
 tt           5     3.9497 / 4.0726     1.084 / 1.088    50.66 / 50.69   -2.09 / 102.95    9.5
-ss           OSC_SS
+ss           4     3.9447 / 4.0714     1.030 / 1.035    50.57 / 50.59   1.89 / 95.64      8.7
 ff           OSC_FF
 ss_cold      4     3.9667 / 4.0922     1.245 / 1.221    51.00 / 50.90   -2.23 / 96.92     9.4
 ff_hot_low   7     3.9448 / 4.0658     0.949 / 0.952    50.41 / 50.45   -1.24 / 102.47    9.2
 ===========  ====  ==================  ===============  ==============  ================  ============
 
-The pairs are for vtune 0.35 / 1.30 V, and the level column gives the worse of the two points. Each point took three held runs (two rounds of eight copies and one secant step), and the clock part adds under half a minute to the bench. The duty rows (45 to 55%) and the level rows (under 10% and over 90% of vdd) are met at every corner. The settled trims differ from the block bench's by up to 0.16 V (ff_hot_low), because the tank's own waveform has another amplitude and harmonics than the bench's sine. At ss_cold clk_out tops at 1.657 V (96.9% of vdd) on the tank, against 1.74 V from the bench's sine.
+The pairs are for vtune 0.35 / 1.30 V, and the level column gives the worse of the two points. Each point took three held runs (two rounds of eight copies and one secant step), and the clock part adds under half a minute to the bench. The duty rows (45 to 55%) and the level rows (under 10% and over 90% of vdd) are met at every corner. The settled trims differ from the block bench's by up to 0.16 V (ff_hot_low), because the tank's own waveform has another amplitude and harmonics than the bench's sine. At ss and ss_cold clk_out tops at 1.635 and 1.657 V (95.6 and 96.9% of vdd) on the tank, against 1.72 and 1.74 V from the bench's sine. The bench column is the wall time of the whole ``osc`` run, three runs side by side on the shared 8-core machine.
 
 Reference buffer
 ----------------
