@@ -82,6 +82,10 @@ Cpre pre_out 0 26f
 * which ngspice's transient operating point ran for over 25 minutes. A start with clk_div low
 * lets source stepping finish.
 .nodeset v(clk_div)=0
+* out_buf's duty loop closes at DC through its 4 pF integrator with a very high gain, and at ff
+* band 1 the operating point then did not converge in 15 minutes. A guess of the trim mid-range
+* and of clk_out's mean at vdd/2 lets source stepping finish.
+.nodeset v(xobuf.trim)=1.1 v(xobuf.avg)={{vdd/2}} v(clk_out)={{vdd/2}}
 Xobuf vdd 0 en tankn clk_out out_buf
 Cload clk_out 0 200f
 
