@@ -247,14 +247,14 @@ The sequencer runs on clk_ctl and drives the macro controls from its state.
      - 1
      - 1
      - 1
-     - 0
+     - 1
      - 65 cycles have passed (1.04 us), which charges C1 to vmid
    * - 3
      - SEARCH
      - 1
      - 1
      - 1
-     - 0
+     - 1
      - the band is chosen (CLOSE) or the search fails (FAIL)
    * - 4
      - CLOSE
@@ -278,7 +278,7 @@ The sequencer runs on clk_ctl and drives the macro controls from its state.
      - 0
      - a new control word is written
 
-The search holds vtune at vmid. A binary search over band[3:0] counts fdiv over 128 reference cycles a bit, and the result is then compared with both of its neighbours over 256 cycles each. Lock is declared after 128 reference cycles with ``inwin`` high and 511 to 513 fdiv edges in the last 512 reference cycles. Lock is dropped on four wide pulses within 32 cycles, a count off by two, or ref_lost.
+The search holds vtune at vmid. en_cp rises with preset on entering the VCO state, so the pump's dump node and replica amplifier have settled long before CLOSE (dump within 5 mV in at most 0.36 us at tt, ss, ss_cold and ff_hot_low, parked runs of the pump bench by hand, schematic), and the pfd is held idle by its hold input, tied to preset, until the loop closes. A binary search over band[3:0] counts fdiv over 128 reference cycles a bit, and the result is then compared with both of its neighbours over 256 cycles each. Lock is declared after 128 reference cycles with ``inwin`` high and 511 to 513 fdiv edges in the last 512 reference cycles. Lock is dropped on four wide pulses within 32 cycles, a count off by two, or ref_lost.
 
 The modes are set in CTRL:
 
@@ -549,22 +549,29 @@ These further figures are the design's own aims, all from the schematic.
 Plots
 -----
 
-Tuning curves of five bands at tt (``vco_sweep.py`` by hand on commit c048c3f, schematic). The window is 0.35 to 1.30 V, and the shaded strip is the output range of 3.85 to 4.03 GHz.
+Every plot is drawn by ``make plots`` (``python3 doc/plots.py all build/signoff "CI run of COMMIT"``) from the run folders of one whole CI run, and its title names that run, the bench and the corner. The shaded strips mark the output range of 3.85 to 4.03 GHz and the 20 ps lock band.
+
+Lock from reset with the band search at N = 32 and tt (model bench, the model with the controller RTL, fitted to schematic blocks and the extracted prescaler). The three axes show the band code that the search sets, vtune, and the phase error at every reference edge on a scale that is linear within 5 ps. The dashed line marks the lock time, the first edge from which the phase error stays within 20 ps for 32 cycles.
+
+.. image:: lock_transient.png
+   :width: 480
+
+Tuning curve of the lock band at tt (model bench, schematic with the extracted prescaler): the oscillator runs across the window, the spline through them that the bench takes Kvco from, and the spline's slope.
 
 .. image:: tuning.png
    :width: 480
 
-Every band's frequency over the window at tt (osc bench, CI run of commit 9056e00, schematic).
+Every band's frequency over the window at tt (osc bench, schematic with the extracted prescaler).
 
 .. image:: bands.png
    :width: 480
 
-Lock transient after a 100 ps reference step at N = 32 and tt, the whole transistor PLL against the model (loop bench, CI run of commit 9056e00).
+Lock transient after a 100 ps reference step at N = 32 and tt, the whole transistor PLL against the model (loop bench, schematic with the extracted prescaler, and model).
 
 .. image:: step_response.png
    :width: 480
 
-Phase noise at the output by source, an estimate (noise bench, CI run of commit 9056e00). The dashed lines mark the integration band of 10 kHz to 40 MHz.
+Phase noise at the output by source, an estimate (noise bench at tt). The dashed lines mark the integration band of 10 kHz to 40 MHz.
 
 .. image:: phase_noise.png
    :width: 480
