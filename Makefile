@@ -132,11 +132,11 @@ tables:
 
 # Shortest block benches at the crossings of the specification's ranges that
 # sign-off does not run, two at a time. pfd.sp is run by pfd.py, which reads
-# its data, so it is left out of the decks. vco_range is vco_sweep.py at the band ends, and it waits for
+# its data, so it is left out of the decks, as is out_buf_settle, a 25-minute run by hand. vco_range is vco_sweep.py at the band ends, and it waits for
 # vco_sweep at its corner because both write the same run folder. A failed run
 # leaves a .failed file beside its log, so the others still run.
 CROSSING_CORNERS := tt_hot tt_cold tt_res_high_cap_low tt_res_low_cap_high
-CROSSING_DECKS := $(filter-out pfd,$(basename $(notdir $(wildcard benches/blocks/*.sp))))
+CROSSING_DECKS := $(filter-out pfd out_buf_settle,$(basename $(notdir $(wildcard benches/blocks/*.sp))))
 CROSSING_SCRIPTS := pfd vco_step vco_sweep
 CROSSING_BENCHES := $(CROSSING_DECKS) $(CROSSING_SCRIPTS) vco_range
 CROSSING_RANGE := --bands 0,1,14,15 --vtune 0.35,1.3

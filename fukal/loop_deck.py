@@ -93,6 +93,9 @@ def pll_deck(header, netlist, lock, pwl, stop, pump_on, name, state=None, hold=F
         # idle too. In the transient they keep that level on their own charge.
         holds = held_at(blocks.FILTER_NODES, vtune)
         holds += [f"Vidle_up xpll.xpfd.up_stateb 0 {vdd}", f"Vidle_dn xpll.xpfd.dn_stateb 0 {vdd}"]
+        # out_buf's duty loop has no operating point that Newton finds readily at ff
+        # (see oscillator.circuit), so its trim is held where the oscillator's runs start it
+        holds += [f"Vtrim_start xpll.xobuf.trim 0 {oscillator.TRIM_START}"]
         analysis = "op\nwrite state.raw all"
     else:
         divider = f".include {ROOT}/spice/divider.spice"
@@ -165,11 +168,21 @@ set filetype=ascii
 """
 
 
-def oscillator_start(header, netlist, lock, folder):
-    """The running oscillator's state at a tank peak, named as in the loop deck."""
-    running = oscillator.state(header, netlist, lock["band"], lock["vtune"], folder, STATE_TIME)
+def oscillator_start(header, netlist, lock, folder, vdd):
+    """The running oscillator's state at a tank peak, named as in the loop deck.
+
+    out_buf's duty loop settles in microseconds, during the controller's VCO
+    and SEARCH states, so its trim starts the loop where held runs of out_buf
+    on the state's own tankn settle it, as in the osc bench.
+    """
+    running = oscillator.state(header, netlist, lock["band"], lock["vtune"], folder, STATE_TIME, wave=True)
+    frequency = running.pop("frequency")
     log(f"oscillator settled {STATE_TIME * 1e9:.0f} ns at {lock['vtune']:.4f} V: "
-        f"{running.pop('frequency') / 1e9:.5f} GHz over the last 20 ns")
+        f"{frequency / 1e9:.5f} GHz over the last 20 ns")
+    time_axis, tankn = running.pop("wave")
+    clock = oscillator.settled_clock(header, netlist, vdd, time_axis, tankn, frequency, folder, "clock")
+    log(f"clk_out settles at trim {clock['trim']:.4f} V after {clock['runs']} held runs, duty "
+        f"{clock['duty_pct']:.2f}%, {clock['low_v']:.3f} to {clock['high_v']:.3f} V")
     start = {}
     for node, value in running.items():
         if node.startswith(("xvco.", "xvbuf.", "xobuf.")) or node == "clk_div":
@@ -178,6 +191,7 @@ def oscillator_start(header, netlist, lock, folder):
             start[node] = value
     if "tankp" not in start or not any(node.startswith("xpll.xvco.") for node in start):
         raise measure.MeasureError("the oscillator state lacks the tank or the core")
+    start["xpll.xobuf.trim"] = clock["trim"]
     return start
 
 
@@ -251,7 +265,7 @@ def block_runs(header, netlist, folder, vdd):
 
     began = time.time()
     (pump, c_vtune, balance), running = together([pump_and_offset,
-                                                  lambda: oscillator_start(header, netlist, lock, folder)])
+                                                  lambda: oscillator_start(header, netlist, lock, folder, vdd)])
     lock["oscillator"] = running
     seconds["pump, vtune load, static offset and oscillator state"] = time.time() - began
     log(f"pump up {pump['up'] * 1e6:.1f} uA, dn {pump['dn'] * 1e6:.1f} uA, "

@@ -24,6 +24,10 @@ KICK = 0.1
 KICK_CURRENT = 2e-3
 KICK_WIDTH = 50e-12
 
+# out_buf's trim at the start of a transient, in the middle of the settled
+# trims of the five corners (0.95 to 1.25 V, osc bench)
+TRIM_START = 1.1
+
 # Range of the kit's models of its 1.8 V devices
 DEVICE_LIMIT = 1.95
 BULK_FORWARD = 0.3
@@ -83,9 +87,10 @@ Cpre pre_out 0 26f
 * lets source stepping finish.
 .nodeset v(clk_div)=0
 * out_buf's duty loop closes at DC through its 4 pF integrator with a very high gain, and at ff
-* band 1 the operating point then did not converge in 15 minutes. A guess of the trim mid-range
-* and of clk_out's mean at vdd/2 lets source stepping finish.
-.nodeset v(xobuf.trim)=1.1 v(xobuf.avg)={{vdd/2}} v(clk_out)={{vdd/2}}
+* band 1 the operating point then did not converge in 15 minutes, with or without a .nodeset of
+* the trim. The transient's operating point holds the trim mid-range instead, which opens that
+* loop, and the trim integrates from there.
+.ic v(xobuf.trim)={TRIM_START}
 Xobuf vdd 0 en tankn clk_out out_buf
 Cload clk_out 0 200f
 
@@ -262,14 +267,15 @@ def frequency(header, netlist, band, vtune, folder):
     return point(header, netlist, band, vtune, folder)["frequency"]
 
 
-def state(header, netlist, band, vtune, folder, run_time=150e-9):
+def state(header, netlist, band, vtune, folder, run_time=150e-9, wave=False):
     """Node voltages of the running oscillator and its buffers at a tank peak.
 
     At the peak of the differential swing the coil current is near zero, so a
     start from these voltages with the coil at rest continues the oscillation.
     The run must be long beside the bias and coupling nodes' time constants,
     so that the loop starts with them settled. The frequency over the last
-    20 ns comes back under the key "frequency".
+    20 ns comes back under the key "frequency", and with wave set tankn over
+    those 20 ns under "wave" as (time, value).
     """
     from .blocks import read_raw
     folder = Path(folder)
@@ -296,6 +302,8 @@ write {name}.raw all
     found = {vector[2:-1]: value for vector, value in zip(names, table[peak])
              if vector.startswith("v(") and "#" not in vector}
     found["frequency"] = measure.frequency(time_axis, swing, 0.0)
+    if wave:
+        found["wave"] = (time_axis, table[:, names.index("v(tankn)")])
     return found
 
 
