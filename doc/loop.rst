@@ -29,6 +29,8 @@ The block runs are kept short, because no bench reuses another's results.
      - Node voltages of the running divider just after an fdiv rising edge.
    * - oscillator state
      - Node voltages of the oscillator and its buffers at a tank peak after 450 ns at the lock voltage, and the frequency over the last 20 ns.
+   * - clk_out trim
+     - out_buf's duty loop settles in microseconds, during the controller's VCO and SEARCH states. Held runs of out_buf on the oscillator state's last 20 ns of tankn (as in the osc bench) find the settled trim, and the loop's transient starts the trim there. For the operating point the trim is held at 1.1 V.
    * - held runs
      - 46 ns of the whole PLL from the start state with the pump on, and cp_out and the C1 node held at the lock voltage by sources. vtune stays behind R3 and C3, because the varactors' second-harmonic current ripples it by about 10 mV, and a vtune held by a source read the frequency 3 MHz higher than the loop runs at tt. Each gives the free-running frequency from 30 to 46 ns, after the start-up transient (below), and the lock voltage is moved along the tuning cubic's slope until it lies within 0.1 MHz of 4.000 GHz, in at most four runs. The last gives the divider's edge times, the reference buffer's delay and the divider delay (tank edge to fdiv).
 

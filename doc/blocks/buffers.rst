@@ -116,14 +116,14 @@ The loop reaches at least 9 points either side of the 50% to which it settles it
 clk_out in the osc bench
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``osc`` bench judges clk_out in the full oscillator deck, with the prescaler extracted and ``out_buf`` and the other blocks as schematics. It takes the band that holds 4.000 GHz with the widest margin and, at both ends of the tuning window, settles the trim by held runs on the replayed tankn (see out_buf duty loop). It prints the lowest and highest duty cycle, the highest low level and the lowest high level over the two points, the levels as a share of vdd. A level past a rail reads under 0% or over 100%. The runs are ``signoff sim signoff/fukal.toml osc --corner CORNER`` on commit 6fc443b.
+The ``osc`` bench judges clk_out in the full oscillator deck, with the prescaler extracted and ``out_buf`` and the other blocks as schematics. It takes the band that holds 4.000 GHz with the widest margin and, at both ends of the tuning window, settles the trim by held runs on the replayed tankn (see out_buf duty loop). It prints the lowest and highest duty cycle, the highest low level and the lowest high level over the two points, the levels as a share of vdd. A level past a rail reads under 0% or over 100%. The runs are ``signoff sim signoff/fukal.toml osc --corner CORNER`` on commit 6fc443b, and at ff on the tree that holds the trim for the operating point (see Failures), where the run at 6fc443b did not finish. The same tree gives the tt row again to the last digit.
 
 ===========  ====  ==================  ===============  ==============  ================  ============
 Corner       Band  Frequency (GHz)     Trim (V)         Duty (%)        Low / high (%)    Bench (min)
 ===========  ====  ==================  ===============  ==============  ================  ============
 tt           5     3.9497 / 4.0726     1.084 / 1.088    50.66 / 50.69   -2.09 / 102.95    9.5
 ss           4     3.9447 / 4.0714     1.030 / 1.035    50.57 / 50.59   1.89 / 95.64      8.7
-ff           OSC_FF
+ff           6     3.9424 / 4.0614     1.172 / 1.174    50.47 / 50.50   -1.91 / 103.97    12.0
 ss_cold      4     3.9667 / 4.0922     1.245 / 1.221    51.00 / 50.90   -2.23 / 96.92     9.4
 ff_hot_low   7     3.9448 / 4.0658     0.949 / 0.952    50.41 / 50.45   -1.24 / 102.47    9.2
 ===========  ====  ==================  ===============  ==============  ================  ============
@@ -202,4 +202,5 @@ Failures
 - sky130_fd_pr__nfet_01v8 at w = 6 or 7 um with nf = 2 stops ngspice at ff and ff_hot_low (BSIM4 parameter check, negative Pclm in nshort_model.16). The drivers use nfet fingers of about 2 um and pfet fingers of 4 um, which pass at every corner.
 - The first duty loop fed the trim current into ``g3`` through a 400 kohm resistor straight from the integrator's node. That resistor loaded the amplifier (about 7 uS) to a DC gain near one, so the loop was proportional with almost no gain. Xtrim now buffers the node, and the integrator drives only its gate.
 - With Xtrim balanced by a matched transistor on ``ref`` and a pfet mirror, the balance no longer moved with the threshold, but the corners' own need did: ff_hot_low wanted a trim under 0.3 V and settled at the bottom of the range with 52.2% duty (block bench). The balance is now set by the resistor from vdd, and the trim gain was doubled (60 to 30 kohm of degeneration), which drew the settled trims of the five corners into 0.79 to 1.21 V and left at least 9 points of range either side.
+- The duty loop closes at DC through the 4 pF integrator with a very high gain. In the oscillator decks at ff the transient's operating point at band 1 and 0.35 V did not converge in 15 minutes, so the osc bench ran into its time-out (commit 6fc443b), and a ``.nodeset`` of the trim, its sense node and clk_out did not help (the loop bench at ff hung the same way at band 5). The oscillator decks now hold the trim at 1.1 V for the operating point by ``.ic``, which opens the loop there, and the same deck converges in 21 s. The loop bench's own operating point holds the trim by a source, and its transient starts the trim where held runs on the oscillator state's tankn settle it.
 - Before the taper was widened the 0.4 V drive at ss_cold gave a high level of only 1.52 V. With the first loop's trim held near its settled value the old taper already reached 1.61 V at 48.5% duty (held run by hand, schematic), so most of the loss was the short high time of a 42% duty cycle. The wider taper (X5 to X7 grown by about a quarter) gives 1.74 V and stays within 3.4 mA at tt.
