@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36. DR-24 to DR-26, DR-33 and DR-35 are taken into this design; DR-27 to DR-32, DR-34 and DR-36 belong to the output clock, the pump's enable, the lock verdict, the plots and the drawn oscillator, which are later work, and their rows say so. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36. DR-24 to DR-28, DR-31 to DR-33, DR-35 and DR-36 are taken into this design; DR-29, DR-30 and DR-34 belong to the plots and the drawn oscillator, and their rows say how far they stand. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
 
 The status words are used as follows. *Met* means the named run reads inside its limit, and the run is named. *Open* means the row is missed or not yet measured and stands on the pending list (``signoff/pending``) under the key given. *Not built* means the part that would cover the case is not in the tree. Every binding row that is not on the pending list was also met at each of the five corners it judges in the CI run of commit 429d715 on a clean clone with the extracted prescaler in its benches, where the fukal configuration ended SIGNOFF OPEN on the two bandwidth rows of the pending list and the prescaler configuration SIGNOFF PASS. Figures in the older rows name the runs they came from, at tt, ss and ff.
 
@@ -168,7 +168,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - clk_out's duty cycle is no row, and out_buf at ss_cold gives 42.1% and 1.52 V into 200 fF, while the DDR PHY times data on both edges.
      - medium
      - The osc bench prints clk_out's duty and swing at both window ends, held to 45 to 55% and within 10% of each rail at every corner.
-     - Not built. Later work with the output clock; ``crossing_out_buf_ss_cold`` and ``crossing_out_buf_current`` stand on the pending list.
+     - Project rows ``clk_duty_min``, ``clk_duty_max``, ``clk_low`` and ``clk_high`` on the osc bench, which settles out_buf's trim by held runs on the tank's own tankn at both ends of the window of the band that holds 4 GHz (``fukal.oscillator.settled_clock``, ``tests/test_clock.py``). By hand with ``signoff sim`` (schematic, extracted prescaler): duty 50.41 to 51.00% and levels from -2.23 to 1.91% and 95.6 to 103.97% of vdd over the five corners (tt, ss, ss_cold and ff_hot_low on 6fc443b, ff and tt again on 3e2f138; Buffers note). Met.
    * - DR-28
      - en_cp rises in the cycle that the loop closes, while the pump's dump node needs 0.5 us to settle.
      - medium
@@ -192,8 +192,8 @@ The status words are used as follows. *Met* means the named run reads inside its
    * - DR-32
      - No fixed sizing of out_buf holds the duty between ss (55.2%) and ss_cold (42.1%).
      - high
-     - A slow duty loop in out_buf, wider last stages and a 4.0 mA budget at tt.
-     - Not built. Later work with DR-27.
+     - A slow duty loop in out_buf: clk_out's mean through 200 kohm and 80 fF against vdd/2, a weak-inversion amplifier into 4 pF, and a degenerated follower that pulls the AC-coupled third stage's bias. The taper is widened by about a quarter.
+     - ``out_buf`` block bench at five corners and the two passive crossings at tt (``python3 -m fukal.block out_buf CORNER``, schematic, 6fc443b): the loop reaches at least 9 points either side of its balance, the 0.4 V drive swings clk_out past both rails at every corner (-0.05 to 1.74 V at ss_cold), and the current is 3.39 mA at tt and 3.41 mA with low resistors and high MIM, within 4.0 mA. The settling run from the disabled trim (``benches/blocks/out_buf_settle.sp``) is in the Buffers note. ``crossing_out_buf_ss_cold`` and ``crossing_out_buf_current`` are off the pending list. Met.
    * - DR-33
      - By hand from the crossings run, Kvco at ss_cold spans 82 to 154 MHz/V, which puts the bandwidth's top near 3.15 MHz and its bottom near 1.76 MHz.
      - medium
