@@ -132,7 +132,7 @@ tables:
 
 # Shortest block benches at the crossings of the specification's ranges that
 # sign-off does not run, two at a time. pfd.sp is run by pfd.py, which reads
-# its data, so it is left out of the decks, as is out_buf_settle, a 25-minute run by hand. vco_range is vco_sweep.py at the band ends, and it waits for
+# its data, so it is left out of the decks, as is out_buf_settle, a 35-minute run by hand. vco_range is vco_sweep.py at the band ends, and it waits for
 # vco_sweep at its corner because both write the same run folder. A failed run
 # leaves a .failed file beside its log, so the others still run.
 CROSSING_CORNERS := tt_hot tt_cold tt_res_high_cap_low tt_res_low_cap_high

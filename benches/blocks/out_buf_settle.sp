@@ -1,5 +1,5 @@
 * out_buf duty loop settling from the disabled trim, 0.4 V a side at the top of the lock range, into 200 fF
-* About 25 minutes of wall time for 10 us at one corner, so it runs by hand and not among the crossings.
+* About 35 minutes of wall time for 10 us at one corner, so it runs by hand and not among the crossings.
 .include header.spice
 .include $ROOT/spice/out_buf.spice
 
@@ -31,9 +31,9 @@ meas tran trim_9u find v(xs.trim) at=9u
 let drift_last_us_mv = 1000*abs(trim_end - trim_9u)
 meas tran out_mean avg v(out) from=9.9u to=10u
 meas tran ref_mean avg v(xs.ref) from=9.9u to=10u
-let error_mv = 1000*(out_mean - ref_mean)
+let offset_mv = 1000*(out_mean - ref_mean)
 meas tran out_max max v(out) from=9.9u to=10u
 meas tran out_min min v(out) from=9.9u to=10u
-print trim_end settle_us drift_last_us_mv error_mv out_max out_min
+print trim_end settle_us drift_last_us_mv offset_mv out_max out_min
 .endc
 .end
