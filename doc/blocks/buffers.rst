@@ -74,7 +74,7 @@ clk_out clocks a DDR PHY that uses both edges, so its duty cycle must stay withi
 
 The loop senses clk_out after the taper through 200 kohm and 80 fF (a 16 ns pole, about 2 mV of 4 GHz ripple) and compares that mean with ``ref``, the middle of two 400 kohm resistors across the supply. The integrator is a current-mirror amplifier of long transistors in weak inversion (about 0.9 uA of tail current from the replica gate, 7 uS at tt) into 4 pF on the ``trim`` node. ``trim`` drives only the gate of Xtrim, whose 30 kohm degeneration turns it into a current of about 25 uA per V drawn out of ``g3``, the gate of the self-biased third stage. A 110 kohm resistor from vdd into ``g3`` balances that current near 0.95 V, in the middle of the amplifier's output range. The difference flows through the stage's 41 kohm feedback resistor, so it moves the DC level of ``second`` against the trip point of the taper, and with it the duty cycle. A higher trim gives a longer high time at clk_out, and a high clk_out mean pulls the trim down. With en low the divider, the amplifier's tail and the trim path are all switched off.
 
-The gain from the trim to the duty cycle depends strongly on the corner, because the taper runs close to its bandwidth at the slow corners, where a small offset at ``second`` is amplified by the taper's DC gain while the 4 GHz swing is not. Near the settled point the duty moves by about 15 to 20 points per V of trim at ff and about 25 at tt (block bench, from the range table below). At ss_cold an earlier version with a third of the present trim gain moved by about 350 points per V, 43 to 54% over 33 mV of trim (held runs by hand with the 0.4 V drive), so the present gain is near a thousand there. The integrator is sized for ff, the weakest case, where the linear time constant C / (gm x vdd x dD/dV) is about 2 us by that estimate, and the sense pole is kept at 16 ns so that the loop stays stable at ss_cold, whose time constant is a few tens of ns. When en is low the amplifier's tail is off and ``trim`` drifts towards vdd, so a start from 1.71 V is the usual case. From there the amplifier slews the 4 pF at about 0.26 V per us while clk_out rests at a rail. In a settling run at ss_cold (0.4 V drive at 4.03 GHz, trim started at 1.71 V by ``.ic``, schematic, commit 6fc443b, 16 minutes of wall time for 5 us) clk_out rested high until 1.84 us (trim 1.237 V), and from 2.05 us on ``trim`` stayed within 5 mV of its final 1.1887 V, against 1.1883 V from the block bench's held runs. Over the last 2.5 us it moved by 0.5 mV, so the loop does not ring at the corner where its gain is highest. The same run at the two fast corners, where the loop is weakest (``benches/blocks/out_buf_settle.sp``, 0.4 V drive at 4.03 GHz, trim started at vdd, 10 us, schematic, by hand with ``python3 -m fukal.block out_buf_settle CORNER`` on the deck as first committed in b776017, about 35 minutes of wall time each on the loaded machine): at ff the trim stays within 5 mV of its final 1.1803 V from 5.08 us on, and at ff_hot_low within 5 mV of 0.8088 V from 6.00 us on, against 1.182 and 0.810 V from the block bench's held runs. Over the last microsecond it moves by 0.03 and 0.07 mV, clk_out's mean ends 3.4 and 0.2 mV under ref, and clk_out swings -0.03 to 1.97 V and -0.02 to 1.74 V. out_buf is enabled with the oscillator on entering the VCO state, so on a full search, which reaches CLOSE about 12.4 us later, the duty loop has settled before the loop closes. On the band_force path CLOSE comes 1.18 us after that entry, and clk_out's duty then settles over the first 5 to 6 us of the closed loop.
+The gain from the trim to the duty cycle depends strongly on the corner, because the taper runs close to its bandwidth at the slow corners, where a small offset at ``second`` is amplified by the taper's DC gain while the 4 GHz swing is not. Near the settled point the duty moves by about 15 to 20 points per V of trim at ff and about 25 at tt (block bench, from the range table below). At ss_cold an earlier version with a third of the present trim gain moved by about 350 points per V, 43 to 54% over 33 mV of trim (held runs by hand with the 0.4 V drive), so the present gain is near a thousand there. The integrator is sized for ff, the weakest case, where the linear time constant C / (gm x vdd x dD/dV) is about 2 us by that estimate, and the sense pole is kept at 16 ns so that the loop stays stable at ss_cold, whose time constant is a few tens of ns. When en is low the amplifier's tail is off and ``trim`` drifts towards vdd, so a start from 1.71 V is the usual case. From there the amplifier slews the 4 pF at about 0.26 V per us while clk_out rests at a rail. In a settling run at ss_cold (0.4 V drive at 4.03 GHz, trim started at 1.71 V by ``.ic``, schematic, commit 6fc443b, 16 minutes of wall time for 5 us) clk_out rested high until 1.84 us (trim 1.237 V), and from 2.05 us on ``trim`` stayed within 5 mV of its final 1.1887 V, against 1.1883 V from the block bench's held runs. Over the last 2.5 us it moved by 0.5 mV, so the loop does not ring at the corner where its gain is highest. The same run at the two fast corners, where the loop is weakest (``benches/blocks/out_buf_settle.sp``, 0.4 V drive at 4.03 GHz, trim started at vdd, 10 us, schematic, by hand with ``python3 -m fukal.block out_buf_settle CORNER`` on the deck as first committed in 4992091, about 35 minutes of wall time each on the loaded machine): at ff the trim stays within 5 mV of its final 1.1803 V from 5.08 us on, and at ff_hot_low within 5 mV of 0.8088 V from 6.00 us on, against 1.182 and 0.810 V from the block bench's held runs. Over the last microsecond it moves by 0.03 and 0.07 mV, clk_out's mean ends 3.4 and 0.2 mV under ref, and clk_out swings -0.03 to 1.97 V and -0.02 to 1.74 V. out_buf is enabled with the oscillator on entering the VCO state, so on a full search, which reaches CLOSE about 12.4 us later, the duty loop has settled before the loop closes. On the band_force path CLOSE comes 1.18 us after that entry, and clk_out's duty then settles over the first 5 to 6 us of the closed loop.
 
 The settled trim is found by short held runs rather than by a settling run at 4 GHz. The ``trim`` node of each copy is held by a voltage source, and the loop's own error, the mean of clk_out over whole cycles less ``ref``, is driven to zero. That error rises with the trim. The block bench bisects each drive's trim from 0.3 to 1.7 V in 11 steps, to within 1.4 mV. The ``osc`` bench takes tankn of the band that holds 4.000 GHz at both ends of the tuning window from its own oscillator runs, fits its mean and first five harmonics over the window's whole cycles, and replays it into copies of ``out_buf``, each with 200 fF and its own held trim. Two rounds of eight copies bracket the zero, and secant steps follow until the error is within 0.2% of vdd (0.2 duty points). The amplifier's own offset is left out of the held runs. In the settling run at ss_cold it left ``avg`` 4.9 mV under ``ref``, which is 0.3 duty point. The duty cycle at the settled trim reads 50.3 to 50.9%, not 50.0%, because the mean of clk_out also carries its unequal edges and its overshoot beyond both rails.
 
