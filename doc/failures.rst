@@ -209,3 +209,8 @@ Pump enable and pfd hold
 
 - The sequencer raised en_cp in the cycle that it released the preset, so the pump's dump node, which needs 0.24 to 0.5 us to settle, was still moving under the first pulses of the closed loop. The logic bench's new pump checks read a lead of 0 us at every CLOSE of lock_n32, vtune_railed, ref_glitch and nsel_change with that sequencer (``failures = 8``, sequencer of 1683e65 in a copy of the tree of fbb4964). en_cp now rises on entering the VCO state, at least 74 clk_ctl cycles (1.18 us) ahead of CLOSE on the bench's paths.
 - Raising en_cp early with the pfd running free lets up drive the pump into the preset switches while a slow band is counted. With the pfd's hold tied low, the parked run at ss_cold (``benches/pump.py parked --cut``, schematic, 88a84b4) moved vtune up to 731 mV off vmid and by 289 mV on average over the count. The pfd now has a hold input tied to preset inside pll, and the same run with it keeps vtune within 0.55 mV of vmid at tt and ss_cold.
+
+Output buffer duty loop
+-----------------------
+
+- clk_out's duty cycle moved from 55.2% at ss to 42.1% at ss_cold, and at ss_cold clk_out reached only 1.52 V from the 0.4 V drive. No fixed taper held both corners, because the duty is set in the DC-coupled taper. ``out_buf`` now has a slow loop that trims the third stage's bias from clk_out's mean, and a taper about a quarter wider. Its first version fed the trim through a resistor that loaded the integrator to a gain near one, and its second left ff_hot_low at the bottom of the trim range (see the Buffers note's Failures).
