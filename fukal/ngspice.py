@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -74,6 +75,9 @@ def run(deck, folder, name="run", timeout=None, stop=None):
         lowered = line.lower()
         if lowered.startswith("error") or any(phrase in lowered for phrase in FATAL):
             raise SimulationError(f"{path}: {line.strip()}")
+    if "transient op started" in text.lower():
+        print(f"note: {path.name} took its operating point from ngspice's transient op "
+              f"(Newton, gmin and source stepping failed)", file=sys.stderr, flush=True)
     return text
 
 

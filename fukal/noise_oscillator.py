@@ -359,6 +359,7 @@ def state_run(header, netlist, band, vtune, folder, name="state"):
     text = oscillator.circuit(header, netlist, band, f"{vtune}", name, settle=False) + f""".control
 set num_threads=1
 set filetype=ascii
+{oscillator.OP_FALLBACK}
 save all
 tran {settings.MAX_STEP} {STATE_STOP} {STATE_START} {settings.MAX_STEP}
 write {raw.name} all
@@ -380,6 +381,7 @@ def nudge_run(header, netlist, band, vtune, folder, name, element, probes):
     text = oscillator.circuit(header, netlist, band, f"{vtune}", name, settle=False) + element + f"""
 .control
 set num_threads=1
+{oscillator.OP_FALLBACK}
 save {vectors}
 tran {settings.MAX_STEP} {STATE_STOP} {STATE_START} {settings.MAX_STEP}
 wrdata {data_file.name} {vectors}
@@ -410,6 +412,7 @@ def kick_run(header, netlist, band, vtune, folder, period):
 + )
 .control
 set num_threads=1
+{oscillator.OP_FALLBACK}
 save v(tankp) v(tankn)
 tran {KICK_STEP} {stop:.6e} {KICK_SETTLE - 2e-9:.6e} {KICK_STEP}
 wrdata {data_file.name} v(tankp) v(tankn)

@@ -24,6 +24,15 @@ KICK = 0.1
 KICK_CURRENT = 2e-3
 KICK_WIDTH = 50e-12
 
+# When Newton, gmin stepping and source stepping all fail, ngspice finds the
+# operating point by a transient of its own, by default 10 us, which a running
+# 4 GHz tank stretches past every time-out. Under sign-off's settings the
+# model_passives bench at ff hung so at band 0 (all three steps failed, with
+# or without out_buf's trim held), while the same deck converged by source
+# stepping without them. That transient is cut to 20 ns; the runs then settle
+# for 25 ns more before their window, and ngspice.run notes each such start.
+OP_FALLBACK = "optran 1 1 1 10p 20n 0"
+
 # out_buf's trim at the start of a transient, in the middle of the settled
 # trims of the five corners (0.95 to 1.25 V, osc bench)
 TRIM_START = 1.1
@@ -105,6 +114,7 @@ def deck(header, netlist, band, vtune, name="osc", probes=(), drive="lf", data="
     vectors = " ".join(f"v({node})" for node in ("tankp", "tankn", "vtune", *probes))
     return circuit(header, netlist, band, f"{vtune}", name, drive) + f""".control
 set num_threads=1
+{OP_FALLBACK}
 save {vectors}
 tran {settings.MAX_STEP} {stop} {SETTLE} {settings.MAX_STEP}
 wrdata {data} {vectors}
@@ -283,6 +293,7 @@ def state(header, netlist, band, vtune, folder, run_time=150e-9, wave=False):
     text = circuit(header, netlist, band, f"{vtune}", name) + f""".control
 set num_threads=1
 set filetype=ascii
+{OP_FALLBACK}
 save all
 tran {settings.MAX_STEP} {run_time} {run_time - 20e-9} {settings.MAX_STEP}
 write {name}.raw all
