@@ -199,6 +199,11 @@ Loop at five corners
 - The model bench took Kvco from a cubic through four tuning runs, which misses the varactor's ripple. It read 59 MHz/V at 0.35 V at ss_cold against about 128 MHz/V from the runs themselves, failed ss_cold and ss at the bottom of the bandwidth row and passed tt, whose top lies at 3.208 MHz. Kvco now comes from a spline through ten runs about 0.1 V apart.
 - With that Kvco the bandwidth row is missed at the top at tt (3.208 MHz), ff (3.275 MHz) and ss_cold (3.236 MHz), and at ff_passives_high (3.477 MHz), because Kvco over the lock points spreads to 0.564 (ss_cold) and 0.537 (ff_passives_high) of its highest value, against the 0.61 that one pump current allows (model bench, model, commit bed6e67). R1, the ripple poles and a pump code chosen from the search's count were tried and cannot close it (Bandwidth attempt 3, 4 and 5). Open, for a flatter Kvco in the varactor.
 
+Operating point under sign-off's settings
+-----------------------------------------
+
+- In the whole CI run of cce1718 the model_passives bench at ff (high resistors and MIM) hung for its whole 15 minutes on its first oscillator run, band 0 at vmid, in the spec checks and again under the fault ``halved_r1``, so both read as giving no value and the run failed. Run by hand the same deck converged in 16 s; with sign-off's environment (its ``.spiceinit`` sets ``ngbehavior=hsa``) Newton, gmin stepping and source stepping all failed, with out_buf's trim held by ``.ic`` or by ``.nodeset``, and ngspice fell back to its default 10 us transient operating point, which the running tank stretches without end. The oscillator decks now cut that fallback to 20 ns (``OP_FALLBACK``), and ``fukal.ngspice.run`` notes every run that takes it. With it the bench at ff gave 3.48 MHz and 1.238 dB against 3.4773 MHz and 1.238 dB in the CI run of 429d715, and the osc bench at ff gave its rows again to the last digit (``signoff sim`` by hand on 3e609e3, schematic, extracted prescaler).
+
 Lock verdict
 ------------
 
