@@ -300,7 +300,7 @@ A bring-up goes as follows.
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high), ff (1.89 V, -40 C, resistors and MIM capacitors low), ss_cold (ss, 1.71 V, -40 C, resistors and MIM capacitors high) and ff_hot_low (ff, 1.71 V, 125 C, resistors and MIM capacitors low), which together cover -40 to 125 C at 1.71 to 1.89 V. Every figure below comes from the whole CI run of commit 429d715 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN on the two bandwidth rows, and ``signoff run signoff/prescaler.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its extracted layout and every other block as its schematic. The bandwidth is missed at the top at tt, ff and ss_cold, and with high passives at ff, and those rows stand on the pending list as out of reach with the present varactor, whose Kvco ripples across the window. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high), ff (1.89 V, -40 C, resistors and MIM capacitors low), ss_cold (ss, 1.71 V, -40 C, resistors and MIM capacitors high) and ff_hot_low (ff, 1.71 V, 125 C, resistors and MIM capacitors low), which together cover -40 to 125 C at 1.71 to 1.89 V. Every figure below comes from the whole CI run of commit 10f287a on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN on the two bandwidth rows, and ``signoff run signoff/prescaler.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its extracted layout and every other block as its schematic. The bandwidth is missed at the top at tt, ff and ss_cold, and with high passives at ff, and those rows stand on the pending list as out of reach with the present varactor, whose Kvco ripples across the window. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +363,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - at least 1.0
      - div bench, schematic
    * - Integrated jitter, 10 kHz to 40 MHz (ps rms)
-     - 0.3419
+     - 0.3425
      - no row
      - no row
      - no row
@@ -372,7 +372,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - noise bench, estimate from .noise and the ISF on schematic blocks, shaped by the fitted loop
    * - Static phase error, worst of 10 mismatch samples (ps)
      - no row
-     - 16.51
+     - 19.06
      - no row
      - no row
      - no row
@@ -387,11 +387,11 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - at most -45
      - pump bench, schematic
    * - Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz)
-     - 3.2076
+     - 3.206
      - 3.0869
-     - 3.2747
-     - 3.2361
-     - 3.0578
+     - 3.2768
+     - 3.2367
+     - 3.0583
      - 1.875 to 3.125
      - model bench, model fitted to schematic blocks
    * - Closed-loop peaking (dB)
@@ -403,19 +403,19 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - at most 1.5
      - model bench, as above
    * - Lock from reset with band search, N = 31 (us)
-     - 16.194
-     - 15.042
-     - 15.906
-     - 17.026
-     - 15.538
+     - 16.218
+     - 18.922
+     - 15.178
+     - 16.37
+     - 16.77
      - at most 20
      - model bench, model with the controller RTL
    * - Lock from reset with band search, N = 32 (us)
-     - 15.418
-     - 15.13
-     - 15.362
-     - 17.298
-     - 16.074
+     - 16.45
+     - 19.002
+     - 15.194
+     - 15.802
+     - 14.73
      - at most 20
      - model bench, as above
    * - Transistor PLL locked after a 100 ps reference step
@@ -435,23 +435,23 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - -12 to 12
      - loop bench, schematic
    * - Model against transistors on the step (% of the step)
-     - 5.69
-     - 3.99
-     - 9.89
-     - 1.46
-     - 6.35
+     - 5.06
+     - 4.1
+     - 9.41
+     - 1.58
+     - 5.83
      - at most 20
      - loop bench, schematic and model
    * - Supply power in lock, 200 fF on clk_out (mW)
-     - 15.779
-     - 13.206 (no row)
-     - 18.506 (no row)
-     - 12.490 (no row)
-     - 15.440 (no row)
+     - 16.489
+     - 13.919 (no row)
+     - 19.265 (no row)
+     - 13.236 (no row)
+     - 16.104 (no row)
      - at most 35 (tt)
      - loop bench, schematic
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.025
+     - 0.024
      - no row
      - no row
      - no row
@@ -579,7 +579,7 @@ Phase noise at the output by source, an estimate (noise bench at tt). The dashed
 Power by block
 --------------
 
-The whole macro draws 15.779 mW in lock at tt (loop bench, CI run of commit 429d715, schematic with the extracted prescaler). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 8.7 mA, or 15.7 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
+The whole macro draws 16.489 mW in lock at tt (loop bench, CI run of commit 10f287a, schematic with the extracted prescaler). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 9.1 mA, or 16.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -630,9 +630,9 @@ The whole macro draws 15.779 mW in lock at tt (loop bench, CI run of commit 429d
      - 0.2
      - divider block bench in lock
    * - out_buf
-     - 2.99
-     - 3.0
-     - out_buf block bench, 0.5 V at 4 GHz into 200 fF
+     - 3.39
+     - 4.0
+     - out_buf block bench on 6fc443b, 0.5 V at 4 GHz into 200 fF, duty loop at its settled trim
 
 Layout
 ------
@@ -714,6 +714,6 @@ Some figures above rest on estimates, and some parts are not done.
 - The prescaler is the one drawn block. Every other block is a schematic with estimated wire loads, and the whole macro has no layout. In divide-by-3 the extracted prescaler draws 517 uA at 4.0 GHz at tt, above its 0.5 mA budget.
 - The whole transistor loop is run from a start in lock with a 100 ps reference step, not from reset, and its filter is held for the first 30 ns of the run while the oscillator recovers from the simulator's start. Lock times, bandwidth and peaking come from the model fitted to schematic blocks.
 - The coil is a pi model (2.0 nH, Q of 10, 20 fF to ground at each end), fixed at every corner.
-- The controller raises ``en_cp`` in the same cycle as it releases the preset, while the pump's dump node needs up to 0.5 us after ``en_cp`` to settle. The model's pump has no dump node, so the model runs do not show the effect.
-- At ss with -40 C the oscillator does not start at bands 13 to 15, and a few block aims are missed at the crossings of the specification's ranges (Crossings of the specification's ranges). The controller's search does not reach those bands there, but a forced band would.
+- out_buf's duty loop is settled by held runs in the osc and loop benches; its own settling from the disabled trim was run by hand at ff and ff_hot_low only (5.1 and 6.0 us, Buffers note), and not with mismatch.
+- A few block aims are missed at the crossings of the specification's ranges (Crossings of the specification's ranges). The oscillator starts at every band at ss_cold, with a start margin of 2.60 at band 15 and 0.35 V (LC oscillator note).
 - The controller's routed layout has been checked with the platform's KLayout deck in the flow only, not with Magic DRC and LVS.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36. DR-24 to DR-28, DR-31 to DR-33, DR-35 and DR-36 are taken into this design; DR-29, DR-30 and DR-34 belong to the plots and the drawn oscillator, and their rows say how far they stand. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36. DR-24 to DR-28 and DR-30 to DR-36 but DR-34 are taken into this design; DR-29 and DR-34 belong to the drawn oscillator, which is later work, and their rows say so. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
 
 The status words are used as follows. *Met* means the named run reads inside its limit, and the run is named. *Open* means the row is missed or not yet measured and stands on the pending list (``signoff/pending``) under the key given. *Not built* means the part that would cover the case is not in the tree. Every binding row that is not on the pending list was also met at each of the five corners it judges in the CI run of commit 429d715 on a clean clone with the extracted prescaler in its benches, where the fukal configuration ended SIGNOFF OPEN on the two bandwidth rows of the pending list and the prescaler configuration SIGNOFF PASS. Figures in the older rows name the runs they came from, at tt, ss and ff.
 
@@ -153,7 +153,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - On a clean clone of ce0b5f6 with an empty HOME on a quiet 8-core machine, 12 of 32 rows gave no value because their benches ran into their time-outs (osc after 60 minutes, noise and every pump sample after 40, div after 10). The Makefile started 2.5 jobs a core with every bench but the loop under nice 10, and the pre bench had been raised to normal priority, so the niced benches ran at about a tenth of a core. The run took 103 minutes and 571 core-minutes.
      - high
      - One sign-off job a core over both configurations together (the prescaler configuration one, fukal.toml the rest), no nice and no patience, every bench one ngspice at a time and the flow on one OpenROAD thread, the loop rows first in the locked limits, and each bench's minutes at least one and a half times its wall time in the whole CI run. The ss -40 C divider rows went, since the ss_cold corner's divide rows judge them.
-     - The whole CI run on a clean clone of 429d715 with an empty HOME and nothing else running: exit 0, no bench near its time-out (each time-out is at least 1.5 times the bench's longest run, README, Run time), 385.5 core-minutes and 64.8 minutes of wall time. Open: the wall time is 4.8 minutes over the 60 of the plan, set by the loop bench's 33.6 to 37.8 minutes a corner and the ``halved_r1`` fault's five model runs on two cores.
+     - The whole CI run on a clean clone of 10f287a with an empty HOME and nothing else running: exit 0, no bench near its time-out (each time-out is at least 1.5 times the bench's longest run, README, Run time), 379.6 core-minutes and 59.3 minutes of wall time. Met, by 0.7 minutes: the loop bench takes 30.3 to 38.4 minutes a corner, and the planted fault ``halved_r1`` is judged on model_passives at two corners (416 s for the faults). The run before it, of cce1718, failed on a hung operating point (Design failures).
    * - DR-25
      - At ss_cold (ss, 1.71 V, -40 C, passives high) the tank swung 25 mV at band 13 and 0.35 V and 2 mV at band 15 and 0.8 V, because the standard-threshold pairs took the whole supply and the tail fell to 0.51 mA. The osc and loop benches stopped before they measured anything.
      - high
@@ -183,7 +183,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - The plots show an earlier design, and none shows the lock from reset.
      - low
      - Every plot redrawn from the final CI run by its generator, and a lock transient from reset added.
-     - Not built. Later work.
+     - ``make plots`` (``doc/plots.py``, ``tests/test_plots.py``) drew every plot from the run folders of the whole CI run of 10f287a, each title naming that run, and the lock from reset at N = 32 (model bench, tt) is in the README and the datasheet. Met.
    * - DR-31
      - With en_cp raised during the search and the pump parked on the preset path, the pump's current exceeds what the vmid buffer sinks and biases the band count.
      - high
@@ -208,7 +208,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - The minutes table budgeted the loop at 25 minutes a corner against 29.1 to 31.4 measured, had no line for the drawn oscillator's configuration, and the job rule counted two configurations.
      - medium
      - The loop's time-out is set from its measured time, and the Makefile splits one job count of nproc over every configuration in ``signoff/`` (a configuration without a share fails the target).
-     - The README's per-bench minutes of the CI run of 429d715 beside each time-out (loop 33.6 to 37.8 against 60, osc 8.0 to 10.0 against 25, pre 4.0 to 8.7 against 15), 385.5 core-minutes. Met for the time-outs and the core-minutes; the wall time stays open under DR-24.
+     - The README's per-bench minutes of the CI run of 10f287a beside each time-out (loop 30.3 to 38.4 against 66, osc 8.3 to 11.1 against 25, pre 3.3 to 7.5 against 15), 379.6 core-minutes and 59.3 minutes of wall time. Met.
    * - DR-36
      - The lock verdict's phase test asks the last 32 cycles to sit within a fixed 20 ps of the pre-step mean, so a larger step that the loop is still settling reads unlocked.
      - medium

@@ -25,40 +25,44 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 
 | Row | Figure | tt | ss | ff | ss_cold | ff_hot_low | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4755 | 3.3523 | 3.5703 | 3.3628 | 3.604 | at most 3.85 | osc bench, CI run of 429d715 | schematic, extracted prescaler |
-| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.3989 | 4.3601 | 4.4034 | 4.391 | 4.4729 | at least 4.03 | osc bench, CI run of 429d715 | schematic, extracted prescaler |
-| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.506 | 0.428 | 0.578 | 0.383 | 0.583 | at least 0.25 | osc bench, CI run of 429d715 | schematic, extracted prescaler |
-| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.3419 | no row | no row | no row | no row | at most 1.5 | noise bench, CI run of 429d715 | estimate from .noise and the ISF on schematic blocks and the extracted prescaler, shaped by the fitted loop |
-| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | 0.3419 | no row | no row | no row | no row | at most 1.2, gates nothing | noise bench, CI run of 429d715 | as above |
-| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -85.3 | no row | no row | no row | at most -45 | pump bench, CI run of 429d715 | schematic, extracted prescaler |
-| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 16.51 | no row | no row | no row | at most 25 | pump bench, CI run of 429d715 | schematic, extracted prescaler |
-| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.2076 | 3.0869 | 3.2747 | 3.2361 | 3.0578 | 1.875 to 3.125 | model bench, CI run of 429d715 | model fitted to schematic blocks and the extracted prescaler |
-| `peaking` | Closed-loop peaking, highest (dB) | 0.835 | 1.282 | 0.953 | 1.021 | 0.88 | at most 1.5 | model bench, CI run of 429d715 | model fitted to schematic blocks and the extracted prescaler |
-| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 16.194 | 15.042 | 15.906 | 17.026 | 15.538 | at most 20 | model bench, CI run of 429d715 | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 15.418 | 15.13 | 15.362 | 17.298 | 16.074 | at most 20 | model bench, CI run of 429d715 | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | no row | no row | 1 | loop bench, CI run of 429d715 | schematic, extracted prescaler |
-| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | 1 | 1 | loop bench, CI run of 429d715 | schematic, extracted prescaler |
-| `power` | Supply power in lock, 200 fF on clk_out (mW) | 15.779 | 13.206 (no row) | 18.506 (no row) | 12.490 (no row) | 15.440 (no row) | at most 35 | loop bench, CI run of 429d715 | schematic, extracted prescaler |
-| `model_agreement` | Model against transistors on the step (% of the step) | 5.69 | 3.99 | 9.89 | 1.46 | 6.35 | at most 20 | loop bench, CI run of 429d715 | schematic with the extracted prescaler, and model |
-| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | 31 | 31 | exactly 31 | div bench, CI run of 429d715 | schematic, extracted prescaler |
-| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | 32 | 32 | exactly 32 | div bench, CI run of 429d715 | schematic, extracted prescaler |
-| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | no row | no row | 0 | logic bench, CI run of 429d715 | model with the controller RTL |
-| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | no row | no row | 0 | logic bench's reset test in Icarus, CI run of 429d715 | RTL |
-| `firmware` | Failed cases of the C bring-up routine (5 cases) | 0 | no row | no row | no row | no row | 0 | logic bench, CI run of 429d715 | model with the controller RTL and the C routine |
-| `flow_violations` | Routing and antenna violations | 0 | no row | no row | no row | no row | 0 | flow bench, CI run of 429d715 | controller after the flow, its own extraction |
-| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | 0.506 | no row | no row | no row | no row | at least 0 | flow bench, CI run of 429d715 | controller after the flow, its own extraction |
-| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | 0.0961 | no row | no row | no row | no row | at least 0 | flow bench, CI run of 429d715 | controller after the flow, its own extraction |
-| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.025 | no row | no row | no row | no row | at most 0.08 | drift bench, CI run of 429d715 | schematic, extracted prescaler |
-| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -0.71 | 0.4 | -0.41 | -8.19 | 4.24 | -12 to 12 | loop bench, CI run of 429d715 | schematic, extracted prescaler |
-| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.8 | 1.739 | 1.89 | 1.734 | 1.733 | at most 1.95 | osc bench, CI run of 429d715 | schematic, extracted prescaler |
-| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.494 | 3.493 | 3.506 | 3.482 | 3.498 | at least 1.0 | div bench, CI run of 429d715 | schematic, extracted prescaler |
-| `bandwidth_passives` (project) | Bandwidth with resistors and MIM at the other end of the corner (MHz) | no row | 2.9954 | 3.4773 | no row | no row | 1.875 to 3.125 | model_passives bench, CI run of 429d715 | model fitted to schematic blocks and the extracted prescaler |
-| `peaking_passives` (project) | Peaking, as above (dB) | no row | 0.898 | 1.238 | no row | no row | at most 1.5 | model_passives bench, CI run of 429d715 | model fitted to schematic blocks and the extracted prescaler |
-| `lock_n31_passives` (project) | Lock from reset, N = 31, as above (us) | no row | 16.154 | 14.426 | no row | no row | at most 20 | model_passives bench, CI run of 429d715 | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_n32_passives` (project) | Lock from reset, N = 32, as above (us) | no row | 15.21 | 16.858 | no row | no row | at most 20 | model_passives bench, CI run of 429d715 | model with the controller RTL, fitted with the extracted prescaler |
-| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 6.7656 | 5.2188 | 8.9688 | 5.2188 | 6.625 | at least 4.8 | pre bench, CI run of 429d715 | extracted layout |
+| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4755 | 3.3523 | 3.5703 | 3.3628 | 3.604 | at most 3.85 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
+| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.3989 | 4.3601 | 4.4034 | 4.391 | 4.4729 | at least 4.03 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
+| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.506 | 0.428 | 0.578 | 0.383 | 0.583 | at least 0.25 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
+| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.3425 | no row | no row | no row | no row | at most 1.5 | noise bench, CI run of 10f287a | estimate from .noise and the ISF on schematic blocks and the extracted prescaler, shaped by the fitted loop |
+| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | 0.3425 | no row | no row | no row | no row | at most 1.2, gates nothing | noise bench, CI run of 10f287a | as above |
+| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -85.3 | no row | no row | no row | at most -45 | pump bench, CI run of 10f287a | schematic, extracted prescaler |
+| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 19.06 | no row | no row | no row | at most 25 | pump bench, CI run of 10f287a | schematic, extracted prescaler |
+| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.206 | 3.0869 | 3.2768 | 3.2367 | 3.0583 | 1.875 to 3.125 | model bench, CI run of 10f287a | model fitted to schematic blocks and the extracted prescaler |
+| `peaking` | Closed-loop peaking, highest (dB) | 0.835 | 1.282 | 0.953 | 1.022 | 0.88 | at most 1.5 | model bench, CI run of 10f287a | model fitted to schematic blocks and the extracted prescaler |
+| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 16.218 | 18.922 | 15.178 | 16.37 | 16.77 | at most 20 | model bench, CI run of 10f287a | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 16.45 | 19.002 | 15.194 | 15.802 | 14.73 | at most 20 | model bench, CI run of 10f287a | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | no row | no row | 1 | loop bench, CI run of 10f287a | schematic, extracted prescaler |
+| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | 1 | 1 | loop bench, CI run of 10f287a | schematic, extracted prescaler |
+| `power` | Supply power in lock, 200 fF on clk_out (mW) | 16.489 | 13.919 (no row) | 19.265 (no row) | 13.236 (no row) | 16.104 (no row) | at most 35 | loop bench, CI run of 10f287a | schematic, extracted prescaler |
+| `model_agreement` | Model against transistors on the step (% of the step) | 5.06 | 4.1 | 9.41 | 1.58 | 5.83 | at most 20 | loop bench, CI run of 10f287a | schematic with the extracted prescaler, and model |
+| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | 31 | 31 | exactly 31 | div bench, CI run of 10f287a | schematic, extracted prescaler |
+| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | 32 | 32 | exactly 32 | div bench, CI run of 10f287a | schematic, extracted prescaler |
+| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | no row | no row | 0 | logic bench, CI run of 10f287a | model with the controller RTL |
+| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | no row | no row | 0 | logic bench's reset test in Icarus, CI run of 10f287a | RTL |
+| `firmware` | Failed cases of the C bring-up routine (5 cases) | 0 | no row | no row | no row | no row | 0 | logic bench, CI run of 10f287a | model with the controller RTL and the C routine |
+| `flow_violations` | Routing and antenna violations | 0 | no row | no row | no row | no row | 0 | flow bench, CI run of 10f287a | controller after the flow, its own extraction |
+| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | 0.6356 | no row | no row | no row | no row | at least 0 | flow bench, CI run of 10f287a | controller after the flow, its own extraction |
+| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | 0.0988 | no row | no row | no row | no row | at least 0 | flow bench, CI run of 10f287a | controller after the flow, its own extraction |
+| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.024 | no row | no row | no row | no row | at most 0.08 | drift bench, CI run of 10f287a | schematic, extracted prescaler |
+| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -0.75 | 0.35 | -0.19 | -8.18 | 4.15 | -12 to 12 | loop bench, CI run of 10f287a | schematic, extracted prescaler |
+| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.8 | 1.739 | 1.89 | 1.734 | 1.733 | at most 1.95 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
+| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.494 | 3.493 | 3.506 | 3.482 | 3.498 | at least 1.0 | div bench, CI run of 10f287a | schematic, extracted prescaler |
+| `clk_duty_min` (project) | Lowest clk_out duty into 200 fF at the settled trim, both window ends of the band that holds 4 GHz (%) | 50.66 | 50.57 | 50.47 | 50.9 | 50.41 | at least 45 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
+| `clk_duty_max` (project) | Highest clk_out duty, as above (%) | 50.69 | 50.59 | 50.5 | 51.0 | 50.45 | at most 55 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
+| `clk_low` (project) | Highest low level of clk_out, share of vdd, as above (%) | -2.09 | 1.89 | -1.91 | -2.23 | -1.24 | at most 10 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
+| `clk_high` (project) | Lowest high level of clk_out, share of vdd, as above (%) | 102.95 | 95.64 | 103.97 | 96.92 | 102.47 | at least 90 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
+| `bandwidth_passives` (project) | Bandwidth with resistors and MIM at the other end of the corner (MHz) | no row | 2.9958 | 3.48 | no row | no row | 1.875 to 3.125 | model_passives bench, CI run of 10f287a | model fitted to schematic blocks and the extracted prescaler |
+| `peaking_passives` (project) | Peaking, as above (dB) | no row | 0.898 | 1.238 | no row | no row | at most 1.5 | model_passives bench, CI run of 10f287a | model fitted to schematic blocks and the extracted prescaler |
+| `lock_n31_passives` (project) | Lock from reset, N = 31, as above (us) | no row | 19.09 | 15.578 | no row | no row | at most 20 | model_passives bench, CI run of 10f287a | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_n32_passives` (project) | Lock from reset, N = 32, as above (us) | no row | 15.202 | 13.898 | no row | no row | at most 20 | model_passives bench, CI run of 10f287a | model with the controller RTL, fitted with the extracted prescaler |
+| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 6.7656 | 5.2188 | 8.9688 | 5.2188 | 6.625 | at least 4.8 | pre bench, CI run of 10f287a | extracted layout |
 
-The figures are those printed by the whole CI run of commit 429d715 on a clean clone (`.ci/run` with an empty HOME on the quiet 8-core machine, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml` side by side at the five corners), read from its `spec/values.csv` and the loop bench's logs. `signoff/prescaler.toml` ended SIGNOFF PASS. `signoff/fukal.toml` ended SIGNOFF OPEN (spec 28 of 30, faults 3 of 3): every row is met but `bandwidth`, missed at the top at tt, ff and ss_cold, and `bandwidth_passives`, missed at ff, which stand on the pending list as out of reach with this varactor (Pending rows, and Open points). Those two rows were met at tt, ss and ff in the CI run of d93e8ab, whose model bench took Kvco from a cubic through four oscillator runs. That cubic missed the varactor groups' ripple, and the bench now takes Kvco from a spline through ten runs about 0.1 V apart (Loop model). The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were tsource (0.211 ps), the pump (0.184 ps) and the oscillator core (0.148 ps). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points). The power row is judged at tt only; the other corners' figures are the loop bench's own.
+The figures are those printed by the whole CI run of commit 10f287a on a clean clone (`.ci/run` with an empty HOME on the quiet 8-core machine, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml` side by side at the five corners), read from its `spec/values.csv` and the loop bench's logs. `signoff/prescaler.toml` ended SIGNOFF PASS. `signoff/fukal.toml` ended SIGNOFF OPEN (spec 32 of 34, faults 3 of 3): every row is met but `bandwidth`, missed at the top at tt, ff and ss_cold, and `bandwidth_passives`, missed at ff, which stand on the pending list as out of reach with this varactor (Pending rows, and Open points). Those two rows were met at tt, ss and ff in the CI run of d93e8ab, whose model bench took Kvco from a cubic through four oscillator runs. That cubic missed the varactor groups' ripple, and the bench now takes Kvco from a spline through ten runs about 0.1 V apart (Loop model). The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were tsource (0.211 ps), the pump (0.185 ps) and the oscillator core (0.148 ps). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points). The power row is judged at tt only; the other corners' figures are the loop bench's own.
 
 The oscillator's tail gate now sits behind a 10 kHz filter that a switch shorts while `preset` is high. Without it the noise bench estimated 3.53 ps (by hand on the tree of commit aa23505), because the tail copies the bias block's noise 200 times and the tank moves about -88 kHz for each uA of tail current. Between the CI runs of e591069 and 9056e00, where the filter is the only change to the circuits, the osc frequencies moved by at most 3.4 MHz, model_agreement by at most 0.94 points, power by at most 0.006 mW, the lock times by up to 1.0 us and the drift row from 0.023 to 0.03 V, all inside their rows. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
@@ -71,8 +75,6 @@ These reasons are those of `signoff/pending`, under its own keys.
 | `fukal:spec:bandwidth` | out of reach with this varactor: 3.2077 MHz at tt, 3.2747 at ff and 3.2361 at ss_cold against 3.125, because Kvco over the lock points spreads to 0.56 of its peak at ss_cold; R1, the whole filter and a pump code from the search's count were tried (bandwidth attempts 3 to 5), a flatter Kvco is the mend |
 | `fukal:spec:bandwidth_passives` | out of reach with this varactor: 3.4773 MHz at ff with high resistors and MIM against 3.125, Kvco spreads to 0.54 of its peak there; same attempts as the bandwidth row |
 | `crossing_kvco` | Kvco over the lock points spans 89.5 to 158.8 MHz/V at ss_cold and 83.5 to 155.6 with high passives at ff, against 120 within 10%; the varactor groups' ripple sets it |
-| `crossing_out_buf_ss_cold` | clk_out reaches only 1.52 V from the weak drive at ss_cold, 42% duty |
-| `crossing_out_buf_current` | out_buf draws 3.004 mA at tt with low resistors and high MIM, over its 3.0 mA budget |
 
 ### Other design figures
 
@@ -102,30 +104,31 @@ Lock from reset with the band search at N = 32 and tt: band code, vtune and phas
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The bands, the step response and the phase noise (an estimate) were drawn from the run folders of the CI run of commit 9056e00, the bands and the step by `doc/plots.py` and the phase noise by `doc/noise_plot.py`. The tuning curves were drawn by `doc/plots.py` from a `benches/blocks/vco_sweep.py` run at tt by hand on commit c048c3f, whose osc decks still had the tail filter open at the start (frequencies a few MHz low). The layouts of the prescaler and the routed controller are in the datasheet.
+Every plot above was drawn by `make plots` (`python3 doc/plots.py all build/signoff "CI run of 10f287a"`) from the run folders of the whole CI run of commit 10f287a, and its title names that run, the bench and the corner: the tuning curve of the lock band and the lock from reset from the model bench at tt, the bands from the osc bench at tt, the step response from the loop bench at tt (schematic with the extracted prescaler, and the model), and the phase noise by source from the noise bench at tt, an estimate. The layouts of the prescaler and the routed controller, drawn from the same run, are in the datasheet.
 
 ### Run time
 
-The whole CI run of commit 429d715 on a clean clone (`.ci/run` with an empty HOME, nothing else running on the 8-core machine) took 64.8 minutes of wall time and 385.5 core-minutes (22709.7 s user and 419.0 s system, `/usr/bin/time`), and exited 0. The fukal configuration's spec checks took 2996 s and its faults 880 s; the prescaler configuration's spec took 1694 s beside them. The core-minutes are inside the 400 of the plan, and the wall time is 4.8 minutes over its 60. Two things set the wall time: the loop bench takes 33.6 to 37.8 minutes a corner (about 14 minutes of block runs one ngspice at a time, then the transistor run), and the planted fault `halved_r1` reruns the model bench at the five corners on the two cores that sign-off gives each fault (about 14 minutes).
+The whole CI run of commit 10f287a on a clean clone (`.ci/run` with an empty HOME, nothing else running on the 8-core machine) took 59.3 minutes of wall time and 379.6 core-minutes (22392.0 s user and 382.9 s system, `/usr/bin/time`), and exited 0. The fukal configuration's spec checks took 3110 s and its faults 416 s; the prescaler configuration's spec took 1575 s beside them. Both are inside the plan's 60 minutes and 400 core-minutes, the wall time by 0.7 minutes. The loop bench takes 30.3 to 38.4 minutes a corner, and the spec checks end with the model benches, which start only when the loop benches free their cores. An earlier run this session, of cce1718, failed because model_passives hung at ff (Design failures, section Operating point under sign-off's settings).
 
-| Bench | Minutes a run in the CI run of 429d715 | Time-out (`minutes`) |
+| Bench | Minutes a run in the CI run of 10f287a | Time-out (`minutes`) |
 |---|---|---|
-| loop | 33.6 (tt), 33.7 (ss), 37.8 (ff), 33.8 (ss_cold), 36.7 (ff_hot_low) | 60 |
-| osc | 8.8 (tt), 8.0 (ss), 10.0 (ff), 8.5 (ss_cold), 8.3 (ff_hot_low) | 25 |
-| div | 0.6 (tt), 0.8 (ss), 1.2 (ff), 0.9 (ss_cold), 0.9 (ff_hot_low) | 10 |
-| pump | 3.7 to 4.6 a sample, ten samples at ss | 10 |
-| model | 5.7 (tt), 5.4 (ss), 6.3 (ff), 5.5 (ss_cold), 5.5 (ff_hot_low); 4.7 to 5.8 again under the fault `halved_r1` | 15 |
-| model_passives | 5.2 (ss), 6.4 (ff) | 15 |
-| noise | 9.5 (tt) | 20 |
-| logic | 4.0; 3.4 again under the fault `search_inverted` | 10 |
-| flow | 6.3 at the most (one OpenROAD thread) | 20 |
+| loop | 35.6 (tt), 30.3 (ss), 37.7 (ff), 33.5 (ss_cold), 38.4 (ff_hot_low) | 66 |
+| osc | 9.0 (tt), 8.3 (ss), 11.1 (ff), 9.0 (ss_cold), 9.6 (ff_hot_low) | 25 |
+| div | 0.7 (tt), 0.8 (ss), 0.9 (ff), 0.8 (ss_cold), 0.8 (ff_hot_low) | 10 |
+| pump | 3.9 to 4.9 a sample, ten samples at ss | 10 |
+| model | 5.8 (tt), 5.4 (ss), 6.3 (ff), 5.2 (ss_cold), 5.4 (ff_hot_low) | 15 |
+| model_passives | 5.7 (ss), 7.3 (ff); 5.5 and 6.9 again under the fault `halved_r1` | 15 |
+| noise | 12.1 (tt) | 20 |
+| logic | 3.2; 3.7 again under the fault `search_inverted` | 10 |
+| flow | 8.3 (498 s, one OpenROAD thread) | 20 |
 | drift | 4.4 (tt) | 10 |
-| pre (prescaler configuration) | 4.0 (tt), 8.7 (ss), 6.1 (ff), 4.7 (ss_cold), 4.5 (ff_hot_low) | 15 |
+| pre (prescaler configuration) | 3.3 (tt), 7.5 (ss), 6.0 (ff), 5.3 (ss_cold), 4.0 (ff_hot_low) | 15 |
 
-Each time-out is at least one and a half times the longest run of its bench above. The minutes are the span of each run folder's files, from the first file that the bench wrote to its log's last line, so they leave out the start of the Python process. The flow bench writes its results outside its run folder, so its figure is the span of the whole folder, which may start before the bench did.
+Each time-out is at least one and a half times the longest run of its bench above. The minutes are the span of each run folder's files, from the first file that the bench wrote to its log's last line, so they leave out the start of the Python process. The flow bench writes its results outside its run folder, so its figure is the time that it prints.
 
 | Line | Minutes | Run |
 |---|---|---|
+| whole CI on a clean clone of commit 10f287a, five corners, one sign-off job a core over both configurations, no nice | 59.3 of wall time on 8 cores, nothing else running (fukal: spec checks 3110 s, faults 416 s; prescaler: spec 1575 s), 379.6 core-minutes; fukal SIGNOFF OPEN (the two bandwidth rows, pending), prescaler SIGNOFF PASS, exit 0 | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit 429d715, five corners, one sign-off job a core over both configurations, no nice | 64.8 of wall time on 8 cores, nothing else running (fukal: spec checks 2996 s, faults 880 s; prescaler: spec 1694 s), 385.5 core-minutes; fukal SIGNOFF OPEN (the two bandwidth rows, pending), prescaler SIGNOFF PASS, exit 0 | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit d93e8ab, both configurations side by side, every bench started at once, all but the loop at lower priority | 36.6 of wall time on 8 cores, nothing else running (fukal: spec checks 1945 s, faults 237 s), 260 core-minutes (254.9 user and 5.1 system), over the plan's 220; fukal SIGNOFF PASS; prescaler SIGNOFF FAIL because its pre bench, then also at lower priority, ran into its 15-minute time-out (mended in the next commit, below) | `.ci/run` with an empty HOME |
 | `signoff run signoff/prescaler.toml` alone on a clean clone of the commit after d93e8ab (pre bench at normal priority, doubled time-out) | 7.8 of wall time (pre bench 3 corners), 17.8 core-minutes, SIGNOFF PASS (prescaler_fmax 6.7656, 5.2188 and 8.9688 GHz) | by hand, nothing else running |
@@ -218,16 +221,17 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 - The `pre` bench's search ends on vco_buf's clock swing at tt and ff, and at ss the prescaler's schematic reaches 5.45 GHz in that bench, short of the 6.0 GHz that its sizing aimed at, for the same reason. With a stronger stand-in driver the schematic passed 7.0 GHz at ss (Prescaler note, Sizing). vco_buf draws 1.19 mA into 45 fF at tt and 1.28 mA at ff (hand runs, schematic), at and over its 1.2 mA budget.
 - The divider delay that the loop and model benches fit is taken modulo one tank cycle (250 ps), as their logs say. With the extracted prescaler the path may be one tank cycle longer than the figure used, which moves the loop's pure delay by 0.27 degrees at 3 MHz; it was not measured.
 - `layout/prescaler.py` is a placer and router for this one block (857 lines), not the short script that was planned, and the drawing takes 10 to 47% off the first drawing's wiring, not the half that the sizing assumed.
-- The static phase error at ss with mismatch reads at most 16.51 ps in the CI run of 429d715 (sample 5 of ten, schematic with the extracted prescaler) against 25 ps. The held offset without mismatch reaches -9.72 ps at ss_cold with vtune at 0.35 V against the 12 ps of its row (Charge pump note).
+- The static phase error at ss with mismatch reads at most 19.06 ps in the CI run of 10f287a (sample 6 of ten, schematic with the extracted prescaler) against 25 ps. The held offset without mismatch reaches -9.72 ps at ss_cold with vtune at 0.35 V against the 12 ps of its row (Charge pump note).
 - The loop bench holds its filter for the first 30 ns because a `uic` start from the oscillator's saved state ran up to 0.9 MHz slow for about 28 ns in a 120 ns held run at ff (by hand, schematic; Design failures, section Loop integration); the cause (the body nodes' charging or the coil's zero starting current) was not separated.
 - The drift row has been run at the typical process and supply only.
-- The pump note asks for `en_cp` at least 0.5 us before the loop is closed, so that the pump's dump node settles, but the controller raises `en_cp` in the same cycle that it releases the preset (CLOSE). The model's pump has no dump node, so the logic and model benches cannot show the effect.
-- out_buf edges are 64 to 86 ps (10 to 90%) against the 60 ps aim, and at ss_cold with mismatch some samples stop short of full swing.
+- out_buf edges are 44 to 65 ps (10 to 90%, block bench on 6fc443b, schematic) against the 60 ps aim, missed at ss and ss_cold by 5 ps. Its duty loop has not been run with mismatch; the amplifier's own offset is left out of the held runs that settle the trim (0.3 duty point in the settling run at ss_cold).
+- out_buf's duty loop settles 5 to 6 us after the oscillator is enabled (settling runs at ff and ff_hot_low by hand, Buffers note), within the VCO and SEARCH states of a full search. On the band_force path CLOSE comes 1.18 us after that, so clk_out's duty settles during the first microseconds of the closed loop there.
+- Under sign-off's ngspice settings some oscillator decks find no operating point by Newton, gmin or source stepping (model_passives at ff, band 0), and take it from a 20 ns transient; each such run says so in its log. The cause in the circuit was not found.
 - The P counter draws 0.39 mA in lock against its 0.2 mA budget.
 - tsource is now the largest varactor source of the noise budget (0.187 ps at tt by hand, estimate). It takes the same start-up step from the tank's common mode that tbias took (about 17 mV) and has not been given tbias's filter and settle switch.
 - The pump's noise in the budget keeps its flicker part, which the replica amplifier's trim loop partly cancels, so its 0.23 ps is an upper estimate. The noise bench found the tt lock point at 0.6612 V by hand and 0.6571 V under `signoff sim` with the same leaves; the cause was not found.
 - The controller's routed layout has been checked with the platform's KLayout deck only. Magic DRC and LVS were not run on it, and the clock crossings carry no bound under the asynchronous clock groups.
 - The tt, ss and ff tables of the pfd note's 10 fF bench, and the Results tables of the prescaler note, come from earlier cuts; the present pump figures at five corners are in the Charge pump note and the prescaler's under its Sizing and Extracted sections. The crossings note's vco_buf and prescaler figures are of the earlier sizing.
 - The oscillator's start margin at band 15 and 0.35 V is 2.60 at ss_cold, where it is asked, but 1.93 at ss (125 C), where the tank is current limited. There band 15 swings 0.705 V peak differential on the schematic, under the 0.8 V that the drawn oscillator's locked row asks (LC oscillator note, Oscillator swing attempt 1). A 3 mA core budget and that row cannot both hold with this bank, because iref falls to 15.9 uA at ss.
-- The loop bench took 33.6 to 37.8 minutes a corner in the CI run of 429d715 (block runs about 14 minutes, one ngspice at a time, and the transistor run about 21 minutes), over the 30 minutes a corner beyond which the specification takes two runs in its place, and it sets most of the CI run's 64.8 minutes of wall time (Run time).
-- The pump's enable before CLOSE, the pfd's reset from preset, out_buf's duty loop and the shorter layout script are later work (Design review, DR-27 to DR-32, DR-34 and DR-36).
+- The loop bench took 30.3 to 38.4 minutes a corner in the CI run of 10f287a (block runs, one ngspice at a time, then the transistor run of about 20 minutes), over the 30 minutes a corner beyond which the specification takes two runs in its place. The whole CI run took 59.3 minutes, 0.7 under the plan's 60, so any bench that grows will take it over (Run time).
+- The short layout script and the drawn oscillator are later work (Design review, DR-29 and DR-34).
