@@ -202,6 +202,6 @@ Failures
 - sky130_fd_pr__nfet_01v8 at w = 6 or 7 um with nf = 2 stops ngspice at ff and ff_hot_low (BSIM4 parameter check, negative Pclm in nshort_model.16). The drivers use nfet fingers of about 2 um and pfet fingers of 4 um, which pass at every corner.
 - The first duty loop fed the trim current into ``g3`` through a 400 kohm resistor straight from the integrator's node. That resistor loaded the amplifier (about 7 uS) to a DC gain near one, so the loop was proportional with almost no gain. Xtrim now buffers the node, and the integrator drives only its gate.
 - With Xtrim balanced by a matched transistor on ``ref`` and a pfet mirror, the balance no longer moved with the threshold, but the corners' own need did: ff_hot_low wanted a trim under 0.3 V and settled at the bottom of the range with 52.2% duty (block bench). The balance is now set by the resistor from vdd, and the trim gain was doubled (60 to 30 kohm of degeneration), which drew the settled trims of the five corners into 0.79 to 1.21 V and left at least 9 points of range either side.
-- The duty loop closes at DC through the 4 pF integrator with a very high gain. In the oscillator decks at ff the transient's operating point at band 1 and 0.35 V did not converge in 15 minutes, so the osc bench ran into its time-out (commit 6fc443b), and a ``.nodeset`` of the trim, its sense node and clk_out did not help (the loop bench at ff hung the same way at band 5). The oscillator decks now hold the trim at 1.1 V for the operating point by ``.ic``, which opens the loop there, and the same deck converges in 21 s. The loop bench's own operating point holds the trim by a source, and its transient starts the trim where held runs on the oscillator state's tankn settle it.
+- The duty loop closes at DC through the 4 pF integrator with a very high gain. In the oscillator decks at ff the transient's operating point at band 1 and 0.35 V did not converge in 15 minutes, so the osc bench ran into its time-out (commit 6fc443b), and a ``.nodeset`` of the trim, its sense node and clk_out did not help (the loop bench at ff hung the same way at band 5). The oscillator decks now hold the trim at 1.1 V for the operating point by ``.ic``, which opens the loop there, and the same deck converged in 21 s, run by hand without sign-off's ``.spiceinit``. Under sign-off's settings the held trim did not keep model_passives at ff from hanging at band 0, which the oscillator decks' shortened fallback operating point mends (Design failures, Operating point under sign-off's settings). The loop bench's own operating point holds the trim by a source, and its transient starts the trim where held runs on the oscillator state's tankn settle it.
 - The first cut of the settling deck printed its last figure as ``error_mv``, and ``fukal.ngspice.run`` took that line for an ngspice error and failed both runs after they had finished. The figure is now ``offset_mv``, and the figures above are read from those runs' logs.
 - Before the taper was widened the 0.4 V drive at ss_cold gave a high level of only 1.52 V. With the first loop's trim held near its settled value the old taper already reached 1.61 V at 48.5% duty (held run by hand, schematic), so most of the loss was the short high time of a 42% duty cycle. The wider taper (X5 to X7 grown by about a quarter) gives 1.74 V and stays within 3.4 mA at tt.
