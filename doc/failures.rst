@@ -202,7 +202,7 @@ Loop at five corners
 Operating point under sign-off's settings
 -----------------------------------------
 
-- In the whole CI run of cce1718 the model_passives bench at ff (high resistors and MIM) hung for its whole 15 minutes on its first oscillator run, band 0 at vmid, in the spec checks and again under the fault ``halved_r1``, so both read as giving no value and the run failed. Run by hand the same deck converged in 16 s; with sign-off's environment (its ``.spiceinit`` sets ``ngbehavior=hsa``) Newton, gmin stepping and source stepping all failed, with out_buf's trim held by ``.ic`` or by ``.nodeset``, and ngspice fell back to its default 10 us transient operating point, which the running tank stretches without end. The oscillator decks now cut that fallback to 20 ns (``OP_FALLBACK``), and ``fukal.ngspice.run`` notes every run that takes it. With it the bench at ff gave 3.48 MHz and 1.238 dB against 3.4773 MHz and 1.238 dB in the CI run of 429d715, and the osc bench at ff gave its rows again to the last digit (``signoff sim`` by hand on 3e609e3, schematic, extracted prescaler). In the whole CI run of 10f287a the only oscillator runs that took the fallback were that deck, band 0 at vmid of model_passives at ff, in the spec checks and under ``halved_r1``; the divider, prescaler and start-up decks that also log it took their operating points that way before, under their own settings.
+- In the whole CI run of cce1718 the model_passives bench at ff (high resistors and MIM) hung for its whole 15 minutes on its first oscillator run, band 0 at vmid, in the spec checks and again under the fault ``halved_r1``, so both read as giving no value and the run failed. Run by hand the same deck converged in 16 s; with sign-off's environment (its ``.spiceinit`` sets ``ngbehavior=hsa``) Newton, gmin stepping and source stepping all failed, with out_buf's trim held by ``.ic`` or by ``.nodeset``, and ngspice fell back to its default 10 us transient operating point, which the running tank stretches without end. The oscillator decks now cut that fallback to 20 ns (``OP_FALLBACK``), and ``fukal.ngspice.run`` notes every run that takes it. With it the bench at ff gave 3.48 MHz and 1.238 dB against 3.4773 MHz and 1.238 dB in the CI run of 429d715, and the osc bench at ff gave its rows again to the last digit (``signoff sim`` by hand on 3e609e3, schematic, extracted prescaler). In the whole CI run of 10f287a the only oscillator runs that took the fallback were that deck, band 0 at vmid of model_passives at ff, in the spec checks and under ``halved_r1``. The other runs that log it (divider, prescaler, bias and start-up decks) are not oscillator decks, and this change left their settings as they were.
 
 Lock verdict
 ------------
