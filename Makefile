@@ -8,11 +8,12 @@ CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 # Side-by-side runs inside one bench outside sign-off
 WORKERS ?= 4
 
-# Sign-off gets one job a core over all configurations together: the
-# prescaler's five short pre runs share one core, and fukal.toml takes the rest.
-# Every bench there runs one ngspice at a time (FUKAL_WORKERS unset) and the
-# flow bench caps OpenROAD at one thread, so each job is one core.
-JOBS_prescaler := 1
+# Sign-off gets one job a core over all configurations together. The drawn
+# blocks' configurations (prescaler, vco) run one after another on one core,
+# and fukal.toml takes the rest. Every bench there runs one ngspice at a time
+# (FUKAL_WORKERS unset) and the flow bench caps OpenROAD at one thread, so each
+# job is one core.
+SIDE_CONFIGS := $(filter-out signoff/fukal.toml,$(CONFIGS))
 JOBS_fukal := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
 DEV := FUKAL_WORKERS=$(WORKERS) $(PYTHON) -m fukal.devenv
 
@@ -26,11 +27,12 @@ build/model/oscillator.osdi: model/oscillator.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Drawn prescaler
-layout: build/gds/prescaler.gds
+# Drawn blocks, one gdstk script each
+LAYOUTS := prescaler vco_core cap_bank varactor
+layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/prescaler.gds: layout/prescaler.py spice/prescaler.spice
-	$(PYTHON) layout/prescaler.py $@
+build/gds/%.gds: layout/%.py spice/%.spice
+	$(PYTHON) $< $@
 
 # One bench at one corner, outside sign-off
 loop: model
@@ -108,14 +110,15 @@ swaps: model
 test: model
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each with its own share of the cores.
+# fukal.toml runs beside the drawn blocks' configurations, which share one core in turn.
 signoff: model layout
-	@mkdir -p build/logs; rm -f build/logs/signoff-*.status; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  jobs=$$(case $$name in prescaler) echo $(JOBS_prescaler);; fukal) echo $(JOBS_fukal);; *) echo 0;; esac); \
-	  [ "$$jobs" -gt 0 ] || { echo "no share of the cores for $$config" > build/logs/signoff-$$name.log; echo 2 > build/logs/signoff-$$name.status; continue; }; \
-	  ( signoff run -j $$jobs $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
-	done; wait; status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs; rm -f build/logs/signoff-*.status
+	@( signoff run -j $(JOBS_fukal) signoff/fukal.toml > build/logs/signoff-fukal.log 2>&1; \
+	   echo $$? > build/logs/signoff-fukal.status ) & \
+	( for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); \
+	    signoff run -j 1 $$config > build/logs/signoff-$$name.log 2>&1; \
+	    echo $$? > build/logs/signoff-$$name.status; done ) & \
+	wait; status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
 	  [ "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
