@@ -130,3 +130,21 @@ def test_stall_at_the_end_does_not_hide_other_errors(tmp_path, monkeypatch):
         ngspice.run("* x\n.end\n", tmp_path, "stall", stop=54e-9)
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("* x\n.end\n", tmp_path, "stall", stop=60e-9)
+
+
+def test_a_transient_operating_point_is_noted(tmp_path, monkeypatch, capsys):
+    import subprocess
+
+    from fukal import ngspice
+
+    class Finished:
+        returncode = 0
+        stdout = "Note: Transient op started\nNote: Transient op finished successfully\n"
+        stderr = ""
+
+    monkeypatch.setattr(subprocess, "run", lambda *a, **k: Finished())
+    ngspice.run("* x\n.end\n", tmp_path, "fallback")
+    assert "fallback.sp took its operating point from ngspice's transient op" in capsys.readouterr().err
+    Finished.stdout = "Note: Starting source stepping\nNote: Source stepping completed\n"
+    ngspice.run("* x\n.end\n", tmp_path, "newton")
+    assert "transient op" not in capsys.readouterr().err
