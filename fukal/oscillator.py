@@ -98,7 +98,7 @@ Cpre pre_out 0 26f
 * out_buf's duty loop closes at DC through its 4 pF integrator with a very high gain, and at ff
 * band 1 the operating point then did not converge in 15 minutes, with or without a .nodeset of
 * the trim. The trim is held mid-range for the operating point, which opens that loop, and
-* integrates from there. Under sign-off's settings that alone did not converge at ff with low
+* integrates from there. Under sign-off's settings that alone did not converge at ff with high
 * passives and band 0, which the shortened transient operating point (OP_FALLBACK) mends.
 .ic v(xobuf.trim)={TRIM_START}
 Xobuf vdd 0 en tankn clk_out out_buf
