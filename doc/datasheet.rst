@@ -346,6 +346,38 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - 1.733
      - at most 1.95
      - osc bench, schematic
+   * - clk_out duty into 200 fF, lowest at the settled trim (%)
+     - 50.66
+     - 50.57
+     - 50.47
+     - 50.9
+     - 50.41
+     - at least 45
+     - osc bench, schematic
+   * - clk_out duty into 200 fF, highest at the settled trim (%)
+     - 50.69
+     - 50.59
+     - 50.5
+     - 51.0
+     - 50.45
+     - at most 55
+     - osc bench, schematic
+   * - clk_out low level, highest, share of vdd (%)
+     - -2.09
+     - 1.89
+     - -1.91
+     - -2.23
+     - -1.24
+     - at most 10
+     - osc bench, schematic
+   * - clk_out high level, lowest, share of vdd (%)
+     - 102.95
+     - 95.64
+     - 103.97
+     - 96.92
+     - 102.47
+     - at least 90
+     - osc bench, schematic
    * - Division ratio, S = 1 / S = 2, 4.8 GHz in
      - 31 / 32
      - 31 / 32
