@@ -9,7 +9,7 @@ import gdstk
 from layers import (DIFF, LI, LICON, LVTN, MCON, MET1, MET1_LABEL, MET1_PIN, MET2, NPC, NSDM, NWELL, POLY, PSDM,
                     TAP, VIA)
 
-# Devices of spice/prescaler.spice: kind, gate net, finger width and gate length in um.
+# Devices of the schematic: kind, gate net, finger width and gate length in um.
 # Every device is folded into fingers of at most 2 um that share their diffusion strips.
 DEVICES = {
     "header": ("pfet", "mc", 1.8, 0.15),            # 5 fingers, w=9
