@@ -219,3 +219,8 @@ Output buffer duty loop
 -----------------------
 
 - clk_out's duty cycle moved from 55.2% at ss to 42.1% at ss_cold, and at ss_cold clk_out reached only 1.52 V from the 0.4 V drive. No fixed taper held both corners, because the duty is set in the DC-coupled taper. ``out_buf`` now has a slow loop that trims the third stage's bias from clk_out's mean, and a taper about a quarter wider. Its first version fed the trim through a resistor that loaded the integrator to a gain near one, and its second left ff_hot_low at the bottom of the trim range (see the Buffers note's Failures).
+
+Prescaler layout script
+-----------------------
+
+- The first cut of the prescaler's script to an explicit drawing put the three contact stacks of dff1_p2 0.005 um off the searched drawing's (licon and li), because the searched script had rounded stack centres that fall halfway between two grid points by the float error of its row edge, up for some devices and down for others. Stacks between grid points now go to the even grid point, and the two drawings are the same shapes layer by layer (gdstk boolean of the two GDS files) with a byte-equal Magic extraction.

@@ -120,14 +120,58 @@ The toggle stand-in of copy c does not fit into the 79 ps and 60 ps left at 4.8 
 Layout
 ------
 
-The prescaler is drawn by ``layout/prescaler.py``, a gdstk script that writes ``build/gds/prescaler.gds`` (``make layout``). It reads every device of ``spice/prescaler.spice`` (nets, model, W and L), so a resized schematic is drawn without editing the script, and it stops on anything it cannot draw (an ``m=``, an unknown model, a capacitor, a low-threshold finger under 0.42 um). Each device is folded into ceil(W / 2 um) equal fingers that share their diffusion strips, so no gate runs longer than 2 um across its diffusion. The stages follow the signal from left to right (header and reservoir, DFF1, q1 inverter, DFF2, output buffer), with the nmos devices over the vss rail and the pmos devices in one n-well under the vdd rail. Within a stage the order and the flips of the devices are searched for the shortest nets, and the shorter row slides along the longer so that gates of one net line up. Gates are contacted at one end on lines between the rows, one poly pad for each group of neighbouring gates, and an nmos and a pmos gate of the same net share one poly line. Contact nets run on met1 tracks over their own row's diffusion, with short met2 jumpers where nets cross. The low-threshold devices get the kit's lvtn layer. The ports clk, mc and out are labelled on met1, and vdd and vss on the rails.
+The prescaler is drawn by ``layout/prescaler.py``, a gdstk script that writes ``build/gds/prescaler.gds`` (``make layout``). The script is the drawing written out as data: a table of the devices (kind, gate net, finger width and length), the diffusion strips as the x of every contact and gate finger from left to right, the met1 tracks over each row and the gate lines between the rows as lists of points, the contacted gate pads with the fingers that each one joins, and the met2 jumpers. A few small helpers turn each entry into shapes, for example a strip into its diffusion, gate poly and licon stacks with each contact's li drop to its rail or its track. The script reads nothing from the schematic and places or routes nothing, so a resized device has to be drawn again by hand, and lvs fails until it is.
+
+Each device is folded into ceil(W / 2 um) equal fingers that share their diffusion strips, so no gate runs longer than 2 um across its diffusion. The stages follow the signal from left to right (header and reservoir, DFF1, q1 inverter, DFF2, output buffer), with the nmos devices over the vss rail and the pmos devices in one n-well under the vdd rail. Series stacks of single fingers abut with no contact between their gates, and the inner nodes of folded stacks are contacted and joined on met1. Gates are contacted at one end on lines between the rows, one poly pad for each group of neighbouring gates, and an nmos and a pmos gate of the same net share one poly line. Contact nets run on met1 tracks over their own row's diffusion, with short met2 jumpers where nets cross. The low-threshold devices get the kit's lvtn layer. The ports clk, mc and out are labelled on met1, and vdd and vss on the rails.
 
 .. image:: ../prescaler_layout.png
    :width: 480
 
-The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/prescaler.gds doc/prescaler_layout.png 480`` (KLayout) and is committed with that generator. The cell is 162.8 um2 (sign-off figure prescaler.area_um2), against 338.76 um2 for the first drawing. It passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic in netgen (``signoff run signoff/prescaler.toml --only drawn``). The planted fault ``tests/faults/missing_contact.patch`` removes the contact of the header's gate line, and lvs fails on it (port mc lacks one pfet gate).
+The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/prescaler.gds doc/prescaler_layout.png 480`` (KLayout) and is committed with that generator. The cell is 162.8 um2 (sign-off figure prescaler.area_um2), against 338.76 um2 for the first drawing. It passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic in netgen (``signoff run signoff/prescaler.toml --only drc,lvs`` on commit 717e6f1, where 29 devices and 5 ports match). The planted fault ``tests/faults/missing_contact.patch`` removes the licon of the header's pad on the mc line, and lvs fails on it (port mc lacks one pfet gate, in ``signoff run signoff/prescaler.toml --only lvs,faults -v`` on commit 717e6f1, which passes lvs on the unpatched drawing).
 
 The wiring of each inner node (``signoff extract signoff/prescaler.toml prescaler``, capacitance only, every coupling capacitor on the node) is given in the prescaler f_max attempts (attempt 4) against the first drawing's, and stands beside each driving device in the leaf. The folded drawing takes 10 to 47% off each node, to 6.0 fF on clk, 5.9 fF on q2, 4.2 fF on vdd_dff1 and 1.3 to 3.6 fF on the others. That is less than the half that the sizing assumed, because the poly that crosses the gate band and the fringe between gate poly and the contact strips beside every finger remain. The inner nodes of folded series stacks gained about 0.8 fF, because every finger pair of such a stack needs a contacted node for lvs.
+
+The script was cut from an earlier one of 857 lines that read the schematic, folded every device and searched the order of the devices and the tracks of the nets. The places and points of the drawing that script made were printed and written into the present script as data, stage by stage. The two drawings are the same shapes. A boolean difference of the two GDS files in gdstk leaves no area on any layer, the labels are equal, and the cell is 162.8 um2 in both. Magic's extraction of each (``signoff extract signoff/prescaler.toml prescaler``, capacitance only) is the same file to the byte. The capacitance of each node below is the sum of every capacitor on it, couplings included, from the searched script on commit ec590b6 and the explicit drawing on commit 717e6f1.
+
+==========  ================  ================  ==========
+Node        Searched, fF      Explicit, fF      Change
+==========  ================  ================  ==========
+vss         19.680            19.680            0.0%
+vdd         14.047            14.047            0.0%
+clk         6.044             6.044             0.0%
+q2          5.877             5.877             0.0%
+vdd_dff1    4.214             4.214             0.0%
+dff1_s2     3.577             3.577             0.0%
+dff2_s2     3.462             3.462             0.0%
+dff1_s1     2.848             2.848             0.0%
+q1          2.776             2.776             0.0%
+dff2_s1     2.393             2.393             0.0%
+mc          2.295             2.295             0.0%
+buf         2.216             2.216             0.0%
+q1b         2.056             2.056             0.0%
+dff2_a      1.603             1.603             0.0%
+out         1.487             1.487             0.0%
+dff1_a      1.280             1.280             0.0%
+dff2_c      0.880             0.880             0.0%
+dff1_b      0.758             0.758             0.0%
+dff2_d      0.749             0.749             0.0%
+dff1_c      0.061             0.061             0.0%
+dff2_b      0.029             0.029             0.0%
+==========  ================  ================  ==========
+
+The ``pre`` bench on the explicit drawing gives the same figures as the whole CI run of commit 10f287a gave on the searched drawing (``signoff sim signoff/prescaler.toml pre --corner CORNER``, extracted layout, one corner at a time, by hand on commit 421e518 for ss and ss_cold and on 717e6f1 for the other three, whose drawings are the same shapes). Every corner meets the 4.8 GHz row. The records are at 4.0 GHz, for divide-by-2 and divide-by-3.
+
+==========  ===================  =================  ==================  ==================  ===========
+Corner      f_max_ghz, 10f287a   f_max_ghz, cut     Clock to out, ps    Current, uA         Run, min
+==========  ===================  =================  ==================  ==================  ===========
+tt          6.7656               6.7656             142.3 / 148.0       441.5 / 517.0       4.3
+ss          5.2188               5.2188             183.6 / 188.7       414.7 / 483.8       9.8
+ff          8.9688               8.9688             114.1 / 118.6       469.3 / 546.5       6.8
+ss_cold     5.2188               5.2188             180.1 / 186.6       394.1 / 455.6       5.2
+ff_hot_low  6.625                6.625              138.5 / 143.7       441.2 / 519.0       4.7
+==========  ===================  =================  ==================  ==================  ===========
+
+The run minutes are wall time, with a second ``pre`` run beside each one on a shared machine.
 
 Extracted against schematic
 ---------------------------
@@ -168,3 +212,4 @@ Failures
 * Layout, folded drawing: lvs counted 20 nfets in the layout against 16 in the schematic. In a folded series stack every finger pair had its own node between the gates, and netgen merges only parallel devices. The stack nodes of stacks with two or more fingers are now contacted and joined on met1, so only single-finger stacks abut without a contact.
 * Layout, folded drawing: licon widths and spacings of 0.165 um (licon.1, licon.2, licon.3), poly under 0.15 um (poly.1a) and a device drawn at L = 0.145 um. Centring a shorter row and stacks of cuts put shapes on a 0.0025 um grid, and each edge was then snapped on its own. Centres, row shifts and the first cut of a stack are now snapped once, and the widths and pitches are added after that.
 * Layout, folded drawing: poly spacing under 0.21 um (poly.2) where an inverter's nmos gate stood between two pmos gates of the same net, whose pads came within 0.005 um of the pmos poly. A group that joins nmos and pmos gates now gets one solid poly pad across it.
+* Layout, explicit drawing: the first cut of the script put the three contact stacks of dff1_p2 0.005 um off the searched drawing's, in licon and li only. Their centres fall halfway between two grid points, and the searched script had rounded such centres by the float error of its row edge (2.9400000000000004), up for dff1_p2 and down for dff1_p1, dff1_p3 and dff2_p3. Rounding every half up moved the twelve stacks of those three instead. A stack that falls between two grid points now goes to the even one, which gives back every shape.
