@@ -61,6 +61,19 @@ LINE_Y = {"vtune": -3.5, "tsource": -4.7, "low": -5.9, "mid": -7.1, "top": -8.3,
 RING_X = 71.5
 RING_TOP = -11.0
 RING_W = 0.41
+RING_BOTTOM = -86.0
+RESISTOR_X = -69.0               # first bias resistor segment
+PITCH = 1.4                     # between segments, two met3 drops each
+RESISTOR_TOP = -31.08
+NCAP_X = -46.0
+TBIAS_X = -10.0
+DECOUPLING_X = 40.0
+LADDER_X = -45.0
+LADDER_BOTTOM = -80.0
+PMOS_X = -30.0
+PMOS_Y = -78.0
+SETTLE_X = -8.0
+SWITCH_Y = -74.0
 
 
 def snap(value):
@@ -161,28 +174,30 @@ def mos(cell, x0, y0, w, l, nf, implant=NSDM, gate_below=False):
         box(LI, x - 0.085, first - 0.165, x + 0.085, last + 0.165)
         box(MET1, x - 0.115, low, x + 0.115, high)
 
-    # gates, contacted beyond the diffusion
+    # gates, contacted beyond the diffusion; a p diffusion keeps the poly contact 0.045 further off
+    gap = 0.19 if implant == NSDM else 0.235
+    top = y0 + w + gap
     for i in range(nf):
         gx = x0 + 0.29 + i * pitch
-        box(POLY, gx, y0 - 0.13, gx + l, y0 + w + (0.44 if l >= 0.27 else 0.11))
+        box(POLY, gx, y0 - 0.13, gx + l, top + (0.25 if l >= 0.27 else -0.08))
         centre = gx + l / 2
         if l < 0.27:
-            box(POLY, centre - 0.135, y0 + w + 0.11, centre + 0.135, y0 + w + 0.44)
+            box(POLY, centre - 0.135, top - 0.08, centre + 0.135, top + 0.25)
         heads = count(max(l - 0.1, 0.17), 0.34, 0.17)
         for k in range(heads):
             x = centre + (k - (heads - 1) / 2) * 0.34
-            box(LICON, x - 0.085, y0 + w + 0.19, x + 0.085, y0 + w + 0.36)
-    box(NPC, x0, y0 + w + 0.09, x0 + width, y0 + w + 0.46)
-    box(LI, x0 + 0.145, y0 + w + 0.19, x0 + width - 0.145, y0 + w + 0.36)
+            box(LICON, x - 0.085, top, x + 0.085, top + 0.17)
+    box(NPC, x0, top - 0.1, x0 + width, top + 0.27)
+    box(LI, x0 + 0.145, top, x0 + width - 0.145, top + 0.17)
     bar = width - 0.29
     vias = count(bar, 0.38, 0.17)
     start = x0 + 0.145 + (bar - (vias - 1) * 0.38) / 2
     for k in range(vias):
-        box(MCON, start + k * 0.38 - 0.085, y0 + w + 0.19, start + k * 0.38 + 0.085, y0 + w + 0.36)
-    reach = max((vias - 1) * 0.38 / 2 + 0.145, 0.185)
+        box(MCON, start + k * 0.38 - 0.085, top, start + k * 0.38 + 0.085, top + 0.17)
+    half = max((vias - 1) * 0.38 / 2 + 0.145, 0.185)
     middle = x0 + width / 2
-    box(MET1, middle - reach, y0 + w + 0.16, middle + reach, y0 + w + 0.39)
-    return columns, sorted((flip(low), flip(high))), flip(y0 + w + 0.275), x0 + width
+    box(MET1, middle - half, top - 0.03, middle + half, top + 0.2)
+    return columns, sorted((flip(low), flip(high))), flip(top + 0.085), x0 + width
 
 
 def resistor(cell, u0, v, length, width, along_x=True):
@@ -309,13 +324,174 @@ def tank_side(cell):
     rect(cell, MET4, inner - TRUNK_W, -1.0, inner, top)
 
     # varactor body tie, li on a tap strip down to the guard ring
-    tap(cell, -RESISTOR_EDGE + 1.1, RING_TOP - RING_W, -RESISTOR_EDGE + 1.51, y0 - CAP_GAP, metal=False)
+    tap(cell, -RESISTOR_EDGE + 1.1, RING_TOP, -RESISTOR_EDGE + 1.51, y0 - CAP_GAP, metal=False)
 
     # bias buses down to their lines across the block
     for net, x in BUS_X.items():
         vwire(cell, MET3, -x, LINE_Y[net] - 0.2, reach[net] + 0.2, 0.8)
         via2(cell, -x, LINE_Y[net])
     return top
+
+
+# Gate bias ladder and the temperature group's bias, inside the guard ring
+
+def bias_block(cell):
+    """Returns the y of the vdd rail and the settle input's place."""
+    ring(cell, -RING_X, RING_BOTTOM, RING_X, RING_TOP)
+    rails = dict(LINE_Y)
+
+    # VGS multiplier, Xtnm1 and Xtnm2 as one row; drains on a met2 bar, sources to the tap below
+    width = 0.29 + MULTIPLIER_FINGERS * (MULTIPLIER_L + 0.29)
+    x0, y0 = -snap(width / 2), -14.5 - MULTIPLIER_W
+    columns, (low, _), gate, _ = mos(cell, x0, y0, MULTIPLIER_W, MULTIPLIER_L, MULTIPLIER_FINGERS)
+    rails["tunf"] = y0 + MULTIPLIER_W / 2
+    for i, x in enumerate(columns):
+        if i % 2:
+            via1(cell, x, rails["tunf"])
+        else:
+            rect(cell, MET1, x - 0.115, y0 - 2.4, x + 0.115, low)
+    hwire(cell, MET2, RESISTOR_X - 0.5, x0 + width, rails["tunf"], 0.32)
+    tap(cell, -RING_X + RING_W, y0 - 2.7, RING_X - RING_W, y0 - 2.29)
+    rails["tng"] = gate
+
+    # bias resistors, upright segments with their tops aligned, in series by met1 at alternate ends
+    ends = {}
+    index = 0
+    for name, lengths, first, last in BIAS_RESISTORS:
+        heads = []
+        upward = name == "tprf"
+        for k, length in enumerate(lengths):
+            x = RESISTOR_X + PITCH * (index + k)
+            low, high = resistor(cell, RESISTOR_TOP - length, x, length, 0.35, along_x=False)
+            heads.append((high, low) if (k % 2 == 0) != upward else (low, high))
+        for k in range(len(lengths) - 1):
+            (xa, ya), (xb, yb) = heads[k][1], heads[k + 1][0]
+            hwire(cell, MET1, xa, xb, ya, 0.25)
+        ends[name] = (heads[0][0], heads[-1][1])
+        index += len(lengths)
+
+    def drop(point, net, x=None):
+        """met3 from a resistor head, or any met1 point, to the net's met2 rail."""
+        px, py = point
+        x = px if x is None else x
+        via1(cell, px, py)
+        if x != px:
+            hwire(cell, MET2, px, x, py, 0.3)
+        via2(cell, x, py)
+        vwire(cell, MET3, x, min(py, rails[net]) - 0.2, max(py, rails[net]) + 0.2, 0.3)
+        via2(cell, x, rails[net])
+
+    drop(ends["tnrf"][0], "tunf")
+    drop(ends["tnfilter"][0], "tunf")
+    drop(ends["tnr1"][1], "tunf", ends["tnr1"][1][0] + PITCH / 2)
+    drop(ends["tnr1"][0], "tng")
+    drop(ends["tnr2"][0], "tng")
+    hwire(cell, MET2, ends["tnr1"][0][0], x0 + 1.0, rails["tng"], 0.3)
+    via1(cell, x0 + 1.0, rails["tng"])
+    rails["tbias"] = LINE_Y["tbias"]
+    drop(ends["tnfilter"][1], "tbias")
+    hwire(cell, MET2, ends["tnfilter"][1][0] - 0.2, -BUS_X["tbias"], rails["tbias"], 0.6)
+    rails["vdd"] = RING_BOTTOM + 1.0
+    drop(ends["tnrf"][1], "vdd")
+    drop(ends["tpr2"][0], "vdd", ends["tpr2"][0][0] + PITCH / 2)
+    drop(ends["tprf"][0], "tsource", ends["tprf"][0][0] - PITCH / 2)
+    for a, b in (("tpr2", "tpr1"), ("tpr1", "tprf")):
+        hwire(cell, MET1, ends[a][1][0], ends[b][0][0], ends[a][1][1], 0.25)
+    for name in ("tnr2", "tprf"):
+        x, y = ends[name][1]
+        rect(cell, MET1, x - 0.125, RING_BOTTOM, x + 0.125, y)
+    rails["tpg"] = PMOS_Y + PMOS_W + 0.275
+    drop(ends["tpr2"][1], "tpg", ends["tpr2"][1][0] + PITCH / 2)
+    for layer in (RPM, PSDM):
+        rect(cell, layer, RESISTOR_X - 0.635, RESISTOR_TOP - SEGMENT_MAX - 2.28, RESISTOR_X + PITCH * (index - 1) + 0.635,
+             RESISTOR_TOP + 2.28)
+
+    # Xtncap in two rows, gates on tbias, channel and body on vss
+    for y0 in (-40.0, -54.0):
+        columns, (low, _), gate, right = mos(cell, NCAP_X, y0, NCAP_W, NCAP_L, NCAP_FINGERS)
+        for x in columns:
+            rect(cell, MET1, x - 0.115, y0 - 1.3, x + 0.115, low)
+        tap(cell, NCAP_X, y0 - 1.5, RING_X - RING_W, y0 - 1.09)
+        stack(cell, TBIAS_X, gate)
+    vwire(cell, MET3, TBIAS_X, SWITCH_Y + 1.0, LINE_Y["tbias"] + 0.2, 0.3)
+    via2(cell, TBIAS_X, LINE_Y["tbias"])
+
+    # decoupling MIM, bottom plate to the ring, top plate up to the tsource line
+    mim(cell, DECOUPLING_X, -52.0, DECOUPLING, DECOUPLING)
+    rect(cell, MET3, DECOUPLING_X + DECOUPLING, -43.0, RING_X - 0.2, -41.0)
+    stack(cell, RING_X - 0.2, -42.0)
+    middle = DECOUPLING_X + DECOUPLING / 2
+    rect(cell, MET4, middle - 1.0, -32.5, middle + 1.0, -29.4)
+    via3(cell, middle, -29.8)
+    vwire(cell, MET3, middle, -30.0, LINE_Y["tsource"] + 0.2, 0.4)
+    via2(cell, middle, LINE_Y["tsource"])
+
+    # ladder, upright res_high_po_1p41 with their bottoms aligned
+    heads = []
+    for k, length in enumerate(LADDER):
+        heads.append(resistor(cell, LADDER_BOTTOM, LADDER_X + 3.0 * k, length, 1.41, along_x=False))
+    (xa, ya), (xb, yb) = heads[0][0], heads[1][0]
+    hwire(cell, MET1, xa, xb, ya, 0.5)
+    (xc, yc), (xd, yd) = heads[2][0], heads[3][0]
+    hwire(cell, MET1, xc, xd, yc, 0.5)
+    mid = (heads[1][1][0] + heads[2][1][0]) / 2
+    hwire(cell, MET1, heads[1][1][0], mid, heads[1][1][1], 0.5)
+    hwire(cell, MET1, mid, heads[2][1][0], heads[2][1][1], 0.5)
+    vwire(cell, MET1, mid, heads[1][1][1], heads[2][1][1], 0.3)
+    drop(heads[0][1], "vdd")
+    drop(((xa + xb) / 2, ya), "top")
+    drop((mid, (heads[1][1][1] + heads[2][1][1]) / 2), "mid")
+    drop(((xc + xd) / 2, yc), "low")
+    rect(cell, MET1, xd - 0.15, heads[3][1][1], xd + 0.15, -54.0 - 1.3)
+
+    # Xtpm with the settle switch and inverter in one n-well
+    rect(cell, NWELL, PMOS_X - 1.5, RING_BOTTOM + 1.6, SETTLE_X + 3.5, PMOS_Y + PMOS_W + 1.0)
+    columns, (low, _), gate, right = mos(cell, PMOS_X, PMOS_Y, PMOS_W, PMOS_L, PMOS_FINGERS, PSDM)
+    rails["tsource_p"] = PMOS_Y + PMOS_W / 2
+    for i, x in enumerate(columns):
+        if i % 2:
+            via1(cell, x, rails["tsource_p"])
+        else:
+            rect(cell, MET1, x - 0.115, RING_BOTTOM + 2.0, x + 0.115, low)
+    hwire(cell, MET2, ends["tprf"][0][0] - PITCH / 2, right, rails["tsource_p"], 0.32)
+    via2(cell, ends["tprf"][0][0] - PITCH / 2, rails["tsource_p"])
+    tap(cell, PMOS_X - 1.31, RING_BOTTOM + 2.0, SETTLE_X + 2.7, RING_BOTTOM + 2.41, NSDM)
+    tap(cell, PMOS_X - 1.31, RING_BOTTOM + 2.41, PMOS_X - 0.9, PMOS_Y + PMOS_W, NSDM)
+    tap(cell, right + 0.9, RING_BOTTOM + 2.41, right + 1.31, PMOS_Y + PMOS_W, NSDM)
+    via1(cell, PMOS_X, RING_BOTTOM + 2.2)
+    vwire(cell, MET2, PMOS_X, rails["vdd"], RING_BOTTOM + 2.2, 0.32)
+    via1(cell, gate_x := PMOS_X + 1.0, gate)
+    hwire(cell, MET2, ends["tpr2"][1][0] + PITCH / 2, gate_x, rails["tpg"], 0.3)
+    via2(cell, ends["tpr2"][1][0] + PITCH / 2, rails["tpg"])
+
+    # settle switch: tunf to tbias, gate on settleb
+    columns, _, switch_gate, _ = mos(cell, SETTLE_X - 3.0, SWITCH_Y, SWITCH_W, SHORT_L, 1, PSDM)
+    drop((columns[0], SWITCH_Y + 3.0), "tunf")
+    via1(cell, columns[1], SWITCH_Y + 1.0)
+    hwire(cell, MET2, columns[1], TBIAS_X, SWITCH_Y + 1.0, 0.4)
+    via2(cell, TBIAS_X, SWITCH_Y + 1.0)
+
+    # inverter for settleb
+    p_columns, _, p_gate, _ = mos(cell, SETTLE_X, SWITCH_Y, INVERTER_P_W, SHORT_L, 1, PSDM)
+    rect(cell, MET1, p_columns[1] - 0.115, RING_BOTTOM + 2.0, p_columns[1] + 0.115, SWITCH_Y + 0.4)
+    n_y = SWITCH_Y - 6.0
+    n_columns, _, n_gate, _ = mos(cell, SETTLE_X + 5.0, n_y, INVERTER_N_W, SHORT_L, 1)
+    rect(cell, MET1, n_columns[1] - 0.115, RING_BOTTOM, n_columns[1] + 0.115, n_y + 0.3)
+
+    # settleb: switch gate, inverter drains
+    path = [(columns[0] + 0.22, switch_gate), (SETTLE_X - 1.0, switch_gate), (SETTLE_X - 1.0, SWITCH_Y + 0.4),
+            (SETTLE_X + 4.0, SWITCH_Y + 0.4), (SETTLE_X + 4.0, n_y + 0.17), (n_columns[0], n_y + 0.17)]
+    cell.add(gdstk.FlexPath(path, 0.3, layer=MET2[0], datatype=MET2[1]))
+    via1(cell, *path[0])
+    via1(cell, p_columns[0], SWITCH_Y + 0.4)
+    via1(cell, n_columns[0], n_y + 0.17)
+
+    # settle: both inverter gates
+    path = [(p_columns[0] + 0.22, p_gate), (SETTLE_X + 6.5, p_gate), (SETTLE_X + 6.5, n_gate), (n_columns[0] + 0.22, n_gate)]
+    cell.add(gdstk.FlexPath(path, 0.3, layer=MET2[0], datatype=MET2[1]))
+    via1(cell, *path[0])
+    via1(cell, *path[-1])
+    return rails["vdd"], (SETTLE_X + 6.5, (p_gate + n_gate) / 2)
 
 
 def main(path):
@@ -335,6 +511,10 @@ def main(path):
     inner = TRUNK_GAP / 2
     port(top, MET4, MET4_LABEL, MET4_PIN, "tankp", -inner - TRUNK_W, trunk_top - 2.0, -inner, trunk_top)
     port(top, MET4, MET4_LABEL, MET4_PIN, "tankn", inner, trunk_top - 2.0, inner + TRUNK_W, trunk_top)
+    vdd, settle = bias_block(top)
+    port(top, MET2, MET2_LABEL, MET2_PIN, "vdd", RESISTOR_X - 0.6, vdd - 0.2, 0.0, vdd + 0.2)
+    port(top, MET2, MET2_LABEL, MET2_PIN, "settle", settle[0] - 0.15, settle[1] - 0.15, settle[0] + 0.15, settle[1] + 0.15)
+    port(top, MET1, MET1_LABEL, MET1_PIN, "vss", -RING_X, RING_BOTTOM, -RING_X + RING_W, RING_BOTTOM + RING_W)
     vtune = BUS_X["vtune"]
     port(top, MET2, MET2_LABEL, MET2_PIN, "vtune", -vtune - 0.4, LINE_Y["vtune"] - 0.3, -vtune + 0.4,
          LINE_Y["vtune"] + 0.3)
