@@ -219,3 +219,11 @@ Output buffer duty loop
 -----------------------
 
 - clk_out's duty cycle moved from 55.2% at ss to 42.1% at ss_cold, and at ss_cold clk_out reached only 1.52 V from the 0.4 V drive. No fixed taper held both corners, because the duty is set in the DC-coupled taper. ``out_buf`` now has a slow loop that trims the third stage's bias from clk_out's mean, and a taper about a quarter wider. Its first version fed the trim through a resistor that loaded the integrator to a gain near one, and its second left ff_hot_low at the bottom of the trim range (see the Buffers note's Failures).
+
+Varactor layout
+---------------
+
+- The lvs check found 81 unmatched nets in the VGS multiplier, and met1.2 a gap at each of its source fingers. Each finger's drop to the tap below began at the diffusion edge, while the finger's met1 strip began 0.06 um inside it, so every source was left open. The drop now starts at the strip's own end.
+- The pmos gate contacts stood 0.19 um from their p diffusion, where Magic's rules ask 0.235 um (licon.9 with psdm.5a). The contacts of p devices now sit 0.045 um further out.
+- Xtpm's far fingers lay more than 15 um from an n-tap (LU.3) while the only tap ran below the device. N-taps now flank it on both sides.
+- The low group's 5.665 um fingers put its gate line off the 5 nm grid, and a via2 snapped edge by edge came out 0.195 um wide (via2.1a). Centres are snapped before sizes are added. The body-tie strip also stood 0.27 um from the gate resistors' implant (psdm.1) and was moved 0.7 um off.

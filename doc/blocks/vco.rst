@@ -706,6 +706,10 @@ Failures
 - With the tail at 140 times the diode the core settled at 2.2 mA instead of 2.8 mA, because the swing pulls the tail toward triode. The ratio was then 200.
 - At ss_cold (ss, 1.71 V, -40 C, passives high) the oscillator did not start at bands 14 and 15, nor at band 13 below 1.30 V. The standard-threshold pairs' thresholds (0.79 and 0.92 V) took about the whole 1.71 V at -40 C, and the tail fell to 0.51 mA. The pairs are now low-threshold devices (nfet_01v8_lvt 100 um, pfet_01v8_lvt 80 um at L 0.35) and the tail mirrors 175 to 1, so the core's negative conductance is 2.60 times the tank's loss at band 15 and 0.35 V at ss_cold, the core draws 2.64 to 2.73 mA running at tt, and every band starts at both ends of the tuning window at all five corners (Start margin, Final circuit on the osc bench).
 - The temperature group's ``tbias`` seemed to rise by about 70 mV under oscillation. It fell instead when the tank's mean dropped by 0.1 V at start-up, through the group's coupling capacitors and gate resistors onto a node with no capacitor and 61 kohm behind it, and then recovered with a time constant near 110 ns. The node also carried its noise up to a corner near 1.3 MHz. The multiplier was scaled by 8, a 100 kohm and 12 pF low-pass now feeds the gates, and a switch on ``settle`` bypasses its resistor while the oscillator starts (Temperature, Bias of the temperature group).
+- Varactor layout: the lvs check found 81 unmatched nets in the VGS multiplier, and met1.2 a gap at each of its source fingers. Each finger's drop to the tap below began at the diffusion edge, while the finger's met1 strip began 0.06 um inside it, so every source was left open. The drop now starts at the strip's own end.
+- Varactor layout: the pmos gate contacts stood 0.19 um from their p diffusion, where Magic's rules ask 0.235 um (licon.9 with psdm.5a). The contacts of p devices now sit 0.045 um further out.
+- Varactor layout: Xtpm's far fingers lay more than 15 um from an n-tap (LU.3) while the only tap ran below the device. N-taps now flank it on both sides.
+- Varactor layout: the low group's 5.665 um fingers put its gate line off the 5 nm grid, and a via2 snapped edge by edge came out 0.195 um wide (via2.1a). Centres are snapped before sizes are added. The body-tie strip also stood 0.27 um from the gate resistors' implant (psdm.1) and was moved 0.7 um off.
 
 Temperature
 -----------
