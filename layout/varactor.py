@@ -5,9 +5,8 @@ import sys
 
 import gdstk
 
-from layers import (CAPM, DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET1_PIN, MET2, MET2_LABEL, MET2_PIN, MET3,
-                    MET3_LABEL, MET3_PIN, MET4, MET4_LABEL, MET4_PIN, NPC, NSDM, NWELL, POLY, POLY_RES, PSDM, RPM, TAP,
-                    VIA, VIA2, VIA3)
+from layers import (CAPM, DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET1_PIN, MET2, MET2_LABEL, MET2_PIN, MET3, MET4,
+                    MET4_LABEL, MET4_PIN, NPC, NSDM, NWELL, POLY, POLY_RES, PSDM, RPM, TAP, VIA, VIA2, VIA3)
 
 # Tuning and temperature groups, bottom to top along the trunk:
 # name, coupling MIM side, varactor finger width and fingers, gate resistor length, bias net, channel net
@@ -142,7 +141,7 @@ def count(length, pitch, cut):
 
 def mos(cell, x0, y0, w, l, nf, implant=NSDM, gate_below=False):
     """Fingers side by side along x, gates contacted on one li and met1 bar; returns the contact columns' x,
-    their met1 span in y, and the gate bar's centre y."""
+    their met1 span in y, the gate bar's centre y and the diffusion's right edge."""
     pitch = l + 0.29
     width = 0.29 + nf * pitch
 
@@ -293,7 +292,7 @@ def tank_side(cell):
         # varactor, gate bar on top and channel bar below
         width = 0.29 + nf * (VARACTOR_L + 0.29)
         x0, bottom = -VARACTOR_EDGE - width, snap(centre - finger / 2)
-        columns, (low, high), gate, _ = mos(cell, x0, bottom, finger, VARACTOR_L, nf)
+        columns, (low, _), gate, _ = mos(cell, x0, bottom, finger, VARACTOR_L, nf)
         for x in columns:
             rect(cell, MET1, x - 0.115, bottom - 0.6, x + 0.115, low)
         channel_y = bottom - 0.75
@@ -357,7 +356,7 @@ def bias_block(cell):
     # bias resistors, upright segments with their tops aligned, in series by met1 at alternate ends
     ends = {}
     index = 0
-    for name, lengths, first, last in BIAS_RESISTORS:
+    for name, lengths, _, _ in BIAS_RESISTORS:
         heads = []
         upward = name == "tprf"
         for k, length in enumerate(lengths):
@@ -400,8 +399,6 @@ def bias_block(cell):
     for name in ("tnr2", "tprf"):
         x, y = ends[name][1]
         rect(cell, MET1, x - 0.125, RING_BOTTOM, x + 0.125, y)
-    rails["tpg"] = PMOS_Y + PMOS_W + 0.275
-    drop(ends["tpr2"][1], "tpg", ends["tpr2"][1][0] + PITCH / 2)
     for layer in (RPM, PSDM):
         rect(cell, layer, RESISTOR_X - 0.635, RESISTOR_TOP - SEGMENT_MAX - 2.28, RESISTOR_X + PITCH * (index - 1) + 0.635,
              RESISTOR_TOP + 2.28)
@@ -460,9 +457,10 @@ def bias_block(cell):
     tap(cell, right + 0.9, RING_BOTTOM + 2.41, right + 1.31, PMOS_Y + PMOS_W, NSDM)
     via1(cell, PMOS_X, RING_BOTTOM + 2.2)
     vwire(cell, MET2, PMOS_X, rails["vdd"], RING_BOTTOM + 2.2, 0.32)
-    via1(cell, gate_x := PMOS_X + 1.0, gate)
-    hwire(cell, MET2, ends["tpr2"][1][0] + PITCH / 2, gate_x, rails["tpg"], 0.3)
-    via2(cell, ends["tpr2"][1][0] + PITCH / 2, rails["tpg"])
+    rails["tpg"] = gate
+    drop(ends["tpr2"][1], "tpg", ends["tpr2"][1][0] + PITCH / 2)
+    hwire(cell, MET2, ends["tpr2"][1][0] + PITCH / 2, PMOS_X + 1.0, gate, 0.3)
+    via1(cell, PMOS_X + 1.0, gate)
 
     # settle switch: tunf to tbias, gate on settleb
     columns, _, switch_gate, _ = mos(cell, SETTLE_X - 3.0, SWITCH_Y, SWITCH_W, SHORT_L, 1, PSDM)
