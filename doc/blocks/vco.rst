@@ -339,14 +339,14 @@ This is 100 to 146 MHz/V over the window and corners, about 120 +-20%, and does 
 Layout
 ^^^^^^
 
-The varactor is drawn by ``layout/varactor.py``, a gdstk script that writes ``build/gds/varactor.gds``. The tank trunk runs up the middle of the cell, ``tankp`` and ``tankn`` on two 2 um met4 lines 2 um apart and 82 um long, with both ports labelled at the top end. The four groups sit along it, the low group nearest the ports, then the middle, top and temperature groups. Each coupling MIM lies beside the trunk with its met4 top plate strapped to it, and its met3 bottom plate carries the gate node out to the varactor, whose fingers are contacted on a gate bar. The gate resistor lies straight beyond the gate bar, 3 um from it. Every ``tankn`` part is the mirror image of its ``tankp`` part about the trunk's centre line, so both tank nodes see the same load. The channel nets (``vtune``, and ``tsource`` for the temperature group) and the bias taps run on met3 buses at the outer edges, ``vtune`` outermost, and a row of met2 lines under the end of the trunk joins the two sides. No wire crosses the trunk, so ``vtune`` needs no shield.
+The varactor is drawn by ``layout/varactor.py``, a gdstk script that writes ``build/gds/varactor.gds``. The tank trunk runs up the middle of the cell, ``tankp`` and ``tankn`` on two 2 um met4 lines 2 um apart and 82 um long, with both ports labelled at the top end. The four groups sit along it, the low group nearest the ports, then the middle, top and temperature groups. Each coupling MIM lies beside the trunk with its met4 top plate strapped to it, and its met3 bottom plate carries the gate node out to the varactor, whose fingers are contacted on a gate bar. The gate resistor lies straight beyond the varactor, its near end 2.4 to 7.1 um from the diffusion and joined to the gate bar on met1. Every ``tankn`` part is the mirror image of its ``tankp`` part about the trunk's centre line, so both tank nodes see the same load. The channel nets (``vtune``, and ``tsource`` for the temperature group) and the bias taps run on met3 buses at the outer edges, ``vtune`` outermost, and a row of met2 lines below the end of the trunk joins the two sides. No wire crosses the trunk, so ``vtune`` needs no shield.
 
 The ladder and the temperature group's bias sit below, inside a ptap guard ring to ``vss``. Xtnm1 and Xtnm2 are one row of 160 fingers of 10 um (netgen merges them back), Xtncap is two rows of four 18 um gates, and Xtpm shares one n-well with the settle switch and its inverter, with n-taps on three sides. The long resistors are upright 0.35 um segments of at most 50 um with their tops aligned, joined in series at alternate ends on met1, and the ladder stands beside them. Xtdec sits in the corner, its bottom plate on the ring.
 
 .. image:: ../varactor_layout.png
    :width: 480
 
-The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/varactor.gds doc/varactor_layout.png 480`` (KLayout) and is committed with that generator. On the drawing of commit bc4a6f2 the cell is 23,926 um2 (sign-off figure varactor.area_um2). It passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic in netgen (43 devices and 6 ports), by ``signoff run CONFIG --only drc,lvs`` on a copy of the oscillator's configuration that lists only the varactor. Every drawn size is the schematic's except where the 5 nm grid rounds it: the low group's fingers are 5.665 um (33.99 um in all against 34) and the ladder's lengths are 0.975, 2.85 and 10.68 um against 0.974, 2.852 and 10.678 um.
+The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/varactor.gds doc/varactor_layout.png 480`` (KLayout) and is committed with that generator. On the drawing of commit 5b1d5ec the cell is 23,926 um2 (sign-off figure varactor.area_um2). It passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic in netgen (43 devices and 6 ports), by ``signoff run CONFIG --only drc,lvs`` on a copy of the oscillator's configuration that lists only the varactor. Every drawn size is the schematic's except where the 5 nm grid rounds it: the low group's fingers are 5.665 um (33.99 um in all against 34) and the ladder's lengths are 0.975, 2.85 and 10.68 um against 0.974, 2.852 and 10.678 um.
 
 The wiring comes from ``signoff extract signoff/vco.toml varactor`` (Magic, capacitance only, 1074 fF on every net together, sign-off figure varactor.wiring_fF). The table sums the coupling capacitors of the extracted netlist on each port node. ``tankp`` and ``tankn`` read the same to the last digit.
 
