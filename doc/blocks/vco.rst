@@ -369,7 +369,7 @@ The wiring comes from ``signoff extract signoff/vco.toml varactor`` (Magic, capa
      - 1.8
      - 0.9 to ``vss``, 0.5 to ``settleb``
 
-Only 9.2 fF to ``vss`` and 3.0 fF across the tank load it directly, about 7.6 fF differential together. The 105 fF to the gate nodes lies across the coupling MIMs and adds 4.3 to 4.6% to each coupling. It grows with the top plate's area (0.090 to 0.097 fF per um2 of met4 in every group), so it is Magic's met4 over met3 inside each MIM, a plate pair that the kit's MIM model already holds. It is most likely counted twice, and a bench that simulates this extraction sees couplings about 4.4% larger than drawn. Each gate node also takes 6.0 to 12.7 fF to ``vss`` (mostly its bottom plate), which lowers the share of the tank swing at the gate. By the capacitive divider alone (a hand estimate from the model's MIM and the groups' ratios, not simulated) that takes 2.0, 2.9 and 3.9% off the slope of the low, top and middle groups, or 0.9% off, 0.5% on and 2.7% off with the extraction's added coupling. The oscillator's Kvco and range on the extraction come from the osc bench with the drawn leaves, which was not run here.
+Only 9.2 fF to ``vss`` and 3.0 fF across the tank load it directly, about 7.6 fF differential together. The 105 fF to the gate nodes lies across the coupling MIMs and adds 4.3 to 4.6% to each coupling. It grows with the top plate's area (0.090 to 0.097 fF per um2 of met4 in every group), and a lone 20 x 20 um MIM drawn by the same script extracts 34.4 fF between its plates beside its 800 fF device (``signoff extract`` on a scratch cell, not committed). It is therefore Magic's met4 over met3 inside each MIM, a plate pair that the kit's MIM model already holds, counted twice, and a bench that simulates this extraction sees couplings about 4.4% larger than drawn. Each gate node also takes 6.0 to 12.7 fF to ``vss`` (mostly its bottom plate), which lowers the share of the tank swing at the gate. By the capacitive divider alone (a hand estimate from the model's MIM and the groups' ratios, not simulated) that takes 2.0, 2.9 and 3.9% off the slope of the low, top and middle groups, or 0.9% off, 0.5% on and 2.7% off with the extraction's added coupling. The oscillator's Kvco and range on the extraction come from the osc bench with the drawn leaves, which was not run here.
 
 Bench and start-up
 ------------------
