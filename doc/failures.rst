@@ -1,5 +1,5 @@
 Design failures
-===============
+========
 
 Each entry gives what failed, why, and what was changed. The block notes in doc/blocks/ hold the same entries beside the design they concern.
 
@@ -224,3 +224,11 @@ Prescaler layout script
 -----------------------
 
 - The first cut of the prescaler's script to an explicit drawing put the three contact stacks of dff1_p2 0.005 um off the searched drawing's (licon and li), because the searched script had rounded stack centres that fall halfway between two grid points by the float error of its row edge, up for some devices and down for others. Stacks between grid points now go to the even grid point, and the two drawings are the same shapes layer by layer (gdstk boolean of the two GDS files) with a byte-equal Magic extraction.
+
+Varactor layout
+---------------
+
+- The lvs check found 81 unmatched nets in the VGS multiplier, and met1.2 a gap at each of its source fingers. Each finger's drop to the tap below began at the diffusion edge, while the finger's met1 strip began 0.06 um inside it, so every source was left open. The drop now starts at the strip's own end.
+- The pmos gate contacts stood 0.19 um from their p diffusion, where Magic's rules ask 0.235 um (licon.9 with psdm.5a). The contacts of p devices now sit 0.045 um further out.
+- Xtpm's far fingers lay more than 15 um from an n-tap (LU.3) while the only tap ran below the device. N-taps now flank it on both sides.
+- The low group's 5.665 um fingers put its gate line off the 5 nm grid, and a via2 snapped edge by edge came out 0.195 um wide (via2.1a). Centres are snapped before sizes are added. The body-tie strip also stood 0.27 um from the gate resistors' implant (psdm.1) and was moved 0.7 um off.

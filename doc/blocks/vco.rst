@@ -336,6 +336,41 @@ Local Kvco in 0.1 V steps, scaled to 4 GHz by the cube of frequency (``benches/b
 
 This is 100 to 146 MHz/V over the window and corners, about 120 +-20%, and does not meet the 10% aim. The slope falls above 1.15 V at every corner, because the top group's gate peak is held by the model range, and ss runs about 15% above ff near 0.95 V. A tap that tracks the threshold over temperature would be the next step.
 
+Layout
+^^^^^^
+
+The varactor is drawn by ``layout/varactor.py``, a gdstk script that writes ``build/gds/varactor.gds``. The tank trunk runs up the middle of the cell, ``tankp`` and ``tankn`` on two 2 um met4 lines 2 um apart and 82 um long, with both ports labelled at the top end. The four groups sit along it, the low group nearest the ports, then the middle, top and temperature groups. Each coupling MIM lies beside the trunk with its met4 top plate strapped to it, and its met3 bottom plate carries the gate node out to the varactor, whose fingers are contacted on a gate bar. The gate resistor lies straight beyond the varactor, its near end 2.4 to 7.1 um from the diffusion and joined to the gate bar on met1. Every ``tankn`` part is the mirror image of its ``tankp`` part about the trunk's centre line, so both tank nodes see the same load. The channel nets (``vtune``, and ``tsource`` for the temperature group) and the bias taps run on met3 buses at the outer edges, ``vtune`` outermost, and a row of met2 lines below the end of the trunk joins the two sides. No wire crosses the trunk, so ``vtune`` needs no shield.
+
+The ladder and the temperature group's bias sit below, inside a ptap guard ring to ``vss``. Xtnm1 and Xtnm2 are one row of 160 fingers of 10 um (netgen merges them back), Xtncap is two rows of four 18 um gates, and Xtpm shares one n-well with the settle switch and its inverter, with n-taps on three sides. The long resistors are upright 0.35 um segments of at most 50 um with their tops aligned, joined in series at alternate ends on met1, and the ladder stands beside them. Xtdec sits in the corner, its bottom plate on the ring.
+
+.. image:: ../varactor_layout.png
+   :width: 480
+
+The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/varactor.gds doc/varactor_layout.png 480`` (KLayout) and is committed with that generator. On the drawing of commit 5b1d5ec the cell is 23,926 um2 (sign-off figure varactor.area_um2). It passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic in netgen (43 devices and 6 ports), by ``signoff run CONFIG --only drc,lvs`` on a copy of the oscillator's configuration that lists only the varactor. Every drawn size is the schematic's except where the 5 nm grid rounds it: the low group's fingers are 5.665 um (33.99 um in all against 34) and the ladder's lengths are 0.975, 2.85 and 10.68 um against 0.974, 2.852 and 10.678 um.
+
+The wiring comes from ``signoff extract signoff/vco.toml varactor`` (Magic, capacitance only, 1074 fF on every net together, sign-off figure varactor.wiring_fF). The table sums the coupling capacitors of the extracted netlist on each port node. ``tankp`` and ``tankn`` read the same to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Added (fF)
+     - Largest parts (fF)
+   * - ``tankp``, ``tankn``
+     - 117.2
+     - 105.0 to its own side's gate nodes (46.0, 12.4, 11.4 and 34.9 for groups 1 to 4), 9.2 to ``vss``, 3.0 across the tank
+   * - ``vtune``
+     - 67.4
+     - 38.2 to ``vss``, 13.4 to the gate nodes, 9.2 to ``tsource``, 4.5 to ``low``, 0.19 to the tank
+   * - ``vdd``
+     - 106.7
+     - 69.9 to ``vss``, 21.0 to ``tsource``, 10.6 to ``tpg``
+   * - ``settle``
+     - 1.8
+     - 0.9 to ``vss``, 0.5 to ``settleb``
+
+Only 9.2 fF to ``vss`` and 3.0 fF across the tank load it directly, about 7.6 fF differential together. The 105 fF to the gate nodes lies across the coupling MIMs and adds 4.3 to 4.6% to each coupling. It grows with the top plate's area (0.090 to 0.097 fF per um2 of met4 in every group), and a lone 20 x 20 um MIM drawn by the same script extracts 34.4 fF between its plates beside its 800 fF device (``signoff extract`` on a scratch cell, not committed). It is therefore Magic's met4 over met3 inside each MIM, a plate pair that the kit's MIM model already holds, counted twice, and a bench that simulates this extraction sees couplings about 4.4% larger than drawn. Each gate node also takes 6.0 to 12.7 fF to ``vss`` (mostly its bottom plate), which lowers the share of the tank swing at the gate. By the capacitive divider alone (a hand estimate from the model's MIM and the groups' ratios, not simulated) that takes 2.0, 2.9 and 3.9% off the slope of the low, top and middle groups, or 0.9% off, 0.5% on and 2.7% off with the extraction's added coupling. The oscillator's Kvco and range on the extraction come from the osc bench with the drawn leaves, which was not run here.
+
 Bench and start-up
 ------------------
 
@@ -671,6 +706,10 @@ Failures
 - With the tail at 140 times the diode the core settled at 2.2 mA instead of 2.8 mA, because the swing pulls the tail toward triode. The ratio was then 200.
 - At ss_cold (ss, 1.71 V, -40 C, passives high) the oscillator did not start at bands 14 and 15, nor at band 13 below 1.30 V. The standard-threshold pairs' thresholds (0.79 and 0.92 V) took about the whole 1.71 V at -40 C, and the tail fell to 0.51 mA. The pairs are now low-threshold devices (nfet_01v8_lvt 100 um, pfet_01v8_lvt 80 um at L 0.35) and the tail mirrors 175 to 1, so the core's negative conductance is 2.60 times the tank's loss at band 15 and 0.35 V at ss_cold, the core draws 2.64 to 2.73 mA running at tt, and every band starts at both ends of the tuning window at all five corners (Start margin, Final circuit on the osc bench).
 - The temperature group's ``tbias`` seemed to rise by about 70 mV under oscillation. It fell instead when the tank's mean dropped by 0.1 V at start-up, through the group's coupling capacitors and gate resistors onto a node with no capacitor and 61 kohm behind it, and then recovered with a time constant near 110 ns. The node also carried its noise up to a corner near 1.3 MHz. The multiplier was scaled by 8, a 100 kohm and 12 pF low-pass now feeds the gates, and a switch on ``settle`` bypasses its resistor while the oscillator starts (Temperature, Bias of the temperature group).
+- Varactor layout: the lvs check found 81 unmatched nets in the VGS multiplier, and met1.2 a gap at each of its source fingers. Each finger's drop to the tap below began at the diffusion edge, while the finger's met1 strip began 0.06 um inside it, so every source was left open. The drop now starts at the strip's own end.
+- Varactor layout: the pmos gate contacts stood 0.19 um from their p diffusion, where Magic's rules ask 0.235 um (licon.9 with psdm.5a). The contacts of p devices now sit 0.045 um further out.
+- Varactor layout: Xtpm's far fingers lay more than 15 um from an n-tap (LU.3) while the only tap ran below the device. N-taps now flank it on both sides.
+- Varactor layout: the low group's 5.665 um fingers put its gate line off the 5 nm grid, and a via2 snapped edge by edge came out 0.195 um wide (via2.1a). Centres are snapped before sizes are added. The body-tie strip also stood 0.27 um from the gate resistors' implant (psdm.1) and was moved 0.7 um off.
 
 Temperature
 -----------
