@@ -34,6 +34,16 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py spice/%.spice
 	$(PYTHON) $< $@
 
+# Magic's extraction of the drawn oscillator's leaves, each device's fingers
+# merged into one instance, is the netlist that the swing bench simulates
+EXTRACTED := vco_core cap_bank varactor
+.PHONY: extraction
+extraction: layout
+	signoff extract signoff/vco.toml $(EXTRACTED)
+	for cell in $(EXTRACTED); do \
+	  $(PYTHON) -m fukal.extraction build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 # One bench at one corner, outside sign-off
 loop: model
 	$(DEV) $(CORNER) $(PYTHON) benches/pll.py loop
@@ -111,7 +121,7 @@ test: model
 	$(PYTHON) -m pytest -q tests
 
 # fukal.toml runs beside the drawn blocks' configurations, which share one core in turn.
-signoff: model layout
+signoff: model layout extraction
 	@mkdir -p build/logs; rm -f build/logs/signoff-*.status
 	@( signoff run -j $(JOBS_fukal) signoff/fukal.toml > build/logs/signoff-fukal.log 2>&1; \
 	   echo $$? > build/logs/signoff-fukal.status ) & \
