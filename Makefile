@@ -39,7 +39,7 @@ build/gds/%.gds: layout/%.py spice/%.spice
 EXTRACTED := vco_core cap_bank varactor
 .PHONY: extraction
 extraction: layout
-	signoff extract signoff/vco.toml $(EXTRACTED)
+	signoff extract layout/extract.toml $(EXTRACTED)
 	for cell in $(EXTRACTED); do \
 	  $(PYTHON) -m fukal.extraction build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
