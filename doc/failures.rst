@@ -219,3 +219,8 @@ Output buffer duty loop
 -----------------------
 
 - clk_out's duty cycle moved from 55.2% at ss to 42.1% at ss_cold, and at ss_cold clk_out reached only 1.52 V from the 0.4 V drive. No fixed taper held both corners, because the duty is set in the DC-coupled taper. ``out_buf`` now has a slow loop that trims the third stage's bias from clk_out's mean, and a taper about a quarter wider. Its first version fed the trim through a resistor that loaded the integrator to a gain near one, and its second left ff_hot_low at the bottom of the trim range (see the Buffers note's Failures).
+
+Oscillator swing
+----------------
+
+- At ss band 15 swung only 0.705 V peak differential at ``vtune`` 0.35 V, under the 0.88 V that the schematic must keep for the drawn oscillator's 0.8 V row, because the core was current limited and the 8 um bank switches gave about a quarter of the tank's loss. The switches are now 24 um, the tail mirrors 185 to 1 and the fixed bank capacitor is 9 um square: the smallest swing over every band at both ends of the window is 0.924 V at ss and 1.033 V at ss_cold, and the core draws at most 2.85 mA running at tt (start-margin script, schematic, tree of commit 52f594b).

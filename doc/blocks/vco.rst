@@ -41,9 +41,9 @@ The leaves use these port orders: ``vco_core vdd vss en iref tankp tankn settle`
 Core
 ----
 
-The core is a complementary cross-coupled pair under a PMOS tail. Both pairs are low-threshold devices: the NMOS pair is nfet_01v8_lvt (100 um, L 0.15) and the PMOS pair pfet_01v8_lvt (80 um, L 0.35). The tail (pfet_01v8, 525 um, L 0.3) mirrors the 20 uA at ``iref`` by 175 into the PMOS sources, and a 0.8 pF MIM from the tail node to ``vdd`` shorts the second harmonic there.
+The core is a complementary cross-coupled pair under a PMOS tail. Both pairs are low-threshold devices: the NMOS pair is nfet_01v8_lvt (100 um, L 0.15) and the PMOS pair pfet_01v8_lvt (80 um, L 0.35). The tail (pfet_01v8, 555 um, L 0.3) mirrors the 20 uA at ``iref`` by 185 into the PMOS sources, and a 0.8 pF MIM from the tail node to ``vdd`` shorts the second harmonic there.
 
-The supply has to hold the NMOS gate drop, the PMOS gate drop and the tail's drain-source voltage. The previous core used standard-threshold pairs, and at ss_cold (ss, 1.71 V, -40 C) their thresholds of 0.79 and 0.92 V took about the whole supply, so the tail fell to 0.51 mA and bands 14 and 15 (and 13 below 1.30 V) did not start (Failures). The low-threshold pairs leave the tail 0.13 V at rest there and 0.33 V at tt. At ss_cold the tail then sits just inside triode at rest (0.13 V against a saturation voltage of 0.17 V) and carries 1.72 mA, which rises to 2.17 mA once the tank swings. The operating point at band 15 and 0.35 V, with the tank nodes at rest, is below (``op`` of the start-margin deck, schematic).
+The supply has to hold the NMOS gate drop, the PMOS gate drop and the tail's drain-source voltage. The previous core used standard-threshold pairs, and at ss_cold (ss, 1.71 V, -40 C) their thresholds of 0.79 and 0.92 V took about the whole supply, so the tail fell to 0.51 mA and bands 14 and 15 (and 13 below 1.30 V) did not start (Failures). The low-threshold pairs leave the tail 0.12 V at rest there and 0.31 V at tt. At ss_cold the tail then sits just inside triode at rest (0.12 V against a saturation voltage of 0.17 V) and carries 1.78 mA, and the core's current rises to 2.29 mA once the tank swings. The operating point at band 15 and 0.35 V, with the tank nodes at rest, is below (``op`` of the start-margin deck with the devices' own figures printed, schematic, tree of commit 52f594b).
 
 .. list-table::
    :header-rows: 1
@@ -55,23 +55,23 @@ The supply has to hold the NMOS gate drop, the PMOS gate drop and the tail's dra
      - Tail current (mA)
      - gm NMOS / PMOS, each (mS)
    * - tt
-     - 0.669 / 0.534
-     - 0.799 / 0.418
-     - 0.325
-     - 2.57
-     - 18.7 / 5.8
+     - 0.673 / 0.533
+     - 0.808 / 0.415
+     - 0.313
+     - 2.70
+     - 19.4 / 6.0
    * - ss
-     - 0.673 / 0.487
-     - 0.755 / 0.321
-     - 0.276
-     - 2.19
-     - 13.0 / 4.5
+     - 0.677 / 0.487
+     - 0.764 / 0.318
+     - 0.263
+     - 2.29
+     - 13.5 / 4.6
    * - ss_cold
-     - 0.722 / 0.657
-     - 0.858 / 0.622
-     - 0.126
-     - 1.72
-     - 15.9 / 5.6
+     - 0.723 / 0.657
+     - 0.862 / 0.621
+     - 0.120
+     - 1.78
+     - 16.3 / 5.7
 
 At band 15 the PMOS pair carries about 0.1 mA more than the NMOS pair, which flows to ``vss`` through the bank's 100 kohm bias resistors of the 15 cells that are switched in.
 
@@ -83,13 +83,13 @@ At band 15 the PMOS pair carries about 0.1 mA more than the NMOS pair, which flo
      - Reason
    * - ``Xn1``, ``Xn2``
      - nfet_01v8_lvt, 100 um, L 0.15, 10 fingers
-     - low threshold, so the tail keeps its headroom at ss_cold; the width gives most of the core's gm (gm/ID about 16 at tt) and sets the start margin of 2.6 at band 15 and 0.35 V at ss_cold; minimum length for the least capacitance on the tank
+     - low threshold, so the tail keeps its headroom at ss_cold; the width gives most of the core's gm (gm/ID about 16 at tt) and gives a start margin of 3.1 at band 15 and 0.35 V at ss_cold; minimum length for the least capacitance on the tank
    * - ``Xp1``, ``Xp2``
      - pfet_01v8_lvt, 80 um, L 0.35, 8 fingers
      - \|VGS\| about 0.28 V below a standard pfet's at -40 C; L 0.35 is the shortest length of this device; each puts about 0.16 pF of gate capacitance on the tank, twice the NMOS device's, so it is kept at 80 um and the NMOS pair gives the gm
    * - ``Xtail``
-     - pfet_01v8, 525 um, L 0.3, 24 fingers
-     - 175 times the diode, 2.64 to 2.73 mA running at tt, inside the 3 mA budget; L 0.3 as the diode
+     - pfet_01v8, 555 um, L 0.3, 24 fingers
+     - 185 times the diode, 2.77 to 2.85 mA running at tt, inside the 3 mA budget, and 0.92 V of swing at band 15 at ss (Swing); L 0.3 as the diode
    * - ``Xdiode``
      - pfet_01v8, 3 um, L 0.3
      - 20 uA at \|VGS\| 1.14 V
@@ -102,14 +102,14 @@ At band 15 the PMOS pair carries about 0.1 mA more than the NMOS pair, which flo
 
 The tail gate sits behind a low-pass filter (2 Mohm of high-resistance poly and a 6.6 pF PMOS capacitor, about 8 pF with the tail's own gate) with its corner near 10 kHz. Without it the noise of the bias block's mirrors and of the diode reached the tail multiplied by the mirror ratio (200 at the time), and since the tank moves about -88 kHz for each uA of tail current, that noise alone gave 3.3 ps of the first noise budget's 3.53 ps (noise bench by hand at tt, schematic, estimate). With the filter the budget reads 0.49 ps. A 10 kHz corner would take 16 us to settle, so an nfet switch shorts the resistor while ``settle`` is high. The controller holds ``preset`` high through the VCO and SEARCH states, so the tail settles within the VCO state and the filter opens when the loop closes. In a start-up run at tt the frequency was within 0.14 MHz of its final value 0.77 us after ``en`` rose, and within 0.01 MHz at the end of the VCO state. When the oscillator starts, the tail node's mean voltage moves, and the tail's gate-drain capacitance couples part of that step onto the tail gate. The open filter holds that charge for tens of microseconds, so an oscillator run read 25 ns after its kick saw a tail current some hundred uA off. The osc decks of the benches therefore hold ``settle`` high, as the controller does while the oscillator starts, and the 4 um switch lets the gate settle through the diode in about 60 ns. The osc runs still read part of the start-up. At band 5 and 0.65 V the frequency moved by +14.0 MHz from -40 to 125 C with the filter open, +8.4 MHz with a minimum switch held on, +6.3 MHz with the 4 um switch, and +0.95 MHz without the filter (osc runs by hand at tt, schematic), and the drift bench read 0.085 V with the filter open and 0.046 V with ``settle`` high, against 0.023 V before the filter (CI run of commit e591069). The loop deck runs with ``settle`` low, as in lock, from a 450 ns oscillator run with it high, and the noise bench's oscillator decks hold it low.
 
-Where most of the bank is switched in, the tank is current limited: the core switches its current through the tank's loss, so the peak differential swing is about 4/pi times the current over the loss. At ss, band 15 and 0.35 V this gives 0.70 V, as the run reads (0.705 V). The swing then grows towards band 0 (0.92 V at band 8 and 1.24 V at band 0 at ss, 1.01 to 1.38 V over the bands at tt).
+Where most of the bank is switched in, the tank is current limited. The core switches its current through the tank's loss, so the peak differential swing is about 4/pi times the current over the loss. At ss, band 15 and 0.35 V this gives 0.93 V (2.45 mA over 3.34 mS), as the run reads (0.924 V). The swing grows towards band 0 (1.07 V at band 8 and 1.26 V at band 0 at ss, 1.13 to 1.40 V over the bands at tt). Swing, below, gives every band at both ends of the window.
 
 Start margin
 ^^^^^^^^^^^^
 
 ``benches/blocks/vco_start.py CORNER [--band B] [--vtune V] [--running]`` finds the operating point of the whole oscillator (bias, ``vco``, coil, both buffers with their loads) and drives two copies at that point with a 1 V differential AC source: the core alone, and the tank alone (varactor, bank, coil and the buffers' inputs). The copies' tank nodes follow the whole oscillator's through unity voltage sources, so each half sits exactly at its DC level. The resonance is where the sum of the two differential susceptances rises through zero, and the start margin is the core's negative conductance over the tank's loss there. With ``--running`` the script also runs the osc bench's own deck (start-up kick, ``settle`` high, ``vtune`` through lf) with the core on a supply of its own, and prints the core's mean current over whole cycles, the peak differential swing and the frequency.
 
-The design asks for a margin of at least two at band 15 and 0.35 V, the largest tank capacitance, at ss_cold. The table gives it at every corner. Every figure is from the schematic, by ``python3 benches/blocks/vco_start.py CORNER --running`` on the tree of commit 5029e18 (the core of commit 5a61523), one ngspice run at a time.
+The design asks for a margin of at least two at band 15 and 0.35 V, the largest tank capacitance, at ss_cold. The table gives it at every corner. Every figure is from the schematic, by ``python3 benches/blocks/vco_start.py CORNER --running`` on the tree of commit 52f594b, one ngspice run at a time.
 
 .. list-table::
    :header-rows: 1
@@ -122,42 +122,42 @@ The design asks for a margin of at least two at band 15 and 0.35 V, the largest 
      - Core current at rest / running (mA)
      - Swing, peak differential (V)
    * - tt
-     - 3.450
-     - -11.10
-     - 3.49
-     - 3.18
-     - 2.59 / 2.73
-     - 1.01
-   * - ss
-     - 3.325
-     - -8.03
-     - 4.17
-     - 1.93
-     - 2.20 / 2.32
-     - 0.71
-   * - ff
-     - 3.597
-     - -14.40
-     - 2.98
-     - 4.83
-     - 3.08 / 3.18
-     - 1.19
-   * - ss_cold
-     - 3.296
-     - -9.94
+     - 3.518
+     - -11.48
+     - 3.00
      - 3.83
-     - 2.60
-     - 1.74 / 2.17
-     - 0.88
+     - 2.72 / 2.85
+     - 1.13
+   * - ss
+     - 3.388
+     - -8.31
+     - 3.34
+     - 2.49
+     - 2.31 / 2.45
+     - 0.92
+   * - ff
+     - 3.667
+     - -14.87
+     - 2.71
+     - 5.48
+     - 3.24 / 3.33
+     - 1.26
+   * - ss_cold
+     - 3.363
+     - -10.18
+     - 3.26
+     - 3.12
+     - 1.80 / 2.29
+     - 1.03
    * - ff_hot_low
-     - 3.647
-     - -9.30
-     - 3.27
-     - 2.84
-     - 2.94 / 2.98
-     - 0.94
+     - 3.716
+     - -9.63
+     - 2.76
+     - 3.49
+     - 3.09 / 3.11
+     - 1.07
 
-ss_cold holds the margin of two with 2.60. The least margin is at ss (1.93), not at ss_cold: at 125 C the tank's loss is 9% higher than at -40 C, and the pair's gm over its current is lower (about 13 per volt for the NMOS device against 21 at -40 C), so the core gives less negative conductance from more current. The oscillator still starts there at every band and both ends of the tuning window (osc bench, below), but with less than a factor of two at its largest capacitance.
+ss_cold holds the margin of two with 3.12. The least margin is at ss (2.49), not at ss_cold, because at 125 C the pair's gm over its current is lower (about 13 per volt for the NMOS device against 21 at -40 C) and the tank's loss is 3% higher, so the core gives less negative conductance from more current. With the 8 um bank switches of the first cut the margin at ss was 1.93, under two.
 
 The core's current at tt against its 3 mA budget, from the same script with ``--band`` and ``--vtune`` (running, mean over whole cycles, including the diode's 20 uA):
 
@@ -168,27 +168,223 @@ The core's current at tt against its 3 mA budget, from the same script with ``--
      - Core current (mA)
      - Swing, peak differential (V)
    * - 0, 0.35 V
-     - 2.648
-     - 1.347
+     - 2.780
+     - 1.369
    * - 0, 1.30 V
-     - 2.639
-     - 1.376
+     - 2.770
+     - 1.397
    * - 8, 0.80 V
-     - 2.704
-     - 1.154
+     - 2.823
+     - 1.244
    * - 15, 0.35 V
-     - 2.726
-     - 1.010
+     - 2.850
+     - 1.130
    * - 15, 1.30 V
-     - 2.725
-     - 1.022
+     - 2.846
+     - 1.148
 
-The highest is 2.73 mA at band 15, 9% under the budget.
+The highest is 2.85 mA at band 15, 5% under the budget.
+
+Swing
+^^^^^
+
+The drawn oscillator's own row asks for at least 0.8 V of peak differential swing (0.4 V a side) at every band and both ends of the tuning window at every corner, on the extraction. We hold the schematic to 0.88 V, so that the wiring's added loss can take 10%. The first low-threshold core swung only 0.705 V at ss, band 15 and 0.35 V, and a wider tail alone would have passed the 3 mA budget at tt, because the bias block's reference is 20% lower at ss (Oscillator swing attempt 1). At that point the coil gives about 2.8 mS of the tank's 4.17 mS of loss (by hand, from its series resistance), which the macro cannot change, and the bank's 8 um switches about 1.08 mS (from the runs below), so the loss came down first and the current followed.
+
+The candidates below were run through the start-margin script's own decks (``deck`` and ``running_deck`` of ``vco_start.py``) on copies of ``vco_core`` and ``cap_bank`` with the sizes changed, from the tree of commit ec590b6, schematic, two runs at a time. The swing is at ss, band 15 and 0.35 V, the current is the core's running current at tt at the same band and ``vtune``, and band 0 is read at 1.30 V at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank switch
+     - Tail (ratio)
+     - Fixed capacitor
+     - Tank loss at ss (mS)
+     - Swing at ss (V)
+     - Core current at tt (mA)
+     - Band 0 at ss (GHz)
+   * - 8 um, first cut
+     - 525 um (175)
+     - 10.1 um
+     - 4.17
+     - 0.705
+     - 2.726
+     - 4.361
+   * - 16 um
+     - 525 um (175)
+     - 10.1 um
+     - 3.63
+     - 0.828
+     - not run
+     - 4.280
+   * - 24 um
+     - 525 um (175)
+     - 10.1 um
+     - 3.45
+     - 0.869
+     - not run
+     - 4.212
+   * - 32 um
+     - 525 um (175)
+     - 10.1 um
+     - 3.35
+     - 0.890
+     - not run
+     - 4.153
+   * - 24 um
+     - 540 um (180)
+     - 10.1 um
+     - 3.45
+     - 0.886
+     - 2.785
+     - not run
+   * - 24 um
+     - 555 um (185)
+     - 10.1 um
+     - 3.45
+     - 0.903
+     - 2.852
+     - not run
+   * - 24 um, kept
+     - 555 um (185)
+     - 9 um
+     - 3.34
+     - 0.924
+     - 2.850
+     - 4.339
+
+The bank's part of the loss halves each time the switch width doubles, while the coil's stays, so every step past 16 um buys less. Every um of switch also adds off capacitance to its cell, and band 0 at ss fell by 1.9, 3.4 and 4.8% at 16, 24 and 32 um. We kept 24 um (six fingers of 4 um, as the 8 um switch had two) with the tail at 185 to 1, which leaves the current 5% under the budget at tt. The fixed capacitor then went from 10.1 to 9 um square (210 to 167 fF) to give band 0 back most of its range, and the higher frequency at band 15 also lowers the loss there. With it band 0 at ss reads 4.339 GHz at 1.30 V (7.7% over 4.03 GHz) and band 15 at ff 3.601 GHz at 0.35 V (6.5% under 3.85 GHz). A 9.2 um capacitor read 4.314 and 3.590 GHz. We kept more room at the top, because the extraction's wiring capacitance lowers every band.
+
+The final circuit at every band and both ends of the window at ss and ss_cold is below, with bands 0 and 15 at the other three corners (``python3 benches/blocks/vco_start.py CORNER --band B --vtune V --running``, schematic, tree of commit 52f594b). Each cell gives the peak differential swing (V) and the core's running current (mA, mean over whole cycles, including the diode's 20 uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - ss, 0.35 V
+     - ss, 1.30 V
+     - ss_cold, 0.35 V
+     - ss_cold, 1.30 V
+   * - 0
+     - 1.264 / 2.38
+     - 1.294 / 2.37
+     - 1.321 / 2.24
+     - 1.351 / 2.23
+   * - 1
+     - 1.237 / 2.39
+     - 1.265 / 2.38
+     - 1.298 / 2.25
+     - 1.328 / 2.24
+   * - 2
+     - 1.211 / 2.39
+     - 1.237 / 2.39
+     - 1.277 / 2.25
+     - 1.305 / 2.25
+   * - 3
+     - 1.185 / 2.40
+     - 1.211 / 2.40
+     - 1.256 / 2.26
+     - 1.283 / 2.25
+   * - 4
+     - 1.161 / 2.41
+     - 1.185 / 2.40
+     - 1.236 / 2.26
+     - 1.262 / 2.26
+   * - 5
+     - 1.137 / 2.42
+     - 1.160 / 2.41
+     - 1.216 / 2.27
+     - 1.241 / 2.26
+   * - 6
+     - 1.114 / 2.42
+     - 1.136 / 2.42
+     - 1.197 / 2.27
+     - 1.221 / 2.27
+   * - 7
+     - 1.091 / 2.42
+     - 1.113 / 2.42
+     - 1.177 / 2.27
+     - 1.201 / 2.27
+   * - 8
+     - 1.069 / 2.43
+     - 1.090 / 2.42
+     - 1.159 / 2.28
+     - 1.182 / 2.27
+   * - 9
+     - 1.047 / 2.43
+     - 1.068 / 2.43
+     - 1.141 / 2.28
+     - 1.162 / 2.28
+   * - 10
+     - 1.026 / 2.44
+     - 1.046 / 2.43
+     - 1.122 / 2.28
+     - 1.143 / 2.28
+   * - 11
+     - 1.005 / 2.44
+     - 1.025 / 2.44
+     - 1.104 / 2.29
+     - 1.125 / 2.28
+   * - 12
+     - 0.985 / 2.44
+     - 1.004 / 2.44
+     - 1.086 / 2.29
+     - 1.107 / 2.29
+   * - 13
+     - 0.964 / 2.44
+     - 0.983 / 2.44
+     - 1.069 / 2.29
+     - 1.088 / 2.29
+   * - 14
+     - 0.944 / 2.44
+     - 0.963 / 2.44
+     - 1.051 / 2.29
+     - 1.070 / 2.29
+   * - 15
+     - 0.924 / 2.45
+     - 0.943 / 2.45
+     - 1.033 / 2.29
+     - 1.052 / 2.29
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - 0.35 V
+     - 1.30 V
+   * - tt
+     - 0
+     - 1.369 / 2.78
+     - 1.397 / 2.77
+   * - tt
+     - 15
+     - 1.130 / 2.85
+     - 1.148 / 2.85
+   * - ff
+     - 0
+     - 1.445 / 3.25
+     - 1.471 / 3.25
+   * - ff
+     - 15
+     - 1.260 / 3.33
+     - 1.278 / 3.33
+   * - ff_hot_low
+     - 0
+     - 1.290 / 3.02
+     - 1.319 / 3.00
+   * - ff_hot_low
+     - 15
+     - 1.065 / 3.10
+     - 1.083 / 3.10
+
+The smallest swing is 0.924 V at ss, band 15 and 0.35 V, 5% over the 0.88 V that the schematic is held to and about 15% over the row's 0.8 V. At ss_cold the smallest is 1.033 V, at ff_hot_low 1.065 V. The highest current at tt is 2.85 mA. The 32 runs at ss took 9.3 minutes of wall time and the 32 at ss_cold 10.4 minutes, the two series side by side, and the 13 runs at tt, ff and ff_hot_low (with band 8 at 0.8 V at tt) 4.0 minutes. The vco_swing row itself, on the extracted oscillator with the coil's pi model and the buffers' input load, has not been run, because the oscillator's configuration of kind analog is not built yet.
 
 Capacitor bank
 --------------
 
-The bank is built from one unit cell repeated 15 times (1, 2, 4 and 8 cells for ``band0`` to ``band3``). A cell is two 5.3 x 5.3 um MIM capacitors (59 fF each) from the tank nodes to a switch, an NMOS switch of 8 um (L 0.15, 96 ohm on) across the two inner nodes, two minimum NMOS pull-downs and two 100 kohm resistors from the inner nodes back to the tank nodes. When the cell is off, the resistors hold the inner nodes at the tank's own DC level. This keeps every junction reverse biased and keeps the inner nodes inside the rails, which biasing them to ``vdd`` would not do. A fixed 210 fF MIM across the tank sets band 0 at the top of the range. The switch gives a cell a Q of about 14 at 4 GHz, so the bank loads the tank more as cells switch in, and the swing falls from 1.38 V at band 0 to 1.01 V at band 15 (tt, 1.30 and 0.35 V). A wider switch would raise that Q but add off capacitance to every cell.
+The bank is built from one unit cell repeated 15 times (1, 2, 4 and 8 cells for ``band0`` to ``band3``). A cell is two 5.3 x 5.3 um MIM capacitors (59 fF each) from the tank nodes to a switch, an NMOS switch of 24 um (six fingers of 4 um, L 0.15, about 33 ohm on) across the two inner nodes, two minimum NMOS pull-downs and two 100 kohm resistors from the inner nodes back to the tank nodes. When the cell is off, the resistors hold the inner nodes at the tank's own DC level. This keeps every junction reverse biased and keeps the inner nodes inside the rails, which biasing them to ``vdd`` would not do. A fixed 167 fF MIM (9 x 9 um) across the tank sets band 0 at the top of the range.
+
+The switch gives a cell a Q of about 40 at 4 GHz, so the bank takes about a tenth of the tank's loss at band 15. The first cut's 8 um switch (Q about 14) took about a quarter, and the current-limited core then swung only 0.705 V there at ss (Swing). The wider switch has more off capacitance, which cost band 0 about 3.4% of frequency, and the fixed capacitor was made smaller to give it back. The bank still loads the tank more as cells switch in, and the swing falls from 1.40 V at band 0 to 1.13 V at band 15 (tt, 1.30 and 0.35 V). Each band bit's gates now carry three times the capacitance. The ``band3`` pin loads its driver with 154 fF low and 265 fF high, against 58 and 99 fF with the 8 um switches (bank alone, tank nodes held at 0.68 V, AC at 10 MHz, tt, schematic, by hand), and ``band0`` with an eighth of that. After a step on ``band3``, ``gate3`` reaches 99% of its level in 17.5 ns at ss, against 6.7 ns with the 8 um switches, well inside a search step of 128 reference cycles (same circuit, by hand).
 
 Varactor
 --------
@@ -222,7 +418,7 @@ The groups were sized from single-group tuning curves at tt, ss and ff (``benche
 Final circuit on the osc bench
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``benches/osc.py`` drives ``vtune`` through the lf cell (a source on ``cp_out``, preset off) and runs bands 0 to 15 at 0.35 and 1.30 V. In each run it saves the terminal voltages of every tank device (core, varactor, bank) over the 4 ns window and prints ``oxide_v_max``, the largest of \|vgs\|, \|vgd\| and \|vds\| and, for the bulk, 1.95 V less its margin to the nearer end of +0.3 to -1.95 V (taken against the lower terminal of an NMOS and the higher of a PMOS). The figures below are from ``FUKAL_WORKERS=1 signoff sim signoff/fukal.toml osc --corner CORNER`` on the tree of commit 7891cc1, whose circuits are those of commit 5029e18 with the low-threshold core of commit 5a61523. The tank is the schematic and the prescaler on ``vco_buf`` is its extraction. Each run was one ngspice process at a time, beside one other run of ours and the benches of other work on the shared 8-core machine, and its minutes are wall time including the extraction. Every row is met at every corner.
+``benches/osc.py`` drives ``vtune`` through the lf cell (a source on ``cp_out``, preset off) and runs bands 0 to 15 at 0.35 and 1.30 V. In each run it saves the terminal voltages of every tank device (core, varactor, bank) over the 4 ns window and prints ``oxide_v_max``, the largest of \|vgs\|, \|vgd\| and \|vds\| and, for the bulk, 1.95 V less its margin to the nearer end of +0.3 to -1.95 V (taken against the lower terminal of an NMOS and the higher of a PMOS). The figures below are from ``FUKAL_WORKERS=1 signoff sim signoff/fukal.toml osc --corner CORNER`` on the tree of commit 52f594b, with the 24 um bank switches, the 185-to-1 tail and the 9 um fixed capacitor. The tank is the schematic and the prescaler on ``vco_buf`` is its extraction. Each run was one ngspice process at a time, beside one other run of ours and the benches of other work on the shared 8-core machine, and its minutes are wall time including the extraction. Every row is met at every corner, the clk_out duty and level rows included (50.41 to 50.98% duty).
 
 .. list-table::
    :header-rows: 1
@@ -234,35 +430,35 @@ Final circuit on the osc bench
      - oxide_v_max (V), device
      - Minutes
    * - tt
-     - 3.4755
-     - 4.3989
-     - 0.506
+     - 3.5128
+     - 4.3677
+     - 0.561
      - 1.800, settle inverter pfet gd (``vdd``), band 0, 1.30 V
-     - 9.3
+     - 10.0
    * - ss
-     - 3.3523
-     - 4.3601
-     - 0.428
-     - 1.739, bank switch bulk, band 1, 1.30 V
-     - 8.8
+     - 3.3972
+     - 4.3375
+     - 0.491
+     - 1.710, settle inverter nfet gs (``vdd``), band 0, 0.35 V
+     - 9.5
    * - ff
-     - 3.5703
-     - 4.4034
-     - 0.578
+     - 3.6024
+     - 4.3625
+     - 0.626
      - 1.890, settle inverter pfet gd (``vdd``), band 0, 1.30 V
-     - 10.7
+     - 11.7
    * - ss_cold
-     - 3.3628
-     - 4.3910
-     - 0.383
-     - 1.734, bank switch bulk, band 1, 1.30 V
-     - 8.9
+     - 3.4176
+     - 4.3657
+     - 0.471
+     - 1.710, settle inverter pfet gd (``vdd``), band 0, 1.30 V
+     - 9.8
    * - ff_hot_low
-     - 3.6040
-     - 4.4729
-     - 0.583
-     - 1.733, bank switch bulk, band 1, 1.30 V
-     - 9.4
+     - 3.6373
+     - 4.4393
+     - 0.626
+     - 1.710, settle inverter nfet gs (``vdd``), band 0, 0.35 V
+     - 9.7
    * - limit
      - at most 3.85
      - at least 4.03
@@ -270,11 +466,11 @@ Final circuit on the osc bench
      - at most 1.95
      -
 
-The devices named at ss, ss_cold and ff_hot_low are those of the same bench run through ``make osc CORNER=... WORKERS=1`` (``fukal.devenv``, which hands the bench the schematic prescaler) on the tree of commit 5029e18, because the sign-off runs' logs were overwritten. Those runs read within 4 MHz, 0.005 of overlap and 5 mV of the table at every corner (f_low_ghz 3.4751, 3.3526, 3.5666, 3.3626 and 3.6058 at tt, ss, ff, ss_cold and ff_hot_low) and took 6.7 to 8.3 minutes.
+Band 15 lies 5.5% under 3.85 GHz at ff_hot_low and 6.4% at ff, and band 0 reaches 7.6% over 4.03 GHz at ss, so the 5% of the frequency plan holds at both ends. The top varactor group no longer sets the figure. At every corner the largest reading is the full ``vdd`` across the settle inverter of the temperature group. With the 8 um bank switches the bulk of a switched-in bank cell, whose inner node dipped about 90 mV under ``vss``, read 1.733 to 1.739 V at the three corners at 1.71 V, and with the 24 um switches it no longer reads above ``vdd``. The top varactor group, which set 1.928 V at ff with the first core, stays under ``vdd``.
 
-Band 15 lies 6.4% under 3.85 GHz at ff_hot_low and 7.3% at ff, and band 0 reaches 8.2% over 4.03 GHz at ss, so the 5% of the frequency plan holds at both ends. With the smaller swing of this core the top varactor group no longer sets the figure: at tt and ff the largest reading is the full ``vdd`` across the settle inverter of the temperature group, and at the three corners at 1.71 V the bulk of a switched-in bank cell, whose inner node dips about 90 mV under ``vss``. The top varactor group, which set 1.928 V at ff with the first core, stays under ``vdd``. Against the first core the range moved by at most 16 MHz (band 15 at tt 3.4882 to 3.4751 GHz, band 0 at ff 4.3874 to 4.4030 GHz).
+Against the 8 um switches and the 10.1 um fixed capacitor (CI tree of commit 7891cc1), band 15 rose by 32 to 55 MHz and band 0 fell by 23 to 41 MHz, and the smallest overlap rose at every corner (0.428 to 0.491 at ss), because the bank's steps are a smaller share of the tank.
 
-The drift bench (``make drift WORKERS=1``, tt, schematic, same tree, 3.9 minutes) holds band 5 and reads ``vtune`` 0.708, 0.761 and 0.717 V at -40, 27 and 125 C, a shift of 0.010 V between the ends (row at most 0.08 V). The reading at 27 C lies 0.053 V above both ends. The row judges the ends only, and the largest excursion is also inside 0.08 V.
+The drift bench (``make drift WORKERS=1``, tt, schematic, same tree, 4.0 minutes) holds band 5 and reads ``vtune`` 0.743, 0.814 and 0.778 V at -40, 27 and 125 C, a shift of 0.035 V between the ends (row at most 0.08 V), against 0.010 V before the bank and tail changed. The reading at 27 C lies 0.071 V above the -40 C one. The row judges the ends only, and the largest excursion is still inside 0.08 V, but with little room (Temperature).
 
 Tuning step response
 ^^^^^^^^^^^^^^^^^^^^
@@ -346,7 +542,7 @@ Bench and start-up
 Results
 -------
 
-The present circuit (the low-threshold core with its 175-to-1 tail, varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc rows are ``signoff sim`` runs with the extracted prescaler on the tree of commit 7891cc1, and the drift and noise rows are ``make drift WORKERS=1`` and ``make noise WORKERS=1`` on the tree of commit 5029e18, both with the circuits of 5029e18 (Final circuit on the osc bench gives all five corners). The Kvco and step rows come from earlier runs with the first core and with the tank started from ``.ic`` values, and were not run again on this core.
+The present circuit (the low-threshold core with its 185-to-1 tail, bank switches of 24 um, varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc rows are ``signoff sim`` runs with the extracted prescaler, the swing and start-margin rows come from ``vco_start.py --running``, and the drift and noise rows are ``make drift WORKERS=1`` and ``make noise WORKERS=1``, all on the tree of commit 52f594b (Final circuit on the osc bench and Swing give all five corners). The Kvco and step rows come from earlier runs with the first core and with the tank started from ``.ic`` values, and were not run again on this core.
 
 .. list-table::
    :header-rows: 1
@@ -359,35 +555,47 @@ The present circuit (the low-threshold core with its 175-to-1 tail, varactor tap
      - Limit or aim
      - Run
    * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.4755
-     - 3.3523
-     - 3.5703
+     - 3.5128
+     - 3.3972
+     - 3.6024
      - at most 3.85
      - osc bench
    * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.3989
-     - 4.3601
-     - 4.4034
+     - 4.3677
+     - 4.3375
+     - 4.3625
      - at least 4.03
      - osc bench
    * - Smallest overlap of adjacent bands
-     - 0.506
-     - 0.428
-     - 0.578
+     - 0.561
+     - 0.491
+     - 0.626
      - at least 0.25
      - osc bench
    * - ``oxide_v_max`` (V)
      - 1.800, settle inverter
-     - 1.739, bank switch bulk
+     - 1.710, settle inverter
      - 1.890, settle inverter
      - at most 1.95
      - osc bench
    * - Start margin, band 15 at 0.35 V
-     - 3.18
-     - 1.93
-     - 4.83
-     - at least 2 at ss_cold (2.60)
+     - 3.83
+     - 2.49
+     - 5.48
+     - at least 2 at ss_cold (3.12)
      - ``vco_start.py``
+   * - Smallest peak differential swing (V)
+     - 1.130
+     - 0.924
+     - 1.260
+     - at least 0.88 on the schematic (ss_cold 1.033)
+     - ``vco_start.py --running``, every band at ss and ss_cold, bands 0 and 15 elsewhere
+   * - Core current, running, at tt (mA)
+     - 2.85
+     -
+     -
+     - at most 3
+     - ``vco_start.py --running``, band 15 at 0.35 V
    * - Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V)
      - 103 to 133
      - 100 to 146
@@ -401,7 +609,7 @@ The present circuit (the low-threshold core with its 175-to-1 tail, varactor tap
      - at most 20
      - ``vco_step.py``, band 7 at 0.8 V
    * - ``vtune`` shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.010
+     - 0.035
      - not run
      - not run
      - at most 0.08
@@ -413,7 +621,7 @@ The present circuit (the low-threshold core with its 175-to-1 tail, varactor tap
      - at most 1.5 (stretch 1.2)
      - noise bench
 
-The range, overlap and device rows are met at all five corners. Band 15 at ff lies 7.3% under 3.85 GHz and band 0 at ss 8.2% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
+The range, overlap and device rows are met at all five corners. Band 15 at ff_hot_low lies 5.5% under 3.85 GHz and band 0 at ss 7.6% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
 
 The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 5029e18, 8.6 minutes) estimates 0.371 ps of integrated jitter from 10 kHz to 40 MHz at N = 32 (lock point band 5, 0.773 V), against 0.349 ps with the first core on the tree of commit c5f4437. It is an estimate from .noise at bias points and the oscillator's impulse sensitivity function, shaped by the fitted loop, and not from a noisy transient. The free-running core alone gives -113.7 dBc/Hz at 1 MHz (carrier 4.000 GHz, 1.225 V peak differential swing). Its sources:
 
@@ -659,8 +867,8 @@ Other figures of that cut at tt, band 8 and 0.8 V. The start-up, settling, pin a
 Open points
 -----------
 
-- At ss the core is current limited where most of the bank is switched in, and band 15 swings only 0.705 V peak differential at 0.35 V and 0.715 V at 1.30 V (``vco_start.py ss --running``, schematic). That is under the 0.8 V of the drawn oscillator's own row (0.4 V a side, the drive with which ``out_buf`` is proven), before the extraction adds its loss. The bands near the lock points swing more (0.92 V at band 8). The bias block's reference is 20% lower at ss than at tt (15.9 against 20.0 uA, Bias note), so more tail current mends it only past the 3 mA budget: on a copy of the tree with the tail at 600 um (200 to 1) band 15 at ss swung 0.794 V and the core drew 3.07 mA at tt, and at 675 um (225 to 1) 0.869 V for 3.40 mA. Holding both needs a lower-loss bank, a tail current that does not fall at ss, or a larger budget (Oscillator swing attempt 1).
-- The start margin at ss (1.93) is under two, while the design asks two at ss_cold, where it is 2.60.
+- The smallest swing on the schematic is 0.924 V (ss, band 15, 0.35 V), 5% over the 0.88 V that leaves 10% for the wiring (Swing). The vco_swing row on the extracted oscillator has not been run, so whether the wiring's added loss stays inside that 10% is not known yet. The bank switches' wiring adds resistance in series with each unit, which adds to the bank's part of the loss.
+- With the tail at 185 to 1 and the wider bank switches the drift bench's shift at tt rose from 0.010 to 0.035 V, and its largest excursion (the 27 C reading) to 0.071 V, 9 mV inside the row's 0.08 V. The temperature group, in the varactor, was not trimmed again. The drift was not run at ss or ff, and the Kvco sweep was not run again on these sizes.
 - Kvco spreads from 100 to 146 MHz/V over the window and the corners with the previous core, against the 10% aim, and has not been run again on this core.
 
 Failures
@@ -671,6 +879,7 @@ Failures
 - With the tail at 140 times the diode the core settled at 2.2 mA instead of 2.8 mA, because the swing pulls the tail toward triode. The ratio was then 200.
 - At ss_cold (ss, 1.71 V, -40 C, passives high) the oscillator did not start at bands 14 and 15, nor at band 13 below 1.30 V. The standard-threshold pairs' thresholds (0.79 and 0.92 V) took about the whole 1.71 V at -40 C, and the tail fell to 0.51 mA. The pairs are now low-threshold devices (nfet_01v8_lvt 100 um, pfet_01v8_lvt 80 um at L 0.35) and the tail mirrors 175 to 1, so the core's negative conductance is 2.60 times the tank's loss at band 15 and 0.35 V at ss_cold, the core draws 2.64 to 2.73 mA running at tt, and every band starts at both ends of the tuning window at all five corners (Start margin, Final circuit on the osc bench).
 - The temperature group's ``tbias`` seemed to rise by about 70 mV under oscillation. It fell instead when the tank's mean dropped by 0.1 V at start-up, through the group's coupling capacitors and gate resistors onto a node with no capacitor and 61 kohm behind it, and then recovered with a time constant near 110 ns. The node also carried its noise up to a corner near 1.3 MHz. The multiplier was scaled by 8, a 100 kohm and 12 pF low-pass now feeds the gates, and a switch on ``settle`` bypasses its resistor while the oscillator starts (Temperature, Bias of the temperature group).
+- At ss the tank was current limited at the bands with most of the bank switched in, and band 15 swung only 0.705 V peak differential at 0.35 V, under the 0.88 V that the schematic must keep for the drawn oscillator's 0.8 V row. The 8 um bank switches gave about a quarter of the tank's loss there, and the bias block's reference is 20% lower at ss than at tt, so a wider tail alone passed the 3 mA budget at tt (Oscillator swing attempt 1). The switches are now 24 um, the tail mirrors 185 to 1 and the fixed bank capacitor is 9 um square, so band 15 swings 0.924 V at ss, the core draws at most 2.85 mA running at tt, and the start margin at ss rose from 1.93 to 2.49 (Swing).
 
 Temperature
 -----------
@@ -679,7 +888,7 @@ The band is chosen once and then held while the die warms, so the tank must hold
 
 A fourth group in ``varactor`` cancels this drift. It is built like the tuning groups (28 um, L 0.5, 20 x 20 um coupling, 15 kohm) but does not see ``vtune``. Its gates sit at ``tbias``, three times the VGS of a weak-inversion nfet, and its source and drain at ``tsource``, 1.5 times the VGS of a weak-inversion pfet below ``vdd``. Between -40 and 125 C at tt, ``tbias`` falls from 1.39 to 1.05 V and ``tsource`` rises from 0.42 to 0.83 V, so the group's large-signal capacitance falls from 43.5 to 21.7 fF. The first cut's two bias networks drew 7 to 12.5 uA, and the filtered tbias multiplier below adds about 20 uA at -40 C and 33 uA at 125 C (operating point at tt). The group shifts the whole tuning curve without changing its shape, so Kvco at 4.0 GHz is unchanged.
 
-The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-point runs that the model bench also uses, holds it, and solves for the ``vtune`` of 4.000 GHz at 27 and 125 C from four tuning points. It was run at tt (schematic) with ``make drift WORKERS=1`` on the tree of commit 5029e18, with the low-threshold core, in 3.9 minutes. The previous core's figures (working tree of commit c5f4437) are in the second row.
+The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-point runs that the model bench also uses, holds it, and solves for the ``vtune`` of 4.000 GHz at 27 and 125 C from four tuning points. It was run at tt (schematic) with ``make drift WORKERS=1`` on the tree of commit 52f594b, with the 24 um bank switches and the 185-to-1 tail, in 4.0 minutes. The second row is the same bench with the 8 um switches and the 175-to-1 tail (tree of commit 5029e18, 3.9 minutes), and the third the previous core's (working tree of commit c5f4437).
 
 .. list-table::
    :header-rows: 1
@@ -689,6 +898,10 @@ The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-poi
      - ``vtune`` at -40, 27, 125 C (V)
      - Shift (V)
    * - tt
+     - 5
+     - 0.743, 0.814, 0.778
+     - 0.035
+   * - tt, 8 um switches
      - 5
      - 0.708, 0.761, 0.717
      - 0.010
@@ -707,7 +920,7 @@ The drift bench (``benches/drift.py``) picks the band at -40 C with the lock-poi
 
 With the first cut of the tbias network the same bench read 0.988, 0.999 and 1.005 V at band 6 (0.017 V), and the CI run of commit 9056e00 read 0.03 V. Before the present varactor bias it read 0.678, 0.680 and 0.666 V at band 5 (tt). The temperature group was not trimmed again when the tuning groups changed, and the shift still stays inside 0.08 V. Its width must be trimmed again whenever the core changes, at about 0.8 fF of drift for each um.
 
-The group was not trimmed for the low-threshold core either. The shift between the ends fell to 0.010 V, while the 27 C reading lies 0.053 V above both ends. The row judges the ends, and the largest excursion also stays inside 0.08 V. Where the bow comes from (the core's own capacitance over temperature, or the bench's early reading at -40 C) was not looked into.
+The group was not trimmed for the low-threshold core either, nor for the 185-to-1 tail and the 24 um bank switches. With the low-threshold core and the 8 um switches the shift between the ends fell to 0.010 V, while the 27 C reading lay 0.053 V above both ends. With the present tail and bank the shift is 0.035 V and the 27 C reading lies 0.071 V above the -40 C one and 0.036 V above the 125 C one. The row judges the ends, and the largest excursion also stays inside 0.08 V, now by 9 mV. Where the bow comes from (the core's own capacitance over temperature, the bank switches' junctions, or the bench's early reading at -40 C) was not looked into.
 
 The bench reads each point 25 to 29 ns after start-up, so its shift holds the start-up errors of the slow nodes as well as the drift itself. The filtered tbias has the same operating point as the first cut within 2 mV at tt, ss and ff from -40 to 125 C, and the settled oscillator is the same too. Run for 400 ns at band 5 and 0.66 V, both cuts settled within 0.1 MHz of each other at every temperature, and the settled frequency moved by +0.9 MHz from -40 to 125 C (about 0.007 V of ``vtune``) and by 4.1 MHz at most over the range. The early reading was 2.7 MHz low at -40 C and about 3 MHz high at 27 and 125 C with the first cut, and 5.9 MHz low, 0.8 MHz low and 0.7 MHz high with the filtered tbias (oscillator alone, ``settle`` high, tt, schematic, by hand on the working tree of commit c5f4437). At -40 C the tail gate is what still moves: between 29 and 150 ns it rises by 3.3 mV behind the settle switch, and the frequency rises by 5.9 MHz. The bench's 0.056 V is therefore mostly that error at -40 C, which the first cut's tbias drop had partly offset. The group was not trimmed to it.
 
