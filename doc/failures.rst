@@ -232,3 +232,8 @@ Varactor layout
 - The pmos gate contacts stood 0.19 um from their p diffusion, where Magic's rules ask 0.235 um (licon.9 with psdm.5a). The contacts of p devices now sit 0.045 um further out.
 - Xtpm's far fingers lay more than 15 um from an n-tap (LU.3) while the only tap ran below the device. N-taps now flank it on both sides.
 - The low group's 5.665 um fingers put its gate line off the 5 nm grid, and a via2 snapped edge by edge came out 0.195 um wide (via2.1a). Centres are snapped before sizes are added. The body-tie strip also stood 0.27 um from the gate resistors' implant (psdm.1) and was moved 0.7 um off.
+
+Oscillator swing
+----------------
+
+- At ss band 15 swung only 0.705 V peak differential at ``vtune`` 0.35 V, under the 0.88 V that the schematic must keep for the drawn oscillator's 0.8 V row, because the core was current limited and the 8 um bank switches gave about a quarter of the tank's loss. The switches are now 24 um, the tail mirrors 185 to 1 and the fixed bank capacitor is 9 um square: the smallest swing over every band at both ends of the window is 0.924 V at ss and 1.033 V at ss_cold, and the core draws at most 2.85 mA running at tt (start-margin script, schematic, tree of commit 52f594b).
