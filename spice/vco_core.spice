@@ -28,7 +28,5 @@ Xp1 tankp tankn tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as
 Xp2 tankn tankp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ |VGS| 0.28 V below the standard pfet's at -40 C; L 0.35 is the shortest of this device
 Xn1 tankp tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ low threshold; 100 um for a start margin of 2.6 at band 15 on the cold slow corner
 Xn2 tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ low threshold; 100 um for a start margin of 2.6 at band 15 on the cold slow corner
-Cwp tankp vss 5f $ wire, estimate
-Cwn tankn vss 5f $ wire, estimate
 
 .ends vco_core
