@@ -28,6 +28,9 @@ ENDCAP = 0.13
 BAR_GAP = 0.25        # diffusion edge to the poly bar that joins the gates
 BAR = 0.33            # poly bar, licon with 0.08 above and below
 RAIL = 0.5            # met1 bar over a poly bar
+RAIL_REACH = BAR_GAP + 0.02 + RAIL   # diffusion edge to the far edge of that met1 bar
+OUTER_GAP = 0.45      # from the inner rail to the outer gate bar, kept wide against tankp-tankn coupling
+LINE = 0.32           # met2 line over the outer gate bars, holds one via
 IMPLANT = 0.125
 LVT_ENCLOSURE = 0.18
 WELL = 0.18
@@ -149,41 +152,54 @@ def ring(cell, x0, y0, x1, y1, kind):
 def pair(cell, y, width, length, units, kind, lvt):
     """Cross-coupled pair centred on x = 0, units of two gates around one drain.
 
-    Units alternate between the device whose drain is tankp (gate tankn, bar on
-    top) and the one whose drain is tankn (gate tankp, bar below), so the row is
-    the same after a half turn with tankp and tankn swapped. The tankn rail on
-    top joins the first device's gates to the second device's drains, and the
-    tankp rail below the reverse. Returns the rails and the source strap.
+    Units alternate between the device whose drain is tankp (gate tankn) and the
+    one whose drain is tankn (gate tankp), so the row is the same after a half
+    turn with tankp and tankn swapped. Each unit's gates are contacted at both
+    ends, because C-only extraction would not show the resistance of a 10 um
+    finger fed from one end. The met1 rail just above the diffusion is tankn and
+    joins the first device's upper gate bars to the second device's drains; the
+    rail below is tankp and does the reverse. The second device's upper bars and
+    the first device's lower bars lie one level further out, on met2 lines.
+    Returns the rails and lines by net, the source strap and the row's extent.
     """
     row = (2 * units + 1) * SD + 2 * units * length
     x = snap(-row / 2)
     stripes = fingers(cell, x, y, width, length, 2 * units, kind, lvt)
     top_bar, bottom_bar = y + width + BAR_GAP, y - BAR_GAP - BAR
-    top_rail = (y + width + BAR_GAP + 0.02, y + width + BAR_GAP + 0.02 + RAIL)
-    bottom_rail = (y - BAR_GAP - 0.02 - RAIL, y - BAR_GAP - 0.02)
+    top_rail = (y + width + RAIL_REACH - RAIL, y + width + RAIL_REACH)
+    bottom_rail = (y - RAIL_REACH, y - RAIL_REACH + RAIL)
+    outer_top_bar = top_rail[1] + OUTER_GAP
+    outer_bottom_bar = bottom_rail[0] - OUTER_GAP - BAR
+    top_line = (outer_top_bar + 0.02, outer_top_bar + 0.02 + LINE)
+    bottom_line = (outer_bottom_bar + BAR - 0.02 - LINE, outer_bottom_bar + BAR - 0.02)
     for unit in range(units):
         first, second = 2 * unit, 2 * unit + 1
         drain = stripes[second]
         bar_x0 = (stripes[first] + stripes[second]) / 2 - length / 2
         bar_x1 = (stripes[second] + stripes[second + 1]) / 2 + length / 2
         if unit % 2 == 0:
-            gate(cell, stripes, first, length, y - ENDCAP, top_bar + BAR)
-            gate(cell, stripes, second, length, y - ENDCAP, top_bar + BAR)
-            poly_bar(cell, bar_x0, bar_x1, top_bar)
+            inner, outer, line = top_bar, outer_bottom_bar, bottom_line
             rect(cell, MET1, drain - 0.13, bottom_rail[0], drain + 0.13, y)
         else:
-            gate(cell, stripes, first, length, bottom_bar, y + width + ENDCAP)
-            gate(cell, stripes, second, length, bottom_bar, y + width + ENDCAP)
-            poly_bar(cell, bar_x0, bar_x1, bottom_bar)
+            inner, outer, line = bottom_bar, outer_top_bar, top_line
             rect(cell, MET1, drain - 0.13, y + width, drain + 0.13, top_rail[1])
-    rect(cell, MET1, x, *top_rail[:1], x + row, top_rail[1])
-    rect(cell, MET1, x, bottom_rail[0], x + row, bottom_rail[1])
+        for finger in (first, second):
+            gate(cell, stripes, finger, length, min(inner, outer), max(inner, outer) + BAR)
+        poly_bar(cell, bar_x0, bar_x1, inner)
+        pad = poly_bar(cell, bar_x0, bar_x1, outer)
+        rect(cell, MET1, min(pad[0] - 0.06, drain - 0.25), line[0], max(pad[1] + 0.06, drain + 0.25), line[1])
+        stack(cell, drain - 0.25, line[0], drain + 0.25, line[1], 1, 2)
+    for rail in (top_rail, bottom_rail):
+        rect(cell, MET1, x, rail[0], x + row, rail[1])
+    for line in (top_line, bottom_line):
+        rect(cell, MET2, x, line[0], x + row, line[1])
 
     strap = (y + width / 2 - 1.5, y + width / 2 + 1.5)
     rect(cell, MET2, x, strap[0], x + row, strap[1])
     for source in stripes[::2]:
         cuts(cell, VIA, source - 0.075, strap[0] + 0.09, source + 0.075, strap[1] - 0.09, 0.15, 0.17)
-    return x, row, top_rail, bottom_rail, strap
+    nets = {"tankn": (top_rail, bottom_line), "tankp": (bottom_rail, top_line)}
+    return x, row, nets, strap, (bottom_line[0], top_line[1])
 
 
 def resistor(cell, x_first, y):
@@ -219,9 +235,9 @@ def draw(path):
 
     # nfet pair in its ptap ring
     n_y = 4.0
-    n_x, n_row, n_top, n_bottom, n_strap = pair(cell, n_y, PAIR_N_WIDTH, PAIR_N_LENGTH, PAIR_N_FINGERS,
-                                                "n", True)
-    n_ring = (n_x - RING_GAP, n_bottom[0] - RING_GAP, n_x + n_row + RING_GAP, n_top[1] + RING_GAP)
+    n_x, n_row, n_nets, n_strap, n_extent = pair(cell, n_y, PAIR_N_WIDTH, PAIR_N_LENGTH, PAIR_N_FINGERS,
+                                                 "n", True)
+    n_ring = (n_x - RING_GAP, n_extent[0] - RING_GAP, n_x + n_row + RING_GAP, n_extent[1] + RING_GAP)
     ring(cell, *n_ring, "p")
     rect(cell, MET2, n_ring[0] - RING, n_strap[0], n_ring[2] + RING, n_strap[1])
     for side in (n_ring[0] - RING, n_ring[2]):
@@ -229,10 +245,10 @@ def draw(path):
     label(cell, 1, "vss", n_ring[2], n_ring[1] - RING, n_ring[2] + RING, n_ring[1] + 2.0)
 
     # pfet pair and tail in one ntap ring
-    p_y = n_ring[3] + RING + 1.6 + RING + RING_GAP + RAIL + BAR_GAP + 0.02
-    p_x, p_row, p_top, p_bottom, p_strap = pair(cell, p_y, PAIR_P_WIDTH, PAIR_P_LENGTH, PAIR_P_FINGERS,
-                                                "p", True)
-    tail_y = snap(p_top[1] + 1.5)
+    p_y = snap(n_ring[3] + RING + 1.6 + RING + RING_GAP + (n_y - n_extent[0]))
+    p_x, p_row, p_nets, p_strap, p_extent = pair(cell, p_y, PAIR_P_WIDTH, PAIR_P_LENGTH, PAIR_P_FINGERS,
+                                                 "p", True)
+    tail_y = snap(p_extent[1] + 1.5)
     tail_row = (TAIL_FINGERS + 1) * SD + TAIL_FINGERS * TAIL_LENGTH
     tail_x = snap(-tail_row / 2)
     tail = fingers(cell, tail_x, tail_y, TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS, "p")
@@ -241,15 +257,15 @@ def draw(path):
         gate(cell, tail, k, TAIL_LENGTH, tail_y - ENDCAP, tail_bar + BAR)
     poly_bar(cell, tail_x + SD, tail_x + tail_row - SD, tail_bar)
     tgate_rail = (tail_bar + 0.02, tail_bar + 0.02 + RAIL)
-    rect(cell, MET1, tail_x + SD, *tgate_rail[:1], tail_x + tail_row - SD, tgate_rail[1])
+    rect(cell, MET1, tail_x + SD, tgate_rail[0], tail_x + tail_row - SD, tgate_rail[1])
     drain_strap = (tail_y + 1.0, tail_y + 7.0)
     source_strap = (tail_y + TAIL_WIDTH - 7.0, tail_y + TAIL_WIDTH - 1.0)
-    rect(cell, MET2, tail_x, *drain_strap[:1], tail_x + tail_row, drain_strap[1])
+    rect(cell, MET2, tail_x, drain_strap[0], tail_x + tail_row, drain_strap[1])
     for k, stripe in enumerate(tail):
         strap = source_strap if k % 2 == 0 else drain_strap
         cuts(cell, VIA, stripe - 0.075, strap[0] + 0.09, stripe + 0.075, strap[1] - 0.09, 0.15, 0.17)
 
-    p_ring = (tail_x - RING_GAP, p_bottom[0] - RING_GAP, tail_x + tail_row + RING_GAP, tgate_rail[1] + RING_GAP)
+    p_ring = (tail_x - RING_GAP, p_extent[0] - RING_GAP, tail_x + tail_row + RING_GAP, tgate_rail[1] + RING_GAP)
     ring(cell, *p_ring, "n")
     rect(cell, MET2, p_ring[0] - RING, source_strap[0], p_ring[2] + RING, source_strap[1])
     for side in (p_ring[0] - RING, p_ring[2]):
@@ -263,12 +279,13 @@ def draw(path):
     rect(cell, MET3, -0.75, p_strap[0], 0.75, drain_strap[1])
 
     # tank buses, ports on the bottom edge
-    for sign, rails in ((-1, (n_bottom, p_bottom)), (1, (n_top, p_top))):
+    for sign, net in ((-1, "tankp"), (1, "tankn")):
         x0, x1 = sign * BUS_CENTRE - BUS / 2, sign * BUS_CENTRE + BUS / 2
-        rect(cell, MET3, x0, 0.0, x1, p_top[1])
-        for rail in rails:
+        rect(cell, MET3, x0, 0.0, x1, p_extent[1] + 0.05)
+        for rail, line in (n_nets[net], p_nets[net]):
             stack(cell, x0, rail[0], x1, rail[1], 1, 3)
-        label(cell, 3, "tankp" if sign < 0 else "tankn", x0, 0.0, x1, BUS)
+            stack(cell, x0, line[0] - 0.05, x1, line[1] + 0.05, 2, 3)
+        label(cell, 3, net, x0, 0.0, x1, BUS)
 
     # Xct1 beside the tail, top plate to the tail node on met4
     mim_x, mim_y = p_ring[2] + RING + 3.0, drain_strap[0] - 0.5
@@ -287,7 +304,8 @@ def draw(path):
     fc_ring_right = p_ring[0] - RING - WELL - 1.4 - WELL - RING
     tgate_x = snap(fc_ring_right - 1.0)
     fc_x = snap(tgate_x - 0.9 - fc_row)
-    fc_rows = (snap(tgate_rail[1] - 0.77 - FILTER_CAP_WIDTH - 12.2), snap(tgate_rail[1] - 0.77 - FILTER_CAP_WIDTH))
+    fc_rows = (snap(tgate_rail[1] - RAIL_REACH - FILTER_CAP_WIDTH - 12.2),
+               snap(tgate_rail[1] - RAIL_REACH - FILTER_CAP_WIDTH))
     for fy in fc_rows:
         stripes = fingers(cell, fc_x, fy, FILTER_CAP_WIDTH, FILTER_CAP_LENGTH, FILTER_CAP_FINGERS // 2, "p")
         bar = fy + FILTER_CAP_WIDTH + BAR_GAP
@@ -296,16 +314,17 @@ def draw(path):
         poly_bar(cell, fc_x + SD, fc_x + fc_row - SD, bar)
         rect(cell, MET1, fc_x + SD, bar + 0.02, tgate_x + 0.4, bar + 0.02 + RAIL)
         stack(cell, tgate_x - 0.3, bar + 0.02, tgate_x + 0.3, bar + 0.02 + RAIL, 1, 2)
-        rail = (fy - BAR_GAP - 0.02 - RAIL, fy - BAR_GAP - 0.02)
+        rail = (fy - RAIL_REACH, fy - RAIL_REACH + RAIL)
         rect(cell, MET1, fc_x - RING_GAP, rail[0], fc_ring_right, rail[1])
         for stripe in stripes:
             rect(cell, MET1, stripe - 0.13, rail[0], stripe + 0.13, fy)
-    fc_ring = (fc_x - RING_GAP, fc_rows[0] - 0.77 - RING_GAP, fc_ring_right, tgate_rail[1] + RING_GAP)
+    fc_ring = (fc_x - RING_GAP, fc_rows[0] - RAIL_REACH - RING_GAP, fc_ring_right, tgate_rail[1] + RING_GAP)
     ring(cell, *fc_ring, "n")
-    rect(cell, MET1, fc_ring[2], 40.0, p_ring[0] - RING, 41.0)
+    bridge = (fc_ring[1] + fc_ring[3]) / 2
+    rect(cell, MET1, fc_ring[2], bridge - 0.5, p_ring[0] - RING, bridge + 0.5)
     fc_bottom = fc_ring[1] - RING
 
-    # tail gate line on met2
+    # tail gate line on met2, from the settle switch past the filter capacitor to the tail
     rect(cell, MET2, tgate_x - 0.15, fc_bottom - 1.5 - SETTLE_WIDTH, tgate_x + 0.15, tgate_rail[1])
     stack(cell, tail_x + SD, tgate_rail[0], tail_x + SD + 1.0, tgate_rail[1], 1, 2)
 
@@ -314,7 +333,7 @@ def draw(path):
     diode = fingers(cell, diode_x, diode_y, DIODE_WIDTH, DIODE_LENGTH, 1, "p")
     gate(cell, diode, 0, DIODE_LENGTH, diode_y - BAR_GAP - BAR, diode_y + DIODE_WIDTH + ENDCAP)
     poly_bar(cell, diode[0], diode[1], diode_y - BAR_GAP - BAR)
-    rect(cell, MET1, diode[0] - 0.13, diode_y - 0.77, diode[1] + 0.13, diode_y - 0.27)
+    rect(cell, MET1, diode[0] - 0.13, diode_y - RAIL_REACH, diode[1] + 0.13, diode_y - RAIL_REACH + RAIL)
     rect(cell, MET1, diode[1] - 0.13, 2.5, diode[1] + 0.13, diode_y)
     rect(cell, MET1, diode[0] - 0.13, diode_y + DIODE_WIDTH, diode[0] + 0.13, fc_bottom + RING)
 
@@ -345,6 +364,7 @@ def draw(path):
     cuts(cell, LICON, tap_x + 0.085, settle_y + 0.2, tap_x + RING - 0.085, settle_y + SETTLE_WIDTH - 0.2, 0.17, 0.17)
     cuts(cell, MCON, tap_x + 0.085, settle_y + 0.2, tap_x + RING - 0.085, settle_y + SETTLE_WIDTH - 0.2, 0.17, 0.19)
     rect(cell, MET1, tap_x, settle_y, tap_x + RING, settle_y + SETTLE_WIDTH)
+    # down to the nfet pair's ring, below the pfet ring, which is vdd
     rect(cell, MET1, tap_x, 8.0, tap_x + RING, settle_y)
     rect(cell, MET1, tap_x, 8.0, n_ring[0] - RING, 8.5)
 
