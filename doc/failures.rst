@@ -219,3 +219,10 @@ Output buffer duty loop
 -----------------------
 
 - clk_out's duty cycle moved from 55.2% at ss to 42.1% at ss_cold, and at ss_cold clk_out reached only 1.52 V from the 0.4 V drive. No fixed taper held both corners, because the duty is set in the DC-coupled taper. ``out_buf`` now has a slow loop that trims the third stage's bias from clk_out's mean, and a taper about a quarter wider. Its first version fed the trim through a resistor that loaded the integrator to a gain near one, and its second left ff_hot_low at the bottom of the trim range (see the Buffers note's Failures).
+
+Oscillator core layout
+----------------------
+
+- The first extraction of the drawn core shorted ``vdd`` to ``vss``, because the settle switch's ptap strap crossed the PMOS pair's ntap ring on met1. The strap now runs below that ring to the NMOS pair's ring.
+- The pair rows were first drawn with half their units, so the NMOS row's ptap ring lay under the tankn bus's via stack and shorted tankp and tankn to ``vss``. A row now has as many units as one device has fingers.
+- The first rule checks found contacts 0.185 um apart, rounded one edge at a time, and contacts left uncovered by met1 at the resistor heads and wider gate pads. Cuts are now whole squares on the 5 nm grid with the kit's enclosures.

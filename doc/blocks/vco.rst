@@ -656,6 +656,43 @@ Other figures of that cut at tt, band 8 and 0.8 V. The start-up, settling, pin a
    * - Settling
      - frequency at 50 ns within 1.6 MHz of that at 140 ns
 
+Layout
+------
+
+``vco_core`` is drawn by ``layout/vco_core.py``, a gdstk script that writes ``build/gds/vco_core.gds`` (``make layout``). The device sizes are constants at the top of the script, so a new tail width is one line there and one in the schematic.
+
+The two cross-coupled pairs sit on the cell's vertical axis, the NMOS pair at the bottom in a ptap ring and the PMOS pair above it in the ntap ring that also holds the tail. Each pair is one diffusion row of units, a unit being two gates around one drain, and the units of the two devices alternate (Xn1, Xn2, Xn1 and so on, ten units in the NMOS row and eight in the PMOS row). A row is therefore the same after a half turn with tankp and tankn swapped. The met1 rail along the top of a row is tankn. It joins the upper gate bars of Xn1 (or Xp1) to the drains of Xn2 (or Xp2), and the rail along the bottom is tankp, which does the reverse. Every gate is contacted at its other end too, on a poly bar one level further out whose met2 line belongs to the same net. A 10 um finger fed from one end has four times the gate resistance, and the capacitance-only extraction would not show it (see below). The sources meet on a met2 strap across the middle of each row, on ``vss`` below and on the tail node above.
+
+Two met3 buses, 2 um wide, run from the bottom edge of the cell up over both rows, tankp at x = -2.5 um and tankn at +2.5 um, and take each rail and line through a via stack. Their ends on the bottom edge are the tank ports, side by side and equally long, and the half-turn symmetry makes each bus cross the same wiring as the other. The tail (24 fingers of 21.9 um) lies above the PMOS pair. Its drains meet on a met2 strap that a 1.5 um met3 riser on the axis joins to the pair's source strap. Xct1 lies to the right of the tail, with its met4 top plate strapped to the riser and its met3 bottom plate taken to the tail's ``vdd`` strap. To the left lie the filter capacitor (two rows of four 10 x 10 um gates in their own ntap ring), the diode and Xoff under it in the same n-well, the settle switch with a ptap of its own, and Xfilter as 49 straight segments of 40 um of res_high_po_0p35 joined by met1 at alternate ends. ``tgate`` runs on met2 from the settle switch through the filter capacitor's ring to the tail's gate bar and the resistor's last segment.
+
+.. image:: ../vco_core_layout.png
+   :width: 480
+
+The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/vco_core.gds doc/vco_core_layout.png 480`` (KLayout) and is committed with that generator.
+
+The figures below are from the drawing of commit 06a57c0, checked with a copy of the oscillator's configuration that lists ``vco_core`` alone (``signoff run CONFIG --only drc,lvs -v``, then ``--only pex`` and ``signoff extract CONFIG vco_core``). The cell is 7478.6 um2 (vco_core.area_um2). It passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic in netgen (11 devices and 7 ports). The extraction holds 598.9 fF of wiring (vco_core.wiring_fF). The capacitance that the drawing adds to each tank node is the sum of the coupling capacitors of ``build/extracted/vco_core.spice`` on that node:
+
+============================  ==========  ==========
+Tank node to                  tankp (fF)  tankn (fF)
+============================  ==========  ==========
+``vss``                       25.75       26.15
+``vdd``                       4.35        4.42
+tail node                     15.88       15.56
+``tgate``                     0.14        0.08
+the other tank node           15.40       15.40
+total                         61.51       61.59
+============================  ==========  ==========
+
+The two nodes differ by 0.08 fF in total, and by at most 0.39 fF to any one net (``vss``). Across the tank this is 38.5 fF (15.40 fF plus half of the 46.1 fF that each node has to the rest), where the schematic had carried two 5 fF estimates to ``vss``, now removed. By the architecture's rule of thumb, 50 fF across the tank takes about 3% of the range, so the core's wiring takes about 2.3% (estimate). The oscillator's rows have not been run on this extraction. Most of the figure is the fringe between each gate finger and the contact stripes beside it, since every gate lies between a drain of the other tank node and a source on ``vss`` or the tail node. The buses count for little: at half their width each node had 2.1 fF less (Magic run by hand on the drawing of commit 59696bd, before the outer gate bars). The outer gate bars and their lines added 8.5 fF to each node, 4.8 fF of it between the nodes (the same extraction at commit 59696bd gave 53.01 fF on tankp and 52.98 fF on tankn). The other ports carry 13.7 fF (``iref``), 0.85 fF (``en``), 1.04 fF (``settle``), 427.9 fF (``vdd``) and 326.2 fF (``vss``), and the inner nodes 170.6 fF (tail) and 87.8 fF (``tgate``).
+
+The gate resistance is an estimate from the kit's 48.2 ohm per square of poly, since no sign-off run sees it. Contacted at both ends, Xn1 has 27 ohm and Xp1 14 ohm, against 107 and 57 ohm when fed from one end. With the gate capacitance of the operating point (75 and 143 fF, tt, both gates at 0.9 V) each tank node then sees about 3.6 kohm to AC ground at 4 GHz, against about 0.9 kohm from one end. Beside the 0.25 kohm of differential tank loss at band 15 at ss (Core), that is about 3.5% more loss, against 14% from one end. Shorter fingers would take most of the rest.
+
+The drawing's failures, with cause and fix:
+
+- The first extraction shorted ``vdd`` to ``vss``. The settle switch's ptap strap ran to the NMOS pair's ring on met1 across the PMOS pair's ntap ring. It now runs below that ring.
+- The pair rows were first drawn with half their units, because the script took one device's finger count as the number of unit pairs. The NMOS row's ptap ring then lay under the tankn bus's via stack and shorted tankp and tankn to ``vss``. A row now has as many units as one device has fingers.
+- The first runs of the kit's deck and Magic's rules found contacts 0.185 um apart (mcon needs 0.19) where cut positions had been rounded one edge at a time, contacts crowded at the guard rings' corners, resistor heads whose met1 stopped short of their contacts, and gate pads whose met1 missed the second contact of a wider poly bar. Cuts are now placed on the 5 nm grid as whole squares, kept 0.25 um from ring corners, and covered by met1 with the kit's enclosures.
+
 Open points
 -----------
 
