@@ -7,9 +7,9 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layers import (CAPM, DIFF, LI, LICON, LVTN, MCON, MET1, MET1_LABEL, MET1_PIN, MET2, MET3,  # noqa: E402
-                    MET3_LABEL, MET3_PIN, MET4, NPC, NSDM, NWELL, POLY, POLY_RES, PSDM, RPM, TAP, VIA,
-                    VIA2, VIA3)
+from layers import (CAPM, DIFF, LI, LICON, LVTN, MCON, MET1, MET1_LABEL, MET1_PIN, MET2,  # noqa: E402
+                    MET2_LABEL, MET2_PIN, MET3, MET3_LABEL, MET3_PIN, MET4, NPC, NSDM, NWELL, POLY, POLY_RES,
+                    PSDM, RPM, TAP, VIA, VIA2, VIA3)
 
 # Device sizes, as in the schematic (um)
 PAIR_N_WIDTH, PAIR_N_LENGTH, PAIR_N_FINGERS = 10.0, 0.15, 10      # Xn1, Xn2
@@ -80,7 +80,7 @@ def stack(cell, x0, y0, x1, y1, low, high):
 
 
 def label(cell, metal, text, x0, y0, x1, y1):
-    layers = {1: (MET1, MET1_LABEL, MET1_PIN), 3: (MET3, MET3_LABEL, MET3_PIN)}[metal]
+    layers = {1: (MET1, MET1_LABEL, MET1_PIN), 2: (MET2, MET2_LABEL, MET2_PIN), 3: (MET3, MET3_LABEL, MET3_PIN)}[metal]
     rect(cell, layers[0], x0, y0, x1, y1)
     rect(cell, layers[2], x0, y0, x1, y1)
     cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layers[1][0],
@@ -229,6 +229,18 @@ def resistor(cell, x_first, y):
     return (heads[0], y - 1.0), (heads[-1], y + RESISTOR_SEGMENT + 1.0)
 
 
+def pin_down(cell, text, pad, y, away):
+    """Gate pad of a switch taken down to a met2 pin on the bottom edge, across the iref line.
+
+    The via widens the pad on the side away from the switch's drain (away = -1 for the left)."""
+    x0, x1 = pad[0] - 0.06, pad[1] + 0.06
+    centre = x1 - 0.2 if away < 0 else x0 + 0.2
+    rect(cell, MET1, x0, y - 1.6, x1, y - BAR_GAP - 0.02)
+    stack(cell, centre - 0.2, y - 1.6, centre + 0.2, y - 1.1, 1, 2)
+    rect(cell, MET2, centre - 0.2, 1.0, centre + 0.2, y - 1.1)
+    label(cell, 2, text, centre - 0.2, 0.0, centre + 0.2, 1.0)
+
+
 def draw(path):
     library = gdstk.Library("vco_core", unit=1e-6, precision=5e-9)
     cell = library.new_cell("vco_core")
@@ -242,7 +254,7 @@ def draw(path):
     rect(cell, MET2, n_ring[0] - RING, n_strap[0], n_ring[2] + RING, n_strap[1])
     for side in (n_ring[0] - RING, n_ring[2]):
         cuts(cell, VIA, side + 0.095, n_strap[0] + 0.09, side + RING - 0.095, n_strap[1] - 0.09, 0.15, 0.17)
-    label(cell, 1, "vss", n_ring[2], n_ring[1] - RING, n_ring[2] + RING, n_ring[1] + 2.0)
+    label(cell, 1, "vss", n_ring[0] - RING, 0.0, n_ring[0] - RING + 1.0, n_ring[1] - RING)
 
     # pfet pair and tail in one ntap ring
     p_y = snap(n_ring[3] + RING + 1.6 + RING + RING_GAP + (n_y - n_extent[0]))
@@ -271,7 +283,7 @@ def draw(path):
     for side in (p_ring[0] - RING, p_ring[2]):
         cuts(cell, VIA, side + 0.095, source_strap[0] + 0.09, side + RING - 0.095, source_strap[1] - 0.09,
              0.15, 0.17)
-    label(cell, 1, "vdd", p_ring[2], p_ring[1] - RING, p_ring[2] + RING, p_ring[1] + 2.0)
+    label(cell, 1, "vdd", p_ring[0] - RING, p_ring[3], p_ring[0] + 1.0, p_ring[3] + RING)
 
     # tail node: riser from the pair's sources to the tail's drains
     stack(cell, -0.75, p_strap[0], 0.75, p_strap[1], 2, 3)
@@ -342,7 +354,7 @@ def draw(path):
     off_gate = (off[0] + off[1]) / 2
     gate(cell, off, 0, OFF_LENGTH, off_y - BAR_GAP - BAR, off_y + OFF_WIDTH + ENDCAP)
     pad = poly_bar(cell, off_gate - 0.5, off_gate + OFF_LENGTH / 2, off_y - BAR_GAP - BAR)
-    label(cell, 1, "en", pad[0] - 0.06, off_y - 4.0, pad[1] + 0.06, off_y - 0.27)
+    pin_down(cell, "en", pad, off_y, -1)
     rect(cell, MET1, off[1] - 0.13, 2.5, off[1] + 0.13, off_y)
     rect(cell, MET1, off[0] - 0.13, off_y + OFF_WIDTH, off[0] + 0.13, fc_bottom + RING)
     rect(cell, NWELL, diode_x - 1.0, diode_y - WELL, off_x + 2.0, fc_bottom)
@@ -354,7 +366,7 @@ def draw(path):
     settle_gate = (settle[0] + settle[1]) / 2
     gate(cell, settle, 0, SETTLE_LENGTH, settle_y - BAR_GAP - BAR, settle_y + SETTLE_WIDTH + ENDCAP)
     pad = poly_bar(cell, settle_gate - SETTLE_LENGTH / 2, settle_gate + 0.5, settle_y - BAR_GAP - BAR)
-    label(cell, 1, "settle", pad[0] - 0.06, settle_y - 4.0, pad[1] + 0.06, settle_y - 0.27)
+    pin_down(cell, "settle", pad, settle_y, 1)
     rect(cell, MET1, settle[0] - 0.13, 2.5, settle[0] + 0.13, settle_y)
     cuts(cell, VIA, settle[1] - 0.075, settle_y + 0.2, settle[1] + 0.075, settle_y + SETTLE_WIDTH - 0.2, 0.15, 0.17)
     tap_x = snap(settle_x + 2 * SD + SETTLE_LENGTH + 0.6)
@@ -371,7 +383,8 @@ def draw(path):
     # filter resistor, iref from its first segment to the mirror
     first, last = resistor(cell, snap(fc_x - RING_GAP - RING - WELL - 2.0), 6.0)
     rect(cell, MET1, first[0] - 0.125, 2.5, first[0] + 0.125, first[1])
-    label(cell, 1, "iref", first[0] - 0.125, 2.5, settle[0] + 0.13, 3.0)
+    rect(cell, MET1, first[0] - 0.125, 2.5, settle[0] + 0.13, 3.0)
+    label(cell, 1, "iref", first[0] - 0.25, 0.0, first[0] + 0.25, 2.5)
     stack(cell, last[0] - 0.2, last[1] - 0.5, last[0] + 0.2, last[1] + 0.5, 1, 2)
     rect(cell, MET2, last[0] - 0.15, last[1] - 0.5, last[0] + 0.15, tgate_rail[1])
     rect(cell, MET2, last[0] - 0.15, tgate_rail[0], tail_x + SD + 1.0, tgate_rail[1])
