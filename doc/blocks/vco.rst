@@ -670,7 +670,7 @@ Two met3 buses, 2 um wide, run from the bottom edge of the cell up over both row
 
 The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/vco_core.gds doc/vco_core_layout.png 480`` (KLayout) and is committed with that generator.
 
-The figures below are from the drawing of commit 06a57c0, checked with a copy of the oscillator's configuration that lists ``vco_core`` alone (``signoff run CONFIG --only drc,lvs -v``, then ``--only pex`` and ``signoff extract CONFIG vco_core``). The cell is 7478.6 um2 (vco_core.area_um2). It passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic in netgen (11 devices and 7 ports). The extraction holds 598.9 fF of wiring (vco_core.wiring_fF). The capacitance that the drawing adds to each tank node is the sum of the coupling capacitors of ``build/extracted/vco_core.spice`` on that node:
+The figures below are from the drawing of commit 4a027e9, checked with a copy of the oscillator's configuration that lists ``vco_core`` alone (``signoff run CONFIG --only drc,lvs -v``, then ``--only pex`` and ``signoff extract CONFIG vco_core``). The cell is 7478.6 um2 (vco_core.area_um2). It passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic in netgen (11 devices and 7 ports). The extraction holds 605.0 fF of wiring (vco_core.wiring_fF). The capacitance that the drawing adds to each tank node is the sum of the coupling capacitors of ``build/extracted/vco_core.spice`` on that node:
 
 ============================  ==========  ==========
 Tank node to                  tankp (fF)  tankn (fF)
@@ -679,11 +679,12 @@ Tank node to                  tankp (fF)  tankn (fF)
 ``vdd``                       4.35        4.42
 tail node                     15.88       15.56
 ``tgate``                     0.14        0.08
+``settle``                    0.02        0.01
 the other tank node           15.40       15.40
-total                         61.51       61.59
+total                         61.53       61.60
 ============================  ==========  ==========
 
-The two nodes differ by 0.08 fF in total, and by at most 0.39 fF to any one net (``vss``). Across the tank this is 38.5 fF (15.40 fF plus half of the 46.1 fF that each node has to the rest), where the schematic had carried two 5 fF estimates to ``vss``, now removed. By the architecture's rule of thumb, 50 fF across the tank takes about 3% of the range, so the core's wiring takes about 2.3% (estimate). The oscillator's rows have not been run on this extraction. Most of the figure is the fringe between each gate finger and the contact stripes beside it, since every gate lies between a drain of the other tank node and a source on ``vss`` or the tail node. The buses count for little: at half their width each node had 2.1 fF less (Magic run by hand on the drawing of commit 59696bd, before the outer gate bars). The outer gate bars and their lines added 8.5 fF to each node, 4.8 fF of it between the nodes (the same extraction at commit 59696bd gave 53.01 fF on tankp and 52.98 fF on tankn). The other ports carry 13.7 fF (``iref``), 0.85 fF (``en``), 1.04 fF (``settle``), 427.9 fF (``vdd``) and 326.2 fF (``vss``), and the inner nodes 170.6 fF (tail) and 87.8 fF (``tgate``).
+The two nodes differ by 0.07 fF in total, and by at most 0.39 fF to any one net (``vss``). Across the tank this is 38.5 fF (15.40 fF plus half of the 46.1 fF that each node has to the rest), where the schematic had carried two 5 fF estimates to ``vss``, now removed. By the architecture's rule of thumb, 50 fF across the tank takes about 3% of the range, so the core's wiring takes about 2.3% (estimate). The oscillator's rows have not been run on this extraction. Most of the figure is the fringe between each gate finger and the contact stripes beside it, since every gate lies between a drain of the other tank node and a source on ``vss`` or the tail node. The buses count for little: at half their width each node had 2.1 fF less (Magic run by hand on the drawing of commit 59696bd, before the outer gate bars). The outer gate bars and their lines added 8.5 fF to each node, 4.8 fF of it between the nodes (the same extraction of commit 06a57c0 against that of commit 59696bd, which gave 53.01 fF on tankp and 52.98 fF on tankn). The other ports carry 15.5 fF (``iref``), 3.9 fF (``en``), 3.7 fF (``settle``), 428.0 fF (``vdd``) and 330.7 fF (``vss``), and the inner nodes 170.6 fF (tail) and 87.8 fF (``tgate``). Every port has its pin on the bottom edge, beside the tank ports, except ``vdd``, which is labelled on the top of the tail's ring.
 
 The gate resistance is an estimate from the kit's 48.2 ohm per square of poly, since no sign-off run sees it. Contacted at both ends, Xn1 has 27 ohm and Xp1 14 ohm, against 107 and 57 ohm when fed from one end. With the gate capacitance of the operating point (75 and 143 fF, tt, both gates at 0.9 V) each tank node then sees about 3.6 kohm to AC ground at 4 GHz, against about 0.9 kohm from one end. Beside the tank's own loss at band 15 at ss, about 0.25 kohm differential if the 0.70 V swing of Core comes from about 2.2 mA, that is about 3.5% more loss, against 14% from one end (estimates). Shorter fingers would take most of the rest.
 
