@@ -684,9 +684,9 @@ the other tank node           15.40       15.40
 total                         61.53       61.60
 ============================  ==========  ==========
 
-The two nodes differ by 0.07 fF in total, and by at most 0.39 fF to any one net (``vss``). Across the tank this is 38.5 fF (15.40 fF plus half of the 46.1 fF that each node has to the rest), where the schematic had carried two 5 fF estimates to ``vss``, now removed. By the architecture's rule of thumb, 50 fF across the tank takes about 3% of the range, so the core's wiring takes about 2.3% (estimate). The oscillator's rows have not been run on this extraction. Most of the figure is the fringe between each gate finger and the contact stripes beside it, since every gate lies between a drain of the other tank node and a source on ``vss`` or the tail node. The buses count for little: at half their width each node had 2.1 fF less (Magic run by hand on the drawing of commit 59696bd, before the outer gate bars). The outer gate bars and their lines added 8.5 fF to each node, 4.8 fF of it between the nodes (the same extraction of commit 06a57c0 against that of commit 59696bd, which gave 53.01 fF on tankp and 52.98 fF on tankn). The other ports carry 15.5 fF (``iref``), 3.9 fF (``en``), 3.7 fF (``settle``), 428.0 fF (``vdd``) and 330.7 fF (``vss``), and the inner nodes 170.6 fF (tail) and 87.8 fF (``tgate``). Every port has its pin on the bottom edge, beside the tank ports, except ``vdd``, which is labelled on the top of the tail's ring.
+The two nodes differ by 0.07 fF in total, and by at most 0.39 fF to any one net (``vss``). Across the tank this is 38.5 fF (15.40 fF plus half of the 46.1 fF that each node has to the rest), where the schematic had carried two 5 fF estimates to ``vss``, now removed. Since 50 fF across the tank takes about 3% of the range, the core's wiring takes about 2.3% (estimate). The oscillator's rows have not been run on this extraction. Most of the figure is the fringe between each gate finger and the contact stripes beside it, since every gate lies between a drain of the other tank node and a source on ``vss`` or the tail node. The buses count for little: at half their width each node had 2.1 fF less (Magic run by hand on the drawing of commit 59696bd, before the outer gate bars). The outer gate bars and their lines added 8.5 fF to each node, 4.8 fF of it between the nodes. The drawing of commit 59696bd, which fed each gate from one end, gave 53.01 fF on tankp and 52.98 fF on tankn by the same commands. The other ports carry 15.5 fF (``iref``), 3.9 fF (``en``), 3.7 fF (``settle``), 428.0 fF (``vdd``) and 330.7 fF (``vss``), and the inner nodes 170.6 fF (tail) and 87.8 fF (``tgate``). Every port has its pin on the bottom edge, beside the tank ports, except ``vdd``, which is labelled on the top of the tail's ring.
 
-The gate resistance is an estimate from the kit's 48.2 ohm per square of poly, since no sign-off run sees it. Contacted at both ends, Xn1 has 27 ohm and Xp1 14 ohm, against 107 and 57 ohm when fed from one end. With the gate capacitance of the operating point (75 and 143 fF, tt, both gates at 0.9 V) each tank node then sees about 3.6 kohm to AC ground at 4 GHz, against about 0.9 kohm from one end. Beside the tank's own loss at band 15 at ss, about 0.25 kohm differential if the 0.70 V swing of Core comes from about 2.2 mA, that is about 3.5% more loss, against 14% from one end (estimates). Shorter fingers would take most of the rest.
+The gate resistance is an estimate from the kit's 48.2 ohm per square of poly, since no sign-off run sees it. Contacted at both ends, Xn1 has 27 ohm and Xp1 14 ohm, against 107 and 57 ohm when fed from one end. With the gate capacitance of the operating point (75 and 143 fF, from an ``op`` run by hand at tt with gates and drains at 0.9 V and the PMOS sources at 1.5 V) each tank node then sees about 3.6 kohm to AC ground at 4 GHz, against about 0.9 kohm from one end. Beside the tank's own loss at band 15 at ss, about 0.25 kohm differential if the 0.70 V swing of Core comes from about 2.2 mA, that is about 3.5% more loss, against 14% from one end (estimates). Shorter fingers would take most of the rest.
 
 The drawing's failures, with cause and fix:
 
