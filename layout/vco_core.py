@@ -14,7 +14,7 @@ from layers import (CAPM, DIFF, LI, LICON, LVTN, MCON, MET1, MET1_LABEL, MET1_PI
 # Device sizes, as in the schematic (um)
 PAIR_N_WIDTH, PAIR_N_LENGTH, PAIR_N_FINGERS = 10.0, 0.15, 10      # Xn1, Xn2
 PAIR_P_WIDTH, PAIR_P_LENGTH, PAIR_P_FINGERS = 10.0, 0.35, 8       # Xp1, Xp2
-TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS = 525.0 / 24, 0.3, 24        # Xtail
+TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS = 555.0 / 24, 0.3, 24        # Xtail
 MIM_SIDE = 20.0                                                    # Xct1
 FILTER_CAP_WIDTH, FILTER_CAP_LENGTH, FILTER_CAP_FINGERS = 10.0, 10.0, 8
 DIODE_WIDTH, DIODE_LENGTH = 3.0, 0.3
@@ -100,7 +100,7 @@ def fingers(cell, x, y, width, length, count, kind, lvt=False):
     for k in range(count + 1):
         centre = snap(x + SD / 2 + k * (SD + length))
         stripes.append(centre)
-        cuts(cell, LICON, centre - 0.085, y + 0.06, centre + 0.085, y + width - 0.06, 0.17, 0.17)
+        cuts(cell, LICON, centre - 0.085, y + 0.1, centre + 0.085, y + width - 0.1, 0.17, 0.17)
         rect(cell, LI, centre - 0.085, y + 0.02, centre + 0.085, y + width - 0.02)
         cuts(cell, MCON, centre - 0.085, y + 0.08, centre + 0.085, y + width - 0.08, 0.17, 0.19)
         rect(cell, MET1, centre - 0.13, y, centre + 0.13, y + width)
