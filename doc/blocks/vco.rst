@@ -663,14 +663,14 @@ Layout
 
 The two cross-coupled pairs sit on the cell's vertical axis, the NMOS pair at the bottom in a ptap ring and the PMOS pair above it in the ntap ring that also holds the tail. Each pair is one diffusion row of units, a unit being two gates around one drain, and the units of the two devices alternate (Xn1, Xn2, Xn1 and so on, ten units in the NMOS row and eight in the PMOS row). A row is therefore the same after a half turn with tankp and tankn swapped. The met1 rail along the top of a row is tankn. It joins the upper gate bars of Xn1 (or Xp1) to the drains of Xn2 (or Xp2), and the rail along the bottom is tankp, which does the reverse. Every gate is contacted at its other end too, on a poly bar one level further out whose met2 line belongs to the same net. A 10 um finger fed from one end has four times the gate resistance, and the capacitance-only extraction would not show it (see below). The sources meet on a met2 strap across the middle of each row, on ``vss`` below and on the tail node above.
 
-Two met3 buses, 2 um wide, run from the bottom edge of the cell up over both rows, tankp at x = -2.5 um and tankn at +2.5 um, and take each rail and line through a via stack. Their ends on the bottom edge are the tank ports, side by side and equally long, and the half-turn symmetry makes each bus cross the same wiring as the other. The tail (24 fingers of 21.9 um) lies above the PMOS pair. Its drains meet on a met2 strap that a 1.5 um met3 riser on the axis joins to the pair's source strap. Xct1 lies to the right of the tail, with its met4 top plate strapped to the riser and its met3 bottom plate taken to the tail's ``vdd`` strap. To the left lie the filter capacitor (two rows of four 10 x 10 um gates in their own ntap ring), the diode and Xoff under it in the same n-well, the settle switch with a ptap of its own, and Xfilter as 49 straight segments of 40 um of res_high_po_0p35 joined by met1 at alternate ends. ``tgate`` runs on met2 from the settle switch through the filter capacitor's ring to the tail's gate bar and the resistor's last segment.
+Two met3 buses, 2 um wide, run from the bottom edge of the cell up over both rows, tankp at x = -2.5 um and tankn at +2.5 um, and take each rail and line through a via stack. Their ends on the bottom edge are the tank ports, side by side and equally long, and the half-turn symmetry makes each bus cross the same wiring as the other. The tail (24 fingers of 23.1 um) lies above the PMOS pair. Its drains meet on a met2 strap that a 1.5 um met3 riser on the axis joins to the pair's source strap. Xct1 lies to the right of the tail, with its met4 top plate strapped to the riser and its met3 bottom plate taken to the tail's ``vdd`` strap. To the left lie the filter capacitor (two rows of four 10 x 10 um gates in their own ntap ring), the diode and Xoff under it in the same n-well, the settle switch with a ptap of its own, and Xfilter as 49 straight segments of 40 um of res_high_po_0p35 joined by met1 at alternate ends. ``tgate`` runs on met2 from the settle switch through the filter capacitor's ring to the tail's gate bar and the resistor's last segment.
 
 .. image:: ../vco_core_layout.png
    :width: 480
 
 The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/vco_core.gds doc/vco_core_layout.png 480`` (KLayout) and is committed with that generator.
 
-The figures below are from the drawing of commit 4a027e9, checked with a copy of the oscillator's configuration that lists ``vco_core`` alone (``signoff run CONFIG --only drc,lvs -v``, then ``--only pex`` and ``signoff extract CONFIG vco_core``). The cell is 7478.6 um2 (vco_core.area_um2). It passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic in netgen (11 devices and 7 ports). The extraction holds 605.0 fF of wiring (vco_core.wiring_fF). The capacitance that the drawing adds to each tank node is the sum of the coupling capacitors of ``build/extracted/vco_core.spice`` on that node:
+The figures below are from the drawing of commit 0740ff4, with the tail at 555 um, checked with a copy of the oscillator's configuration that lists ``vco_core`` alone (``signoff run CONFIG --only drc,lvs -v``, then ``--only pex`` and ``signoff extract CONFIG vco_core``). The cell is 7640.5 um2 (vco_core.area_um2). It passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic in netgen (11 devices and 7 ports). The extraction holds 613.4 fF of wiring (vco_core.wiring_fF). The capacitance that the drawing adds to each tank node is the sum of the coupling capacitors of ``build/extracted/vco_core.spice`` on that node:
 
 ============================  ==========  ==========
 Tank node to                  tankp (fF)  tankn (fF)
@@ -684,7 +684,7 @@ the other tank node           15.40       15.40
 total                         61.53       61.60
 ============================  ==========  ==========
 
-The two nodes differ by 0.07 fF in total, and by at most 0.39 fF to any one net (``vss``). Across the tank this is 38.5 fF (15.40 fF plus half of the 46.1 fF that each node has to the rest), where the schematic had carried two 5 fF estimates to ``vss``, now removed. Since 50 fF across the tank takes about 3% of the range, the core's wiring takes about 2.3% (estimate). The oscillator's rows have not been run on this extraction. Most of the figure is the fringe between each gate finger and the contact stripes beside it, since every gate lies between a drain of the other tank node and a source on ``vss`` or the tail node. The buses count for little: at half their width each node had 2.1 fF less (Magic run by hand on the drawing of commit 59696bd, before the outer gate bars). The outer gate bars and their lines added 8.5 fF to each node, 4.8 fF of it between the nodes. The drawing of commit 59696bd, which fed each gate from one end, gave 53.01 fF on tankp and 52.98 fF on tankn by the same commands. The other ports carry 15.5 fF (``iref``), 3.9 fF (``en``), 3.7 fF (``settle``), 428.0 fF (``vdd``) and 330.7 fF (``vss``), and the inner nodes 170.6 fF (tail) and 87.8 fF (``tgate``). Every port has its pin on the bottom edge, beside the tank ports, except ``vdd``, which is labelled on the top of the tail's ring.
+The two nodes differ by 0.07 fF in total, and by at most 0.39 fF to any one net (``vss``). Across the tank this is 38.5 fF (15.40 fF plus half of the 46.1 fF that each node has to the rest), where the schematic had carried two 5 fF estimates to ``vss``, now removed. Since 50 fF across the tank takes about 3% of the range, the core's wiring takes about 2.3% (estimate). The oscillator's rows have not been run on this extraction. Most of the figure is the fringe between each gate finger and the contact stripes beside it, since every gate lies between a drain of the other tank node and a source on ``vss`` or the tail node. The buses count for little: at half their width each node had 2.1 fF less (Magic run by hand on the drawing of commit 59696bd, before the outer gate bars). The outer gate bars and their lines added 8.5 fF to each node, 4.8 fF of it between the nodes. The drawing of commit 59696bd, which fed each gate from one end, gave 53.01 fF on tankp and 52.98 fF on tankn by the same commands. The other ports carry 15.9 fF (``iref``), 4.1 fF (``en``), 3.8 fF (``settle``), 434.9 fF (``vdd``) and 333.9 fF (``vss``), and the inner nodes 175.0 fF (tail) and 89.3 fF (``tgate``). Every port has its pin on the bottom edge, beside the tank ports, except ``vdd``, which is labelled on the top of the tail's ring.
 
 The gate resistance is an estimate from the kit's 48.2 ohm per square of poly, since no sign-off run sees it. Contacted at both ends, Xn1 has 27 ohm and Xp1 14 ohm, against 107 and 57 ohm when fed from one end. With the gate capacitance of the operating point (75 and 143 fF, from an ``op`` run by hand at tt with gates and drains at 0.9 V and the PMOS sources at 1.5 V) each tank node then sees about 3.6 kohm to AC ground at 4 GHz, against about 0.9 kohm from one end. Beside the tank's own loss at band 15 at ss, about 0.25 kohm differential if the 0.70 V swing of Core comes from about 2.2 mA, that is about 3.5% more loss, against 14% from one end (estimates). Shorter fingers would take most of the rest.
 
