@@ -237,3 +237,10 @@ Oscillator swing
 ----------------
 
 - At ss band 15 swung only 0.705 V peak differential at ``vtune`` 0.35 V, under the 0.88 V that the schematic must keep for the drawn oscillator's 0.8 V row, because the core was current limited and the 8 um bank switches gave about a quarter of the tank's loss. The switches are now 24 um, the tail mirrors 185 to 1 and the fixed bank capacitor is 9 um square: the smallest swing over every band at both ends of the window is 0.924 V at ss and 1.033 V at ss_cold, and the core draws at most 2.85 mA running at tt (start-margin script, schematic, tree of commit 52f594b).
+
+Oscillator core layout
+----------------------
+
+- The first extraction of the drawn core shorted ``vdd`` to ``vss``, because the settle switch's ptap strap crossed the PMOS pair's ntap ring on met1. The strap now runs below that ring to the NMOS pair's ring.
+- The pair rows were first drawn with half their units, so the NMOS row's ptap ring lay under the tankn bus's via stack and shorted tankp and tankn to ``vss``. A row now has as many units as one device has fingers.
+- The first rule checks found contacts 0.185 um apart, rounded one edge at a time, and contacts left uncovered by met1 at the resistor heads and wider gate pads. Cuts are now whole squares on the 5 nm grid with the kit's enclosures.
