@@ -55,7 +55,7 @@ STRAP_X = (2.15, 5.9)                 # switch side to MIM plate, met1
 STACK_X = 4.5                         # inner edge of the via stack to the plate
 MIM_X = 6.5                           # capm's inner edge
 PLATE_X = 4.4
-TRUNK_X = (6.3, 14.2)
+TRUNK_X = (6.695, 11.605)                # over capm only, as the kit's own MIM draws its top plate
 BIAS_X = 12.6                         # inner end of the bias resistor
 BIAS_STACK_X = 13.6
 BIAS_FIRST_Y = 0.35
@@ -259,8 +259,9 @@ def side(cell, s):
     stack(cell, s * BIAS_STACK_X, last, 3)
     box(cell, MET3, s * (BIAS_STACK_X + 0.35), last - 0.35, s * (MIM_X + UNIT_MIM), plate_top)
 
-    # tank trunk over the MIM, the whole unit high so that the units abut
+    # tank trunk over the MIM, the whole unit high so that the units abut, and a branch to the resistor
     box(cell, MET4, s * TRUNK_X[0], 0, s * TRUNK_X[1], UNIT_PITCH)
+    box(cell, MET4, s * (TRUNK_X[1] - 0.1), 0, s * BIAS_STACK_X, 0.6)
 
 
 def unit_cell():
@@ -303,11 +304,13 @@ def divider(cell, bit, s, first):
 def top_cell(unit):
     cell = gdstk.Cell("cap_bank")
 
-    # fixed MIM at the port end: top plate to tankp, bottom plate up to the tankn trunk
-    mim(cell, -12.0, FIXED_Y, FIXED_MIM)
-    box(cell, MET3, -12.0 - MIM_MARGIN, FIXED_Y - MIM_MARGIN, TRUNK_X[1] - 0.2, FIXED_Y + FIXED_MIM + MIM_MARGIN)
-    cuts(cell, VIA3, TRUNK_X[0] + 0.5, FIXED_Y, TRUNK_X[1] - 0.5, FIXED_Y + FIXED_MIM, VIA3_CUT, 0.2)
-    box(cell, MET4, -TRUNK_X[1], 0, -12.0 + FIXED_MIM + 0.2, FIXED_Y + FIXED_MIM + 0.4)
+    # fixed MIM between the trunks at the port end: top plate to tankp, bottom plate to the
+    # tankn trunk's inner edge, so that little met3 hangs on tankn alone
+    mim(cell, -FIXED_MIM / 2, FIXED_Y, FIXED_MIM)
+    box(cell, MET3, -FIXED_MIM / 2 - MIM_MARGIN, FIXED_Y - MIM_MARGIN, TRUNK_X[0] + 1.4,
+        FIXED_Y + FIXED_MIM + MIM_MARGIN)
+    cuts(cell, VIA3, TRUNK_X[0] + 0.1, FIXED_Y, TRUNK_X[0] + 1.2, FIXED_Y + FIXED_MIM, VIA3_CUT, 0.2)
+    box(cell, MET4, -TRUNK_X[0], FIXED_Y + 0.195, FIXED_MIM / 2 - 0.195, FIXED_Y + FIXED_MIM - 0.195)
     for s in (-1, 1):
         box(cell, MET4, s * TRUNK_X[0], 0, s * TRUNK_X[1], ARRAY_Y)
     label(cell, (MET4_LABEL, MET4_PIN), "tankp", -TRUNK_X[1], 0, -TRUNK_X[0], 0.6)
