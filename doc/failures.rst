@@ -219,3 +219,9 @@ Output buffer duty loop
 -----------------------
 
 - clk_out's duty cycle moved from 55.2% at ss to 42.1% at ss_cold, and at ss_cold clk_out reached only 1.52 V from the 0.4 V drive. No fixed taper held both corners, because the duty is set in the DC-coupled taper. ``out_buf`` now has a slow loop that trims the third stage's bias from clk_out's mean, and a taper about a quarter wider. Its first version fed the trim through a resistor that loaded the integrator to a gain near one, and its second left ff_hot_low at the bottom of the trim range (see the Buffers note's Failures).
+
+Bank layout
+-----------
+
+- The first drawing of ``cap_bank`` failed the kit's KLayout deck on rpm.1a, rpm.2 and psdm.1, because each resistor had its own rpm and psdm with a 0.2 um margin, too narrow on the single-segment divider resistors and too close between neighbouring resistors. The rpm, psdm and npc are now drawn once over each group of neighbouring segments, 0.46 um across the outer segments.
+- The next drawing left 48 poly contacts of the left divider resistors without npc, so lvs found them open, because the implant box of the mirrored side was built from unsorted corners. The corners are now sorted.

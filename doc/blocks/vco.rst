@@ -190,6 +190,88 @@ Capacitor bank
 
 The bank is built from one unit cell repeated 15 times (1, 2, 4 and 8 cells for ``band0`` to ``band3``). A cell is two 5.3 x 5.3 um MIM capacitors (59 fF each) from the tank nodes to a switch, an NMOS switch of 8 um (L 0.15, 96 ohm on) across the two inner nodes, two minimum NMOS pull-downs and two 100 kohm resistors from the inner nodes back to the tank nodes. When the cell is off, the resistors hold the inner nodes at the tank's own DC level. This keeps every junction reverse biased and keeps the inner nodes inside the rails, which biasing them to ``vdd`` would not do. A fixed 210 fF MIM across the tank sets band 0 at the top of the range. The switch gives a cell a Q of about 14 at 4 GHz, so the bank loads the tank more as cells switch in, and the swing falls from 1.38 V at band 0 to 1.01 V at band 15 (tt, 1.30 and 0.35 V). A wider switch would raise that Q but add off capacitance to every cell.
 
+Layout
+^^^^^^
+
+``layout/cap_bank.py`` draws the bank (``python3 layout/cap_bank.py build/gds/cap_bank.gds``). The unit cell is drawn once as the cell ``cap_bank_unit`` and placed 15 times in one column at a pitch of 7.0 um, unit 1 (``band0``) nearest the tank pins and units 8 to 15 (``band3``) at the far end. Each unit is a mirror image about its vertical axis, with the tankp side on the left. The switch sits on the axis with its two 4 um fingers lying across the cell, and its two pull-downs beside it, all inside a ptap guard ring to ``vss``. On each side a met1 strap 1.19 um wide runs from the switch to a via stack (12 vias and 9 via2) under the MIM's bottom plate. The MIMs come next, and the 100 kohm bias resistors lie outside them as ten straight 9.8 um segments in series, joined by li at alternate ends. The met4 trunks of ``tankp`` and ``tankn`` run over the MIMs' top plates, 4.9 um wide and 13.4 um apart, from the pins at the bottom edge to the last unit, and a short met4 branch in each unit takes the bias resistor's tank end. The four gate lines and a ``vss`` line run on met2 down the middle of the column. Each unit's gate stub (met1 under all four lines) meets its own bit's line through one via, which the top cell places. The fixed MIM lies between the trunks at the pin end, its top plate under the tankp trunk and its bottom plate taken on met3 to the tankn trunk. The gate dividers lie at the far end: each 10 kohm resistor is one segment under its own gate line, and each 190 kohm resistor is twelve 15.55 um segments beside the column. The band, ``vss`` and ``vdd`` pins are on met2 at that edge. ``vdd`` is a pin only, as nothing in the bank uses it.
+
+.. image:: ../cap_bank_layout.png
+   :width: 480
+
+The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds doc/cap_bank_layout.png 480`` (KLayout) and is committed with that generator. The cell is 53.52 x 135.45 um, 7249.3 um2 (sign-off figure cap_bank.area_um2). The bias resistors take 42% of it and the dividers' end 14%. The checks below were run with ``signoff run`` on the oscillator's configuration cut to ``cap_bank`` alone, on the drawing of commit 433dc7d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc (``--only drc,lvs``)
+     - no violation in the kit's KLayout deck and in Magic's full rules
+   * - lvs (``--only drc,lvs``)
+     - 114 devices and 8 ports match
+   * - fault ``bank_gate_open`` (``--only drc,lvs,faults``)
+     - caught by lvs: ``gate3`` lacks the three gates of unit 8
+   * - pex (``--only pex``)
+     - 539.6 fF of wiring (cap_bank.wiring_fF)
+
+The capacitance on each pin node is the sum of every coupling capacitor on it in ``build/extracted/cap_bank.spice`` (``signoff extract``, capacitance only). The gate lines carry 21.0 fF (``gate0``) to 42.1 fF (``gate3``), the band pins 1.1 to 1.3 fF, ``vss`` 256.3 fF and ``vdd`` 0.1 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Total (fF)
+     - To vss
+     - Across the tank
+     - To its own side's inner nodes
+     - Other
+   * - ``tankp``
+     - 82.9
+     - 13.8
+     - 10.1
+     - 52.6
+     - 6.4
+   * - ``tankn``
+     - 85.7
+     - 16.4
+     - 10.1
+     - 52.8
+     - 6.4
+
+Most of the tank's figure is not wire. Magic counts the met4 over each capm as met4 over met3 and puts it beside the MIM device. The kit's own 5.3 um MIM, drawn by Magic's device generator and extracted alone, gets 2.91 fF that way, and our units get 3.5 fF each (the trunk's run over the plates' rims between units adds the rest), which makes the 52.6 fF over 15 units. The 10.1 fF across the tank is the same count over the fixed MIM. The extraction therefore simulates each unit about 6% larger than the schematic. The wiring proper is the 13.8 and 16.4 fF to ``vss``, mostly the fringe of the two trunks. tankn carries 2.6 fF more because the fixed MIM's bottom plate hangs on it. The first cut (commit 0005e4a) ran 7.9 um trunks over the plates' rims with the fixed MIM under the tankp trunk, and gave 93.8 and 96.4 fF.
+
+The bank alone was also driven at 4 GHz with its tank nodes at 0.9 V and 1 V differential, schematic against extraction (one AC run by hand at tt, 3 s, of ``spice/cap_bank.spice`` and ``build/extracted/cap_bank.spice`` on the drawing of commit 433dc7d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Differential C, schematic (fF)
+     - Differential C, extracted (fF)
+     - Differential G, schematic (mS)
+     - Differential G, extracted (mS)
+   * - 0
+     - 265.5
+     - 310.3
+     - 0.002
+     - 0.314
+   * - 8
+     - 478.7
+     - 521.1
+     - 0.468
+     - 0.731
+   * - 15
+     - 665.3
+     - 705.4
+     - 0.876
+     - 1.098
+
+The drawing adds 40 to 45 fF across the tank, which by the architecture's estimate (50 fF takes about 3%) lowers the range by about 2.5%. It also adds loss. At band 0 nearly all of the added 0.31 mS comes from the bias resistors: drawn as ten segments, each segment's model puts its own share of the poly's capacitance to the substrate on the inner nodes of the chain, where it loads the tank through the resistance, while the schematic's single 98 um device puts it at its two ends. With every capacitor of the extraction removed, the extracted devices alone still read 0.289 mS at band 0. A real 98 um resistor is distributed, so the segmented figure is the nearer one. At band 15 the extraction adds 0.22 mS, 0.08 mS from the segmented resistors and 0.14 mS from the capacitance beside each MIM, which drives about 6% more current through each switch. Against the tank's 4.17 mS at ss, band 15 and 0.35 V (Start margin), 0.22 mS is about 5% more loss, and the current-limited swing should fall by about as much (estimate, not simulated).
+
+The switch path's resistance is estimated by hand from the sheet and contact resistances of Magic's sky130A table, because pex gives capacitance only. A unit's tankp side adds 2.7 ohm (9 via2 0.38, 12 vias 0.38, the strap 0.25, the middle strip's met1 0.74 and its 10 mcons 0.93 ohm) and its tankn side 1.8 ohm, where the two outer strips share the current, so 4.5 ohm stands in series with the switch's 96 ohm. The diffusion contacts (11 a strip) are not counted, because the schematic's device has the same contacts and its model carries a source and drain resistance of its own. Each trunk is 1.1 ohm from the pins to unit 15 (24 squares of met4). The switch's middle strip is on the tankp side and its outer strips on the tankn side, as the schematic's drain and source areas have it.
+
+The kit's resistor model adds one head resistance for each device, so the segmented resistors simulate higher than the schematic at tt: 100.4 against 92.2 kohm for a bias resistor and 184.8 against 174.7 kohm for a divider's lower resistor (from the model's sheet and head resistances). The gates then sit at 0.949 of the band level instead of 0.947.
+
 Varactor
 --------
 
@@ -662,6 +744,7 @@ Open points
 - At ss the core is current limited where most of the bank is switched in, and band 15 swings only 0.705 V peak differential at 0.35 V and 0.715 V at 1.30 V (``vco_start.py ss --running``, schematic). That is under the 0.8 V of the drawn oscillator's own row (0.4 V a side, the drive with which ``out_buf`` is proven), before the extraction adds its loss. The bands near the lock points swing more (0.92 V at band 8). The bias block's reference is 20% lower at ss than at tt (15.9 against 20.0 uA, Bias note), so more tail current mends it only past the 3 mA budget: on a copy of the tree with the tail at 600 um (200 to 1) band 15 at ss swung 0.794 V and the core drew 3.07 mA at tt, and at 675 um (225 to 1) 0.869 V for 3.40 mA. Holding both needs a lower-loss bank, a tail current that does not fall at ss, or a larger budget (Oscillator swing attempt 1).
 - The start margin at ss (1.93) is under two, while the design asks two at ss_cold, where it is 2.60.
 - Kvco spreads from 100 to 146 MHz/V over the window and the corners with the previous core, against the 10% aim, and has not been run again on this core.
+- The drawn bank's 100 kohm bias resistors load the tank through their own capacitance to the substrate: the extracted devices alone add 0.29 mS of differential loss at band 0 and 0.08 mS at band 15 (Layout, under Capacitor bank). The same resistance in the kit's res_xhigh_po, about a sixth of the length, should cut that part, which has not been tried.
 
 Failures
 --------
@@ -671,6 +754,8 @@ Failures
 - With the tail at 140 times the diode the core settled at 2.2 mA instead of 2.8 mA, because the swing pulls the tail toward triode. The ratio was then 200.
 - At ss_cold (ss, 1.71 V, -40 C, passives high) the oscillator did not start at bands 14 and 15, nor at band 13 below 1.30 V. The standard-threshold pairs' thresholds (0.79 and 0.92 V) took about the whole 1.71 V at -40 C, and the tail fell to 0.51 mA. The pairs are now low-threshold devices (nfet_01v8_lvt 100 um, pfet_01v8_lvt 80 um at L 0.35) and the tail mirrors 175 to 1, so the core's negative conductance is 2.60 times the tank's loss at band 15 and 0.35 V at ss_cold, the core draws 2.64 to 2.73 mA running at tt, and every band starts at both ends of the tuning window at all five corners (Start margin, Final circuit on the osc bench).
 - The temperature group's ``tbias`` seemed to rise by about 70 mV under oscillation. It fell instead when the tank's mean dropped by 0.1 V at start-up, through the group's coupling capacitors and gate resistors onto a node with no capacitor and 61 kohm behind it, and then recovered with a time constant near 110 ns. The node also carried its noise up to a corner near 1.3 MHz. The multiplier was scaled by 8, a 100 kohm and 12 pF low-pass now feeds the gates, and a switch on ``settle`` bypasses its resistor while the oscillator starts (Temperature, Bias of the temperature group).
+- Bank layout: the first drawing failed the kit's KLayout deck on rpm.1a (rpm under 1.27 um on the single-segment divider resistors), rpm.2 (rpm closer than 0.84 um between neighbouring units' resistors and between a side's two divider resistors) and psdm.1, because each resistor had its own rpm and psdm with a 0.2 um margin. The rpm, psdm and npc are now drawn once over each group of neighbouring segments, over the unit's whole height so that the units' layers abut, and 0.46 um across the outer segments.
+- Bank layout: the next drawing left 48 poly contacts of the left divider resistors without npc, and lvs found them open, because the implant box of the mirrored side was built from unsorted corners. The dividers' rpm also stood 0.57 um from the array's. The box's corners are now sorted and the dividers sit 0.5 um further out.
 
 Temperature
 -----------
