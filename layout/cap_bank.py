@@ -222,7 +222,7 @@ def ring(cell):
     for x0, y0, x1, y1 in sides:
         box(cell, TAP, x0, y0, x1, y1)
         box(cell, LI, x0, y0, x1, y1)
-        box(cell, PSDM, x0 - 0.125 if x0 < 0 else x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        box(cell, PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     for y in ((bottom + RING_BOTTOM) / 2, (RING_TOP + top) / 2):
         cuts(cell, LICON, -RING_X + 0.1, y, RING_X - 0.1, y, CUT, 0.17)
     for x in (-(RING_X + TAP_W / 2), RING_X + TAP_W / 2):
@@ -324,17 +324,17 @@ def top_cell(unit):
         centred(cell, VIA, GATE_X[bit], y + PAD_Y, VIA_CUT, VIA_CUT)
     array_top = ARRAY_Y + UNITS * UNIT_PITCH
 
-    # gate dividers beside the gate lines' far end
-    first = array_top + DIVIDER_GAP + 0.2
+    # gate dividers beside the gate lines' far end, two lower resistors and two upper ones
     short_bottom = array_top + DIVIDER_GAP
-    upper_first = first + GATE_BOTTOM_SEGMENTS * RES_PITCH + 0.3
-    gate_ends = {}
-    for bit, s, start in ((0, -1, first), (1, -1, upper_first), (3, 1, first), (2, 1, upper_first)):
-        vss_y = divider(cell, bit, s, start)
-        gate_ends[bit] = start
+    lower = short_bottom + 0.2
+    upper = lower + GATE_BOTTOM_SEGMENTS * RES_PITCH + 0.3
+    gate_ends = {0: lower, 1: upper, 3: lower, 2: upper}
+    for bit, first in gate_ends.items():
+        vss_y = divider(cell, bit, -1 if bit < 2 else 1, first)
+    top_y = vss_y + 1.5
     long_outer = DIVIDER_X + 2 * HEAD + GATE_BOTTOM_L / GATE_BOTTOM_SEGMENTS
     for s in (-1, 1):
-        implants(cell, s * DIVIDER_X, first - RES_W / 2 - RPM_SIDE + RPM_MARGIN, s * long_outer,
+        implants(cell, s * DIVIDER_X, lower - RES_W / 2 - RPM_SIDE + RPM_MARGIN, s * long_outer,
                  vss_y + RES_W / 2 + RPM_SIDE - RPM_MARGIN)
     short_top = short_bottom + 2 * HEAD + GATE_TOP_L
     implants(cell, GATE_X[0] - RES_W / 2 - RPM_SIDE + RPM_MARGIN, short_bottom,
@@ -342,10 +342,9 @@ def top_cell(unit):
     for bit, x in GATE_X.items():
         resistor(cell, short_bottom, x, GATE_TOP_L, 1, 1, vertical=True)
         gate_head = short_bottom + 1.0
-        band_head = short_bottom + 2 * HEAD + GATE_TOP_L - 1.0
+        band_head = short_top - 1.0
         stack(cell, x, gate_head, 2)
         stack(cell, x, band_head, 2)
-        top_y = vss_y + 1.5
         box(cell, MET2, x - LINE_W / 2, ARRAY_Y + 1.5, x + LINE_W / 2, max(gate_ends[bit], gate_head) + 0.25)
         box(cell, MET2, x - LINE_W / 2, band_head - 0.25, x + LINE_W / 2, top_y)
         label(cell, (MET2_LABEL, MET2_PIN), f"band{bit}", x - LINE_W / 2, top_y - 0.5, x + LINE_W / 2, top_y)
