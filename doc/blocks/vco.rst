@@ -198,7 +198,7 @@ Layout
 .. image:: ../cap_bank_layout.png
    :width: 480
 
-The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds doc/cap_bank_layout.png 480`` (KLayout) and is committed with that generator. The cell is 53.52 x 135.45 um, 7249.3 um2 (sign-off figure cap_bank.area_um2). The bias resistors take 42% of it and the dividers' end 14%. The checks below were run with ``signoff run`` on the oscillator's configuration cut to ``cap_bank`` alone, on the drawing of commit 433dc7d.
+The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds doc/cap_bank_layout.png 480`` (KLayout) and is committed with that generator. The cell is 53.52 x 135.45 um, 7249.3 um2 (sign-off figure cap_bank.area_um2). The bias resistors take 42% of it and the dividers' end 14%. The checks below were run with ``signoff run`` on the oscillator's configuration cut to ``cap_bank`` alone, on the drawing of commit 5bdf306 (the same geometry as 433dc7d).
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +214,7 @@ The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds do
    * - pex (``--only pex``)
      - 539.6 fF of wiring (cap_bank.wiring_fF)
 
-The capacitance on each pin node is the sum of every coupling capacitor on it in ``build/extracted/cap_bank.spice`` (``signoff extract``, capacitance only). The gate lines carry 21.0 fF (``gate0``) to 42.1 fF (``gate3``), the band pins 1.1 to 1.3 fF, ``vss`` 256.3 fF and ``vdd`` 0.1 fF.
+The capacitance on each pin node is the sum of every coupling capacitor on it in ``build/extracted/cap_bank.spice`` (``signoff extract``, capacitance only, same drawing). The gate lines carry 21.0 fF (``gate0``) to 42.1 fF (``gate3``), the band pins 1.1 to 1.3 fF, ``vss`` 256.3 fF and ``vdd`` 0.1 fF.
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +240,7 @@ The capacitance on each pin node is the sum of every coupling capacitor on it in
 
 Most of the tank's figure is not wire. Magic counts the met4 over each capm as met4 over met3 and puts it beside the MIM device. The kit's own 5.3 um MIM, drawn by Magic's device generator and extracted alone, gets 2.91 fF that way, and our units get 3.5 fF each (the trunk's run over the plates' rims between units adds the rest), which makes the 52.6 fF over 15 units. The 10.1 fF across the tank is the same count over the fixed MIM. The extraction therefore simulates each unit about 6% larger than the schematic. The wiring proper is the 13.8 and 16.4 fF to ``vss``, mostly the fringe of the two trunks. tankn carries 2.6 fF more because the fixed MIM's bottom plate hangs on it. The first cut (commit 0005e4a) ran 7.9 um trunks over the plates' rims with the fixed MIM under the tankp trunk, and gave 93.8 and 96.4 fF.
 
-The bank alone was also driven at 4 GHz with its tank nodes at 0.9 V and 1 V differential, schematic against extraction (one AC run by hand at tt, 3 s, of ``spice/cap_bank.spice`` and ``build/extracted/cap_bank.spice`` on the drawing of commit 433dc7d).
+The bank alone was also driven at 4 GHz with its tank nodes at 0.9 V and 1 V differential, schematic against extraction (one AC run by hand at tt, 3 s, of ``spice/cap_bank.spice`` and ``build/extracted/cap_bank.spice`` on the drawing of commit 5bdf306).
 
 .. list-table::
    :header-rows: 1
