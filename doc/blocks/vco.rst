@@ -266,7 +266,30 @@ The bank alone was also driven at 4 GHz with its tank nodes at 0.9 V and 1 V dif
      - 0.876
      - 1.098
 
-The drawing adds 40 to 45 fF across the tank, which by the architecture's estimate (50 fF takes about 3%) lowers the range by about 2.5%. It also adds loss. At band 0 nearly all of the added 0.31 mS comes from the bias resistors: drawn as ten segments, each segment's model puts its own share of the poly's capacitance to the substrate on the inner nodes of the chain, where it loads the tank through the resistance, while the schematic's single 98 um device puts it at its two ends. With every capacitor of the extraction removed, the extracted devices alone still read 0.289 mS at band 0. A real 98 um resistor is distributed, so the segmented figure is the nearer one. At band 15 the extraction adds 0.22 mS, 0.08 mS from the segmented resistors and 0.14 mS from the capacitance beside each MIM, which drives about 6% more current through each switch. Against the tank's 4.17 mS at ss, band 15 and 0.35 V (Start margin), 0.22 mS is about 5% more loss, and the current-limited swing should fall by about as much (estimate, not simulated).
+The drawing adds 40 to 45 fF across the tank and also adds loss. At band 0 nearly all of the added 0.31 mS comes from the bias resistors: drawn as ten segments, each segment's model puts its own share of the poly's capacitance to the substrate on the inner nodes of the chain, where it loads the tank through the resistance, while the schematic's single 98 um device puts it at its two ends. With every capacitor of the extraction removed, the extracted devices alone still read 0.289 mS at band 0. A real 98 um resistor is distributed, so the segmented figure is the nearer one. At band 15 the extraction adds 0.22 mS, 0.08 mS from the segmented resistors and 0.14 mS from the capacitance beside each MIM, which drives about 6% more current through each switch. 
+The whole oscillator sees the same. The start-margin script was run at ss on the tree of commit 275046c as it stands and again with ``spice/cap_bank.spice`` replaced by the extraction of the drawing of commit 5bdf306, the rest of the oscillator still its schematic (``python3 benches/blocks/vco_start.py ss --band B --vtune V``, by hand, about 10 s each, one ngspice at a time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band, vtune
+     - Resonance, schematic / extracted bank (GHz)
+     - Tank loss, schematic / extracted bank (mS)
+     - Start margin, schematic / extracted bank
+   * - 15, 0.35 V
+     - 3.3249 / 3.2690
+     - 4.169 / 4.445
+     - 1.93 / 1.81
+   * - 8, 1.30 V
+     - 3.8040 / 3.7173
+     - 3.155 / 3.500
+     - 2.60 / 2.35
+   * - 0, 1.30 V
+     - 4.4822 / 4.3371
+     - 1.743 / 2.170
+     - 4.80 / 3.86
+
+The drawn bank lowers band 0's resonance by 3.2% at ss. With only the extracted devices (every capacitor of the extraction removed) band 0 reads 4.5354 GHz, with the inner nodes' wiring added 4.4040 GHz, with the tank nodes' own wiring 4.3731 GHz, and with Magic's count beside the MIMs 4.3371 GHz. The inner nodes' wiring is thus the largest part. Each inner node carries about 6 fF besides the count beside its MIM: 2.5 fF to ``vss`` (the MIM's own bottom plate gets 1.81 fF to the substrate in the extraction of the kit's MIM alone), 1.3 fF across the switch, 0.9 fF to the gate lines and the rest to neighbouring units. With every unit switched out, that capacitance stands in series with each MIM and adds to the bank's off capacitance. The osc bench has not been run with the drawn bank, but the top of the range, where band 0 reached 8.2% over 4.03 GHz at ss on the schematic (Final circuit on the osc bench), would keep about 5% from this drawing alone (estimate), before the core and the varactor add their wiring. At band 15 and 0.35 V the tank's loss rises by 6.6% at ss, so the current-limited swing of 0.705 V should fall to about 0.66 V (estimate, swing taken as inverse to the loss).
 
 The switch path's resistance is estimated by hand from the sheet and contact resistances of Magic's sky130A table, because pex gives capacitance only. A unit's tankp side adds 2.7 ohm (9 via2 0.38, 12 vias 0.38, the strap 0.25, the middle strip's met1 0.74 and its 10 mcons 0.93 ohm) and its tankn side 1.8 ohm, where the two outer strips share the current, so 4.5 ohm stands in series with the switch's 96 ohm. The diffusion contacts (11 a strip) are not counted, because the schematic's device has the same contacts and its model carries a source and drain resistance of its own. Each trunk is 1.1 ohm from the pins to unit 15 (24 squares of met4). The switch's middle strip is on the tankp side and its outer strips on the tankn side, as the schematic's drain and source areas have it.
 
@@ -744,7 +767,7 @@ Open points
 - At ss the core is current limited where most of the bank is switched in, and band 15 swings only 0.705 V peak differential at 0.35 V and 0.715 V at 1.30 V (``vco_start.py ss --running``, schematic). That is under the 0.8 V of the drawn oscillator's own row (0.4 V a side, the drive with which ``out_buf`` is proven), before the extraction adds its loss. The bands near the lock points swing more (0.92 V at band 8). The bias block's reference is 20% lower at ss than at tt (15.9 against 20.0 uA, Bias note), so more tail current mends it only past the 3 mA budget: on a copy of the tree with the tail at 600 um (200 to 1) band 15 at ss swung 0.794 V and the core drew 3.07 mA at tt, and at 675 um (225 to 1) 0.869 V for 3.40 mA. Holding both needs a lower-loss bank, a tail current that does not fall at ss, or a larger budget (Oscillator swing attempt 1).
 - The start margin at ss (1.93) is under two, while the design asks two at ss_cold, where it is 2.60.
 - Kvco spreads from 100 to 146 MHz/V over the window and the corners with the previous core, against the 10% aim, and has not been run again on this core.
-- The drawn bank's 100 kohm bias resistors load the tank through their own capacitance to the substrate: the extracted devices alone add 0.29 mS of differential loss at band 0 and 0.08 mS at band 15 (Layout, under Capacitor bank). The same resistance in the kit's res_xhigh_po, about a sixth of the length, should cut that part, which has not been tried.
+- With the drawn bank in place of its schematic, band 0's resonance falls by 3.2% at ss, mostly through the inner nodes' wiring, and band 15's tank loss at 0.35 V rises by 6.6% (start-margin script, Layout under Capacitor bank). Part of the loss comes from the 100 kohm bias resistors, which load the tank through their own capacitance to the substrate (0.29 mS at band 0 at tt from the extracted devices alone). The same resistance in the kit's res_xhigh_po, about a sixth of the length, should cut that part, which has not been tried.
 
 Failures
 --------
