@@ -43,21 +43,25 @@ MIM_MARGIN = 0.2        # met3 around capm
 MIM_CUT_INSET = 0.35    # via3 inside capm
 TAP_W = 0.41
 
-# Unit cell, x = 0 on its axis of symmetry: tankp side to the left, tankn side to the right
+# Unit cell, x = 0 on its axis of symmetry: tankp side to the left, tankn side to the right.
+# Every place below follows from the sizes above.
 UNIT_PITCH = 7.0
 SWITCH_Y = 3.5
-PAD_Y = SWITCH_Y - 1.05               # gate poly strip and the met1 stub to the gate lines
-PULL_DRAIN_X = 2.95
-RING_X = 3.875                        # ring's inner edge
-RING_BOTTOM = SWITCH_Y - 1.4
-RING_TOP = SWITCH_Y + 0.925
-STRAP_X = (2.15, 5.9)                 # switch side to MIM plate, met1
-STACK_X = 4.5                         # inner edge of the via stack to the plate
-MIM_X = 6.5                           # capm's inner edge
-PLATE_X = 4.4
-TRUNK_X = (6.695, 11.605)                # over capm only, as the kit's own MIM draws its top plate
-BIAS_X = 12.6                         # inner end of the bias resistor
-BIAS_STACK_X = 13.6
+SWITCH_HALF = SWITCH_W / SWITCH_NF / 2          # fingers lie along x
+STRIP_SPAN = SWITCH_NF / 2 * CONTACT_PITCH      # outer contact strips from the switch's centre line
+PAD_Y = SWITCH_Y - STRIP_SPAN - DIFF_END - 0.425  # gate poly strip and the met1 stub to the gate lines
+PULL_DRAIN_X = SWITCH_HALF + 0.95
+RING_X = PULL_DRAIN_X + CONTACT_PITCH + DIFF_END + 0.3   # ring's inner edge
+RING_BOTTOM = PAD_Y - 0.35
+RING_TOP = SWITCH_Y + STRIP_SPAN + DIFF_END + 0.3
+STACK_X = RING_X + TAP_W + 0.215                # inner edge of the via stack to the MIM's plate
+STACK_HALF = max(0.6, STRIP_SPAN + 0.115)
+STRAP_X = (SWITCH_HALF + 0.15, STACK_X + 1.4)   # switch side to the via stack, met1
+MIM_X = STACK_X + 2.0                           # capm's inner edge
+PLATE_X = STACK_X - 0.1
+TRUNK_X = (MIM_X + 0.195, MIM_X + UNIT_MIM - 0.195)   # over capm only, as the kit's own MIM draws its top plate
+BIAS_X = MIM_X + UNIT_MIM + 0.8                 # inner end of the bias resistor
+BIAS_STACK_X = BIAS_X + 1.0
 BIAS_FIRST_Y = 0.35
 
 # Gate and vss lines (met2) down the middle of the array
@@ -235,12 +239,14 @@ def ring(cell):
 def side(cell, s):
     """One half of the unit, mirrored by s: strap, plate, MIM, bias resistor, trunk."""
     # switch side to the MIM's bottom plate, short and wide
-    box(cell, MET1, s * STRAP_X[0], SWITCH_Y - 0.595, s * STRAP_X[1], SWITCH_Y + 0.595)
-    box(cell, MET1, s * STACK_X, SWITCH_Y - 0.6, s * STRAP_X[1], SWITCH_Y + 0.6)
-    box(cell, MET2, s * STACK_X, SWITCH_Y - 0.6, s * STRAP_X[1], SWITCH_Y + 0.6)
-    cuts(cell, VIA, s * (STACK_X + 0.085), SWITCH_Y - 0.515, s * (STRAP_X[1] - 0.085), SWITCH_Y + 0.515,
-         VIA_CUT, 0.17)
-    cuts(cell, VIA2, s * (STACK_X + 0.1), SWITCH_Y - 0.5, s * (STRAP_X[1] - 0.1), SWITCH_Y + 0.5, VIA2_CUT, 0.2)
+    strap = STRIP_SPAN + 0.115
+    box(cell, MET1, s * STRAP_X[0], SWITCH_Y - strap, s * STRAP_X[1], SWITCH_Y + strap)
+    box(cell, MET1, s * STACK_X, SWITCH_Y - STACK_HALF, s * STRAP_X[1], SWITCH_Y + STACK_HALF)
+    box(cell, MET2, s * STACK_X, SWITCH_Y - STACK_HALF, s * STRAP_X[1], SWITCH_Y + STACK_HALF)
+    cuts(cell, VIA, s * (STACK_X + 0.085), SWITCH_Y - STACK_HALF + 0.085, s * (STRAP_X[1] - 0.085),
+         SWITCH_Y + STACK_HALF - 0.085, VIA_CUT, 0.17)
+    cuts(cell, VIA2, s * (STACK_X + 0.1), SWITCH_Y - STACK_HALF + 0.1, s * (STRAP_X[1] - 0.1),
+         SWITCH_Y + STACK_HALF - 0.1, VIA2_CUT, 0.2)
 
     # MIM and its bottom plate
     mim_y = SWITCH_Y - UNIT_MIM / 2
