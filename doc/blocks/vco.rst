@@ -198,7 +198,7 @@ Layout
 .. image:: ../cap_bank_layout.png
    :width: 480
 
-The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds doc/cap_bank_layout.png 480`` (KLayout) and is committed with that generator. The cell is 53.52 x 135.45 um, 7249.3 um2 (sign-off figure cap_bank.area_um2). The bias resistors take 42% of it and the dividers' end 14%. The checks below were run with ``signoff run`` on the oscillator's configuration cut to ``cap_bank`` alone, on the drawing of commit 5bdf306 (the same geometry as 433dc7d).
+The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds doc/cap_bank_layout.png 480`` (KLayout) and is committed with that generator. The cell is 53.52 x 135.45 um, 7249.3 um2 (sign-off figure cap_bank.area_um2). The bias resistors take 42% of it and the dividers' end 14%. The checks below were run with ``signoff run`` on the oscillator's configuration cut to ``cap_bank`` alone, on the drawing of commit 5bdf306, which has the same geometry as 433dc7d and as d5e145c, where drc, lvs and the fault were run again with the same results.
 
 .. list-table::
    :header-rows: 1
