@@ -10,13 +10,13 @@ from layers import (CAPM, DIFF, LI, LICON, MCON, MET1, MET2, MET2_LABEL, MET2_PI
                     VIA2, VIA3)
 
 # Device sizes, as in the schematic
-SWITCH_W = 8.0
-SWITCH_NF = 2
+SWITCH_W = 24.0
+SWITCH_NF = 6
 SWITCH_L = 0.15
 PULL_W = 0.42
 PULL_L = 0.15
 UNIT_MIM = 5.3
-FIXED_MIM = 10.1
+FIXED_MIM = 9.0
 BIAS_L = 98.0
 BIAS_SEGMENTS = 10
 GATE_TOP_L = 9.59
@@ -56,7 +56,7 @@ RING_BOTTOM = PAD_Y - 0.35
 RING_TOP = SWITCH_Y + STRIP_SPAN + DIFF_END + 0.3
 STACK_X = RING_X + TAP_W + 0.215                # inner edge of the via stack to the MIM's plate
 STACK_HALF = max(0.6, STRIP_SPAN + 0.115)
-STRAP_X = (SWITCH_HALF + 0.15, STACK_X + 1.4)   # switch side to the via stack, met1
+STRAP_X = (SWITCH_HALF + 0.23, STACK_X + 1.4)   # switch side to the via stack, met1, 0.28 from the other net's strips
 MIM_X = STACK_X + 2.0                           # capm's inner edge
 PLATE_X = STACK_X - 0.1
 TRUNK_X = (MIM_X + 0.195, MIM_X + UNIT_MIM - 0.195)   # over capm only, as the kit's own MIM draws its top plate
@@ -86,6 +86,7 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def centred(cell, layer, x, y, width, height):
+    x, y = snap(x), snap(y)
     box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
@@ -96,8 +97,8 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space):
     pitch = size + space
     nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
     ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    first_x = (x0 + x1) / 2 - (nx - 1) * pitch / 2
-    first_y = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+    first_x = snap((x0 + x1) / 2 - (nx - 1) * pitch / 2)
+    first_y = snap((y0 + y1) / 2 - (ny - 1) * pitch / 2)
     for i in range(nx):
         for j in range(ny):
             centred(cell, layer, first_x + i * pitch, first_y + j * pitch, size, size)
@@ -351,12 +352,12 @@ def top_cell(unit):
         band_head = short_top - 1.0
         stack(cell, x, gate_head, 2)
         stack(cell, x, band_head, 2)
-        box(cell, MET2, x - LINE_W / 2, ARRAY_Y + 1.5, x + LINE_W / 2, max(gate_ends[bit], gate_head) + 0.25)
+        box(cell, MET2, x - LINE_W / 2, ARRAY_Y + PAD_Y - 0.3, x + LINE_W / 2, max(gate_ends[bit], gate_head) + 0.25)
         box(cell, MET2, x - LINE_W / 2, band_head - 0.25, x + LINE_W / 2, top_y)
         label(cell, (MET2_LABEL, MET2_PIN), f"band{bit}", x - LINE_W / 2, top_y - 0.5, x + LINE_W / 2, top_y)
 
     # vss line down the middle, and vdd, which nothing in the bank uses
-    box(cell, MET2, -LINE_W / 2, ARRAY_Y + 1.5, LINE_W / 2, top_y)
+    box(cell, MET2, -LINE_W / 2, ARRAY_Y + PAD_Y - 0.3, LINE_W / 2, top_y)
     label(cell, (MET2_LABEL, MET2_PIN), "vss", -LINE_W / 2, top_y - 0.5, LINE_W / 2, top_y)
     label(cell, (MET2_LABEL, MET2_PIN), "vdd", 3.0, top_y - 0.5, 3.6, top_y)
     box(cell, MET2, 3.0, top_y - 0.5, 3.6, top_y)
