@@ -193,12 +193,12 @@ The bank is built from one unit cell repeated 15 times (1, 2, 4 and 8 cells for 
 Layout
 ^^^^^^
 
-``layout/cap_bank.py`` draws the bank (``python3 layout/cap_bank.py build/gds/cap_bank.gds``). The unit cell is drawn once as the cell ``cap_bank_unit`` and placed 15 times in one column at a pitch of 7.0 um, unit 1 (``band0``) nearest the tank pins and units 8 to 15 (``band3``) at the far end. Each unit is a mirror image about its vertical axis, with the tankp side on the left. The switch sits on the axis with its two 4 um fingers lying across the cell, and its two pull-downs beside it, all inside a ptap guard ring to ``vss``. On each side a met1 strap 1.19 um wide runs from the switch to a via stack (12 vias and 9 via2) under the MIM's bottom plate. The MIMs come next, and the 100 kohm bias resistors lie outside them as ten straight 9.8 um segments in series, joined by li at alternate ends. The met4 trunks of ``tankp`` and ``tankn`` run over the MIMs' top plates, 4.9 um wide and 13.4 um apart, from the pins at the bottom edge to the last unit, and a short met4 branch in each unit takes the bias resistor's tank end. The four gate lines and a ``vss`` line run on met2 down the middle of the column. Each unit's gate stub (met1 under all four lines) meets its own bit's line through one via, which the top cell places. The fixed MIM lies between the trunks at the pin end, its top plate under the tankp trunk and its bottom plate taken on met3 to the tankn trunk. The gate dividers lie at the far end: each 10 kohm resistor is one segment under its own gate line, and each 190 kohm resistor is twelve 15.55 um segments beside the column. The band, ``vss`` and ``vdd`` pins are on met2 at that edge. ``vdd`` is a pin only, as nothing in the bank uses it.
+``layout/cap_bank.py`` draws the bank (``python3 layout/cap_bank.py build/gds/cap_bank.gds``) with the sizes of the schematic, 24 um switches in six fingers and a 9 um fixed MIM. The unit cell is drawn once as the cell ``cap_bank_unit`` and placed 15 times in one column at a pitch of 7.0 um, unit 1 (``band0``) nearest the tank pins and units 8 to 15 (``band3``) at the far end. Each unit is a mirror image about its vertical axis, with the tankp side on the left. The switch sits on the axis with its six 4 um fingers lying across the cell, and its two pull-downs beside it, all inside a ptap guard ring to ``vss``. The three inner contact strips are the tankp side and the four outer ones the tankn side, as the schematic's drain and source areas have it. On each side a met1 strap 3.1 um high runs from the strips' ends to a via stack (36 vias and 21 via2) under the MIM's bottom plate. The MIMs come next, and the 100 kohm bias resistors lie outside them as ten straight 9.8 um segments in series, joined by li at alternate ends. The met4 trunks of ``tankp`` and ``tankn`` run over the MIMs' top plates, 4.9 um wide and 13.4 um apart, from the pins at the bottom edge to the last unit, and a short met4 branch in each unit takes the bias resistor's tank end. The four gate lines and a ``vss`` line run on met2 down the middle of the column. Each unit's gate stub (met1 under all four lines) meets its own bit's line through one via, which the top cell places. The fixed MIM lies between the trunks at the pin end, its top plate under the tankp trunk and its bottom plate taken on met3 to the tankn trunk. The gate dividers lie at the far end: each 10 kohm resistor is one segment under its own gate line, and each 190 kohm resistor is twelve 15.55 um segments beside the column. The band, ``vss`` and ``vdd`` pins are on met2 at that edge. ``vdd`` is a pin only, as nothing in the bank uses it. Every place in the unit follows from the switch's width and finger count and the MIM's size, which are constants at the top of the script.
 
 .. image:: ../cap_bank_layout.png
    :width: 480
 
-The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds doc/cap_bank_layout.png 480`` (KLayout) and is committed with that generator. The cell is 53.52 x 135.45 um, 7249.3 um2 (sign-off figure cap_bank.area_um2). The bias resistors take 42% of it and the dividers' end 14%. The checks below were run with ``signoff run`` on the oscillator's configuration cut to ``cap_bank`` alone, on the drawing of commit 5bdf306, which has the same geometry as 433dc7d and as d5e145c, where drc, lvs and the fault were run again with the same results.
+The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds doc/cap_bank_layout.png 480`` (KLayout) and is committed with that generator. The cell is 53.52 x 135.45 um, 7249.3 um2 (sign-off figure cap_bank.area_um2). The bias resistors take 42% of it and the dividers' end 14%. The checks below were run with ``signoff run`` on the oscillator's configuration cut to ``cap_bank`` alone, on the drawing of commit 63bfafb.
 
 .. list-table::
    :header-rows: 1
@@ -212,9 +212,9 @@ The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds do
    * - fault ``bank_gate_open`` (``--only drc,lvs,faults``)
      - caught by lvs: ``gate3`` lacks the three gates of unit 8
    * - pex (``--only pex``)
-     - 539.6 fF of wiring (cap_bank.wiring_fF)
+     - 622.1 fF of wiring (cap_bank.wiring_fF)
 
-The capacitance on each pin node is the sum of every coupling capacitor on it in ``build/extracted/cap_bank.spice`` (``signoff extract``, capacitance only, same drawing). The gate lines carry 21.0 fF (``gate0``) to 42.1 fF (``gate3``), the band pins 1.1 to 1.3 fF, ``vss`` 256.3 fF and ``vdd`` 0.1 fF.
+The capacitance on each pin node is the sum of every coupling capacitor on it in ``build/extracted/cap_bank.spice`` (``signoff extract``, capacitance only, same drawing). The gate lines carry 25.1 fF (``gate0``) to 55.0 fF (``gate3``), the band pins 1.1 to 1.3 fF, ``vss`` 276.9 fF and ``vdd`` 0.1 fF.
 
 .. list-table::
    :header-rows: 1
@@ -226,21 +226,23 @@ The capacitance on each pin node is the sum of every coupling capacitor on it in
      - To its own side's inner nodes
      - Other
    * - ``tankp``
-     - 82.9
-     - 13.8
-     - 10.1
-     - 52.6
-     - 6.4
+     - 81.0
+     - 13.6
+     - 8.1
+     - 52.9
+     - 6.5
    * - ``tankn``
-     - 85.7
-     - 16.4
-     - 10.1
-     - 52.8
-     - 6.4
+     - 83.4
+     - 15.8
+     - 8.1
+     - 53.0
+     - 6.5
 
-Most of the tank's figure is not wire. Magic counts the met4 over each capm as met4 over met3 and puts it beside the MIM device. The kit's own 5.3 um MIM, drawn by Magic's device generator and extracted alone, gets 2.91 fF that way, and our units get 3.5 fF each (the trunk's run over the plates' rims between units adds the rest), which makes the 52.6 fF over 15 units. The 10.1 fF across the tank is the same count over the fixed MIM. The extraction therefore simulates each unit about 6% larger than the schematic. The wiring proper is the 13.8 and 16.4 fF to ``vss``, mostly the fringe of the two trunks. tankn carries 2.6 fF more because the fixed MIM's bottom plate hangs on it. The first cut (commit 0005e4a) ran 7.9 um trunks over the plates' rims with the fixed MIM under the tankp trunk, and gave 93.8 and 96.4 fF.
+Most of the tank's figure is not wire. Magic counts the met4 over each capm as met4 over met3 and puts it beside the MIM device. The kit's own 5.3 um MIM, drawn by Magic's device generator and extracted alone, gets 2.91 fF that way, and our units get 3.5 fF each (the trunk's run over the plates' rims between units adds the rest), which makes the 53 fF over 15 units. The 8.1 fF across the tank is the same count over the fixed MIM. The extraction therefore simulates each unit about 6% larger than the schematic. The wiring proper is the 13.6 and 15.8 fF to ``vss``, mostly the fringe of the two trunks. tankn carries 2.2 fF more because the fixed MIM's bottom plate hangs on it. The first cut (commit 0005e4a, 8 um switches) ran 7.9 um trunks over the plates' rims with the fixed MIM under the tankp trunk, and gave 93.8 and 96.4 fF.
 
-The bank alone was also driven at 4 GHz with its tank nodes at 0.9 V and 1 V differential, schematic against extraction (one AC run by hand at tt, 3 s, of ``spice/cap_bank.spice`` and ``build/extracted/cap_bank.spice`` on the drawing of commit 5bdf306).
+Each inner node carries about 9.5 fF of wiring besides the count beside its MIM: 3.1 fF to ``vss`` (the MIM's own bottom plate gets 1.81 fF to the substrate in the extraction of the kit's MIM alone), 3.9 fF across the switch between the contact strips' li and met1, 1.7 fF to the gate lines and the gate poly, and 0.8 fF to the neighbouring unit. With the unit switched out, that capacitance stands in series with each MIM and adds to the bank's off capacitance, which is what the drawing costs at band 0 (below).
+
+The bank alone was driven at 4 GHz with its tank nodes at 0.9 V and 1 V differential, schematic against extraction (one AC run by hand at tt, 3 s, of ``spice/cap_bank.spice`` and ``build/extracted/cap_bank.spice`` of commit 63bfafb).
 
 .. list-table::
    :header-rows: 1
@@ -251,23 +253,24 @@ The bank alone was also driven at 4 GHz with its tank nodes at 0.9 V and 1 V dif
      - Differential G, schematic (mS)
      - Differential G, extracted (mS)
    * - 0
-     - 265.5
-     - 310.3
-     - 0.002
-     - 0.314
+     - 268.5
+     - 332.8
+     - 0.008
+     - 0.276
    * - 8
-     - 478.7
-     - 521.1
-     - 0.468
-     - 0.731
+     - 458.8
+     - 509.4
+     - 0.181
+     - 0.387
    * - 15
-     - 665.3
-     - 705.4
-     - 0.876
-     - 1.098
+     - 625.3
+     - 663.8
+     - 0.333
+     - 0.487
 
-The drawing adds 40 to 45 fF across the tank and also adds loss. At band 0 nearly all of the added 0.31 mS comes from the bias resistors: drawn as ten segments, each segment's model puts its own share of the poly's capacitance to the substrate on the inner nodes of the chain, where it loads the tank through the resistance, while the schematic's single 98 um device puts it at its two ends. With every capacitor of the extraction removed, the extracted devices alone still read 0.289 mS at band 0. A real 98 um resistor is distributed, so the segmented figure is the nearer one. At band 15 the extraction adds 0.22 mS, 0.08 mS from the segmented resistors and 0.14 mS from the capacitance beside each MIM, which drives about 6% more current through each switch. 
-The whole oscillator sees the same. The start-margin script was run at ss on the tree of commit 275046c as it stands and again with ``spice/cap_bank.spice`` replaced by the extraction of the drawing of commit 5bdf306, the rest of the oscillator still its schematic (``python3 benches/blocks/vco_start.py ss --band B --vtune V``, by hand, about 10 s each, one ngspice at a time).
+The drawing adds 38 to 64 fF across the tank, most at band 0, and also adds loss. At band 0 nearly all of the added 0.27 mS comes from the bias resistors: drawn as ten segments, each segment's model puts its own share of the poly's capacitance to the substrate on the inner nodes of the chain, where it loads the tank through the resistance, while the schematic's single 98 um device puts it at its two ends. With every capacitor of the extraction removed, the extracted devices alone still read 0.262 mS at band 0 and 0.414 mS at band 15. A real 98 um resistor is distributed, so the segmented figure is the nearer one.
+
+The whole oscillator sees the same. The start-margin script was run at ss on the tree of commit 52f594b, whose circuits this drawing follows, as it stands and again with ``spice/cap_bank.spice`` replaced by the extraction of commit 63bfafb, the rest of the oscillator still its schematic (``python3 benches/blocks/vco_start.py ss --band B --vtune V``, by hand, about 10 s each, one ngspice at a time).
 
 .. list-table::
    :header-rows: 1
@@ -277,21 +280,21 @@ The whole oscillator sees the same. The start-margin script was run at ss on the
      - Tank loss, schematic / extracted bank (mS)
      - Start margin, schematic / extracted bank
    * - 15, 0.35 V
-     - 3.3249 / 3.2690
-     - 4.169 / 4.445
-     - 1.93 / 1.81
+     - 3.3881 / 3.3313
+     - 3.344 / 3.574
+     - 2.49 / 2.33
    * - 8, 1.30 V
-     - 3.8040 / 3.7173
-     - 3.155 / 3.500
-     - 2.60 / 2.35
+     - 3.8479 / 3.7400
+     - 2.605 / 2.925
+     - 3.25 / 2.90
    * - 0, 1.30 V
-     - 4.4822 / 4.3371
-     - 1.743 / 2.170
-     - 4.80 / 3.86
+     - 4.4701 / 4.2614
+     - 1.761 / 2.190
+     - 4.91 / 3.95
 
-The drawn bank lowers band 0's resonance by 3.2% at ss. With only the extracted devices (every capacitor of the extraction removed) band 0 reads 4.5354 GHz, with the inner nodes' wiring added 4.4040 GHz, with the tank nodes' own wiring 4.3731 GHz, and with Magic's count beside the MIMs 4.3371 GHz. The inner nodes' wiring is thus the largest part. Each inner node carries about 6 fF besides the count beside its MIM: 2.5 fF to ``vss`` (the MIM's own bottom plate gets 1.81 fF to the substrate in the extraction of the kit's MIM alone), 1.3 fF across the switch, 0.9 fF to the gate lines and the rest to neighbouring units. With every unit switched out, that capacitance stands in series with each MIM and adds to the bank's off capacitance. The osc bench has not been run with the drawn bank, but the top of the range, where band 0 reached 8.2% over 4.03 GHz at ss on the schematic (Final circuit on the osc bench), would keep about 5% from this drawing alone (estimate), before the core and the varactor add their wiring. At band 15 and 0.35 V the tank's loss rises by 6.6% at ss, so the current-limited swing of 0.705 V should fall to about 0.66 V (estimate, swing taken as inverse to the loss).
+The drawn bank lowers band 0's resonance by 4.7% and band 15's by 1.7% at ss, and raises the tank's loss by 24% at band 0 and 6.9% at band 15. The current-limited swing at band 15 and 0.35 V should fall by about as much as the loss rises (estimate, not simulated). The osc bench has not been run with the drawn bank. A smaller fixed MIM would give band 0 back: with Xfix0 at 7.5 um in the extracted netlist the same script reads 4.4507 GHz at band 0 and 3.4203 GHz at band 15 (7.0 um: 4.5113 and 3.4478 GHz), against the schematic's 4.4701 and 3.3881 GHz. That change belongs to the schematic and has not been made here.
 
-The switch path's resistance is estimated by hand from the sheet and contact resistances of Magic's sky130A table, because pex gives capacitance only. A unit's tankp side adds 2.7 ohm (9 via2 0.38, 12 vias 0.38, the strap 0.25, the middle strip's met1 0.74 and its 10 mcons 0.93 ohm) and its tankn side 1.8 ohm, where the two outer strips share the current, so 4.5 ohm stands in series with the switch's 96 ohm. The diffusion contacts (11 a strip) are not counted, because the schematic's device has the same contacts and its model carries a source and drain resistance of its own. Each trunk is 1.1 ohm from the pins to unit 15 (24 squares of met4). The switch's middle strip is on the tankp side and its outer strips on the tankn side, as the schematic's drain and source areas have it.
+The switch path's resistance is estimated by hand from the sheet and contact resistances of Magic's sky130A table, because pex gives capacitance only. A unit's tankp side adds 0.93 ohm (21 via2 0.16, 36 vias 0.13, the strap 0.09, the three inner strips' met1 0.24 and their 30 mcons 0.31 ohm) and its tankn side 0.79 ohm, where four outer strips share the current, so 1.7 ohm stands in series with the switch's 33 ohm, about 5% more loss in an on unit. The diffusion contacts (11 a strip, 185 ohm each in the table) are not counted, because the schematic's device has the same contacts and its model carries a source and drain resistance of its own. Each trunk is 1.1 ohm from the pins to unit 15 (24 squares of met4).
 
 The kit's resistor model adds one head resistance for each device, so the segmented resistors simulate higher than the schematic at tt: 100.4 against 92.2 kohm for a bias resistor and 184.8 against 174.7 kohm for a divider's lower resistor (from the model's sheet and head resistances). The gates then sit at 0.949 of the band level instead of 0.947.
 
@@ -767,7 +770,7 @@ Open points
 - At ss the core is current limited where most of the bank is switched in, and band 15 swings only 0.705 V peak differential at 0.35 V and 0.715 V at 1.30 V (``vco_start.py ss --running``, schematic). That is under the 0.8 V of the drawn oscillator's own row (0.4 V a side, the drive with which ``out_buf`` is proven), before the extraction adds its loss. The bands near the lock points swing more (0.92 V at band 8). The bias block's reference is 20% lower at ss than at tt (15.9 against 20.0 uA, Bias note), so more tail current mends it only past the 3 mA budget: on a copy of the tree with the tail at 600 um (200 to 1) band 15 at ss swung 0.794 V and the core drew 3.07 mA at tt, and at 675 um (225 to 1) 0.869 V for 3.40 mA. Holding both needs a lower-loss bank, a tail current that does not fall at ss, or a larger budget (Oscillator swing attempt 1).
 - The start margin at ss (1.93) is under two, while the design asks two at ss_cold, where it is 2.60.
 - Kvco spreads from 100 to 146 MHz/V over the window and the corners with the previous core, against the 10% aim, and has not been run again on this core.
-- With the drawn bank in place of its schematic, band 0's resonance falls by 3.2% at ss, mostly through the inner nodes' wiring, and band 15's tank loss at 0.35 V rises by 6.6% (start-margin script, Layout under Capacitor bank). Part of the loss comes from the 100 kohm bias resistors, which load the tank through their own capacitance to the substrate (0.29 mS at band 0 at tt from the extracted devices alone). The same resistance in the kit's res_xhigh_po, about a sixth of the length, should cut that part, which has not been tried.
+- With the drawn bank in place of its schematic, band 0's resonance falls by 4.7% at ss, mostly through the wiring on the units' inner nodes, and the tank's loss rises by 24% at band 0 and 6.9% at band 15 and 0.35 V (start-margin script on the circuits of commit 52f594b, Layout under Capacitor bank). A fixed MIM of about 7.5 um instead of 9 um gives band 0 back on the extracted bank. Part of the loss comes from the 100 kohm bias resistors, which load the tank through their own capacitance to the substrate (0.26 mS at band 0 at tt from the extracted devices alone). The same resistance in the kit's res_xhigh_po, about a sixth of the length, should cut that part, which has not been tried.
 
 Failures
 --------
@@ -779,6 +782,7 @@ Failures
 - The temperature group's ``tbias`` seemed to rise by about 70 mV under oscillation. It fell instead when the tank's mean dropped by 0.1 V at start-up, through the group's coupling capacitors and gate resistors onto a node with no capacitor and 61 kohm behind it, and then recovered with a time constant near 110 ns. The node also carried its noise up to a corner near 1.3 MHz. The multiplier was scaled by 8, a 100 kohm and 12 pF low-pass now feeds the gates, and a switch on ``settle`` bypasses its resistor while the oscillator starts (Temperature, Bias of the temperature group).
 - Bank layout: the first drawing failed the kit's KLayout deck on rpm.1a (rpm under 1.27 um on the single-segment divider resistors), rpm.2 (rpm closer than 0.84 um between neighbouring units' resistors and between a side's two divider resistors) and psdm.1, because each resistor had its own rpm and psdm with a 0.2 um margin. The rpm, psdm and npc are now drawn once over each group of neighbouring segments, over the unit's whole height so that the units' layers abut, and 0.46 um across the outer segments.
 - Bank layout: the next drawing left 48 poly contacts of the left divider resistors without npc, and lvs found them open, because the implant box of the mirrored side was built from unsorted corners. The dividers' rpm also stood 0.57 um from the array's. The box's corners are now sorted and the dividers sit 0.5 um further out.
+- Bank layout: drawn with the 24 um switches in six fingers, the met1 straps grew past 3 um and then needed 0.28 um to the other net's strips (met1.3a and m1.3ab), the ring's contact rows came out 0.165 um wide or apart where a row's centre fell between grid points (licon.1, licon.2), and unit 1's gate via lay below the start of the gate lines (met2.5). The straps now stand 0.28 um from the strips, each cut row's first centre is snapped before the pitch is added, and the lines start below the first unit's stub.
 
 Temperature
 -----------
