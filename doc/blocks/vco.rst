@@ -238,9 +238,9 @@ The capacitance on each pin node is the sum of every coupling capacitor on it in
      - 53.0
      - 6.5
 
-Most of the tank's figure is not wire. Magic counts the met4 over each capm as met4 over met3 and puts it beside the MIM device. The kit's own 5.3 um MIM, drawn by Magic's device generator and extracted alone, gets 2.91 fF that way, and our units get 3.5 fF each (the trunk's run over the plates' rims between units adds the rest), which makes the 53 fF over 15 units. The 8.1 fF across the tank is the same count over the fixed MIM. The extraction therefore simulates each unit about 6% larger than the schematic. The wiring proper is the 13.6 and 15.8 fF to ``vss``, mostly the fringe of the two trunks. tankn carries 2.2 fF more because the fixed MIM's bottom plate hangs on it. The first cut (commit 0005e4a, 8 um switches) ran 7.9 um trunks over the plates' rims with the fixed MIM under the tankp trunk, and gave 93.8 and 96.4 fF.
+Most of the tank's figure is not wire. Magic counts the met4 over each capm as met4 over met3 and puts it beside the MIM device. The kit's own 5.3 um MIM, drawn by Magic's device generator and extracted alone, gets 2.91 fF that way, and our units get 3.5 fF each, which makes the 53 fF over 15 units. The 8.1 fF across the tank is the same count over the fixed MIM. The extraction therefore simulates each unit about 6% larger than the schematic. The wiring proper is the 13.6 and 15.8 fF to ``vss``, mostly the fringe of the two trunks. tankn carries 2.2 fF more because the fixed MIM's bottom plate hangs on it. The first cut (commit 0005e4a, 8 um switches) ran 7.9 um trunks over the plates' rims with the fixed MIM under the tankp trunk, and gave 93.8 and 96.4 fF.
 
-Each inner node carries about 9.5 fF of wiring besides the count beside its MIM: 3.1 fF to ``vss`` (the MIM's own bottom plate gets 1.81 fF to the substrate in the extraction of the kit's MIM alone), 3.9 fF across the switch between the contact strips' li and met1, 1.7 fF to the gate lines and the gate poly, and 0.8 fF to the neighbouring unit. With the unit switched out, that capacitance stands in series with each MIM and adds to the bank's off capacitance, which is what the drawing costs at band 0 (below).
+Each inner node carries about 9.5 fF of wiring besides the count beside its MIM: 3.1 fF to ``vss`` (the MIM's own bottom plate gets 1.81 fF to the substrate in the extraction of the kit's MIM alone), 3.9 fF across the switch to the other side's inner node, 1.7 fF to the gate nets, and 0.8 fF to the neighbouring units. With the unit switched out, that capacitance stands in series with each MIM and adds to the bank's off capacitance, which is what the drawing costs at band 0 (below).
 
 The bank alone was driven at 4 GHz with its tank nodes at 0.9 V and 1 V differential, schematic against extraction (one AC run by hand at tt, 3 s, of ``spice/cap_bank.spice`` and ``build/extracted/cap_bank.spice`` of commit 63bfafb).
 
