@@ -244,3 +244,10 @@ Oscillator core layout
 - The first extraction of the drawn core shorted ``vdd`` to ``vss``, because the settle switch's ptap strap crossed the PMOS pair's ntap ring on met1. The strap now runs below that ring to the NMOS pair's ring.
 - The pair rows were first drawn with half their units, so the NMOS row's ptap ring lay under the tankn bus's via stack and shorted tankp and tankn to ``vss``. A row now has as many units as one device has fingers.
 - The first rule checks found contacts 0.185 um apart, rounded one edge at a time, and contacts left uncovered by met1 at the resistor heads and wider gate pads. Cuts are now whole squares on the 5 nm grid with the kit's enclosures.
+
+Bank layout
+-----------
+
+- The first drawing of ``cap_bank`` failed the kit's KLayout deck on rpm.1a, rpm.2 and psdm.1, because each resistor had its own rpm and psdm with a 0.2 um margin, too narrow on the single-segment divider resistors and too close between neighbouring resistors. The rpm, psdm and npc are now drawn once over each group of neighbouring segments, 0.46 um across the outer segments.
+- The next drawing left 48 poly contacts of the left divider resistors without npc, so lvs found them open, because the implant box of the mirrored side was built from unsorted corners. The corners are now sorted.
+- Drawn with the 24 um switches in six fingers, the met1 straps grew past 3 um and then needed 0.28 um to the other net's strips, the guard ring's contact rows came out 0.165 um wide or apart where a row's centre fell between grid points, and unit 1's gate via lay below the start of the gate lines. The straps now stand 0.28 um from the strips, each cut row's first centre is snapped before the pitch is added, and the lines start below the first unit's stub.
