@@ -1,7 +1,7 @@
 """Magic's flat extraction with each device's parallel fingers merged into one instance.
 
 Magic writes every finger of a drawn transistor as an instance of its own, so
-an extracted oscillator ran about five times slower than its schematic. The
+an extracted oscillator ran about eight times as long as its schematic. The
 fingers of one device share all four nets, its length and its finger width,
 and are written back as one instance with nf fingers and their summed width
 and junctions. Every net and every capacitor stays as Magic wrote it.

@@ -2,7 +2,7 @@
 
 FUKAL is a 4 GHz integer-N charge-pump PLL hard macro for SKY130 at 1.8 V. It clocks the PHY of a stacked-memory interface at 8.0 Gb/s per pin (DDR off 4.000 GHz), with a 7.75 Gb/s fallback off 3.875 GHz. The reference is 125 MHz and N is 32 or 31, set by a U-TSPC 2/3 prescaler whose first flip-flop is power-gated in divide-by-2, followed by TSPC pulse-swallow P and S counters (N = 2P + S, P = 15, S = 1 or 2). The oscillator is a complementary cross-coupled LC core on an off-macro 2.0 nH coil, tuned by grouped nfet varactors and a 4-bit MIM bank. The loop gain is held by ratios: the pump current is mirrored from a resistor-referenced bias whose resistor is the same type as the filter's zero resistor, so Icp times R1 follows only VDD and a resistor ratio.
 
-Every analog block is a transistor circuit in `spice/`, one leaf a file. The controller (sequencer, band search, lock detector and APB registers) is SystemVerilog in `rtl/` and joins the behavioural loop model through d_cosim, and `flow/` takes it through the stock OpenROAD flow for sky130hd. The C bring-up routine in `firmware/` sits on a three-call HAL and runs against the same model through d_cosim in the logic bench. The noise bench estimates the jitter from `.noise` at bias points and the oscillator's impulse sensitivity function. The prescaler is drawn by a gdstk script in `layout/`, signed off on its own in `signoff/prescaler.toml`, and simulated as its extraction in every bench of the loop.
+Every analog block is a transistor circuit in `spice/`, one leaf a file. The controller (sequencer, band search, lock detector and APB registers) is SystemVerilog in `rtl/` and joins the behavioural loop model through d_cosim, and `flow/` takes it through the stock OpenROAD flow for sky130hd. The C bring-up routine in `firmware/` sits on a three-call HAL and runs against the same model through d_cosim in the logic bench. The noise bench estimates the jitter from `.noise` at bias points and the oscillator's impulse sensitivity function. The prescaler is drawn by a gdstk script in `layout/`, signed off on its own in `signoff/prescaler.toml`, and simulated as its extraction in every bench of the loop. The oscillator's three leaves (`vco_core`, `varactor` and `cap_bank`) are drawn by scripts of their own and signed off on their extraction in `signoff/vco.toml`; the loop's benches still simulate their schematics (Pending rows).
 
 ```
  ref_in 125 MHz --[ref_buf]--+-- ref/2 (62.5 MHz) --------------------------> clk_ctl
@@ -183,11 +183,13 @@ The benches are command benches that read the corner's models from `$SIGNOFF_HEA
 
 The pump bench takes Kvco at 4 GHz from the varactor rather than from a tuning curve, so that each mismatch sample stays short. One oscillator run at vmid (two when band 7 lies more than half a band from 4 GHz) gives the tank's amplitude and common mode. The cells on vtune are then driven alone between two antiphase 4 GHz sines of that amplitude at six vtune values in one ngspice session, and the fundamental of the drive current gives their large-signal capacitance. An AC run of the coil gives its susceptance B and dB/dw at 4 GHz, and since the coil fixes the tank capacitance there (C = -B/w), Kvco = -f (dC/dv) / (C + dB/dw). By hand at ss and tt without mismatch (schematic, working tree of c5f4437) this read within 4.7% and 6.8% of the whole oscillator's own slope over the same 50 mV after 70 ns of settling, where the earlier cubic through five oscillator runs was 5 to 13% off at the ends of the window.
 
-The drawn prescaler has a configuration of its own, `signoff/prescaler.toml` (kind analog). `make layout` writes `build/gds/prescaler.gds` from `layout/prescaler.py`, and sign-off checks it with the kit's KLayout deck and Magic's full rules (drc), extracts it with Magic and matches it to `spice/prescaler.spice` in netgen (lvs), and runs the bench `pre` (`benches/pre.py`) on the extracted netlist at the five corners. The script reads every device from `spice/prescaler.spice` and folds it into fingers of at most 2 um, so a resized schematic is drawn again by `make layout`. That bench drives two copies of the prescaler from vco_buf, one with mc high and one with mc low, loads each with the counters' clock inputs, and finds `f_max_ghz` by bisection from 4 to 10 GHz. The planted fault `tests/faults/missing_contact.patch` removes one gate contact from the layout and is caught by lvs.
+The drawn prescaler has a configuration of its own, `signoff/prescaler.toml` (kind analog). `make layout` writes `build/gds/prescaler.gds` from `layout/prescaler.py`, and sign-off checks it with the kit's KLayout deck and Magic's full rules (drc), extracts it with Magic and matches it to `spice/prescaler.spice` in netgen (lvs), and runs the bench `pre` (`benches/pre.py`) on the extracted netlist at the five corners. The script is an explicit drawing of the cell: a table of its devices, the places of every contact and gate finger along each diffusion strip, and its met1 tracks, gate pads and met2 jumpers as lists of points. It reads no schematic, so a resized device must be drawn again by hand, and lvs fails until it is. That bench drives two copies of the prescaler from vco_buf, one with mc high and one with mc low, loads each with the counters' clock inputs, and finds `f_max_ghz` by bisection from 4 to 10 GHz. The planted fault `tests/faults/missing_contact.patch` removes the licon of the header's pad on the mc line and is caught by lvs.
 
 The planted faults of `signoff/fukal.toml` are `tests/faults/search_inverted.patch` (caught by `logic_bench`), `tests/faults/halved_r1.patch` (caught by `peaking_passives`, which reruns the model bench at two corners instead of the five of `peaking`) and `tests/faults/replica_swap.patch` (caught by its own short check, `benches/pump.py balance`).
 
-Sign-off is given cores, not priorities. `make signoff` runs both configurations side by side with one job a core between them: `signoff/prescaler.toml` gets one job and `signoff/fukal.toml` the other nproc - 1, and no bench runs under nice. Inside a bench the block runs go one ngspice at a time unless `FUKAL_WORKERS` asks for more (the development targets of the Makefile set it from `WORKERS`, 4 by default), and the flow bench caps OpenROAD at one thread, so every sign-off job is one core. The locked rows put the loop first, so the five loop benches start first and the other benches fill the remaining cores. Each bench's `minutes` in `signoff/fukal.toml` is at least one and a half times its wall time in the whole CI run (Run time).
+The drawn oscillator has the configuration `signoff/vco.toml` (kind analog), which includes `layout/extract.toml`, where its three leaves and their ports are named once. `make layout` writes their GDS from `layout/vco_core.py`, `layout/cap_bank.py` and `layout/varactor.py`, and `make extraction` has `signoff extract` write Magic's netlist of each leaf and `fukal/extraction.py` merge every device's parallel fingers into one instance (`build/extracted/CELL.merged.spice`). Magic writes each finger as an instance of its own, and that netlist ran the oscillator about eight times as long as its schematic in one deck by hand (156 s against 20 s), while the merged one keeps every net and capacitor and ran it in 29 s. Sign-off checks the leaves with drc and lvs on their GDS, and simulates the merged netlists (the configuration's `extracted` key). Its one bench, `swing` (`benches/swing.py`), runs the oscillator with the coil's pi model and, as loads, the schematics of bias, lf, vco_buf, prescaler and out_buf, at vtune 0.35 V and 1.30 V. Each run steps the bank through the sixteen bands in Gray code order, one bit at a time, holds each band for 10 ns after a 25 ns start, and reads half the peak-to-peak of tankp - tankn over the last 2 ns of each band. By hand at tt (schematic, tree of 3dff695) these stepped runs read at most 0.43% below one run a band, and always below it. The planted fault `tests/faults/bank_gate_open.patch` leaves out the via from one band3 unit's gate stub to the gate3 line and is caught by lvs.
+
+Sign-off is given cores, not priorities. `make signoff` gives `signoff/fukal.toml` nproc - 1 jobs, and the drawn blocks' configurations (`signoff/prescaler.toml`, then `signoff/vco.toml`) one job between them, run one after the other beside it, and no bench runs under nice. Inside a bench the block runs go one ngspice at a time unless `FUKAL_WORKERS` asks for more (the development targets of the Makefile set it from `WORKERS`, 4 by default), and the flow bench caps OpenROAD at one thread, so every sign-off job is one core. The locked rows put the loop first, so the five loop benches start first and the other benches fill the remaining cores. Each bench's `minutes` in `signoff/fukal.toml` is at least one and a half times its wall time in the whole CI run (Run time).
 
 ## Release check
 
@@ -207,8 +209,8 @@ Sign-off is given cores, not priorities. `make signoff` runs both configurations
 | `tables/` | gm/ID and inverter delay tables with their generators |
 | `tests/` | unit tests of every measurement and of the model, test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | block notes, loop and model notes (with the noise budget), controller note, firmware note, crossings, design review, design failures, swap record, datasheet and attempts |
-| `layout/` | the prescaler's layout script |
-| `signoff/` | sign-off configurations (`fukal.toml`, `prescaler.toml`), the copies of the locked limits and the pending list |
+| `layout/` | the drawn blocks' layout scripts (prescaler, vco_core, cap_bank, varactor), the kit's layer table and the oscillator's leaves for `signoff extract` |
+| `signoff/` | sign-off configurations (`fukal.toml`, `prescaler.toml`, `vco.toml`), the copies of the locked limits and the pending list |
 
 Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`), KLayout's Python module (`$PYTHON_EXE`, for the layout pictures), Magic and Netgen (through `signoff`), ngspice 45, OpenVAF, Icarus Verilog, Verilator, gcc, OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`), the SKY130 kit under `$PDK_ROOT` and `signoff` are needed.
 
