@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36. DR-24 to DR-28 and DR-30 to DR-36 but DR-34 are taken into this design; DR-29 and DR-34 belong to the drawn oscillator, which is later work, and their rows say so. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36, and the drawing of the oscillator added DR-37 to DR-39. DR-24 to DR-37 are taken into this design. DR-38 and DR-39 stand open, and their rows say so. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
 
 The status words are used as follows. *Met* means the named run reads inside its limit, and the run is named. *Open* means the row is missed or not yet measured and stands on the pending list (``signoff/pending``) under the key given. *Not built* means the part that would cover the case is not in the tree. Every binding row that is not on the pending list was also met at each of the five corners it judges in the CI run of commit 429d715 on a clean clone with the extracted prescaler in its benches, where the fukal configuration ended SIGNOFF OPEN on the two bandwidth rows of the pending list and the prescaler configuration SIGNOFF PASS. Figures in the older rows name the runs they came from, at tt, ss and ff.
 
@@ -178,7 +178,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - ``layout/prescaler.py`` is an 857-line placer and router rather than a drawing that can be read line by line.
      - low
      - A short script of the prescaler's own devices, places and wires, with the same extracted figures, when the oscillator is drawn.
-     - Not built. Later work with the drawn oscillator.
+     - ``layout/prescaler.py`` is a 346-line explicit drawing (commit 421e518): a device table, the places of every contact and gate finger along each diffusion strip, and the met1 tracks, gate pads and met2 jumpers as lists of points, with no reading of the schematic and no search. A gdstk boolean of the two GDS files leaves no area on any layer, and ``signoff extract signoff/prescaler.toml prescaler`` writes the same file byte for byte, so every node's capacitance is unchanged (Prescaler note, Layout). drc and lvs pass, ``missing_contact`` (rewritten against the new script) is caught by lvs, and ``signoff sim signoff/prescaler.toml pre`` gives 6.7656, 5.2188, 8.9688, 5.2188 and 6.625 GHz at tt, ss, ff, ss_cold and ff_hot_low, as in the CI run of 10f287a. The oscillator's leaves have short scripts of their own (DR-34). Met.
    * - DR-30
      - The plots show an earlier design, and none shows the lock from reset.
      - low
@@ -203,7 +203,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - The drawn oscillator's row at 0.6 V peak lay below the 0.4 V a side that out_buf is proven with.
      - medium
      - vco_swing is locked at 0.8 V peak; an amplitude loop is set no lower.
-     - Not built. ``signoff/vco.limits.toml`` is copied, and no configuration includes it yet. On the schematic at ss the present core swings 0.705 V at band 15 and 0.35 V (LC oscillator note, by hand), so the row would be missed there today (Oscillator swing attempt 1 records a wider tail).
+     - ``signoff/vco.toml`` judges vco_swing on the extraction of ``vco_core``, ``varactor`` and ``cap_bank`` (``layout/vco_core.py``, ``layout/varactor.py``, ``layout/cap_bank.py``) with the coil's pi model and the buffers' schematics as loads (bench ``swing``, ``benches/swing.py``, ``tests/test_swing.py``). The first cut swung 0.705 V at ss on its schematic (Oscillator swing attempt 1). The bank's switches are now 24 um (33 ohm on), which takes the tank's loss at ss and band 15 from 4.17 to 3.45 mS, the tail mirrors 185 to 1, and the fixed bank capacitor is 9 um to give back band 0's range (LC oscillator note, Swing). ``signoff run -j 5 signoff/vco.toml`` on the tree of 63dcf93 gives SIGNOFF PASS: drc and lvs on each leaf, the planted fault ``bank_gate_open`` caught by lvs, and vco_swing 1.0661, 0.8468, 1.2009, 0.9483 and 1.0056 V at tt, ss, ff, ss_cold and ff_hot_low, the least at band 15 and 0.35 V at every corner. No amplitude loop is used. Met.
    * - DR-35
      - The minutes table budgeted the loop at 25 minutes a corner against 29.1 to 31.4 measured, had no line for the drawn oscillator's configuration, and the job rule counted two configurations.
      - medium
@@ -214,3 +214,18 @@ The status words are used as follows. *Met* means the named run reads inside its
      - medium
      - The model's run of the same step comes first and sets the transistor run's length, until the model has stayed within 20 ps of its pre-step mean for 32 cycles, but never shorter than the fixed 0.494 us of the verdict before, and the last 32 cycles of the run are judged. The transistors' phase over the judged cycles must also stay within 20 ps of the model's. Nothing of the verdict before is dropped. Without the floor, the judged cycles opened where the model had just entered the band, and the transistors, which lag the model by about 5 ps, read unlocked at tt (24.01 ps at cycle 16, loop bench on 59fefc9) while they followed it within 5.69 ps.
      - Unit tests in ``tests/test_loop.py``: a model that settles late lengthens the run (``test_run_stop_ends_after_the_last_judged_cycle``, ``test_run_stop_is_never_shorter_than_the_fixed_run``, ``test_bench_model_settling_sets_the_transistor_run``), a transistor tail 25 ps off the model's reads unlocked (``test_judge_not_locked_25_ps_off_the_model``), a slipped cycle reads unlocked (``test_judge_not_locked_after_a_slipped_cycle``), and garbled or short input fails. The model settles by cycle 18 at every corner for the rows' 100 ps step (CI run of 429d715, judged again), so the run stays 0.494 us; rows ``lock_typical`` and ``lock_corners``.
+   * - DR-37
+     - Magic writes each finger of a drawn transistor as an instance of its own, so the extracted oscillator had 422 transistor instances where its schematic has 69, and one deck of it ran about eight times as long as on the schematic (156 s against 20 s by hand at ss). The swing bench would have taken about 40 minutes a corner on the one core that the drawn blocks share in CI.
+     - medium
+     - ``make extraction`` has ``signoff extract`` write Magic's netlist of each leaf, and ``fukal/extraction.py`` merges the fingers that share all four nets, the length and the finger width into one instance with nf fingers and the summed width and junctions. Every net and capacitor stays. ``signoff/vco.toml`` simulates the merged netlists through its ``extracted`` key, and lvs still extracts the GDS afresh.
+     - ``tests/test_extraction.py`` (fingers merged in either orientation, other widths, lengths and gates kept, garbled input fails). The merged deck ran in 29 s against 156 s and read the tank's swing 0.4% below the unmerged one at bands 0, 1 and 3 at ss (by hand). The swing bench takes about 4.7 minutes a corner with five corners at once (``signoff run -j 5 signoff/vco.toml``, 248 s for the spec). Met.
+   * - DR-38
+     - The benches of ``signoff/fukal.toml`` still simulate ``vco_core``, ``varactor`` and ``cap_bank`` as schematics, which have lost their wire estimates, so range, Kvco and every loop row are judged without the oscillator's wiring (the extractions put 61.5 fF on each tank node in the core, 81.0 and 83.4 fF in the bank and 117.2 fF in the varactor, most of it to the leaves' own inner nodes and part of it the count of DR-39).
+     - high
+     - The leaves get their layout keys in ``signoff/fukal.toml``, and the loop is set again from the extracted oscillator's Kvco. With the fingers merged the extracted oscillator still ran 1.5 times as long as its schematic in one deck (29 s against 20 s), which the loop bench's 30 to 38 minutes a corner cannot take inside the hour of CI. The loop bench's block runs must be shortened first.
+     - Not built. ``oscillator_extracted_in_loop`` and ``loop_from_extracted_kvco`` stand on the pending list.
+   * - DR-39
+     - A 20 x 20 um MIM drawn alone extracts 34.4 fF between its plates beside the 800 fF device (``signoff extract`` on a scratch cell by hand), about the met4-to-met3 area capacitance over its area, so Magic seems to count the plate pair that the kit's MIM model already holds. Every MIM of the oscillator then reads about 4.4% large in the extraction. The bank's units read 3.5 fF large each, and the kit's own 5.3 um MIM drawn by Magic's device generator and extracted alone gets 2.91 fF the same way (LC oscillator note, bank Layout).
+     - low
+     - None yet. The error adds capacitance, so the extracted range and swing are pessimistic by it. The kit's documentation of the MIM's extraction has not been read against it.
+     - Open. The drawings' notes state their figures with it included.

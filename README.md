@@ -61,6 +61,7 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | `lock_n31_passives` (project) | Lock from reset, N = 31, as above (us) | no row | 19.09 | 15.578 | no row | no row | at most 20 | model_passives bench, CI run of 10f287a | model with the controller RTL, fitted with the extracted prescaler |
 | `lock_n32_passives` (project) | Lock from reset, N = 32, as above (us) | no row | 15.202 | 13.898 | no row | no row | at most 20 | model_passives bench, CI run of 10f287a | model with the controller RTL, fitted with the extracted prescaler |
 | `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 6.7656 | 5.2188 | 8.9688 | 5.2188 | 6.625 | at least 4.8 | pre bench, CI run of 10f287a | extracted layout |
+| `vco_swing` (vco) | Smallest peak differential tank amplitude over the 16 bands at vtune 0.35 and 1.30 V (V) | 1.0661 | 0.8468 | 1.2009 | 0.9483 | 1.0056 | at least 0.8 | swing bench, signoff sim by hand on e1f8550 | extracted vco_core, varactor and cap_bank (fingers merged), schematic loads, coil pi model |
 
 The figures are those printed by the whole CI run of commit 10f287a on a clean clone (`.ci/run` with an empty HOME on the quiet 8-core machine, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml` side by side at the five corners), read from its `spec/values.csv` and the loop bench's logs. `signoff/prescaler.toml` ended SIGNOFF PASS. `signoff/fukal.toml` ended SIGNOFF OPEN (spec 32 of 34, faults 3 of 3): every row is met but `bandwidth`, missed at the top at tt, ff and ss_cold, and `bandwidth_passives`, missed at ff, which stand on the pending list as out of reach with this varactor (Pending rows, and Open points). Those two rows were met at tt, ss and ff in the CI run of d93e8ab, whose model bench took Kvco from a cubic through four oscillator runs. That cubic missed the varactor groups' ripple, and the bench now takes Kvco from a spline through ten runs about 0.1 V apart (Loop model). The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were tsource (0.211 ps), the pump (0.185 ps) and the oscillator core (0.148 ps). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points). The power row is judged at tt only; the other corners' figures are the loop bench's own.
 
