@@ -669,7 +669,7 @@ The whole macro draws 16.489 mW in lock at tt (loop bench, CI run of commit 10f2
 Layout
 ------
 
-The prescaler is the drawn block of the macro. ``layout/prescaler.py`` draws it with gdstk from the devices of ``spice/prescaler.spice``, each folded into fingers of at most 2 um with shared diffusion, the nmos devices over the vss rail and the pmos devices in one n-well under the vdd rail, with the stages in signal order and the local nets on met1 over the devices. It measures 162.8 um2 (sign-off figure prescaler.area_um2), passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic.
+The prescaler and the oscillator's three leaves are the drawn blocks of the macro, each by a short gdstk script of its own in ``layout/`` that writes out its devices, places and wires. The prescaler's devices are folded into fingers of at most 2 um with shared diffusion, the nmos devices over the vss rail and the pmos devices in one n-well under the vdd rail, with the stages in signal order and the local nets on met1 over the devices. It measures 162.8 um2 (sign-off figure prescaler.area_um2), passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches the schematic.
 
 .. image:: prescaler_layout.png
    :width: 480
@@ -695,7 +695,60 @@ The prescaler's own row is judged on the extracted layout by ``signoff run signo
      - 8.4062
      - (for comparison)
 
-The extracted figures come from ``signoff run signoff/prescaler.toml`` alone on commit 206ce38 (SIGNOFF PASS), and the schematic ones from the same bench by hand on the same sizes (Prescaler note). At tt and ff both searches end where vco_buf's clock stops reaching its rails, so those figures are vco_buf's limit. The controller is laid out by the OpenROAD flow (below), and the rest of the macro is not drawn.
+The extracted figures come from ``signoff run signoff/prescaler.toml`` alone on commit 206ce38 (SIGNOFF PASS), and the schematic ones from the same bench by hand on the same sizes (Prescaler note). At tt and ff both searches end where vco_buf's clock stops reaching its rails, so those figures are vco_buf's limit. The controller is laid out by the OpenROAD flow (below).
+
+The oscillator's leaves are signed off on their own by ``signoff run signoff/vco.toml``. Each passes the kit's KLayout deck and Magic's full rules with no marker, and its Magic extraction matches its schematic. The tank nodes run on wide met3 or met4, side by side and of equal length, and every port is labelled on metal in the top cell. The coil stays a pi model outside the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Area (um2)
+     - Wiring on each tank node (fF)
+     - Drawing
+   * - ``vco_core``
+     - 7640.5
+     - 61.5 (38.5 across the tank)
+     - the cross-coupled pairs as rows of alternating two-gate units, tail and its MIM above, the tail gate filter beside
+   * - ``cap_bank``
+     - 7249.3
+     - 81.0 and 83.4
+     - one mirrored unit cell placed 15 times under the met4 tank trunks, gate dividers at the far end
+   * - ``varactor``
+     - 23926
+     - 117.2
+     - the four groups mirrored about the met4 tank trunk, the bias ladder and the temperature group's bias in a guard ring below
+
+The areas come from ``signoff run signoff/vco.toml`` on the tree of 63dcf93, and the tank nodes' wiring from ``signoff extract`` on the same drawings, summed over every capacitor on the node (extracted layout, capacitance only; LC oscillator note, Layout sections). Most of the tank nodes' figure goes to the leaves' own inner nodes, and part of it is Magic counting each MIM's plate pair once more (Design review, DR-39). The row of the oscillator alone is judged on the extraction, with each device's fingers merged into one instance, the coil's pi model and the buffers' schematics as loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot_low
+     - Limit
+   * - Smallest peak differential tank amplitude over the 16 bands at vtune 0.35 and 1.30 V (V)
+     - 1.0661
+     - 0.8468
+     - 1.2009
+     - 0.9483
+     - 1.0056
+     - at least 0.8
+
+The other rows of this datasheet are still judged with the oscillator's schematic leaves, which carry no wire estimate (Design review, DR-38).
+
+.. image:: vco_core_layout.png
+   :width: 480
+
+.. image:: cap_bank_layout.png
+   :width: 480
+
+.. image:: varactor_layout.png
+   :width: 480
 
 Bring-up firmware
 -----------------
