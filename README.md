@@ -223,7 +223,6 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 - The extracted prescaler draws 517 uA in divide-by-3 at 4.0 GHz at tt, above its 0.5 mA budget; as the divider uses it (6 of 32 cycles in divide-by-3) it draws about 456 uA.
 - The `pre` bench's search ends on vco_buf's clock swing at tt and ff, and at ss the prescaler's schematic reaches 5.45 GHz in that bench, short of the 6.0 GHz that its sizing aimed at, for the same reason. With a stronger stand-in driver the schematic passed 7.0 GHz at ss (Prescaler note, Sizing). vco_buf draws 1.19 mA into 45 fF at tt and 1.28 mA at ff (hand runs, schematic), at and over its 1.2 mA budget.
 - The divider delay that the loop and model benches fit is taken modulo one tank cycle (250 ps), as their logs say. With the extracted prescaler the path may be one tank cycle longer than the figure used, which moves the loop's pure delay by 0.27 degrees at 3 MHz; it was not measured.
-- `layout/prescaler.py` is a placer and router for this one block (857 lines), not the short script that was planned, and the drawing takes 10 to 47% off the first drawing's wiring, not the half that the sizing assumed.
 - The static phase error at ss with mismatch reads at most 19.06 ps in the CI run of 10f287a (sample 6 of ten, schematic with the extracted prescaler) against 25 ps. The held offset without mismatch reaches -9.72 ps at ss_cold with vtune at 0.35 V against the 12 ps of its row (Charge pump note).
 - The loop bench holds its filter for the first 30 ns because a `uic` start from the oscillator's saved state ran up to 0.9 MHz slow for about 28 ns in a 120 ns held run at ff (by hand, schematic; Design failures, section Loop integration); the cause (the body nodes' charging or the coil's zero starting current) was not separated.
 - The drift row has been run at the typical process and supply only.
@@ -235,6 +234,8 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 - The pump's noise in the budget keeps its flicker part, which the replica amplifier's trim loop partly cancels, so its 0.23 ps is an upper estimate. The noise bench found the tt lock point at 0.6612 V by hand and 0.6571 V under `signoff sim` with the same leaves; the cause was not found.
 - The controller's routed layout has been checked with the platform's KLayout deck only. Magic DRC and LVS were not run on it, and the clock crossings carry no bound under the asynchronous clock groups.
 - The tt, ss and ff tables of the pfd note's 10 fF bench, and the Results tables of the prescaler note, come from earlier cuts; the present pump figures at five corners are in the Charge pump note and the prescaler's under its Sizing and Extracted sections. The crossings note's vco_buf and prescaler figures are of the earlier sizing.
-- The oscillator's start margin at band 15 and 0.35 V is 2.60 at ss_cold, where it is asked, but 1.93 at ss (125 C), where the tank is current limited. There band 15 swings 0.705 V peak differential on the schematic, under the 0.8 V that the drawn oscillator's locked row asks (LC oscillator note, Oscillator swing attempt 1). A 3 mA core budget and that row cannot both hold with this bank, because iref falls to 15.9 uA at ss.
+- The bank's 24 um switches and the 185-to-1 tail lift the smallest tank swing at ss to 0.8468 V on the extraction (vco_swing), 6% over its row, and the core's running current at tt to 2.85 mA of its 3 mA (LC oscillator note, Swing).
 - The loop bench took 30.3 to 38.4 minutes a corner in the CI run of 10f287a (block runs, one ngspice at a time, then the transistor run of about 20 minutes), over the 30 minutes a corner beyond which the specification takes two runs in its place. The whole CI run took 59.3 minutes, 0.7 under the plan's 60, so any bench that grows will take it over (Run time).
-- The short layout script and the drawn oscillator are later work (Design review, DR-29 and DR-34).
+- The benches of `signoff/fukal.toml` simulate the oscillator's leaves as schematics, which no longer carry wire estimates, and the loop has not been set from the extracted oscillator's Kvco (Design review, DR-38; Pending rows). On the bank alone the drawing adds 38 to 64 fF and up to 0.27 mS across the tank (band 0, most of the loss from the segmented bias resistors; LC oscillator note, bank Layout), which will move range_high and Kvco.
+- Magic counts each MIM's plate pair once more as wiring (about 4.4% of each MIM, Design review, DR-39), so the extracted tank reads that much more capacitance.
+- The cross-coupled pairs' gate resistance is not seen by the capacitance-only extraction. Contacted at both ends it adds about 3.5% to the tank's loss at band 15 at ss (estimate, LC oscillator note, core Layout); shorter fingers would take most of it.
