@@ -615,7 +615,7 @@ The present circuit (the low-threshold core with its 185-to-1 tail, bank switche
      - at most 0.08
      - drift bench (see Temperature)
    * - Integrated jitter, 10 kHz to 40 MHz (ps, estimate)
-     - 0.371
+     - 0.335
      - not run
      - not run
      - at most 1.5 (stretch 1.2)
@@ -623,7 +623,7 @@ The present circuit (the low-threshold core with its 185-to-1 tail, bank switche
 
 The range, overlap and device rows are met at all five corners. Band 15 at ff_hot_low lies 5.5% under 3.85 GHz and band 0 at ss 7.6% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
 
-The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 5029e18, 8.6 minutes) estimates 0.371 ps of integrated jitter from 10 kHz to 40 MHz at N = 32 (lock point band 5, 0.773 V), against 0.349 ps with the first core on the tree of commit c5f4437. It is an estimate from .noise at bias points and the oscillator's impulse sensitivity function, shaped by the fitted loop, and not from a noisy transient. The free-running core alone gives -113.7 dBc/Hz at 1 MHz (carrier 4.000 GHz, 1.225 V peak differential swing). Its sources:
+The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 52f594b, 11.0 minutes) estimates 0.335 ps of integrated jitter from 10 kHz to 40 MHz at N = 32 (lock point band 5, 0.819 V, Kvco 133.8 MHz/V, bandwidth 3.011 MHz), against 0.371 ps with the 8 um bank switches and the 175-to-1 tail on the tree of commit 5029e18 and 0.349 ps with the first core on the tree of commit c5f4437. It is an estimate from .noise at bias points and the oscillator's impulse sensitivity function, shaped by the fitted loop, and not from a noisy transient. The free-running core alone gives -113.6 dBc/Hz at 1 MHz (carrier 4.000 GHz, 1.295 V peak differential swing). Most of the fall from 0.371 ps is in the pump's share (0.233 to 0.185 ps), which the loop shapes. The lock point moved from 0.773 to 0.819 V with the new band table, and the pump's change was not looked into further. The core's own share stayed at about 0.15 ps. Its sources:
 
 .. list-table::
    :header-rows: 1
@@ -631,35 +631,35 @@ The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 5029e18
    * - Source
      - Jitter (ps, estimate)
    * - oscillator core and tail
-     - 0.147
+     - 0.149
    * - temperature group, ``tsource``
-     - 0.212
+     - 0.199
    * - temperature group, ``tbias``
-     - 0.025
+     - 0.024
    * - varactor gate resistors
-     - 0.054
+     - 0.055
    * - varactor ladder taps
-     - 0.019
+     - 0.020
    * - tank losses
-     - 0.038
+     - 0.035
    * - tail bias (``iref`` and its filter)
      - 0.033
    * - buffers
-     - 0.004
+     - 0.003
    * - pump
-     - 0.233
+     - 0.185
    * - pump bias
-     - 0.013
+     - 0.010
    * - loop filter
-     - 0.075
+     - 0.074
    * - pfd
-     - 0.046
+     - 0.045
    * - divider
      - 0.042
    * - reference buffer
      - 0.024
    * - total, against 1.5 (stretch 1.2)
-     - 0.371
+     - 0.335
 
 The osc runs read the tank 25 ns after start-up, before every slow node has settled. With the first cut of the temperature group's bias, tbias was then still 75 mV below its settled value and the reading 2.8 MHz above the settled oscillator (band 6 at 0.996 V, tt). With the filtered bias tbias is 10 mV low at that time, and the reading is 0.8 to 1.4 MHz below the settled oscillator at 27 C, the rest coming from other nodes (see Temperature). The loop bench takes the oscillator after 450 ns and finds its own lock voltage (transistor loop note, section Start at the static offset).
 
