@@ -468,7 +468,7 @@ Final circuit on the osc bench
 
 Band 15 lies 5.5% under 3.85 GHz at ff_hot_low and 6.4% at ff, and band 0 reaches 7.6% over 4.03 GHz at ss, so the 5% of the frequency plan holds at both ends. The top varactor group no longer sets the figure. At every corner the largest reading is the full ``vdd`` across the settle inverter of the temperature group. With the 8 um bank switches the bulk of a switched-in bank cell, whose inner node dipped about 90 mV under ``vss``, read 1.733 to 1.739 V at the three corners at 1.71 V, and with the 24 um switches it no longer reads above ``vdd``. The top varactor group, which set 1.928 V at ff with the first core, stays under ``vdd``.
 
-Against the 8 um switches and the 10.1 um fixed capacitor (CI tree of commit 7891cc1), band 15 rose by 32 to 55 MHz and band 0 fell by 23 to 41 MHz, and the smallest overlap rose at every corner (0.428 to 0.491 at ss), because the bank's steps are a smaller share of the tank.
+Against the 8 um switches and the 10.1 um fixed capacitor (the same bench on the tree of commit 7891cc1), band 15 rose by 32 to 55 MHz and band 0 fell by 23 to 41 MHz, and the smallest overlap rose at every corner (0.428 to 0.491 at ss), because the bank's steps are a smaller share of the tank.
 
 The drift bench (``make drift WORKERS=1``, tt, schematic, same tree, 4.0 minutes) holds band 5 and reads ``vtune`` 0.743, 0.814 and 0.778 V at -40, 27 and 125 C, a shift of 0.035 V between the ends (row at most 0.08 V), against 0.010 V before the bank and tail changed. The reading at 27 C lies 0.071 V above the -40 C one. The row judges the ends only, and the largest excursion is still inside 0.08 V, but with little room (Temperature).
 
