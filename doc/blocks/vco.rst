@@ -516,21 +516,25 @@ The last three rows were run by hand with ``python3 benches/blocks/vco_step.py C
 Kvco over the window
 ^^^^^^^^^^^^^^^^^^^^
 
-Local Kvco in 0.1 V steps, scaled to 4 GHz by the cube of frequency (``benches/blocks/vco_sweep.py``, schematic, band 7, ``vtune`` through lf):
+Local Kvco in 0.1 V steps, scaled to 4 GHz by the cube of frequency (``python3 benches/blocks/vco_sweep.py CORNER --jobs 1``, schematic, band 7, ``vtune`` through lf, tree of commit 52f594b, 2.3 to 2.5 minutes a corner). The previous figures, with the first core, are in the last column.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Kvco over 0.35 to 1.30 V (MHz/V)
+     - First core
    * - tt
+     - 117 to 138
      - 103 to 133
    * - ss
+     - 107 to 147
      - 100 to 146
    * - ff
+     - 111 to 133
      - 105 to 121
 
-This is 100 to 146 MHz/V over the window and corners, about 120 +-20%, and does not meet the 10% aim. The slope falls above 1.15 V at every corner, because the top group's gate peak is held by the model range, and ss runs about 15% above ff near 0.95 V. A tap that tracks the threshold over temperature would be the next step.
+This is 107 to 147 MHz/V over the window and corners, about 127 +-16%, and does not meet the 10% aim. The slope falls above 1.15 V at tt and ss, because the top group's gate peak is held by the model range, and ss runs about 24% above ff near 0.95 V (147 against 119 MHz/V). A tap that tracks the threshold over temperature would be the next step.
 
 Bench and start-up
 ------------------
@@ -542,7 +546,7 @@ Bench and start-up
 Results
 -------
 
-The present circuit (the low-threshold core with its 185-to-1 tail, bank switches of 24 um, varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc rows are ``signoff sim`` runs with the extracted prescaler, the swing and start-margin rows come from ``vco_start.py --running``, and the drift and noise rows are ``make drift WORKERS=1`` and ``make noise WORKERS=1``, all on the tree of commit 52f594b (Final circuit on the osc bench and Swing give all five corners). The Kvco and step rows come from earlier runs with the first core and with the tank started from ``.ic`` values, and were not run again on this core.
+The present circuit (the low-threshold core with its 185-to-1 tail, bank switches of 24 um, varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc rows are ``signoff sim`` runs with the extracted prescaler, the swing and start-margin rows come from ``vco_start.py --running``, and the drift and noise rows are ``make drift WORKERS=1`` and ``make noise WORKERS=1``, all on the tree of commit 52f594b (Final circuit on the osc bench and Swing give all five corners). The Kvco row comes from ``vco_sweep.py`` on the same tree. The step rows come from earlier runs with the first core and with the tank started from ``.ic`` values, and were not run again on this core.
 
 .. list-table::
    :header-rows: 1
@@ -597,9 +601,9 @@ The present circuit (the low-threshold core with its 185-to-1 tail, bank switche
      - at most 3
      - ``vco_start.py --running``, band 15 at 0.35 V
    * - Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V)
-     - 103 to 133
-     - 100 to 146
-     - 105 to 121
+     - 117 to 138
+     - 107 to 147
+     - 111 to 133
      - 120 within 10%
      - ``vco_sweep.py``, band 7
    * - Frequency lag behind ``vtune`` after a 20 mV step (ns)
@@ -621,7 +625,7 @@ The present circuit (the low-threshold core with its 185-to-1 tail, bank switche
      - at most 1.5 (stretch 1.2)
      - noise bench
 
-The range, overlap and device rows are met at all five corners. Band 15 at ff_hot_low lies 5.5% under 3.85 GHz and band 0 at ss 7.6% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
+The range, overlap and device rows are met at all five corners. Band 15 at ff_hot_low lies 5.5% under 3.85 GHz and band 0 at ss 7.6% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. Kvco still spreads by about 16% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
 
 The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 52f594b, 11.0 minutes) estimates 0.335 ps of integrated jitter from 10 kHz to 40 MHz at N = 32 (lock point band 5, 0.819 V, Kvco 133.8 MHz/V, bandwidth 3.011 MHz), against 0.371 ps with the 8 um bank switches and the 175-to-1 tail on the tree of commit 5029e18 and 0.349 ps with the first core on the tree of commit c5f4437. It is an estimate from .noise at bias points and the oscillator's impulse sensitivity function, shaped by the fitted loop, and not from a noisy transient. The free-running core alone gives -113.6 dBc/Hz at 1 MHz (carrier 4.000 GHz, 1.295 V peak differential swing). Most of the fall from 0.371 ps is in the pump's share (0.233 to 0.185 ps), which the loop shapes. The lock point moved from 0.773 to 0.819 V with the new band table, and the pump's change was not looked into further. The core's own share stayed at about 0.15 ps. Its sources:
 
@@ -868,8 +872,8 @@ Open points
 -----------
 
 - The smallest swing on the schematic is 0.924 V (ss, band 15, 0.35 V), 5% over the 0.88 V that leaves 10% for the wiring (Swing). The vco_swing row on the extracted oscillator has not been run, so whether the wiring's added loss stays inside that 10% is not known yet. The bank switches' wiring adds resistance in series with each unit, which adds to the bank's part of the loss.
-- With the tail at 185 to 1 and the wider bank switches the drift bench's shift at tt rose from 0.010 to 0.035 V, and its largest excursion (the 27 C reading) to 0.071 V, 9 mV inside the row's 0.08 V. The temperature group, in the varactor, was not trimmed again. The drift was not run at ss or ff, and the Kvco sweep was not run again on these sizes.
-- Kvco spreads from 100 to 146 MHz/V over the window and the corners with the previous core, against the 10% aim, and has not been run again on this core.
+- With the tail at 185 to 1 and the wider bank switches the drift bench's shift at tt rose from 0.010 to 0.035 V, and its largest excursion (the 27 C reading) to 0.071 V, 9 mV inside the row's 0.08 V. The temperature group, in the varactor, was not trimmed again. The drift was not run at ss or ff.
+- Kvco spreads from 107 to 147 MHz/V over the window and the corners (band 7, tree of commit 52f594b), against the 10% aim.
 
 Failures
 --------
