@@ -534,7 +534,7 @@ Local Kvco in 0.1 V steps, scaled to 4 GHz by the cube of frequency (``python3 b
      - 111 to 133
      - 105 to 121
 
-This is 107 to 147 MHz/V over the window and corners, about 127 +-16%, and does not meet the 10% aim. The slope falls above 1.15 V at tt and ss, because the top group's gate peak is held by the model range, and ss runs about 24% above ff near 0.95 V (147 against 119 MHz/V). A tap that tracks the threshold over temperature would be the next step.
+This is 107 to 147 MHz/V over the window and corners, about 127 +-16%, and does not meet the 10% aim. The slope falls above 1.15 V at tt and ss, because the top group's gate peak is held by the model range, and ss runs about 24% above ff near 0.95 V (147 against 119 MHz/V). Over the lock points that the search can leave, the model bench reads Kvco from 108 to 135 MHz/V at tt (0.80 of its peak), 93 to 149 at ss_cold (0.63) and 101 to 133 at ff (0.76), and 89 to 149 at ff with high passives (0.60), against the 0.61 that one pump current allows (``FUKAL_WORKERS=1 signoff sim signoff/fukal.toml model --corner CORNER`` and ``model_passives --corner ff``, extracted prescaler, tree of commit 52f594b, 5.3 to 6.4 minutes each). A tap that tracks the threshold over temperature would be the next step.
 
 Bench and start-up
 ------------------
