@@ -576,7 +576,7 @@ Final circuit on the osc bench
 
 Band 15 lies 5.5% under 3.85 GHz at ff_hot_low and 6.4% at ff, and band 0 reaches 7.6% over 4.03 GHz at ss, so the 5% of the frequency plan holds at both ends. The top varactor group no longer sets the figure. At every corner the largest reading is the full ``vdd`` across the settle inverter of the temperature group. With the 8 um bank switches the bulk of a switched-in bank cell, whose inner node dipped about 90 mV under ``vss``, read 1.733 to 1.739 V at the three corners at 1.71 V, and with the 24 um switches it no longer reads above ``vdd``. The top varactor group, which set 1.928 V at ff with the first core, stays under ``vdd``.
 
-Against the 8 um switches and the 10.1 um fixed capacitor (CI tree of commit 7891cc1), band 15 rose by 32 to 55 MHz and band 0 fell by 23 to 41 MHz, and the smallest overlap rose at every corner (0.428 to 0.491 at ss), because the bank's steps are a smaller share of the tank.
+Against the 8 um switches and the 10.1 um fixed capacitor (the same bench on the tree of commit 7891cc1), band 15 rose by 32 to 55 MHz and band 0 fell by 23 to 41 MHz, and the smallest overlap rose at every corner (0.428 to 0.491 at ss), because the bank's steps are a smaller share of the tank.
 
 The drift bench (``make drift WORKERS=1``, tt, schematic, same tree, 4.0 minutes) holds band 5 and reads ``vtune`` 0.743, 0.814 and 0.778 V at -40, 27 and 125 C, a shift of 0.035 V between the ends (row at most 0.08 V), against 0.010 V before the bank and tail changed. The reading at 27 C lies 0.071 V above the -40 C one. The row judges the ends only, and the largest excursion is still inside 0.08 V, but with little room (Temperature).
 
@@ -624,21 +624,25 @@ The last three rows were run by hand with ``python3 benches/blocks/vco_step.py C
 Kvco over the window
 ^^^^^^^^^^^^^^^^^^^^
 
-Local Kvco in 0.1 V steps, scaled to 4 GHz by the cube of frequency (``benches/blocks/vco_sweep.py``, schematic, band 7, ``vtune`` through lf):
+Local Kvco in 0.1 V steps, scaled to 4 GHz by the cube of frequency (``python3 benches/blocks/vco_sweep.py CORNER --jobs 1``, schematic, band 7, ``vtune`` through lf, tree of commit 52f594b, 2.3 to 2.5 minutes a corner). The previous figures, with the first core, are in the last column.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Kvco over 0.35 to 1.30 V (MHz/V)
+     - First core
    * - tt
+     - 117 to 138
      - 103 to 133
    * - ss
+     - 107 to 147
      - 100 to 146
    * - ff
+     - 111 to 133
      - 105 to 121
 
-This is 100 to 146 MHz/V over the window and corners, about 120 +-20%, and does not meet the 10% aim. The slope falls above 1.15 V at every corner, because the top group's gate peak is held by the model range, and ss runs about 15% above ff near 0.95 V. A tap that tracks the threshold over temperature would be the next step.
+This is 107 to 147 MHz/V over the window and corners, about 127 +-16%, and does not meet the 10% aim. The slope falls above 1.15 V at tt and ss, because the top group's gate peak is held by the model range, and ss runs about 24% above ff near 0.95 V (147 against 119 MHz/V). Over the lock points that the search can leave, the model bench reads Kvco from 108 to 135 MHz/V at tt (0.80 of its peak), 93 to 149 at ss_cold (0.63) and 101 to 133 at ff (0.76), and 89 to 149 at ff with high passives (0.60), against the 0.61 that one pump current allows (``FUKAL_WORKERS=1 signoff sim signoff/fukal.toml model --corner CORNER`` and ``model_passives --corner ff``, extracted prescaler, tree of commit 52f594b, 5.3 to 6.4 minutes each). A tap that tracks the threshold over temperature would be the next step.
 
 Layout
 ^^^^^^
@@ -685,7 +689,7 @@ Bench and start-up
 Results
 -------
 
-The present circuit (the low-threshold core with its 185-to-1 tail, bank switches of 24 um, varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc rows are ``signoff sim`` runs with the extracted prescaler, the swing and start-margin rows come from ``vco_start.py --running``, and the drift and noise rows are ``make drift WORKERS=1`` and ``make noise WORKERS=1``, all on the tree of commit 52f594b (Final circuit on the osc bench and Swing give all five corners). The Kvco and step rows come from earlier runs with the first core and with the tank started from ``.ic`` values, and were not run again on this core.
+The present circuit (the low-threshold core with its 185-to-1 tail, bank switches of 24 um, varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc rows are ``signoff sim`` runs with the extracted prescaler, the swing and start-margin rows come from ``vco_start.py --running``, and the drift and noise rows are ``make drift WORKERS=1`` and ``make noise WORKERS=1``, all on the tree of commit 52f594b (Final circuit on the osc bench and Swing give all five corners). The Kvco row comes from ``vco_sweep.py`` on the same tree. The step rows come from earlier runs with the first core and with the tank started from ``.ic`` values, and were not run again on this core.
 
 .. list-table::
    :header-rows: 1
@@ -740,9 +744,9 @@ The present circuit (the low-threshold core with its 185-to-1 tail, bank switche
      - at most 3
      - ``vco_start.py --running``, band 15 at 0.35 V
    * - Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V)
-     - 103 to 133
-     - 100 to 146
-     - 105 to 121
+     - 117 to 138
+     - 107 to 147
+     - 111 to 133
      - 120 within 10%
      - ``vco_sweep.py``, band 7
    * - Frequency lag behind ``vtune`` after a 20 mV step (ns)
@@ -758,15 +762,15 @@ The present circuit (the low-threshold core with its 185-to-1 tail, bank switche
      - at most 0.08
      - drift bench (see Temperature)
    * - Integrated jitter, 10 kHz to 40 MHz (ps, estimate)
-     - 0.371
+     - 0.335
      - not run
      - not run
      - at most 1.5 (stretch 1.2)
      - noise bench
 
-The range, overlap and device rows are met at all five corners. Band 15 at ff_hot_low lies 5.5% under 3.85 GHz and band 0 at ss 7.6% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. Kvco still spreads by about 20% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
+The range, overlap and device rows are met at all five corners. Band 15 at ff_hot_low lies 5.5% under 3.85 GHz and band 0 at ss 7.6% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. Kvco still spreads by about 16% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
 
-The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 5029e18, 8.6 minutes) estimates 0.371 ps of integrated jitter from 10 kHz to 40 MHz at N = 32 (lock point band 5, 0.773 V), against 0.349 ps with the first core on the tree of commit c5f4437. It is an estimate from .noise at bias points and the oscillator's impulse sensitivity function, shaped by the fitted loop, and not from a noisy transient. The free-running core alone gives -113.7 dBc/Hz at 1 MHz (carrier 4.000 GHz, 1.225 V peak differential swing). Its sources:
+The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 52f594b, 11.0 minutes) estimates 0.335 ps of integrated jitter from 10 kHz to 40 MHz at N = 32 (lock point band 5, 0.819 V, Kvco 133.8 MHz/V, bandwidth 3.011 MHz), against 0.371 ps with the 8 um bank switches and the 175-to-1 tail on the tree of commit 5029e18 and 0.349 ps with the first core on the tree of commit c5f4437. It is an estimate from .noise at bias points and the oscillator's impulse sensitivity function, shaped by the fitted loop, and not from a noisy transient. The free-running core alone gives -113.6 dBc/Hz at 1 MHz (carrier 4.000 GHz, 1.295 V peak differential swing). Most of the fall from 0.371 ps is in the pump's share (0.233 to 0.185 ps), which the loop shapes. The lock point moved from 0.773 to 0.819 V with the new band table, and the pump's change was not looked into further. The core's own share stayed at about 0.15 ps. Its sources:
 
 .. list-table::
    :header-rows: 1
@@ -774,35 +778,35 @@ The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 5029e18
    * - Source
      - Jitter (ps, estimate)
    * - oscillator core and tail
-     - 0.147
+     - 0.149
    * - temperature group, ``tsource``
-     - 0.212
+     - 0.199
    * - temperature group, ``tbias``
-     - 0.025
+     - 0.024
    * - varactor gate resistors
-     - 0.054
+     - 0.055
    * - varactor ladder taps
-     - 0.019
+     - 0.020
    * - tank losses
-     - 0.038
+     - 0.035
    * - tail bias (``iref`` and its filter)
      - 0.033
    * - buffers
-     - 0.004
+     - 0.003
    * - pump
-     - 0.233
+     - 0.185
    * - pump bias
-     - 0.013
+     - 0.010
    * - loop filter
-     - 0.075
+     - 0.074
    * - pfd
-     - 0.046
+     - 0.045
    * - divider
      - 0.042
    * - reference buffer
      - 0.024
    * - total, against 1.5 (stretch 1.2)
-     - 0.371
+     - 0.335
 
 The osc runs read the tank 25 ns after start-up, before every slow node has settled. With the first cut of the temperature group's bias, tbias was then still 75 mV below its settled value and the reading 2.8 MHz above the settled oscillator (band 6 at 0.996 V, tt). With the filtered bias tbias is 10 mV low at that time, and the reading is 0.8 to 1.4 MHz below the settled oscillator at 27 C, the rest coming from other nodes (see Temperature). The loop bench takes the oscillator after 450 ns and finds its own lock voltage (transistor loop note, section Start at the static offset).
 
@@ -1048,9 +1052,9 @@ The drawing's failures, with cause and fix:
 Open points
 -----------
 
-- The smallest swing on the schematic is 0.924 V (ss, band 15, 0.35 V), 5% over the 0.88 V that leaves 10% for the wiring (Swing). The vco_swing row on the extracted oscillator has not been run, so whether the wiring's added loss stays inside that 10% is not known yet. The bank switches' wiring adds resistance in series with each unit, which adds to the bank's part of the loss.
-- With the tail at 185 to 1 and the wider bank switches the drift bench's shift at tt rose from 0.010 to 0.035 V, and its largest excursion (the 27 C reading) to 0.071 V, 9 mV inside the row's 0.08 V. The temperature group, in the varactor, was not trimmed again. The drift was not run at ss or ff, and the Kvco sweep was not run again on these sizes.
-- Kvco spreads from 100 to 146 MHz/V over the window and the corners with the previous core, against the 10% aim, and has not been run again on this core.
+- The smallest swing on the schematic is 0.924 V (ss, band 15, 0.35 V), and on the extraction of the three drawn leaves 0.8468 V, 6% over the vco_swing row (``signoff run -j 5 signoff/vco.toml`` on the tree of 63dcf93; Swing on the extraction). The wiring took 8.4% of the schematic's figure there.
+- With the tail at 185 to 1 and the wider bank switches the drift bench's shift at tt rose from 0.010 to 0.035 V, and its largest excursion (the 27 C reading) to 0.071 V, 9 mV inside the row's 0.08 V. The temperature group, in the varactor, was not trimmed again. The drift was not run at ss or ff.
+- Kvco spreads from 107 to 147 MHz/V over the window and the corners (band 7, tree of commit 52f594b), against the 10% aim.
 - With the drawn bank in place of its schematic, band 0's resonance falls by 4.7% at ss, mostly through the wiring on the units' inner nodes, and the tank's loss rises by 24% at band 0 and 6.9% at band 15 and 0.35 V (start-margin script on the circuits of commit 52f594b, Layout under Capacitor bank). A fixed MIM of about 7.5 um instead of 9 um gives band 0 back on the extracted bank. Part of the loss comes from the 100 kohm bias resistors, which load the tank through their own capacitance to the substrate (0.26 mS at band 0 at tt from the extracted devices alone). The same resistance in the kit's res_xhigh_po, about a sixth of the length, should cut that part, which has not been tried.
 
 Failures
