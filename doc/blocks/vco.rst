@@ -379,6 +379,43 @@ The final circuit at every band and both ends of the window at ss and ss_cold is
 
 The smallest swing is 0.924 V at ss, band 15 and 0.35 V, 5% over the 0.88 V that the schematic is held to and about 15% over the row's 0.8 V. At ss_cold the smallest is 1.033 V, at ff_hot_low 1.065 V. The highest current at tt is 2.85 mA. The 32 runs at ss took 9.3 minutes of wall time and the 32 at ss_cold 10.4 minutes, the two series side by side, and the 13 runs at tt, ff and ff_hot_low (with band 8 at 0.8 V at tt) 4.0 minutes. The vco_swing row itself, on the extracted oscillator with the coil's pi model and the buffers' input load, has not been run, because the oscillator's configuration of kind analog is not built yet.
 
+Swing on the extraction
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The row itself is judged by ``signoff/vco.toml`` on the extraction of the three drawn leaves, each device's fingers merged into one instance (``make extraction``), with the coil's pi model and the schematics of bias, lf, vco_buf, prescaler and out_buf as loads. The bench ``swing`` (``benches/swing.py``) makes one run at each end of the tuning window. Each run steps the bank through the sixteen bands in Gray code order, so that one bit moves at a time, holds the first band for 27 ns and every other for 10 ns, and reads half the peak-to-peak of tankp - tankn over the last 2 ns of each band. The amplitude settles within about 3 ns of a start or a band change and then drifts down by about 2% over 25 ns (band 15 at ss, schematic of the first core, by hand), so a later reading is the lower one. At tt on the schematic of the first core (tree of 3dff695) the stepped runs read 0 to 0.43% below one run a band, never above it.
+
+``signoff run -j 5 signoff/vco.toml`` on the tree of 63dcf93 (extracted leaves, SIGNOFF PASS) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest swing (V)
+     - Where
+     - Schematic (V)
+   * - tt
+     - 1.0661
+     - band 15, 0.35 V
+     - 1.130
+   * - ss
+     - 0.8468
+     - band 15, 0.35 V
+     - 0.924
+   * - ff
+     - 1.2009
+     - band 15, 0.35 V
+     - 1.260
+   * - ss_cold
+     - 0.9483
+     - band 15, 0.35 V
+     - 1.033
+   * - ff_hot_low
+     - 1.0056
+     - band 15, 0.35 V
+     - 1.065
+
+The schematic column is the smallest of the runs in Swing. At ss the swing falls smoothly from 1.1586 V (band 0, 1.30 V) to 0.8468 V (band 15, 0.35 V), and every band reads 0.019 to 0.024 V higher at 1.30 V than at 0.35 V. The swing bench took 265 to 283 s a corner with five corners at once.
+
 Capacitor bank
 --------------
 
