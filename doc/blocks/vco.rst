@@ -414,7 +414,7 @@ The row itself is judged by ``signoff/vco.toml`` on the extraction of the three 
      - band 15, 0.35 V
      - 1.065
 
-The schematic column is the smallest of the runs in Swing. At ss the swing falls smoothly from 1.1586 V (band 0, 1.30 V) to 0.8468 V (band 15, 0.35 V), and every band reads 0.019 to 0.024 V higher at 1.30 V than at 0.35 V. The swing bench took 265 to 283 s a corner with five corners at once.
+The schematic column is the smallest of the runs in Swing. At ss the swing falls smoothly from 1.1586 V (band 0, 1.30 V) to 0.8468 V (band 15, 0.35 V), and every band reads 0.018 to 0.024 V higher at 1.30 V than at 0.35 V. The swing bench took 265 to 283 s a corner with five corners at once.
 
 Capacitor bank
 --------------
