@@ -251,3 +251,8 @@ Bank layout
 - The first drawing of ``cap_bank`` failed the kit's KLayout deck on rpm.1a, rpm.2 and psdm.1, because each resistor had its own rpm and psdm with a 0.2 um margin, too narrow on the single-segment divider resistors and too close between neighbouring resistors. The rpm, psdm and npc are now drawn once over each group of neighbouring segments, 0.46 um across the outer segments.
 - The next drawing left 48 poly contacts of the left divider resistors without npc, so lvs found them open, because the implant box of the mirrored side was built from unsorted corners. The corners are now sorted.
 - Drawn with the 24 um switches in six fingers, the met1 straps grew past 3 um and then needed 0.28 um to the other net's strips, the guard ring's contact rows came out 0.165 um wide or apart where a row's centre fell between grid points, and unit 1's gate via lay below the start of the gate lines. The straps now stand 0.28 um from the strips, each cut row's first centre is snapped before the pitch is added, and the lines start below the first unit's stub.
+
+Oscillator extraction in the swing bench
+----------------------------------------
+
+- The first swing run on the extracted leaves (``signoff sim signoff/vco.toml swing`` at ss) had not finished one of its two sweeps after 9 minutes, where the schematic took about a minute. Magic writes each finger of a transistor as an instance of its own, 422 where the schematic has 69, and one 47 ns deck ran in 156 s against 20 s on the schematic. ``make extraction`` now merges the fingers that share all four nets, the length and the finger width into one instance (``fukal/extraction.py``), which ran the same deck in 29 s and read the swing 0.4% lower, and ``signoff/vco.toml`` simulates the merged netlists.
