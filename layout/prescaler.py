@@ -6,6 +6,7 @@ from pathlib import Path
 
 import gdstk
 
+from grid import box, snap
 from layers import (DIFF, LI, LICON, LVTN, MCON, MET1, MET1_LABEL, MET1_PIN, MET2, NPC, NSDM, NWELL, POLY, PSDM,
                     TAP, VIA)
 
@@ -195,16 +196,6 @@ ENDCAP = 0.13
 LINE = 0.23
 PAD_X = 0.27
 PAD_Y = 0.33
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
 def centred(cell, layer, x, y, width, height):

@@ -5,6 +5,7 @@ import sys
 
 import gdstk
 
+from grid import box as rect, snap
 from layers import (CAPM, DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET1_PIN, MET2, MET2_LABEL, MET2_PIN, MET3, MET4,
                     MET4_LABEL, MET4_PIN, NPC, NSDM, NWELL, POLY, POLY_RES, PSDM, RPM, TAP, VIA, VIA2, VIA3)
 
@@ -73,16 +74,6 @@ PMOS_X = -30.0
 PMOS_Y = -78.0
 SETTLE_X = -8.0
 SWITCH_Y = -74.0
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
 def square(cell, layer, x, y, size):

@@ -7,6 +7,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from grid import box as rect, snap
 from layers import (CAPM, DIFF, LI, LICON, LVTN, MCON, MET1, MET1_LABEL, MET1_PIN, MET2,  # noqa: E402
                     MET2_LABEL, MET2_PIN, MET3, MET3_LABEL, MET3_PIN, MET4, NPC, NSDM, NWELL, POLY, POLY_RES,
                     PSDM, RPM, TAP, VIA, VIA2, VIA3)
@@ -38,16 +39,6 @@ RING = 0.34           # guard ring tap width
 RING_GAP = 0.7        # from the devices to a guard ring
 BUS = 2.0             # tank bus and port width
 BUS_CENTRE = 2.5      # tank buses at -2.5 (tankp) and +2.5 (tankn)
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space):
