@@ -84,10 +84,10 @@ These are the design's own aims, not rows of the specification. All come from th
 | Figure | tt | ss | ff | Aim | Run |
 |---|---|---|---|---|---|
 | Frequency lag behind vtune after a 20 mV step on cp_out (ns) | 3.6 | 4.2 | 3.4 | at most 20 | `benches/blocks/vco_step.py` by hand on commit 14f5776, band 7 at 0.8 V |
-| Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V) | 105 to 134 | 100 to 146 | 105 to 121 | 120 within 10% | `benches/blocks/vco_sweep.py` by hand, band 7, vtune through lf (tt on commit c048c3f with the tail gate filter, ss and ff before it) |
+| Kvco at 4 GHz over 0.35 to 1.30 V (MHz/V) | 117 to 138 | 107 to 147 | 111 to 133 | 120 within 10% | `benches/blocks/vco_sweep.py` by hand on 52f594b, band 7, vtune through lf |
 | Held-filter offset of pfd and pump at 0.35, 0.8 and 1.30 V (ps) | -0.38, -0.38, +4.05 | +4.26, +0.93, +5.92 | -0.14, +0.01, +2.46 | within 12 at every corner | `benches/offset_window.py` by hand, no mismatch, tt on 0ad03b2 and the others on cbb8e2a; at ss_cold -9.72, -7.80, +3.21 and at ff_hot_low +8.95, +4.86, +3.51 |
-| Oscillator start margin at band 15 and 0.35 V (core's negative conductance over the tank's loss) | 3.18 | 1.93 | 4.83 | at least 2 at ss_cold | `benches/blocks/vco_start.py CORNER --running` by hand on 5029e18; 2.60 at ss_cold and 2.84 at ff_hot_low |
-| Oscillator core current, running, over bands and window ends (mA) | 2.64 to 2.73 | not run | not run | at most 3.0 at tt | the same script with `--band` and `--vtune`, by hand on 5029e18 |
+| Oscillator start margin at band 15 and 0.35 V (core's negative conductance over the tank's loss) | 3.83 | 2.49 | 5.48 | at least 2 at ss_cold | `benches/blocks/vco_start.py CORNER --running` by hand on 52f594b; 3.12 at ss_cold and 3.49 at ff_hot_low |
+| Oscillator core current, running, over bands and window ends (mA) | 2.77 to 2.85 | up to 2.45 | not run | at most 3.0 at tt | the same script with `--band` and `--vtune`, by hand on 52f594b (tt at bands 0 and 15) |
 | PFD reset pulse with the pump as load (ps) | 186.0 to 186.6 | 232.3 to 233.1 | not run | at most 250 at ss | pump bench by hand, no mismatch |
 | Reference spur without mismatch (dBc) | not recorded | -86.5 | not run | at most -45 with mismatch (the row) | pump bench by hand |
 
@@ -210,7 +210,7 @@ Sign-off is given cores, not priorities. `make signoff` gives `signoff/fukal.tom
 | `tables/` | gm/ID and inverter delay tables with their generators |
 | `tests/` | unit tests of every measurement and of the model, test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | block notes, loop and model notes (with the noise budget), controller note, firmware note, crossings, design review, design failures, swap record, datasheet and attempts |
-| `layout/` | the drawn blocks' layout scripts (prescaler, vco_core, cap_bank, varactor), the kit's layer table and the oscillator's leaves for `signoff extract` |
+| `layout/` | the drawn blocks' layout scripts (prescaler, vco_core, cap_bank, varactor), the kit's layer table and grid, and the oscillator's leaves for `signoff extract` |
 | `signoff/` | sign-off configurations (`fukal.toml`, `prescaler.toml`, `vco.toml`), the copies of the locked limits and the pending list |
 
 Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk (`requirements.txt`), KLayout's Python module (`$PYTHON_EXE`, for the layout pictures), Magic and Netgen (through `signoff`), ngspice 45, OpenVAF, Icarus Verilog, Verilator, gcc, OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`), the SKY130 kit under `$PDK_ROOT` and `signoff` are needed.
