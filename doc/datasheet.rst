@@ -315,19 +315,19 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - Limit
      - Run and source
    * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.4755
-     - 3.3523
-     - 3.5703
-     - 3.3628
-     - 3.604
+     - 3.5169
+     - 3.401
+     - 3.6069
+     - 3.4215
+     - 3.6419
      - at most 3.85
      - osc bench, schematic
    * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.3989
-     - 4.3601
-     - 4.4034
-     - 4.391
-     - 4.4729
+     - 4.3756
+     - 4.3452
+     - 4.3708
+     - 4.3735
+     - 4.4476
      - at least 4.03
      - osc bench, schematic
    * - Smallest band overlap (share of a span)
@@ -395,7 +395,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - at least 1.0
      - div bench, schematic
    * - Integrated jitter, 10 kHz to 40 MHz (ps rms)
-     - 0.3425
+     - 0.3354
      - no row
      - no row
      - no row
@@ -419,11 +419,11 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - at most -45
      - pump bench, schematic
    * - Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz)
-     - 3.206
-     - 3.0869
-     - 3.2768
-     - 3.2367
-     - 3.0583
+     - 3.0555
+     - 2.9519
+     - 3.1967
+     - 3.0628
+     - 2.941
      - 1.875 to 3.125
      - model bench, model fitted to schematic blocks
    * - Closed-loop peaking (dB)
@@ -435,19 +435,19 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - at most 1.5
      - model bench, as above
    * - Lock from reset with band search, N = 31 (us)
-     - 16.218
-     - 18.922
-     - 15.178
-     - 16.37
-     - 16.77
+     - 16.618
+     - 18.346
+     - 15.866
+     - 17.13
+     - 16.05
      - at most 20
      - model bench, model with the controller RTL
    * - Lock from reset with band search, N = 32 (us)
-     - 16.45
-     - 19.002
-     - 15.194
-     - 15.802
-     - 14.73
+     - 14.41
+     - 15.282
+     - 15.538
+     - 16.706
+     - 16.05
      - at most 20
      - model bench, as above
    * - Transistor PLL locked after a 100 ps reference step
@@ -467,15 +467,15 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - -12 to 12
      - loop bench, schematic
    * - Model against transistors on the step (% of the step)
-     - 5.06
-     - 4.1
-     - 9.41
-     - 1.58
-     - 5.83
+     - 4.64
+     - 4.11
+     - 10.12
+     - 2.39
+     - 4.86
      - at most 20
      - loop bench, schematic and model
    * - Supply power in lock, 200 fF on clk_out (mW)
-     - 16.489
+     - 16.718
      - 13.919 (no row)
      - 19.265 (no row)
      - 13.236 (no row)
@@ -483,7 +483,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - at most 35 (tt)
      - loop bench, schematic
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.024
+     - 0.037
      - no row
      - no row
      - no row
@@ -500,8 +500,8 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - model_passives bench, model fitted to schematic blocks
    * - Peaking, as above (dB)
      - no row
-     - 0.898
-     - 1.238
+     - 0.91
+     - 1.182
      - no row
      - no row
      - at most 1.5

@@ -25,45 +25,45 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 
 | Row | Figure | tt | ss | ff | ss_cold | ff_hot_low | Limit | Run | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.4755 | 3.3523 | 3.5703 | 3.3628 | 3.604 | at most 3.85 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
-| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.3989 | 4.3601 | 4.4034 | 4.391 | 4.4729 | at least 4.03 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
-| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.506 | 0.428 | 0.578 | 0.383 | 0.583 | at least 0.25 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
-| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.3425 | no row | no row | no row | no row | at most 1.5 | noise bench, CI run of 10f287a | estimate from .noise and the ISF on schematic blocks and the extracted prescaler, shaped by the fitted loop |
-| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | 0.3425 | no row | no row | no row | no row | at most 1.2, gates nothing | noise bench, CI run of 10f287a | as above |
-| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -85.3 | no row | no row | no row | at most -45 | pump bench, CI run of 10f287a | schematic, extracted prescaler |
-| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 19.06 | no row | no row | no row | at most 25 | pump bench, CI run of 10f287a | schematic, extracted prescaler |
-| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.206 | 3.0869 | 3.2768 | 3.2367 | 3.0583 | 1.875 to 3.125 | model bench, CI run of 10f287a | model fitted to schematic blocks and the extracted prescaler |
-| `peaking` | Closed-loop peaking, highest (dB) | 0.835 | 1.282 | 0.953 | 1.022 | 0.88 | at most 1.5 | model bench, CI run of 10f287a | model fitted to schematic blocks and the extracted prescaler |
-| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 16.218 | 18.922 | 15.178 | 16.37 | 16.77 | at most 20 | model bench, CI run of 10f287a | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 16.45 | 19.002 | 15.194 | 15.802 | 14.73 | at most 20 | model bench, CI run of 10f287a | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | no row | no row | 1 | loop bench, CI run of 10f287a | schematic, extracted prescaler |
-| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | 1 | 1 | loop bench, CI run of 10f287a | schematic, extracted prescaler |
-| `power` | Supply power in lock, 200 fF on clk_out (mW) | 16.489 | 13.919 (no row) | 19.265 (no row) | 13.236 (no row) | 16.104 (no row) | at most 35 | loop bench, CI run of 10f287a | schematic, extracted prescaler |
-| `model_agreement` | Model against transistors on the step (% of the step) | 5.06 | 4.1 | 9.41 | 1.58 | 5.83 | at most 20 | loop bench, CI run of 10f287a | schematic with the extracted prescaler, and model |
-| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | 31 | 31 | exactly 31 | div bench, CI run of 10f287a | schematic, extracted prescaler |
-| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | 32 | 32 | exactly 32 | div bench, CI run of 10f287a | schematic, extracted prescaler |
-| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | no row | no row | 0 | logic bench, CI run of 10f287a | model with the controller RTL |
-| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | no row | no row | 0 | logic bench's reset test in Icarus, CI run of 10f287a | RTL |
-| `firmware` | Failed cases of the C bring-up routine (5 cases) | 0 | no row | no row | no row | no row | 0 | logic bench, CI run of 10f287a | model with the controller RTL and the C routine |
-| `flow_violations` | Routing and antenna violations | 0 | no row | no row | no row | no row | 0 | flow bench, CI run of 10f287a | controller after the flow, its own extraction |
-| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | 0.6356 | no row | no row | no row | no row | at least 0 | flow bench, CI run of 10f287a | controller after the flow, its own extraction |
-| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | 0.0988 | no row | no row | no row | no row | at least 0 | flow bench, CI run of 10f287a | controller after the flow, its own extraction |
-| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.024 | no row | no row | no row | no row | at most 0.08 | drift bench, CI run of 10f287a | schematic, extracted prescaler |
-| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -0.75 | 0.35 | -0.19 | -8.18 | 4.15 | -12 to 12 | loop bench, CI run of 10f287a | schematic, extracted prescaler |
-| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.8 | 1.739 | 1.89 | 1.734 | 1.733 | at most 1.95 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
-| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.494 | 3.493 | 3.506 | 3.482 | 3.498 | at least 1.0 | div bench, CI run of 10f287a | schematic, extracted prescaler |
-| `clk_duty_min` (project) | Lowest clk_out duty into 200 fF at the settled trim, both window ends of the band that holds 4 GHz (%) | 50.66 | 50.57 | 50.47 | 50.9 | 50.41 | at least 45 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
-| `clk_duty_max` (project) | Highest clk_out duty, as above (%) | 50.69 | 50.59 | 50.5 | 51.0 | 50.45 | at most 55 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
-| `clk_low` (project) | Highest low level of clk_out, share of vdd, as above (%) | -2.09 | 1.89 | -1.91 | -2.23 | -1.24 | at most 10 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
-| `clk_high` (project) | Lowest high level of clk_out, share of vdd, as above (%) | 102.95 | 95.64 | 103.97 | 96.92 | 102.47 | at least 90 | osc bench, CI run of 10f287a | schematic, extracted prescaler |
-| `bandwidth_passives` (project) | Bandwidth with resistors and MIM at the other end of the corner (MHz) | no row | 2.9958 | 3.48 | no row | no row | 1.875 to 3.125 | model_passives bench, CI run of 10f287a | model fitted to schematic blocks and the extracted prescaler |
-| `peaking_passives` (project) | Peaking, as above (dB) | no row | 0.898 | 1.238 | no row | no row | at most 1.5 | model_passives bench, CI run of 10f287a | model fitted to schematic blocks and the extracted prescaler |
-| `lock_n31_passives` (project) | Lock from reset, N = 31, as above (us) | no row | 19.09 | 15.578 | no row | no row | at most 20 | model_passives bench, CI run of 10f287a | model with the controller RTL, fitted with the extracted prescaler |
-| `lock_n32_passives` (project) | Lock from reset, N = 32, as above (us) | no row | 15.202 | 13.898 | no row | no row | at most 20 | model_passives bench, CI run of 10f287a | model with the controller RTL, fitted with the extracted prescaler |
-| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 6.7656 | 5.2188 | 8.9688 | 5.2188 | 6.625 | at least 4.8 | pre bench, CI run of 10f287a | extracted layout |
-| `vco_swing` (vco) | Smallest peak differential tank amplitude over the 16 bands at vtune 0.35 and 1.30 V (V) | 1.0661 | 0.8468 | 1.2009 | 0.9483 | 1.0056 | at least 0.8 | swing bench, signoff sim by hand on e1f8550 | extracted vco_core, varactor and cap_bank (fingers merged), schematic loads, coil pi model |
+| `range_low` | Lowest frequency, band 15 at 0.35 V (GHz) | 3.5169 | 3.401 | 3.6069 | 3.4215 | 3.6419 | at most 3.85 | osc bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `range_high` | Highest frequency, band 0 at 1.30 V (GHz) | 4.3756 | 4.3452 | 4.3708 | 4.3735 | 4.4476 | at least 4.03 | osc bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `band_overlap` | Smallest overlap of adjacent bands (share of a span) | 0.561 | 0.491 | 0.626 | 0.471 | 0.626 | at least 0.25 | osc bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `jitter` | Integrated jitter, 10 kHz to 40 MHz (ps rms) | 0.3354 | no row | no row | no row | no row | at most 1.5 | noise bench, CI run of f40cc16 | estimate from .noise and the ISF on schematic blocks and the extracted prescaler, shaped by the fitted loop |
+| `jitter_stretch` | Integrated jitter, stretch goal (ps rms) | 0.3354 | no row | no row | no row | no row | at most 1.2, gates nothing | noise bench, CI run of f40cc16 | as above |
+| `ref_spur` | Reference spur, worst of 10 mismatch samples and three vtune points (dBc) | no row | -85.1 | no row | no row | no row | at most -45 | pump bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `phase_error` | Static phase error, untrimmed, worst of 10 mismatch samples and three vtune points (ps) | no row | 19.06 | no row | no row | no row | at most 25 | pump bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `bandwidth` | Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz) | 3.0555 | 2.9519 | 3.1967 | 3.0628 | 2.941 | 1.875 to 3.125 | model bench, CI run of f40cc16 | model fitted to schematic blocks and the extracted prescaler |
+| `peaking` | Closed-loop peaking, highest (dB) | 0.804 | 1.216 | 0.918 | 0.943 | 0.861 | at most 1.5 | model bench, CI run of f40cc16 | model fitted to schematic blocks and the extracted prescaler |
+| `lock_time_n31` | Lock from reset with band search, N = 31 (us) | 16.618 | 18.346 | 15.866 | 17.13 | 16.05 | at most 20 | model bench, CI run of f40cc16 | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_time_n32` | Lock from reset with band search, N = 32 (us) | 14.41 | 15.282 | 15.538 | 16.706 | 16.05 | at most 20 | model bench, CI run of f40cc16 | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_typical` | Transistor PLL locked after a 100 ps reference step | 1 | no row | no row | no row | no row | 1 | loop bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `lock_corners` | As above, every corner | 1 | 1 | 1 | 1 | 1 | 1 | loop bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `power` | Supply power in lock, 200 fF on clk_out (mW) | 16.718 | 14.118 (no row) | 19.549 (no row) | 13.42 (no row) | 16.335 (no row) | at most 35 | loop bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `model_agreement` | Model against transistors on the step (% of the step) | 4.64 | 4.11 | 10.12 | 2.39 | 4.86 | at most 20 | loop bench, CI run of f40cc16 | schematic with the extracted prescaler, and model |
+| `divide_n31` | Division ratio, S = 1, 4.8 GHz in | 31 | 31 | 31 | 31 | 31 | exactly 31 | div bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `divide_n32` | Division ratio, S = 2, 4.8 GHz in | 32 | 32 | 32 | 32 | 32 | exactly 32 | div bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `logic_bench` | Failed checks of the logic bench (12 cases) | 0 | no row | no row | no row | no row | 0 | logic bench, CI run of f40cc16 | model with the controller RTL |
+| `logic_reset` | Outputs unknown after reset | 0 | no row | no row | no row | no row | 0 | logic bench's reset test in Icarus, CI run of f40cc16 | RTL |
+| `firmware` | Failed cases of the C bring-up routine (5 cases) | 0 | no row | no row | no row | no row | 0 | logic bench, CI run of f40cc16 | model with the controller RTL and the C routine |
+| `flow_violations` | Routing and antenna violations | 0 | no row | no row | no row | no row | 0 | flow bench, CI run of f40cc16 | controller after the flow, its own extraction |
+| `flow_setup` | Worst setup slack, slow and fast, 5% derate (ns) | 0.6356 | no row | no row | no row | no row | at least 0 | flow bench, CI run of f40cc16 | controller after the flow, its own extraction |
+| `flow_hold` | Worst hold slack, slow and fast, 5% derate (ns) | 0.0988 | no row | no row | no row | no row | at least 0 | flow bench, CI run of f40cc16 | controller after the flow, its own extraction |
+| `drift_band_held` (project) | vtune shift for 4.000 GHz, band held, -40 to 125 C (V) | 0.037 | no row | no row | no row | no row | at most 0.08 | drift bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `offset_ps` (project) | Zero-charge phase error of pfd and pump, filter held, no mismatch (ps) | -0.75 | 0.55 | 0.57 | -8.17 | 3.78 | -12 to 12 | loop bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `oxide_v_max` (project) | Largest gs, gd or ds of a tank device over a cycle, both window ends (V) | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | at most 1.95 | osc bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `fdiv_high` (project) | Shortest fdiv high phase, 4.8 GHz in, N = 31 and 32 (ns) | 3.494 | 3.493 | 3.506 | 3.482 | 3.498 | at least 1.0 | div bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `clk_duty_min` (project) | Lowest clk_out duty into 200 fF at the settled trim, both window ends of the band that holds 4 GHz (%) | 50.66 | 50.57 | 50.48 | 50.93 | 50.41 | at least 45 | osc bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `clk_duty_max` (project) | Highest clk_out duty, as above (%) | 50.69 | 50.59 | 50.5 | 50.98 | 50.46 | at most 55 | osc bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `clk_low` (project) | Highest low level of clk_out, share of vdd, as above (%) | -2.08 | 1.18 | -1.91 | -2.19 | -1.24 | at most 10 | osc bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `clk_high` (project) | Lowest high level of clk_out, share of vdd, as above (%) | 102.97 | 96.86 | 103.98 | 96.67 | 102.51 | at least 90 | osc bench, CI run of f40cc16 | schematic, extracted prescaler |
+| `bandwidth_passives` (project) | Bandwidth with resistors and MIM at the other end of the corner (MHz) | no row | 2.8809 | 3.3638 | no row | no row | 1.875 to 3.125 | model_passives bench, CI run of f40cc16 | model fitted to schematic blocks and the extracted prescaler |
+| `peaking_passives` (project) | Peaking, as above (dB) | no row | 0.91 | 1.182 | no row | no row | at most 1.5 | model_passives bench, CI run of f40cc16 | model fitted to schematic blocks and the extracted prescaler |
+| `lock_n31_passives` (project) | Lock from reset, N = 31, as above (us) | no row | 15.026 | 16.93 | no row | no row | at most 20 | model_passives bench, CI run of f40cc16 | model with the controller RTL, fitted with the extracted prescaler |
+| `lock_n32_passives` (project) | Lock from reset, N = 32, as above (us) | no row | 16.386 | 16.946 | no row | no row | at most 20 | model_passives bench, CI run of f40cc16 | model with the controller RTL, fitted with the extracted prescaler |
+| `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 6.7656 | 5.2188 | 8.9688 | 5.2188 | 6.625 | at least 4.8 | pre bench, CI run of f40cc16 | extracted layout |
+| `vco_swing` (vco) | Smallest peak differential tank amplitude over the 16 bands at vtune 0.35 and 1.30 V (V) | 1.0661 | 0.8468 | 1.2009 | 0.9483 | 1.0056 | at least 0.8 | swing bench, CI run of f40cc16 | extracted vco_core, varactor and cap_bank (fingers merged), schematic loads, coil pi model |
 
-The figures are those printed by the whole CI run of commit 10f287a on a clean clone (`.ci/run` with an empty HOME on the quiet 8-core machine, which runs `signoff run` on `signoff/fukal.toml` and `signoff/prescaler.toml` side by side at the five corners), read from its `spec/values.csv` and the loop bench's logs. `signoff/prescaler.toml` ended SIGNOFF PASS. `signoff/fukal.toml` ended SIGNOFF OPEN (spec 32 of 34, faults 3 of 3): every row is met but `bandwidth`, missed at the top at tt, ff and ss_cold, and `bandwidth_passives`, missed at ff, which stand on the pending list as out of reach with this varactor (Pending rows, and Open points). Those two rows were met at tt, ss and ff in the CI run of d93e8ab, whose model bench took Kvco from a cubic through four oscillator runs. That cubic missed the varactor groups' ripple, and the bench now takes Kvco from a spline through ten runs about 0.1 V apart (Loop model). The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were tsource (0.211 ps), the pump (0.185 ps) and the oscillator core (0.148 ps). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points). The power row is judged at tt only; the other corners' figures are the loop bench's own.
+The figures are those printed by the whole CI run of commit f40cc16 on a clean clone (`.ci/run` with an empty HOME on the quiet 8-core machine, which runs `signoff run` on `signoff/fukal.toml` beside `signoff/prescaler.toml` and then `signoff/vco.toml` at the five corners), read from its `spec/values.csv` and the loop bench's logs. `signoff/prescaler.toml` and `signoff/vco.toml` ended SIGNOFF PASS. `signoff/fukal.toml` ended SIGNOFF OPEN (spec 32 of 34, faults 3 of 3): every row is met but `bandwidth`, missed at the top at ff, and `bandwidth_passives`, missed at ff with high passives, which stand on the pending list as out of reach with this varactor (Pending rows, and Open points). Over the corners, both N and the lock points the model bench reads the bandwidth from 2.052 MHz (ss_cold) to 3.364 MHz (ff, high passives). The wider bank switches of the swing mend took the top at tt and ss_cold back inside the row, against 3.206 and 3.2367 MHz in the CI run of 10f287a. In `signoff/fukal.toml` every block but the prescaler is simulated as its schematic, the oscillator's drawn leaves included (Pending rows); `vco_swing` alone comes from their extraction. The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were tsource (0.2007 ps), the pump (0.1831 ps) and the oscillator core (0.1497 ps). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points). The power row is judged at tt only; the other corners' figures are the loop bench's own.
 
 The oscillator's tail gate now sits behind a 10 kHz filter that a switch shorts while `preset` is high. Without it the noise bench estimated 3.53 ps (by hand on the tree of commit aa23505), because the tail copies the bias block's noise 200 times and the tank moves about -88 kHz for each uA of tail current. Between the CI runs of e591069 and 9056e00, where the filter is the only change to the circuits, the osc frequencies moved by at most 3.4 MHz, model_agreement by at most 0.94 points, power by at most 0.006 mW, the lock times by up to 1.0 us and the drift row from 0.023 to 0.03 V, all inside their rows. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
@@ -105,30 +105,32 @@ Lock from reset with the band search at N = 32 and tt: band code, vtune and phas
 
 ![Phase noise by source](doc/phase_noise.png)
 
-Every plot above was drawn by `make plots` (`python3 doc/plots.py all build/signoff "CI run of 10f287a"`) from the run folders of the whole CI run of commit 10f287a, and its title names that run, the bench and the corner: the tuning curve of the lock band and the lock from reset from the model bench at tt, the bands from the osc bench at tt, the step response from the loop bench at tt (schematic with the extracted prescaler, and the model), and the phase noise by source from the noise bench at tt, an estimate. The layouts of the prescaler and the routed controller, drawn from the same run, are in the datasheet.
+Every plot above was drawn by `make plots` (`python3 doc/plots.py all build/signoff "CI run of f40cc16"`) from the run folders of the whole CI run of commit f40cc16, and its title names that run, the bench and the corner: the tuning curve of the lock band and the lock from reset from the model bench at tt, the bands from the osc bench at tt, the step response from the loop bench at tt (schematic with the extracted prescaler, and the model), and the phase noise by source from the noise bench at tt, an estimate. The layouts of the prescaler and the routed controller, drawn from the same run, are in the datasheet.
 
 ### Run time
 
-The whole CI run of commit 10f287a on a clean clone (`.ci/run` with an empty HOME, nothing else running on the 8-core machine) took 59.3 minutes of wall time and 379.6 core-minutes (22392.0 s user and 382.9 s system, `/usr/bin/time`), and exited 0. The fukal configuration's spec checks took 3110 s and its faults 416 s; the prescaler configuration's spec took 1575 s beside them. Both are inside the plan's 60 minutes and 400 core-minutes, the wall time by 0.7 minutes. The loop bench takes 30.3 to 38.4 minutes a corner, and the spec checks end with the model benches, which start only when the loop benches free their cores. An earlier run this session, of cce1718, failed because model_passives hung at ff (Design failures, section Operating point under sign-off's settings).
+The whole CI run of commit f40cc16 on a clean clone (`.ci/run` with an empty HOME, nothing else running on the 8-core machine) took 64.9 minutes of wall time and 441.5 core-minutes (26058.9 s user and 428.3 s system, `/usr/bin/time`), and exited 0. That is over the plan's 60 minutes and 400 core-minutes. The fukal configuration's spec checks took 3401 s and its faults 460 s with seven jobs, and they set the wall time. On the eighth core the prescaler configuration (spec 1796 s) and then the oscillator's (spec 1458 s) ran one after the other and ended about 10 minutes before it. Against the CI run of 10f287a the oscillator's configuration added about 25 core-minutes, and the loop benches took 2 to 7 minutes more a corner with the swing mend's oscillator and the eighth core busy. After that run the noise bench's time-out went from 20 to 25 minutes, since 1.5 times its 13.8 minutes is 20.7, and no whole CI run was made again.
 
-| Bench | Minutes a run in the CI run of 10f287a | Time-out (`minutes`) |
+| Bench | Minutes a run in the CI run of f40cc16 | Time-out (`minutes`) |
 |---|---|---|
-| loop | 35.6 (tt), 30.3 (ss), 37.7 (ff), 33.5 (ss_cold), 38.4 (ff_hot_low) | 66 |
-| osc | 9.0 (tt), 8.3 (ss), 11.1 (ff), 9.0 (ss_cold), 9.6 (ff_hot_low) | 25 |
-| div | 0.7 (tt), 0.8 (ss), 0.9 (ff), 0.8 (ss_cold), 0.8 (ff_hot_low) | 10 |
-| pump | 3.9 to 4.9 a sample, ten samples at ss | 10 |
-| model | 5.8 (tt), 5.4 (ss), 6.3 (ff), 5.2 (ss_cold), 5.4 (ff_hot_low) | 15 |
-| model_passives | 5.7 (ss), 7.3 (ff); 5.5 and 6.9 again under the fault `halved_r1` | 15 |
-| noise | 12.1 (tt) | 20 |
-| logic | 3.2; 3.7 again under the fault `search_inverted` | 10 |
-| flow | 8.3 (498 s, one OpenROAD thread) | 20 |
-| drift | 4.4 (tt) | 10 |
-| pre (prescaler configuration) | 3.3 (tt), 7.5 (ss), 6.0 (ff), 5.3 (ss_cold), 4.0 (ff_hot_low) | 15 |
+| loop | 37.5 (tt), 37.1 (ss), 39.4 (ff), 35.8 (ss_cold), 40.3 (ff_hot_low) | 66 |
+| osc | 9.1 (tt), 8.3 (ss), 11.7 (ff), 9.9 (ss_cold), 10.8 (ff_hot_low) | 25 |
+| div | 0.7 (tt), 0.9 (ss), 1.2 (ff), 0.9 (ss_cold), 0.9 (ff_hot_low) | 10 |
+| pump | 4.2 to 5.1 a sample, ten samples at ss | 10 |
+| model | 6.1 (tt), 6.5 (ss), 7.0 (ff), 6.5 (ss_cold), 6.4 (ff_hot_low) | 15 |
+| model_passives | 6.3 (ss), 7.7 (ff); 6.2 and 7.6 again under the fault `halved_r1` | 15 |
+| noise | 13.8 (tt) | 25 |
+| logic | 4.1; 3.8 again under the fault `search_inverted` | 10 |
+| flow | 9.1 (546 s, one OpenROAD thread) | 20 |
+| drift | 5.2 (tt) | 10 |
+| pre (prescaler configuration) | 3.7 (tt), 7.9 (ss), 6.6 (ff), 7.1 (ss_cold), 4.6 (ff_hot_low) | 15 |
+| swing (oscillator configuration) | 4.7 (tt), 4.3 (ss), 5.3 (ff), 5.0 (ss_cold), 4.6 (ff_hot_low) | 10 |
 
-Each time-out is at least one and a half times the longest run of its bench above. The minutes are the span of each run folder's files, from the first file that the bench wrote to its log's last line, so they leave out the start of the Python process. The flow bench writes its results outside its run folder, so its figure is the time that it prints.
+Each time-out is at least one and a half times the longest run of its bench above. The minutes are the span of each run folder's files, from the first file that the bench wrote to its log's last line, so they leave out the start of the Python process. The flow bench writes its results outside its run folder, so its figure is the time that it prints. The prescaler configuration's drc check reported 702 s in that run, against 3 s by hand, and its spec took 1796 s against the 29.2 minutes of its five pre runs; the drc check's time was not looked into.
 
 | Line | Minutes | Run |
 |---|---|---|
+| whole CI on a clean clone of commit f40cc16, five corners, fukal.toml on seven jobs beside the drawn blocks' configurations on one, no nice | 64.9 of wall time on 8 cores, nothing else running (fukal: spec checks 3401 s, faults 460 s; prescaler: spec 1796 s; vco: spec 1458 s), 441.5 core-minutes; fukal SIGNOFF OPEN (the two bandwidth rows, pending), prescaler and vco SIGNOFF PASS, exit 0 | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit 10f287a, five corners, one sign-off job a core over both configurations, no nice | 59.3 of wall time on 8 cores, nothing else running (fukal: spec checks 3110 s, faults 416 s; prescaler: spec 1575 s), 379.6 core-minutes; fukal SIGNOFF OPEN (the two bandwidth rows, pending), prescaler SIGNOFF PASS, exit 0 | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit 429d715, five corners, one sign-off job a core over both configurations, no nice | 64.8 of wall time on 8 cores, nothing else running (fukal: spec checks 2996 s, faults 880 s; prescaler: spec 1694 s), 385.5 core-minutes; fukal SIGNOFF OPEN (the two bandwidth rows, pending), prescaler SIGNOFF PASS, exit 0 | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit d93e8ab, both configurations side by side, every bench started at once, all but the loop at lower priority | 36.6 of wall time on 8 cores, nothing else running (fukal: spec checks 1945 s, faults 237 s), 260 core-minutes (254.9 user and 5.1 system), over the plan's 220; fukal SIGNOFF PASS; prescaler SIGNOFF FAIL because its pre bench, then also at lower priority, ran into its 15-minute time-out (mended in the next commit, below) | `.ci/run` with an empty HOME |
@@ -223,7 +225,7 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 - The extracted prescaler draws 517 uA in divide-by-3 at 4.0 GHz at tt, above its 0.5 mA budget; as the divider uses it (6 of 32 cycles in divide-by-3) it draws about 456 uA.
 - The `pre` bench's search ends on vco_buf's clock swing at tt and ff, and at ss the prescaler's schematic reaches 5.45 GHz in that bench, short of the 6.0 GHz that its sizing aimed at, for the same reason. With a stronger stand-in driver the schematic passed 7.0 GHz at ss (Prescaler note, Sizing). vco_buf draws 1.19 mA into 45 fF at tt and 1.28 mA at ff (hand runs, schematic), at and over its 1.2 mA budget.
 - The divider delay that the loop and model benches fit is taken modulo one tank cycle (250 ps), as their logs say. With the extracted prescaler the path may be one tank cycle longer than the figure used, which moves the loop's pure delay by 0.27 degrees at 3 MHz; it was not measured.
-- The static phase error at ss with mismatch reads at most 19.06 ps in the CI run of 10f287a (sample 6 of ten, schematic with the extracted prescaler) against 25 ps. The held offset without mismatch reaches -9.72 ps at ss_cold with vtune at 0.35 V against the 12 ps of its row (Charge pump note).
+- The static phase error at ss with mismatch reads at most 19.06 ps in the CI run of f40cc16 (sample 6 of ten, schematic with the extracted prescaler) against 25 ps. The held offset without mismatch reaches -9.72 ps at ss_cold with vtune at 0.35 V against the 12 ps of its row (Charge pump note).
 - The loop bench holds its filter for the first 30 ns because a `uic` start from the oscillator's saved state ran up to 0.9 MHz slow for about 28 ns in a 120 ns held run at ff (by hand, schematic; Design failures, section Loop integration); the cause (the body nodes' charging or the coil's zero starting current) was not separated.
 - The drift row has been run at the typical process and supply only.
 - out_buf edges are 44 to 65 ps (10 to 90%, block bench on 6fc443b, schematic) against the 60 ps aim, missed at ss and ss_cold by 5 ps. Its duty loop has not been run with mismatch; the amplifier's own offset is left out of the held runs that settle the trim (0.3 duty point in the settling run at ss_cold).
@@ -235,7 +237,7 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 - The controller's routed layout has been checked with the platform's KLayout deck only. Magic DRC and LVS were not run on it, and the clock crossings carry no bound under the asynchronous clock groups.
 - The tt, ss and ff tables of the pfd note's 10 fF bench, and the Results tables of the prescaler note, come from earlier cuts; the present pump figures at five corners are in the Charge pump note and the prescaler's under its Sizing and Extracted sections. The crossings note's vco_buf and prescaler figures are of the earlier sizing.
 - The bank's 24 um switches and the 185-to-1 tail lift the smallest tank swing at ss to 0.8468 V on the extraction (vco_swing), 6% over its row, and the core's running current at tt to 2.85 mA of its 3 mA (LC oscillator note, Swing).
-- The loop bench took 30.3 to 38.4 minutes a corner in the CI run of 10f287a (block runs, one ngspice at a time, then the transistor run of about 20 minutes), over the 30 minutes a corner beyond which the specification takes two runs in its place. The whole CI run took 59.3 minutes, 0.7 under the plan's 60, so any bench that grows will take it over (Run time).
+- The loop bench took 35.8 to 40.3 minutes a corner in the CI run of f40cc16 (block runs, one ngspice at a time, then the transistor run of about 20 minutes), over the 30 minutes a corner beyond which the specification takes two runs in its place. The whole CI run took 64.9 minutes and 441.5 core-minutes, over the plan's 60 minutes and 400 core-minutes (Run time).
 - The benches of `signoff/fukal.toml` simulate the oscillator's leaves as schematics, which no longer carry wire estimates, and the loop has not been set from the extracted oscillator's Kvco (Design review, DR-38; Pending rows). On the bank alone the drawing adds 38 to 64 fF and up to 0.27 mS across the tank (band 0, most of the loss from the segmented bias resistors; LC oscillator note, bank Layout), which will move range_high and Kvco.
 - Magic counts each MIM's plate pair once more as wiring (about 4.4% of each MIM, Design review, DR-39), so the extracted tank reads that much more capacitance.
 - The cross-coupled pairs' gate resistance is not seen by the capacitance-only extraction. Contacted at both ends it adds about 3.5% to the tank's loss at band 15 at ss (estimate, LC oscillator note, core Layout); shorter fingers would take most of it.
