@@ -300,7 +300,7 @@ A bring-up goes as follows.
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high), ff (1.89 V, -40 C, resistors and MIM capacitors low), ss_cold (ss, 1.71 V, -40 C, resistors and MIM capacitors high) and ff_hot_low (ff, 1.71 V, 125 C, resistors and MIM capacitors low), which together cover -40 to 125 C at 1.71 to 1.89 V. Every figure below comes from the whole CI run of commit 10f287a on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN on the two bandwidth rows, and ``signoff run signoff/prescaler.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its extracted layout and every other block as its schematic. The bandwidth is missed at the top at tt, ff and ss_cold, and with high passives at ff, and those rows stand on the pending list as out of reach with the present varactor, whose Kvco ripples across the window. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high), ff (1.89 V, -40 C, resistors and MIM capacitors low), ss_cold (ss, 1.71 V, -40 C, resistors and MIM capacitors high) and ff_hot_low (ff, 1.71 V, 125 C, resistors and MIM capacitors low), which together cover -40 to 125 C at 1.71 to 1.89 V. Every figure below comes from the whole CI run of commit f40cc16 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN on the two bandwidth rows, and ``signoff run signoff/prescaler.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its extracted layout and every other block as its schematic, the oscillator's drawn leaves included. The bandwidth is missed at the top at ff, and with high passives at ff, and those rows stand on the pending list as out of reach with the present varactor, whose Kvco ripples across the window. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -412,7 +412,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - pump bench, schematic
    * - Reference spur, worst of 10 mismatch samples (dBc)
      - no row
-     - -85.3
+     - -85.1
      - no row
      - no row
      - no row
@@ -476,10 +476,10 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - loop bench, schematic and model
    * - Supply power in lock, 200 fF on clk_out (mW)
      - 16.718
-     - 13.919 (no row)
-     - 19.265 (no row)
-     - 13.236 (no row)
-     - 16.104 (no row)
+     - 14.118 (no row)
+     - 19.549 (no row)
+     - 13.42 (no row)
+     - 16.335 (no row)
      - at most 35 (tt)
      - loop bench, schematic
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
@@ -611,7 +611,7 @@ Phase noise at the output by source, an estimate (noise bench at tt). The dashed
 Power by block
 --------------
 
-The whole macro draws 16.489 mW in lock at tt (loop bench, CI run of commit 10f287a, schematic with the extracted prescaler). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 9.1 mA, or 16.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
+The whole macro draws 16.718 mW in lock at tt (loop bench, CI run of commit f40cc16, schematic with the extracted prescaler). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 9.1 mA, or 16.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -719,7 +719,7 @@ The oscillator's leaves are signed off on their own by ``signoff run signoff/vco
      - 117.2
      - the four groups mirrored about the met4 tank trunk, the bias ladder and the temperature group's bias in a guard ring below
 
-The areas come from ``signoff run signoff/vco.toml`` on the tree of 63dcf93, and the tank nodes' wiring from ``signoff extract`` on the same drawings, summed over every capacitor on the node (extracted layout, capacitance only; LC oscillator note, Layout sections). Most of the tank nodes' figure goes to the leaves' own inner nodes, and part of it is Magic counting each MIM's plate pair once more (Design review, DR-39). The row of the oscillator alone is judged on the extraction, with each device's fingers merged into one instance, the coil's pi model and the buffers' schematics as loads:
+The areas come from the whole CI run of f40cc16 (``signoff run signoff/vco.toml``, SIGNOFF PASS), and the tank nodes' wiring from ``signoff extract`` on the same drawings, summed over every capacitor on the node (extracted layout, capacitance only; LC oscillator note, Layout sections). Most of the tank nodes' figure goes to the leaves' own inner nodes, and part of it is Magic counting each MIM's plate pair once more (Design review, DR-39). The row of the oscillator alone is judged on the extraction, with each device's fingers merged into one instance, the coil's pi model and the buffers' schematics as loads (whole CI run of f40cc16, ``signoff run signoff/vco.toml``, SIGNOFF PASS):
 
 .. list-table::
    :header-rows: 1
