@@ -153,12 +153,12 @@ The status words are used as follows. *Met* means the named run reads inside its
      - On a clean clone of ce0b5f6 with an empty HOME on a quiet 8-core machine, 12 of 32 rows gave no value because their benches ran into their time-outs (osc after 60 minutes, noise and every pump sample after 40, div after 10). The Makefile started 2.5 jobs a core with every bench but the loop under nice 10, and the pre bench had been raised to normal priority, so the niced benches ran at about a tenth of a core. The run took 103 minutes and 571 core-minutes.
      - high
      - One sign-off job a core over both configurations together (the prescaler configuration one, fukal.toml the rest), no nice and no patience, every bench one ngspice at a time and the flow on one OpenROAD thread, the loop rows first in the locked limits, and each bench's minutes at least one and a half times its wall time in the whole CI run. The ss -40 C divider rows went, since the ss_cold corner's divide rows judge them.
-     - The whole CI run on a clean clone of 10f287a with an empty HOME and nothing else running: exit 0, no bench near its time-out (each time-out is at least 1.5 times the bench's longest run, README, Run time), 379.6 core-minutes and 59.3 minutes of wall time. Met, by 0.7 minutes: the loop bench takes 30.3 to 38.4 minutes a corner, and the planted fault ``halved_r1`` is judged on model_passives at two corners (416 s for the faults). The run before it, of cce1718, failed on a hung operating point (Design failures).
+     - The whole CI run on a clean clone of 10f287a with an empty HOME and nothing else running: exit 0, no bench near its time-out (each time-out is at least 1.5 times the bench's longest run, README, Run time), 379.6 core-minutes and 59.3 minutes of wall time. Met, by 0.7 minutes: the loop bench takes 30.3 to 38.4 minutes a corner, and the planted fault ``halved_r1`` is judged on model_passives at two corners (416 s for the faults). The run before it, of cce1718, failed on a hung operating point (Design failures). The whole CI run of f40cc16, with the drawn oscillator's configuration on the core that the drawn blocks share, exited 0 with no bench near its time-out but took 64.9 minutes and 441.5 core-minutes, over the plan: the fukal configuration's spec took 3401 s and its faults 460 s (README, Run time). Open again.
    * - DR-25
      - At ss_cold (ss, 1.71 V, -40 C, passives high) the tank swung 25 mV at band 13 and 0.35 V and 2 mV at band 15 and 0.8 V, because the standard-threshold pairs took the whole supply and the tail fell to 0.51 mA. The osc and loop benches stopped before they measured anything.
      - high
      - The core's pairs are nfet_01v8_lvt (100 um) and pfet_01v8_lvt (80 um, L 0.35), and the tail mirrors 175 to 1, so the tail keeps its headroom at -40 C and the core stays inside its 3 mA at tt.
-     - ``benches/blocks/vco_start.py`` with its tests (``tests/test_vco_start.py``). At band 15 and 0.35 V the start margin is 2.60 at ss_cold, 3.18 at tt, 1.93 at ss, 4.83 at ff and 2.84 at ff_hot_low, and the core draws at most 2.73 mA running at tt (by hand, schematic, tree of 5029e18, LC oscillator note). The osc rows at ss_cold read 3.3628 and 4.3910 GHz, overlap 0.383 and 1.734 V (``signoff sim`` by hand on 7891cc1, extracted prescaler). In the CI run of 429d715 every osc, div, model and loop row is met at ss_cold (3.3628 and 4.3910 GHz, overlap 0.383, 1.734 V, ratios 31 and 32, locked with the model within 1.46% of the step) but the bandwidth, which is DR-33's. Met. The margin is asked at ss_cold only; at ss it is 1.93, and the swing there (0.705 V at band 15) is under the drawn oscillator's locked 0.8 V, which is later work (DR-34).
+     - ``benches/blocks/vco_start.py`` with its tests (``tests/test_vco_start.py``). At band 15 and 0.35 V the start margin is 2.60 at ss_cold, 3.18 at tt, 1.93 at ss, 4.83 at ff and 2.84 at ff_hot_low, and the core draws at most 2.73 mA running at tt (by hand, schematic, tree of 5029e18, LC oscillator note). The osc rows at ss_cold read 3.3628 and 4.3910 GHz, overlap 0.383 and 1.734 V (``signoff sim`` by hand on 7891cc1, extracted prescaler). In the CI run of 429d715 every osc, div, model and loop row is met at ss_cold (3.3628 and 4.3910 GHz, overlap 0.383, 1.734 V, ratios 31 and 32, locked with the model within 1.46% of the step) but the bandwidth, which is DR-33's. Met. The margin is asked at ss_cold only; at ss it is 1.93, and the swing there (0.705 V at band 15) is under the drawn oscillator's locked 0.8 V, which is later work (DR-34). With the swing mend (24 um bank switches, tail 185 to 1) the margin is 2.49 at ss, 3.12 at ss_cold and at least 2.49 at every corner (by hand on 52f594b), and vco_swing holds on the extraction (DR-34).
    * - DR-26
      - At ff_hot_low (ff, 1.71 V, 125 C) with out at 0.35 V the pump's up and down currents parted by 8.3% and dump sat 61 to 88 mV under out, because the replica amplifier's lvt pair, its well on its tail, had a threshold of 0.12 V and ran in triode.
      - medium
@@ -198,17 +198,17 @@ The status words are used as follows. *Met* means the named run reads inside its
      - By hand from the crossings run, Kvco at ss_cold spans 82 to 154 MHz/V, which puts the bandwidth's top near 3.15 MHz and its bottom near 1.76 MHz.
      - medium
      - The model bench prints Kvco's lowest and highest value over the lock points and their ratio beside bw_mhz, and takes Kvco from a spline through ten oscillator runs about 0.1 V apart (``fukal/tuning.py``). The four-run cubic before it missed the varactor groups' ripple and read 59 MHz/V at 0.35 V at ss_cold where the runs give about 128. A flatter Kvco in the varactor is the mend and is not built; R1 alone, the whole filter and a pump code chosen from the search's count were tried and do not hold the row (Bandwidth attempts 3 to 5).
-     - Rows ``bandwidth``, ``peaking``, ``lock_time_n31`` and ``lock_time_n32`` at five corners and the ``_passives`` rows at ss and ff, with ``tests/test_tuning.py`` and ``tests/test_model_bench.py``. By hand on bed6e67 (model fitted to schematic blocks and the extracted prescaler) Kvco spans 89.5 to 158.8 MHz/V at ss_cold (0.564 of its peak) and 83.5 to 155.6 MHz/V with high passives at ff (0.537). The bandwidth tops 3.2361 MHz at ss_cold, 3.2077 at tt, 3.2747 at ff and 3.4773 with high passives at ff, against 3.125, and peaking and both lock times are met everywhere (at most 1.282 dB and 17.298 us). Open: ``fukal:spec:bandwidth`` and ``fukal:spec:bandwidth_passives`` stand on the pending list as out of reach with this varactor, and ``crossing_kvco`` with them. The CI run of 429d715 gives the same bandwidths to the fourth digit.
+     - Rows ``bandwidth``, ``peaking``, ``lock_time_n31`` and ``lock_time_n32`` at five corners and the ``_passives`` rows at ss and ff, with ``tests/test_tuning.py`` and ``tests/test_model_bench.py``. By hand on bed6e67 (model fitted to schematic blocks and the extracted prescaler) Kvco spans 89.5 to 158.8 MHz/V at ss_cold (0.564 of its peak) and 83.5 to 155.6 MHz/V with high passives at ff (0.537). The bandwidth tops 3.2361 MHz at ss_cold, 3.2077 at tt, 3.2747 at ff and 3.4773 with high passives at ff, against 3.125, and peaking and both lock times are met everywhere (at most 1.282 dB and 17.298 us). Open: ``fukal:spec:bandwidth`` and ``fukal:spec:bandwidth_passives`` stand on the pending list as out of reach with this varactor, and ``crossing_kvco`` with them. The CI run of 429d715 gives the same bandwidths to the fourth digit. With the swing mend's bank (CI run of f40cc16) Kvco over the lock points spans 93.2 to 148.6 MHz/V at ss_cold (0.627) and 89.2 to 149.2 with high passives at ff (0.598), and the bandwidth tops 3.1967 MHz at ff and 3.3638 MHz with high passives at ff, met at the other corners. Still open.
    * - DR-34
      - The drawn oscillator's row at 0.6 V peak lay below the 0.4 V a side that out_buf is proven with.
      - medium
      - vco_swing is locked at 0.8 V peak; an amplitude loop is set no lower.
-     - ``signoff/vco.toml`` judges vco_swing on the extraction of ``vco_core``, ``varactor`` and ``cap_bank`` (``layout/vco_core.py``, ``layout/varactor.py``, ``layout/cap_bank.py``) with the coil's pi model and the buffers' schematics as loads (bench ``swing``, ``benches/swing.py``, ``tests/test_swing.py``). The first cut swung 0.705 V at ss on its schematic (Oscillator swing attempt 1). The bank's switches are now 24 um (33 ohm on), which takes the tank's loss at ss and band 15 from 4.17 to 3.45 mS, the tail mirrors 185 to 1, and the fixed bank capacitor is 9 um to give back band 0's range (LC oscillator note, Swing). ``signoff run -j 5 signoff/vco.toml`` on the tree of 63dcf93 gives SIGNOFF PASS: drc and lvs on each leaf, the planted fault ``bank_gate_open`` caught by lvs, and vco_swing 1.0661, 0.8468, 1.2009, 0.9483 and 1.0056 V at tt, ss, ff, ss_cold and ff_hot_low, the least at band 15 and 0.35 V at every corner. No amplitude loop is used. Met.
+     - ``signoff/vco.toml`` judges vco_swing on the extraction of ``vco_core``, ``varactor`` and ``cap_bank`` (``layout/vco_core.py``, ``layout/varactor.py``, ``layout/cap_bank.py``) with the coil's pi model and the buffers' schematics as loads (bench ``swing``, ``benches/swing.py``, ``tests/test_swing.py``). The first cut swung 0.705 V at ss on its schematic (Oscillator swing attempt 1). The bank's switches are now 24 um (33 ohm on), which takes the tank's loss at ss and band 15 from 4.17 to 3.45 mS, the tail mirrors 185 to 1, and the fixed bank capacitor is 9 um to give back band 0's range (LC oscillator note, Swing). ``signoff run -j 5 signoff/vco.toml`` on the tree of 63dcf93 gives SIGNOFF PASS: drc and lvs on each leaf, the planted fault ``bank_gate_open`` caught by lvs, and vco_swing 1.0661, 0.8468, 1.2009, 0.9483 and 1.0056 V at tt, ss, ff, ss_cold and ff_hot_low, the least at band 15 and 0.35 V at every corner. No amplitude loop is used. Met. The whole CI run of f40cc16 gives the same five figures and SIGNOFF PASS on the configuration.
    * - DR-35
      - The minutes table budgeted the loop at 25 minutes a corner against 29.1 to 31.4 measured, had no line for the drawn oscillator's configuration, and the job rule counted two configurations.
      - medium
      - The loop's time-out is set from its measured time, and the Makefile splits one job count of nproc over every configuration in ``signoff/`` (a configuration without a share fails the target).
-     - The README's per-bench minutes of the CI run of 10f287a beside each time-out (loop 30.3 to 38.4 against 66, osc 8.3 to 11.1 against 25, pre 3.3 to 7.5 against 15), 379.6 core-minutes and 59.3 minutes of wall time. Met.
+     - The README's per-bench minutes of the CI run of 10f287a beside each time-out (loop 30.3 to 38.4 against 66, osc 8.3 to 11.1 against 25, pre 3.3 to 7.5 against 15), 379.6 core-minutes and 59.3 minutes of wall time. Met. The CI run of f40cc16 adds the line of the oscillator's configuration (swing 4.3 to 5.3 minutes a corner against 10), and the drawn blocks' configurations now run one after the other on one core beside fukal.toml's nproc - 1 jobs. It took 441.5 core-minutes and 64.9 minutes, over the 400 and 60 of the plan, and the noise bench's 13.8 minutes needed its time-out raised from 20 to 25 after the run. Open: the loop bench's block runs must be shortened (DR-38).
    * - DR-36
      - The lock verdict's phase test asks the last 32 cycles to sit within a fixed 20 ps of the pre-step mean, so a larger step that the loop is still settling reads unlocked.
      - medium
