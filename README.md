@@ -73,9 +73,11 @@ These reasons are those of `signoff/pending`, under its own keys.
 
 | Key | Reason |
 |---|---|
-| `fukal:spec:bandwidth` | out of reach with this varactor: 3.2077 MHz at tt, 3.2747 at ff and 3.2361 at ss_cold against 3.125, because Kvco over the lock points spreads to 0.56 of its peak at ss_cold; R1, the whole filter and a pump code from the search's count were tried (bandwidth attempts 3 to 5), a flatter Kvco is the mend |
-| `fukal:spec:bandwidth_passives` | out of reach with this varactor: 3.4773 MHz at ff with high resistors and MIM against 3.125, Kvco spreads to 0.54 of its peak there; same attempts as the bandwidth row |
-| `crossing_kvco` | Kvco over the lock points spans 89.5 to 158.8 MHz/V at ss_cold and 83.5 to 155.6 with high passives at ff, against 120 within 10%; the varactor groups' ripple sets it |
+| `fukal:spec:bandwidth` | out of reach with this varactor: 3.1967 MHz at ff against 3.125 (CI run of f40cc16, met at the other four corners); over the corners, both N and the lock points the bandwidth spans 2.052 to 3.364 MHz with the passives' crossings, a ratio of 1.64 against the window's 1.67, and R1 moves its two ends apart (bandwidth attempts 3 to 5); the loop is to be set again from the extracted oscillator's Kvco |
+| `fukal:spec:bandwidth_passives` | out of reach with this varactor: 3.3638 MHz at ff with high resistors and MIM against 3.125 (CI run of f40cc16), where Kvco over the lock points falls to 0.598 of its peak; same attempts as the bandwidth row |
+| `crossing_kvco` | Kvco over the lock points spans 93.2 to 148.6 MHz/V at ss_cold and 89.2 to 149.2 with high passives at ff (model bench, CI run of f40cc16), against 120 within 10%; the varactor groups' ripple sets it |
+| `oscillator_extracted_in_loop` | the benches of signoff/fukal.toml still simulate vco_core, varactor and cap_bank as schematics, now without wire estimates: with its fingers merged the extracted oscillator ran 1.5 times as long as its schematic in one deck by hand (29 s against 20 s), which the loop bench's 30 to 38 minutes a corner cannot take inside the hour of CI |
+| `loop_from_extracted_kvco` | the extracted oscillator's range, band spacing, overlap and Kvco at each corner are not yet recorded against the schematic's, and the loop is not yet set from them |
 
 ### Other design figures
 
