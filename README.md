@@ -111,27 +111,28 @@ Every plot above was drawn by `make plots` (`python3 doc/plots.py all build/sign
 
 ### Run time
 
-The whole CI run of commit f40cc16 on a clean clone (`.ci/run` with an empty HOME, nothing else running on the 8-core machine) took 64.9 minutes of wall time and 441.5 core-minutes (26058.9 s user and 428.3 s system, `/usr/bin/time`), and exited 0. That is over the plan's 60 minutes and 400 core-minutes. The fukal configuration's spec checks took 3401 s and its faults 460 s with seven jobs, and they set the wall time. On the eighth core the prescaler configuration (spec 1796 s) and then the oscillator's (spec 1458 s) ran one after the other and ended about 10 minutes before it. Against the CI run of 10f287a the oscillator's configuration added about 25 core-minutes, and the loop benches took 2 to 7 minutes more a corner with the swing mend's oscillator and the eighth core busy. After that run the noise bench's time-out went from 20 to 25 minutes, since 1.5 times its 13.8 minutes is 20.7, and no whole CI run was made again.
+The whole CI run of commit 43f7537, the last commit that is not documentation, on a clean clone (`.ci/run` with an empty HOME, nothing else running on the 8-core machine) took 59.4 minutes of wall time and 401.3 core-minutes (23683.6 s user and 396.7 s system, `/usr/bin/time`), and exited 0. The wall time is inside the plan's 60 minutes by 0.6 minutes, and the core-minutes are 1.3 over its 400. The fukal configuration's spec checks took 3098 s and its faults 431 s with seven jobs, and they set the wall time. On the eighth core the prescaler configuration (spec 1592 s) and then the oscillator's (spec 1309 s) ran one after the other and ended about 10 minutes before it. Every figure of the run equals that of the run of f40cc16 before it (`spec/values.csv` of the three configurations compared). That run took 64.9 minutes and 441.5 core-minutes, and its noise bench took 13.8 minutes, over two thirds of its 20-minute time-out, so the time-out went to 25 minutes before this run.
 
-| Bench | Minutes a run in the CI run of f40cc16 | Time-out (`minutes`) |
+| Bench | Minutes a run in the CI run of 43f7537 | Time-out (`minutes`) |
 |---|---|---|
-| loop | 37.5 (tt), 37.1 (ss), 39.4 (ff), 35.8 (ss_cold), 40.3 (ff_hot_low) | 66 |
-| osc | 9.1 (tt), 8.3 (ss), 11.7 (ff), 9.9 (ss_cold), 10.8 (ff_hot_low) | 25 |
-| div | 0.7 (tt), 0.9 (ss), 1.2 (ff), 0.9 (ss_cold), 0.9 (ff_hot_low) | 10 |
-| pump | 4.2 to 5.1 a sample, ten samples at ss | 10 |
-| model | 6.1 (tt), 6.5 (ss), 7.0 (ff), 6.5 (ss_cold), 6.4 (ff_hot_low) | 15 |
-| model_passives | 6.3 (ss), 7.7 (ff); 6.2 and 7.6 again under the fault `halved_r1` | 15 |
-| noise | 13.8 (tt) | 25 |
-| logic | 4.1; 3.8 again under the fault `search_inverted` | 10 |
-| flow | 9.1 (546 s, one OpenROAD thread) | 20 |
-| drift | 5.2 (tt) | 10 |
-| pre (prescaler configuration) | 3.7 (tt), 7.9 (ss), 6.6 (ff), 7.1 (ss_cold), 4.6 (ff_hot_low) | 15 |
-| swing (oscillator configuration) | 4.7 (tt), 4.3 (ss), 5.3 (ff), 5.0 (ss_cold), 4.6 (ff_hot_low) | 10 |
+| loop | 34.4 (tt), 30.5 (ss), 35.9 (ff), 33.0 (ss_cold), 36.0 (ff_hot_low) | 66 |
+| osc | 9.6 (tt), 8.8 (ss), 11.2 (ff), 9.6 (ss_cold), 8.7 (ff_hot_low) | 25 |
+| div | 0.8 (tt), 1.0 (ss), 1.1 (ff), 0.8 (ss_cold), 0.8 (ff_hot_low) | 10 |
+| pump | 3.7 to 4.5 a sample, ten samples at ss | 10 |
+| model | 6.0 (tt), 5.9 (ss), 6.7 (ff), 5.9 (ss_cold), 6.5 (ff_hot_low) | 15 |
+| model_passives | 6.4 (ss), 7.0 (ff); 5.5 and 7.1 again under the fault `halved_r1` | 15 |
+| noise | 11.4 (tt); 13.8 in the run of f40cc16 | 25 |
+| logic | 3.8; 3.5 again under the fault `search_inverted` | 10 |
+| flow | 8.8 (528 s, one OpenROAD thread) | 20 |
+| drift | 5.1 (tt) | 10 |
+| pre (prescaler configuration) | 4.1 (tt), 8.0 (ss), 6.4 (ff), 4.2 (ss_cold), 3.7 (ff_hot_low) | 15 |
+| swing (oscillator configuration) | 3.9 (tt), 4.2 (ss), 4.3 (ff), 4.7 (ss_cold), 4.5 (ff_hot_low) | 10 |
 
-Each time-out is at least one and a half times the longest run of its bench above. The minutes are the span of each run folder's files, from the first file that the bench wrote to its log's last line, so they leave out the start of the Python process. The flow bench writes its results outside its run folder, so its figure is the time that it prints. The prescaler configuration's drc check reported 702 s in that run, against 3 s by hand, and its spec took 1796 s against the 29.2 minutes of its five pre runs; the drc check's time was not looked into.
+Each time-out is at least one and a half times the longest run of its bench in either run. The minutes are the span of each run folder's files, from the first file that the bench wrote to its log's last line, so they leave out the start of the Python process. The flow bench writes its results outside its run folder, so its figure is the time that it prints. In the run of f40cc16 the prescaler configuration's drc check reported 702 s against 3 s by hand; its cause was not looked into.
 
 | Line | Minutes | Run |
 |---|---|---|
+| whole CI on a clean clone of commit 43f7537, five corners, fukal.toml on seven jobs beside the drawn blocks' configurations on one, no nice | 59.4 of wall time on 8 cores, nothing else running (fukal: spec checks 3098 s, faults 431 s; prescaler: spec 1592 s; vco: spec 1309 s), 401.3 core-minutes; fukal SIGNOFF OPEN (the two bandwidth rows, pending), prescaler and vco SIGNOFF PASS, exit 0 | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit f40cc16, five corners, fukal.toml on seven jobs beside the drawn blocks' configurations on one, no nice | 64.9 of wall time on 8 cores, nothing else running (fukal: spec checks 3401 s, faults 460 s; prescaler: spec 1796 s; vco: spec 1458 s), 441.5 core-minutes; fukal SIGNOFF OPEN (the two bandwidth rows, pending), prescaler and vco SIGNOFF PASS, exit 0 | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit 10f287a, five corners, one sign-off job a core over both configurations, no nice | 59.3 of wall time on 8 cores, nothing else running (fukal: spec checks 3110 s, faults 416 s; prescaler: spec 1575 s), 379.6 core-minutes; fukal SIGNOFF OPEN (the two bandwidth rows, pending), prescaler SIGNOFF PASS, exit 0 | `.ci/run` with an empty HOME |
 | whole CI on a clean clone of commit 429d715, five corners, one sign-off job a core over both configurations, no nice | 64.8 of wall time on 8 cores, nothing else running (fukal: spec checks 2996 s, faults 880 s; prescaler: spec 1694 s), 385.5 core-minutes; fukal SIGNOFF OPEN (the two bandwidth rows, pending), prescaler SIGNOFF PASS, exit 0 | `.ci/run` with an empty HOME |
@@ -239,7 +240,7 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 - The controller's routed layout has been checked with the platform's KLayout deck only. Magic DRC and LVS were not run on it, and the clock crossings carry no bound under the asynchronous clock groups.
 - The tt, ss and ff tables of the pfd note's 10 fF bench, and the Results tables of the prescaler note, come from earlier cuts; the present pump figures at five corners are in the Charge pump note and the prescaler's under its Sizing and Extracted sections. The crossings note's vco_buf and prescaler figures are of the earlier sizing.
 - The bank's 24 um switches and the 185-to-1 tail lift the smallest tank swing at ss to 0.8468 V on the extraction (vco_swing), 6% over its row, and the core's running current at tt to 2.85 mA of its 3 mA (LC oscillator note, Swing).
-- The loop bench took 35.8 to 40.3 minutes a corner in the CI run of f40cc16 (block runs, one ngspice at a time, then the transistor run of about 20 minutes), over the 30 minutes a corner beyond which the specification takes two runs in its place. The whole CI run took 64.9 minutes and 441.5 core-minutes, over the plan's 60 minutes and 400 core-minutes (Run time).
+- The loop bench took 30.5 to 36.0 minutes a corner in the CI run of 43f7537 (35.8 to 40.3 in that of f40cc16), with block runs one ngspice at a time and then the transistor run of about 20 minutes, over the 30 minutes a corner beyond which the specification takes two runs in its place. The whole CI run took 59.4 minutes and 401.3 core-minutes, 0.6 minutes inside the plan's 60 and 1.3 core-minutes over its 400 (Run time), so the extracted oscillator cannot join the loop's benches before the loop bench is shortened.
 - The benches of `signoff/fukal.toml` simulate the oscillator's leaves as schematics, which no longer carry wire estimates, and the loop has not been set from the extracted oscillator's Kvco (Design review, DR-38; Pending rows). On the bank alone the drawing adds 38 to 64 fF and up to 0.27 mS across the tank (band 0, most of the loss from the segmented bias resistors; LC oscillator note, bank Layout), which will move range_high and Kvco.
 - Magic counts each MIM's plate pair once more as wiring (about 4.4% of each MIM, Design review, DR-39), so the extracted tank reads that much more capacitance.
 - The cross-coupled pairs' gate resistance is not seen by the capacitance-only extraction. Contacted at both ends it adds about 3.5% to the tank's loss at band 15 at ss (estimate, LC oscillator note, core Layout); shorter fingers would take most of it.
