@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36, and the drawing of the oscillator added DR-37 to DR-39. DR-24 to DR-37 are taken into this design, though the last CI run is over the run-time plan of DR-24 and DR-35 again and DR-33's bandwidth is still missed at ff. DR-38 and DR-39 stand open. Each row says which. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36, and the drawing of the oscillator added DR-37 to DR-39. DR-24 to DR-37 are taken into this design, though the last CI run is 1.3 core-minutes over the run-time plan of DR-24 and DR-35 and DR-33's bandwidth is still missed at ff. DR-38 and DR-39 stand open. Each row says which. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
 
 The status words are used as follows. *Met* means the named run reads inside its limit, and the run is named. *Open* means the row is missed or not yet measured and stands on the pending list (``signoff/pending``) under the key given. *Not built* means the part that would cover the case is not in the tree. Every binding row that is not on the pending list was also met at each of the five corners it judges in the CI run of commit 429d715 on a clean clone with the extracted prescaler in its benches, where the fukal configuration ended SIGNOFF OPEN on the two bandwidth rows of the pending list and the prescaler configuration SIGNOFF PASS. Figures in the older rows name the runs they came from, at tt, ss and ff.
 
@@ -153,7 +153,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - On a clean clone of ce0b5f6 with an empty HOME on a quiet 8-core machine, 12 of 32 rows gave no value because their benches ran into their time-outs (osc after 60 minutes, noise and every pump sample after 40, div after 10). The Makefile started 2.5 jobs a core with every bench but the loop under nice 10, and the pre bench had been raised to normal priority, so the niced benches ran at about a tenth of a core. The run took 103 minutes and 571 core-minutes.
      - high
      - One sign-off job a core over both configurations together (the prescaler configuration one, fukal.toml the rest), no nice and no patience, every bench one ngspice at a time and the flow on one OpenROAD thread, the loop rows first in the locked limits, and each bench's minutes at least one and a half times its wall time in the whole CI run. The ss -40 C divider rows went, since the ss_cold corner's divide rows judge them.
-     - The whole CI run on a clean clone of 10f287a with an empty HOME and nothing else running: exit 0, no bench near its time-out (each time-out is at least 1.5 times the bench's longest run, README, Run time), 379.6 core-minutes and 59.3 minutes of wall time. Met, by 0.7 minutes: the loop bench takes 30.3 to 38.4 minutes a corner, and the planted fault ``halved_r1`` is judged on model_passives at two corners (416 s for the faults). The run before it, of cce1718, failed on a hung operating point (Design failures). The whole CI run of f40cc16, with the drawn oscillator's configuration on the core that the drawn blocks share, exited 0 with no bench near its time-out but took 64.9 minutes and 441.5 core-minutes, over the plan: the fukal configuration's spec took 3401 s and its faults 460 s (README, Run time). Open again.
+     - The whole CI run on a clean clone of 10f287a with an empty HOME and nothing else running: exit 0, no bench near its time-out (each time-out is at least 1.5 times the bench's longest run, README, Run time), 379.6 core-minutes and 59.3 minutes of wall time. Met, by 0.7 minutes: the loop bench takes 30.3 to 38.4 minutes a corner, and the planted fault ``halved_r1`` is judged on model_passives at two corners (416 s for the faults). The run before it, of cce1718, failed on a hung operating point (Design failures). The whole CI run of f40cc16, with the drawn oscillator's configuration on the core that the drawn blocks share, exited 0 with no bench near its time-out but took 64.9 minutes and 441.5 core-minutes, over the plan: the fukal configuration's spec took 3401 s and its faults 460 s (README, Run time). The run of 43f7537, after the noise bench's time-out was raised, took 59.4 minutes and 401.3 core-minutes with the same figures. The wall time is met by 0.6 minutes, and the core-minutes are 1.3 over.
    * - DR-25
      - At ss_cold (ss, 1.71 V, -40 C, passives high) the tank swung 25 mV at band 13 and 0.35 V and 2 mV at band 15 and 0.8 V, because the standard-threshold pairs took the whole supply and the tail fell to 0.51 mA. The osc and loop benches stopped before they measured anything.
      - high
@@ -208,7 +208,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - The minutes table budgeted the loop at 25 minutes a corner against 29.1 to 31.4 measured, had no line for the drawn oscillator's configuration, and the job rule counted two configurations.
      - medium
      - The loop's time-out is set from its measured time, and the Makefile splits one job count of nproc over every configuration in ``signoff/`` (a configuration without a share fails the target).
-     - The README's per-bench minutes of the CI run of 10f287a beside each time-out (loop 30.3 to 38.4 against 66, osc 8.3 to 11.1 against 25, pre 3.3 to 7.5 against 15), 379.6 core-minutes and 59.3 minutes of wall time. Met. The CI run of f40cc16 adds the line of the oscillator's configuration (swing 4.3 to 5.3 minutes a corner against 10), and the drawn blocks' configurations now run one after the other on one core beside fukal.toml's nproc - 1 jobs. It took 441.5 core-minutes and 64.9 minutes, over the 400 and 60 of the plan, and the noise bench's 13.8 minutes needed its time-out raised from 20 to 25 after the run. Open: the loop bench's block runs must be shortened (DR-38).
+     - The README's per-bench minutes of the CI run of 10f287a beside each time-out (loop 30.3 to 38.4 against 66, osc 8.3 to 11.1 against 25, pre 3.3 to 7.5 against 15), 379.6 core-minutes and 59.3 minutes of wall time. Met. The CI run of f40cc16 adds the line of the oscillator's configuration (swing 4.3 to 5.3 minutes a corner against 10), and the drawn blocks' configurations now run one after the other on one core beside fukal.toml's nproc - 1 jobs. It took 441.5 core-minutes and 64.9 minutes, over the 400 and 60 of the plan, and the noise bench's 13.8 minutes needed its time-out raised from 20 to 25. The run of 43f7537 after that change took 401.3 core-minutes and 59.4 minutes. Open: 1.3 core-minutes over, and the loop bench's block runs must be shortened before the extracted oscillator can join (DR-38).
    * - DR-36
      - The lock verdict's phase test asks the last 32 cycles to sit within a fixed 20 ps of the pre-step mean, so a larger step that the loop is still settling reads unlocked.
      - medium

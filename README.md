@@ -63,7 +63,7 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | `prescaler_fmax` (prescaler) | Highest input frequency dividing by 2 and by 3, from vco_buf into the counters' clocks (GHz) | 6.7656 | 5.2188 | 8.9688 | 5.2188 | 6.625 | at least 4.8 | pre bench, CI run of f40cc16 | extracted layout |
 | `vco_swing` (vco) | Smallest peak differential tank amplitude over the 16 bands at vtune 0.35 and 1.30 V (V) | 1.0661 | 0.8468 | 1.2009 | 0.9483 | 1.0056 | at least 0.8 | swing bench, CI run of f40cc16 | extracted vco_core, varactor and cap_bank (fingers merged), schematic loads, coil pi model |
 
-The figures are those printed by the whole CI run of commit f40cc16 on a clean clone (`.ci/run` with an empty HOME on the quiet 8-core machine, which runs `signoff run` on `signoff/fukal.toml` beside `signoff/prescaler.toml` and then `signoff/vco.toml` at the five corners), read from its `spec/values.csv` and the loop bench's logs. `signoff/prescaler.toml` and `signoff/vco.toml` ended SIGNOFF PASS. `signoff/fukal.toml` ended SIGNOFF OPEN (spec 32 of 34, faults 3 of 3): every row is met but `bandwidth`, missed at the top at ff, and `bandwidth_passives`, missed at ff with high passives, which stand on the pending list as out of reach with this varactor (Pending rows, and Open points). Over the corners, both N and the lock points the model bench reads the bandwidth from 2.052 MHz (ss_cold) to 3.364 MHz (ff, high passives). The wider bank switches of the swing mend took the top at tt and ss_cold back inside the row, against 3.206 and 3.2367 MHz in the CI run of 10f287a. In `signoff/fukal.toml` every block but the prescaler is simulated as its schematic, the oscillator's drawn leaves included (Pending rows); `vco_swing` alone comes from their extraction. The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were tsource (0.2007 ps), the pump (0.1831 ps) and the oscillator core (0.1497 ps). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points). The power row is judged at tt only; the other corners' figures are the loop bench's own.
+The figures are those printed by the whole CI run of commit f40cc16 on a clean clone (`.ci/run` with an empty HOME on the quiet 8-core machine, which runs `signoff run` on `signoff/fukal.toml` beside `signoff/prescaler.toml` and then `signoff/vco.toml` at the five corners), read from its `spec/values.csv` and the loop bench's logs. The whole CI run of 43f7537, after the noise bench's time-out was raised, gives every figure again to the last digit. `signoff/prescaler.toml` and `signoff/vco.toml` ended SIGNOFF PASS. `signoff/fukal.toml` ended SIGNOFF OPEN (spec 32 of 34, faults 3 of 3): every row is met but `bandwidth`, missed at the top at ff, and `bandwidth_passives`, missed at ff with high passives, which stand on the pending list as out of reach with this varactor (Pending rows, and Open points). Over the corners, both N and the lock points the model bench reads the bandwidth from 2.052 MHz (ss_cold) to 3.364 MHz (ff, high passives). The wider bank switches of the swing mend took the top at tt and ss_cold back inside the row, against 3.206 and 3.2367 MHz in the CI run of 10f287a. In `signoff/fukal.toml` every block but the prescaler is simulated as its schematic, the oscillator's drawn leaves included (Pending rows); `vco_swing` alone comes from their extraction. The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were tsource (0.2007 ps), the pump (0.1831 ps) and the oscillator core (0.1497 ps). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points). The power row is judged at tt only; the other corners' figures are the loop bench's own.
 
 The oscillator's tail gate now sits behind a 10 kHz filter that a switch shorts while `preset` is high. Without it the noise bench estimated 3.53 ps (by hand on the tree of commit aa23505), because the tail copies the bias block's noise 200 times and the tank moves about -88 kHz for each uA of tail current. Between the CI runs of e591069 and 9056e00, where the filter is the only change to the circuits, the osc frequencies moved by at most 3.4 MHz, model_agreement by at most 0.94 points, power by at most 0.006 mW, the lock times by up to 1.0 us and the drift row from 0.023 to 0.03 V, all inside their rows. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
