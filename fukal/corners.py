@@ -1,6 +1,7 @@
 """Process corners and the model header for runs outside sign-off."""
 
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -67,4 +68,48 @@ def header(name):
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
+    return "\n".join(lines) + "\n"
+
+
+# Kit lines of a header that set the passives' corners (res_typical and
+# cap_typical in the rescap files stand for nom)
+PASSIVE_LINES = {
+    "resistor parameters": r"(parameters_res_)([a-z]+)(\.spice)",
+    "capacitor parameters": r"(parameters_cap_)([a-z]+)(\.spice)",
+    "rescap models": r"(rescap/res_)([a-z]+)(__cap_)([a-z]+)(\.spice)",
+    "rescap linear models": r"(rescap/res_)([a-z]+)(__cap_)([a-z]+)(__lin\.spice)",
+}
+OTHER_END = {"high": "low", "low": "high"}
+
+
+def other_end(name):
+    if name not in OTHER_END:
+        raise ValueError(f"the header's passives are at the {name} corner, which has no other end")
+    return OTHER_END[name]
+
+
+def high_end(name):
+    if name not in ("nom", "typical", "high", "low"):
+        raise ValueError(f"the header's passives are at an unknown corner {name!r}")
+    return "high"
+
+
+def set_passives(text, pick):
+    """A header with each passive corner name in its kit lines replaced by pick(name).
+
+    Each of the four kit lines that set the passives must appear exactly once,
+    or a ValueError says which does not.
+    """
+    lines = text.splitlines()
+    for name, pattern in PASSIVE_LINES.items():
+        found = [k for k, line in enumerate(lines)
+                 if re.match(r"\s*\.include\s", line, re.IGNORECASE) and re.search(pattern + "$", line.strip())]
+        if len(found) != 1:
+            raise ValueError(f"the header holds {len(found)} lines of {name}, not one")
+        line = lines[found[0]]
+        match = re.search(pattern + "$", line.strip())
+        parts = list(match.groups())
+        for k in ((1,) if len(parts) == 3 else (1, 3)):
+            parts[k] = pick(parts[k])
+        lines[found[0]] = line[:line.rindex(match.group(0))] + "".join(parts)
     return "\n".join(lines) + "\n"

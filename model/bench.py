@@ -1,14 +1,13 @@
 """The model bench: loop bandwidth and peaking from the blocks at the corner, and lock from reset."""
 
 import importlib
-import re
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from fukal import blocks, measure
+from fukal import blocks, corners, measure
 from fukal.ngspice import SimulationError, signoff_paths
 from fukal.settings import FREF, VMID, VTUNE_WINDOW
 
@@ -415,37 +414,16 @@ def lock_us(lock):
     return (START_STOP if lock is None else lock) * 1e6
 
 
-OTHER_END = {"high": "low", "low": "high"}
-
-PASSIVE_LINES = {
-    "resistor parameters": r"(parameters_res_)([a-z]+)(\.spice)",
-    "capacitor parameters": r"(parameters_cap_)([a-z]+)(\.spice)",
-    "rescap models": r"(rescap/res_)([a-z]+)(__cap_)([a-z]+)(\.spice)",
-    "rescap linear models": r"(rescap/res_)([a-z]+)(__cap_)([a-z]+)(__lin\.spice)",
-}
-
-
 def swap_passives(text):
     """The corner's header with its resistor and capacitor corners at the other end.
 
     Each of the four kit lines that set the passives must appear exactly once,
     and each must name a high or low corner, or the bench fails.
     """
-    lines = text.splitlines()
-    for name, pattern in PASSIVE_LINES.items():
-        found = [k for k, line in enumerate(lines)
-                 if re.match(r"\s*\.include\s", line, re.IGNORECASE) and re.search(pattern + "$", line.strip())]
-        if len(found) != 1:
-            raise BenchError(f"the header holds {len(found)} lines of {name}, not one")
-        line = lines[found[0]]
-        match = re.search(pattern + "$", line.strip())
-        parts = list(match.groups())
-        for k in ((1,) if len(parts) == 3 else (1, 3)):
-            if parts[k] not in OTHER_END:
-                raise BenchError(f"the header's {name} are at the {parts[k]} corner, which has no other end")
-            parts[k] = OTHER_END[parts[k]]
-        lines[found[0]] = line[:line.rindex(match.group(0))] + "".join(parts)
-    return "\n".join(lines) + "\n"
+    try:
+        return corners.set_passives(text, corners.other_end)
+    except ValueError as failure:
+        raise BenchError(str(failure))
 
 
 def main(passives=False):
