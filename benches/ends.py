@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Band 0 at the top of the tuning window and at vmid: python3 benches/top.py [mim_high]"""
+"""The bands at the ends of the range, and band 0 at vmid: python3 benches/ends.py [mim_high]"""
 
 import sys
 import time
@@ -16,6 +16,7 @@ from model.bench import count_hz
 from swing import with_loads
 
 TOP_BAND = 0
+BOTTOM_BAND = 15
 
 
 def count_error(frequency, target=F_TARGET, ratio=N_LOCK):
@@ -31,11 +32,12 @@ def count_error(frequency, target=F_TARGET, ratio=N_LOCK):
 
 def main(argv):
     if argv not in ([], ["mim_high"]):
-        sys.exit("usage: top.py [mim_high]")
+        sys.exit("usage: ends.py [mim_high]")
+    mim_high = bool(argv)
     started = time.time()
     header, netlist, folder = signoff_paths()
     folder = Path(folder)
-    if argv:
+    if mim_high:
         header_high = folder / "header_mim_high.spice"
         header_high.write_text("* resistor and MIM corners high\n"
                                + corners.set_passives(Path(header).read_text(), corners.high_end))
@@ -47,16 +49,23 @@ def main(argv):
     top = oscillator.frequency(header, loaded, TOP_BAND, VTUNE_WINDOW[1], folder)
     vmid = blocks.bias_vmid(header, loaded, folder, blocks.corner_vdd())
     at_vmid = oscillator.frequency(header, loaded, TOP_BAND, vmid, folder)
-    error = count_error(at_vmid)
     print(f"band {TOP_BAND}: {top / 1e9:.4f} GHz at {VTUNE_WINDOW[1]} V, {at_vmid / 1e9:.4f} GHz at "
           f"vmid {vmid:.4f} V", file=sys.stderr)
+    figures = {"f_top_ghz": f"{top / 1e9:.4f}", "count_error_vmid": f"{count_error(at_vmid):.2f}"}
+
+    # High MIM only lowers band 15, so the crossings leave it out
+    if not mim_high:
+        bottom = oscillator.frequency(header, loaded, BOTTOM_BAND, VTUNE_WINDOW[0], folder)
+        print(f"band {BOTTOM_BAND}: {bottom / 1e9:.4f} GHz at {VTUNE_WINDOW[0]} V", file=sys.stderr)
+        figures["f_bottom_ghz"] = f"{bottom / 1e9:.4f}"
+
     print(f"bench minutes: {(time.time() - started) / 60:.1f}", file=sys.stderr)
-    print(f"f_top_ghz = {top / 1e9:.4f}")
-    print(f"count_error_vmid = {error:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except (SimulationError, ValueError) as failure:
-        sys.exit(f"top bench failed: {failure}")
+        sys.exit(f"ends bench failed: {failure}")

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import top  # noqa: E402
+import ends  # noqa: E402
 from fukal import corners  # noqa: E402
 from fukal.measure import MeasureError  # noqa: E402
 
@@ -15,20 +15,20 @@ from fukal.measure import MeasureError  # noqa: E402
 
 def test_one_count_is_a_256th_of_the_reference_times_n():
     # 15.625 MHz slow is one count at N = 32, not two or a half
-    assert top.count_error(4e9 - 15.625e6) == pytest.approx(-1.0)
-    assert top.count_error(4e9 + 2 * 15.625e6) == pytest.approx(2.0)
-    assert top.count_error(3.875e9 - 15.136719e6, target=3.875e9, ratio=31) == pytest.approx(-1.0, abs=1e-4)
+    assert ends.count_error(4e9 - 15.625e6) == pytest.approx(-1.0)
+    assert ends.count_error(4e9 + 2 * 15.625e6) == pytest.approx(2.0)
+    assert ends.count_error(3.875e9 - 15.136719e6, target=3.875e9, ratio=31) == pytest.approx(-1.0, abs=1e-4)
 
 
 def test_slow_band_reads_negative():
-    assert top.count_error(3.946e9) == pytest.approx(-3.456, abs=1e-3)
-    assert top.count_error(4.03e9) > 0
+    assert ends.count_error(3.946e9) == pytest.approx(-3.456, abs=1e-3)
+    assert ends.count_error(4.03e9) > 0
 
 
 @pytest.mark.parametrize("frequency", [np.nan, np.inf, 0.0, -4e9])
 def test_unusable_frequency_fails(frequency):
     with pytest.raises(MeasureError):
-        top.count_error(frequency)
+        ends.count_error(frequency)
 
 
 # resistor and MIM corners set high
