@@ -256,3 +256,8 @@ Oscillator extraction in the swing bench
 ----------------------------------------
 
 - The first swing run on the extracted leaves (``signoff sim signoff/vco.toml swing`` at ss) had not finished one of its two sweeps after 9 minutes, where the schematic took about a minute. Magic writes each finger of a transistor as an instance of its own, 422 where the schematic has 69, and one 47 ns deck ran in 156 s against 20 s on the schematic. ``make extraction`` now merges the fingers that share all four nets, the length and the finger width into one instance (``fukal/extraction.py``), which ran the same deck in 29 s and read the swing 0.4% lower, and ``signoff/vco.toml`` simulates the merged netlists.
+
+Range of the drawn oscillator
+-----------------------------
+
+- On the extraction of the three drawn leaves, band 0 at 1.30 V reached only 4.0127 GHz at ss and 4.0294 GHz at ff against 4.03, and 4.0010 and 3.9872 GHz at tt and ff with resistors and MIM high. At vmid band 0 read 3.46 counts slow at ss and 4.08 and 4.87 counts slow at the two MIM-high crossings, so the search could fail band 0 at -4 with 4.000 GHz still inside the window, and at ff with MIM high 4.000 GHz could not be produced at all (``ends`` and ``ends_mim_high`` benches, ``signoff sim`` one corner each, bank of commit cbe2799). Cause: the fixed MIM was sized on the schematic, where band 0 reached 4.34 GHz at ss, and the drawing's wiring and Magic's count of each MIM's plates lower every band by about 7.5%. The benches that read the tank's frequency simulate the schematic leaves, and the one bench on the extraction read the amplitude. Fix: the fixed MIM is 7 um square (102 fF) instead of 9 um (167 fF), sized on the extraction, and the oscillator's configuration holds band 0's top, band 15's bottom and band 0's count at vmid on the extraction.

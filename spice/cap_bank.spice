@@ -3,7 +3,7 @@
 .subckt cap_bank vdd vss tankp tankn band3 band2 band1 band0
 
 * fixed tank capacitance
-Xfix0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 167 fF, sets band 0 at the top of the range with the 24 um switches' off capacitance
+Xfix0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 102 fF, sets band 0 over the top of the range on the drawn tank, whose wiring lowers every band
 
 * switch gate drive at 0.95 of the band level
 * An on switch's inner nodes dip about 80 mV below vss on the tank's common-mode swing, so a gate at
