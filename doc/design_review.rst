@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36, and the drawing of the oscillator added DR-37 to DR-39. DR-24 to DR-37 are taken into this design, though the last CI run is 1.3 core-minutes over the run-time plan of DR-24 and DR-35 and DR-33's bandwidth is still missed at ff. DR-38 and DR-39 stand open. Each row says which. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36, and the drawing of the oscillator added DR-37 to DR-40. DR-24 to DR-37 are taken into this design, though the last CI run is 1.3 core-minutes over the run-time plan of DR-24 and DR-35 and DR-33's bandwidth is still missed at ff. DR-38 and DR-39 stand open. Each row says which. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
 
 The status words are used as follows. *Met* means the named run reads inside its limit, and the run is named. *Open* means the row is missed or not yet measured and stands on the pending list (``signoff/pending``) under the key given. *Not built* means the part that would cover the case is not in the tree. Every binding row that is not on the pending list was also met at each of the five corners it judges in the CI run of commit 429d715 on a clean clone with the extracted prescaler in its benches, where the fukal configuration ended SIGNOFF OPEN on the two bandwidth rows of the pending list and the prescaler configuration SIGNOFF PASS. Figures in the older rows name the runs they came from, at tt, ss and ff.
 
@@ -229,3 +229,8 @@ The status words are used as follows. *Met* means the named run reads inside its
      - low
      - None yet. The error adds capacitance, so the extracted range and swing are pessimistic by it. The kit's documentation of the MIM's extraction has not been read against it.
      - Open. The drawings' notes state their figures with it included.
+   * - DR-40
+     - On the extraction band 0 missed 4.03 GHz at ss, ff and MIM high, and could fail the search at vmid.
+     - high
+     - Fixed MIM 7 um, set on extraction.
+     - ``band0_top``, ``band0_count`` and MIM-high rows, CI run of CIRUN. Met.

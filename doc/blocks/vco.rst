@@ -252,7 +252,7 @@ The candidates below were run through the start-margin script's own decks (``dec
      - 2.850
      - 4.339
 
-The bank's part of the loss halves each time the switch width doubles, while the coil's stays, so every step past 16 um buys less. Every um of switch also adds off capacitance to its cell, and band 0 at ss fell by 1.9, 3.4 and 4.8% at 16, 24 and 32 um. We kept 24 um (six fingers of 4 um, as the 8 um switch had two) with the tail at 185 to 1, which leaves the current 5% under the budget at tt. The fixed capacitor then went from 10.1 to 9 um square (210 to 167 fF) to give band 0 back most of its range, and the higher frequency at band 15 also lowers the loss there. With it band 0 at ss reads 4.339 GHz at 1.30 V (7.7% over 4.03 GHz) and band 15 at ff 3.601 GHz at 0.35 V (6.5% under 3.85 GHz). A 9.2 um capacitor read 4.314 and 3.590 GHz. We kept more room at the top, because the extraction's wiring capacitance lowers every band.
+The bank's part of the loss halves each time the switch width doubles, while the coil's stays, so every step past 16 um buys less. Every um of switch also adds off capacitance to its cell, and band 0 at ss fell by 1.9, 3.4 and 4.8% at 16, 24 and 32 um. We kept 24 um (six fingers of 4 um, as the 8 um switch had two) with the tail at 185 to 1, which leaves the current 5% under the budget at tt. The fixed capacitor then went from 10.1 to 9 um square (210 to 167 fF) to give band 0 back most of its range, and the higher frequency at band 15 also lowers the loss there. With it band 0 at ss reads 4.339 GHz at 1.30 V (7.7% over 4.03 GHz) and band 15 at ff 3.601 GHz at 0.35 V (6.5% under 3.85 GHz). A 9.2 um capacitor read 4.314 and 3.590 GHz. We kept more room at the top, because the extraction's wiring capacitance lowers every band. That room did not cover the drawing, and the fixed capacitor is now 7 um square, set on the extraction (Range on the extraction). The swing figures of this section are those of the 9 um capacitor.
 
 The final circuit at every band and both ends of the window at ss and ss_cold is below, with bands 0 and 15 at the other three corners (``python3 benches/blocks/vco_start.py CORNER --band B --vtune V --running``, schematic, tree of commit 52f594b). Each cell gives the peak differential swing (V) and the core's running current (mA, mean over whole cycles, including the diode's 20 uA).
 
@@ -416,17 +416,100 @@ The row itself is judged by ``signoff/vco.toml`` on the extraction of the three 
 
 The schematic column is the smallest of the runs in Swing. At ss the swing falls smoothly from 1.1586 V (band 0, 1.30 V) to 0.8468 V (band 15, 0.35 V), and every band reads 0.018 to 0.024 V higher at 1.30 V than at 0.35 V. The swing bench took 265 to 283 s a corner with five corners at once.
 
+Range on the extraction
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The drawing adds capacitance across the tank in every leaf (about 60 fF on each tank node in the core, 78 to 80 fF in the bank and 117 fF in the varactor, part of it Magic's count of the MIM plates of DR-39), and every band lies about 7.5% lower on the extraction than on the schematic. The fixed MIM is therefore set on the extraction. The configuration's bench ``ends`` (``benches/ends.py``) runs the oscillator with the same loads as ``swing`` at band 0 with ``vtune`` at 1.30 V, at band 0 with ``vtune`` at the bias block's ``vmid``, where the search counts, and at band 15 with ``vtune`` at 0.35 V. Each is one osc run through the lf cell, read from 25 to 29 ns with the osc bench's 4 ps step, which reads the tank about 3 MHz low. Band 0 at ``vmid`` is printed as the error of the search's 256-cycle comparison at N = 32, in counts of 15.625 MHz. The search reads that error rounded up or down, by the phase at which its window starts, and fails band 0 at -4 (Controller note), so the row asks for at least -3, which no starting phase can fail. ``ends_mim_high`` runs band 0 again at tt and ff with the resistor and MIM corners set high, where the drawn tank is largest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 at 1.30 V (GHz)
+     - Band 0 at vmid (counts)
+     - Band 15 at 0.35 V (GHz)
+   * - tt
+     - 4.2184
+     - +9.45
+     - 3.4622
+   * - ss
+     - 4.2145
+     - +8.85
+     - 3.3630
+   * - ff
+     - 4.1853
+     - +7.82
+     - 3.5316
+   * - ss_cold
+     - 4.2480
+     - +10.99
+     - 3.3829
+   * - ff_hot_low
+     - 4.2513
+     - +11.33
+     - 3.5648
+   * - tt, resistors and MIM high
+     - 4.1983
+     - +7.99
+     - not run
+   * - ff, resistors and MIM high
+     - 4.1801
+     - +6.95
+     - not run
+   * - limit
+     - at least 4.03
+     - at least -3
+     - at most 3.85
+
+FIGURES_RUN. Band 0 keeps 3.7% over 4.03 GHz at the worst case (ff with MIM high) and band 15 lies 7.4% under 3.85 GHz at ff_hot_low. At ``vmid`` band 0 runs at least 6.95 counts fast, so 4.000 GHz lies below ``vmid`` in band 0 everywhere and the search settles on a lower band.
+
+The fixed MIM was sized by scaling it, with Magic's count over its plates, in the merged netlist of the 9 um drawing, and by running the same decks on the schematic leaves that ``signoff/fukal.toml`` still simulates (``signoff sim``, one corner each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixed MIM
+     - Band 0 at 1.30 V, ss, extracted (GHz)
+     - Band 0 at 1.30 V, ff with MIM high, extracted (GHz)
+     - Bandwidth at ss_cold, schematic (MHz)
+   * - 9 um (167 fF), before
+     - 4.0127
+     - 3.9872
+     - 3.0628
+   * - 8.5 um
+     - not run
+     - not run
+     - 3.087
+   * - 8.0 um
+     - not run
+     - not run
+     - 3.1128
+   * - 7.5 um
+     - 4.1661
+     - 4.1339
+     - 3.1396
+   * - 7.0 um (102 fF), kept
+     - 4.2146
+     - 4.1802
+     - 3.1251
+   * - 6.5 um
+     - 4.2614
+     - 4.2249
+     - 3.1528
+
+The 9 um row is the bench's own on the bank of commit cbe2799, and its bandwidth that of the CI run of f40cc16. At 7 um both ends of the drawn range keep room, 3.7% at the top and 7.4% at the bottom. On the schematic leaves every band rises with it, and the band that holds 4.000 GHz moves up by about two codes (band 7 instead of band 5 at ss_cold). There more of the bank is switched in, the tank swings less, and the varactor's Kvco peaks higher (152.2 against 148.6 MHz/V at ss_cold), so the model bench's bandwidth at ss_cold rose from 3.0628 to 3.1251 MHz, over the 3.125 of the bandwidth row by 0.1 kHz (Loop model, and Pending rows in the README). No fixed MIM from 6.5 to 7.5 um kept it inside, and 8.0 and 8.5 um leave band 0 too little room on the extraction (at 8.0 um the model bench's lock at N = 31 also took 23.658 us at tt). With the extracted leaves in the model bench by hand (``signoff sim`` on a copy of ``signoff/fukal.toml`` whose oscillator leaves and prescaler take their merged extractions, tree of 563b7bf), 4.000 GHz lies in band 3 at ss_cold and tt and the bandwidth reads 3.1172 MHz at ss_cold and 3.0647 MHz at tt.
+
 Capacitor bank
 --------------
 
-The bank is built from one unit cell repeated 15 times (1, 2, 4 and 8 cells for ``band0`` to ``band3``). A cell is two 5.3 x 5.3 um MIM capacitors (59 fF each) from the tank nodes to a switch, an NMOS switch of 24 um (six fingers of 4 um, L 0.15, about 33 ohm on) across the two inner nodes, two minimum NMOS pull-downs and two 100 kohm resistors from the inner nodes back to the tank nodes. When the cell is off, the resistors hold the inner nodes at the tank's own DC level. This keeps every junction reverse biased and keeps the inner nodes inside the rails, which biasing them to ``vdd`` would not do. A fixed 167 fF MIM (9 x 9 um) across the tank sets band 0 at the top of the range.
+The bank is built from one unit cell repeated 15 times (1, 2, 4 and 8 cells for ``band0`` to ``band3``). A cell is two 5.3 x 5.3 um MIM capacitors (59 fF each) from the tank nodes to a switch, an NMOS switch of 24 um (six fingers of 4 um, L 0.15, about 33 ohm on) across the two inner nodes, two minimum NMOS pull-downs and two 100 kohm resistors from the inner nodes back to the tank nodes. When the cell is off, the resistors hold the inner nodes at the tank's own DC level. This keeps every junction reverse biased and keeps the inner nodes inside the rails, which biasing them to ``vdd`` would not do. A fixed 102 fF MIM (7 x 7 um) across the tank places band 0 above the top of the range on the drawn tank (Range on the extraction).
 
 The switch gives a cell a Q of about 40 at 4 GHz, so the bank takes about a tenth of the tank's loss at band 15. The first cut's 8 um switch (Q about 14) took about a quarter, and the current-limited core then swung only 0.705 V there at ss (Swing). The wider switch has more off capacitance, which cost band 0 about 3.4% of frequency, and the fixed capacitor was made smaller to give it back. The bank still loads the tank more as cells switch in, and the swing falls from 1.40 V at band 0 to 1.13 V at band 15 (tt, 1.30 and 0.35 V). Each band bit's gates now carry three times the capacitance. The ``band3`` pin loads its driver with 154 fF low and 265 fF high, against 58 and 99 fF with the 8 um switches (bank alone, tank nodes held at 0.68 V, AC at 10 MHz, tt, schematic, by hand), and ``band0`` with an eighth of that. After a step on ``band3``, ``gate3`` reaches 99% of its level in 17.5 ns at ss, against 6.7 ns with the 8 um switches, well inside a search step of 128 reference cycles (same circuit, by hand).
 
 Layout
 ^^^^^^
 
-``layout/cap_bank.py`` draws the bank (``python3 layout/cap_bank.py build/gds/cap_bank.gds``) with the sizes of the schematic, 24 um switches in six fingers and a 9 um fixed MIM. The unit cell is drawn once as the cell ``cap_bank_unit`` and placed 15 times in one column at a pitch of 7.0 um, unit 1 (``band0``) nearest the tank pins and units 8 to 15 (``band3``) at the far end. Each unit is a mirror image about its vertical axis, with the tankp side on the left. The switch sits on the axis with its six 4 um fingers lying across the cell, and its two pull-downs beside it, all inside a ptap guard ring to ``vss``. The three inner contact strips are the tankp side and the four outer ones the tankn side, as the schematic's drain and source areas have it. On each side a met1 strap 3.1 um high runs from the strips' ends to a via stack (36 vias and 21 via2) under the MIM's bottom plate. The MIMs come next, and the 100 kohm bias resistors lie outside them as ten straight 9.8 um segments in series, joined by li at alternate ends. The met4 trunks of ``tankp`` and ``tankn`` run over the MIMs' top plates, 4.9 um wide and 13.4 um apart, from the pins at the bottom edge to the last unit, and a short met4 branch in each unit takes the bias resistor's tank end. The four gate lines and a ``vss`` line run on met2 down the middle of the column. Each unit's gate stub (met1 under all four lines) meets its own bit's line through one via, which the top cell places. The fixed MIM lies between the trunks at the pin end, its top plate under the tankp trunk and its bottom plate taken on met3 to the tankn trunk. The gate dividers lie at the far end: each 10 kohm resistor is one segment under its own gate line, and each 190 kohm resistor is twelve 15.55 um segments beside the column. The band, ``vss`` and ``vdd`` pins are on met2 at that edge. ``vdd`` is a pin only, as nothing in the bank uses it. Every place in the unit follows from the switch's width and finger count and the MIM's size, which are constants at the top of the script.
+``layout/cap_bank.py`` draws the bank (``python3 layout/cap_bank.py build/gds/cap_bank.gds``) with the sizes of the schematic, 24 um switches in six fingers and a 7 um fixed MIM. The unit cell is drawn once as the cell ``cap_bank_unit`` and placed 15 times in one column at a pitch of 7.0 um, unit 1 (``band0``) nearest the tank pins and units 8 to 15 (``band3``) at the far end. Each unit is a mirror image about its vertical axis, with the tankp side on the left. The switch sits on the axis with its six 4 um fingers lying across the cell, and its two pull-downs beside it, all inside a ptap guard ring to ``vss``. The three inner contact strips are the tankp side and the four outer ones the tankn side, as the schematic's drain and source areas have it. On each side a met1 strap 3.1 um high runs from the strips' ends to a via stack (36 vias and 21 via2) under the MIM's bottom plate. The MIMs come next, and the 100 kohm bias resistors lie outside them as ten straight 9.8 um segments in series, joined by li at alternate ends. The met4 trunks of ``tankp`` and ``tankn`` run over the MIMs' top plates, 4.9 um wide and 13.4 um apart, from the pins at the bottom edge to the last unit, and a short met4 branch in each unit takes the bias resistor's tank end. The four gate lines and a ``vss`` line run on met2 down the middle of the column. Each unit's gate stub (met1 under all four lines) meets its own bit's line through one via, which the top cell places. The fixed MIM lies between the trunks at the pin end, its top plate under the tankp trunk and its bottom plate taken on met3 to the tankn trunk. The gate dividers lie at the far end: each 10 kohm resistor is one segment under its own gate line, and each 190 kohm resistor is twelve 15.55 um segments beside the column. The band, ``vss`` and ``vdd`` pins are on met2 at that edge. ``vdd`` is a pin only, as nothing in the bank uses it. Every place in the unit follows from the switch's width and finger count and the MIM's size, which are constants at the top of the script.
 
 .. image:: ../cap_bank_layout.png
    :width: 480
@@ -459,23 +542,23 @@ The capacitance on each pin node is the sum of every coupling capacitor on it in
      - To its own side's inner nodes
      - Other
    * - ``tankp``
-     - 81.0
+     - 78.0
      - 13.6
-     - 8.1
+     - 5.1
      - 52.9
-     - 6.5
+     - 6.4
    * - ``tankn``
-     - 83.4
-     - 15.8
-     - 8.1
+     - 79.7
+     - 15.3
+     - 5.1
      - 53.0
-     - 6.5
+     - 6.3
 
-Most of the tank's figure is not wire. Magic counts the met4 over each capm as met4 over met3 and puts it beside the MIM device. The kit's own 5.3 um MIM, drawn by Magic's device generator and extracted alone, gets 2.91 fF that way, and our units get 3.5 fF each, which makes the 53 fF over 15 units. The 8.1 fF across the tank is the same count over the fixed MIM. The extraction therefore simulates each unit about 6% larger than the schematic. The wiring proper is the 13.6 and 15.8 fF to ``vss``, mostly the fringe of the two trunks. tankn carries 2.2 fF more because the fixed MIM's bottom plate hangs on it. The first cut (commit 0005e4a, 8 um switches) ran 7.9 um trunks over the plates' rims with the fixed MIM under the tankp trunk, and gave 93.8 and 96.4 fF.
+Most of the tank's figure is not wire. Magic counts the met4 over each capm as met4 over met3 and puts it beside the MIM device. The kit's own 5.3 um MIM, drawn by Magic's device generator and extracted alone, gets 2.91 fF that way, and our units get 3.5 fF each, which makes the 53 fF over 15 units. The 5.1 fF across the tank is the same count over the fixed MIM. The extraction therefore simulates each unit about 6% larger than the schematic. The wiring proper is the 13.6 and 15.8 fF to ``vss``, mostly the fringe of the two trunks. tankn carries 1.7 fF more because the fixed MIM's bottom plate hangs on it. The first cut (commit 0005e4a, 8 um switches) ran 7.9 um trunks over the plates' rims with the fixed MIM under the tankp trunk, and gave 93.8 and 96.4 fF.
 
 Each inner node carries about 9.5 fF of wiring besides the count beside its MIM: 3.1 fF to ``vss`` (the MIM's own bottom plate gets 1.81 fF to the substrate in the extraction of the kit's MIM alone), 3.9 fF across the switch to the other side's inner node, 1.7 fF to the gate nets, and 0.8 fF to the neighbouring units. With the unit switched out, that capacitance stands in series with each MIM and adds to the bank's off capacitance, which is what the drawing costs at band 0 (below).
 
-The bank alone was driven at 4 GHz with its tank nodes at 0.9 V and 1 V differential, schematic against extraction (one AC run by hand at tt, 3 s, of ``spice/cap_bank.spice`` and ``build/extracted/cap_bank.spice`` of commit 63bfafb).
+The bank alone was driven at 4 GHz with its tank nodes at 0.9 V and 1 V differential, schematic against extraction (one AC run by hand at tt, 3 s, of ``spice/cap_bank.spice`` and ``build/extracted/cap_bank.spice`` of commit 563b7bf).
 
 .. list-table::
    :header-rows: 1
@@ -486,22 +569,22 @@ The bank alone was driven at 4 GHz with its tank nodes at 0.9 V and 1 V differen
      - Differential G, schematic (mS)
      - Differential G, extracted (mS)
    * - 0
-     - 268.5
-     - 332.8
+     - 203.3
+     - 264.6
      - 0.008
      - 0.276
    * - 8
-     - 458.8
-     - 509.4
-     - 0.181
+     - 393.8
+     - 441.2
+     - 0.208
      - 0.387
    * - 15
-     - 625.3
-     - 663.8
-     - 0.333
+     - 560.4
+     - 595.6
+     - 0.382
      - 0.487
 
-The drawing adds 38 to 64 fF across the tank, most at band 0, and also adds loss. At band 0 nearly all of the added 0.27 mS comes from the bias resistors: drawn as ten segments, each segment's model puts its own share of the poly's capacitance to the substrate on the inner nodes of the chain, where it loads the tank through the resistance, while the schematic's single 98 um device puts it at its two ends. With every capacitor of the extraction removed, the extracted devices alone still read 0.262 mS at band 0 and 0.414 mS at band 15. A real 98 um resistor is distributed, so the segmented figure is the nearer one.
+The drawing adds 35 to 61 fF across the tank, most at band 0, and also adds loss. At band 0 nearly all of the added 0.27 mS comes from the bias resistors: drawn as ten segments, each segment's model puts its own share of the poly's capacitance to the substrate on the inner nodes of the chain, where it loads the tank through the resistance, while the schematic's single 98 um device puts it at its two ends. With every capacitor of the extraction removed, the extracted devices alone still read 0.262 mS at band 0 and 0.414 mS at band 15. A real 98 um resistor is distributed, so the segmented figure is the nearer one.
 
 The whole oscillator sees the same. The start-margin script was run at ss on the tree of commit 52f594b, whose circuits this drawing follows, as it stands and again with ``spice/cap_bank.spice`` replaced by the extraction of commit 63bfafb, the rest of the oscillator still its schematic (``python3 benches/blocks/vco_start.py ss --band B --vtune V``, by hand, about 10 s each, one ngspice at a time).
 
@@ -525,7 +608,7 @@ The whole oscillator sees the same. The start-margin script was run at ss on the
      - 1.761 / 2.190
      - 4.91 / 3.95
 
-The drawn bank lowers band 0's resonance by 4.7% and band 15's by 1.7% at ss, and raises the tank's loss by 24% at band 0 and 6.9% at band 15. The current-limited swing at band 15 and 0.35 V should fall by about as much as the loss rises (estimate, not simulated). The osc bench has not been run with the drawn bank. A smaller fixed MIM would give band 0 back: with Xfix0 at 7.5 um in the extracted netlist the same script reads 4.4507 GHz at band 0 and 3.4203 GHz at band 15 (7.0 um: 4.5113 and 3.4478 GHz), against the schematic's 4.4701 and 3.3881 GHz. That change belongs to the schematic and has not been made here.
+With the 9 um fixed MIM of that time, the drawn bank lowered band 0's resonance by 4.7% and band 15's by 1.7% at ss, and raised the tank's loss by 24% at band 0 and 6.9% at band 15. The fixed MIM is now set on the extraction of all three leaves (Range on the extraction).
 
 The switch path's resistance is estimated by hand from the sheet and contact resistances of Magic's sky130A table, because pex gives capacitance only. A unit's tankp side adds 0.93 ohm (21 via2 0.16, 36 vias 0.13, the strap 0.09, the three inner strips' met1 0.24 and their 30 mcons 0.31 ohm) and its tankn side 0.79 ohm, where four outer strips share the current, so 1.7 ohm stands in series with the switch's 33 ohm, about 5% more loss in an on unit. The diffusion contacts (11 a strip, 185 ohm each in the table) are not counted, because the schematic's device has the same contacts and its model carries a source and drain resistance of its own. Each trunk is 1.1 ohm from the pins to unit 15 (24 squares of met4).
 
@@ -1092,7 +1175,7 @@ Open points
 - The smallest swing on the schematic is 0.924 V (ss, band 15, 0.35 V), and on the extraction of the three drawn leaves 0.8468 V, 6% over the vco_swing row (``signoff run -j 5 signoff/vco.toml`` on the tree of 63dcf93; Swing on the extraction). The wiring took 8.4% of the schematic's figure there.
 - With the tail at 185 to 1 and the wider bank switches the drift bench's shift at tt rose from 0.010 to 0.035 V, and its largest excursion (the 27 C reading) to 0.071 V, 9 mV inside the row's 0.08 V. The temperature group, in the varactor, was not trimmed again. The drift was not run at ss or ff.
 - Kvco spreads from 107 to 147 MHz/V over the window and the corners (band 7, tree of commit 52f594b), against the 10% aim.
-- With the drawn bank in place of its schematic, band 0's resonance falls by 4.7% at ss, mostly through the wiring on the units' inner nodes, and the tank's loss rises by 24% at band 0 and 6.9% at band 15 and 0.35 V (start-margin script on the circuits of commit 52f594b, Layout under Capacitor bank). A fixed MIM of about 7.5 um instead of 9 um gives band 0 back on the extracted bank. Part of the loss comes from the 100 kohm bias resistors, which load the tank through their own capacitance to the substrate (0.26 mS at band 0 at tt from the extracted devices alone). The same resistance in the kit's res_xhigh_po, about a sixth of the length, should cut that part, which has not been tried.
+- With the drawn bank in place of its schematic (9 um fixed MIM), band 0's resonance fell by 4.7% at ss, mostly through the wiring on the units' inner nodes, and the tank's loss rose by 24% at band 0 and 6.9% at band 15 and 0.35 V (start-margin script on the circuits of commit 52f594b, Layout under Capacitor bank). Part of the loss comes from the 100 kohm bias resistors, which load the tank through their own capacitance to the substrate (0.26 mS at band 0 at tt from the extracted devices alone). The same resistance in the kit's res_xhigh_po, about a sixth of the length, should cut that part, which has not been tried.
 
 Failures
 --------
@@ -1110,6 +1193,7 @@ Failures
 - Bank layout: the first drawing failed the kit's KLayout deck on rpm.1a (rpm under 1.27 um on the single-segment divider resistors), rpm.2 (rpm closer than 0.84 um between neighbouring units' resistors and between a side's two divider resistors) and psdm.1, because each resistor had its own rpm and psdm with a 0.2 um margin. The rpm, psdm and npc are now drawn once over each group of neighbouring segments, over the unit's whole height so that the units' layers abut, and 0.46 um across the outer segments.
 - Bank layout: the next drawing left 48 poly contacts of the left divider resistors without npc, and lvs found them open, because the implant box of the mirrored side was built from unsorted corners. The dividers' rpm also stood 0.57 um from the array's. The box's corners are now sorted and the dividers sit 0.5 um further out.
 - Bank layout: drawn with the 24 um switches in six fingers, the met1 straps grew past 3 um and then needed 0.28 um to the other net's strips (met1.3a and m1.3ab), the ring's contact rows came out 0.165 um wide or apart where a row's centre fell between grid points (licon.1, licon.2), and unit 1's gate via lay below the start of the gate lines (met2.5). The straps now stand 0.28 um from the strips, each cut row's first centre is snapped before the pitch is added, and the lines start below the first unit's stub.
+- On the extraction of the three drawn leaves band 0 at 1.30 V missed 4.03 GHz at ss and ff (4.0127 and 4.0294 GHz) and at tt and ff with the resistors and MIM high (4.0010 and 3.9872 GHz), and at ``vmid`` it read up to 4.87 counts slow, so the search could fail band 0 with 4.000 GHz inside the window. The 9 um fixed MIM had been sized on the schematic, and the drawing lowers every band by about 7.5%. The fixed MIM is now 7 um square, set on the extraction, and the oscillator's configuration holds both ends of the range and band 0's count on it (Range on the extraction).
 
 Temperature
 -----------

@@ -193,7 +193,7 @@ The drawn prescaler has a configuration of its own, `signoff/prescaler.toml` (ki
 
 The planted faults of `signoff/fukal.toml` are `tests/faults/search_inverted.patch` (caught by `logic_bench`), `tests/faults/halved_r1.patch` (caught by `peaking_passives`, which reruns the model bench at two corners instead of the five of `peaking`) and `tests/faults/replica_swap.patch` (caught by its own short check, `benches/pump.py balance`).
 
-The drawn oscillator has the configuration `signoff/vco.toml` (kind analog), which includes `layout/extract.toml`, where its three leaves and their ports are named once. `make layout` writes their GDS from `layout/vco_core.py`, `layout/cap_bank.py` and `layout/varactor.py`, and `make extraction` has `signoff extract` write Magic's netlist of each leaf and `fukal/extraction.py` merge every device's parallel fingers into one instance (`build/extracted/CELL.merged.spice`). Magic writes each finger as an instance of its own, and that netlist ran the oscillator about eight times as long as its schematic in one deck by hand (156 s against 20 s), while the merged one keeps every net and capacitor and ran it in 29 s. Sign-off checks the leaves with drc and lvs on their GDS, and simulates the merged netlists (the configuration's `extracted` key). Its one bench, `swing` (`benches/swing.py`), runs the oscillator with the coil's pi model and, as loads, the schematics of bias, lf, vco_buf, prescaler and out_buf, at vtune 0.35 V and 1.30 V. Each run steps the bank through the sixteen bands in Gray code order, one bit at a time, holds each band for 10 ns after a 25 ns start, and reads half the peak-to-peak of tankp - tankn over the last 2 ns of each band. By hand at tt (schematic, tree of 3dff695) these stepped runs read at most 0.43% below one run a band, and always below it. The planted fault `tests/faults/bank_gate_open.patch` leaves out the via from one band3 unit's gate stub to the gate3 line and is caught by lvs.
+The drawn oscillator has the configuration `signoff/vco.toml` (kind analog), which includes `layout/extract.toml`, where its three leaves and their ports are named once. `make layout` writes their GDS from `layout/vco_core.py`, `layout/cap_bank.py` and `layout/varactor.py`, and `make extraction` has `signoff extract` write Magic's netlist of each leaf and `fukal/extraction.py` merge every device's parallel fingers into one instance (`build/extracted/CELL.merged.spice`). Magic writes each finger as an instance of its own, and that netlist ran the oscillator about eight times as long as its schematic in one deck by hand (156 s against 20 s), while the merged one keeps every net and capacitor and ran it in 29 s. Sign-off checks the leaves with drc and lvs on their GDS, and simulates the merged netlists (the configuration's `extracted` key). Its bench `swing` (`benches/swing.py`), runs the oscillator with the coil's pi model and, as loads, the schematics of bias, lf, vco_buf, prescaler and out_buf, at vtune 0.35 V and 1.30 V. Each run steps the bank through the sixteen bands in Gray code order, one bit at a time, holds each band for 10 ns after a 25 ns start, and reads half the peak-to-peak of tankp - tankn over the last 2 ns of each band. By hand at tt (schematic, tree of 3dff695) these stepped runs read at most 0.43% below one run a band, and always below it. The bench `ends` (`benches/ends.py`) runs the same oscillator at band 0 with vtune at 1.30 V and at the bias block's vmid, and at band 15 with vtune at 0.35 V, and prints the ends of the drawn range and band 0's error in the search's 256-cycle count at vmid (the search fails band 0 at -4, so the row asks for at least -3). `ends_mim_high` repeats band 0 at tt and ff with the resistor and MIM corners set high. The planted fault `tests/faults/bank_gate_open.patch` leaves out the via from one band3 unit's gate stub to the gate3 line and is caught by lvs.
 
 Sign-off is given cores, not priorities. `make signoff` gives `signoff/fukal.toml` nproc - 1 jobs, and the drawn blocks' configurations (`signoff/prescaler.toml`, then `signoff/vco.toml`) one job between them, run one after the other beside it, and no bench runs under nice. Inside a bench the block runs go one ngspice at a time unless `FUKAL_WORKERS` asks for more (the development targets of the Makefile set it from `WORKERS`, 4 by default), and the flow bench caps OpenROAD at one thread, so every sign-off job is one core. The locked rows put the loop first, so the five loop benches start first and the other benches fill the remaining cores. Each bench's `minutes` in `signoff/fukal.toml` is at least one and a half times its wall time in the whole CI run (Run time).
 
@@ -241,6 +241,7 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 - The tt, ss and ff tables of the pfd note's 10 fF bench, and the Results tables of the prescaler note, come from earlier cuts; the present pump figures at five corners are in the Charge pump note and the prescaler's under its Sizing and Extracted sections. The crossings note's vco_buf and prescaler figures are of the earlier sizing.
 - The bank's 24 um switches and the 185-to-1 tail lift the smallest tank swing at ss to 0.8468 V on the extraction (vco_swing), 6% over its row, and the core's running current at tt to 2.85 mA of its 3 mA (LC oscillator note, Swing).
 - The loop bench took 30.5 to 36.0 minutes a corner in the CI run of 43f7537 (35.8 to 40.3 in that of f40cc16), with block runs one ngspice at a time and then the transistor run of about 20 minutes, over the 30 minutes a corner beyond which the specification takes two runs in its place. The whole CI run took 59.4 minutes and 401.3 core-minutes, 0.6 minutes inside the plan's 60 and 1.3 core-minutes over its 400 (Run time), so the extracted oscillator cannot join the loop's benches before the loop bench is shortened.
-- The benches of `signoff/fukal.toml` simulate the oscillator's leaves as schematics, which no longer carry wire estimates, and the loop has not been set from the extracted oscillator's Kvco (Design review, DR-38; Pending rows). On the bank alone the drawing adds 38 to 64 fF and up to 0.27 mS across the tank (band 0, most of the loss from the segmented bias resistors; LC oscillator note, bank Layout), which will move range_high and Kvco.
+- The benches of `signoff/fukal.toml` simulate the oscillator's leaves as schematics, which no longer carry wire estimates, and the loop has not been set from the extracted oscillator's Kvco (Design review, DR-38; Pending rows). On the bank alone the drawing adds 35 to 61 fF and up to 0.27 mS across the tank (band 0, most of the loss from the segmented bias resistors; LC oscillator note, bank Layout). The bank's fixed MIM is set on the extraction (rows of the `ends` bench), which moves the schematic's bands up by about two codes and the schematic's Kvco peak with them (LC oscillator note, Range on the extraction). The model bench with the extracted leaves was run only by hand.
+- The start-up model extrapolates its tuning cubic below the tuning window. At CLOSE the loop's first correction can carry vtune to about 0.1 V, where the fitted cubic flattens or turns so that the loop's gain falls or changes sign, and the loop then sits near the rail for several microseconds. By hand this gave lock_time_n31 of 25 us (never locked) at ss with a 7.25 um fixed MIM and 23.658 us at tt with 8.0 um (schematic leaves), and lock_time_n32 of 21.434 us at tt with the present 7 um and the extracted leaves (model bench, `signoff sim`, tree of 563b7bf). A transistor oscillator keeps its sign there, so these look like the model's own, but no transistor run from reset has checked it.
 - Magic counts each MIM's plate pair once more as wiring (about 4.4% of each MIM, Design review, DR-39), so the extracted tank reads that much more capacitance.
 - The cross-coupled pairs' gate resistance is not seen by the capacitance-only extraction. Contacted at both ends it adds about 3.5% to the tank's loss at band 15 at ss (estimate, LC oscillator note, core Layout); shorter fingers would take most of it.
