@@ -8,9 +8,9 @@ FUKAL multiplies a 125 MHz reference by 32 or 31 to give 4.000 or 3.875 GHz, the
 
 The IP has two parts. The analog macro ``pll`` holds the reference buffer, the tri-state PFD, the charge pump, the third-order loop filter, the bias, the LC oscillator with its 4-bit capacitor bank, the U-TSPC prescaler with its pulse-swallow counters, and the output buffer. The controller ``fukal_ctrl`` is synthesisable SystemVerilog with an APB register block. It powers the macro up in order, picks the capacitor band by counting the divided oscillator against the reference, closes the loop and reports lock and loss of lock.
 
-In normal use, firmware writes ``start`` in CTRL and polls STATUS. The controller does the rest. In the model runs of the logic and model benches the lock bit came 17.4 to 17.6 us after reset, against the specification's 20 us.
+In normal use, firmware writes ``start`` in CTRL and polls STATUS. The controller does the rest. In the model bench's runs from reset (CI run of commit 38ecb7b, five corners, N = 31 and 32) the phase error settled within 20 ps for 32 reference cycles 13.746 to 17.578 us after reset, against the specification's 20 us. The lock bit also waits for a 512-cycle count window, so it came at 17.4 us in nine of the ten runs and one window later, near 21.5 us, at tt with N = 31 (Bring-up firmware).
 
-Every figure in this datasheet names its run and says whether it comes from the schematic (kit models, junction areas and estimated wire loads) or from the model fitted to schematic blocks. The prescaler is the one drawn block, and every bench that contains it simulates its extracted layout, with the other blocks as schematics. Jitter and phase noise are estimates.
+Every figure in this datasheet names its run and says whether it comes from the schematic (kit models, junction areas and estimated wire loads), from the model fitted to schematic blocks, or from an extracted layout. The prescaler and the oscillator's three leaves are drawn. The macro's benches simulate the prescaler's extraction and every other block as its schematic, the oscillator's leaves included, and the oscillator's own rows are judged on its extraction (Layout). Jitter and phase noise are estimates.
 
 Pins
 ----
@@ -40,7 +40,7 @@ Macro ``pll``, in port order:
      - reference divided by 2 (62.5 MHz) for the controller, runs whenever ``vdd`` is up
    * - ``fdiv``
      - out
-     - divided oscillator, about 55% duty
+     - divided oscillator, about 55% duty. It takes at most 20 fF of load, which every pump and loop figure assumes and for whose edge the pfd's fb stack is trimmed.
    * - ``inwin``
      - out
      - registered on the reference edge, high when neither pump pulse of the last reference cycle outlasted the window (about 0.65 ns at tt)
@@ -300,7 +300,7 @@ A bring-up goes as follows.
 Electrical characteristics
 --------------------------
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high), ff (1.89 V, -40 C, resistors and MIM capacitors low), ss_cold (ss, 1.71 V, -40 C, resistors and MIM capacitors high) and ff_hot_low (ff, 1.71 V, 125 C, resistors and MIM capacitors low), which together cover -40 to 125 C at 1.71 to 1.89 V. Every figure below comes from the whole CI run of commit f40cc16 on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN on the two bandwidth rows, and ``signoff run signoff/prescaler.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its extracted layout and every other block as its schematic, the oscillator's drawn leaves included. The bandwidth is missed at the top at ff, and with high passives at ff, and those rows stand on the pending list as out of reach with the present varactor, whose Kvco ripples across the window. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitors high), ff (1.89 V, -40 C, resistors and MIM capacitors low), ss_cold (ss, 1.71 V, -40 C, resistors and MIM capacitors high) and ff_hot_low (ff, 1.71 V, 125 C, resistors and MIM capacitors low), which together cover -40 to 125 C at 1.71 to 1.89 V. Every figure below comes from the whole CI run of commit 38ecb7b on a clean clone (``signoff run signoff/fukal.toml``, which ended SIGNOFF OPEN on the two bandwidth rows, and ``signoff run signoff/prescaler.toml``, which ended SIGNOFF PASS), where the prescaler is simulated as its extracted layout and every other block as its schematic, the oscillator's drawn leaves included. The osc bench's frequency rows therefore give the range of the schematic leaves, which carry none of the drawing's capacitance, and the rows beside them the drawn oscillator's own range, from the ends bench on its extraction in the same run (``signoff run signoff/vco.toml``, Layout). The bandwidth is missed at the top at ff and, by 0.1 kHz, at ss_cold, and with high passives at ff, and those rows stand on the pending list as out of reach with the present varactor, whose Kvco ripples across the window. A cell reads "no row" where the row does not judge that corner. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -314,43 +314,59 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - ff_hot_low
      - Limit
      - Run and source
-   * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.5169
-     - 3.401
-     - 3.6069
-     - 3.4215
-     - 3.6419
+   * - Lowest frequency, band 15 at 0.35 V, schematic leaves (GHz)
+     - 3.6294
+     - 3.5195
+     - 3.7111
+     - 3.5409
+     - 3.7517
      - at most 3.85
      - osc bench, schematic
-   * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.3756
-     - 4.3452
-     - 4.3708
-     - 4.3735
-     - 4.4476
+   * - As above, drawn oscillator (GHz)
+     - 3.4622
+     - 3.363
+     - 3.5316
+     - 3.3829
+     - 3.5648
+     - at most 3.85
+     - ends bench, extracted leaves
+   * - Highest frequency, band 0 at 1.30 V, schematic leaves (GHz)
+     - 4.5924
+     - 4.5891
+     - 4.559
+     - 4.6174
+     - 4.6495
      - at least 4.03
      - osc bench, schematic
+   * - As above, drawn oscillator (GHz)
+     - 4.2184
+     - 4.2145
+     - 4.1853
+     - 4.248
+     - 4.2513
+     - at least 4.03
+     - ends bench, extracted leaves
    * - Smallest band overlap (share of a span)
-     - 0.506
-     - 0.428
-     - 0.578
-     - 0.383
-     - 0.583
+     - 0.564
+     - 0.494
+     - 0.628
+     - 0.478
+     - 0.628
      - at least 0.25
      - osc bench, schematic
    * - Largest tank device voltage over a cycle (V)
      - 1.8
-     - 1.739
+     - 1.71
      - 1.89
-     - 1.734
-     - 1.733
+     - 1.716
+     - 1.71
      - at most 1.95
      - osc bench, schematic
    * - clk_out duty into 200 fF, lowest at the settled trim (%)
      - 50.66
-     - 50.57
-     - 50.47
-     - 50.9
+     - 50.56
+     - 50.48
+     - 50.93
      - 50.41
      - at least 45
      - osc bench, schematic
@@ -358,24 +374,24 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - 50.69
      - 50.59
      - 50.5
-     - 51.0
-     - 50.45
+     - 50.99
+     - 50.46
      - at most 55
      - osc bench, schematic
    * - clk_out low level, highest, share of vdd (%)
-     - -2.09
-     - 1.89
-     - -1.91
-     - -2.23
+     - -2.08
+     - 1.23
+     - -1.92
+     - -2.36
      - -1.24
      - at most 10
      - osc bench, schematic
    * - clk_out high level, lowest, share of vdd (%)
-     - 102.95
-     - 95.64
-     - 103.97
-     - 96.92
-     - 102.47
+     - 102.97
+     - 96.77
+     - 103.96
+     - 97.41
+     - 102.5
      - at least 90
      - osc bench, schematic
    * - Division ratio, S = 1 / S = 2, 4.8 GHz in
@@ -395,7 +411,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - at least 1.0
      - div bench, schematic
    * - Integrated jitter, 10 kHz to 40 MHz (ps rms)
-     - 0.3354
+     - 0.3355
      - no row
      - no row
      - no row
@@ -412,42 +428,42 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - pump bench, schematic
    * - Reference spur, worst of 10 mismatch samples (dBc)
      - no row
-     - -85.1
+     - -85.2
      - no row
      - no row
      - no row
      - at most -45
      - pump bench, schematic
    * - Closed-loop bandwidth, farthest from 2.5 MHz over N and lock points (MHz)
-     - 3.0555
-     - 2.9519
-     - 3.1967
-     - 3.0628
-     - 2.941
+     - 3.0952
+     - 3.0009
+     - 3.2053
+     - 3.1251
+     - 2.9589
      - 1.875 to 3.125
      - model bench, model fitted to schematic blocks
    * - Closed-loop peaking (dB)
-     - 0.835
-     - 1.282
-     - 0.953
-     - 1.021
-     - 0.88
+     - 0.81
+     - 1.249
+     - 0.929
+     - 0.961
+     - 0.86
      - at most 1.5
      - model bench, as above
    * - Lock from reset with band search, N = 31 (us)
-     - 16.618
-     - 18.346
-     - 15.866
-     - 17.13
-     - 16.05
+     - 17.578
+     - 16.538
+     - 15.722
+     - 16.906
+     - 16.194
      - at most 20
      - model bench, model with the controller RTL
    * - Lock from reset with band search, N = 32 (us)
-     - 14.41
-     - 15.282
-     - 15.538
-     - 16.706
-     - 16.05
+     - 15.73
+     - 17.506
+     - 15.666
+     - 15.306
+     - 13.746
      - at most 20
      - model bench, as above
    * - Transistor PLL locked after a 100 ps reference step
@@ -458,32 +474,32 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - 1
      - 1
      - loop bench, schematic
-   * - Zero-charge phase error of pfd and pump, no mismatch (ps)
-     - -0.71
-     - 0.4
-     - -0.41
-     - -8.19
-     - 4.24
+   * - Zero-charge phase error of pfd and pump, no mismatch, 20 fF on fdiv (ps)
+     - -0.74
+     - 1.14
+     - -0.4
+     - -7.91
+     - 3.65
      - -12 to 12
      - loop bench, schematic
    * - Model against transistors on the step (% of the step)
-     - 4.64
-     - 4.11
-     - 10.12
-     - 2.39
-     - 4.86
+     - 4.81
+     - 3.41
+     - 9.81
+     - 1.63
+     - 4.68
      - at most 20
      - loop bench, schematic and model
    * - Supply power in lock, 200 fF on clk_out (mW)
-     - 16.718
-     - 14.118 (no row)
-     - 19.549 (no row)
-     - 13.42 (no row)
-     - 16.335 (no row)
+     - 16.726
+     - 14.122 (no row)
+     - 19.558 (no row)
+     - 13.433 (no row)
+     - 16.343 (no row)
      - at most 35 (tt)
      - loop bench, schematic
    * - vtune shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.037
+     - 0.033
      - no row
      - no row
      - no row
@@ -492,24 +508,24 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and MIM capacitor
      - drift bench, schematic
    * - Bandwidth, resistors and MIM at the other end of the corner (MHz)
      - no row
-     - 2.9954
-     - 3.4773
+     - 2.8898
+     - 3.4113
      - no row
      - no row
      - 1.875 to 3.125
      - model_passives bench, model fitted to schematic blocks
    * - Peaking, as above (dB)
      - no row
-     - 0.91
-     - 1.182
+     - 0.907
+     - 1.189
      - no row
      - no row
      - at most 1.5
      - model_passives bench, as above
    * - Lock from reset, N = 31 / N = 32, as above (us)
      - no row
-     - 16.154 / 15.21
-     - 14.426 / 16.858
+     - 16.298 / 15.946
+     - 16.626 / 13.522
      - no row
      - no row
      - at most 20
@@ -611,7 +627,7 @@ Phase noise at the output by source, an estimate (noise bench at tt). The dashed
 Power by block
 --------------
 
-The whole macro draws 16.718 mW in lock at tt (loop bench, CI run of commit f40cc16, schematic with the extracted prescaler). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 9.1 mA, or 16.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
+The whole macro draws 16.726 mW in lock at tt (loop bench, CI run of commit 38ecb7b, schematic with the extracted prescaler). The block figures below are supply currents at tt from each block's own bench (schematic). Added up they come to about 9.1 mA, or 16.4 mW at 1.8 V. This is a sum over separate benches, some of them on earlier cuts, and not a measurement of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -712,14 +728,14 @@ The oscillator's leaves are signed off on their own by ``signoff run signoff/vco
      - the cross-coupled pairs as rows of alternating two-gate units, tail and its MIM above, the tail gate filter beside
    * - ``cap_bank``
      - 7249.3
-     - 81.0 and 83.4
-     - one mirrored unit cell placed 15 times under the met4 tank trunks, gate dividers at the far end
+     - 78.0 and 79.7
+     - one mirrored unit cell placed 15 times under the met4 tank trunks, a 7 um fixed MIM between the trunks at the pins, gate dividers at the far end
    * - ``varactor``
      - 23926
      - 117.2
      - the four groups mirrored about the met4 tank trunk, the bias ladder and the temperature group's bias in a guard ring below
 
-The areas come from the whole CI run of f40cc16 (``signoff run signoff/vco.toml``, SIGNOFF PASS), and the tank nodes' wiring from ``signoff extract`` on the same drawings, summed over every capacitor on the node (extracted layout, capacitance only; LC oscillator note, Layout sections). Most of the tank nodes' figure goes to the leaves' own inner nodes, and part of it is Magic counting each MIM's plate pair once more (Design review, DR-39). The row of the oscillator alone is judged on the extraction, with each device's fingers merged into one instance, the coil's pi model and the buffers' schematics as loads (whole CI run of f40cc16, ``signoff run signoff/vco.toml``, SIGNOFF PASS):
+The areas come from the whole CI run of 38ecb7b (``signoff run signoff/vco.toml``, SIGNOFF PASS), and the tank nodes' wiring from ``signoff extract`` on the same drawings, summed over every capacitor on the node (extracted layout, capacitance only; LC oscillator note, Layout sections). Most of the tank nodes' figure goes to the leaves' own inner nodes, and part of it is Magic counting each MIM's plate pair once more (Design review, DR-39). The oscillator's rows are judged on the extraction, with each device's fingers merged into one instance, the coil's pi model and the buffers' schematics as loads (whole CI run of 38ecb7b, ``signoff run signoff/vco.toml``, SIGNOFF PASS). The swing row is locked. The range rows (Electrical characteristics) and the count rows are the project's own, because the fixed MIM that places band 0 is set on this extraction. The count row holds band 0's error in the search's 256-cycle count at vmid above -3, since the search fails band 0 at -4 and reads the error rounded down in its worst starting phase.
 
 .. list-table::
    :header-rows: 1
@@ -732,12 +748,26 @@ The areas come from the whole CI run of f40cc16 (``signoff run signoff/vco.toml`
      - ff_hot_low
      - Limit
    * - Smallest peak differential tank amplitude over the 16 bands at vtune 0.35 and 1.30 V (V)
-     - 1.0661
-     - 0.8468
-     - 1.2009
-     - 0.9483
-     - 1.0056
+     - 1.0922
+     - 0.8804
+     - 1.2223
+     - 0.982
+     - 1.0296
      - at least 0.8
+   * - Band 0's count error at vmid, N = 32 (counts)
+     - +9.45
+     - +8.85
+     - +7.82
+     - +10.99
+     - +11.33
+     - at least -3
+   * - Band 0 at 1.30 V / count error at vmid, resistors and MIM high (GHz / counts)
+     - 4.1983 / +7.99
+     - no row
+     - 4.1801 / +6.95
+     - no row
+     - no row
+     - at least 4.03 / -3
 
 The other rows of this datasheet are still judged with the oscillator's schematic leaves, which carry no wire estimate (Design review, DR-38).
 
@@ -796,7 +826,7 @@ Estimated and not built
 Some figures above rest on estimates, and some parts are not done.
 
 - Jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from ``.noise`` at bias points, the oscillator's impulse sensitivity function from charge kicks, and slow nodes through their measured frequency gain, and shapes each source by the fitted linear loop. The pump's flicker noise is kept whole, although its trim loop cancels part of it, and the reference source, supply and substrate are not counted.
-- The prescaler is the one drawn block. Every other block is a schematic with estimated wire loads, and the whole macro has no layout. In divide-by-3 the extracted prescaler draws 517 uA at 4.0 GHz at tt, above its 0.5 mA budget.
+- The prescaler and the oscillator's three leaves are drawn. The macro's benches simulate the oscillator's leaves as schematics, every other block but the prescaler is a schematic with estimated wire loads, and the whole macro has no layout. In divide-by-3 the extracted prescaler draws 517 uA at 4.0 GHz at tt, above its 0.5 mA budget.
 - The whole transistor loop is run from a start in lock with a 100 ps reference step, not from reset, and its filter is held for the first 30 ns of the run while the oscillator recovers from the simulator's start. Lock times, bandwidth and peaking come from the model fitted to schematic blocks.
 - The coil is a pi model (2.0 nH, Q of 10, 20 fF to ground at each end), fixed at every corner.
 - out_buf's duty loop is settled by held runs in the osc and loop benches; its own settling from the disabled trim was run by hand at ff and ff_hot_low only (5.1 and 6.0 us, Buffers note), and not with mismatch.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36, and the drawing of the oscillator added DR-37 to DR-40. DR-24 to DR-37 are taken into this design, though the last CI run is 1.3 core-minutes over the run-time plan of DR-24 and DR-35 and DR-33's bandwidth is still missed at ff. DR-38 and DR-39 stand open. Each row says which. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone, by working concrete cases through it by hand (DR-1 to DR-9). When the loop verification changed, the changed plan was reviewed the same way with the first loop's measured facts added (DR-10 to DR-14). A second reading of the plan added four cases (R2-1 to R2-4). The review of the drawn prescaler and of the loop at its margins added DR-15 to DR-23. The review of the landed design on a clean clone, at the two new sign-off corners and on a quiet 8-core machine, added DR-24 to DR-36, and the drawing of the oscillator added DR-37 to DR-40. DR-24 to DR-37 and DR-40 are taken into this design, though the last CI run is over the run-time plan of DR-24 and DR-35 and DR-33's bandwidth is still missed at ff and, by 0.1 kHz, at ss_cold. DR-38 and DR-39 stand open. Each row says which. Each row gives the failing case, its severity, the fix taken into the design, and the case, bench row, unit test or run that covers it now.
 
 The status words are used as follows. *Met* means the named run reads inside its limit, and the run is named. *Open* means the row is missed or not yet measured and stands on the pending list (``signoff/pending``) under the key given. *Not built* means the part that would cover the case is not in the tree. Every binding row that is not on the pending list was also met at each of the five corners it judges in the CI run of commit 429d715 on a clean clone with the extracted prescaler in its benches, where the fukal configuration ended SIGNOFF OPEN on the two bandwidth rows of the pending list and the prescaler configuration SIGNOFF PASS. Figures in the older rows name the runs they came from, at tt, ss and ff.
 
@@ -153,7 +153,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - On a clean clone of ce0b5f6 with an empty HOME on a quiet 8-core machine, 12 of 32 rows gave no value because their benches ran into their time-outs (osc after 60 minutes, noise and every pump sample after 40, div after 10). The Makefile started 2.5 jobs a core with every bench but the loop under nice 10, and the pre bench had been raised to normal priority, so the niced benches ran at about a tenth of a core. The run took 103 minutes and 571 core-minutes.
      - high
      - One sign-off job a core over both configurations together (the prescaler configuration one, fukal.toml the rest), no nice and no patience, every bench one ngspice at a time and the flow on one OpenROAD thread, the loop rows first in the locked limits, and each bench's minutes at least one and a half times its wall time in the whole CI run. The ss -40 C divider rows went, since the ss_cold corner's divide rows judge them.
-     - The whole CI run on a clean clone of 10f287a with an empty HOME and nothing else running: exit 0, no bench near its time-out (each time-out is at least 1.5 times the bench's longest run, README, Run time), 379.6 core-minutes and 59.3 minutes of wall time. Met, by 0.7 minutes: the loop bench takes 30.3 to 38.4 minutes a corner, and the planted fault ``halved_r1`` is judged on model_passives at two corners (416 s for the faults). The run before it, of cce1718, failed on a hung operating point (Design failures). The whole CI run of f40cc16, with the drawn oscillator's configuration on the core that the drawn blocks share, exited 0 with no bench near its time-out but took 64.9 minutes and 441.5 core-minutes, over the plan: the fukal configuration's spec took 3401 s and its faults 460 s (README, Run time). The run of 43f7537, after the noise bench's time-out was raised, took 59.4 minutes and 401.3 core-minutes with the same figures. The wall time is met by 0.6 minutes, and the core-minutes are 1.3 over.
+     - The whole CI run on a clean clone of 10f287a with an empty HOME and nothing else running: exit 0, no bench near its time-out (each time-out is at least 1.5 times the bench's longest run, README, Run time), 379.6 core-minutes and 59.3 minutes of wall time. Met, by 0.7 minutes: the loop bench takes 30.3 to 38.4 minutes a corner, and the planted fault ``halved_r1`` is judged on model_passives at two corners (416 s for the faults). The run before it, of cce1718, failed on a hung operating point (Design failures). The whole CI run of f40cc16, with the drawn oscillator's configuration on the core that the drawn blocks share, exited 0 with no bench near its time-out but took 64.9 minutes and 441.5 core-minutes, over the plan: the fukal configuration's spec took 3401 s and its faults 460 s (README, Run time). The run of 43f7537, after the noise bench's time-out was raised, took 59.4 minutes and 401.3 core-minutes with the same figures. The wall time is met by 0.6 minutes, and the core-minutes are 1.3 over. The runs of 38ecb7b and the three before it, whose trees differ only in time-outs, took 65.7 to 103.4 minutes and 449.2 to 707.5 core-minutes with the same figures, and exited 0. Over the plan (README, Run time).
    * - DR-25
      - At ss_cold (ss, 1.71 V, -40 C, passives high) the tank swung 25 mV at band 13 and 0.35 V and 2 mV at band 15 and 0.8 V, because the standard-threshold pairs took the whole supply and the tail fell to 0.51 mA. The osc and loop benches stopped before they measured anything.
      - high
@@ -203,12 +203,12 @@ The status words are used as follows. *Met* means the named run reads inside its
      - The drawn oscillator's row at 0.6 V peak lay below the 0.4 V a side that out_buf is proven with.
      - medium
      - vco_swing is locked at 0.8 V peak; an amplitude loop is set no lower.
-     - ``signoff/vco.toml`` judges vco_swing on the extraction of ``vco_core``, ``varactor`` and ``cap_bank`` (``layout/vco_core.py``, ``layout/varactor.py``, ``layout/cap_bank.py``) with the coil's pi model and the buffers' schematics as loads (bench ``swing``, ``benches/swing.py``, ``tests/test_swing.py``). The first cut swung 0.705 V at ss on its schematic (Oscillator swing attempt 1). The bank's switches are now 24 um (33 ohm on), which takes the tank's loss at ss and band 15 from 4.17 to 3.45 mS, the tail mirrors 185 to 1, and the fixed bank capacitor is 9 um to give back band 0's range (LC oscillator note, Swing). ``signoff run -j 5 signoff/vco.toml`` on the tree of 63dcf93 gives SIGNOFF PASS: drc and lvs on each leaf, the planted fault ``bank_gate_open`` caught by lvs, and vco_swing 1.0661, 0.8468, 1.2009, 0.9483 and 1.0056 V at tt, ss, ff, ss_cold and ff_hot_low, the least at band 15 and 0.35 V at every corner. No amplitude loop is used. Met. The whole CI run of f40cc16 gives the same five figures and SIGNOFF PASS on the configuration.
+     - ``signoff/vco.toml`` judges vco_swing on the extraction of ``vco_core``, ``varactor`` and ``cap_bank`` (``layout/vco_core.py``, ``layout/varactor.py``, ``layout/cap_bank.py``) with the coil's pi model and the buffers' schematics as loads (bench ``swing``, ``benches/swing.py``, ``tests/test_swing.py``). The first cut swung 0.705 V at ss on its schematic (Oscillator swing attempt 1). The bank's switches are now 24 um (33 ohm on), which takes the tank's loss at ss and band 15 from 4.17 to 3.45 mS, the tail mirrors 185 to 1, and the fixed bank capacitor, 9 um then, is now 7 um (DR-40). ``signoff run -j 5 signoff/vco.toml`` on the tree of 63dcf93 gives SIGNOFF PASS: drc and lvs on each leaf, the planted fault ``bank_gate_open`` caught by lvs, and vco_swing 1.0661, 0.8468, 1.2009, 0.9483 and 1.0056 V at tt, ss, ff, ss_cold and ff_hot_low, the least at band 15 and 0.35 V at every corner. No amplitude loop is used. Met. The whole CI run of f40cc16 gives the same five figures and SIGNOFF PASS on the configuration, and that of 38ecb7b, with the 7 um fixed MIM, 1.0922, 0.8804, 1.2223, 0.982 and 1.0296 V.
    * - DR-35
      - The minutes table budgeted the loop at 25 minutes a corner against 29.1 to 31.4 measured, had no line for the drawn oscillator's configuration, and the job rule counted two configurations.
      - medium
      - The loop's time-out is set from its measured time, and the Makefile splits one job count of nproc over every configuration in ``signoff/`` (a configuration without a share fails the target).
-     - The README's per-bench minutes of the CI run of 10f287a beside each time-out (loop 30.3 to 38.4 against 66, osc 8.3 to 11.1 against 25, pre 3.3 to 7.5 against 15), 379.6 core-minutes and 59.3 minutes of wall time. Met. The CI run of f40cc16 adds the line of the oscillator's configuration (swing 4.3 to 5.3 minutes a corner against 10), and the drawn blocks' configurations now run one after the other on one core beside fukal.toml's nproc - 1 jobs. It took 441.5 core-minutes and 64.9 minutes, over the 400 and 60 of the plan, and the noise bench's 13.8 minutes needed its time-out raised from 20 to 25. The run of 43f7537 after that change took 401.3 core-minutes and 59.4 minutes. Open: 1.3 core-minutes over, and the loop bench's block runs must be shortened before the extracted oscillator can join (DR-38).
+     - The README's per-bench minutes of the CI run of 10f287a beside each time-out (loop 30.3 to 38.4 against 66, osc 8.3 to 11.1 against 25, pre 3.3 to 7.5 against 15), 379.6 core-minutes and 59.3 minutes of wall time. Met. The CI run of f40cc16 adds the line of the oscillator's configuration (swing 4.3 to 5.3 minutes a corner against 10), and the drawn blocks' configurations now run one after the other on one core beside fukal.toml's nproc - 1 jobs. It took 441.5 core-minutes and 64.9 minutes, over the 400 and 60 of the plan, and the noise bench's 13.8 minutes needed its time-out raised from 20 to 25. The run of 43f7537 after that change took 401.3 core-minutes and 59.4 minutes. The run of 38ecb7b, with the range benches in the oscillator's configuration, took 449.2 core-minutes and 65.7 minutes, with the loop at 37.8 to 43.0 minutes a corner. Open: over the plan, and the loop bench's block runs must be shortened before the extracted oscillator can join (DR-38).
    * - DR-36
      - The lock verdict's phase test asks the last 32 cycles to sit within a fixed 20 ps of the pre-step mean, so a larger step that the loop is still settling reads unlocked.
      - medium
@@ -233,4 +233,4 @@ The status words are used as follows. *Met* means the named run reads inside its
      - On the extraction band 0 missed 4.03 GHz at ss, ff and MIM high, and could fail the search at vmid.
      - high
      - Fixed MIM 7 um, set on extraction.
-     - ``band0_top``, ``band0_count`` and MIM-high rows, CI run of CIRUN. Met.
+     - ``band0_top``, ``band0_count`` and MIM-high rows, CI run of 38ecb7b. Met.

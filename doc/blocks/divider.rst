@@ -56,8 +56,10 @@ vss    supply     ground
 clk    in         prescaler output, rising edge counts
 p3-p0  in         P, static, 15 in this design
 tc     out        terminal count, high for the cycle before the load, drives ``ld``
-fdiv   out        divided clock, drives the PFD and the macro pin (70 fF)
+fdiv   out        divided clock, drives the PFD and the macro pin
 =====  =========  ====================================================================
+
+The divider benches load ``fdiv`` with 70 fF, more than the pin takes. The pin's load is at most 20 fF (FUKAL datasheet, Pins), and the pump, offset and loop benches use that.
 
 ``scounter``:
 

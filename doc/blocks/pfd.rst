@@ -226,7 +226,8 @@ which differs only in a comment). The last two columns are the 2.5 % stack on 50
 the two corners that had not been searched before, and at 1.30 V it gave +0.48 ps at
 ss_cold and +1.27 ps at ff_hot_low. The loop bench prints the same search at its own lock point as
 offset_ps. The whole window lies between -9.72 ps (ss_cold, 0.35 V) and +8.95 ps
-(ff_hot_low, 0.35 V), and tt stays within 4.05 ps.
+(ff_hot_low, 0.35 V), and tt stays within 4.05 ps. These figures hold with 20 fF on ``fdiv``,
+the pin's load, for whose edge the fb stack is trimmed.
 
 The first design, with the pump's switches on the detector's outputs, gave +12.7 ps at tt
 and 0.8 V in the same search.

@@ -384,7 +384,7 @@ Swing on the extraction
 
 The row itself is judged by ``signoff/vco.toml`` on the extraction of the three drawn leaves, each device's fingers merged into one instance (``make extraction``), with the coil's pi model and the schematics of bias, lf, vco_buf, prescaler and out_buf as loads. The bench ``swing`` (``benches/swing.py``) makes one run at each end of the tuning window. Each run steps the bank through the sixteen bands in Gray code order, so that one bit moves at a time, holds the first band for 27 ns and every other for 10 ns, and reads half the peak-to-peak of tankp - tankn over the last 2 ns of each band. The amplitude settles within about 3 ns of a start or a band change and then drifts down by about 2% over 25 ns (band 15 at ss, schematic of the first core, by hand), so a later reading is the lower one. At tt on the schematic of the first core (tree of 3dff695) the stepped runs read 0 to 0.43% below one run a band, never above it.
 
-``signoff run -j 5 signoff/vco.toml`` on the tree of 63dcf93 (extracted leaves, SIGNOFF PASS) gives:
+The whole CI run of commit 38ecb7b (extracted leaves, 7 um fixed MIM, SIGNOFF PASS) gives the figures below. The schematic column is the start-margin script's on the tree of 52f594b, with the 9 um capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -394,27 +394,27 @@ The row itself is judged by ``signoff/vco.toml`` on the extraction of the three 
      - Where
      - Schematic (V)
    * - tt
-     - 1.0661
+     - 1.0922
      - band 15, 0.35 V
      - 1.130
    * - ss
-     - 0.8468
+     - 0.8804
      - band 15, 0.35 V
      - 0.924
    * - ff
-     - 1.2009
+     - 1.2223
      - band 15, 0.35 V
      - 1.260
    * - ss_cold
-     - 0.9483
+     - 0.9820
      - band 15, 0.35 V
      - 1.033
    * - ff_hot_low
-     - 1.0056
+     - 1.0296
      - band 15, 0.35 V
      - 1.065
 
-The schematic column is the smallest of the runs in Swing. At ss the swing falls smoothly from 1.1586 V (band 0, 1.30 V) to 0.8468 V (band 15, 0.35 V), and every band reads 0.018 to 0.024 V higher at 1.30 V than at 0.35 V. The swing bench took 265 to 283 s a corner with five corners at once.
+The schematic column is the smallest of the runs in Swing. At ss the swing falls smoothly from 1.1994 V (band 0, 1.30 V) to 0.8804 V (band 15, 0.35 V), and every band reads 0.018 to 0.025 V higher at 1.30 V than at 0.35 V. The 7 um fixed MIM raised the smallest swing at ss from 0.8468 V, because band 15 now runs higher, where the coil's parallel resistance is larger. The swing bench took 3.8 to 4.8 minutes a corner in that run, on the one core that the drawn blocks' configurations share.
 
 Range on the extraction
 ^^^^^^^^^^^^^^^^^^^^^^^
@@ -461,7 +461,7 @@ The drawing adds capacitance across the tank in every leaf (about 60 fF on each 
      - at least -3
      - at most 3.85
 
-FIGURES_RUN. Band 0 keeps 3.7% over 4.03 GHz at the worst case (ff with MIM high) and band 15 lies 7.4% under 3.85 GHz at ff_hot_low. At ``vmid`` band 0 runs at least 6.95 counts fast, so 4.000 GHz lies below ``vmid`` in band 0 everywhere and the search settles on a lower band.
+The figures are those of the whole CI run of commit 38ecb7b, the same to the last digit as the bench by hand on the tree of 563b7bf. Band 0 keeps 3.7% over 4.03 GHz at the worst case (ff with MIM high) and band 15 lies 7.4% under 3.85 GHz at ff_hot_low. At ``vmid`` band 0 runs at least 6.95 counts fast, so 4.000 GHz lies below ``vmid`` in band 0 everywhere and the search settles on a lower band.
 
 The fixed MIM was sized by scaling it, with Magic's count over its plates, in the merged netlist of the 9 um drawing, and by running the same decks on the schematic leaves that ``signoff/fukal.toml`` still simulates (``signoff sim``, one corner each).
 
@@ -514,7 +514,7 @@ Layout
 .. image:: ../cap_bank_layout.png
    :width: 480
 
-The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds doc/cap_bank_layout.png 480`` (KLayout) and is committed with that generator. The cell is 53.52 x 135.45 um, 7249.3 um2 (sign-off figure cap_bank.area_um2). The bias resistors take 42% of it and the dividers' end 14%. The checks below were run with ``signoff run`` on the oscillator's configuration cut to ``cap_bank`` alone, on the drawing of commit 63bfafb.
+The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds doc/cap_bank_layout.png 480`` (KLayout) and is committed with that generator. The cell is 53.52 x 135.45 um, 7249.3 um2 (sign-off figure cap_bank.area_um2). The bias resistors take 42% of it and the dividers' end 14%. The checks below were run with ``signoff run`` on the oscillator's configuration cut to ``cap_bank`` alone, on the drawing of commit 63bfafb, and pass again on the 7 um fixed MIM in the whole CI run of commit 38ecb7b, which gives the pex figure.
 
 .. list-table::
    :header-rows: 1
@@ -528,9 +528,9 @@ The picture is made by ``$PYTHON_EXE doc/layout_png.py build/gds/cap_bank.gds do
    * - fault ``bank_gate_open`` (``--only drc,lvs,faults``)
      - caught by lvs: ``gate3`` lacks the three gates of unit 8
    * - pex (``--only pex``)
-     - 622.1 fF of wiring (cap_bank.wiring_fF)
+     - 618.5 fF of wiring (cap_bank.wiring_fF)
 
-The capacitance on each pin node is the sum of every coupling capacitor on it in ``build/extracted/cap_bank.spice`` (``signoff extract``, capacitance only, same drawing). The gate lines carry 25.1 fF (``gate0``) to 55.0 fF (``gate3``), the band pins 1.1 to 1.3 fF, ``vss`` 276.9 fF and ``vdd`` 0.1 fF.
+The capacitance on each pin node is the sum of every coupling capacitor on it in ``build/extracted/cap_bank.spice`` (``signoff extract``, capacitance only, drawing of commit 563b7bf). The gate lines carry 25.1 fF (``gate0``) to 54.9 fF (``gate3``), the band pins 1.1 to 1.3 fF, ``vss`` 276.5 fF and ``vdd`` 0.1 fF.
 
 .. list-table::
    :header-rows: 1
@@ -646,7 +646,7 @@ The groups were sized from single-group tuning curves at tt, ss and ff (``benche
 Final circuit on the osc bench
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``benches/osc.py`` drives ``vtune`` through the lf cell (a source on ``cp_out``, preset off) and runs bands 0 to 15 at 0.35 and 1.30 V. In each run it saves the terminal voltages of every tank device (core, varactor, bank) over the 4 ns window and prints ``oxide_v_max``, the largest of \|vgs\|, \|vgd\| and \|vds\| and, for the bulk, 1.95 V less its margin to the nearer end of +0.3 to -1.95 V (taken against the lower terminal of an NMOS and the higher of a PMOS). The figures below are from ``FUKAL_WORKERS=1 signoff sim signoff/fukal.toml osc --corner CORNER`` on the tree of commit 52f594b, with the 24 um bank switches, the 185-to-1 tail and the 9 um fixed capacitor. The tank is the schematic and the prescaler on ``vco_buf`` is its extraction. Each run was one ngspice process at a time, beside one other run of ours and the benches of other work on the shared 8-core machine, and its minutes are wall time including the extraction. Every row is met at every corner, the clk_out duty and level rows included (50.41 to 50.98% duty).
+``benches/osc.py`` drives ``vtune`` through the lf cell (a source on ``cp_out``, preset off) and runs bands 0 to 15 at 0.35 and 1.30 V. In each run it saves the terminal voltages of every tank device (core, varactor, bank) over the 4 ns window and prints ``oxide_v_max``, the largest of \|vgs\|, \|vgd\| and \|vds\| and, for the bulk, 1.95 V less its margin to the nearer end of +0.3 to -1.95 V (taken against the lower terminal of an NMOS and the higher of a PMOS). The figures below are from the whole CI run of commit 38ecb7b, with the 24 um bank switches, the 185-to-1 tail and the 7 um fixed capacitor. The tank is the schematic and the prescaler on ``vco_buf`` is its extraction. Each run was one ngspice process at a time, one sign-off job a core, and its minutes are those that the bench prints. Every row is met at every corner, the clk_out duty and level rows included (50.41 to 50.99% duty).
 
 .. list-table::
    :header-rows: 1
@@ -658,33 +658,33 @@ Final circuit on the osc bench
      - oxide_v_max (V), device
      - Minutes
    * - tt
-     - 3.5128
-     - 4.3677
-     - 0.561
+     - 3.6294
+     - 4.5924
+     - 0.564
      - 1.800, settle inverter pfet gd (``vdd``), band 0, 1.30 V
-     - 10.0
+     - 10.1
    * - ss
-     - 3.3972
-     - 4.3375
-     - 0.491
+     - 3.5195
+     - 4.5891
+     - 0.494
      - 1.710, settle inverter nfet gs (``vdd``), band 0, 0.35 V
-     - 9.5
+     - 9.2
    * - ff
-     - 3.6024
-     - 4.3625
-     - 0.626
-     - 1.890, settle inverter pfet gd (``vdd``), band 0, 1.30 V
-     - 11.7
+     - 3.7111
+     - 4.5590
+     - 0.628
+     - 1.890, top varactor group gs, band 0, 0.35 V
+     - 11.2
    * - ss_cold
-     - 3.4176
-     - 4.3657
-     - 0.471
-     - 1.710, settle inverter pfet gd (``vdd``), band 0, 1.30 V
-     - 9.8
+     - 3.5409
+     - 4.6174
+     - 0.478
+     - 1.716, top varactor group gs, band 0, 0.35 V
+     - 9.2
    * - ff_hot_low
-     - 3.6373
-     - 4.4393
-     - 0.626
+     - 3.7517
+     - 4.6495
+     - 0.628
      - 1.710, settle inverter nfet gs (``vdd``), band 0, 0.35 V
      - 9.7
    * - limit
@@ -694,9 +694,9 @@ Final circuit on the osc bench
      - at most 1.95
      -
 
-Band 15 lies 5.5% under 3.85 GHz at ff_hot_low and 6.4% at ff, and band 0 reaches 7.6% over 4.03 GHz at ss, so the 5% of the frequency plan holds at both ends. The top varactor group no longer sets the figure. At every corner the largest reading is the full ``vdd`` across the settle inverter of the temperature group. With the 8 um bank switches the bulk of a switched-in bank cell, whose inner node dipped about 90 mV under ``vss``, read 1.733 to 1.739 V at the three corners at 1.71 V, and with the 24 um switches it no longer reads above ``vdd``. The top varactor group, which set 1.928 V at ff with the first core, stays under ``vdd``.
+On these schematic leaves band 15 lies 2.6% under 3.85 GHz at ff_hot_low and band 0 reaches 13.9% over 4.03 GHz at ss. The schematic carries none of the drawing's capacitance, and the drawn oscillator's own ends are 3.7% and 7.4% inside the limits (Range on the extraction). At tt, ss and ff_hot_low the largest reading is the full ``vdd`` across the settle inverter of the temperature group. At ff and ss_cold it is the top varactor group's gate to its channel at band 0 and 0.35 V, where the higher band 0 swings more, 1.716 V at ss_cold and still 0.23 V inside the model range. With the 8 um bank switches the bulk of a switched-in bank cell, whose inner node dipped about 90 mV under ``vss``, read 1.733 to 1.739 V at the three corners at 1.71 V, and with the 24 um switches it no longer reads above ``vdd``. With the first core the top varactor group set 1.928 V at ff.
 
-Against the 8 um switches and the 10.1 um fixed capacitor (the same bench on the tree of commit 7891cc1), band 15 rose by 32 to 55 MHz and band 0 fell by 23 to 41 MHz, and the smallest overlap rose at every corner (0.428 to 0.491 at ss), because the bank's steps are a smaller share of the tank.
+The 24 um switches with the 9 um fixed capacitor (tree of commit 52f594b) had raised band 15 by 32 to 55 MHz and lowered band 0 by 23 to 41 MHz against the 8 um switches and the 10.1 um capacitor (the same bench on the tree of commit 7891cc1), and the smallest overlap rose at every corner (0.428 to 0.491 at ss), because the bank's steps are a smaller share of the tank.
 
 The drift bench (``make drift WORKERS=1``, tt, schematic, same tree, 4.0 minutes) holds band 5 and reads ``vtune`` 0.743, 0.814 and 0.778 V at -40, 27 and 125 C, a shift of 0.035 V between the ends (row at most 0.08 V), against 0.010 V before the bank and tail changed. The reading at 27 C lies 0.071 V above the -40 C one. The row judges the ends only, and the largest excursion is still inside 0.08 V, but with little room (Temperature).
 
@@ -809,7 +809,7 @@ Bench and start-up
 Results
 -------
 
-The present circuit (the low-threshold core with its 185-to-1 tail, bank switches of 24 um, varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. Every figure comes from the schematic. The osc rows are ``signoff sim`` runs with the extracted prescaler, the swing and start-margin rows come from ``vco_start.py --running``, and the drift and noise rows are ``make drift WORKERS=1`` and ``make noise WORKERS=1``, all on the tree of commit 52f594b (Final circuit on the osc bench and Swing give all five corners). The Kvco row comes from ``vco_sweep.py`` on the same tree. The step rows come from earlier runs with the first core and with the tank started from ``.ic`` values, and were not run again on this core.
+The present circuit (the low-threshold core with its 185-to-1 tail, bank switches of 24 um and a 7 um fixed MIM, varactor taps from the 7.2 kohm ladder, the top group at 0.93 of ``vdd`` with a coupling of 1.5, the temperature group with its filtered bias, and bank switch gates at 0.95 of the band level) gives the figures below. The osc, drift and noise rows are those of the whole CI run of commit 38ecb7b (schematic leaves, extracted prescaler), and the rows marked extracted come from the same run's oscillator configuration. The swing and start-margin rows come from ``vco_start.py --running`` on the tree of commit 52f594b, with the 9 um fixed MIM (Final circuit on the osc bench, Swing and Range on the extraction give all five corners). The Kvco row comes from ``vco_sweep.py`` on the same tree. The step rows come from earlier runs with the first core and with the tank started from ``.ic`` values, and were not run again on this core.
 
 .. list-table::
    :header-rows: 1
@@ -822,29 +822,47 @@ The present circuit (the low-threshold core with its 185-to-1 tail, bank switche
      - Limit or aim
      - Run
    * - Lowest frequency, band 15 at 0.35 V (GHz)
-     - 3.5128
-     - 3.3972
-     - 3.6024
+     - 3.6294
+     - 3.5195
+     - 3.7111
      - at most 3.85
      - osc bench
    * - Highest frequency, band 0 at 1.30 V (GHz)
-     - 4.3677
-     - 4.3375
-     - 4.3625
+     - 4.5924
+     - 4.5891
+     - 4.5590
      - at least 4.03
      - osc bench
+   * - Lowest frequency, extracted (GHz)
+     - 3.4622
+     - 3.3630
+     - 3.5316
+     - at most 3.85
+     - ends bench
+   * - Highest frequency, extracted (GHz)
+     - 4.2184
+     - 4.2145
+     - 4.1853
+     - at least 4.03
+     - ends bench
    * - Smallest overlap of adjacent bands
-     - 0.561
-     - 0.491
-     - 0.626
+     - 0.564
+     - 0.494
+     - 0.628
      - at least 0.25
      - osc bench
    * - ``oxide_v_max`` (V)
      - 1.800, settle inverter
      - 1.710, settle inverter
-     - 1.890, settle inverter
+     - 1.890, top varactor group
      - at most 1.95
      - osc bench
+   * - Smallest peak differential swing, extracted (V)
+     - 1.0922
+     - 0.8804
+     - 1.2223
+     - at least 0.8
+     - swing bench
    * - Start margin, band 15 at 0.35 V
      - 3.83
      - 2.49
@@ -876,19 +894,19 @@ The present circuit (the low-threshold core with its 185-to-1 tail, bank switche
      - at most 20
      - ``vco_step.py``, band 7 at 0.8 V
    * - ``vtune`` shift for 4.000 GHz, band held, -40 to 125 C (V)
-     - 0.035
+     - 0.033
      - not run
      - not run
      - at most 0.08
      - drift bench (see Temperature)
    * - Integrated jitter, 10 kHz to 40 MHz (ps, estimate)
-     - 0.335
+     - 0.3355
      - not run
      - not run
      - at most 1.5 (stretch 1.2)
      - noise bench
 
-The range, overlap and device rows are met at all five corners. Band 15 at ff_hot_low lies 5.5% under 3.85 GHz and band 0 at ss 7.6% above 4.03 GHz, so the 5% margin of the frequency plan holds at both ends. Kvco still spreads by about 16% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
+The range, overlap and device rows are met at all five corners, on the schematic and on the extraction. On the extraction band 15 at ff_hot_low lies 7.4% under 3.85 GHz and band 0 at ff 3.9% above 4.03 GHz (3.7% with MIM high), so the 5% margin of the frequency plan holds at the bottom and not quite at the top. Kvco still spreads by about 16% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
 
 The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 52f594b, 11.0 minutes) estimates 0.335 ps of integrated jitter from 10 kHz to 40 MHz at N = 32 (lock point band 5, 0.819 V, Kvco 133.8 MHz/V, bandwidth 3.011 MHz), against 0.371 ps with the 8 um bank switches and the 175-to-1 tail on the tree of commit 5029e18 and 0.349 ps with the first core on the tree of commit c5f4437. It is an estimate from .noise at bias points and the oscillator's impulse sensitivity function, shaped by the fitted loop, and not from a noisy transient. The free-running core alone gives -113.6 dBc/Hz at 1 MHz (carrier 4.000 GHz, 1.295 V peak differential swing). Most of the fall from 0.371 ps is in the pump's share (0.233 to 0.185 ps), which the loop shapes. The lock point moved from 0.773 to 0.819 V with the new band table, and the pump's change was not looked into further. The core's own share stayed at about 0.15 ps. Its sources:
 
@@ -1172,7 +1190,7 @@ The drawing's failures, with cause and fix:
 Open points
 -----------
 
-- The smallest swing on the schematic is 0.924 V (ss, band 15, 0.35 V), and on the extraction of the three drawn leaves 0.8468 V, 6% over the vco_swing row (``signoff run -j 5 signoff/vco.toml`` on the tree of 63dcf93; Swing on the extraction). The wiring took 8.4% of the schematic's figure there.
+- The smallest swing on the extraction of the three drawn leaves is 0.8804 V (ss, band 15, 0.35 V), 10% over the vco_swing row (whole CI run of 38ecb7b; Swing on the extraction). The schematic's 0.924 V there was read with the 9 um fixed MIM.
 - With the tail at 185 to 1 and the wider bank switches the drift bench's shift at tt rose from 0.010 to 0.035 V, and its largest excursion (the 27 C reading) to 0.071 V, 9 mV inside the row's 0.08 V. The temperature group, in the varactor, was not trimmed again. The drift was not run at ss or ff.
 - Kvco spreads from 107 to 147 MHz/V over the window and the corners (band 7, tree of commit 52f594b), against the 10% aim.
 - With the drawn bank in place of its schematic (9 um fixed MIM), band 0's resonance fell by 4.7% at ss, mostly through the wiring on the units' inner nodes, and the tank's loss rose by 24% at band 0 and 6.9% at band 15 and 0.35 V (start-margin script on the circuits of commit 52f594b, Layout under Capacitor bank). Part of the loss comes from the 100 kohm bias resistors, which load the tank through their own capacitance to the substrate (0.26 mS at band 0 at tt from the extracted devices alone). The same resistance in the kit's res_xhigh_po, about a sixth of the length, should cut that part, which has not been tried.
