@@ -153,7 +153,7 @@ The status words are used as follows. *Met* means the named run reads inside its
      - On a clean clone of ce0b5f6 with an empty HOME on a quiet 8-core machine, 12 of 32 rows gave no value because their benches ran into their time-outs (osc after 60 minutes, noise and every pump sample after 40, div after 10). The Makefile started 2.5 jobs a core with every bench but the loop under nice 10, and the pre bench had been raised to normal priority, so the niced benches ran at about a tenth of a core. The run took 103 minutes and 571 core-minutes.
      - high
      - One sign-off job a core over both configurations together (the prescaler configuration one, fukal.toml the rest), no nice and no patience, every bench one ngspice at a time and the flow on one OpenROAD thread, the loop rows first in the locked limits, and each bench's minutes at least one and a half times its wall time in the whole CI run. The ss -40 C divider rows went, since the ss_cold corner's divide rows judge them.
-     - The whole CI run on a clean clone of 10f287a with an empty HOME and nothing else running: exit 0, no bench near its time-out (each time-out is at least 1.5 times the bench's longest run, README, Run time), 379.6 core-minutes and 59.3 minutes of wall time. Met, by 0.7 minutes: the loop bench takes 30.3 to 38.4 minutes a corner, and the planted fault ``halved_r1`` is judged on model_passives at two corners (416 s for the faults). The run before it, of cce1718, failed on a hung operating point (Design failures). The whole CI run of f40cc16, with the drawn oscillator's configuration on the core that the drawn blocks share, exited 0 with no bench near its time-out but took 64.9 minutes and 441.5 core-minutes, over the plan: the fukal configuration's spec took 3401 s and its faults 460 s (README, Run time). The run of 43f7537, after the noise bench's time-out was raised, took 59.4 minutes and 401.3 core-minutes with the same figures. The wall time is met by 0.6 minutes, and the core-minutes are 1.3 over. The runs of 38ecb7b and the three before it, whose trees differ only in time-outs, took 65.7 to 103.4 minutes and 449.2 to 707.5 core-minutes with the same figures, and exited 0. Over the plan (README, Run time).
+     - The whole CI run on a clean clone of 10f287a with an empty HOME and nothing else running: exit 0, no bench near its time-out (each time-out is at least 1.5 times the bench's longest run, README, Run time), 379.6 core-minutes and 59.3 minutes of wall time. Met, by 0.7 minutes: the loop bench takes 30.3 to 38.4 minutes a corner, and the planted fault ``halved_r1`` is judged on model_passives at two corners (416 s for the faults). The run before it, of cce1718, failed on a hung operating point (Design failures). The whole CI run of f40cc16, with the drawn oscillator's configuration on the core that the drawn blocks share, exited 0 with no bench near its time-out but took 64.9 minutes and 441.5 core-minutes, over the plan: the fukal configuration's spec took 3401 s and its faults 460 s (README, Run time). The run of 43f7537, after the noise bench's time-out was raised, took 59.4 minutes and 401.3 core-minutes with the same figures. The wall time is met by 0.6 minutes, and the core-minutes are 1.3 over. The runs of 38ecb7b and the three before it, whose trees differ only in time-outs and documents, took 65.7 to 103.4 minutes and 449.2 to 707.5 core-minutes with the same figures, and exited 0. Over the plan (README, Run time).
    * - DR-25
      - At ss_cold (ss, 1.71 V, -40 C, passives high) the tank swung 25 mV at band 13 and 0.35 V and 2 mV at band 15 and 0.8 V, because the standard-threshold pairs took the whole supply and the tail fell to 0.51 mA. The osc and loop benches stopped before they measured anything.
      - high

@@ -906,7 +906,7 @@ The present circuit (the low-threshold core with its 185-to-1 tail, bank switche
      - at most 1.5 (stretch 1.2)
      - noise bench
 
-The range, overlap and device rows are met at all five corners, on the schematic and on the extraction. On the extraction band 15 at ff_hot_low lies 7.4% under 3.85 GHz and band 0 at ff 3.9% above 4.03 GHz (3.7% with MIM high), so the 5% margin of the frequency plan holds at the bottom and not quite at the top. Kvco still spreads by about 16% over the window and the corners, against the 10% aim, and the loop filter was set to hold the bandwidth row over that spread (doc/model.rst).
+The range, overlap and device rows are met at all five corners, on the schematic and on the extraction. On the extraction band 15 at ff_hot_low lies 7.4% under 3.85 GHz and band 0 at ff 3.9% above 4.03 GHz (3.7% with MIM high), so the 5% margin of the frequency plan holds at the bottom and not quite at the top. Kvco over the lock points that the search can leave spans 93.5 to 152.2 MHz/V at ss_cold (model bench on the schematic leaves, CI run of 38ecb7b), against the 10% aim, so the bandwidth row is missed at ff and ss_cold (Loop model).
 
 The noise bench (``make noise WORKERS=1``, tt, schematic, tree of commit 52f594b, 11.0 minutes) estimates 0.335 ps of integrated jitter from 10 kHz to 40 MHz at N = 32 (lock point band 5, 0.819 V, Kvco 133.8 MHz/V, bandwidth 3.011 MHz), against 0.371 ps with the 8 um bank switches and the 175-to-1 tail on the tree of commit 5029e18 and 0.349 ps with the first core on the tree of commit c5f4437. It is an estimate from .noise at bias points and the oscillator's impulse sensitivity function, shaped by the fitted loop, and not from a noisy transient. The free-running core alone gives -113.6 dBc/Hz at 1 MHz (carrier 4.000 GHz, 1.295 V peak differential swing). Most of the fall from 0.371 ps is in the pump's share (0.233 to 0.185 ps), which the loop shapes. The lock point moved from 0.773 to 0.819 V with the new band table, and the pump's change was not looked into further. The core's own share stayed at about 0.15 ps. Its sources:
 

@@ -68,7 +68,7 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | `band0_top_mim_high` (vco) | Band 0 at 1.30 V with resistors and MIM high (GHz) | 4.1983 | no row | 4.1801 | no row | no row | at least 4.03 | ends_mim_high bench, CI run of 38ecb7b | extracted vco_core, varactor and cap_bank (fingers merged), schematic loads, coil pi model |
 | `band0_count_mim_high` (vco) | Band 0's count error at vmid with resistors and MIM high (counts) | 7.99 | no row | 6.95 | no row | no row | at least -3 | ends_mim_high bench, CI run of 38ecb7b | extracted vco_core, varactor and cap_bank (fingers merged), schematic loads, coil pi model |
 
-The figures are those printed by the whole CI run of commit 38ecb7b on a clean clone (`.ci/run` with an empty HOME on the quiet 8-core machine, which runs `signoff run` on `signoff/fukal.toml` beside `signoff/prescaler.toml` and then `signoff/vco.toml` at the five corners), read from its `spec/values.csv` and the loop bench's logs. The whole CI runs of c3c9526, 0a86e34 and 28c4749 before it, whose trees differ from it only in time-outs, gave every figure to the last digit. `signoff/prescaler.toml` and `signoff/vco.toml` ended SIGNOFF PASS. `signoff/fukal.toml` ended SIGNOFF OPEN (spec 32 of 34, faults 3 of 3): every row is met but `bandwidth`, missed at the top at ff and, by 0.1 kHz, at ss_cold, and `bandwidth_passives`, missed at ff with high passives, which stand on the pending list as out of reach with this varactor (Pending rows, and Open points). Over the corners, both N and the lock points the model bench reads the bandwidth from 2.060 MHz (ss_cold) to 3.411 MHz (ff, high passives). The bank's fixed MIM is set on the drawn tank, so on the schematic leaves 4.000 GHz lies about two bands higher than on the extraction. The varactor's Kvco peaks higher in those bands, which sets the figure at ss_cold (LC oscillator note, Range on the extraction). In `signoff/fukal.toml` every block but the prescaler is simulated as its schematic, the oscillator's drawn leaves included (Pending rows). So `range_low` and `range_high` give the range of the schematic leaves, which carry none of the drawing's capacitance, and `band15_bottom` and `band0_top` beside them give the drawn oscillator's own range, which with `vco_swing` and the count rows comes from the leaves' extraction. The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were tsource (0.2012 ps), the pump (0.1830 ps) and the oscillator core (0.1486 ps). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points). The power row is judged at tt only; the other corners' figures are the loop bench's own.
+The figures are those printed by the whole CI run of commit 38ecb7b on a clean clone (`.ci/run` with an empty HOME on the quiet 8-core machine, which runs `signoff run` on `signoff/fukal.toml` beside `signoff/prescaler.toml` and then `signoff/vco.toml` at the five corners), read from its `spec/values.csv` and the loop bench's logs. The whole CI runs of c3c9526, 0a86e34 and 28c4749 before it, whose trees differ from it only in time-outs and documents, gave every figure to the last digit. `signoff/prescaler.toml` and `signoff/vco.toml` ended SIGNOFF PASS. `signoff/fukal.toml` ended SIGNOFF OPEN (spec 32 of 34, faults 3 of 3): every row is met but `bandwidth`, missed at the top at ff and, by 0.1 kHz, at ss_cold, and `bandwidth_passives`, missed at ff with high passives, which stand on the pending list as out of reach with this varactor (Pending rows, and Open points). Over the corners, both N and the lock points the model bench reads the bandwidth from 2.060 MHz (ss_cold) to 3.411 MHz (ff, high passives). The bank's fixed MIM is set on the drawn tank, so on the schematic leaves 4.000 GHz lies about two bands higher than on the extraction. The varactor's Kvco peaks higher in those bands, which sets the figure at ss_cold (LC oscillator note, Range on the extraction). In `signoff/fukal.toml` every block but the prescaler is simulated as its schematic, the oscillator's drawn leaves included (Pending rows). So `range_low` and `range_high` give the range of the schematic leaves, which carry none of the drawing's capacitance, and `band15_bottom` and `band0_top` beside them give the drawn oscillator's own range, which with `vco_swing` and the count rows comes from the leaves' extraction. The jitter figures are estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench takes device noise from `.noise` at bias points and the oscillator's sensitivity from charge kicks, and shapes each source by the fitted loop (Loop model, section Noise budget). The largest sources in that run were tsource (0.2012 ps), the pump (0.1830 ps) and the oscillator core (0.1486 ps). The bandwidth rows judge each ratio over the span of lock points that the band search can leave at the corner, widened by the drift row's 0.08 V (Loop model, Lock points). The power row is judged at tt only; the other corners' figures are the loop bench's own.
 
 The oscillator's tail gate now sits behind a 10 kHz filter that a switch shorts while `preset` is high. Without it the noise bench estimated 3.53 ps (by hand on the tree of commit aa23505), because the tail copies the bias block's noise 200 times and the tank moves about -88 kHz for each uA of tail current. Between the CI runs of e591069 and 9056e00, where the filter is the only change to the circuits, the osc frequencies moved by at most 3.4 MHz, model_agreement by at most 0.94 points, power by at most 0.006 mW, the lock times by up to 1.0 us and the drift row from 0.023 to 0.03 V, all inside their rows. The bandwidth row was first missed by the case at N = 31 with the lock point at 1.25 V, where Kvco is well below its value at vmid. R1 rose to 12.87 kohm, and R3 fell to 2.33 kohm with C3 at 1.76 pF so that C3's lag near crossover trims the high-Kvco lock points (Loop model).
 
@@ -116,7 +116,7 @@ Every plot above was drawn by `make plots` (`python3 doc/plots.py all build/sign
 
 ### Run time
 
-The whole CI run of commit 38ecb7b, the last commit that is not documentation, on a clean clone (`.ci/run` with an empty HOME, nothing else running on the 8-core machine) took 65.7 minutes of wall time and 449.2 core-minutes (26522.3 s user and 429.2 s system, `/usr/bin/time`), and exited 0. That is 5.7 minutes over the plan's 60 and 49.2 core-minutes over its 400. The fukal configuration's spec checks took 3411 s and its faults 479 s with seven jobs, and they set the wall time. On the eighth core the prescaler configuration (spec 1816 s) and then the oscillator's (spec 1792 s) ran one after the other. The whole CI runs of c3c9526, 0a86e34 and 28c4749 before it, whose trees differ from it only in time-outs, took 67.7, 76.1 and 103.4 minutes with the same figures, so the machine's speed moved between runs by up to half. The loop bench, with its block runs and the transistor run of about 20 minutes, sets the time of the fukal configuration.
+The whole CI run of commit 38ecb7b, the last commit that is not documentation, on a clean clone (`.ci/run` with an empty HOME, nothing else running on the 8-core machine) took 65.7 minutes of wall time and 449.2 core-minutes (26522.3 s user and 429.2 s system, `/usr/bin/time`), and exited 0. That is 5.7 minutes over the plan's 60 and 49.2 core-minutes over its 400. The fukal configuration's spec checks took 3411 s and its faults 479 s with seven jobs, and they set the wall time. On the eighth core the prescaler configuration (spec 1816 s) and then the oscillator's (spec 1792 s) ran one after the other. The whole CI runs of c3c9526, 0a86e34 and 28c4749 before it, whose trees differ from it only in time-outs and documents, took 67.7, 76.1 and 103.4 minutes with the same figures, so the machine's speed moved between runs by up to half. The loop bench, with its block runs and the transistor run of about 20 minutes, sets the time of the fukal configuration.
 
 | Bench | Minutes a run in the CI run of 38ecb7b | Time-out (`minutes`) |
 |---|---|---|
@@ -248,7 +248,7 @@ These were found by the benches and hand runs and are not fixed yet. The notes i
 - The pump's noise in the budget keeps its flicker part, which the replica amplifier's trim loop partly cancels, so its 0.23 ps is an upper estimate. The noise bench found the tt lock point at 0.6612 V by hand and 0.6571 V under `signoff sim` with the same leaves; the cause was not found.
 - The controller's routed layout has been checked with the platform's KLayout deck only. Magic DRC and LVS were not run on it, and the clock crossings carry no bound under the asynchronous clock groups.
 - The tt, ss and ff tables of the pfd note's 10 fF bench, and the Results tables of the prescaler note, come from earlier cuts; the present pump figures at five corners are in the Charge pump note and the prescaler's under its Sizing and Extracted sections. The crossings note's vco_buf and prescaler figures are of the earlier sizing.
-- The bank's 24 um switches and the 185-to-1 tail lift the smallest tank swing at ss to 0.8804 V on the extraction with the 7 um fixed MIM (vco_swing, CI run of 38ecb7b), 10% over its row, and the core's running current at tt to 2.85 mA of its 3 mA (LC oscillator note, Swing).
+- The bank's 24 um switches and the 185-to-1 tail lift the smallest tank swing at ss to 0.8804 V on the extraction with the 7 um fixed MIM (vco_swing, CI run of 38ecb7b), 10% over its row, and the core's running current at tt to 2.85 mA of its 3 mA (by hand on 52f594b, with the 9 um fixed MIM; LC oscillator note, Swing).
 - The loop bench took 37.8 to 43.0 minutes a corner in the CI run of 38ecb7b (up to 72.7 in that of 28c4749), with block runs one ngspice at a time and then the transistor run of about 20 minutes, over the 30 minutes a corner beyond which the specification takes two runs in its place. The whole CI run took 65.7 minutes and 449.2 core-minutes, over the plan's 60 and 400 (Run time), so the extracted oscillator cannot join the loop's benches before the loop bench is shortened.
 - The benches of `signoff/fukal.toml` simulate the oscillator's leaves as schematics, which no longer carry wire estimates, and the loop has not been set from the extracted oscillator's Kvco (Design review, DR-38; Pending rows). On the bank alone the drawing adds 35 to 61 fF and up to 0.27 mS across the tank (band 0, most of the loss from the segmented bias resistors; LC oscillator note, bank Layout). The bank's fixed MIM is set on the extraction (rows of the `ends` bench), which moves the schematic's bands up by about two codes and the schematic's Kvco peak with them (LC oscillator note, Range on the extraction). The model bench with the extracted leaves was run only by hand.
 - The start-up model extrapolates its tuning cubic below the tuning window. At CLOSE the loop's first correction can carry vtune to about 0.1 V, where the fitted cubic flattens or turns so that the loop's gain falls or changes sign, and the loop then sits near the rail for several microseconds. By hand this gave lock_time_n31 of 25 us (never locked) at ss with a 7.25 um fixed MIM and 23.658 us at tt with 8.0 um (schematic leaves), and lock_time_n32 of 21.434 us at tt with the present 7 um and the extracted leaves (model bench, `signoff sim`, tree of 563b7bf). A transistor oscillator keeps its sign there, so these look like the model's own, but no transistor run from reset has checked it.
